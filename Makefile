@@ -1,0 +1,56 @@
+# ----------------------------------------------------------------------------
+# Makefile   Dentil build, benches, sign-off and plots
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/dentil.toml
+CORNER  ?= tt
+BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filter prescaler bias cml_buffer
+export PYTHONPATH := $(CURDIR)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: deps tables lock osc benches check test signoff plots crossings swaps clean
+
+# Python packages the scripts import
+deps:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+# gm/ID and delay tables from ngspice sweeps of the kit devices
+tables: deps
+	$(PYTHON) scripts/tables.py --corner $(CORNER) --out build/tables
+
+# Main job: the whole transistor loop at N = 25
+lock: deps
+	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER)
+
+osc: deps
+	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+
+# Every block bench at one corner, results in build/benches/CORNER.txt
+benches: deps
+	mkdir -p build/benches
+	for bench in $(BLOCKS) osc; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
+	done | tee build/benches/$(CORNER).txt
+
+# Tests: pytest, then sign-off of every configuration
+check: deps
+	bash scripts/check.sh
+
+test: deps
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# Plots from the runs of `make osc` and `make lock`
+plots: deps
+	$(PYTHON) scripts/plots.py --runs build/signoff --out doc/plots
+
+# Loop rerun with blocks swapped in from behavioural stand-ins, one at a time
+swaps: deps
+	$(PYTHON) scripts/swaps.py --out build/swaps
+
+clean:
+	rm -rf build

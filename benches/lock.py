@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# lock.py   Whole-loop lock run at N = 25
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from dentil import design, measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+TOLERANCE = 5e-12
+PHASE_ERROR = 50e-12
+SETTLE = 25e-9
+WINDOW = 20e-9
+SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near", "vctrl"]
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def netlist(behavioural):
+    """Include lines for every block: signoff's netlist, or the project's files with some blocks behavioural."""
+    lines = []
+    if os.environ.get("SIGNOFF_NETLIST") and not behavioural:
+        lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    else:
+        for cell in design.CELLS:
+            folder = "model/behavioural" if cell in behavioural else "circuits"
+            path = ROOT / folder / f"{cell}.spice"
+            if cell in behavioural and not path.is_file():
+                continue
+            lines.append(f'.include "{path}"')
+    lines.append(f'.include "{ROOT / "circuits/dentil.spice"}"')
+    return "\n".join(lines)
+
+
+PROBES = [(node, f"v({node})" if node == "vctrl" else f"v(xtop.{node})") for node in SAVED] + [
+    ("vdd", "v(vdd)"), ("i_vdd", "i(VDD)"), ("i_vdd_osc", "i(VDDOSC)")]
+
+
+def deck(corner, behavioural, codes, ref_phase_deg, vctrl, stop, release=None):
+    """The loop with vctrl held at its preset by a bench switch, released at release (never if None)."""
+    controls = design.control_levels(codes)
+    sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\nR{name.upper():<9} {name}_drive {name} 1k"
+                        for name, level in controls.items())
+    hold = "1" if release is None else f"PWL(0 1 {release:.6e} 1 {release + 20e-12:.6e} 0)"
+    kick = design.TANK_COMMON_MODE
+    probes = " ".join(expression for _, expression in PROBES)
+    return f"""Dentil loop at N = {design.N}
+{spice.header(corner)}
+.options method=trap
+{netlist(behavioural)}
+
+* Supplies and reference
+VDD     vdd     0  {{vdd}}
+VDDOSC  vdd_osc 0  {{vdd}}
+VREF    ref_src 0  SIN(0 {design.REF_AMPLITUDE} {design.F_REF:g} 0 0 {ref_phase_deg:.6f})
+RREF    ref_src ref_in 50
+
+* Register levels
+{sources}
+
+* Preset of vctrl, released before the first counted reference edge
+VPRESET preset 0 {vctrl:.6f}
+VHOLD   hold   0 {hold}
+SPRESET preset vctrl hold 0 preset_switch
+.model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
+
+XTOP ref_in out_p out_n vctrl en dz_en cal_en band0 band1 band2 amp0 amp1 amp2 amp3
++ gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
++ p0 p1 p2 p3 vcal0 vcal1 vcal2 amp_hi pump_act near vdd vdd_osc 0 dentil
+
+* Output load
+RLOAD  out_p out_n 100
+CLP    out_p 0 200f
+CLN    out_n 0 200f
+
+* Small differential start for the tank
+.ic v(xtop.osc_p)={kick + 0.01:.3f} v(xtop.osc_n)={kick - 0.01:.3f}
+.save {probes}
+.tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata waves.txt {probes}
+.endc
+.end
+"""
+
+
+def simulate(folder, name, text, minutes):
+    started = time.time()
+    spice.run(text, folder / name, name, minutes=minutes)
+    columns = spice.columns(folder / name / "waves.txt", 1 + len(PROBES))
+    waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(PROBES)}
+    return waves, time.time() - started
+
+
+# ----------------------------------------------------------------------------
+# Open-loop search: band, lock voltage, slope and alignment
+# ----------------------------------------------------------------------------
+
+def open_loop(folder, corner, behavioural, codes, vctrl, tag):
+    text = deck(corner, behavioural, codes, 0.0, vctrl, SETTLE + WINDOW)
+    waves, _ = simulate(folder, f"open_{tag}", text, 10)
+    differential = waves["osc_p"] - waves["osc_n"]
+    return measure.frequency(waves["time"], differential, start=SETTLE), waves
+
+
+def search(folder, corner, behavioural, target):
+    """Binary bank search at 0.9 V, then the band whose lock voltage lies nearest mid-range."""
+    codes = dict(design.PRESET)
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high + 1) // 2
+        codes["band"] = middle
+        found, _ = open_loop(folder, corner, behavioural, codes, design.V_MID, f"b{middle}_mid")
+        low, high = (middle, high) if found <= target else (low, middle - 1)
+    choices = []
+    for band in sorted({low, min(low + 1, 7)}):
+        codes["band"] = band
+        points = []
+        for volts in design.V_TUNE:
+            found, waves = open_loop(folder, corner, behavioural, codes, volts, f"b{band}_{volts:.2f}")
+            points.append((volts, found))
+        curve = np.polyfit([v for v, _ in points], [f for _, f in points], 2)
+        roots = [r.real for r in np.roots(curve - np.array([0, 0, target])) if abs(r.imag) < 1e-9]
+        inside = [r for r in roots if design.V_TUNE[0] <= r <= design.V_TUNE[-1]]
+        if inside:
+            lock = min(inside, key=lambda r: abs(r - design.V_MID))
+            slope = 2 * curve[0] * lock + curve[1]
+            choices.append((abs(lock - design.V_MID), band, lock, slope, points))
+    if not choices:
+        raise measure.MeasurementError(f"no band brackets {target / 1e9:.4f} GHz between 0.3 and 1.5 V")
+    _, band, lock, slope, points = min(choices)
+    return band, lock, slope, points
+
+
+def refine(folder, corner, behavioural, codes, lock, slope, target):
+    """Two secant steps on the forced vctrl until the oscillator sits within 0.5 MHz of the target."""
+    for step in range(3):
+        found, waves = open_loop(folder, corner, behavioural, codes, lock, f"refine{step}")
+        if abs(found - target) < 0.5e6:
+            return lock, waves
+        lock -= (found - target) / slope
+    return lock, waves
+
+
+def alignment(waves, vdd):
+    """Reference-edge times that put the sampling instant PHASE_ERROR ahead of a detector zero crossing.
+
+    Returns the reference phase in degrees and the expected dead-zone offset (ref_ck fall less div_c rise).
+    """
+    t = waves["time"]
+    half = vdd / 2
+    ref_source_falls = (np.arange(200) + 0.5) / design.F_REF          # SIN with phase 0 falls through 0 at T/2
+    trk_falls = measure.crossings(t, waves["trk"], half, rising=False)
+    ref_falls = measure.crossings(t, waves["ref_ck"], half, rising=False)
+    trk_delay = trk_falls[0] - ref_source_falls[ref_source_falls < trk_falls[0]][-1]
+    ref_delay = ref_falls[0] - ref_source_falls[ref_source_falls < ref_falls[0]][-1]
+    zero_crossings = measure.crossings(t, waves["vs_p"] - waves["vs_n"])
+    div_rises = measure.crossings(t, waves["div_c"], half)
+    candidates = zero_crossings[(zero_crossings > SETTLE) & (zero_crossings < SETTLE + WINDOW - 2e-9)]
+    best = None
+    for crossing in candidates:
+        sample = crossing - PHASE_ERROR
+        pfd_edge = sample - trk_delay + ref_delay
+        offset = pfd_edge - div_rises[np.argmin(np.abs(div_rises - pfd_edge))]
+        if best is None or abs(offset) < abs(best[1]):
+            best = (sample, offset)
+    sample, offset = best
+    source_fall = sample - trk_delay
+    phase = (180.0 - 360.0 * design.F_REF * source_fall) % 360.0
+    return phase, offset, source_fall
+
+
+# ----------------------------------------------------------------------------
+# Closed loop
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Whole-loop lock run at N = 25")
+    parser.add_argument("--behavioural", default="", help="blocks run as behavioural stand-ins, by cell name, or 'all'")
+    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--folder", default=None)
+    args = parser.parse_args(argv)
+    behavioural = set(design.CELLS) if args.behavioural == "all" else {name for name in args.behavioural.split(",") if name}
+    unknown = behavioural - set(design.CELLS)
+    if unknown:
+        parser.error(f"unknown blocks: {', '.join(sorted(unknown))}")
+    corner = spice.Corner.from_environment()
+    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/lock" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = design.N * design.F_REF
+    started = time.time()
+
+    band, lock, slope, points = search(folder, corner, behavioural, target)
+    codes = dict(design.PRESET, band=band)
+    lock, waves = refine(folder, corner, behavioural, codes, lock, slope, target)
+    amplitude = float(np.percentile(np.abs(waves["vs_p"] - waves["vs_n"])[waves["time"] > SETTLE], 99.5))
+    codes["gm_trim"], codes["cp_trim"] = design.trim_codes(slope, amplitude)
+    phase, offset, first_edge = alignment(waves, corner.vdd)
+
+    # Closed loop from the preset state
+    release = first_edge - design.RELEASE_LEAD
+    stop = first_edge + args.cycles / design.F_REF + 0.5e-9
+    loop, seconds = simulate(folder, "closed", deck(corner, behavioural, codes, phase, lock, stop, release), 40)
+    t = loop["time"]
+    half = corner.vdd / 2
+    sampling = measure.crossings(t, loop["trk"], half, rising=False)
+    sampling = sampling[sampling >= first_edge - 1e-10]
+    oscillator = measure.crossings(t, loop["osc_p"] - loop["osc_n"])
+    detector = measure.crossings(t, loop["vs_p"] - loop["vs_n"])
+    counts, _ = measure.cycle_phases(sampling, oscillator, design.N)
+    _, offsets = measure.cycle_phases(sampling, detector, design.N)
+    held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
+    tail = t >= t[-1] - 10 / design.F_REF
+    power = measure.average_power(t[tail], [(loop["vdd"][tail], -loop["i_vdd"][tail]),
+                                            (loop["vdd"][tail], -loop["i_vdd_osc"][tail])])
+    pump = measure.crossings(t, loop["pump_act"], half)
+    pump = pump[pump > release]
+    ref_falls = measure.crossings(t, loop["ref_ck"], half, rising=False)
+    div_rises = measure.crossings(t, loop["div_c"], half)
+    final_offset = ref_falls[-1] - div_rises[np.argmin(np.abs(div_rises - ref_falls[-1]))]
+    vctrl_at = np.interp(sampling, t, loop["vctrl"])
+
+    with open(folder / "cycles.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["cycle", "time_ns", "count", "offset_ps", "vctrl_v"])
+        for cycle, (edge, count, offset_s, volts) in enumerate(zip(sampling, counts, offsets, vctrl_at)):
+            table.writerow([cycle, f"{edge * 1e9:.4f}", count, f"{offset_s * 1e12:.3f}", f"{volts:.6f}"])
+    with open(folder / "bands.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["band", "vctrl_v", "f_ghz"])
+        table.writerows([band, volts, f"{found / 1e9:.6f}"] for volts, found in points)
+
+    figures = {
+        "held_cycles": held,
+        "cycles_run": len(counts),
+        "power_mw": power * 1e3,
+        "band_code": band,
+        "amp_code": codes["amp"],
+        "gm_trim_code": codes["gm_trim"],
+        "cp_trim_code": codes["cp_trim"],
+        "start_vctrl_v": lock,
+        "final_vctrl_v": float(vctrl_at[-1]),
+        "start_phase_ps": offsets[0] * 1e12,
+        "final_phase_ps": offsets[-1] * 1e12,
+        "kvco_lock_mhz_v": slope / 1e6,
+        "amplitude_vs_v": amplitude,
+        "dz_offset_start_ps": offset * 1e12,
+        "dz_offset_final_ps": final_offset * 1e12,
+        "pump_pulses": len(pump),
+        "closed_run_s": seconds,
+        "bench_s": time.time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,130 @@
+# ----------------------------------------------------------------------------
+# spice.py   ngspice runs and their printed figures
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
+                   r"could not find a valid modelname|Undefined parameter", re.M)
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+
+class SimulationError(RuntimeError):
+    """ngspice failed, or printed something that makes its results worthless."""
+
+
+class Corner:
+    """Process, supply and temperature, from signoff's variables or given."""
+
+    def __init__(self, name="tt", process="tt", vdd=1.8, temp=27.0, res="typ", cap="typ"):
+        self.name, self.process, self.vdd, self.temp, self.res, self.cap = name, process, float(vdd), float(temp), res, cap
+
+    @classmethod
+    def from_environment(cls):
+        env = os.environ
+        if "SIGNOFF_CORNER" not in env:
+            return cls()
+        return cls(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"], env["SIGNOFF_VDD"], env["SIGNOFF_TEMP"],
+                   env.get("SIGNOFF_RES", "typ"), env.get("SIGNOFF_CAP", "typ"))
+
+    def __str__(self):
+        return f"{self.name} ({self.process}, {self.vdd:g} V, {self.temp:g} C)"
+
+
+def header(corner):
+    """Model and corner lines: signoff's header where it gives one, else the kit's combined library."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not library.is_file():
+        raise SimulationError(f"no SKY130 model library at {library}")
+    return f".lib {library} {corner.process}\n.temp {corner.temp}\n.param vdd={corner.vdd}\n"
+
+
+def environment(folder):
+    """signoff's start-up folder where it set one, else our own with the same settings."""
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        Path(folder, ".spiceinit").write_text("\n".join(INIT) + "\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def run(deck, folder, name, minutes=30):
+    """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder), capture_output=True,
+                              text=True, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{path} ran over {minutes} minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or (found := FATAL.search(log)):
+        reason = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+        raise SimulationError(f"{path}: {reason}; see {folder / (name + '.log')}")
+    return log
+
+
+def figures(log, wanted=()):
+    """{name: value} of the lines 'name = number'. A wanted name that is absent or not a number raises."""
+    found = {}
+    for line in log.split("\n"):
+        if match := FIGURE.match(line):
+            found[match[1].lower()] = float(match[2])
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise SimulationError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def waveforms(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as {name: array}, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    columns = lines[0].split()
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable waveform data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != len(columns):
+        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns under {len(columns)} names")
+    table = {column.lower(): data[:, index] for index, column in enumerate(columns)}
+    missing = [name for name in names if name.lower() not in table]
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing)} (has {', '.join(columns)})")
+    return {name: table[name.lower()] for name in names}
+
+
+def columns(path, count):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by position."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no waveform file {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if len(names) != count:
+        raise SimulationError(f"{path}: {len(names)} columns named, {count} expected")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable waveform data ({error})") from None
+    if data.shape[0] < 2 or data.shape[1] != count:
+        raise SimulationError(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, {count} expected")
+    return [data[:, index] for index in range(count)]

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plots.py   Tuning curves and lock transient from the bench runs
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def rows(path):
+    if not path.is_file():
+        raise SystemExit(f"no run output at {path}: run `make osc` and `make lock` first")
+    with open(path, newline="") as stream:
+        found = list(csv.DictReader(stream))
+    if not found:
+        raise SystemExit(f"{path} holds no rows")
+    return found
+
+
+def tuning(runs, corner, out):
+    table = rows(runs / "dentil.sim.osc/spec/osc" / corner / "bands.csv")
+    figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=110)
+    for band in sorted({int(row["band"]) for row in table}):
+        points = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in table if int(row["band"]) == band)
+        axes.plot(*zip(*points), marker="o", markersize=3, label=f"band {band}")
+    axes.axhspan(2.39, 2.51, color="0.9", zorder=0)
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title(f"Oscillator bands, osc bench, {corner}, schematic", fontsize=9)
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / f"tuning_{corner}.png")
+
+
+def transient(runs, corner, out):
+    table = rows(runs / "dentil.sim.lock/spec/lock" / corner / "cycles.csv")
+    cycles = [int(row["cycle"]) for row in table]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.2, 4.2), dpi=110)
+    top.plot(cycles, [float(row["vctrl_v"]) * 1e3 for row in table], marker=".", markersize=3)
+    top.set_ylabel("vctrl (mV)")
+    bottom.plot(cycles, [float(row["offset_ps"]) for row in table], marker=".", markersize=3)
+    bottom.set_ylabel("sampled phase (ps)")
+    bottom.set_xlabel("reference cycle")
+    top.set_title(f"Lock transient, N = 25, lock bench, {corner}, schematic", fontsize=9)
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / f"lock_transient_{corner}.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plots from the osc and lock bench runs")
+    parser.add_argument("--runs", default="build/signoff")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="doc/plots")
+    args = parser.parse_args()
+    out = ROOT / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(ROOT / args.runs, args.corner, out)
+    transient(ROOT / args.runs, args.corner, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# swaps.py   Loop reruns as blocks move from stand-ins to transistors
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from dentil import design, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Swap order: passive and bias blocks first, oscillator last
+ORDER = [
+    ("loop_filter",),
+    ("bias",),
+    ("charge_pump",),
+    ("pfd_dz",),
+    ("ref_buffer",),
+    ("pulse_gen",),
+    ("iso_buffer",),
+    ("sampler",),
+    ("cml_buffer",),
+    ("prescaler", "div23", "retime_ff"),
+    ("vco", "coil"),
+]
+FIGURES = ["held_cycles", "final_vctrl_v", "final_phase_ps", "power_mw", "pump_pulses", "band_code", "closed_run_s"]
+
+
+def stages():
+    """(label, behavioural blocks) from all stand-ins to all transistors, one swap a step."""
+    remaining = set(design.CELLS)
+    found = [("none swapped", sorted(remaining))]
+    for group in ORDER:
+        remaining -= set(group)
+        found.append(("+ " + group[0], sorted(remaining)))
+    return found
+
+
+def run(index, label, behavioural, out, cycles):
+    folder = out / f"{index:02d}_{label.replace('+ ', '').replace(' ', '_')}"
+    command = [sys.executable, str(ROOT / "benches/lock.py"), "--folder", str(folder), "--cycles", str(cycles),
+               "--behavioural", ",".join(behavioural)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
+                          env={**spice.environment(ROOT / "build"), "PYTHONPATH": str(ROOT)})
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        return label, {"error": (done.stderr.strip().split("\n") or ["exit code"])[-1]}
+    return label, spice.figures(done.stdout)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/swaps")
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--cycles", type=int, default=100)
+    parser.add_argument("--only", type=int, nargs="*", help="stage numbers to run")
+    args = parser.parse_args()
+    out = ROOT / args.out
+    out.mkdir(parents=True, exist_ok=True)
+    chosen = [(index, *stage) for index, stage in enumerate(stages()) if args.only is None or index in args.only]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = list(pool.map(lambda item: (item[0], *run(*item, out, args.cycles)), chosen))
+    with open(out / "summary.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["stage", "swap", *FIGURES, "error"])
+        for index, label, values in results:
+            table.writerow([index, label, *(values.get(name, "") for name in FIGURES), values.get("error", "")])
+    for index, label, values in results:
+        print(f"{index:2d} {label:<16} " + (values.get("error") or "  ".join(f"{name}={values.get(name, float('nan')):.4g}" for name in FIGURES)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

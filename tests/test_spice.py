@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# test_spice.py   Reading ngspice logs and waveform files
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from dentil.spice import SimulationError, columns, figures, waveforms
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_figures_reads_numbers():
+    found = figures((CASES / "ngspice_figures.log").read_text(), ["held_cycles", "power_mw"])
+    assert found["held_cycles"] == 42
+    assert found["power_mw"] == pytest.approx(23.1)
+
+
+def test_failed_measure_is_missing():
+    with pytest.raises(SimulationError, match="fmin_ghz"):
+        figures((CASES / "ngspice_figures.log").read_text(), ["fmin_ghz"])
+
+
+def test_columns_by_position():
+    time, vctrl, current = columns(CASES / "wrdata_three_columns.txt", 3)
+    assert time[1] == pytest.approx(1e-12)
+    assert vctrl[2] == pytest.approx(0.902)
+    assert current[0] == pytest.approx(-1e-3)
+
+
+def test_waveforms_by_name():
+    found = waveforms(CASES / "wrdata_three_columns.txt", ["time", "v(vctrl)"])
+    assert found["v(vctrl)"][1] == pytest.approx(0.901)
+
+
+def test_garbled_or_missing_waveforms_fail():
+    with pytest.raises(SimulationError):
+        columns(CASES / "wrdata_cut_short.txt", 3)
+    with pytest.raises(SimulationError):
+        columns(CASES / "wrdata_three_columns.txt", 4)
+    with pytest.raises(SimulationError):
+        columns(CASES / "no_such_file.txt", 3)
+    with pytest.raises(SimulationError):
+        waveforms(CASES / "wrdata_three_columns.txt", ["v(vs_p)"])
