@@ -43,17 +43,22 @@ def netlist(behavioural):
     return "\n".join(lines)
 
 
-PROBES = [(node, f"v({node})" if node == "vctrl" else f"v(xtop.{node})") for node in SAVED] + [
+PORTS = {"vctrl", "pump_act", "near"}
+PROBES = [(node, f"v({node})" if node in PORTS else f"v(xtop.{node})") for node in SAVED] + [
     ("vdd", "v(vdd)"), ("i_vdd", "i(VDD)"), ("i_vdd_osc", "i(VDDOSC)")]
 
 
-def deck(corner, behavioural, codes, ref_phase_deg, vctrl, stop, release=None):
+def deck(corner, behavioural, codes, ref_delay, vctrl, stop, release=None):
     """The loop with vctrl held at its preset by a bench switch, released at release (never if None)."""
     controls = design.control_levels(codes)
     sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\nR{name.upper():<9} {name}_drive {name} 1k"
                         for name, level in controls.items())
     hold = "1" if release is None else f"PWL(0 1 {release:.6e} 1 {release + 20e-12:.6e} 0)"
     kick = design.TANK_COMMON_MODE
+    if "vco" in behavioural:
+        start = "v(xtop.xvco.phase)=0"
+    else:
+        start = f"v(xtop.osc_p)={kick + 0.01:.3f} v(xtop.osc_n)={kick - 0.01:.3f}"
     probes = " ".join(expression for _, expression in PROBES)
     return f"""Dentil loop at N = {design.N}
 {spice.header(corner)}
@@ -63,7 +68,7 @@ def deck(corner, behavioural, codes, ref_phase_deg, vctrl, stop, release=None):
 * Supplies and reference
 VDD     vdd     0  {{vdd}}
 VDDOSC  vdd_osc 0  {{vdd}}
-VREF    ref_src 0  SIN(0 {design.REF_AMPLITUDE} {design.F_REF:g} 0 0 {ref_phase_deg:.6f})
+VREF    ref_src 0  SIN(0 {design.REF_AMPLITUDE} {design.F_REF:g} {ref_delay:.6e} 0 180)
 RREF    ref_src ref_in 50
 
 * Register levels
@@ -84,8 +89,8 @@ RLOAD  out_p out_n 100
 CLP    out_p 0 200f
 CLN    out_n 0 200f
 
-* Small differential start for the tank
-.ic v(xtop.osc_p)={kick + 0.01:.3f} v(xtop.osc_n)={kick - 0.01:.3f}
+* Oscillator start: a small differential step on the tank
+.ic {start}
 .save {probes}
 .tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
 .control
@@ -157,31 +162,34 @@ def refine(folder, corner, behavioural, codes, lock, slope, target):
 
 
 def alignment(waves, vdd):
-    """Reference-edge times that put the sampling instant PHASE_ERROR ahead of a detector zero crossing.
+    """Reference delay that puts the sampling instant PHASE_ERROR ahead of a detector zero crossing.
 
-    Returns the reference phase in degrees and the expected dead-zone offset (ref_ck fall less div_c rise).
+    The sine starts at its mean and falls at once, so that the AC-coupled input carries no charge at t = 0
+    and the first reference fall comes before the divider's late tap. Returns the delay,
+    the expected dead-zone offset (trk fall less div_c rise; the PFD takes trk) and the first counted sampling instant.
     """
     t = waves["time"]
     half = vdd / 2
-    ref_source_falls = (np.arange(200) + 0.5) / design.F_REF          # SIN with phase 0 falls through 0 at T/2
-    trk_falls = measure.crossings(t, waves["trk"], half, rising=False)
-    ref_falls = measure.crossings(t, waves["ref_ck"], half, rising=False)
-    trk_delay = trk_falls[0] - ref_source_falls[ref_source_falls < trk_falls[0]][-1]
-    ref_delay = ref_falls[0] - ref_source_falls[ref_source_falls < ref_falls[0]][-1]
+    period = 1 / design.F_REF
+    settled = t[-1] - WINDOW
+
+    def delay_after_source(edges):
+        edges = edges[edges > settled]
+        return float(np.median(edges - np.floor(edges / period) * period))
+
+    trk_delay = delay_after_source(measure.crossings(t, waves["trk"], half, rising=False))
     zero_crossings = measure.crossings(t, waves["vs_p"] - waves["vs_n"])
     div_rises = measure.crossings(t, waves["div_c"], half)
     candidates = zero_crossings[(zero_crossings > SETTLE) & (zero_crossings < SETTLE + WINDOW - 2e-9)]
     best = None
     for crossing in candidates:
         sample = crossing - PHASE_ERROR
-        pfd_edge = sample - trk_delay + ref_delay
-        offset = pfd_edge - div_rises[np.argmin(np.abs(div_rises - pfd_edge))]
+        offset = sample - div_rises[np.argmin(np.abs(div_rises - sample))]
         if best is None or abs(offset) < abs(best[1]):
             best = (sample, offset)
     sample, offset = best
-    source_fall = sample - trk_delay
-    phase = (180.0 - 360.0 * design.F_REF * source_fall) % 360.0
-    return phase, offset, source_fall
+    delay = (sample - trk_delay) % period
+    return delay, offset, sample
 
 
 # ----------------------------------------------------------------------------
@@ -209,12 +217,12 @@ def main(argv=None):
     lock, waves = refine(folder, corner, behavioural, codes, lock, slope, target)
     amplitude = float(np.percentile(np.abs(waves["vs_p"] - waves["vs_n"])[waves["time"] > SETTLE], 99.5))
     codes["gm_trim"], codes["cp_trim"] = design.trim_codes(slope, amplitude)
-    phase, offset, first_edge = alignment(waves, corner.vdd)
+    ref_delay, offset, first_edge = alignment(waves, corner.vdd)
 
     # Closed loop from the preset state
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + args.cycles / design.F_REF + 0.5e-9
-    loop, seconds = simulate(folder, "closed", deck(corner, behavioural, codes, phase, lock, stop, release), 40)
+    loop, seconds = simulate(folder, "closed", deck(corner, behavioural, codes, ref_delay, lock, stop, release), 40)
     t = loop["time"]
     half = corner.vdd / 2
     sampling = measure.crossings(t, loop["trk"], half, rising=False)
@@ -229,9 +237,8 @@ def main(argv=None):
                                             (loop["vdd"][tail], -loop["i_vdd_osc"][tail])])
     pump = measure.crossings(t, loop["pump_act"], half)
     pump = pump[pump > release]
-    ref_falls = measure.crossings(t, loop["ref_ck"], half, rising=False)
     div_rises = measure.crossings(t, loop["div_c"], half)
-    final_offset = ref_falls[-1] - div_rises[np.argmin(np.abs(div_rises - ref_falls[-1]))]
+    final_offset = sampling[-1] - div_rises[np.argmin(np.abs(div_rises - sampling[-1]))]
     vctrl_at = np.interp(sampling, t, loop["vctrl"])
 
     with open(folder / "cycles.csv", "w", newline="") as stream:

@@ -16,8 +16,11 @@ XISO   osc_p osc_n vs_p vs_n ibias_iso vdd vss                      iso_buffer
 XSMP   vs_p vs_n trk gm_en gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 ibias_smp vctrl vdd vss  sampler
 
 * Frequency path
+* The PFD takes trk, the edge at which the sampler holds, so that the dead zone
+* stays centred on the sampler's lock point over the corners (trk lags ref_ck by
+* 0.46 to 0.76 ns).
 XDIV   osc_p osc_n p0 p1 p2 p3 div_e div_c div_l vdd vss            prescaler
-XPFD   ref_ck div_e div_c div_l dz_en up dn pump_act near vdd vss   pfd_dz
+XPFD   trk div_e div_c div_l dz_en up dn pump_act near vdd vss      pfd_dz
 XCP    up dn cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 ibias_cp vctrl vdd vss  charge_pump
 
 * Filter and oscillator

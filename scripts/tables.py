@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dentil.spice import Corner, SimulationError, header, run, waveforms  # noqa: E402
+from dentil.spice import Corner, SimulationError, figures, header, run, waveforms  # noqa: E402
 
 CORNERS = {
     "tt":      Corner("tt",      "tt", 1.80,  27),
@@ -26,6 +26,7 @@ DEVICES = {
     "pfet_lvt": ("sky130_fd_pr__pfet_01v8_lvt", "p", [0.35, 0.5, 1.0]),
 }
 DRAIN_VOLTAGES = [0.9, 0.3]
+QUANTITIES = ("id", "gm", "gds", "cgg")
 VGS_STEP = 0.005
 WIDTH = 1.0
 
@@ -98,19 +99,15 @@ def measure_lines(vdd):
                   f"meas tran tpf{index} trig {i} val={half} rise=2 targ {o} val={half} fall=2",
                   f"meas tran tr{index} trig {o} val={low} rise=1 targ {o} val={high} rise=1",
                   f"meas tran tf{index} trig {o} val={high} fall=2 targ {o} val={low} fall=2"]
-        for quantity in ("tpr", "tpf", "tr", "tf"):
-            lines.append(f'echo "{quantity}{index} = $&{quantity}{index}"')
+        for edge in ("tpr", "tpf", "tr", "tf"):
+            lines.append(f'echo "{edge}{index} = $&{edge}{index}"')
     return lines
 
 
 def deck(corner, probes, devices, inverters):
-    vectors = []
-    lets = []
-    for name, probe in probes.items():
-        for quantity in ("id", "gm", "gds", "cgg"):
-            lets.append(f"let {name}_{quantity} = {probe}[{quantity}]")
-            vectors.append(f"{name}_{quantity}")
-    saves = " ".join(f"{probe}[{quantity}]" for probe in probes.values() for quantity in ("id", "gm", "gds", "cgg"))
+    lets = [f"let {name}_{quantity} = {probe}[{quantity}]" for name, probe in probes.items() for quantity in QUANTITIES]
+    vectors = [f"{name}_{quantity}" for name in probes for quantity in QUANTITIES]
+    saves = " ".join(f"{probe}[{quantity}]" for probe in probes.values() for quantity in QUANTITIES)
     return "\n".join([
         f"gm/ID and inverter delay sweeps, {corner}",
         header(corner).rstrip(),
@@ -200,7 +197,7 @@ def main():
     log = run(deck(corner, probes, devices, inverter_lines(corner.vdd)), folder, f"tables_{corner.name}", minutes=5)
 
     # Device tables
-    names = ["v-sweep"] + [f"{name}_{quantity}" for name in probes for quantity in ("id", "gm", "gds", "cgg")]
+    names = ["v-sweep"] + [f"{name}_{quantity}" for name in probes for quantity in QUANTITIES]
     data = waveforms(folder / "devices.dat", names)
     columns = ["l_um", "vgs", "vds", "id_per_um", "gm_over_id", "gm_over_gds", "ft_ghz"]
     formats = ["%.2f", "%.3f", "%.2f", "%.6g", "%.5g", "%.5g", "%.5g"]
@@ -210,19 +207,13 @@ def main():
         write_csv(out / f"{device}_gmid.csv", tables[device], columns, formats)
 
     # Delay table
-    values = {}
-    for line in log.split("\n"):
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip()[:2] in ("tp", "tr", "tf"):
-            try:
-                values[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                raise SimulationError(f"delay measure failed: {line.strip()}") from None
+    edges = ("tpr", "tpf", "tr", "tf")
+    values = figures(log, [f"{edge}{index}" for index in range(len(INVERTER_WIDTHS)) for edge in edges])
     delays = []
     for index, wn in enumerate(INVERTER_WIDTHS):
-        figure = [values.get(f"{quantity}{index}") for quantity in ("tpr", "tpf", "tr", "tf")]
-        if None in figure or min(figure) <= 0:
-            raise SimulationError(f"delay measure missing at Wn = {wn} um")
+        figure = [values[f"{edge}{index}"] for edge in edges]
+        if min(figure) <= 0:
+            raise SimulationError(f"non-positive delay at Wn = {wn} um")
         delays.append((wn, 2 * wn, FANOUT, WIRE_FF, *(value * 1e12 for value in figure)))
     write_csv(out / "inverter_delay.csv", delays,
               ["wn_um", "wp_um", "fanout", "wire_ff", "tpd_rise_ps", "tpd_fall_ps", "rise_ps", "fall_ps"],

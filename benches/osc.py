@@ -1,0 +1,232 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# osc.py   Oscillator bands, gain, pushing and amplitude
+# ----------------------------------------------------------------------------
+
+import csv
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from dentil import measure, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BANDS = range(8)
+TUNE = (0.3, 0.9, 1.5)
+SLOPE = (0.8, 1.0)
+SLOPE_BAND = 3
+NOMINAL = (3, 0.9)
+AMP_CODE = 8
+PUSH = 0.05
+IBIAS = 20e-6
+
+START = 10e-9
+STOP = 19.5e-9
+MAX_STEP = 6.5e-12
+KICK = 2e-3
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def netlist():
+    """signoff's netlist where it gives one, else the project's files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
+    cells = ["coil", "vco"] + [cell for cell in ("iso_buffer", "prescaler", "div23", "retime_ff", "cml_buffer")
+                               if (ROOT / "circuits" / f"{cell}.spice").is_file()]
+    return "\n".join(f'.include "{ROOT / "circuits" / cell}.spice"' for cell in cells)
+
+
+def present(cell):
+    return (ROOT / "circuits" / f"{cell}.spice").is_file()
+
+
+def loads():
+    """The tank's real neighbours where they exist, else NMOS gates of the same capacitance."""
+    lines = []
+    if present("iso_buffer"):
+        lines += ["XISO   osc_p osc_n vs_p vs_n ibias_iso vdd 0  iso_buffer",
+                  f"IISO   vdd ibias_iso {IBIAS:g}",
+                  "CVSP   vs_p 0 50f",
+                  "CVSN   vs_n 0 50f"]
+    else:
+        lines += ["* Isolation buffer stand-in, about 30 fF a side",
+                  "XISOP  0 osc_p 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+                  "XISON  0 osc_n 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58"]
+    if present("prescaler"):
+        lines += ["* Prescaler at N = 25",
+                  "XDIV   osc_p osc_n p0 0 0 p3 div_e div_c div_l vdd 0  prescaler",
+                  "RP0    vdd p0 1k",
+                  "RP3    vdd p3 1k",
+                  "CDE    div_e 0 20f",
+                  "CDC    div_c 0 20f",
+                  "CDL    div_l 0 20f"]
+    else:
+        lines += ["* Prescaler squarer stand-in, about 20 fF a side",
+                  "XDIVP  0 osc_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+                  "XDIVN  0 osc_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
+    if present("cml_buffer"):
+        lines += ["XOUT   osc_p osc_n out_p out_n ibias_cml vdd 0  cml_buffer",
+                  f"ICML   vdd ibias_cml {IBIAS:g}",
+                  "RLOAD  out_p out_n 100",
+                  "CLP    out_p 0 200f",
+                  "CLN    out_n 0 200f"]
+    else:
+        lines += ["* Output buffer stand-in, about 100 fF a side",
+                  "XOUTP  0 osc_p 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+                  "XOUTN  0 osc_n 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58"]
+    return "\n".join(lines)
+
+
+def plan():
+    """Every run as (tag, band, vctrl, supply step): the bands, the slope points and the pushing pair."""
+    runs = [(f"b{band}_{volts:.2f}", band, volts, 0.0) for band in BANDS for volts in TUNE]
+    runs += [(f"b{SLOPE_BAND}_{volts:.2f}", SLOPE_BAND, volts, 0.0) for volts in SLOPE]
+    runs += [(f"push_{sign}", NOMINAL[0], NOMINAL[1], step) for sign, step in (("low", -PUSH), ("high", PUSH))]
+    return runs
+
+
+def deck(corner, runs):
+    amp_bits = [(AMP_CODE >> bit) & 1 for bit in range(4)]
+    controls = [f"VB{bit}  b{bit}_drive 0 {{b{bit}*vdd}}\nRB{bit}  b{bit}_drive band{bit} 1k" for bit in range(3)]
+    controls += [f"VA{bit}  a{bit}_drive 0 {{{level}*vdd}}\nRA{bit}  a{bit}_drive amp{bit} 1k"
+                 for bit, level in enumerate(amp_bits)]
+    steps = []
+    for tag, band, volts, step in runs:
+        settings = {**{f"b{bit}": (band >> bit) & 1 for bit in range(3)}, "vctrl": volts, "dvdd": step}
+        steps += [f"alterparam {name}={value:g}" for name, value in settings.items()]
+        steps += ["reset",
+                  f"tran {MAX_STEP:g} {STOP:g} {START - 1e-9:g} {MAX_STEP:g}",
+                  f"wrdata {tag}.txt v(osc_p) v(osc_n) i(VOSC) v(vdd_osc) v(amp_hi)",
+                  "destroy all"]
+    return f"""Oscillator bands and gain
+{spice.header(corner)}
+{netlist()}
+.param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0
+
+* Supplies
+VDD    vdd      0  {{vdd}}
+VOSC   vdd_osc  0  {{vdd+dvdd}}
+
+* Codes through the register output resistance
+{chr(10).join(controls)}
+
+* Control voltage through the filter resistance onto the second capacitor
+VCTRL  vctrl_drive 0 {{vctrl}}
+RCTRL  vctrl_drive vctrl 1k
+XC2    vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
+
+XVCO   osc_p osc_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc 0  vco
+
+* Comparator output into one logic input
+XHIP   0 amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XHIN   0 amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+{loads()}
+
+* Start-up kick, 0.4 pC across the tank
+IKICK  osc_n osc_p PWL(0 0 50p {KICK:g} 250p {KICK:g} 300p 0)
+
+.control
+set wr_singlescale
+set wr_vecnames
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def read(folder, tag):
+    names = ["time", "v(osc_p)", "v(osc_n)", "i(vosc)", "v(vdd_osc)", "v(amp_hi)"]
+    waves = spice.waveforms(folder / f"{tag}.txt", names)
+    t = waves["time"]
+    differential = waves["v(osc_p)"] - waves["v(osc_n)"]
+    edges = measure.crossings(t, differential)
+    edges = edges[edges >= START]
+    if edges.size < 21:
+        raise measure.MeasurementError(f"{tag}: {edges.size} rising crossings after {START * 1e9:g} ns, "
+                                       "so the oscillator has not started")
+    frequency = measure.frequency(t, differential, start=START)
+    peaks = [np.max(np.abs(differential[(t >= first) & (t < last)])) for first, last in zip(edges[:-1], edges[1:])]
+    window = (t >= edges[0]) & (t <= edges[-1])
+    current = -np.trapezoid(waves["i(vosc)"][window], t[window]) / (t[window][-1] - t[window][0])
+    supply = float(np.mean(waves["v(vdd_osc)"][window]))
+    steps = int(np.count_nonzero(window)) / (edges.size - 1)
+    high = float(np.mean(waves["v(amp_hi)"][window])) > supply / 2
+    return dict(f=frequency, amplitude=float(np.mean(peaks)), current=current, supply=supply, steps=steps,
+                high=high)
+
+
+def trip(results):
+    """Amplitude midway between the largest one with amp_hi low and the smallest with it high."""
+    low = [r["amplitude"] for r in results if not r["high"]]
+    high = [r["amplitude"] for r in results if r["high"]]
+    if not low or not high:
+        return None
+    return (max(low) + min(high)) / 2
+
+
+def main():
+    corner = spice.Corner.from_environment()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/osc" / corner.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+
+    runs = plan()
+    spice.run(deck(corner, runs), folder, "osc", minutes=15)
+    results = {(band, volts, step): read(folder, tag) for tag, band, volts, step in runs}
+
+    def f(band, volts, step=0.0):
+        return results[(band, volts, step)]["f"]
+
+    with open(folder / "bands.csv", "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(["band", "vctrl_v", "f_ghz"])
+        for band, volts, step in sorted(results):
+            if step == 0.0:
+                table.writerow([band, f"{volts:g}", f"{f(band, volts) / 1e9:.6f}"])
+
+    span = TUNE[-1] - TUNE[0]
+    nominal = results[(NOMINAL[0], NOMINAL[1], 0.0)]
+    figures = {
+        "fmin_ghz": f(BANDS[0], TUNE[0]) / 1e9,
+        "fmax_ghz": f(BANDS[-1], TUNE[-1]) / 1e9,
+        "overlap_min_pct": measure.band_overlap([(f(band, TUNE[0]), f(band, TUNE[-1])) for band in BANDS]),
+    }
+    for band in BANDS:
+        figures[f"kvco_b{band}_mhz_v"] = (f(band, TUNE[-1]) - f(band, TUNE[0])) / span / 1e6
+    figures["kvco_mid_b3_mhz_v"] = (f(SLOPE_BAND, SLOPE[1]) - f(SLOPE_BAND, SLOPE[0])) / (SLOPE[1] - SLOPE[0]) / 1e6
+    figures["pushing_mhz_v"] = (f(*NOMINAL, PUSH) - f(*NOMINAL, -PUSH)) / (2 * PUSH) / 1e6
+    figures["amplitude_v"] = nominal["amplitude"]
+    figures["current_ma"] = nominal["current"] * 1e3
+    figures["power_mw"] = nominal["current"] * nominal["supply"] * 1e3
+    tune = [results[(band, volts, 0.0)] for band in BANDS for volts in TUNE]
+    figures["amplitude_min_v"] = min(r["amplitude"] for r in tune)
+    figures["amplitude_max_v"] = max(r["amplitude"] for r in tune)
+    threshold = trip(tune)
+    if threshold is not None:
+        figures["amp_hi_trip_v"] = threshold
+    figures["steps_per_cycle_min"] = min(r["steps"] for r in results.values())
+    figures["bench_s"] = time.time() - started
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, measure.MeasurementError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

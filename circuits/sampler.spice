@@ -1,0 +1,157 @@
+* ----------------------------------------------------------------------------
+* sampler.spice   Sub-sampling switches, hold caps and gated Gm
+* ----------------------------------------------------------------------------
+
+.subckt sampler vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
+
+* ----------------------------------------------------------------------------
+* Sample and hold
+* ----------------------------------------------------------------------------
+
+* Clock complements
+XMI1  trk_inv    trk        vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMI2  trk_inv    trk        vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMI3  gm_en_inv  gm_en      vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMI4  gm_en_inv  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Transmission gates, closed while trk is high
+XMW1  vs_p       trk        vh_p       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ with XMW2 about 0.5 kohm
+XMW2  vs_p       trk_inv    vh_p       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMW3  vs_n       trk        vh_n       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMW4  vs_n       trk_inv    vh_n       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* Hold capacitors
+XC1   vh_p       vss        sky130_fd_pr__cap_mim_m3_1  w=5.4  l=5.4  $ 58 fF, kT/C 0.27 mV rms
+XC2   vh_n       vss        sky130_fd_pr__cap_mim_m3_1  w=5.4  l=5.4
+
+* ----------------------------------------------------------------------------
+* Transconductor
+* ----------------------------------------------------------------------------
+
+* Bias mirror
+XMB1  ibias      ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=5     l=1     nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 20 uA from the constant-gm bias
+XMT1  source_p   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 16 uA a side
+XMT2  source_n   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* Degenerated input pair
+XMG1  drain_p    vh_p       source_p   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 2/gm about 6 kohm, small beside the chain
+XMG2  drain_n    vh_n       source_n   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+
+* Degeneration chain, coarse trim
+* The chain is res_high_po like the loop filter resistor, so Gm R holds over the
+* corners. Segment j is shorted once the coarse code (trim4 to trim2) exceeds j,
+* which gives coarse steps of 1.2x.
+XRB1  source_p   chain0     vss             sky130_fd_pr__res_high_po    w=0.35  l=19.32
+XR0   chain0     chain1     vss             sky130_fd_pr__res_high_po    w=0.35  l=42.06
+XR1   chain1     chain2     vss             sky130_fd_pr__res_high_po    w=0.35  l=32.53
+XR2   chain2     chain3     vss             sky130_fd_pr__res_high_po    w=0.35  l=25.47
+XR3   chain3     chain4     vss             sky130_fd_pr__res_high_po    w=0.35  l=20.12
+XR4   chain4     chain5     vss             sky130_fd_pr__res_high_po    w=0.35  l=16.05
+XR5   chain5     chain6     vss             sky130_fd_pr__res_high_po    w=0.35  l=12.87
+XR6   chain6     chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=10.38
+XRB2  chain7     source_n   vss             sky130_fd_pr__res_high_po    w=0.35  l=19.32
+XMC0  chain0     therm0     chain1     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC1  chain1     therm1     chain2     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC2  chain2     therm2     chain3     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC3  chain3     trim4      chain4     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC4  chain4     therm4     chain5     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC5  chain5     therm5     chain6     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC6  chain6     therm6     chain7     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Thermometer decode
+XU0   trim4 trim3 trim2  vss vss vdd vdd  therm0  sky130_fd_sc_hd__or3_1
+XU1   trim4 trim3        vss vss vdd vdd  therm1  sky130_fd_sc_hd__or2_1
+XU2   trim3 trim2 trim4  vss vss vdd vdd  therm2  sky130_fd_sc_hd__a21o_1
+XU4   trim3 trim2 trim4  vss vss vdd vdd  therm4  sky130_fd_sc_hd__o21a_1
+XU5   trim4 trim3        vss vss vdd vdd  therm5  sky130_fd_sc_hd__and2_1
+XU6   trim4 trim3 trim2  vss vss vdd vdd  therm6  sky130_fd_sc_hd__and3_1
+
+* Diode loads, fine trim
+* A finger switched in lowers the output mirror ratio, so trim1 and trim0 high
+* raise Gm. The two LSB steps are 4.8% and 9.6% of the load.
+XML1  drain_p    drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=21    l=2     nf=7  ad=3.48   as=3.48   pd=26.32  ps=26.32  $ weak inversion, L 2 for matching
+XML2  drain_n    drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=21    l=2     nf=7  ad=3.48   as=3.48   pd=26.32  ps=26.32
+XMF1  drain_p    drain_p    fine_p0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMF2  drain_p    drain_p    fine_p1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.15  l=2     nf=1  ad=0.6235 as=0.6235 pd=4.88   ps=4.88
+XMF3  drain_n    drain_n    fine_n0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMF4  drain_n    drain_n    fine_n1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.15  l=2     nf=1  ad=0.6235 as=0.6235 pd=4.88   ps=4.88
+XMS1  fine_p0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMS2  fine_p1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMS3  fine_n0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Output mirrors, ratio 5/24 to 5/21
+XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=2     nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=2     nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
+XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Steering to vctrl or dump
+XMD1  vctrl      gm_en      push       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
+XMD2  vctrl      gm_en_inv  push       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMD3  dump       gm_en_inv  push       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD4  dump       gm_en      push       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMD5  vctrl      gm_en      pull       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD6  vctrl      gm_en_inv  pull       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMD7  dump       gm_en_inv  pull       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD8  dump       gm_en      pull       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+
+* ----------------------------------------------------------------------------
+* Dump follower
+* ----------------------------------------------------------------------------
+
+* The dump node follows vctrl so that push and pull see no step when gm_en rises.
+* Two five-transistor OTAs with tied outputs cover vctrl from 0.3 to 1.5 V.
+XMT3  ota_n_tail ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 16 uA, sinks the 8 uA worst dump current
+XMA1  ota_n_load vctrl      ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMA2  dump       dump       ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMA3  ota_n_load ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMA4  dump       ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMT4  bias_p     ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMT5  bias_p     bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMT6  ota_p_tail bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMA5  ota_p_load vctrl      ota_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMA6  dump       dump       ota_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMA7  ota_p_load ota_p_load vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMA8  dump       ota_p_load vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* Estimated wire loads
+CW1   trk_inv    vss  10f
+CW2   gm_en_inv  vss  10f
+CW3   vh_p       vss  10f
+CW4   vh_n       vss  10f
+CW5   source_p   vss  8f
+CW6   source_n   vss  8f
+CW7   drain_p    vss  5f
+CW8   drain_n    vss  5f
+CW9   chain0     vss  5f
+CW10  chain1     vss  5f
+CW11  chain2     vss  5f
+CW12  chain3     vss  5f
+CW13  chain4     vss  5f
+CW14  chain5     vss  5f
+CW15  chain6     vss  5f
+CW16  chain7     vss  5f
+CW17  therm0     vss  5f
+CW18  therm1     vss  5f
+CW19  therm2     vss  5f
+CW20  therm4     vss  5f
+CW21  therm5     vss  5f
+CW22  therm6     vss  5f
+CW23  fine_p0    vss  5f
+CW24  fine_p1    vss  5f
+CW25  fine_n0    vss  5f
+CW26  fine_n1    vss  5f
+CW27  mirror     vss  5f
+CW28  push       vss  5f
+CW29  pull       vss  5f
+CW30  dump       vss  8f
+CW31  ota_n_tail vss  5f
+CW32  ota_n_load vss  5f
+CW33  bias_p     vss  5f
+CW34  ota_p_tail vss  5f
+CW35  ota_p_load vss  5f
+CW36  ibias      vss  5f
+CW37  vctrl      vss  10f
+
+.ends sampler
