@@ -7,24 +7,34 @@ Charge pump current, mismatch, leakage and trim range
 * ----------------------------------------------------------------------------
 VDD     vdd      0        {vdd}
 VPUMP   vdd      vdd_cp   0
-IBIAS   vdd      ibias    20u
+IBIAS   vdd      ibias    20u                    $ stands in for the bias block mirror output
 
 * ----------------------------------------------------------------------------
 * Pump commands
 * ----------------------------------------------------------------------------
 * Kit inverters stand in for the PFD output stage, so each source is inverted.
+* The DC sources set static states for the operating points. The pulse
+* sources add five 2 ns up pulses, five dn pulses and five overlapping pairs.
 VUPS    up_src   0        1.8
-VUPP    up_step  up_src   pwl(0 0 10n 0 10.05n -1.8 12n -1.8 12.05n 0 20n 0 20.05n -1.8 22n -1.8 22.05n 0 30n 0 30.05n -1.8 32n -1.8 32.05n 0 40n 0 40.05n -1.8 42n -1.8 42.05n 0 50n 0 50.05n -1.8 52n -1.8 52.05n 0 110n 0 110.05n -1.8 112n -1.8 112.05n 0 120n 0 120.05n -1.8 122n -1.8 122.05n 0 130n 0 130.05n -1.8 132n -1.8 132.05n 0 140n 0 140.05n -1.8 142n -1.8 142.05n 0 150n 0 150.05n -1.8 152n -1.8 152.05n 0)
+VUPP    up_step  up_src   pwl(0 0 10n 0 10.05n -1.8 12n -1.8 12.05n 0 20n 0 20.05n -1.8 22n -1.8
++ 22.05n 0 30n 0 30.05n -1.8 32n -1.8 32.05n 0 40n 0 40.05n -1.8 42n -1.8 42.05n 0 50n 0 50.05n -1.8
++ 52n -1.8 52.05n 0 110n 0 110.05n -1.8 112n -1.8 112.05n 0 120n 0 120.05n -1.8 122n -1.8 122.05n 0
++ 130n 0 130.05n -1.8 132n -1.8 132.05n 0 140n 0 140.05n -1.8 142n -1.8 142.05n 0 150n 0 150.05n
++ -1.8 152n -1.8 152.05n 0)
 RUPS    up_step  up_in    50
 XUPI    up_in    0 0 vdd vdd up  sky130_fd_sc_hd__inv_2
 VDNS    dn_src   0        1.8
-VDNP    dn_step  dn_src   pwl(0 0 60n 0 60.05n -1.8 62n -1.8 62.05n 0 70n 0 70.05n -1.8 72n -1.8 72.05n 0 80n 0 80.05n -1.8 82n -1.8 82.05n 0 90n 0 90.05n -1.8 92n -1.8 92.05n 0 100n 0 100.05n -1.8 102n -1.8 102.05n 0 110n 0 110.05n -1.8 112n -1.8 112.05n 0 120n 0 120.05n -1.8 122n -1.8 122.05n 0 130n 0 130.05n -1.8 132n -1.8 132.05n 0 140n 0 140.05n -1.8 142n -1.8 142.05n 0 150n 0 150.05n -1.8 152n -1.8 152.05n 0)
+VDNP    dn_step  dn_src   pwl(0 0 60n 0 60.05n -1.8 62n -1.8 62.05n 0 70n 0 70.05n -1.8 72n -1.8
++ 72.05n 0 80n 0 80.05n -1.8 82n -1.8 82.05n 0 90n 0 90.05n -1.8 92n -1.8 92.05n 0 100n 0 100.05n
++ -1.8 102n -1.8 102.05n 0 110n 0 110.05n -1.8 112n -1.8 112.05n 0 120n 0 120.05n -1.8 122n -1.8
++ 122.05n 0 130n 0 130.05n -1.8 132n -1.8 132.05n 0 140n 0 140.05n -1.8 142n -1.8 142.05n 0 150n 0
++ 150.05n -1.8 152n -1.8 152.05n 0)
 RDNS    dn_step  dn_in    50
 XDNI    dn_in    0 0 vdd vdd dn  sky130_fd_sc_hd__inv_2
 
-* Nominal trim code 19
-VT0     trim0_src 0       1.8
-VT1     trim1_src 0       1.8
+* Nominal trim code 16
+VT0     trim0_src 0       0
+VT1     trim1_src 0       0
 VT2     trim2_src 0       0
 VT3     trim3_src 0       0
 VT4     trim4_src 0       1.8
@@ -114,8 +124,8 @@ end
 set icp_code31 = "$icp_last"
 
 * Pulse charge at the nominal code, 2 ns pulses
-alter VT0 dc = 1.8
-alter VT1 dc = 1.8
+alter VT0 dc = 0
+alter VT1 dc = 0
 alter VT2 dc = 0
 alter VT3 dc = 0
 alter VT4 dc = 1.8
@@ -138,7 +148,7 @@ echo "leak_na = $leak_max"
 echo "icp_code0_ua = $icp_code0"
 echo "icp_code31_ua = $icp_code31"
 echo "step_max_pct = $step_max"
-echo "code_nominal = 19"
+echo "code_nominal = 16"
 echo "power_mw = $power_mw"
 echo "q_up_fc = $&q_up_fc"
 echo "q_dn_fc = $&q_dn_fc"

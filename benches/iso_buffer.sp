@@ -10,7 +10,7 @@ Isolation buffer gain, phase, input capacitance and reverse isolation
 
 VDD    vdd      0   {vdd}
 VLOAD  vdd_load 0   {vdd}
-IBIAS  vdd      ibias      20u
+IBIAS  vdd_load ibias      20u
 IBLOAD vdd_load ibias_load 20u
 
 * Tank stand-in, 50 ohm a side

@@ -13,13 +13,14 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import osc as oscillator
 from dentil import design, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOLERANCE = 5e-12
 PHASE_ERROR = 50e-12
-SETTLE = 25e-9
-WINDOW = 20e-9
+SETTLE = 100e-9
+WINDOW = 15e-9
 SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near", "vctrl"]
 
 
@@ -33,6 +34,8 @@ def netlist(behavioural):
     if os.environ.get("SIGNOFF_NETLIST") and not behavioural:
         lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
     else:
+        cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+        lines.append(f'.include "{cells}"')
         for cell in design.CELLS:
             folder = "model/behavioural" if cell in behavioural else "circuits"
             path = ROOT / folder / f"{cell}.spice"
@@ -64,6 +67,10 @@ def deck(corner, behavioural, codes, ref_delay, vctrl, stop, release=None):
 {spice.header(corner)}
 .options method=trap
 {netlist(behavioural)}
+
+* The first Newton pass can overflow a cosh in the varactor model, so the operating point goes
+* straight to gmin stepping.
+.options noopiter
 
 * Supplies and reference
 VDD     vdd     0  {{vdd}}
@@ -122,43 +129,68 @@ def open_loop(folder, corner, behavioural, codes, vctrl, tag):
     return measure.frequency(waves["time"], differential, start=SETTLE), waves
 
 
+def lock_voltage(points, target):
+    """Lock voltage and slope from a quadratic through (vctrl, f) points, or None if outside the range."""
+    curve = np.polyfit([volts for volts, _ in points], [found for _, found in points], 2)
+    roots = [root.real for root in np.roots(curve - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if design.V_TUNE[0] <= root <= design.V_TUNE[-1]]
+    if not inside:
+        return None
+    lock = min(inside, key=lambda root: abs(root - design.V_MID))
+    return lock, 2 * curve[0] * lock + curve[1]
+
+
+def band_points(folder, corner, behavioural):
+    """Frequency of every band at the tuning points: the oscillator bench's deck for a transistor oscillator,
+    the whole loop opened for a stand-in."""
+    if "vco" not in behavioural:
+        runs = [(f"b{band}_{volts:.2f}", band, volts, 0.0) for band in range(8) for volts in design.V_TUNE]
+        spice.run(oscillator.deck(corner, runs), folder / "bands", "bands", minutes=15)
+        return {band: [(volts, oscillator.read(folder / "bands", f"b{band}_{volts:.2f}")["f"]) for volts in design.V_TUNE]
+                for band in range(8)}
+    # The stand-in oscillator is an ideal source, so its curves are taken with every block a stand-in
+    found = {}
+    for band in range(8):
+        codes = dict(design.PRESET, band=band)
+        found[band] = [(volts, open_loop(folder, corner, set(design.CELLS), codes, volts, f"b{band}_{volts:.2f}")[0])
+                       for volts in design.V_TUNE]
+    return found
+
+
 def search(folder, corner, behavioural, target):
-    """Binary bank search at 0.9 V, then the band whose lock voltage lies nearest mid-range."""
-    codes = dict(design.PRESET)
-    low, high = 0, 7
-    while low < high:
-        middle = (low + high + 1) // 2
-        codes["band"] = middle
-        found, _ = open_loop(folder, corner, behavioural, codes, design.V_MID, f"b{middle}_mid")
-        low, high = (middle, high) if found <= target else (low, middle - 1)
-    choices = []
-    for band in sorted({low, min(low + 1, 7)}):
-        codes["band"] = band
-        points = []
-        for volts in design.V_TUNE:
-            found, waves = open_loop(folder, corner, behavioural, codes, volts, f"b{band}_{volts:.2f}")
-            points.append((volts, found))
-        curve = np.polyfit([v for v, _ in points], [f for _, f in points], 2)
-        roots = [r.real for r in np.roots(curve - np.array([0, 0, target])) if abs(r.imag) < 1e-9]
-        inside = [r for r in roots if design.V_TUNE[0] <= r <= design.V_TUNE[-1]]
-        if inside:
-            lock = min(inside, key=lambda r: abs(r - design.V_MID))
-            slope = 2 * curve[0] * lock + curve[1]
-            choices.append((abs(lock - design.V_MID), band, lock, slope, points))
+    """The band whose lock voltage lies nearest mid-range, as the calibration will choose it."""
+    points = band_points(folder, corner, behavioural)
+    choices = [(abs(result[0] - design.V_MID), band, *result) for band in points
+               if (result := lock_voltage(points[band], target))]
     if not choices:
         raise measure.MeasurementError(f"no band brackets {target / 1e9:.4f} GHz between 0.3 and 1.5 V")
-    _, band, lock, slope, points = min(choices)
+    _, band, lock, slope = min(choices)
     return band, lock, slope, points
 
 
+def settle(folder, corner, behavioural, band, lock, slope, target):
+    """Secant steps with the oscillator bench's deck, measured after the varactor bias has settled."""
+    if "vco" in behavioural:
+        return lock
+    for step in range(3):
+        tag = f"settle{step}"
+        spice.run(oscillator.deck(corner, [(tag, band, lock, 0.0)], start=SETTLE, stop=SETTLE + 10.5e-9),
+                  folder / tag, tag, minutes=20)
+        found = oscillator.read(folder / tag, tag, start=SETTLE)["f"]
+        if abs(found - target) < 0.3e6:
+            break
+        lock -= (found - target) / slope
+    return lock
+
+
 def refine(folder, corner, behavioural, codes, lock, slope, target):
-    """Two secant steps on the forced vctrl until the oscillator sits within 0.5 MHz of the target."""
+    """Secant steps on the forced vctrl until the whole loop's oscillator sits within 0.5 MHz of the target."""
     for step in range(3):
         found, waves = open_loop(folder, corner, behavioural, codes, lock, f"refine{step}")
         if abs(found - target) < 0.5e6:
             return lock, waves
         lock -= (found - target) / slope
-    return lock, waves
+    raise measure.MeasurementError(f"vctrl did not bring the loop within 0.5 MHz of {target / 1e9:.4f} GHz in three runs")
 
 
 def alignment(waves, vdd):
@@ -214,6 +246,7 @@ def main(argv=None):
 
     band, lock, slope, points = search(folder, corner, behavioural, target)
     codes = dict(design.PRESET, band=band)
+    lock = settle(folder, corner, behavioural, band, lock, slope, target)
     lock, waves = refine(folder, corner, behavioural, codes, lock, slope, target)
     amplitude = float(np.percentile(np.abs(waves["vs_p"] - waves["vs_n"])[waves["time"] > SETTLE], 99.5))
     codes["gm_trim"], codes["cp_trim"] = design.trim_codes(slope, amplitude)
@@ -222,7 +255,7 @@ def main(argv=None):
     # Closed loop from the preset state
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + args.cycles / design.F_REF + 0.5e-9
-    loop, seconds = simulate(folder, "closed", deck(corner, behavioural, codes, ref_delay, lock, stop, release), 40)
+    loop, seconds = simulate(folder, "closed", deck(corner, behavioural, codes, ref_delay, lock, stop, release), 90)
     t = loop["time"]
     half = corner.vdd / 2
     sampling = measure.crossings(t, loop["trk"], half, rising=False)
@@ -249,7 +282,7 @@ def main(argv=None):
     with open(folder / "bands.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["band", "vctrl_v", "f_ghz"])
-        table.writerows([band, volts, f"{found / 1e9:.6f}"] for volts, found in points)
+        table.writerows([code, volts, f"{found / 1e9:.6f}"] for code in points for volts, found in points[code])
 
     figures = {
         "held_cycles": held,

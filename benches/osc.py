@@ -25,33 +25,34 @@ PUSH = 0.05
 IBIAS = 20e-6
 
 START = 10e-9
-STOP = 19.5e-9
+STOP = 20.5e-9
 MAX_STEP = 6.5e-12
-KICK = 2e-3
+KICK = 8e-3
 
 
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
 
+def present(cell):
+    return (ROOT / "circuits" / f"{cell}.spice").is_file()
+
+
 def netlist():
     """signoff's netlist where it gives one, else the project's files."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
     cells = ["coil", "vco"] + [cell for cell in ("iso_buffer", "prescaler", "div23", "retime_ff", "cml_buffer")
-                               if (ROOT / "circuits" / f"{cell}.spice").is_file()]
+                               if present(cell)]
     return "\n".join(f'.include "{ROOT / "circuits" / cell}.spice"' for cell in cells)
-
-
-def present(cell):
-    return (ROOT / "circuits" / f"{cell}.spice").is_file()
 
 
 def loads():
     """The tank's real neighbours where they exist, else NMOS gates of the same capacitance."""
     lines = []
     if present("iso_buffer"):
-        lines += ["XISO   osc_p osc_n vs_p vs_n ibias_iso vdd 0  iso_buffer",
+        lines += ["* Isolation buffer into the sampler hold capacitors, biased as by the bias block",
+                  "XISO   osc_p osc_n vs_p vs_n ibias_iso vdd 0  iso_buffer",
                   f"IISO   vdd ibias_iso {IBIAS:g}",
                   "CVSP   vs_p 0 50f",
                   "CVSN   vs_n 0 50f"]
@@ -72,7 +73,8 @@ def loads():
                   "XDIVP  0 osc_p 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
                   "XDIVN  0 osc_n 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"]
     if present("cml_buffer"):
-        lines += ["XOUT   osc_p osc_n out_p out_n ibias_cml vdd 0  cml_buffer",
+        lines += ["* Output buffer into the 100 ohm line",
+                  "XOUT   osc_p osc_n out_p out_n ibias_cml vdd 0  cml_buffer",
                   f"ICML   vdd ibias_cml {IBIAS:g}",
                   "RLOAD  out_p out_n 100",
                   "CLP    out_p 0 200f",
@@ -92,7 +94,7 @@ def plan():
     return runs
 
 
-def deck(corner, runs):
+def deck(corner, runs, start=START, stop=STOP):
     amp_bits = [(AMP_CODE >> bit) & 1 for bit in range(4)]
     controls = [f"VB{bit}  b{bit}_drive 0 {{b{bit}*vdd}}\nRB{bit}  b{bit}_drive band{bit} 1k" for bit in range(3)]
     controls += [f"VA{bit}  a{bit}_drive 0 {{{level}*vdd}}\nRA{bit}  a{bit}_drive amp{bit} 1k"
@@ -102,13 +104,17 @@ def deck(corner, runs):
         settings = {**{f"b{bit}": (band >> bit) & 1 for bit in range(3)}, "vctrl": volts, "dvdd": step}
         steps += [f"alterparam {name}={value:g}" for name, value in settings.items()]
         steps += ["reset",
-                  f"tran {MAX_STEP:g} {STOP:g} {START - 1e-9:g} {MAX_STEP:g}",
+                  f"tran {MAX_STEP:g} {stop:g} {start - 1e-9:g} {MAX_STEP:g}",
                   f"wrdata {tag}.txt v(osc_p) v(osc_n) i(VOSC) v(vdd_osc) v(amp_hi)",
                   "destroy all"]
     return f"""Oscillator bands and gain
 {spice.header(corner)}
 {netlist()}
 .param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0
+
+* The first Newton pass can overflow a cosh in the varactor model at ff_cold and prints an error before
+* gmin stepping recovers, so the operating point goes straight to gmin stepping.
+.options noopiter
 
 * Supplies
 VDD    vdd      0  {{vdd}}
@@ -130,7 +136,7 @@ XHIN   0 amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 
 {loads()}
 
-* Start-up kick, 0.4 pC across the tank
+* Start-up kick, 1.6 pC across the tank
 IKICK  osc_n osc_p PWL(0 0 50p {KICK:g} 250p {KICK:g} 300p 0)
 
 .control
@@ -146,17 +152,17 @@ set wr_vecnames
 # Measurements
 # ----------------------------------------------------------------------------
 
-def read(folder, tag):
+def read(folder, tag, start=START):
     names = ["time", "v(osc_p)", "v(osc_n)", "i(vosc)", "v(vdd_osc)", "v(amp_hi)"]
     waves = spice.waveforms(folder / f"{tag}.txt", names)
     t = waves["time"]
     differential = waves["v(osc_p)"] - waves["v(osc_n)"]
     edges = measure.crossings(t, differential)
-    edges = edges[edges >= START]
+    edges = edges[edges >= start]
     if edges.size < 21:
-        raise measure.MeasurementError(f"{tag}: {edges.size} rising crossings after {START * 1e9:g} ns, "
-                                       "so the oscillator has not started")
-    frequency = measure.frequency(t, differential, start=START)
+        raise measure.MeasurementError(f"{tag}: only {edges.size} rising crossings after {start * 1e9:g} ns, "
+                                       "fewer than 21, so the oscillator is slow or has not started")
+    frequency = measure.frequency(t, differential, start=start)
     peaks = [np.max(np.abs(differential[(t >= first) & (t < last)])) for first, last in zip(edges[:-1], edges[1:])]
     window = (t >= edges[0]) & (t <= edges[-1])
     current = -np.trapezoid(waves["i(vosc)"][window], t[window]) / (t[window][-1] - t[window][0])
@@ -206,7 +212,7 @@ def main():
     for band in BANDS:
         figures[f"kvco_b{band}_mhz_v"] = (f(band, TUNE[-1]) - f(band, TUNE[0])) / span / 1e6
     figures["kvco_mid_b3_mhz_v"] = (f(SLOPE_BAND, SLOPE[1]) - f(SLOPE_BAND, SLOPE[0])) / (SLOPE[1] - SLOPE[0]) / 1e6
-    figures["pushing_mhz_v"] = (f(*NOMINAL, PUSH) - f(*NOMINAL, -PUSH)) / (2 * PUSH) / 1e6
+    figures["pushing_mhz_v"] = abs(f(*NOMINAL, PUSH) - f(*NOMINAL, -PUSH)) / (2 * PUSH) / 1e6
     figures["amplitude_v"] = nominal["amplitude"]
     figures["current_ma"] = nominal["current"] * 1e3
     figures["power_mw"] = nominal["current"] * nominal["supply"] * 1e3

@@ -7,11 +7,12 @@ Sub-sampling sampler detector curve, Gm range and kick
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------
-* tau is the delay of the oscillator's rising zero crossing after tnom, close to
-* the trk falling edge. The sine starts at a rising zero crossing after a delay
-* below one period, so no step reaches the buffer's coupling capacitors.
-.param code=14 vc=0.9 tau=0 tnom=5.35n period=400p
-.param start={tnom + tau - period*floor((tnom + tau)/period)}
+* tau is the delay of the oscillator's rising zero crossing after edge, which the
+* first run sets to the trk falling edge. The sine starts at a rising zero
+* crossing after a delay below one period, so no step reaches the buffer's
+* coupling capacitors.
+.param code=14 vc=0.9 tau=0 edge=5.6n period=400p
+.param start={edge + tau - period*floor((edge + tau)/period)}
 .param b0={code - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
 .param b2={floor(code/4) - 2*floor(code/8)}
@@ -39,7 +40,8 @@ XISO   osc_p osc_n vs_p vs_n ibias_iso vdd_aux 0  iso_buffer
 * ----------------------------------------------------------------------------
 * Reference edge and pulse generator
 * ----------------------------------------------------------------------------
-* ref_ck falls near 5 ns and rises near 10 ns, so trk holds once in the run
+* ref_ck falls near 5 ns and rises near 10 ns, so trk holds once in the run.
+* The driver is sized like the reference buffer output stage.
 VREF   ref_source 0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 RREF   ref_source ref_drive  50
 XMRN   ref_ck ref_drive 0       0       sky130_fd_pr__nfet_01v8  w=3    l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
@@ -59,22 +61,37 @@ XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  samp
 
 * Replica of one hold capacitor for its value at the corner
 VCHK   check 0  dc 0 ac 1
-XCHK   check 0  sky130_fd_pr__cap_mim_m3_1  w=5.4  l=5.4
+XCHK   check 0  sky130_fd_pr__cap_mim_m3_1  w=5.3  l=5.3
 
 .control
 set num_threads=1
-save i(VCTRL) i(VDD) v(vdd) v(trk) v(gm_en) v(xdut.vh_p) v(xdut.vh_n)
+save i(VCTRL) i(VDD) v(vdd) v(ref_ck) v(trk) v(gm_en) v(xdut.vh_p) v(xdut.vh_n)
+
+* ----------------------------------------------------------------------------
+* Pulse generator delay; the sweep is centred on the trk falling edge
+* ----------------------------------------------------------------------------
+tran 2p 7n
+meas tran t_ref when v(ref_ck)=0.9 fall=1
+meas tran t_trk when v(trk)=0.9 fall=1
+let trk_delay_ps = (t_trk - t_ref) * 1e12
+set trk_delay = $&trk_delay_ps
+set edge_time = $&t_trk
+destroy all
+alterparam edge = $edge_time
 
 * ----------------------------------------------------------------------------
 * Detector curve, 12 delays over one period at the nominal code
 * ----------------------------------------------------------------------------
-set taus = ( )
-set iavg = ( )
-set vheld = ( )
-set igm = ( )
+let taus_ps = vector(12)
+let iavg_a = vector(12)
+let vheld_v = vector(12)
+let igm_a = vector(12)
+let power_mw = 0
+let trk_ns = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   let tv = ($k - 6) * 400e-12 / 12
-  alterparam tau = $&tv
+  set tv = $&tv
+  alterparam tau = $tv
   reset
   tran 2p 11n
   meas tran t_trk when v(trk)=0.9 fall=1
@@ -85,21 +102,15 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   meas tran v_hold avg vh from=t_rise to=t_fall
   meas tran i_window avg i(VCTRL) from=t_rise to=t_fall
   meas tran i_supply avg i(VDD) from=1n to=11n
-  let tau_ps = (5.35e-9 + tv - t_trk) * 1e12
-  set taus = ( $taus $&tau_ps )
-  set iavg = ( $iavg $&i_cycle )
-  set vheld = ( $vheld $&v_hold )
-  set igm = ( $igm $&i_window )
-  let supply_mw = -i_supply * 1e3 * {vdd}
-  set power = $&supply_mw
-  let trk_ns = t_trk * 1e9
-  set trk_ns = $&trk_ns
+  meas tran v_supply avg v(vdd) from=1n to=11n
+  let const.taus_ps[$k] = ($edge_time + $tv - t_trk) * 1e12
+  let const.iavg_a[$k] = i_cycle
+  let const.vheld_v[$k] = v_hold
+  let const.igm_a[$k] = i_window
+  let const.power_mw = -i_supply * v_supply * 1e3
+  let const.trk_ns = t_trk * 1e9
   destroy all
 end
-compose taus_ps values $taus
-compose iavg_a values $iavg
-compose vheld_v values $vheld
-compose igm_a values $igm
 print taus_ps iavg_a vheld_v igm_a
 
 * Lock point: the zero crossing of the average current with a positive slope
@@ -117,8 +128,13 @@ while k < 11
   end
   let k = k + 1
 end
+if iavg_a[11] < 0
+  if iavg_a[0] >= 0
+    let lock_tau = taus_ps[11] + (taus_ps[0] + 400 - taus_ps[11]) * (-iavg_a[11]) / (iavg_a[0] - iavg_a[11])
+    let kss = (iavg_a[0] - iavg_a[11]) / ((taus_ps[0] + 400 - taus_ps[11]) * 1e-12 * 2 * pi * 2.5e9)
+  end
+end
 let zero_offset_ps = lock_tau
-set lock_ps = $&lock_tau
 let kss_ua_rad = kss * 1e6
 let imax_ua = vecmax(abs(iavg_a)) * 1e6
 
@@ -142,18 +158,22 @@ while k < 12
   let k = k + 1
 end
 let gm_ua_v = -(n * sxy - sx * sy) / (n * sxx - sx * sx) * 1e6
+
 echo "zero_offset_ps = $&zero_offset_ps"
 echo "kss_ua_rad = $&kss_ua_rad"
 echo "imax_ua = $&imax_ua"
 echo "gm_ua_v = $&gm_ua_v"
-echo "power_mw = $power"
-echo "trk_fall_ns = $trk_ns"
+echo "power_mw = $&power_mw"
+let lock_from_ref_ps = $trk_delay + zero_offset_ps
+echo "trk_delay_ps = $trk_delay"
+echo "lock_from_ref_ps = $&lock_from_ref_ps"
 
 * ----------------------------------------------------------------------------
 * Lock point: net and peak charge into vctrl over one reference cycle
 * ----------------------------------------------------------------------------
-let tv_lock = $lock_ps * 1e-12 - 5.35e-9 + $trk_ns * 1e-9
-alterparam tau = $&tv_lock
+let tv_lock = lock_tau * 1e-12 - $edge_time + trk_ns * 1e-9
+set tv_lock = $&tv_lock
+alterparam tau = $tv_lock
 reset
 tran 2p 11n
 meas tran i_cycle avg i(VCTRL) from=1n to=11n
@@ -161,47 +181,37 @@ let charge = integ(i(VCTRL))
 meas tran q_high max charge from=1n to=11n
 meas tran q_low min charge from=1n to=11n
 let kick_fc = (q_high - q_low) * 1e15
-let net_fc = i_cycle * 10e-9 * 1e15
+let net_charge_fc = i_cycle * 10e-9 * 1e15
 echo "kick_fc = $&kick_fc"
-echo "net_charge_fc = $&net_fc"
-set tv_lock = $&tv_lock
+echo "net_charge_fc = $&net_charge_fc"
 destroy all
 
 * ----------------------------------------------------------------------------
-* Gm at the trim ends, held voltages near +/- 0.5 V
+* Gm at the trim ends and lock point at the ends of the vctrl range
 * ----------------------------------------------------------------------------
-foreach c 0 31
-  set points = ( )
-  foreach side -1 1
-    let tv = $tv_lock + $side * 50e-12
-    alterparam code = $c
-    alterparam tau = $&tv
-    reset
-    tran 2p 11n
-    meas tran t_rise when v(gm_en)=0.9 rise=1
-    meas tran t_fall when v(gm_en)=0.9 fall=1
-    let vh = v(xdut.vh_p) - v(xdut.vh_n)
-    meas tran v_hold avg vh from=t_rise to=t_fall
-    meas tran i_window avg i(VCTRL) from=t_rise to=t_fall
-    set points = ( $points $&v_hold $&i_window )
-    destroy all
-  end
-  compose pair values $points
-  let gm_code = -(pair[3] - pair[1]) / (pair[2] - pair[0]) * 1e6
-  echo "gm_code{$c}_ua_v = $&gm_code"
-  destroy all
-end
-alterparam code = 14
-
-* ----------------------------------------------------------------------------
-* Lock point and Gm at the ends of the vctrl range
-* ----------------------------------------------------------------------------
-foreach v 0.3 1.5
-  set points = ( )
-  foreach side -1 1
-    let tv = $tv_lock + $side * 50e-12
-    alterparam vc = $v
-    alterparam tau = $&tv
+* Each case runs 50 ps either side of the lock point, held voltages near +/- 0.5 V
+let held = vector(2)
+let window = vector(2)
+let cycle = vector(2)
+foreach case 1 2 3 4
+  foreach side 0 1
+    let tv = $tv_lock + (2 * $side - 1) * 50e-12
+    set tv = $&tv
+    alterparam tau = $tv
+    alterparam code = 14
+    alterparam vc = 0.9
+    if $case = 1
+      alterparam code = 0
+    end
+    if $case = 2
+      alterparam code = 31
+    end
+    if $case = 3
+      alterparam vc = 0.3
+    end
+    if $case = 4
+      alterparam vc = 1.5
+    end
     reset
     tran 2p 11n
     meas tran t_rise when v(gm_en)=0.9 rise=1
@@ -210,20 +220,27 @@ foreach v 0.3 1.5
     meas tran v_hold avg vh from=t_rise to=t_fall
     meas tran i_window avg i(VCTRL) from=t_rise to=t_fall
     meas tran i_cycle avg i(VCTRL) from=1n to=11n
-    set points = ( $points $&v_hold $&i_window $&i_cycle )
+    let const.held[$side] = v_hold
+    let const.window[$side] = i_window
+    let const.cycle[$side] = i_cycle
     destroy all
   end
-  compose pair values $points
-  let gm_vc = -(pair[4] - pair[1]) / (pair[3] - pair[0]) * 1e6
-  let shift_ps = -100 * pair[2] / (pair[5] - pair[2]) - 50
-  let offset_vc = $lock_ps + shift_ps
-  set label = high
-  if $v < 1
-    set label = low
+  let gm_case = -(window[1] - window[0]) / (held[1] - held[0]) * 1e6
+  let offset_case = lock_tau - 50 - 100 * cycle[0] / (cycle[1] - cycle[0])
+  if $case = 1
+    echo "gm_code0_ua_v = $&gm_case"
   end
-  echo "gm_ua_v_vc_{$label} = $&gm_vc"
-  echo "zero_offset_ps_vc_{$label} = $&offset_vc"
-  destroy all
+  if $case = 2
+    echo "gm_code31_ua_v = $&gm_case"
+  end
+  if $case = 3
+    echo "gm_ua_v_vctrl_low = $&gm_case"
+    echo "zero_offset_ps_vctrl_low = $&offset_case"
+  end
+  if $case = 4
+    echo "gm_ua_v_vctrl_high = $&gm_case"
+    echo "zero_offset_ps_vctrl_high = $&offset_case"
+  end
 end
 
 * ----------------------------------------------------------------------------

@@ -37,7 +37,7 @@ XTP4    gate4    trimb4   ibias    vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15
 XTD4    gate4    trimb4   vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Sink DAC, offset plus binary segments
-XMNO    ntail    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=80    l=1     nf=80  ad=11.6 as=11.89 pd=103.2 ps=105.8 $ 100 uA offset, 5 uA LSB
+XMNO    ntail    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=92    l=1     nf=92  ad=13.34 as=13.63 pd=118.7 ps=121.3 $ 115 uA offset, 5 uA LSB, 4.3% largest step
 XMN0    ntail    gate0    vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=1     nf=4   ad=0.58 as=0.87 pd=5.16 ps=7.74
 XMN1    ntail    gate1    vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=1     nf=8   ad=1.16 as=1.45 pd=10.32 ps=12.9
 XMN2    ntail    gate2    vss      vss   sky130_fd_pr__nfet_01v8  w=16    l=1     nf=16  ad=2.32 as=2.61 pd=20.64 ps=23.22
@@ -45,7 +45,7 @@ XMN3    ntail    gate3    vss      vss   sky130_fd_pr__nfet_01v8  w=32    l=1   
 XMN4    ntail    gate4    vss      vss   sky130_fd_pr__nfet_01v8  w=64    l=1     nf=64  ad=9.28 as=9.57 pd=82.56 ps=85.14
 
 * Replica sink at a quarter scale
-XMRO    rtail    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=20    l=1     nf=20  ad=2.9 as=3.19 pd=25.8 ps=28.38
+XMRO    rtail    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=23    l=1     nf=23  ad=3.48 as=3.48 pd=30.96 ps=30.96
 XMR0    rtail    gate0    vss      vss   sky130_fd_pr__nfet_01v8  w=1     l=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR1    rtail    gate1    vss      vss   sky130_fd_pr__nfet_01v8  w=2     l=1     nf=2   ad=0.29 as=0.58 pd=2.58 ps=5.16
 XMR2    rtail    gate2    vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=1     nf=4   ad=0.58 as=0.87 pd=5.16 ps=7.74

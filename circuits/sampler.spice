@@ -15,14 +15,14 @@ XMI3  gm_en_inv  gm_en      vss        vss  sky130_fd_pr__nfet_01v8      w=1    
 XMI4  gm_en_inv  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Transmission gates, closed while trk is high
-XMW1  vs_p       trk        vh_p       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ with XMW2 about 0.5 kohm
-XMW2  vs_p       trk_inv    vh_p       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMW3  vs_n       trk        vh_n       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMW4  vs_n       trk_inv    vh_n       vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMW1  vs_p       trk        vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt pair, pole near 4 GHz with the hold cap
+XMW2  vs_p       trk_inv    vh_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMW3  vs_n       trk        vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMW4  vs_n       trk_inv    vh_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * Hold capacitors
-XC1   vh_p       vss        sky130_fd_pr__cap_mim_m3_1  w=5.4  l=5.4  $ 58 fF, kT/C 0.27 mV rms
-XC2   vh_n       vss        sky130_fd_pr__cap_mim_m3_1  w=5.4  l=5.4
+XC1   vh_p       vss        sky130_fd_pr__cap_mim_m3_1  w=5.3  l=5.3  $ 60 fF at tt, 51 fF at ff_cold
+XC2   vh_n       vss        sky130_fd_pr__cap_mim_m3_1  w=5.3  l=5.3
 
 * ----------------------------------------------------------------------------
 * Transconductor
@@ -34,22 +34,23 @@ XMT1  source_p   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4    
 XMT2  source_n   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 * Degenerated input pair
-XMG1  drain_p    vh_p       source_p   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ 2/gm about 6 kohm, small beside the chain
+XMG1  drain_p    vh_p       source_p   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ source follows the gate, chain sets Gm
 XMG2  drain_n    vh_n       source_n   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * Degeneration chain, coarse trim
 * The chain is res_high_po like the loop filter resistor, so Gm R holds over the
 * corners. Segment j is shorted once the coarse code (trim4 to trim2) exceeds j,
 * which gives coarse steps of 1.2x.
-XRB1  source_p   chain0     vss             sky130_fd_pr__res_high_po    w=0.35  l=19.32
-XR0   chain0     chain1     vss             sky130_fd_pr__res_high_po    w=0.35  l=42.06
-XR1   chain1     chain2     vss             sky130_fd_pr__res_high_po    w=0.35  l=32.53
-XR2   chain2     chain3     vss             sky130_fd_pr__res_high_po    w=0.35  l=25.47
-XR3   chain3     chain4     vss             sky130_fd_pr__res_high_po    w=0.35  l=20.12
-XR4   chain4     chain5     vss             sky130_fd_pr__res_high_po    w=0.35  l=16.05
-XR5   chain5     chain6     vss             sky130_fd_pr__res_high_po    w=0.35  l=12.87
-XR6   chain6     chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=10.38
-XRB2  chain7     source_n   vss             sky130_fd_pr__res_high_po    w=0.35  l=19.32
+* Segment lengths were fitted in a DC sweep of all 32 codes.
+XRB1  source_p   chain0     vss             sky130_fd_pr__res_high_po    w=0.35  l=22.78
+XR0   chain0     chain1     vss             sky130_fd_pr__res_high_po    w=0.35  l=48.04
+XR1   chain1     chain2     vss             sky130_fd_pr__res_high_po    w=0.35  l=37.31
+XR2   chain2     chain3     vss             sky130_fd_pr__res_high_po    w=0.35  l=29.04
+XR3   chain3     chain4     vss             sky130_fd_pr__res_high_po    w=0.35  l=22.95
+XR4   chain4     chain5     vss             sky130_fd_pr__res_high_po    w=0.35  l=18.26
+XR5   chain5     chain6     vss             sky130_fd_pr__res_high_po    w=0.35  l=14.68
+XR6   chain6     chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=11.83
+XRB2  chain7     source_n   vss             sky130_fd_pr__res_high_po    w=0.35  l=22.78
 XMC0  chain0     therm0     chain1     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC1  chain1     therm1     chain2     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC2  chain2     therm2     chain3     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -68,33 +69,34 @@ XU6   trim4 trim3 trim2  vss vss vdd vdd  therm6  sky130_fd_sc_hd__and3_1
 
 * Diode loads, fine trim
 * A finger switched in lowers the output mirror ratio, so trim1 and trim0 high
-* raise Gm. The two LSB steps are 4.8% and 9.6% of the load.
-XML1  drain_p    drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=21    l=2     nf=7  ad=3.48   as=3.48   pd=26.32  ps=26.32  $ weak inversion, L 2 for matching
-XML2  drain_n    drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=21    l=2     nf=7  ad=3.48   as=3.48   pd=26.32  ps=26.32
-XMF1  drain_p    drain_p    fine_p0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMF2  drain_p    drain_p    fine_p1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.15  l=2     nf=1  ad=0.6235 as=0.6235 pd=4.88   ps=4.88
-XMF3  drain_n    drain_n    fine_n0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMF4  drain_n    drain_n    fine_n1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.15  l=2     nf=1  ad=0.6235 as=0.6235 pd=4.88   ps=4.88
+* raise Gm. The fingers add 5% and 11% to the load, which gives three fine steps
+* of 4.4 to 4.8% inside each coarse step.
+XML1  drain_p    drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=10.5  l=1     nf=7  ad=1.74   as=1.74   pd=14.32  ps=14.32  $ weak inversion, L 1 settles in about 1 ns
+XML2  drain_n    drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=10.5  l=1     nf=7  ad=1.74   as=1.74   pd=14.32  ps=14.32
+XMF1  drain_p    drain_p    fine_p0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.525 l=1     nf=1  ad=0.1522 as=0.1522 pd=1.63   ps=1.63
+XMF2  drain_p    drain_p    fine_p1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.13  l=1     nf=1  ad=0.3277 as=0.3277 pd=2.84   ps=2.84
+XMF3  drain_n    drain_n    fine_n0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.525 l=1     nf=1  ad=0.1522 as=0.1522 pd=1.63   ps=1.63
+XMF4  drain_n    drain_n    fine_n1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.13  l=1     nf=1  ad=0.3277 as=0.3277 pd=2.84   ps=2.84
 XMS1  fine_p0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMS2  fine_p1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMS3  fine_n0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Output mirrors, ratio 5/24 to 5/21
-XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=2     nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=2     nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58
-XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Output mirrors, ratio 0.21 to 0.24
+XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
+XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Steering to vctrl or dump
-XMD1  vctrl      gm_en      push       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
-XMD2  vctrl      gm_en_inv  push       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMD3  dump       gm_en_inv  push       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD4  dump       gm_en      push       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMD5  vctrl      gm_en      pull       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD6  vctrl      gm_en_inv  pull       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-XMD7  dump       gm_en_inv  pull       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD8  dump       gm_en      pull       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMD1  vctrl      gm_en      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
+XMD2  vctrl      gm_en_inv  push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD3  dump       gm_en_inv  push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD4  dump       gm_en      push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD5  vctrl      gm_en      pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD6  vctrl      gm_en_inv  pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD7  dump       gm_en_inv  pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD8  dump       gm_en      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
 * Dump follower

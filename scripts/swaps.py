@@ -18,13 +18,13 @@ ROOT = Path(__file__).resolve().parent.parent
 ORDER = [
     ("loop_filter",),
     ("bias",),
-    ("charge_pump",),
-    ("pfd_dz",),
     ("ref_buffer",),
     ("pulse_gen",),
+    ("cml_buffer",),
+    ("charge_pump",),
+    ("pfd_dz",),
     ("iso_buffer",),
     ("sampler",),
-    ("cml_buffer",),
     ("prescaler", "div23", "retime_ff"),
     ("vco", "coil"),
 ]
@@ -66,11 +66,18 @@ def main():
     chosen = [(index, *stage) for index, stage in enumerate(stages()) if args.only is None or index in args.only]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda item: (item[0], *run(*item, out, args.cycles)), chosen))
-    with open(out / "summary.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["stage", "swap", *FIGURES, "error"])
-        for index, label, values in results:
-            table.writerow([index, label, *(values.get(name, "") for name in FIGURES), values.get("error", "")])
+    summary = out / "summary.csv"
+    rows = {}
+    if summary.is_file():
+        with open(summary, newline="") as stream:
+            rows = {int(row["stage"]): row for row in csv.DictReader(stream)}
+    for index, label, values in results:
+        rows[index] = {"stage": index, "swap": label, **{name: values.get(name, "") for name in FIGURES},
+                       "error": values.get("error", "")}
+    with open(summary, "w", newline="") as stream:
+        table = csv.DictWriter(stream, ["stage", "swap", *FIGURES, "error"])
+        table.writeheader()
+        table.writerows(rows[index] for index in sorted(rows))
     for index, label, values in results:
         print(f"{index:2d} {label:<16} " + (values.get("error") or "  ".join(f"{name}={values.get(name, float('nan')):.4g}" for name in FIGURES)))
     return 0

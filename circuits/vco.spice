@@ -1,0 +1,218 @@
+* ----------------------------------------------------------------------------
+* vco.spice   LC oscillator with band bank and tail DAC
+* ----------------------------------------------------------------------------
+
+.subckt vco osc_p osc_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss
+
+* ----------------------------------------------------------------------------
+* Tank
+* ----------------------------------------------------------------------------
+
+* Cross-coupled pairs
+XMN1  osc_p   osc_n   vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=60     l=0.25  nf=15 ad=9.28    as=9.28    pd=68.64   ps=68.64    $ lvt at 0.25 um, wide to hold the common mode low
+XMN2  osc_n   osc_p   vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=60     l=0.25  nf=15 ad=9.28    as=9.28    pd=68.64   ps=68.64
+XMP1  osc_p   osc_n   tail    vdd_osc sky130_fd_pr__pfet_01v8_lvt  w=120    l=0.35  nf=24 ad=17.4    as=18.85   pd=127     ps=137.5    $ lvt, wide for tail headroom at ss_hot
+XMP2  osc_n   osc_p   tail    vdd_osc sky130_fd_pr__pfet_01v8_lvt  w=120    l=0.35  nf=24 ad=17.4    as=18.85   pd=127     ps=137.5
+
+* Coil
+XL    osc_p   osc_n   vss             coil
+
+* Varactors
+* The gates are coupled to the tank and biased from vbv, the wells sit on vctrl. Raising vctrl depletes them,
+* so the frequency rises. The coupling moves the C-V step from the tank common mode (about 0.65 V) to mid-range.
+XCVP  osc_p   vgp                     sky130_fd_pr__cap_mim_m3_1   w=32     l=32     $ about 3x the varactor at its largest
+XCVN  osc_n   vgn                     sky130_fd_pr__cap_mim_m3_1   w=32     l=32
+XVP   vgp     vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=34  $ fingers of 5 x 0.5 keep the gate resistance low
+XVN   vgn     vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=34
+XRVP  vgp     vbv     vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1      $ about 6 kohm, so the gate bias settles in about 11 ns
+XRVN  vgn     vbv     vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1
+
+* Varactor gate bias, two diodes on a mirrored current
+XMPV  vbv     pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=30     l=0.5   nf=2  ad=4.35    as=8.7     pd=15.58   ps=31.16    $ 65 uA, so vbv holds against the varactors' rectified current
+XMV1  vbv     vbv     vbm     vss     sky130_fd_pr__nfet_01v8_lvt  w=80     l=1     nf=8  ad=11.6    as=14.5    pd=82.32   ps=102.9    $ 20 x the old diode at the same density, same vbv at 1/20 the impedance
+XMV2  vbm     vbm     vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=80     l=1     nf=8  ad=11.6    as=14.5    pd=82.32   ps=102.9
+XCVB  vbv     vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+
+* Fixed capacitance
+XCF1  osc_p   osc_n                   sky130_fd_pr__cap_mim_m3_1   w=17.8   l=17.8   $ anti-parallel pair keeps the plates symmetric
+XCF2  osc_n   osc_p                   sky130_fd_pr__cap_mim_m3_1   w=17.8   l=17.8
+
+* ----------------------------------------------------------------------------
+* Band bank
+* ----------------------------------------------------------------------------
+
+* A low band bit turns its capacitor on, so code 7 has the whole bank off. The switch nodes are biased
+* from the band bit itself, to vss when on and to the bit's high level when off, so the junctions stay reversed.
+
+* Bit 0, 1x
+XMIP0 sw0     band0   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ gate driver
+XMIN0 sw0     band0   vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XCB0P osc_p   bk0p                    sky130_fd_pr__cap_mim_m3_1   w=9.3    l=9.3
+XCB0N osc_n   bk0n                    sky130_fd_pr__cap_mim_m3_1   w=9.3    l=9.3
+XMS0  bk0p    sw0     bk0n    vss     sky130_fd_pr__nfet_01v8      w=32     l=0.15  nf=2  ad=4.64    as=9.28    pd=32.58   ps=65.16    $ wide, the bank on-resistance set the band-0 amplitude
+XRB0P bk0p    band0   vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=17.5   $ about 100 kohm, negligible tank loss
+XRB0N bk0n    band0   vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=17.5
+
+* Bit 1, 2x
+XMIP1 sw1     band1   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ gate driver
+XMIN1 sw1     band1   vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XCB1P osc_p   bk1p                    sky130_fd_pr__cap_mim_m3_1   w=18.6   l=9.3
+XCB1N osc_n   bk1n                    sky130_fd_pr__cap_mim_m3_1   w=18.6   l=9.3
+XMS1  bk1p    sw1     bk1n    vss     sky130_fd_pr__nfet_01v8      w=64     l=0.15  nf=4  ad=9.28    as=13.92   pd=65.16   ps=97.74
+XRB1P bk1p    band1   vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=17.5
+XRB1N bk1n    band1   vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=17.5
+
+* Bit 2, 4x
+XMIP2 sw2     band2   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58     $ gate driver
+XMIN2 sw2     band2   vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XCB2P osc_p   bk2p                    sky130_fd_pr__cap_mim_m3_1   w=18.6   l=18.6
+XCB2N osc_n   bk2n                    sky130_fd_pr__cap_mim_m3_1   w=18.6   l=18.6
+XMS2  bk2p    sw2     bk2n    vss     sky130_fd_pr__nfet_01v8      w=128    l=0.15  nf=8  ad=18.56   as=23.2    pd=130.3   ps=162.9
+XRB2P bk2p    band2   vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=17.5
+XRB2N bk2n    band2   vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=17.5
+
+* ----------------------------------------------------------------------------
+* Tail current DAC
+* ----------------------------------------------------------------------------
+
+* Constant-gm core
+XMG1  ngate   ngate   vss     vss     sky130_fd_pr__nfet_01v8      w=5      l=1     nf=1  ad=1.45    as=1.45    pd=10.58   ps=10.58    $ gm/ID 10 at L 1
+XMG2  pgate   ngate   degen   vss     sky130_fd_pr__nfet_01v8      w=20     l=1     nf=4  ad=2.9     as=4.35    pd=21.16   ps=31.74    $ K = 4
+XRG   degen   vss     vss             sky130_fd_pr__res_high_po    w=0.69   l=7.58   $ gm1 = 1/RS, 20 uA a branch
+XMG3  ngate   pgate   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=16     l=1     nf=2  ad=2.32    as=4.64    pd=16.58   ps=33.16
+XMG4  pgate   pgate   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=16     l=1     nf=2  ad=2.32    as=4.64    pd=16.58   ps=33.16
+
+* Start-up
+* XMSP is a weak, always-on pull-up. It loses to XMSS once the core runs, so XMSK only acts at power-up.
+XMSP  kick    vss     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=0.42   l=8     nf=1  ad=0.1218  as=0.1218  pd=1.42    ps=1.42
+XMSS  kick    ngate   vss     vss     sky130_fd_pr__nfet_01v8      w=4      l=1     nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMSK  pgate   kick    vss     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.5   nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* Reference into the tail geometry
+XMGO  nref    pgate   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=39     l=1     nf=5  ad=6.786   as=6.786   pd=48.54   ps=48.54    $ 2.5x the core current
+XMRN  nref    nref    vss     vss     sky130_fd_pr__nfet_01v8      w=10     l=1     nf=2  ad=1.45    as=2.9     pd=10.58   ps=21.16
+XMRS  pbias   nref    vss     vss     sky130_fd_pr__nfet_01v8      w=10     l=1     nf=2  ad=1.45    as=2.9     pd=10.58   ps=21.16
+XMPR  pbias   pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=23     l=0.5   nf=1  ad=6.67    as=6.67    pd=46.58   ps=46.58    $ one quarter of a unit
+XCPB  pbias   vdd_osc                 sky130_fd_pr__cap_mim_m3_1   w=20     l=20     $ holds the mirror gates quiet
+
+* Fixed part, 8 units
+XMT   tail    pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=736    l=0.5   nf=64 ad=106.7   as=110.1   pd=754.6   ps=778.1    $ 0.5 um, its output resistance sets the pushing
+
+* Bit 0, 1 unit
+XMA0I ab0     amp0    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA0J ab0     amp0    vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMA0N pbias   amp0    gt0     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA0P pbias   ab0     gt0     vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA0U gt0     amp0    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMT0  tail    gt0     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=92     l=0.5   nf=8  ad=13.34   as=16.67   pd=94.32   ps=117.9
+
+* Bit 1, 2 units
+XMA1I ab1     amp1    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA1J ab1     amp1    vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMA1N pbias   amp1    gt1     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA1P pbias   ab1     gt1     vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA1U gt1     amp1    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMT1  tail    gt1     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=184    l=0.5   nf=16 ad=26.68   as=30.01   pd=188.6   ps=212.2
+
+* Bit 2, 4 units
+XMA2I ab2     amp2    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA2J ab2     amp2    vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMA2N pbias   amp2    gt2     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA2P pbias   ab2     gt2     vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA2U gt2     amp2    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMT2  tail    gt2     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=368    l=0.5   nf=32 ad=53.36   as=56.69   pd=377.3   ps=400.9
+
+* Bit 3, 8 units
+XMA3I ab3     amp3    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA3J ab3     amp3    vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMA3N pbias   amp3    gt3     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA3P pbias   ab3     gt3     vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMA3U gt3     amp3    vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMT3  tail    gt3     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=736    l=0.5   nf=64 ad=106.7   as=110.1   pd=754.6   ps=778.1
+
+* Tail decoupling
+XCT   tail    vss                     sky130_fd_pr__cap_mim_m3_1   w=20     l=20     $ shunts tail noise at 2f
+
+* ----------------------------------------------------------------------------
+* Peak comparator
+* ----------------------------------------------------------------------------
+
+* The follower pair holds the larger tank peak on XCPK, and XROFF drops it by its bias current times R.
+* amp_hi rises once that level passes the resting replica, near 1.0 V differential peak at tt.
+
+* Common-mode sense
+XRCP  osc_p   cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=20
+XRCN  osc_n   cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=20
+XCCM  cm      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+
+* Bias mirror
+XMPC  ctail   pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1.5    l=0.5   nf=1  ad=0.435   as=0.435   pd=3.58    ps=3.58
+XMPN  nb      pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1.5    l=0.5   nf=1  ad=0.435   as=0.435   pd=3.58    ps=3.58
+XMNB  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+
+* Peak follower and replica
+XMD1  vdd_osc osc_p   pk      vss     sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMD2  vdd_osc osc_n   pk      vss     sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XCPK  pk      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+XROFF pk      pkd     vss             sky130_fd_pr__res_high_po    w=0.35   l=71.5   $ offset sets the 1.0 V trip
+XMNK  pkd     nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMR   vdd_osc cm      rc      vss     sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58    ps=9.16     $ replica of XMD1 and XMD2 together
+XMNQ  rc      nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+
+* Comparator
+XMCA  ca      pkd     ctail   vdd_osc sky130_fd_pr__pfet_01v8      w=4      l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMCB  cb      rc      ctail   vdd_osc sky130_fd_pr__pfet_01v8      w=4      l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMLA  ca      ca      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMLB  cb      ca      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMOP  cbn     cb      vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMON  cbn     cb      vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMHP  amp_hi  cbn     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMHN  amp_hi  cbn     vss     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+
+CWNGATE  ngate   vss     5f
+CWPGATE  pgate   vss     10f
+CWDEGEN  degen   vss     5f
+CWKICK   kick    vss     5f
+CWNREF   nref    vss     5f
+CWOSCP   osc_p   vss     30f
+CWOSCN   osc_n   vss     30f
+CWVCTRL  vctrl   vss     20f
+CWVGP    vgp     vss     10f
+CWVGN    vgn     vss     10f
+CWVBV    vbv     vss     10f
+CWVBM    vbm     vss     5f
+CWTAIL   tail    vss     40f
+CWPBIAS  pbias   vss     40f
+CWSW0    sw0     vss     5f
+CWSW1    sw1     vss     5f
+CWSW2    sw2     vss     5f
+CWBK0P   bk0p    vss     5f
+CWBK0N   bk0n    vss     5f
+CWBK1P   bk1p    vss     5f
+CWBK1N   bk1n    vss     5f
+CWBK2P   bk2p    vss     5f
+CWBK2N   bk2n    vss     5f
+CWAB0    ab0     vss     5f
+CWAB1    ab1     vss     5f
+CWAB2    ab2     vss     5f
+CWAB3    ab3     vss     5f
+CWGT0    gt0     vss     10f
+CWGT1    gt1     vss     10f
+CWGT2    gt2     vss     10f
+CWGT3    gt3     vss     10f
+CWCM     cm      vss     5f
+CWCTAIL  ctail   vss     5f
+CWNB     nb      vss     5f
+CWPK     pk      vss     5f
+CWPKD    pkd     vss     5f
+CWRC     rc      vss     5f
+CWCA     ca      vss     5f
+CWCB     cb      vss     5f
+CWCBN    cbn     vss     5f
+CWAMPHI  amp_hi  vss     20f
+
+.ends vco

@@ -1,0 +1,130 @@
+=====================
+Dentil design review
+=====================
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases through it by hand and with per-cycle phase models; no circuit was
+simulated in the review. The plan was fixed after each finding. A second review of the plan found
+four more cases, which section 3 records together with the runs that were made for them.
+
+1. Severity
+===========
+
+A finding that blocks a binding row of the specification is rated *blocks*; one that only narrows
+a margin is rated *margin*.
+
+2. Findings of the first review
+===============================
+
+The table gives each finding with its failing case, its fix in the architecture and the run that
+covers it. "Not built yet" means that the run needs the loop model or the logic, which are on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 8 26 37
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Sampler and dead-zone PFD enabled together park acquisition and slips at 342 to 348 ps with the
+       pump firing every cycle; a gate-delay dead zone spreads 0.75x to 1.9x over the corners.
+     - blocks lock_time
+     - Acquisition in combined mode; dead zone armed after near holds 32 cycles; any pump_act after lock
+       returns to combined mode and sets lol; dead zone timed by oscillator-retimed taps.
+     - pfd_dz bench prints both dead-zone edges and the near window (it runs; the edges miss their
+       window, see the pending list). Model cold start and the 1.2-period kick case: not built yet.
+   * - R2
+     - Loop centred on crossover; the closed loop reached 3.26 MHz, above the 3.0 MHz limit.
+     - blocks bandwidth
+     - Crossover 1.3 MHz, C1 32 pF, C2 2.5 pF, R 14 kohm, K_ss 1.25 uA/rad, Icp 196 uA, D = 0.44.
+     - loop_filter bench prints R, C1, C2, zero and pole (0.355 and 4.90 MHz at tt). Model bandwidth
+       and phase margin rows: not built yet.
+   * - R3
+     - Gain terms outside the trim (amplitude, D, bias current, trim step) put ff_cold at 3.5 to 4.2 MHz.
+     - blocks bandwidth
+     - Amplitude search with a PMOS tail DAC and peak comparator, iso_buffer gain set by gm R, D from the
+       reference half period, 5-bit geometric trim, Kvco counted over 0.3 to 1.5 V.
+     - osc bench (amplitude and amp_hi trip), iso_buffer bench (gain 0.743 at tt), pulse_gen bench
+       (D 0.425 to 0.456 over corners), bias bench and two crossing decks (0.71x and 1.64x). The sampler's
+       held amplitude leaves K_ss at 0.47 to 1.18 uA/rad over the corners, which is on the pending list.
+       Model bandwidth row: not built yet.
+   * - R4
+     - A bank-search miss costs a second Kvco pass and can raise a false range error.
+     - margin (lock_time)
+     - Bracket over 0.3 to 1.5 V with Kvco >= 60 MHz/V; one-band step with a 64-cycle check.
+     - osc bench prints Kvco of every band over 0.3 to 1.5 V. Logic bench cases and model lock time: not
+       built yet.
+   * - R5
+     - A 40 to 50 cycle transistor run is shorter than the settling tail.
+     - blocks lock_typical
+     - Start within 10 mV of the locked vctrl with a 50 ps phase error and run 100 reference cycles.
+     - lock bench, which prints its start state (vctrl, phase error, codes) beside held_cycles.
+   * - R6
+     - PFD-only mode did not keep the loop gain (0.42x to 2.25x).
+     - margin
+     - Icp = 2 pi N K_ss from the same trim code, referenced V/R so Icp R tracks.
+     - The lock bench sets the pump code from the sampler code; bias bench shows Icp R within -4.8% to
+       +5.0% over the corners. Model bandwidth in PFD-only mode: not built yet.
+   * - R7
+     - CI time of about 170 core-minutes.
+     - margin
+     - Faults on short benches, lock bench under 30 minutes a corner, long sweeps as make targets.
+     - CI prints the time of each configuration. The lock bench takes longer than 30 minutes a corner
+       (see the pending list).
+
+3. Cases of the second review
+=============================
+
+Each case was checked with the shortest simulation that shows it, where the part exists. The rules
+that answer them are written into the description of the logic, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The trim uses the mean Kvco over 0.3 to 1.5 V, but the loop gain depends on the slope at the lock
+       voltage. It held for this oscillator: at tt band 3 has 88 MHz/V over the full range and 134 MHz/V
+       at 0.9 V (osc bench).
+     - blocks bandwidth
+     - Trim from the slope at the interpolated lock voltage (logic rule 2.1). The lock bench already trims
+       from the local slope.
+     - osc bench (kvco_b3_mhz_v against kvco_mid_b3_mhz_v). Model bandwidth at the worst accepted lock
+       voltage: not built yet.
+   * - S2
+     - A slip after the dead zone is armed but before lock is declared leaves the loop parked with the pump
+       firing every cycle.
+     - blocks lock_time
+     - Any pump_act while armed returns to combined mode (logic rule 2.4).
+     - Logic bench case: not built yet.
+   * - S3
+     - The bank search accepts a target at the edge of vctrl, leaving no room for temperature drift.
+     - margin (lock after warm-up)
+     - Choose the band with the lock voltage nearest mid-range (logic rule 2.2). The lock bench's preset
+       search already does so.
+     - Model run that calibrates cold and drifts hot: not built yet.
+   * - S4
+     - The amplitude is set before the band is chosen and is wrong in the band where the loop locks. It
+       held: at amplitude code 8 the osc bench shows 0.89 to 1.23 V over the bands and tuning range at tt.
+     - blocks bandwidth
+     - Repeat the amplitude search in the chosen band (logic rule 2.3).
+     - osc bench (amplitude_min_v, amplitude_max_v). Model with amplitude by band and code: not built yet.
+
+4. Findings made during the design
+==================================
+
+The dead zone of the PFD must be centred on the sampler's lock point, with an offset within
+T/2 - t_d (about 118 ps at tt) so that only one sampler lock point lies inside it. The PFD takes trk,
+the edge at which the sampler holds, so the reference side tracks the sampler over the corners. The
+divider side lags the oscillator by the squarer and retiming delay (0.52 to 0.82 ns over the corners),
+which is not compensated yet. The lock bench prints the offset at the start and at the end of its run
+as dz_offset_start_ps and dz_offset_final_ps.
