@@ -46,7 +46,7 @@ signoff:
 
 # Plots from the runs of `make osc` and `make lock`
 plots: deps
-	$(PYTHON) scripts/plots.py --runs build/signoff --out doc/plots
+	$(PYTHON) scripts/plots.py --corner $(CORNER) --out doc/plots
 
 # Loop rerun with blocks swapped in from behavioural stand-ins, one at a time
 swaps: deps

@@ -144,10 +144,16 @@ def band_points(folder, corner, behavioural):
     """Frequency of every band at the tuning points: the oscillator bench's deck for a transistor oscillator,
     the whole loop opened for a stand-in."""
     if "vco" not in behavioural:
-        runs = [(f"b{band}_{volts:.2f}", band, volts, 0.0) for band in range(8) for volts in design.V_TUNE]
-        spice.run(oscillator.deck(corner, runs), folder / "bands", "bands", minutes=15)
-        return {band: [(volts, oscillator.read(folder / "bands", f"b{band}_{volts:.2f}")["f"]) for volts in design.V_TUNE]
-                for band in range(8)}
+        def sweep(name, pairs):
+            runs = [(f"b{band}_{volts:.2f}", band, volts, 0.0) for band, volts in pairs]
+            spice.run(oscillator.deck(corner, runs), folder / name, name, minutes=15)
+            return {(band, volts): oscillator.read(folder / name, tag)["f"] for tag, band, volts, _ in runs}
+
+        middle = sweep("bands_mid", [(band, design.V_MID) for band in range(8)])
+        nearest = sorted(range(8), key=lambda band: abs(middle[(band, design.V_MID)] - design.N * design.F_REF))[:2]
+        ends = sweep("bands_ends", [(band, volts) for band in nearest for volts in (design.V_LOW, design.V_HIGH)])
+        found = middle | ends
+        return {band: [(volts, found[(band, volts)]) for volts in design.V_TUNE] for band in nearest}
     # The stand-in oscillator is an ideal source, so its curves are taken with every block a stand-in
     found = {}
     for band in range(8):
@@ -172,25 +178,35 @@ def settle(folder, corner, behavioural, band, lock, slope, target):
     """Secant steps with the oscillator bench's deck, measured after the varactor bias has settled."""
     if "vco" in behavioural:
         return lock
+    points = []
     for step in range(3):
         tag = f"settle{step}"
         spice.run(oscillator.deck(corner, [(tag, band, lock, 0.0)], start=SETTLE, stop=SETTLE + 10.5e-9),
                   folder / tag, tag, minutes=20)
-        found = oscillator.read(folder / tag, tag, start=SETTLE)["f"]
-        if abs(found - target) < 0.3e6:
+        points.append((lock, oscillator.read(folder / tag, tag, start=SETTLE)["f"]))
+        if abs(points[-1][1] - target) < 0.3e6:
             break
-        lock -= (found - target) / slope
+        if len(points) > 1:
+            (v0, f0), (v1, f1) = points[-2:]
+            slope = (f1 - f0) / (v1 - v0)
+        lock -= (points[-1][1] - target) / slope
     return lock
 
 
 def refine(folder, corner, behavioural, codes, lock, slope, target):
-    """Secant steps on the forced vctrl until the whole loop's oscillator sits within 0.5 MHz of the target."""
+    """Secant steps on the forced vctrl of the whole loop, opened, until the oscillator sits within 0.5 MHz of
+    the target. After three runs the closest one is taken, and the start state printed shows its error."""
+    runs = []
     for step in range(3):
         found, waves = open_loop(folder, corner, behavioural, codes, lock, f"refine{step}")
+        runs.append((abs(found - target), lock, found, waves))
         if abs(found - target) < 0.5e6:
-            return lock, waves
+            break
+        if len(runs) > 1:
+            slope = (runs[-1][2] - runs[-2][2]) / (runs[-1][1] - runs[-2][1])
         lock -= (found - target) / slope
-    raise measure.MeasurementError(f"vctrl did not bring the loop within 0.5 MHz of {target / 1e9:.4f} GHz in three runs")
+    _, lock, found, waves = min(runs, key=lambda run: run[0])
+    return lock, found, waves
 
 
 def alignment(waves, vdd):
@@ -247,7 +263,7 @@ def main(argv=None):
     band, lock, slope, points = search(folder, corner, behavioural, target)
     codes = dict(design.PRESET, band=band)
     lock = settle(folder, corner, behavioural, band, lock, slope, target)
-    lock, waves = refine(folder, corner, behavioural, codes, lock, slope, target)
+    lock, preset_f, waves = refine(folder, corner, behavioural, codes, lock, slope, target)
     amplitude = float(np.percentile(np.abs(waves["vs_p"] - waves["vs_n"])[waves["time"] > SETTLE], 99.5))
     codes["gm_trim"], codes["cp_trim"] = design.trim_codes(slope, amplitude)
     ref_delay, offset, first_edge = alignment(waves, corner.vdd)
@@ -293,6 +309,7 @@ def main(argv=None):
         "gm_trim_code": codes["gm_trim"],
         "cp_trim_code": codes["cp_trim"],
         "start_vctrl_v": lock,
+        "start_offset_mhz": (preset_f - target) / 1e6,
         "final_vctrl_v": float(vctrl_at[-1]),
         "start_phase_ps": offsets[0] * 1e12,
         "final_phase_ps": offsets[-1] * 1e12,

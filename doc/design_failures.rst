@@ -1,6 +1,6 @@
-==========================
+===========================
 Dentil design failure notes
-==========================
+===========================
 
 Each note gives the symptom, the cause, the fix and the run that showed it. Runs are schematic
 simulations at tt unless the note says otherwise.
@@ -116,3 +116,103 @@ simulations at tt unless the note says otherwise.
         at 0.85 V common mode; then the output tail sat at 0.23 to 0.30 V.
 :Fix: A 12 um LVT pair, and the shared load drop lowered from 450 to 250 ohm. 461 mVpp.
 :Run: cml_buffer bench.
+
+2.7 Oscillator frequency drift after start
+------------------------------------------
+
+:Symptom: At a fixed vctrl the oscillator's frequency fell by 8.8 MHz between 10 ns and 300 ns after
+          start, and by 22 MHz at the lock voltage of band 5 against the early reading.
+:Cause: The varactor gates are AC coupled to the tank and biased through resistors from a diode
+        stack fed with 3 uA. The varactors' rectified current charged the 2 pF coupling capacitors
+        through that high impedance with a time constant of a few hundred nanoseconds.
+:Fix: Bias resistors of about 6 kohm instead of 115 kohm, and 65 uA into diodes twenty times as wide,
+      which keeps the bias voltage and cuts its impedance twenty times. The drift now settles with about
+      20 ns. The lock bench measures its preset after 100 ns.
+:Run: oscillator alone, band 3, 0.9 V, frequency in 20 ns windows over 300 ns (outside sign-off), tt.
+
+2.8 Oscillator tail headroom and gain
+-------------------------------------
+
+:Symptom: The oscillator did not start at 0.77 mA with the tail node at 1.74 V; later the tail was in
+          triode at ss_hot; pushing was -57 MHz/V.
+:Cause: Standard-threshold PMOS left no headroom; the tail reference was resistor-defined, so its
+        current followed vdd.
+:Fix: LVT cross-coupled pairs, wider for a lower common mode, and a constant-gm tail reference with
+      its own start-up. Pushing is 10 MHz/V at tt.
+:Run: oscillator scratch runs and the osc bench at tt and ss_hot.
+
+2.9 No tuning over the control range
+------------------------------------
+
+:Symptom: A single wide varactor gave almost no tuning, then tuning bunched below 0.9 V.
+:Cause: The varactor model's gate resistance grows with W/L; the C-V step lay at +0.3 V gate to well
+        while the tank common mode is about 0.7 V.
+:Fix: Fingers of 5 um x 0.5 um, and gates AC coupled to the tank with a diode bias near 1.15 V.
+:Run: oscillator scratch runs at tt.
+
+2.10 Prescaler division errors
+------------------------------
+
+:Symptom: N = 26, then N = 24, then division by 3 or 4 in the first cell at ss_hot.
+:Cause: The mode input from the next cell arrived at the clock edge; the swallow signal through a NAND
+        came one edge late; the precharge device of the first cell could not finish in half a cycle.
+:Fix: The mode input is captured on the falling edge of the next cell's output; the swallow branch sits
+      in the second-stage pull-down gated by modout; wider precharge and discharge devices.
+:Run: chain bench in scratch at tt and ss_hot, then the prescaler bench.
+
+2.11 Retimed taps one cycle late at ss_hot
+------------------------------------------
+
+:Symptom: div_c to div_l spacing of 599 ps at ss_hot.
+:Cause: The div_e flop took about 195 ps from clock to output against a 200 ps half cycle.
+:Fix: A stronger flop output stage; t_d is now 110 ps there.
+:Run: prescaler bench at ss_hot.
+
+2.12 Squarer latch-up at 3 GHz
+------------------------------
+
+:Symptom: ckp stuck low and ckn stuck high at 3 GHz.
+:Cause: A cross-coupled inverter pair between the squarer halves latched.
+:Fix: The pair was removed; the squarer has six stages so the clocks reach the rails at ss_hot.
+:Run: prescaler bench at tt, 3 GHz input.
+
+2.13 Charge-pump mismatch and dump node
+---------------------------------------
+
+:Symptom: Single-device sources gave 6 to 10% up/dn mismatch over vctrl; the dump node swung from 0.62 to
+          1.41 V during 2 ns pulses.
+:Cause: Channel-length modulation of the sources; a dump buffer that could not carry the full Icp.
+:Fix: A replica loop sets the source gate (0.06% mismatch at tt); a 5 pF MIM holds the dump node
+      (156 mV swing).
+:Run: device sweeps in scratch, then the charge_pump bench.
+
+2.14 PFD pulses lost at the dead-zone edges
+-------------------------------------------
+
+:Symptom: The dead-zone edges sat 80 to 180 ps outside the taps, and pump_act missed marginal cycles.
+:Cause: The first-edge pulse is only as wide as the error beyond the tap, so it dies in the gates, and
+        and2b_1 narrows it further through its inner inverter.
+:Fix: and2_1 with an outer inverter and a later latch clear narrowed the miss from -613/+436 ps to
+      -513/+364 ps. The rest is not fixed and stands on the pending list.
+:Run: pfd_dz bench at tt, versions 2 to 6.
+
+2.15 Sampler held amplitude and transconductance
+------------------------------------------------
+
+:Symptom: The held swing was +/- 0.25 V against +/- 0.75 V on vs; the transient Gm was 1.88 uA/V against
+          3.72 uA/V in DC; the output mirror offset was -485 nA.
+:Cause: Standard-threshold transmission gates at a 1.17 V common mode; a 2 ns pole of the PMOS diode
+        loads against the 4.4 ns gm_en window; channel-length modulation at L = 0.5.
+:Fix: LVT gates (held amplitude still 0.48 V, which stays open), loads at L = 1 with half the width
+      (3.68 uA/V), output mirrors at L = 1 (-98 nA).
+:Run: sampler bench at tt.
+
+2.16 Isolation buffer compression
+---------------------------------
+
+:Symptom: A DC-coupled pair gave a peak-ratio gain of 0.82 against 1.45 small-signal, with 10 to 18% third
+          harmonic.
+:Cause: 0.5 V a side at 0.85 V common mode put the tails in triode.
+:Fix: MIM series divider with AC-coupled gates at about 0.97 V; then a larger tail current once the
+      stronger sampler switches loaded it (3.9 mW, on the pending list).
+:Run: iso_buffer bench at tt.

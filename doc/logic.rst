@@ -13,19 +13,19 @@ The logic runs on ref_ck. After bias and oscillator start it searches the amplit
 then counts the oscillator gain, sets the trims, presets vctrl and releases the loop in combined mode.
 The table lists the steps in order with their length in reference cycles.
 
-========================================================  ==========
-Step                                                      Cycles
-========================================================  ==========
-bias and oscillator start                                 32
-amplitude search, 4 bits, 16 cycles a step                64
-bank search, binary at vctrl = 0.9 V, 3 x (20 + 64)       252
-choice of the band nearest mid-range (rule 2.2)           84 worst
-amplitude search again in the chosen band (rule 2.3)      64
-Kvco from counts at vctrl = 0.3 and 1.5 V, 2 x (20 + 512) 1064
-trims from the slope at the lock voltage (rule 2.1)       4
-combined-mode acquisition until near holds 32 cycles      <= 250
-lock flag after 32 quiet cycles                           32
-========================================================  ==========
+==============================================================  ==========
+Step                                                            Cycles
+==============================================================  ==========
+bias and oscillator start                                       32
+amplitude search, 4 bits, 16 cycles a step                      64
+bank search, binary at vctrl = 0.9 V, 3 x (20 + 64)             252
+choice of the band nearest mid-range (rule 2.2)                 84 worst
+amplitude search again in the chosen band (rule 2.3)            64
+Kvco from counts at vctrl = 0.3 and 1.5 V, 2 x (20 + 512)       1064
+trims from the slope at the lock voltage (rule 2.1)             4
+combined-mode acquisition until near holds 32 cycles            <= 250
+lock flag after 32 quiet cycles                                 32
+==============================================================  ==========
 
 The worst case is 1846 cycles (18.5 us) against the specification's 20 us.
 

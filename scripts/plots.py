@@ -26,8 +26,8 @@ def rows(path):
     return found
 
 
-def tuning(runs, corner, out):
-    table = rows(runs / "dentil.sim.osc/spec/osc" / corner / "bands.csv")
+def tuning(folder, corner, out):
+    table = rows(folder / "bands.csv")
     figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=110)
     for band in sorted({int(row["band"]) for row in table}):
         points = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in table if int(row["band"]) == band)
@@ -42,8 +42,8 @@ def tuning(runs, corner, out):
     figure.savefig(out / f"tuning_{corner}.png")
 
 
-def transient(runs, corner, out):
-    table = rows(runs / "dentil.sim.lock/spec/lock" / corner / "cycles.csv")
+def transient(folder, corner, out):
+    table = rows(folder / "cycles.csv")
     cycles = [int(row["cycle"]) for row in table]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.2, 4.2), dpi=110)
     top.plot(cycles, [float(row["vctrl_v"]) * 1e3 for row in table], marker=".", markersize=3)
@@ -60,14 +60,18 @@ def transient(runs, corner, out):
 
 def main():
     parser = argparse.ArgumentParser(description="Plots from the osc and lock bench runs")
-    parser.add_argument("--runs", default="build/signoff")
+    parser.add_argument("--osc", default="build/signoff/dentil.sim.osc/spec/osc/tt", help="run folder of the osc bench")
+    parser.add_argument("--lock", default="build/signoff/dentil.sim.lock/spec/lock/tt", help="run folder of the lock bench")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--only", choices=["tuning", "lock"], help="make one plot")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
-    tuning(ROOT / args.runs, args.corner, out)
-    transient(ROOT / args.runs, args.corner, out)
+    if args.only != "lock":
+        tuning(ROOT / args.osc, args.corner, out)
+    if args.only != "tuning":
+        transient(ROOT / args.lock, args.corner, out)
     return 0
 
 

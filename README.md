@@ -20,7 +20,55 @@ subcircuit on the kit's devices, and the whole loop locks at the typical corner 
 
 ## Results
 
-RESULTS_TABLE
+Each figure below was printed by the named bench at the typical corner (tt, 1.8 V, 27 C) on the schematic
+with estimated wire loads (`make benches`), unless the row says otherwise. Figures that miss their budget
+stand in `signoff/pending` with the reason.
+
+| Block | Figure | Value | Budget | Run |
+|---|---|---|---|---|
+| vco | range, lowest to highest band | 2.245 to 2.674 GHz | 2.39 to 2.51 covered | osc bench, tt, schematic |
+| vco | smallest band overlap | 58.3 % | >= 30 % | osc bench, tt, schematic |
+| vco | Kvco, band 0 to band 7 (0.3 to 1.5 V) | 77.8 to 105.6 MHz/V | 60 to 150 | osc bench, tt, schematic |
+| vco | Kvco of band 3 at 0.9 V | 127.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
+| vco | pushing | 10.2 MHz/V | <= 30 | osc bench, tt, schematic |
+| vco | amplitude at code 8, band 3 / all bands | 1.02 V / 0.89 to 1.23 V | 1.0 V +/- 5 % after search | osc bench, tt, schematic |
+| vco | power | 5.84 mW | 6.3 mW | osc bench, tt, schematic |
+| ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
+| ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
+| ref_buffer | added jitter (estimate, first stage) | 1.23 ps | < 100 fs | ref_buffer bench, tt, schematic |
+| ref_buffer | power | 0.23 to 0.59 mW | 1.0 mW | ref_buffer bench, tt, schematic |
+| pulse_gen | gm_en duty D | 0.442 | 0.44 +/- 5 % | pulse_gen bench, tt, schematic |
+| pulse_gen | guards (to trk) | 0.301 / 0.288 ns | 0.3 ns | pulse_gen bench, tt, schematic |
+| pulse_gen | power | 0.081 mW | 0.2 mW | pulse_gen bench, tt, schematic |
+| iso_buffer | gain at 2.5 GHz | 0.743 | 0.75 +/- 5 % | iso_buffer bench, tt, schematic |
+| iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
+| iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
+| iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
+| sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
+| sampler | Gm at code 14 / code 0 / code 31 | 3.68 / 2.32 / 6.23 uA/V | 3.8, 2 to 8 | sampler bench, tt, schematic |
+| sampler | K_ss / largest current | 0.82 uA/rad / 0.85 uA | 1.25 / < 5.9 uA | sampler bench, tt, schematic |
+| sampler | charge into vctrl in lock | 0.67 fC | < 1 fC | sampler bench, tt, schematic |
+| sampler | power | 0.165 mW | 0.3 mW | sampler bench, tt, schematic |
+| pfd_dz | dead-zone edges from centre | -447 / +429 ps | 240 to 350 ps | pfd_dz bench, tt, schematic |
+| pfd_dz | near window | 122 ps | 50 to 160 ps | pfd_dz bench, tt, schematic |
+| pfd_dz | power | 0.165 mW | 0.3 mW | pfd_dz bench, tt, schematic |
+| charge_pump | Icp up / dn at code 16 | 198.7 / 198.7 uA | 196 uA | charge_pump bench, tt, schematic |
+| charge_pump | mismatch over 0.3 to 1.5 V / leakage | 0.06 % / 1.5 pA | < 5 % / < 5 nA | charge_pump bench, tt, schematic |
+| charge_pump | largest trim step | 4.33 % | <= 5 % | charge_pump bench, tt, schematic |
+| charge_pump | power | 0.646 mW | 1.2 mW | charge_pump bench, tt, schematic |
+| loop_filter | R / C1 / C2 | 14.0 kohm / 32.0 pF / 2.50 pF | 14 kohm / 32 pF / 2.5 pF | loop_filter bench, tt, schematic |
+| loop_filter | zero / pole | 0.355 / 4.90 MHz | 0.36 / 4.8 MHz | loop_filter bench, tt, schematic |
+| prescaler | division at p = 9 / p = 0 | 25 / 16 | N = 16 + p | prescaler bench, tt, schematic |
+| prescaler | tap step t_d | 82 ps | 50 to 150 ps | prescaler bench, tt, schematic |
+| prescaler | highest input (first step passed) | 3.0 GHz | >= 3.0 GHz at ss_hot | prescaler bench, tt, schematic |
+| prescaler | power | 3.18 mW | 3.0 mW | prescaler bench, tt, schematic |
+| bias | ibias outputs / pump reference | 20.07 / 20.04 uA | 20 uA | bias bench, tt, schematic |
+| bias | vcal taps | 0.299 to 1.500 V | 0.3 to 1.5 V | bias bench, tt, schematic |
+| bias | power | 0.363 mW | 0.5 mW | bias bench, tt, schematic |
+| cml_buffer | swing / edge | 461 mVpp / 40.9 ps | >= 400 mVpp / < 80 ps | cml_buffer bench, tt, schematic |
+| cml_buffer | power | 10.9 mW | 12 mW | cml_buffer bench, tt, schematic |
+
+LOCK_TABLE
 
 ## Set-up
 
