@@ -59,6 +59,39 @@ simulations at tt unless the note says otherwise.
       the hold capacitor does not leak.
 :Run: behavioural loop deck.
 
+1.6 Preset of vctrl missed the target
+-------------------------------------
+
+:Symptom: The whole-loop lock run at tt stopped after three open-loop runs that left the oscillator
+          1.1 MHz from 2.5 GHz.
+:Cause: The secant steps used the slope from the early band sweep (about 130 MHz/V) where the settled
+        slope was 161 MHz/V, and the whole loop ran 9 MHz below the oscillator bench's deck.
+:Fix: The steps take their slope from their own runs, and after three runs the closest one is used.
+      The bench prints its remaining error as start_offset_mhz beside the start state.
+:Run: lock bench at tt (signoff sim), open_refine0 to open_refine2.
+
+1.7 No operating point at ff_cold
+---------------------------------
+
+:Symptom: The oscillator bench and the lock bench ran out of time at ff_cold.
+:Cause: The prescaler has no converging operating point at ff_cold, alone or with the oscillator.
+        Newton, gmin stepping and source stepping fail, and with the oscillator the varactor model then
+        overflows its cosh. Guesses on the squarer nodes, a shunt conductance on every node and a larger
+        gmin did not help.
+:Fix: Not found. The rows that need ff_cold stand on the pending list, and the sweeps stop after
+      15 minutes so that CI goes on.
+:Run: operating-point decks of the oscillator, the prescaler and both, at ff_cold (outside sign-off).
+
+1.8 Lock run longer than 30 minutes
+-----------------------------------
+
+:Symptom: The 100-cycle whole-loop run needs about an hour of CPU time at tt.
+:Cause: About 1200 MOSFETs at 8 ps steps and 3.3 Newton iterations a point. The PFD made of kit
+        standard cells holds about 370 of them; swapping it in took the stand-in loop from 4 to 25
+        minutes. KLU, device bypass and looser tolerances were no faster.
+:Fix: Not done. A PFD of custom gates is the first step; the time stands on the pending list.
+:Run: swap runs 6 and 7, and 10 ns runs of the whole loop with each solver setting.
+
 2. Blocks
 =========
 

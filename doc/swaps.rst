@@ -30,6 +30,7 @@ Step  Block swapped   Held    vctrl   Phase    Power   CPU
 7     pfd_dz          33      0.9698  -9.0     12.3    1479
 8     iso_buffer      24      0.9696  -9.7     16.1    1622
 9     sampler         41      0.9699  6.7      16.3    2004
+10    prescaler       49      0.9699  10.4     19.5    3273
 ====  ==============  ======  ======  =======  ======  =======
 
 2. What each swap changed
@@ -41,6 +42,10 @@ is only the transistor blocks' share. The pulse generator moved the lock point b
 real edge shape. The PFD on standard cells kept the pump silent, but it multiplied the CPU time of the
 run by six. The isolation buffer's 25 degrees of lag and its 3.9 mW are visible, and its slower
 settling tail cut the held cycles to 24. The sampler moved the lock point by 16 ps. Its lower held
-amplitude gives a lower loop gain, and its lock point depends on vctrl. The held cycles rose to 41.
+amplitude gives a lower loop gain, and its lock point depends on vctrl. The held cycles rose to 41. With the
+transistor prescaler the final 49 cycles held. Early in that run one cycle counted 26 oscillator edges
+while the sampled phase moved smoothly through it, because an oscillator edge sat within a few
+picoseconds of the trk edge that bounds the count. The prescaler added 3.2 mW and brought the CPU time of
+the run to 55 minutes.
 
 No swap broke the loop. The failures met while closing it are in the design failure notes, section 1.
