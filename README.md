@@ -4,7 +4,9 @@ Dentil is a 2.40/2.50 GHz integer-N sub-sampling PLL on SKY130 at 1.8 V that clo
 high-speed ADC from a 100 MHz crystal. In lock a sub-sampling phase detector samples the LC oscillator on the
 reference edge and steers it through a pulse-gated transconductor; a dead-zone PFD with a current-steering
 pump is silent in lock and recaptures the loop after a slip. Every block is a hand-written transistor
-subcircuit on the kit's devices, and the whole loop locks at the typical corner in ngspice.
+subcircuit on the kit's devices. With every block but the oscillator on transistors the loop holds lock at
+the typical corner in ngspice; the run with the transistor oscillator too has not finished within its time
+yet.
 
 ```
  ref_in -> [ref_buffer] -> [pulse_gen] -> trk, gm_en ---------------------+
@@ -68,7 +70,20 @@ stand in `signoff/pending` with the reason.
 | cml_buffer | swing / edge | 461 mVpp / 40.9 ps | >= 400 mVpp / < 80 ps | cml_buffer bench, tt, schematic |
 | cml_buffer | power | 10.9 mW | 12 mW | cml_buffer bench, tt, schematic |
 
-LOCK_TABLE
+The whole loop on transistors is the lock bench (N = 25, locked mode, 100 reference cycles from a preset
+50 ps from a detector zero crossing). It has not yet produced `lock_typical` and `power` at tt: in the CI
+run its pre-runs took 31 minutes and the closed run had not finished after 69 more, so the 100-minute
+limit of the bench ran out. Both rows stand in `signoff/pending`. The figures that exist are these.
+
+| Run | Held cycles | Start / final phase | Final vctrl | Pump pulses | Power | CPU of the closed run |
+|---|---|---|---|---|---|---|
+| lock bench, ss_hot, schematic (CI) | 2 (at least 10) | +42.0 / -173.9 ps | 0.7395 V | 0 | 22.7 mW | 66 min |
+| lock bench, tt, stand-in oscillator, all else schematic (swap step 10) | 49 | +42.5 / +10.4 ps | 0.9699 V | 0 | 19.5 mW plus the oscillator | 55 min |
+| osc bench, tt, schematic: oscillator power at code 8 | | | | | 5.8 mW | |
+
+At ss_hot the Gm trim went to code 0 and the sampled phase drifted without a pump pulse, which points at the
+sampler's low held amplitude at that corner (K_ss 0.47 uA/rad in its bench). The loop with every block on
+transistors but the oscillator held 49 cycles at tt (swap note, section 1).
 
 ## Set-up
 
