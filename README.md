@@ -92,7 +92,7 @@ command installed on the machine. The make targets install the Python packages t
 all the set-up and work on a fresh machine:
 
 ```
-make lock     # main job: the whole transistor loop at N = 25, typical corner, prints its figures
+make lock     # main job: the whole transistor loop at N = 25, typical corner, prints its figures (about 100 CPU minutes)
 make check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
 
