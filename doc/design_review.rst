@@ -17,7 +17,8 @@ a margin is rated *margin*.
 ===============================
 
 The table gives each finding with its failing case, its fix in the architecture and the run that
-covers it. "Not built yet" means that the run needs the loop model or the logic, which are on the
+covers it. Every figure quoted in this document comes from a schematic simulation with estimated wire
+loads; none comes from the model or an extracted layout. "Not built yet" means that the run needs the loop model or the logic, which are on the
 pending list.
 
 .. list-table::
@@ -93,7 +94,7 @@ that answer them are written into the description of the logic, which is not bui
      - Covered by
    * - S1
      - The trim uses the mean Kvco over 0.3 to 1.5 V, but the loop gain depends on the slope at the lock
-       voltage. It held for this oscillator: at tt band 3 has 88 MHz/V over the full range and 134 MHz/V
+       voltage. It held for this oscillator: at tt band 3 has 88 MHz/V over the full range and 128 MHz/V
        at 0.9 V (osc bench).
      - blocks bandwidth
      - Trim from the slope at the interpolated lock voltage (logic rule 2.1). The lock bench already trims

@@ -4,7 +4,7 @@ Dentil loop from stand-ins to transistors
 
 The loop was first closed with every block a behavioural stand-in of the same ports, then the blocks
 were swapped for their transistor circuits one at a time, and the lock run was repeated after each
-swap. Every run is the lock bench at tt, N = 25, in locked mode, started 50 ps from a detector zero
+swap. Every run is the lock bench at tt on the schematics with estimated wire loads, N = 25, in locked mode, started 50 ps from a detector zero
 crossing with vctrl preset to the oscillator's frequency, for 100 reference cycles (``make swaps``,
 outside sign-off). The oscillator stays a stand-in in these runs; with the transistor oscillator the run
 is the lock bench itself.
