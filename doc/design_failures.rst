@@ -77,10 +77,18 @@ simulations at tt unless the note says otherwise.
 :Cause: The prescaler has no converging operating point at ff_cold, alone or with the oscillator.
         Newton, gmin stepping and source stepping fail, and with the oscillator the varactor model then
         overflows its cosh. Guesses on the squarer nodes, a shunt conductance on every node and a larger
-        gmin did not help.
-:Fix: Not found. The rows that need ff_cold stand on the pending list, and the sweeps stop after
-      15 minutes so that CI goes on.
+        gmin did not help. Holding the squarer's self-biased nodes (sa at 1.0 V, sb at 0.8 V, about
+        0.1 V either side of their 0.88 V trip point) by .ic does not help either. Newton, gmin
+        stepping and source stepping still fail, and ngspice's transient operating point, which then
+        finds a solution, does not honour the .ic and leaves both nodes at the trip point. At tt the
+        same .ic makes Newton and gmin stepping fail, and source stepping recovers.
+:Fix: Not found. The prescaler alone reaches the same transient operating point with or without the
+      .ic, usually in seconds (13.9 CPU minutes with both nodes held at 1.0 V), and the bench divides
+      cleanly from it. With the oscillator the transient operating point runs past the bench's
+      15 minutes. The rows that need ff_cold stand on the pending list.
 :Run: operating-point decks of the oscillator, the prescaler and both, at ff_cold (outside sign-off).
+      With the .ic, prescaler bench at ff_cold (signoff sim, 140 s of CPU) gave N = 25 and 16, 25 at
+      3.0 and 3.5 GHz, t_d 65 ps and 3.54 mW, and the osc bench at ff_cold ran over 15 minutes.
 
 1.8 Lock run longer than 30 minutes
 -----------------------------------
