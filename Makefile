@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock osc benches check test signoff plots crossings swaps clean
+.PHONY: deps tables lock lock-long osc benches check test signoff plots crossings swaps clean
 
 # Python packages the scripts import
 deps:
@@ -20,9 +20,13 @@ deps:
 tables: deps
 	$(PYTHON) scripts/tables.py --corner $(CORNER) --out build/tables
 
-# Main job: the whole transistor loop at N = 25, typical corner, outside the bench's sign-off time limit
+# Main job: the lock bench at N = 25, typical corner (settling run, then ten cycles on transistors)
 lock: deps
 	$(PYTHON) benches/lock.py --folder build/lock/tt
+
+# The run on transistors alone for 100 reference cycles, outside CI (about an hour of CPU)
+lock-long: deps
+	$(PYTHON) benches/lock.py --transistor-cycles 100 --folder build/lock/long
 
 osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)

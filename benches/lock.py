@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# lock.py   Whole-loop lock run at N = 25
+# lock.py   Settling and transistor lock runs at N = 25
 # ----------------------------------------------------------------------------
 
 import argparse
 import csv
-import math
+import json
 import os
+import re
+import resource
 import sys
 import time
 from pathlib import Path
@@ -17,56 +19,106 @@ from benches import osc as oscillator
 from dentil import design, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-TOLERANCE = 5e-12
-PHASE_ERROR = 50e-12
-SETTLE = 100e-9
-WINDOW = 15e-9
-SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near", "vctrl"]
+PERIOD = 1 / design.F_REF
+TOLERANCE = 5e-12             # held_cycles: sampled phase within this of its final value
+SETTLE_PHASE = 50e-12         # settling run start error
+TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
+FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
+LIMIT = 150e-12               # largest sampled phase error of a good cycle
+FREQUENCY_STEP = 0.5e6        # transistor preset moved when the open run is further off than this
+SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
+
+# Pre-roll before the first counted edge: the transistor oscillator's bank and buffer bias drift with
+# about 30 ns, the fitted one starts settled.
+PRE_ROLL = {"transistor": 60e-9, "settle": 20e-9}
+WINDOW = 12e-9
+
+# Oscillator measurement: band centres, then plateaus of vctrl about the lock voltage of the chosen band
+PLATEAU_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
+FIRST_PLATEAU = 50e-9
+PLATEAU = 15e-9
+PLATEAU_READ = 8e-9
+GUESS_SLOPE = 100e6
+TOP_WIRES = ["CWOP   osc_p 0 30f", "CWON   osc_n 0 30f"]
+
+PORTS = {"vctrl", "pump_act", "near"}
+SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "gm_en", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near",
+         "vctrl", "xsmp.vh_p", "xsmp.vh_n"]
 
 
 # ----------------------------------------------------------------------------
-# Decks
+# Netlists
 # ----------------------------------------------------------------------------
 
-def netlist(behavioural):
-    """Include lines for every block: signoff's netlist, or the project's files with some blocks behavioural."""
+def transistor_cells():
+    """Include lines for the transistor blocks: signoff's netlist, or the project's files."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    return [f'.include "{cells}"'] + [f'.include "{ROOT / "circuits" / cell}.spice"' for cell in design.CELLS]
+
+
+def pfd_text():
+    source = os.environ.get("SIGNOFF_NETLIST") or ROOT / "circuits/pfd_dz.spice"
+    text = Path(source).read_text()
+    start = text.find(".subckt pfd_dz")
+    return text[start:text.find(".ends", start)] if start >= 0 else ""
+
+
+def behavioural(cell):
+    """A stand-in renamed cell_fit, so that it sits beside the transistor cell of the same name."""
+    text = (ROOT / "model/behavioural" / f"{cell}.spice").read_text()
+    text, found = re.subn(rf"^\.subckt\s+{cell}\b", f".subckt {cell}_fit", text, flags=re.M)
+    text = re.sub(rf"^\.ends\s+{cell}\b", f".ends {cell}_fit", text, flags=re.M)
+    if found != 1:
+        raise spice.SimulationError(f"the stand-in of {cell} defines no subcircuit {cell}")
+    return text
+
+
+def top_level(fits):
+    """The top level with the instances of the fitted cells pointed at their stand-ins and parameters."""
     lines = []
-    if os.environ.get("SIGNOFF_NETLIST") and not behavioural:
-        lines.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
-    else:
-        cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-        lines.append(f'.include "{cells}"')
-        for cell in design.CELLS:
-            folder = "model/behavioural" if cell in behavioural else "circuits"
-            path = ROOT / folder / f"{cell}.spice"
-            if cell in behavioural and not path.is_file():
-                continue
-            lines.append(f'.include "{path}"')
-    lines.append(f'.include "{ROOT / "circuits/dentil.spice"}"')
+    for line in (ROOT / "circuits/dentil.spice").read_text().split("\n"):
+        words = line.split()
+        if line.startswith("X") and words[-1] in fits:
+            cell = words[-1]
+            parameters = " ".join(f"{name}={value:.6g}" for name, value in fits[cell].items())
+            line = f"{line.rstrip()[: -len(cell)]}{cell}_fit {parameters}"
+        lines.append(line)
     return "\n".join(lines)
 
 
-PORTS = {"vctrl", "pump_act", "near"}
-PROBES = [(node, f"v({node})" if node in PORTS else f"v(xtop.{node})") for node in SAVED] + [
-    ("vdd", "v(vdd)"), ("i_vdd", "i(VDD)"), ("i_vdd_osc", "i(VDDOSC)")]
+# ----------------------------------------------------------------------------
+# Loop deck
+# ----------------------------------------------------------------------------
+
+def probes(replica):
+    names = SAVED + (["xpfd.ref_rep"] if replica else [])
+    found = [(name.split(".")[-1] if "." in name else name, f"v({name})" if name in PORTS else f"v(xtop.{name})")
+             for name in names]
+    return found + [("vdd", "v(vdd)"), ("i_vdd", "i(VDD)"), ("i_vdd_osc", "i(VDDOSC)")]
 
 
-def deck(corner, behavioural, codes, ref_delay, vctrl, stop, release=None):
-    """The loop with vctrl held at its preset by a bench switch, released at release (never if None)."""
-    controls = design.control_levels(codes)
+def deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica):
+    """The loop with vctrl held at its preset by a bench switch until release (never if None)."""
+    levels = design.control_levels(codes)
     sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\nR{name.upper():<9} {name}_drive {name} 1k"
-                        for name, level in controls.items())
+                        for name, level in levels.items())
     hold = "1" if release is None else f"PWL(0 1 {release:.6e} 1 {release + 20e-12:.6e} 0)"
-    kick = design.TANK_COMMON_MODE
-    if "vco" in behavioural:
-        start = "v(xtop.xvco.phase)=0"
+    starts = []
+    if "vco" in fits:
+        starts.append("v(xtop.xvco.phase)=0")
     else:
-        start = f"v(xtop.osc_p)={kick + 0.01:.3f} v(xtop.osc_n)={kick - 0.01:.3f}"
-    probes = " ".join(expression for _, expression in PROBES)
+        common = design.TANK_COMMON_MODE
+        starts += [f"v(xtop.osc_p)={common + 0.01:.3f}", f"v(xtop.osc_n)={common - 0.01:.3f}"]
+    saved = " ".join(expression for _, expression in probes(replica))
+    models = "\n".join(behavioural(cell) for cell in fits)
     return f"""Dentil loop at N = {design.N}
 {spice.header(corner)}
 .options method=trap
-{netlist(behavioural)}
+{chr(10).join(transistor_cells())}
+{models}
+{top_level(fits)}
 
 * The first Newton pass can overflow a cosh in the varactor model, so the operating point goes
 * straight to gmin stepping.
@@ -96,231 +148,406 @@ RLOAD  out_p out_n 100
 CLP    out_p 0 200f
 CLN    out_n 0 200f
 
-* Oscillator start: a small differential step on the tank
-.ic {start}
-.save {probes}
+.ic {" ".join(starts)}
+.save {saved}
 .tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
 .control
+{spice.OPTRAN}
 set wr_singlescale
 set wr_vecnames
 run
-wrdata waves.txt {probes}
+wrdata waves.txt {saved}
 .endc
 .end
 """
 
 
-def simulate(folder, name, text, minutes):
-    started = time.time()
-    spice.run(text, folder / name, name, minutes=minutes)
-    columns = spice.columns(folder / name / "waves.txt", 1 + len(PROBES))
-    waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(PROBES)}
-    return waves, time.time() - started
+def simulate(folder, name, text, replica):
+    started = cpu()
+    spice.run(text, folder / name, name)
+    labels = probes(replica)
+    columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
+    waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(labels)}
+    return waves, cpu() - started
+
+
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
-# Open-loop search: band, lock voltage, slope and alignment
+# Oscillator and prescaler measurements
 # ----------------------------------------------------------------------------
 
-def open_loop(folder, corner, behavioural, codes, vctrl, tag):
-    text = deck(corner, behavioural, codes, 0.0, vctrl, SETTLE + WINDOW)
-    waves, _ = simulate(folder, f"open_{tag}", text, 10)
-    differential = waves["osc_p"] - waves["osc_n"]
-    return measure.frequency(waves["time"], differential, start=SETTLE), waves
+def measurement_deck(corner, runs, **window):
+    """The oscillator bench's deck with the top level's wire loads on the tank and the taps saved."""
+    text = oscillator.deck(corner, runs, **window)
+    wires = "* Top-level wire loads on the tank\n" + "\n".join(TOP_WIRES) + "\n\n.control"
+    text = text.replace("\n.control", "\n" + wires, 1)
+    return text.replace("v(amp_hi)\n", "v(amp_hi) v(div_e) v(div_c) v(div_l) v(vs_p) v(vs_n) v(vctrl)\n")
 
 
-def lock_voltage(points, target):
-    """Lock voltage and slope from a quadratic through (vctrl, f) points, or None if outside the range."""
-    curve = np.polyfit([volts for volts, _ in points], [found for _, found in points], 2)
-    roots = [root.real for root in np.roots(curve - np.array([0, 0, target])) if abs(root.imag) < 1e-9]
-    inside = [root for root in roots if design.V_TUNE[0] <= root <= design.V_TUNE[-1]]
+def choose_band(folder, corner, target):
+    """The band whose centre frequency lies nearest the target, so its lock voltage is nearest mid-range."""
+    runs = [(f"b{band}", band, design.V_MID, 0.0) for band in range(8)]
+    spice.run(measurement_deck(corner, runs), folder / "bands", "bands")
+    centres = {band: oscillator.read(folder / "bands", tag)["f"] for tag, band, _, _ in runs}
+    band = min(centres, key=lambda code: abs(centres[code] - target))
+    return band, centres
+
+
+def curve(folder, corner, band, guess):
+    """Frequency against vctrl on plateaus about the guessed lock voltage, in one run that stays settled."""
+    levels = [min(design.V_HIGH, max(design.V_LOW, guess + offset)) for offset in PLATEAU_OFFSETS]
+    points, clock = [f"0 {levels[0]:.4f}"], FIRST_PLATEAU
+    windows = [(FIRST_PLATEAU - PLATEAU_READ, FIRST_PLATEAU)]
+    for level in levels[1:]:
+        points += [f"{clock:.4e} {points[-1].split()[1]}", f"{clock + 0.5e-9:.4e} {level:.4f}"]
+        clock += PLATEAU
+        windows.append((clock - PLATEAU_READ, clock))
+    text = measurement_deck(corner, [("curve", band, design.V_MID, 0.0)], start=1e-9, stop=clock)
+    source = "VCTRL  vctrl_drive 0 {vctrl}"
+    if source not in text:
+        raise spice.SimulationError("the oscillator deck no longer drives vctrl from one source")
+    text = text.replace(source, f"VCTRL  vctrl_drive 0 PWL({' '.join(points)})")
+    spice.run(text, folder / "curve", "curve")
+    names = ["time", "v(osc_p)", "v(osc_n)", "v(div_e)", "v(div_c)", "v(div_l)", "v(vs_p)", "v(vs_n)", "v(vctrl)"]
+    waves = spice.waveforms(folder / "curve" / "curve.txt", names)
+    t = waves["time"]
+    differential = waves["v(osc_p)"] - waves["v(osc_n)"]
+    found = []
+    for (start, stop), level in zip(windows, levels):
+        inside = (t >= start) & (t <= stop)
+        found.append((float(np.mean(waves["v(vctrl)"][inside])), measure.frequency(t, differential, start, stop)))
+    last = t >= windows[2][0]
+    last &= t <= windows[2][1]
+    detector = waves["v(vs_p)"] - waves["v(vs_n)"]
+    tank = dict(amplitude=measure.peak_amplitude(t, differential, *windows[2]),
+                common=float(np.mean((waves["v(osc_p)"] + waves["v(osc_n)"])[last]) / 2),
+                detector=measure.peak_amplitude(t, detector, *windows[2]))
+    return found, tank, taps(t, differential, waves, corner.vdd, windows[2])
+
+
+def taps(t, differential, waves, vdd, window):
+    """Divider tap timing from the oscillator's rising crossing: lag of div_c within a period, t_d, edge."""
+    start, stop = window
+    rising = measure.crossings(t, differential)
+    period = float(np.median(np.diff(rising[(rising > start) & (rising < stop)])))
+    half = vdd / 2
+
+    def rises(name, level=half):
+        edges = measure.crossings(t, waves[name], level)
+        return edges[(edges > start - 20e-9) & (edges < stop)]
+
+    centre, early, late = rises("v(div_c)"), rises("v(div_e)"), rises("v(div_l)")
+    if min(centre.size, early.size, late.size) < 1:
+        raise measure.MeasurementError("the prescaler gave no divided edge in the measurement window")
+    lags = [edge - rising[rising < edge][-1] for edge in centre]
+    spacing = [np.min(np.abs(late - edge)) + np.min(np.abs(edge - early)) for edge in centre]
+    low, high = rises("v(div_c)", 0.1 * vdd), rises("v(div_c)", 0.9 * vdd)
+    edge = float(np.median([high[high > rise][0] - rise for rise in low if np.any(high > rise)]))
+    lag = float(np.median(lags))
+    return dict(period=period, tcq=lag if lag > 40e-12 else lag + period,
+                tdead=float(np.median(spacing)) / 2 - period / 2, tedge=edge / 0.8)
+
+
+def fit(points, target):
+    """Quadratic through the plateau points, and the voltage and slope where it meets the target."""
+    volts = np.array([point[0] for point in points])
+    found = np.array([point[1] for point in points])
+    centre = float(np.mean(volts))
+    second, first, offset = np.polyfit(volts - centre, found, 2)
+    roots = np.roots([second, first, offset - target]) if abs(second) > 1e-3 else np.array([(target - offset) / first])
+    roots = [root.real + centre for root in np.atleast_1d(roots) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if design.V_LOW <= root <= design.V_HIGH]
     if not inside:
-        return None
-    lock = min(inside, key=lambda root: abs(root - design.V_MID))
-    return lock, 2 * curve[0] * lock + curve[1]
+        raise measure.MeasurementError(f"the chosen band does not reach {target / 1e9:.4f} GHz between "
+                                       f"{design.V_LOW} and {design.V_HIGH} V")
+    lock = min(inside, key=lambda root: abs(root - centre))
+    return dict(vmid=centre, fbase=offset, kvco=first, kvco2=second, lock=lock,
+                slope=first + 2 * second * (lock - centre))
 
 
-def band_points(folder, corner, behavioural):
-    """Frequency of every band at the tuning points: the oscillator bench's deck for a transistor oscillator,
-    the whole loop opened for a stand-in."""
-    if "vco" not in behavioural:
-        def sweep(name, pairs):
-            runs = [(f"b{band}_{volts:.2f}", band, volts, 0.0) for band, volts in pairs]
-            spice.run(oscillator.deck(corner, runs), folder / name, name, minutes=15)
-            return {(band, volts): oscillator.read(folder / name, tag)["f"] for tag, band, volts, _ in runs}
+# ----------------------------------------------------------------------------
+# Alignment and cycle figures
+# ----------------------------------------------------------------------------
 
-        middle = sweep("bands_mid", [(band, design.V_MID) for band in range(8)])
-        nearest = sorted(range(8), key=lambda band: abs(middle[(band, design.V_MID)] - design.N * design.F_REF))[:2]
-        ends = sweep("bands_ends", [(band, volts) for band in nearest for volts in (design.V_LOW, design.V_HIGH)])
-        found = middle | ends
-        return {band: [(volts, found[(band, volts)]) for volts in design.V_TUNE] for band in nearest}
-    # The stand-in oscillator is an ideal source, so its curves are taken with every block a stand-in
-    found = {}
-    for band in range(8):
-        codes = dict(design.PRESET, band=band)
-        found[band] = [(volts, open_loop(folder, corner, set(design.CELLS), codes, volts, f"b{band}_{volts:.2f}")[0])
-                       for volts in design.V_TUNE]
+def edges(waves, vdd, replica):
+    t, half = waves["time"], vdd / 2
+    found = dict(trk=measure.crossings(t, waves["trk"], half, rising=False),
+                 div=measure.crossings(t, waves["div_c"], half),
+                 detector=measure.crossings(t, waves["vs_p"] - waves["vs_n"]),
+                 oscillator=measure.crossings(t, waves["osc_p"] - waves["osc_n"]),
+                 ref_rise=measure.crossings(t, waves["ref_ck"], half),
+                 ref_fall=measure.crossings(t, waves["ref_ck"], half, rising=False),
+                 gm_rise=measure.crossings(t, waves["gm_en"], half),
+                 gm_fall=measure.crossings(t, waves["gm_en"], half, rising=False))
+    found["replica"] = 0.0
+    if replica:
+        events = measure.crossings(t, waves["ref_rep"], half)
+        lags = [events[events > edge][0] - edge for edge in found["trk"] if np.any(events > edge)]
+        if not lags:
+            raise measure.MeasurementError("the PFD's replica path gave no edge after trk")
+        found["replica"] = float(np.median(lags))
     return found
 
 
-def search(folder, corner, behavioural, target):
-    """The band whose lock voltage lies nearest mid-range, as the calibration will choose it."""
-    points = band_points(folder, corner, behavioural)
-    choices = [(abs(result[0] - design.V_MID), band, *result) for band in points
-               if (result := lock_voltage(points[band], target))]
-    if not choices:
-        raise measure.MeasurementError(f"no band brackets {target / 1e9:.4f} GHz between 0.3 and 1.5 V")
-    _, band, lock, slope = min(choices)
-    return band, lock, slope, points
+def alignment(found, settle, phase, scale=1.0):
+    """Reference delay that puts the first counted sampling instant phase ahead of a detector zero
+    crossing, the divider's centre tap meeting the PFD's delayed reference.
 
-
-def settle(folder, corner, behavioural, band, lock, slope, target):
-    """Secant steps with the oscillator bench's deck, measured after the varactor bias has settled."""
-    if "vco" in behavioural:
-        return lock
-    points = []
-    for step in range(3):
-        tag = f"settle{step}"
-        spice.run(oscillator.deck(corner, [(tag, band, lock, 0.0)], start=SETTLE, stop=SETTLE + 10.5e-9),
-                  folder / tag, tag, minutes=20)
-        points.append((lock, oscillator.read(folder / tag, tag, start=SETTLE)["f"]))
-        if abs(points[-1][1] - target) < 0.3e6:
-            break
-        if len(points) > 1:
-            (v0, f0), (v1, f1) = points[-2:]
-            slope = (f1 - f0) / (v1 - v0)
-        lock -= (points[-1][1] - target) / slope
-    return lock
-
-
-def refine(folder, corner, behavioural, codes, lock, slope, target):
-    """Secant steps on the forced vctrl of the whole loop, opened, until the oscillator sits within 0.5 MHz of
-    the target. After three runs the closest one is taken, and the start state printed shows its error."""
-    runs = []
-    for step in range(3):
-        found, waves = open_loop(folder, corner, behavioural, codes, lock, f"refine{step}")
-        runs.append((abs(found - target), lock, found, waves))
-        if abs(found - target) < 0.5e6:
-            break
-        if len(runs) > 1:
-            slope = (runs[-1][2] - runs[-2][2]) / (runs[-1][1] - runs[-2][1])
-        lock -= (found - target) / slope
-    _, lock, found, waves = min(runs, key=lambda run: run[0])
-    return lock, found, waves
-
-
-def alignment(waves, vdd):
-    """Reference delay that puts the sampling instant PHASE_ERROR ahead of a detector zero crossing.
-
-    The sine starts at its mean and falls at once, so that the AC-coupled input carries no charge at t = 0
-    and the first reference fall comes before the divider's late tap. Returns the delay,
-    the expected dead-zone offset (trk fall less div_c rise; the PFD takes trk) and the first counted sampling instant.
+    The open run started the sine at t = 0. Its sine starts at its mean and falls at once, so that the
+    AC-coupled input carries no charge at t = 0 and the first reference fall comes before the divider's
+    late tap. scale stretches the oscillator's time axis for a preset moved after the open run.
     """
-    t = waves["time"]
-    half = vdd / 2
-    period = 1 / design.F_REF
-    settled = t[-1] - WINDOW
-
-    def delay_after_source(edges):
-        edges = edges[edges > settled]
-        return float(np.median(edges - np.floor(edges / period) * period))
-
-    trk_delay = delay_after_source(measure.crossings(t, waves["trk"], half, rising=False))
-    zero_crossings = measure.crossings(t, waves["vs_p"] - waves["vs_n"])
-    div_rises = measure.crossings(t, waves["div_c"], half)
-    candidates = zero_crossings[(zero_crossings > SETTLE) & (zero_crossings < SETTLE + WINDOW - 2e-9)]
+    trk = found["trk"][found["trk"] > settle - WINDOW]
+    if trk.size < 2:
+        raise measure.MeasurementError("the open run gave too few trk edges to align the reference")
+    trk_delay = float(np.median(trk - np.floor(trk / PERIOD) * PERIOD))
+    crossings, rises = found["detector"] * scale, found["div"] * scale
+    candidates = crossings[(crossings > settle) & (crossings < settle + WINDOW)]
+    if candidates.size == 0 or rises.size == 0:
+        raise measure.MeasurementError("the open run gave no detector crossing or divider edge to align to")
     best = None
     for crossing in candidates:
-        sample = crossing - PHASE_ERROR
-        offset = sample - div_rises[np.argmin(np.abs(div_rises - sample))]
+        sample = crossing - phase
+        offset = sample + found["replica"] - rises[np.argmin(np.abs(rises - sample - found["replica"]))]
         if best is None or abs(offset) < abs(best[1]):
             best = (sample, offset)
     sample, offset = best
-    delay = (sample - trk_delay) % period
-    return delay, offset, sample
+    return (sample - trk_delay) % PERIOD, offset, sample
+
+
+def start_state(found, first_edge, release):
+    """ref_ck duty before the release, and the spread of the trk period from the second reference cycle
+    through the first three counted ones. The first cycle is left out because the sine starts in it."""
+    rises = found["ref_rise"][found["ref_rise"] < release]
+    falls = found["ref_fall"]
+    highs = [falls[falls > rise][0] - rise for rise in rises[-3:] if np.any(falls > rise)]
+    trk = found["trk"][1:]
+    trk = trk[trk < first_edge + 3.5 * PERIOD]
+    if len(highs) < 2 or trk.size < 3:
+        raise measure.MeasurementError("the run holds too few reference cycles to judge its start")
+    periods = np.diff(trk)
+    return float(np.mean(highs)) / PERIOD, float(periods.max() - periods.min())
+
+
+def cycles(waves, found, first_edge, ratio):
+    sampling = found["trk"][found["trk"] >= first_edge - 1e-10]
+    counts, offsets = measure.cycle_phases(sampling, found["oscillator"], ratio)
+    _, offsets = measure.cycle_phases(sampling, found["detector"], ratio)
+    return sampling, counts, offsets
+
+
+def dz_offset(found, sample):
+    target = sample + found["replica"]
+    return target - found["div"][np.argmin(np.abs(found["div"] - target))]
+
+
+def write_cycles(path, rows, names):
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        table.writerow(names)
+        table.writerows(rows)
 
 
 # ----------------------------------------------------------------------------
-# Closed loop
+# Runs
+# ----------------------------------------------------------------------------
+
+def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
+    """Oscillator and prescaler fitted, every other block on transistors; judged by held cycles."""
+    settle = PRE_ROLL["settle"]
+    open_waves, open_s = simulate(folder, "settle_open",
+                                  deck(corner, fits, codes, 0.0, vctrl, settle + WINDOW, None, replica), replica)
+    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), settle, SETTLE_PHASE)
+    release = first_edge - design.RELEASE_LEAD
+    stop = first_edge + cycle_count * PERIOD + 0.6e-9
+    waves, seconds = simulate(folder, "settle", deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica),
+                              replica)
+    found = edges(waves, corner.vdd, replica)
+    sampling, counts, offsets = cycles(waves, found, first_edge, design.N)
+    held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
+    duty, drift = start_state(found, first_edge, release)
+    t = waves["time"]
+    vctrl_at = np.interp(sampling[:-1], t, waves["vctrl"])
+    pumps = measure.crossings(t, waves["pump_act"], corner.vdd / 2)
+    write_cycles(folder / "cycles_settle.csv",
+                 [[cycle, f"{edge * 1e9:.4f}", count, f"{phase * 1e12:.3f}", f"{volts:.6f}"]
+                  for cycle, (edge, count, phase, volts) in enumerate(zip(sampling, counts, offsets, vctrl_at))],
+                 ["cycle", "time_ns", "count", "offset_ps", "vctrl_v"])
+    return {
+        "held_cycles": held,
+        "settle_cycles_run": len(counts),
+        "settle_start_phase_ps": offsets[0] * 1e12,
+        "settle_final_phase_ps": offsets[-1] * 1e12,
+        "settle_start_vctrl_v": vctrl,
+        "settle_final_vctrl_v": float(vctrl_at[-1]),
+        "settle_pump_pulses": int(np.count_nonzero(pumps > release)),
+        "settle_dz_offset_start_ps": offset * 1e12,
+        "settle_dz_offset_final_ps": dz_offset(found, sampling[-1]) * 1e12,
+        "settle_ref_duty_pct": duty * 100,
+        "settle_trk_period_spread_ps": drift * 1e12,
+        "settle_run_s": seconds + open_s,
+    }
+
+
+def open_runs(folder, corner, codes, guess, slope, replica):
+    """Open runs of the whole transistor loop, vctrl held, until the oscillator sits within
+    FREQUENCY_STEP of the target around the release. The slope is taken again from the runs themselves."""
+    settle = PRE_ROLL["transistor"]
+    target = design.N * design.F_REF
+    runs, seconds = [], 0.0
+    preset = guess
+    for index in range(3):
+        waves, run_s = simulate(folder, f"transistor_open{index}",
+                                deck(corner, {}, codes, 0.0, preset, settle + WINDOW, None, replica), replica)
+        seconds += run_s
+        found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - 8e-9,
+                                  stop=settle + 4e-9)
+        runs.append((preset, found, waves))
+        if abs(found - target) <= FREQUENCY_STEP:
+            break
+        if len(runs) > 1:
+            slope = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
+        preset -= (found - target) / slope
+    last, found, waves = runs[-1]
+    if abs(found - target) > FREQUENCY_STEP:
+        # Phase of the moved preset, stretched from the last run
+        return preset, found, target, waves, len(runs), seconds, slope
+    return last, found, found, waves, len(runs), seconds, slope
+
+
+def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
+    """Every block on transistors, started in lock; each cycle judged by the sampler's own action."""
+    settle = PRE_ROLL["transistor"]
+    target = design.N * design.F_REF
+    preset, opened, expected_f, open_waves, open_count, open_s, slope = open_runs(folder, corner, codes, guess, slope,
+                                                                              replica)
+    t = open_waves["time"]
+    amplitude = measure.peak_amplitude(t, open_waves["vs_p"] - open_waves["vs_n"], start=settle - WINDOW)
+    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), settle, TRANSISTOR_PHASE,
+                                              opened / expected_f)
+
+    release = first_edge - design.RELEASE_LEAD
+    stop = first_edge + cycle_count * PERIOD + 0.6e-9
+    waves, seconds = simulate(folder, "transistor", deck(corner, {}, codes, ref_delay, preset, stop, release, replica),
+                              replica)
+    t = waves["time"]
+    found = edges(waves, corner.vdd, replica)
+    sampling, counts, offsets = cycles(waves, found, first_edge, design.N)
+    started = measure.frequency(t, waves["osc_p"] - waves["osc_n"], start=release - WINDOW, stop=release)
+
+    # Sampler action across each gm_en window
+    rises = np.array([found["gm_rise"][found["gm_rise"] > edge][0] for edge in sampling[:-1]])
+    falls = np.array([found["gm_fall"][found["gm_fall"] > rise][0] for rise in rises])
+    steps = measure.window_steps(t, waves["vctrl"], rises, falls, SPAN)
+    held = np.interp((rises + falls) / 2, t, waves["vh_p"] - waves["vh_n"])
+    k_ss = amplitude * design.gm_of_code(codes["gm_trim"]) * design.DUTY
+    gain = k_ss * 2 * np.pi * target * PERIOD / design.C2
+    good = measure.judge_cycles(counts, offsets, held, steps, design.N, gain, FLOOR, LIMIT)
+    expected = gain * offsets
+
+    duty, drift = start_state(found, first_edge, release)
+    tail = t >= sampling[-1] - 5 * PERIOD
+    power = measure.average_power(t[tail], [(waves["vdd"][tail], -waves["i_vdd"][tail]),
+                                            (waves["vdd"][tail], -waves["i_vdd_osc"][tail])])
+    pumps = measure.crossings(t, waves["pump_act"], corner.vdd / 2)
+    vctrl_at = np.interp(sampling[:-1], t, waves["vctrl"])
+    write_cycles(folder / "cycles_transistor.csv",
+                 [[cycle, f"{edge * 1e9:.4f}", count, f"{phase * 1e12:.3f}", f"{volts:.6f}", f"{level * 1e3:.4f}",
+                   f"{step * 1e3:.4f}", f"{want * 1e3:.4f}", int(flag)]
+                  for cycle, (edge, count, phase, volts, level, step, want, flag)
+                  in enumerate(zip(sampling, counts, offsets, vctrl_at, held, steps, expected, good))],
+                 ["cycle", "time_ns", "count", "offset_ps", "vctrl_v", "held_mv", "step_mv", "expected_mv", "good"])
+    ratios = steps / np.where(np.abs(expected) > 0, -expected, np.nan)
+    return {
+        "transistor_good_cycles": measure.trailing(good),
+        "transistor_cycles_run": len(counts),
+        "transistor_count_errors": int(np.count_nonzero(counts != design.N)),
+        "transistor_start_phase_ps": offsets[0] * 1e12,
+        "transistor_final_phase_ps": offsets[-1] * 1e12,
+        "transistor_start_vctrl_v": preset,
+        "transistor_final_vctrl_v": float(np.interp(sampling[-1], t, waves["vctrl"])),
+        "transistor_open_runs": open_count,
+        "transistor_open_offset_mhz": (opened - target) / 1e6,
+        "transistor_start_offset_mhz": (started - target) / 1e6,
+        "transistor_vctrl_error_mv": (started - target) / slope * 1e3,
+        "transistor_kvco_mhz_v": slope / 1e6,
+        "transistor_kss_ua_rad": k_ss * 1e6,
+        "transistor_amplitude_vs_v": amplitude,
+        "transistor_step_ratio_median": float(np.nanmedian(ratios[np.abs(offsets) >= FLOOR]))
+        if np.any(np.abs(offsets) >= FLOOR) else float("nan"),
+        "transistor_pump_pulses": int(np.count_nonzero(pumps > release)),
+        "transistor_dz_offset_start_ps": offset * 1e12,
+        "transistor_dz_offset_final_ps": dz_offset(found, sampling[-1]) * 1e12,
+        "transistor_ref_duty_pct": duty * 100,
+        "transistor_trk_period_spread_ps": drift * 1e12,
+        "power_mw": power * 1e3,
+        "transistor_run_s": seconds + open_s,
+    }
+
+
+# ----------------------------------------------------------------------------
+# Bench
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Whole-loop lock run at N = 25")
-    parser.add_argument("--behavioural", default="", help="blocks run as behavioural stand-ins, by cell name, or 'all'")
-    parser.add_argument("--cycles", type=int, default=100)
+    parser = argparse.ArgumentParser(description="Settling and transistor lock runs at N = 25")
+    parser.add_argument("--settle-cycles", type=int, default=60)
+    parser.add_argument("--transistor-cycles", type=int, default=12)
+    parser.add_argument("--fitted", default="vco,prescaler",
+                        help="stand-ins of the settling run, by cell name, or 'all'")
+    parser.add_argument("--skip-transistor", action="store_true", help="settling run only")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
-    behavioural = set(design.CELLS) if args.behavioural == "all" else {name for name in args.behavioural.split(",") if name}
-    unknown = behavioural - set(design.CELLS)
-    if unknown:
-        parser.error(f"unknown blocks: {', '.join(sorted(unknown))}")
+    standins = {cell for cell in design.CELLS if (ROOT / "model/behavioural" / f"{cell}.spice").is_file()}
+    fitted = standins if args.fitted == "all" else {name for name in args.fitted.split(",") if name}
+    if fitted - standins or not {"vco", "prescaler"} <= fitted:
+        parser.error(f"the settling run fits the vco and prescaler, from stand-ins of {', '.join(sorted(standins))}")
     corner = spice.Corner.from_environment()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/lock" / corner.name)
     folder.mkdir(parents=True, exist_ok=True)
     target = design.N * design.F_REF
+    replica = "ref_rep" in pfd_text() and "pfd_dz" not in fitted
     started = time.time()
 
-    band, lock, slope, points = search(folder, corner, behavioural, target)
+    # Oscillator and prescaler at this corner
+    band, centres = choose_band(folder, corner, target)
+    guess = design.V_MID + (target - centres[band]) / GUESS_SLOPE
+    points, tank, divider = curve(folder, corner, band, guess)
+    shape = fit(points, target)
     codes = dict(design.PRESET, band=band)
-    lock = settle(folder, corner, behavioural, band, lock, slope, target)
-    lock, preset_f, waves = refine(folder, corner, behavioural, codes, lock, slope, target)
-    amplitude = float(np.percentile(np.abs(waves["vs_p"] - waves["vs_n"])[waves["time"] > SETTLE], 99.5))
-    codes["gm_trim"], codes["cp_trim"] = design.trim_codes(slope, amplitude)
-    ref_delay, offset, first_edge = alignment(waves, corner.vdd)
+    measured_s = cpu()
 
-    # Closed loop from the preset state
-    release = first_edge - design.RELEASE_LEAD
-    stop = first_edge + args.cycles / design.F_REF + 0.5e-9
-    loop, seconds = simulate(folder, "closed", deck(corner, behavioural, codes, ref_delay, lock, stop, release), 90)
-    t = loop["time"]
-    half = corner.vdd / 2
-    sampling = measure.crossings(t, loop["trk"], half, rising=False)
-    sampling = sampling[sampling >= first_edge - 1e-10]
-    oscillator = measure.crossings(t, loop["osc_p"] - loop["osc_n"])
-    detector = measure.crossings(t, loop["vs_p"] - loop["vs_n"])
-    counts, _ = measure.cycle_phases(sampling, oscillator, design.N)
-    _, offsets = measure.cycle_phases(sampling, detector, design.N)
-    held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
-    tail = t >= t[-1] - 10 / design.F_REF
-    power = measure.average_power(t[tail], [(loop["vdd"][tail], -loop["i_vdd"][tail]),
-                                            (loop["vdd"][tail], -loop["i_vdd_osc"][tail])])
-    pump = measure.crossings(t, loop["pump_act"], half)
-    pump = pump[pump > release]
-    div_rises = measure.crossings(t, loop["div_c"], half)
-    final_offset = sampling[-1] - div_rises[np.argmin(np.abs(div_rises - sampling[-1]))]
-    vctrl_at = np.interp(sampling, t, loop["vctrl"])
+    # Settling run
+    fits = {"vco": dict(fbase=shape["fbase"], fstep=0, kvco=shape["kvco"], kvco2=shape["kvco2"], vmid=shape["vmid"],
+                        vcm=tank["common"], amplitude=tank["amplitude"], amp_code=codes["amp"]),
+            "prescaler": dict(period=divider["period"], tcq=divider["tcq"], tdead=divider["tdead"],
+                              tedge=divider["tedge"])}
+    fits |= {cell: {} for cell in fitted - {"vco", "prescaler"}}
+    codes["gm_trim"], codes["cp_trim"] = design.trim_codes(shape["slope"], tank["detector"])
+    figures = {"band_code": band, "amp_code": codes["amp"], "gm_trim_code": codes["gm_trim"],
+               "cp_trim_code": codes["cp_trim"], "fit_lock_vctrl_v": shape["lock"],
+               "fit_kvco_lock_mhz_v": shape["slope"] / 1e6, "fit_amplitude_v": tank["amplitude"],
+               "fit_common_mode_v": tank["common"], "fit_tap_lag_ps": divider["tcq"] * 1e12,
+               "fit_tap_step_ps": divider["tdead"] * 1e12, "measure_s": measured_s}
+    figures |= settling_run(folder, corner, fits, codes, shape["lock"], args.settle_cycles, replica)
 
-    with open(folder / "cycles.csv", "w", newline="") as stream:
-        table = csv.writer(stream)
-        table.writerow(["cycle", "time_ns", "count", "offset_ps", "vctrl_v"])
-        for cycle, (edge, count, offset_s, volts) in enumerate(zip(sampling, counts, offsets, vctrl_at)):
-            table.writerow([cycle, f"{edge * 1e9:.4f}", count, f"{offset_s * 1e12:.3f}", f"{volts:.6f}"])
+    # Transistor run
+    if not args.skip_transistor:
+        figures |= transistor_run(folder, corner, codes, shape["lock"], shape["slope"], args.transistor_cycles,
+                                  replica)
+    figures["bench_cpu_min"] = cpu() / 60
+    figures["bench_s"] = time.time() - started
+
     with open(folder / "bands.csv", "w", newline="") as stream:
         table = csv.writer(stream)
         table.writerow(["band", "vctrl_v", "f_ghz"])
-        table.writerows([code, volts, f"{found / 1e9:.6f}"] for code in points for volts, found in points[code])
-
-    figures = {
-        "held_cycles": held,
-        "cycles_run": len(counts),
-        "power_mw": power * 1e3,
-        "band_code": band,
-        "amp_code": codes["amp"],
-        "gm_trim_code": codes["gm_trim"],
-        "cp_trim_code": codes["cp_trim"],
-        "start_vctrl_v": lock,
-        "start_offset_mhz": (preset_f - target) / 1e6,
-        "final_vctrl_v": float(vctrl_at[-1]),
-        "start_phase_ps": offsets[0] * 1e12,
-        "final_phase_ps": offsets[-1] * 1e12,
-        "kvco_lock_mhz_v": slope / 1e6,
-        "amplitude_vs_v": amplitude,
-        "dz_offset_start_ps": offset * 1e12,
-        "dz_offset_final_ps": final_offset * 1e12,
-        "pump_pulses": len(pump),
-        "closed_run_s": seconds,
-        "bench_s": time.time() - started,
-    }
+        table.writerows([code, design.V_MID, f"{found / 1e9:.6f}"] for code, found in sorted(centres.items()))
+        table.writerows([band, f"{volts:.4f}", f"{found / 1e9:.6f}"] for volts, found in points)
+    (folder / "fit.json").write_text(json.dumps({"fits": fits, "codes": codes, "shape": shape}, indent=2))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -28,6 +28,7 @@ START = 10e-9
 STOP = 20.5e-9
 MAX_STEP = 6.5e-12
 KICK = 8e-3
+STARTED = 0.1                 # V differential peak of a running oscillator
 
 
 # ----------------------------------------------------------------------------
@@ -140,6 +141,7 @@ XHIN   0 amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 IKICK  osc_n osc_p PWL(0 0 50p {KICK:g} 250p {KICK:g} 300p 0)
 
 .control
+{spice.OPTRAN}
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(steps)}
@@ -189,7 +191,7 @@ def main():
     started = time.time()
 
     runs = plan()
-    spice.run(deck(corner, runs), folder, "osc", minutes=15)
+    spice.run(deck(corner, runs), folder, "osc")
     results = {(band, volts, step): read(folder, tag) for tag, band, volts, step in runs}
 
     def f(band, volts, step=0.0):
@@ -212,7 +214,12 @@ def main():
     for band in BANDS:
         figures[f"kvco_b{band}_mhz_v"] = (f(band, TUNE[-1]) - f(band, TUNE[0])) / span / 1e6
     figures["kvco_mid_b3_mhz_v"] = (f(SLOPE_BAND, SLOPE[1]) - f(SLOPE_BAND, SLOPE[0])) / (SLOPE[1] - SLOPE[0]) / 1e6
-    figures["pushing_mhz_v"] = abs(f(*NOMINAL, PUSH) - f(*NOMINAL, -PUSH)) / (2 * PUSH) / 1e6
+    stalled = [key for key, result in results.items() if result["amplitude"] < STARTED]
+    if any(step == 0.0 for _, _, step in stalled):
+        raise measure.MeasurementError(f"the oscillator did not start at band and vctrl {sorted(stalled)}")
+    figures["push_start_failures"] = len(stalled)
+    if not stalled:
+        figures["pushing_mhz_v"] = abs(f(*NOMINAL, PUSH) - f(*NOMINAL, -PUSH)) / (2 * PUSH) / 1e6
     figures["amplitude_v"] = nominal["amplitude"]
     figures["current_ma"] = nominal["current"] * 1e3
     figures["power_mw"] = nominal["current"] * nominal["supply"] * 1e3

@@ -47,6 +47,9 @@ XLL   div_l  0  0  vload  vload  nl  sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* The squarer's self-biased stages defeat gmin and source stepping at ff_cold. A 5 ns transient
+* from the initial guess then finds the operating point; the default 10 us one runs for many minutes.
+optran 1 1 1 100p 5n 0
 
 * ----------------------------------------------------------------------------
 * N = 25 at 2.5 GHz

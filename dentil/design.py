@@ -13,6 +13,7 @@ F_REF         = 100e6
 REF_AMPLITUDE = 0.4          # V peak at the source, 0.8 Vpp through 50 ohm
 DUTY          = 0.44         # gm_en share of the reference period
 KSS_KVCO      = 1.25e-6 * 80e6   # A/rad times Hz/V held by the trim
+C2            = 2.5e-12      # F, filter pole capacitor
 
 # Tuning
 V_LOW, V_MID, V_HIGH = 0.3, 0.9, 1.5

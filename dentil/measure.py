@@ -64,17 +64,99 @@ def cycle_phases(reference_edges, oscillator_edges, ratio):
     """Per reference cycle: the oscillator edge count and the signed offset of the nearest oscillator edge.
 
     The offset is oscillator edge time less reference edge time, so a late oscillator gives a positive
-    offset. A cycle runs from one reference edge to the next.
+    offset. In lock an oscillator edge sits within picoseconds of the reference edge, so the count takes
+    the window from one reference edge to the next shifted by half the mean oscillator period.
     """
     reference_edges = np.asarray(reference_edges, dtype=float)
     oscillator_edges = np.asarray(oscillator_edges, dtype=float)
-    if reference_edges.size < 2 or oscillator_edges.size < ratio:
+    if reference_edges.size < 2 or oscillator_edges.size < max(ratio, 2):
         raise MeasurementError("too few edges to count reference cycles")
+    shift = float(np.median(np.diff(oscillator_edges))) / 2
     counts, offsets = [], []
     for start, stop in zip(reference_edges[:-1], reference_edges[1:]):
-        counts.append(int(np.count_nonzero((oscillator_edges >= start) & (oscillator_edges < stop))))
+        inside = (oscillator_edges >= start + shift) & (oscillator_edges < stop + shift)
+        counts.append(int(np.count_nonzero(inside)))
         offsets.append(oscillator_edges[np.argmin(np.abs(oscillator_edges - start))] - start)
     return np.array(counts), np.array(offsets)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of v over [start, stop], by the trapezoid rule on the simulator's own points."""
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return float(np.trapezoid(values, times)) / (stop - start)
+
+
+def window_steps(t, v, starts, stops, span):
+    """Change of v across each window, less the drift that v had before it.
+
+    v is averaged over span just before and just after each window, so a ripple whose period divides span
+    drops out. The loop filter relaxes between corrections, so the drift over the span before the
+    window, carried across the window, is taken off.
+    """
+    t, v = _checked(t, v)
+    starts, stops = np.asarray(starts, dtype=float), np.asarray(stops, dtype=float)
+    if starts.shape != stops.shape or np.any(stops <= starts) or span <= 0:
+        raise MeasurementError("each window needs a start before its stop and a positive span")
+    if starts.size and (starts.min() - 2 * span < t[0] or stops.max() + span > t[-1]):
+        raise MeasurementError("a window and its spans lie outside the waveform")
+    steps = []
+    for start, stop in zip(starts, stops):
+        earlier = window_mean(t, v, start - 2 * span, start - span)
+        before = window_mean(t, v, start - span, start)
+        after = window_mean(t, v, stop, stop + span)
+        steps.append(after - before - (before - earlier) * (stop - start + span) / span)
+    return np.array(steps)
+
+
+def peak_amplitude(t, v, start=None, stop=None):
+    """Median over cycles of the largest value between rising zero crossings, so that a few sharp
+    spikes do not count."""
+    t, v = _checked(t, v)
+    window = np.ones_like(t, dtype=bool)
+    if start is not None:
+        window &= t >= start
+    if stop is not None:
+        window &= t <= stop
+    t, v = t[window], v[window]
+    edges = crossings(t, v) if t.size > 1 else np.array([])
+    if edges.size < 3:
+        raise MeasurementError("fewer than three rising crossings, so no amplitude")
+    peaks = [np.max(v[(t >= first) & (t < last)]) for first, last in zip(edges[:-1], edges[1:])]
+    return float(np.median(peaks))
+
+
+def judge_cycles(counts, offsets, held, steps, ratio, gain, floor, limit):
+    """Cycles on which the sampler acts rightly, as a boolean array.
+
+    A cycle is good when it counts ratio oscillator edges, its offset stays inside +/- limit, and its step
+    has the sign opposite to the held voltage and lies within a factor of two of gain times the offset.
+    Below floor the expected step is lost in the switching charge, so such a cycle need only keep its step
+    under twice the step at floor.
+    """
+    counts, offsets = np.asarray(counts), np.asarray(offsets, dtype=float)
+    held, steps = np.asarray(held, dtype=float), np.asarray(steps, dtype=float)
+    if counts.size == 0 or not counts.size == offsets.size == held.size == steps.size:
+        raise MeasurementError("counts, offsets, held voltages and steps must be equal, non-empty lists")
+    if gain <= 0 or floor <= 0 or limit <= floor:
+        raise MeasurementError("the judge needs a positive gain and a floor below the limit")
+    expected = gain * np.abs(offsets)
+    small = np.abs(offsets) < floor
+    sized = (np.abs(steps) >= expected / 2) & (np.abs(steps) <= 2 * expected)
+    signed = np.sign(steps) == -np.sign(held)
+    action = np.where(small, np.abs(steps) <= 2 * gain * floor, sized & signed)
+    return (counts == ratio) & (np.abs(offsets) < limit) & action
+
+
+def trailing(flags):
+    """Number of final entries that are true."""
+    held = 0
+    for flag in np.asarray(flags, dtype=bool)[::-1]:
+        if not flag:
+            break
+        held += 1
+    return held
 
 
 def held_cycles(counts, offsets, ratio, tolerance):

@@ -14,6 +14,11 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|Undefined parameter", re.M)
+# The prescaler's squarer has self-biased stages that defeat gmin and source stepping at ff_cold. A 5 ns
+# transient from the initial guess then finds the operating point; ngspice's default of 10 us runs for many
+# minutes with the oscillator.
+OPTRAN = "optran 1 1 1 100p 5n 0"
+
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -59,19 +64,20 @@ def environment(folder):
     return env
 
 
-def run(deck, folder, name, minutes=30):
-    """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError."""
+def run(deck, folder, name):
+    """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError.
+
+    No time limit is set here: a run is bounded by its own stop time, and signoff's minutes bound a bench.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck if deck.rstrip().endswith(".end") else deck + "\n.end\n")
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment(folder), capture_output=True,
-                              text=True, timeout=minutes * 60)
+                              text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{path} ran over {minutes} minutes") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or (found := FATAL.search(log)):

@@ -82,13 +82,16 @@ simulations at tt unless the note says otherwise.
         stepping and source stepping still fail, and ngspice's transient operating point, which then
         finds a solution, does not honour the .ic and leaves both nodes at the trip point. At tt the
         same .ic makes Newton and gmin stepping fail, and source stepping recovers.
-:Fix: Not found. The prescaler alone reaches the same transient operating point with or without the
-      .ic, usually in seconds (13.9 CPU minutes with both nodes held at 1.0 V), and the bench divides
-      cleanly from it. With the oscillator the transient operating point runs past the bench's
-      15 minutes. The rows that need ff_cold stand on the pending list.
+:Fix: The decks of the osc, prescaler and lock benches shorten ngspice's transient operating point to
+      5 ns (``optran 1 1 1 100p 5n 0``). From the initial guess that short transient settles the squarer
+      at its trip point, and the default of 10 us, which ran for many minutes with the oscillator, is
+      never reached. The operating point is still kept, with no ``uic``. The .ic on the squarer nodes
+      was dropped because it changed nothing at ff_cold and made tt harder.
 :Run: operating-point decks of the oscillator, the prescaler and both, at ff_cold (outside sign-off).
       With the .ic, prescaler bench at ff_cold (signoff sim, 140 s of CPU) gave N = 25 and 16, 25 at
-      3.0 and 3.5 GHz, t_d 65 ps and 3.54 mW, and the osc bench at ff_cold ran over 15 minutes.
+      3.0 and 3.5 GHz, t_d 65 ps and 3.54 mW, and the osc bench at ff_cold ran over 15 minutes. With
+      the short transient, the osc bench at ff_cold (signoff sim, 544 s) gave 2.353 to 2.790 GHz and
+      64.0% overlap, and the prescaler bench divided by 25 and 16.
 
 1.8 Lock run longer than 30 minutes
 -----------------------------------

@@ -16,18 +16,26 @@ fi
 echo "Open items (signoff/pending):"
 grep -v '^\s*#' signoff/pending | sed '/^\s*$/d; s/^/  /'
 
+# Sign-off, with the wall and CPU minutes of each configuration
 failed=0
+summary=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
-  start=$(date +%s)
-  signoff run "$config" | tee "build/$(basename "$config" .toml).signoff.log"
+  name=$(basename "$config" .toml)
+  /usr/bin/time -f "%e %U %S" -o "build/$name.time" signoff run "$config" | tee "build/$name.signoff.log"
   code=${PIPESTATUS[0]}
-  echo "$config took $(( $(date +%s) - start )) s, exit code $code"
-  verdict=$(tail -n 1 "build/$(basename "$config" .toml).signoff.log")
+  read -r wall user system < "build/$name.time" || { echo "no timing for $config"; failed=1; }
+  minutes=$(awk -v w="${wall:-0}" -v u="${user:-0}" -v s="${system:-0}" \
+            'BEGIN { printf "%.1f wall minutes, %.1f CPU minutes", w / 60, (u + s) / 60 }')
+  summary+=("$config: $minutes, exit code $code")
+  verdict=$(tail -n 1 "build/$name.signoff.log")
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
     *) failed=1 ;;
   esac
   [ $code -eq 0 ] || failed=1
 done
+
+echo "Time by configuration:"
+printf '  %s\n' "${summary[@]}"
 exit $failed

@@ -43,15 +43,20 @@ def tuning(folder, corner, out):
 
 
 def transient(folder, corner, out):
-    table = rows(folder / "cycles.csv")
-    cycles = [int(row["cycle"]) for row in table]
+    runs = [("settling run, fitted oscillator and prescaler", rows(folder / "cycles_settle.csv")),
+            ("run on transistors alone", rows(folder / "cycles_transistor.csv"))]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.2, 4.2), dpi=110)
-    top.plot(cycles, [float(row["vctrl_v"]) * 1e3 for row in table], marker=".", markersize=3)
-    top.set_ylabel("vctrl (mV)")
-    bottom.plot(cycles, [float(row["offset_ps"]) for row in table], marker=".", markersize=3)
+    for label, table in runs:
+        cycles = [int(row["cycle"]) for row in table]
+        start = float(table[0]["vctrl_v"])
+        top.plot(cycles, [(float(row["vctrl_v"]) - start) * 1e3 for row in table], marker=".", markersize=3,
+                 label=label)
+        bottom.plot(cycles, [float(row["offset_ps"]) for row in table], marker=".", markersize=3, label=label)
+    top.set_ylabel("vctrl from preset (mV)")
     bottom.set_ylabel("sampled phase (ps)")
     bottom.set_xlabel("reference cycle")
     top.set_title(f"Lock transient, N = 25, lock bench, {corner}, schematic", fontsize=9)
+    top.legend(fontsize=6)
     for axes in (top, bottom):
         axes.grid(alpha=0.3)
     figure.tight_layout()

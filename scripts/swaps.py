@@ -10,11 +10,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from dentil import design, spice
+from dentil import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Swap order: passive and bias blocks first, oscillator last
+# Swap order: passive and bias blocks first. The oscillator and prescaler stay fitted stand-ins here,
+# as in the lock bench's settling run, and come in with its run on transistors.
 ORDER = [
     ("loop_filter",),
     ("bias",),
@@ -25,15 +26,15 @@ ORDER = [
     ("pfd_dz",),
     ("iso_buffer",),
     ("sampler",),
-    ("prescaler", "div23", "retime_ff"),
-    ("vco", "coil"),
 ]
-FIGURES = ["held_cycles", "final_vctrl_v", "final_phase_ps", "power_mw", "pump_pulses", "band_code", "closed_run_s"]
+FITTED = {"vco", "prescaler"}
+FIGURES = ["held_cycles", "settle_final_vctrl_v", "settle_final_phase_ps", "settle_pump_pulses", "band_code",
+           "settle_run_s"]
 
 
 def stages():
     """(label, behavioural blocks) from all stand-ins to all transistors, one swap a step."""
-    remaining = set(design.CELLS)
+    remaining = {cell for group in ORDER for cell in group} | FITTED
     found = [("none swapped", sorted(remaining))]
     for group in ORDER:
         remaining -= set(group)
@@ -43,8 +44,8 @@ def stages():
 
 def run(index, label, behavioural, out, cycles):
     folder = out / f"{index:02d}_{label.replace('+ ', '').replace(' ', '_')}"
-    command = [sys.executable, str(ROOT / "benches/lock.py"), "--folder", str(folder), "--cycles", str(cycles),
-               "--behavioural", ",".join(behavioural)]
+    command = [sys.executable, str(ROOT / "benches/lock.py"), "--folder", str(folder), "--settle-cycles", str(cycles),
+               "--fitted", ",".join(behavioural), "--skip-transistor"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
                           env={**spice.environment(ROOT / "build"), "PYTHONPATH": str(ROOT)})
     folder.mkdir(parents=True, exist_ok=True)

@@ -194,7 +194,7 @@ def main():
 
     # Simulate
     devices, probes = device_lines()
-    log = run(deck(corner, probes, devices, inverter_lines(corner.vdd)), folder, f"tables_{corner.name}", minutes=5)
+    log = run(deck(corner, probes, devices, inverter_lines(corner.vdd)), folder, f"tables_{corner.name}")
 
     # Device tables
     names = ["v-sweep"] + [f"{name}_{quantity}" for name in probes for quantity in QUANTITIES]

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 
 .subckt vco osc_p osc_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss
-+ fbase=2.22g fstep=68.6meg kvco=80meg vmid=0.9 kpush=30meg vnom=1.8
++ fbase=2.22g fstep=68.6meg kvco=80meg kvco2=0 vmid=0.9 kpush=30meg vnom=1.8
 + vcm=0.85 amplitude=1.0 amp_code=8 amp_step=0.05 amp_ref=1.0
 
 * Codes
@@ -18,6 +18,7 @@ BPEAK  peak    vss    V = {amplitude} + {amp_step}*(v(ampcode) - {amp_code})
 * microsecond. The leak only gives the operating point a path, and it moves
 * the frequency by less than 0.1 ppm over a 20 us run.
 BFREQ  vss     phase  I = 1p*({fbase} + {fstep}*v(band) + {kvco}*(v(vctrl,vss) - {vmid})
++                              + {kvco2}*(v(vctrl,vss) - {vmid})*(v(vctrl,vss) - {vmid})
 +                              + {kpush}*(v(vdd_osc,vss) - {vnom}))
 CPHASE phase   vss    1p
 RLEAK  phase   vss    1e15
