@@ -1,144 +1,83 @@
-Dead-zone PFD edges, near window, reset delay and pump activity
+Dead-zone PFD edges, replica delay, near window and pump activity
 
 .include ../circuits/pfd_dz.spice
 .include ../circuits/charge_pump.spice
+.include ../circuits/prescaler.spice
+.include ../circuits/div23.spice
+.include ../circuits/retime_ff.spice
+
+* ----------------------------------------------------------------------------
+* Sweep settings
+* ----------------------------------------------------------------------------
+.param period  = 2.5n
+.param step    = 10p
+.param first_c = 3n
+.param lead    = 1.1n
+.param gap_ec  = 280p
+.param gap_cl  = 285p
+.param quiet   = 1u
+.param amp     = 0.5
 
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-VDD     vdd      0        {vdd}
-VPLAIN  vdd      vdd_plain 0
-VDZ     vdd      vdd_dz    0
+VDD     vdd      0          {vdd}
+VPLAIN  vdd      vdd_plain  0
+VDZ     vdd      vdd_dz     0
 
 * ----------------------------------------------------------------------------
-* Clock sources
+* Divider lag, prescaler from a 2.5 GHz tank stand-in
 * ----------------------------------------------------------------------------
-* The sweep runs 47 cycles of 5 ns. Divider taps rise mid-cycle, div_e and
-* div_l 350 ps either side of div_c, and the ref_ck fall steps from 1 ns before
-* the div_c rise to 1 ns after it, 25 ps apart within +/-500 ps. Six aligned
-* 10 ns cycles follow for the power figure. Each source drives kit inverters
-* through 50 ohm, so its polarity is inverted.
-VREF    ref_src   0   pwl(0 1.8 4.000n 1.8 4.050n 0 6.500n 0 6.550n 1.8 9.200n 1.8 9.250n 0 11.700n
-+ 0 11.750n 1.8 14.400n 1.8 14.450n 0 16.900n 0 16.950n 1.8 19.500n 1.8 19.550n 0 22.000n 0 22.050n
-+ 1.8 24.525n 1.8 24.575n 0 27.025n 0 27.075n 1.8 29.550n 1.8 29.600n 0 32.050n 0 32.100n 1.8
-+ 34.575n 1.8 34.625n 0 37.075n 0 37.125n 1.8 39.600n 1.8 39.650n 0 42.100n 0 42.150n 1.8 44.625n
-+ 1.8 44.675n 0 47.125n 0 47.175n 1.8 49.650n 1.8 49.700n 0 52.150n 0 52.200n 1.8 54.675n 1.8
-+ 54.725n 0 57.175n 0 57.225n 1.8 59.700n 1.8 59.750n 0 62.200n 0 62.250n 1.8 64.725n 1.8 64.775n 0
-+ 67.225n 0 67.275n 1.8 69.750n 1.8 69.800n 0 72.250n 0 72.300n 1.8 74.775n 1.8 74.825n 0 77.275n 0
-+ 77.325n 1.8 79.800n 1.8 79.850n 0 82.300n 0 82.350n 1.8 84.825n 1.8 84.875n 0 87.325n 0 87.375n
-+ 1.8 89.850n 1.8 89.900n 0 92.350n 0 92.400n 1.8 94.875n 1.8 94.925n 0 97.375n 0 97.425n 1.8
-+ 99.900n 1.8 99.950n 0 102.400n 0 102.450n 1.8 104.925n 1.8 104.975n 0 107.425n 0 107.475n 1.8
-+ 109.950n 1.8 110.000n 0 112.450n 0 112.500n 1.8 114.975n 1.8 115.025n 0 117.475n 0 117.525n 1.8
-+ 120.000n 1.8 120.050n 0 122.500n 0 122.550n 1.8 125.025n 1.8 125.075n 0 127.525n 0 127.575n 1.8
-+ 130.050n 1.8 130.100n 0 132.550n 0 132.600n 1.8 135.075n 1.8 135.125n 0 137.575n 0 137.625n 1.8
-+ 140.100n 1.8 140.150n 0 142.600n 0 142.650n 1.8 145.125n 1.8 145.175n 0 147.625n 0 147.675n 1.8
-+ 150.150n 1.8 150.200n 0 152.650n 0 152.700n 1.8 155.175n 1.8 155.225n 0 157.675n 0 157.725n 1.8
-+ 160.200n 1.8 160.250n 0 162.700n 0 162.750n 1.8 165.225n 1.8 165.275n 0 167.725n 0 167.775n 1.8
-+ 170.250n 1.8 170.300n 0 172.750n 0 172.800n 1.8 175.275n 1.8 175.325n 0 177.775n 0 177.825n 1.8
-+ 180.300n 1.8 180.350n 0 182.800n 0 182.850n 1.8 185.325n 1.8 185.375n 0 187.825n 0 187.875n 1.8
-+ 190.350n 1.8 190.400n 0 192.850n 0 192.900n 1.8 195.375n 1.8 195.425n 0 197.875n 0 197.925n 1.8
-+ 200.400n 1.8 200.450n 0 202.900n 0 202.950n 1.8 205.425n 1.8 205.475n 0 207.925n 0 207.975n 1.8
-+ 210.450n 1.8 210.500n 0 212.950n 0 213.000n 1.8 215.475n 1.8 215.525n 0 217.975n 0 218.025n 1.8
-+ 220.500n 1.8 220.550n 0 223.000n 0 223.050n 1.8 225.600n 1.8 225.650n 0 228.100n 0 228.150n 1.8
-+ 230.800n 1.8 230.850n 0 233.300n 0 233.350n 1.8 236.000n 1.8 236.050n 0 238.500n 0 238.550n 1.8
-+ 240.000n 1.8 240.050n 0 245.000n 0 245.050n 1.8 250.000n 1.8 250.050n 0 255.000n 0 255.050n 1.8
-+ 260.000n 1.8 260.050n 0 265.000n 0 265.050n 1.8 270.000n 1.8 270.050n 0 275.000n 0 275.050n 1.8
-+ 280.000n 1.8 280.050n 0 285.000n 0 285.050n 1.8 290.000n 1.8 290.050n 0 295.000n 0 295.050n 1.8)
-VDIVE   dive_src  0   pwl(0 1.8 7.150n 1.8 7.200n 0 9.650n 0 9.700n 1.8 12.150n 1.8 12.200n 0
-+ 14.650n 0 14.700n 1.8 17.150n 1.8 17.200n 0 19.650n 0 19.700n 1.8 22.150n 1.8 22.200n 0 24.650n 0
-+ 24.700n 1.8 27.150n 1.8 27.200n 0 29.650n 0 29.700n 1.8 32.150n 1.8 32.200n 0 34.650n 0 34.700n
-+ 1.8 37.150n 1.8 37.200n 0 39.650n 0 39.700n 1.8 42.150n 1.8 42.200n 0 44.650n 0 44.700n 1.8
-+ 47.150n 1.8 47.200n 0 49.650n 0 49.700n 1.8 52.150n 1.8 52.200n 0 54.650n 0 54.700n 1.8 57.150n
-+ 1.8 57.200n 0 59.650n 0 59.700n 1.8 62.150n 1.8 62.200n 0 64.650n 0 64.700n 1.8 67.150n 1.8
-+ 67.200n 0 69.650n 0 69.700n 1.8 72.150n 1.8 72.200n 0 74.650n 0 74.700n 1.8 77.150n 1.8 77.200n 0
-+ 79.650n 0 79.700n 1.8 82.150n 1.8 82.200n 0 84.650n 0 84.700n 1.8 87.150n 1.8 87.200n 0 89.650n 0
-+ 89.700n 1.8 92.150n 1.8 92.200n 0 94.650n 0 94.700n 1.8 97.150n 1.8 97.200n 0 99.650n 0 99.700n
-+ 1.8 102.150n 1.8 102.200n 0 104.650n 0 104.700n 1.8 107.150n 1.8 107.200n 0 109.650n 0 109.700n
-+ 1.8 112.150n 1.8 112.200n 0 114.650n 0 114.700n 1.8 117.150n 1.8 117.200n 0 119.650n 0 119.700n
-+ 1.8 122.150n 1.8 122.200n 0 124.650n 0 124.700n 1.8 127.150n 1.8 127.200n 0 129.650n 0 129.700n
-+ 1.8 132.150n 1.8 132.200n 0 134.650n 0 134.700n 1.8 137.150n 1.8 137.200n 0 139.650n 0 139.700n
-+ 1.8 142.150n 1.8 142.200n 0 144.650n 0 144.700n 1.8 147.150n 1.8 147.200n 0 149.650n 0 149.700n
-+ 1.8 152.150n 1.8 152.200n 0 154.650n 0 154.700n 1.8 157.150n 1.8 157.200n 0 159.650n 0 159.700n
-+ 1.8 162.150n 1.8 162.200n 0 164.650n 0 164.700n 1.8 167.150n 1.8 167.200n 0 169.650n 0 169.700n
-+ 1.8 172.150n 1.8 172.200n 0 174.650n 0 174.700n 1.8 177.150n 1.8 177.200n 0 179.650n 0 179.700n
-+ 1.8 182.150n 1.8 182.200n 0 184.650n 0 184.700n 1.8 187.150n 1.8 187.200n 0 189.650n 0 189.700n
-+ 1.8 192.150n 1.8 192.200n 0 194.650n 0 194.700n 1.8 197.150n 1.8 197.200n 0 199.650n 0 199.700n
-+ 1.8 202.150n 1.8 202.200n 0 204.650n 0 204.700n 1.8 207.150n 1.8 207.200n 0 209.650n 0 209.700n
-+ 1.8 212.150n 1.8 212.200n 0 214.650n 0 214.700n 1.8 217.150n 1.8 217.200n 0 219.650n 0 219.700n
-+ 1.8 222.150n 1.8 222.200n 0 224.650n 0 224.700n 1.8 227.150n 1.8 227.200n 0 229.650n 0 229.700n
-+ 1.8 232.150n 1.8 232.200n 0 234.650n 0 234.700n 1.8 237.150n 1.8 237.200n 0 239.650n 0 239.700n
-+ 1.8 244.650n 1.8 244.700n 0 249.650n 0 249.700n 1.8 254.650n 1.8 254.700n 0 259.650n 0 259.700n
-+ 1.8 264.650n 1.8 264.700n 0 269.650n 0 269.700n 1.8 274.650n 1.8 274.700n 0 279.650n 0 279.700n
-+ 1.8 284.650n 1.8 284.700n 0 289.650n 0 289.700n 1.8 294.650n 1.8 294.700n 0 299.650n 0 299.700n
-+ 1.8)
-VDIVC   divc_src  0   pwl(0 1.8 7.500n 1.8 7.550n 0 10.000n 0 10.050n 1.8 12.500n 1.8 12.550n 0
-+ 15.000n 0 15.050n 1.8 17.500n 1.8 17.550n 0 20.000n 0 20.050n 1.8 22.500n 1.8 22.550n 0 25.000n 0
-+ 25.050n 1.8 27.500n 1.8 27.550n 0 30.000n 0 30.050n 1.8 32.500n 1.8 32.550n 0 35.000n 0 35.050n
-+ 1.8 37.500n 1.8 37.550n 0 40.000n 0 40.050n 1.8 42.500n 1.8 42.550n 0 45.000n 0 45.050n 1.8
-+ 47.500n 1.8 47.550n 0 50.000n 0 50.050n 1.8 52.500n 1.8 52.550n 0 55.000n 0 55.050n 1.8 57.500n
-+ 1.8 57.550n 0 60.000n 0 60.050n 1.8 62.500n 1.8 62.550n 0 65.000n 0 65.050n 1.8 67.500n 1.8
-+ 67.550n 0 70.000n 0 70.050n 1.8 72.500n 1.8 72.550n 0 75.000n 0 75.050n 1.8 77.500n 1.8 77.550n 0
-+ 80.000n 0 80.050n 1.8 82.500n 1.8 82.550n 0 85.000n 0 85.050n 1.8 87.500n 1.8 87.550n 0 90.000n 0
-+ 90.050n 1.8 92.500n 1.8 92.550n 0 95.000n 0 95.050n 1.8 97.500n 1.8 97.550n 0 100.000n 0 100.050n
-+ 1.8 102.500n 1.8 102.550n 0 105.000n 0 105.050n 1.8 107.500n 1.8 107.550n 0 110.000n 0 110.050n
-+ 1.8 112.500n 1.8 112.550n 0 115.000n 0 115.050n 1.8 117.500n 1.8 117.550n 0 120.000n 0 120.050n
-+ 1.8 122.500n 1.8 122.550n 0 125.000n 0 125.050n 1.8 127.500n 1.8 127.550n 0 130.000n 0 130.050n
-+ 1.8 132.500n 1.8 132.550n 0 135.000n 0 135.050n 1.8 137.500n 1.8 137.550n 0 140.000n 0 140.050n
-+ 1.8 142.500n 1.8 142.550n 0 145.000n 0 145.050n 1.8 147.500n 1.8 147.550n 0 150.000n 0 150.050n
-+ 1.8 152.500n 1.8 152.550n 0 155.000n 0 155.050n 1.8 157.500n 1.8 157.550n 0 160.000n 0 160.050n
-+ 1.8 162.500n 1.8 162.550n 0 165.000n 0 165.050n 1.8 167.500n 1.8 167.550n 0 170.000n 0 170.050n
-+ 1.8 172.500n 1.8 172.550n 0 175.000n 0 175.050n 1.8 177.500n 1.8 177.550n 0 180.000n 0 180.050n
-+ 1.8 182.500n 1.8 182.550n 0 185.000n 0 185.050n 1.8 187.500n 1.8 187.550n 0 190.000n 0 190.050n
-+ 1.8 192.500n 1.8 192.550n 0 195.000n 0 195.050n 1.8 197.500n 1.8 197.550n 0 200.000n 0 200.050n
-+ 1.8 202.500n 1.8 202.550n 0 205.000n 0 205.050n 1.8 207.500n 1.8 207.550n 0 210.000n 0 210.050n
-+ 1.8 212.500n 1.8 212.550n 0 215.000n 0 215.050n 1.8 217.500n 1.8 217.550n 0 220.000n 0 220.050n
-+ 1.8 222.500n 1.8 222.550n 0 225.000n 0 225.050n 1.8 227.500n 1.8 227.550n 0 230.000n 0 230.050n
-+ 1.8 232.500n 1.8 232.550n 0 235.000n 0 235.050n 1.8 237.500n 1.8 237.550n 0 240.000n 0 240.050n
-+ 1.8 245.000n 1.8 245.050n 0 250.000n 0 250.050n 1.8 255.000n 1.8 255.050n 0 260.000n 0 260.050n
-+ 1.8 265.000n 1.8 265.050n 0 270.000n 0 270.050n 1.8 275.000n 1.8 275.050n 0 280.000n 0 280.050n
-+ 1.8 285.000n 1.8 285.050n 0 290.000n 0 290.050n 1.8 295.000n 1.8 295.050n 0 300.000n 0 300.050n
-+ 1.8)
-VDIVL   divl_src  0   pwl(0 1.8 7.850n 1.8 7.900n 0 10.350n 0 10.400n 1.8 12.850n 1.8 12.900n 0
-+ 15.350n 0 15.400n 1.8 17.850n 1.8 17.900n 0 20.350n 0 20.400n 1.8 22.850n 1.8 22.900n 0 25.350n 0
-+ 25.400n 1.8 27.850n 1.8 27.900n 0 30.350n 0 30.400n 1.8 32.850n 1.8 32.900n 0 35.350n 0 35.400n
-+ 1.8 37.850n 1.8 37.900n 0 40.350n 0 40.400n 1.8 42.850n 1.8 42.900n 0 45.350n 0 45.400n 1.8
-+ 47.850n 1.8 47.900n 0 50.350n 0 50.400n 1.8 52.850n 1.8 52.900n 0 55.350n 0 55.400n 1.8 57.850n
-+ 1.8 57.900n 0 60.350n 0 60.400n 1.8 62.850n 1.8 62.900n 0 65.350n 0 65.400n 1.8 67.850n 1.8
-+ 67.900n 0 70.350n 0 70.400n 1.8 72.850n 1.8 72.900n 0 75.350n 0 75.400n 1.8 77.850n 1.8 77.900n 0
-+ 80.350n 0 80.400n 1.8 82.850n 1.8 82.900n 0 85.350n 0 85.400n 1.8 87.850n 1.8 87.900n 0 90.350n 0
-+ 90.400n 1.8 92.850n 1.8 92.900n 0 95.350n 0 95.400n 1.8 97.850n 1.8 97.900n 0 100.350n 0 100.400n
-+ 1.8 102.850n 1.8 102.900n 0 105.350n 0 105.400n 1.8 107.850n 1.8 107.900n 0 110.350n 0 110.400n
-+ 1.8 112.850n 1.8 112.900n 0 115.350n 0 115.400n 1.8 117.850n 1.8 117.900n 0 120.350n 0 120.400n
-+ 1.8 122.850n 1.8 122.900n 0 125.350n 0 125.400n 1.8 127.850n 1.8 127.900n 0 130.350n 0 130.400n
-+ 1.8 132.850n 1.8 132.900n 0 135.350n 0 135.400n 1.8 137.850n 1.8 137.900n 0 140.350n 0 140.400n
-+ 1.8 142.850n 1.8 142.900n 0 145.350n 0 145.400n 1.8 147.850n 1.8 147.900n 0 150.350n 0 150.400n
-+ 1.8 152.850n 1.8 152.900n 0 155.350n 0 155.400n 1.8 157.850n 1.8 157.900n 0 160.350n 0 160.400n
-+ 1.8 162.850n 1.8 162.900n 0 165.350n 0 165.400n 1.8 167.850n 1.8 167.900n 0 170.350n 0 170.400n
-+ 1.8 172.850n 1.8 172.900n 0 175.350n 0 175.400n 1.8 177.850n 1.8 177.900n 0 180.350n 0 180.400n
-+ 1.8 182.850n 1.8 182.900n 0 185.350n 0 185.400n 1.8 187.850n 1.8 187.900n 0 190.350n 0 190.400n
-+ 1.8 192.850n 1.8 192.900n 0 195.350n 0 195.400n 1.8 197.850n 1.8 197.900n 0 200.350n 0 200.400n
-+ 1.8 202.850n 1.8 202.900n 0 205.350n 0 205.400n 1.8 207.850n 1.8 207.900n 0 210.350n 0 210.400n
-+ 1.8 212.850n 1.8 212.900n 0 215.350n 0 215.400n 1.8 217.850n 1.8 217.900n 0 220.350n 0 220.400n
-+ 1.8 222.850n 1.8 222.900n 0 225.350n 0 225.400n 1.8 227.850n 1.8 227.900n 0 230.350n 0 230.400n
-+ 1.8 232.850n 1.8 232.900n 0 235.350n 0 235.400n 1.8 237.850n 1.8 237.900n 0 240.350n 0 240.400n
-+ 1.8 245.350n 1.8 245.400n 0 250.350n 0 250.400n 1.8 255.350n 1.8 255.400n 0 260.350n 0 260.400n
-+ 1.8 265.350n 1.8 265.400n 0 270.350n 0 270.400n 1.8 275.350n 1.8 275.400n 0 280.350n 0 280.400n
-+ 1.8 285.350n 1.8 285.400n 0 290.350n 0 290.400n 1.8 295.350n 1.8 295.400n 0 300.350n 0 300.400n
-+ 1.8)
+VOP     src_p    0        sin(0.85 {amp} 2.5e9 0 0 0)
+VON     src_n    0        sin(0.85 {amp} 2.5e9 0 0 180)
+ROP     src_p    osc_p    50
+RON     src_n    osc_n    50
+XDIV    osc_p osc_n vdd 0 0 vdd  tap_e tap_c tap_l  vdd 0  prescaler
+CTE     tap_e    0        4f                       $ PFD clock input
+CTC     tap_c    0        4f
+CTL     tap_l    0        4f
+
+* The squarer's self-biased nodes have no converging operating point at ff_cold.
+.ic v(xdiv.sa)=1.0 v(xdiv.sb)=0.8
+
+* ----------------------------------------------------------------------------
+* Vernier clocks
+* ----------------------------------------------------------------------------
+* The reference period is one step longer than the taps', so the offset of
+* ref_rep against div_c grows by one step a cycle from about -360 ps. The
+* first run sets the tap gaps and the lead from the prescaler. Each source
+* drives an inverter through 50 ohm, so its polarity is inverted.
+VREF    ref_src   0   pulse(0 {vdd} {first_c - lead + quiet} 20p 20p {period/2} {period + step})
+VDIVE   dive_src  0   pulse({vdd} 0 {first_c - gap_ec + quiet} 20p 20p 1n {period})
+VDIVC   divc_src  0   pulse({vdd} 0 {first_c + quiet} 20p 20p 1n {period})
+VDIVL   divl_src  0   pulse({vdd} 0 {first_c + gap_cl + quiet} 20p 20p 1n {period})
 RREF    ref_src   ref_in   50
 RDIVE   dive_src  dive_in  50
 RDIVC   divc_src  divc_in  50
 RDIVL   divl_src  divl_in  50
 
-* One driver set a detector
-XIR1    ref_in   0 0 vdd vdd  ref_1   sky130_fd_sc_hd__inv_2
-XIE1    dive_in  0 0 vdd vdd  dive_1  sky130_fd_sc_hd__inv_2
-XIC1    divc_in  0 0 vdd vdd  divc_1  sky130_fd_sc_hd__inv_2
-XIL1    divl_in  0 0 vdd vdd  divl_1  sky130_fd_sc_hd__inv_2
-XIR2    ref_in   0 0 vdd vdd  ref_2   sky130_fd_sc_hd__inv_2
-XIE2    dive_in  0 0 vdd vdd  dive_2  sky130_fd_sc_hd__inv_2
-XIC2    divc_in  0 0 vdd vdd  divc_2  sky130_fd_sc_hd__inv_2
-XIL2    divl_in  0 0 vdd vdd  divl_2  sky130_fd_sc_hd__inv_2
+.subckt bench_inv a y vdd vss wn=2 wp=4
+XP  y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XN  y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends bench_inv
+
+* Drivers as in the loop, trk driver and tap buffers, one set a detector
+XIR1    ref_in   ref_1   vdd 0  bench_inv wn=2 wp=5
+XIE1    dive_in  dive_1  vdd 0  bench_inv
+XIC1    divc_in  divc_1  vdd 0  bench_inv
+XIL1    divl_in  divl_1  vdd 0  bench_inv
+XIR2    ref_in   ref_2   vdd 0  bench_inv wn=2 wp=5
+XIE2    dive_in  dive_2  vdd 0  bench_inv
+XIC2    divc_in  divc_2  vdd 0  bench_inv
+XIL2    divl_in  divl_2  vdd 0  bench_inv
+CR1     ref_1    0   40f                            $ trk route and sampler switches
+CR2     ref_2    0   40f
+CE1     dive_1   0   10f
+CC1     divc_1   0   10f
+CL1     divl_1   0   10f
+CE2     dive_2   0   10f
+CC2     divc_2   0   10f
+CL2     divl_2   0   10f
 
 * ----------------------------------------------------------------------------
 * Detectors, dead zone off and on
@@ -157,49 +96,94 @@ XCP2    up_2 dn_2 0 0 0 0 vdd ib_2 vctrl vdd 0  charge_pump
 
 .control
 set num_threads=1
-save v(ref_2) v(divc_2) v(up_1) v(dn_1) v(up_2) v(dn_2) v(act_1) v(act_2) v(near_1) v(near_2) v(vdd) i(VPLAIN) i(VDZ)
-tran 20p 300n 0 100p
 
-let vmid = 0.9
-let edge_early = -1
-let edge_late = 1
-let near_early = 0
-let near_late = 0
-let near_lost = 0
+* ----------------------------------------------------------------------------
+* Divider lag and tap gaps
+* ----------------------------------------------------------------------------
+tran 5p 22n
+let vmid = 0.5 * v(vdd)[0]
+meas tran tc when v(tap_c)=$&vmid rise=1
+let from_e = tc - 0.6n
+meas tran te when v(tap_e)=$&vmid rise=1 from=$&from_e
+meas tran tl when v(tap_l)=$&vmid rise=1 from=$&tc
+let gap_e = tc - te
+let gap_l = tl - tc
+
+* Trace the clocking edge back to the tank crossing, one squarer stage at a time
+let tosc = 0.4n
+let from_q = tc - 2.5 * tosc
+meas tran tq when v(xdiv.qc)=$&vmid rise=1 from=$&from_q
+let from_k = tq - 0.9 * tosc
+meas tran tk when v(xdiv.ckp)=$&vmid rise=1 from=$&from_k
+let t0 = tk - 0.45 * tosc
+meas tran t5 when v(xdiv.wa)=$&vmid fall=LAST from=$&t0 to=$&tk
+let t0 = t5 - 0.45 * tosc
+meas tran t4 when v(xdiv.va)=$&vmid rise=LAST from=$&t0 to=$&t5
+let t0 = t4 - 0.45 * tosc
+meas tran t3 when v(xdiv.ua)=$&vmid fall=LAST from=$&t0 to=$&t4
+let t0 = t3 - 0.45 * tosc
+meas tran t2 when v(xdiv.ra)=$&vmid rise=LAST from=$&t0 to=$&t3
+let t0 = t2 - 0.45 * tosc
+meas tran t1 when v(xdiv.sa)=$&vmid fall=LAST from=$&t0 to=$&t2
+let t0 = t1 - 0.45 * tosc
+let vdiff = v(osc_p) - v(osc_n)
+meas tran tx when vdiff=0 rise=LAST from=$&t0 to=$&t1
+let divider_lag = tc - tx
+set divider_lag = "$&divider_lag"
+set gap_e = "$&gap_e"
+set gap_l = "$&gap_l"
+
+* ----------------------------------------------------------------------------
+* Vernier sweep at the measured tap gaps
+* ----------------------------------------------------------------------------
+let lead_new = divider_lag + 360p
+alterparam gap_ec = $&gap_e
+alterparam gap_cl = $&gap_l
+alterparam lead = $&lead_new
+alterparam quiet = 0
+alterparam amp = 0
+reset
+save v(ref_2) v(xdz.ref_rep) v(divc_2) v(up_1) v(dn_1) v(up_2) v(dn_2) v(act_1) v(act_2) v(near_1) v(near_2) v(vdd) i(VPLAIN) i(VDZ)
+tran 5p 186n 0 100p
+let vmid = 0.5 * v(vdd)[0]
+let cycles = 73
+
+let offsets = vector(cycles)
+let fired_list = vector(cycles)
+let act_list = vector(cycles)
+let near_list = vector(cycles)
+let peaks = vector(cycles)
+let replica = 0
 let up_min = 1
-let act_errors = 0
 let centre_offset = 0
 let balance_last = 0
 let offset_last = 0
+let energy_plain = 0
+let energy_dz = 0
+let energy_count = 0
 
-* Per-cycle measures, cycle k holds the div_c rise at k*5 ns + 2.5 ns
-let cycle = 1
-while cycle <= 47
-  let start = cycle * 5n + 1n
-  let sample = cycle * 5n + 4.8n
-  meas tran t_ref when v(ref_2)=0.9 fall=1 td=$&start
-  meas tran t_div when v(divc_2)=0.9 rise=1 td=$&start
-  let offset = t_ref - t_div
+* Cycle k holds the div_c rise at 3 ns + k * 2.5 ns
+let cycle = 0
+while cycle < cycles
+  let start = 3n + cycle * 2.5n - 1.4n
+  let sample = start + 2.45n
+  meas tran t_ck when v(ref_2)=$&vmid fall=1 from=$&start to=$&sample
+  meas tran t_rep when v(xdz.ref_rep)=$&vmid rise=1 from=$&start to=$&sample
+  meas tran t_div when v(divc_2)=$&vmid rise=1 from=$&start to=$&sample
+  let offset = t_rep - t_div
+  let offsets[cycle] = offset
+  let replica = replica + (t_rep - t_ck) / cycles
 
-  * dead-zone edges, where the first-edge pulse appears on each side
+  * dead-zone pulses and pump activity in both modes
   meas tran up_dz_peak max v(up_2) from=$&start to=$&sample
   meas tran dn_dz_peak max v(dn_2) from=$&start to=$&sample
-  let fired = (up_dz_peak gt vmid) | (dn_dz_peak gt vmid)
-  if (up_dz_peak > vmid) & (offset < 0) & (offset > edge_early)
-    let edge_early = offset
-  end
-  if (dn_dz_peak > vmid) & (offset > 0) & (offset < edge_late)
-    let edge_late = offset
-  end
-
-  * pump activity in both modes against the dead-zone pulses
   meas tran act_plain find v(act_1) at=$&sample
   meas tran act_dz find v(act_2) at=$&sample
-  if ((act_plain > vmid) ne fired) | ((act_dz > vmid) ne fired)
-    let act_errors = act_errors + 1
-  end
+  let fired_list[cycle] = (up_dz_peak gt vmid) | (dn_dz_peak gt vmid)
+  let act_list[cycle] = (act_plain gt vmid) + 2 * (act_dz gt vmid)
+  let peaks[cycle] = max(up_dz_peak, dn_dz_peak)
 
-  * plain pulse widths, reset delay and balance point
+  * plain pulse widths and the balance point
   meas tran up_area integ v(up_1) from=$&start to=$&sample
   meas tran dn_area integ v(dn_1) from=$&start to=$&sample
   let up_width = up_area / v(vdd)[0]
@@ -208,59 +192,116 @@ while cycle <= 47
     let up_min = up_width
   end
   let balance = up_width - dn_width
-  if (cycle > 1) & (balance_last > 0) & (balance <= 0)
+  if (cycle > 0) & (balance_last > 0) & (balance <= 0)
     let centre_offset = offset_last + (offset - offset_last) * balance_last / (balance_last - balance)
   end
   let balance_last = balance
   let offset_last = offset
 
-  * near window, first and last offsets of the run of near cycles around zero
+  * supply energy of the cycles near lock
+  if abs(offset) < 50p
+    meas tran i_plain avg i(VPLAIN) from=$&start to=$&sample
+    meas tran i_dz avg i(VDZ) from=$&start to=$&sample
+    let energy_plain = energy_plain + i_plain * 2.45n
+    let energy_dz = energy_dz + i_dz * 2.45n
+    let energy_count = energy_count + 1
+  end
+
   meas tran near_plain find v(near_1) at=$&sample
   meas tran near_dz find v(near_2) at=$&sample
-  if (near_plain > vmid) & (near_dz > vmid)
-    if (offset < 0) & (near_early = 0)
-      let near_early = offset
-    end
-    if (offset > 0) & (near_lost = 0)
-      let near_late = offset
-    end
-  else
-    if offset < 0
-      let near_early = 0
-    else
-      let near_lost = 1
-    end
-  end
-  echo "cycle $&cycle offset $&offset up_dz $&up_dz_peak dn_dz $&dn_dz_peak act $&act_plain $&act_dz up $&up_width dn $&dn_width near $&near_plain"
+  let near_list[cycle] = (near_plain gt vmid) & (near_dz gt vmid)
   let cycle = cycle + 1
 end
 
-* Supply current of each detector in the aligned 100 MHz cycles
-meas tran i_plain avg i(VPLAIN) from=250n to=300n
-meas tran i_dz avg i(VDZ) from=250n to=300n
-let power_plain = i_plain * v(vdd)[0] * 1000
-let power_dz = i_dz * v(vdd)[0] * 1000
+* ----------------------------------------------------------------------------
+* Edges, windows and pump activity
+* ----------------------------------------------------------------------------
+* An edge lies halfway between the last cycle that fires and the first quiet one.
+let edge_early = offsets[0]
+let edge_late = offsets[cycles - 1]
+let near_early = 0
+let near_late = 0
+let lock_peak = 0
+let cycle = 1
+while cycle < cycles
+  let inner = offsets[cycle]
+  let outer = offsets[cycle - 1]
+  if (inner < 0) & (fired_list[cycle - 1] > 0) & (fired_list[cycle] = 0)
+    let edge_early = 0.5 * (inner + outer)
+  end
+  if (inner > 0) & (fired_list[cycle - 1] = 0) & (fired_list[cycle] > 0) & (edge_late = offsets[cycles - 1])
+    let edge_late = 0.5 * (inner + outer)
+  end
+  if (inner < 0) & (near_list[cycle - 1] = 0) & (near_list[cycle] > 0)
+    let near_early = 0.5 * (inner + outer)
+  end
+  if (inner > 0) & (near_list[cycle - 1] > 0) & (near_list[cycle] = 0) & (near_late = 0)
+    let near_late = 0.5 * (inner + outer)
+  end
+  let cycle = cycle + 1
+end
 
+* pump_act in both modes against the dead-zone pulses, every cycle counted
+let act_errors = 0
+let cycle = 0
+while cycle < cycles
+  let expected = 3 * fired_list[cycle]
+  if act_list[cycle] ne expected
+    let act_errors = act_errors + 1
+  end
+  if (offsets[cycle] > edge_early + 20p) & (offsets[cycle] < edge_late - 20p)
+    let lock_peak = max(lock_peak, peaks[cycle])
+  end
+  let offset_ps = offsets[cycle] * 1e12
+  let fired = fired_list[cycle]
+  let act = act_list[cycle]
+  let near = near_list[cycle]
+  echo "cycle $&cycle offset_ps $&offset_ps fired $&fired act $&act near $&near"
+  let cycle = cycle + 1
+end
+
+let power_plain = energy_plain / energy_count * 100e6 * v(vdd)[0] * 1000
+let power_dz = energy_dz / energy_count * 100e6 * v(vdd)[0] * 1000
+
+let replica_delay_ps = replica * 1e12
+let divider_lag = $divider_lag
+let gap_e = $gap_e
+let gap_l = $gap_l
+let divider_delay_ps = divider_lag * 1e12
+let dz_centre_offset_ps = replica_delay_ps - divider_delay_ps
+let tap_gap_early_ps = gap_e * 1e12
+let tap_gap_late_ps = gap_l * 1e12
 let dz_edge_early_ps = edge_early * 1e12
 let dz_edge_late_ps = edge_late * 1e12
 let centre_offset_ps = centre_offset * 1e12
 let dz_half_early_ps = (centre_offset - edge_early) * 1e12
 let dz_half_late_ps = (edge_late - centre_offset) * 1e12
+let lock_margin_early_ps = dz_centre_offset_ps - dz_edge_early_ps
+let lock_margin_late_ps = dz_edge_late_ps - dz_centre_offset_ps
 let near_early_ps = (centre_offset - near_early) * 1e12
 let near_late_ps = (near_late - centre_offset) * 1e12
 let near_window_ps = min(near_early_ps, near_late_ps)
-let up_min_ps = up_min * 1e12
-let pump_act_ok = act_errors = 0
+let reset_width_ps = up_min * 1e12
+let dz_lock_peak_v = lock_peak
+let pump_act_ok = act_errors eq 0
 let power_mw = max(power_plain, power_dz)
+echo "replica_delay_ps = $&replica_delay_ps"
+echo "divider_delay_ps = $&divider_delay_ps"
+echo "dz_centre_offset_ps = $&dz_centre_offset_ps"
+echo "tap_gap_early_ps = $&tap_gap_early_ps"
+echo "tap_gap_late_ps = $&tap_gap_late_ps"
 echo "dz_edge_early_ps = $&dz_edge_early_ps"
 echo "dz_edge_late_ps = $&dz_edge_late_ps"
 echo "centre_offset_ps = $&centre_offset_ps"
 echo "dz_half_early_ps = $&dz_half_early_ps"
 echo "dz_half_late_ps = $&dz_half_late_ps"
-echo "near_window_ps = $&near_window_ps"
+echo "lock_margin_early_ps = $&lock_margin_early_ps"
+echo "lock_margin_late_ps = $&lock_margin_late_ps"
 echo "near_early_ps = $&near_early_ps"
 echo "near_late_ps = $&near_late_ps"
-echo "up_min_ps = $&up_min_ps"
+echo "near_window_ps = $&near_window_ps"
+echo "reset_width_ps = $&reset_width_ps"
+echo "dz_lock_peak_v = $&dz_lock_peak_v"
 echo "pump_act_ok = $&pump_act_ok"
 echo "pump_act_errors = $&act_errors"
 echo "power_mw = $&power_mw"

@@ -1,124 +1,211 @@
 * ----------------------------------------------------------------------------
-* pfd_dz.spice   Dead-zone phase-frequency detector from kit cells
+* pfd_dz.spice   Dead-zone phase-frequency detector, custom gates
 * ----------------------------------------------------------------------------
 
 .subckt pfd_dz ref_ck div_e div_c div_l dz_en up dn pump_act near vdd vss
 
-* Clock inputs
-XBR     ref_ck   vss vss vdd vdd  ref_b    sky130_fd_sc_hd__clkbuf_2
-XBE     div_e    vss vss vdd vdd  div_e_b  sky130_fd_sc_hd__clkbuf_2
-XBC     div_c    vss vss vdd vdd  div_c_b  sky130_fd_sc_hd__clkbuf_2
-XBL     div_l    vss vss vdd vdd  div_l_b  sky130_fd_sc_hd__clkbuf_2
+* Replica of the divider clock path
+XMR1P  rep1     ref_ck   vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ squarer and flop stages, delay set by the load
+XMR1N  rep1     ref_ck   vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR2P  rep2     rep1     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR2N  rep2     rep1     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR3P  rep3     rep2     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3N  rep3     rep2     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR4P  rep4     rep3     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR4N  rep4     rep3     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR5P  rep5     rep4     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR5N  rep5     rep4     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR6P  rep6     rep5     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ as the tap buffer ahead of it
+XMR6N  rep6     rep5     vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMR7P  ref_rep  rep6     vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ as the div_c buffer
+XMR7N  ref_rep  rep6     vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Centre detector, ref_ck fall against div_c rise
-XFUC    ref_b    vdd rst_c  vss vss vdd vdd  up_c   sky130_fd_sc_hd__dfrtn_1
-XFDC    div_c_b  vdd rst_c  vss vss vdd vdd  dn_c   sky130_fd_sc_hd__dfrtp_1
-XRC     up_c     dn_c   vss vss vdd vdd  rst_c_n  sky130_fd_sc_hd__nand2_1
-XDC     rst_c_n  vss vss vdd vdd  rst_c    sky130_fd_sc_hd__buf_1
+* Reference flop, set by ref_rep
+XMUC1  uc_t     rst      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUC2  uc_a     ref_rep  uc_t     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUC3  uc_a     rst      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUC4  up_cb    uc_a     vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ same size and load on all three clocks
+XMUC5  up_cb    ref_rep  uc_s     vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMUC6  uc_s     uc_a     vss      vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Early detector, ref_ck fall against div_e rise
-* The div_e flop is released one buffer later than the ref_ck flop, so up_e
-* always falls first and the dead-zone up gate cannot glitch at reset.
-XFUE    ref_b    vdd rst_e  vss vss vdd vdd  up_e   sky130_fd_sc_hd__dfrtn_1
-XFDE    div_e_b  vdd rst_e2 vss vss vdd vdd  dn_e   sky130_fd_sc_hd__dfrtp_1
-XRE     up_e     dn_e   vss vss vdd vdd  rst_e_n  sky130_fd_sc_hd__nand2_1
-XDE     rst_e_n  vss vss vdd vdd  rst_e    sky130_fd_sc_hd__buf_1
-XDE2    rst_e    vss vss vdd vdd  rst_e2   sky130_fd_sc_hd__buf_1
+* Divider flops, set by div_c and div_e
+XMDC1  dc_t     rst      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDC2  dc_a     div_c    dc_t     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDC3  dc_a     rst      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDC4  dn_cb    dc_a     vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDC5  dn_cb    div_c    dc_s     vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDC6  dc_s     dc_a     vss      vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDE1  de_t     rst      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDE2  de_a     div_e    de_t     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDE3  de_a     rst      vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDE4  dn_eb    de_a     vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDE5  dn_eb    div_e    de_s     vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMDE6  de_s     de_a     vss      vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Late detector, div_l rise against ref_ck fall
-XFUL    ref_b    vdd rst_l2 vss vss vdd vdd  up_l   sky130_fd_sc_hd__dfrtn_1
-XFDL    div_l_b  vdd rst_l  vss vss vdd vdd  dn_l   sky130_fd_sc_hd__dfrtp_1
-XRL     up_l     dn_l   vss vss vdd vdd  rst_l_n  sky130_fd_sc_hd__nand2_1
-XDL     rst_l_n  vss vss vdd vdd  rst_l    sky130_fd_sc_hd__buf_1
-XDL2    rst_l    vss vss vdd vdd  rst_l2   sky130_fd_sc_hd__buf_1
+* Reset after both centre flops are set
+XMB1   both_t   up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMB2   both     dn_cb    both_t   vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMB3   both     up_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB4   both     dn_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB5   rst_b    both     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMB6   rst_b    both     vss      vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMB7   rst      rst_b    vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ three flops
+XMB8   rst      rst_b    vss      vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* First-edge pulses, each caught in a latch that the detector reset clears
-* A pulse only as wide as the error dies in the gates near the dead-zone edge,
-* so each latch stretches it to the reset. The latecomer side then sends its own
-* reset-length pulse, which cancels the stretch in the net pump charge. The
-* latecomer is inverted outside the gate to widen the pulse by one inverter
-* delay rather than narrow it, as the kit's and2b would.
-XVE     dn_e     vss vss vdd vdd  dn_e_n   sky130_fd_sc_hd__clkinv_1
-XGU     up_e     dn_e_n vss vss vdd vdd  up_first sky130_fd_sc_hd__and2_1
-XCE     rst_e2   vss vss vdd vdd  clr_e    sky130_fd_sc_hd__clkinv_1
-XLE1    clr_e    early_n vss vss vdd vdd  early   sky130_fd_sc_hd__nor2_1
-XLE2    up_first early  vss vss vdd vdd  early_n  sky130_fd_sc_hd__nor2_1
-XVL     up_l     vss vss vdd vdd  up_l_n   sky130_fd_sc_hd__clkinv_1
-XGD     dn_l     up_l_n vss vss vdd vdd  dn_first sky130_fd_sc_hd__and2_1
-XCL     rst_l2   vss vss vdd vdd  clr_l    sky130_fd_sc_hd__clkinv_1
-XLL1    clr_l    late_n vss vss vdd vdd  late     sky130_fd_sc_hd__nor2_1
-XLL2    dn_first late   vss vss vdd vdd  late_n   sky130_fd_sc_hd__nor2_1
+* Inverted copies
+XMI1   up_c     up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2   up_c     up_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI3   dn_e     dn_eb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.45 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ long channel covers the flag setup time
+XMI4   dn_e     dn_eb    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMI5   div_lb   div_l    vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ stands in for the flop ahead of dn_e
+XMI6   div_lb   div_l    vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMI7   div_ld   div_lb   vdd      vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ sets the late edge against the flag hold time
+XMI8   div_ld   div_lb   vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
-* Dead-zone outputs
-XKE     dn_e     early  vss vss vdd vdd  dn_comp  sky130_fd_sc_hd__and2_1
-XKL     up_l     late   vss vss vdd vdd  up_comp  sky130_fd_sc_hd__and2_1
-XOU     early    up_comp vss vss vdd vdd  up_dz   sky130_fd_sc_hd__or2_1
-XOD     late     dn_comp vss vss vdd vdd  dn_dz   sky130_fd_sc_hd__or2_1
+* Early flag, up_c sampled by the div_e flop
+XMEF1  ef_t     up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEF2  ef_x     dn_e     ef_t     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEF3  ef_x     up_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMEF4  ef_y     dn_e     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEF5  ef_y     ef_x     ef_u     vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMEF6  ef_u     dn_e     vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMEF7  early    ef_y     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMEF8  early    dn_e     ef_v     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ weak, so the output barely dips as y discharges
+XMEF9  ef_v     ef_y     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Pump activity, sampled from the latches one buffer before they clear
-XQE     rst_e    vss vss vdd vdd  req_e    sky130_fd_sc_hd__clkinv_1
-XQL     rst_l    vss vss vdd vdd  req_l    sky130_fd_sc_hd__clkinv_1
-XAE     req_e    early  vss vss vdd vdd  act_e    sky130_fd_sc_hd__dfxtp_1
-XAL     req_l    late   vss vss vdd vdd  act_l    sky130_fd_sc_hd__dfxtp_1
-XGA     act_e    act_l  vss vss vdd vdd  pump_act sky130_fd_sc_hd__or2_1
+* Late flag, dn_c without up_c sampled at div_l
+XMLF1  lf_t     up_c     vdd      vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ three in series charge x within the tap gap
+XMLF2  lf_r     dn_cb    lf_t     vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMLF3  lf_x     div_ld   lf_r     vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMLF0  lf_x     up_c     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLFA  lf_x     dn_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLF4  lf_y     div_ld   vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLF5  lf_y     lf_x     lf_u     vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMLF6  lf_u     div_ld   vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMLF7  late     lf_y     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLF8  late     div_ld   lf_v     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ weak, so the output barely dips as y discharges
+XMLF9  lf_v     lf_y     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Near detector, each centre pulse against its own delayed copy
-* One inverter plus the flop setup sets the near threshold, so the sampled
-* copies are inverted and near is the AND of the two close flags.
-XNDU    up_c     vss vss vdd vdd  up_c_d   sky130_fd_sc_hd__clkinv_1
-XNDD    dn_c     vss vss vdd vdd  dn_c_d   sky130_fd_sc_hd__clkinv_1
-XNE     dn_c     up_c_d vss vss vdd vdd  close_e  sky130_fd_sc_hd__dfxtp_1
-XNL     up_c     dn_c_d vss vss vdd vdd  close_l  sky130_fd_sc_hd__dfxtp_1
-XGN     close_e  close_l vss vss vdd vdd  near    sky130_fd_sc_hd__and2_1
+* Near flag
+XMN1   first    up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ sets the near window
+XMN2   first    dn_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ shorter, as the reset NOR is slower when dn_cb leads
+XMN3   first    up_cb    near_m   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN4   near_m   dn_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNF1  nf_t     first    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF2  nf_x     both     nf_t     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF3  nf_x     first    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNF4  nf_y     both     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF5  nf_y     nf_x     nf_u     vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNF6  nf_u     both     vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNF7  near     nf_y     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNF8  near     both     nf_v     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ weak, so the output barely dips as y discharges
+XMNF9  nf_v     nf_y     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Output select
-XMU     up_c     up_dz  dz_en vss vss vdd vdd  up  sky130_fd_sc_hd__mux2_4
-XMD     dn_c     dn_dz  dz_en vss vss vdd vdd  dn  sky130_fd_sc_hd__mux2_4
+* Pump activity and dead-zone gates
+XMA1   act_t    early    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMA2   act_b    late     act_t    vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMA3   act_b    early    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA4   act_b    late     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA5   pump_act act_b    vdd      vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMA6   pump_act act_b    vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMG1   gate_e   early    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ drives six output gates
+XMG2   gate_e   dz_en    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG3   gate_e   early    gate_es  vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG4   gate_es  dz_en    vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5   gate_l   late     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG6   gate_l   dz_en    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG7   gate_l   div_ld   vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMG8   gate_l   late     gate_ls  vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58          $ three in series
+XMG9   gate_ls  dz_en    gate_lt  vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMGA   gate_lt  div_ld   vss      vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Output up
+XMU1   up_t     up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ two in series into the pump driver
+XMU2   up       dz_en    up_t     vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMU3   up       act_b    up_t     vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMU4   up       up_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU5   up       dz_en    up_s     vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMU6   up_s     act_b    vss      vss  sky130_fd_pr__nfet_01v8  w=3     l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Output dn
+XMD1   dn       dn_cb    dn_p1    vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58          $ two in series into the pump driver
+XMD2   dn_p1    dz_en    vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD3   dn       dn_eb    dn_p2    vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD4   dn_p2    gate_e   vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD5   dn       dn_cb    dn_p3    vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD6   dn_p3    gate_l   vdd      vdd  sky130_fd_pr__pfet_01v8  w=10    l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMD7   dn       dn_cb    dn_s1    vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58        $ three in series
+XMD8   dn       dz_en    dn_s1    vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMD9   dn_s1    dn_eb    dn_s2    vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMDA   dn_s1    gate_e   dn_s2    vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMDB   dn_s2    dn_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XMDC   dn_s2    gate_l   vss      vss  sky130_fd_pr__nfet_01v8  w=4.5   l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * Estimated wire loads
-CW1     ref_b    vss  10f
-CW2     div_e_b  vss  5f
-CW3     div_c_b  vss  5f
-CW4     div_l_b  vss  5f
-CW5     up_c     vss  10f
-CW6     dn_c     vss  10f
-CW7     rst_c_n  vss  5f
-CW8     rst_c    vss  5f
-CW9     up_e     vss  5f
-CW10    dn_e     vss  5f
-CW11    rst_e_n  vss  5f
-CW12    rst_e    vss  5f
-CW13    rst_e2   vss  5f
-CW14    up_l     vss  5f
-CW15    dn_l     vss  5f
-CW16    rst_l_n  vss  5f
-CW17    rst_l    vss  5f
-CW18    rst_l2   vss  5f
-CW19    up_dz    vss  5f
-CW20    dn_dz    vss  5f
-CW31    up_first vss  5f
-CW32    dn_first vss  5f
-CW33    clr_e    vss  5f
-CW34    clr_l    vss  5f
-CW35    early    vss  5f
-CW36    early_n  vss  5f
-CW37    late     vss  5f
-CW38    late_n   vss  5f
-CW39    dn_comp  vss  5f
-CW40    up_comp  vss  5f
-CW41    req_e    vss  5f
-CW42    req_l    vss  5f
-CW43    dn_e_n   vss  5f
-CW44    up_l_n   vss  5f
-CW21    act_e    vss  5f
-CW22    act_l    vss  5f
-CW23    up_c_d   vss  5f
-CW24    dn_c_d   vss  5f
-CW25    close_e  vss  5f
-CW26    close_l  vss  5f
-CW27    up       vss  20f
-CW28    dn       vss  20f
-CW29    pump_act vss  20f
-CW30    near     vss  20f
+CW1    dn        vss  20f
+CW2    dn_cb     vss  8f
+CW3    near      vss  20f
+CW4    pump_act  vss  20f
+CW5    rep1      vss  8f
+CW6    rep2      vss  8f
+CW7    rep3      vss  8f
+CW8    rep4      vss  8f
+CW9    rep5      vss  8f
+CW10   rst       vss  10f
+CW11   up        vss  20f
+CW12   up_cb     vss  8f
+CW13   act_b     vss  5f
+CW14   act_t     vss  5f
+CW15   both      vss  5f
+CW16   both_t    vss  5f
+CW17   dc_a      vss  5f
+CW18   dc_s      vss  5f
+CW19   dc_t      vss  5f
+CW20   de_a      vss  5f
+CW21   de_s      vss  5f
+CW22   de_t      vss  5f
+CW23   div_lb    vss  5f
+CW24   div_ld    vss  5f
+CW25   dn_e      vss  5f
+CW26   dn_eb     vss  5f
+CW27   dn_p1     vss  5f
+CW28   dn_p2     vss  5f
+CW29   dn_p3     vss  5f
+CW30   dn_s1     vss  5f
+CW31   dn_s2     vss  5f
+CW32   early     vss  5f
+CW33   ef_t      vss  5f
+CW34   ef_u      vss  5f
+CW35   ef_v      vss  5f
+CW36   ef_x      vss  5f
+CW37   ef_y      vss  5f
+CW38   first     vss  5f
+CW39   gate_e    vss  5f
+CW40   gate_es   vss  5f
+CW41   gate_l    vss  5f
+CW42   gate_ls   vss  5f
+CW43   gate_lt   vss  5f
+CW44   late      vss  5f
+CW45   lf_r      vss  5f
+CW46   lf_t      vss  5f
+CW47   lf_u      vss  5f
+CW48   lf_v      vss  5f
+CW49   lf_x      vss  5f
+CW50   lf_y      vss  5f
+CW51   near_m    vss  5f
+CW52   nf_t      vss  5f
+CW53   nf_u      vss  5f
+CW54   nf_v      vss  5f
+CW55   nf_x      vss  5f
+CW56   nf_y      vss  5f
+CW57   ref_rep   vss  5f
+CW58   rep6      vss  5f
+CW59   rst_b     vss  5f
+CW60   uc_a      vss  5f
+CW61   uc_s      vss  5f
+CW62   uc_t      vss  5f
+CW63   up_c      vss  5f
+CW64   up_s      vss  5f
+CW65   up_t      vss  5f
 
 .ends pfd_dz
