@@ -249,3 +249,68 @@ simulations at tt unless the note says otherwise.
 :Fix: MIM series divider with AC-coupled gates at about 0.97 V; then a larger tail current once the
       stronger sampler switches loaded it (3.9 mW, on the pending list).
 :Run: iso_buffer bench at tt.
+
+2.17 Dead-zone flop blind to div_l in lock
+------------------------------------------
+
+:Symptom: In the first custom-gate PFD the late flag never changed, and dn in the dead-zone mode never
+          fired on the late side.
+:Cause: The div_l flop shared the centre reset. In lock the reset pulse lasts about 300 ps after div_c,
+        so it still held the flop's set node low when div_l arrived T/2 + t_d later.
+:Fix: The div_l flop was removed. The late flag samples dn_c without up_c on a buffered copy of div_l,
+      and the late dn pulse is dn_c gated by the flag and by that copy.
+:Run: scratch deck of the PFD alone at fixed offsets, then the pfd_dz bench at tt.
+
+2.18 Dead-zone edges set by the flag flops
+------------------------------------------
+
+:Symptom: The edges sat at -382 and +360 ps, then at -262 and +188 ps, against tap gaps of 277 and
+          287 ps.
+:Cause: Each edge is the point where a flag flop samples a detector output. The setup of the early flag
+        and the hold of the late flag added to the gaps, and the series PMOS of the flags' input stages
+        charged too slowly within a tap gap.
+:Fix: Wider input stages, a long-channel inverter on the early flag's clock and two inverters on the
+      late flag's clock. The edges are now -269 and +289 ps.
+:Run: pfd_dz bench at tt, five sizing runs.
+
+2.19 Dead-zone pulses below half supply
+---------------------------------------
+
+:Symptom: With pump_act set, up and dn in the dead-zone mode peaked at 0.6 to 1.2 V.
+:Cause: The output AOI and OAI gates drive the pump's switch drivers through two PMOS in series, and
+        the gate that enables the late dn pulse had three small NMOS in series.
+:Fix: 10 um output PMOS and a wider enabling gate. The late dn pulse still peaks at 1.3 to 1.5 V in
+      its first cycles beyond the edge.
+:Run: pfd_dz bench at tt.
+
+2.20 Centre offset from a slow replica edge
+-------------------------------------------
+
+:Symptom: The up and dn widths of the centre detector balanced 38 ps after ref_rep met div_c.
+:Cause: The replica ended in a small inverter, so ref_rep rose in 74 ps against 20 ps for div_c, and
+        the reference flop switched later.
+:Fix: The last two replica stages copy the sizes of the divider's tap buffer and div_c buffer. The
+      balance point is now -4 ps.
+:Run: pfd_dz bench at tt.
+
+2.21 Near window uneven at tt
+-----------------------------
+
+:Symptom: near holds from 44 ps before the centre to 100 ps after it at tt (78 / 150 ps at ss_hot,
+          51 / 53 ps at ff_cold), against 50 to 160 ps.
+:Cause: The near flag samples the first-arrival NAND at the rise of the reset NOR. The NOR's series
+        PMOS rise faster when up_cb falls last than when dn_cb falls last, and the two NAND inputs
+        were sized to offset that by hand.
+:Fix: Not done. Equal NOR timing on both inputs (a split or symmetric pull-up) is the next step.
+:Run: pfd_dz bench at tt, ss_hot and ff_cold.
+
+2.22 pump_act one step off at the edges
+---------------------------------------
+
+:Symptom: One or two of the 73 cycles disagree between pump_act and the dead-zone pulses (2 at tt,
+          1 at ss_hot, 2 at ff_cold), always the cycle at an edge.
+:Cause: The dead-zone pulses are gated by the flag of the previous cycle until the divider flop
+        samples the new one, so a cycle that re-enters the zone passes part of a pulse. The plain and
+        dead-zone detectors also load up_cb differently, which moves their flag edges by one step.
+:Fix: Not done.
+:Run: pfd_dz bench at tt, ss_hot and ff_cold.

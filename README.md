@@ -51,9 +51,12 @@ stand in `signoff/pending` with the reason.
 | sampler | K_ss / largest current | 0.82 uA/rad / 0.85 uA | 1.25 / < 5.9 uA | sampler bench, tt, schematic |
 | sampler | charge into vctrl in lock | 0.67 fC | < 1 fC | sampler bench, tt, schematic |
 | sampler | power | 0.165 mW | 0.3 mW | sampler bench, tt, schematic |
-| pfd_dz | dead-zone edges from centre | -447 / +429 ps | 240 to 350 ps | pfd_dz bench, tt, schematic |
-| pfd_dz | near window | 122 ps | 50 to 160 ps | pfd_dz bench, tt, schematic |
-| pfd_dz | power | 0.165 mW | 0.3 mW | pfd_dz bench, tt, schematic |
+| pfd_dz | dead-zone half-widths, early / late | 264.5 / 293.7 ps | 250 to 300 ps | pfd_dz bench, tt, schematic |
+| pfd_dz | replica lag / divider lag / centre offset | 624.0 / 653.3 / -29.3 ps | within 50 ps | pfd_dz bench, tt, schematic |
+| pfd_dz | near window, early / late | 44.4 / 100.0 ps | 50 to 160 ps | pfd_dz bench, tt, schematic |
+| pfd_dz | pump_act errors over 73 cycles | 2 | 0 | pfd_dz bench, tt, schematic |
+| pfd_dz | devices / bench CPU time | 115 / 124 s | about 100 / < 3 min | pfd_dz bench, tt, schematic |
+| pfd_dz | power | 0.189 mW | 0.3 mW | pfd_dz bench, tt, schematic |
 | charge_pump | Icp up / dn at code 16 | 198.7 / 198.7 uA | 196 uA | charge_pump bench, tt, schematic |
 | charge_pump | mismatch over 0.3 to 1.5 V / leakage | 0.06 % / 1.5 pA | < 5 % / < 5 nA | charge_pump bench, tt, schematic |
 | charge_pump | largest trim step | 4.33 % | <= 5 % | charge_pump bench, tt, schematic |
