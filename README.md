@@ -55,7 +55,7 @@ stand in `signoff/pending` with the reason.
 | pfd_dz | replica lag / divider lag / centre offset | 624.0 / 653.3 / -29.3 ps | within 50 ps | pfd_dz bench, tt, schematic |
 | pfd_dz | near window, early / late | 44.4 / 100.0 ps | 50 to 160 ps | pfd_dz bench, tt, schematic |
 | pfd_dz | pump_act errors over 73 cycles | 2 | 0 | pfd_dz bench, tt, schematic |
-| pfd_dz | devices / bench CPU time | 115 / 124 s | about 100 / < 3 min | pfd_dz bench, tt, schematic |
+| pfd_dz | devices / bench CPU time | 115 / 124 s | 80 to 120 / < 3 min | pfd_dz bench, tt, schematic |
 | pfd_dz | power | 0.189 mW | 0.3 mW | pfd_dz bench, tt, schematic |
 | charge_pump | Icp up / dn at code 16 | 198.7 / 198.7 uA | 196 uA | charge_pump bench, tt, schematic |
 | charge_pump | mismatch over 0.3 to 1.5 V / leakage | 0.06 % / 1.5 pA | < 5 % / < 5 nA | charge_pump bench, tt, schematic |
