@@ -16,8 +16,9 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
                    r"could not find a valid modelname|Undefined parameter", re.M)
 # The prescaler's squarer has self-biased stages that defeat gmin and source stepping at ff_cold. A 5 ns
 # transient from the initial guess then finds the operating point; ngspice's default of 10 us runs for many
-# minutes with the oscillator.
-OPTRAN = "optran 1 1 1 100p 5n 0"
+# minutes with the oscillator. The first Newton pass stays off, as noopiter has it, because it can overflow
+# a cosh in the varactor model.
+OPTRAN = "optran 0 1 1 100p 5n 0"
 
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
