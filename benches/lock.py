@@ -523,7 +523,7 @@ def main(argv=None):
 
     # Settling run
     fits = {"vco": dict(fbase=shape["fbase"], fstep=0, kvco=shape["kvco"], kvco2=shape["kvco2"], vmid=shape["vmid"],
-                        vcm=tank["common"], amplitude=tank["amplitude"], amp_code=codes["amp"]),
+                        vcm=tank["common"], amplitude=tank["amplitude"], amp_code=codes["amp"], vnom=corner.vdd),
             "prescaler": dict(period=divider["period"], tcq=divider["tcq"], tdead=divider["tdead"],
                               tedge=divider["tedge"])}
     fits |= {cell: {} for cell in fitted - {"vco", "prescaler"}}

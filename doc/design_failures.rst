@@ -100,8 +100,54 @@ simulations at tt unless the note says otherwise.
 :Cause: About 1200 MOSFETs at 8 ps steps and 3.3 Newton iterations a point. The PFD made of kit
         standard cells holds about 370 of them; swapping it in took the stand-in loop from 4 to 25
         minutes. KLU, device bypass and looser tolerances were no faster.
-:Fix: Not done. A PFD of custom gates is the first step; the time stands on the pending list.
-:Run: swap runs 6 and 7, and 10 ns runs of the whole loop with each solver setting.
+:Fix: The PFD was rebuilt from 115 custom devices (note 2.17 onwards), and the lock bench takes two
+      runs instead of one long one. The settling run keeps every block on transistors but the
+      oscillator and the prescaler, which are stand-ins fitted to measurements that the bench makes at
+      its corner. The run on transistors alone starts in lock and lasts twelve reference cycles, each
+      judged by the sampler's own action. The 100-cycle run on transistors alone is ``make lock-long``.
+:Run: swap runs 6 and 7, and 10 ns runs of the whole loop with each solver setting; lock bench at tt
+      and ss_hot in two runs (signoff sim), CPU time in section 1 of the README's lock results.
+
+1.9 Sampler step hidden by ripple on vctrl
+------------------------------------------
+
+:Symptom: The first transistor lock run read vctrl steps of 2 to 9 mV across the gm_en window, 3 to 14
+          times more than the held voltage and the transconductance can give, with no pattern in sign.
+:Cause: vctrl carries about 27 mV peak to peak at the oscillator frequency and its harmonics, coupled
+        from the tank through the varactor wells. Point samples at the window edges, and a slope
+        taken over 1 ns before the window, picked up that ripple.
+:Fix: vctrl is averaged over four oscillator periods just before and just after the window, and the
+      relaxation of the filter is taken from the average over the four periods before that. The steps
+      then follow the held voltage (about 2.5 uV per mV at tt), with an offset of about -0.13 mV a
+      cycle from the switching charge.
+:Run: lock bench at tt, run on transistors alone with the standard-cell PFD (scratch run).
+
+1.10 Transistor preset started at the wrong phase
+-------------------------------------------------
+
+:Symptom: A transistor run aimed at a 35 ps phase error started at 3 ps.
+:Cause: The open run found the whole loop 6.3 MHz above the oscillator bench's deck with the top-level
+        wire loads, so the preset was moved by 38 mV and the phase at the release predicted from the
+        move. The frequency of the open run was read over a window 8 ns later than the hold window of
+        the closed run, while the oscillator still drifts by about 0.1 MHz a nanosecond there, and the
+        move used the slope of the fitted curve. The prediction missed by 1.3 MHz over 64 ns.
+:Fix: The open runs repeat, with the slope taken from their own results, until the oscillator sits
+      within 0.5 MHz of the target in a window around the release. The frequency is read over the
+      same span as the hold window of the closed run.
+:Run: lock bench at tt, transistor_open runs (scratch run).
+
+1.11 Oscillator left off at ff_cold with the supply stepped
+-----------------------------------------------------------
+
+:Symptom: At ff_cold the pushing pair of the osc bench (vdd_osc 1.84 and 1.94 V) gave 401 MHz/V. The
+          tank swung 20 uV and 0.4 mV, so the frequency was read from noise.
+:Cause: Not found yet. The tail reference of the oscillator is a constant-gm core with a weak start-up
+        device, and the operating point found by the short transient at those supplies is likely its
+        zero-current state.
+:Fix: Not done. The osc bench now fails when a run of the bands does not start, and prints
+      push_start_failures instead of the pushing figure when a pushing run does not start. Pushing at
+      ff_cold stands on the pending list.
+:Run: osc bench at ff_cold (signoff sim).
 
 2. Blocks
 =========

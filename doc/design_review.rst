@@ -129,3 +129,100 @@ the edge at which the sampler holds, so the reference side tracks the sampler ov
 divider side lags the oscillator by the squarer and retiming delay (0.52 to 0.82 ns over the corners),
 which is not compensated yet. The lock bench prints the offset at the start and at the end of its run
 as dz_offset_start_ps and dz_offset_final_ps.
+
+5. Findings of the first-loop review
+====================================
+
+The first transistor loop was reviewed after it landed, and the fixes were reviewed once more. The
+table gives each finding with the state of its fix in this design. "Not built yet" means that the fix
+needs the loop model, the trim table or the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The 100-cycle run on transistors alone did not finish in CI; the standard-cell PFD cost six
+       times the run time.
+     - blocks lock_typical, lock_corners, power
+     - Made. The PFD is 115 custom devices. The lock bench takes two runs: a settling run with the
+       oscillator and prescaler fitted, and twelve reference cycles on transistors alone.
+     - lock bench at every corner (held_cycles, transistor_good_cycles, power_mw, bench_cpu_min).
+   * - F2
+     - No operating point at ff_cold.
+     - blocks range rows and every row at ff_cold
+     - Made, but not as planned. An .ic on the squarer's self-biased nodes did not help in ngspice 45,
+       so the osc, prescaler and lock decks shorten the transient operating point to 5 ns.
+     - osc and prescaler benches at ff_cold (design failures, note 1.7); band-bit fault at every corner.
+   * - F3
+     - The sampler's held swing is 0.64 of vs at tt and spreads 2.5x over the corners.
+     - blocks bandwidth
+     - Not made yet.
+     - sampler bench; the transistor lock run compares each vctrl step with K_ss phi Tref / C2.
+   * - F4
+     - The lock bench trims from a slope the logic never sees; the Gm range sits off the measured
+       oscillator.
+     - blocks bandwidth
+     - Not built yet (one trim table for the logic, the model and the lock bench). The lock bench still
+       trims from the fitted slope at the lock voltage.
+     - pytest of the table against the SystemVerilog: not built yet.
+   * - F5
+     - The dead zone was wider than a period and its centre not held.
+     - margin (ripple rows)
+     - Made. Custom PFD with the reference through a replica of the divider's clock path.
+     - pfd_dz bench at every corner (half-widths, centre offset, near window, pump_act errors); the
+       lock bench prints the dead-zone offset at the start and end of each run.
+   * - F6
+     - CI took about 100 minutes.
+     - margin
+     - Made. No bench cap is above 30 minutes, and CI prints the wall and CPU minutes of each
+       configuration.
+     - .ci/run.
+   * - F7
+     - The cycle count is ill-conditioned in lock.
+     - risks lock_typical
+     - Made. Oscillator edges are counted in windows shifted half a period from the sampling instants.
+     - pytest with edges 1 ps either side of the reference edge.
+   * - F8
+     - The sampler's lock point moves 167 ps over vctrl at ss_hot.
+     - risks bandwidth
+     - Not made yet.
+     - sampler bench.
+   * - F9
+     - The main job stopped on a loaded machine at a wall-clock cap.
+     - blocks the main job
+     - Made. No bench or script sets a time limit; runs end at their stop times. ``make lock`` is the
+       lock bench at tt and ``make lock-long`` the 100-cycle run on transistors alone.
+     - ``make lock`` at tt.
+   * - G1
+     - A supply-ramp start sees no reference edge in a short pre-roll.
+     - blocks lock_transistor_typical
+     - Made. The runs keep their operating point and print ref_ck duty and the spread of the trk period
+       over the first counted cycles.
+     - lock bench start figures (settle_ref_duty_pct, transistor_trk_period_spread_ps).
+   * - G2
+     - Sixty cycles from a 10 mV preset do not settle, and the settling run cannot test the fit.
+     - blocks lock_typical, model_agreement
+     - Made for the preset (inverted fitted curve). The comparison with the model is not built yet.
+     - lock bench (settle_start_vctrl_v); model_agreement stays on the pending list.
+   * - G3
+     - A ten-cycle transistor run judged by the phase trend measures the preset error.
+     - blocks lock_transistor_corners
+     - Made. Each cycle is judged by its count, the sign and size of the vctrl step across the gm_en
+       window against the held voltage, and a phase error under 150 ps.
+     - pytest of the cycle judge (wrong sign, wrong size, drifting phase, wrong count); lock bench.
+   * - G4
+     - The dead-zone centre moves 300 ps over the corners.
+     - risks lock_time, ripple rows
+     - Made. Replica of the divider's clock path in the PFD.
+     - pfd_dz bench prints the replica and divider lags and their difference at every corner.
+   * - G5
+     - The count's slope and the held swing sit outside the residual gain product.
+     - blocks bandwidth
+     - Not built yet (table by count and lock voltage; held swing 0.9 to 1.0).
+     - sampler bench held_ratio; model bandwidth at every corner: not built yet.
