@@ -1,4 +1,4 @@
-Sub-sampling sampler detector curve, Gm range and kick
+Sub-sampling sampler detector curve, held swing, Gm range, lock point and kick
 
 .include ../circuits/iso_buffer.spice
 .include ../circuits/pulse_gen.spice
@@ -11,7 +11,7 @@ Sub-sampling sampler detector curve, Gm range and kick
 * first run sets to the trk falling edge. The sine starts at a rising zero
 * crossing after a delay below one period, so no step reaches the buffer's
 * coupling capacitors.
-.param code=14 vc=0.9 tau=0 edge=5.6n period=400p
+.param code=14 vc=0.9 tau=0 edge=6.6n period=400p
 .param start={edge + tau - period*floor((edge + tau)/period)}
 .param b0={code - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
@@ -40,9 +40,11 @@ XISO   osc_p osc_n vs_p vs_n ibias_iso vdd_aux 0  iso_buffer
 * ----------------------------------------------------------------------------
 * Reference edge and pulse generator
 * ----------------------------------------------------------------------------
-* ref_ck falls near 5 ns and rises near 10 ns, so trk holds once in the run.
+* ref_ck is low at the operating point, rises at 1 ns and falls near 6 ns, so trk
+* holds once in the run. The run starts in hold because the operating point
+* leaves the boost capacitors uncharged in track.
 * The driver is sized like the reference buffer output stage.
-VREF   ref_source 0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+VREF   ref_source 0  pulse({vdd} 0 1n 50p 50p 4.95n 10n)
 RREF   ref_source ref_drive  50
 XMRN   ref_ck ref_drive 0       0       sky130_fd_pr__nfet_01v8  w=3    l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 XMRP   ref_ck ref_drive vdd_aux vdd_aux sky130_fd_pr__pfet_01v8  w=7.5  l=0.15  nf=1  ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -70,7 +72,7 @@ save i(VCTRL) i(VDD) v(vdd) v(ref_ck) v(trk) v(gm_en) v(xdut.vh_p) v(xdut.vh_n)
 * ----------------------------------------------------------------------------
 * Pulse generator delay; the sweep is centred on the trk falling edge
 * ----------------------------------------------------------------------------
-tran 2p 7n
+tran 2p 8n
 meas tran t_ref when v(ref_ck)=0.9 fall=1
 meas tran t_trk when v(trk)=0.9 fall=1
 let trk_delay_ps = (t_trk - t_ref) * 1e12
@@ -86,6 +88,7 @@ let taus_ps = vector(12)
 let iavg_a = vector(12)
 let vheld_v = vector(12)
 let igm_a = vector(12)
+let swing_v = vector(12)
 let power_mw = 0
 let trk_ns = 0
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11
@@ -93,25 +96,47 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11
   set tv = $&tv
   alterparam tau = $tv
   reset
-  tran 2p 11n
+  tran 2p 12n
   meas tran t_trk when v(trk)=0.9 fall=1
   meas tran t_rise when v(gm_en)=0.9 rise=1
-  meas tran t_fall when v(gm_en)=0.9 fall=1
-  meas tran i_cycle avg i(VCTRL) from=1n to=11n
+  meas tran t_fall when v(gm_en)=0.9 fall=2
+  meas tran i_cycle avg i(VCTRL) from=2n to=12n
   let vh = v(xdut.vh_p) - v(xdut.vh_n)
   meas tran v_hold avg vh from=t_rise to=t_fall
   meas tran i_window avg i(VCTRL) from=t_rise to=t_fall
-  meas tran i_supply avg i(VDD) from=1n to=11n
-  meas tran v_supply avg v(vdd) from=1n to=11n
+  let vd = v(vs_p) - v(vs_n)
+  let vd_cos = vd * cos(2 * pi * 2.5e9 * time)
+  let vd_sin = vd * sin(2 * pi * 2.5e9 * time)
+  let t_from = t_trk - 1.0e-9
+  let t_to = t_trk - 0.2e-9
+  meas tran c_int integ vd_cos from=t_from to=t_to
+  meas tran s_int integ vd_sin from=t_from to=t_to
+  meas tran i_supply avg i(VDD) from=2n to=12n
+  meas tran v_supply avg v(vdd) from=2n to=12n
   let const.taus_ps[$k] = ($edge_time + $tv - t_trk) * 1e12
   let const.iavg_a[$k] = i_cycle
   let const.vheld_v[$k] = v_hold
   let const.igm_a[$k] = i_window
+  let const.swing_v[$k] = sqrt(c_int^2 + s_int^2) * 2 / 0.8e-9
   let const.power_mw = -i_supply * v_supply * 1e3
   let const.trk_ns = t_trk * 1e9
   destroy all
 end
 print taus_ps iavg_a vheld_v igm_a
+
+* Held swing: fundamental of the held curve over the fundamental at vs
+* Both are fundamentals because the buffer flattens the peaks of vs.
+let held_cos = 0
+let held_sin = 0
+let k = 0
+while k < 12
+  let held_cos = held_cos + vheld_v[k] * cos(2 * pi * (k - 6) / 12)
+  let held_sin = held_sin + vheld_v[k] * sin(2 * pi * (k - 6) / 12)
+  let k = k + 1
+end
+let held_v = sqrt(held_cos^2 + held_sin^2) / 6
+let vs_swing_v = mean(swing_v)
+let held_ratio = held_v / vs_swing_v
 
 * Lock point: the zero crossing of the average current with a positive slope
 let lock_tau = 0
@@ -159,6 +184,9 @@ while k < 12
 end
 let gm_ua_v = -(n * sxy - sx * sy) / (n * sxx - sx * sx) * 1e6
 
+echo "held_ratio = $&held_ratio"
+echo "held_swing_v = $&held_v"
+echo "vs_swing_v = $&vs_swing_v"
 echo "zero_offset_ps = $&zero_offset_ps"
 echo "kss_ua_rad = $&kss_ua_rad"
 echo "imax_ua = $&imax_ua"
@@ -175,11 +203,11 @@ let tv_lock = lock_tau * 1e-12 - $edge_time + trk_ns * 1e-9
 set tv_lock = $&tv_lock
 alterparam tau = $tv_lock
 reset
-tran 2p 11n
-meas tran i_cycle avg i(VCTRL) from=1n to=11n
+tran 2p 12n
+meas tran i_cycle avg i(VCTRL) from=2n to=12n
 let charge = integ(i(VCTRL))
-meas tran q_high max charge from=1n to=11n
-meas tran q_low min charge from=1n to=11n
+meas tran q_high max charge from=2n to=12n
+meas tran q_low min charge from=2n to=12n
 let kick_fc = (q_high - q_low) * 1e15
 let net_charge_fc = i_cycle * 10e-9 * 1e15
 echo "kick_fc = $&kick_fc"
@@ -187,13 +215,14 @@ echo "net_charge_fc = $&net_charge_fc"
 destroy all
 
 * ----------------------------------------------------------------------------
-* Gm at the trim ends and lock point at the ends of the vctrl range
+* Gm at the trim ends and lock point over the vctrl range
 * ----------------------------------------------------------------------------
 * Each case runs 50 ps either side of the lock point, held voltages near +/- 0.5 V
 let held = vector(2)
 let window = vector(2)
 let cycle = vector(2)
-foreach case 1 2 3 4
+let lock_offsets = vector(3)
+foreach case 1 2 3 4 5
   foreach side 0 1
     let tv = $tv_lock + (2 * $side - 1) * 50e-12
     set tv = $&tv
@@ -209,17 +238,17 @@ foreach case 1 2 3 4
     if $case = 3
       alterparam vc = 0.3
     end
-    if $case = 4
+    if $case = 5
       alterparam vc = 1.5
     end
     reset
-    tran 2p 11n
+    tran 2p 12n
     meas tran t_rise when v(gm_en)=0.9 rise=1
-    meas tran t_fall when v(gm_en)=0.9 fall=1
+    meas tran t_fall when v(gm_en)=0.9 fall=2
     let vh = v(xdut.vh_p) - v(xdut.vh_n)
     meas tran v_hold avg vh from=t_rise to=t_fall
     meas tran i_window avg i(VCTRL) from=t_rise to=t_fall
-    meas tran i_cycle avg i(VCTRL) from=1n to=11n
+    meas tran i_cycle avg i(VCTRL) from=2n to=12n
     let const.held[$side] = v_hold
     let const.window[$side] = i_window
     let const.cycle[$side] = i_cycle
@@ -235,13 +264,21 @@ foreach case 1 2 3 4
   end
   if $case = 3
     echo "gm_ua_v_vctrl_low = $&gm_case"
-    echo "zero_offset_ps_vctrl_low = $&offset_case"
+    echo "lock_offset_03_ps = $&offset_case"
+    let lock_offsets[0] = offset_case
   end
   if $case = 4
+    echo "lock_offset_09_ps = $&offset_case"
+    let lock_offsets[1] = offset_case
+  end
+  if $case = 5
     echo "gm_ua_v_vctrl_high = $&gm_case"
-    echo "zero_offset_ps_vctrl_high = $&offset_case"
+    echo "lock_offset_15_ps = $&offset_case"
+    let lock_offsets[2] = offset_case
   end
 end
+let lock_offset_spread_ps = vecmax(lock_offsets) - vecmin(lock_offsets)
+echo "lock_offset_spread_ps = $&lock_offset_spread_ps"
 
 * ----------------------------------------------------------------------------
 * Hold capacitor, a replica of XC1 alone

@@ -9,16 +9,37 @@
 * ----------------------------------------------------------------------------
 
 * Clock complements
-XMI1  trk_inv    trk        vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMI2  trk_inv    trk        vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMI1  trk_inv    trk        vss        vss  sky130_fd_pr__nfet_01v8      w=3     l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58  $ drives the gate discharge, sets the sampling edge
+XMI2  trk_inv    trk        vdd        vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XMI3  gm_en_inv  gm_en      vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMI4  gm_en_inv  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Transmission gates, closed while trk is high
-XMW1  vs_p       trk        vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ lvt pair, pole near 4 GHz with the hold cap
-XMW2  vs_p       trk_inv    vh_p       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMW3  vs_n       trk        vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMW4  vs_n       trk_inv    vh_n       vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.35  nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+* Bootstrapped switches, closed while trk is high
+* The gate rides a precharged capacitor about vdd above the input, so the
+* switch keeps its drive at the buffer's 1.1 V common mode. The PMOS devices
+* that touch the top plate sit in wells tied to it, which reaches vdd + vs.
+XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ sets the track pole with the hold cap
+XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ dummy, takes back part of the injected charge
+XMW4  vh_n       trk_inv    vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=8    l=8    $ 128 fF, about four times the gate load
+XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=8    l=8
+XMK1  bottom_p   gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to the input in track
+XMK2  bottom_n   gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMK3  bottom_p   trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to ground in hold
+XMK4  bottom_n   trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMK5  top_p      gate_p     vdd        top_p  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ top plate to vdd in hold
+XMK6  top_n      gate_n     vdd        top_n  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMK7  gate_p     control_p  top_p      top_p  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ top plate to gate in track, weak against the discharge
+XMK8  gate_n     control_n  top_n      top_n  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMK9  control_p  trk        bottom_p   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ outruns XMK11 at the track start
+XMK10 control_n  trk        bottom_n   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMK11 control_p  gate_p     top_p      top_p  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ turns XMK7 off once the gate falls
+XMK12 control_n  gate_n     top_n      top_n  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMK13 gate_p     vdd        cascode_p  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ keeps vdd + vs off XMK15
+XMK14 gate_n     vdd        cascode_n  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMK15 cascode_p  trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ gate discharge, the sampling edge
+XMK16 cascode_n  trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * Hold capacitors
 XC1   vh_p       vss        sky130_fd_pr__cap_mim_m3_1  w=5.3  l=5.3  $ 60 fF at tt, 51 fF at ff_cold
@@ -155,5 +176,15 @@ CW34  ota_p_tail vss  5f
 CW35  ota_p_load vss  5f
 CW36  ibias      vss  5f
 CW37  vctrl      vss  10f
+CW38  gate_p     vss  5f
+CW39  gate_n     vss  5f
+CW40  top_p      vss  5f
+CW41  top_n      vss  5f
+CW42  bottom_p   vss  5f
+CW43  bottom_n   vss  5f
+CW44  control_p  vss  5f
+CW45  control_n  vss  5f
+CW46  cascode_p  vss  5f
+CW47  cascode_n  vss  5f
 
 .ends sampler
