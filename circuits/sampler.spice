@@ -20,8 +20,8 @@ XMI4  gm_en_inv  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 * that touch the top plate sit in wells tied to it, which reaches vdd + vs.
 XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ sets the track pole with the hold cap
 XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ dummy, takes back part of the injected charge
-XMW4  vh_n       trk_inv    vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ wider than the switch, whose injected charge falls as vs rises
+XMW4  vh_n       trk_inv    vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
 XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=8    l=8    $ 128 fF, about four times the gate load
 XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=8    l=8
 XMK1  bottom_p   gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to the input in track

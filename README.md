@@ -46,11 +46,13 @@ stand in `signoff/pending` with the reason.
 | iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
 | iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
 | iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
+| sampler | held swing over the swing at vs | 0.976 | 0.9 to 1.0 | sampler bench, tt, schematic |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
-| sampler | Gm at code 14 / code 0 / code 31 | 3.68 / 2.32 / 6.23 uA/V | 3.8, 2 to 8 | sampler bench, tt, schematic |
-| sampler | K_ss / largest current | 0.82 uA/rad / 0.85 uA | 1.25 / < 5.9 uA | sampler bench, tt, schematic |
-| sampler | charge into vctrl in lock | 0.67 fC | < 1 fC | sampler bench, tt, schematic |
-| sampler | power | 0.165 mW | 0.3 mW | sampler bench, tt, schematic |
+| sampler | Gm at code 14 / code 0 / code 31 | 3.80 / 2.87 / 6.01 uA/V | 3.8, 2 to 8 | sampler bench, tt, schematic |
+| sampler | K_ss / largest current | 1.22 uA/rad / 1.52 uA | 1.25 / < 5.9 uA | sampler bench, tt, schematic |
+| sampler | lock point after trk at vctrl 0.3 / 0.9 / 1.5 V | 34.0 / 46.3 / 80.6 ps | spread <= 20 ps | sampler bench, tt, schematic |
+| sampler | charge into vctrl in lock | 0.90 fC | < 1 fC | sampler bench, tt, schematic |
+| sampler | power | 0.202 mW | 0.3 mW | sampler bench, tt, schematic |
 | pfd_dz | dead-zone edges from centre | -447 / +429 ps | 240 to 350 ps | pfd_dz bench, tt, schematic |
 | pfd_dz | near window | 122 ps | 50 to 160 ps | pfd_dz bench, tt, schematic |
 | pfd_dz | power | 0.165 mW | 0.3 mW | pfd_dz bench, tt, schematic |
