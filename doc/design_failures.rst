@@ -249,3 +249,51 @@ simulations at tt unless the note says otherwise.
 :Fix: MIM series divider with AC-coupled gates at about 0.97 V; then a larger tail current once the
       stronger sampler switches loaded it (3.9 mW, on the pending list).
 :Run: iso_buffer bench at tt.
+
+2.17 Sampler held swing over the corners
+----------------------------------------
+
+:Symptom: The held swing was 0.64 of the swing at vs at tt, so K_ss was 0.82 uA/rad at tt, 0.47 at ss_hot
+          and 1.18 at ff_cold. In the whole loop at tt it was 0.42.
+:Cause: At the buffer's 1.1 V output common mode the LVT NMOS of each transmission gate had about 0.7 V
+        of gate drive before its body effect, and the PMOS, with its body at vdd, was weak as well. The
+        gate's resistance with the 60 fF hold capacitor and the parasitics put the track pole near
+        2.5 GHz.
+:Fix: Bootstrapped NMOS switches, whose gates ride a 128 fF capacitor precharged to vdd, replace the
+      transmission gates. The held swing then came out 1.05 of vs at ff_cold, because the channel
+      charge left at the sampling edge falls as vs rises. A dummy on each hold node, wider than the
+      switch, brings it to 0.92 to 1.00 over the corners. The hold capacitor is unchanged.
+:Run: sampler bench at tt, ss_hot and ff_cold.
+
+2.18 Boost capacitors empty at the operating point
+--------------------------------------------------
+
+:Symptom: With the bootstrapped switches the first sample of the sampler bench held 0.17 of vs.
+:Cause: The bench started in track. The operating point gives a floating capacitor no charge, so the
+        switch gates had no boost until the first hold phase.
+:Fix: The bench starts in hold. ref_ck is low at the operating point, which holds each boost capacitor
+      at vdd, and rises at 1 ns. A start in track with a 1 ns hold before it read a held swing of 0.91
+      at tt, because the precharge takes about 2 ns. In the loop each hold phase lasts 5 ns.
+:Run: sampler bench at tt, three stimulus versions.
+
+2.19 Sampler lock point over vctrl
+----------------------------------
+
+:Symptom: The zero of the average output current moves from 34.0 to 80.6 ps after the trk fall over vctrl
+          0.3 to 1.5 V at tt, and from 52.9 to 119.8 ps at ss_hot, against a 20 ps budget.
+:Cause: The push source runs out of headroom at vctrl 1.5 V and the pull source at 0.3 V, so their
+        quiescent currents part. The larger held swing cut the spread at ss_hot from 167 to 67 ps, but
+        cascodes do not fit in the 0.21 V left to the push source at ss_hot.
+:Fix: Not done. The planned fix forces the drain of the pull reference mirror to vctrl with an
+      amplifier, so that both reference devices see the same drain voltages as the output sources.
+:Run: sampler bench at tt, ss_hot and ff_cold.
+
+2.20 Gm reading moved with the sampler bench
+--------------------------------------------
+
+:Symptom: With the transmission gates unchanged, the sampler bench of note 2.17 read Gm 4.22 / 2.68 /
+          7.13 uA/V at codes 14, 0 and 31 and K_ss 0.94 uA/rad at tt, against 3.68 / 2.32 / 6.23 uA/V
+          and 0.82 uA/rad from the bench before it. The held ratio read 0.63.
+:Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
+:Fix: Not found. Gm figures are compared only within one bench version.
+:Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
