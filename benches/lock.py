@@ -39,6 +39,7 @@ FIRST_PLATEAU = 50e-9
 PLATEAU = 15e-9
 PLATEAU_READ = 8e-9
 GUESS_SLOPE = 100e6
+CENTRE_WINDOW = (6e-9, 16.5e-9)
 TOP_WIRES = ["CWOP   osc_p 0 30f", "CWON   osc_n 0 30f"]
 
 PORTS = {"vctrl", "pump_act", "near"}
@@ -191,8 +192,8 @@ def measurement_deck(corner, runs, **window):
 def choose_band(folder, corner, target):
     """The band whose centre frequency lies nearest the target, so its lock voltage is nearest mid-range."""
     runs = [(f"b{band}", band, design.V_MID, 0.0) for band in range(8)]
-    spice.run(measurement_deck(corner, runs), folder / "bands", "bands")
-    centres = {band: oscillator.read(folder / "bands", tag)["f"] for tag, band, _, _ in runs}
+    spice.run(measurement_deck(corner, runs, start=CENTRE_WINDOW[0], stop=CENTRE_WINDOW[1]), folder / "bands", "bands")
+    centres = {band: oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])["f"] for tag, band, _, _ in runs}
     band = min(centres, key=lambda code: abs(centres[code] - target))
     return band, centres
 
@@ -293,20 +294,21 @@ def edges(waves, vdd, replica):
     return found
 
 
-def alignment(found, settle, phase, scale=1.0):
+def alignment(found, window, phase, scale=1.0):
     """Reference delay that puts the first counted sampling instant phase ahead of a detector zero
     crossing, the divider's centre tap meeting the PFD's delayed reference.
 
     The open run started the sine at t = 0. Its sine starts at its mean and falls at once, so that the
     AC-coupled input carries no charge at t = 0 and the first reference fall comes before the divider's
-    late tap. scale stretches the oscillator's time axis for a preset moved after the open run.
+    late tap. The first counted instant is sought inside window. scale stretches the oscillator's time axis
+    for a preset moved after the open run.
     """
-    trk = found["trk"][found["trk"] > settle - WINDOW]
+    trk = found["trk"][found["trk"] > window[0] - WINDOW]
     if trk.size < 2:
         raise measure.MeasurementError("the open run gave too few trk edges to align the reference")
     trk_delay = float(np.median(trk - np.floor(trk / PERIOD) * PERIOD))
     crossings, rises = found["detector"] * scale, found["div"] * scale
-    candidates = crossings[(crossings > settle) & (crossings < settle + WINDOW)]
+    candidates = crossings[(crossings > window[0]) & (crossings < window[1])]
     if candidates.size == 0 or rises.size == 0:
         raise measure.MeasurementError("the open run gave no detector crossing or divider edge to align to")
     best = None
@@ -361,7 +363,8 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
     settle = PRE_ROLL["settle"]
     open_waves, open_s = simulate(folder, "settle_open",
                                   deck(corner, fits, codes, 0.0, vctrl, settle + WINDOW, None, replica), replica)
-    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), settle, SETTLE_PHASE)
+    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle, settle + WINDOW),
+                                              SETTLE_PHASE)
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
     waves, seconds = simulate(folder, "settle", deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica),
@@ -386,7 +389,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_final_vctrl_v": float(vctrl_at[-1]),
         "settle_pump_pulses": int(np.count_nonzero(pumps > release)),
         "settle_dz_offset_start_ps": offset * 1e12,
-        "settle_dz_offset_final_ps": dz_offset(found, sampling[-1]) * 1e12,
+        "settle_dz_offset_final_ps": dz_offset(found, sampling[-2]) * 1e12,
         "settle_ref_duty_pct": duty * 100,
         "settle_trk_period_spread_ps": drift * 1e12,
         "settle_run_s": seconds + open_s,
@@ -395,17 +398,18 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
 
 def open_runs(folder, corner, codes, guess, slope, replica):
     """Open runs of the whole transistor loop, vctrl held, until the oscillator sits within
-    FREQUENCY_STEP of the target around the release. The slope is taken again from the runs themselves."""
+    FREQUENCY_STEP of the target over the last WINDOW of the pre-roll, where the release will fall. The
+    slope is taken again from the runs themselves."""
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
     runs, seconds = [], 0.0
     preset = guess
     for index in range(3):
         waves, run_s = simulate(folder, f"transistor_open{index}",
-                                deck(corner, {}, codes, 0.0, preset, settle + WINDOW, None, replica), replica)
+                                deck(corner, {}, codes, 0.0, preset, settle + 1e-9, None, replica), replica)
         seconds += run_s
-        found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - 8e-9,
-                                  stop=settle + 4e-9)
+        found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - WINDOW,
+                                  stop=settle)
         runs.append((preset, found, waves))
         if abs(found - target) <= FREQUENCY_STEP:
             break
@@ -427,8 +431,8 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
                                                                               replica)
     t = open_waves["time"]
     amplitude = measure.peak_amplitude(t, open_waves["vs_p"] - open_waves["vs_n"], start=settle - WINDOW)
-    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), settle, TRANSISTOR_PHASE,
-                                              opened / expected_f)
+    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle - WINDOW + 2e-9, settle),
+                                              TRANSISTOR_PHASE, opened / expected_f)
 
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
@@ -466,6 +470,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
         "transistor_good_cycles": measure.trailing(good),
         "transistor_cycles_run": len(counts),
         "transistor_count_errors": int(np.count_nonzero(counts != design.N)),
+        "transistor_sign_errors": int(np.count_nonzero((np.sign(steps) == np.sign(held)) & (np.abs(offsets) >= FLOOR))),
         "transistor_start_phase_ps": offsets[0] * 1e12,
         "transistor_final_phase_ps": offsets[-1] * 1e12,
         "transistor_start_vctrl_v": preset,
@@ -481,7 +486,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
         if np.any(np.abs(offsets) >= FLOOR) else float("nan"),
         "transistor_pump_pulses": int(np.count_nonzero(pumps > release)),
         "transistor_dz_offset_start_ps": offset * 1e12,
-        "transistor_dz_offset_final_ps": dz_offset(found, sampling[-1]) * 1e12,
+        "transistor_dz_offset_final_ps": dz_offset(found, sampling[-2]) * 1e12,
         "transistor_ref_duty_pct": duty * 100,
         "transistor_trk_period_spread_ps": drift * 1e12,
         "power_mw": power * 1e3,
