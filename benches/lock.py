@@ -335,10 +335,12 @@ def start_state(found, first_edge, release):
     return float(np.mean(highs)) / PERIOD, float(periods.max() - periods.min())
 
 
-def cycles(waves, found, first_edge, ratio):
+def cycles(found, first_edge, ratio, delay=0.0):
+    """trk falls from the first counted one, the oscillator count of each cycle, and the sampled phase
+    taken delay after each fall."""
     sampling = found["trk"][found["trk"] >= first_edge - 1e-10]
-    counts, offsets = measure.cycle_phases(sampling, found["oscillator"], ratio)
-    _, offsets = measure.cycle_phases(sampling, found["detector"], ratio)
+    counts, _ = measure.cycle_phases(sampling + delay, found["oscillator"], ratio)
+    _, offsets = measure.cycle_phases(sampling + delay, found["detector"], ratio)
     return sampling, counts, offsets
 
 
@@ -370,7 +372,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
     waves, seconds = simulate(folder, "settle", deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica),
                               replica)
     found = edges(waves, corner.vdd, replica)
-    sampling, counts, offsets = cycles(waves, found, first_edge, design.N)
+    sampling, counts, offsets = cycles(found, first_edge, design.N)
     held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
     duty, drift = start_state(found, first_edge, release)
     t = waves["time"]
@@ -385,6 +387,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_cycles_run": len(counts),
         "settle_start_phase_ps": offsets[0] * 1e12,
         "settle_final_phase_ps": offsets[-1] * 1e12,
+        "settle_start_error_ps": (offsets[0] - offsets[-1]) * 1e12,
         "settle_start_vctrl_v": vctrl,
         "settle_final_vctrl_v": float(vctrl_at[-1]),
         "settle_pump_pulses": int(np.count_nonzero(pumps > release)),
@@ -423,8 +426,12 @@ def open_runs(folder, corner, codes, guess, slope, replica):
     return last, found, found, waves, len(runs), seconds, slope
 
 
-def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
-    """Every block on transistors, started in lock; each cycle judged by the sampler's own action."""
+def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, delay):
+    """Every block on transistors, started in lock; each cycle judged by the sampler's own action.
+
+    delay is the settling run's final phase, where the sampler's average output is zero. The phase error
+    of this run is taken from there, because the sampler's effective instant lags the trk fall.
+    """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
     preset, opened, expected_f, open_waves, open_count, open_s, slope = open_runs(folder, corner, codes, guess, slope,
@@ -432,7 +439,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
     t = open_waves["time"]
     amplitude = measure.peak_amplitude(t, open_waves["vs_p"] - open_waves["vs_n"], start=settle - WINDOW)
     ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle - WINDOW + 2e-9, settle),
-                                              TRANSISTOR_PHASE, opened / expected_f)
+                                              delay + TRANSISTOR_PHASE, opened / expected_f)
 
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
@@ -440,7 +447,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
                               replica)
     t = waves["time"]
     found = edges(waves, corner.vdd, replica)
-    sampling, counts, offsets = cycles(waves, found, first_edge, design.N)
+    sampling, counts, offsets = cycles(found, first_edge, design.N, delay)
     started = measure.frequency(t, waves["osc_p"] - waves["osc_n"], start=release - WINDOW, stop=release)
 
     # Sampler action across each gm_en window
@@ -471,6 +478,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica):
         "transistor_cycles_run": len(counts),
         "transistor_count_errors": int(np.count_nonzero(counts != design.N)),
         "transistor_sign_errors": int(np.count_nonzero((np.sign(steps) == np.sign(held)) & (np.abs(offsets) >= FLOOR))),
+        "transistor_sampler_delay_ps": delay * 1e12,
         "transistor_start_phase_ps": offsets[0] * 1e12,
         "transistor_final_phase_ps": offsets[-1] * 1e12,
         "transistor_start_vctrl_v": preset,
@@ -543,7 +551,7 @@ def main(argv=None):
     # Transistor run
     if not args.skip_transistor:
         figures |= transistor_run(folder, corner, codes, shape["lock"], shape["slope"], args.transistor_cycles,
-                                  replica)
+                                  replica, figures["settle_final_phase_ps"] * 1e-12)
     figures["bench_cpu_min"] = cpu() / 60
     figures["bench_s"] = time.time() - started
 

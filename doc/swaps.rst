@@ -49,3 +49,12 @@ picoseconds of the trk edge that bounds the count. The prescaler added 3.2 mW an
 the run to 55 minutes.
 
 No swap broke the loop. The failures met while closing it are in the design failure notes, section 1.
+
+3. Later changes
+================
+
+The table above was made with the first PFD of kit standard cells, the first sampler and the
+100-cycle lock run of that time. ``make swaps`` now reruns the lock bench's settling run, in which the
+oscillator and the prescaler stay stand-ins fitted to their measurements at the corner, so its last
+step is the sampler. The oscillator and the prescaler come in with the lock bench's run on transistors
+alone. The table has not been made again with the custom-gate PFD and the bootstrapped sampler.

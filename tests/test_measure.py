@@ -215,3 +215,4 @@ def test_trailing_counts_final_true_entries():
     assert trailing([True, False, True, True]) == 2
     assert trailing([True, True, False]) == 0
     assert trailing([]) == 0
+

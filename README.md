@@ -4,9 +4,10 @@ Dentil is a 2.40/2.50 GHz integer-N sub-sampling PLL on SKY130 at 1.8 V that clo
 high-speed ADC from a 100 MHz crystal. In lock a sub-sampling phase detector samples the LC oscillator on the
 reference edge and steers it through a pulse-gated transconductor; a dead-zone PFD with a current-steering
 pump is silent in lock and recaptures the loop after a slip. Every block is a hand-written transistor
-subcircuit on the kit's devices. With every block but the oscillator on transistors the loop holds lock at
-the typical corner in ngspice; the run with the transistor oscillator too has not finished within its time
-yet.
+subcircuit on the kit's devices. At the typical corner the loop settles into lock in ngspice with the
+oscillator and prescaler fitted to their transistor measurements and every other block on transistors, and
+on transistors alone it counts 25 oscillator periods a reference cycle and corrects the sampled phase with
+the right sign.
 
 ```
  ref_in -> [ref_buffer] -> [pulse_gen] -> trk, gm_en ---------------------+
