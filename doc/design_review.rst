@@ -162,8 +162,10 @@ needs the loop model, the trim table or the logic.
    * - F3
      - The sampler's held swing is 0.64 of vs at tt and spreads 2.5x over the corners.
      - blocks bandwidth
-     - Not made yet.
-     - sampler bench; the transistor lock run compares each vctrl step with K_ss phi Tref / C2.
+     - Made. Bootstrapped NMOS switches keep about 1.5 V of drive; held ratio 0.976 at tt, 0.922 at
+       ss_hot and 1.000 at ff_cold.
+     - sampler bench (held_ratio at every corner); the transistor lock run compares each vctrl step with
+       K_ss phi Tref / C2.
    * - F4
      - The lock bench trims from a slope the logic never sees; the Gm range sits off the measured
        oscillator.
@@ -191,7 +193,8 @@ needs the loop model, the trim table or the logic.
    * - F8
      - The sampler's lock point moves 167 ps over vctrl at ss_hot.
      - risks bandwidth
-     - Not made yet.
+     - Not made yet. The bootstrapped sampler cut the spread to 47, 67 and 38 ps at tt, ss_hot and
+       ff_cold against 20 ps; the output sources still run out of headroom at the ends of vctrl.
      - sampler bench.
    * - F9
      - The main job stopped on a loaded machine at a wall-clock cap.

@@ -46,14 +46,17 @@ def transient(folder, corner, out):
     runs = [("settling run, fitted oscillator and prescaler", rows(folder / "cycles_settle.csv")),
             ("run on transistors alone", rows(folder / "cycles_transistor.csv"))]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(5.2, 4.2), dpi=110)
-    for label, table in runs:
+    # The settling run's phase is read from the trk fall; its final value is the sampler's lock point, from
+    # which the run on transistors alone reads its own phase.
+    for (label, table), lock in zip(runs, (float(runs[0][1][-1]["offset_ps"]), 0.0)):
         cycles = [int(row["cycle"]) for row in table]
         start = float(table[0]["vctrl_v"])
         top.plot(cycles, [(float(row["vctrl_v"]) - start) * 1e3 for row in table], marker=".", markersize=3,
                  label=label)
-        bottom.plot(cycles, [float(row["offset_ps"]) for row in table], marker=".", markersize=3, label=label)
+        bottom.plot(cycles, [float(row["offset_ps"]) - lock for row in table], marker=".", markersize=3,
+                    label=label)
     top.set_ylabel("vctrl from preset (mV)")
-    bottom.set_ylabel("sampled phase (ps)")
+    bottom.set_ylabel("phase from lock point (ps)")
     bottom.set_xlabel("reference cycle")
     top.set_title(f"Lock transient, N = 25, lock bench, {corner}, schematic", fontsize=9)
     top.legend(fontsize=6)
