@@ -20,6 +20,10 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
 # a cosh in the varactor model.
 OPTRAN = "optran 0 1 1 100p 5n 0"
 
+COSH = re.compile(r"^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?", re.M)
+RECOVERED = re.compile(r"^Note: (Transient op finished successfully|Dynamic gmin stepping completed|"
+                       r"True gmin stepping completed|Source stepping completed)", re.M)
+
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -65,6 +69,17 @@ def environment(folder):
     return env
 
 
+def settled(log):
+    """The log less the cosh overflows of operating-point attempts that ngspice abandoned.
+
+    The varactor model overflows a cosh when gmin or source stepping strays far from the solution. Those
+    attempts are thrown away, so their messages count only where no later method reached an operating point.
+    """
+    if not RECOVERED.search(log):
+        return log
+    return COSH.sub("", log)
+
+
 def run(deck, folder, name):
     """Run one deck in batch mode and return its log. Any ngspice error raises SimulationError.
 
@@ -81,7 +96,7 @@ def run(deck, folder, name):
         raise SimulationError("ngspice is not on PATH") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or (found := FATAL.search(log)):
+    if done.returncode != 0 or (found := FATAL.search(settled(log))):
         reason = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{path}: {reason}; see {folder / (name + '.log')}")
     return log

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import SimulationError, columns, figures, waveforms
+from dentil.spice import FATAL, SimulationError, columns, figures, settled, waveforms
 
 CASES = Path(__file__).parent / "cases"
 
@@ -43,3 +43,15 @@ def test_garbled_or_missing_waveforms_fail():
         columns(CASES / "no_such_file.txt", 3)
     with pytest.raises(SimulationError):
         waveforms(CASES / "wrdata_three_columns.txt", ["v(vs_p)"])
+
+
+def test_cosh_overflow_of_an_abandoned_attempt_is_not_fatal():
+    log = (CASES / "ngspice_cosh_recovered.log").read_text()
+    assert FATAL.search(log)
+    assert not FATAL.search(settled(log))
+
+
+def test_cosh_overflow_without_an_operating_point_stays_fatal():
+    log = (CASES / "ngspice_cosh_failed.log").read_text()
+    assert FATAL.search(settled(log))
+    assert "out of range for cosh" in settled(log)
