@@ -472,7 +472,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
                   for cycle, (edge, count, phase, volts, level, step, want, flag)
                   in enumerate(zip(sampling, counts, offsets, vctrl_at, held, steps, expected, good))],
                  ["cycle", "time_ns", "count", "offset_ps", "vctrl_v", "held_mv", "step_mv", "expected_mv", "good"])
-    ratios = steps / np.where(np.abs(expected) > 0, -expected, np.nan)
+    ratios = steps / np.where(np.abs(expected) > 0, expected, np.nan)
     return {
         "transistor_good_cycles": measure.trailing(good),
         "transistor_cycles_run": len(counts),

@@ -132,8 +132,10 @@ simulations at tt unless the note says otherwise.
         the closed run, while the oscillator still drifts by about 0.1 MHz a nanosecond there, and the
         move used the slope of the fitted curve. The prediction missed by 1.3 MHz over 64 ns.
 :Fix: The open runs repeat, with the slope taken from their own results, until the oscillator sits
-      within 0.5 MHz of the target in a window around the release. The frequency is read over the
-      same span as the hold window of the closed run.
+      within 0.5 MHz of the target over the last 12 ns of the pre-roll, where the release falls, and
+      the first counted edge is sought in that span too. The phase error is taken from the sampler's
+      lock point, which the settling run finds, because the bootstrapped sampler's effective instant
+      lags the trk fall by about 106 ps at tt.
 :Run: lock bench at tt, transistor_open runs (scratch run).
 
 1.11 Oscillator left off at ff_cold with the supply stepped
@@ -148,6 +150,31 @@ simulations at tt unless the note says otherwise.
       push_start_failures instead of the pushing figure when a pushing run does not start. Pushing at
       ff_cold stands on the pending list.
 :Run: osc bench at ff_cold (signoff sim).
+
+1.12 Cosh overflow voided a recovered operating point
+----------------------------------------------------
+
+:Symptom: The lock bench stopped at ff_cold on its first open run on transistors, although ngspice had
+          finished the run.
+:Cause: Gmin and source stepping strayed far enough for the varactor model to overflow a cosh. ngspice
+        printed an error for each attempt, threw the attempts away and reached the operating point by
+        its short transient. The bench took any error line as fatal.
+:Fix: An overflow of the cosh no longer voids a run whose log shows that a later method reached the
+      operating point. Any other error, or an overflow with no operating point after it, still does.
+:Run: lock bench at ff_cold (signoff sim), transistor_open0.
+
+1.13 Phase error runs away on transistors alone
+-----------------------------------------------
+
+:Symptom: In the run on transistors alone at tt the first seven cycles count 25 and correct with steps
+          of 0.6 to 1.4 times K_ss phi Tref / C2, but the phase error then grows by about 13 ps a cycle,
+          from 20 to 150 ps. The oscillator ran 0.97 MHz fast in the hold window before the release and
+          about 3 MHz slow over the last cycles.
+:Cause: Not found. Candidates are the oscillator's own drift after start, which is still about 0.1 MHz
+        a nanosecond at 60 ns, and the ripple on vctrl, which the 1 ohm preset switch holds down before
+        the release and not after it.
+:Fix: Not done. Both transistor-lock rows stand on the pending list with their figures.
+:Run: lock bench at tt and ss_hot (signoff sim).
 
 2. Blocks
 =========
