@@ -176,6 +176,19 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. Both transistor-lock rows stand on the pending list with their figures.
 :Run: lock bench at tt and ss_hot (signoff sim).
 
+1.14 No reference edge on transistors alone at ff_cold
+-----------------------------------------------------
+
+:Symptom: At ff_cold the lock bench's settling run held 55 cycles, but in its open runs on transistors
+          alone ref_ck and trk stayed low for the whole 61 ns, so the bench stopped.
+:Cause: With the transistor prescaler in the deck, Newton, gmin and source stepping fail at ff_cold and
+        the operating point comes from the 5 ns transient of note 1.7. The reference buffer's
+        AC-coupled input is biased through about 870 kohm and settles with about 1.6 us, so 5 ns leaves
+        it far from its trip point. The settling run has the prescaler as a stand-in and converges by
+        gmin stepping, with the bias settled.
+:Fix: Not done. lock_corners and lock_transistor_corners stand on the pending list for ff_cold.
+:Run: lock bench at ff_cold (signoff sim), transistor_open0 to transistor_open2.
+
 2. Blocks
 =========
 

@@ -98,27 +98,29 @@ each corner, both with the trim codes that it sets from the fitted slope at the 
    because it carries about 27 mV of ripple at the oscillator frequency. `transistor_good_cycles` counts
    the final good cycles, and `power_mw` is taken over the last five cycles of this run.
 
-The table gives the figures of the two runs at each corner (lock bench, signoff sim, schematic). The
-comparison with the loop model
-(`step_error_pct`) is not made, because the model is not built yet.
+The table gives the figures of the two runs at each corner (lock bench, signoff sim, schematic). At
+ff_cold the bench stopped in its run on transistors alone, where ref_ck never toggled (design failure
+notes, 1.14), so the settling run's figures there are read from its cycle table. The comparison with the
+loop model (`step_error_pct`) is not made, because the model is not built yet.
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settling run: held cycles of 60 (at least 10) | 46 | 24 | FF_HELD |
-| settling run: start error / lock point after trk | -31.0 / 105.9 ps | -53.5 / 123.7 ps | FF_SETTLE |
-| settling run: pump pulses | 0 | 0 | FF_PUMP |
-| run on transistors alone: good cycles of 12 (at least 10) | 0 | 0 | FF_GOOD |
-| run on transistors alone: cycles good from the start | 7 | 9 | FF_FIRST |
-| run on transistors alone: count or sign errors | 0 / 0 | 0 / 0 | FF_ERRORS |
-| run on transistors alone: phase error, start / end | 19.6 / 150.0 ps | 24.8 / 132.5 ps | FF_PHASE |
-| run on transistors alone: oscillator before the release | +0.97 MHz (6.4 mV) | +0.43 MHz (3.5 mV) | FF_OFFSET |
-| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | 22.73 mW | FF_POWER |
-| bench CPU time | 22.7 min | 20.0 min | FF_CPU |
+| settling run: held cycles of 60 (at least 10) | 46 | 24 | 55 |
+| settling run: start error / lock point after trk | -31.0 / 105.9 ps | -53.5 / 123.7 ps | -7.2 / 81.0 ps |
+| settling run: pump pulses | 0 | 0 | not printed |
+| run on transistors alone: good cycles of 12 (at least 10) | 0 | 0 | no run |
+| run on transistors alone: cycles good from the start | 7 | 9 | no run |
+| run on transistors alone: count or sign errors | 0 / 0 | 0 / 0 | no run |
+| run on transistors alone: phase error, start / end | 19.6 / 150.0 ps | 24.8 / 132.5 ps | no run |
+| run on transistors alone: oscillator before the release | +0.97 MHz (6.4 mV) | +0.43 MHz (3.5 mV) | no run |
+| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | 22.73 mW | no run |
+| bench CPU time | 22.7 min | 20.0 min | stopped after 14 min |
 
 On transistors alone the loop counts 25 periods in every cycle, and every vctrl step has the sign that the
 held voltage calls for. The first seven cycles at tt hold all three tests, with steps of 0.6 to 1.4 times
-K_ss phi Tref / C2. After the release, though, the oscillator slows by a few megahertz and the phase error
-grows by about 13 ps a cycle. The sampler's correction then falls below half of the linear K_ss phi, so
+K_ss phi Tref / C2. After the release, though, the phase error grows by about 13 ps a cycle, as if the
+oscillator ran about 3 MHz slow, for a reason not yet found (design failure notes, 1.13). The sampler's
+correction then falls below half of the linear K_ss phi, so
 the final cycles fail and `transistor_good_cycles` is 0. Both transistor-lock rows stand in
 `signoff/pending` with the figures. The 100-cycle run on transistors alone is `make lock-long`; it has not
 been run for this design.
