@@ -218,11 +218,10 @@ def curve(folder, corner, band, guess):
     t = waves["time"]
     differential = waves["v(osc_p)"] - waves["v(osc_n)"]
     found = []
-    for (start, stop), level in zip(windows, levels):
+    for start, stop in windows:
         inside = (t >= start) & (t <= stop)
         found.append((float(np.mean(waves["v(vctrl)"][inside])), measure.frequency(t, differential, start, stop)))
-    last = t >= windows[2][0]
-    last &= t <= windows[2][1]
+    last = (t >= windows[2][0]) & (t <= windows[2][1])
     detector = waves["v(vs_p)"] - waves["v(vs_n)"]
     tank = dict(amplitude=measure.peak_amplitude(t, differential, *windows[2]),
                 common=float(np.mean((waves["v(osc_p)"] + waves["v(osc_n)"])[last]) / 2),
@@ -284,6 +283,8 @@ def edges(waves, vdd, replica):
                  ref_fall=measure.crossings(t, waves["ref_ck"], half, rising=False),
                  gm_rise=measure.crossings(t, waves["gm_en"], half),
                  gm_fall=measure.crossings(t, waves["gm_en"], half, rising=False))
+    if found["trk"].size == 0:
+        raise measure.MeasurementError("trk never fell in the run, so the reference path gave no edge")
     found["replica"] = 0.0
     if replica:
         events = measure.crossings(t, waves["ref_rep"], half)
@@ -314,7 +315,7 @@ def alignment(found, window, phase, scale=1.0):
     best = None
     for crossing in candidates:
         sample = crossing - phase
-        offset = sample + found["replica"] - rises[np.argmin(np.abs(rises - sample - found["replica"]))]
+        offset = dz_offset(rises, found["replica"], sample)
         if best is None or abs(offset) < abs(best[1]):
             best = (sample, offset)
     sample, offset = best
@@ -344,9 +345,10 @@ def cycles(found, first_edge, ratio, delay=0.0):
     return sampling, counts, offsets
 
 
-def dz_offset(found, sample):
-    target = sample + found["replica"]
-    return target - found["div"][np.argmin(np.abs(found["div"] - target))]
+def dz_offset(rises, replica, sample):
+    """The PFD's delayed reference less the nearest div_c rise."""
+    target = sample + replica
+    return target - rises[np.argmin(np.abs(rises - target))]
 
 
 def write_cycles(path, rows, names):
@@ -392,7 +394,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_final_vctrl_v": float(vctrl_at[-1]),
         "settle_pump_pulses": int(np.count_nonzero(pumps > release)),
         "settle_dz_offset_start_ps": offset * 1e12,
-        "settle_dz_offset_final_ps": dz_offset(found, sampling[-2]) * 1e12,
+        "settle_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
         "settle_ref_duty_pct": duty * 100,
         "settle_trk_period_spread_ps": drift * 1e12,
         "settle_run_s": seconds + open_s,
@@ -494,7 +496,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         if np.any(np.abs(offsets) >= FLOOR) else float("nan"),
         "transistor_pump_pulses": int(np.count_nonzero(pumps > release)),
         "transistor_dz_offset_start_ps": offset * 1e12,
-        "transistor_dz_offset_final_ps": dz_offset(found, sampling[-2]) * 1e12,
+        "transistor_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
         "transistor_ref_duty_pct": duty * 100,
         "transistor_trk_period_spread_ps": drift * 1e12,
         "power_mw": power * 1e3,
