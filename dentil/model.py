@@ -270,7 +270,7 @@ def deck(fit, run, logic_library=None):
               f"AFLAGS [{' '.join(OBSERVED)}]",
               f"+      [{' '.join('f_' + name for name in OBSERVED)}]  flag_dac",
               ".model flag_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)", "",
-              f".ic v(xm.phase)={phase0:.9g} v(vctrl)={run.vctrl:.6g} v(xm.vz)={run.vctrl:.6g} "
+              f".ic v(xm.phase)={phase0:.12g} v(vctrl)={run.vctrl:.12g} v(xm.vz)={run.vctrl:.12g} "
               f"v(xm.previous)={previous:.9g} v(xm.now)={previous:.9g}"]
     saved = SAVED + [f"f_{name}" for name in OBSERVED]
     vectors = " ".join(f"v({name})" for name in saved)

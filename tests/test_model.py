@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+# test_model.py   Loop model: fit record, phase, divider, PFD and slips
+# ----------------------------------------------------------------------------
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dentil import model
+
+CASES = Path(__file__).parent / "cases"
+FIT = CASES / "fit_tt.json"
+
+
+@pytest.fixture(scope="module")
+def fit():
+    return model.load_fit(FIT)
+
+
+def open_loop(band=4, ratio=25, **levels):
+    codes = {"band": band, "amp": 8, "gt": 14, "ct": 16, "vc": 0, "p": ratio - 16, "en": 1, "cal_en": 0,
+             "dz_en": 1, "samp_en": 0, "pump_en": 0}
+    codes.update(levels)
+    return codes
+
+
+# ----------------------------------------------------------------------------
+# Fit record
+# ----------------------------------------------------------------------------
+
+def test_fit_record_loads(fit):
+    assert fit["corner"] == "tt"
+    assert len(fit["gm_a_per_v"]) == 32 and len(fit["vcal_v"]) == 8
+    assert fit["filter"]["c1_f"] == pytest.approx(32e-12)
+
+
+def test_missing_fit_record_fails(tmp_path):
+    with pytest.raises(model.FitError, match="no fit record"):
+        model.load_fit(tmp_path / "fit_none.json")
+
+
+def test_garbled_fit_record_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(FIT.read_text()[:700])
+    with pytest.raises(model.FitError, match="not JSON"):
+        model.load_fit(path)
+
+
+@pytest.mark.parametrize("key", ["icp_a", "dead_zone_s", "sampler_offset_s", "bands"])
+def test_fit_record_without_a_key_fails(tmp_path, key):
+    record = json.loads(FIT.read_text())
+    del record[key]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(model.FitError):
+        model.load_fit(path)
+
+
+def test_fit_record_with_a_short_table_fails(tmp_path):
+    record = json.loads(FIT.read_text())
+    record["gm_a_per_v"] = record["gm_a_per_v"][:31]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(model.FitError, match="31 values, 32 expected"):
+        model.load_fit(path)
+
+
+# ----------------------------------------------------------------------------
+# Slip counter
+# ----------------------------------------------------------------------------
+
+def ramp(start, stop, count=20):
+    return list(np.linspace(start, stop, count))
+
+
+def test_slip_forward_then_backward():
+    phases = ramp(0.1, 0.2) + ramp(0.3, 2 * math.pi + 0.1) + ramp(2 * math.pi, 0.0)
+    assert model.count_slips(phases) == (2, 1, 1)
+
+
+def test_slip_backward_then_forward():
+    phases = ramp(-0.1, -2 * math.pi - 0.2) + ramp(-2 * math.pi, 0.05)
+    assert model.count_slips(phases) == (2, 1, 1)
+
+
+def test_excursion_short_of_half_a_period_is_no_slip():
+    phases = 3.0 * np.sin(np.linspace(0, 6 * math.pi, 300))
+    assert model.count_slips(phases) == (0, 0, 0)
+
+
+def test_slip_counter_refuses_a_jump_it_cannot_resolve():
+    with pytest.raises(ValueError):
+        model.count_slips([0.0, 4.0, 8.0])
+    with pytest.raises(ValueError):
+        model.count_slips([0.0])
+
+
+# ----------------------------------------------------------------------------
+# Simulated cases
+# ----------------------------------------------------------------------------
+
+def test_phase_after_20_us_with_a_known_offset(fit, tmp_path):
+    vctrl = model.lock_voltage(fit, 4, 2.5e9)
+    offset = 1.0e6
+    run = model.Run(stop=20.2e-6, codes=open_loop(), vctrl=vctrl, extra=[(0.0, offset)], max_step=2e-9)
+    waves, _ = model.simulate(fit, run, tmp_path)
+    times, phases = model.sampled_phase(waves)
+    rate = 2 * math.pi * (model.frequency(fit, 4, vctrl) + offset - 2.5e9)
+    gained = phases[-1] - phases[0]
+    assert rate == pytest.approx(2 * math.pi * offset, rel=1e-6)
+    assert gained == pytest.approx(rate * (times[-1] - times[0]), abs=2e-3)
+
+
+def test_divider_count_over_512_cycles_at_n16(fit, tmp_path):
+    vctrl = 0.9
+    run = model.Run(stop=6e-6, codes=open_loop(ratio=16), vctrl=vctrl, max_step=1e-9)
+    waves, _ = model.simulate(fit, run, tmp_path)
+    start, stop = 0.5e-6, 0.5e-6 + 512 * model.T_REF
+    high = waves["f_div_c"] > 0.5
+    rises = waves["time"][1:][~high[:-1] & high[1:]]
+    counted = np.count_nonzero((rises >= start) & (rises < stop))
+    expected = model.frequency(fit, 4, vctrl) / 16 * (stop - start)
+    assert abs(counted - expected) <= 1
+
+
+def test_pfd_keeps_its_sign_through_a_frequency_error(fit, tmp_path):
+    vctrl = model.lock_voltage(fit, 4, 2.5e9) - 0.5
+    run = model.Run(stop=1.5e-6, codes=open_loop(dz_en=0), vctrl=vctrl)
+    waves, _ = model.simulate(fit, run, tmp_path)
+    late = waves["time"] > 0.1e-6
+    assert waves["x"][-1] < -2.0
+    assert np.all(waves["previous"][late] < 0.0)
+    assert waves["previous"][late].min() < -0.9
+
+
+def test_pump_alone_pulls_a_slow_oscillator_up(fit, tmp_path):
+    vctrl = model.lock_voltage(fit, 4, 2.5e9) - 0.2
+    run = model.Run(stop=0.3e-6, codes=open_loop(dz_en=0, pump_en=1), vctrl=vctrl)
+    waves, _ = model.simulate(fit, run, tmp_path)
+    assert waves["vctrl"][-1] > vctrl + 0.05
+
+
+def test_lock_step_settles_from_50_ps(fit, tmp_path):
+    codes = {"band": 4, "amp": 8, "gm_trim": 14, "cp_trim": 16}
+    vctrl = model.lock_voltage(fit, 4, 2.5e9)
+    phases, _ = model.lock_step(fit, tmp_path, codes, vctrl, 50e-12, cycles=40)
+    assert phases[0] == pytest.approx(50e-12, abs=2e-12)
+    assert abs(phases[-1]) < 15e-12
+    assert phases[5] < phases[0]
