@@ -333,26 +333,52 @@ def build_oscillator(folder):
 
 
 
+def shim_sources(folder):
+    """vlnggen's shim with 64-bit bit masks, placed where vlnggen looks first.
+
+    The installed shim tests port bits with (1 << i), an int, so bit 31 of a port wider than 32 bits
+    also reads every bit above it, and bits 32 to 41 alias bits 0 to 9. vlnggen takes its shim from the
+    first folder of its source path that holds one, which is the build folder.
+    """
+    installed = Path(shutil.which("ngspice")).resolve().parent.parent / "share/ngspice/scripts/src"
+    shim = installed / "verilator_shim.cpp"
+    if not shim.is_file():
+        raise spice.SimulationError(f"no vlnggen shim at {shim}")
+    text = shim.read_text()
+    if "(1 << " not in text:
+        raise spice.SimulationError(f"{shim} no longer has the int bit masks that the build replaces")
+    (folder / "verilator_shim.cpp").write_text(text.replace("(1 << ", "(1ULL << "))
+    shutil.copy(installed / "verilator_main.cpp", folder / "verilator_main.cpp")
+    shutil.copytree(installed / "ngspice", folder / "ngspice", dirs_exist_ok=True)
+
+
 def build_logic(cache):
     """The logic compiled by vlnggen into a d_cosim library, rebuilt when a source changes."""
     wrapper = MODEL / "logic_cosim.sv"
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not wrapper.is_file() or not any(path.name == "dentil_logic.sv" for path in sources):
         raise spice.SimulationError("the logic sources (rtl/dentil_logic.sv, model/logic_cosim.sv) are missing")
+    return compile_cosim(cache, sources, wrapper)
+
+
+def compile_cosim(cache, sources, wrapper):
+    """A d_cosim library from SystemVerilog sources and a top-level wrapper, cached by their contents."""
     if shutil.which("verilator") is None:
         raise spice.SimulationError("verilator is not on PATH")
     digest = hashlib.sha256(b"".join(path.read_bytes() for path in sources + [wrapper])).hexdigest()[:16]
-    folder = Path(cache) / f"logic_{digest}"
-    library = folder / "logic_cosim.so"
+    top = wrapper.stem
+    folder = Path(cache) / f"{top}_{digest}"
+    library = folder / f"{top}.so"
     if library.is_file():
         return library
     folder.mkdir(parents=True, exist_ok=True)
     for path in sources:
         shutil.copy(path, folder / path.name)
     # vlnggen names its library after a source ending in .v, so the wrapper is copied under that name.
-    shutil.copy(wrapper, folder / "logic_cosim.v")
-    command = ["ngspice", "-b", "vlnggen", "--", "-sv", "--top-module", "logic_cosim", "-Wno-fatal"]
-    done = subprocess.run(command + [path.name for path in sources] + ["logic_cosim.v"], cwd=folder,
+    shutil.copy(wrapper, folder / f"{top}.v")
+    shim_sources(folder)
+    command = ["ngspice", "-b", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal"]
+    done = subprocess.run(command + [path.name for path in sources] + [f"{top}.v"], cwd=folder,
                           capture_output=True, text=True, env=spice.environment(folder))
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
     if not library.is_file():
@@ -454,7 +480,7 @@ def calibration(waves, run, time):
     spans = {}
     for offset in range(0, 4):
         # The span's low byte is on the port in even cycles and its high byte in odd ones.
-        sample = (cycle - offset + 0.75) * T_REF
+        sample = (cycle - offset + 0.25) * T_REF
         spans[(cycle - offset) % 2] = code_at(waves, "rdata", sample)
     return {"band": code_at(waves, "band", time), "amp": code_at(waves, "amp", time),
             "gm_trim": code_at(waves, "gt", time), "cp_trim": code_at(waves, "ct", time),
@@ -488,10 +514,10 @@ def ripple_figures(fit, folder, library, lock_time):
     slips, _, _ = count_slips(phases)
     lol = waves["f_lol"][waves["time"] >= start]
     excursion = (phases.max() - phases.min()) / (2 * math.pi * 25 * F_REF)
+    locked = first_rise(waves, "lock")
     return {"ripple_slips": slips, "ripple_lol_flags": int(np.any(lol > 0.5)),
-            "ripple_phase_pp_ps": excursion * 1e12, "locked_before": int(first_rise(waves, "lock") is not None
-                                                                         and first_rise(waves, "lock") < start),
-            "cpu_s": seconds}
+            "ripple_phase_pp_ps": excursion * 1e12, "ripple_locked_before": int(locked is not None and locked < start),
+            "ripple_cpu_s": seconds}
 
 
 def slip_figures(fit, folder, library, lock_time):
@@ -519,7 +545,7 @@ def slip_figures(fit, folder, library, lock_time):
         good = lol and relocked and same_edge
         failures += 0 if good else 1
         cases[name] = {"lol": int(lol), "relocked": int(relocked), "same_edge": same_edge}
-    return {"slip_case_failures": failures, "cases": cases, "cpu_s": seconds}
+    return {"slip_case_failures": failures, "slip": cases, "slip_cpu_s": seconds}
 
 
 def range_figures(fit, folder, library):
@@ -530,7 +556,7 @@ def range_figures(fit, folder, library):
         raised.append(digital(waves, "range_err"))
         seconds += cpu_s
     return {"range_error_flag": int(all(raised)), "range_error_n20": raised[0], "range_error_n30": raised[1],
-            "cpu_s": seconds}
+            "range_cpu_s": seconds}
 
 
 def lock_step(fit, folder, codes, vctrl, phase_error, frequency_offset=0.0, cycles=60, ratio=25):
@@ -577,13 +603,13 @@ def all_runs(fit, folder):
         lock_time = cold[25]["lock_time_us"] * 1e-6 + 4 * T_REF + 1e-9
         for name, function in (("ripple", ripple_figures), ("slip", slip_figures)):
             figures = function(fit, folder / name, library, lock_time)
-            total += figures["cpu_s"]
-            print_figures("" if name == "ripple" else "slip_", figures)
+            total += figures[f"{name}_cpu_s"]
+            print_figures("", figures)
     else:
         print("The loop did not lock at N = 25, so the ripple and slip runs were not made.")
         print("ripple_slips = 999\nslip_case_failures = 2")
     figures = range_figures(fit, folder / "range", library)
-    total += figures["cpu_s"]
+    total += figures["range_cpu_s"]
     print_figures("", figures)
     print(f"model_cpu_s = {total:.4g}")
     return total

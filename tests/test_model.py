@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dentil import model
+from dentil import model, spice
 
 CASES = Path(__file__).parent / "cases"
 FIT = CASES / "fit_tt.json"
@@ -150,3 +150,25 @@ def test_lock_step_settles_from_50_ps(fit, tmp_path):
     assert phases[0] == pytest.approx(50e-12, abs=2e-12)
     assert abs(phases[-1]) < 15e-12
     assert phases[5] < phases[0]
+
+
+def test_cosim_ports_above_bit_31(tmp_path):
+    library = model.compile_cosim(tmp_path / "build", [], CASES / "wide_port.sv")
+    pattern = 0x5A3C1
+    sources = [f"VI{bit} a{bit} 0 DC {(pattern >> bit) & 1}" for bit in range(1, 19)]
+    sources.append("VI0 a0 0 PULSE(0 1 2n 10p 10p 20n 40n)")
+    inputs = [f"i{bit}" for bit in range(19)]
+    outputs = [f"o{bit}" for bit in range(42)]
+    text = "\n".join(["Port width", *sources,
+                      f"AIN [{' '.join(f'a{bit}' for bit in range(19))}] [{' '.join(inputs)}] adc",
+                      f"AW [{' '.join(reversed(inputs))}] [{' '.join(reversed(outputs))}] wide",
+                      f"AOUT [{' '.join(outputs)}] [{' '.join(f'b{bit}' for bit in range(42))}] dac",
+                      ".model adc adc_bridge(in_low=0.5 in_high=0.5)",
+                      ".model dac dac_bridge(out_low=0 out_high=1)",
+                      f".model wide d_cosim simulation=\"{library}\"",
+                      ".control", "set wr_singlescale", "tran 1n 10n",
+                      "wrdata out.txt " + " ".join(f"v(b{bit})" for bit in range(42)), ".endc", ".end"])
+    spice.run(text, tmp_path, "wide")
+    values = np.loadtxt(tmp_path / "out.txt")[-1][1:]
+    expected = (pattern & 0xF) << 38 | ((pattern >> 11) & 0xFF) << 24 | pattern
+    assert [int(value > 0.5) for value in values] == [(expected >> bit) & 1 for bit in range(42)]

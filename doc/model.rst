@@ -1,0 +1,184 @@
+=================
+Dentil loop model
+=================
+
+1. Design
+=========
+
+The loop model is a behavioural Dentil in ngspice. The oscillator is a Verilog-A module (model/osc.va)
+compiled by OpenVAF and loaded with ``pre_osdi``. The sampler, the dead-zone PFD, the charge pump, the loop
+filter, the vcal ladder and the amplitude comparator are B-sources, switches and XSPICE bridges in
+model/loop.spice. The SystemVerilog logic runs in d_cosim, compiled from rtl/ and the wrapper
+model/logic_cosim.sv by ngspice's vlnggen. Every analog parameter comes from one fit record per corner,
+and the trim codes come from the logic. dentil/model.py writes the deck, makes the runs and prints their
+figures.
+
+The time step follows the reference, not the oscillator. No node carries the 2.5 GHz waveform: the
+oscillator is held as its excess phase, and the sampler and the PFD read that phase at the reference
+edges. A cold start of 20 us takes about 35 s of CPU.
+
+2. Oscillator
+=============
+
+The frequency is interpolated linearly in the chosen band on a grid of seven points from 0.3 to 1.5 V,
+resampled from the fit's measured curve, and extended beyond the grid along its end segments.
+
+.. math::
+
+   f = f_{band}(v_{ctrl}) + K_{push} (v_{dd,osc} - v_{dd}) + f_{extra}
+
+The model integrates only the excess phase over N f_ref, with N = 16 + p from the logic.
+
+.. math::
+
+   \frac{d\theta}{dt} = 2 \pi (f - N f_{ref})
+
+The total phase reaches 2 pi x 5e4 rad in 20 us, and at that size the solver's relative tolerance loses
+whole cycles. The excess phase stays within a few radians in lock. It is frozen while cal_en is asserted
+or en is low, so a cold start releases the loop at the phase held from reset. f_extra is a test input
+that adds a frequency offset or a phase kick (1 GHz for 1 ns moves the phase by one period).
+
+The divided clock div_c for the calibration counter comes from an XSPICE d_osc at f / N, which schedules
+its own edges and needs no analog node at 150 MHz. The tank peak is the fit's peak at the amplitude code,
+scaled from the measured band to the others by frequency to the power 1.85. That exponent matches the
+spread of 0.89 to 1.23 V over the bands at code 8 (osc bench, tt, schematic). amp_hi is asserted while
+the peak exceeds amp_hi_trip_v.
+
+3. Sampler
+==========
+
+trk follows ref_ck, which is high in the first half of each 10 ns reference period. The held voltage is
+the swing at vs times the held ratio, sampled at the falling edge. The excess phase at the sampling
+instant is
+
+.. math::
+
+   \theta_s = \theta + \pi N + 2 \pi N f_{ref} t_{smp}
+
+where t_smp is the fit's sampler_offset_s, so that theta_s = 0 at the sampler's lock point. During the
+gm_en window (duty D, centred in the low half) the transconductor draws
+
+.. math::
+
+   i_{smp} = G_m(code) \, A_{tank} \, g_{iso} \, r_{held} \, \sin\theta_s
+
+out of vctrl, which gives K_ss = A Gm D of the loop budget.
+
+4. Dead-zone PFD and pump
+=========================
+
+The PFD error x is ref_ck against div_c in reference periods. It equals the fit's centre offset
+(dz_offset_s) at the sampler's lock point.
+
+.. math::
+
+   x = \frac{\delta}{T_{ref}} + \frac{\theta_s}{2 \pi N}
+
+A tri-state PFD remembers which input led, so that a frequency error keeps its sign through a full
+period. The model holds the previous cycle's error and takes, of x wrapped to half a period and its
+neighbour one period away, the value nearest that previous error. The error therefore stays within one
+period and saws with a fixed sign while the frequencies differ.
+
+The dead zone spans the early half-width below zero and the late half-width above. The table gives the
+pulses for each setting of dz_en.
+
+======  ================================  ================================
+dz_en   up pulse width                    dn pulse width
+======  ================================  ================================
+0       -x T_ref for x < 0                x T_ref for x > 0
+1       -x T_ref - H_early beyond H_early x T_ref - H_late beyond H_late
+======  ================================  ================================
+
+pump_act is asserted for the cycle when the error lies beyond either edge of the dead zone, whatever
+dz_en. near is asserted when |x T_ref| is below near_s. Both are taken from the held error, so they are
+steady across the rising edge where the logic samples them. The pump drives Icp(code) for the pulse
+width, starting at the falling edge. A pulse shorter than 1 ns is delivered as a 1 ns window of the same
+charge, because the time step cannot follow a short pulse's end and would quantize its charge.
+pump_en and samp_en gate the pump and the sampler.
+
+5. Filter, calibration and codes
+================================
+
+The filter is R in series with C1, in parallel with C2, at the corner's values. While cal_en is asserted
+a switch of 100 ohm forces vctrl to the vcal tap chosen by the logic. The Gm, Icp and vcal tables are
+indexed by the logic's codes.
+
+The logic's ports are mapped onto one input and one output vector of the wrapper. The table gives the
+bit map.
+
+=========  ===================================================================================
+Vector     Bits
+=========  ===================================================================================
+din        [0] ref_ck, [1] rst_n, [2] div_c, [3] amp_hi, [4] pump_act, [5] near, [6] reg_we,
+           [10:7] reg_addr, [18:11] reg_wdata
+dout       [0] en, [3:1] band, [7:4] amp, [12:8] gm_trim, [17:13] cp_trim, [20:18] vcal,
+           [21] cal_en, [22] dz_en, [26:23] p, [27] samp_en, [28] pump_en, [29] lock, [30] lol,
+           [31] range_err, [32] cal_done, [33] req_err, [41:34] reg_rdata
+=========  ===================================================================================
+
+Note that vlnggen's shim tests port bits with an int mask, so bits 31 and above of a wide port read wrong.
+The build places a copy of the installed shim with 64-bit masks in its own folder, where vlnggen looks
+first.
+
+A run writes N to the ratio register and then starts the logic in locked mode with auto-relock. Between
+writes the address alternates between the two bytes of the Kvco span, so the span can be read at any
+reference cycle.
+
+6. Fit record
+=============
+
+The model reads one JSON record per corner and fails on a missing file, a record that is not JSON, or a
+missing or malformed key. The table lists the keys.
+
+=====================  ====================================================================
+Key                    Content
+=====================  ====================================================================
+corner, vdd, temp      corner name, supply (V), temperature (C)
+bands                  8 entries of band, vctrl (V) and freq_hz, with points at 0.3, 0.9, 1.5 V
+amp_code               amplitude code at which the bands were measured
+amplitude_v            codes, band, peak_v (differential peak at the tank)
+amp_hi_trip_v          tank peak at which amp_hi trips
+pushing_hz_per_v       frequency change per volt of vdd_osc
+iso_gain, held_ratio   swing at vs over the tank, held swing over the swing at vs
+gm_a_per_v, icp_a      32 values each, by trim code
+duty                   gm_en share of the reference period
+sampler_offset_s       sampler's lock point after the trk fall
+dead_zone_s            early and late half-widths
+dz_offset_s, near_s    centre offset, near window
+filter                 r_ohm, c1_f, c2_f
+vcal_v                 8 tap voltages
+=====================  ====================================================================
+
+7. Runs and figures
+===================
+
+dentil/model.py makes each run in its own folder and prints every figure as ``name = number``. The
+table lists the runs.
+
+=============  ===================================================================  ================================
+Run            Case                                                                 Figures
+=============  ===================================================================  ================================
+cold start     reset, N written, start; 21 us at N = 25 and at N = 24               lock_time_us (the worse N),
+                                                                                    band, amp, gm_trim, cp_trim,
+                                                                                    kvco_count, lock_voltage
+ripple         cold start at N = 25, then 20 mV peak at 1 MHz on vdd_osc from       ripple_slips, ripple_lol_flags
+               0.5 us after lock for 10.5 periods
+slip           cold start at N = 25, kicks of +1 and -1 oscillator period 5 us      slip_case_failures
+               apart, lol cleared between
+range error    cold starts at N = 20 and N = 30                                     range_error_flag
+lock step      fixed codes in locked mode from a given vctrl, phase error and       sampled phase per cycle
+               frequency offset
+=============  ===================================================================  ================================
+
+Slips are counted from the sampled phase, not from pump_act. Each sample is assigned the nearest
+multiple of 2 pi as its lock point, and every change of that lock point counts one slip. A slip case
+fails unless lol is asserted, lock drops and returns, and the final sampled phase sits at the lock point
+that it had before the kick. model_cpu_s is the CPU time of all runs of one corner together.
+
+8. Limits of the model
+======================
+
+The model has no device noise, so it gives no jitter. The sampler's lock point does not move with vctrl,
+and the pump has no mismatch or leakage. The divided clock that the counter sees and the PFD error are
+computed from the same frequency but through separate integrators, which agree to within a count over a
+512-cycle window. The near window is one figure for both sides, where the pfd_dz bench measures two.
