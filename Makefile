@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc benches check test signoff plots crossings swaps clean
+.PHONY: deps tables lock lock-long osc model benches check test signoff plots crossings swaps clean
 
 # Python packages the scripts import
 deps:
@@ -30,6 +30,11 @@ lock-long: deps
 
 osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+
+# Loop model runs on one fit record: cold starts, ripple, slips, range error (about 5 CPU minutes)
+FIT ?= tests/cases/fit_tt.json
+model: deps
+	$(PYTHON) -m dentil.model --fit $(FIT) --folder build/model/$(CORNER)
 
 # Every block bench at one corner, results in build/benches/CORNER.txt
 benches: deps

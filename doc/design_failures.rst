@@ -459,3 +459,46 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
 :Fix: Not found. Gm figures are compared only within one bench version.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
+
+3. Loop model
+=============
+
+3.1 Logic outputs above bit 31 read wrong through d_cosim
+---------------------------------------------------------
+
+:Symptom: With the logic in d_cosim, cal_done read high from reset, range_err rose in a run that
+          locked, and the Kvco span read 57054 from a 12-bit register.
+:Cause: vlnggen's shim tests and sets port bits with ``(1 << i)``, an int. For the 42-bit output vector
+        bit 31 becomes a mask of every bit from 31 up, and bits 32 to 41 alias bits 0 to 9.
+:Fix: The model's build writes a copy of the installed shim with ``(1ULL << i)`` into its own folder,
+      where vlnggen looks first. A pytest drives a 42-bit port with a known pattern.
+:Run: model cold start at N = 25 (loop model, tt fit record), and the port-width test.
+
+3.2 Open-loop phase off by 0.06 rad after 20 us
+-----------------------------------------------
+
+:Symptom: With a 1 MHz offset the excess phase gained 126.913 rad in 20 us against 126.858 rad.
+:Cause: The deck wrote the start vctrl with six digits, which moved the oscillator by about 450 Hz.
+:Fix: Start values are written with twelve digits.
+:Run: the phase test of the model (tt fit record).
+
+3.3 Sampled phase noisy in combined mode
+----------------------------------------
+
+:Symptom: In combined mode the sampled phase wandered by about 3 ps from cycle to cycle at a steady
+          state with pump pulses of about 15 ps.
+:Cause: The time step could not follow the end of a pulse a few picoseconds long, so its charge was
+        quantized by the step.
+:Fix: A pulse shorter than 1 ns is delivered as a 1 ns window of the same charge, whose edges are
+      breakpoints of a pulse source. The sampled phase then settles smoothly to 12.8 ps.
+:Run: model, fixed codes in combined mode, vctrl 0.1 V below lock (tt fit record).
+
+3.4 Parameter names ending in _s undefined
+------------------------------------------
+
+:Symptom: ngspice stopped with "Undefined parameter [sampler_offset]" on a B-source that used the
+          parameter sampler_offset_s.
+:Cause: Under the compatibility mode of the project's start-up file the name was cut before its _s
+        ending.
+:Fix: The deck's parameters carry names without that ending (smp_offset, dz_offset, near_window).
+:Run: first model deck (tt fit record).
