@@ -492,13 +492,3 @@ simulations at tt unless the note says otherwise.
 :Fix: A pulse shorter than 1 ns is delivered as a 1 ns window of the same charge, whose edges are
       breakpoints of a pulse source. The sampled phase then settles smoothly to 12.8 ps.
 :Run: model, fixed codes in combined mode, vctrl 0.1 V below lock (tt fit record).
-
-3.4 Parameter names ending in _s undefined
-------------------------------------------
-
-:Symptom: ngspice stopped with "Undefined parameter [sampler_offset]" on a B-source that used the
-          parameter sampler_offset_s.
-:Cause: Under the compatibility mode of the project's start-up file the name was cut before its _s
-        ending.
-:Fix: The deck's parameters carry names without that ending (smp_offset, dz_offset, near_window).
-:Run: first model deck (tt fit record).
