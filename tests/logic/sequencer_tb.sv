@@ -1,0 +1,195 @@
+// ----------------------------------------------------------------------------
+// sequencer_tb.sv   Sequencer self-check on a behavioural oscillator
+// ----------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module sequencer_tb;
+
+  // ==========================================================================
+  // Stand-in oscillator
+  // ==========================================================================
+
+  // Bands 50 MHz apart at tap 3, so N = 25 and N = 24 each have one band within half a
+  // bank-search count of the target. The tap offsets follow band 3 of the osc bench at tt.
+  localparam real BAND_STEP_MHZ = 50.0;
+  localparam real BAND_BASE_MHZ = 2245.0;
+  real tap_offset_mhz [8] = '{-58.0, -38.8, -19.6, 0.0, 22.3, 31.5, 39.8, 48.0};
+
+  logic       ref_ck = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       div_c = 1'b0;
+  logic       amp_hi;
+  logic       pump_act = 1'b0;
+  logic       near = 1'b0;
+  logic       reg_we = 1'b0;
+  logic [3:0] reg_addr = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic [7:0] reg_rdata;
+
+  logic       en;
+  logic [2:0] band;
+  logic [3:0] amp;
+  logic [4:0] gm_trim;
+  logic [4:0] cp_trim;
+  logic [2:0] vcal;
+  logic       cal_en;
+  logic       dz_en;
+  logic [3:0] p;
+  logic       samp_en;
+  logic       pump_en;
+  logic       lock;
+  logic       lol;
+  logic       range_err;
+  logic       cal_done;
+  logic       req_err;
+
+  dentil_logic dut (.*);
+
+  real frequency_mhz;
+  real half_period_ns;
+  int  failures = 0;
+
+  always #5 ref_ck = ~ref_ck;
+
+  // Divided clock from the band and the vcal tap; the amplitude comparator trips above code 5 + band / 2
+  always begin
+    if (en === 1'b1 && (^{band, vcal, p}) !== 1'bx) begin
+      frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + tap_offset_mhz[vcal];
+      half_period_ns = 0.5e3 * (16 + p) / frequency_mhz;
+      #(half_period_ns) div_c = ~div_c;
+    end else
+      #1 div_c = 1'b0;
+  end
+
+  assign amp_hi = en && (amp > 4'd5 + 4'(band >> 1));
+
+  // ==========================================================================
+  // Register port
+  // ==========================================================================
+
+  task automatic write_register(input logic [3:0] address, input logic [7:0] value);
+    @(negedge ref_ck);
+    reg_we    = 1'b1;
+    reg_addr  = address;
+    reg_wdata = value;
+    @(negedge ref_ck);
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] value);
+    @(negedge ref_ck);
+    reg_addr = address;
+    #1 value = reg_rdata;
+  endtask
+
+  task automatic check(input string name, input int found, input int expected);
+    if (found !== expected) begin
+      $display("FAIL %s: %0d, expected %0d", name, found, expected);
+      failures++;
+    end else
+      $display("pass %s: %0d", name, found);
+  endtask
+
+  // ==========================================================================
+  // Cases
+  // ==========================================================================
+
+  task automatic calibrate(input int ratio, input int expected_band);
+    logic [7:0] value;
+    logic [7:0] span_low;
+    logic [7:0] span_high;
+    int cycles;
+
+    write_register(4'h1, 8'(ratio));
+    write_register(4'h0, 8'b0000_0011);
+    repeat (2) @(posedge ref_ck);
+    cycles = 2;
+    while (!cal_done && !range_err && cycles < 4000) begin
+      @(posedge ref_ck);
+      cycles++;
+    end
+    check($sformatf("N = %0d cal_done", ratio), int'(cal_done), 1);
+    check($sformatf("N = %0d band", ratio), int'(band), expected_band);
+    check($sformatf("N = %0d p", ratio), int'(p), ratio - 16);
+    check($sformatf("N = %0d amplitude", ratio), int'(amp), 5 + expected_band / 2);
+    $display("calibration_cycles = %0d", cycles);
+
+    read_register(4'hB, value);
+    $display("N = %0d lock_index = %0d gm_trim = %0d", ratio, value[7:5], value[4:0]);
+    read_register(4'hC, value);
+    $display("N = %0d cp_trim = %0d", ratio, value[4:0]);
+    read_register(4'hD, span_low);
+    read_register(4'hE, span_high);
+    $display("N = %0d span = %0d", ratio, {span_high[3:0], span_low});
+
+    // Combined mode, then armed, then locked
+    check($sformatf("N = %0d pump_en", ratio), int'(pump_en), 1);
+    check($sformatf("N = %0d dz_en before near", ratio), int'(dz_en), 0);
+    near = 1'b1;
+    repeat (100) @(posedge ref_ck);
+    check($sformatf("N = %0d lock", ratio), int'(lock), 1);
+    check($sformatf("N = %0d dz_en", ratio), int'(dz_en), 1);
+  endtask
+
+  initial begin
+    logic [7:0] value;
+
+    #1 rst_n = 1'b0;
+    repeat (3) @(posedge ref_ck);
+    rst_n = 1'b1;
+    repeat (3) @(posedge ref_ck);
+
+    // N = 25 and N = 24
+    calibrate(25, 5);
+
+    // A slip after lock sets lol and the loop recaptures
+    @(negedge ref_ck) pump_act = 1'b1;
+    @(negedge ref_ck) pump_act = 1'b0;
+    repeat (6) @(posedge ref_ck);
+    check("slip lol", int'(lol), 1);
+    check("slip lock", int'(lock), 0);
+    check("slip dz_en", int'(dz_en), 0);
+    repeat (100) @(posedge ref_ck);
+    check("relock", int'(lock), 1);
+    write_register(4'h8, 8'b0000_0010);
+    check("lol cleared", int'(lol), 0);
+
+    near = 1'b0;
+    calibrate(24, 3);
+    near = 1'b0;
+
+    // No band reaches N = 30
+    write_register(4'h1, 8'd30);
+    write_register(4'h0, 8'b0000_0011);
+    repeat (4000) @(posedge ref_ck);
+    check("N = 30 range_err", int'(range_err), 1);
+    check("N = 30 cal_done", int'(cal_done), 0);
+    check("N = 30 pump_en", int'(pump_en), 0);
+    check("N = 30 samp_en", int'(samp_en), 0);
+    check("N = 30 cal_en", int'(cal_en), 1);
+
+    // Bad requests raise req_err and change nothing
+    check("req_err before", int'(req_err), 0);
+    write_register(4'h1, 8'd40);
+    check("N = 40 req_err", int'(req_err), 1);
+    read_register(4'h1, value);
+    check("N = 40 leaves N", int'(value), 30);
+    write_register(4'h8, 8'b0001_0000);
+    check("req_err cleared", int'(req_err), 0);
+
+    write_register(4'h1, 8'd25);
+    write_register(4'h0, 8'b0000_0011);
+    repeat (10) @(posedge ref_ck);
+    write_register(4'h2, 8'b1000_0001);
+    check("override while calibrating req_err", int'(req_err), 1);
+    read_register(4'h2, value);
+    check("override while calibrating leaves the band register", int'(value), 0);
+    read_register(4'h9, value);
+    check("calibration still running", int'(value != 8'd0 && value != 8'd15), 1);
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
