@@ -10,7 +10,8 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc benches check test signoff plots crossings swaps clean
+.PHONY: deps tables lock lock-long osc benches check test signoff plots crossings swaps logic-lint logic-model \
+        trim-table clean
 
 # Python packages the scripts import
 deps:
@@ -55,6 +56,40 @@ plots: deps
 # Loop rerun with blocks swapped in from behavioural stand-ins, one at a time
 swaps: deps
 	$(PYTHON) scripts/swaps.py --out build/swaps
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+RTL             := $(wildcard rtl/*.sv)
+LOGIC_MODEL     := build/logic_model
+NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
+
+trim-table:
+	$(PYTHON) scripts/trim_table.py
+
+# Verilator lint with every warning, then Yosys synthesis through its built-in slang front end
+logic-lint:
+	mkdir -p build/logic
+	verilator --lint-only -Wall --top-module dentil_logic rtl/lint.vlt $(RTL)
+	yosys -q -l build/logic/yosys.log -p "read_slang $(RTL) --top dentil_logic; synth -top dentil_logic; stat"
+	@grep -A3 "Number of cells\|cells$$" build/logic/yosys.log | head -4
+
+# Shared object for ngspice's d_cosim, built by vlnggen, then clocked once by a small deck.
+# vlnggen's installed verilator_shim.cpp reads output bits 31 and up with a 32-bit shift, so dout[41:31]
+# came back wrong. The build compiles a copy with 64-bit shifts, found first through .spiceinit.
+logic-model:
+	rm -rf $(LOGIC_MODEL)
+	mkdir -p $(LOGIC_MODEL)/shim
+	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp > $(LOGIC_MODEL)/shim/verilator_shim.cpp
+	grep -q "1ULL << (msb - index)" $(LOGIC_MODEL)/shim/verilator_shim.cpp
+	ln -s $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(NGSPICE_SCRIPTS)/src/ngspice $(LOGIC_MODEL)/shim/
+	ln -s $(CURDIR)/model/logic_cosim.sv $(LOGIC_MODEL)/logic_cosim.v
+	echo "set sourcepath = ( $(CURDIR)/$(LOGIC_MODEL)/shim $(NGSPICE_SCRIPTS) )" > $(LOGIC_MODEL)/.spiceinit
+	cd $(LOGIC_MODEL) && MAKEFLAGS=-j1 ngspice vlnggen -- --top-module logic_cosim --build-jobs 1 \
+	  $(CURDIR)/rtl/lint.vlt logic_cosim.v $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
+	test -f $(LOGIC_MODEL)/logic_cosim.so || { tail -20 $(LOGIC_MODEL)/vlnggen.log; exit 1; }
+	$(PYTHON) scripts/logic_model_check.py --folder $(LOGIC_MODEL)
 
 clean:
 	rm -rf build

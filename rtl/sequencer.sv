@@ -161,6 +161,8 @@ module sequencer (
   logic [11:0] new_mid_shifted;
   logic [13:0] gain_numerator;
   logic [11:0] gain_factor;
+  logic [11:0] scale_operand;
+  logic [23:0] scaled;
 
   assign ratio_p      = 4'(ratio_active - 5'd16);
   assign target_bank  = 12'(ratio_active) << (bank_exp - 4'd4);
@@ -191,6 +193,10 @@ module sequencer (
   assign mid_shifted     = mid_count << window_shift;
   assign new_mid_shifted = new_mid_count << window_shift;
   assign low_offset      = (mid_shifted > count_low) ? mid_shifted - count_low : 12'd0;
+
+  // One multiplier scales the span, then the offset of the low count
+  assign scale_operand = (state == SEQ_RETRY_DIVIDE) ? span : low_offset;
+  assign scaled        = 24'(scale_operand) * 24'(gain_factor);
 
   // ==========================================================================
   // Divider
@@ -478,7 +484,7 @@ module sequencer (
           end
 
           SEQ_RETRY_DIVIDE: begin
-            divide_numerator   <= 24'(span) * 24'(gain_factor);
+            divide_numerator   <= scaled;
             divide_denominator <= 13'(mid_count);
             divide_start       <= 1'b1;
             state              <= SEQ_RETRY_SCALE;
@@ -487,7 +493,7 @@ module sequencer (
           SEQ_RETRY_SCALE: begin
             if (divide_done) begin
               new_span         <= quotient_clamped;
-              divide_numerator <= 24'(low_offset) * 24'(gain_factor);
+              divide_numerator <= scaled;
               divide_start     <= 1'b1;
               state            <= SEQ_RETRY_OFFSET;
             end

@@ -22,17 +22,21 @@ def test_sequencer_cases(tmp_path):
 
 def test_sequencer_trims_from_the_shared_table(tmp_path):
     text = icarus.run(HERE / "logic/sequencer_tb.sv", tmp_path)
-    for ratio in (25, 24):
-        index, gm = map(int, re.search(rf"N = {ratio} lock_index = (\d+) gm_trim = (\d+)", text).groups())
-        cp = int(re.search(rf"N = {ratio} cp_trim = (\d+)", text).group(1))
-        span = int(re.search(rf"N = {ratio} span = (\d+)", text).group(1))
-        assert (gm, cp) == trim.trim_codes(span, index, ratio)
+    indices = re.findall(r"N = (\d+) lock_index = (\d+) gm_trim = (\d+)", text)
+    pumps = re.findall(r"N = (\d+) cp_trim = (\d+)", text)
+    spans = re.findall(r"N = (\d+) span = (\d+)", text)
+    assert len(indices) == len(pumps) == len(spans) == 3
+    for (ratio, index, gm), (_, cp), (_, span) in zip(indices, pumps, spans):
+        assert (int(gm), int(cp)) == trim.trim_codes(int(span), int(index), int(ratio))
 
 
 def test_calibration_within_budget(tmp_path):
+    # Two plain calibrations and one with the one-band retry
     text = icarus.run(HERE / "logic/sequencer_tb.sv", tmp_path)
     cycles = [int(value) for value in re.findall(r"calibration_cycles = (\d+)", text)]
-    assert len(cycles) == 2 and all(1000 < value < 1700 for value in cycles)
+    assert len(cycles) == 3
+    assert all(1500 < value < 1600 for value in cycles[:2])
+    assert 1700 < cycles[2] <= 1850
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

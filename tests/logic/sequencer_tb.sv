@@ -46,6 +46,9 @@ module sequencer_tb;
 
   dentil_logic dut (.*);
 
+  // Moves every tap but the bank-search tap, so the band chosen at mid-range misses its bracket
+  real curve_shift_mhz = 0.0;
+
   real frequency_mhz;
   real half_period_ns;
   int  failures = 0;
@@ -55,7 +58,8 @@ module sequencer_tb;
   // Divided clock from the band and the vcal tap; the amplitude comparator trips above code 5 + band / 2
   always begin
     if (en === 1'b1 && (^{band, vcal, p}) !== 1'bx) begin
-      frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + tap_offset_mhz[vcal];
+      frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + tap_offset_mhz[vcal]
+                       + ((vcal == 3'd3) ? 0.0 : curve_shift_mhz);
       half_period_ns = 0.5e3 * (16 + p) / frequency_mhz;
       #(half_period_ns) div_c = ~div_c;
     end else
@@ -158,6 +162,22 @@ module sequencer_tb;
     near = 1'b0;
     calibrate(24, 3);
     near = 1'b0;
+
+    // Band 5 misses N = 25 by 7 MHz at its top, band 6 brackets it
+    curve_shift_mhz = -50.0;
+    calibrate(25, 6);
+    read_register(4'h9, value);
+    near = 1'b0;
+
+    // Band 6 misses as well after the retry
+    curve_shift_mhz = -150.0;
+    write_register(4'h1, 8'd25);
+    write_register(4'h0, 8'b0000_0011);
+    repeat (4000) @(posedge ref_ck);
+    check("retry miss range_err", int'(range_err), 1);
+    check("retry miss band", int'(band), 6);
+    check("retry miss pump_en", int'(pump_en), 0);
+    curve_shift_mhz = 0.0;
 
     // No band reaches N = 30
     write_register(4'h1, 8'd30);
