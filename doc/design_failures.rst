@@ -459,3 +459,31 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
 :Fix: Not found. Gm figures are compared only within one bench version.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
+
+3. Logic
+========
+
+3.1 Top output bits wrong in d_cosim
+------------------------------------
+
+:Symptom: The logic built by vlnggen read 0xA1 at register address 0 in an ngspice deck, against 0x02
+          in Icarus. range_err read high whenever any higher output bit was high.
+:Cause: ngspice's verilator_shim.cpp tests each output bit with ``1 << i``, a 32-bit shift. For the
+        42-bit output vector, bits 32 to 41 read bits 0 to 9, and bit 31 read the OR of bits 31 to 41.
+:Fix: ``make logic-model`` compiles a copy of the installed shim with ``1ULL << i`` in build/ and points
+      vlnggen at it through .spiceinit. The bit map is unchanged.
+:Run: model/logic_cosim_check.sp in ngspice 45 with the d_cosim build, before and after the fix.
+
+3.2 Trim codes clip at tt
+-------------------------
+
+:Symptom: The trim table wants Gm = 2.49 uA/V for a lock at tap 3 (0.81 V) of band 3 at tt, below the
+          2.87 uA/V of code 0, and 6.6 uA/V above 1.0 V, above the 6.01 uA/V of code 31.
+:Cause: The slope at the lock voltage runs from 49 to 128 MHz/V within band 3 at tt, and from 78 to
+        171 MHz/V at the lock points over the corners. Holding K_ss Kvco at 1.25 uA/rad x 80 MHz/V then
+        needs about 1.9 to 6.7 uA/V at a held swing of 0.71 V. The sampler spans 2.87 to 6.01 uA/V and
+        the pump 117.5 to 274.6 uA, which cover 53 to 111 and 57 to 134 MHz/V at N = 25.
+:Fix: Not done. The clipping is flagged in the status register (gm_clipped, cp_clipped). The Gm and
+      Icp ranges of the circuits must be re-centred with a code to spare at each end.
+:Run: trim table from the osc bench (tt, signoff sim), the sampler bench figures of the README and the
+      charge_pump bench (tt, signoff sim).

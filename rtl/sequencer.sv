@@ -448,7 +448,8 @@ module sequencer (
             state      <= SEQ_RETRY_BRACKET;
           end
 
-          // On a miss, step one band toward the target and estimate its counts
+          // On a miss, step one band toward the target and estimate its counts. The new band keeps
+          // the amplitude code of its neighbour, which saves 68 cycles of the start-up budget.
           SEQ_RETRY_BRACKET: begin
             if (bracketed)
               state <= SEQ_INDEX;
@@ -458,15 +459,7 @@ module sequencer (
               phase   <= PHASE_RETRY;
               retried <= 1'b1;
               band    <= (target_kvco < count_low) ? band - 1'b1 : band + 1'b1;
-              if (amp_override)
-                state <= SEQ_RETRY_COUNT;
-              else begin
-                amp       <= 4'd8;
-                bit_index <= 2'd3;
-                timer     <= '0;
-                state     <= SEQ_AMP_STEP;
-                resume    <= SEQ_RETRY_COUNT;
-              end
+              state   <= SEQ_RETRY_COUNT;
             end else
               state <= SEQ_PARK;
           end

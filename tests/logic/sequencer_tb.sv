@@ -99,7 +99,7 @@ module sequencer_tb;
   // Cases
   // ==========================================================================
 
-  task automatic calibrate(input int ratio, input int expected_band);
+  task automatic calibrate(input int ratio, input int expected_band, input int expected_amp);
     logic [7:0] value;
     logic [7:0] span_low;
     logic [7:0] span_high;
@@ -116,7 +116,7 @@ module sequencer_tb;
     check($sformatf("N = %0d cal_done", ratio), int'(cal_done), 1);
     check($sformatf("N = %0d band", ratio), int'(band), expected_band);
     check($sformatf("N = %0d p", ratio), int'(p), ratio - 16);
-    check($sformatf("N = %0d amplitude", ratio), int'(amp), 5 + expected_band / 2);
+    check($sformatf("N = %0d amplitude", ratio), int'(amp), expected_amp);
     $display("calibration_cycles = %0d", cycles);
 
     read_register(4'hB, value);
@@ -145,7 +145,7 @@ module sequencer_tb;
     repeat (3) @(posedge ref_ck);
 
     // N = 25 and N = 24
-    calibrate(25, 5);
+    calibrate(25, 5, 7);
 
     // A slip after lock sets lol and the loop recaptures
     @(negedge ref_ck) pump_act = 1'b1;
@@ -160,13 +160,12 @@ module sequencer_tb;
     check("lol cleared", int'(lol), 0);
 
     near = 1'b0;
-    calibrate(24, 3);
+    calibrate(24, 3, 6);
     near = 1'b0;
 
-    // Band 5 misses N = 25 by 7 MHz at its top, band 6 brackets it
+    // Band 5 misses N = 25 by 7 MHz at its top, band 6 brackets it and keeps band 5's amplitude code
     curve_shift_mhz = -50.0;
-    calibrate(25, 6);
-    read_register(4'h9, value);
+    calibrate(25, 6, 7);
     near = 1'b0;
 
     // Band 6 misses as well after the retry
