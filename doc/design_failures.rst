@@ -467,7 +467,7 @@ simulations at tt unless the note says otherwise.
 ------------------------------------
 
 :Symptom: The logic built by vlnggen read 0xA1 at register address 0 in an ngspice deck, against 0x02
-          in Icarus. range_err read high whenever any higher output bit was high.
+          in Icarus.
 :Cause: ngspice's verilator_shim.cpp tests each output bit with ``1 << i``, a 32-bit shift. For the
         42-bit output vector, bits 32 to 41 read bits 0 to 9, and bit 31 read the OR of bits 31 to 41.
 :Fix: ``make logic-model`` compiles a copy of the installed shim with ``1ULL << i`` in build/ and points

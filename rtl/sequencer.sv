@@ -97,7 +97,6 @@ module sequencer (
     SEQ_IDLE,
     SEQ_START,
     SEQ_AMP_STEP,
-    SEQ_AMP_WAIT,
     SEQ_BANK_STEP,
     SEQ_BANK_DECIDE,
     SEQ_CHOICE,
@@ -113,7 +112,7 @@ module sequencer (
     SEQ_RETRY_OFFSET,
     SEQ_RETRY_BRACKET,
     SEQ_INDEX,
-    SEQ_INDEX_WAIT,
+    SEQ_INDEX_STEP,
     SEQ_TRIM,
     SEQ_PRESET,
     SEQ_RUN,
@@ -159,17 +158,18 @@ module sequencer (
   logic [11:0] low_offset;
   logic [11:0] mid_shifted;
   logic [11:0] new_mid_shifted;
-  logic [13:0] gain_numerator;
+  logic [14:0] gain_numerator;
   logic [11:0] gain_factor;
   logic [11:0] scale_operand;
+  logic [16:0] index_numerator;
+  logic [16:0] index_threshold;
   logic [23:0] scaled;
 
   assign ratio_p      = 4'(ratio_active - 5'd16);
   assign target_bank  = 12'(ratio_active) << (bank_exp - 4'd4);
   assign target_kvco  = 12'(ratio_active) << (kvco_exp - 4'd4);
   assign window_shift = kvco_exp - bank_exp;
-
-  assign bracketed = (count_high > count_low) && (count_low <= target_kvco) && (target_kvco <= count_high);
+  assign bracketed    = (count_high > count_low) && (count_low <= target_kvco) && (target_kvco <= count_high);
 
   // Span at the 512-cycle window, clamped to the table's 16 to 79
   always_comb begin
@@ -187,9 +187,9 @@ module sequencer (
   end
 
   // Retry gain scale (f_new / f_old)^3, taken as 1 + 3 (f_new - f_old) / f_old
-  assign gain_numerator = 14'd3 * 14'(new_mid_count) - 14'd2 * 14'(mid_count);
-  assign gain_factor    = gain_numerator[13] ? 12'd0 :
-                          (gain_numerator > 14'd4095) ? 12'd4095 : gain_numerator[11:0];
+  assign gain_numerator  = 15'd3 * 15'(new_mid_count) - 15'd2 * 15'(mid_count);
+  assign gain_factor     = gain_numerator[14] ? 12'd0 :
+                           (gain_numerator > 15'd4095) ? 12'd4095 : gain_numerator[11:0];
   assign mid_shifted     = mid_count << window_shift;
   assign new_mid_shifted = new_mid_count << window_shift;
   assign low_offset      = (mid_shifted > count_low) ? mid_shifted - count_low : 12'd0;
@@ -249,6 +249,8 @@ module sequencer (
       count_high         <= '0;
       new_mid_count      <= '0;
       new_span           <= '0;
+      index_numerator    <= '0;
+      index_threshold    <= '0;
       span               <= '0;
       lock_index         <= TAP_MID;
       count_start        <= 1'b0;
@@ -328,24 +330,19 @@ module sequencer (
             timer <= timer + 1'b1;
             if (timer == 6'(AMP_CYCLES - 1)) begin
               timer <= '0;
-              state <= SEQ_AMP_WAIT;
-            end
-          end
-
-          SEQ_AMP_WAIT: begin
-            if (amp_hi)
-              amp[bit_index] <= 1'b0;
-            if (bit_index == 2'd0) begin
-              state     <= resume;
-              bit_index <= 2'd2;
-              if (resume == SEQ_BANK_STEP) begin
-                phase <= PHASE_BANK;
-                band  <= 3'd4;
+              if (amp_hi)
+                amp[bit_index] <= 1'b0;
+              if (bit_index == 2'd0) begin
+                state     <= resume;
+                bit_index <= 2'd2;
+                if (resume == SEQ_BANK_STEP) begin
+                  phase <= PHASE_BANK;
+                  band  <= 3'd4;
+                end
+              end else begin
+                amp[bit_index - 2'd1] <= 1'b1;
+                bit_index <= bit_index - 2'd1;
               end
-            end else begin
-              amp[bit_index - 2'd1] <= 1'b1;
-              bit_index <= bit_index - 2'd1;
-              state     <= SEQ_AMP_STEP;
             end
           end
 
@@ -379,7 +376,7 @@ module sequencer (
             end
           end
 
-          // Band nearest mid-range; band 0 needs its own count when every trial was above
+          // Band nearest mid-range, with its own count of band 0 when every trial was above
           SEQ_CHOICE: begin
             phase <= PHASE_CHOICE;
             if (!below_valid) begin
@@ -505,20 +502,21 @@ module sequencer (
           // ------------------------------------------------------------------
           // Lock voltage, trims and preset
           // ------------------------------------------------------------------
-          // Lock index rounds 7 (target - count_low) / span to the nearest tap
+          // Lock index rounds 7 (target - count_low) / span to the nearest tap, one threshold a cycle
           SEQ_INDEX: begin
-            phase              <= PHASE_TRIM;
-            divide_numerator   <= 24'd14 * 24'(target_kvco - count_low) + 24'(span);
-            divide_denominator <= {1'b0, span} << 1;
-            divide_start       <= 1'b1;
-            state              <= SEQ_INDEX_WAIT;
+            phase           <= PHASE_TRIM;
+            index_numerator <= 17'd14 * 17'(target_kvco - count_low) + 17'(span);
+            index_threshold <= 17'(span) << 1;
+            lock_index      <= 3'd0;
+            state           <= SEQ_INDEX_STEP;
           end
 
-          SEQ_INDEX_WAIT: begin
-            if (divide_done) begin
-              lock_index <= (quotient > 24'd7) ? 3'd7 : quotient[2:0];
-              state      <= SEQ_TRIM;
-            end
+          SEQ_INDEX_STEP: begin
+            if (index_numerator >= index_threshold && lock_index != 3'd7) begin
+              lock_index      <= lock_index + 1'b1;
+              index_threshold <= index_threshold + (17'(span) << 1);
+            end else
+              state <= SEQ_TRIM;
           end
 
           SEQ_TRIM: begin

@@ -36,7 +36,7 @@ def test_calibration_within_budget(tmp_path):
     cycles = [int(value) for value in re.findall(r"calibration_cycles = (\d+)", text)]
     assert len(cycles) == 3
     assert all(1500 < value < 1600 for value in cycles[:2])
-    assert 1700 < cycles[2] <= 1850
+    assert 1650 < cycles[2] < 1750
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

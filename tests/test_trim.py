@@ -66,7 +66,7 @@ def test_shape_factor_from_the_bench_points():
 
 
 def test_span_and_index_known_counts():
-    # N = 25 targets 800 at 512 cycles; 780 to 814 puts it 20/34 of the way, 4.1 taps
+    # N = 25 targets 800 at 512 cycles, and 780 to 814 puts it 20/34 of the way, 4.1 taps
     assert trim.span_and_index(780, 814, 25) == (34, 4)
     assert trim.span_and_index(800, 840, 25) == (40, 0)
     assert trim.span_and_index(760, 800, 25) == (40, 7)

@@ -55,7 +55,7 @@ module sequencer_tb;
 
   always #5 ref_ck = ~ref_ck;
 
-  // Divided clock from the band and the vcal tap; the amplitude comparator trips above code 5 + band / 2
+  // Divided clock from the band and the vcal tap, and a comparator that trips above amp 5 + band / 2
   always begin
     if (en === 1'b1 && (^{band, vcal, p}) !== 1'bx) begin
       frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + tap_offset_mhz[vcal]
