@@ -72,12 +72,14 @@ trim-table:
 logic-lint:
 	mkdir -p build/logic
 	verilator --lint-only -Wall --top-module dentil_logic rtl/lint.vlt $(RTL)
+	verilator --lint-only -Wall --top-module logic_cosim rtl/lint.vlt model/logic_cosim.sv $(RTL)
 	yosys -q -l build/logic/yosys.log -p "read_slang $(RTL) --top dentil_logic; synth -top dentil_logic; stat"
 	@grep -A3 "Number of cells\|cells$$" build/logic/yosys.log | head -4
 
 # Shared object for ngspice's d_cosim, built by vlnggen, then clocked once by a small deck.
 # vlnggen's installed verilator_shim.cpp reads output bits 31 and up with a 32-bit shift, so dout[41:31]
-# came back wrong. The build compiles a copy with 64-bit shifts, found first through .spiceinit.
+# came back wrong. The build compiles a copy with 64-bit shifts, found first through .spiceinit. The
+# wrapper is linked as logic_cosim.v because vlnggen names the library after its first .v argument.
 logic-model:
 	rm -rf $(LOGIC_MODEL)
 	mkdir -p $(LOGIC_MODEL)/shim
