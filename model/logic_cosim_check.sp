@@ -37,7 +37,6 @@ tran 0.1n 1.5u
 meas tran en_before find v(a_en) at=100n
 meas tran en_after find v(a_en) at=150n
 meas tran cal_en_after find v(a_cal_en) at=150n
-let weights = vector(8)
 let rdata = v(a_r0) + 2 * v(a_r1) + 4 * v(a_r2) + 8 * v(a_r3) + 16 * v(a_r4) + 32 * v(a_r5) + 64 * v(a_r6) + 128 * v(a_r7)
 let amplitude = v(a_amp0) + 2 * v(a_amp1) + 4 * v(a_amp2) + 8 * v(a_amp3)
 let divider = v(a_p0) + 2 * v(a_p1) + 4 * v(a_p2) + 8 * v(a_p3)

@@ -2,6 +2,7 @@
 # test_trim.py   Shared trim table against its SystemVerilog copy
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from pathlib import Path
 
@@ -35,7 +36,7 @@ def test_nominal_gain_gives_nominal_codes():
     gm, cp = trim.trim_codes(span, index, 25)
     kvco = trim.kvco_at_lock(span, index)
     assert trim.gm_of_code(gm) == pytest.approx(1.25e-6 * 80e6 / kvco / (0.95 * 0.75 * 0.44), rel=0.03)
-    assert trim.icp_of_code(cp) == pytest.approx(2 * 3.14159 * 25 * 1.25e-6 * 80e6 / kvco, rel=0.03)
+    assert trim.icp_of_code(cp) == pytest.approx(2 * math.pi * 25 * 1.25e-6 * 80e6 / kvco, rel=0.03)
     assert 180e-6 < trim.icp_of_code(cp) < 215e-6
 
 
@@ -88,3 +89,9 @@ def test_span_and_index_rejects_a_miss():
 def test_garbled_icarus_output_fails():
     with pytest.raises(icarus.IcarusError):
         icarus.figures("unknown_outputs = x\n", ["unknown_outputs"])
+
+
+def test_missing_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(icarus.shutil, "which", lambda tool: None)
+    with pytest.raises(icarus.IcarusError, match="not installed"):
+        icarus.run(HERE / "logic/trim_tb.sv", tmp_path)
