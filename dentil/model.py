@@ -208,6 +208,8 @@ class Run:
     extra: list = field(default_factory=lambda: [(0.0, 0.0)])   # (time, Hz) added to the oscillator
     ripple: tuple = None               # (peak V, Hz, start s) on vdd_osc
     max_step: float = 0.25e-9
+    reads: list = field(default_factory=list)     # (reference cycle, address) held on the port in that cycle
+    oscillator_starts: bool = True     # False: div_c and amp_hi stay low, as from an oscillator that never starts
 
 
 def code_levels(codes):
@@ -263,8 +265,13 @@ def deck(fit, run, logic_library=None):
         lines.append(f"+       [{' '.join(reversed(DOUT))}]  logic")
     lines.append(".model level_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)")
 
+    oscillator_outputs = "div_c amp_hi"
+    if not run.oscillator_starts:
+        oscillator_outputs = "div_c_dead amp_hi_dead"
+        lines += ["* Oscillator that never starts", "ADEAD_DIV div_c zero_dead", "ADEAD_HI  amp_hi zero_dead",
+                  ".model zero_dead d_pulldown(load=0)"]
     ports = ("en band0 band1 band2 amp0 amp1 amp2 amp3 gt0 gt1 gt2 gt3 gt4 ct0 ct1 ct2 ct3 ct4 vc0 vc1 vc2 "
-             "cal_en dz_en p0 p1 p2 p3 samp_en pump_en ref_ck div_c amp_hi pump_act near vdd_osc fextra vctrl")
+             f"cal_en dz_en p0 p1 p2 p3 samp_en pump_en ref_ck {oscillator_outputs} pump_act near vdd_osc fextra vctrl")
     lines += ["", f"XM {ports} dentil_model", "",
               "* Flags, codes and detector outputs for the waveform file",
               f"AFLAGS [{' '.join(OBSERVED)}]",
@@ -281,19 +288,22 @@ def deck(fit, run, logic_library=None):
 
 
 def register_sources(run):
-    """rst_n and the register port as levels. Writes last one reference cycle; between them the address
-    alternates between the two bytes of the Kvco span, so that the span can be read at any cycle."""
+    """rst_n and the register port as levels. Writes and reads last one reference cycle; between them the
+    address alternates between the two bytes of the Kvco span, so that the span can be read at any cycle."""
     lines = ["* Reset and register port"]
     reset = run.reset_cycles * T_REF + 1e-9
     lines.append(f"VRST     l_rst_n 0 PWL(0 0 {reset:.6e} 0 {reset + 10e-12:.6e} 1)")
     cycles = int(math.ceil(run.stop / T_REF)) + 1
     writes = {cycle: (address, data) for cycle, address, data in run.writes}
+    reads = dict(run.reads)
     names = ["reg_we"] + [f"reg_addr{bit}" for bit in range(4)] + [f"reg_wdata{bit}" for bit in range(8)]
     levels = {name: [] for name in names}
     for cycle in range(cycles):
         if cycle in writes:
             address, data = writes[cycle]
             we = 1
+        elif cycle in reads:
+            address, data, we = reads[cycle], 0, 0
         else:
             address, data, we = (SPAN_LOW if cycle % 2 == 0 else SPAN_HIGH), 0, 0
         values = {"reg_we": we, **{f"reg_addr{bit}": (address >> bit) & 1 for bit in range(4)},

@@ -1,0 +1,141 @@
+# ----------------------------------------------------------------------------
+# test_logic_bench.py   Expected calibration and case judges of the logic bench
+# ----------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dentil import logic_bench, model
+
+ROOT = Path(__file__).resolve().parent.parent
+T_REF = model.T_REF
+
+
+@pytest.fixture(scope="module")
+def fit():
+    return model.load_fit(ROOT / "benches/logic_fit_tt.json")
+
+
+def flags(stop, **edges):
+    """Waveforms of flags on a 1 ns grid; each flag is given as a list of (rise, fall) times."""
+    time = np.arange(0.0, stop, 1e-9)
+    waves = {"time": time, "excess": np.zeros_like(time)}
+    for name in model.OBSERVED:
+        waves[f"f_{name}"] = np.zeros_like(time)
+    for name, spans in edges.items():
+        for start, end in spans:
+            waves[f"f_{name}"][(time >= start) & (time < end)] = 1.0
+    return waves
+
+
+# ----------------------------------------------------------------------------
+# Expected calibration
+# ----------------------------------------------------------------------------
+
+def test_counts_round_either_way():
+    assert logic_bench.counts(2.5e9, 6) == [100]
+    assert logic_bench.counts(2.52e9, 6) == [100, 101]
+    assert logic_bench.counts(2.52e9, 7) == [201, 202]
+    assert logic_bench.counts(0.0, 6) == [0]
+
+
+def test_band_choice_of_the_typical_fit(fit):
+    # N = 24: band 2 counts 95.4 and band 3 97.2 against 96, so band 2 wins either way
+    assert logic_bench.band_choices(fit, 24) == {2}
+    # N = 25: band 4 counts 99.0 and band 5 100.8 against 100, so either can win on rounding
+    assert logic_bench.band_choices(fit, 25) == {4, 5}
+
+
+def test_band_choice_follows_the_target(fit):
+    assert logic_bench.band_choices(logic_bench.centred(fit, 25, 3), 25) == {3}
+    assert logic_bench.band_choices(logic_bench.centred(fit, 25, 6), 25) == {6}
+    bottom = logic_bench.shifted(fit, 2.5e9 - model.frequency(fit, 0, 0.299) - 6.25e6)
+    assert logic_bench.band_choices(bottom, 25) == {0}
+
+
+def test_kvco_choice_at_the_band_centre(fit):
+    pairs = logic_bench.kvco_choices(logic_bench.centred(fit, 25, 3), 3, 25)
+    assert {index for _, index in pairs} == {4}
+    assert all(33 <= span <= 35 for span, _ in pairs)
+
+
+def test_kvco_choice_of_a_missing_band_cannot_be_judged(fit):
+    with pytest.raises(logic_bench.CaseError, match="retry"):
+        logic_bench.kvco_choices(fit, 0, 25)
+
+
+def test_amplitude_search_ends(fit):
+    quiet = dict(fit, amp_hi_trip_v=1e3)
+    loud = dict(fit, amp_hi_trip_v=0.1)
+    assert logic_bench.amplitude_choices(quiet, 3) == {15}
+    assert logic_bench.amplitude_choices(loud, 3) == {0}
+    # The tank grows with frequency, so a higher band stops at a lower code
+    assert max(logic_bench.amplitude_choices(fit, 7)) < min(logic_bench.amplitude_choices(fit, 0))
+
+
+def test_scaled_fit_keeps_tap_three(fit):
+    wide = logic_bench.scaled(fit, 2.5)
+    tap = fit["vcal_v"][3]
+    assert model.frequency(wide, 4, tap) == pytest.approx(model.frequency(fit, 4, tap), abs=1.0)
+    span = model.frequency(wide, 4, 1.5) - model.frequency(wide, 4, 0.299)
+    assert span == pytest.approx(2.5 * (model.frequency(fit, 4, 1.5) - model.frequency(fit, 4, 0.299)), rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Judges
+# ----------------------------------------------------------------------------
+
+def test_parked_loop_passes():
+    waves = flags(2e-6, range_err=[(1.5e-6, 2e-6)], cal_en=[(0.1e-6, 2e-6)], vc0=[(0, 2e-6)], vc1=[(0, 2e-6)],
+                  p0=[(0, 2e-6)], p3=[(0, 2e-6)])
+    assert logic_bench.parked_problems(waves, 25, 0.0) == []
+
+
+def test_parked_loop_with_the_pump_on_fails():
+    waves = flags(2e-6, range_err=[(1.5e-6, 2e-6)], cal_en=[(0.1e-6, 2e-6)], vc0=[(0, 2e-6)], vc1=[(0, 2e-6)],
+                  p0=[(0, 2e-6)], p3=[(0, 2e-6)], pump_en=[(1.6e-6, 2e-6)])
+    assert logic_bench.parked_problems(waves, 25, 0.0) == ["pump_en rose"]
+
+
+def test_missing_signal_cannot_be_judged():
+    waves = flags(1e-6)
+    del waves["f_range_err"]
+    with pytest.raises(logic_bench.CaseError, match="range_err"):
+        logic_bench.parked_problems(waves, 25, 0.0)
+
+
+def test_reading_past_the_run_cannot_be_judged():
+    with pytest.raises(logic_bench.CaseError):
+        logic_bench.level(flags(1e-6), "lock", 2e-6)
+
+
+def slip_waves(lol_end, relock):
+    """Locked at 1 us, kicked at 2.0 us, combined mode at once, lock again at relock."""
+    _, run, judge = logic_bench.slip_after_lock_case({}, 1.5e-6)
+    kick = run.extra[1][0]
+    waves = flags(run.stop, lock=[(1e-6, kick + 3 * T_REF), (relock, run.stop)],
+                  dz_en=[(0.9e-6, kick + 3 * T_REF), (relock - 0.3e-6, run.stop)],
+                  lol=[(kick + 3 * T_REF, lol_end)])
+    return judge, waves, kick
+
+
+def test_slip_with_sticky_lol_passes():
+    judge, waves, kick = slip_waves(math.inf, 3.2e-6)
+    problems, _, _ = judge(waves)
+    assert problems == []
+
+
+def test_slip_with_lol_cleared_on_relock_fails():
+    judge, waves, kick = slip_waves(3.2e-6, 3.2e-6)
+    problems, _, _ = judge(waves)
+    assert problems == ["lol fell again"]
+
+
+def test_slip_before_lock_cannot_be_judged():
+    judge, waves, kick = slip_waves(math.inf, 3.2e-6)
+    waves["f_lock"][:] = 0.0
+    with pytest.raises(logic_bench.CaseError, match="not locked"):
+        judge(waves)
