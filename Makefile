@@ -11,7 +11,7 @@ export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: deps tables lock lock-long osc model benches check test signoff plots crossings swaps logic-lint logic-model \
-        trim-table clean
+        logic-bench trim-table clean
 
 # Python packages the scripts import
 deps:
@@ -97,6 +97,10 @@ logic-model:
 	  $(CURDIR)/rtl/lint.vlt logic_cosim.v $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
 	test -f $(LOGIC_MODEL)/logic_cosim.so || { tail -20 $(LOGIC_MODEL)/vlnggen.log; exit 1; }
 	$(PYTHON) scripts/logic_model_check.py --folder $(LOGIC_MODEL)
+
+# Logic cases around the loop model and the reset test, as signoff's logic bench runs them (about 8 CPU minutes)
+logic-bench: deps
+	$(PYTHON) benches/logic.py --folder build/logic_bench
 
 clean:
 	rm -rf build

@@ -31,6 +31,7 @@ START = 0b0011                 # start, auto-relock, locked mode
 START_PFD_ONLY = 0b1011        # start, auto-relock, PFD-only mode
 CLEAR_REQUEST_ERROR = 0b10000
 PHASE_BANK = 3
+KEPT = {"xm.excess", "vctrl"} | {f"f_{name}" for name in model.OBSERVED if name not in ("div_c", "pump_act", "near")}
 
 
 class CaseError(RuntimeError):
@@ -522,12 +523,26 @@ def includes():
     return lines
 
 
+def saved_only(text, names):
+    """The deck with its waveform file cut to the vectors that the judges read.
+
+    A 20 us run writes about 250,000 time points, so every unused column costs disk and parsing time.
+    """
+    kept = [name for name in names[1:] if name in KEPT]
+    lines = text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.startswith("wrdata waves.txt ")]
+    if len(found) != 1:
+        raise CaseError("the model deck has no single wrdata line to cut")
+    lines[found[0]] = "wrdata waves.txt " + " ".join(f"v({name})" for name in kept)
+    return "\n".join(lines), ["time"] + kept
+
+
 def simulate(fit, run, folder, library):
     """One model run with signoff's includes; the waveforms and the CPU seconds."""
     folder = Path(folder)
     started = model.cpu()
     model.build_oscillator(folder)
-    text, names = model.deck(fit, run, library)
+    text, names = saved_only(*model.deck(fit, run, library))
     title, body = text.split("\n", 1)
     spice.run("\n".join([title, *includes(), body]), folder, "model")
     columns = spice.columns(folder / "waves.txt", len(names))
@@ -535,15 +550,19 @@ def simulate(fit, run, folder, library):
 
 
 def run_case(name, prepared, folder, library):
+    """Run and judge one case. The waveform file of a passed case is deleted, as it holds about 200 MB."""
     fit, run, judge = prepared
     started = model.cpu()
+    folder = Path(folder) / name
     try:
-        waves, _ = simulate(fit, run, Path(folder) / name, library)
+        waves, _ = simulate(fit, run, folder, library)
         problems, detail, times = judge(waves)
     except (CaseError, spice.SimulationError, model.FitError) as error:
         return Result(name, False, f"not judged: {error}", model.cpu() - started, judged=False)
     if problems:
         detail = "; ".join(problems) + f" ({detail})"
+    else:
+        (folder / "waves.txt").unlink()
     return Result(name, not problems, detail, model.cpu() - started, times=times)
 
 

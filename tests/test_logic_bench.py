@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -139,3 +142,31 @@ def test_slip_before_lock_cannot_be_judged():
     waves["f_lock"][:] = 0.0
     with pytest.raises(logic_bench.CaseError, match="not locked"):
         judge(waves)
+
+
+# ----------------------------------------------------------------------------
+# Command
+# ----------------------------------------------------------------------------
+
+def test_bench_without_its_fit_record_fails(tmp_path):
+    garbled = tmp_path / "fit.json"
+    garbled.write_text("{ not json")
+    for fit in (tmp_path / "missing.json", garbled):
+        done = subprocess.run([sys.executable, str(ROOT / "benches/logic.py"), "--fit", str(fit), "--folder",
+                               str(tmp_path / "run")], capture_output=True, text=True, cwd=ROOT,
+                              env=dict(os.environ, PYTHONPATH=str(ROOT)))
+        assert done.returncode != 0
+        assert "failures = 0" not in done.stdout
+
+
+def test_deck_keeps_the_judged_vectors(fit):
+    text, names = logic_bench.saved_only(*model.deck(fit, logic_bench.start_run(25, 1e-6), "logic.so"))
+    line = next(line for line in text.split("\n") if line.startswith("wrdata"))
+    assert names[:3] == ["time", "xm.excess", "vctrl"]
+    assert "v(f_lol)" in line and "v(f_rdata7)" in line and "v(f_div_c)" not in line
+    assert len(line.split()) == len(names) + 1
+
+
+def test_deck_without_a_waveform_line_cannot_be_run():
+    with pytest.raises(logic_bench.CaseError, match="wrdata"):
+        logic_bench.saved_only("title\n.end\n", ["time"])
