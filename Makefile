@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc benches check test signoff plots crossings swaps clean
+.PHONY: deps tables lock lock-long osc noise benches check test signoff plots crossings swaps clean
 
 # Python packages the scripts import
 deps:
@@ -31,6 +31,10 @@ lock-long: deps
 osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
+# Phase noise budget at one corner with the nominal loop, an estimate (about 1.5 CPU minutes)
+noise: deps
+	$(PYTHON) -m dentil.noise --corner $(CORNER) --folder build/noise/$(CORNER)
+
 # Every block bench at one corner, results in build/benches/CORNER.txt
 benches: deps
 	mkdir -p build/benches
@@ -48,7 +52,7 @@ test: deps
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# Plots from the runs of `make osc` and `make lock`
+# Plots from the runs of `make osc`, `make lock` and `make noise`
 plots: deps
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --out doc/plots
 

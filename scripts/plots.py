@@ -13,6 +13,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from dentil import noise  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -66,20 +68,30 @@ def transient(folder, corner, out):
     figure.savefig(out / f"lock_transient_{corner}.png")
 
 
+def phase_noise(folder, corner, out):
+    table = folder / f"phase_noise_{corner}.csv"
+    if not table.is_file():
+        raise SystemExit(f"no phase noise table at {table}: run `make noise` first")
+    noise.plot(table, out / f"phase_noise_{corner}.png", corner)
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Plots from the osc and lock bench runs")
+    parser = argparse.ArgumentParser(description="Plots from the osc, lock and noise runs")
     parser.add_argument("--osc", default="build/signoff/dentil.sim.osc/spec/osc/tt", help="run folder of the osc bench")
     parser.add_argument("--lock", default="build/signoff/dentil.sim.lock/spec/lock/tt", help="run folder of the lock bench")
+    parser.add_argument("--noise", default="build/noise/tt", help="run folder of the noise budget")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--only", choices=["tuning", "lock"], help="make one plot")
+    parser.add_argument("--only", choices=["tuning", "lock", "noise"], help="make one plot")
     parser.add_argument("--out", default="doc/plots")
     args = parser.parse_args()
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)
-    if args.only != "lock":
+    if args.only in (None, "tuning"):
         tuning(ROOT / args.osc, args.corner, out)
-    if args.only != "tuning":
+    if args.only in (None, "lock"):
         transient(ROOT / args.lock, args.corner, out)
+    if args.only in (None, "noise"):
+        phase_noise(ROOT / args.noise, args.corner, out)
     return 0
 
 
