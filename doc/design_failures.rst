@@ -459,3 +459,41 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
 :Fix: Not found. Gm figures are compared only within one bench version.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
+
+3. Noise budget
+===============
+
+3.1 Kick times rounded onto each other
+--------------------------------------
+
+:Symptom: ngspice warned that the kick source had non-increasing PWL time points, and the kick phases
+          bunched in two groups.
+:Cause: The PWL times were printed with four significant digits, 10 ps at 14 ns, which is coarser than
+        the 5 ps ramps of a kick.
+:Fix: The times are printed with seven digits.
+:Run: noise budget oscillator deck, tt.
+
+3.2 ISF read during the amplitude recovery
+------------------------------------------
+
+:Symptom: With kicks 5 ns apart the ISF's DC term rose from 0.004 to 0.55 rad/pC as the crossings left out
+          after each kick went from 0.1 to 2.2 ns, while its rms held at 3.2 to 3.4 rad/pC. With kicks
+          8 ns apart and one line fitted after 3 ns, the DC term reached 1.05 rad/pC.
+:Cause: After a kick the phase keeps moving while the amplitude recovers (about 1.5 ns), and the varactor
+        gate bias settles in about 11 ns. The period also drifted by 1.1 ps over the first 40 ns, and a
+        single fit of the whole run with an exponential tail at every kick gave steps scattered over ten
+        times their size.
+:Fix: The oscillator starts 20 ns before the first kick, kicks are 5 ns apart, and equal windows on both
+      sides of a kick, without the first 0.5 ns after it, cancel the drift. The slow tails are left out
+      and listed among the limits of the estimate.
+:Run: noise budget oscillator deck, tt, 20 and 50 fC kicks, three spacings.
+
+3.3 Reference buffer jitter above its budget
+--------------------------------------------
+
+:Symptom: The reference buffer gives 651 fs an edge at tt (646 and 680 fs at ss_hot and ff_cold) against
+          100 fs, and 154 fs of the integrated jitter against 40 fs.
+:Cause: The first inverter's noise is referred to the slope of a 0.4 V peak sine at 100 MHz, which is
+        0.25 V/ns.
+:Fix: Not done. The estimate covers the first stage only and stays well inside the jitter limit.
+:Run: noise budget reference buffer run, tt, ss_hot and ff_cold.
