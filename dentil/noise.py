@@ -324,7 +324,7 @@ def control(steps):
                       ".end", ""])
 
 
-def sampler_deck(corner, heading, loop):
+def sampler_deck(heading, loop):
     gm_code, _ = trim_codes(loop)
     return f"""Sampler output noise with gm_en high
 {heading}
@@ -375,8 +375,8 @@ XDUT   up dn trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  charge_pump
 {control(steps)}"""
 
 
-def reference_deck(corner, heading):
-    steps = [f"noise v(xdut.s1) VSRC dec 10 1k 20g", "setplot noise1",
+def reference_deck(heading):
+    steps = ["noise v(xdut.s1) VSRC dec 10 1k 20g", "setplot noise1",
              "wrdata ref_buffer.txt onoise_spectrum inoise_spectrum", "destroy all"]
     return f"""Reference buffer noise at its switching point
 {heading}
@@ -393,7 +393,7 @@ CPFD   ref_ck 0  15f
 {control(steps)}"""
 
 
-def bias_deck(corner, heading):
+def bias_deck(heading):
     steps = ["op", "let current = i(VSENSE)", 'echo "bias_current_a = $&current"', "destroy all"]
     steps += spectrum_steps("v(sense)", "VHOLD", "dec 10 1k 1g", "bias")
     diode = "sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58"
@@ -420,7 +420,7 @@ GHOLD  sense  force  sense  force  {SENSE:g}
 {control(steps)}"""
 
 
-def tank(loop, kicks=()):
+def tank(loop):
     """Oscillator, its codes and the neighbours that load the tank."""
     band = int(loop["band"])
     amp = "\n".join(f"VA{bit}  amp{bit} 0 {{{(AMP_CODE >> bit) & 1}*vdd}}" for bit in range(4))
@@ -464,7 +464,7 @@ def kick_times(loop):
     return FIRST_KICK + np.arange(KICKS) * KICK_SPACING + offsets
 
 
-def isf_deck(corner, heading, loop):
+def isf_deck(heading, loop):
     points = ["0 0"]
     current = KICK_CHARGE / (KICK_WIDTH + KICK_RAMP)
     for centre in kick_times(loop):
@@ -488,7 +488,7 @@ IISF   osc_n osc_p PWL({wrapped})
 {control(steps)}"""
 
 
-def bias_point_deck(corner, heading, loop, voltages):
+def bias_point_deck(heading, loop, voltages):
     steps = []
     for index, (positive, negative) in enumerate(voltages):
         steps += [f"alter VFP dc = {positive:.6f}", f"alter VFN dc = {negative:.6f}"]
@@ -534,8 +534,8 @@ def spectrum(folder, name, columns=2):
     return data
 
 
-def run_isf(corner, folder, heading, loop):
-    spice.run(isf_deck(corner, heading, loop), folder, "isf")
+def run_isf(folder, heading, loop):
+    spice.run(isf_deck(heading, loop), folder, "isf")
     waves = spice.waveforms(Path(folder) / "isf.txt", ["time", "v(osc_p)", "v(osc_n)"])
     t = waves["time"]
     differential = waves["v(osc_p)"] - waves["v(osc_n)"]
@@ -556,8 +556,8 @@ def run_isf(corner, folder, heading, loop):
                 bias_phases=2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS)
 
 
-def run_bias_points(corner, folder, heading, loop, voltages):
-    spice.run(bias_point_deck(corner, heading, loop, voltages), folder, "bias_points")
+def run_bias_points(folder, heading, loop, voltages):
+    spice.run(bias_point_deck(heading, loop, voltages), folder, "bias_points")
     white, flicker_p, flicker_n = [], [], []
     for index in range(len(voltages)):
         # Tank nodes are held through 1 ohm: differential noise current is half the differential voltage
@@ -575,8 +575,8 @@ def current_noise(folder, name):
     return data[:, 0], (data[:, 1] * SENSE) ** 2
 
 
-def run_sampler(corner, folder, heading, loop):
-    spice.run(sampler_deck(corner, heading, loop), folder, "sampler")
+def run_sampler(folder, heading, loop):
+    spice.run(sampler_deck(heading, loop), folder, "sampler")
     return current_noise(folder, "sampler")
 
 
@@ -587,14 +587,14 @@ def run_pump(corner, folder, heading, loop):
     return off, on
 
 
-def run_reference(corner, folder, heading):
+def run_reference(folder, heading):
     """Jitter of one reference edge (s rms): noise at the first stage's output over the slope there.
 
     The first inverter sits at its switching point in the operating point. Its output noise, integrated over
     the whole band, is divided by its small-signal gain at the reference frequency times the slope of the
     smallest crystal sine, which is the slope that its output would have if it stayed linear.
     """
-    spice.run(reference_deck(corner, heading), folder, "ref_buffer")
+    spice.run(reference_deck(heading), folder, "ref_buffer")
     data = spectrum(folder, "ref_buffer", columns=3)
     f, output, referred = data[:, 0], data[:, 1], data[:, 2]
     if np.any(referred <= 0):
@@ -605,8 +605,8 @@ def run_reference(corner, folder, heading):
     return total / (gain * slope), gain
 
 
-def run_bias(corner, folder, heading):
-    log = spice.run(bias_deck(corner, heading), folder, "bias")
+def run_bias(folder, heading):
+    log = spice.run(bias_deck(heading), folder, "bias")
     current = abs(spice.figures(log, ["bias_current_a"])["bias_current_a"])
     if current < 0.2 * IBIAS:
         raise NoiseError(f"the bias block gives the sampler {current * 1e6:.2f} uA, so it has not started")
@@ -635,22 +635,22 @@ def budget(corner, folder, header, netlist, loop):
     paths = transfers(f, loop)
 
     # Oscillator, free running
-    oscillator = run_isf(corner, folder, heading, loop)
-    white, flicker_p, flicker_n = run_bias_points(corner, folder, heading, loop, oscillator["voltages"])
+    oscillator = run_isf(folder, heading, loop)
+    white, flicker_p, flicker_n = run_bias_points(folder, heading, loop, oscillator["voltages"])
     isf = fourier_value(oscillator["isf"], oscillator["bias_phases"])
     free = oscillator_psd(f, oscillator["f_free"], isf, white, flicker_p, flicker_n)
     # Same tank at the output frequency: phase noise scales with the square of the carrier
     free *= (f_out / oscillator["f_free"]) ** 2
 
     # Reference side
-    edge_jitter, reference_gain = run_reference(corner, folder, heading)
+    edge_jitter, reference_gain = run_reference(folder, heading)
     crystal = 2 * 10 ** (crystal_ssb(f) / 10)
     ref_buffer = np.full_like(f, (2 * math.pi * design.F_REF) ** 2 * 2 * edge_jitter ** 2 * period)
 
     # Currents into vctrl
     held = loop["amplitude"] * loop["iso_gain"] * loop["held_ratio"]
     sampled = 2 * BOLTZMANN * kelvin / loop["hold_c"] / held ** 2
-    sampler_f, sampler_psd = run_sampler(corner, folder, heading, loop)
+    sampler_f, sampler_psd = run_sampler(folder, heading, loop)
     sampler = gated(resampled(sampler_f, sampler_psd, f), loop["duty"]) + loop["k_ss"] ** 2 * 2 * sampled * period
     (off_f, off_psd), (on_f, on_psd) = run_pump(corner, folder, heading, loop)
     if loop["mode"] == "locked":
@@ -659,7 +659,7 @@ def budget(corner, folder, header, netlist, loop):
         pump = gated(resampled(on_f, on_psd, f), loop["pump_pulse"] / period)
     if loop["mode"] == "pfd":
         sampler = np.zeros_like(f)
-    bias_f, bias_psd, bias_current = run_bias(corner, folder, heading)
+    bias_f, bias_psd, bias_current = run_bias(folder, heading)
     lock_current = loop["sampler_charge"] / (loop["duty"] * period)
     bias = gated(resampled(bias_f, bias_psd, f) * (lock_current / bias_current) ** 2, loop["duty"])
     if loop["mode"] == "pfd":

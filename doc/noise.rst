@@ -72,7 +72,8 @@ lists the runs.
      - rms noise over the linear slope (gain times the slope of the 0.4 V peak crystal sine) gives the
        jitter of one edge, sampled once a reference period
    * - bias
-     - .noise of the sampler's bias current into a held node
+     - .noise of the sampler's bias current into a held node (the oscillator's tail is biased inside the
+       vco, so its bias noise is part of the oscillator's noise currents)
      - relative noise of that current times the sampler's lock-point current (0.9 fC a cycle over the
        gm_en window), gated by D
    * - crystal
