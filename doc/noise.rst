@@ -222,6 +222,8 @@ temperature. The figures above were run as ``python3 -m dentil.noise --corner CO
 with the osc bench's header, which also sets the resistor and capacitor corners. ``--netlist`` and
 ``--loop`` name the other inputs. $SIGNOFF_HEADER and $SIGNOFF_NETLIST are used when set.
 The loop file is JSON with the keys k_ss, kvco, r, c1, c2, icp, n, mode, f_osc and amplitude, and a
-missing key or a value that is not a positive number stops the run. The budget writes
+missing key or a value that is not a positive number stops the run. The optional keys duty, iso_gain,
+held_ratio, hold_c, sampler_charge, pump_pulse, band and vctrl replace the values of sections 2 and 3,
+so that the oscillator can be run at its lock point. The budget writes
 ``phase_noise_CORNER.csv`` (L(f) by source, total and free-running oscillator) into its run folder and
 prints every figure as ``name = number``. ``scripts/plots.py --only noise`` draws the plot from the CSV.
