@@ -88,8 +88,9 @@ lists the runs.
 
 The oscillator deck holds the vco with its coil and only what loads the tank: the isolation buffer into
 two 50 fF hold capacitors, the output buffer into its 100 ohm and 200 fF load, the prescaler's input as
-20 fF a side and 30 fF a side of top-level wire. The prescaler itself is left out because with it the
-deck costs about 0.6 s of CPU per ns. The band is 3, amplitude code 8 and vctrl 0.9 V.
+20 fF a side and 30 fF a side of top-level wire. The prescaler's transistors are left out to keep the
+run short, since the deck without them already costs about 0.7 s of CPU per simulated ns at 2 ps steps.
+The band is 3, amplitude code 8 and vctrl 0.9 V.
 
 The impulse sensitivity function (ISF) comes from one transient with 2 ps steps. After 20 ns of
 start-up, 24 differential kicks of 50 fC (about 2.5% of the tank charge) are placed 5 ns apart at seeded
