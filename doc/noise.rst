@@ -105,7 +105,7 @@ loss appears as its parallel equivalent. The single-ended flicker noise is read 
 level at 1 GHz with the coil's series resistance opened, because at low frequency the coil shorts the
 tank. The free-running phase PSD is
 
-  S(f) = [ mean(h^2 S_w) + (mean(h/2 sqrt(S_p)))^2 + (mean(h/2 sqrt(S_n)))^2 (10 kHz / f) ] / (2 pi f)^2
+  S(f) = [ mean(h^2 S_w) + ( mean(h/2 sqrt(S_p))^2 + mean(h/2 sqrt(S_n))^2 ) (10 kHz / f) ] / (2 pi f)^2
 
 with h the ISF in rad/C at each bias point, S_w the differential white noise and S_p, S_n the flicker
 noise into each side. Each mean is the DC term of an effective ISF (the ISF times the noise modulation),
