@@ -461,9 +461,9 @@ simulations at tt unless the note says otherwise.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
 
 3. Logic
-=
+========
 
-4.1 Top output bits wrong in d_cosim
+3.1 Top output bits wrong in d_cosim
 ------------------------------------
 
 :Symptom: The logic built by vlnggen read 0xA1 at register address 0 in an ngspice deck, against 0x02
@@ -474,7 +474,7 @@ simulations at tt unless the note says otherwise.
       vlnggen at it through .spiceinit. The bit map is unchanged.
 :Run: model/logic_cosim_check.sp in ngspice 45 with the d_cosim build, before and after the fix.
 
-4.2 Trim codes clip at tt
+3.2 Trim codes clip at tt
 -------------------------
 
 :Symptom: The trim table wants Gm = 2.49 uA/V for a lock at tap 3 (0.81 V) of band 3 at tt, below the
@@ -487,7 +487,7 @@ simulations at tt unless the note says otherwise.
       Icp ranges of the circuits must be re-centred with a code to spare at each end.
 :Run: trim table from the osc bench (tt, signoff sim), the sampler bench figures of the README and the
       charge_pump bench (tt, signoff sim).
-=======
+
 4. Noise budget
 ===============
 
