@@ -25,6 +25,7 @@ TAPS          = 8              # vcal ladder, also the lock-voltage index
 SPAN_MIN      = 16
 SPAN_MAX      = 79             # 64 spans, 40 to 206 MHz/V mean slope
 CODES         = 32
+THRESHOLD_SCALE = 256         # tap thresholds in 1/256 of the span
 
 # ----------------------------------------------------------------------------
 # Loop gain
@@ -56,9 +57,9 @@ def count_target(ratio, window_exp=TABLE_EXP):
 def span_and_index(count_low, count_high, ratio, window_exp=TABLE_EXP):
     """(span at the 512-cycle window, lock-voltage index 0 to 7) from the counts at 0.3 V and 1.5 V.
 
-    The index rounds 7 (target - count_low) / span to the nearest ladder tap, as the logic's divider
-    does. A pair of counts that does not bracket the target raises ValueError, where the logic steps
-    one band or raises range_err.
+    The index counts the tap boundaries whose share of the span, on the measured tuning curve, lies at
+    or below (target - count_low) / span, as the logic does with TAP_THRESHOLDS. A pair of counts that
+    does not bracket the target raises ValueError, where the logic steps one band or raises range_err.
     """
     if window_exp not in (8, 9, 10):
         raise ValueError(f"Kvco window 2^{window_exp} is not 256, 512 or 1024 cycles")
@@ -66,7 +67,10 @@ def span_and_index(count_low, count_high, ratio, window_exp=TABLE_EXP):
     if not (count_high > count_low and count_low <= target <= count_high):
         raise ValueError(f"counts {count_low} and {count_high} do not bracket {target}")
     span = count_high - count_low
-    index = min(TAPS - 1, (14 * (target - count_low) + span) // (2 * span))
+    share = THRESHOLD_SCALE * (target - count_low)
+    index = 0
+    while index < TAPS - 1 and share >= TAP_THRESHOLDS[index] * span:
+        index += 1
     if window_exp == 8:
         span <<= 1
     elif window_exp == 10:
@@ -111,6 +115,13 @@ def _tuning(volts):
     raise ValueError(f"{volts} V is outside the tuning points")
 
 
+def tap_threshold(index):
+    """Share of the span, in 1/256, at the boundary between tap index and tap index + 1."""
+    boundary = tap_voltage(index) + (V_HIGH - V_LOW) / (TAPS - 1) / 2
+    share = (_tuning(boundary) - _tuning(V_LOW)) / (_tuning(V_HIGH) - _tuning(V_LOW))
+    return round(THRESHOLD_SCALE * share)
+
+
 def shape_factor(index):
     """Slope over the tap's bin of the measured tuning curve, over the mean slope from 0.3 to 1.5 V.
 
@@ -138,6 +149,10 @@ def _nearest_code(curve, wanted):
     low_edge = logs[0] - (logs[1] - logs[0]) / 2
     high_edge = logs[-1] + (logs[-1] - logs[-2]) / 2
     return code, not low_edge <= target <= high_edge
+
+
+# Tap boundaries as shares of the span, on the measured curve rather than a straight line
+TAP_THRESHOLDS = tuple(tap_threshold(index) for index in range(TAPS - 1))
 
 
 # ----------------------------------------------------------------------------

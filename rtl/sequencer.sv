@@ -161,8 +161,9 @@ module sequencer (
   logic [14:0] gain_numerator;
   logic [11:0] gain_factor;
   logic [11:0] scale_operand;
-  logic [16:0] index_numerator;
-  logic [16:0] index_threshold;
+  logic [19:0] index_numerator;
+  logic [19:0] index_threshold;
+  logic [7:0]  tap_edge;
   logic [23:0] scaled;
 
   assign ratio_p      = 4'(ratio_active - 5'd16);
@@ -185,6 +186,14 @@ module sequencer (
     else
       span_index = 6'(span_normal - 12'd16);
   end
+
+  // Upper edge of the present tap, scaled by the span
+  tap_thresholds u_tap_thresholds (
+    .tap       (lock_index),
+    .threshold (tap_edge)
+  );
+
+  assign index_threshold = 20'(tap_edge) * 20'(span);
 
   // Retry gain scale (f_new / f_old)^3, taken as 1 + 3 (f_new - f_old) / f_old
   assign gain_numerator  = 15'd3 * 15'(new_mid_count) - 15'd2 * 15'(mid_count);
@@ -250,7 +259,6 @@ module sequencer (
       new_mid_count      <= '0;
       new_span           <= '0;
       index_numerator    <= '0;
-      index_threshold    <= '0;
       span               <= '0;
       lock_index         <= TAP_MID;
       count_start        <= 1'b0;
@@ -502,20 +510,18 @@ module sequencer (
           // ------------------------------------------------------------------
           // Lock voltage, trims and preset
           // ------------------------------------------------------------------
-          // Lock index rounds 7 (target - count_low) / span to the nearest tap, one threshold a cycle
+          // Lock index steps past each tap edge of the measured tuning curve, one edge a cycle
           SEQ_INDEX: begin
             phase           <= PHASE_TRIM;
-            index_numerator <= 17'd14 * 17'(target_kvco - count_low) + 17'(span);
-            index_threshold <= 17'(span) << 1;
+            index_numerator <= 20'(target_kvco - count_low) << 8;
             lock_index      <= 3'd0;
             state           <= SEQ_INDEX_STEP;
           end
 
           SEQ_INDEX_STEP: begin
-            if (index_numerator >= index_threshold && lock_index != 3'd7) begin
-              lock_index      <= lock_index + 1'b1;
-              index_threshold <= index_threshold + (17'(span) << 1);
-            end else
+            if (index_numerator >= index_threshold && lock_index != 3'd7)
+              lock_index <= lock_index + 1'b1;
+            else
               state <= SEQ_TRIM;
           end
 

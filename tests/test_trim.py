@@ -13,6 +13,7 @@ from scripts import trim_table
 
 HERE = Path(__file__).parent
 ENTRY = re.compile(r"^entry (\d+) (\d+) (\d+) (\d+) (\d+) ([01]) ([01])$", re.M)
+EDGE = re.compile(r"^edge (\d+) (\d+)$", re.M)
 
 
 def test_every_entry_matches_icarus(tmp_path):
@@ -23,10 +24,13 @@ def test_every_entry_matches_icarus(tmp_path):
         expected = trim.trim_entry(int(span_index) + trim.SPAN_MIN, int(index), int(p) + 16)
         found = (int(gm), int(cp), gm_clipped == "1", cp_clipped == "1")
         assert found == expected, f"span index {span_index}, lock index {index}, p {p}"
+    edges = [int(value) for _, value in EDGE.findall(text)]
+    assert edges == list(trim.TAP_THRESHOLDS) + [255]
 
 
 def test_committed_table_is_generated():
     assert (icarus.RTL / "trim_table.sv").read_text() == trim_table.text()
+    assert (icarus.RTL / "tap_thresholds.sv").read_text() == trim_table.thresholds_text()
 
 
 def test_nominal_gain_gives_nominal_codes():
@@ -67,12 +71,21 @@ def test_shape_factor_from_the_bench_points():
 
 
 def test_span_and_index_known_counts():
-    # N = 25 targets 800 at 512 cycles, and 780 to 814 puts it 20/34 of the way, 4.1 taps
-    assert trim.span_and_index(780, 814, 25) == (34, 4)
+    # N = 25 targets 800 at 512 cycles; 780 to 814 puts it 20/34 of the way, below the 0.9 V edge
+    # (169/256 of the span on the tuning curve), so tap 3, where a straight line would give tap 4
+    assert trim.span_and_index(780, 814, 25) == (34, 3)
     assert trim.span_and_index(800, 840, 25) == (40, 0)
     assert trim.span_and_index(760, 800, 25) == (40, 7)
+    assert trim.span_and_index(700, 956, 25) == (256, 2)
     # 256-cycle counts give half the span and half the target
-    assert trim.span_and_index(390, 407, 25, window_exp=8) == (34, 4)
+    assert trim.span_and_index(390, 407, 25, window_exp=8) == (34, 3)
+
+
+def test_tap_thresholds_rise_and_follow_the_curve():
+    edges = trim.TAP_THRESHOLDS
+    assert list(edges) == sorted(edges) and len(edges) == trim.TAPS - 1
+    # the 0.9 V edge sits at 0.66 of the span on the measured curve, not at the 0.5 of a straight line
+    assert edges[3] == 169
 
 
 def test_span_and_index_rejects_a_miss():

@@ -14,7 +14,11 @@ module trim_tb;
   logic       gm_clipped;
   logic       cp_clipped;
 
+  logic [2:0] tap;
+  logic [7:0] threshold;
+
   trim_table dut (.*);
+  tap_thresholds edges (.*);
 
   initial begin
     for (int span = 0; span < 64; span++)
@@ -26,6 +30,10 @@ module trim_tb;
           #1 $display("entry %0d %0d %0d %0d %0d %0d %0d", span, index, ratio, gm_code, cp_code, gm_clipped,
                       cp_clipped);
         end
+    for (int index = 0; index < 8; index++) begin
+      tap = 3'(index);
+      #1 $display("edge %0d %0d", index, threshold);
+    end
     $finish;
   end
 
