@@ -302,11 +302,11 @@ def register_sources(run):
             levels[name].append(values[name])
     for name in names:
         # Levels change half a period after a rising edge, so the logic samples steady values.
-        points, last = ["0 0"], 0
+        points, last = [f"0 {levels[name][0]}"], levels[name][0]
         for cycle, value in enumerate(levels[name]):
             if value != last:
-                start = (cycle - 0.5) * T_REF if cycle else 0.0
-                points += [f"{max(start, 0):.6e} {last}", f"{max(start, 0) + 10e-12:.6e} {value}"]
+                start = (cycle - 0.5) * T_REF
+                points += [f"{start:.6e} {last}", f"{start + 10e-12:.6e} {value}"]
                 last = value
         lines.append(f"V{name.upper():<9} l_{name} 0 PWL({' '.join(points)})")
     names = ["rst_n"] + names
@@ -377,9 +377,10 @@ def compile_cosim(cache, sources, wrapper):
     # vlnggen names its library after a source ending in .v, so the wrapper is copied under that name.
     shutil.copy(wrapper, folder / f"{top}.v")
     shim_sources(folder)
-    command = ["ngspice", "-b", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal"]
+    command = ["ngspice", "-b", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal", "--build-jobs", "1"]
+    environment = spice.environment(folder) | {"MAKEFLAGS": "-j1"}
     done = subprocess.run(command + [path.name for path in sources] + [f"{top}.v"], cwd=folder,
-                          capture_output=True, text=True, env=spice.environment(folder))
+                          capture_output=True, text=True, env=environment)
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
     if not library.is_file():
         raise spice.SimulationError(f"vlnggen built no library; see {folder / 'vlnggen.log'}")
@@ -400,8 +401,11 @@ def simulate(fit, run, folder, logic_library=None):
     folder = Path(folder)
     started = cpu()
     build_oscillator(folder)
-    text, names = deck(fit, run, logic_library)
-    spice.run(text, folder, "model")
+    text, names = deck(fit, run, None if logic_library is None else Path(logic_library).resolve())
+    log = spice.run(text, folder, "model")
+    for message in ("failed to load simulation binary", "Cannot open shared library", "non-increasing PWL"):
+        if message in log:
+            raise spice.SimulationError(f"{folder / 'model.log'}: {message}")
     columns = spice.columns(folder / "waves.txt", len(names))
     waves = {name.split(".")[-1]: values for name, values in zip(names, columns)}
     return waves, cpu() - started
@@ -629,10 +633,14 @@ def main(argv=None):
     parser.add_argument("--offset-hz", type=float, default=0.0)
     parser.add_argument("--cycles", type=int, default=60)
     arguments = parser.parse_args(argv)
-    fit = load_fit(arguments.fit)
-    if arguments.run == "all":
-        all_runs(fit, arguments.folder)
-        return 0
+    try:
+        fit = load_fit(arguments.fit)
+        if arguments.run == "all":
+            all_runs(fit, arguments.folder)
+            return 0
+    except (FitError, spice.SimulationError) as error:
+        print(f"model run failed: {error}")
+        return 1
     codes = {"band": arguments.band, "amp": arguments.amp, "gm_trim": arguments.gm_trim,
              "cp_trim": arguments.cp_trim}
     vctrl = arguments.vctrl if arguments.vctrl is not None else lock_voltage(fit, arguments.band, 25 * F_REF)

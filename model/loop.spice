@@ -2,10 +2,6 @@
 * loop.spice   Behavioural Dentil loop around the fitted oscillator
 * ----------------------------------------------------------------------------
 
-* The fit's figures arrive as global parameters written by dentil/model.py.
-* The digital ports face the logic: codes in, ref_ck, div_c, amp_hi, pump_act
-* and near out.
-
 .subckt dentil_model en band0 band1 band2 amp0 amp1 amp2 amp3
 + gt0 gt1 gt2 gt3 gt4 ct0 ct1 ct2 ct3 ct4 vc0 vc1 vc2 cal_en dz_en p0 p1 p2 p3 samp_en pump_en
 + ref_ck div_c amp_hi pump_act near
@@ -28,8 +24,7 @@ BHOLD  hold     0  V = max(v(a_cal), 1 - v(a_en))
 * ----------------------------------------------------------------------------
 * Reference timing
 * ----------------------------------------------------------------------------
-* ref_ck rises at multiples of tref and falls at tref/2, where trk holds. The
-* ramp counts nanoseconds from each falling edge and times the pump pulses.
+* The ramp counts nanoseconds from each falling edge of ref_ck, where trk holds.
 VREF   ref      0  PULSE(0 1 0 10p 10p {tref/2 - 10p} {tref})
 VRAMP  ramp_raw 0  PULSE(0 {tref*1e9} {tref/2 + 5p} {tref - 2p} 2p 0 {tref})
 BRAMP  ramp     0  V = time < tref/2 ? 1e3 : v(ramp_raw)

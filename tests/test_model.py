@@ -172,3 +172,9 @@ def test_cosim_ports_above_bit_31(tmp_path):
     values = np.loadtxt(tmp_path / "out.txt")[-1][1:]
     expected = (pattern & 0xF) << 38 | ((pattern >> 11) & 0xFF) << 24 | pattern
     assert [int(value > 0.5) for value in values] == [(expected >> bit) & 1 for bit in range(42)]
+
+
+def test_run_with_a_missing_logic_library_fails(fit, tmp_path):
+    run = model.Run(stop=0.1e-6, writes=model.start_writes(25))
+    with pytest.raises(spice.SimulationError, match="shared library|simulation binary"):
+        model.simulate(fit, run, tmp_path, tmp_path / "none" / "logic_cosim.so")
