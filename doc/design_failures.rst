@@ -492,3 +492,17 @@ simulations at tt unless the note says otherwise.
 :Fix: A pulse shorter than 1 ns is delivered as a 1 ns window of the same charge, whose edges are
       breakpoints of a pulse source. The sampled phase then settles smoothly to 12.8 ps.
 :Run: model, fixed codes in combined mode, vctrl 0.1 V below lock (tt fit record).
+
+3.4 Trims at code 31 after calibration
+--------------------------------------
+
+:Symptom: Both cold starts of the model end calibration with gm_trim and cp_trim at 31, the top of the
+          table, at N = 25 (band 4, lock at 0.991 V) and at N = 24 (band 2, lock at 0.907 V).
+:Cause: The logic interpolates the lock-voltage index linearly between the counts at 0.3 and 1.5 V. At
+        N = 25 the target lies at 0.75 of the span, which rounds to tap 5 (1.16 V). The tuning curve
+        is bent, so the loop locks near 0.99 V. The table takes the shape factor of tap 5 (0.56), reads
+        a slope of 52 MHz/V where the fitted curve has about 120 MHz/V, and asks for more Gm and Icp
+        than the trims hold.
+:Fix: Not done. The index should come from the counts through the fixed curve shape that the table
+      already uses, so that it names the tap nearest the real lock voltage.
+:Run: model cold starts at N = 25 and N = 24 (loop model, tt fit record).

@@ -175,6 +175,29 @@ multiple of 2 pi as its lock point, and every change of that lock point counts o
 fails unless lol is asserted, lock drops and returns, and the final sampled phase sits at the lock point
 that it had before the kick. model_cpu_s is the CPU time of all runs of one corner together.
 
+The figures below were printed by one run of all cases at tt on the hand-written fit record of that
+corner, which takes band 3's tuning curve from the osc bench and the other figures from the block
+benches (loop model, tt, fit of schematic benches). The table gives them.
+
+=================================================  =====================================
+Figure                                             Value
+=================================================  =====================================
+lock_time_us, N = 25 / N = 24                      17.34 / 17.44 us
+band, amp, gm_trim, cp_trim at N = 25              4, 7, 31, 31
+Kvco span, lock voltage at N = 25                  36 counts, 0.991 V
+band, amp, gm_trim, cp_trim at N = 24              2, 8, 31, 31
+Kvco span, lock voltage at N = 24                  33 counts, 0.907 V
+ripple_slips / ripple_lol_flags                    0 / 0
+sampled phase under ripple, peak to peak           14.4 ps
+slip_case_failures (forward and backward kicks)    0
+range_error_flag (N = 20 and N = 30)               1
+model_cpu_s, all runs of the corner                229.5 s
+=================================================  =====================================
+
+Both trims sit at code 31. The logic rounds the lock-voltage index from the counts as if the tuning
+curve were straight, so it picks tap 5 (1.16 V), where the curve's shape factor is 0.56, while the loop
+locks near 0.99 V, where the factor is 1.0. The loop gain is then about twice its design value.
+
 8. Limits of the model
 ======================
 
