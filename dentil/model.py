@@ -185,7 +185,7 @@ def model_text(fit):
     text = (MODEL / "loop.spice").read_text()
     text = text.replace("gm_table", _table(fit["gm_a_per_v"])).replace("icp_table", _table(fit["icp_a"]))
     text = text.replace("vcal_table", _table(fit["vcal_v"]))
-    parameters = {"tref": T_REF, "fref": F_REF, "duty": fit["duty"], "iso_gain": fit["iso_gain"],
+    parameters = {"tref": T_REF, "fref": F_REF, "supply": fit["vdd"], "duty": fit["duty"], "iso_gain": fit["iso_gain"],
                   "held_ratio": fit["held_ratio"], "smp_offset": fit["sampler_offset_s"],
                   "dz_offset": fit["dz_offset_s"], "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
                   "dead_zone_early": fit["dead_zone_s"]["early"], "dead_zone_late": fit["dead_zone_s"]["late"],
@@ -494,7 +494,8 @@ def calibration(waves, run, time):
 
 def cold_start(fit, ratio, folder, library, extra=None, ripple=None, stop=COLD_STOP):
     """Reset, start at N = ratio and run to stop. Returns the waveforms, the run and the CPU seconds."""
-    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), ripple=ripple)
+    # The divider's phase at release is arbitrary. The runs start it half a reference period away.
+    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), ripple=ripple, theta=math.pi * ratio)
     return (*simulate(fit, run, folder, library), run)
 
 
@@ -533,7 +534,8 @@ def slip_figures(fit, folder, library, lock_time):
              (first + KICK + 20e-12, 0.0), (second, 0.0), (second + 10e-12, -1e9),
              (second + KICK + 10e-12, -1e9), (second + KICK + 20e-12, 0.0)]
     clear = int((second - 0.3e-6) / T_REF)
-    run = Run(stop=stop, writes=start_writes(25) + [(clear, ADDRESS_FLAGS, CLEAR_LOL)], extra=extra)
+    run = Run(stop=stop, writes=start_writes(25) + [(clear, ADDRESS_FLAGS, CLEAR_LOL)], extra=extra,
+              theta=math.pi * 25)
     waves, seconds = simulate(fit, run, folder, library)
     failures, cases = 0, {}
     for name, kick, end in (("forward", first, second - 0.3e-6), ("backward", second, stop)):

@@ -497,7 +497,7 @@ simulations at tt unless the note says otherwise.
 --------------------------------------
 
 :Symptom: Both cold starts of the model end calibration with gm_trim and cp_trim at 31, the top of the
-          table, at N = 25 (band 4, lock at 0.991 V) and at N = 24 (band 2, lock at 0.907 V).
+          table, at N = 25 (band 4, lock at 0.992 V) and at N = 24 (band 2, lock at 0.907 V).
 :Cause: The logic interpolates the lock-voltage index linearly between the counts at 0.3 and 1.5 V. At
         N = 25 the target lies at 0.75 of the span, which rounds to tap 5 (1.16 V). The tuning curve
         is bent, so the loop locks near 0.99 V. The table takes the shape factor of tap 5 (0.56), reads

@@ -35,8 +35,10 @@ The model integrates only the excess phase over N f_ref, with N = 16 + p from th
 
 The total phase reaches 2 pi x 5e4 rad in 20 us, and at that size the solver's relative tolerance loses
 whole cycles. The excess phase stays within a few radians in lock. It is frozen while cal_en is asserted
-or en is low, so a cold start releases the loop at the phase held from reset. f_extra is a test input
-that adds a frequency offset or a phase kick (1 GHz for 1 ns moves the phase by one period).
+or en is low, so a cold start releases the loop at the phase held from reset. The divider's phase at
+release is arbitrary in silicon, and the runs start it half a reference period from the reference.
+f_extra is a test input that adds a frequency offset or a phase kick (1 GHz for 1 ns moves the phase by
+one period).
 
 The divided clock div_c for the calibration counter comes from an XSPICE d_osc at f / N, which schedules
 its own edges and needs no analog node at 150 MHz. The tank peak is the fit's peak at the amplitude code,
@@ -93,7 +95,8 @@ pump_act is asserted for the cycle when the error lies beyond either edge of the
 dz_en. near is asserted when |x T_ref| is below near_s. Both are taken from the held error, so they are
 steady across the rising edge where the logic samples them. The pump drives Icp(code) for the pulse
 width, starting at the falling edge. A pulse shorter than 1 ns is delivered as a 1 ns window of the same
-charge, because the time step cannot follow a short pulse's end and would quantize its charge.
+charge, because the time step cannot follow a short pulse's end and would quantize its charge. Each side
+of the pump drops out within 0.15 V of its rail.
 pump_en and samp_en gate the pump and the sampler.
 
 5. Filter, calibration and codes
@@ -182,16 +185,16 @@ benches (loop model, tt, fit of schematic benches). The table gives them.
 =================================================  =====================================
 Figure                                             Value
 =================================================  =====================================
-lock_time_us, N = 25 / N = 24                      17.34 / 17.44 us
+lock_time_us, N = 25 / N = 24                      17.00 / 17.10 us
 band, amp, gm_trim, cp_trim at N = 25              4, 7, 31, 31
-Kvco span, lock voltage at N = 25                  36 counts, 0.991 V
+Kvco span, lock voltage at N = 25                  36 counts, 0.992 V
 band, amp, gm_trim, cp_trim at N = 24              2, 8, 31, 31
 Kvco span, lock voltage at N = 24                  33 counts, 0.907 V
 ripple_slips / ripple_lol_flags                    0 / 0
-sampled phase under ripple, peak to peak           14.4 ps
+sampled phase under ripple, peak to peak           13.9 ps
 slip_case_failures (forward and backward kicks)    0
 range_error_flag (N = 20 and N = 30)               1
-model_cpu_s, all runs of the corner                229.5 s
+model_cpu_s, all runs of the corner                267.9 s
 =================================================  =====================================
 
 Both trims sit at code 31. The logic rounds the lock-voltage index from the counts as if the tuning
@@ -202,6 +205,6 @@ locks near 0.99 V, where the factor is 1.0. The loop gain is then about twice it
 ======================
 
 The model has no device noise, so it gives no jitter. The sampler's lock point does not move with vctrl,
-and the pump has no mismatch or leakage. The divided clock that the counter sees and the PFD error are
+and the pump has no mismatch or leakage. Its 0.15 V dropout is assumed, not fitted. The divided clock that the counter sees and the PFD error are
 computed from the same frequency but through separate integrators, which agree to within a count over a
 512-cycle window. The near window is one figure for both sides, where the pfd_dz bench measures two.

@@ -86,7 +86,11 @@ AFLAG  [act_raw near_raw]  [pump_act near]  level_adc
 * and would quantize its charge.
 BUP    up       0  V = v(up_w) < 1 ? v(up_w)/1.01*v(window) : min(max((v(up_w) - v(ramp))/0.002, 0), 1)
 BDN    dn       0  V = v(dn_w) < 1 ? v(dn_w)/1.01*v(window) : min(max((v(dn_w) - v(ramp))/0.002, 0), 1)
-BPUMP  vctrl    0  I = -v(a_pump)*pwl(v(cpcode), icp_table)*(v(up) - v(dn))
+* Each side drops out within 0.15 V of its rail, so long pulses cannot drive
+* vctrl past the supplies.
+BPUMP  vctrl    0  I = -v(a_pump)*pwl(v(cpcode), icp_table)*(
++                      v(up)*0.5*(1 + tanh((supply - v(vctrl) - 0.15)/0.05))
++                    - v(dn)*0.5*(1 + tanh((v(vctrl) - 0.15)/0.05)))
 
 * ----------------------------------------------------------------------------
 * Loop filter and calibration switch
