@@ -228,7 +228,7 @@ def deck(fit, run, logic_library=None):
     if run.codes is None and logic_library is None:
         raise ValueError("a run needs either fixed codes or the compiled logic")
     ratio = 16 + int(run.codes.get("p", 9)) if run.codes else 16 + 9
-    # The phase node holds the excess over N fref; shift it so that theta = 0 is the sampler's lock point.
+    # The phase node holds the excess over N fref. It is shifted so that theta = 0 at the sampler's lock point.
     phase0 = run.theta - math.pi * ratio - 2 * math.pi * ratio * F_REF * fit["sampler_offset_s"]
     previous = run.previous
     if previous is None:
