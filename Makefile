@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc noise benches check test signoff plots crossings swaps logic-lint logic-model \
+.PHONY: deps tables lock lock-long osc noise model benches check test signoff plots crossings swaps logic-lint logic-model \
         trim-table clean
 
 # Python packages the scripts import
@@ -35,6 +35,11 @@ osc: deps
 # Phase noise budget at one corner with the nominal loop, an estimate (about 1.5 CPU minutes)
 noise: deps
 	$(PYTHON) -m dentil.noise --corner $(CORNER) --folder build/noise/$(CORNER)
+
+# Loop model runs on one fit record: cold starts, ripple, slips, range error (about 5 CPU minutes)
+FIT ?= tests/cases/fit_tt.json
+model: deps
+	$(PYTHON) -m dentil.model --fit $(FIT) --folder build/model/$(CORNER)
 
 # Every block bench at one corner, results in build/benches/CORNER.txt
 benches: deps

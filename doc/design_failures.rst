@@ -525,3 +525,50 @@ simulations at tt unless the note says otherwise.
         0.25 V/ns.
 :Fix: Not done. The estimate covers the first stage only and stays well inside the jitter limit.
 :Run: noise budget reference buffer run, tt, ss_hot and ff_cold.
+
+5. Loop model
+=============
+
+5.1 Logic outputs above bit 31 read wrong through d_cosim
+---------------------------------------------------------
+
+:Symptom: With the logic in d_cosim, cal_done read high from reset, range_err rose in a run that
+          locked, and the Kvco span read 57054 from a 12-bit register.
+:Cause: vlnggen's shim tests and sets port bits with ``(1 << i)``, an int. For the 42-bit output vector
+        bit 31 becomes a mask of every bit from 31 up, and bits 32 to 41 alias bits 0 to 9.
+:Fix: The model's build writes a copy of the installed shim with ``(1ULL << i)`` into its own folder,
+      where vlnggen looks first. A pytest drives a 42-bit port with a known pattern.
+:Run: model cold start at N = 25 (loop model, tt fit record), and the port-width test.
+
+5.2 Open-loop phase off by 0.06 rad after 20 us
+-----------------------------------------------
+
+:Symptom: With a 1 MHz offset the excess phase gained 126.913 rad in 20 us against 126.858 rad.
+:Cause: The deck wrote the start vctrl with six digits, which moved the oscillator by about 450 Hz.
+:Fix: Start values are written with twelve digits.
+:Run: the phase test of the model (tt fit record).
+
+5.3 Sampled phase noisy in combined mode
+----------------------------------------
+
+:Symptom: In combined mode the sampled phase wandered by about 3 ps from cycle to cycle at a steady
+          state with pump pulses of about 15 ps.
+:Cause: The time step could not follow the end of a pulse a few picoseconds long, so its charge was
+        quantized by the step.
+:Fix: A pulse shorter than 1 ns is delivered as a 1 ns window of the same charge, whose edges are
+      breakpoints of a pulse source. The sampled phase then settles smoothly to 12.8 ps.
+:Run: model, fixed codes in combined mode, vctrl 0.1 V below lock (tt fit record).
+
+5.4 Trims at code 31 after calibration
+--------------------------------------
+
+:Symptom: Both cold starts of the model end calibration with gm_trim and cp_trim at 31, the top of the
+          table, at N = 25 (band 4, lock at 0.992 V) and at N = 24 (band 2, lock at 0.907 V).
+:Cause: The logic interpolates the lock-voltage index linearly between the counts at 0.3 and 1.5 V. At
+        N = 25 the target lies at 0.75 of the span, which rounds to tap 5 (1.16 V). The tuning curve
+        is bent, so the loop locks near 0.99 V. The table takes the shape factor of tap 5 (0.56), reads
+        a slope of 52 MHz/V where the fitted curve has about 120 MHz/V, and asks for more Gm and Icp
+        than the trims hold.
+:Fix: The lock index counts tap edges placed on the measured tuning curve (logic description, rule
+      2.1), so that it names the tap nearest the real lock voltage.
+:Run: model cold starts at N = 25 and N = 24 (loop model, tt fit record).
