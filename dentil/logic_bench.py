@@ -285,8 +285,9 @@ class Result:
 
 
 def start_run(ratio, stop, writes=(), control=START):
-    run = model.Run(stop=stop, writes=[(8, ADDRESS_RATIO, ratio), (9, ADDRESS_CONTROL, control)] + list(writes))
-    return run
+    """A cold start, released half a reference period off as the model's own cold starts are."""
+    return model.Run(stop=stop, writes=[(8, ADDRESS_RATIO, ratio), (9, ADDRESS_CONTROL, control)] + list(writes),
+                     theta=math.pi * ratio)
 
 
 def cold_start_case(fit, ratio, stop=None):
@@ -462,7 +463,8 @@ def override_case(fit):
     """Band, amplitude and trim overrides written before start reach the outputs, and calibration ends."""
     writes = [(10, ADDRESS_BAND, OVERRIDE | OVERRIDES["band"]), (11, ADDRESS_AMP, OVERRIDE | OVERRIDES["amp"]),
               (12, ADDRESS_GM, OVERRIDE | OVERRIDES["gt"]), (13, ADDRESS_CP, OVERRIDE | OVERRIDES["ct"])]
-    run = model.Run(stop=12.5e-6, writes=[(8, ADDRESS_RATIO, 25)] + writes + [(15, ADDRESS_CONTROL, START)])
+    run = model.Run(stop=12.5e-6, writes=[(8, ADDRESS_RATIO, 25)] + writes + [(15, ADDRESS_CONTROL, START)],
+                    theta=math.pi * 25)
 
     def judge(waves):
         problems = []
@@ -488,7 +490,7 @@ def bad_request_case(fit):
               (15, ADDRESS_FLAGS, CLEAR_REQUEST_ERROR), (16, ADDRESS_CONTROL, START),
               (40, ADDRESS_BAND, OVERRIDE | 2), (44, ADDRESS_GM, OVERRIDE | 5)]
     reads = [(10, ADDRESS_RATIO), (14, ADDRESS_RATIO), (42, ADDRESS_BAND), (46, ADDRESS_GM), (170, ADDRESS_STATE)]
-    run = model.Run(stop=172 * T_REF, writes=writes, reads=reads)
+    run = model.Run(stop=172 * T_REF, writes=writes, reads=reads, theta=math.pi * 25)
 
     def judge(waves):
         expected = [(8.5, 1), (11.5, 0), (12.5, 1), (15.5, 0), (39.5, 0), (40.5, 1), (44.5, 1)]
@@ -523,30 +525,12 @@ def includes():
     return lines
 
 
-def saved_only(text, names):
-    """The deck with its waveform file cut to the vectors that the judges read.
+def simulate(fit, run, folder, library):
+    """One model run with signoff's includes, saving only what the judges read; the waveforms and CPU seconds.
 
     A 20 us run writes about 250,000 time points, so every unused column costs disk and parsing time.
     """
-    kept = [name for name in names[1:] if name in KEPT]
-    lines = text.split("\n")
-    found = [index for index, line in enumerate(lines) if line.startswith("wrdata waves.txt ")]
-    if len(found) != 1:
-        raise CaseError("the model deck has no single wrdata line to cut")
-    lines[found[0]] = "wrdata waves.txt " + " ".join(f"v({name})" for name in kept)
-    return "\n".join(lines), ["time"] + kept
-
-
-def simulate(fit, run, folder, library):
-    """One model run with signoff's includes; the waveforms and the CPU seconds."""
-    folder = Path(folder)
-    started = model.cpu()
-    model.build_oscillator(folder)
-    text, names = saved_only(*model.deck(fit, run, library))
-    title, body = text.split("\n", 1)
-    spice.run("\n".join([title, *includes(), body]), folder, "model")
-    columns = spice.columns(folder / "waves.txt", len(names))
-    return {name.split(".")[-1]: values for name, values in zip(names, columns)}, model.cpu() - started
+    return model.simulate(fit, run, folder, library, includes(), KEPT)
 
 
 def run_case(name, prepared, folder, library):

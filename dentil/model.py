@@ -185,7 +185,7 @@ def model_text(fit):
     text = (MODEL / "loop.spice").read_text()
     text = text.replace("gm_table", _table(fit["gm_a_per_v"])).replace("icp_table", _table(fit["icp_a"]))
     text = text.replace("vcal_table", _table(fit["vcal_v"]))
-    parameters = {"tref": T_REF, "fref": F_REF, "duty": fit["duty"], "iso_gain": fit["iso_gain"],
+    parameters = {"tref": T_REF, "fref": F_REF, "supply": fit["vdd"], "duty": fit["duty"], "iso_gain": fit["iso_gain"],
                   "held_ratio": fit["held_ratio"], "smp_offset": fit["sampler_offset_s"],
                   "dz_offset": fit["dz_offset_s"], "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
                   "dead_zone_early": fit["dead_zone_s"]["early"], "dead_zone_late": fit["dead_zone_s"]["late"],
@@ -226,11 +226,12 @@ def code_levels(codes):
     return levels
 
 
-def deck(fit, run, logic_library=None):
+def deck(fit, run, logic_library=None, includes=(), kept=None):
+    """The deck and its saved vectors. includes go below the title line; kept, when given, limits the saved vectors."""
     if run.codes is None and logic_library is None:
         raise ValueError("a run needs either fixed codes or the compiled logic")
     ratio = 16 + int(run.codes.get("p", 9)) if run.codes else 16 + 9
-    # The phase node holds the excess over N fref; shift it so that theta = 0 is the sampler's lock point.
+    # The phase node holds the excess over N fref. It is shifted so that theta = 0 at the sampler's lock point.
     phase0 = run.theta - math.pi * ratio - 2 * math.pi * ratio * F_REF * fit["sampler_offset_s"]
     previous = run.previous
     if previous is None:
@@ -241,7 +242,7 @@ def deck(fit, run, logic_library=None):
         peak, hz, start = run.ripple
         supply = f"SIN({fit['vdd']} {peak} {hz:g} {start:.6e} 0 0)"
 
-    lines = [f"Dentil loop model, {fit['corner']}", "", model_text(fit), "",
+    lines = [f"Dentil loop model, {fit['corner']}", *includes, "", model_text(fit), "",
              "* Supplies and stimulus",
              f"VDDOSC  vdd_osc 0  {supply}",
              f"VEXTRA  fextra  0  PWL({extra})", ""]
@@ -280,6 +281,8 @@ def deck(fit, run, logic_library=None):
               f".ic v(xm.phase)={phase0:.12g} v(vctrl)={run.vctrl:.12g} v(xm.vz)={run.vctrl:.12g} "
               f"v(xm.previous)={previous:.9g} v(xm.now)={previous:.9g}"]
     saved = SAVED + [f"f_{name}" for name in OBSERVED]
+    if kept is not None:
+        saved = [name for name in saved if name in kept]
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [".control", "set num_threads=1", "pre_osdi osc.osdi", "set wr_singlescale", "set wr_vecnames",
               "option method=trap", f"tran 1n {run.stop:.6e} 0 {run.max_step:.6e} uic",
@@ -312,11 +315,11 @@ def register_sources(run):
             levels[name].append(values[name])
     for name in names:
         # Levels change half a period after a rising edge, so the logic samples steady values.
-        points, last = ["0 0"], 0
+        points, last = [f"0 {levels[name][0]}"], levels[name][0]
         for cycle, value in enumerate(levels[name]):
             if value != last:
-                start = (cycle - 0.5) * T_REF if cycle else 0.0
-                points += [f"{max(start, 0):.6e} {last}", f"{max(start, 0) + 10e-12:.6e} {value}"]
+                start = (cycle - 0.5) * T_REF
+                points += [f"{start:.6e} {last}", f"{start + 10e-12:.6e} {value}"]
                 last = value
         lines.append(f"V{name.upper():<9} l_{name} 0 PWL({' '.join(points)})")
     names = ["rst_n"] + names
@@ -387,9 +390,10 @@ def compile_cosim(cache, sources, wrapper):
     # vlnggen names its library after a source ending in .v, so the wrapper is copied under that name.
     shutil.copy(wrapper, folder / f"{top}.v")
     shim_sources(folder)
-    command = ["ngspice", "-b", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal"]
+    command = ["ngspice", "-b", "vlnggen", "--", "-sv", "--top-module", top, "-Wno-fatal", "--build-jobs", "1"]
+    environment = spice.environment(folder) | {"MAKEFLAGS": "-j1"}
     done = subprocess.run(command + [path.name for path in sources] + [f"{top}.v"], cwd=folder,
-                          capture_output=True, text=True, env=spice.environment(folder))
+                          capture_output=True, text=True, env=environment)
     (folder / "vlnggen.log").write_text(done.stdout + done.stderr)
     if not library.is_file():
         raise spice.SimulationError(f"vlnggen built no library; see {folder / 'vlnggen.log'}")
@@ -405,13 +409,16 @@ def cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(fit, run, folder, logic_library=None):
+def simulate(fit, run, folder, logic_library=None, includes=(), kept=None):
     """Run one deck in its own folder; returns the waveforms and the CPU seconds it took."""
     folder = Path(folder)
     started = cpu()
     build_oscillator(folder)
-    text, names = deck(fit, run, logic_library)
-    spice.run(text, folder, "model")
+    text, names = deck(fit, run, None if logic_library is None else Path(logic_library).resolve(), includes, kept)
+    log = spice.run(text, folder, "model")
+    for message in ("failed to load simulation binary", "Cannot open shared library", "non-increasing PWL"):
+        if message in log:
+            raise spice.SimulationError(f"{folder / 'model.log'}: {message}")
     columns = spice.columns(folder / "waves.txt", len(names))
     waves = {name.split(".")[-1]: values for name, values in zip(names, columns)}
     return waves, cpu() - started
@@ -500,7 +507,8 @@ def calibration(waves, run, time):
 
 def cold_start(fit, ratio, folder, library, extra=None, ripple=None, stop=COLD_STOP):
     """Reset, start at N = ratio and run to stop. Returns the waveforms, the run and the CPU seconds."""
-    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), ripple=ripple)
+    # The divider's phase at release is arbitrary. The runs start it half a reference period away.
+    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), ripple=ripple, theta=math.pi * ratio)
     return (*simulate(fit, run, folder, library), run)
 
 
@@ -539,7 +547,8 @@ def slip_figures(fit, folder, library, lock_time):
              (first + KICK + 20e-12, 0.0), (second, 0.0), (second + 10e-12, -1e9),
              (second + KICK + 10e-12, -1e9), (second + KICK + 20e-12, 0.0)]
     clear = int((second - 0.3e-6) / T_REF)
-    run = Run(stop=stop, writes=start_writes(25) + [(clear, ADDRESS_FLAGS, CLEAR_LOL)], extra=extra)
+    run = Run(stop=stop, writes=start_writes(25) + [(clear, ADDRESS_FLAGS, CLEAR_LOL)], extra=extra,
+              theta=math.pi * 25)
     waves, seconds = simulate(fit, run, folder, library)
     failures, cases = 0, {}
     for name, kick, end in (("forward", first, second - 0.3e-6), ("backward", second, stop)):
@@ -639,10 +648,14 @@ def main(argv=None):
     parser.add_argument("--offset-hz", type=float, default=0.0)
     parser.add_argument("--cycles", type=int, default=60)
     arguments = parser.parse_args(argv)
-    fit = load_fit(arguments.fit)
-    if arguments.run == "all":
-        all_runs(fit, arguments.folder)
-        return 0
+    try:
+        fit = load_fit(arguments.fit)
+        if arguments.run == "all":
+            all_runs(fit, arguments.folder)
+            return 0
+    except (FitError, spice.SimulationError) as error:
+        print(f"model run failed: {error}")
+        return 1
     codes = {"band": arguments.band, "amp": arguments.amp, "gm_trim": arguments.gm_trim,
              "cp_trim": arguments.cp_trim}
     vctrl = arguments.vctrl if arguments.vctrl is not None else lock_voltage(fit, arguments.band, 25 * F_REF)

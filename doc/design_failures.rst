@@ -488,10 +488,48 @@ simulations at tt unless the note says otherwise.
 :Run: trim table from the osc bench (tt, signoff sim), the sampler bench figures of the README and the
       charge_pump bench (tt, signoff sim).
 
-4. Loop model
+4. Noise budget
+===============
+
+4.1 Kick times rounded onto each other
+--------------------------------------
+
+:Symptom: ngspice warned that the kick source had non-increasing PWL time points, and the kick phases
+          bunched in two groups.
+:Cause: The PWL times were printed with four significant digits, 10 ps at 14 ns, which is coarser than
+        the 5 ps ramps of a kick.
+:Fix: The times are printed with seven digits.
+:Run: noise budget oscillator deck, tt.
+
+4.2 ISF read during the amplitude recovery
+------------------------------------------
+
+:Symptom: With kicks 5 ns apart the ISF's DC term rose from 0.004 to 0.55 rad/pC as the crossings left out
+          after each kick went from 0.1 to 2.2 ns, while its rms held at 3.2 to 3.4 rad/pC. With kicks
+          8 ns apart and one line fitted after 3 ns, the DC term reached 1.05 rad/pC.
+:Cause: After a kick the phase keeps moving while the amplitude recovers (about 1.5 ns), and the varactor
+        gate bias settles in about 11 ns. The period also drifted by 1.1 ps over the first 40 ns, and a
+        single fit of the whole run with an exponential tail at every kick gave steps scattered over ten
+        times their size.
+:Fix: The oscillator starts 20 ns before the first kick, kicks are 5 ns apart, and equal windows on both
+      sides of a kick, without the first 0.5 ns after it, cancel the drift. The slow tails are left out
+      and listed among the limits of the estimate.
+:Run: noise budget oscillator deck, tt, 20 and 50 fC kicks, three spacings.
+
+4.3 Reference buffer jitter above its budget
+--------------------------------------------
+
+:Symptom: The reference buffer gives 651 fs an edge at tt (646 and 680 fs at ss_hot and ff_cold) against
+          100 fs, and 154 fs of the integrated jitter against 40 fs.
+:Cause: The first inverter's noise is referred to the slope of a 0.4 V peak sine at 100 MHz, which is
+        0.25 V/ns.
+:Fix: Not done. The estimate covers the first stage only and stays well inside the jitter limit.
+:Run: noise budget reference buffer run, tt, ss_hot and ff_cold.
+
+5. Loop model
 =============
 
-4.1 Logic outputs above bit 31 read wrong through d_cosim
+5.1 Logic outputs above bit 31 read wrong through d_cosim
 ---------------------------------------------------------
 
 :Symptom: With the logic in d_cosim, cal_done read high from reset, range_err rose in a run that
@@ -502,7 +540,7 @@ simulations at tt unless the note says otherwise.
       where vlnggen looks first. A pytest drives a 42-bit port with a known pattern.
 :Run: model cold start at N = 25 (loop model, tt fit record), and the port-width test.
 
-4.2 Open-loop phase off by 0.06 rad after 20 us
+5.2 Open-loop phase off by 0.06 rad after 20 us
 -----------------------------------------------
 
 :Symptom: With a 1 MHz offset the excess phase gained 126.913 rad in 20 us against 126.858 rad.
@@ -510,7 +548,7 @@ simulations at tt unless the note says otherwise.
 :Fix: Start values are written with twelve digits.
 :Run: the phase test of the model (tt fit record).
 
-4.3 Sampled phase noisy in combined mode
+5.3 Sampled phase noisy in combined mode
 ----------------------------------------
 
 :Symptom: In combined mode the sampled phase wandered by about 3 ps from cycle to cycle at a steady
@@ -520,3 +558,18 @@ simulations at tt unless the note says otherwise.
 :Fix: A pulse shorter than 1 ns is delivered as a 1 ns window of the same charge, whose edges are
       breakpoints of a pulse source. The sampled phase then settles smoothly to 12.8 ps.
 :Run: model, fixed codes in combined mode, vctrl 0.1 V below lock (tt fit record).
+
+5.4 Trims at code 31 after calibration
+--------------------------------------
+
+:Symptom: Both cold starts of the model end calibration with gm_trim and cp_trim at 31, the top of the
+          table, at N = 25 (band 4, lock at 0.992 V) and at N = 24 (band 2, lock at 0.907 V).
+:Cause: The logic interpolates the lock-voltage index linearly between the counts at 0.3 and 1.5 V. At
+        N = 25 the target lies at 0.75 of the span, which rounds to tap 5 (1.16 V). The tuning curve
+        is bent, so the loop locks near 0.99 V. The table takes the shape factor of tap 5 (0.56), reads
+        a slope of 52 MHz/V where the fitted curve has about 120 MHz/V, and asks for more Gm and Icp
+        than the trims hold.
+:Fix: The lock index counts tap edges placed on the measured tuning curve (logic description, rule
+      2.1), so that it names the tap nearest the real lock voltage.
+:Run: model cold starts at N = 25 and N = 24 (loop model, tt fit record). After the fix the same runs
+      end at gm_trim 9 and 13 and cp_trim 10 and 12, with lock voltages of 0.994 and 0.910 V.

@@ -2,10 +2,6 @@
 * loop.spice   Behavioural Dentil loop around the fitted oscillator
 * ----------------------------------------------------------------------------
 
-* The fit's figures arrive as global parameters written by dentil/model.py.
-* The digital ports face the logic: codes in, ref_ck, div_c, amp_hi, pump_act
-* and near out.
-
 .subckt dentil_model en band0 band1 band2 amp0 amp1 amp2 amp3
 + gt0 gt1 gt2 gt3 gt4 ct0 ct1 ct2 ct3 ct4 vc0 vc1 vc2 cal_en dz_en p0 p1 p2 p3 samp_en pump_en
 + ref_ck div_c amp_hi pump_act near
@@ -28,8 +24,7 @@ BHOLD  hold     0  V = max(v(a_cal), 1 - v(a_en))
 * ----------------------------------------------------------------------------
 * Reference timing
 * ----------------------------------------------------------------------------
-* ref_ck rises at multiples of tref and falls at tref/2, where trk holds. The
-* ramp counts nanoseconds from each falling edge and times the pump pulses.
+* The ramp counts nanoseconds from each falling edge of ref_ck, where trk holds.
 VREF   ref      0  PULSE(0 1 0 10p 10p {tref/2 - 10p} {tref})
 VRAMP  ramp_raw 0  PULSE(0 {tref*1e9} {tref/2 + 5p} {tref - 2p} 2p 0 {tref})
 BRAMP  ramp     0  V = time < tref/2 ? 1e3 : v(ramp_raw)
@@ -91,7 +86,11 @@ AFLAG  [act_raw near_raw]  [pump_act near]  level_adc
 * and would quantize its charge.
 BUP    up       0  V = v(up_w) < 1 ? v(up_w)/1.01*v(window) : min(max((v(up_w) - v(ramp))/0.002, 0), 1)
 BDN    dn       0  V = v(dn_w) < 1 ? v(dn_w)/1.01*v(window) : min(max((v(dn_w) - v(ramp))/0.002, 0), 1)
-BPUMP  vctrl    0  I = -v(a_pump)*pwl(v(cpcode), icp_table)*(v(up) - v(dn))
+* Each side drops out within 0.15 V of its rail, so long pulses cannot drive
+* vctrl past the supplies.
+BPUMP  vctrl    0  I = -v(a_pump)*pwl(v(cpcode), icp_table)*(
++                      v(up)*0.5*(1 + tanh((supply - v(vctrl) - 0.15)/0.05))
++                    - v(dn)*0.5*(1 + tanh((v(vctrl) - 0.15)/0.05)))
 
 * ----------------------------------------------------------------------------
 * Loop filter and calibration switch

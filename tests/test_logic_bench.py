@@ -46,10 +46,10 @@ def test_counts_round_either_way():
 
 
 def test_band_choice_of_the_typical_fit(fit):
-    # N = 24: band 2 counts 95.4 and band 3 97.2 against 96, so band 2 wins either way
-    assert logic_bench.band_choices(fit, 24) == {2}
-    # N = 25: band 4 counts 99.0 and band 5 100.8 against 100, so either can win on rounding
-    assert logic_bench.band_choices(fit, 25) == {4, 5}
+    # N = 24: band 2 counts 95.5 and band 3 96.8 against 96, so either can win on rounding
+    assert logic_bench.band_choices(fit, 24) == {2, 3}
+    # N = 25: band 4 counts 99.2 and band 5 101.0 against 100, so band 4 wins either way
+    assert logic_bench.band_choices(fit, 25) == {4}
 
 
 def test_band_choice_follows_the_target(fit):
@@ -61,8 +61,8 @@ def test_band_choice_follows_the_target(fit):
 
 def test_kvco_choice_at_the_band_centre(fit):
     pairs = logic_bench.kvco_choices(logic_bench.centred(fit, 25, 3), 3, 25)
-    assert {index for _, index in pairs} == {4}
-    assert all(33 <= span <= 35 for span, _ in pairs)
+    assert {index for _, index in pairs} == {3}
+    assert all(32 <= span <= 34 for span, _ in pairs)
 
 
 def test_kvco_choice_of_a_missing_band_cannot_be_judged(fit):
@@ -160,13 +160,17 @@ def test_bench_without_its_fit_record_fails(tmp_path):
 
 
 def test_deck_keeps_the_judged_vectors(fit):
-    text, names = logic_bench.saved_only(*model.deck(fit, logic_bench.start_run(25, 1e-6), "logic.so"))
-    line = next(line for line in text.split("\n") if line.startswith("wrdata"))
+    run = logic_bench.start_run(25, 1e-6)
+    text, names = model.deck(fit, run, "logic.so", ['.include "cells.spice"'], logic_bench.KEPT)
+    lines = text.split("\n")
+    line = next(line for line in lines if line.startswith("wrdata"))
+    assert lines[1] == '.include "cells.spice"'
     assert names[:3] == ["time", "xm.excess", "vctrl"]
     assert "v(f_lol)" in line and "v(f_rdata7)" in line and "v(f_div_c)" not in line
     assert len(line.split()) == len(names) + 1
 
 
-def test_deck_without_a_waveform_line_cannot_be_run():
-    with pytest.raises(logic_bench.CaseError, match="wrdata"):
-        logic_bench.saved_only("title\n.end\n", ["time"])
+def test_missing_signoff_include_cannot_be_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    with pytest.raises(logic_bench.CaseError, match="SIGNOFF_HEADER"):
+        logic_bench.includes()
