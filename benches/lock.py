@@ -17,6 +17,7 @@ import numpy as np
 
 from benches import osc as oscillator
 from dentil import design, measure, spice
+from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / design.F_REF
@@ -40,7 +41,6 @@ PLATEAU = 15e-9
 PLATEAU_READ = 8e-9
 GUESS_SLOPE = 100e6
 CENTRE_WINDOW = (6e-9, 16.5e-9)
-TOP_WIRES = ["CWOP   osc_p 0 30f", "CWON   osc_n 0 30f"]
 
 PORTS = {"vctrl", "pump_act", "near"}
 SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "gm_en", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near",
@@ -50,14 +50,6 @@ SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "gm_en", "ref_ck", "div_c", "d
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
-
-def transistor_cells():
-    """Include lines for the transistor blocks: signoff's netlist, or the project's files."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    cells = Path(os.environ["PDK_ROOT"], "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    return [f'.include "{cells}"'] + [f'.include "{ROOT / "circuits" / cell}.spice"' for cell in design.CELLS]
-
 
 def pfd_text():
     source = os.environ.get("SIGNOFF_NETLIST") or ROOT / "circuits/pfd_dz.spice"
@@ -180,14 +172,6 @@ def cpu():
 # ----------------------------------------------------------------------------
 # Oscillator and prescaler measurements
 # ----------------------------------------------------------------------------
-
-def measurement_deck(corner, runs, **window):
-    """The oscillator bench's deck with the top level's wire loads on the tank and the taps saved."""
-    text = oscillator.deck(corner, runs, **window)
-    wires = "* Top-level wire loads on the tank\n" + "\n".join(TOP_WIRES) + "\n\n.control"
-    text = text.replace("\n.control", "\n" + wires, 1)
-    return text.replace("v(amp_hi)\n", "v(amp_hi) v(div_e) v(div_c) v(div_l) v(vs_p) v(vs_n) v(vctrl)\n")
-
 
 def choose_band(folder, corner, target):
     """The band whose centre frequency lies nearest the target, so its lock voltage is nearest mid-range."""

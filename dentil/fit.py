@@ -1,0 +1,662 @@
+# ----------------------------------------------------------------------------
+# fit.py   Block measurements and the loop model's fit record
+# ----------------------------------------------------------------------------
+
+import json
+import math
+import re
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from benches import osc as oscillator
+from dentil import decks, design, spice
+from dentil import measure as readings
+
+ROOT = Path(__file__).resolve().parent.parent
+
+KEYS = ("corner", "vdd", "temp", "bands", "amp_code", "amplitude_v", "amp_hi_trip_v", "pushing_hz_per_v", "iso_gain",
+        "held_ratio", "gm_a_per_v", "duty", "sampler_offset_s", "icp_a", "dead_zone_s", "dz_offset_s", "near_s",
+        "filter", "vcal_v")
+CODES = 32
+
+# Oscillator plateaus
+AMP_CODE = 8
+SHAPE_BAND = 4
+SHAPE_VOLTS = (0.3, 0.6, 0.9, 1.2, 1.5)
+AMP_CODES = (6, 8, 10)
+AMP_WINDOW = (10e-9, 18e-9)
+PUSH = 0.05
+FIRST_SETTLE = 12e-9
+SETTLE = 4e-9
+READ = 5e-9
+RAMP = 0.1e-9
+
+# Sampler runs
+SAMPLER_PERIOD = 400e-12
+SAMPLER_STEP = 8e-12
+SAMPLER_EDGE = 6.6e-9
+CURVE_POINTS = 8
+GM_CODES = (0, 31)
+GM_SPAN = 50e-12
+NOMINAL_GM_CODE = 14
+
+# Dead-zone vernier: a coarser step than the block bench, edges good to half a step
+DZ_STEP = 20e-12
+DZ_CYCLES = 37
+
+
+class FitError(ValueError):
+    """A fit record that is missing, incomplete or not readable."""
+
+
+def cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+def sources(corner, header, netlist):
+    """Header and cell lines: the given files, else the project's own."""
+    head = f'.include "{header}"\n' if header else spice.header(corner)
+    cells = f'.include "{netlist}"' if netlist else "\n".join(decks.transistor_cells())
+    return head, cells
+
+
+BIAS = """* Bias block with its unused outputs loaded
+VEN    en_src  0  {vdd}
+REN    en_src  en 1k
+XBIAS  en 0 0 0 vcal ibias_iso ibias_smp ibias_cp ibias_cml vdd 0 bias
+XLCML  ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
+
+
+def ladder_load(name):
+    return f"XL{name.upper()} {name} {name} 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+
+
+# ----------------------------------------------------------------------------
+# Oscillator
+# ----------------------------------------------------------------------------
+
+def plateaus(full_bands):
+    """Every plateau of the continuous run as (tag, band, vctrl, supply step)."""
+    steps = []
+    if full_bands:
+        for band in range(8):
+            volts = design.V_TUNE if band % 2 == 0 else design.V_TUNE[::-1]
+            steps += [(f"b{band}_{level:.2f}", band, level, 0.0) for level in volts]
+    else:
+        steps += [(f"b{band}_0.90", band, design.V_MID, 0.0) for band in range(8)]
+        steps += [(f"b{SHAPE_BAND}_{level:.2f}", SHAPE_BAND, level, 0.0) for level in SHAPE_VOLTS if level != design.V_MID]
+    # Repeat of the shape band's centre, then the supply steps high, low, high so a linear drift cancels
+    steps.append((f"b{SHAPE_BAND}_again", SHAPE_BAND, design.V_MID, 0.0))
+    return steps + [(f"push_{name}", SHAPE_BAND, design.V_MID, step)
+                    for name, step in (("high", PUSH), ("low", -PUSH), ("high_again", PUSH))]
+
+
+def windows(steps):
+    """Read window (start, stop) of each plateau."""
+    found, clock = [], 0.0
+    for index in range(len(steps)):
+        clock += (FIRST_SETTLE if index == 0 else SETTLE) + READ
+        found.append((clock - READ, clock))
+    return found
+
+
+def pwl(values, starts):
+    points = [f"0 {values[0]:.6g}"]
+    for before, after, start in zip(values[:-1], values[1:], starts[1:]):
+        if after != before:
+            points += [f"{start:.6e} {before:.6g}", f"{start + RAMP:.6e} {after:.6g}"]
+    return f"PWL({' '.join(points)})"
+
+
+def replace(text, pattern, line):
+    text, found = re.subn(pattern, line, text, count=1, flags=re.M)
+    if found != 1:
+        raise spice.SimulationError(f"the oscillator deck has no line matching {pattern}")
+    return text
+
+
+def oscillator_deck(corner, steps, head, cells):
+    spans = windows(steps)
+    starts = [0.0] + [stop for _, stop in spans[:-1]]
+    text = decks.measurement_deck(corner, [("plateaus", steps[0][1], design.V_MID, 0.0)], start=1e-9,
+                                  stop=spans[-1][1])
+    text = text.replace(spice.header(corner), head, 1).replace(oscillator.netlist(), cells, 1)
+    vdd = corner.vdd
+    for bit in range(3):
+        levels = [vdd * ((band >> bit) & 1) for _, band, _, _ in steps]
+        text = replace(text, rf"^VB{bit}\s+b{bit}_drive 0 .*$", f"VB{bit}  b{bit}_drive 0 {pwl(levels, starts)}")
+    text = replace(text, r"^VOSC\s+vdd_osc\s+0 .*$",
+                   f"VOSC   vdd_osc  0  {pwl([vdd + step for *_, step in steps], starts)}")
+    text = replace(text, r"^VCTRL\s+vctrl_drive 0 .*$",
+                   f"VCTRL  vctrl_drive 0 {pwl([level for _, _, level, _ in steps], starts)}")
+
+    # vctrl is read back in every window, so a stiff source only shortens the settling
+    return replace(text, r"^RCTRL\s+vctrl_drive vctrl 1k$", "RCTRL  vctrl_drive vctrl 100")
+
+
+def read_plateaus(folder, steps, vdd):
+    names = ["time", "v(osc_p)", "v(osc_n)", "v(vctrl)", "v(vdd_osc)"]
+    waves = spice.waveforms(folder / "plateaus.txt", names)
+    t = waves["time"]
+    tank = waves["v(osc_p)"] - waves["v(osc_n)"]
+    results = {}
+    for (tag, band, _, step), (start, stop) in zip(steps, windows(steps)):
+        inside = (t >= start) & (t <= stop)
+        frequency = readings.frequency(t, tank, start, stop)
+        if readings.peak_amplitude(t, tank, start, stop) < oscillator.STARTED:
+            raise readings.MeasurementError(f"plateau {tag}: the oscillator has stopped")
+        results[tag] = dict(band=band, step=step, f=frequency,
+                            vctrl=float(np.mean(waves["v(vctrl)"][inside])),
+                            supply=float(np.mean(waves["v(vdd_osc)"][inside])),
+                            amplitude=readings.peak_amplitude(t, tank, start, stop))
+    return results
+
+
+def amplitude_deck(corner, head, cells):
+    """Fresh runs of the shape band, one per amplitude code.
+
+    Each code starts the oscillator anew, because switching the tail DAC in a running oscillator starves
+    its tail long enough to stop it, and amp_hi holds its peak for tens of nanoseconds.
+    """
+    runs = [(f"amp{code}", SHAPE_BAND, design.V_MID, 0.0) for code in AMP_CODES]
+    text = decks.measurement_deck(corner, runs, start=AMP_WINDOW[0], stop=AMP_WINDOW[1])
+    text = text.replace(spice.header(corner), head, 1).replace(oscillator.netlist(), cells, 1)
+    for bit in range(4):
+        text = replace(text, rf"^VA{bit}\s+a{bit}_drive 0 .*$", f"VA{bit}  a{bit}_drive 0 {{a{bit}*vdd}}")
+    text = replace(text, r"^\.param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0$",
+                   ".param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0 a0=0 a1=0 a2=0 a3=0")
+    parts = text.split("\nreset\n")
+    if len(parts) != len(AMP_CODES) + 1:
+        raise spice.SimulationError("the oscillator deck no longer resets once per run")
+    for index, code in enumerate(AMP_CODES):
+        parts[index] += "".join(f"\nalterparam a{bit}={(code >> bit) & 1}" for bit in range(4))
+    return "\nreset\n".join(parts)
+
+
+def read_amplitudes(folder, vdd):
+    names = ["time", "v(osc_p)", "v(osc_n)", "v(amp_hi)"]
+    found = []
+    for code in AMP_CODES:
+        waves = spice.waveforms(folder / f"amp{code}.txt", names)
+        t = waves["time"]
+        tank = waves["v(osc_p)"] - waves["v(osc_n)"]
+        amplitude = readings.peak_amplitude(t, tank, AMP_WINDOW[0], AMP_WINDOW[1])
+        if amplitude < oscillator.STARTED:
+            raise readings.MeasurementError(f"the oscillator did not start at amplitude code {code}")
+        high = float(np.mean(waves["v(amp_hi)"][t >= AMP_WINDOW[1] - 1e-9])) > vdd / 2
+        found.append(dict(code=code, amplitude=amplitude, high=high))
+    return found
+
+
+def scaled_band(shape, centre):
+    """A band's curve from the shape band's, shifted in 1/f^2 to the band's own centre.
+
+    The bands differ by the bank's fixed capacitance, and 1/f^2 is linear in the tank capacitance, so
+    the varactor's share moves every band by the same amount in 1/f^2.
+    """
+    volts, frequencies = shape
+    middle = float(np.interp(design.V_MID, volts, frequencies))
+    inverse = 1 / np.asarray(frequencies) ** 2 - 1 / middle ** 2 + 1 / centre ** 2
+    return list(volts), list(1 / np.sqrt(inverse))
+
+
+def oscillator_fit(results, amplitudes, full_bands):
+    bands = []
+    if full_bands:
+        for band in range(8):
+            points = sorted((r["vctrl"], r["f"]) for tag, r in results.items()
+                            if tag.startswith(f"b{band}_"))
+            bands.append(dict(band=band, vctrl=[p[0] for p in points], freq_hz=[p[1] for p in points]))
+        method = "every band measured at 0.3, 0.9 and 1.5 V"
+    else:
+        points = sorted((r["vctrl"], r["f"]) for tag, r in results.items()
+                        if tag.startswith(f"b{SHAPE_BAND}_") and not tag.endswith("again"))
+        shape = ([p[0] for p in points], [p[1] for p in points])
+        for band in range(8):
+            volts, frequencies = scaled_band(shape, results[f"b{band}_0.90"]["f"])
+            bands.append(dict(band=band, vctrl=volts, freq_hz=frequencies))
+        bands[SHAPE_BAND] = dict(band=SHAPE_BAND, vctrl=shape[0], freq_hz=shape[1])
+        method = f"band {SHAPE_BAND} measured at five voltages, the others scaled to their centres at 0.9 V"
+
+    nominal = results[f"b{SHAPE_BAND}_0.90"]
+    trip = oscillator.trip(amplitudes)
+    if trip is None:
+        raise readings.MeasurementError(f"amp_hi did not trip between amplitude codes {AMP_CODES[0]} and "
+                                       f"{AMP_CODES[-1]}, so its threshold is not bracketed")
+    low, high, again = results["push_low"], results["push_high"], results["push_high_again"]
+    return {
+        "bands": bands,
+        "bands_method": method,
+        "amp_code": AMP_CODE,
+        "amplitude_v": {"codes": list(AMP_CODES), "band": SHAPE_BAND, "peak_v": [r["amplitude"] for r in amplitudes]},
+        "amp_hi_trip_v": trip,
+        "pushing_hz_per_v": ((high["f"] + again["f"]) / 2 - low["f"]) / (high["supply"] - low["supply"]),
+        "repeat_error_hz": results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"],
+    }
+
+
+def oscillator_runs(folder, corner, head, cells, full_bands):
+    steps = plateaus(full_bands)
+    spice.run(oscillator_deck(corner, steps, head, cells), folder / "oscillator", "plateaus")
+    results = read_plateaus(folder / "oscillator", steps, corner.vdd)
+    spice.run(amplitude_deck(corner, head, cells), folder / "oscillator", "amplitude")
+    amplitudes = read_amplitudes(folder / "oscillator", corner.vdd)
+    return oscillator_fit(results, amplitudes, full_bands), results
+
+
+# ----------------------------------------------------------------------------
+# Sampler
+# ----------------------------------------------------------------------------
+
+def sampler_deck(head, cells, runs):
+    """The sampler bench's circuit, biased by the bias block, with one transient per run in runs."""
+    return f"""Sampler detector curve and Gm
+{head}
+{cells}
+.param code={NOMINAL_GM_CODE} vc=0.9 tau=0 edge={SAMPLER_EDGE:g} period={SAMPLER_PERIOD:g}
+.param start={{edge + tau - period*floor((edge + tau)/period)}}
+.param b0={{code - 2*floor(code/2)}}
+.param b1={{floor(code/2) - 2*floor(code/4)}}
+.param b2={{floor(code/4) - 2*floor(code/8)}}
+.param b3={{floor(code/8) - 2*floor(code/16)}}
+.param b4={{floor(code/16)}}
+
+* Supplies
+VDD    vdd      0   {{vdd}}
+{BIAS}
+
+* Tank stand-in through 50 ohm a side, sine from a rising zero crossing
+VOSCP  source_p 0   dc 0.85 sin(0.85 0.5 2.5g {{start}})
+VOSCN  source_n 0   dc 0.85 sin(0.85 -0.5 2.5g {{start}})
+RSRCP  source_p osc_p  50
+RSRCN  source_n osc_n  50
+XISO   osc_p osc_n vs_p vs_n ibias_iso vdd 0  iso_buffer
+
+* Reference edge through the reference buffer's output stage
+VREF   ref_source 0  pulse({{vdd}} 0 1n 50p 50p 4.95n 10n)
+RREF   ref_source ref_drive  50
+XMRN   ref_ck ref_drive 0   0   sky130_fd_pr__nfet_01v8  w=3    l=0.15  nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
+XMRP   ref_ck ref_drive vdd vdd sky130_fd_pr__pfet_01v8  w=7.5  l=0.15  nf=1  ad=2.175 as=2.175 pd=15.58 ps=15.58
+XPG    ref_ck trk gm_en vdd 0  pulse_gen
+
+* Sampler, pump's bias load and the held loop filter node
+VT0    trim0 0  {{b0*vdd}}
+VT1    trim1 0  {{b1*vdd}}
+VT2    trim2 0  {{b2*vdd}}
+VT3    trim3 0  {{b3*vdd}}
+VT4    trim4 0  {{b4*vdd}}
+VCTRL  vctrl 0  {{vc}}
+XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias_smp vctrl vdd 0  sampler
+{ladder_load("ibias_cp")}
+
+.control
+set num_threads=1
+save i(VCTRL) v(ref_ck) v(trk) v(gm_en) v(xdut.vh_p) v(xdut.vh_n) v(vs_p) v(vs_n) v(osc_p) v(osc_n)
+{runs}
+.endc
+.end
+"""
+
+
+def window_run(name, tau, code, first=False):
+    lines = [f"alterparam tau = {tau:.6e}", f"alterparam code = {code}", "reset", f"tran {SAMPLER_STEP:g} 12n",
+             "meas tran t_trk when v(trk)=0.9 fall=1",
+             "meas tran t_rise when v(gm_en)=0.9 rise=1",
+             "meas tran t_fall when v(gm_en)=0.9 fall=2",
+             "meas tran i_cycle avg i(VCTRL) from=2n to=12n",
+             "let vh = v(xdut.vh_p) - v(xdut.vh_n)",
+             "meas tran v_hold avg vh from=t_rise to=t_fall",
+             "meas tran i_window avg i(VCTRL) from=t_rise to=t_fall",
+             f'echo "{name}_trk = $&t_trk"',
+             f'echo "{name}_cycle = $&i_cycle"',
+             f'echo "{name}_held = $&v_hold"',
+             f'echo "{name}_window = $&i_window"']
+    if first:
+        lines += [f'echo "{name}_gm_rise = $&t_rise"', f'echo "{name}_gm_fall = $&t_fall"',
+                  "let vd = v(vs_p) - v(vs_n)",
+                  "let vd_cos = vd * cos(2 * pi * 2.5e9 * time)",
+                  "let vd_sin = vd * sin(2 * pi * 2.5e9 * time)",
+                  "let t_from = t_trk - 1.0e-9",
+                  "let t_to = t_trk - 0.2e-9",
+                  "meas tran c_int integ vd_cos from=t_from to=t_to",
+                  "meas tran s_int integ vd_sin from=t_from to=t_to",
+                  "let swing = sqrt(c_int^2 + s_int^2) * 2 / 0.8e-9",
+                  "let vt = v(osc_p) - v(osc_n)",
+                  "let vt_cos = vt * cos(2 * pi * 2.5e9 * time)",
+                  "let vt_sin = vt * sin(2 * pi * 2.5e9 * time)",
+                  "meas tran ct_int integ vt_cos from=t_from to=t_to",
+                  "meas tran st_int integ vt_sin from=t_from to=t_to",
+                  "let tank = sqrt(ct_int^2 + st_int^2) * 2 / 0.8e-9",
+                  f'echo "{name}_swing = $&swing"',
+                  f'echo "{name}_tank = $&tank"']
+    return "\n".join(lines + ["destroy all"])
+
+
+def curve_taus():
+    """Sine delays of the curve runs, one period in even steps."""
+    return [k * SAMPLER_PERIOD / CURVE_POINTS for k in range(CURVE_POINTS)]
+
+
+def lock_point(delays, currents):
+    """Delay after trk of the zero crossing of the average current with a positive slope, over one period."""
+    delays, currents = np.asarray(delays, dtype=float), np.asarray(currents, dtype=float)
+    order = np.argsort(delays)
+    delays, currents = delays[order], currents[order]
+    delays = np.append(delays, delays[0] + SAMPLER_PERIOD)
+    currents = np.append(currents, currents[0])
+    found = [delays[k] + (delays[k + 1] - delays[k]) * -currents[k] / (currents[k + 1] - currents[k])
+             for k in range(len(currents) - 1) if currents[k] < 0 <= currents[k + 1]]
+    if len(found) != 1:
+        raise readings.MeasurementError(f"the detector curve has {len(found)} rising zero crossings, not one")
+    return float(found[0])
+
+
+def held_ratio(held, swing):
+    """Fundamental of the held voltage over the sweep of one period, over the swing at vs."""
+    angles = 2 * np.pi * np.arange(CURVE_POINTS) / CURVE_POINTS
+    held = np.asarray(held, dtype=float)
+    return float(math.hypot(np.sum(held * np.cos(angles)), np.sum(held * np.sin(angles))) * 2 / CURVE_POINTS / swing)
+
+
+def geometric(codes, values):
+    """Least-squares fit of value = a r^code; returns all 32 fitted values and the largest error in percent."""
+    codes, values = np.asarray(codes, dtype=float), np.asarray(values, dtype=float)
+    if np.any(values <= 0):
+        raise readings.MeasurementError("a Gm reading is not positive, so no geometric law fits")
+    slope, offset = np.polyfit(codes, np.log(values), 1)
+    fitted = np.exp(offset + slope * np.arange(CODES))
+    error = np.max(np.abs(values / np.exp(offset + slope * codes) - 1)) * 100
+    return [float(value) for value in fitted], float(error)
+
+
+def slope(held, currents, span=0.6):
+    """Gm by least squares of the window current against the held voltage, within +/- span."""
+    held, currents = np.asarray(held, dtype=float), np.asarray(currents, dtype=float)
+    inside = np.abs(held) <= span
+    if np.count_nonzero(inside) < 3:
+        raise readings.MeasurementError("fewer than three curve points lie within the Gm span")
+    return -float(np.polyfit(held[inside], currents[inside], 1)[0])
+
+
+def sampler_runs(folder, head, cells):
+    work = folder / "sampler"
+    taus = curve_taus()
+    runs = [window_run(f"curve{k}", tau, NOMINAL_GM_CODE, first=True) for k, tau in enumerate(taus)]
+    log = spice.run(sampler_deck(head, cells, "\n".join(runs)), work, "curve")
+    wanted = [f"curve{k}_{item}" for k in range(CURVE_POINTS)
+              for item in ("trk", "cycle", "held", "window", "swing", "tank", "gm_rise", "gm_fall")]
+    values = spice.figures(log, wanted)
+    sine = [SAMPLER_EDGE + tau - SAMPLER_PERIOD * math.floor((SAMPLER_EDGE + tau) / SAMPLER_PERIOD) for tau in taus]
+    trk = [values[f"curve{k}_trk"] for k in range(CURVE_POINTS)]
+    delays = [(start - fall) % SAMPLER_PERIOD for start, fall in zip(sine, trk)]
+    delays = [delay - SAMPLER_PERIOD if delay > SAMPLER_PERIOD / 2 else delay for delay in delays]
+    currents = [values[f"curve{k}_cycle"] for k in range(CURVE_POINTS)]
+    held = [values[f"curve{k}_held"] for k in range(CURVE_POINTS)]
+    windows_a = [values[f"curve{k}_window"] for k in range(CURVE_POINTS)]
+    swing = float(np.mean([values[f"curve{k}_swing"] for k in range(CURVE_POINTS)]))
+    tank = float(np.mean([values[f"curve{k}_tank"] for k in range(CURVE_POINTS)]))
+    offset = lock_point(delays, currents)
+    duty = float(np.median([values[f"curve{k}_gm_fall"] - values[f"curve{k}_gm_rise"]
+                            for k in range(CURVE_POINTS)])) / 10e-9
+
+    # Gm at the trim ends from two runs either side of the lock point
+    fall = float(np.median(trk))
+    runs = []
+    for code in GM_CODES:
+        for side in (0, 1):
+            start = fall + offset + (2 * side - 1) * GM_SPAN
+            runs.append(window_run(f"gm{code}_{side}", start - SAMPLER_EDGE, code))
+    log = spice.run(sampler_deck(head, cells, "\n".join(runs)), work, "gm")
+    values = spice.figures(log, [f"gm{code}_{side}_{item}" for code in GM_CODES for side in (0, 1)
+                                 for item in ("held", "window")])
+    measured = {NOMINAL_GM_CODE: slope(held, windows_a)}
+    for code in GM_CODES:
+        step = values[f"gm{code}_1_held"] - values[f"gm{code}_0_held"]
+        if abs(step) < 1e-3:
+            raise readings.MeasurementError(f"the held voltage does not move with the phase at Gm code {code}")
+        measured[code] = -(values[f"gm{code}_1_window"] - values[f"gm{code}_0_window"]) / step
+    codes = sorted(measured)
+    fitted, error = geometric(codes, [measured[code] for code in codes])
+    return {"held_ratio": held_ratio(held, swing), "gm_a_per_v": fitted,
+            "gm_measured": {"codes": codes, "a_per_v": [measured[code] for code in codes], "fit_error_pct": error},
+            "duty": duty, "sampler_offset_s": offset, "iso_gain": swing / tank}
+
+
+# ----------------------------------------------------------------------------
+# Charge pump
+# ----------------------------------------------------------------------------
+
+def pump_deck(head, cells, vdd):
+    steps = []
+    for code in range(CODES):
+        steps += [f"alter VT{bit} dc = {vdd * ((code >> bit) & 1):g}" for bit in range(5)]
+        steps += [f"alter VUP dc = {vdd:g}", "alter VDN dc = 0", "op", f'echo "up{code} = $&i(VCTRL)"',
+                  "alter VUP dc = 0", f"alter VDN dc = {vdd:g}", "op", f'echo "dn{code} = $&i(VCTRL)"']
+    return f"""Charge pump current by trim code
+{head}
+{cells}
+
+* Supplies
+VDD    vdd      0   {{vdd}}
+{BIAS}
+{ladder_load("ibias_iso")}
+{ladder_load("ibias_smp")}
+
+* Static commands and codes
+VUP    up    0  0
+VDN    dn    0  0
+VT0    trim0 0  0
+VT1    trim1 0  0
+VT2    trim2 0  0
+VT3    trim3 0  0
+VT4    trim4 0  0
+VCTRL  vctrl 0  0.9
+XDUT   up dn trim0 trim1 trim2 trim3 trim4 ibias_cp vctrl vdd 0  charge_pump
+
+.control
+set num_threads=1
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def pump_runs(folder, head, cells, vdd):
+    log = spice.run(pump_deck(head, cells, vdd), folder / "pump", "pump")
+    values = spice.figures(log, [f"{side}{code}" for code in range(CODES) for side in ("up", "dn")])
+    up = np.array([values[f"up{code}"] for code in range(CODES)])
+    down = -np.array([values[f"dn{code}"] for code in range(CODES)])
+    if np.any(up <= 0) or np.any(down <= 0):
+        raise readings.MeasurementError("the pump drives vctrl the wrong way at some code")
+    return {"icp_a": [float(value) for value in (up + down) / 2],
+            "icp_mismatch_pct": float(np.max(np.abs(up - down) / (up + down) * 200))}
+
+
+# ----------------------------------------------------------------------------
+# Dead zone
+# ----------------------------------------------------------------------------
+
+def dead_zone_deck(head, cells):
+    text = (ROOT / "benches/pfd_dz.sp").read_text()
+    lines = text.split("\n")
+    kept = [line for line in lines[1:] if not line.startswith(".include ../circuits/")]
+    text = "\n".join([lines[0], head, cells] + kept)
+    stop = 3e-9 + DZ_CYCLES * 2.5e-9 + 0.5e-9
+    for old, new in ((".param step    = 10p", f".param step    = {DZ_STEP:g}"),
+                     ("let cycles = 73", f"let cycles = {DZ_CYCLES}"),
+                     ("tran 5p 186n 0 100p", f"tran 5p {stop:.4e} 0 100p")):
+        if old not in text:
+            raise spice.SimulationError(f"the PFD bench no longer holds '{old}'")
+        text = text.replace(old, new)
+    return text
+
+
+def dead_zone_runs(folder, head, cells):
+    log = spice.run(dead_zone_deck(head, cells), folder / "dead_zone", "dead_zone")
+    values = spice.figures(log, ["dz_half_early_ps", "dz_half_late_ps", "dz_centre_offset_ps", "near_window_ps"])
+    return {"dead_zone_s": {"early": values["dz_half_early_ps"] * 1e-12, "late": values["dz_half_late_ps"] * 1e-12},
+            "dz_offset_s": values["dz_centre_offset_ps"] * 1e-12, "near_s": values["near_window_ps"] * 1e-12}
+
+
+# ----------------------------------------------------------------------------
+# Filter and calibration ladder
+# ----------------------------------------------------------------------------
+
+def passives_deck(head, cells):
+    taps = "\n".join(f'echo "tap{index} = $&v(xbias.tap{index})"' for index in range(8))
+    return f"""Loop filter values and vcal taps
+{head}
+{cells}
+
+VDD    vdd      0   {{vdd}}
+{BIAS}
+{ladder_load("ibias_iso")}
+{ladder_load("ibias_smp")}
+{ladder_load("ibias_cp")}
+
+* Filter copy with its switch off
+IAC    0  zin  dc 0  ac 1
+XAC    zin vcal 0 0 loop_filter
+
+.control
+set num_threads=1
+op
+{taps}
+ac dec 20 1k 10g
+let y      = 1/v(zin)
+let omega  = 2*pi*frequency
+let cshunt = imag(y)/omega
+meas ac c2_f find cshunt at=1e9
+let series = 1/(y - j(omega)*c2_f)
+let rseries = real(series)
+let cseries = -1/(omega*imag(series))
+meas ac r_ohm find rseries at=1e6
+meas ac c1_f  find cseries at=1e6
+echo "r_ohm = $&r_ohm"
+echo "c1_f = $&c1_f"
+echo "c2_f = $&c2_f"
+.endc
+.end
+"""
+
+
+def passives_runs(folder, head, cells):
+    log = spice.run(passives_deck(head, cells), folder / "passives", "passives")
+    values = spice.figures(log, [f"tap{index}" for index in range(8)] + ["r_ohm", "c1_f", "c2_f"])
+    taps = [values[f"tap{index}"] for index in range(8)]
+    if np.any(np.diff(taps) <= 0):
+        raise readings.MeasurementError(f"the vcal taps do not rise: {taps}")
+    return {"filter": {"r_ohm": values["r_ohm"], "c1_f": values["c1_f"], "c2_f": values["c2_f"]}, "vcal_v": taps}
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def measure(corner, folder, header=None, netlist=None, full_bands=False):
+    """Every block measurement at one corner, one run after another, as a checked fit record."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    head, cells = sources(corner, header, netlist)
+    record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
+    seconds = {}
+    for name, step in (("oscillator", lambda: oscillator_runs(folder, corner, head, cells, full_bands)[0]),
+                       ("sampler", lambda: sampler_runs(folder, head, cells)),
+                       ("pump", lambda: pump_runs(folder, head, cells, corner.vdd)),
+                       ("dead_zone", lambda: dead_zone_runs(folder, head, cells)),
+                       ("passives", lambda: passives_runs(folder, head, cells))):
+        started = cpu()
+        record |= step()
+        seconds[name] = cpu() - started
+    record["cpu_s"] = seconds
+    return check(record)
+
+
+
+def check(record):
+    """The record itself, once every key is present with the right shape; otherwise FitError."""
+    if not isinstance(record, dict):
+        raise FitError("a fit record must be a JSON object")
+    missing = [key for key in KEYS if key not in record]
+    if missing:
+        raise FitError(f"the fit record lacks {', '.join(missing)}")
+
+    def number(value, name):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{name} is not a finite number: {value!r}")
+        return float(value)
+
+    def numbers(values, name, count=None):
+        if not isinstance(values, list) or (count is not None and len(values) != count):
+            raise FitError(f"{name} must be a list of {count if count else 'some'} numbers")
+        return [number(value, name) for value in values]
+
+    for key in ("vdd", "temp", "amp_hi_trip_v", "pushing_hz_per_v", "iso_gain", "held_ratio", "duty",
+                "sampler_offset_s", "dz_offset_s", "near_s"):
+        number(record[key], key)
+    if not isinstance(record["corner"], str) or not isinstance(record["amp_code"], int):
+        raise FitError("corner must be a name and amp_code an integer")
+    bands = record["bands"]
+    if not isinstance(bands, list) or len(bands) != 8:
+        raise FitError("bands must list the 8 bands")
+    for index, band in enumerate(bands):
+        if not isinstance(band, dict) or band.get("band") != index:
+            raise FitError(f"bands[{index}] is not band {index}")
+        volts = numbers(band.get("vctrl"), f"band {index} vctrl")
+        frequencies = numbers(band.get("freq_hz"), f"band {index} freq_hz", len(volts))
+        if any(np.diff(volts) <= 0):
+            raise FitError(f"band {index}: vctrl must rise")
+        for level in design.V_TUNE:
+            if not any(abs(volt - level) < 0.05 for volt in volts):
+                raise FitError(f"band {index} has no point near {level} V")
+        if min(frequencies) <= 0:
+            raise FitError(f"band {index} has a frequency that is not positive")
+    amplitude = record["amplitude_v"]
+    if not isinstance(amplitude, dict):
+        raise FitError("amplitude_v must hold codes, band and peak_v")
+    codes = amplitude.get("codes")
+    if not isinstance(codes, list) or not all(isinstance(code, int) for code in codes):
+        raise FitError("amplitude_v codes must be integers")
+    numbers(amplitude.get("peak_v"), "amplitude_v peak_v", len(codes))
+    if not isinstance(amplitude.get("band"), int):
+        raise FitError("amplitude_v band must be an integer")
+    if min(numbers(record["gm_a_per_v"], "gm_a_per_v", CODES)) <= 0:
+        raise FitError("gm_a_per_v holds a value that is not positive")
+    if min(numbers(record["icp_a"], "icp_a", CODES)) <= 0:
+        raise FitError("icp_a holds a value that is not positive")
+    zone = record["dead_zone_s"]
+    if not isinstance(zone, dict):
+        raise FitError("dead_zone_s must hold early and late")
+    for side in ("early", "late"):
+        number(zone.get(side), f"dead_zone_s {side}")
+    loop_filter = record["filter"]
+    if not isinstance(loop_filter, dict):
+        raise FitError("filter must hold r_ohm, c1_f and c2_f")
+    for key in ("r_ohm", "c1_f", "c2_f"):
+        if number(loop_filter.get(key), f"filter {key}") <= 0:
+            raise FitError(f"filter {key} is not positive")
+    numbers(record["vcal_v"], "vcal_v", 8)
+    return record
+
+
+def load(path):
+    """A checked fit record from a JSON file."""
+    path = Path(path)
+    if not path.is_file():
+        raise FitError(f"no fit record at {path}")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path} is not JSON: {error}") from None
+    return check(record)
+
+
+def write(record, path):
+    Path(path).write_text(json.dumps(check(record), indent=2) + "\n")

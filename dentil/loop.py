@@ -1,0 +1,162 @@
+# ----------------------------------------------------------------------------
+# loop.py   Loop gain, bandwidth and phase margin after calibration
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+from dentil import design
+
+COUNT_RATIO   = 16           # calibration divides by 16
+COUNT_WINDOW  = 512          # reference cycles a Kvco count
+RATIOS        = range(16, 32)
+BANDWIDTH     = (1.5e6, 3.0e6)
+NOMINAL_HELD  = 0.75 * 0.95  # V, held swing the trim table assumes: 0.75 V at vs, held ratio 0.95
+TRIM_SOURCE   = "dentil.design.trim_codes"
+MODES         = ("locked", "combined", "pfd")
+
+
+class LoopError(ValueError):
+    """The loop has no crossover or bandwidth in the searched range."""
+
+
+# ----------------------------------------------------------------------------
+# Loop gain
+# ----------------------------------------------------------------------------
+
+def impedance(s, r_ohm, c1_f, c2_f):
+    """Filter impedance: R in series with C1, both across C2."""
+    return (1 + s * r_ohm * c1_f) / (s * (c1_f + c2_f) * (1 + s * r_ohm * c1_f * c2_f / (c1_f + c2_f)))
+
+
+def open_loop(frequency, gain, kvco, loop_filter):
+    """L = K Z(s) 2 pi Kvco / s, with gain K in A/rad of oscillator phase and kvco in Hz/V."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return gain * impedance(s, loop_filter["r_ohm"], loop_filter["c1_f"], loop_filter["c2_f"]) * 2 * np.pi * kvco / s
+
+
+def margins(gain, kvco, loop_filter):
+    """Closed-loop -3 dB bandwidth in Hz, phase margin in degrees and crossover in Hz."""
+    if gain <= 0 or kvco <= 0:
+        raise LoopError(f"the loop needs a positive gain and Kvco, not {gain:g} A/rad and {kvco:g} Hz/V")
+    grid = np.logspace(2, 10, 4001)
+
+    def magnitude(frequency):
+        return abs(open_loop(frequency, gain, kvco, loop_filter))
+
+    def closed(frequency):
+        value = open_loop(frequency, gain, kvco, loop_filter)
+        return abs(value / (1 + value))
+
+    loop = np.abs(open_loop(grid, gain, kvco, loop_filter))
+    below = np.flatnonzero((loop[:-1] >= 1) & (loop[1:] < 1))
+    if below.size != 1:
+        raise LoopError(f"|L| crosses unity {below.size} times between 100 Hz and 10 GHz")
+    index = below[0]
+    crossover = brentq(lambda f: magnitude(f) - 1, grid[index], grid[index + 1], xtol=1e-6)
+    phase = math.degrees(np.angle(open_loop(crossover, gain, kvco, loop_filter)))
+    transfer = np.abs(open_loop(grid, gain, kvco, loop_filter) / (1 + open_loop(grid, gain, kvco, loop_filter)))
+    falls = np.flatnonzero((transfer[:-1] >= 2 ** -0.5) & (transfer[1:] < 2 ** -0.5))
+    if falls.size == 0:
+        raise LoopError("the closed loop never falls 3 dB below 10 GHz")
+    index = falls[-1]
+    bandwidth = brentq(lambda f: closed(f) - 2 ** -0.5, grid[index], grid[index + 1], xtol=1e-6)
+    return bandwidth, 180.0 + phase, crossover
+
+
+def mode_gain(mode, k_ss, icp, ratio):
+    """Detector gain in A/rad of oscillator phase.
+
+    Combined mode has the dead zone off, so the pump acts linearly about its own centre, which lies within
+    the centre offset of the sampler's lock point. Both detectors then act on the same small phase error
+    and their gains add.
+    """
+    pump = icp / (2 * np.pi * ratio)
+    if mode == "locked":
+        return k_ss
+    if mode == "combined":
+        return k_ss + pump
+    if mode == "pfd":
+        return pump
+    raise ValueError(f"unknown detector mode {mode}")
+
+
+# ----------------------------------------------------------------------------
+# Worst cases
+# ----------------------------------------------------------------------------
+
+def window_margin(bandwidth, window=BANDWIDTH):
+    """Distance inside the window to its nearer edge, negative outside."""
+    return min(bandwidth - window[0], window[1] - bandwidth)
+
+
+def worst_bandwidth(cases, window=BANDWIDTH):
+    """The case whose bandwidth lies furthest outside the window, or nearest its edge if all are inside."""
+    if not cases:
+        raise LoopError("no calibration case to judge")
+    return min(cases, key=lambda case: window_margin(case["bw_hz"], window))
+
+
+def lowest_margin(cases):
+    if not cases:
+        raise LoopError("no calibration case to judge")
+    return min(cases, key=lambda case: case["pm_deg"])
+
+
+# ----------------------------------------------------------------------------
+# Calibration
+# ----------------------------------------------------------------------------
+
+def trims(count_low, count_high, ratio):
+    """Gm and pump codes from the two Kvco counts, as the logic's trim table gives them."""
+    kvco = (count_high - count_low) * COUNT_RATIO * design.F_REF / COUNT_WINDOW / (design.V_HIGH - design.V_LOW)
+    return design.trim_codes(kvco, NOMINAL_HELD, ratio)
+
+
+def count(frequency):
+    return math.floor(frequency / COUNT_RATIO / design.F_REF * COUNT_WINDOW)
+
+
+def curves(record):
+    return {band["band"]: PchipInterpolator(band["vctrl"], band["freq_hz"], extrapolate=True)
+            for band in record["bands"]}
+
+
+def calibrations(record):
+    """Every band and ratio that the search accepts, with its counts, codes and true lock voltage."""
+    taps = record["vcal_v"]
+    low, high = taps[0], taps[-1]
+    found = []
+    for band, curve in sorted(curves(record).items()):
+        count_low, count_high = count(float(curve(low))), count(float(curve(high)))
+        for ratio in RATIOS:
+            wanted = ratio * COUNT_WINDOW // COUNT_RATIO
+            if not count_low <= wanted <= count_high or count_high <= count_low:
+                continue
+            target = ratio * design.F_REF
+            lock = brentq(lambda volts: float(curve(volts)) - target, low - 0.05, high + 0.05, xtol=1e-7)
+            gm_code, cp_code = trims(count_low, count_high, ratio)
+            found.append(dict(band=band, ratio=ratio, counts=(count_low, count_high), lock_v=lock,
+                              kvco=float(curve.derivative()(lock)), gm_code=gm_code, cp_code=cp_code))
+    if not found:
+        raise LoopError("no band brackets any ratio from 16 to 31")
+    return found
+
+
+def evaluate(record):
+    """Every accepted calibration case with bandwidth and margin in each mode, and the worst of each."""
+    amplitude = record["amp_hi_trip_v"] * record["iso_gain"] * record["held_ratio"]
+    cases = {mode: [] for mode in MODES}
+    for case in calibrations(record):
+        k_ss = amplitude * record["gm_a_per_v"][case["gm_code"]] * record["duty"]
+        icp = record["icp_a"][case["cp_code"]]
+        for mode in MODES:
+            gain = mode_gain(mode, k_ss, icp, case["ratio"])
+            bandwidth, margin, crossover = margins(gain, case["kvco"], record["filter"])
+            cases[mode].append(dict(case, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
+                                    crossover_hz=crossover))
+    worst = {mode: {"bw": worst_bandwidth(found), "pm": lowest_margin(found)} for mode, found in cases.items()}
+    return cases, worst

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# test_fit.py   Fit record checks and the fit arithmetic
+# ----------------------------------------------------------------------------
+
+import copy
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dentil import fit
+
+CASES = Path(__file__).parent / "cases"
+
+
+def record():
+    return json.loads((CASES / "fit_measured_tt.json").read_text())
+
+
+def test_measured_record_loads():
+    found = fit.load(CASES / "fit_measured_tt.json")
+    assert len(found["bands"]) == 8 and len(found["icp_a"]) == 32
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.load(tmp_path / "fit.json")
+
+
+def test_garbled_record_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text((CASES / "fit_measured_tt.json").read_text()[:-40])
+    with pytest.raises(fit.FitError):
+        fit.load(path)
+
+
+@pytest.mark.parametrize("key", fit.KEYS)
+def test_every_key_is_needed(key):
+    broken = record()
+    del broken[key]
+    with pytest.raises(fit.FitError):
+        fit.check(broken)
+
+
+@pytest.mark.parametrize("change", [
+    lambda r: r["gm_a_per_v"].pop(),
+    lambda r: r["icp_a"].__setitem__(3, "0.2 mA"),
+    lambda r: r["bands"][2]["freq_hz"].pop(),
+    lambda r: r["bands"].pop(),
+    lambda r: r["filter"].pop("c2_f"),
+    lambda r: r["dead_zone_s"].pop("late"),
+    lambda r: r.__setitem__("held_ratio", float("nan")),
+    lambda r: r["bands"][5].__setitem__("vctrl", [0.3, 0.6, 1.5]),
+])
+def test_damaged_record_fails(change):
+    broken = copy.deepcopy(record())
+    change(broken)
+    with pytest.raises(fit.FitError):
+        fit.check(broken)
+
+
+def test_scaled_band_matches_an_lc_tank():
+    inductance, varactor = 2e-9, [0.30e-12, 0.25e-12, 0.20e-12]
+    volts = [0.3, 0.9, 1.5]
+
+    def tank(fixed):
+        return [1 / (2 * math.pi * math.sqrt(inductance * (fixed + share))) for share in varactor]
+
+    shape, other = tank(1.6e-12), tank(1.9e-12)
+    scaled_volts, scaled = fit.scaled_band((volts, shape), other[1])
+    assert scaled_volts == volts
+    assert scaled == pytest.approx(other, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_point_of_a_sine_current(order):
+    delays = np.arange(fit.CURVE_POINTS) * fit.SAMPLER_PERIOD / fit.CURVE_POINTS - 150e-12
+    currents = 1e-6 * np.sin(2 * np.pi * (delays - 37e-12) / fit.SAMPLER_PERIOD)
+    found = fit.lock_point(delays[::order], currents[::order])
+    assert found == pytest.approx(37e-12, abs=2e-12)
+
+
+def test_lock_point_needs_one_rising_crossing():
+    with pytest.raises(fit.readings.MeasurementError):
+        fit.lock_point([0, 100e-12, 200e-12, 300e-12], [1e-6, 2e-6, 1e-6, 0.5e-6])
+
+
+def test_held_ratio_of_a_sampled_sine():
+    angles = 2 * np.pi * np.arange(fit.CURVE_POINTS) / fit.CURVE_POINTS
+    held = 0.70 * np.sin(angles + 0.4)
+    assert fit.held_ratio(held, 0.75) == pytest.approx(0.70 / 0.75, rel=1e-9)
+
+
+def test_geometric_law():
+    codes = [0, 14, 31]
+    values = [2e-6 * 1.046 ** code for code in codes]
+    fitted, error = fit.geometric(codes, values)
+    assert fitted[20] == pytest.approx(2e-6 * 1.046 ** 20, rel=1e-9)
+    assert error == pytest.approx(0, abs=1e-9)
+    _, error = fit.geometric(codes, [values[0], values[1] * 1.1, values[2]])
+    assert error > 3
+    with pytest.raises(fit.readings.MeasurementError):
+        fit.geometric(codes, [1e-6, -1e-6, 2e-6])
+
+
+def test_gm_slope_sign_and_size():
+    held = np.array([-0.7, -0.5, 0.0, 0.5, 0.7, 0.55])
+    currents = -4e-6 * held + 1e-8
+    assert fit.slope(held, currents) == pytest.approx(4e-6, rel=1e-9)
+
+
+def test_plateau_source_steps():
+    text = fit.pwl([0.3, 0.3, 1.5], [0.0, 10e-9, 20e-9])
+    assert text == f"PWL(0 0.3 {20e-9:.6e} 0.3 {20e-9 + fit.RAMP:.6e} 1.5)"

@@ -1,0 +1,105 @@
+# ----------------------------------------------------------------------------
+# test_loop.py   Loop gain, worst cases and calibration cases
+# ----------------------------------------------------------------------------
+
+import math
+
+import pytest
+
+from dentil import design, loop
+
+# Type-2 loop with C2 negligible: L = a (1 + s tau) / s^2, a = K 2 pi Kvco / C1
+R, C1, C2 = 10e3, 100e-12, 1e-18
+GAIN, KVCO = 1e-6, 100e6
+
+
+def closed_form():
+    a = GAIN * 2 * math.pi * KVCO / C1
+    tau = R * C1
+    crossover = math.sqrt((a * a * tau * tau + math.sqrt(a ** 4 * tau ** 4 + 4 * a * a)) / 2)
+    natural = math.sqrt(a)
+    damping = a * tau / (2 * natural)
+    spread = 1 + 2 * damping ** 2
+    bandwidth = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1))
+    return bandwidth / (2 * math.pi), math.degrees(math.atan(crossover * tau)), crossover / (2 * math.pi)
+
+
+def test_type_two_loop_matches_its_closed_form():
+    bandwidth, margin, crossover = loop.margins(GAIN, KVCO, dict(r_ohm=R, c1_f=C1, c2_f=C2))
+    expected = closed_form()
+    assert bandwidth == pytest.approx(expected[0], rel=1e-3)
+    assert margin == pytest.approx(expected[1], abs=0.05)
+    assert crossover == pytest.approx(expected[2], rel=1e-3)
+
+
+def test_pole_capacitor_takes_phase():
+    without = loop.margins(GAIN, KVCO, dict(r_ohm=R, c1_f=C1, c2_f=C2))[1]
+    pole = 1 / (2 * math.pi * R * 10e-12)
+    crossover = closed_form()[2]
+    taken = math.degrees(math.atan(crossover / pole))
+    with_pole = loop.margins(GAIN, KVCO, dict(r_ohm=R, c1_f=C1, c2_f=10e-12))[1]
+    assert with_pole < without - 0.8 * taken
+
+
+def test_pfd_gain_matches_the_sampler_when_icp_is_two_pi_n_kss():
+    k_ss, ratio = 1e-6, 25
+    icp = 2 * math.pi * ratio * k_ss
+    assert loop.mode_gain("pfd", k_ss, icp, ratio) == pytest.approx(k_ss)
+    assert loop.mode_gain("combined", k_ss, icp, ratio) == pytest.approx(2 * k_ss)
+    assert loop.mode_gain("locked", k_ss, icp, ratio) == k_ss
+    with pytest.raises(ValueError):
+        loop.mode_gain("bang", k_ss, icp, ratio)
+
+
+def test_no_gain_is_refused():
+    with pytest.raises(loop.LoopError):
+        loop.margins(0.0, KVCO, dict(r_ohm=R, c1_f=C1, c2_f=C2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_bandwidth_picks_furthest_outside(order):
+    cases = [dict(bw_hz=2.0e6, tag="inside"), dict(bw_hz=3.4e6, tag="high"), dict(bw_hz=1.3e6, tag="low")]
+    assert loop.worst_bandwidth(cases[::order])["tag"] == "high"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_bandwidth_inside_picks_nearest_edge(order):
+    cases = [dict(bw_hz=2.9e6, tag="near high"), dict(bw_hz=1.7e6, tag="near low"), dict(bw_hz=2.2e6, tag="mid")]
+    assert loop.worst_bandwidth(cases[::order])["tag"] == "near high"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_margin(order):
+    cases = [dict(pm_deg=61.0, tag="a"), dict(pm_deg=48.5, tag="b"), dict(pm_deg=55.0, tag="c")]
+    assert loop.lowest_margin(cases[::order])["tag"] == "b"
+
+
+def test_no_cases_fail():
+    with pytest.raises(loop.LoopError):
+        loop.worst_bandwidth([])
+    with pytest.raises(loop.LoopError):
+        loop.lowest_margin([])
+
+
+def linear_record(centres, slope=100e6):
+    bands = [dict(band=band, vctrl=[0.3, 0.9, 1.5], freq_hz=[centre + slope * (volts - 0.9) for volts in (0.3, 0.9, 1.5)])
+             for band, centre in enumerate(centres)]
+    return dict(bands=bands, vcal_v=[0.3 + 1.2 * tap / 7 for tap in range(8)])
+
+
+def test_calibration_takes_the_counts_and_the_true_lock_voltage():
+    found = loop.calibrations(linear_record([2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]))
+    case = next(case for case in found if case["band"] == 4 and case["ratio"] == 25)
+    assert case["lock_v"] == pytest.approx(0.9 + (2.5e9 - 2.44e9) / 100e6, abs=1e-4)
+    assert case["kvco"] == pytest.approx(100e6, rel=1e-6)
+    assert case["counts"] == (math.floor(2.38e9 * 3.2e-7), math.floor(2.50e9 * 3.2e-7))
+    kvco = (case["counts"][1] - case["counts"][0]) * 3.125e6 / 1.2
+    assert (case["gm_code"], case["cp_code"]) == design.trim_codes(kvco, loop.NOMINAL_HELD, 25)
+    # every accepted ratio lies between the band's two counts
+    for case in found:
+        assert case["counts"][0] <= case["ratio"] * 32 <= case["counts"][1]
+
+
+def test_no_bracket_fails():
+    with pytest.raises(loop.LoopError):
+        loop.calibrations(linear_record([1.0e9] * 8, slope=1e6))
