@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd"}
 
 
-def figures(record, worst):
+def figures(record, worst, cases):
     found = {"measure_cpu_min": sum(record["cpu_s"].values()) / 60}
     found |= {f"measure_{name}_s": seconds for name, seconds in record["cpu_s"].items()}
     found |= {"fit_held_ratio": record["held_ratio"], "fit_iso_gain": record["iso_gain"], "fit_duty": record["duty"],
@@ -29,8 +29,15 @@ def figures(record, worst):
               "fit_dz_offset_ps": record["dz_offset_s"] * 1e12, "fit_near_ps": record["near_s"] * 1e12,
               "fit_r_kohm": record["filter"]["r_ohm"] / 1e3, "fit_c1_pf": record["filter"]["c1_f"] * 1e12,
               "fit_c2_pf": record["filter"]["c2_f"] * 1e12}
+    if "scaling_error" in record:
+        found["scale_error_max_mhz"] = record["scaling_error"]["max_error_hz"] / 1e6
+        found["scale_slope_error_max_pct"] = record["scaling_error"]["max_slope_error_pct"]
     for band in record["bands"]:
         found[f"fit_b{band['band']}_f09_ghz"] = float(loop.curves(record)[band["band"]](0.9)) / 1e9
+    locked = cases["locked"]
+    low, high = min(locked, key=lambda case: case["bw_hz"]), max(locked, key=lambda case: case["bw_hz"])
+    found |= {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_band": low["band"], "bw_min_vctrl_v": low["lock_v"],
+              "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_band": high["band"], "bw_max_vctrl_v": high["lock_v"]}
     for mode, suffix in SUFFIX.items():
         low, margin = worst[mode]["bw"], worst[mode]["pm"]
         found |= {f"bw{suffix}_mhz": low["bw_hz"] / 1e6, f"pm{suffix}_deg": margin["pm_deg"],
@@ -67,7 +74,7 @@ def main(argv=None):
     print(f"trim codes from {loop.TRIM_SOURCE}")
     print(f"bands: {record['bands_method']}")
     print(f"calibration_cases = {len(cases['locked'])}")
-    for name, value in figures(record, worst).items():
+    for name, value in figures(record, worst, cases).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 

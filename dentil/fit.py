@@ -24,9 +24,10 @@ CODES = 32
 # Oscillator plateaus
 AMP_CODE = 8
 SHAPE_BAND = 4
-SHAPE_VOLTS = (0.3, 0.6, 0.9, 1.2, 1.5)
-AMP_CODES = (6, 8, 10)
-AMP_WINDOW = (10e-9, 18e-9)
+SHAPE_ORDER = (0.9, 1.2, 1.5, 0.6, 0.3)
+AMP_STEPS = {False: (12, 15), True: (4, 0)}
+AMP_WINDOW = (10e-9, 16e-9)
+AMP_STOP = 36e-9
 PUSH = 0.05
 FIRST_SETTLE = 12e-9
 SETTLE = 4e-9
@@ -62,8 +63,8 @@ def cpu():
 
 def sources(corner, header, netlist):
     """Header and cell lines: the given files, else the project's own."""
-    head = f'.include "{header}"\n' if header else spice.header(corner)
-    cells = f'.include "{netlist}"' if netlist else "\n".join(decks.transistor_cells())
+    head = f'.include "{Path(header).resolve()}"\n' if header else spice.header(corner)
+    cells = f'.include "{Path(netlist).resolve()}"' if netlist else "\n".join(decks.transistor_cells())
     return head, cells
 
 
@@ -74,7 +75,16 @@ XBIAS  en 0 0 0 vcal ibias_iso ibias_smp ibias_cp ibias_cml vdd 0 bias
 XLCML  ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
 
 
-def ladder_load(name):
+def retarget(text, corner, head, cells):
+    """The oscillator bench's deck with its header and cell lines replaced by the given ones."""
+    for old, new in ((spice.header(corner), head), (oscillator.netlist(), cells)):
+        if old not in text:
+            raise spice.SimulationError("the oscillator deck no longer holds its header and cell lines")
+        text = text.replace(old, new, 1)
+    return text
+
+
+def bias_load(name):
     return f"XL{name.upper()} {name} {name} 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
 
 
@@ -84,18 +94,21 @@ def ladder_load(name):
 
 def plateaus(full_bands):
     """Every plateau of the continuous run as (tag, band, vctrl, supply step)."""
-    steps = []
+    repeat = [(f"b{SHAPE_BAND}_again", SHAPE_BAND, design.V_MID, 0.0)]
+    pushing = [(f"push_{name}", SHAPE_BAND, design.V_MID, step)
+               for name, step in (("high", PUSH), ("low", -PUSH), ("high_again", PUSH))]
     if full_bands:
+        steps = []
         for band in range(8):
             volts = design.V_TUNE if band % 2 == 0 else design.V_TUNE[::-1]
             steps += [(f"b{band}_{level:.2f}", band, level, 0.0) for level in volts]
-    else:
-        steps += [(f"b{band}_0.90", band, design.V_MID, 0.0) for band in range(8)]
-        steps += [(f"b{SHAPE_BAND}_{level:.2f}", SHAPE_BAND, level, 0.0) for level in SHAPE_VOLTS if level != design.V_MID]
-    # Repeat of the shape band's centre, then the supply steps high, low, high so a linear drift cancels
-    steps.append((f"b{SHAPE_BAND}_again", SHAPE_BAND, design.V_MID, 0.0))
-    return steps + [(f"push_{name}", SHAPE_BAND, design.V_MID, step)
-                    for name, step in (("high", PUSH), ("low", -PUSH), ("high_again", PUSH))]
+        return steps + repeat + pushing
+
+    # Shape band first, before any band switch, then its centre again and the supply steps high, low,
+    # high so that a linear drift cancels, then the other bands' centres
+    shape = [(f"b{SHAPE_BAND}_{level:.2f}", SHAPE_BAND, level, 0.0) for level in SHAPE_ORDER]
+    centres = [(f"b{band}_0.90", band, design.V_MID, 0.0) for band in range(8) if band != SHAPE_BAND]
+    return shape + repeat + pushing + centres
 
 
 def windows(steps):
@@ -127,7 +140,7 @@ def oscillator_deck(corner, steps, head, cells):
     starts = [0.0] + [stop for _, stop in spans[:-1]]
     text = decks.measurement_deck(corner, [("plateaus", steps[0][1], design.V_MID, 0.0)], start=1e-9,
                                   stop=spans[-1][1])
-    text = text.replace(spice.header(corner), head, 1).replace(oscillator.netlist(), cells, 1)
+    text = retarget(text, corner, head, cells)
     vdd = corner.vdd
     for bit in range(3):
         levels = [vdd * ((band >> bit) & 1) for _, band, _, _ in steps]
@@ -141,7 +154,7 @@ def oscillator_deck(corner, steps, head, cells):
     return replace(text, r"^RCTRL\s+vctrl_drive vctrl 1k$", "RCTRL  vctrl_drive vctrl 100")
 
 
-def read_plateaus(folder, steps, vdd):
+def read_plateaus(folder, steps):
     names = ["time", "v(osc_p)", "v(osc_n)", "v(vctrl)", "v(vdd_osc)"]
     waves = spice.waveforms(folder / "plateaus.txt", names)
     t = waves["time"]
@@ -159,38 +172,39 @@ def read_plateaus(folder, steps, vdd):
     return results
 
 
-def amplitude_deck(corner, head, cells):
+def amplitude_deck(corner, head, cells, codes):
     """Fresh runs of the shape band, one per amplitude code.
 
     Each code starts the oscillator anew, because switching the tail DAC in a running oscillator starves
-    its tail long enough to stop it, and amp_hi holds its peak for tens of nanoseconds.
+    its tail long enough to stop it, and amp_hi holds its peak for tens of nanoseconds. amp_hi is read
+    36 ns after the start, because its peak follower needs about 32 ns to trip at ss_hot.
     """
-    runs = [(f"amp{code}", SHAPE_BAND, design.V_MID, 0.0) for code in AMP_CODES]
-    text = decks.measurement_deck(corner, runs, start=AMP_WINDOW[0], stop=AMP_WINDOW[1])
-    text = text.replace(spice.header(corner), head, 1).replace(oscillator.netlist(), cells, 1)
+    runs = [(f"amp{code}", SHAPE_BAND, design.V_MID, 0.0) for code in codes]
+    text = decks.measurement_deck(corner, runs, start=AMP_WINDOW[0], stop=AMP_STOP)
+    text = retarget(text, corner, head, cells)
     for bit in range(4):
         text = replace(text, rf"^VA{bit}\s+a{bit}_drive 0 .*$", f"VA{bit}  a{bit}_drive 0 {{a{bit}*vdd}}")
     text = replace(text, r"^\.param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0$",
                    ".param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0 a0=0 a1=0 a2=0 a3=0")
     parts = text.split("\nreset\n")
-    if len(parts) != len(AMP_CODES) + 1:
+    if len(parts) != len(codes) + 1:
         raise spice.SimulationError("the oscillator deck no longer resets once per run")
-    for index, code in enumerate(AMP_CODES):
+    for index, code in enumerate(codes):
         parts[index] += "".join(f"\nalterparam a{bit}={(code >> bit) & 1}" for bit in range(4))
     return "\nreset\n".join(parts)
 
 
-def read_amplitudes(folder, vdd):
+def read_amplitudes(folder, vdd, codes):
     names = ["time", "v(osc_p)", "v(osc_n)", "v(amp_hi)"]
     found = []
-    for code in AMP_CODES:
+    for code in codes:
         waves = spice.waveforms(folder / f"amp{code}.txt", names)
         t = waves["time"]
         tank = waves["v(osc_p)"] - waves["v(osc_n)"]
         amplitude = readings.peak_amplitude(t, tank, AMP_WINDOW[0], AMP_WINDOW[1])
         if amplitude < oscillator.STARTED:
             raise readings.MeasurementError(f"the oscillator did not start at amplitude code {code}")
-        high = float(np.mean(waves["v(amp_hi)"][t >= AMP_WINDOW[1] - 1e-9])) > vdd / 2
+        high = float(np.mean(waves["v(amp_hi)"][t >= AMP_STOP - 1e-9])) > vdd / 2
         found.append(dict(code=code, amplitude=amplitude, high=high))
     return found
 
@@ -207,6 +221,20 @@ def scaled_band(shape, centre):
     return list(volts), list(1 / np.sqrt(inverse))
 
 
+def scaling_error(bands):
+    """Largest error of the shape band's curve scaled to each other band, against that band's own points."""
+    shape = bands[SHAPE_BAND]
+    frequency, slope = 0.0, 0.0
+    for band in bands:
+        centre = float(np.interp(design.V_MID, band["vctrl"], band["freq_hz"]))
+        _, scaled = scaled_band((shape["vctrl"], shape["freq_hz"]), centre)
+        error = np.interp(band["vctrl"], shape["vctrl"], scaled) - np.asarray(band["freq_hz"])
+        frequency = max(frequency, float(np.max(np.abs(error))))
+        span = band["freq_hz"][-1] - band["freq_hz"][0]
+        slope = max(slope, abs(error[-1] - error[0]) / span * 100)
+    return {"max_error_hz": frequency, "max_slope_error_pct": slope}
+
+
 def oscillator_fit(results, amplitudes, full_bands):
     bands = []
     if full_bands:
@@ -215,6 +243,7 @@ def oscillator_fit(results, amplitudes, full_bands):
                             if tag.startswith(f"b{band}_"))
             bands.append(dict(band=band, vctrl=[p[0] for p in points], freq_hz=[p[1] for p in points]))
         method = "every band measured at 0.3, 0.9 and 1.5 V"
+        check = scaling_error(bands)
     else:
         points = sorted((r["vctrl"], r["f"]) for tag, r in results.items()
                         if tag.startswith(f"b{SHAPE_BAND}_") and not tag.endswith("again"))
@@ -224,18 +253,22 @@ def oscillator_fit(results, amplitudes, full_bands):
             bands.append(dict(band=band, vctrl=volts, freq_hz=frequencies))
         bands[SHAPE_BAND] = dict(band=SHAPE_BAND, vctrl=shape[0], freq_hz=shape[1])
         method = f"band {SHAPE_BAND} measured at five voltages, the others scaled to their centres at 0.9 V"
+        check = None
 
     nominal = results[f"b{SHAPE_BAND}_0.90"]
     trip = oscillator.trip(amplitudes)
     if trip is None:
-        raise readings.MeasurementError(f"amp_hi did not trip between amplitude codes {AMP_CODES[0]} and "
-                                       f"{AMP_CODES[-1]}, so its threshold is not bracketed")
+        codes = sorted(r["code"] for r in amplitudes)
+        raise readings.MeasurementError(f"amp_hi did not trip between amplitude codes {codes[0]} and "
+                                       f"{codes[-1]}, so its threshold is not bracketed")
     low, high, again = results["push_low"], results["push_high"], results["push_high_again"]
-    return {
+    found = {"scaling_error": check} if check else {}
+    return found | {
         "bands": bands,
         "bands_method": method,
         "amp_code": AMP_CODE,
-        "amplitude_v": {"codes": list(AMP_CODES), "band": SHAPE_BAND, "peak_v": [r["amplitude"] for r in amplitudes]},
+        "amplitude_v": {"codes": [r["code"] for r in amplitudes], "band": SHAPE_BAND,
+                        "peak_v": [r["amplitude"] for r in amplitudes]},
         "amp_hi_trip_v": trip,
         "pushing_hz_per_v": ((high["f"] + again["f"]) / 2 - low["f"]) / (high["supply"] - low["supply"]),
         "repeat_error_hz": results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"],
@@ -245,9 +278,16 @@ def oscillator_fit(results, amplitudes, full_bands):
 def oscillator_runs(folder, corner, head, cells, full_bands):
     steps = plateaus(full_bands)
     spice.run(oscillator_deck(corner, steps, head, cells), folder / "oscillator", "plateaus")
-    results = read_plateaus(folder / "oscillator", steps, corner.vdd)
-    spice.run(amplitude_deck(corner, head, cells), folder / "oscillator", "amplitude")
-    amplitudes = read_amplitudes(folder / "oscillator", corner.vdd)
+    results = read_plateaus(folder / "oscillator", steps)
+    # Amplitude codes from the nominal one outward until amp_hi is seen both low and high
+    amplitudes, codes = [], [AMP_CODE]
+    while codes and len({r["high"] for r in amplitudes}) < 2:
+        code = codes.pop(0)
+        spice.run(amplitude_deck(corner, head, cells, (code,)), folder / "oscillator", f"amplitude{code}")
+        amplitudes += read_amplitudes(folder / "oscillator", corner.vdd, (code,))
+        if len(amplitudes) == 1:
+            codes = list(AMP_STEPS[amplitudes[0]["high"]])
+    amplitudes.sort(key=lambda r: r["code"])
     return oscillator_fit(results, amplitudes, full_bands), results
 
 
@@ -294,7 +334,7 @@ VT3    trim3 0  {{b3*vdd}}
 VT4    trim4 0  {{b4*vdd}}
 VCTRL  vctrl 0  {{vc}}
 XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias_smp vctrl vdd 0  sampler
-{ladder_load("ibias_cp")}
+{bias_load("ibias_cp")}
 
 .control
 set num_threads=1
@@ -446,8 +486,8 @@ def pump_deck(head, cells, vdd):
 * Supplies
 VDD    vdd      0   {{vdd}}
 {BIAS}
-{ladder_load("ibias_iso")}
-{ladder_load("ibias_smp")}
+{bias_load("ibias_iso")}
+{bias_load("ibias_smp")}
 
 * Static commands and codes
 VUP    up    0  0
@@ -517,9 +557,9 @@ def passives_deck(head, cells):
 
 VDD    vdd      0   {{vdd}}
 {BIAS}
-{ladder_load("ibias_iso")}
-{ladder_load("ibias_smp")}
-{ladder_load("ibias_cp")}
+{bias_load("ibias_iso")}
+{bias_load("ibias_smp")}
+{bias_load("ibias_cp")}
 
 * Filter copy with its switch off
 IAC    0  zin  dc 0  ac 1

@@ -459,3 +459,54 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
 :Fix: Not found. Gm figures are compared only within one bench version.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
+
+3. Loop model fit
+=================
+
+3.1 Oscillator stopped by an amplitude code change
+--------------------------------------------------
+
+:Symptom: In one continuous run of band 4 at 0.9 V, a change of the amplitude code from 8 to 6 left
+          0.035 V of tank amplitude after 10 ns, and the following codes 7, 9 and 10 read 2 mV and less.
+:Cause: Not confirmed. A code that turns on a tail DAC bit connects that bit's gate node, held at
+        vdd_osc while off, to pbias, which starves the whole tail until pbias recovers through its
+        quarter-unit reference.
+:Fix: The model bench starts the oscillator anew for every amplitude code. In the loop the amplitude
+      search runs before the bank search and is repeated in the chosen band, so the same step can stop
+      the oscillator there. This is left to the logic bench and the model.
+:Run: model bench oscillator runs at tt, first version (outside sign-off).
+
+3.2 amp_hi not bracketed at ss_hot and ff_cold
+----------------------------------------------
+
+:Symptom: At ss_hot amp_hi stayed low at codes 6, 8 and 10 (0.861, 0.951 and 1.024 V peak), and at
+          ff_cold it was high at all three (1.042, 1.128 and 1.203 V), so the model bench stopped.
+:Cause: The comparator's threshold moves with the corner, and its peak follower is slow. At tt it
+        trips about 13 ns after start at 1.05 V. At ss_hot it stayed low up to code 15 (1.14 V) within
+        18 ns, and tripped 32 ns after start at 1.13 V.
+:Fix: The bench starts at code 8 and steps to codes 12 and 15, or 4 and 0, until amp_hi has been seen
+      both low and high, and reads amp_hi 36 ns after each start. The logic waits 160 ns a search step.
+:Run: model bench at ss_hot and ff_cold, first version, and a 45 ns run of code 15 at ss_hot.
+
+3.3 Isolation buffer gain without the sampler as load
+-----------------------------------------------------
+
+:Symptom: With 50 fF on each vs output, as in the oscillator bench, the swing at vs was 1.08 of the
+          tank's. With the sampler in track as load it is 0.77 at tt.
+:Cause: The sampler's switches and hold capacitors load vs far more than 50 fF.
+:Fix: The fit takes the buffer gain from the sampler runs, where the real sampler is the load. The
+      lock bench still sets its trims from the swing at vs in the oscillator deck, which reads about 1.4
+      times the swing that the sampler sees.
+:Run: model bench at tt.
+
+3.4 Plateau readings after a band switch
+----------------------------------------
+
+:Symptom: Band 4 at 0.9 V read 2.4572 GHz in the model bench's continuous run and 1.8 MHz higher when
+          read again five plateaus later. The lock bench's fresh runs read the same band 11.5 MHz higher
+          between 6 and 16.5 ns after start.
+:Cause: The varactor bias settles with about 20 ns (note 2.7), while a plateau lasts 9 ns, and a fresh
+        run reads the oscillator while it still drifts from its start.
+:Fix: None within the bench's CPU budget. The supply steps for pushing are read high, low and high,
+      so that a linear drift cancels, and every run prints the repeat error.
+:Run: model bench at tt, lock bench at tt.

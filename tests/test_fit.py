@@ -114,3 +114,15 @@ def test_gm_slope_sign_and_size():
 def test_plateau_source_steps():
     text = fit.pwl([0.3, 0.3, 1.5], [0.0, 10e-9, 20e-9])
     assert text == f"PWL(0 0.3 {20e-9:.6e} 0.3 {20e-9 + fit.RAMP:.6e} 1.5)"
+
+
+def test_scaling_error_of_lc_bands_and_of_a_bent_band():
+    inductance, varactor, volts = 2e-9, [0.30e-12, 0.25e-12, 0.20e-12], [0.3, 0.9, 1.5]
+    bands = [dict(band=band, vctrl=volts,
+                  freq_hz=[1 / (2 * math.pi * math.sqrt(inductance * (1.4e-12 + 0.1e-12 * band + share)))
+                           for share in varactor]) for band in range(8)]
+    assert fit.scaling_error(bands)["max_error_hz"] < 1.0
+    bands[6]["freq_hz"][2] += 3e6
+    found = fit.scaling_error(bands)
+    assert found["max_error_hz"] == pytest.approx(3e6, rel=1e-3)
+    assert found["max_slope_error_pct"] > 1
