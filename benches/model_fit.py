@@ -15,13 +15,13 @@ SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd"}
 
 
 def figures(record, worst, cases):
-    found = {"measure_cpu_min": sum(record["cpu_s"].values()) / 60}
-    found |= {f"measure_{name}_s": seconds for name, seconds in record["cpu_s"].items()}
+    found = {}
+    if "cpu_s" in record:
+        found["measure_cpu_min"] = sum(record["cpu_s"].values()) / 60
+        found |= {f"measure_{name}_s": seconds for name, seconds in record["cpu_s"].items()}
     found |= {"fit_held_ratio": record["held_ratio"], "fit_iso_gain": record["iso_gain"], "fit_duty": record["duty"],
               "fit_amp_hi_trip_v": record["amp_hi_trip_v"], "fit_pushing_mhz_v": record["pushing_hz_per_v"] / 1e6,
-              "fit_repeat_error_mhz": record["repeat_error_hz"] / 1e6,
               "fit_gm_code14_ua_v": record["gm_a_per_v"][14] * 1e6,
-              "fit_gm_fit_error_pct": record["gm_measured"]["fit_error_pct"],
               "fit_icp_code16_ua": record["icp_a"][16] * 1e6,
               "fit_sampler_offset_ps": record["sampler_offset_s"] * 1e12,
               "fit_dz_early_ps": record["dead_zone_s"]["early"] * 1e12,
@@ -29,6 +29,14 @@ def figures(record, worst, cases):
               "fit_dz_offset_ps": record["dz_offset_s"] * 1e12, "fit_near_ps": record["near_s"] * 1e12,
               "fit_r_kohm": record["filter"]["r_ohm"] / 1e3, "fit_c1_pf": record["filter"]["c1_f"] * 1e12,
               "fit_c2_pf": record["filter"]["c2_f"] * 1e12}
+
+    # Quality of the fit, where the record holds it
+    if "repeat_error_hz" in record:
+        found["fit_repeat_error_mhz"] = record["repeat_error_hz"] / 1e6
+    if "drift_hz_per_s" in record:
+        found["fit_drift_mhz_us"] = record["drift_hz_per_s"] / 1e12
+    if "gm_measured" in record:
+        found["fit_gm_fit_error_pct"] = record["gm_measured"]["fit_error_pct"]
     if "scaling_error" in record:
         found["scale_error_max_mhz"] = record["scaling_error"]["max_error_hz"] / 1e6
         found["scale_slope_error_max_pct"] = record["scaling_error"]["max_slope_error_pct"]
@@ -72,7 +80,7 @@ def main(argv=None):
                              f"{case['gm_code']},{case['cp_code']},{case['k_ss'] * 1e6:.4f},"
                              f"{case['bw_hz'] / 1e6:.4f},{case['pm_deg']:.2f}\n")
     print(f"trim codes from {loop.TRIM_SOURCE}")
-    print(f"bands: {record['bands_method']}")
+    print(f"bands: {record.get('bands_method', 'as the record gives them')}")
     print(f"calibration_cases = {len(cases['locked'])}")
     for name, value in figures(record, worst, cases).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -25,11 +25,12 @@ CODES = 32
 AMP_CODE = 8
 SHAPE_BAND = 4
 SHAPE_ORDER = (0.9, 1.2, 1.5, 0.6, 0.3)
+CHAINS = ((4, 5), (0, 1, 3, 7), (2, 6))
 AMP_STEPS = {False: (12, 15), True: (4, 0)}
 AMP_WINDOW = (10e-9, 16e-9)
 AMP_STOP = 36e-9
 PUSH = 0.05
-FIRST_SETTLE = 12e-9
+FIRST_SETTLE = 30e-9
 SETTLE = 4e-9
 READ = 5e-9
 RAMP = 0.1e-9
@@ -93,22 +94,26 @@ def bias_load(name):
 # ----------------------------------------------------------------------------
 
 def plateaus(full_bands):
-    """Every plateau of the continuous run as (tag, band, vctrl, supply step)."""
-    repeat = [(f"b{SHAPE_BAND}_again", SHAPE_BAND, design.V_MID, 0.0)]
-    pushing = [(f"push_{name}", SHAPE_BAND, design.V_MID, step)
-               for name, step in (("high", PUSH), ("low", -PUSH), ("high_again", PUSH))]
-    if full_bands:
-        steps = []
-        for band in range(8):
-            volts = design.V_TUNE if band % 2 == 0 else design.V_TUNE[::-1]
-            steps += [(f"b{band}_{level:.2f}", band, level, 0.0) for level in volts]
-        return steps + repeat + pushing
+    """The continuous runs, each a list of plateaus (tag, band, vctrl, supply step).
 
-    # Shape band first, before any band switch, then its centre again and the supply steps high, low,
-    # high so that a linear drift cancels, then the other bands' centres
-    shape = [(f"b{SHAPE_BAND}_{level:.2f}", SHAPE_BAND, level, 0.0) for level in SHAPE_ORDER]
-    centres = [(f"b{band}_0.90", band, design.V_MID, 0.0) for band in range(8) if band != SHAPE_BAND]
-    return shape + repeat + pushing + centres
+    A band capacitor turned on in a running oscillator takes tens of nanoseconds to connect, because its
+    switch's source and drain discharge through 100 kohm. Each run therefore only turns bank bits off,
+    and starts afresh from the operating point of its first band.
+    """
+    levels = {band: design.V_TUNE if full_bands else (design.V_MID,) for band in range(8)}
+    levels[SHAPE_BAND] = design.V_TUNE if full_bands else SHAPE_ORDER
+    extras = [(f"b{SHAPE_BAND}_again", SHAPE_BAND, design.V_MID, 0.0)]
+    extras += [(f"push_{name}", SHAPE_BAND, design.V_MID, step)
+               for name, step in (("high", PUSH), ("low", -PUSH), ("high_again", PUSH))]
+    runs = []
+    for chain in CHAINS:
+        steps = []
+        for band in chain:
+            steps += [(f"b{band}_{level:.2f}", band, level, 0.0) for level in levels[band]]
+            if band == SHAPE_BAND:
+                steps += extras
+        runs.append(steps)
+    return runs
 
 
 def windows(steps):
@@ -135,11 +140,10 @@ def replace(text, pattern, line):
     return text
 
 
-def oscillator_deck(corner, steps, head, cells):
+def oscillator_deck(corner, tag, steps, head, cells):
     spans = windows(steps)
     starts = [0.0] + [stop for _, stop in spans[:-1]]
-    text = decks.measurement_deck(corner, [("plateaus", steps[0][1], design.V_MID, 0.0)], start=1e-9,
-                                  stop=spans[-1][1])
+    text = decks.measurement_deck(corner, [(tag, steps[0][1], design.V_MID, 0.0)], start=1e-9, stop=spans[-1][1])
     text = retarget(text, corner, head, cells)
     vdd = corner.vdd
     for bit in range(3):
@@ -154,9 +158,9 @@ def oscillator_deck(corner, steps, head, cells):
     return replace(text, r"^RCTRL\s+vctrl_drive vctrl 1k$", "RCTRL  vctrl_drive vctrl 100")
 
 
-def read_plateaus(folder, steps):
+def read_plateaus(folder, tag, steps):
     names = ["time", "v(osc_p)", "v(osc_n)", "v(vctrl)", "v(vdd_osc)"]
-    waves = spice.waveforms(folder / "plateaus.txt", names)
+    waves = spice.waveforms(folder / f"{tag}.txt", names)
     t = waves["time"]
     tank = waves["v(osc_p)"] - waves["v(osc_n)"]
     results = {}
@@ -165,7 +169,7 @@ def read_plateaus(folder, steps):
         frequency = readings.frequency(t, tank, start, stop)
         if readings.peak_amplitude(t, tank, start, stop) < oscillator.STARTED:
             raise readings.MeasurementError(f"plateau {tag}: the oscillator has stopped")
-        results[tag] = dict(band=band, step=step, f=frequency,
+        results[tag] = dict(band=band, step=step, f=frequency, time=(start + stop) / 2,
                             vctrl=float(np.mean(waves["v(vctrl)"][inside])),
                             supply=float(np.mean(waves["v(vdd_osc)"][inside])),
                             amplitude=readings.peak_amplitude(t, tank, start, stop))
@@ -245,7 +249,11 @@ def oscillator_fit(results, amplitudes, full_bands):
         method = "every band measured at 0.3, 0.9 and 1.5 V"
         check = scaling_error(bands)
     else:
-        points = sorted((r["vctrl"], r["f"]) for tag, r in results.items()
+        # The tank drifts for about 100 ns after start, so the shape band's readings are moved along the
+        # line through its two readings at 0.9 V to the time of the second one.
+        first, again = results[f"b{SHAPE_BAND}_0.90"], results[f"b{SHAPE_BAND}_again"]
+        drift = (again["f"] - first["f"]) / (again["time"] - first["time"])
+        points = sorted((r["vctrl"], r["f"] + drift * (again["time"] - r["time"])) for tag, r in results.items()
                         if tag.startswith(f"b{SHAPE_BAND}_") and not tag.endswith("again"))
         shape = ([p[0] for p in points], [p[1] for p in points])
         for band in range(8):
@@ -272,13 +280,17 @@ def oscillator_fit(results, amplitudes, full_bands):
         "amp_hi_trip_v": trip,
         "pushing_hz_per_v": ((high["f"] + again["f"]) / 2 - low["f"]) / (high["supply"] - low["supply"]),
         "repeat_error_hz": results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"],
+        "drift_hz_per_s": (results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"])
+        / (results[f"b{SHAPE_BAND}_again"]["time"] - nominal["time"]),
     }
 
 
 def oscillator_runs(folder, corner, head, cells, full_bands):
-    steps = plateaus(full_bands)
-    spice.run(oscillator_deck(corner, steps, head, cells), folder / "oscillator", "plateaus")
-    results = read_plateaus(folder / "oscillator", steps)
+    results = {}
+    for index, steps in enumerate(plateaus(full_bands)):
+        tag = f"plateaus{index}"
+        spice.run(oscillator_deck(corner, tag, steps, head, cells), folder / "oscillator", tag)
+        results |= read_plateaus(folder / "oscillator", tag, steps)
     # Amplitude codes from the nominal one outward until amp_hi is seen both low and high
     amplitudes, codes = [], [AMP_CODE]
     while codes and len({r["high"] for r in amplitudes}) < 2:

@@ -499,14 +499,30 @@ simulations at tt unless the note says otherwise.
       times the swing that the sampler sees.
 :Run: model bench at tt.
 
-3.4 Plateau readings after a band switch
-----------------------------------------
+3.4 Oscillator drift within a run
+---------------------------------
 
-:Symptom: Band 4 at 0.9 V read 2.4572 GHz in the model bench's continuous run and 1.8 MHz higher when
-          read again five plateaus later. The lock bench's fresh runs read the same band 11.5 MHz higher
-          between 6 and 16.5 ns after start.
-:Cause: The varactor bias settles with about 20 ns (note 2.7), while a plateau lasts 9 ns, and a fresh
-        run reads the oscillator while it still drifts from its start.
-:Fix: None within the bench's CPU budget. The supply steps for pushing are read high, low and high,
-      so that a linear drift cancels, and every run prints the repeat error.
-:Run: model bench at tt, lock bench at tt.
+:Symptom: In the model bench's run of band 4, the frequency at 0.9 V read 7.8 MHz lower when read again
+          after the plateaus at 1.2, 1.5, 0.6 and 0.3 V, 45 ns after the first reading, and the
+          amplitude fell from 1.028 to 1.008 V. With 12 ns instead of 30 ns before the first reading
+          the difference was 10.7 MHz.
+:Cause: The varactor bias settles for about 100 ns after start (note 2.7), longer than the bench's
+        9 ns plateaus.
+:Fix: Each run settles for 30 ns before its first reading. The shape band's readings are moved along
+      the line through its two readings at 0.9 V to the time of the second one, the supply steps for
+      pushing are read high, low and high so that a linear drift cancels, and every run prints the
+      repeat error and the drift rate.
+:Run: model bench at tt, second and third versions.
+
+3.5 Band capacitor slow to connect
+----------------------------------
+
+:Symptom: In a continuous run that switched from band 4 to band 0 at 0.9 V, the oscillator read 2.4593
+          GHz 4 to 9 ns after the switch, against 2.2996 GHz for band 0 from its own operating point.
+          Bands 1 to 3 read in the same way within 10 MHz of bands 5 to 7.
+:Cause: A bank switch turned on by its band bit has its source and drain still at the bit's old high
+        level, so it conducts only once they have discharged through the 100 kohm bias resistors.
+:Fix: The model bench orders its runs so that each one only turns bank bits off (bands 4 and 5, then 0,
+      1, 3 and 7, then 2 and 6). The bank search waits 20 reference cycles after each step, which
+      covers the discharge, but the model's oscillator steps bands at once.
+:Run: model bench at tt, second version.
