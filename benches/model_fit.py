@@ -11,7 +11,7 @@ from pathlib import Path
 from dentil import fit, loop, measure, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd"}
+SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "chosen": "_chosen"}
 
 
 def figures(record, worst, cases):
@@ -73,10 +73,11 @@ def main(argv=None):
         fit.write(record, folder / "fit.json")
     cases, worst = loop.evaluate(record)
     with open(folder / "cases.csv", "w") as stream:
-        stream.write("mode,band,n,lock_v,kvco_mhz_v,gm_code,cp_code,k_ss_ua_rad,bw_mhz,pm_deg\n")
+        stream.write("mode,band,n,chosen,lock_v,kvco_mhz_v,gm_code,cp_code,k_ss_ua_rad,bw_mhz,pm_deg\n")
         for mode, found in cases.items():
             for case in found:
-                stream.write(f"{mode},{case['band']},{case['ratio']},{case['lock_v']:.4f},{case['kvco'] / 1e6:.2f},"
+                stream.write(f"{mode},{case['band']},{case['ratio']},{int(case.get('chosen', False))},"
+                             f"{case['lock_v']:.4f},{case['kvco'] / 1e6:.2f},"
                              f"{case['gm_code']},{case['cp_code']},{case['k_ss'] * 1e6:.4f},"
                              f"{case['bw_hz'] / 1e6:.4f},{case['pm_deg']:.2f}\n")
     print(f"trim codes from {loop.TRIM_SOURCE}")

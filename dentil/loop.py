@@ -16,6 +16,7 @@ RATIOS        = range(16, 32)
 BANDWIDTH     = (1.5e6, 3.0e6)
 NOMINAL_HELD  = 0.75 * 0.95  # V, held swing the trim table assumes: 0.75 V at vs, held ratio 0.95
 TRIM_SOURCE   = "dentil.design.trim_codes"
+SEARCH_MARGIN = 0.2          # V beyond the taps searched for a lock voltage
 MODES         = ("locked", "combined", "pfd")
 
 
@@ -120,9 +121,39 @@ def count(frequency):
     return math.floor(frequency / COUNT_RATIO / design.F_REF * COUNT_WINDOW)
 
 
+class Curve:
+    """Frequency against vctrl: monotone cubic between the points, straight on beyond the ends."""
+
+    def __init__(self, volts, frequencies):
+        self.inner = PchipInterpolator(volts, frequencies, extrapolate=False)
+        self.slope_of = self.inner.derivative()
+        self.ends = (volts[0], volts[-1])
+
+    def __call__(self, volts):
+        volts = np.asarray(volts, dtype=float)
+        inside = np.clip(volts, *self.ends)
+        return self.inner(inside) + self.slope_of(inside) * (volts - inside)
+
+    def slope(self, volts):
+        return float(self.slope_of(np.clip(volts, *self.ends)))
+
+
 def curves(record):
-    return {band["band"]: PchipInterpolator(band["vctrl"], band["freq_hz"], extrapolate=True)
-            for band in record["bands"]}
+    return {band["band"]: Curve(band["vctrl"], band["freq_hz"]) for band in record["bands"]}
+
+
+def lock_voltage(curve, target, low, high):
+    """Control voltage where the curve meets the target, nearest the span between the two taps.
+
+    A count is one 3.125 MHz step coarse, so an accepted target can lie up to one step beyond a tap.
+    """
+    grid = np.linspace(low - SEARCH_MARGIN, high + SEARCH_MARGIN, 2001)
+    error = curve(grid) - target
+    index = np.flatnonzero(np.sign(error[:-1]) != np.sign(error[1:]))
+    if index.size == 0:
+        raise LoopError(f"the band does not reach {target / 1e9:.4f} GHz between {grid[0]:.2f} and {grid[-1]:.2f} V")
+    roots = [brentq(lambda volts: float(curve(volts)) - target, grid[k], grid[k + 1], xtol=1e-7) for k in index]
+    return min(roots, key=lambda root: max(low - root, root - high, 0.0))
 
 
 def calibrations(record):
@@ -137,12 +168,19 @@ def calibrations(record):
             if not count_low <= wanted <= count_high or count_high <= count_low:
                 continue
             target = ratio * design.F_REF
-            lock = brentq(lambda volts: float(curve(volts)) - target, low - 0.05, high + 0.05, xtol=1e-7)
+            lock = lock_voltage(curve, target, low, high)
             gm_code, cp_code = trims(count_low, count_high, ratio)
-            found.append(dict(band=band, ratio=ratio, counts=(count_low, count_high), lock_v=lock,
-                              kvco=float(curve.derivative()(lock)), gm_code=gm_code, cp_code=cp_code))
+            estimate = design.V_LOW + (wanted - count_low) / (count_high - count_low) * (design.V_HIGH - design.V_LOW)
+            found.append(dict(band=band, ratio=ratio, counts=(count_low, count_high), lock_v=lock, estimate_v=estimate,
+                              kvco=curve.slope(lock), gm_code=gm_code, cp_code=cp_code))
     if not found:
         raise LoopError("no band brackets any ratio from 16 to 31")
+
+    # The band that the search keeps for each ratio: lock voltage estimate nearest mid-range
+    for ratio in {case["ratio"] for case in found}:
+        chosen = min((case for case in found if case["ratio"] == ratio),
+                     key=lambda case: abs(case["estimate_v"] - design.V_MID))
+        chosen["chosen"] = True
     return found
 
 
@@ -159,4 +197,6 @@ def evaluate(record):
             cases[mode].append(dict(case, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
                                     crossover_hz=crossover))
     worst = {mode: {"bw": worst_bandwidth(found), "pm": lowest_margin(found)} for mode, found in cases.items()}
+    kept = [case for case in cases["locked"] if case.get("chosen")]
+    worst["chosen"] = {"bw": worst_bandwidth(kept), "pm": lowest_margin(kept)}
     return cases, worst

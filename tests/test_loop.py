@@ -103,3 +103,17 @@ def test_calibration_takes_the_counts_and_the_true_lock_voltage():
 def test_no_bracket_fails():
     with pytest.raises(loop.LoopError):
         loop.calibrations(linear_record([1.0e9] * 8, slope=1e6))
+
+
+def test_lock_voltage_beyond_a_tap_is_found_on_the_straight_extension():
+    curve = loop.Curve([0.3, 0.9, 1.5], [2.40e9, 2.46e9, 2.52e9])
+    assert loop.lock_voltage(curve, 2.39e9, 0.3, 1.5) == pytest.approx(0.2, abs=1e-6)
+    assert curve.slope(0.1) == pytest.approx(100e6)
+    with pytest.raises(loop.LoopError):
+        loop.lock_voltage(curve, 2.0e9, 0.3, 1.5)
+
+
+def test_search_keeps_the_band_nearest_mid_range():
+    found = loop.calibrations(linear_record([2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]))
+    chosen = {case["ratio"]: case["band"] for case in found if case.get("chosen")}
+    assert chosen[25] == 5 and chosen[24] == 3
