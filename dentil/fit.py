@@ -244,7 +244,7 @@ def oscillator_fit(results, amplitudes, full_bands):
     if full_bands:
         for band in range(8):
             points = sorted((r["vctrl"], r["f"]) for tag, r in results.items()
-                            if tag.startswith(f"b{band}_"))
+                            if tag.startswith(f"b{band}_") and not tag.endswith("again"))
             bands.append(dict(band=band, vctrl=[p[0] for p in points], freq_hz=[p[1] for p in points]))
         method = "every band measured at 0.3, 0.9 and 1.5 V"
         check = scaling_error(bands)
