@@ -526,3 +526,17 @@ simulations at tt unless the note says otherwise.
       1, 3 and 7, then 2 and 6). The bank search waits 20 reference cycles after each step, which
       covers the discharge, but the model's oscillator steps bands at once.
 :Run: model bench at tt, second version.
+
+3.6 Band accepted with its lock point below the tuning range
+------------------------------------------------------------
+
+:Symptom: At ff_cold the counts of band 4 bracket N = 25, because its count at the lowest vcal tap
+          (0.313 V) is exactly 800. Its lock voltage lies at 0.254 V, where the fitted slope is
+          17 MHz/V, and the loop gain there gives 0.53 MHz and 32.7 degrees.
+:Cause: A count resolves one 3.125 MHz step, so a target within one step of a tap frequency is
+        accepted although it lies outside the taps. The ladder is ratiometric, so the taps move with
+        the supply (0.313 to 1.575 V at ff_cold, 0.285 to 1.425 V at ss_hot).
+:Fix: Not done. The band nearest mid-range (band 3, 0.897 V, 2.01 MHz and 58.7 degrees) is the one
+      that the search keeps for N = 25, but the bandwidth row is judged over every band that the
+      search accepts.
+:Run: model bench at ff_cold.
