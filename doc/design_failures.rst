@@ -573,3 +573,84 @@ simulations at tt unless the note says otherwise.
       2.1), so that it names the tap nearest the real lock voltage.
 :Run: model cold starts at N = 25 and N = 24 (loop model, tt fit record). After the fix the same runs
       end at gm_trim 9 and 13 and cp_trim 10 and 12, with lock voltages of 0.994 and 0.910 V.
+
+6. Loop model fit
+=================
+
+6.1 Oscillator stopped by an amplitude code change
+--------------------------------------------------
+
+:Symptom: In one continuous run of band 4 at 0.9 V, a change of the amplitude code from 8 to 6 left
+          0.035 V of tank amplitude after 10 ns, and the following codes 7, 9 and 10 read 2 mV and less.
+:Cause: Not confirmed. A code that turns on a tail DAC bit connects that bit's gate node, held at
+        vdd_osc while off, to pbias, which starves the whole tail until pbias recovers through its
+        quarter-unit reference.
+:Fix: The model bench starts the oscillator anew for every amplitude code. In the loop the amplitude
+      search runs before the bank search and is repeated in the chosen band, so the same step can stop
+      the oscillator there. This is left to the logic bench and the model.
+:Run: model bench oscillator runs at tt, first version (outside sign-off).
+
+6.2 amp_hi not bracketed at ss_hot and ff_cold
+----------------------------------------------
+
+:Symptom: At ss_hot amp_hi stayed low at codes 6, 8 and 10 (0.861, 0.951 and 1.024 V peak), and at
+          ff_cold it was high at all three (1.042, 1.128 and 1.203 V), so the model bench stopped.
+:Cause: The comparator's threshold moves with the corner, and its peak follower is slow. At tt it
+        trips about 13 ns after start at 1.05 V. At ss_hot it stayed low up to code 15 (1.14 V) within
+        18 ns, and tripped 32 ns after start at 1.13 V.
+:Fix: The bench starts at code 8 and steps to codes 12 and 15, or 4 and 0, until amp_hi has been seen
+      both low and high, and reads amp_hi 36 ns after each start. The logic waits 160 ns a search step.
+:Run: model bench at ss_hot and ff_cold, first version, and a 45 ns run of code 15 at ss_hot.
+
+6.3 Isolation buffer gain without the sampler as load
+-----------------------------------------------------
+
+:Symptom: With 50 fF on each vs output, as in the oscillator bench, the swing at vs was 1.08 of the
+          tank's. With the sampler in track as load it is 0.77 at tt.
+:Cause: The sampler's switches and hold capacitors load vs far more than 50 fF.
+:Fix: The fit takes the buffer gain from the sampler runs, where the real sampler is the load. The
+      lock bench still sets its trims from the swing at vs in the oscillator deck, which reads about 1.4
+      times the swing that the sampler sees.
+:Run: model bench at tt.
+
+6.4 Oscillator drift within a run
+---------------------------------
+
+:Symptom: In the model bench's run of band 4, the frequency at 0.9 V read 7.8 MHz lower when read again
+          after the plateaus at 1.2, 1.5, 0.6 and 0.3 V, 45 ns after the first reading, and the
+          amplitude fell from 1.028 to 1.008 V. With 12 ns instead of 30 ns before the first reading
+          the difference was 10.7 MHz.
+:Cause: The varactor bias settles for about 100 ns after start (note 2.7), longer than the bench's
+        9 ns plateaus.
+:Fix: Each run settles for 30 ns before its first reading. The shape band's readings are moved along
+      the line through its two readings at 0.9 V to the time of the second one, the supply steps for
+      pushing are read high, low and high so that a linear drift cancels, and every run prints the
+      repeat error and the drift rate.
+:Run: model bench at tt, second and third versions.
+
+6.5 Band capacitor slow to connect
+----------------------------------
+
+:Symptom: In a continuous run that switched from band 4 to band 0 at 0.9 V, the oscillator read 2.4593
+          GHz 4 to 9 ns after the switch, against 2.2996 GHz for band 0 from its own operating point.
+          Bands 1 to 3 read in the same way within 10 MHz of bands 5 to 7.
+:Cause: A bank switch turned on by its band bit has its source and drain still at the bit's old high
+        level, so it conducts only once they have discharged through the 100 kohm bias resistors.
+:Fix: The model bench orders its runs so that each one only turns bank bits off (bands 4 and 5, then 0,
+      1, 3 and 7, then 2 and 6). The bank search waits 20 reference cycles after each step, which
+      covers the discharge, but the model's oscillator steps bands at once.
+:Run: model bench at tt, second version.
+
+6.6 Band accepted with its lock point below the tuning range
+------------------------------------------------------------
+
+:Symptom: At ff_cold the counts of band 4 bracket N = 25, because its count at the lowest vcal tap
+          (0.313 V) is exactly 800. Its lock voltage lies at 0.254 V, where the fitted slope is
+          17 MHz/V, and the loop gain there gives 0.53 MHz and 32.7 degrees.
+:Cause: A count resolves one 3.125 MHz step, so a target within one step of a tap frequency is
+        accepted although it lies outside the taps. The ladder is ratiometric, so the taps move with
+        the supply (0.313 to 1.575 V at ff_cold, 0.285 to 1.425 V at ss_hot).
+:Fix: Not done. The band nearest mid-range (band 3, 0.897 V, 2.01 MHz and 58.7 degrees) is the one
+      that the search keeps for N = 25, but the bandwidth row is judged over every band that the
+      search accepts.
+:Run: model bench at ff_cold.
