@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import design, measure, spice
+from dentil import design, fit as block_fit, loop, measure, model, model_bench, noise, spice
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -493,7 +493,10 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Settling and transistor lock runs at N = 25")
+    parser = argparse.ArgumentParser(description="Lock bench (settling and transistor runs at N = 25) or model bench")
+    parser.add_argument("--bench", choices=("lock", "model"), default="lock")
+    parser.add_argument("--record", help="model bench: evaluate this fit record instead of measuring")
+    parser.add_argument("--full-bands", action="store_true", help="model bench: measure every band at 0.3, 0.9, 1.5 V")
     parser.add_argument("--settle-cycles", type=int, default=60)
     parser.add_argument("--transistor-cycles", type=int, default=12)
     parser.add_argument("--fitted", default="vco,prescaler",
@@ -501,6 +504,11 @@ def main(argv=None):
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
+    if args.bench == "model":
+        corner = spice.Corner.from_environment()
+        folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner.name)
+        return model_bench.run(corner, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
+                               args.record, args.full_bands)
     standins = {cell for cell in design.CELLS if (ROOT / "model/behavioural" / f"{cell}.spice").is_file()}
     fitted = standins if args.fitted == "all" else {name for name in args.fitted.split(",") if name}
     if fitted - standins or not {"vco", "prescaler"} <= fitted:
@@ -555,6 +563,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError) as error:
+    except (spice.SimulationError, measure.MeasurementError, block_fit.FitError, loop.LoopError, model.FitError,
+            noise.NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -8,14 +8,15 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from dentil import design
+from dentil import design, trim
 
 COUNT_RATIO   = 16           # calibration divides by 16
 COUNT_WINDOW  = 512          # reference cycles a Kvco count
+BANK_WINDOW   = 64           # reference cycles a bank-search count
+BANK_TAP      = 3            # vcal tap of the bank search
 RATIOS        = range(16, 32)
 BANDWIDTH     = (1.5e6, 3.0e6)
-NOMINAL_HELD  = 0.75 * 0.95  # V, held swing the trim table assumes: 0.75 V at vs, held ratio 0.95
-TRIM_SOURCE   = "dentil.design.trim_codes"
+TRIM_SOURCE   = "the shared trim table (dentil.trim)"
 SEARCH_MARGIN = 0.2          # V beyond the taps searched for a lock voltage
 MODES         = ("locked", "combined", "pfd")
 
@@ -112,9 +113,9 @@ def lowest_margin(cases):
 # ----------------------------------------------------------------------------
 
 def trims(count_low, count_high, ratio):
-    """Gm and pump codes from the two Kvco counts, as the logic's trim table gives them."""
-    kvco = (count_high - count_low) * COUNT_RATIO * design.F_REF / COUNT_WINDOW / (design.V_HIGH - design.V_LOW)
-    return design.trim_codes(kvco, NOMINAL_HELD, ratio)
+    """Gm and pump codes and the lock index from the two Kvco counts, as the logic's trim table gives them."""
+    span, index = trim.span_and_index(count_low, count_high, ratio)
+    return (*trim.trim_codes(span, index, ratio), index)
 
 
 def count(frequency):
@@ -169,17 +170,21 @@ def calibrations(record):
                 continue
             target = ratio * design.F_REF
             lock = lock_voltage(curve, target, low, high)
-            gm_code, cp_code = trims(count_low, count_high, ratio)
-            estimate = design.V_LOW + (wanted - count_low) / (count_high - count_low) * (design.V_HIGH - design.V_LOW)
+            gm_code, cp_code, index = trims(count_low, count_high, ratio)
+            estimate = trim.tap_voltage(index)
+            bank_count = math.floor(float(curve(taps[BANK_TAP])) / COUNT_RATIO / design.F_REF * BANK_WINDOW)
             found.append(dict(band=band, ratio=ratio, counts=(count_low, count_high), lock_v=lock, estimate_v=estimate,
+                              bank_count=bank_count,
                               kvco=curve.slope(lock), gm_code=gm_code, cp_code=cp_code))
     if not found:
         raise LoopError("no band brackets any ratio from 16 to 31")
 
-    # The band that the search keeps for each ratio: lock voltage estimate nearest mid-range
+    # The band that the search keeps for each ratio: its 64-cycle count at tap 3 nearest the target,
+    # the lower band on a tie (logic description, rule 2.2)
     for ratio in {case["ratio"] for case in found}:
+        wanted = ratio * BANK_WINDOW // COUNT_RATIO
         chosen = min((case for case in found if case["ratio"] == ratio),
-                     key=lambda case: abs(case["estimate_v"] - design.V_MID))
+                     key=lambda case: (abs(case["bank_count"] - wanted), case["band"]))
         chosen["chosen"] = True
     return found
 
@@ -196,7 +201,10 @@ def evaluate(record):
             bandwidth, margin, crossover = margins(gain, case["kvco"], record["filter"])
             cases[mode].append(dict(case, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
                                     crossover_hz=crossover))
-    worst = {mode: {"bw": worst_bandwidth(found), "pm": lowest_margin(found)} for mode, found in cases.items()}
-    kept = [case for case in cases["locked"] if case.get("chosen")]
-    worst["chosen"] = {"bw": worst_bandwidth(kept), "pm": lowest_margin(kept)}
+    # The rows take the bands that the search keeps; every band that brackets a ratio is printed beside them
+    worst = {}
+    for mode, found in cases.items():
+        kept = [case for case in found if case.get("chosen")]
+        worst[mode] = {"bw": worst_bandwidth(kept), "pm": lowest_margin(kept)}
+        worst[f"{mode}_any"] = {"bw": worst_bandwidth(found), "pm": lowest_margin(found)}
     return cases, worst

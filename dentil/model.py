@@ -607,7 +607,7 @@ def print_figures(prefix, figures):
 
 
 def all_runs(fit, folder):
-    """Every model run of one corner, printing its figures. Returns the total CPU seconds."""
+    """Every model run of one corner, printing its figures. Returns the CPU seconds and the cold starts."""
     folder = Path(folder)
     library = build_logic(folder / "logic")
     total = 0.0
@@ -631,7 +631,7 @@ def all_runs(fit, folder):
     total += figures["range_cpu_s"]
     print_figures("", figures)
     print(f"model_cpu_s = {total:.4g}")
-    return total
+    return total, cold
 
 
 def main(argv=None):

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from dentil import design, loop
+from dentil import design, loop, trim
 
 # Type-2 loop with C2 negligible: L = a (1 + s tau) / s^2, a = K 2 pi Kvco / C1
 R, C1, C2 = 10e3, 100e-12, 1e-18
@@ -93,8 +93,9 @@ def test_calibration_takes_the_counts_and_the_true_lock_voltage():
     assert case["lock_v"] == pytest.approx(0.9 + (2.5e9 - 2.44e9) / 100e6, abs=1e-4)
     assert case["kvco"] == pytest.approx(100e6, rel=1e-6)
     assert case["counts"] == (math.floor(2.38e9 * 3.2e-7), math.floor(2.50e9 * 3.2e-7))
-    kvco = (case["counts"][1] - case["counts"][0]) * 3.125e6 / 1.2
-    assert (case["gm_code"], case["cp_code"]) == design.trim_codes(kvco, loop.NOMINAL_HELD, 25)
+    span, index = trim.span_and_index(*case["counts"], 25)
+    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(span, index, 25)
+    assert case["estimate_v"] == pytest.approx(trim.tap_voltage(index))
     # every accepted ratio lies between the band's two counts
     for case in found:
         assert case["counts"][0] <= case["ratio"] * 32 <= case["counts"][1]
@@ -113,7 +114,9 @@ def test_lock_voltage_beyond_a_tap_is_found_on_the_straight_extension():
         loop.lock_voltage(curve, 2.0e9, 0.3, 1.5)
 
 
-def test_search_keeps_the_band_nearest_mid_range():
+def test_search_keeps_the_band_counted_nearest_the_target():
     found = loop.calibrations(linear_record([2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]))
     chosen = {case["ratio"]: case["band"] for case in found if case.get("chosen")}
-    assert chosen[25] == 5 and chosen[24] == 3
+    # 64-cycle counts at tap 3 (0.814 V): band 5 reads 99 against 100 at N = 25, and band 4 reads 97
+    # against 96 at N = 24, nearer than band 3's 94
+    assert chosen[25] == 5 and chosen[24] == 4

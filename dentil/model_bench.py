@@ -1,17 +1,12 @@
-#!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# model_fit.py   Block fit and loop gain figures at one corner
+# model_bench.py   Model bench: block fit, loop gain, model runs, noise
 # ----------------------------------------------------------------------------
 
-import argparse
-import os
-import sys
 from pathlib import Path
 
-from dentil import fit, loop, measure, spice
+from dentil import fit, loop, model, noise
 
-ROOT = Path(__file__).resolve().parent.parent
-SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "chosen": "_chosen"}
+SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "locked_any": "_any_band"}
 
 
 def figures(record, worst, cases):
@@ -42,8 +37,8 @@ def figures(record, worst, cases):
         found["scale_slope_error_max_pct"] = record["scaling_error"]["max_slope_error_pct"]
     for band in record["bands"]:
         found[f"fit_b{band['band']}_f09_ghz"] = float(loop.curves(record)[band["band"]](0.9)) / 1e9
-    locked = cases["locked"]
-    low, high = min(locked, key=lambda case: case["bw_hz"]), max(locked, key=lambda case: case["bw_hz"])
+    kept = [case for case in cases["locked"] if case.get("chosen")]
+    low, high = min(kept, key=lambda case: case["bw_hz"]), max(kept, key=lambda case: case["bw_hz"])
     found |= {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_band": low["band"], "bw_min_vctrl_v": low["lock_v"],
               "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_band": high["band"], "bw_max_vctrl_v": high["lock_v"]}
     for mode, suffix in SUFFIX.items():
@@ -55,42 +50,58 @@ def figures(record, worst, cases):
     return found
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Block fit and loop gain figures at one corner")
-    parser.add_argument("--full-bands", action="store_true", help="measure every band at 0.3, 0.9 and 1.5 V")
-    parser.add_argument("--record", help="evaluate this fit record instead of measuring")
-    parser.add_argument("--folder", default=None)
-    args = parser.parse_args(argv)
-    corner = spice.Corner.from_environment()
-    folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner.name)
+def noise_loop(record, cold, cases):
+    """Loop parameters of the N = 25 lock that the model's cold start calibrated."""
+    kept = next((case for case in cases["locked"] if case.get("chosen") and case["ratio"] == 25), None)
+    if kept is None:
+        raise loop.LoopError("no band is kept for N = 25, so the noise budget has no lock point")
+    gm_code, cp_code = cold.get("gm_trim", kept["gm_code"]), cold.get("cp_trim", kept["cp_code"])
+    band = cold.get("band", kept["band"])
+    curve = loop.curves(record)[band]
+    lock = cold.get("lock_voltage", kept["lock_v"])
+    amplitude = record["amp_hi_trip_v"]
+    k_ss = amplitude * record["iso_gain"] * record["held_ratio"] * record["gm_a_per_v"][gm_code] * record["duty"]
+    return {"k_ss": k_ss, "kvco": curve.slope(lock), "r": record["filter"]["r_ohm"], "c1": record["filter"]["c1_f"],
+            "c2": record["filter"]["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",
+            "f_osc": 25 * 100e6, "amplitude": amplitude, "duty": record["duty"], "iso_gain": record["iso_gain"],
+            "held_ratio": record["held_ratio"], "band": band, "vctrl": lock}
+
+
+def run(corner, folder, header, netlist, record_path=None, full_bands=False):
+    """Every figure of the model bench at one corner, printed as name = number."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
-    if args.record:
-        record = fit.load(args.record)
+    # Blocks at this corner
+    if record_path:
+        record = fit.load(record_path)
     else:
-        record = fit.measure(corner, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
-                             full_bands=args.full_bands)
-        fit.write(record, folder / "fit.json")
+        record = fit.measure(corner, folder, header, netlist, full_bands=full_bands)
+    fit.write(record, folder / "fit.json")
+
+    # Loop gain after calibration
     cases, worst = loop.evaluate(record)
     with open(folder / "cases.csv", "w") as stream:
-        stream.write("mode,band,n,chosen,lock_v,kvco_mhz_v,gm_code,cp_code,k_ss_ua_rad,bw_mhz,pm_deg\n")
+        stream.write("mode,band,n,kept,lock_v,kvco_mhz_v,gm_code,cp_code,k_ss_ua_rad,bw_mhz,pm_deg\n")
         for mode, found in cases.items():
             for case in found:
-                stream.write(f"{mode},{case['band']},{case['ratio']},{int(case.get('chosen', False))},"
-                             f"{case['lock_v']:.4f},{case['kvco'] / 1e6:.2f},"
-                             f"{case['gm_code']},{case['cp_code']},{case['k_ss'] * 1e6:.4f},"
-                             f"{case['bw_hz'] / 1e6:.4f},{case['pm_deg']:.2f}\n")
+                stream.write(f"{mode},{case['band']},{case['ratio']},{int(bool(case.get('chosen')))},"
+                             f"{case['lock_v']:.4f},{case['kvco'] / 1e6:.2f},{case['gm_code']},{case['cp_code']},"
+                             f"{case['k_ss'] * 1e6:.4f},{case['bw_hz'] / 1e6:.4f},{case['pm_deg']:.2f}\n")
     print(f"trim codes from {loop.TRIM_SOURCE}")
-    print(f"bands: {record.get('bands_method', 'as the record gives them')}")
+    print(f"bands: {record['bands_method']}")
     print(f"calibration_cases = {len(cases['locked'])}")
     for name, value in figures(record, worst, cases).items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Loop model: cold starts, ripple, slips, range error
+    model_cpu, cold = model.all_runs(model.load_fit(folder / "fit.json"), folder / "model")
+
+    # Noise budget at the N = 25 lock, an estimate
+    print("The noise figures below are estimates.")
+    estimate = noise.budget(corner, folder / "noise", header, netlist, noise_loop(record, cold.get(25, {}), cases))
+    noise.write_csv(folder / "noise" / f"phase_noise_{corner.name}.csv", estimate)
+    for name, value in estimate["figures"].items():
+        print(f"{name if name == 'jitter_ps' else 'noise_' + name} = {value:.6g}")
+    print(f"model_runs_cpu_min = {model_cpu / 60:.4g}")
     return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, fit.FitError, loop.LoopError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
