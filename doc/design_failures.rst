@@ -525,3 +525,58 @@ simulations at tt unless the note says otherwise.
         0.25 V/ns.
 :Fix: Not done. The estimate covers the first stage only and stays well inside the jitter limit.
 :Run: noise budget reference buffer run, tt, ss_hot and ff_cold.
+
+5. Trim ranges
+==============
+
+5.1 Pump trim steps moved between corners
+-----------------------------------------
+
+:Symptom: The first geometric pump DAC stepped 4.6% at tt, but its fine steps were 3.8 to 4.0% at ss_hot
+          and 5.4 to 5.6% at ff_cold, and its largest step reached 7.1% at ss_hot.
+:Cause: The kit scales the corner shift of threshold of each nfet_01v8 instance with 1/w (the delvto term
+        0.035 x 7 / w). The fine fingers were single devices under 1 um wide beside a 14 um diode, so
+        they shifted by a third more than the diode. Fingers set by nf do not help, because the term
+        takes the width of the whole instance.
+:Fix: Every sink mirror device is a 0.7 um unit repeated with m, and each fine finger is one 0.7 um unit
+      whose length (0.835, 0.93 and 1.04 um) sets its current. The steps are then 3.5 to 4.8% at tt,
+      ss_hot and ff_cold.
+:Run: charge_pump bench at tt, ss_hot and ff_cold (signoff sim), seven DAC versions, and a deck of single
+      fingers against the diode at the three corners.
+
+5.2 Pump range over every N
+---------------------------
+
+:Symptom: Over N = 16 to 31 and slopes of 49 to 171 MHz/V at the lock voltage, Icp = 2 pi N K_ss runs
+          from 58.8 to 397.5 uA, a ratio of 6.8.
+:Cause: 31 steps of at most 5% span a ratio of 4.54.
+:Fix: The DAC covers the lock points that occur, N = 24 and 25 at every corner, with a code to spare at
+      each end. It spans 84.7 to 334.7 uA at tt, and the table maps 47 to 174 MHz/V at N = 24 and 48 to
+      181 MHz/V at N = 25 onto codes 1 to 30. Other ratios clip at the ends and raise cp_clipped.
+:Run: charge_pump bench at tt (signoff sim) and the trim table.
+
+5.3 Sampler Gm range not re-centred
+-----------------------------------
+
+:Symptom: The sampler still spans 2.87 to 6.01 uA/V at tt, so the table clips Gm for slopes outside 53 to
+          112 MHz/V, where about 1.8 to 6.7 uA/V is needed.
+:Cause: The bench reads Gm over the gm_en window of a transient, and that figure does not follow the DC
+        transconductance of the degenerated pair. A DC sweep of the transconductor alone gives 1.97 to
+        7.29 uA/V over the 32 codes, and the bench's figures at codes 0, 14 and 31 fit 1.71 uA/V plus
+        0.59 times the DC value. A larger trim range in the degeneration chain therefore cannot reach
+        the low end. Three changes were tried in scratch copies of the sampler, each judged by the
+        bench's own Gm cases at tt. A fixed degeneration with the coarse trim in the output mirrors
+        reached 1.80 to 7.59 uA/V, enough range, once the segments were steered by their drains to the
+        output or to ground instead of being switched at their gates, which changed the load on the
+        diode nodes. With the fine trim in the diode loads, the transient steps then reached 6.6% (codes
+        0 to 3 rose 21% against 14% in DC), because the fingers change the settling of the diode nodes.
+        Fingers steered by their drains did worse. Shorted sections at the centre of the degeneration
+        raised Gm 14% over three codes in DC but only 6% in the transient, for a reason not found. In
+        one version with the output NMOS mirror widened to 4 um, the pull current rose from 0.04 to
+        1.8 uA through the window while the push current held, so the settling of that mirror enters
+        the reading.
+:Fix: Not done. The drain-steered output segments are the part to keep. The fine trim still needs a
+      form whose transient step matches its DC step, and the output mirrors must settle within the
+      window before the steps can be set from DC sweeps.
+:Run: DC sweep of the sampler's transconductor at all 32 codes, and a scratch copy of the sampler bench's
+      Gm cases, both at tt, eight circuit versions.
