@@ -52,6 +52,10 @@ signoff:
 plots: deps
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --out doc/plots
 
+# Block benches at the corner crossings that sign-off leaves out, outside CI (about an hour of CPU)
+crossings: deps
+	$(PYTHON) scripts/crossings.py --out build/crossings --benches $(BLOCKS) osc
+
 # Loop rerun with blocks swapped in from behavioural stand-ins, one at a time
 swaps: deps
 	$(PYTHON) scripts/swaps.py --out build/swaps

@@ -1,0 +1,243 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# crossings.py   Block benches at the corner crossings
+# ----------------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import math
+import resource
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from dentil.crossings import BUDGETS, CROSSINGS, BenchError, figures
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/dentil.toml"
+LIMITS = ROOT / "signoff/dentil.limits.toml"
+SIGNOFF_CORNERS = ["tt", "ss_hot", "ff_cold"]
+RUN_FIELDS = ["bench", "corner", "exit_code", "cpu_s", "error"]
+FIGURE_FIELDS = ["bench", "corner", "figure", "low", "high", "budget", "status"]
+
+
+# ----------------------------------------------------------------------------
+# Configuration
+# ----------------------------------------------------------------------------
+
+def value(item):
+    if isinstance(item, str):
+        return json.dumps(item)
+    if isinstance(item, bool):
+        return "true" if item else "false"
+    if isinstance(item, (int, float)):
+        return repr(item)
+    if isinstance(item, list):
+        return "[" + ", ".join(value(entry) for entry in item) + "]"
+    raise TypeError(f"no TOML form for {item!r}")
+
+
+def table(header, entries):
+    width = max(len(key) for key in entries)
+    return [header, *(f"{key:<{width}} = {value(entry)}" for key, entry in entries.items()), ""]
+
+
+def configuration():
+    """The sign-off configuration's blocks and benches with the sign-off corners and the crossings.
+
+    The locked limits are left out, because only the printed figures are wanted here.
+    """
+    design = tomllib.loads(CONFIG.read_text())
+    limits = tomllib.loads(LIMITS.read_text())
+    benches = [bench for bench in design["bench"] if bench["name"] in BUDGETS]
+    lines = ["# " + "-" * 76, "# crossings.toml   Crossing corners, written by scripts/crossings.py",
+             "# " + "-" * 76, ""]
+    lines += [f"kind = {value(limits['kind'])}", f"kit  = {value(limits['kit'])}", ""]
+    lines += table("[models]", {"no_liberty": "figures of block benches at corner crossings, judged by no row"})
+    lines += table("[library]", design["library"])
+    lines += table("[spice]", design["spice"])
+    for corner in limits["corner"] + CROSSINGS:
+        lines += table("[[corner]]", corner)
+    for bench in benches:
+        lines += table("[[bench]]", bench)
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(config, bench, corner, logs):
+    """One signoff sim run: (run row, {figure: (low, high)}) read from the bench's own log."""
+    before = children_cpu()
+    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner], cwd=ROOT,
+                          capture_output=True, text=True)
+    cpu = children_cpu() - before
+    output = done.stdout + done.stderr
+    (logs / f"{bench}.{corner}.signoff.log").write_text(output)
+    row = {"bench": bench, "corner": corner, "exit_code": done.returncode, "cpu_s": f"{cpu:.1f}", "error": ""}
+    found = {}
+
+    # signoff shortens its summary line, so the figures come from the run's log, which the next run of the
+    # same bench would erase
+    folder = ROOT / "build/signoff" / f"{config.stem}.sim.{bench}"
+    log = folder / "spec" / bench / corner / "run.log"
+    try:
+        if not log.is_file():
+            found_logs = [path for path in folder.rglob("run.log") if corner in path.parts]
+            if len(found_logs) != 1:
+                raise BenchError(f"{len(found_logs)} run logs for {bench} at {corner} under {folder.relative_to(ROOT)}")
+            log = found_logs[0]
+        text = log.read_text(errors="replace")
+        (logs / f"{bench}.{corner}.run.log").write_text(text)
+        found = figures(text)
+    except BenchError as error:
+        row["error"] = str(error)
+    if done.returncode != 0:
+        tail = [line for line in output.strip().split("\n") if line.strip()][-1:] or ["no output"]
+        row["error"] = f"exit code {done.returncode}: {tail[0]}"
+    return row, found
+
+
+def judged(bench, corner, found):
+    rows = []
+    for budget in BUDGETS[bench]:
+        span = found.get(budget.figure)
+        rows.append({"bench": bench, "corner": corner, "figure": budget.figure,
+                     "low": "" if span is None else f"{span[0]:.6g}", "high": "" if span is None else f"{span[1]:.6g}",
+                     "budget": budget.text, "status": budget.judge(span)})
+    return rows
+
+
+def merge(path, fields, rows, done):
+    """Rows of an earlier CSV whose (bench, corner) was not rerun, then the new rows."""
+    kept = []
+    if path.is_file():
+        with open(path, newline="") as stream:
+            kept = [row for row in csv.DictReader(stream) if (row["bench"], row["corner"]) not in done]
+    with open(path, "w", newline="") as stream:
+        writer = csv.DictWriter(stream, fields)
+        writer.writeheader()
+        writer.writerows(kept + rows)
+    return kept + rows
+
+
+# ----------------------------------------------------------------------------
+# Tables
+# ----------------------------------------------------------------------------
+
+def number(figure):
+    if figure == 0 or not math.isfinite(figure):
+        return f"{figure:g}"
+    if float(figure).is_integer() and abs(figure) < 1e4:
+        return f"{int(figure)}"
+    digits = max(0, 3 - math.floor(math.log10(abs(figure))))
+    return f"{figure:.{digits}f}"
+
+
+def cell(row, run):
+    if run is None:
+        return "not run"
+    if row is None or row["status"] == "no figure":
+        return "failed" if run["error"] else "no figure"
+    low, high = number(float(row["low"])), number(float(row["high"]))
+    text = low if low == high else f"{low} to {high}"
+    marks = {"miss": " (miss)", "above tt budget": " (over tt)"}
+    return text + marks.get(row["status"], "")
+
+
+def simple_table(rows):
+    widths = [max(len(row[index]) for row in rows) for index in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(text.ljust(width) for text, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    return lines + [rule, ""]
+
+
+def tables(runs, rows, corners):
+    run_of = {(run["bench"], run["corner"]): run for run in runs}
+    row_of = {(row["bench"], row["corner"], row["figure"]): row for row in rows}
+    lines = []
+    for bench, budgets in BUDGETS.items():
+        if not any((bench, corner) in run_of for corner in corners):
+            continue
+        grid = [["Figure", "Budget", *corners]]
+        for budget in budgets:
+            grid.append([budget.label, budget.text] +
+                        [cell(row_of.get((bench, corner, budget.figure)), run_of.get((bench, corner)))
+                         for corner in corners])
+        lines += [bench, "-" * len(bench), "", *simple_table(grid)]
+    grid = [["Bench", *corners]]
+    for bench in BUDGETS:
+        if any((bench, corner) in run_of for corner in corners):
+            grid.append([bench] + [run_of[(bench, corner)]["cpu_s"] if (bench, corner) in run_of else "not run"
+                                   for corner in corners])
+    lines += ["CPU time (s)", "-" * 12, "", *simple_table(grid)]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="Block benches at the corner crossings, outside sign-off")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--benches", nargs="*", default=[name for name in BUDGETS if name != "osc"])
+    parser.add_argument("--corners", nargs="*", default=[corner["name"] for corner in CROSSINGS])
+    parser.add_argument("--tables-only", action="store_true", help="rewrite the tables from the CSV files")
+    args = parser.parse_args()
+
+    out = ROOT / args.out
+    logs = out / "logs"
+    logs.mkdir(parents=True, exist_ok=True)
+    config = out / "crossings.toml"
+    config.write_text(configuration())
+    checked = subprocess.run(["signoff", "validate", str(config.relative_to(ROOT))], cwd=ROOT, capture_output=True,
+                             text=True)
+    if checked.returncode != 0:
+        print(checked.stdout + checked.stderr, file=sys.stderr)
+        print(f"signoff refused {config}", file=sys.stderr)
+        return 1
+
+    unknown = [bench for bench in args.benches if bench not in BUDGETS]
+    if unknown:
+        print(f"no budgets for {', '.join(unknown)}", file=sys.stderr)
+        return 1
+
+    runs, rows, done = [], [], set()
+    if not args.tables_only:
+        for bench in args.benches:
+            for corner in args.corners:
+                run, found = simulate(config, bench, corner, logs)
+                runs.append(run)
+                rows += judged(bench, corner, found)
+                done.add((bench, corner))
+                misses = [row["figure"] for row in rows[-len(BUDGETS[bench]):] if row["status"] == "miss"]
+                print(f"{bench:<12} {corner:<11} {run['cpu_s']:>7} s  "
+                      + (run["error"] or ("misses: " + ", ".join(misses) if misses else "no miss")), flush=True)
+    runs = merge(out / "runs.csv", RUN_FIELDS, runs, done)
+    rows = merge(out / "figures.csv", FIGURE_FIELDS, rows, done)
+
+    order = SIGNOFF_CORNERS + [corner["name"] for corner in CROSSINGS]
+    shown = [corner for corner in order if any(run["corner"] == corner for run in runs)]
+    (out / "tables.rst").write_text(tables(runs, rows, shown))
+
+    failed = [f"{run['bench']} at {run['corner']}: {run['error']}" for run in runs if run["error"]]
+    missing = [f"{row['bench']}.{row['figure']} at {row['corner']}" for row in rows
+               if row["status"] == "no figure" and (row["bench"], row["corner"]) not in
+               {(run["bench"], run["corner"]) for run in runs if run["error"]}]
+    for line in failed + [f"no figure: {item}" for item in missing]:
+        print(line, file=sys.stderr)
+    return 1 if failed or missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
