@@ -52,7 +52,7 @@ signoff:
 plots: deps
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --out doc/plots
 
-# Block benches at the corner crossings that sign-off leaves out, outside CI (about an hour of CPU)
+# Block and oscillator benches at the corner crossings, outside CI (about 70 CPU minutes)
 crossings: deps
 	$(PYTHON) scripts/crossings.py --out build/crossings --benches $(BLOCKS) osc
 

@@ -82,6 +82,8 @@ def describe(low, high, kind):
         return f"within +/-{high:g}"
     if kind == "typical":
         return f"<= {high:g} at tt"
+    if low is not None and low == high:
+        return f"{low:g}"
     if low is not None and high is not None:
         return f"{low:g} to {high:g}"
     if low is not None:
@@ -151,6 +153,8 @@ BUDGETS = {
         Budget("c2_pf",              "C2 (pF)",                           kind="listed", text="2.5 nominal"),
         Budget("zero_mhz",           "zero (MHz)",                        kind="listed", text="0.36 nominal"),
         Budget("pole_mhz",           "pole (MHz)",                        kind="listed", text="4.8 nominal"),
+        Budget("cal_settle_ns",      "vctrl settled to vcal (ns)",        high=200),
+        Budget("code7_short_mv",     "vctrl short of vcal at code 7 (mV)", kind="listed", text="0 nominal"),
     ],
     "prescaler": [
         Budget("ratio_n25",          "division at p = 9",                 25, 25),

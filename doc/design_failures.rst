@@ -459,3 +459,70 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
 :Fix: Not found. Gm figures are compared only within one bench version.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
+
+3. Corner crossings
+===================
+
+3.1 Prescaler does not divide at ss_cold
+----------------------------------------
+
+:Symptom: At ss_cold (ss, 1.71 V, -40 C, res and cap high) div_c has no edge after 20 ns at 2.5, 3.0 or
+          3.5 GHz, and the prescaler draws 0.20 mW against about 3 mW at the other corners. The pfd_dz
+          bench, which takes its taps from the prescaler, then finds no div_e or div_l edge and is
+          voided by an ngspice error.
+:Cause: The squarer does not pass 2.5 GHz at ss_cold. Its swing shrinks from 0.78 Vpp at the coupling
+        node to 0.52 Vpp at the third stage, which stays between 0.03 and 0.55 V, so the fourth stage
+        never leaves vdd and the first divider cell gets no clock. At 1.0 GHz every stage swings from
+        rail to rail and the chain divides by 25.
+:Fix: Not done.
+:Run: prescaler and pfd_dz benches at ss_cold (make crossings), then a check deck with the prescaler
+      bench's stimulus at 2.5 and 1.0 GHz that records each squarer node (signoff sim, ss_cold).
+
+3.2 Near flag never set at ff_hot
+---------------------------------
+
+:Symptom: At ff_hot (ff, 1.71 V, 125 C, res and cap low) near stayed low in all 73 cycles of the pfd_dz
+          bench, whose sweep runs from -393 to +327 ps. The bench then prints a near window of
+          -6.8 / +6.8 ps, which is only the centre offset. The early dead-zone half-width is 215 ps and
+          the centre offset -57 ps, against 250 to 300 ps and 50 ps. The dead zone is armed only after
+          near has held for 32 cycles, so at this corner the loop would stay in combined mode.
+:Cause: Not found. The plain detector's reset pulse is 306 ps wide at ff_hot, as at tt (305 ps), where
+        near works, so the reset width alone does not explain it.
+:Fix: Not done.
+:Run: pfd_dz bench at ff_hot (make crossings).
+
+3.3 Isolation buffer gain read with an unclocked sampler
+--------------------------------------------------------
+
+:Symptom: The iso_buffer bench reads a gain of 1.046 at tt, 1.019 at ss_hot and 1.078 at ff_cold and 0.86 to 1.31 at the
+          crossings, against 0.75 +/- 5%. The results table of the README still quotes 0.743 at tt from
+          an earlier version of the bench's load.
+:Cause: Probably the bench's load. The bench holds its sampler load in track with trk tied high, so the
+        boost capacitors of the bootstrapped switches (failure note 2.23) are never precharged, and the
+        switches and hold capacitors do not load vs as they do in the loop. The sampler bench, whose
+        buffer drives a clocked sampler, reads a fundamental swing at vs of 0.69 to 0.81 V over the
+        same seven corners for the same 1 V differential input peak.
+:Fix: Not done. The iso_buffer bench must clock its sampler load as the sampler bench does.
+:Run: iso_buffer and sampler benches at every corner and crossing (make crossings).
+
+3.4 Calibration switch does not settle at ss_cold
+-------------------------------------------------
+
+:Symptom: At ss_cold vctrl does not come within 1 mV of vcal code 4 (0.934 V) in the 9.9 us step of the
+          loop_filter bench, so the bench is voided, and it stops 383 mV short of code 7. The same step
+          settles in 2.6 to 4.1 us at the other crossings.
+:Cause: The NMOS-only switch of note 2.3 is near cut-off at 1 V, and slow devices at -40 C have the
+        highest threshold.
+:Fix: Not done. This is the loop_filter_calibration item of the pending list at its worst corner.
+:Run: loop_filter bench at ss_cold (make crossings).
+
+3.5 Oscillator pushing at ss_rc_low
+-----------------------------------
+
+:Symptom: At ss_rc_low (ss, 1.71 V, 125 C, res and cap low) the oscillator bench reads a pushing of
+          72.2 MHz/V against 30 MHz/V. The other crossings read 8.5 to 28.0 MHz/V and ss_hot, which differs
+          only in its high resistors and capacitors, reads 5.8 MHz/V. The amplitude at code 8 is 1.23 V
+          at ss_rc_low against 0.92 V at ss_hot.
+:Cause: Not found.
+:Fix: Not done.
+:Run: osc bench at the crossings and at ss_hot (scripts/crossings.py).

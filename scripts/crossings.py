@@ -74,6 +74,13 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
+def complaint(output, bench, corner, code):
+    """signoff's own line about a failed run, else its last line."""
+    lines = [line.strip() for line in output.split("\n") if line.strip()] or ["no output"]
+    said = next((line for line in lines if line.startswith(f"{bench} {corner}:")), lines[-1])
+    return f"exit code {code}: {said[:240]}"
+
+
 def simulate(config, bench, corner, logs):
     """One signoff sim run: (run row, {figure: (low, high)}) read from the bench's own log."""
     before = children_cpu()
@@ -85,24 +92,20 @@ def simulate(config, bench, corner, logs):
     row = {"bench": bench, "corner": corner, "exit_code": done.returncode, "cpu_s": f"{cpu:.1f}", "error": ""}
     found = {}
 
-    # signoff shortens its summary line, so the figures come from the run's log, which the next run of the
-    # same bench would erase
-    folder = ROOT / "build/signoff" / f"{config.stem}.sim.{bench}"
-    log = folder / "spec" / bench / corner / "run.log"
+    # signoff shortens its summary line, so the figures come from the run's log (run.log of a deck,
+    # command.log of a command bench), which the next run of the same bench would erase
+    folder = ROOT / "build/signoff" / f"{config.stem}.sim.{bench}" / "spec" / bench / corner
     try:
-        if not log.is_file():
-            found_logs = [path for path in folder.rglob("run.log") if corner in path.parts]
-            if len(found_logs) != 1:
-                raise BenchError(f"{len(found_logs)} run logs for {bench} at {corner} under {folder.relative_to(ROOT)}")
-            log = found_logs[0]
-        text = log.read_text(errors="replace")
+        found_logs = [folder / name for name in ("run.log", "command.log") if (folder / name).is_file()]
+        if len(found_logs) != 1:
+            raise BenchError(f"{len(found_logs)} run logs for {bench} at {corner} in {folder.relative_to(ROOT)}")
+        text = found_logs[0].read_text(errors="replace")
         (logs / f"{bench}.{corner}.run.log").write_text(text)
         found = figures(text)
     except BenchError as error:
         row["error"] = str(error)
     if done.returncode != 0:
-        tail = [line for line in output.strip().split("\n") if line.strip()][-1:] or ["no output"]
-        row["error"] = f"exit code {done.returncode}: {tail[0]}"
+        row["error"] = complaint(output, bench, corner, done.returncode)
     return row, found
 
 
@@ -116,17 +119,33 @@ def judged(bench, corner, found):
     return rows
 
 
-def merge(path, fields, rows, done):
+def rejudged(runs, rows):
+    """Statuses again from the stored figures. Figures of a failed run are kept in the CSV but judged by no
+    budget, because signoff voids a run with any ngspice error."""
+    failed = {(run["bench"], run["corner"]) for run in runs if run["error"]}
+    budgets = {(bench, budget.figure): budget for bench, entries in BUDGETS.items() for budget in entries}
+    for row in rows:
+        budget = budgets[(row["bench"], row["figure"])]
+        span = None if row["low"] == "" else (float(row["low"]), float(row["high"]))
+        row["budget"] = budget.text
+        row["status"] = "run failed" if (row["bench"], row["corner"]) in failed else budget.judge(span)
+    return rows
+
+
+def merge(path, rows, done):
     """Rows of an earlier CSV whose (bench, corner) was not rerun, then the new rows."""
     kept = []
     if path.is_file():
         with open(path, newline="") as stream:
             kept = [row for row in csv.DictReader(stream) if (row["bench"], row["corner"]) not in done]
+    return kept + rows
+
+
+def write(path, fields, rows):
     with open(path, "w", newline="") as stream:
         writer = csv.DictWriter(stream, fields)
         writer.writeheader()
-        writer.writerows(kept + rows)
-    return kept + rows
+        writer.writerows(rows)
 
 
 # ----------------------------------------------------------------------------
@@ -139,14 +158,17 @@ def number(figure):
     if float(figure).is_integer() and abs(figure) < 1e4:
         return f"{int(figure)}"
     digits = max(0, 3 - math.floor(math.log10(abs(figure))))
-    return f"{figure:.{digits}f}"
+    text = f"{figure:.{digits}f}"
+    return text.rstrip("0").rstrip(".") if "." in text else text
 
 
 def cell(row, run):
     if run is None:
         return "not run"
+    if run["error"]:
+        return "failed"
     if row is None or row["status"] == "no figure":
-        return "failed" if run["error"] else "no figure"
+        return "no figure"
     low, high = number(float(row["low"])), number(float(row["high"]))
     text = low if low == high else f"{low} to {high}"
     marks = {"miss": " (miss)", "above tt budget": " (over tt)"}
@@ -161,25 +183,31 @@ def simple_table(rows):
     return lines + [rule, ""]
 
 
-def tables(runs, rows, corners):
+def tables(runs, rows, corners, section=3):
+    """One numbered table a bench, then the CPU time of every run, as reStructuredText."""
     run_of = {(run["bench"], run["corner"]): run for run in runs}
     row_of = {(row["bench"], row["corner"], row["figure"]): row for row in rows}
     lines = []
+    number_in_section = 0
     for bench, budgets in BUDGETS.items():
         if not any((bench, corner) in run_of for corner in corners):
             continue
+        number_in_section += 1
         grid = [["Figure", "Budget", *corners]]
         for budget in budgets:
             grid.append([budget.label, budget.text] +
                         [cell(row_of.get((bench, corner, budget.figure)), run_of.get((bench, corner)))
                          for corner in corners])
-        lines += [bench, "-" * len(bench), "", *simple_table(grid)]
+        title = f"{section}.{number_in_section} {bench} bench"
+        lines += [title, "-" * len(title), "", f"The {bench} bench printed the figures below.", "",
+                  *simple_table(grid)]
+
     grid = [["Bench", *corners]]
     for bench in BUDGETS:
         if any((bench, corner) in run_of for corner in corners):
             grid.append([bench] + [run_of[(bench, corner)]["cpu_s"] if (bench, corner) in run_of else "not run"
                                    for corner in corners])
-    lines += ["CPU time (s)", "-" * 12, "", *simple_table(grid)]
+    lines += ["CPU time of each run (s)", "-" * 24, "", *simple_table(grid)]
     return "\n".join(lines)
 
 
@@ -192,7 +220,7 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--benches", nargs="*", default=[name for name in BUDGETS if name != "osc"])
     parser.add_argument("--corners", nargs="*", default=[corner["name"] for corner in CROSSINGS])
-    parser.add_argument("--tables-only", action="store_true", help="rewrite the tables from the CSV files")
+    parser.add_argument("--tables-only", action="store_true", help="judge the stored logs again and rewrite the tables")
     args = parser.parse_args()
 
     out = ROOT / args.out
@@ -223,17 +251,35 @@ def main():
                 misses = [row["figure"] for row in rows[-len(BUDGETS[bench]):] if row["status"] == "miss"]
                 print(f"{bench:<12} {corner:<11} {run['cpu_s']:>7} s  "
                       + (run["error"] or ("misses: " + ", ".join(misses) if misses else "no miss")), flush=True)
-    runs = merge(out / "runs.csv", RUN_FIELDS, runs, done)
-    rows = merge(out / "figures.csv", FIGURE_FIELDS, rows, done)
+    runs = merge(out / "runs.csv", runs, done)
+    if args.tables_only:
+        rows, done = [], {(run["bench"], run["corner"]) for run in runs}
+        for run in runs:
+            said = logs / f"{run['bench']}.{run['corner']}.signoff.log"
+            if int(run["exit_code"]) != 0 and said.is_file():
+                run["error"] = complaint(said.read_text(), run["bench"], run["corner"], run["exit_code"])
+            log = logs / f"{run['bench']}.{run['corner']}.run.log"
+            found = {}
+            try:
+                if not log.is_file():
+                    raise BenchError(f"no stored log {log.relative_to(ROOT)}")
+                found = figures(log.read_text(errors="replace"))
+                if int(run["exit_code"]) == 0:
+                    run["error"] = ""
+            except BenchError as error:
+                if int(run["exit_code"]) == 0:
+                    run["error"] = str(error)
+            rows += judged(run["bench"], run["corner"], found)
+    rows = rejudged(runs, merge(out / "figures.csv", rows, done))
+    write(out / "runs.csv", RUN_FIELDS, runs)
+    write(out / "figures.csv", FIGURE_FIELDS, rows)
 
     order = SIGNOFF_CORNERS + [corner["name"] for corner in CROSSINGS]
     shown = [corner for corner in order if any(run["corner"] == corner for run in runs)]
     (out / "tables.rst").write_text(tables(runs, rows, shown))
 
     failed = [f"{run['bench']} at {run['corner']}: {run['error']}" for run in runs if run["error"]]
-    missing = [f"{row['bench']}.{row['figure']} at {row['corner']}" for row in rows
-               if row["status"] == "no figure" and (row["bench"], row["corner"]) not in
-               {(run["bench"], run["corner"]) for run in runs if run["error"]}]
+    missing = [f"{row['bench']}.{row['figure']} at {row['corner']}" for row in rows if row["status"] == "no figure"]
     for line in failed + [f"no figure: {item}" for item in missing]:
         print(line, file=sys.stderr)
     return 1 if failed or missing else 0
