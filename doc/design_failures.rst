@@ -481,8 +481,8 @@ simulations at tt unless the note says otherwise.
 3.2 Near flag never set at ff_hot
 ---------------------------------
 
-:Symptom: At ff_hot (ff, 1.71 V, 125 C, res and cap low) near stayed low in all 73 cycles of the pfd_dz
-          bench, whose sweep runs from -393 to +327 ps. The bench then prints a near window of
+:Symptom: At ff_hot (ff, 1.71 V, 125 C, res and cap low) near was not set in any of the 73 cycles of the
+          pfd_dz bench, whose sweep runs from -393 to +327 ps. The bench then prints a near window of
           -6.8 / +6.8 ps, which is only the centre offset. The early dead-zone half-width is 215 ps and
           the centre offset -57 ps, against 250 to 300 ps and 50 ps. The dead zone is armed only after
           near has held for 32 cycles, so at this corner the loop would stay in combined mode.
@@ -494,9 +494,9 @@ simulations at tt unless the note says otherwise.
 3.3 Isolation buffer gain read with an unclocked sampler
 --------------------------------------------------------
 
-:Symptom: The iso_buffer bench reads a gain of 1.046 at tt, 1.019 at ss_hot and 1.078 at ff_cold and 0.86 to 1.31 at the
-          crossings, against 0.75 +/- 5%. The results table of the README still quotes 0.743 at tt from
-          an earlier version of the bench's load.
+:Symptom: The iso_buffer bench reads a gain of 1.046 at tt, 1.019 at ss_hot, 1.078 at ff_cold and 0.86 to
+          1.31 at the crossings, against 0.75 +/- 5%. The 0.743 quoted at tt in the results came from an
+          earlier version of the bench's load.
 :Cause: Probably the bench's load. The bench holds its sampler load in track with trk tied high, so the
         boost capacitors of the bootstrapped switches (failure note 2.23) are never precharged, and the
         switches and hold capacitors do not load vs as they do in the loop. The sampler bench, whose
@@ -526,3 +526,13 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found.
 :Fix: Not done.
 :Run: osc bench at the crossings and at ss_hot (scripts/crossings.py).
+
+3.6 Oscillator slope at ff_rc_high
+----------------------------------
+
+:Symptom: At ff_rc_high (ff, 1.89 V, -40 C, res and cap high) band 3 has a slope of 207 MHz/V at 0.9 V
+          against 150 MHz/V, where ff_cold reads 165 MHz/V. Its average over 0.3 to 1.5 V is only
+          92.6 MHz/V, so the tuning curve is steeper at mid-range than at any sign-off corner.
+:Cause: Not found.
+:Fix: Not done.
+:Run: osc bench at ff_rc_high and ff_cold (scripts/crossings.py).
