@@ -132,6 +132,28 @@ def rejudged(runs, rows):
     return rows
 
 
+def reread(runs, logs):
+    """Figure rows of every stored run, read again from the logs that the runs left."""
+    rows = []
+    for run in runs:
+        said = logs / f"{run['bench']}.{run['corner']}.signoff.log"
+        if int(run["exit_code"]) != 0 and said.is_file():
+            run["error"] = complaint(said.read_text(), run["bench"], run["corner"], run["exit_code"])
+        log = logs / f"{run['bench']}.{run['corner']}.run.log"
+        found = {}
+        try:
+            if not log.is_file():
+                raise BenchError(f"no stored log {log.relative_to(ROOT)}")
+            found = figures(log.read_text(errors="replace"))
+            if int(run["exit_code"]) == 0:
+                run["error"] = ""
+        except BenchError as error:
+            if int(run["exit_code"]) == 0:
+                run["error"] = str(error)
+        rows += judged(run["bench"], run["corner"], found)
+    return rows
+
+
 def merge(path, rows, done):
     """Rows of an earlier CSV whose (bench, corner) was not rerun, then the new rows."""
     kept = []
@@ -253,23 +275,7 @@ def main():
                       + (run["error"] or ("misses: " + ", ".join(misses) if misses else "no miss")), flush=True)
     runs = merge(out / "runs.csv", runs, done)
     if args.tables_only:
-        rows, done = [], {(run["bench"], run["corner"]) for run in runs}
-        for run in runs:
-            said = logs / f"{run['bench']}.{run['corner']}.signoff.log"
-            if int(run["exit_code"]) != 0 and said.is_file():
-                run["error"] = complaint(said.read_text(), run["bench"], run["corner"], run["exit_code"])
-            log = logs / f"{run['bench']}.{run['corner']}.run.log"
-            found = {}
-            try:
-                if not log.is_file():
-                    raise BenchError(f"no stored log {log.relative_to(ROOT)}")
-                found = figures(log.read_text(errors="replace"))
-                if int(run["exit_code"]) == 0:
-                    run["error"] = ""
-            except BenchError as error:
-                if int(run["exit_code"]) == 0:
-                    run["error"] = str(error)
-            rows += judged(run["bench"], run["corner"], found)
+        rows, done = reread(runs, logs), {(run["bench"], run["corner"]) for run in runs}
     rows = rejudged(runs, merge(out / "figures.csv", rows, done))
     write(out / "runs.csv", RUN_FIELDS, runs)
     write(out / "figures.csv", FIGURE_FIELDS, rows)
