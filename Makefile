@@ -62,6 +62,10 @@ signoff:
 plots: deps
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --out doc/plots
 
+# Block and oscillator benches at the corner crossings, outside CI (about 70 CPU minutes)
+crossings: deps
+	$(PYTHON) scripts/crossings.py --out build/crossings --benches $(BLOCKS) osc
+
 # Loop rerun with blocks swapped in from behavioural stand-ins, one at a time
 swaps: deps
 	$(PYTHON) scripts/swaps.py --out build/swaps
