@@ -5,74 +5,56 @@
 .subckt charge_pump up dn trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
 
 * Reference and bias
-* Every sink mirror is built from one 0.7 um unit, repeated by m. The kit scales
-* its corner shift of threshold with 1/w of each instance, so devices of other
-* widths would change their ratio, and so the trim steps, from corner to corner.
-* Each fine step takes one finger out of the diode, which raises every mirror on
-* ibias by 4.6%, the amplifier tails included.
-XMREF   ibias    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=21 $ 20 uA with the fine fingers in, l=1 for matching
-XMF1    fine1    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=0.835 nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1.08 units by its length, out from fine code 1
-XMF2    fine2    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=0.93  nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 1.03 units, out from fine code 2
-XMF3    fine3    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1.04  nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 $ 0.99 units, out at fine code 3
-XSF1    ibias    keep1    fine1    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes under 1 uA
-XSF2    ibias    keep2    fine2    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSF3    ibias    keep3    fine3    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMREF   ibias    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=16    l=1     nf=16  ad=2.32 as=2.61 pd=20.64 ps=23.22 $ 20 uA in 16 unit fingers, l=1 for matching
 XMBN    pbias    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=1     nf=4   ad=0.58 as=0.87 pd=5.16 ps=7.74
 XMBP    pbias    pbias    vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=1     nf=4   ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 5 uA PMOS bias diode
 
-* Trim decode
-XUF1    trim0 trim1        vss vss vdd vdd  keep1    sky130_fd_sc_hd__nor2_1
-XUF2    trim1              vss vss vdd vdd  keep2    sky130_fd_sc_hd__inv_1
-XUF3    trim0 trim1        vss vss vdd vdd  keep3    sky130_fd_sc_hd__nand2_1
-XUC1    trim4 trim3 trim2  vss vss vdd vdd  therm1   sky130_fd_sc_hd__or3_1
-XUC2    trim4 trim3        vss vss vdd vdd  therm2   sky130_fd_sc_hd__or2_1
-XUC3    trim3 trim2 trim4  vss vss vdd vdd  therm3   sky130_fd_sc_hd__a21o_1
-XUC5    trim3 trim2 trim4  vss vss vdd vdd  therm5   sky130_fd_sc_hd__o21a_1
-XUC6    trim4 trim3        vss vss vdd vdd  therm6   sky130_fd_sc_hd__and2_1
-XUC7    trim4 trim3 trim2  vss vss vdd vdd  therm7   sky130_fd_sc_hd__and3_1
+* Trim gate switches
+XTI0    trimb0   trim0    vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTJ0    trimb0   trim0    vdd      vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN0    gate0    trim0    ibias    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP0    gate0    trimb0   ibias    vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD0    gate0    trimb0   vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI1    trimb1   trim1    vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTJ1    trimb1   trim1    vdd      vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN1    gate1    trim1    ibias    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP1    gate1    trimb1   ibias    vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD1    gate1    trimb1   vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI2    trimb2   trim2    vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTJ2    trimb2   trim2    vdd      vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN2    gate2    trim2    ibias    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP2    gate2    trimb2   ibias    vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD2    gate2    trimb2   vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI3    trimb3   trim3    vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTJ3    trimb3   trim3    vdd      vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN3    gate3    trim3    ibias    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP3    gate3    trimb3   ibias    vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD3    gate3    trimb3   vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTI4    trimb4   trim4    vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTJ4    trimb4   trim4    vdd      vdd   sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  nf=1   ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XTN4    gate4    trim4    ibias    vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTP4    gate4    trimb4   ibias    vdd   sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTD4    gate4    trimb4   vss      vss   sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1   ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Sink DAC, base plus thermometer segments
-* The replica loop sets the up current from the replica sink, so the replica's
-* integer counts (25, 30, 36, 43, 51, 61, 73, 87 by coarse code) fix the coarse
-* steps of 1.19 to 1.20. The main sink is exactly four times the replica.
-XMNO    nbase    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=100 $ 84.7 uA at code 0
-XMN1    nseg1    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=20
-XMN2    nseg2    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=24
-XMN3    nseg3    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=28
-XMN4    nseg4    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=32
-XMN5    nseg5    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=40
-XMN6    nseg6    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=48
-XMN7    nseg7    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=56
-XSNO    ntail    vdd      nbase    vss   sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=4   ad=2.32 as=3.48 pd=17.16 ps=25.74 $ always on, matches the segment drops
-XSN01   ntail    therm1   nseg1    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ under 10 mV at the largest segment
-XSN02   ntail    therm2   nseg2    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN03   ntail    therm3   nseg3    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN04   ntail    trim4    nseg4    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN05   ntail    therm5   nseg5    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN06   ntail    therm6   nseg6    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN07   ntail    therm7   nseg7    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sink DAC, offset plus binary segments
+XMNO    ntail    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=92    l=1     nf=92  ad=13.34 as=13.63 pd=118.7 ps=121.3 $ 115 uA offset, 5 uA LSB, 4.3% largest step
+XMN0    ntail    gate0    vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=1     nf=4   ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMN1    ntail    gate1    vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=1     nf=8   ad=1.16 as=1.45 pd=10.32 ps=12.9
+XMN2    ntail    gate2    vss      vss   sky130_fd_pr__nfet_01v8  w=16    l=1     nf=16  ad=2.32 as=2.61 pd=20.64 ps=23.22
+XMN3    ntail    gate3    vss      vss   sky130_fd_pr__nfet_01v8  w=32    l=1     nf=32  ad=4.64 as=4.93 pd=41.28 ps=43.86
+XMN4    ntail    gate4    vss      vss   sky130_fd_pr__nfet_01v8  w=64    l=1     nf=64  ad=9.28 as=9.57 pd=82.56 ps=85.14
 
 * Replica sink at a quarter scale
-XMRO    rbase    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=25
-XMR1    rseg1    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=5
-XMR2    rseg2    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=6
-XMR3    rseg3    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=7
-XMR4    rseg4    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=8
-XMR5    rseg5    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=10
-XMR6    rseg6    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=12
-XMR7    rseg7    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=0.7   l=1     nf=1   ad=0.203 as=0.203 pd=1.98 ps=1.98 m=14
-XSRO    rtail    vdd      rbase    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a quarter of the main switches
-XSR01   rtail    therm1   rseg1    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR02   rtail    therm2   rseg2    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR03   rtail    therm3   rseg3    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR04   rtail    trim4    rseg4    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR05   rtail    therm5   rseg5    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR06   rtail    therm6   rseg6    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSR07   rtail    therm7   rseg7    vss   sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRO    rtail    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=23    l=1     nf=23  ad=3.48 as=3.48 pd=30.96 ps=30.96
+XMR0    rtail    gate0    vss      vss   sky130_fd_pr__nfet_01v8  w=1     l=1     nf=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR1    rtail    gate1    vss      vss   sky130_fd_pr__nfet_01v8  w=2     l=1     nf=2   ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMR2    rtail    gate2    vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=1     nf=4   ad=0.58 as=0.87 pd=5.16 ps=7.74
+XMR3    rtail    gate3    vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=1     nf=8   ad=1.16 as=1.45 pd=10.32 ps=12.9
+XMR4    rtail    gate4    vss      vss   sky130_fd_pr__nfet_01v8  w=16    l=1     nf=16  ad=2.32 as=2.61 pd=20.64 ps=23.22
 
 * Source and its replica
-XMP     ptail    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8  w=600   l=0.5   nf=60  ad=87 as=89.9 pd=617.4 ps=638 $ 339 uA at code 31 and vctrl 1.5 V, gate set by the replica loop
-XMPR    rsrc     pgate    vdd      vdd   sky130_fd_pr__pfet_01v8  w=150   l=0.5   nf=15  ad=23.2 as=23.2 pd=164.6 ps=164.6
+XMP     ptail    pgate    vdd      vdd   sky130_fd_pr__pfet_01v8  w=480   l=0.5   nf=48  ad=69.6 as=72.5 pd=493.9 ps=514.5 $ gate set by the replica loop
+XMPR    rsrc     pgate    vdd      vdd   sky130_fd_pr__pfet_01v8  w=120   l=0.5   nf=12  ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * Steering switches
 XSN1    vctrl    dnp      ntail    vss   sky130_fd_pr__nfet_01v8  w=16    l=0.15  nf=4   ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -133,41 +115,23 @@ CW11    upn      vss      5f
 CW12    upp      vss      5f
 CW13    dnn      vss      5f
 CW14    dnp      vss      5f
-CW15    lntail   vss      5f
-CW16    lnmir    vss      5f
-CW17    lptail   vss      5f
-CW18    lpmir    vss      5f
-CW19    bntail   vss      5f
-CW20    bnmir    vss      5f
-CW21    bptail   vss      5f
-CW22    bpmir    vss      5f
-CW23    nbase    vss      10f
-CW24    nseg1    vss      5f
-CW25    nseg2    vss      5f
-CW26    nseg3    vss      5f
-CW27    nseg4    vss      5f
-CW28    nseg5    vss      5f
-CW29    nseg6    vss      5f
-CW30    nseg7    vss      5f
-CW31    rbase    vss      5f
-CW32    rseg1    vss      5f
-CW33    rseg2    vss      5f
-CW34    rseg3    vss      5f
-CW35    rseg4    vss      5f
-CW36    rseg5    vss      5f
-CW37    rseg6    vss      5f
-CW38    rseg7    vss      5f
-CW39    fine1    vss      5f
-CW40    fine2    vss      5f
-CW41    fine3    vss      5f
-CW42    keep1    vss      5f
-CW43    keep2    vss      5f
-CW44    keep3    vss      5f
-CW45    therm1   vss      5f
-CW46    therm2   vss      5f
-CW47    therm3   vss      5f
-CW48    therm5   vss      5f
-CW49    therm6   vss      5f
-CW50    therm7   vss      5f
+CW15    gate0    vss      5f
+CW16    gate1    vss      5f
+CW17    gate2    vss      5f
+CW18    gate3    vss      5f
+CW19    gate4    vss      5f
+CW20    trimb0   vss      5f
+CW21    trimb1   vss      5f
+CW22    trimb2   vss      5f
+CW23    trimb3   vss      5f
+CW24    trimb4   vss      5f
+CW25    lntail   vss      5f
+CW26    lnmir    vss      5f
+CW27    lptail   vss      5f
+CW28    lpmir    vss      5f
+CW29    bntail   vss      5f
+CW30    bnmir    vss      5f
+CW31    bptail   vss      5f
+CW32    bpmir    vss      5f
 
 .ends charge_pump

@@ -38,11 +38,9 @@ DUTY       = 0.44
 # Band 3 against vctrl (V, Hz), osc bench, tt, schematic
 TUNING_POINTS = ((0.3, 2.361476e9), (0.8, 2.416995e9), (0.9, 2.431024e9), (1.0, 2.442554e9), (1.5, 2.467052e9))
 
-# Sampler Gm (A/V) against code, sampler bench, tt, schematic
+# Sampler Gm (A/V) and pump Icp (A) against code, sampler and charge_pump benches, tt, schematic
 GM_POINTS  = ((0, 2.87e-6), (14, 3.80e-6), (31, 6.01e-6))
-
-# Pump Icp (A) against code, charge_pump bench (signoff sim, tt, schematic) of the geometric DAC
-ICP_POINTS = ((0, 84.69e-6), (16, 172.24e-6), (31, 334.72e-6))
+ICP_POINTS = ((0, 117.53e-6), (16, 198.74e-6), (31, 274.56e-6))
 
 
 # ----------------------------------------------------------------------------

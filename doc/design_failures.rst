@@ -710,6 +710,20 @@ simulations at tt unless the note says otherwise.
 :Run: DC sweep of the sampler's transconductor at all 32 codes, and a scratch copy of the sampler bench's
       Gm cases, both at tt, eight circuit versions.
 
+7.4 Re-centred pump slowed the loop runs
+---------------------------------------
+
+:Symptom: With the pump of note 7.1 (84.7 to 334.7 uA), the model bench's dead-zone run at ff_cold,
+          which carries two pumps at code 16 as the PFD's load, had not finished after 7 CPU minutes and
+          the bench passed its cap. The same deck with the earlier pump took 133 s. At tt the run took
+          140 s against 98 s.
+:Cause: Not found. The pump's loop amplifier and dump buffer, whose tails move with the fine code, are
+        the likely source of the short time steps.
+:Fix: The earlier pump (117.5 to 274.6 uA at tt) and its table are restored, so the pump codes clip
+      again for slopes outside 57 to 134 MHz/V at N = 25. Locked mode, which the bandwidth and phase
+      margin rows judge, does not use the pump.
+:Run: model bench at ff_cold (signoff sim, schematic), and its dead-zone deck alone with each pump.
+
 8. Corner crossings
 ===================
 
