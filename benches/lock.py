@@ -150,10 +150,10 @@ CLP    out_p 0 200f
 CLN    out_n 0 200f
 
 .ic {" ".join(starts)}
+{"" if "prescaler" in fits else spice.squarer_hold("xtop.xdiv")}
 .save {saved}
 .tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
 .control
-{spice.OPTRAN}
 set wr_singlescale
 set wr_vecnames
 run

@@ -140,8 +140,9 @@ XHIN   0 amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 
 * Start-up kick, 1.6 pC across the tank
 IKICK  osc_n osc_p PWL(0 0 50p {KICK:g} 250p {KICK:g} 300p 0)
 
+{spice.squarer_hold("xdiv") if present("prescaler") else ""}
+
 .control
-{spice.OPTRAN}
 set wr_singlescale
 set wr_vecnames
 {chr(10).join(steps)}

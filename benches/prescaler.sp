@@ -45,11 +45,18 @@ XLE   div_e  0  0  vload  vload  ne  sky130_fd_sc_hd__inv_1
 XLC   div_c  0  0  vload  vload  nc  sky130_fd_sc_hd__inv_1
 XLL   div_l  0  0  vload  vload  nl  sky130_fd_sc_hd__inv_1
 
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+* The squarer's self-biased outputs are held off their trip point, because at
+* ff_cold the chain behind them has no converging operating point. The clocks
+* then sit at the rails and leave the dynamic nodes of the divider with nothing
+* but junction leakage, so gmin is raised to 100 pS to define them.
+.ic v(xdut.sa)=1.0 v(xdut.sb)=0.8
+.options gmin=1e-10
+
 .control
 set num_threads=1
-* The squarer's self-biased stages defeat gmin and source stepping at ff_cold. A 5 ns transient
-* from the initial guess then finds the operating point; the default 10 us one runs for many minutes.
-optran 1 1 1 100p 5n 0
 
 * ----------------------------------------------------------------------------
 * N = 25 at 2.5 GHz

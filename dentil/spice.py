@@ -14,15 +14,14 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|Undefined parameter", re.M)
-# The prescaler's squarer has self-biased stages that defeat gmin and source stepping at ff_cold. A 5 ns
-# transient from the initial guess then finds the operating point; ngspice's default of 10 us runs for many
-# minutes with the oscillator. The first Newton pass stays off, as noopiter has it, because it can overflow
-# a cosh in the varactor model.
-OPTRAN = "optran 0 1 1 100p 5n 0"
+# Squarer outputs held either side of their 0.88 V trip point through the operating point
+SQUARER_HOLD = {"sa": 1.0, "sb": 0.8}
+GMIN = 1e-10
 
 COSH = re.compile(r"^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?", re.M)
 RECOVERED = re.compile(r"^Note: (Transient op finished successfully|Dynamic gmin stepping completed|"
                        r"True gmin stepping completed|Source stepping completed)", re.M)
+TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
 
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
@@ -69,6 +68,26 @@ def environment(folder):
     return env
 
 
+def squarer_hold(instance):
+    """Lines that give a deck with the prescaler instance its operating point at every corner.
+
+    At ff_cold the squarer's self-biased inverter and the DC-coupled stages behind it have a gain of
+    thousands, so no method converges from the trip point. With its two outputs held by .ic the clocks sit
+    at the rails, which leaves the divider's dynamic nodes with nothing but junction leakage, so gmin is
+    raised from 1 pS to 100 pS to define them. A shunt resistor on every node would do the same for the
+    divider but flattens the varactor's tuning. The .ic holds only through the operating point and
+    releases the nodes at t = 0.
+    """
+    nodes = " ".join(f"v({instance}.{node})={volts:g}" for node, volts in SQUARER_HOLD.items())
+    return f".ic {nodes}\n.options gmin={GMIN:g}"
+
+
+def held_start_lost(deck, log):
+    """True when a deck with .ic took its operating point from ngspice's transient operating point, which
+    starts from zero and never applies the .ic."""
+    return bool(re.search(r"^\.ic\s", deck, re.M | re.I)) and bool(TRANSIENT_OP.search(log))
+
+
 def settled(log):
     """The log less the cosh overflows of operating-point attempts that ngspice abandoned.
 
@@ -99,6 +118,9 @@ def run(deck, folder, name):
     if done.returncode != 0 or (found := FATAL.search(settled(log))):
         reason = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
         raise SimulationError(f"{path}: {reason}; see {folder / (name + '.log')}")
+    if held_start_lost(deck, log):
+        raise SimulationError(f"{path}: the operating point came from ngspice's transient operating point, "
+                              f"which ignores .ic; see {folder / (name + '.log')}")
     return log
 
 

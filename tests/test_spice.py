@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import FATAL, SimulationError, columns, figures, settled, waveforms
+from dentil.spice import FATAL, SimulationError, columns, figures, held_start_lost, settled, squarer_hold, waveforms
 
 CASES = Path(__file__).parent / "cases"
 
@@ -55,3 +55,18 @@ def test_cosh_overflow_without_an_operating_point_stays_fatal():
     log = (CASES / "ngspice_cosh_failed.log").read_text()
     assert FATAL.search(settled(log))
     assert "out of range for cosh" in settled(log)
+
+
+def test_squarer_hold_names_both_outputs():
+    lines = squarer_hold("xtop.xdiv").split("\n")
+    assert lines[0] == ".ic v(xtop.xdiv.sa)=1 v(xtop.xdiv.sb)=0.8"
+    assert lines[1] == ".options gmin=1e-10"
+
+
+def test_transient_operating_point_voids_a_held_start():
+    deck = "loop\n" + squarer_hold("xdut") + "\n.end\n"
+    recovered = (CASES / "ngspice_cosh_recovered.log").read_text()
+    stepped = (CASES / "ngspice_held_op.log").read_text()
+    assert held_start_lost(deck, recovered)
+    assert not held_start_lost(deck, stepped)
+    assert not held_start_lost("loop\n.end\n", recovered)
