@@ -28,10 +28,16 @@ LIMIT = 150e-12               # largest sampled phase error of a good cycle
 FREQUENCY_STEP = 0.5e6        # transistor preset moved when the open run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
 
-# Pre-roll before the first counted edge: the transistor oscillator's bank and buffer bias drift with
-# about 30 ns, the fitted one starts settled.
-PRE_ROLL = {"transistor": 60e-9, "settle": 20e-9}
+# Pre-roll before the first counted edge. The transistor oscillator's varactor gate bias settles with
+# about 30 ns after start and moves the frequency by 15 to 25 MHz, so 120 ns leave about 0.5 MHz of drift.
+# The fitted oscillator starts settled.
+PRE_ROLL = {"transistor": 120e-9, "settle": 20e-9}
 WINDOW = 12e-9
+PRESET_RESISTANCE = 300
+
+# Start judged settled
+START_DUTY = (45.0, 55.0)     # % ref_ck duty before the release
+START_DRIFT = 1e-12           # largest departure of a trk period from the reference period
 
 # Oscillator measurement: band centres, then plateaus of vctrl about the lock voltage of the chosen band
 PLATEAU_OFFSETS = (-0.2, -0.1, 0.0, 0.1, 0.2)
@@ -135,9 +141,13 @@ RREF    ref_src ref_in 50
 {sources}
 
 * Preset of vctrl, released before the first counted reference edge
+* The preset drives vctrl through {PRESET_RESISTANCE} ohm so that the ripple coupled from the varactor wells
+* runs before the release as after it. Through a short, the mean of vctrl jumped at the release by up to
+* half that ripple (13 mV at tt), set by the tank phase at that instant.
 VPRESET preset 0 {vctrl:.6f}
+RPRESET preset preset_r {PRESET_RESISTANCE}
 VHOLD   hold   0 {hold}
-SPRESET preset vctrl hold 0 preset_switch
+SPRESET preset_r vctrl hold 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
 
 XTOP ref_in out_p out_n vctrl en dz_en cal_en band0 band1 band2 amp0 amp1 amp2 amp3
@@ -322,18 +332,31 @@ def alignment(found, window, phase, scale=1.0):
     return (sample - trk_delay) % PERIOD, offset, sample
 
 
-def start_state(found, first_edge, release):
-    """ref_ck duty before the release, and the spread of the trk period from the second reference cycle
-    through the first three counted ones. The first cycle is left out because the sine starts in it."""
+def start_state(found, release, stop):
+    """ref_ck duty over the last three reference cycles before the release, and the largest departure of
+    a trk period from the reference period between the second reference cycle and stop. The first cycle is
+    left out because the sine starts in it."""
     rises = found["ref_rise"][found["ref_rise"] < release]
     falls = found["ref_fall"]
     highs = [falls[falls > rise][0] - rise for rise in rises[-3:] if np.any(falls > rise)]
     trk = found["trk"][1:]
-    trk = trk[trk < first_edge + 3.5 * PERIOD]
+    trk = trk[trk < stop]
     if len(highs) < 2 or trk.size < 3:
         raise measure.MeasurementError("the run holds too few reference cycles to judge its start")
-    periods = np.diff(trk)
-    return float(np.mean(highs)) / PERIOD, float(periods.max() - periods.min())
+    return float(np.mean(highs)) / PERIOD, float(np.max(np.abs(np.diff(trk) - PERIOD)))
+
+
+def unsettled(figures):
+    """Names of the runs whose start figures show an unsettled reference path."""
+    found = []
+    for run in ("settle", "transistor_open", "transistor"):
+        duty, drift = figures.get(f"{run}_ref_duty_pct"), figures.get(f"{run}_trk_period_drift_ps")
+        if duty is None and drift is None:
+            continue
+        if duty is None or drift is None or not START_DUTY[0] <= duty <= START_DUTY[1] \
+                or not drift <= START_DRIFT * 1e12:
+            found.append(run)
+    return found
 
 
 def cycles(found, first_edge, ratio, delay=0.0):
@@ -376,7 +399,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N)
     held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
-    duty, drift = start_state(found, first_edge, release)
+    duty, drift = start_state(found, release, first_edge + 3.5 * PERIOD)
     t = waves["time"]
     vctrl_at = np.interp(sampling[:-1], t, waves["vctrl"])
     pumps = measure.crossings(t, waves["pump_act"], corner.vdd / 2)
@@ -396,36 +419,45 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_dz_offset_start_ps": offset * 1e12,
         "settle_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
         "settle_ref_duty_pct": duty * 100,
-        "settle_trk_period_spread_ps": drift * 1e12,
+        "settle_trk_period_drift_ps": drift * 1e12,
         "settle_run_s": seconds + open_s,
     }
 
 
-def open_runs(folder, corner, codes, guess, slope, replica):
+def open_runs(folder, corner, codes, guess, slope, replica, phase):
     """Open runs of the whole transistor loop, vctrl held, until the oscillator sits within
     FREQUENCY_STEP of the target over the last WINDOW of the pre-roll, where the release will fall. The
-    slope is taken again from the runs themselves."""
+    slope is taken again from the runs themselves.
+
+    Every run after the first is aligned as the closed run will be, from the run before it. The first
+    run's reference phase is arbitrary, so its PFD pumps, and through the preset resistance that moved
+    the mean of vctrl by about 5 mV at ff_cold. The reading that sets the preset must come from a run
+    that sits in the dead zone.
+    """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
+    window = (settle - WINDOW + 2e-9, settle)
     runs, seconds = [], 0.0
-    preset = guess
+    preset, ref_delay = guess, 0.0
     for index in range(3):
         waves, run_s = simulate(folder, f"transistor_open{index}",
-                                deck(corner, {}, codes, 0.0, preset, settle + 1e-9, None, replica), replica)
+                                deck(corner, {}, codes, ref_delay, preset, settle + 1e-9, None, replica), replica)
         seconds += run_s
         found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - WINDOW,
                                   stop=settle)
-        runs.append((preset, found, waves))
-        if abs(found - target) <= FREQUENCY_STEP:
+        runs.append((preset, found, waves, ref_delay))
+        if index > 0 and abs(found - target) <= FREQUENCY_STEP:
             break
-        if len(runs) > 1:
+        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
             slope = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
         preset -= (found - target) / slope
-    last, found, waves = runs[-1]
+        shift = alignment(edges(waves, corner.vdd, replica), window, phase, found / target)[0]
+        ref_delay = (shift + ref_delay) % PERIOD
+    last, found, waves, ref_delay = runs[-1]
     if abs(found - target) > FREQUENCY_STEP:
         # Phase of the moved preset, stretched from the last run
-        return preset, found, target, waves, len(runs), seconds, slope
-    return last, found, found, waves, len(runs), seconds, slope
+        return preset, found, target, waves, ref_delay, len(runs), seconds, slope
+    return last, found, found, waves, ref_delay, len(runs), seconds, slope
 
 
 def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, delay):
@@ -436,12 +468,13 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
-    preset, opened, expected_f, open_waves, open_count, open_s, slope = open_runs(folder, corner, codes, guess, slope,
-                                                                              replica)
+    preset, opened, expected_f, open_waves, open_delay, open_count, open_s, slope = open_runs(
+        folder, corner, codes, guess, slope, replica, delay + TRANSISTOR_PHASE)
     t = open_waves["time"]
     amplitude = measure.peak_amplitude(t, open_waves["vs_p"] - open_waves["vs_n"], start=settle - WINDOW)
     ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle - WINDOW + 2e-9, settle),
                                               delay + TRANSISTOR_PHASE, opened / expected_f)
+    ref_delay = (ref_delay + open_delay) % PERIOD
 
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
@@ -462,7 +495,8 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     good = measure.judge_cycles(counts, offsets, held, steps, design.N, gain, FLOOR, LIMIT)
     expected = gain * offsets
 
-    duty, drift = start_state(found, first_edge, release)
+    duty, drift = start_state(found, release, first_edge + 3.5 * PERIOD)
+    open_duty, open_drift = start_state(edges(open_waves, corner.vdd, replica), settle, settle)
     tail = t >= sampling[-1] - 5 * PERIOD
     power = measure.average_power(t[tail], [(waves["vdd"][tail], -waves["i_vdd"][tail]),
                                             (waves["vdd"][tail], -waves["i_vdd_osc"][tail])])
@@ -497,11 +531,22 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_pump_pulses": int(np.count_nonzero(pumps > release)),
         "transistor_dz_offset_start_ps": offset * 1e12,
         "transistor_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
+        "transistor_open_ref_duty_pct": open_duty * 100,
+        "transistor_open_trk_period_drift_ps": open_drift * 1e12,
         "transistor_ref_duty_pct": duty * 100,
-        "transistor_trk_period_spread_ps": drift * 1e12,
+        "transistor_trk_period_drift_ps": drift * 1e12,
         "power_mw": power * 1e3,
         "transistor_run_s": seconds + open_s,
-    }
+    } | held_ratio(offsets, held, amplitude, target)
+
+
+def held_ratio(offsets, held, amplitude, frequency):
+    """Slope of the held voltage over the sampled phase, as a share of the slope of vs at its crossing.
+    Empty where the phase spans too little to fit."""
+    if np.ptp(offsets) < 5e-12:
+        return {}
+    slope = np.polyfit(offsets, held, 1)[0]
+    return {"transistor_held_ratio": float(-slope / (amplitude * 2 * np.pi * frequency))}
 
 
 # ----------------------------------------------------------------------------
@@ -565,6 +610,11 @@ def main(argv=None):
     (folder / "fit.json").write_text(json.dumps({"fits": fits, "codes": codes, "shape": shape}, indent=2))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if runs := unsettled(figures):
+        print(f"error: the reference path had not settled at the start of {', '.join(runs)} (ref_ck duty "
+              f"outside {START_DUTY[0]:g} to {START_DUTY[1]:g}% or a trk period off by more than "
+              f"{START_DRIFT * 1e12:g} ps)", file=sys.stderr)
+        return 1
     return 0
 
 
