@@ -431,8 +431,8 @@ def open_runs(folder, corner, codes, guess, slope, replica, phase):
 
     Every run after the first is aligned as the closed run will be, from the run before it. The first
     run's reference phase is arbitrary, so its PFD pumps, and through the preset resistance that moved
-    the mean of vctrl by about 5 mV at ff_cold. The reading that sets the preset must come from a run
-    that sits in the dead zone.
+    the mean of vctrl by about 5 mV at ff_cold. The reading that sets the preset must therefore come from
+    a run that sits in the dead zone, and each move starts from the mean of vctrl that the run had.
     """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
@@ -445,15 +445,16 @@ def open_runs(folder, corner, codes, guess, slope, replica, phase):
         seconds += run_s
         found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - WINDOW,
                                   stop=settle)
-        runs.append((preset, found, waves, ref_delay))
+        level = measure.window_mean(waves["time"], waves["vctrl"], settle - WINDOW, settle)
+        runs.append((preset, found, waves, ref_delay, level))
         if index > 0 and abs(found - target) <= FREQUENCY_STEP:
             break
-        if len(runs) > 1 and runs[-1][0] != runs[-2][0]:
-            slope = (runs[-1][1] - runs[-2][1]) / (runs[-1][0] - runs[-2][0])
-        preset -= (found - target) / slope
+        if len(runs) > 1 and abs(runs[-1][4] - runs[-2][4]) > 1e-4:
+            slope = (runs[-1][1] - runs[-2][1]) / (runs[-1][4] - runs[-2][4])
+        preset = level - (found - target) / slope
         shift = alignment(edges(waves, corner.vdd, replica), window, phase, found / target)[0]
         ref_delay = (shift + ref_delay) % PERIOD
-    last, found, waves, ref_delay = runs[-1]
+    last, found, waves, ref_delay, _ = runs[-1]
     if abs(found - target) > FREQUENCY_STEP:
         # Phase of the moved preset, stretched from the last run
         return preset, found, target, waves, ref_delay, len(runs), seconds, slope
