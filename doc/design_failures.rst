@@ -459,3 +459,82 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The start state is ruled out, because starts in hold and in track read the same.
 :Fix: Not found. Gm figures are compared only within one bench version.
 :Run: sampler bench at tt with the transmission gates, both bench versions and both starts.
+
+3. Operating point and transistor start
+=======================================
+
+3.1 Squarer hold lost to the transient operating point
+------------------------------------------------------
+
+:Symptom: With ``.ic v(xdut.sa)=1.0 v(xdut.sb)=0.8`` the prescaler deck at ff_cold still failed Newton, gmin
+          stepping and source stepping, and both nodes started the transient at 0.881 V, the trip point
+          (note 1.7).
+:Cause: With the squarer held, ckp and ckn sit at the rails. The dynamic nodes of the divider cells and
+        the retiming flops are then held by junction leakage alone, which at 1 pS of gmin and -40 C leaves
+        them undefined, so no method converges. ngspice's transient operating point took over. It runs
+        in transient mode from zero and never applies an .ic, so it settled the squarer at its trip point.
+        The runs that divided by 25 with the .ic in place had taken their operating point from it.
+:Fix: Decks with the transistor prescaler hold sa and sb by .ic and raise gmin to 100 pS. The operating
+      point then converges by gmin or source stepping with both nodes held at every corner, and the short
+      transient operating point is removed from the osc, prescaler and lock decks. A bench run whose deck
+      holds a node by .ic fails when its log shows the transient operating point. A 10 Gohm shunt on every
+      node (``rshunt``) converged as well, but it cut the tuning of band 3 at tt from 106 to 45 MHz over
+      0.3 to 1.5 V, so it is not used. gmin at 100 pS leaves that tuning unchanged.
+:Run: prescaler operating-point decks at ff_cold with shunts of 1 to 1000 Gohm and with gmin at 100 pS,
+      band 3 of the osc deck at tt and ff_cold with each setting (scratch runs). With the hold, the
+      prescaler bench divides by 25 and 16 at tt, ss_hot and ff_cold with the figures it gave before, and
+      the osc bench at ff_cold gives 2.353 to 2.792 GHz, 64.1 % overlap and, with both pushing runs
+      started, 17.4 MHz/V (signoff sim). In the lock bench every operating point at tt and ff_cold
+      converges by gmin stepping, and ref_ck runs at 50.0 % duty in the runs on transistors alone at
+      ff_cold. The failed start of note 1.11 and the missing reference edge of note 1.14 both came from
+      the short transient operating point.
+
+3.2 vctrl jumped at the preset release
+--------------------------------------
+
+:Symptom: In the run on transistors alone at tt the mean of vctrl over four oscillator periods rose by
+          12.6 mV within 1 ns of the release, which moved the oscillator by about +1.9 MHz, and then
+          relaxed into C1.
+:Cause: The preset held vctrl through a 1 ohm switch, which shorted the ripple that the tank couples
+        through the varactor wells (25 mV peak to peak at twice the oscillator frequency). After the
+        release the ripple runs about the charge that the node held at that instant, so the mean moves
+        by up to half the ripple. The sign depends on the tank phase at the release.
+:Fix: The preset drives vctrl through 300 ohm, so the ripple runs before the release as after it and the
+      release moves the mean by less than 0.5 mV.
+:Run: lock bench at tt with the transmission-gate sampler (signoff sim), run on transistors alone, vctrl
+      averaged in 1.6 ns windows.
+
+3.3 Oscillator still drifting at the release
+--------------------------------------------
+
+:Symptom: The runaway of note 1.13. The phase error grew by 2.7 ps in the first cycle and by 10.7 ps in
+          the eleventh, so the oscillator fell steadily slower after the release.
+:Cause: The varactor gate bias settles with about 30 ns after the oscillator starts. In the osc deck at
+        band 5 and 0.84 V, vbv rose by 31 mV and the varactor gates by 90 mV while the frequency fell from
+        2518.7 to 2506.6 MHz over 200 ns. In the whole loop at tt the oscillator fell from 2514.5 MHz at
+        5 ns to 2499.2 MHz at the 60 ns release, still falling by 0.1 MHz a nanosecond, and lost about
+        3 MHz more over the twelve counted cycles. One sampler step corrects 0.1 to 0.15 MHz. The other
+        candidates did not fit. The open runs met the target within 1 kHz, the phase error is taken from
+        a fixed lock point, the vctrl window changes only the step reading, and the trim code sets only
+        the gain.
+:Fix: The runs on transistors alone have a pre-roll of 120 ns, where about 0.5 MHz of drift is left.
+      With notes 3.2 and 3.4 the run holds all twelve cycles at tt and ff_cold, its phase error falling
+      from 24.6 to 13.1 ps and from 35.9 to 16.9 ps, with steps of 0.9 to 1.3 times K_ss phi Tref / C2.
+:Run: lock bench at tt with the transmission-gate sampler (signoff sim), frequency in 5 ns windows of the
+      open and closed runs; osc deck for 200 ns with the bias nodes saved (scratch run); lock bench at tt
+      (signoff sim) after the fix.
+
+3.4 Open run read with the PFD pumping
+--------------------------------------
+
+:Symptom: At ff_cold the closed run ran 1.1 MHz faster before the release than the open run with the same
+          preset, so the first counted sample fell 3.8 ps from the lock point instead of 35 ps.
+:Cause: The open runs started the reference at t = 0, so the divider met it at an arbitrary phase and the
+        PFD pumped. Through the 300 ohm preset of note 3.2 that held the mean of vctrl 5.3 mV below the
+        preset. In the aligned closed run the PFD sits in its dead zone and the mean equals the preset.
+:Fix: Every open run after the first is aligned from the run before it, as the closed run is, and each
+      move of the preset starts from the mean of vctrl over the run's last 12 ns. Two open runs then
+      serve at tt and ff_cold, and the bench takes 22 CPU minutes there. With three open runs it took
+      29.3 minutes at tt and passed the 30-minute limit at ff_cold.
+:Run: lock bench at ff_cold (signoff sim), transistor_open1 against the closed run; lock bench at tt and
+      ff_cold with aligned open runs (signoff sim).
