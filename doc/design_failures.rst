@@ -482,9 +482,10 @@ simulations at tt unless the note says otherwise.
       0.3 to 1.5 V, so it is not used. gmin at 100 pS leaves that tuning unchanged.
 :Run: prescaler operating-point decks at ff_cold with shunts of 1 to 1000 Gohm and with gmin at 100 pS,
       band 3 of the osc deck at tt and ff_cold with each setting (scratch runs). With the hold, the
-      prescaler bench divides by 25 and 16 at tt, ss_hot and ff_cold with the figures it gave before, and
-      the osc bench at ff_cold gives 2.353 to 2.792 GHz, 64.1 % overlap and, with both pushing runs
-      started, 17.4 MHz/V (signoff sim). In the lock bench every operating point at tt and ff_cold
+      prescaler bench divides by 25 and 16 at tt, ss_hot and ff_cold with the figures it gave before. The
+      osc bench meets its range and overlap rows at all three corners and gives the tt figures it gave
+      before. At ff_cold it gives 2.353 to 2.792 GHz, 64.1 % overlap and, with both pushing runs started,
+      17.4 MHz/V (signoff sim). In the lock bench every operating point at tt and ff_cold
       converges by gmin stepping, and ref_ck runs at 50.0 % duty in the runs on transistors alone at
       ff_cold. The failed start of note 1.11 and the missing reference edge of note 1.14 both came from
       the short transient operating point.
