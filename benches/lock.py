@@ -164,6 +164,10 @@ CLN    out_n 0 200f
 .save {saved}
 .tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
 .control
+* At ss_hot gmin and source stepping can fail on the whole loop, with cosh overflows in the varactor, so a
+* short transient operating point stays as the last resort. It ignores the .ic, and the start figures
+* judge the run.
+{spice.FALLBACK}
 set wr_singlescale
 set wr_vecnames
 run

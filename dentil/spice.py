@@ -23,6 +23,9 @@ RECOVERED = re.compile(r"^Note: (Transient op finished successfully|Dynamic gmin
                        r"True gmin stepping completed|Source stepping completed)", re.M)
 TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
 
+# Last resort of a deck that judges its own start: a 5 ns transient operating point, gmin stepping first
+FALLBACK = "optran 1 1 1 100p 5n 0"
+
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 
@@ -84,7 +87,9 @@ def squarer_hold(instance):
 
 def held_start_lost(deck, log):
     """True when a deck with .ic took its operating point from ngspice's transient operating point, which
-    starts from zero and never applies the .ic."""
+    starts from zero and never applies the .ic. A deck that sets its own fallback judges its start itself."""
+    if FALLBACK in deck:
+        return False
     return bool(re.search(r"^\.ic\s", deck, re.M | re.I)) and bool(TRANSIENT_OP.search(log))
 
 

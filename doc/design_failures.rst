@@ -475,9 +475,13 @@ simulations at tt unless the note says otherwise.
         in transient mode from zero and never applies an .ic, so it settled the squarer at its trip point.
         The runs that divided by 25 with the .ic in place had taken their operating point from it.
 :Fix: Decks with the transistor prescaler hold sa and sb by .ic and raise gmin to 100 pS. The operating
-      point then converges by gmin or source stepping with both nodes held at every corner, and the short
-      transient operating point is removed from the osc, prescaler and lock decks. A bench run whose deck
-      holds a node by .ic fails when its log shows the transient operating point. A 10 Gohm shunt on every
+      point of the osc and prescaler decks then converges by gmin or source stepping with both nodes held
+      at every corner, and their short transient operating point is removed. A bench run whose deck holds
+      a node by .ic fails when its log shows the transient operating point. The whole loop on transistors
+      converges the same way at tt and ff_cold, but at ss_hot gmin and source stepping failed on its first
+      open run with cosh overflows in the varactor, so the lock deck keeps the 5 ns transient operating
+      point as its last resort and its start figures judge the run. That fallback has not been run at
+      ss_hot yet. A 10 Gohm shunt on every
       node (``rshunt``) converged as well, but it cut the tuning of band 3 at tt from 106 to 45 MHz over
       0.3 to 1.5 V, so it is not used. gmin at 100 pS leaves that tuning unchanged.
 :Run: prescaler operating-point decks at ff_cold with shunts of 1 to 1000 Gohm and with gmin at 100 pS,

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import FATAL, SimulationError, columns, figures, held_start_lost, settled, squarer_hold, waveforms
+from dentil.spice import FALLBACK, FATAL, SimulationError, columns, figures, held_start_lost, settled, squarer_hold, waveforms
 
 CASES = Path(__file__).parent / "cases"
 
@@ -70,3 +70,4 @@ def test_transient_operating_point_voids_a_held_start():
     assert held_start_lost(deck, recovered)
     assert not held_start_lost(deck, stepped)
     assert not held_start_lost("loop\n.end\n", recovered)
+    assert not held_start_lost(deck.replace(".end", f".control\n{FALLBACK}\n.endc\n.end"), recovered)
