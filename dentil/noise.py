@@ -474,7 +474,7 @@ def isf_deck(heading, loop):
                    f"{start + 2 * KICK_RAMP + KICK_WIDTH:.6e} 0"]
     stop = kick_times(loop)[-1] + KICK_SPACING
     wrapped = "\n+ ".join(" ".join(points[index:index + 6]) for index in range(0, len(points), 6))
-    steps = [spice.OPTRAN, f"tran {ISF_STEP:g} {stop:.4e} {FIRST_KICK - KICK_SPACING - 0.5e-9:.4e} {ISF_STEP:g}",
+    steps = [spice.FALLBACK, f"tran {ISF_STEP:g} {stop:.4e} {FIRST_KICK - KICK_SPACING - 0.5e-9:.4e} {ISF_STEP:g}",
              "wrdata isf.txt v(osc_p) v(osc_n)"]
     return f"""Oscillator impulse sensitivity from charge kicks
 {heading}
