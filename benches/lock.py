@@ -6,6 +6,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import re
 import resource
@@ -16,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import design, fit as block_fit, loop, measure, model, model_bench, noise, spice
+from dentil import design, fit as block_fit, trim, loop, measure, model, model_bench, noise, spice
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -199,6 +200,8 @@ def choose_band(folder, corner, target):
 def curve(folder, corner, band, guess):
     """Frequency against vctrl on plateaus about the guessed lock voltage, in one run that stays settled."""
     levels = [min(design.V_HIGH, max(design.V_LOW, guess + offset)) for offset in PLATEAU_OFFSETS]
+    # The ends of the vcal ladder, where the logic makes its Kvco counts; the taps follow vdd
+    levels += [volts * corner.vdd / 1.8 for volts in (design.V_HIGH, design.V_LOW)]
     points, clock = [f"0 {levels[0]:.4f}"], FIRST_PLATEAU
     windows = [(FIRST_PLATEAU - PLATEAU_READ, FIRST_PLATEAU)]
     for level in levels[1:]:
@@ -224,7 +227,20 @@ def curve(folder, corner, band, guess):
     tank = dict(amplitude=measure.peak_amplitude(t, differential, *windows[2]),
                 common=float(np.mean((waves["v(osc_p)"] + waves["v(osc_n)"])[last]) / 2),
                 detector=measure.peak_amplitude(t, detector, *windows[2]))
-    return found, tank, taps(t, differential, waves, corner.vdd, windows[2])
+    return found[:len(PLATEAU_OFFSETS)], found[len(PLATEAU_OFFSETS):], tank, taps(t, differential, waves, corner.vdd,
+                                                                             windows[2])
+
+
+def logic_trims(ends, ratio=design.N):
+    """Trim codes as the logic sets them: 512-cycle counts at N = 16 at the ends of the ladder, the shared table."""
+    (_, high), (_, low) = ends
+    counts = [math.floor(frequency / trim.COUNT_RATIO / design.F_REF * 2 ** trim.TABLE_EXP) for frequency in (low, high)]
+    try:
+        span, index = trim.span_and_index(*counts, ratio)
+    except ValueError as error:
+        raise measure.MeasurementError(f"the chosen band's counts miss the target: {error}") from None
+    gm_code, cp_code = trim.trim_codes(span, index, ratio)
+    return dict(gm_trim=gm_code, cp_trim=cp_code, count_low=counts[0], count_high=counts[1], span=span, index=index)
 
 
 def taps(t, differential, waves, vdd, window):
@@ -573,7 +589,7 @@ def main(argv=None):
     # Oscillator and prescaler at this corner
     band, centres = choose_band(folder, corner, target)
     guess = design.V_MID + (target - centres[band]) / GUESS_SLOPE
-    points, tank, divider = curve(folder, corner, band, guess)
+    points, ends, tank, divider = curve(folder, corner, band, guess)
     shape = fit(points, target)
     codes = dict(design.PRESET, band=band)
     measured_s = cpu()
@@ -584,12 +600,15 @@ def main(argv=None):
             "prescaler": dict(period=divider["period"], tcq=divider["tcq"], tdead=divider["tdead"],
                               tedge=divider["tedge"])}
     fits |= {cell: {} for cell in fitted - {"vco", "prescaler"}}
-    codes["gm_trim"], codes["cp_trim"] = design.trim_codes(shape["slope"], tank["detector"])
+    logic = logic_trims(ends)
+    codes["gm_trim"], codes["cp_trim"] = logic["gm_trim"], logic["cp_trim"]
     figures = {"band_code": band, "amp_code": codes["amp"], "gm_trim_code": codes["gm_trim"],
                "cp_trim_code": codes["cp_trim"], "fit_lock_vctrl_v": shape["lock"],
                "fit_kvco_lock_mhz_v": shape["slope"] / 1e6, "fit_amplitude_v": tank["amplitude"],
                "fit_common_mode_v": tank["common"], "fit_tap_lag_ps": divider["tcq"] * 1e12,
-               "fit_tap_step_ps": divider["tdead"] * 1e12, "measure_s": measured_s}
+               "fit_tap_step_ps": divider["tdead"] * 1e12, "measure_s": measured_s,
+               "kvco_count_low": logic["count_low"], "kvco_count_high": logic["count_high"],
+               "kvco_span": logic["span"], "lock_index": logic["index"]}
     figures |= settling_run(folder, corner, fits, codes, shape["lock"], args.settle_cycles, replica)
 
     # Transistor run

@@ -64,7 +64,7 @@ def noise_loop(record, cold, cases):
     return {"k_ss": k_ss, "kvco": curve.slope(lock), "r": record["filter"]["r_ohm"], "c1": record["filter"]["c1_f"],
             "c2": record["filter"]["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",
             "f_osc": 25 * 100e6, "amplitude": amplitude, "duty": record["duty"], "iso_gain": record["iso_gain"],
-            "held_ratio": record["held_ratio"], "band": band, "vctrl": lock}
+            "held_ratio": record["held_ratio"], "band": band, "vctrl": lock, "gm_code": gm_code, "cp_code": cp_code}
 
 
 def run(corner, folder, header, netlist, record_path=None, full_bands=False):

@@ -274,7 +274,9 @@ def gated(psd, duty):
 
 
 def trim_codes(loop):
-    """Sampler and pump codes that give the loop's K_ss at its amplitude and duty."""
+    """Sampler and pump codes of the noise runs: the loop's own, or those near its K_ss on the design curve."""
+    if "gm_code" in loop and "cp_code" in loop:
+        return int(loop["gm_code"]), int(loop["cp_code"])
     held = loop["amplitude"] * loop["iso_gain"] * loop["held_ratio"]
     wanted = loop["k_ss"] / (held * loop["duty"])
     step = math.log(design.GM_HIGH / design.GM_LOW) / design.TRIM_STEPS
