@@ -75,8 +75,6 @@ swaps: deps
 # ----------------------------------------------------------------------------
 
 RTL             := $(wildcard rtl/*.sv)
-LOGIC_MODEL     := build/logic_model
-NGSPICE_SCRIPTS ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts)
 
 trim-table:
 	$(PYTHON) scripts/trim_table.py
@@ -89,22 +87,9 @@ logic-lint:
 	yosys -q -l build/logic/yosys.log -p "read_slang $(RTL) --top dentil_logic; synth -top dentil_logic; stat"
 	@grep -A3 "Number of cells\|cells$$" build/logic/yosys.log | head -4
 
-# Shared object for ngspice's d_cosim, built by vlnggen, then clocked once by a small deck.
-# vlnggen's installed verilator_shim.cpp reads output bits 31 and up with a 32-bit shift, so dout[41:31]
-# came back wrong. The build compiles a copy with 64-bit shifts, found first through .spiceinit. The
-# wrapper is linked as logic_cosim.v because vlnggen names the library after its first .v argument.
-logic-model:
-	rm -rf $(LOGIC_MODEL)
-	mkdir -p $(LOGIC_MODEL)/shim
-	sed 's/(1 << /(1ULL << /g' $(NGSPICE_SCRIPTS)/src/verilator_shim.cpp > $(LOGIC_MODEL)/shim/verilator_shim.cpp
-	grep -q "1ULL << (msb - index)" $(LOGIC_MODEL)/shim/verilator_shim.cpp
-	ln -s $(NGSPICE_SCRIPTS)/src/verilator_main.cpp $(NGSPICE_SCRIPTS)/src/ngspice $(LOGIC_MODEL)/shim/
-	ln -s $(CURDIR)/model/logic_cosim.sv $(LOGIC_MODEL)/logic_cosim.v
-	echo "set sourcepath = ( $(CURDIR)/$(LOGIC_MODEL)/shim $(NGSPICE_SCRIPTS) )" > $(LOGIC_MODEL)/.spiceinit
-	cd $(LOGIC_MODEL) && MAKEFLAGS=-j1 ngspice vlnggen -- --top-module logic_cosim --build-jobs 1 \
-	  $(CURDIR)/rtl/lint.vlt logic_cosim.v $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.log 2>&1
-	test -f $(LOGIC_MODEL)/logic_cosim.so || { tail -20 $(LOGIC_MODEL)/vlnggen.log; exit 1; }
-	$(PYTHON) scripts/logic_model_check.py --folder $(LOGIC_MODEL)
+# Shared object for ngspice's d_cosim, built by vlnggen as the loop model builds it, then clocked once
+logic-model: deps
+	$(PYTHON) scripts/logic_model_check.py --folder build/logic_model
 
 # Logic cases around the loop model and the reset test, as signoff's logic bench runs them (about 8 CPU minutes)
 logic-bench: deps

@@ -470,8 +470,9 @@ simulations at tt unless the note says otherwise.
           in Icarus.
 :Cause: ngspice's verilator_shim.cpp tests each output bit with ``1 << i``, a 32-bit shift. For the
         42-bit output vector, bits 32 to 41 read bits 0 to 9, and bit 31 read the OR of bits 31 to 41.
-:Fix: ``make logic-model`` compiles a copy of the installed shim with ``1ULL << i`` in build/ and points
-      vlnggen at it through .spiceinit. The bit map is unchanged.
+:Fix: The one build of the logic for d_cosim (dentil/model.py, used by ``make logic-model``, the logic
+      bench and the model bench) copies the installed shim with ``1ULL << i`` into its own folder, where
+      vlnggen looks first. The bit map is unchanged. The model met the same fault (note 5.1).
 :Run: model/logic_cosim_check.sp in ngspice 45 with the d_cosim build, before and after the fix.
 
 3.2 Trim codes clip at tt
@@ -536,8 +537,7 @@ simulations at tt unless the note says otherwise.
           locked, and the Kvco span read 57054 from a 12-bit register.
 :Cause: vlnggen's shim tests and sets port bits with ``(1 << i)``, an int. For the 42-bit output vector
         bit 31 becomes a mask of every bit from 31 up, and bits 32 to 41 alias bits 0 to 9.
-:Fix: The model's build writes a copy of the installed shim with ``(1ULL << i)`` into its own folder,
-      where vlnggen looks first. A pytest drives a 42-bit port with a known pattern.
+:Fix: As note 3.1. A pytest drives a 42-bit port with a known pattern.
 :Run: model cold start at N = 25 (loop model, tt fit record), and the port-width test.
 
 5.2 Open-loop phase off by 0.06 rad after 20 us
@@ -864,7 +864,7 @@ simulations at tt unless the note says otherwise.
         a fixed lock point, the vctrl window changes only the step reading, and the trim code sets only
         the gain.
 :Fix: The runs on transistors alone have a pre-roll of 120 ns, where about 0.5 MHz of drift is left.
-      With notes 3.2 and 3.4 the run holds all twelve cycles at tt and ff_cold, its phase error falling
+      With notes 9.2 and 9.4 the run holds all twelve cycles at tt and ff_cold, its phase error falling
       from 24.6 to 13.1 ps and from 35.9 to 16.9 ps, with steps of 0.9 to 1.3 times K_ss phi Tref / C2.
 :Run: lock bench at tt with the transmission-gate sampler (signoff sim), frequency in 5 ns windows of the
       open and closed runs; osc deck for 200 ns with the bias nodes saved (scratch run); lock bench at tt
@@ -884,3 +884,26 @@ simulations at tt unless the note says otherwise.
       29.3 minutes at tt and passed the 30-minute limit at ff_cold.
 :Run: lock bench at ff_cold (signoff sim), transistor_open1 against the closed run; lock bench at tt and
       ff_cold with aligned open runs (signoff sim).
+
+10. Loop gain after calibration
+===============================
+
+10.1 Fixed tuning-curve shape misreads the slope at ss_hot and ff_cold
+-----------------------------------------------------------------------
+
+:Symptom: The model bench gives a worst bandwidth of 1.84 MHz at tt, but 3.67 MHz at ss_hot (band 5,
+          N = 24, lock at 0.78 V) and 1.01 MHz at ff_cold (band 1, N = 24, lock at 0.64 V), against 1.5
+          to 3.0 MHz. The phase margin falls to 48.5 degrees at ff_cold.
+:Cause: The logic places the lock index and scales the mean slope with one curve shape, measured in
+        band 3 at tt. The curve bends differently at the other corners. At ss_hot a lock at 0.78 V
+        falls at the tap edge share of 0.99 V, where the tt shape has half the local slope, so the table
+        reads 75 MHz/V where the curve has 113 MHz/V and sets the trims 1.5 times high. At ff_cold the
+        index lands one or two taps low and the table reads up to 1.66 times high. Over the bands that
+        the search keeps, the ratio of the true slope to the table's is 0.84 to 0.99 at tt, 1.15 to
+        1.68 at ss_hot and 0.60 to 1.14 at ff_cold. The Gm trim also sits at code 0 for most locks,
+        because its range does not reach the low end (note 7.3).
+:Fix: Not made. The slope must be read near the lock voltage, for example by counting at the taps
+      either side of the index after the range counts, which costs about 1064 reference cycles unless
+      the range counts are shortened, and the Gm range must be re-centred.
+:Run: model bench (signoff sim, schematic fit) at tt, ss_hot and ff_cold; slope ratios from each
+      corner's fit record and the shared table.

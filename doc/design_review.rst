@@ -17,9 +17,9 @@ a margin is rated *margin*.
 ===============================
 
 The table gives each finding with its failing case, its fix in the architecture and the run that
-covers it. Every figure quoted in this document comes from a schematic simulation with estimated wire
-loads; none comes from the model or an extracted layout. "Not built yet" means that the run needs the loop model or the logic, which are on the
-pending list.
+covers it. Figures come from schematic simulations with estimated wire loads, or from the loop model
+where the row says so (model bench, signoff sim, fitted to the schematic blocks at its corner). None
+comes from an extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -37,13 +37,15 @@ pending list.
      - Acquisition in combined mode; dead zone armed after near holds 32 cycles; any pump_act after lock
        returns to combined mode and sets lol; dead zone timed by oscillator-retimed taps.
      - pfd_dz bench prints both dead-zone edges and the near window (it runs; the edges miss their
-       window, see the pending list). Model cold start and the 1.2-period kick case: not built yet.
+       window, see the pending list). Model bench: cold start to lock in 16.9, 17.4 and 18.1 us at tt,
+       ss_hot and ff_cold, and one-period slips in each direction return to lock (loop model).
    * - R2
      - Loop centred on crossover; the closed loop reached 3.26 MHz, above the 3.0 MHz limit.
      - blocks bandwidth
      - Crossover 1.3 MHz, C1 32 pF, C2 2.5 pF, R 14 kohm, K_ss 1.25 uA/rad, Icp 196 uA, D = 0.44.
-     - loop_filter bench prints R, C1, C2, zero and pole (0.355 and 4.90 MHz at tt). Model bandwidth
-       and phase margin rows: not built yet.
+     - loop_filter bench prints R, C1, C2, zero and pole (0.355 and 4.90 MHz at tt). Model bench:
+       bandwidth 1.84 MHz and phase margin 59.4 degrees at tt (loop model); misses at ss_hot and
+       ff_cold stand in the pending list.
    * - R3
      - Gain terms outside the trim (amplitude, D, bias current, trim step) put ff_cold at 3.5 to 4.2 MHz.
      - blocks bandwidth
@@ -51,14 +53,14 @@ pending list.
        reference half period, 5-bit geometric trim, Kvco counted over 0.3 to 1.5 V.
      - osc bench (amplitude and amp_hi trip), iso_buffer bench (gain 0.743 at tt), pulse_gen bench
        (D 0.425 to 0.456 over corners), bias bench and two crossing decks (0.71x and 1.64x). The sampler's
-       held amplitude leaves K_ss at 0.47 to 1.18 uA/rad over the corners, which is on the pending list.
-       Model bandwidth row: not built yet.
+       held amplitude was raised to 0.92 to 1.00 of vs (F3). Model bench bandwidth: 3.67 MHz at
+       ss_hot and 1.01 MHz at ff_cold (loop model), on the pending list (design failures, note 10.1).
    * - R4
      - A bank-search miss costs a second Kvco pass and can raise a false range error.
      - margin (lock_time)
      - Bracket over 0.3 to 1.5 V with Kvco >= 60 MHz/V; one-band step with a 64-cycle check.
-     - osc bench prints Kvco of every band over 0.3 to 1.5 V. Logic bench cases and model lock time: not
-       built yet.
+     - osc bench prints Kvco of every band over 0.3 to 1.5 V. Logic bench: band edges, overlap and
+       range-error cases pass (loop model, tt). Icarus self-check of the one-band retry.
    * - R5
      - A 40 to 50 cycle transistor run is shorter than the settling tail.
      - blocks lock_typical
@@ -69,7 +71,8 @@ pending list.
      - margin
      - Icp = 2 pi N K_ss from the same trim code, referenced V/R so Icp R tracks.
      - The lock bench sets the pump code from the sampler code; bias bench shows Icp R within -4.8% to
-       +5.0% over the corners. Model bandwidth in PFD-only mode: not built yet.
+       +5.0% over the corners. Model bench prints the PFD-only bandwidth and margin (bw_pfd_mhz,
+       pm_pfd_deg) at every corner.
    * - R7
      - CI time of about 170 core-minutes.
      - margin
@@ -81,7 +84,7 @@ pending list.
 =============================
 
 Each case was checked with the shortest simulation that shows it, where the part exists. The rules
-that answer them are written into the description of the logic, which is not built yet.
+that answer them are written into the description of the logic and built into the SystemVerilog.
 
 .. list-table::
    :header-rows: 1
@@ -99,26 +102,29 @@ that answer them are written into the description of the logic, which is not bui
      - blocks bandwidth
      - Trim from the slope at the interpolated lock voltage (logic rule 2.1). The lock bench already trims
        from the local slope.
-     - osc bench (kvco_b3_mhz_v against kvco_mid_b3_mhz_v). Model bandwidth at the worst accepted lock
-       voltage: not built yet.
+     - osc bench (kvco_b3_mhz_v against kvco_mid_b3_mhz_v). Model bench bandwidth at the worst lock
+       voltage that the search accepts (bw_worst_vctrl_v); the fixed curve shape misses at ss_hot and
+       ff_cold (design failures, note 10.1).
    * - S2
      - A slip after the dead zone is armed but before lock is declared leaves the loop parked with the pump
        firing every cycle.
      - blocks lock_time
      - Any pump_act while armed returns to combined mode (logic rule 2.4).
-     - Logic bench case: not built yet.
+     - Logic bench case slip_while_armed (loop model, tt): passes.
    * - S3
      - The bank search accepts a target at the edge of vctrl, leaving no room for temperature drift.
      - margin (lock after warm-up)
      - Choose the band with the lock voltage nearest mid-range (logic rule 2.2). The lock bench's preset
        search already does so.
-     - Model run that calibrates cold and drifts hot: not built yet.
+     - Logic bench band-edge and overlap cases (loop model, tt). The model run that calibrates cold and
+       drifts hot is not made (pending).
    * - S4
      - The amplitude is set before the band is chosen and is wrong in the band where the loop locks. It
        held: at amplitude code 8 the osc bench shows 0.89 to 1.23 V over the bands and tuning range at tt.
      - blocks bandwidth
      - Repeat the amplitude search in the chosen band (logic rule 2.3).
-     - osc bench (amplitude_min_v, amplitude_max_v). Model with amplitude by band and code: not built yet.
+     - osc bench (amplitude_min_v, amplitude_max_v). The logic repeats the search in the chosen band
+       (logic bench, start cases); the model scales the amplitude across bands from two measured codes.
 
 4. Findings made during the design
 ==================================
@@ -134,8 +140,8 @@ as dz_offset_start_ps and dz_offset_final_ps.
 ====================================
 
 The first transistor loop was reviewed after it landed, and the fixes were reviewed once more. The
-table gives each finding with the state of its fix in this design. "Not built yet" means that the fix
-needs the loop model, the trim table or the logic.
+table gives each finding with the state of its fix in this design and the run that covers it. The
+lock and model figures quoted here are from signoff sim on the schematic with estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -151,34 +157,39 @@ needs the loop model, the trim table or the logic.
        times the run time.
      - blocks lock_typical, lock_corners, power
      - Made. The PFD is 115 custom devices. The lock bench takes two runs: a settling run with the
-       oscillator and prescaler fitted, and twelve reference cycles on transistors alone.
+       oscillator and prescaler fitted, and twelve reference cycles on transistors alone, about 22 CPU
+       minutes a corner.
      - lock bench at every corner (held_cycles, transistor_good_cycles, power_mw, bench_cpu_min).
    * - F2
      - No operating point at ff_cold.
      - blocks range rows and every row at ff_cold
-     - Made, but not as planned. An .ic on the squarer's self-biased nodes did not help in ngspice 45,
-       so the osc, prescaler and lock decks shorten the transient operating point to 5 ns.
-     - osc and prescaler benches at ff_cold (design failures, note 1.7); band-bit fault at every corner.
+     - Made. The squarer's outputs are held at 1.0 and 0.8 V by .ic, with gmin raised to 100 pS so that
+       the divider's dynamic nodes are defined; a run whose operating point ignored the .ic fails
+       (design failures, note 9.1). At ss_hot the whole loop still falls back to a 5 ns transient
+       operating point (pending).
+     - prescaler and osc benches at ff_cold; lock bench at ff_cold; band-bit fault at every corner.
    * - F3
      - The sampler's held swing is 0.64 of vs at tt and spreads 2.5x over the corners.
      - blocks bandwidth
-     - Made. Bootstrapped NMOS switches keep about 1.5 V of drive; held ratio 0.976 at tt, 0.922 at
-       ss_hot and 1.000 at ff_cold.
-     - sampler bench (held_ratio at every corner); the transistor lock run compares each vctrl step with
-       K_ss phi Tref / C2.
+     - Made. Bootstrapped NMOS switches; held ratio 0.976 at tt, 0.922 at ss_hot and 1.000 at ff_cold.
+     - sampler bench (held_ratio at every corner); the model bench measures it at each corner
+       (fit_held_ratio).
    * - F4
      - The lock bench trims from a slope the logic never sees; the Gm range sits off the measured
        oscillator.
      - blocks bandwidth
-     - Not built yet (one trim table for the logic, the model and the lock bench). The lock bench still
-       trims from the fitted slope at the lock voltage.
-     - pytest of the table against the SystemVerilog: not built yet.
+     - Made for the rule: one table (dentil/trim.py, generated into rtl/trim_table.sv) indexed by the
+       Kvco count span and the lock index, used by the logic, the loop model and the lock bench, which
+       now makes the logic's counts at the ends of the ladder. Not made for the range: the Gm codes
+       clip at code 0 for most locks (design failures, notes 3.2 and 7.3).
+     - pytest comparing the Python and SystemVerilog tables for every entry; logic bench cases at each
+       end of the table; model bench bandwidth and phase margin at every corner.
    * - F5
      - The dead zone was wider than a period and its centre not held.
      - margin (ripple rows)
      - Made. Custom PFD with the reference through a replica of the divider's clock path.
-     - pfd_dz bench at every corner (half-widths, centre offset, near window, pump_act errors); the
-       lock bench prints the dead-zone offset at the start and end of each run.
+     - pfd_dz bench at every corner; the model bench's forced one-period slips in each direction raise
+       lol and return to lock at every corner (slip_case_failures 0).
    * - F6
      - CI took about 100 minutes.
      - margin
@@ -193,26 +204,28 @@ needs the loop model, the trim table or the logic.
    * - F8
      - The sampler's lock point moves 167 ps over vctrl at ss_hot.
      - risks bandwidth
-     - Not made yet. The bootstrapped sampler cut the spread to 47, 67 and 38 ps at tt, ss_hot and
-       ff_cold against 20 ps; the output sources still run out of headroom at the ends of vctrl.
-     - sampler bench.
+     - Not made. The bootstrapped sampler cut the spread to 47, 67 and 38 ps at tt, ss_hot and ff_cold
+       against 20 ps.
+     - sampler bench; the model takes the sampler's offset at one vctrl only.
    * - F9
      - The main job stopped on a loaded machine at a wall-clock cap.
      - blocks the main job
      - Made. No bench or script sets a time limit; runs end at their stop times. ``make lock`` is the
        lock bench at tt and ``make lock-long`` the 100-cycle run on transistors alone.
-     - ``make lock`` at tt.
+     - ``make lock`` at tt. ``make lock-long`` has not been run.
    * - G1
      - A supply-ramp start sees no reference edge in a short pre-roll.
      - blocks lock_transistor_typical
-     - Made. The runs keep their operating point and print ref_ck duty and the spread of the trk period
-       over the first counted cycles.
-     - lock bench start figures (settle_ref_duty_pct, transistor_trk_period_spread_ps).
+     - Made. The runs keep their operating point, the runs on transistors alone have a 120 ns
+       pre-roll and a 300 ohm preset switch, and every run prints ref_ck duty and the largest trk
+       period error over its pre-roll; the bench fails outside 45 to 55 % or 1 ps.
+     - lock bench start figures (settle_ref_duty_pct, transistor_trk_period_drift_ps and the others).
    * - G2
      - Sixty cycles from a 10 mV preset do not settle, and the settling run cannot test the fit.
      - blocks lock_typical, model_agreement
-     - Made for the preset (inverted fitted curve). The comparison with the model is not built yet.
-     - lock bench (settle_start_vctrl_v); model_agreement stays on the pending list.
+     - Made for the preset (inverted fitted curve). The model has a lock-step run, but the lock bench
+       does not start it in the state of its runs yet.
+     - lock bench (held_cycles); model_agreement stays on the pending list.
    * - G3
      - A ten-cycle transistor run judged by the phase trend measures the preset error.
      - blocks lock_transistor_corners
@@ -223,9 +236,11 @@ needs the loop model, the trim table or the logic.
      - The dead-zone centre moves 300 ps over the corners.
      - risks lock_time, ripple rows
      - Made. Replica of the divider's clock path in the PFD.
-     - pfd_dz bench prints the replica and divider lags and their difference at every corner.
+     - pfd_dz bench; model bench dead-zone fit (fit_dz_offset_ps) and lock time at every corner.
    * - G5
      - The count's slope and the held swing sit outside the residual gain product.
      - blocks bandwidth
-     - Not built yet (table by count and lock voltage; held swing 0.9 to 1.0).
-     - sampler bench held_ratio; model bandwidth at every corner: not built yet.
+     - Made for the held swing (0.92 to 1.00). Not made for the slope: the table's fixed curve shape
+       reads the slope at the lock voltage 0.60 to 1.68 times off at ss_hot and ff_cold (design
+       failures, note 10.1).
+     - model bench bandwidth and phase margin at every corner (pending at ss_hot and ff_cold).

@@ -8,7 +8,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from dentil import spice
+from dentil import model, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "model/logic_cosim_check.sp"
@@ -20,12 +20,10 @@ EXPECTED = {"en_before": 0, "en_after": 1, "cal_en_after": 1, "control_read": 2,
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Run the d_cosim check deck in the logic model's folder")
+    parser = argparse.ArgumentParser(description="Build the logic for d_cosim and run its check deck")
     parser.add_argument("--folder", default=str(ROOT / "build/logic_model"))
     args = parser.parse_args(argv)
-    folder = Path(args.folder)
-    if not (folder / "logic_cosim.so").is_file():
-        raise spice.SimulationError(f"no logic_cosim.so in {folder}; run make logic-model")
+    folder = model.build_logic(Path(args.folder).resolve()).parent
     ran = subprocess.run(["ngspice", "-b", str(DECK)], capture_output=True, text=True, cwd=folder)
     (folder / "check.log").write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
