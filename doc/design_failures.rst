@@ -885,6 +885,20 @@ simulations at tt unless the note says otherwise.
 :Run: lock bench at ff_cold (signoff sim), transistor_open1 against the closed run; lock bench at tt and
       ff_cold with aligned open runs (signoff sim).
 
+9.5 No reference edge at ss_hot after the fallback operating point
+-----------------------------------------------------------------
+
+:Symptom: The lock bench at ss_hot stopped in its first open run on transistors alone: trk never fell.
+          The settling run before it had held its 60 cycles, its sampled phase settling at 121.4 ps.
+:Cause: On the whole loop at ss_hot, gmin and source stepping fail with cosh overflows in the varactor,
+        so the deck falls back to the 5 ns transient operating point. That ignores the squarer's .ic and
+        leaves the reference buffer's AC-coupled input unsettled, as in note 1.14.
+:Fix: Not made. With gmin at 1 nS instead of 100 pS, source stepping converged on the same deck in a
+      0.2 ns scratch run, with or without the first Newton iteration. Its effect on the oscillator's
+      tuning, which a 10 Gohm shunt on every node had flattened (note 9.1), was not checked.
+:Run: lock bench at ss_hot (signoff sim, schematic); the first open run's deck cut to 0.2 ns with gmin
+      at 0.1 and 1 nS (scratch runs).
+
 10. Loop gain after calibration
 ===============================
 

@@ -79,7 +79,8 @@ def main():
     parser = argparse.ArgumentParser(description="Plots from the osc, lock and noise runs")
     parser.add_argument("--osc", default="build/signoff/dentil.sim.osc/spec/osc/tt", help="run folder of the osc bench")
     parser.add_argument("--lock", default="build/signoff/dentil.sim.lock/spec/lock/tt", help="run folder of the lock bench")
-    parser.add_argument("--noise", default="build/noise/tt", help="run folder of the noise budget")
+    parser.add_argument("--noise", default="build/signoff/dentil.sim.model/spec/model/tt/noise",
+                        help="run folder of the noise budget (the model bench runs it)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--only", choices=["tuning", "lock", "noise"], help="make one plot")
     parser.add_argument("--out", default="doc/plots")

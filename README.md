@@ -4,10 +4,11 @@ Dentil is a 2.40/2.50 GHz integer-N sub-sampling PLL on SKY130 at 1.8 V that clo
 high-speed ADC from a 100 MHz crystal. In lock a sub-sampling phase detector samples the LC oscillator on the
 reference edge and steers it through a pulse-gated transconductor; a dead-zone PFD with a current-steering
 pump is silent in lock and recaptures the loop after a slip. Every block is a hand-written transistor
-subcircuit on the kit's devices. At the typical corner the loop settles into lock in ngspice with the
-oscillator and prescaler fitted to their transistor measurements and every other block on transistors, and
-on transistors alone it counts 25 oscillator periods a reference cycle and corrects the sampled phase with
-the right sign.
+subcircuit on the kit's devices. Start-up and calibration logic in SystemVerilog (rtl/) searches the
+amplitude and the band, counts the oscillator gain, sets the sampler and pump trims from one shared table
+and declares lock. A behavioural loop model in ngspice, with a Verilog-A oscillator and the logic in
+d_cosim, carries the rows that a transistor run cannot reach: bandwidth, phase margin, lock time, supply
+ripple, range error and the jitter estimate.
 
 ```
  ref_in -> [ref_buffer] -> [pulse_gen] -> trk, gm_en ---------------------+
@@ -34,16 +35,17 @@ stand in `signoff/pending` with the reason.
 | vco | Kvco, band 0 to band 7 (0.3 to 1.5 V) | 77.8 to 105.6 MHz/V | 60 to 150 | osc bench, tt, schematic |
 | vco | Kvco of band 3 at 0.9 V | 127.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
 | vco | pushing | 10.2 MHz/V | <= 30 | osc bench, tt, schematic |
+| vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -115 dBc/Hz | noise budget in the model bench, tt, schematic |
 | vco | amplitude at code 8, band 3 / all bands | 1.02 V / 0.89 to 1.23 V | 1.0 V +/- 5 % after search | osc bench, tt, schematic |
 | vco | power | 5.84 mW | 6.3 mW | osc bench, tt, schematic |
 | ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
-| ref_buffer | added jitter (estimate, first stage) | 1.23 ps | < 100 fs | ref_buffer bench, tt, schematic |
+| ref_buffer | added jitter (estimate, first stage) | 1.23 ps / 651 fs | < 100 fs | ref_buffer bench / noise budget, tt, schematic |
 | ref_buffer | power | 0.23 to 0.59 mW | 1.0 mW | ref_buffer bench, tt, schematic |
 | pulse_gen | gm_en duty D | 0.442 | 0.44 +/- 5 % | pulse_gen bench, tt, schematic |
 | pulse_gen | guards (to trk) | 0.301 / 0.288 ns | 0.3 ns | pulse_gen bench, tt, schematic |
 | pulse_gen | power | 0.081 mW | 0.2 mW | pulse_gen bench, tt, schematic |
-| iso_buffer | gain at 2.5 GHz | 0.743 | 0.75 +/- 5 % | iso_buffer bench, tt, schematic |
+| iso_buffer | gain at 2.5 GHz, sampler load unclocked / clocked | 1.046 / 0.775 | 0.75 +/- 5 % | iso_buffer bench / model bench fit, tt, schematic |
 | iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
 | iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
 | iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
@@ -78,57 +80,75 @@ stand in `signoff/pending` with the reason.
 
 The whole loop is the lock bench (`benches/lock.py`, N = 25, locked mode, every block in its cell list). A
 run of 100 reference cycles on transistors alone costs about an hour of CPU, so the bench makes two runs at
-each corner, both with the trim codes that it sets from the fitted slope at the lock voltage.
+each corner, both with the trim codes that the logic would set.
 
 1. It measures the transistor oscillator in the band whose centre lies nearest 2.5 GHz (frequency on five
-   plateaus of vctrl, amplitude, common mode) and the prescaler's tap timing, with the real neighbour
-   blocks and the top level's wire loads on the tank.
+   plateaus of vctrl about the lock voltage and at the two ends of the vcal ladder, amplitude, common mode)
+   and the prescaler's tap timing, with the real neighbour blocks and the top level's wire loads on the
+   tank. The counts that the logic would make at the ends of the ladder give the sampler and pump codes
+   through the shared trim table (`dentil/trim.py`, the same table as `rtl/trim_table.sv`).
 2. The settling run replaces the oscillator and the prescaler by stand-ins fitted to those measurements.
    Every other block is on transistors. vctrl is preset by inverting the fitted curve, the first counted
    sample is 50 ps from a detector zero crossing, and the run lasts 60 reference cycles. It gives
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
-3. The run on transistors alone presets vctrl from open runs of the whole loop, repeated until the
-   oscillator sits within 0.5 MHz of 2.5 GHz before the release, and starts 35 ps from the sampler's lock
-   point. It lasts twelve reference cycles. A cycle is good when it counts 25 oscillator periods, its
-   phase error stays under 150 ps, and the step of vctrl across the gm_en window has the sign that the
-   held voltage calls for and lies within a factor of two of K_ss phi Tref / C2. Below 10 ps of phase
-   error the expected step is lost in the switching charge, so such a cycle need only keep its step under
-   twice the step at 10 ps. vctrl is averaged over four oscillator periods at each end of the window,
-   because it carries about 27 mV of ripple at the oscillator frequency. `transistor_good_cycles` counts
-   the final good cycles, and `power_mw` is taken over the last five cycles of this run.
+3. The run on transistors alone starts after a 120 ns pre-roll, with vctrl preset through 300 ohm from
+   aligned open runs of the whole loop, and lasts twelve reference cycles from 35 ps off the sampler's lock
+   point. A cycle is good when it counts 25 oscillator periods, its phase error stays under 150 ps, and the
+   step of vctrl across the gm_en window has the sign that the held voltage calls for and lies within a
+   factor of two of K_ss phi Tref / C2 (below 10 ps of phase error the step need only stay under twice the
+   step at 10 ps). vctrl is averaged over four oscillator periods at each end of the window, because it
+   carries about 27 mV of ripple at the oscillator frequency. `transistor_good_cycles` counts the final
+   good cycles, and `power_mw` is taken over the last five cycles of this run.
 
-The table gives the figures of the two runs at each corner (lock bench, signoff sim, schematic). At
-ff_cold the bench stopped in its run on transistors alone, where ref_ck never toggled (design failure
-notes, 1.14), so the settling run's figures there are read from its cycle table. The comparison with the
-loop model (`step_error_pct`) is not made, because the model is not built yet.
+Every run prints its ref_ck duty and the largest trk period error over its pre-roll, and the bench fails
+when a start is unsettled. Every deck with the transistor prescaler holds the squarer's outputs at 1.0 and
+0.8 V by .ic with gmin at 100 pS, so that the operating point converges at ff_cold (design failure notes,
+9.1). The table gives the figures of the two runs at each corner (lock bench, signoff sim, schematic).
 
-| Run | tt | ss_hot | ff_cold |
+@LOCKTABLE@
+
+The comparison of both runs with the loop model (`step_error_pct`) is not made yet. The 100-cycle run on
+transistors alone is `make lock-long`; it has not been run for this design.
+
+### Loop model and logic
+
+The model bench is the same script (`benches/lock.py --bench model`). At each corner it measures the
+transistor blocks (every band's frequency against vctrl, amplitude and amp_hi, pushing, sampler Gm and held
+ratio, pump current by code, dead zone, filter and vcal taps), writes the fit record, and evaluates the loop
+gain after calibration for every band that the search keeps, with the trims of the shared table and the
+true slope at the lock voltage. It then runs the loop model (a Verilog-A excess-phase oscillator compiled
+with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
+cold starts at N = 24 and 25, 20 mV of 1 MHz ripple on vdd_osc, forced one-period slips and out-of-range
+requests, and finally the noise budget at the N = 25 lock. The table gives its figures (model bench,
+signoff sim, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+
+@MODELTABLE@
+
+The bandwidth misses at ss_hot and ff_cold come from the trim table's single tuning-curve shape, taken
+from band 3 at tt, which reads the slope at the lock voltage up to 1.7 times off at the other corners
+(design failure notes, 10.1), and from the Gm trim, which clips at code 0 for most locks.
+
+The logic bench (`benches/logic.py`, signoff bench `logic`) runs sixteen cases of the logic in d_cosim
+around the loop model on the fit record of the typical corner and counts the failures, and an Icarus
+reset test counts unknown outputs. The cases and their rules are in doc/logic_bench.rst; the logic is
+described in doc/logic.rst.
+
+| Figure | Value | Limit | Run |
 |---|---|---|---|
-| settling run: held cycles of 60 (at least 10) | 46 | 24 | 55 |
-| settling run: start error / lock point after trk | -31.0 / 105.9 ps | -53.5 / 123.7 ps | -7.2 / 81.0 ps |
-| settling run: pump pulses | 0 | 0 | not printed |
-| run on transistors alone: good cycles of 12 (at least 10) | 0 | 0 | no run |
-| run on transistors alone: cycles good from the start | 7 | 9 | no run |
-| run on transistors alone: count or sign errors | 0 / 0 | 0 / 0 | no run |
-| run on transistors alone: phase error, start / end | 19.6 / 150.0 ps | 24.8 / 132.5 ps | no run |
-| run on transistors alone: oscillator before the release | +0.97 MHz (6.4 mV) | +0.43 MHz (3.5 mV) | no run |
-| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | 22.73 mW | no run |
-| bench CPU time | 22.7 min | 20.0 min | stopped after 14 min |
+| logic cases failed | 0 of 16 | 0 | logic bench, loop model, tt fit record |
+| outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
+| calibration, N = 25 and 24 / worst path | 1545 cycles / 1787 cycles | 20 us with acquisition | sequencer self-check, Icarus |
+| synthesis | 6207 generic cells | | `make logic-lint`, Yosys |
 
-On transistors alone the loop counts 25 periods in every cycle, and every vctrl step has the sign that the
-held voltage calls for. The first seven cycles at tt hold all three tests, with steps of 0.6 to 1.4 times
-K_ss phi Tref / C2. After the release, though, the phase error grows by about 13 ps a cycle, as if the
-oscillator ran about 3 MHz slow, for a reason not yet found (design failure notes, 1.13). The sampler's
-correction then falls below half of the linear K_ss phi, so
-the final cycles fail and `transistor_good_cycles` is 0. Both transistor-lock rows stand in
-`signoff/pending` with the figures. The 100-cycle run on transistors alone is `make lock-long`; it has not
-been run for this design.
+Three planted faults are judged by signoff: the band bits swapped in the oscillator (caught by the osc
+bench's band overlap), lol that does not stay set (caught by the logic bench) and the filter's zero
+resistor drawn at half its length (caught by the model bench's bandwidth).
 
 ## Set-up
 
-The project needs ngspice 45, the SKY130A kit under `PDK_ROOT`, Python 3.11 and `signoff`, the sign-off
-command installed on the machine. The make targets install the Python packages they import. Two commands do
+The project needs ngspice 45, the SKY130A kit under `PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5,
+OpenVAF, Yosys with read_slang and `signoff`, the sign-off command installed on the machine. The make targets install the Python packages they import. Two commands do
 all the set-up and work on a fresh machine:
 
 ```
@@ -143,16 +163,21 @@ line is signed off. The verdict today is `SIGNOFF OPEN`: every item that is unme
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make benches` (every
 block bench at one corner, `CORNER=ss_hot` for another), `make swaps` (the loop rerun with the blocks swapped
 one at a time from behavioural stand-ins to transistors), `make lock-long` (the run on transistors alone
-for 100 reference cycles, about an hour of CPU) and `make plots`.
+for 100 reference cycles, about an hour of CPU), `make model` (the loop model on a fit record, about 4 CPU
+minutes), `make noise` (the noise budget at one corner with the nominal loop), `make logic-lint` (Verilator
+lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once), `make logic-bench`,
+`make trim-table` (regenerates `rtl/trim_table.sv` and `rtl/tap_thresholds.sv`), `make crossings` (every
+block bench at the four corner crossings, results in doc/crossings.rst) and `make plots`.
 
 ## Layout
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file; dentil.spice is the top level |
-| benches/ | block benches (ngspice decks), the oscillator and lock command benches |
-| model/behavioural/ | behavioural stand-ins with the same ports, the scaffold of the loop model |
-| dentil/ | measurement and run code, with its tests in tests/ |
+| rtl/ | start-up and calibration logic, one module a file; trim_table.sv and tap_thresholds.sv are generated |
+| benches/ | block benches (ngspice decks), the oscillator, lock, model and logic command benches |
+| model/ | Verilog-A oscillator, loop model deck, d_cosim wrapper; behavioural/ holds the lock bench's stand-ins |
+| dentil/ | measurement, fit, loop-gain, model, noise and run code, with its tests in tests/ |
 | scripts/ | tables, swaps, plots and the check script |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | design review, design failures, swap notes, logic rules, plots |
+| doc/ | design review, design failures, logic, logic bench, model, noise budget, corner crossings, swap notes, plots |
