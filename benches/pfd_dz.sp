@@ -37,8 +37,10 @@ CTE     tap_e    0        4f                       $ PFD clock input
 CTC     tap_c    0        4f
 CTL     tap_l    0        4f
 
-* The squarer's self-biased nodes have no converging operating point at ff_cold.
+* The squarer's self-biased nodes have no converging operating point at ff_cold. The .ic holds them, and
+* gmin at 100 pS defines the divider's dynamic nodes, which the held clock leaves floating.
 .ic v(xdiv.sa)=1.0 v(xdiv.sb)=0.8
+.options gmin=1e-10
 
 * ----------------------------------------------------------------------------
 * Vernier clocks
