@@ -885,19 +885,6 @@ simulations at tt unless the note says otherwise.
 :Run: lock bench at ff_cold (signoff sim), transistor_open1 against the closed run; lock bench at tt and
       ff_cold with aligned open runs (signoff sim).
 
-9.6 Dead-zone run voided at ff_cold
------------------------------------
-
-:Symptom: In CI the model bench stopped at ff_cold: its dead-zone run took its operating point from
-          ngspice's transient operating point, which ignores the squarer's .ic, and the run's own check
-          voided it.
-:Cause: The pfd_dz bench, from which the model bench cuts its dead-zone run, held the squarer by .ic
-        without the raised gmin of note 9.1.
-:Fix: The pfd_dz bench sets gmin to 100 pS beside its .ic. The dead-zone run at ff_cold then converges
-      by true gmin stepping and gives half-widths of 259.7 and 273.6 ps in 109 s.
-:Run: .ci/run at a09e984 (model bench, ff_cold); the dead-zone run alone on the CI run's ff_cold
-      header and netlist after the fix.
-
 9.5 No reference edge at ss_hot after the fallback operating point
 -----------------------------------------------------------------
 
@@ -911,6 +898,19 @@ simulations at tt unless the note says otherwise.
       tuning, which a 10 Gohm shunt on every node had flattened (note 9.1), was not checked.
 :Run: lock bench at ss_hot (signoff sim, schematic); the first open run's deck cut to 0.2 ns with gmin
       at 0.1 and 1 nS (scratch runs).
+
+9.6 Dead-zone run voided at ff_cold
+-----------------------------------
+
+:Symptom: In CI the model bench stopped at ff_cold: its dead-zone run took its operating point from
+          ngspice's transient operating point, which ignores the squarer's .ic, and the run's own check
+          voided it.
+:Cause: The pfd_dz bench, from which the model bench cuts its dead-zone run, held the squarer by .ic
+        without the raised gmin of note 9.1.
+:Fix: The pfd_dz bench sets gmin to 100 pS beside its .ic. The dead-zone run at ff_cold then converges
+      by true gmin stepping and gives half-widths of 259.7 and 273.6 ps in 109 s.
+:Run: .ci/run at a09e984 (model bench, ff_cold); the dead-zone run alone on the CI run's ff_cold
+      header and netlist after the fix.
 
 10. Loop gain after calibration
 ===============================
