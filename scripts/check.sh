@@ -16,13 +16,16 @@ fi
 echo "Open items (signoff/pending):"
 grep -v '^\s*#' signoff/pending | sed '/^\s*$/d; s/^/  /'
 
-# Sign-off, with the wall and CPU minutes of each configuration
+# Sign-off, with the wall and CPU minutes of each configuration. Two cores stay free on a larger machine,
+# because with a simulation on every core the lock bench ran about a quarter slower and neared its cap.
+cores=$(nproc)
+[ "$cores" -gt 4 ] && cores=$((cores - 2))
 failed=0
 summary=()
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   name=$(basename "$config" .toml)
-  /usr/bin/time -f "%e %U %S" -o "build/$name.time" signoff run "$config" | tee "build/$name.signoff.log"
+  /usr/bin/time -f "%e %U %S" -o "build/$name.time" signoff run -j "$cores" "$config" | tee "build/$name.signoff.log"
   code=${PIPESTATUS[0]}
   read -r wall user system < "build/$name.time" || { echo "no timing for $config"; failed=1; }
   minutes=$(awk -v w="${wall:-0}" -v u="${user:-0}" -v s="${system:-0}" \

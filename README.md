@@ -93,7 +93,7 @@ each corner, both with the trim codes that the logic would set.
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
 3. The run on transistors alone starts after a 120 ns pre-roll, with vctrl preset through 300 ohm from
-   aligned open runs of the whole loop, and lasts twelve reference cycles from 35 ps off the sampler's lock
+   aligned open runs of the whole loop, and lasts ten reference cycles from 35 ps off the sampler's lock
    point. A cycle is good when it counts 25 oscillator periods, its phase error stays under 150 ps, and the
    step of vctrl across the gm_en window has the sign that the held voltage calls for and lies within a
    factor of two of K_ss phi Tref / C2 (below 10 ps of phase error the step need only stay under twice the
