@@ -178,33 +178,34 @@ multiple of 2 pi as its lock point, and every change of that lock point counts o
 fails unless lol is asserted, lock drops and returns, and the final sampled phase sits at the lock point
 that it had before the kick. model_cpu_s is the CPU time of all runs of one corner together.
 
-The figures below were printed by one run of all cases at tt on the hand-written fit record of that
+The figures below were printed by one run of all cases (``make model``) at tt on the hand-written fit record of that
 corner, which takes band 3's tuning curve from the osc bench and the other figures from the block
 benches (loop model, tt, fit of schematic benches). The table gives them.
 
 =================================================  =====================================
 Figure                                             Value
 =================================================  =====================================
-lock_time_us, N = 25 / N = 24                      17.00 / 17.10 us
-band, amp, gm_trim, cp_trim at N = 25              4, 7, 31, 31
-Kvco span, lock voltage at N = 25                  36 counts, 0.992 V
-band, amp, gm_trim, cp_trim at N = 24              2, 8, 31, 31
-Kvco span, lock voltage at N = 24                  33 counts, 0.907 V
+lock_time_us, N = 25 / N = 24                      16.53 / 17.01 us
+band, amp, gm_trim, cp_trim at N = 25              4, 7, 9, 10
+Kvco span, lock voltage at N = 25                  36 counts, 0.994 V
+band, amp, gm_trim, cp_trim at N = 24              2, 8, 13, 12
+Kvco span, lock voltage at N = 24                  33 counts, 0.910 V
 ripple_slips / ripple_lol_flags                    0 / 0
-sampled phase under ripple, peak to peak           13.9 ps
+sampled phase under ripple, peak to peak           22.6 ps
 slip_case_failures (forward and backward kicks)    0
 range_error_flag (N = 20 and N = 30)               1
-model_cpu_s, all runs of the corner                267.9 s
+model_cpu_s, all runs of the corner                249 s
 =================================================  =====================================
 
-Both trims sit at code 31. The logic rounds the lock-voltage index from the counts as if the tuning
-curve were straight, so it picks tap 5 (1.16 V), where the curve's shape factor is 0.56, while the loop
-locks near 0.99 V, where the factor is 1.0. The loop gain is then about twice its design value.
+An earlier run put both trims at code 31, because the logic then placed the lock index as if the
+tuning curve were straight (design failure notes, 5.4). The logic now places the tap edges on the
+measured curve. The model bench runs the same cases on the fit record that it measures at each corner,
+and the README gives its figures.
 
 8. Limits of the model
 ======================
 
-The model has no device noise, so it gives no jitter. The sampler's lock point does not move with vctrl,
+The model has no device noise; the jitter estimate comes from the noise budget, which the model bench runs beside it. The sampler's lock point does not move with vctrl,
 and the pump has no mismatch or leakage. Its 0.15 V dropout is assumed, not fitted. The divided clock that the counter sees and the PFD error are
 computed from the same frequency but through separate integrators, which agree to within a count over a
 512-cycle window. The near window is one figure for both sides, where the pfd_dz bench measures two.
