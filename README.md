@@ -104,9 +104,25 @@ each corner, both with the trim codes that the logic would set.
 Every run prints its ref_ck duty and the largest trk period error over its pre-roll, and the bench fails
 when a start is unsettled. Every deck with the transistor prescaler holds the squarer's outputs at 1.0 and
 0.8 V by .ic with gmin at 100 pS, so that the operating point converges at ff_cold (design failure notes,
-9.1). The table gives the figures of the two runs at each corner (lock bench, signoff sim, schematic).
+9.1). The table gives the figures of the two runs at each corner (lock bench, schematic). The tt and
+ss_hot columns come from `.ci/run` at 7840eaf. In that run the bench at ff_cold passed its 30-minute cap
+with six simulations sharing the machine, so the ff_cold column is the standalone run of the same bench
+before the shared table and the ten-cycle run were adopted (signoff sim at 99d97d9). At ss_hot gmin and
+source stepping fail on the whole loop, and the fallback operating point leaves the reference buffer
+unsettled, so the bench stops in its first run on transistors alone (design failure notes, 9.5).
 
-@LOCKTABLE@
+| Run | tt (CI) | ss_hot (CI) | ff_cold (standalone, twelve cycles) |
+|---|---|---|---|
+| codes: band, gm_trim, cp_trim (span, lock index) | 5, 0, 0 (35, 3) | stopped | from the fitted slope, before the shared table |
+| settling run: held cycles of 60 (at least 10) | 51 | 60 cycles run, sampled phase settled at 121.4 ps, no figure | 51 |
+| settling run: start error / lock point after trk | -10.8 / 104.9 ps | | 10.4 / 79.8 ps |
+| run on transistors alone: good cycles (at least 10) | 10 of 10 | stopped: no reference edge | 12 of 12 |
+| run on transistors alone: count or sign errors | 0 / 0 | | 0 / 0 |
+| run on transistors alone: phase error, start / end | 24.6 / 15.5 ps | | 35.9 / 16.9 ps |
+| run on transistors alone: oscillator before the release | +0.29 MHz (1.7 mV) | | +0.03 MHz (0.2 mV) |
+| start: ref_ck duty / largest trk period error | 49.97 % / 0.05 ps | | 50.00 % / 0.05 ps |
+| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | | 27.78 mW |
+| bench CPU time | 28.1 min | | 22.3 min |
 
 The comparison of both runs with the loop model (`step_error_pct`) is not made yet. The 100-cycle run on
 transistors alone is `make lock-long`; it has not been run for this design.
@@ -121,9 +137,23 @@ true slope at the lock voltage. It then runs the loop model (a Verilog-A excess-
 with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
 cold starts at N = 24 and 25, 20 mV of 1 MHz ripple on vdd_osc, forced one-period slips and out-of-range
 requests, and finally the noise budget at the N = 25 lock. The table gives its figures (model bench,
-signoff sim, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+`.ci/run` at 7840eaf, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
 
-@MODELTABLE@
+| Figure (row limit) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bandwidth, worst band kept (1.5 to 3.0 MHz) | 1.84 MHz (band 1, N = 23, 0.58 V) | 3.66 MHz (band 5, N = 24, 0.78 V) | 1.00 MHz (band 1, N = 24, 0.64 V) |
+| phase margin, lowest (at least 50 deg) | 59.4 deg | 52.0 deg | 48.4 deg |
+| combined mode, bandwidth / margin | 4.27 MHz / 54.4 deg | 5.39 MHz / 43.4 deg | 4.45 MHz / 57.6 deg |
+| PFD-only mode, bandwidth / margin | 1.74 MHz / 59.6 deg | 2.78 MHz / 56.3 deg | 1.42 MHz / 54.9 deg |
+| cold start to lock, N = 25 / 24 (at most 20 us) | 16.78 / 16.85 us | 17.48 / 17.49 us | 17.31 / 18.14 us |
+| calibration at N = 25: band, gm_trim, cp_trim | 5, 0, 0 | 7, 16, 15 | 3, 0, 2 |
+| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (43 ps peak to peak) | 0 / 0 (26 ps) | 0 / 0 (116 ps) |
+| one-period slips each way: failed cases | 0 | 0 | 0 |
+| range error at N = 20 and 30 (flag raised) | raised | raised | raised |
+| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.311 ps | 0.265 ps | 0.550 ps |
+| largest terms: oscillator / reference buffer / filter resistor | 234 / 163 / 118 fs | 143 / 191 / 103 fs | 517 / 145 / 110 fs |
+| free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.8 dBc/Hz | -108.5 dBc/Hz |
+| CPU: block measurements / model runs | 6.3 / 4.4 min | 7.4 / 4.5 min | 7.6 / 4.5 min |
 
 The bandwidth misses at ss_hot and ff_cold come from the trim table's single tuning-curve shape, taken
 from band 3 at tt, which reads the slope at the lock voltage up to 1.7 times off at the other corners
