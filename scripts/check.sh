@@ -27,7 +27,8 @@ for config in signoff/*.toml; do
   name=$(basename "$config" .toml)
   /usr/bin/time -f "%e %U %S" -o "build/$name.time" signoff run -j "$cores" "$config" | tee "build/$name.signoff.log"
   code=${PIPESTATUS[0]}
-  read -r wall user system < "build/$name.time" || { echo "no timing for $config"; failed=1; }
+  # GNU time writes a line about a non-zero exit status ahead of the figures
+  read -r wall user system < <(tail -n 1 "build/$name.time") || { echo "no timing for $config"; failed=1; }
   minutes=$(awk -v w="${wall:-0}" -v u="${user:-0}" -v s="${system:-0}" \
             'BEGIN { printf "%.1f wall minutes, %.1f CPU minutes", w / 60, (u + s) / 60 }')
   summary+=("$config: $minutes, exit code $code")

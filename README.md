@@ -171,9 +171,11 @@ described in doc/logic.rst.
 | calibration, N = 25 and 24 / worst path | 1545 cycles / 1787 cycles | 20 us with acquisition | sequencer self-check, Icarus |
 | synthesis | 6207 generic cells | | `make logic-lint`, Yosys |
 
-Three planted faults are judged by signoff: the band bits swapped in the oscillator (caught by the osc
-bench's band overlap), lol that does not stay set (caught by the logic bench) and the filter's zero
-resistor drawn at half its length (caught by the model bench's bandwidth).
+Three planted faults are run by signoff: the band bits swapped in the oscillator (caught by the osc
+bench's band overlap) and lol that does not stay set (caught by the logic bench). The third, the filter's
+zero resistor drawn at half its length, drops the model bench's bandwidth to 1.21 MHz at tt, but signoff
+cannot judge it while the bandwidth row misses at ss_hot and ff_cold without the fault, so it stands in
+`signoff/pending`.
 
 ## Set-up
 
@@ -187,8 +189,10 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 ```
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
-line is signed off. The verdict today is `SIGNOFF OPEN`: every item that is unmet or not built yet stands in
-`signoff/pending`, which `make check` prints.
+line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
+yet. The last CI run (`.ci/run` at 7840eaf, 69 wall minutes) ended `SIGNOFF FAIL` for one item only: the
+filter-resistor fault, which signoff cannot judge while the bandwidth row misses. That item has since been
+added to `signoff/pending`; no CI run has been made with it.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make benches` (every
 block bench at one corner, `CORNER=ss_hot` for another), `make swaps` (the loop rerun with the blocks swapped
