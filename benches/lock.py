@@ -6,7 +6,6 @@
 import argparse
 import csv
 import json
-import math
 import os
 import re
 import resource
@@ -17,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import design, fit as block_fit, trim, loop, measure, model, model_bench, noise, spice
+from dentil import design, fit as block_fit, loop, measure, model, model_bench, noise, spice
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -234,13 +233,13 @@ def curve(folder, corner, band, guess):
 def logic_trims(ends, ratio=design.N):
     """Trim codes as the logic sets them: 512-cycle counts at N = 16 at the ends of the ladder, the shared table."""
     (_, high), (_, low) = ends
-    counts = [math.floor(frequency / trim.COUNT_RATIO / design.F_REF * 2 ** trim.TABLE_EXP) for frequency in (low, high)]
+    counts = [loop.count(frequency) for frequency in (low, high)]
     try:
-        span, index = trim.span_and_index(*counts, ratio)
+        gm_code, cp_code, index = loop.trims(*counts, ratio)
     except ValueError as error:
         raise measure.MeasurementError(f"the chosen band's counts miss the target: {error}") from None
-    gm_code, cp_code = trim.trim_codes(span, index, ratio)
-    return dict(gm_trim=gm_code, cp_trim=cp_code, count_low=counts[0], count_high=counts[1], span=span, index=index)
+    return dict(gm_trim=gm_code, cp_trim=cp_code, count_low=counts[0], count_high=counts[1],
+                span=counts[1] - counts[0], index=index)
 
 
 def taps(t, differential, waves, vdd, window):

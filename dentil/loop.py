@@ -10,8 +10,8 @@ from scipy.optimize import brentq
 
 from dentil import design, trim
 
-COUNT_RATIO   = 16           # calibration divides by 16
-COUNT_WINDOW  = 512          # reference cycles a Kvco count
+COUNT_RATIO   = trim.COUNT_RATIO          # calibration divides by 16
+COUNT_WINDOW  = 2 ** trim.TABLE_EXP       # reference cycles a Kvco count
 BANK_WINDOW   = 64           # reference cycles a bank-search count
 BANK_TAP      = 3            # vcal tap of the bank search
 RATIOS        = range(16, 32)
@@ -118,8 +118,9 @@ def trims(count_low, count_high, ratio):
     return (*trim.trim_codes(span, index, ratio), index)
 
 
-def count(frequency):
-    return math.floor(frequency / COUNT_RATIO / design.F_REF * COUNT_WINDOW)
+def count(frequency, window=COUNT_WINDOW):
+    """Divided cycles that the logic counts at N = 16 over a window of reference cycles."""
+    return math.floor(frequency / COUNT_RATIO / design.F_REF * window)
 
 
 class Curve:
@@ -172,7 +173,7 @@ def calibrations(record):
             lock = lock_voltage(curve, target, low, high)
             gm_code, cp_code, index = trims(count_low, count_high, ratio)
             estimate = trim.tap_voltage(index)
-            bank_count = math.floor(float(curve(taps[BANK_TAP])) / COUNT_RATIO / design.F_REF * BANK_WINDOW)
+            bank_count = count(float(curve(taps[BANK_TAP])), BANK_WINDOW)
             found.append(dict(band=band, ratio=ratio, counts=(count_low, count_high), lock_v=lock, estimate_v=estimate,
                               bank_count=bank_count,
                               kvco=curve.slope(lock), gm_code=gm_code, cp_code=cp_code))

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from dentil import fit, loop, model, noise
+from dentil import design, fit, loop, model, noise
 
 SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "locked_any": "_any_band"}
 
@@ -35,8 +35,8 @@ def figures(record, worst, cases):
     if "scaling_error" in record:
         found["scale_error_max_mhz"] = record["scaling_error"]["max_error_hz"] / 1e6
         found["scale_slope_error_max_pct"] = record["scaling_error"]["max_slope_error_pct"]
-    for band in record["bands"]:
-        found[f"fit_b{band['band']}_f09_ghz"] = float(loop.curves(record)[band["band"]](0.9)) / 1e9
+    for band, curve in loop.curves(record).items():
+        found[f"fit_b{band}_f09_ghz"] = float(curve(0.9)) / 1e9
     kept = [case for case in cases["locked"] if case.get("chosen")]
     low, high = min(kept, key=lambda case: case["bw_hz"]), max(kept, key=lambda case: case["bw_hz"])
     found |= {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_band": low["band"], "bw_min_vctrl_v": low["lock_v"],
@@ -63,7 +63,7 @@ def noise_loop(record, cold, cases):
     k_ss = amplitude * record["iso_gain"] * record["held_ratio"] * record["gm_a_per_v"][gm_code] * record["duty"]
     return {"k_ss": k_ss, "kvco": curve.slope(lock), "r": record["filter"]["r_ohm"], "c1": record["filter"]["c1_f"],
             "c2": record["filter"]["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",
-            "f_osc": 25 * 100e6, "amplitude": amplitude, "duty": record["duty"], "iso_gain": record["iso_gain"],
+            "f_osc": 25 * design.F_REF, "amplitude": amplitude, "duty": record["duty"], "iso_gain": record["iso_gain"],
             "held_ratio": record["held_ratio"], "band": band, "vctrl": lock, "gm_code": gm_code, "cp_code": cp_code}
 
 
