@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import design, fit as block_fit, loop, measure, model, model_bench, noise, spice
+from dentil import design, fit as block_fit, loop, measure, model, model_bench, noise, spice, trim
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -46,6 +46,7 @@ FIRST_PLATEAU = 50e-9
 PLATEAU = 15e-9
 PLATEAU_READ = 8e-9
 GUESS_SLOPE = 100e6
+WALK_TAPS = tuple(range(8))   # vcal taps that the logic's walk from tap 3 can count
 CENTRE_WINDOW = (6e-9, 16.5e-9)
 
 PORTS = {"vctrl", "pump_act", "near"}
@@ -199,8 +200,8 @@ def choose_band(folder, corner, target):
 def curve(folder, corner, band, guess):
     """Frequency against vctrl on plateaus about the guessed lock voltage, in one run that stays settled."""
     levels = [min(design.V_HIGH, max(design.V_LOW, guess + offset)) for offset in PLATEAU_OFFSETS]
-    # The ends of the vcal ladder, where the logic makes its Kvco counts; the taps follow vdd
-    levels += [volts * corner.vdd / 1.8 for volts in (design.V_HIGH, design.V_LOW)]
+    # The vcal taps where the logic makes its Kvco counts; the taps follow vdd
+    levels += [trim.tap_voltage(tap) * corner.vdd / 1.8 for tap in WALK_TAPS]
     points, clock = [f"0 {levels[0]:.4f}"], FIRST_PLATEAU
     windows = [(FIRST_PLATEAU - PLATEAU_READ, FIRST_PLATEAU)]
     for level in levels[1:]:
@@ -230,16 +231,22 @@ def curve(folder, corner, band, guess):
                                                                              windows[2])
 
 
-def logic_trims(ends, ratio=design.N):
-    """Trim codes as the logic sets them: 512-cycle counts at N = 16 at the ends of the ladder, the shared table."""
-    (_, high), (_, low) = ends
-    counts = [loop.count(frequency) for frequency in (low, high)]
+def logic_trims(taps, ratio=design.N):
+    """Trim codes as the logic sets them: 512-cycle counts at N = 16 walked from tap 3, the shared table.
+
+    taps maps a vcal tap to its (vctrl, frequency) measurement.
+    """
+    def count_at(tap):
+        if tap not in taps:
+            raise measure.MeasurementError(f"the walk reached tap {tap}, which the bench did not measure")
+        return loop.count(taps[tap][1])
+
     try:
-        gm_code, cp_code, index = loop.trims(*counts, ratio)
-    except ValueError as error:
-        raise measure.MeasurementError(f"the chosen band's counts miss the target: {error}") from None
-    return dict(gm_trim=gm_code, cp_trim=cp_code, count_low=counts[0], count_high=counts[1],
-                span=counts[1] - counts[0], index=index)
+        gm_code, cp_code, index, walked = loop.trims(count_at, ratio)
+    except trim.Miss as error:
+        raise measure.MeasurementError(f"the chosen band misses the target: {error}") from None
+    return dict(gm_trim=gm_code, cp_trim=cp_code, step=walked["step"], distance=walked["distance"],
+                low_tap=walked["low_tap"], index=index, counts=dict(walked["counts"]))
 
 
 def taps(t, differential, waves, vdd, window):
@@ -588,7 +595,7 @@ def main(argv=None):
     # Oscillator and prescaler at this corner
     band, centres = choose_band(folder, corner, target)
     guess = design.V_MID + (target - centres[band]) / GUESS_SLOPE
-    points, ends, tank, divider = curve(folder, corner, band, guess)
+    points, tap_points, tank, divider = curve(folder, corner, band, guess)
     shape = fit(points, target)
     codes = dict(design.PRESET, band=band)
     measured_s = cpu()
@@ -599,15 +606,16 @@ def main(argv=None):
             "prescaler": dict(period=divider["period"], tcq=divider["tcq"], tdead=divider["tdead"],
                               tedge=divider["tedge"])}
     fits |= {cell: {} for cell in fitted - {"vco", "prescaler"}}
-    logic = logic_trims(ends)
+    logic = logic_trims(dict(zip(WALK_TAPS, tap_points)))
     codes["gm_trim"], codes["cp_trim"] = logic["gm_trim"], logic["cp_trim"]
     figures = {"band_code": band, "amp_code": codes["amp"], "gm_trim_code": codes["gm_trim"],
                "cp_trim_code": codes["cp_trim"], "fit_lock_vctrl_v": shape["lock"],
                "fit_kvco_lock_mhz_v": shape["slope"] / 1e6, "fit_amplitude_v": tank["amplitude"],
                "fit_common_mode_v": tank["common"], "fit_tap_lag_ps": divider["tcq"] * 1e12,
                "fit_tap_step_ps": divider["tdead"] * 1e12, "measure_s": measured_s,
-               "kvco_count_low": logic["count_low"], "kvco_count_high": logic["count_high"],
-               "kvco_span": logic["span"], "lock_index": logic["index"]}
+               "kvco_step": logic["step"], "kvco_step_taps": logic["distance"], "kvco_low_tap": logic["low_tap"],
+               "lock_index": logic["index"]}
+    figures |= {f"kvco_count_tap{tap}": count for tap, count in sorted(logic["counts"].items())}
     figures |= settling_run(folder, corner, fits, codes, shape["lock"], args.settle_cycles, replica)
 
     # Transistor run

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import copy
+import itertools
 import math
 import os
 from dataclasses import dataclass, field
@@ -22,6 +23,7 @@ RELEASE_STOP = 16.3e-6         # calibration ends 1545 cycles after start withou
 PARK_STOP = 16.6e-6            # range_err at most 1610 cycles after start
 SLIP_STOP = 2e-6               # after the kick
 EDGE_MARGIN = 2                # counts at 512 cycles between the target and a band edge (6.25 MHz)
+KVCO_COUNT_HZ = COUNT_RATIO * model.F_REF / 2 ** KVCO_EXP
 AMP_TOLERANCE = 0.002          # share of the amp_hi trip within which either neighbouring code is taken
 
 ADDRESS_CONTROL, ADDRESS_RATIO, ADDRESS_BAND, ADDRESS_AMP = 0x0, 0x1, 0x2, 0x3
@@ -112,21 +114,20 @@ def band_choices(fit, ratio):
 
 
 def kvco_choices(fit, band, ratio):
-    """(span, lock index) pairs of rule 2.1 over every rounding of the two Kvco counts.
+    """(step, taps, lock index) of the walk of rule 2.1 over every rounding of its counts.
 
-    A rounding that leaves the target outside the counts sends the logic into its one-band retry, which
-    the bench does not predict, so such a case cannot be judged.
+    A rounding that lets the walk reach the end of the ladder sends the logic into its one-band retry,
+    which the bench does not predict, so such a case cannot be judged.
     """
+    taps = fit["vcal_v"]
+    readings = [counts(model.frequency(fit, band, taps[tap]), KVCO_EXP) for tap in range(trim.TAPS)]
     pairs = set()
-    low = counts(model.frequency(fit, band, fit["vcal_v"][TAP_LOW]), KVCO_EXP)
-    high = counts(model.frequency(fit, band, fit["vcal_v"][TAP_HIGH]), KVCO_EXP)
-    for count_low in low:
-        for count_high in high:
-            try:
-                pairs.add(trim.span_and_index(count_low, count_high, ratio, KVCO_EXP))
-            except ValueError:
-                raise CaseError(f"band {band} may miss N = {ratio} ({count_low} to {count_high}), "
-                                "which takes the retry") from None
+    for reading in itertools.product(*readings):
+        try:
+            found = trim.walk(lambda tap, reading=reading: reading[tap], ratio, KVCO_EXP)
+        except trim.Miss as miss:
+            raise CaseError(f"band {band} may miss N = {ratio} ({miss.counted}), which takes the retry") from None
+        pairs.add((found["step"], found["distance"], found["index"]))
     return pairs
 
 
@@ -213,7 +214,7 @@ def settled_codes(waves, run, time):
 # ----------------------------------------------------------------------------
 
 def calibration_problems(fit, ratio, found):
-    """Band, amplitude, span, lock index and trims against rules 2.1 to 2.3 for the fit."""
+    """Band, amplitude, count step, lock index and trims against rules 2.1 to 2.3 for the fit."""
     problems = []
     bands = band_choices(fit, ratio)
     if found["band"] not in bands:
@@ -223,18 +224,23 @@ def calibration_problems(fit, ratio, found):
     if found["amp"] not in amplitudes:
         problems.append(f"amp {found['amp']}, the search gives {sorted(amplitudes)}")
     pairs = kvco_choices(fit, found["band"], ratio)
-    if (found["kvco_count"], found["lock_index"]) not in pairs:
-        problems.append(f"span {found['kvco_count']} and index {found['lock_index']}, rule 2.1 gives {sorted(pairs)}")
-    wanted = trim.trim_codes(found["kvco_count"], found["lock_index"], ratio)
-    if (found["gm_trim"], found["cp_trim"]) != wanted:
-        problems.append(f"gm_trim {found['gm_trim']} and cp_trim {found['cp_trim']}, the table gives {wanted}")
+    walks = matching_walks(pairs, found)
+    if not walks:
+        problems.append(f"step {found['kvco_count']} and index {found['lock_index']}, rule 2.1 gives {sorted(pairs)}")
+    wanted = {trim.trim_codes(step, distance, ratio, KVCO_EXP) for step, distance, _ in walks}
+    if walks and (found["gm_trim"], found["cp_trim"]) not in wanted:
+        problems.append(f"gm_trim {found['gm_trim']} and cp_trim {found['cp_trim']}, the table gives {sorted(wanted)}")
     if found["p"] != ratio - 16:
         problems.append(f"p {found['p']} for N = {ratio}")
     return problems
 
 
+def matching_walks(pairs, found):
+    return [walked for walked in pairs if walked[0] == found["kvco_count"] and walked[2] == found["lock_index"]]
+
+
 def describe(found):
-    return (f"band {found['band']}, amp {found['amp']}, span {found['kvco_count']}, index {found['lock_index']}, "
+    return (f"band {found['band']}, amp {found['amp']}, step {found['kvco_count']}, index {found['lock_index']}, "
             f"gm {found['gm_trim']}, cp {found['cp_trim']}")
 
 
@@ -324,20 +330,21 @@ def calibration_case(fit, ratio, stop):
 
 
 def trim_end_case(fit, factor, smallest):
-    """Kvco scaled so that the span falls beyond one end of the table; the codes of that end must come out."""
+    """Kvco scaled so that the step falls beyond one end of the table; the codes of that end must come out."""
     variant = centred(scaled(fit, factor), 25, 3)
     _, run, calibration = calibration_case(variant, 25, RELEASE_STOP)
-    end = trim.SPAN_MIN if smallest else trim.SPAN_MAX
+    end = trim.STEP_MIN if smallest else trim.STEPS - 1
 
     def judge(waves):
         problems, detail, times = calibration(waves)
         released = rise(waves, "cal_done")
         if released is not None:
             found = settled_codes(waves, run, released + 2 * T_REF)
-            beyond = found["kvco_count"] <= end if smallest else found["kvco_count"] >= end
-            if not beyond:
-                problems.append(f"span {found['kvco_count']} inside the table")
-            wanted = trim.trim_codes(end, found["lock_index"], 25)
+            rows = {trim.step_bin(step, distance, KVCO_EXP)
+                    for step, distance, _ in matching_walks(kvco_choices(variant, found["band"], 25), found)}
+            if not rows or not all(row <= end if smallest else row >= end for row in rows):
+                problems.append(f"step {found['kvco_count']} inside the table (rows {sorted(rows)})")
+            wanted = trim.trim_entry(end, 25)[:2]
             if (found["gm_trim"], found["cp_trim"]) != wanted:
                 problems.append(f"codes {found['gm_trim']} and {found['cp_trim']}, the table end gives {wanted}")
         return problems, detail, times
@@ -553,8 +560,8 @@ def run_case(name, prepared, folder, library):
 def cases(fit):
     """Every case but the two slips, which start from the lock of the first, in bench order."""
     tap = fit["vcal_v"]
-    low_edge = 25 * model.F_REF - model.frequency(fit, 0, tap[TAP_LOW]) - EDGE_MARGIN * trim.COUNT_HZ
-    high_edge = 25 * model.F_REF - model.frequency(fit, 7, tap[TAP_HIGH]) + EDGE_MARGIN * trim.COUNT_HZ
+    low_edge = 25 * model.F_REF - model.frequency(fit, 0, tap[TAP_LOW]) - EDGE_MARGIN * KVCO_COUNT_HZ
+    high_edge = 25 * model.F_REF - model.frequency(fit, 7, tap[TAP_HIGH]) + EDGE_MARGIN * KVCO_COUNT_HZ
     return [
         ("start_n25", lambda: cold_start_case(fit, 25)),
         ("start_n24", lambda: cold_start_case(fit, 24)),
@@ -568,8 +575,8 @@ def cases(fit):
         ("pfd_only", lambda: pfd_only_case(fit)),
         ("overrides", lambda: override_case(fit)),
         ("bad_requests", lambda: bad_request_case(fit)),
-        ("trim_span_smallest", lambda: trim_end_case(fit, 0.33, True)),
-        ("trim_span_largest", lambda: trim_end_case(fit, 2.5, False)),
+        ("trim_step_smallest", lambda: trim_end_case(fit, 0.25, True)),
+        ("trim_step_largest", lambda: trim_end_case(fit, 3.0, False)),
     ]
 
 

@@ -11,7 +11,7 @@ from scipy.optimize import brentq
 from dentil import design, trim
 
 COUNT_RATIO   = trim.COUNT_RATIO          # calibration divides by 16
-COUNT_WINDOW  = 2 ** trim.TABLE_EXP       # reference cycles a Kvco count
+COUNT_WINDOW  = 2 ** trim.KVCO_EXP        # reference cycles a Kvco count
 BANK_WINDOW   = 64           # reference cycles a bank-search count
 BANK_TAP      = 3            # vcal tap of the bank search
 RATIOS        = range(16, 32)
@@ -112,10 +112,10 @@ def lowest_margin(cases):
 # Calibration
 # ----------------------------------------------------------------------------
 
-def trims(count_low, count_high, ratio):
-    """Gm and pump codes and the lock index from the two Kvco counts, as the logic's trim table gives them."""
-    span, index = trim.span_and_index(count_low, count_high, ratio)
-    return (*trim.trim_codes(span, index, ratio), index)
+def trims(count_at, ratio):
+    """Gm and pump codes, the lock index and the walk, from the logic's counts at the ladder taps."""
+    found = trim.walk(count_at, ratio, trim.KVCO_EXP)
+    return (*trim.trim_codes(found["step"], found["distance"], ratio, trim.KVCO_EXP), found["index"], found)
 
 
 def count(frequency, window=COUNT_WINDOW):
@@ -159,24 +159,25 @@ def lock_voltage(curve, target, low, high):
 
 
 def calibrations(record):
-    """Every band and ratio that the search accepts, with its counts, codes and true lock voltage."""
+    """Every band and ratio that the walk brackets, with its counts, codes and true lock voltage."""
     taps = record["vcal_v"]
-    low, high = taps[0], taps[-1]
     found = []
     for band, curve in sorted(curves(record).items()):
-        count_low, count_high = count(float(curve(low))), count(float(curve(high)))
+        def count_at(tap, curve=curve):
+            return count(float(curve(taps[tap])))
+
         for ratio in RATIOS:
-            wanted = ratio * COUNT_WINDOW // COUNT_RATIO
-            if not count_low <= wanted <= count_high or count_high <= count_low:
+            try:
+                gm_code, cp_code, index, walked = trims(count_at, ratio)
+            except trim.Miss:
                 continue
-            target = ratio * design.F_REF
-            lock = lock_voltage(curve, target, low, high)
-            gm_code, cp_code, index = trims(count_low, count_high, ratio)
-            estimate = trim.tap_voltage(index)
+            low, high = taps[walked["low_tap"]], taps[walked["low_tap"] + walked["distance"]]
+            lock = lock_voltage(curve, ratio * design.F_REF, low, high)
             bank_count = count(float(curve(taps[BANK_TAP])), BANK_WINDOW)
-            found.append(dict(band=band, ratio=ratio, counts=(count_low, count_high), lock_v=lock, estimate_v=estimate,
-                              bank_count=bank_count,
-                              kvco=curve.slope(lock), gm_code=gm_code, cp_code=cp_code))
+            found.append(dict(band=band, ratio=ratio, step=walked["step"], distance=walked["distance"],
+                              taps=walked["counts"], lock_v=lock,
+                              estimate_v=taps[index], bank_count=bank_count, kvco=curve.slope(lock),
+                              gm_code=gm_code, cp_code=cp_code))
     if not found:
         raise LoopError("no band brackets any ratio from 16 to 31")
 

@@ -2,12 +2,13 @@
 # trim.py   Shared trim table for the sampler and pump codes
 # ----------------------------------------------------------------------------
 
-"""Gm and Icp trim codes from the Kvco count, as the logic computes them.
+"""Gm and Icp trim codes from the Kvco count step about the lock voltage, as the logic computes them.
 
-The logic counts divided cycles at N = 16 over 512 reference cycles with vctrl at 0.3 V and at 1.5 V.
-span_and_index() turns those two counts into the span and the lock-voltage index with the same integer
-arithmetic as the SystemVerilog, and trim_codes() looks up the codes that hold K_ss Kvco at its design
-value. rtl/trim_table.sv is generated from this module by scripts/trim_table.py.
+The logic counts divided cycles at N = 16 with vctrl at tap 3 of the vcal ladder, then at a second tap
+far enough toward the target to bracket it at the lowest slope expected, and one tap at a time beyond
+that if it does not. walk() follows that rule with the same integer arithmetic as the SystemVerilog,
+and trim_codes() looks up the codes that hold K_ss Kvco at its design value for the count step a tap
+between the two taps. rtl/trim_table.sv is generated from this module by scripts/trim_table.py.
 """
 
 import math
@@ -18,14 +19,17 @@ import math
 
 REFERENCE_HZ  = 100e6
 COUNT_RATIO   = 16             # divider setting during calibration
-TABLE_EXP     = 9              # table spans are for 2^9 = 512-cycle windows
-COUNT_HZ      = COUNT_RATIO * REFERENCE_HZ / 2 ** TABLE_EXP    # 3.125 MHz a count
+KVCO_EXP      = 9              # default Kvco window, 2^9 = 512 cycles
+TABLE_EXP     = 11             # table rows are steps a tap at 2^11 = 2048-cycle windows
+COUNT_HZ      = COUNT_RATIO * REFERENCE_HZ / 2 ** TABLE_EXP    # 781 kHz a count
 V_LOW, V_HIGH = 0.3, 1.5
 TAPS          = 8              # vcal ladder, also the lock-voltage index
-SPAN_MIN      = 16
-SPAN_MAX      = 79             # 64 spans, 40 to 206 MHz/V mean slope
+START_TAP     = 3              # the bank-search tap
+TAP_VOLTS     = (V_HIGH - V_LOW) / (TAPS - 1)
+STEPS         = 64             # table rows, 4.56 MHz/V apart
+STEP_MIN      = 8              # 36 MHz/V; smaller steps read as this one
+JUMP_LIMITS   = (3, 6, 9)      # 512-cycle counts between target and tap 3 that take the jump a tap further
 CODES         = 32
-THRESHOLD_SCALE = 256         # tap thresholds in 1/256 of the span
 
 # ----------------------------------------------------------------------------
 # Loop gain
@@ -35,52 +39,90 @@ KSS_KVCO   = 1.25e-6 * 80e6    # A/rad times Hz/V
 HELD_SWING = 0.95 * 0.75       # V at the sampler
 DUTY       = 0.44
 
-# Band 3 against vctrl (V, Hz), osc bench, tt, schematic
-TUNING_POINTS = ((0.3, 2.361476e9), (0.8, 2.416995e9), (0.9, 2.431024e9), (1.0, 2.442554e9), (1.5, 2.467052e9))
-
 # Sampler Gm (A/V) and pump Icp (A) against code, sampler and charge_pump benches, tt, schematic
 GM_POINTS  = ((0, 2.87e-6), (14, 3.80e-6), (31, 6.01e-6))
 ICP_POINTS = ((0, 117.53e-6), (16, 198.74e-6), (31, 274.56e-6))
 
 
 # ----------------------------------------------------------------------------
-# Counts to table indices
+# Ladder walk
 # ----------------------------------------------------------------------------
 
-def count_target(ratio, window_exp=TABLE_EXP):
+class Miss(ValueError):
+    """The walk reached the end of the ladder without bracketing the target."""
+
+    def __init__(self, upward, counted):
+        self.upward = upward
+        self.counted = counted
+        direction = "above" if upward else "below"
+        super().__init__(f"the target lies {direction} every tap counted ({counted})")
+
+
+def count_target(ratio, window_exp=KVCO_EXP):
     """Count that the requested N gives at N = 16 over 2^window_exp reference cycles."""
     if not 16 <= ratio <= 31:
         raise ValueError(f"N = {ratio} is outside 16 to 31")
+    if window_exp not in (8, 9, 10):
+        raise ValueError(f"Kvco window 2^{window_exp} is not 256, 512 or 1024 cycles")
     return ratio << (window_exp - 4)
 
 
-def span_and_index(count_low, count_high, ratio, window_exp=TABLE_EXP):
-    """(span at the 512-cycle window, lock-voltage index 0 to 7) from the counts at 0.3 V and 1.5 V.
+def _at_512(count, window_exp):
+    return count << (9 - window_exp) if window_exp < 9 else count >> (window_exp - 9)
 
-    The index counts the tap boundaries whose share of the span, on the measured tuning curve, lies at
-    or below (target - count_low) / span, as the logic does with TAP_THRESHOLDS. A pair of counts that
-    does not bracket the target raises ValueError, where the logic steps one band or raises range_err.
+
+def jump(difference, window_exp=KVCO_EXP):
+    """Taps from tap 3 to the second count, for a count difference between the target and tap 3.
+
+    A tap holds about three counts at 512 cycles at 55 MHz/V, near the lowest slope seen at a lock.
+    """
+    return 1 + sum(_at_512(difference, window_exp) > limit for limit in JUMP_LIMITS)
+
+
+def walk(count_at, ratio, window_exp=KVCO_EXP):
+    """Counts at tap 3, at the jump toward the target, then one tap at a time until the target is bracketed.
+
+    count_at(tap) gives the count of one window at that tap. The result holds the raw count step and
+    the number of taps between the two bracketing taps, the lower tap, the lock index (the tap nearest
+    the target on the straight line between them, the lower one on a tie) and every (tap, count) in the
+    order counted. A walk that reaches tap 0 or tap 7 without a bracket raises Miss, where the logic
+    steps one band or raises range_err.
+    """
+    target = count_target(ratio, window_exp)
+    previous_tap, previous = START_TAP, count_at(START_TAP)
+    counted = [(previous_tap, previous)]
+    upward = target >= previous
+    distance = jump(abs(target - previous), window_exp)
+    tap = min(TAPS - 1, START_TAP + distance) if upward else max(0, START_TAP - distance)
+    while True:
+        count = count_at(tap)
+        counted.append((tap, count))
+        if (count >= target) if upward else (count <= target):
+            break
+        if tap == (TAPS - 1 if upward else 0):
+            raise Miss(upward, counted)
+        previous_tap, previous = tap, count
+        tap += 1 if upward else -1
+    low_tap, high_tap = sorted((previous_tap, tap))
+    low, high = (previous, count) if upward else (count, previous)
+    step = high - low
+    distance = high_tap - low_tap
+    index = low_tap + sum(2 * (target - low) * distance > (2 * k + 1) * step for k in range(distance))
+    return dict(step=step, distance=distance, low_tap=low_tap, index=index, counts=counted)
+
+
+def step_bin(step, distance=1, window_exp=KVCO_EXP):
+    """Row of the table: the step a tap scaled to the 2048-cycle window and clamped to 0 to 63.
+
+    A division by three is taken as a multiplication by 171/512, which is exact over the table.
     """
     if window_exp not in (8, 9, 10):
         raise ValueError(f"Kvco window 2^{window_exp} is not 256, 512 or 1024 cycles")
-    target = count_target(ratio, window_exp)
-    if not (count_high > count_low and count_low <= target <= count_high):
-        raise ValueError(f"counts {count_low} and {count_high} do not bracket {target}")
-    span = count_high - count_low
-    share = THRESHOLD_SCALE * (target - count_low)
-    index = 0
-    while index < TAPS - 1 and share >= TAP_THRESHOLDS[index] * span:
-        index += 1
-    if window_exp == 8:
-        span <<= 1
-    elif window_exp == 10:
-        span >>= 1
-    return span, index
-
-
-def span_bin(span):
-    """Row of the table: the span clamped to SPAN_MIN to SPAN_MAX, less SPAN_MIN."""
-    return min(SPAN_MAX, max(SPAN_MIN, span)) - SPAN_MIN
+    if step < 0 or distance not in (1, 2, 3, 4):
+        raise ValueError(f"count step {step} over {distance} taps")
+    scaled = step << (TABLE_EXP - window_exp)
+    per_tap = {1: scaled, 2: scaled >> 1, 3: (scaled * 171) >> 9, 4: scaled >> 2}[distance]
+    return min(STEPS - 1, per_tap)
 
 
 # ----------------------------------------------------------------------------
@@ -105,40 +147,12 @@ def icp_of_code(code):
 
 
 def tap_voltage(index):
-    return V_LOW + index * (V_HIGH - V_LOW) / (TAPS - 1)
+    return V_LOW + index * TAP_VOLTS
 
 
-def _tuning(volts):
-    for (v0, f0), (v1, f1) in zip(TUNING_POINTS, TUNING_POINTS[1:]):
-        if v0 <= volts <= v1:
-            return f0 + (f1 - f0) * (volts - v0) / (v1 - v0)
-    raise ValueError(f"{volts} V is outside the tuning points")
-
-
-def tap_threshold(index):
-    """Share of the span, in 1/256, at the boundary between tap index and tap index + 1."""
-    boundary = tap_voltage(index) + (V_HIGH - V_LOW) / (TAPS - 1) / 2
-    share = (_tuning(boundary) - _tuning(V_LOW)) / (_tuning(V_HIGH) - _tuning(V_LOW))
-    return round(THRESHOLD_SCALE * share)
-
-
-def shape_factor(index):
-    """Slope over the tap's bin of the measured tuning curve, over the mean slope from 0.3 to 1.5 V.
-
-    The curve is piecewise linear through the bench points, so a bin takes the mean of the measured
-    segment slopes that it covers.
-    """
-    half = (V_HIGH - V_LOW) / (TAPS - 1) / 2
-    low = max(V_LOW, tap_voltage(index) - half)
-    high = min(V_HIGH, tap_voltage(index) + half)
-    local = (_tuning(high) - _tuning(low)) / (high - low)
-    mean = (_tuning(V_HIGH) - _tuning(V_LOW)) / (V_HIGH - V_LOW)
-    return local / mean
-
-
-def kvco_at_lock(span, index):
-    """Hz/V at the lock voltage from a span at the 512-cycle window."""
-    return span * COUNT_HZ / (V_HIGH - V_LOW) * shape_factor(index)
+def kvco_of_step(row):
+    """Hz/V over one tap from a table row, rows below STEP_MIN read as STEP_MIN."""
+    return max(row, STEP_MIN) * COUNT_HZ / TAP_VOLTS
 
 
 def _nearest_code(curve, wanted):
@@ -151,27 +165,22 @@ def _nearest_code(curve, wanted):
     return code, not low_edge <= target <= high_edge
 
 
-# Tap boundaries as shares of the span, on the measured curve rather than a straight line
-TAP_THRESHOLDS = tuple(tap_threshold(index) for index in range(TAPS - 1))
-
-
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
 
-def trim_entry(span, index, ratio):
-    """(gm_code, cp_code, gm_clipped, cp_clipped) for a span at the 512-cycle window."""
-    if not 0 <= index < TAPS:
-        raise ValueError(f"lock-voltage index {index} is outside 0 to {TAPS - 1}")
+def trim_entry(row, ratio):
+    """(gm_code, cp_code, gm_clipped, cp_clipped) for a table row (step a tap at the 2048-cycle window)."""
+    if not 0 <= row < STEPS:
+        raise ValueError(f"table row {row} is outside 0 to {STEPS - 1}")
     if not 16 <= ratio <= 31:
         raise ValueError(f"N = {ratio} is outside 16 to 31")
-    span = span_bin(span) + SPAN_MIN
-    k_ss = KSS_KVCO / kvco_at_lock(span, index)
+    k_ss = KSS_KVCO / kvco_of_step(row)
     gm_code, gm_clipped = _nearest_code(gm_of_code, k_ss / (HELD_SWING * DUTY))
     cp_code, cp_clipped = _nearest_code(icp_of_code, 2 * math.pi * ratio * k_ss)
-    return gm_code, cp_code, gm_clipped, cp_clipped
+    return gm_code, cp_code, gm_clipped or row < STEP_MIN, cp_clipped or row < STEP_MIN
 
 
-def trim_codes(span, index, ratio):
-    """(gm_code, cp_code) for a span at the 512-cycle window, a lock-voltage index and N."""
-    return trim_entry(span, index, ratio)[:2]
+def trim_codes(step, distance, ratio, window_exp=KVCO_EXP):
+    """(gm_code, cp_code) for a raw count step over a number of taps at the given window and N."""
+    return trim_entry(step_bin(step, distance, window_exp), ratio)[:2]

@@ -97,7 +97,7 @@ module dentil_logic (
   logic        cp_clipped;
   logic [3:0]  phase;
   logic [2:0]  lock_index;
-  logic [11:0] span;
+  logic [11:0] step;
 
   registers u_registers (
     .clk           (ref_ck),
@@ -133,7 +133,7 @@ module dentil_logic (
     .gm_trim       (gm_trim),
     .cp_trim       (cp_trim),
     .lock_index    (lock_index),
-    .span          (span),
+    .step          (step),
     .lol           (lol),
     .req_err       (req_err)
   );
@@ -146,7 +146,7 @@ module dentil_logic (
   logic [3:0]  count_exp;
   logic        count_done;
   logic [11:0] count;
-  logic [5:0]  span_index;
+  logic [5:0]  step_index;
   logic [4:0]  table_gm;
   logic [4:0]  table_cp;
   logic        table_gm_clipped;
@@ -169,8 +169,7 @@ module dentil_logic (
 
   // The table is looked up at the requested N, the divider meanwhile runs at N = 16
   trim_table u_trim_table (
-    .span_index (span_index),
-    .lock_index (lock_index),
+    .step_index (step_index),
     .p          (ratio_active_p),
     .gm_code    (table_gm),
     .cp_code    (table_cp),
@@ -206,7 +205,7 @@ module dentil_logic (
     .count_exp        (count_exp),
     .count_done       (count_done),
     .count            (count),
-    .span_index       (span_index),
+    .step_index       (step_index),
     .table_gm         (table_gm),
     .table_cp         (table_cp),
     .table_gm_clipped (table_gm_clipped),
@@ -231,7 +230,7 @@ module dentil_logic (
     .cp_clipped       (cp_clipped),
     .phase            (phase),
     .lock_index       (lock_index),
-    .span             (span)
+    .step             (step)
   );
 
   lock_detect u_lock_detect (

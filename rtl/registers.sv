@@ -42,7 +42,7 @@ module registers (
   input  logic [4:0]  gm_trim,
   input  logic [4:0]  cp_trim,
   input  logic [2:0]  lock_index,
-  input  logic [11:0] span,
+  input  logic [11:0] step,
   output logic        lol,
   output logic        req_err
 );
@@ -63,8 +63,8 @@ module registers (
   localparam logic [3:0] ADDR_BAND_AMP  = 4'hA;
   localparam logic [3:0] ADDR_GM_TRIM   = 4'hB;
   localparam logic [3:0] ADDR_CP_TRIM   = 4'hC;
-  localparam logic [3:0] ADDR_SPAN_LOW  = 4'hD;
-  localparam logic [3:0] ADDR_SPAN_HIGH = 4'hE;
+  localparam logic [3:0] ADDR_STEP_LOW  = 4'hD;
+  localparam logic [3:0] ADDR_STEP_HIGH = 4'hE;
 
   localparam logic [1:0] MODE_RESERVED  = 2'd3;
 
@@ -170,8 +170,8 @@ module registers (
       ADDR_BAND_AMP:  reg_rdata = {amp, 1'b0, band};
       ADDR_GM_TRIM:   reg_rdata = {lock_index, gm_trim};
       ADDR_CP_TRIM:   reg_rdata = {3'd0, cp_trim};
-      ADDR_SPAN_LOW:  reg_rdata = span[7:0];
-      ADDR_SPAN_HIGH: reg_rdata = {4'd0, span[11:8]};
+      ADDR_STEP_LOW:  reg_rdata = step[7:0];
+      ADDR_STEP_HIGH: reg_rdata = {4'd0, step[11:8]};
       default:        reg_rdata = 8'd0;
     endcase
   end

@@ -26,7 +26,7 @@ module sequencer (
   input  logic [11:0] count,
 
   // Trim table
-  output logic [5:0]  span_index,
+  output logic [5:0]  step_index,
   input  logic [4:0]  table_gm,
   input  logic [4:0]  table_cp,
   input  logic        table_gm_clipped,
@@ -57,7 +57,7 @@ module sequencer (
   output logic        cp_clipped,
   output logic [3:0]  phase,
   output logic [2:0]  lock_index,
-  output logic [11:0] span
+  output logic [11:0] step
 );
 
   // ==========================================================================
@@ -70,6 +70,7 @@ module sequencer (
   localparam logic [2:0] TAP_LOW       = 3'd0;     // 0.3 V
   localparam logic [2:0] TAP_MID       = 3'd3;     // 0.81 V
   localparam logic [2:0] TAP_HIGH      = 3'd7;     // 1.5 V
+  localparam logic [5:0] STEP_LAST     = 6'd63;
   localparam logic [2:0] BAND_PRESET   = 3'd3;
   localparam logic [3:0] AMP_PRESET    = 4'd8;
   localparam logic [4:0] GM_PRESET     = 5'd14;
@@ -82,8 +83,8 @@ module sequencer (
   localparam logic [3:0] PHASE_BANK     = 4'd3;
   localparam logic [3:0] PHASE_CHOICE   = 4'd4;
   localparam logic [3:0] PHASE_AMP_BAND = 4'd5;
-  localparam logic [3:0] PHASE_KVCO_LOW = 4'd6;
-  localparam logic [3:0] PHASE_KVCO_HI  = 4'd7;
+  localparam logic [3:0] PHASE_KVCO_MID = 4'd6;
+  localparam logic [3:0] PHASE_WALK     = 4'd7;
   localparam logic [3:0] PHASE_RETRY    = 4'd8;
   localparam logic [3:0] PHASE_TRIM     = 4'd9;
   localparam logic [3:0] PHASE_PRESET   = 4'd10;
@@ -102,17 +103,11 @@ module sequencer (
     SEQ_CHOICE,
     SEQ_CHOICE_DECIDE,
     SEQ_AMP_BAND,
-    SEQ_KVCO_LOW,
-    SEQ_KVCO_HIGH,
-    SEQ_BRACKET,
-    SEQ_RETRY_COUNT,
-    SEQ_RETRY_SPAN,
-    SEQ_RETRY_DIVIDE,
-    SEQ_RETRY_SCALE,
-    SEQ_RETRY_OFFSET,
-    SEQ_RETRY_BRACKET,
+    SEQ_KVCO_MID,
+    SEQ_WALK_FIRST,
+    SEQ_WALK_STEP,
+    SEQ_RETRY,
     SEQ_INDEX,
-    SEQ_INDEX_STEP,
     SEQ_TRIM,
     SEQ_PRESET,
     SEQ_RUN,
@@ -140,11 +135,13 @@ module sequencer (
   logic        above_valid;
   logic [2:0]  above_band;
   logic [11:0] above_count;
-  logic [11:0] mid_count;    // count of the chosen band at TAP_MID, bank window
+  logic [11:0] previous_count;
+  logic [2:0]  previous_tap;
+  logic        upward;
   logic [11:0] count_low;
   logic [11:0] count_high;
-  logic [11:0] new_mid_count;
-  logic [11:0] new_span;
+  logic [2:0]  low_tap;
+  logic [2:0]  distance;
 
   // ==========================================================================
   // Arithmetic
@@ -152,86 +149,67 @@ module sequencer (
 
   logic [11:0] target_bank;
   logic [11:0] target_kvco;
-  logic [3:0]  window_shift;
-  logic [11:0] span_normal;
-  logic        bracketed;
-  logic [11:0] low_offset;
-  logic [11:0] mid_shifted;
-  logic [11:0] new_mid_shifted;
-  logic [14:0] gain_numerator;
-  logic [11:0] gain_factor;
-  logic [11:0] scale_operand;
-  logic [19:0] index_numerator;
-  logic [19:0] index_threshold;
-  logic [7:0]  tap_edge;
-  logic [23:0] scaled;
+  logic [11:0] difference;
+  logic [12:0] difference_512;
+  logic [2:0]  jump;
+  logic [2:0]  jump_tap;
+  logic        walk_bracketed;
+  logic        walk_at_end;
+  logic [15:0] step_scaled;
+  logic [15:0] step_per_tap;
+  logic [16:0] offset_scaled;
+  logic [2:0]  taps_below;
 
   assign ratio_p      = 4'(ratio_active - 5'd16);
   assign target_bank  = 12'(ratio_active) << (bank_exp - 4'd4);
   assign target_kvco  = 12'(ratio_active) << (kvco_exp - 4'd4);
-  assign window_shift = kvco_exp - bank_exp;
-  assign bracketed    = (count_high > count_low) && (count_low <= target_kvco) && (target_kvco <= count_high);
 
-  // Span at the 512-cycle window, clamped to the table's 16 to 79
+  // Jump from TAP_MID: about three counts a tap at 512 cycles, 55 MHz/V
+  assign difference = (result <= target_kvco) ? target_kvco - result : result - target_kvco;
+
   always_comb begin
     case (kvco_exp)
-      4'd8:    span_normal = span << 1;
-      4'd10:   span_normal = span >> 1;
-      default: span_normal = span;
+      4'd8:    difference_512 = 13'(difference) << 1;
+      4'd10:   difference_512 = 13'(difference) >> 1;
+      default: difference_512 = 13'(difference);
     endcase
-    if (span_normal < 12'd16)
-      span_index = 6'd0;
-    else if (span_normal > 12'd79)
-      span_index = 6'd63;
+    jump = 3'd1 + 3'(difference_512 > 13'd3) + 3'(difference_512 > 13'd6) + 3'(difference_512 > 13'd9);
+    if (result <= target_kvco)
+      jump_tap = (jump == 3'd4) ? TAP_HIGH : TAP_MID + jump;
     else
-      span_index = 6'(span_normal - 12'd16);
+      jump_tap = (jump >= 3'd3) ? TAP_LOW : TAP_MID - jump;
   end
 
-  // Upper edge of the present tap, scaled by the span
-  tap_thresholds u_tap_thresholds (
-    .tap       (lock_index),
-    .threshold (tap_edge)
-  );
+  // Then one tap at a time until the target is bracketed
+  assign walk_bracketed = upward ? (result >= target_kvco) : (result <= target_kvco);
+  assign walk_at_end    = upward ? (vcal == TAP_HIGH) : (vcal == TAP_LOW);
 
-  assign index_threshold = 20'(tap_edge) * 20'(span);
+  // Step a tap at the 2048-cycle window, clamped to the table's 0 to 63. A third is taken as 171/512,
+  // which is exact wherever the result lies inside the table.
+  always_comb begin
+    case (kvco_exp)
+      4'd8:    step_scaled = 16'(step) << 3;
+      4'd9:    step_scaled = 16'(step) << 2;
+      default: step_scaled = 16'(step) << 1;
+    endcase
+    case (distance)
+      3'd2:    step_per_tap = step_scaled >> 1;
+      3'd3:    step_per_tap = 16'((24'(step_scaled) * 24'd171) >> 9);
+      3'd4:    step_per_tap = step_scaled >> 2;
+      default: step_per_tap = step_scaled;
+    endcase
+    step_index = (step_per_tap > 16'(STEP_LAST)) ? STEP_LAST : step_per_tap[5:0];
+  end
 
-  // Retry gain scale (f_new / f_old)^3, taken as 1 + 3 (f_new - f_old) / f_old
-  assign gain_numerator  = 15'd3 * 15'(new_mid_count) - 15'd2 * 15'(mid_count);
-  assign gain_factor     = gain_numerator[14] ? 12'd0 :
-                           (gain_numerator > 15'd4095) ? 12'd4095 : gain_numerator[11:0];
-  assign mid_shifted     = mid_count << window_shift;
-  assign new_mid_shifted = new_mid_count << window_shift;
-  assign low_offset      = (mid_shifted > count_low) ? mid_shifted - count_low : 12'd0;
+  // Lock index: taps of the bracket passed on the straight line, the lower one on a tie
+  assign offset_scaled = 17'(target_kvco - count_low) * 17'(distance) << 1;
 
-  // One multiplier scales the span, then the offset of the low count
-  assign scale_operand = (state == SEQ_RETRY_DIVIDE) ? span : low_offset;
-  assign scaled        = 24'(scale_operand) * 24'(gain_factor);
-
-  // ==========================================================================
-  // Divider
-  // ==========================================================================
-
-  logic        divide_start;
-  logic [23:0] divide_numerator;
-  logic [12:0] divide_denominator;
-  logic        divide_done;
-  logic [23:0] quotient;
-  logic [11:0] quotient_clamped;
-
-  divider #(
-    .NUM_WIDTH (24),
-    .DEN_WIDTH (13)
-  ) u_divider (
-    .clk         (clk),
-    .rst_n       (rst_n),
-    .start       (divide_start),
-    .numerator   (divide_numerator),
-    .denominator (divide_denominator),
-    .done        (divide_done),
-    .quotient    (quotient)
-  );
-
-  assign quotient_clamped = (quotient > 24'd4095) ? 12'd4095 : quotient[11:0];
+  always_comb begin
+    taps_below = '0;
+    for (int k = 0; k < 4; k++)
+      if (3'(k) < distance && offset_scaled > 17'(2 * k + 1) * 17'(count_high - count_low))
+        taps_below = taps_below + 3'd1;
+  end
 
   // ==========================================================================
   // Sequence
@@ -253,19 +231,17 @@ module sequencer (
       above_valid        <= 1'b0;
       above_band         <= '0;
       above_count        <= '0;
-      mid_count          <= '0;
+      previous_count     <= '0;
+      previous_tap       <= TAP_MID;
+      upward             <= 1'b0;
+      distance           <= 3'd1;
       count_low          <= '0;
       count_high         <= '0;
-      new_mid_count      <= '0;
-      new_span           <= '0;
-      index_numerator    <= '0;
-      span               <= '0;
+      low_tap            <= TAP_MID;
+      step               <= '0;
       lock_index         <= TAP_MID;
       count_start        <= 1'b0;
       count_exp          <= 4'd6;
-      divide_start       <= 1'b0;
-      divide_numerator   <= '0;
-      divide_denominator <= '0;
       en                 <= 1'b0;
       band               <= BAND_PRESET;
       amp                <= AMP_PRESET;
@@ -281,8 +257,7 @@ module sequencer (
       gm_clipped         <= 1'b0;
       cp_clipped         <= 1'b0;
     end else begin
-      count_start  <= 1'b0;
-      divide_start <= 1'b0;
+      count_start <= 1'b0;
 
       if (start) begin
         state        <= SEQ_START;
@@ -292,7 +267,7 @@ module sequencer (
         retried      <= 1'b0;
         below_valid  <= 1'b0;
         above_valid  <= 1'b0;
-        span         <= '0;
+        step         <= '0;
         en           <= 1'b1;
         band         <= band_override ? band_value : BAND_PRESET;
         amp          <= amp_override ? amp_value : AMP_PRESET;
@@ -404,13 +379,10 @@ module sequencer (
             end else begin
               state <= SEQ_AMP_BAND;
               if (above_valid && below_count <= target_bank
-                  && (above_count - target_bank < target_bank - below_count)) begin
-                band      <= above_band;
-                mid_count <= above_count;
-              end else begin
-                band      <= below_band;
-                mid_count <= below_count;
-              end
+                  && (above_count - target_bank < target_bank - below_count))
+                band <= above_band;
+              else
+                band <= below_band;
             end
           end
 
@@ -418,111 +390,75 @@ module sequencer (
           SEQ_AMP_BAND: begin
             phase <= PHASE_AMP_BAND;
             if (amp_override)
-              state <= SEQ_KVCO_LOW;
+              state <= SEQ_KVCO_MID;
             else begin
               amp       <= 4'd8;
               bit_index <= 2'd3;
               timer     <= '0;
               state     <= SEQ_AMP_STEP;
-              resume    <= SEQ_KVCO_LOW;
+              resume    <= SEQ_KVCO_MID;
             end
           end
 
           // ------------------------------------------------------------------
-          // Kvco counts at both ends of the tuning range
+          // Kvco counts at TAP_MID, then one tap at a time toward the target
           // ------------------------------------------------------------------
-          SEQ_KVCO_LOW: begin
-            phase     <= PHASE_KVCO_LOW;
-            vcal      <= TAP_LOW;
+          SEQ_KVCO_MID: begin
+            phase     <= PHASE_KVCO_MID;
+            vcal      <= TAP_MID;
             count_exp <= kvco_exp;
             state     <= SEQ_SETTLE;
-            resume    <= SEQ_KVCO_HIGH;
+            resume    <= SEQ_WALK_FIRST;
           end
 
-          SEQ_KVCO_HIGH: begin
-            phase     <= PHASE_KVCO_HI;
-            count_low <= result;
-            vcal      <= TAP_HIGH;
-            state     <= SEQ_SETTLE;
-            resume    <= SEQ_BRACKET;
+          SEQ_WALK_FIRST: begin
+            phase          <= PHASE_WALK;
+            previous_count <= result;
+            previous_tap   <= TAP_MID;
+            upward         <= (result <= target_kvco);
+            vcal           <= jump_tap;
+            state          <= SEQ_SETTLE;
+            resume         <= SEQ_WALK_STEP;
           end
 
-          SEQ_BRACKET: begin
-            count_high <= result;
-            span       <= (result > count_low) ? result - count_low : 12'd0;
-            state      <= SEQ_RETRY_BRACKET;
+          SEQ_WALK_STEP: begin
+            if (walk_bracketed) begin
+              low_tap    <= upward ? previous_tap : vcal;
+              distance   <= upward ? vcal - previous_tap : previous_tap - vcal;
+              count_low  <= upward ? previous_count : result;
+              count_high <= upward ? result : previous_count;
+              state      <= SEQ_INDEX;
+            end else if (walk_at_end)
+              state <= SEQ_RETRY;
+            else begin
+              previous_count <= result;
+              previous_tap   <= vcal;
+              vcal           <= upward ? vcal + 3'd1 : vcal - 3'd1;
+              state          <= SEQ_SETTLE;
+              resume         <= SEQ_WALK_STEP;
+            end
           end
 
-          // On a miss, step one band toward the target and estimate its counts. The new band keeps
-          // the amplitude code of its neighbour, which saves 68 cycles of the start-up budget.
-          SEQ_RETRY_BRACKET: begin
-            if (bracketed)
-              state <= SEQ_INDEX;
-            else if (!retried && !band_override
-                     && ((target_kvco < count_low && band != 3'd0)
-                         || (target_kvco > count_high && band != 3'd7))) begin
+          // On a miss, step one band toward the target and walk again. The new band keeps the
+          // amplitude code of its neighbour, which saves 68 cycles of the start-up budget.
+          SEQ_RETRY: begin
+            if (!retried && !band_override && (upward ? band != 3'd7 : band != 3'd0)) begin
               phase   <= PHASE_RETRY;
               retried <= 1'b1;
-              band    <= (target_kvco < count_low) ? band - 1'b1 : band + 1'b1;
-              state   <= SEQ_RETRY_COUNT;
+              band    <= upward ? band + 1'b1 : band - 1'b1;
+              state   <= SEQ_KVCO_MID;
             end else
               state <= SEQ_PARK;
-          end
-
-          SEQ_RETRY_COUNT: begin
-            vcal      <= TAP_MID;
-            count_exp <= bank_exp;
-            state     <= SEQ_SETTLE;
-            resume    <= SEQ_RETRY_SPAN;
-          end
-
-          SEQ_RETRY_SPAN: begin
-            new_mid_count <= result;
-            state         <= SEQ_RETRY_DIVIDE;
-          end
-
-          SEQ_RETRY_DIVIDE: begin
-            divide_numerator   <= scaled;
-            divide_denominator <= 13'(mid_count);
-            divide_start       <= 1'b1;
-            state              <= SEQ_RETRY_SCALE;
-          end
-
-          SEQ_RETRY_SCALE: begin
-            if (divide_done) begin
-              new_span         <= quotient_clamped;
-              divide_numerator <= scaled;
-              divide_start     <= 1'b1;
-              state            <= SEQ_RETRY_OFFSET;
-            end
-          end
-
-          SEQ_RETRY_OFFSET: begin
-            if (divide_done) begin
-              span       <= new_span;
-              count_low  <= (new_mid_shifted > quotient_clamped) ? new_mid_shifted - quotient_clamped : 12'd0;
-              count_high <= (new_mid_shifted > quotient_clamped) ? new_mid_shifted - quotient_clamped + new_span
-                                                                 : new_span;
-              state      <= SEQ_RETRY_BRACKET;
-            end
           end
 
           // ------------------------------------------------------------------
           // Lock voltage, trims and preset
           // ------------------------------------------------------------------
-          // Lock index steps past each tap edge of the measured tuning curve, one edge a cycle
           SEQ_INDEX: begin
-            phase           <= PHASE_TRIM;
-            index_numerator <= 20'(target_kvco - count_low) << 8;
-            lock_index      <= 3'd0;
-            state           <= SEQ_INDEX_STEP;
-          end
-
-          SEQ_INDEX_STEP: begin
-            if (index_numerator >= index_threshold && lock_index != 3'd7)
-              lock_index <= lock_index + 1'b1;
-            else
-              state <= SEQ_TRIM;
+            phase      <= PHASE_TRIM;
+            step       <= count_high - count_low;
+            lock_index <= low_tap + taps_below;
+            state      <= SEQ_TRIM;
           end
 
           SEQ_TRIM: begin

@@ -3,8 +3,7 @@
 // ----------------------------------------------------------------------------
 
 module trim_table (
-  input  logic [5:0] span_index,   // span at the 512-cycle window less 16
-  input  logic [2:0] lock_index,
+  input  logic [5:0] step_index,   // count step a tap at the 2048-cycle window
   input  logic [3:0] p,            // N - 16
   output logic [4:0] gm_code,
   output logic [4:0] cp_code,
@@ -12,1122 +11,1112 @@ module trim_table (
   output logic       cp_clipped
 );
 
-  logic [39:0] gm_row;
-  logic [7:0]  gm_clip_row;
-  logic [39:0] cp_row;
-  logic [7:0]  cp_clip_row;
-
   // ==========================================================================
-  // Sampler code by span, lock index 7 down to 0
+  // Sampler code by step
   // ==========================================================================
 
   always_comb begin
-    case (span_index)
-      6'd0  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd27, 5'd31, 5'd31, 5'd31}; gm_clip_row = 8'b11110000; end
-      6'd1  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd24, 5'd29, 5'd29, 5'd29}; gm_clip_row = 8'b11110000; end
-      6'd2  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd22, 5'd27, 5'd27, 5'd27}; gm_clip_row = 8'b11110000; end
-      6'd3  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd20, 5'd25, 5'd25, 5'd25}; gm_clip_row = 8'b11110000; end
-      6'd4  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; gm_clip_row = 8'b11110000; end
-      6'd5  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd16, 5'd22, 5'd22, 5'd22}; gm_clip_row = 8'b11100000; end
-      6'd6  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd29, 5'd14, 5'd20, 5'd20, 5'd20}; gm_clip_row = 8'b11100000; end
-      6'd7  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd12, 5'd18, 5'd18, 5'd18}; gm_clip_row = 8'b11100000; end
-      6'd8  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd10, 5'd17, 5'd17, 5'd17}; gm_clip_row = 8'b11100000; end
-      6'd9  : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd8, 5'd15, 5'd15, 5'd15}; gm_clip_row = 8'b11100000; end
-      6'd10 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd23, 5'd7, 5'd13, 5'd13, 5'd13}; gm_clip_row = 8'b11100000; end
-      6'd11 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd5, 5'd12, 5'd12, 5'd12}; gm_clip_row = 8'b11100000; end
-      6'd12 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd3, 5'd10, 5'd10, 5'd10}; gm_clip_row = 8'b11100000; end
-      6'd13 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd1, 5'd8, 5'd8, 5'd8}; gm_clip_row = 8'b11100000; end
-      6'd14 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd0, 5'd7, 5'd7, 5'd7}; gm_clip_row = 8'b11101000; end
-      6'd15 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd0, 5'd5, 5'd5, 5'd5}; gm_clip_row = 8'b11101000; end
-      6'd16 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd0, 5'd3, 5'd3, 5'd3}; gm_clip_row = 8'b11101000; end
-      6'd17 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd0, 5'd1, 5'd1, 5'd1}; gm_clip_row = 8'b11101000; end
-      6'd18 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b11101000; end
-      6'd19 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b11101111; end
-      6'd20 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b11101111; end
-      6'd21 : begin gm_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd22 : begin gm_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd23 : begin gm_row = {5'd29, 5'd29, 5'd29, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd24 : begin gm_row = {5'd28, 5'd28, 5'd28, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd25 : begin gm_row = {5'd27, 5'd27, 5'd27, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd26 : begin gm_row = {5'd26, 5'd26, 5'd26, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd27 : begin gm_row = {5'd26, 5'd26, 5'd26, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00001111; end
-      6'd28 : begin gm_row = {5'd25, 5'd25, 5'd25, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd29 : begin gm_row = {5'd24, 5'd24, 5'd24, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd30 : begin gm_row = {5'd23, 5'd23, 5'd23, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd31 : begin gm_row = {5'd22, 5'd22, 5'd22, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd32 : begin gm_row = {5'd22, 5'd22, 5'd22, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd33 : begin gm_row = {5'd21, 5'd21, 5'd21, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd34 : begin gm_row = {5'd20, 5'd20, 5'd20, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd35 : begin gm_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd36 : begin gm_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd37 : begin gm_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd38 : begin gm_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd39 : begin gm_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd40 : begin gm_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd41 : begin gm_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd42 : begin gm_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd43 : begin gm_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd44 : begin gm_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd45 : begin gm_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd46 : begin gm_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd47 : begin gm_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd48 : begin gm_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd49 : begin gm_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd50 : begin gm_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd51 : begin gm_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd52 : begin gm_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd53 : begin gm_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd54 : begin gm_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd55 : begin gm_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd56 : begin gm_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd57 : begin gm_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd58 : begin gm_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd59 : begin gm_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd60 : begin gm_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd61 : begin gm_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b00011111; end
-      6'd62 : begin gm_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b11111111; end
-      6'd63 : begin gm_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; gm_clip_row = 8'b11111111; end
-      default: begin gm_row = '0; gm_clip_row = '1; end
+    case (step_index)
+      6'd0  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd1  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd2  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd3  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd4  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd5  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd6  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd7  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd8  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd9  : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd10 : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd11 : begin gm_code = 5'd31; gm_clipped = 1'b1; end
+      6'd12 : begin gm_code = 5'd30; gm_clipped = 1'b0; end
+      6'd13 : begin gm_code = 5'd27; gm_clipped = 1'b0; end
+      6'd14 : begin gm_code = 5'd25; gm_clipped = 1'b0; end
+      6'd15 : begin gm_code = 5'd22; gm_clipped = 1'b0; end
+      6'd16 : begin gm_code = 5'd20; gm_clipped = 1'b0; end
+      6'd17 : begin gm_code = 5'd17; gm_clipped = 1'b0; end
+      6'd18 : begin gm_code = 5'd15; gm_clipped = 1'b0; end
+      6'd19 : begin gm_code = 5'd13; gm_clipped = 1'b0; end
+      6'd20 : begin gm_code = 5'd10; gm_clipped = 1'b0; end
+      6'd21 : begin gm_code = 5'd8 ; gm_clipped = 1'b0; end
+      6'd22 : begin gm_code = 5'd6 ; gm_clipped = 1'b0; end
+      6'd23 : begin gm_code = 5'd3 ; gm_clipped = 1'b0; end
+      6'd24 : begin gm_code = 5'd1 ; gm_clipped = 1'b0; end
+      6'd25 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd26 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd27 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd28 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd29 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd30 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd31 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd32 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd33 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd34 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd35 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd36 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd37 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd38 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd39 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd40 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd41 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd42 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd43 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd44 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd45 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd46 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd47 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd48 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd49 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd50 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd51 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd52 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd53 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd54 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd55 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd56 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd57 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd58 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd59 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd60 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd61 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd62 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd63 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      default: begin gm_code = 5'd0; gm_clipped = 1'b1; end
     endcase
   end
 
   // ==========================================================================
-  // Pump code by span and p, lock index 7 down to 0
+  // Pump code by step and p
   // ==========================================================================
 
   always_comb begin
-    case ({span_index, p})
-      10'd0   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd1   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd2   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd3   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd4   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; cp_clip_row = 8'b11110000; end
-      10'd5   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd20, 5'd26, 5'd26, 5'd26}; cp_clip_row = 8'b11110000; end
-      10'd6   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd21, 5'd28, 5'd28, 5'd28}; cp_clip_row = 8'b11110000; end
-      10'd7   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd23, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110000; end
-      10'd8   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd26, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd9   : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd28, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd10  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd30, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd11  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd12  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd13  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd14  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd15  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd16  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd17  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd18  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd19  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd13, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd20  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd21  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd17, 5'd23, 5'd23, 5'd23}; cp_clip_row = 8'b11110000; end
-      10'd22  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd19, 5'd25, 5'd25, 5'd25}; cp_clip_row = 8'b11110000; end
-      10'd23  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd21, 5'd28, 5'd28, 5'd28}; cp_clip_row = 8'b11110000; end
-      10'd24  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd23, 5'd30, 5'd30, 5'd30}; cp_clip_row = 8'b11110000; end
-      10'd25  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd25, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd26  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd26, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd27  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd29, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd28  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd29  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd30  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd31  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd32  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd33  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd34  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd35  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd36  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd13, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd37  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd38  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd17, 5'd23, 5'd23, 5'd23}; cp_clip_row = 8'b11110000; end
-      10'd39  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd25, 5'd25, 5'd25}; cp_clip_row = 8'b11110000; end
-      10'd40  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd20, 5'd27, 5'd27, 5'd27}; cp_clip_row = 8'b11110000; end
-      10'd41  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd22, 5'd29, 5'd29, 5'd29}; cp_clip_row = 8'b11110000; end
-      10'd42  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd24, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110000; end
-      10'd43  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd26, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd44  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd27, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd45  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd29, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd46  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd47  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11111111; end
-      10'd48  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd49  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd50  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd51  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd52  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd53  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd29, 5'd13, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd54  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd20, 5'd20, 5'd20}; cp_clip_row = 8'b11110000; end
-      10'd55  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd22, 5'd22, 5'd22}; cp_clip_row = 8'b11110000; end
-      10'd56  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; cp_clip_row = 8'b11110000; end
-      10'd57  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd20, 5'd26, 5'd26, 5'd26}; cp_clip_row = 8'b11110000; end
-      10'd58  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd21, 5'd28, 5'd28, 5'd28}; cp_clip_row = 8'b11110000; end
-      10'd59  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd23, 5'd30, 5'd30, 5'd30}; cp_clip_row = 8'b11110000; end
-      10'd60  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd25, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd61  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd26, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd62  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd28, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd63  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd30, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd64  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd65  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd66  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd67  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd68  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd69  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd70  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd29, 5'd13, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd71  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd20, 5'd20, 5'd20}; cp_clip_row = 8'b11110000; end
-      10'd72  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd22, 5'd22, 5'd22}; cp_clip_row = 8'b11110000; end
-      10'd73  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; cp_clip_row = 8'b11110000; end
-      10'd74  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd19, 5'd25, 5'd25, 5'd25}; cp_clip_row = 8'b11110000; end
-      10'd75  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd21, 5'd27, 5'd27, 5'd27}; cp_clip_row = 8'b11110000; end
-      10'd76  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd22, 5'd29, 5'd29, 5'd29}; cp_clip_row = 8'b11110000; end
-      10'd77  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd24, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd78  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd26, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd79  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd27, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd80  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd81  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd82  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd83  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd84  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd85  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd86  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd27, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd87  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd29, 5'd13, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd88  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd20, 5'd20, 5'd20}; cp_clip_row = 8'b11100000; end
-      10'd89  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd90  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd17, 5'd23, 5'd23, 5'd23}; cp_clip_row = 8'b11110000; end
-      10'd91  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd19, 5'd25, 5'd25, 5'd25}; cp_clip_row = 8'b11110000; end
-      10'd92  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd20, 5'd27, 5'd27, 5'd27}; cp_clip_row = 8'b11110000; end
-      10'd93  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd22, 5'd29, 5'd29, 5'd29}; cp_clip_row = 8'b11110000; end
-      10'd94  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd23, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110000; end
-      10'd95  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd25, 5'd31, 5'd31, 5'd31}; cp_clip_row = 8'b11110111; end
-      10'd96  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd97  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd98  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd99  : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd100 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd101 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd102 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd103 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd104 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd29, 5'd13, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd105 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd106 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd107 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd17, 5'd23, 5'd23, 5'd23}; cp_clip_row = 8'b11110000; end
-      10'd108 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; cp_clip_row = 8'b11110000; end
-      10'd109 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd20, 5'd26, 5'd26, 5'd26}; cp_clip_row = 8'b11110000; end
-      10'd110 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd21, 5'd28, 5'd28, 5'd28}; cp_clip_row = 8'b11110000; end
-      10'd111 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd23, 5'd30, 5'd30, 5'd30}; cp_clip_row = 8'b11110000; end
-      10'd112 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd113 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd114 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd115 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd116 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd117 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd118 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd119 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd120 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd121 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd29, 5'd13, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd122 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd123 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd124 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd17, 5'd22, 5'd22, 5'd22}; cp_clip_row = 8'b11110000; end
-      10'd125 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; cp_clip_row = 8'b11110000; end
-      10'd126 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd19, 5'd26, 5'd26, 5'd26}; cp_clip_row = 8'b11110000; end
-      10'd127 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd21, 5'd27, 5'd27, 5'd27}; cp_clip_row = 8'b11110000; end
-      10'd128 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd129 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd130 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd131 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd132 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd4, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd133 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd134 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd135 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd8, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd136 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd137 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd138 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd28, 5'd12, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd139 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd140 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd141 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd22, 5'd22, 5'd22}; cp_clip_row = 8'b11110000; end
-      10'd142 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd18, 5'd24, 5'd24, 5'd24}; cp_clip_row = 8'b11110000; end
-      10'd143 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd19, 5'd25, 5'd25, 5'd25}; cp_clip_row = 8'b11110000; end
-      10'd144 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd145 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd146 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd147 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd148 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd149 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd150 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd151 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd152 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd153 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd154 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd155 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd28, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd156 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd14, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd157 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd20, 5'd20, 5'd20}; cp_clip_row = 8'b11110000; end
-      10'd158 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd22, 5'd22, 5'd22}; cp_clip_row = 8'b11110000; end
-      10'd159 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd17, 5'd23, 5'd23, 5'd23}; cp_clip_row = 8'b11110000; end
-      10'd160 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd161 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd162 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd163 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd164 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd165 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd166 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd167 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd168 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd7, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd169 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd170 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd171 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd172 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd28, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd173 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd13, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd174 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd15, 5'd20, 5'd20, 5'd20}; cp_clip_row = 8'b11110000; end
-      10'd175 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd16, 5'd21, 5'd21, 5'd21}; cp_clip_row = 8'b11110000; end
-      10'd176 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd177 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd178 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd179 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd180 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd181 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd182 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd183 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd184 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd185 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd7, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd186 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd22, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd187 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd188 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd189 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd28, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd190 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd13, 5'd19, 5'd19, 5'd19}; cp_clip_row = 8'b11100000; end
-      10'd191 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd31, 5'd14, 5'd20, 5'd20, 5'd20}; cp_clip_row = 8'b11110000; end
-      10'd192 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd193 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd194 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd195 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd196 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd197 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd198 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd199 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd200 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd201 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd202 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd203 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd23, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd204 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd205 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd206 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd28, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd207 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd30, 5'd13, 5'd18, 5'd18, 5'd18}; cp_clip_row = 8'b11100000; end
-      10'd208 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd209 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd210 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd211 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd212 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd213 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd214 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd215 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd216 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd217 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd218 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd219 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd220 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd23, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd221 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd222 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd223 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd28, 5'd12, 5'd17, 5'd17, 5'd17}; cp_clip_row = 8'b11100000; end
-      10'd224 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd225 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd226 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd227 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd228 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd229 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11100000; end
-      10'd230 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd231 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd232 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd233 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd4, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd234 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd235 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd236 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd237 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd23, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd238 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd239 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd26, 5'd11, 5'd16, 5'd16, 5'd16}; cp_clip_row = 8'b11100000; end
-      10'd240 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd241 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd242 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd243 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd244 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd245 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd246 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd247 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd248 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd249 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd250 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd251 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd252 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd253 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd254 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd23, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd255 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd24, 5'd10, 5'd15, 5'd15, 5'd15}; cp_clip_row = 8'b11100000; end
-      10'd256 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd257 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd258 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd259 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd260 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd261 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd262 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd263 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd264 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd265 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd266 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd267 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd268 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd269 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd270 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd271 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd23, 5'd9, 5'd13, 5'd13, 5'd13}; cp_clip_row = 8'b11100000; end
-      10'd272 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd273 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd274 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd275 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd276 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd277 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd278 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd279 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11100000; end
-      10'd280 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd281 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd282 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd283 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd284 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd285 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd286 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd287 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd21, 5'd8, 5'd12, 5'd12, 5'd12}; cp_clip_row = 8'b11100000; end
-      10'd288 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd289 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd290 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd291 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd292 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd293 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd294 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd295 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd296 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd297 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd298 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd299 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd300 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd301 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd302 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd303 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd20, 5'd7, 5'd11, 5'd11, 5'd11}; cp_clip_row = 8'b11100000; end
-      10'd304 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd305 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd306 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd307 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd308 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd309 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd310 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd311 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd312 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd313 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd314 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd315 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd316 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd317 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd318 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd319 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd19, 5'd6, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd320 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd321 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd322 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd323 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd324 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd325 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd326 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd327 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd328 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd329 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd330 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd331 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd332 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd333 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd334 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd4, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd335 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd18, 5'd5, 5'd10, 5'd10, 5'd10}; cp_clip_row = 8'b11100000; end
-      10'd336 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd337 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd338 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd339 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd340 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd341 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd342 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd343 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd344 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd345 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd346 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd347 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd348 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd349 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd350 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd351 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd17, 5'd5, 5'd9, 5'd9, 5'd9}; cp_clip_row = 8'b11100000; end
-      10'd352 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd353 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd354 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd355 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd356 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd357 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd358 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd359 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd360 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd361 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd362 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd363 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd364 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd365 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd366 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd367 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd16, 5'd4, 5'd8, 5'd8, 5'd8}; cp_clip_row = 8'b11100000; end
-      10'd368 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd369 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd370 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd371 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd372 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd373 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd374 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd375 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd376 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd377 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd378 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd379 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd380 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd381 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd382 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd383 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd15, 5'd3, 5'd7, 5'd7, 5'd7}; cp_clip_row = 8'b11100000; end
-      10'd384 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd385 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd386 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd387 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd388 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd389 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd390 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd391 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd392 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd393 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd394 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd395 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd396 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11100000; end
-      10'd397 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd398 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd399 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd14, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd400 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd401 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd402 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd403 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd404 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd405 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd406 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd407 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd408 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd409 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd410 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd411 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd412 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd413 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd414 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd415 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd13, 5'd2, 5'd6, 5'd6, 5'd6}; cp_clip_row = 8'b11100000; end
-      10'd416 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd417 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd418 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd419 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd420 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd421 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd422 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd423 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd424 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd425 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd426 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd427 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd428 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd429 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd430 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd431 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd12, 5'd1, 5'd5, 5'd5, 5'd5}; cp_clip_row = 8'b11100000; end
-      10'd432 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd433 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd434 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd435 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd436 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd437 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd438 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd439 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd440 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd441 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd442 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd443 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd444 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd445 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd446 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11100000; end
-      10'd447 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd448 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd449 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd450 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd451 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd452 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd453 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd454 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd455 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd456 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd457 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd458 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd459 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd460 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd461 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd462 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd463 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd11, 5'd0, 5'd4, 5'd4, 5'd4}; cp_clip_row = 8'b11100000; end
-      10'd464 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd465 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd466 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd467 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd468 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd469 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd470 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd471 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd472 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd473 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd474 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd475 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd476 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd477 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd478 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd479 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd10, 5'd0, 5'd3, 5'd3, 5'd3}; cp_clip_row = 8'b11101000; end
-      10'd480 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd481 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd482 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd483 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd484 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd485 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd486 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd487 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd488 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd489 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd490 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd491 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd492 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd493 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd494 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd495 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd496 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd497 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd498 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd499 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd500 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd501 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd502 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd503 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd504 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd505 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd506 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd507 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd508 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd509 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd510 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd511 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd9, 5'd0, 5'd2, 5'd2, 5'd2}; cp_clip_row = 8'b11101000; end
-      10'd512 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd513 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd514 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd515 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd516 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd517 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd518 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd519 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd520 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd521 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd522 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd523 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd524 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd525 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd526 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd527 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd8, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b11101000; end
-      10'd528 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd529 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd530 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd531 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd532 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd533 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd534 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd535 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd536 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd537 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd538 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd539 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd540 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd541 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd542 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd543 : begin cp_row = {5'd31, 5'd31, 5'd31, 5'd7, 5'd0, 5'd1, 5'd1, 5'd1}; cp_clip_row = 8'b00001000; end
-      10'd544 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd545 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd546 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd547 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd548 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd549 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd550 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd551 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd552 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd553 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd554 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd555 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd556 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd557 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd558 : begin cp_row = {5'd28, 5'd28, 5'd28, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd559 : begin cp_row = {5'd30, 5'd30, 5'd30, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd560 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd561 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd562 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd563 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd564 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd565 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd566 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd567 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd568 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd569 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd570 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd571 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd572 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd573 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd574 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd575 : begin cp_row = {5'd29, 5'd29, 5'd29, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001000; end
-      10'd576 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd577 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd578 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd579 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd580 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd581 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd582 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd583 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd584 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd585 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd586 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd587 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd588 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd589 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd590 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd591 : begin cp_row = {5'd27, 5'd27, 5'd27, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd592 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd593 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd594 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd595 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd596 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd597 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd598 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd599 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd600 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd601 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd602 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd603 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd604 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd605 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd606 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd607 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd608 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd609 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd610 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd611 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd612 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd613 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd614 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd615 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd616 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd617 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd618 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd619 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd620 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd621 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd622 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd623 : begin cp_row = {5'd26, 5'd26, 5'd26, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd624 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd625 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd626 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd627 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd628 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd629 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd630 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd631 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd632 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd633 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd634 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd635 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd636 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd637 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd638 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd639 : begin cp_row = {5'd25, 5'd25, 5'd25, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd640 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd641 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd642 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd643 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd644 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd645 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd646 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd647 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd648 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd649 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd650 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd651 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd652 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd653 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd654 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd655 : begin cp_row = {5'd24, 5'd24, 5'd24, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd656 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd657 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd658 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd659 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd660 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd661 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd662 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd663 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd664 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd665 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd666 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd667 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd668 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd669 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd670 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd671 : begin cp_row = {5'd23, 5'd23, 5'd23, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd672 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd673 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd674 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd675 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd676 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd677 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd678 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd679 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd680 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd681 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd682 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd683 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd684 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd685 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd686 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd687 : begin cp_row = {5'd22, 5'd22, 5'd22, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd688 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd689 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd690 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd691 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd692 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd693 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd694 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd695 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd696 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd697 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd698 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd699 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd700 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd701 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd702 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd703 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd704 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd705 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd706 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd707 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd708 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd709 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd710 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd711 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd712 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd713 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd714 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd715 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd716 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd717 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd718 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd719 : begin cp_row = {5'd21, 5'd21, 5'd21, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd720 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd721 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd722 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd723 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd724 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd725 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd726 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd727 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd728 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd729 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd730 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd731 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd732 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd733 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd734 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd735 : begin cp_row = {5'd20, 5'd20, 5'd20, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd736 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd737 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd738 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd739 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd740 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd741 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd742 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd743 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd744 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd745 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd746 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd747 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd748 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd749 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd750 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd751 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd752 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd753 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd754 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd755 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd756 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd757 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd758 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd759 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd760 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd761 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd762 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd763 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd764 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd765 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd766 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd767 : begin cp_row = {5'd19, 5'd19, 5'd19, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd768 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd769 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd770 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd771 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd772 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd773 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd774 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd775 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd776 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd777 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd778 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd779 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd780 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd781 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd782 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd783 : begin cp_row = {5'd18, 5'd18, 5'd18, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd784 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd785 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd786 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd787 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd788 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd789 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd790 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd791 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd792 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd793 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd794 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd795 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd796 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd797 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd798 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd799 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00001111; end
-      10'd800 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd801 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd802 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd803 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd804 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd805 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd806 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd807 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd808 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd809 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd810 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd811 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd812 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd813 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd814 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd815 : begin cp_row = {5'd17, 5'd17, 5'd17, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd816 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd817 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd818 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd819 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd820 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd821 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd822 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd823 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd824 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd825 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd826 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd827 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd828 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd829 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd830 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd831 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd832 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd833 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd834 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd835 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd836 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd837 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd838 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd839 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd840 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd841 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd842 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd843 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd844 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd845 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd846 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd847 : begin cp_row = {5'd16, 5'd16, 5'd16, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd848 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd849 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd850 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd851 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd852 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd853 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd854 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd855 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd856 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd857 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd858 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd859 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd860 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd861 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd862 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd863 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd864 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd865 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd866 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd867 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd868 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd869 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd870 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd871 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd872 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd873 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd874 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd875 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd876 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd877 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd878 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd879 : begin cp_row = {5'd15, 5'd15, 5'd15, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd880 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd881 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd882 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd883 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd884 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd885 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd886 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd887 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd888 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd889 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd890 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd891 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd892 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd893 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd894 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd895 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd896 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd897 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd898 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd899 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd900 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd901 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd902 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd903 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd904 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd905 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd906 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd907 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd908 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd909 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd910 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd911 : begin cp_row = {5'd14, 5'd14, 5'd14, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd912 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd913 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd914 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd915 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd916 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd917 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd918 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd919 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd920 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd921 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd922 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd923 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd924 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd925 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd926 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd927 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd928 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd929 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd930 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd931 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd932 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd933 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd934 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd935 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd936 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd937 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd938 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd939 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd940 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd941 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd942 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd943 : begin cp_row = {5'd13, 5'd13, 5'd13, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd944 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd945 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd946 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd947 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd948 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd949 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd950 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd951 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd952 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd953 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd954 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd955 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd956 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd957 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd958 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd959 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd960 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd961 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd962 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd963 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd964 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd965 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd966 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd967 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd968 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd969 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd970 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd971 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd972 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd973 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd974 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd975 : begin cp_row = {5'd12, 5'd12, 5'd12, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd976 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd977 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd978 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd979 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd980 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd981 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd982 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd983 : begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd984 : begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd985 : begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd986 : begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd987 : begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd988 : begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd989 : begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd990 : begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd991 : begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd992 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd993 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd994 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd995 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd996 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd997 : begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd998 : begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd999 : begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1000: begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1001: begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1002: begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1003: begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1004: begin cp_row = {5'd8, 5'd8, 5'd8, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1005: begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1006: begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1007: begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1008: begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd1009: begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd1010: begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd1011: begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd1012: begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd1013: begin cp_row = {5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b11111111; end
-      10'd1014: begin cp_row = {5'd1, 5'd1, 5'd1, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1015: begin cp_row = {5'd2, 5'd2, 5'd2, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1016: begin cp_row = {5'd3, 5'd3, 5'd3, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1017: begin cp_row = {5'd4, 5'd4, 5'd4, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1018: begin cp_row = {5'd5, 5'd5, 5'd5, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1019: begin cp_row = {5'd6, 5'd6, 5'd6, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1020: begin cp_row = {5'd7, 5'd7, 5'd7, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1021: begin cp_row = {5'd9, 5'd9, 5'd9, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1022: begin cp_row = {5'd10, 5'd10, 5'd10, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      10'd1023: begin cp_row = {5'd11, 5'd11, 5'd11, 5'd0, 5'd0, 5'd0, 5'd0, 5'd0}; cp_clip_row = 8'b00011111; end
-      default: begin cp_row = '0; cp_clip_row = '1; end
+    case ({step_index, p})
+      10'd0   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd1   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd2   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd3   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd4   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd5   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd6   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd7   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd8   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd9   : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd10  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd11  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd12  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd13  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd14  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd15  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd16  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd17  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd18  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd19  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd20  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd21  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd22  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd23  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd24  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd25  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd26  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd27  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd28  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd29  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd30  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd31  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd32  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd33  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd34  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd35  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd36  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd37  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd38  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd39  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd40  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd41  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd42  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd43  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd44  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd45  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd46  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd47  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd48  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd49  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd50  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd51  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd52  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd53  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd54  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd55  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd56  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd57  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd58  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd59  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd60  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd61  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd62  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd63  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd64  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd65  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd66  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd67  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd68  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd69  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd70  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd71  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd72  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd73  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd74  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd75  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd76  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd77  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd78  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd79  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd80  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd81  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd82  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd83  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd84  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd85  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd86  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd87  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd88  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd89  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd90  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd91  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd92  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd93  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd94  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd95  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd96  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd97  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd98  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd99  : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd100 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd101 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd102 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd103 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd104 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd105 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd106 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd107 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd108 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd109 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd110 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd111 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd112 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd113 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd114 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd115 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd116 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd117 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd118 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd119 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd120 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd121 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd122 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd123 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd124 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd125 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd126 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd127 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd128 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd129 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd130 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd131 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd132 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd133 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd134 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd135 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd136 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd137 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd138 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd139 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd140 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd141 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd142 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd143 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd144 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd145 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
+      10'd146 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd147 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd148 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd149 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd150 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd151 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd152 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd153 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd154 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd155 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd156 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd157 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd158 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd159 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd160 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd161 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd162 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd163 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
+      10'd164 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd165 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd166 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd167 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd168 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd169 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd170 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd171 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd172 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd173 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd174 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd175 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd176 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd177 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd178 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd179 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd180 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd181 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd182 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd183 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd184 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd185 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd186 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd187 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd188 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd189 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd190 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd191 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd192 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd193 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd194 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd195 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd196 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
+      10'd197 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd198 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd199 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd200 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd201 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd202 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd203 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd204 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd205 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd206 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd207 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd208 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd209 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd210 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd211 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd212 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd213 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd214 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd215 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd216 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd217 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd218 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd219 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd220 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd221 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd222 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd223 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd224 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd225 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd226 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd227 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd228 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd229 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd230 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd231 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd232 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd233 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd234 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd235 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd236 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd237 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd238 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd239 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd240 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd241 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd242 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd243 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd244 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd245 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd246 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd247 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd248 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd249 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
+      10'd250 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd251 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd252 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd253 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd254 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd255 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd256 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd257 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd258 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd259 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd260 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd261 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd262 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd263 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd264 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd265 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd266 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd267 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
+      10'd268 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd269 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd270 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
+      10'd271 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd272 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd273 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd274 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd275 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd276 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd277 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd278 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd279 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd280 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd281 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd282 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd283 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd284 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd285 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd286 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd287 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd288 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd289 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd290 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd291 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd292 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd293 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd294 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd295 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd296 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd297 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd298 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd299 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd300 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd301 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd302 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
+      10'd303 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd304 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd305 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd306 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd307 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd308 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd309 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd310 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd311 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd312 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd313 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd314 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd315 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd316 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd317 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd318 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd319 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd320 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd321 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd322 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd323 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd324 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd325 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd326 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd327 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd328 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd329 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd330 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd331 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd332 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd333 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd334 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd335 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd336 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd337 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd338 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd339 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd340 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd341 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd342 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd343 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd344 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd345 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd346 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd347 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd348 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd349 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd350 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd351 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd352 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd353 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd354 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd355 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd356 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd357 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd358 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd359 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd360 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd361 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd362 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd363 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd364 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd365 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd366 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd367 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd368 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd369 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd370 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd371 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd372 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd373 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd374 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd375 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd376 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd377 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd378 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd379 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd380 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd381 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd382 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd383 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd384 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd385 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd386 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd387 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd388 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd389 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd390 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd391 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd392 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd393 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd394 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd395 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd396 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd397 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd398 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd399 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd400 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd401 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd402 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd403 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd404 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd405 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd406 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd407 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd408 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd409 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd410 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd411 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd412 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd413 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd414 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd415 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd416 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd417 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd418 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd419 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd420 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd421 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd422 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd423 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd424 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd425 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd426 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd427 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd428 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd429 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd430 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd431 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd432 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd433 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd434 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd435 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd436 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd437 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd438 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd439 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd440 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd441 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd442 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd443 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd444 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd445 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd446 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd447 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd448 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd449 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd450 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd451 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd452 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd453 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd454 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd455 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd456 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd457 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd458 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd459 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd460 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd461 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd462 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd463 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd464 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd465 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd466 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd467 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd468 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd469 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd470 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd471 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd472 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd473 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd474 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd475 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd476 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd477 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd478 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd479 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd480 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd481 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd482 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd483 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd484 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd485 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd486 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd487 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd488 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd489 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd490 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd491 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd492 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd493 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd494 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd495 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd496 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd497 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd498 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd499 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd500 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd501 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd502 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd503 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd504 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd505 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd506 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd507 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd508 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd509 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd510 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd511 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd512 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd513 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd514 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd515 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd516 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd517 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd518 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd519 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd520 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd521 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd522 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd523 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd524 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd525 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd526 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd527 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd528 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd529 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd530 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd531 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd532 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd533 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd534 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd535 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd536 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd537 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd538 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd539 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd540 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd541 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd542 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd543 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd544 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd545 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd546 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd547 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd548 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd549 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd550 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd551 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd552 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd553 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd554 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd555 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd556 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd557 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd558 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd559 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd560 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd561 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd562 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd563 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd564 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd565 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd566 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd567 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd568 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd569 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd570 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd571 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd572 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd573 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd574 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd575 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd576 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd577 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd578 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd579 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd580 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd581 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd582 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd583 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd584 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd585 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd586 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd587 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd588 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd589 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd590 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd591 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd592 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd593 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd594 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd595 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd596 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd597 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd598 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd599 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd600 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd601 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd602 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd603 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd604 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd605 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd606 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd607 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd608 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd609 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd610 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd611 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd612 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd613 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd614 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd615 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd616 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd617 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd618 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd619 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd620 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd621 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd622 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd623 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd624 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd625 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd626 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd627 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd628 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd629 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd630 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd631 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd632 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd633 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd634 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd635 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd636 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd637 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd638 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd639 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd640 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd641 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd642 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd643 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd644 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd645 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd646 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd647 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd648 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd649 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd650 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd651 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd652 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd653 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd654 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd655 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd656 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd657 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd658 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd659 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd660 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd661 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd662 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd663 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd664 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd665 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd666 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd667 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd668 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd669 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd670 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd671 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd672 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd673 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd674 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd675 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd676 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd677 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd678 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd679 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd680 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd681 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd682 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd683 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd684 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd685 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd686 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd687 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd688 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd689 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd690 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd691 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd692 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd693 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd694 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd695 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd696 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd697 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd698 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd699 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd700 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd701 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd702 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd703 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd704 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd705 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd706 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd707 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd708 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd709 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd710 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd711 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd712 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd713 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd714 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd715 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd716 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd717 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd718 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd719 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd720 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd721 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd722 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd723 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd724 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd725 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd726 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd727 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd728 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd729 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd730 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd731 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd732 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd733 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd734 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd735 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd736 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd737 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd738 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd739 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd740 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd741 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd742 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd743 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd744 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd745 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd746 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd747 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd748 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd749 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd750 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd751 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd752 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd753 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd754 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd755 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd756 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd757 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd758 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd759 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd760 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd761 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd762 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd763 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd764 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd765 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd766 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd767 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd768 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd769 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd770 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd771 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd772 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd773 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd774 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd775 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd776 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd777 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd778 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd779 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd780 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd781 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd782 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd783 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd784 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd785 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd786 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd787 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd788 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd789 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd790 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd791 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd792 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd793 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd794 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd795 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd796 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd797 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd798 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd799 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd800 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd801 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd802 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd803 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd804 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd805 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd806 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd807 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd808 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd809 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd810 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd811 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd812 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd813 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd814 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd815 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd816 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd817 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd818 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd819 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd820 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd821 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd822 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd823 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd824 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd825 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd826 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd827 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd828 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd829 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd830 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd831 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd832 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd833 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd834 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd835 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd836 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd837 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd838 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd839 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd840 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd841 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd842 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd843 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd844 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd845 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd846 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd847 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd848 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd849 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd850 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd851 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd852 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd853 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd854 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd855 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd856 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd857 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd858 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd859 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd860 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd861 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd862 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd863 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd864 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd865 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd866 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd867 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd868 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd869 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd870 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd871 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd872 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd873 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd874 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd875 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd876 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd877 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd878 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd879 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd880 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd881 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd882 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd883 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd884 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd885 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd886 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd887 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd888 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd889 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd890 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd891 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd892 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd893 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd894 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd895 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd896 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd897 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd898 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd899 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd900 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd901 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd902 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd903 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd904 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd905 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd906 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd907 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd908 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd909 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd910 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd911 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd912 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd913 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd914 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd915 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd916 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd917 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd918 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd919 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd920 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd921 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd922 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd923 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd924 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd925 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd926 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd927 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd928 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd929 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd930 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd931 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd932 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd933 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd934 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd935 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd936 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd937 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd938 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd939 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd940 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd941 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd942 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd943 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd944 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd945 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd946 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd947 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd948 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd949 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd950 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd951 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd952 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd953 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd954 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd955 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd956 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd957 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd958 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd959 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd960 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd961 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd962 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd963 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd964 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd965 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd966 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd967 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd968 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd969 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd970 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd971 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd972 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd973 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd974 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd975 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd976 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd977 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd978 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd979 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd980 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd981 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd982 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd983 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd984 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd985 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd986 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd987 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd988 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd989 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd990 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd991 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd992 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd993 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd994 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd995 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd996 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd997 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd998 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd999 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1000: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1001: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1002: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1003: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1004: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1005: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1006: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1007: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1008: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1009: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1010: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1011: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1012: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1013: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1014: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1015: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1016: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1017: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1018: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1019: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1020: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1021: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1022: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd1023: begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      default: begin cp_code = 5'd0; cp_clipped = 1'b1; end
     endcase
   end
-
-  assign gm_code    = gm_row[lock_index * 5 +: 5];
-  assign cp_code    = cp_row[lock_index * 5 +: 5];
-  assign gm_clipped = gm_clip_row[lock_index];
-  assign cp_clipped = cp_clip_row[lock_index];
 
 endmodule

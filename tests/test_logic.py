@@ -24,19 +24,26 @@ def test_sequencer_trims_from_the_shared_table(tmp_path):
     text = icarus.run(HERE / "logic/sequencer_tb.sv", tmp_path)
     indices = re.findall(r"N = (\d+) lock_index = (\d+) gm_trim = (\d+)", text)
     pumps = re.findall(r"N = (\d+) cp_trim = (\d+)", text)
-    spans = re.findall(r"N = (\d+) span = (\d+)", text)
-    assert len(indices) == len(pumps) == len(spans) == 3
-    for (ratio, index, gm), (_, cp), (_, span) in zip(indices, pumps, spans):
-        assert (int(gm), int(cp)) == trim.trim_codes(int(span), int(index), int(ratio))
+    steps = re.findall(r"N = (\d+) step = (\d+)", text)
+    assert len(indices) == len(pumps) == len(steps) == 3
+    # N = 25 in band 5 counts 798 at tap 3 and 805 at tap 4 about its target of 800, and N = 24 in band 3
+    # 766 and 773 about 768; both are one-tap brackets
+    assert [(index, step) for (_, index, _), (_, step) in zip(indices, steps)][:2] == [("3", "7"), ("3", "7")]
+    for (ratio, _, gm), (_, cp), (_, step) in list(zip(indices, pumps, steps))[:2]:
+        assert (int(gm), int(cp)) == trim.trim_codes(int(step), 1, int(ratio))
+    # After the retry band 6 counts 814 at tap 3 and jumps three taps down to 779 at tap 0
+    assert (indices[2][1], steps[2][1]) == ("2", "35")
+    assert (int(indices[2][2]), int(pumps[2][1])) == trim.trim_codes(35, 3, 25)
 
 
 def test_calibration_within_budget(tmp_path):
-    # Two plain calibrations and one with the one-band retry
+    # Two plain calibrations of two Kvco counts each, and one with five counts in the band that misses
+    # and two after the one-band retry
     text = icarus.run(HERE / "logic/sequencer_tb.sv", tmp_path)
     cycles = [int(value) for value in re.findall(r"calibration_cycles = (\d+)", text)]
     assert len(cycles) == 3
     assert all(1500 < value < 1600 for value in cycles[:2])
-    assert 1650 < cycles[2] < 1750
+    assert 4150 < cycles[2] < 4300
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

@@ -60,9 +60,10 @@ def test_band_choice_follows_the_target(fit):
 
 
 def test_kvco_choice_at_the_band_centre(fit):
-    pairs = logic_bench.kvco_choices(logic_bench.centred(fit, 25, 3), 3, 25)
-    assert {index for _, index in pairs} == {3}
-    assert all(32 <= span <= 34 for span, _ in pairs)
+    # The target sits at tap 3, so the walk takes one tap up, where band 3 rises about 18 MHz (5 or 6 counts)
+    walks = logic_bench.kvco_choices(logic_bench.centred(fit, 25, 3), 3, 25)
+    assert {(distance, index) for _, distance, index in walks} == {(1, 3)}
+    assert {step for step, _, _ in walks} <= {5, 6}
 
 
 def test_kvco_choice_of_a_missing_band_cannot_be_judged(fit):

@@ -89,16 +89,20 @@ def linear_record(centres, slope=100e6):
 
 def test_calibration_takes_the_counts_and_the_true_lock_voltage():
     found = loop.calibrations(linear_record([2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]))
-    case = next(case for case in found if case["band"] == 4 and case["ratio"] == 25)
-    assert case["lock_v"] == pytest.approx(0.9 + (2.5e9 - 2.44e9) / 100e6, abs=1e-4)
+    case = next(case for case in found if case["band"] == 5 and case["ratio"] == 25)
+    assert case["lock_v"] == pytest.approx(0.9, abs=1e-4)
     assert case["kvco"] == pytest.approx(100e6, rel=1e-6)
-    assert case["counts"] == (math.floor(2.38e9 * 3.2e-7), math.floor(2.50e9 * 3.2e-7))
-    span, index = trim.span_and_index(*case["counts"], 25)
-    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(span, index, 25)
-    assert case["estimate_v"] == pytest.approx(trim.tap_voltage(index))
-    # every accepted ratio lies between the band's two counts
+    # tap 3 (0.814 V) counts 797, 3 under the target, so one tap up to 0.986 V, which counts 802
+    taps = [0.3 + 1.2 * tap / 7 for tap in (3, 4)]
+    counts = [math.floor((2.50e9 + 100e6 * (volts - 0.9)) * 3.2e-7) for volts in taps]
+    assert case["taps"] == [(3, counts[0]), (4, counts[1])] and counts == [797, 802]
+    assert (case["step"], case["distance"]) == (5, 1)
+    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(5, 1, 25)
+    assert case["estimate_v"] == pytest.approx(taps[1])
+    # every accepted ratio lies between the two counts of its bracket
     for case in found:
-        assert case["counts"][0] <= case["ratio"] * 32 <= case["counts"][1]
+        (_, low), (_, high) = sorted(case["taps"][-2:])
+        assert min(low, high) <= case["ratio"] * 32 <= max(low, high)
 
 
 def test_no_bracket_fails():

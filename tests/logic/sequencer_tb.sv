@@ -46,8 +46,9 @@ module sequencer_tb;
 
   dentil_logic dut (.*);
 
-  // Moves every tap but the bank-search tap, so the band chosen at mid-range misses its bracket
-  real curve_shift_mhz = 0.0;
+  // Move the taps below and above the bank-search tap, so the band chosen at mid-range misses its bracket
+  real shift_below_mhz = 0.0;
+  real shift_above_mhz = 0.0;
 
   real frequency_mhz;
   real half_period_ns;
@@ -59,7 +60,7 @@ module sequencer_tb;
   always begin
     if (en === 1'b1 && (^{band, vcal, p}) !== 1'bx) begin
       frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + tap_offset_mhz[vcal]
-                       + ((vcal == 3'd3) ? 0.0 : curve_shift_mhz);
+                       + ((vcal < 3'd3) ? shift_below_mhz : (vcal > 3'd3) ? shift_above_mhz : 0.0);
       half_period_ns = 0.5e3 * (16 + p) / frequency_mhz;
       #(half_period_ns) div_c = ~div_c;
     end else
@@ -101,15 +102,15 @@ module sequencer_tb;
 
   task automatic calibrate(input int ratio, input int expected_band, input int expected_amp);
     logic [7:0] value;
-    logic [7:0] span_low;
-    logic [7:0] span_high;
+    logic [7:0] step_low;
+    logic [7:0] step_high;
     int cycles;
 
     write_register(4'h1, 8'(ratio));
     write_register(4'h0, 8'b0000_0011);
     repeat (2) @(posedge ref_ck);
     cycles = 2;
-    while (!cal_done && !range_err && cycles < 4000) begin
+    while (!cal_done && !range_err && cycles < 8000) begin
       @(posedge ref_ck);
       cycles++;
     end
@@ -123,9 +124,9 @@ module sequencer_tb;
     $display("N = %0d lock_index = %0d gm_trim = %0d", ratio, value[7:5], value[4:0]);
     read_register(4'hC, value);
     $display("N = %0d cp_trim = %0d", ratio, value[4:0]);
-    read_register(4'hD, span_low);
-    read_register(4'hE, span_high);
-    $display("N = %0d span = %0d", ratio, {span_high[3:0], span_low});
+    read_register(4'hD, step_low);
+    read_register(4'hE, step_high);
+    $display("N = %0d step = %0d", ratio, {step_high[3:0], step_low});
 
     // Combined mode, then armed, then locked
     check($sformatf("N = %0d pump_en", ratio), int'(pump_en), 1);
@@ -164,24 +165,26 @@ module sequencer_tb;
     near = 1'b0;
 
     // Band 5 misses N = 25 by 7 MHz at its top, band 6 brackets it and keeps band 5's amplitude code
-    curve_shift_mhz = -50.0;
+    shift_below_mhz = -50.0;
+    shift_above_mhz = -50.0;
     calibrate(25, 6, 7);
     near = 1'b0;
 
-    // Band 6 misses as well after the retry
-    curve_shift_mhz = -150.0;
+    // Band 6 misses at its bottom after the retry
+    shift_below_mhz = 50.0;
     write_register(4'h1, 8'd25);
     write_register(4'h0, 8'b0000_0011);
-    repeat (4000) @(posedge ref_ck);
+    repeat (8000) @(posedge ref_ck);
     check("retry miss range_err", int'(range_err), 1);
     check("retry miss band", int'(band), 6);
     check("retry miss pump_en", int'(pump_en), 0);
-    curve_shift_mhz = 0.0;
+    shift_below_mhz = 0.0;
+    shift_above_mhz = 0.0;
 
     // No band reaches N = 30
     write_register(4'h1, 8'd30);
     write_register(4'h0, 8'b0000_0011);
-    repeat (4000) @(posedge ref_ck);
+    repeat (8000) @(posedge ref_ck);
     check("N = 30 range_err", int'(range_err), 1);
     check("N = 30 cal_done", int'(cal_done), 0);
     check("N = 30 pump_en", int'(pump_en), 0);
