@@ -62,16 +62,17 @@ then exits with an error after printing every figure.
 The expected calibration comes from the rules of the logic description. The bank search of rule 2.2 is
 replayed in Python on the frequencies of the fit at tap 3, with every count rounded either way, because
 a count can read one more or one less depending on the phase of div_c at the gate. A band is expected
-when some rounding leads the documented search to it. The Kvco counts at taps 0 and 7 are rounded the
-same way to give the allowed spans and lock indices of rule 2.1, and the trims must equal the shared
-trim table at the span and lock index that the logic reports. The amplitude code must be the end of the
+when some rounding leads the documented search to it. The Kvco counts at every tap are rounded the
+same way, and the walk of rule 2.1 is replayed on each rounding to give the allowed count steps and
+lock indices. The trims must equal the shared trim table at the step that the logic reports, over
+the taps of a walk that gives that step and lock index. The amplitude code must be the end of the
 successive search on amp_hi with the tank peak of the model at tap 3. The cases are listed below.
 
 ==================  ==========================================  ==============================================
 Case                Start and stimulus                          Pass rule
 ==================  ==========================================  ==============================================
 start_n25           cold start at N = 25                        cal_done, lock within 20 us, no lol, range_err
-                                                                or req_err, band, amplitude, span, lock index
+                                                                or req_err, band, amplitude, step, lock index
                                                                 and trims as above, p = 9
 start_n24           cold start at N = 24                        as start_n25, p = 8
 band_edge_low       bands shifted so that N fref lies 6.25 MHz  as start_n25 (band 0 is the only choice)
@@ -96,10 +97,10 @@ bad_requests        N = 40 and N = 15 before start, band and    req_err after ea
                     gm_trim overrides during calibration        by its W1C write, ratio reads 25, the override
                                                                 registers read 0, the outputs keep their
                                                                 values, the bank search (phase 3) follows
-trim_span_smallest  tuning ranges scaled by 0.33, band 3 at     span at or below 16, codes of the table's first
-                    N fref at tap 3                             row
-trim_span_largest   tuning ranges scaled by 2.5, band 3 at      span at or above 79, codes of the table's last
-                    N fref at tap 3                             row
+trim_step_smallest  tuning ranges scaled by 0.25, band 3 at     table row at or below 8 (36 MHz/V), codes of
+                    N fref at tap 3                             that row
+trim_step_largest   tuning ranges scaled by 3.0, band 3 at      table row 63 (287 MHz/V or more), codes of
+                    N fref at tap 3                             that row
 slip_after_lock     start_n25, then one oscillator period       lol within 6 cycles and held to the end, dead
                     (1 GHz for 1 ns) 0.5 us after its lock      zone off within 6 cycles, lock drops and
                                                                 returns on the same edge
@@ -115,33 +116,33 @@ that it needs, and it cannot be judged otherwise.
 ==========
 
 The table gives the result of every case in one run of the bench (signoff sim, logic bench, tt fit
-record, loop model). All 16 cases passed, and the reset test left no output unknown over 205 cycles.
-The bench took 8.2 CPU minutes.
+record, loop model), with the Kvco walk of rule 2.1. All 16 cases passed, and the reset test left no
+output unknown over 205 cycles. The bench took 8.3 CPU minutes.
 
 ==================  ======  =================================================================================
 Case                Result  Figures
 ==================  ======  =================================================================================
-start_n25           pass    lock at 16.53 us, band 4, amp 7, span 36, index 4, gm_trim 9, cp_trim 10
-start_n24           pass    lock at 17.01 us, band 2, amp 8, span 33, index 4, gm_trim 13, cp_trim 12
-band_edge_low       pass    lock at 18.14 us, band 0, amp 9, span 30, index 0, gm_trim 7, cp_trim 9
-band_edge_high      pass    lock at 16.99 us, band 7, amp 5, span 40, index 6, gm_trim 28, cp_trim 30
-band_overlap        pass    band 3, amp 7, span 34, index 3, gm_trim 0, cp_trim 1
-amp_hi_silent       pass    amp 15 at the release, band 4, span 36, index 4
+start_n25           pass    lock at 17.08 us, band 4, amp 7, step 10, index 4, gm_trim 10, cp_trim 11
+start_n24           pass    lock at 17.10 us, band 2, amp 8, step 5, index 4, gm_trim 10, cp_trim 10
+band_edge_low       pass    lock at 18.53 us, band 0, amp 9, step 17, index 0, gm_trim 6, cp_trim 8
+band_edge_high      pass    lock at 17.24 us, band 7, amp 5, step 18, index 7, gm_trim 15, cp_trim 15
+band_overlap        pass    band 3, amp 7, step 6, index 3, gm_trim 1, cp_trim 5
+amp_hi_silent       pass    amp 15 at the release, band 4, step 10, index 4
 oscillator_dead     pass    range_err at 15.15 us, parked in band 7
-range_n20           pass    range_err at 16.16 us, parked in band 0
+range_n20           pass    range_err at 16.17 us, parked in band 0
 range_n30           pass    range_err at 15.26 us, parked in band 7
-pfd_only            pass    lock at 16.53 us
+pfd_only            pass    lock at 17.23 us
 overrides           pass    band 4, amp 10, gm_trim 20, cp_trim 25 held to 12.5 us, cal_done
 bad_requests        pass    req_err after each refused write, registers unchanged, bank search follows
-trim_span_smallest  pass    span 11, index 3, gm_trim 27, cp_trim 28
-trim_span_largest   pass    span 84, index 3, gm_trim 0, cp_trim 0
-slip_after_lock     pass    lol held, relock 1.22 us after the kick on the same edge
-slip_while_armed    pass    combined mode 59 ns after the kick, no lol, lock 1.23 us after it
+trim_step_smallest  pass    step 1, index 3, gm_trim 31, cp_trim 31
+trim_step_largest   pass    step 18, index 3, gm_trim 0, cp_trim 0
+slip_after_lock     pass    lol held, relock 1.20 us after the kick on the same edge
+slip_while_armed    pass    combined mode 59 ns after the kick, no lol, lock 1.21 us after it
 ==================  ======  =================================================================================
 
 The lock times are those of the model and include the whole calibration. Note that band_overlap
-ends at gm_trim 0 and cp_trim 1, because a lock at tap 3 reads 128 MHz/V and wants less Gm than code
-0 gives (the clipping of the trim table in the logic description, section 3).
+ends at gm_trim 1 and cp_trim 5, because its one-tap step of 6 counts reads 109 MHz/V, near the end of
+the Gm range (the clipping of the trim table in the logic description, section 3).
 
 The planted fault tests/faults/lol_not_sticky.patch clears lol when lock returns. On a patched copy
 the bench reported failures = 1, with slip_after_lock failing on "lol fell again" and every other case

@@ -124,8 +124,8 @@ The build places a copy of the installed shim with 64-bit masks in its own folde
 first.
 
 A run writes N to the ratio register and then starts the logic in locked mode with auto-relock. Between
-writes the address alternates between the two bytes of the Kvco span, so the span can be read at any
-reference cycle.
+writes the address alternates between the two bytes of the Kvco count step, so the step can be read at
+any reference cycle.
 
 6. Fit record
 =============
@@ -185,22 +185,22 @@ benches (loop model, tt, fit of schematic benches). The table gives them.
 =================================================  =====================================
 Figure                                             Value
 =================================================  =====================================
-lock_time_us, N = 25 / N = 24                      16.53 / 17.01 us
-band, amp, gm_trim, cp_trim at N = 25              4, 7, 9, 10
-Kvco span, lock voltage at N = 25                  36 counts, 0.994 V
-band, amp, gm_trim, cp_trim at N = 24              2, 8, 13, 12
-Kvco span, lock voltage at N = 24                  33 counts, 0.910 V
+lock_time_us, N = 25 / N = 24                      17.08 / 17.10 us
+band, amp, gm_trim, cp_trim at N = 25              4, 7, 10, 11
+Kvco count step, lock voltage at N = 25            10 counts, 0.994 V
+band, amp, gm_trim, cp_trim at N = 24              2, 8, 10, 10
+Kvco count step, lock voltage at N = 24            5 counts, 0.911 V
 ripple_slips / ripple_lol_flags                    0 / 0
-sampled phase under ripple, peak to peak           22.6 ps
+sampled phase under ripple, peak to peak           22.2 ps
 slip_case_failures (forward and backward kicks)    0
 range_error_flag (N = 20 and N = 30)               1
-model_cpu_s, all runs of the corner                249 s
+model_cpu_s, all runs of the corner                257 s
 =================================================  =====================================
 
 An earlier run put both trims at code 31, because the logic then placed the lock index as if the
-tuning curve were straight (design failure notes, 5.4). The logic now places the tap edges on the
-measured curve. The model bench runs the same cases on the fit record that it measures at each corner,
-and the README gives its figures.
+tuning curve were straight (design failure notes, 5.4). The logic now counts the slope at the taps that
+bracket the lock voltage (logic description, rule 2.1). The model bench runs the same cases on the fit
+record that it measures at each corner, and the README gives its figures.
 
 8. Limits of the model
 ======================
