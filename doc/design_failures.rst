@@ -929,8 +929,37 @@ simulations at tt unless the note says otherwise.
         the search keeps, the ratio of the true slope to the table's is 0.84 to 0.99 at tt, 1.15 to
         1.68 at ss_hot and 0.60 to 1.14 at ff_cold. The Gm trim also sits at code 0 for most locks,
         because its range does not reach the low end (note 7.3).
-:Fix: Not made. The slope must be read near the lock voltage, for example by counting at the taps
-      either side of the index after the range counts, which costs about 1064 reference cycles unless
-      the range counts are shortened, and the Gm range must be re-centred.
-:Run: model bench (signoff sim, schematic fit) at tt, ss_hot and ff_cold; slope ratios from each
-      corner's fit record and the shared table.
+:Fix: The two Kvco counts now bracket the lock voltage. The first is made at tap 3, the second a
+      jump of one to four taps toward the target, sized from the count difference at about three
+      counts a tap, and the walk goes on one tap a count if the jump falls short. The table is indexed
+      by the count step a tap between the bracketing taps, and the lock index is the tap nearest the
+      target on the straight line between them (logic description, rule 2.1). The calibration keeps
+      its two counts wherever the slope exceeds about 55 MHz/V, so the start-up time is unchanged.
+      Phase margin is then 59.4, 53.8 and 55.2 degrees, and the bandwidth 2.54, 3.30 and 1.45 MHz,
+      at tt, ss_hot and ff_cold (note 10.2).
+:Run: model bench (signoff sim, schematic fit) at tt, ss_hot and ff_cold, before and after the walk;
+      slope ratios from each corner's fit record and the shared table.
+
+10.2 Bandwidth spread after the Kvco walk
+-----------------------------------------
+
+:Symptom: With the walk of note 10.1 the model bench gives a worst bandwidth of 3.30 MHz at ss_hot
+          (band 5, N = 24) and 1.45 MHz at ff_cold (band 3, N = 25), against 1.5 to 3.0 MHz.
+:Cause: Two errors remain, and together they exceed the 2:1 window. A one-tap step at 512 cycles
+        holds about six counts at 110 MHz/V, so the count reads the slope to within one count in
+        six. At ss_hot the N = 24 lock lies at 0.78 V, just above tap 3, where the curve bends, and the
+        step of 5 counts reads 91 MHz/V against 113. At ff_cold the N = 25 step reads 128 MHz/V
+        against 108 and the Gm code sits at 0. The second error is the spread that no Kvco count sees.
+        With the slope taken exactly from the fit record and the Gm code unclipped, the tt-based table
+        gives 2.10 MHz at tt, 2.89 MHz at ss_hot and 1.48 MHz at ff_cold, because R (14.0, 16.8 and
+        11.7 kohm), Gm at code 0 (2.91, 3.59 and 2.48 uA/V) and the held swing (0.72, 0.73 and
+        0.65 V) all move with the corner. Counting at 1024 cycles would halve the first error but add
+        10.6 us to a cold start, beyond the specification's 20 us.
+:Fix: Not made. The bandwidth row needs a calibration of the loop gain itself, or a sampler
+      transconductance that tracks the filter resistor, in addition to the slope count. Four trim
+      rules have been tried: the mean count slope (0.97, 3.93 and 0.53 MHz at tt, ss_hot and
+      ff_cold), the shared table with a straight-line lock index (trims at code 31 at tt), the
+      shared table with tap edges on the tt curve (1.84, 3.67 and 1.01 MHz) and the walk of note 10.1
+      (2.54, 3.30 and 1.45 MHz).
+:Run: model bench (signoff sim, schematic fit) at tt, ss_hot and ff_cold after the walk; the
+      exact-slope figures from the fit records of the CI run at 7840eaf with dentil.loop.margins.

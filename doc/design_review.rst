@@ -100,11 +100,11 @@ that answer them are written into the description of the logic and built into th
        voltage. It held for this oscillator: at tt band 3 has 88 MHz/V over the full range and 128 MHz/V
        at 0.9 V (osc bench).
      - blocks bandwidth
-     - Trim from the slope at the interpolated lock voltage (logic rule 2.1). The lock bench already trims
-       from the local slope.
+     - Made. The Kvco counts walk from tap 3 to a bracket about the lock voltage and the trim takes the
+       count step a tap between the bracketing taps (logic rule 2.1).
      - osc bench (kvco_b3_mhz_v against kvco_mid_b3_mhz_v). Model bench bandwidth at the worst lock
-       voltage that the search accepts (bw_worst_vctrl_v); the fixed curve shape misses at ss_hot and
-       ff_cold (design failures, note 10.1).
+       voltage that the search accepts; phase margin met at every corner, bandwidth missed at ss_hot and
+       ff_cold (design failures, notes 10.1 and 10.2).
    * - S2
      - A slip after the dead zone is armed but before lock is declared leaves the loop parked with the pump
        firing every cycle.
@@ -179,8 +179,8 @@ lock and model figures quoted here are from signoff sim on the schematic with es
        oscillator.
      - blocks bandwidth
      - Made for the rule: one table (dentil/trim.py, generated into rtl/trim_table.sv) indexed by the
-       Kvco count span and the lock index, used by the logic, the loop model and the lock bench, which
-       now makes the logic's counts at the ends of the ladder. Not made for the range: the Gm codes
+       Kvco count step a tap at the lock voltage and by N, used by the logic, the loop model and the lock
+       bench, which makes the logic's counts at the ladder taps. Not made for the range: the Gm codes
        clip at code 0 for most locks (design failures, notes 3.2 and 7.3).
      - pytest comparing the Python and SystemVerilog tables for every entry; logic bench cases at each
        end of the table; model bench bandwidth and phase margin at every corner.
@@ -240,7 +240,9 @@ lock and model figures quoted here are from signoff sim on the schematic with es
    * - G5
      - The count's slope and the held swing sit outside the residual gain product.
      - blocks bandwidth
-     - Made for the held swing (0.92 to 1.00). Not made for the slope: the table's fixed curve shape
-       reads the slope at the lock voltage 0.60 to 1.68 times off at ss_hot and ff_cold (design
-       failures, note 10.1).
-     - model bench bandwidth and phase margin at every corner (pending at ss_hot and ff_cold).
+     - Made for the held swing (0.92 to 1.00) and for the slope, which is now counted at the taps that
+       bracket the lock voltage (design failures, note 10.1). The count resolves a one-tap slope to
+       about one count in six, and R, Gm and the held swing spread the gain by about 2:1 over the
+       corners, so the bandwidth still misses at ss_hot and ff_cold (note 10.2).
+     - model bench bandwidth and phase margin at every corner (phase margin met; bandwidth pending at
+       ss_hot and ff_cold).

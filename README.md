@@ -137,27 +137,30 @@ true slope at the lock voltage. It then runs the loop model (a Verilog-A excess-
 with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
 cold starts at N = 24 and 25, 20 mV of 1 MHz ripple on vdd_osc, forced one-period slips and out-of-range
 requests, and finally the noise budget at the N = 25 lock. The table gives its figures (model bench,
-`.ci/run` at 7840eaf, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+signoff sim at ea36b46 with the Kvco walk, one corner at a time, loop model fitted to the schematic
+blocks; jitter and phase noise are estimates).
 
 | Figure (row limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth, worst band kept (1.5 to 3.0 MHz) | 1.84 MHz (band 1, N = 23, 0.58 V) | 3.66 MHz (band 5, N = 24, 0.78 V) | 1.00 MHz (band 1, N = 24, 0.64 V) |
-| phase margin, lowest (at least 50 deg) | 59.4 deg | 52.0 deg | 48.4 deg |
-| combined mode, bandwidth / margin | 4.27 MHz / 54.4 deg | 5.39 MHz / 43.4 deg | 4.45 MHz / 57.6 deg |
-| PFD-only mode, bandwidth / margin | 1.74 MHz / 59.6 deg | 2.78 MHz / 56.3 deg | 1.42 MHz / 54.9 deg |
-| cold start to lock, N = 25 / 24 (at most 20 us) | 16.78 / 16.85 us | 17.48 / 17.49 us | 17.31 / 18.14 us |
-| calibration at N = 25: band, gm_trim, cp_trim | 5, 0, 0 | 7, 16, 15 | 3, 0, 2 |
-| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (43 ps peak to peak) | 0 / 0 (26 ps) | 0 / 0 (116 ps) |
+| bandwidth, worst band kept (1.5 to 3.0 MHz) | 2.54 MHz (band 7, N = 26, 0.88 V) | 3.30 MHz (band 5, N = 24, 0.78 V) | 1.45 MHz (band 3, N = 25, 0.90 V) |
+| phase margin, lowest (at least 50 deg) | 59.4 deg | 53.8 deg | 55.2 deg |
+| combined mode, bandwidth / margin | 4.40 MHz / 53.9 deg | 4.88 MHz / 45.8 deg | 4.45 MHz / 57.6 deg |
+| PFD-only mode, bandwidth / margin | 1.98 MHz / 59.8 deg | 1.78 MHz / 57.9 deg | 1.86 MHz / 58.1 deg |
+| cold start to lock, N = 25 / 24 (at most 20 us) | 17.28 / 17.47 us | 17.39 / 17.09 us | 17.33 / 18.10 us |
+| calibration at N = 25: band, gm_trim, cp_trim | 5, 1, 5 | 7, 1, 5 | 3, 0, 1 |
+| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (42 ps peak to peak) | 0 / 0 (29 ps) | 0 / 0 (116 ps) |
 | one-period slips each way: failed cases | 0 | 0 | 0 |
 | range error at N = 20 and 30 (flag raised) | raised | raised | raised |
-| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.311 ps | 0.265 ps | 0.550 ps |
-| largest terms: oscillator / reference buffer / filter resistor | 234 / 163 / 118 fs | 143 / 191 / 103 fs | 517 / 145 / 110 fs |
-| free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.8 dBc/Hz | -108.5 dBc/Hz |
-| CPU: block measurements / model runs | 6.3 / 4.4 min | 7.4 / 4.5 min | 7.6 / 4.5 min |
+| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.309 ps | 0.270 ps | 0.550 ps |
+| largest terms: oscillator / reference buffer / filter resistor | 230 / 164 / 117 fs | 167 / 173 / 114 fs | 517 / 145 / 110 fs |
+| free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.7 dBc/Hz | -108.5 dBc/Hz |
+| CPU: block measurements / model runs | 5.0 / 4.2 min | 6.3 / 4.2 min | 6.7 / 4.3 min |
 
-The bandwidth misses at ss_hot and ff_cold come from the trim table's single tuning-curve shape, taken
-from band 3 at tt, which reads the slope at the lock voltage up to 1.7 times off at the other corners
-(design failure notes, 10.1), and from the Gm trim, which clips at code 0 for most locks.
+The logic counts the oscillator's slope at the two ladder taps that bracket the lock voltage (logic
+description, rule 2.1), which brought the phase margin within its limit at every corner. The bandwidth
+still misses at ss_hot and ff_cold. A one-tap count step holds about six counts, and R, Gm and the held
+swing, which no Kvco count sees, spread the loop gain by about 2:1 over the corners (design failure
+notes, 10.1 and 10.2).
 
 The logic bench (`benches/logic.py`, signoff bench `logic`) runs sixteen cases of the logic in d_cosim
 around the loop model on the fit record of the typical corner and counts the failures, and an Icarus
@@ -168,13 +171,15 @@ described in doc/logic.rst.
 |---|---|---|---|
 | logic cases failed | 0 of 16 | 0 | logic bench, loop model, tt fit record |
 | outputs unknown after reset | 0 | 0 | logic bench, Icarus reset test |
-| calibration, N = 25 and 24 / worst path | 1545 cycles / 1787 cycles | 20 us with acquisition | sequencer self-check, Icarus |
-| synthesis | 6207 generic cells | | `make logic-lint`, Yosys |
+| calibration, N = 25 and 24 / retry case | 1538 and 1540 cycles / 4234 cycles | 20 us with acquisition | sequencer self-check, Icarus |
+| synthesis | 3344 generic cells | | `make logic-lint`, Yosys |
 
 Three planted faults are run by signoff: the band bits swapped in the oscillator (caught by the osc
-bench's band overlap) and lol that does not stay set (caught by the logic bench). The third, the filter's
-zero resistor drawn at half its length, drops the model bench's bandwidth to 1.21 MHz at tt, but signoff
-cannot judge it while the bandwidth row misses at ss_hot and ff_cold without the fault, so it stands in
+bench's band overlap), lol that does not stay set (caught by the logic bench), and the filter's zero
+resistor drawn at half its length, which is judged twice. Against the phase margin (entry
+filter_resistor_half_margin) it dropped the model bench's margin to 44.0 deg at tt and 27.8 deg at
+ff_cold in the CI run at 7840eaf. Against the bandwidth (entry filter_resistor_half) signoff cannot judge
+it while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry stands in
 `signoff/pending`.
 
 ## Set-up
