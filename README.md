@@ -179,8 +179,8 @@ bench's band overlap), lol that does not stay set (caught by the logic bench), a
 resistor drawn at half its length, which is judged twice. Against the phase margin (entry
 filter_resistor_half_margin) it dropped the model bench's margin to 44.0 deg at tt and 27.8 deg at
 ff_cold in the CI run at 7840eaf. Against the bandwidth (entry filter_resistor_half) signoff cannot judge
-it while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry stands in
-`signoff/pending`.
+it while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry runs only with
+`--release` and stands in `signoff/pending` meanwhile.
 
 ## Set-up
 
