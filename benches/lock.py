@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import design, fit as block_fit, loop, measure, model, model_bench, noise, spice, trim
+from dentil import agreement, design, fit as block_fit, loop, measure, model, model_bench, noise, spice, trim
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -551,6 +551,35 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     } | held_ratio(offsets, held, amplitude, target)
 
 
+def read_offsets(path):
+    """Sampled phase per cycle, in seconds, from a cycles file of this bench."""
+    with open(path, newline="") as stream:
+        rows = list(csv.DictReader(stream))
+    if not rows or "offset_ps" not in rows[0]:
+        raise measure.MeasurementError(f"{path} holds no offset_ps column")
+    return np.array([float(row["offset_ps"]) for row in rows]) * 1e-12
+
+
+def model_agreement(folder, corner, codes, points, tank, figures, transistor):
+    """Loop model from the start of each run, against the run; the worse gap is step_error_pct."""
+    started = cpu()
+    fit_model = agreement.measured_record(folder / "model_step", corner, os.environ.get("SIGNOFF_HEADER"),
+                                          os.environ.get("SIGNOFF_NETLIST"), codes["band"], codes["amp"], points,
+                                          tank["amplitude"], figures["settle_dz_offset_start_ps"] * 1e-12)
+    settle = read_offsets(folder / "cycles_settle.csv")
+    gaps = {"settle": agreement.compare(fit_model, folder / "model_settle", codes, figures["settle_start_vctrl_v"],
+                                        settle, settle[-1], 0.0, figures["settle_pump_pulses"])[0]}
+    if transistor:
+        gaps["transistor"] = agreement.compare(
+            fit_model, folder / "model_transistor", codes, figures["transistor_start_vctrl_v"],
+            read_offsets(folder / "cycles_transistor.csv"), 0.0, figures["transistor_start_offset_mhz"] * 1e6,
+            figures["transistor_pump_pulses"])[0]
+    found = {f"{run}_step_error_pct": gap for run, gap in gaps.items()}
+    return found | {"step_error_pct": max(gaps.values()),
+                    "model_gm_trim_ua_v": fit_model["gm_a_per_v"][codes["gm_trim"]] * 1e6,
+                    "model_held_ratio": fit_model["held_ratio"], "model_step_cpu_s": cpu() - started}
+
+
 def held_ratio(offsets, held, amplitude, frequency):
     """Slope of the held voltage over the sampled phase, as a share of the slope of vs at its crossing.
     Empty where the phase spans too little to fit."""
@@ -622,6 +651,11 @@ def main(argv=None):
     if not args.skip_transistor:
         figures |= transistor_run(folder, corner, codes, shape["lock"], shape["slope"], args.transistor_cycles,
                                   replica, figures["settle_final_phase_ps"] * 1e-12)
+    # Loop model from the same starts
+    merged = {}
+    for volts, found in points + tap_points:
+        merged.setdefault(round(volts, 3), found)
+    figures |= model_agreement(folder, corner, codes, list(merged.items()), tank, figures, not args.skip_transistor)
     figures["bench_cpu_min"] = cpu() / 60
     figures["bench_s"] = time.time() - started
 
@@ -645,6 +679,6 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (spice.SimulationError, measure.MeasurementError, block_fit.FitError, loop.LoopError, model.FitError,
-            noise.NoiseError) as error:
+            noise.NoiseError, agreement.AgreementError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
