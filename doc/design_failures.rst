@@ -963,3 +963,21 @@ simulations at tt unless the note says otherwise.
       (2.54, 3.30 and 1.45 MHz).
 :Run: model bench (signoff sim, schematic fit) at tt, ss_hot and ff_cold after the walk; the
       exact-slope figures from the fit records of the CI run at 7840eaf with dentil.loop.margins.
+
+10.3 Model faster than the run on transistors alone
+---------------------------------------------------
+
+:Symptom: The lock bench's comparison with the loop model gives 13.4% of the step on the settling run
+          but 61% on the ten cycles on transistors alone at tt. From the same start (24.6 ps, vctrl
+          0.862 V, +0.29 MHz) the model's sampled phase falls to -1.8 ps, the transistors' to 15.5 ps.
+:Cause: Not found. The settling run shares the sampler, pump and filter with the run on transistors
+        alone, and its fitted oscillator and prescaler agree with the model, so the gap lies in the
+        transistor oscillator or prescaler. With the start offset set to 0 or to the open run's
+        +0.13 MHz instead of the closed run's +0.29 MHz, the gap is still 28% and 42%. The varactor
+        gates reach vctrl through their 6 kohm bias resistors and the coupling capacitors, which
+        delays part of a vctrl step by about one cycle, and this path is not in the model.
+:Fix: Not made. The next step is a vctrl step on the oscillator bench, read cycle by cycle, to fit a
+      pole between vctrl and frequency for the model's oscillator.
+:Run: lock bench at tt (signoff sim at ea36b46); dentil.agreement on that run's cycle files with the
+      sampler and filter measured on its header and netlist.
+

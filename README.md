@@ -124,7 +124,10 @@ unsettled, so the bench stops in its first run on transistors alone (design fail
 | power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | | 27.78 mW |
 | bench CPU time | 28.1 min | | 22.3 min |
 
-The comparison of both runs with the loop model (`step_error_pct`) is not made yet. The 100-cycle run on
+The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
+oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
+`step_error_pct`. At tt (signoff sim) the model lies within 13.4% of the step of the settling run, but
+61% off the run on transistors alone, whose phase falls about half as fast (design failure notes, 10.3). The 100-cycle run on
 transistors alone is `make lock-long`; it has not been run for this design.
 
 ### Loop model and logic
