@@ -223,9 +223,12 @@ lock and model figures quoted here are from signoff sim on the schematic with es
    * - G2
      - Sixty cycles from a 10 mV preset do not settle, and the settling run cannot test the fit.
      - blocks lock_typical, model_agreement
-     - Made for the preset (inverted fitted curve). The model has a lock-step run, but the lock bench
-       does not start it in the state of its runs yet.
-     - lock bench (held_cycles); model_agreement stays on the pending list.
+     - Made. The lock bench starts the model's lock-step run in the state of each of its runs, with the
+       chosen band's curve from its own oscillator run and the sampler and filter measured at the
+       corner. At tt the model lies within 13.4% of the step of the settling run but 61% off the run
+       on transistors alone (design failures, note 10.3).
+     - lock bench (held_cycles, settle_step_error_pct, transistor_step_error_pct); model_agreement stays
+       on the pending list with its figure.
    * - G3
      - A ten-cycle transistor run judged by the phase trend measures the preset error.
      - blocks lock_transistor_corners
