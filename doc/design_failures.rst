@@ -973,11 +973,15 @@ simulations at tt unless the note says otherwise.
 :Cause: Not found. The settling run shares the sampler, pump and filter with the run on transistors
         alone, and its fitted oscillator and prescaler agree with the model, so the gap lies in the
         transistor oscillator or prescaler. With the start offset set to 0 or to the open run's
-        +0.13 MHz instead of the closed run's +0.29 MHz, the gap is still 28% and 42%. The varactor
-        gates reach vctrl through their 6 kohm bias resistors and the coupling capacitors, which
-        delays part of a vctrl step by about one cycle, and this path is not in the model.
-:Fix: Not made. The next step is a vctrl step on the oscillator bench, read cycle by cycle, to fit a
-      pole between vctrl and frequency for the model's oscillator.
+        +0.13 MHz instead of the closed run's +0.29 MHz, the gap is still 28% and 42%. A 20 mV
+        vctrl step on the oscillator's measurement deck moved the frequency within about 5 ns, so a
+        slow pole between vctrl and the varactors is not the cause. The run's phase is counted from
+        the settling run's lock point (104.9 ps after the trk fall). If the sampler balances a few
+        picoseconds away from there on transistors alone, the model starts with a larger error than
+        the transistors see, and it would correct faster in the same way.
+:Fix: Not made. The lock point of the run on transistors alone must be measured on its own, for
+      example from the held voltage at zero across the gm_en window, before the two can be compared.
 :Run: lock bench at tt (signoff sim at ea36b46); dentil.agreement on that run's cycle files with the
-      sampler and filter measured on its header and netlist.
+      sampler and filter measured on its header and netlist; a 20 mV vctrl step in band 5 on the
+      oscillator's measurement deck at tt (scratch run).
 
