@@ -29,10 +29,16 @@ LIMIT = 150e-12               # largest sampled phase error of a good cycle
 FREQUENCY_STEP = 0.5e6        # transistor preset moved when the open run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
 
-# Pre-roll before the first counted edge. The transistor oscillator's varactor gate bias settles with
-# about 30 ns after start and moves the frequency by 15 to 25 MHz, so 120 ns leave about 0.5 MHz of drift.
+# Pre-roll before the first counted edge. When the transistor oscillator starts, the tank swing pulls the
+# mean of the varactor gates down by 130 to 190 mV, and they recover through vbv's diodes with about 30 ns,
+# which moves the frequency by 15 to 25 MHz. Each gate therefore gets the charge that cancels its pull,
+# measured in two short start runs, so 60 ns leave less drift than 120 ns did without it.
 # The fitted oscillator starts settled.
-PRE_ROLL = {"transistor": 120e-9, "settle": 20e-9}
+PRE_ROLL = {"transistor": 60e-9, "settle": 20e-9}
+START_RUN = 8e-9
+START_CHARGE = 0.5e-12        # trial charge on each gate, about 170 mV at tt
+PULSE = (20e-12, 520e-12, 540e-12)   # gate current up, down from, off
+GATES = ("vgp", "vgn")
 WINDOW = 12e-9
 PRESET_RESISTANCE = 300
 
@@ -91,15 +97,16 @@ def top_level(fits):
 # Loop deck
 # ----------------------------------------------------------------------------
 
-def probes(replica):
-    names = SAVED + (["xpfd.ref_rep"] if replica else [])
+def probes(replica, oscillator=True):
+    names = SAVED + (["xpfd.ref_rep"] if replica else []) + ([f"xvco.{gate}" for gate in GATES] if oscillator else [])
     found = [(name.split(".")[-1] if "." in name else name, f"v({name})" if name in PORTS else f"v(xtop.{name})")
              for name in names]
     return found + [("vdd", "v(vdd)"), ("i_vdd", "i(VDD)"), ("i_vdd_osc", "i(VDDOSC)")]
 
 
-def deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica):
-    """The loop with vctrl held at its preset by a bench switch until release (never if None)."""
+def deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica, gates=None):
+    """The loop with vctrl held at its preset by a bench switch until release (never if None). gates
+    gives the charge put on each varactor gate of the transistor oscillator as it starts."""
     levels = design.control_levels(codes)
     sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\nR{name.upper():<9} {name}_drive {name} 1k"
                         for name, level in levels.items())
@@ -110,7 +117,7 @@ def deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica):
     else:
         common = design.TANK_COMMON_MODE
         starts += [f"v(xtop.osc_p)={common + 0.01:.3f}", f"v(xtop.osc_n)={common - 0.01:.3f}"]
-    saved = " ".join(expression for _, expression in probes(replica))
+    saved = " ".join(expression for _, expression in probes(replica, "vco" not in fits))
     models = "\n".join(behavioural(cell) for cell in fits)
     return f"""Dentil loop at N = {design.N}
 {spice.header(corner)}
@@ -152,14 +159,11 @@ CLP    out_p 0 200f
 CLN    out_n 0 200f
 
 .ic {" ".join(starts)}
-{"" if "prescaler" in fits else spice.squarer_hold("xtop.xdiv")}
+{gate_preset(gates or {})}
+{"" if "prescaler" in fits else spice.squarer_hold("xtop.xdiv", spice.LOOP_GMIN)}
 .save {saved}
 .tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
 .control
-* At ss_hot gmin and source stepping can fail on the whole loop, with cosh overflows in the varactor, so a
-* short transient operating point stays as the last resort. It ignores the .ic, and the start figures
-* judge the run.
-{spice.FALLBACK}
 set wr_singlescale
 set wr_vecnames
 run
@@ -169,10 +173,25 @@ wrdata waves.txt {saved}
 """
 
 
-def simulate(folder, name, text, replica):
+def gate_preset(gates):
+    """Current pulses that put a charge on each varactor gate in the first half nanosecond.
+
+    The pulses are zero at the operating point, which is therefore the same as without them. An .ic on
+    the gates stopped gmin and source stepping at ss_hot, where the whole loop needs source stepping.
+    """
+    if not gates:
+        return ""
+    rise, fall, end = PULSE
+    width = (fall + end - rise) / 2
+    return "* Varactor gate charge\n" + "\n".join(
+        f"IGATE{gate[-1].upper()} 0 xtop.xvco.{gate} PWL(0 0 {rise:.3e} {charge / width:.5e} {fall:.3e} "
+        f"{charge / width:.5e} {end:.3e} 0)" for gate, charge in gates.items())
+
+
+def simulate(folder, name, text, replica, oscillator=True):
     started = cpu()
     spice.run(text, folder / name, name)
-    labels = probes(replica)
+    labels = probes(replica, oscillator)
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
     waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(labels)}
     return waves, cpu() - started
@@ -392,13 +411,14 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
     """Oscillator and prescaler fitted, every other block on transistors; judged by held cycles."""
     settle = PRE_ROLL["settle"]
     open_waves, open_s = simulate(folder, "settle_open",
-                                  deck(corner, fits, codes, 0.0, vctrl, settle + WINDOW, None, replica), replica)
+                                  deck(corner, fits, codes, 0.0, vctrl, settle + WINDOW, None, replica), replica,
+                                  False)
     ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle, settle + WINDOW),
                                               SETTLE_PHASE)
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
     waves, seconds = simulate(folder, "settle", deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica),
-                              replica)
+                              replica, False)
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N)
     held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
@@ -427,7 +447,54 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
     }
 
 
-def open_runs(folder, corner, codes, guess, slope, replica, phase):
+def varactor_bias(folder, corner, codes, vctrl, replica):
+    """Gate charges for the runs on transistors alone, from start runs without and with START_CHARGE."""
+    means, seconds = [], 0.0
+    for index, charge in enumerate((0.0, START_CHARGE)):
+        trial = {gate: charge for gate in GATES} if charge else None
+        waves, run_s = simulate(folder, f"transistor_start{index}",
+                                deck(corner, {}, codes, 0.0, vctrl, START_RUN, None, replica, trial), replica)
+        seconds += run_s
+        means.append(grown_means(waves["time"], waves["osc_p"] - waves["osc_n"],
+                                 {gate: waves[gate] for gate in GATES}))
+    charges, pulls = gate_charges(*means, START_CHARGE)
+    return charges, pulls, seconds
+
+
+def grown_means(t, swing, gates):
+    """Operating-point value of each gate and its mean over the 2 ns after the tank swing reaches 90 % of
+    its final size. The tank grows within 3 ns, well before the gates recover."""
+    swing = np.abs(swing)
+    stop = float(t[-1])
+    full = float(np.max(swing[t >= stop - 2e-9], initial=0.0))
+    if full < 0.1:
+        raise measure.MeasurementError(f"the oscillator swung only {full:.3f} V by the end of the start run")
+    grown = float(t[np.argmax(swing >= 0.9 * full)])
+    if grown + 2e-9 > stop - 1e-9:
+        raise measure.MeasurementError(f"the oscillator took {grown * 1e9:.2f} ns to start, too long for the "
+                                       f"start run")
+    missing = [gate for gate in GATES if gate not in gates]
+    if missing:
+        raise measure.MeasurementError(f"the start run lacks {', '.join(missing)}")
+    return {gate: (float(gates[gate][0]), measure.window_mean(t, gates[gate], grown, grown + 2e-9)) for gate in GATES}
+
+
+def gate_charges(plain, charged, trial):
+    """Charge on each gate that brings its grown mean back to its operating point, interpolated between a
+    start without charge and one with the trial charge, and the pull of the start without charge."""
+    charges, pulls = {}, {}
+    for gate in GATES:
+        level, low = plain[gate]
+        _, high = charged[gate]
+        if high - low < 0.02:
+            raise measure.MeasurementError(f"{trial * 1e12:.2g} pC raised {gate} by {(high - low) * 1e3:.1f} mV "
+                                           f"after the start, too little to scale")
+        pulls[gate] = level - low
+        charges[gate] = trial * pulls[gate] / (high - low)
+    return charges, pulls
+
+
+def open_runs(folder, corner, codes, guess, slope, replica, phase, gates):
     """Open runs of the whole transistor loop, vctrl held, until the oscillator sits within
     FREQUENCY_STEP of the target over the last WINDOW of the pre-roll, where the release will fall. The
     slope is taken again from the runs themselves.
@@ -444,7 +511,8 @@ def open_runs(folder, corner, codes, guess, slope, replica, phase):
     preset, ref_delay = guess, 0.0
     for index in range(3):
         waves, run_s = simulate(folder, f"transistor_open{index}",
-                                deck(corner, {}, codes, ref_delay, preset, settle + 1e-9, None, replica), replica)
+                                deck(corner, {}, codes, ref_delay, preset, settle + 1e-9, None, replica, gates),
+                                replica)
         seconds += run_s
         found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - WINDOW,
                                   stop=settle)
@@ -472,9 +540,12 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
+    gates, pulls, start_s = varactor_bias(folder, corner, codes, guess, replica)
     preset, opened, expected_f, open_waves, open_delay, open_count, open_s, slope = open_runs(
-        folder, corner, codes, guess, slope, replica, delay + TRANSISTOR_PHASE)
+        folder, corner, codes, guess, slope, replica, delay + TRANSISTOR_PHASE, gates)
     t = open_waves["time"]
+    trend = [measure.frequency(t, open_waves["osc_p"] - open_waves["osc_n"], start=settle - lag - PERIOD,
+                               stop=settle - lag) for lag in (PERIOD, 0.0)]
     amplitude = measure.peak_amplitude(t, open_waves["vs_p"] - open_waves["vs_n"], start=settle - WINDOW)
     ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle - WINDOW + 2e-9, settle),
                                               delay + TRANSISTOR_PHASE, opened / expected_f)
@@ -482,8 +553,8 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
 
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
-    waves, seconds = simulate(folder, "transistor", deck(corner, {}, codes, ref_delay, preset, stop, release, replica),
-                              replica)
+    waves, seconds = simulate(folder, "transistor",
+                              deck(corner, {}, codes, ref_delay, preset, stop, release, replica, gates), replica)
     t = waves["time"]
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N, delay)
@@ -525,6 +596,8 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_final_vctrl_v": float(np.interp(sampling[-1], t, waves["vctrl"])),
         "transistor_open_runs": open_count,
         "transistor_open_offset_mhz": (opened - target) / 1e6,
+        "transistor_open_drift_mhz": (trend[1] - trend[0]) / 1e6,
+        "transistor_gate_pull_mv": (pulls["vgp"] + pulls["vgn"]) / 2 * 1e3,
         "transistor_start_offset_mhz": (started - target) / 1e6,
         "transistor_vctrl_error_mv": (started - target) / slope * 1e3,
         "transistor_kvco_mhz_v": slope / 1e6,
@@ -540,7 +613,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_ref_duty_pct": duty * 100,
         "transistor_trk_period_drift_ps": drift * 1e12,
         "power_mw": power * 1e3,
-        "transistor_run_s": seconds + open_s,
+        "transistor_run_s": seconds + open_s + start_s,
     } | held_ratio(offsets, held, amplitude, target)
 
 

@@ -934,3 +934,46 @@ simulations at tt unless the note says otherwise.
       the range counts are shortened, and the Gm range must be re-centred.
 :Run: model bench (signoff sim, schematic fit) at tt, ss_hot and ff_cold; slope ratios from each
       corner's fit record and the shared table.
+
+11. Whole-loop operating point and pre-roll
+===========================================
+
+11.1 No operating point for the whole loop at ss_hot
+----------------------------------------------------
+
+:Symptom: Note 9.5. At ss_hot every deck of the whole loop on transistors failed dynamic gmin, true gmin
+          and source stepping, and the transient operating point that took over left no reference edge.
+:Cause: With gmin at 100 pS the stepping does not reach a solution. The failed attempts end with a
+        singular matrix at the varactor gate vgn and cosh overflows in the n-side varactor. The path
+        inside the stepping was not traced further.
+:Fix: The decks of the whole loop set gmin to 1 nS at every corner (``LOOP_GMIN``) beside the squarer's
+      .ic. Source stepping then converges at ss_hot and true gmin stepping at tt and ff_cold, with the
+      .ic in force. The lock deck no longer carries the transient operating point as a fallback, so a
+      deck that does not converge stops the bench. Block decks keep 100 pS. At tt, 1 nS moved the five
+      plateaus and the two ladder ends of the curve run by 2.7 to 4.6 kHz and left the span from 0.36 to
+      1.48 V at 107.0 MHz. It moved the first open run by -85 kHz over 110 to 120 ns at the same mean
+      vctrl (882.3 mV), against the 0.5 MHz that the preset tolerates. An .ic on the varactor gates, or
+      a DC current into them, again stopped source stepping at ss_hot (note 11.2).
+:Run: the first open run of the lock bench at ss_hot (.ci/run at 7840eaf) cut to 0.2 ns with gmin at
+      0.1 and 1 nS; the curve run and the first open run at tt from the same CI run, rerun with gmin at
+      1 nS (scratch runs); lock bench at ss_hot, tt and ff_cold (signoff sim, schematic).
+
+11.2 Pre-roll spent on the varactor gates
+-----------------------------------------
+
+:Symptom: The lock bench passed its 30-minute cap at ff_cold in CI. Each of its three runs on transistors
+          alone spent 120 ns of pre-roll, which was most of the bench's time, and the oscillator still
+          fell by about 0.2 MHz per 10 ns at the release at tt.
+:Cause: When the oscillator starts, the tank swing pulls the mean of the varactor gates down through the
+        nonlinear varactor charge, by 184 and 160 mV (vgp, vgn) at tt, 141 and 132 mV at ss_hot and
+        about 190 and 170 mV at ff_cold, within 3 ns. The gates then recover to their operating point
+        through their resistors and vbv's diodes with about 30 ns. This is the drift of note 9.3. vbv
+        itself ends within 2 mV of its operating point.
+:Fix: Two 8 ns start runs, one plain and one with 0.5 pC on each gate, give by interpolation the charge
+      that cancels each gate's pull. Every run on transistors alone puts that charge on the gates with
+      a current pulse in its first 0.54 ns. The pulse is zero at the operating point, which therefore
+      converges as in the plain deck. The pre-roll is 60 ns. An .ic on the gates gave the same start at
+      tt and ff_cold, but stopped source stepping at ss_hot.
+:Run: the first open run at tt, ss_hot and ff_cold with the gates preset by .ic, by DC current, by a
+      switch and by charge (scratch runs, 60 to 120 ns); lock bench at tt, ss_hot and ff_cold (signoff
+      sim, schematic).
