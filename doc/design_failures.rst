@@ -972,8 +972,15 @@ simulations at tt unless the note says otherwise.
 :Fix: Two 8 ns start runs, one plain and one with 0.5 pC on each gate, give by interpolation the charge
       that cancels each gate's pull. Every run on transistors alone puts that charge on the gates with
       a current pulse in its first 0.54 ns. The pulse is zero at the operating point, which therefore
-      converges as in the plain deck. The pre-roll is 60 ns. An .ic on the gates gave the same start at
-      tt and ff_cold, but stopped source stepping at ss_hot.
+      converges as in the plain deck. An .ic on the gates gave the same start at tt and ff_cold, but
+      stopped source stepping at ss_hot. The pre-roll is 60 ns. From the second-last to the last
+      reference period of the last open run the oscillator now moves by +0.05, +0.12 and +0.01 MHz at
+      tt, ss_hot and ff_cold, against -0.20 and -0.12 MHz at tt and ff_cold with the 120 ns pre-roll
+      (``transistor_open_drift_mhz``). The bench takes 18.4, 20.5 and 21.1 CPU minutes at tt, ss_hot
+      and ff_cold, against 26.8 and 28.8 minutes at tt and ff_cold before, and its runs on transistors
+      alone 561, 614 and 674 s against 989 and 1035 s. Each corner gives 10 of 10 good cycles, starting
+      36.0, 34.8 and 33.6 ps from the lock point.
 :Run: the first open run at tt, ss_hot and ff_cold with the gates preset by .ic, by DC current, by a
-      switch and by charge (scratch runs, 60 to 120 ns); lock bench at tt, ss_hot and ff_cold (signoff
-      sim, schematic).
+      switch and by charge (scratch runs, 60 to 120 ns); lock bench at tt, ss_hot and ff_cold at
+      ee7592c, and at tt and ff_cold at 902af13 for the figures before (signoff sim, schematic, runs
+      side by side on a shared machine).
