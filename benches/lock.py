@@ -476,7 +476,8 @@ def grown_means(t, swing, gates):
     missing = [gate for gate in GATES if gate not in gates]
     if missing:
         raise measure.MeasurementError(f"the start run lacks {', '.join(missing)}")
-    return {gate: (float(gates[gate][0]), measure.window_mean(t, gates[gate], grown, grown + 2e-9)) for gate in GATES}
+    return {gate: (float(gates[gate][0]), measure.window_mean(t, gates[gate], grown, grown + 2e-9))
+            for gate in GATES}
 
 
 def gate_charges(plain, charged, trial):
