@@ -216,8 +216,9 @@ lock and model figures quoted here are from signoff sim on the schematic with es
    * - G1
      - A supply-ramp start sees no reference edge in a short pre-roll.
      - blocks lock_transistor_typical
-     - Made. The runs keep their operating point, the runs on transistors alone have a 120 ns
-       pre-roll and a 300 ohm preset switch, and every run prints ref_ck duty and the largest trk
+     - Made. The runs keep their operating point, the runs on transistors alone have a 60 ns
+       pre-roll with the varactor gates charged at start (design failures, note 11.2) and a 300 ohm
+       preset switch, and every run prints ref_ck duty and the largest trk
        period error over its pre-roll; the bench fails outside 45 to 55 % or 1 ps.
      - lock bench start figures (settle_ref_duty_pct, transistor_trk_period_drift_ps and the others).
    * - G2

@@ -83,17 +83,19 @@ run of 100 reference cycles on transistors alone costs about an hour of CPU, so 
 each corner, both with the trim codes that the logic would set.
 
 1. It measures the transistor oscillator in the band whose centre lies nearest 2.5 GHz (frequency on five
-   plateaus of vctrl about the lock voltage and at the two ends of the vcal ladder, amplitude, common mode)
-   and the prescaler's tap timing, with the real neighbour blocks and the top level's wire loads on the
-   tank. The counts that the logic would make at the ends of the ladder give the sampler and pump codes
+   plateaus of vctrl about the lock voltage and at the eight taps of the vcal ladder, amplitude, common
+   mode) and the prescaler's tap timing, with the real neighbour blocks and the top level's wire loads on
+   the tank. The counts that the logic would make on its walk from tap 3 give the sampler and pump codes
    through the shared trim table (`dentil/trim.py`, the same table as `rtl/trim_table.sv`).
 2. The settling run replaces the oscillator and the prescaler by stand-ins fitted to those measurements.
    Every other block is on transistors. vctrl is preset by inverting the fitted curve, the first counted
    sample is 50 ps from a detector zero crossing, and the run lasts 60 reference cycles. It gives
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
-3. The run on transistors alone starts after a 120 ns pre-roll, with vctrl preset through 300 ohm from
-   aligned open runs of the whole loop, and lasts ten reference cycles from 35 ps off the sampler's lock
+3. The run on transistors alone starts after a 60 ns pre-roll. Two 8 ns start runs measure how far the
+   tank swing pulls each varactor gate as the oscillator starts, and every later run puts the charge that
+   cancels it on the gates with a current pulse in its first 0.54 ns (design failure notes, 11.2). vctrl
+   is preset through 300 ohm from aligned open runs of the whole loop, and lasts ten reference cycles from 35 ps off the sampler's lock
    point. A cycle is good when it counts 25 oscillator periods, its phase error stays under 150 ps, and the
    step of vctrl across the gm_en window has the sign that the held voltage calls for and lies within a
    factor of two of K_ss phi Tref / C2 (below 10 ps of phase error the step need only stay under twice the
@@ -103,8 +105,8 @@ each corner, both with the trim codes that the logic would set.
 
 Every run prints its ref_ck duty and the largest trk period error over its pre-roll, and the bench fails
 when a start is unsettled. Every deck with the transistor prescaler holds the squarer's outputs at 1.0 and
-0.8 V by .ic with gmin at 100 pS, so that the operating point converges at ff_cold (design failure notes,
-9.1). The table gives the figures of the two runs at each corner (lock bench, schematic). The tt and
+0.8 V by .ic, with gmin at 100 pS in block decks and 1 nS in the whole loop, so that the operating point
+converges at ff_cold and ss_hot without a transient fallback (design failure notes, 9.1 and 11.1). The table gives the figures of the two runs at each corner (lock bench, schematic). The tt and
 ss_hot columns come from `.ci/run` at 7840eaf. In that run the bench at ff_cold passed its 30-minute cap
 with six simulations sharing the machine, so the ff_cold column is the standalone run of the same bench
 before the shared table and the ten-cycle run were adopted (signoff sim at 99d97d9). At ss_hot gmin and
