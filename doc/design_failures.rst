@@ -968,22 +968,25 @@ simulations at tt unless the note says otherwise.
 ---------------------------------------------------
 
 :Symptom: The lock bench's comparison with the loop model gives 13.4% of the step on the settling run
-          but 61% on the ten cycles on transistors alone at tt. From the same start (24.6 ps, vctrl
-          0.862 V, +0.29 MHz) the model's sampled phase falls to -1.8 ps, the transistors' to 15.5 ps.
-:Cause: Not found. The settling run shares the sampler, pump and filter with the run on transistors
-        alone, and its fitted oscillator and prescaler agree with the model, so the gap lies in the
-        transistor oscillator or prescaler. With the start offset set to 0 or to the open run's
-        +0.13 MHz instead of the closed run's +0.29 MHz, the gap is still 28% and 42%. A 20 mV
-        vctrl step on the oscillator's measurement deck moved the frequency within about 5 ns, so a
-        slow pole between vctrl and the varactors is not the cause. The run's phase is counted from
-        the settling run's lock point (104.9 ps after the trk fall). If the sampler balances a few
-        picoseconds away from there on transistors alone, the model starts with a larger error than
-        the transistors see, and it would correct faster in the same way.
-:Fix: Not made. The lock point of the run on transistors alone must be measured on its own, for
-      example from the held voltage at zero across the gm_en window, before the two can be compared.
-:Run: lock bench at tt (signoff sim at ea36b46); dentil.agreement on that run's cycle files with the
-      sampler and filter measured on its header and netlist; a 20 mV vctrl step in band 5 on the
-      oscillator's measurement deck at tt (scratch run).
+          but 61% on the ten cycles on transistors alone at tt, with the model started at the
+          oscillator offset measured before the release (+0.29 MHz). The 100-cycle run on transistors
+          alone falls from 24.6 ps through zero at about cycle 25 to -2.5 ps and settles at -0.5 ps,
+          while the model from the same start crosses zero by cycle 10 and undershoots to -12 ps.
+:Cause: Partly the start. The oscillator still drifts in the window before the release, so its
+        offset there is not its offset at the first sample. Started at the offset that gives the run's
+        own phase change over the first cycle (-0.02 MHz), the model still corrects about 1.6 times
+        faster than the transistors (gaps of 26% over ten cycles and 34% over 100). The lock point
+        is not the cause, because the 100-cycle run settles within 0.5 ps of the settling run's. A
+        20 mV vctrl step on the oscillator's measurement deck moved the frequency within about 5 ns,
+        so a slow pole between vctrl and the varactors is not the cause either. The settling run,
+        whose oscillator and prescaler are fitted, agrees within 14%, so the remaining gap lies in
+        the transistor oscillator or prescaler in the closed loop.
+:Fix: The comparison of the run on transistors alone starts the model at the offset of the first
+      cycle (``transistor_model_offset_mhz``). The loop gain of the transistor oscillator in the closed
+      loop is not found yet, and model_agreement stays open.
+:Run: lock bench at tt (signoff sim at ea36b46) and ``make lock-long`` (100 cycles on transistors
+      alone, the code of ea36b46 with the model comparison); dentil.agreement on their cycle files; a
+      20 mV vctrl step in band 5 on the oscillator's measurement deck at tt (scratch run).
 
 11. Whole-loop operating point and pre-roll
 ===========================================
