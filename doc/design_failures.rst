@@ -984,8 +984,8 @@ simulations at tt unless the note says otherwise.
 :Fix: The comparison of the run on transistors alone starts the model at the offset of the first
       cycle (``transistor_model_offset_mhz``). The loop gain of the transistor oscillator in the closed
       loop is not found yet, and model_agreement stays open.
-:Run: lock bench at tt (signoff sim at ea36b46) and ``make lock-long`` (100 cycles on transistors
-      alone, the code of ea36b46 with the model comparison); dentil.agreement on their cycle files; a
+:Run: lock bench at tt (signoff sim at ea36b46) and ``make lock-long`` at 1dbf973 (100 cycles on
+      transistors alone, 120 ns pre-roll); dentil.agreement on their cycle files; a
       20 mV vctrl step in band 5 on the oscillator's measurement deck at tt (scratch run).
 
 11. Whole-loop operating point and pre-roll

@@ -212,7 +212,8 @@ lock and model figures quoted here are from signoff sim on the schematic with es
      - blocks the main job
      - Made. No bench or script sets a time limit; runs end at their stop times. ``make lock`` is the
        lock bench at tt and ``make lock-long`` the 100-cycle run on transistors alone.
-     - ``make lock`` at tt. ``make lock-long`` has not been run.
+     - ``make lock`` at tt. ``make lock-long`` at tt at 1dbf973: 100 good cycles of 100 on transistors
+       alone, phase error from 24.6 ps to -0.5 ps, 57 CPU minutes.
    * - G1
      - A supply-ramp start sees no reference edge in a short pre-roll.
      - blocks lock_transistor_typical

@@ -130,7 +130,9 @@ The bench then runs the loop model from the start of each run, with the chosen b
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
 `step_error_pct`. At tt (signoff sim) the model lies within 13.4% of the step of the settling run, but
 61% off the run on transistors alone, whose phase falls about half as fast (design failure notes, 10.3). The 100-cycle run on
-transistors alone is `make lock-long`; it has not been run for this design.
+transistors alone is `make lock-long`. Run once at tt at 1dbf973 (before the 60 ns pre-roll), it gave 100
+good cycles of 100, no count or sign error, the phase error falling from 24.6 ps through zero at about
+cycle 25 and ending at -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
 
 ### Loop model and logic
 
