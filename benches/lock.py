@@ -191,7 +191,14 @@ def gate_preset(gates):
 
 def simulate(folder, name, text, replica, oscillator=True):
     started = cpu()
-    spice.run(text, folder / name, name)
+    held = f".options gmin={spice.LOOP_GMIN:g}"
+    for gmin in spice.LOOP_GMINS:
+        try:
+            spice.run(text.replace(held, f".options gmin={gmin:g}"), folder / name, name)
+            break
+        except spice.OperatingPointError:
+            if held not in text or gmin == spice.LOOP_GMINS[-1]:
+                raise
     labels = probes(replica, oscillator)
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
     waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(labels)}

@@ -20,6 +20,10 @@ GMIN = 1e-10
 # The whole loop at ss_hot finds no operating point at 100 pS, and 1 nS converges by source stepping.
 # At tt it moves the band plateaus by less than 5 kHz and leaves the tuning span unchanged.
 LOOP_GMIN = 1e-9
+# Source stepping at ss_hot fails on some decks at 1 nS and converges at 2 nS, and the reverse, so a whole-loop
+# deck that finds no operating point is run again at the next of these
+LOOP_GMINS = (LOOP_GMIN, 2e-9, 0.5e-9)
+NO_OPERATING_POINT = re.compile(r"^Error: (Transient op failed|The operating point could not be simulated)", re.M)
 
 COSH = re.compile(r"^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?", re.M)
 RECOVERED = re.compile(r"^Note: (Transient op finished successfully|Dynamic gmin stepping completed|"
@@ -34,6 +38,10 @@ INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=
 
 class SimulationError(RuntimeError):
     """ngspice failed, or printed something that makes its results worthless."""
+
+
+class OperatingPointError(SimulationError):
+    """No method found an operating point that keeps the deck's .ic."""
 
 
 class Corner:
@@ -123,13 +131,21 @@ def run(deck, folder, name):
         raise SimulationError("ngspice is not on PATH") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or (found := FATAL.search(settled(log))):
-        reason = found[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
-        raise SimulationError(f"{path}: {reason}; see {folder / (name + '.log')}")
-    if held_start_lost(deck, log):
-        raise SimulationError(f"{path}: the operating point came from ngspice's transient operating point, "
-                              f"which ignores .ic; see {folder / (name + '.log')}")
+    check_log(deck, log, path, done.returncode)
     return log
+
+
+def check_log(deck, log, path, returncode=0):
+    """SimulationError for a failed run, OperatingPointError where only the operating point failed."""
+    where = path.with_suffix(".log")
+    if NO_OPERATING_POINT.search(log):
+        raise OperatingPointError(f"{path}: no operating point; see {where}")
+    if returncode != 0 or (found := FATAL.search(settled(log))):
+        reason = found[0].strip() if returncode == 0 else f"exit code {returncode}"
+        raise SimulationError(f"{path}: {reason}; see {where}")
+    if held_start_lost(deck, log):
+        raise OperatingPointError(f"{path}: the operating point came from ngspice's transient operating point, "
+                                  f"which ignores .ic; see {where}")
 
 
 def figures(log, wanted=()):

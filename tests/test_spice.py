@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import (FALLBACK, FATAL, LOOP_GMIN, SimulationError, columns, figures, held_start_lost, settled,
-                          squarer_hold, waveforms)
+from dentil.spice import (FALLBACK, FATAL, LOOP_GMIN, LOOP_GMINS, OperatingPointError, SimulationError, check_log,
+                          columns, figures, held_start_lost, settled, squarer_hold, waveforms)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -76,3 +76,23 @@ def test_transient_operating_point_voids_a_held_start():
     assert not held_start_lost(deck, stepped)
     assert not held_start_lost("loop\n.end\n", recovered)
     assert not held_start_lost(deck.replace(".end", f".control\n{FALLBACK}\n.endc\n.end"), recovered)
+
+
+def test_lost_operating_point_is_its_own_error(tmp_path):
+    deck = "loop\n.ic v(a)=1\n.end\n"
+    recovered = (CASES / "ngspice_cosh_recovered.log").read_text()
+    path = tmp_path / "loop.sp"
+    with pytest.raises(OperatingPointError):
+        check_log(deck, recovered.replace("Note: Transient op finished successfully",
+                                          "Note: Transient op started\nNote: Transient op finished successfully"), path)
+    with pytest.raises(OperatingPointError, match="no operating point"):
+        check_log(deck, "Note: Transient op started\nError: Transient op failed, timestep too small\n", path)
+    # any other error stays a plain simulation error
+    with pytest.raises(SimulationError) as plain:
+        check_log(deck, "Error: unknown subckt: xfoo\n", path)
+    assert not isinstance(plain.value, OperatingPointError)
+    check_log("loop\n.end\n", "Note: Source stepping completed\n", path)
+
+
+def test_loop_gmin_retries_start_at_the_loop_gmin():
+    assert LOOP_GMINS[0] == LOOP_GMIN and len(set(LOOP_GMINS)) == len(LOOP_GMINS)
