@@ -650,15 +650,12 @@ def model_agreement(folder, corner, codes, points, tank, figures, transistor):
     settle = read_offsets(folder / "cycles_settle.csv")
     gaps = {"settle": agreement.compare(fit_model, folder / "model_settle", codes, figures["settle_start_vctrl_v"],
                                         settle, settle[-1], 0.0, figures["settle_pump_pulses"])[0]}
-    found = {}
     if transistor:
-        # The oscillator still drifts in the window before the release, so the model starts at the offset
-        # that gives this run's phase change over its first cycle.
-        gaps["transistor"], _, offset, _ = agreement.compare(
+        gaps["transistor"] = agreement.compare(
             fit_model, folder / "model_transistor", codes, figures["transistor_start_vctrl_v"],
-            read_offsets(folder / "cycles_transistor.csv"), 0.0, None, figures["transistor_pump_pulses"])
-        found["transistor_model_offset_mhz"] = offset / 1e6
-    found |= {f"{run}_step_error_pct": gap for run, gap in gaps.items()}
+            read_offsets(folder / "cycles_transistor.csv"), 0.0, figures["transistor_start_offset_mhz"] * 1e6,
+            figures["transistor_pump_pulses"])[0]
+    found = {f"{run}_step_error_pct": gap for run, gap in gaps.items()}
     return found | {"step_error_pct": max(gaps.values()),
                     "model_gm_trim_ua_v": fit_model["gm_a_per_v"][codes["gm_trim"]] * 1e6,
                     "model_held_ratio": fit_model["held_ratio"], "model_step_cpu_s": cpu() - started}
@@ -682,7 +679,7 @@ def main(argv=None):
     parser.add_argument("--bench", choices=("lock", "model"), default="lock")
     parser.add_argument("--record", help="model bench: evaluate this fit record instead of measuring")
     parser.add_argument("--full-bands", action="store_true", help="model bench: measure every band at 0.3, 0.9, 1.5 V")
-    parser.add_argument("--settle-cycles", type=int, default=60)
+    parser.add_argument("--settle-cycles", type=int, default=40)
     parser.add_argument("--transistor-cycles", type=int, default=10)
     parser.add_argument("--fitted", default="vco,prescaler",
                         help="stand-ins of the settling run, by cell name, or 'all'")

@@ -87,35 +87,17 @@ def gap_pct(measured, modelled, step):
     return float(np.max(np.abs(measured[:count] - modelled[:count])) / abs(step) * 100)
 
 
-def first_cycle_offset(errors, modelled):
-    """Frequency (Hz) to add to a model run so that its first phase change matches the run's.
-
-    The phase falls by T df / f in a reference period for an oscillator df fast, and the sampler's
-    first correction acts alike in both.
-    """
-    period = 1 / design.F_REF
-    frequency = design.N * design.F_REF
-    return ((modelled[1] - modelled[0]) - (errors[1] - errors[0])) * frequency / period
-
-
 def compare(fit, folder, codes, vctrl, phases, lock_point, start_offset_hz, pump_pulses):
     """Gap in % between a lock-bench run and the model from the same start.
 
     phases are the run's sampled phase per cycle, lock_point the phase where the sampler is balanced,
-    and start_offset_hz the oscillator's offset from N fref at the start. With start_offset_hz None the
-    offset is the one that gives the run's own phase change over the first cycle.
-    Returns the gap, the model's phases, the start offset used and the CPU seconds.
+    and start_offset_hz the oscillator's offset from N fref at the start.
+    Returns the gap, the model's phases and the CPU seconds.
     """
     if pump_pulses:
         raise AgreementError(f"the pump fired {pump_pulses} times, so the model's design dead zone would not hold")
     errors = np.asarray(phases, dtype=float) - lock_point
-    if errors.size < 3:
-        raise AgreementError("fewer than three cycles to compare")
-    centred = design.N * design.F_REF - model.frequency(fit, codes["band"], vctrl)
-    seconds = 0.0
-    if start_offset_hz is None:
-        trial, seconds = model.lock_step(fit, folder, codes, vctrl, errors[0], frequency_offset=centred, cycles=2)
-        start_offset_hz = first_cycle_offset(errors, np.asarray(trial))
-    modelled, run_s = model.lock_step(fit, folder, codes, vctrl, errors[0], frequency_offset=centred + start_offset_hz,
-                                      cycles=len(errors))
-    return gap_pct(errors, modelled, errors[0]), np.asarray(modelled), start_offset_hz, seconds + run_s
+    offset = design.N * design.F_REF + start_offset_hz - model.frequency(fit, codes["band"], vctrl)
+    modelled, seconds = model.lock_step(fit, folder, codes, vctrl, errors[0], frequency_offset=offset,
+                                        cycles=len(errors))
+    return gap_pct(errors, modelled, errors[0]), np.asarray(modelled), seconds

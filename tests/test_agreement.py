@@ -70,14 +70,3 @@ def test_record_loads_as_a_model_fit(tmp_path):
     assert fit["sampler_offset_s"] == pytest.approx(80e-12) and fit["dz_offset_s"] == pytest.approx(-20e-12)
     assert fit["gm_a_per_v"][0] == pytest.approx(3e-6)
 
-
-def test_first_cycle_offset_matches_the_phase_change():
-    # the model falls 2 ps in its first cycle, the run 1 ps: the model's oscillator is 0.25 MHz too fast
-    offset = agreement.first_cycle_offset([10e-12, 9e-12, 8e-12], [10e-12, 8e-12])
-    assert offset == pytest.approx(-0.25e6)
-    assert agreement.first_cycle_offset([10e-12, 8e-12], [10e-12, 9e-12]) == pytest.approx(0.25e6)
-
-
-def test_compare_refuses_a_run_too_short_for_the_first_cycle():
-    with pytest.raises(agreement.AgreementError, match="three"):
-        agreement.compare({}, None, {"band": 5}, 0.9, [10e-12, 5e-12], 0.0, None, 0)
