@@ -967,26 +967,24 @@ simulations at tt unless the note says otherwise.
 10.3 Model faster than the run on transistors alone
 ---------------------------------------------------
 
-:Symptom: The lock bench's comparison with the loop model gives 13.4% of the step on the settling run
-          but 61% on the ten cycles on transistors alone at tt, with the model started at the
-          oscillator offset measured before the release (+0.29 MHz). The 100-cycle run on transistors
-          alone falls from 24.6 ps through zero at about cycle 25 to -2.5 ps and settles at -0.5 ps,
-          while the model from the same start crosses zero by cycle 10 and undershoots to -12 ps.
-:Cause: Partly the start. The oscillator still drifts in the window before the release, so its
-        offset there is not its offset at the first sample. Started at the offset that gives the run's
-        own phase change over the first cycle (-0.02 MHz), the model still corrects about 1.6 times
-        faster than the transistors (gaps of 26% over ten cycles and 34% over 100). The lock point
-        is not the cause, because the 100-cycle run settles within 0.5 ps of the settling run's. A
-        20 mV vctrl step on the oscillator's measurement deck moved the frequency within about 5 ns,
-        so a slow pole between vctrl and the varactors is not the cause either. The settling run,
-        whose oscillator and prescaler are fitted, agrees within 14%, so the remaining gap lies in
-        the transistor oscillator or prescaler in the closed loop.
-:Fix: The comparison of the run on transistors alone starts the model at the offset of the first
-      cycle (``transistor_model_offset_mhz``). The loop gain of the transistor oscillator in the closed
-      loop is not found yet, and model_agreement stays open.
+:Symptom: The lock bench's comparison with the loop model gave 13.4% of the step on the settling run
+          but 61% on the ten cycles on transistors alone at tt. The 100-cycle run on transistors alone
+          fell from 24.6 ps through zero at about cycle 25 and settled at -0.5 ps, while the model from
+          the same start crossed zero by cycle 10 and undershot to -12 ps.
+:Cause: The transistor oscillator was still drifting at the release. With the 120 ns pre-roll the
+        varactor gates had not recovered from the pull of the starting tank swing (note 11.2), so the
+        offset measured in the window before the release was not the offset over the next cycles.
+        Started at -0.2 MHz instead of the measured +0.29 MHz, the model came within 11.5% of the
+        100-cycle run. The lock point was not the cause, because the 100-cycle run settles within
+        0.5 ps of the settling run's, and a 20 mV vctrl step on the oscillator's measurement deck
+        moved the frequency within about 5 ns.
+:Fix: The gates are charged at start and the pre-roll is 60 ns (note 11.2). With the offset measured
+      before the release, the model then lies within 7.2% and 4.0% of the step of the run on
+      transistors alone at tt and ff_cold, and within 11.8% and 9.5% of the settling run.
 :Run: lock bench at tt (signoff sim at ea36b46) and ``make lock-long`` at 1dbf973 (100 cycles on
-      transistors alone, 120 ns pre-roll); dentil.agreement on their cycle files; a
-      20 mV vctrl step in band 5 on the oscillator's measurement deck at tt (scratch run).
+      transistors alone, 120 ns pre-roll); dentil.agreement on their cycle files; a 20 mV vctrl step
+      in band 5 on the oscillator's measurement deck at tt (scratch run); lock bench at tt and ff_cold
+      at a1ac521 (signoff sim).
 
 11. Whole-loop operating point and pre-roll
 ===========================================

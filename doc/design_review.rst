@@ -227,10 +227,9 @@ lock and model figures quoted here are from signoff sim on the schematic with es
      - blocks lock_typical, model_agreement
      - Made. The lock bench starts the model's lock-step run in the state of each of its runs, with the
        chosen band's curve from its own oscillator run and the sampler and filter measured at the
-       corner. At tt the model lies within 13.4% of the step of the settling run but 61% off the run
-       on transistors alone (design failures, note 10.3).
-     - lock bench (held_cycles, settle_step_error_pct, transistor_step_error_pct); model_agreement stays
-       on the pending list with its figure.
+       corner. The model lies within 11.8% and 9.5% of the step of the settling run and within 7.2%
+       and 4.0% of the run on transistors alone at tt and ff_cold (design failures, note 10.3).
+     - lock bench (held_cycles, settle_step_error_pct, transistor_step_error_pct, step_error_pct).
    * - G3
      - A ten-cycle transistor run judged by the phase trend measures the preset error.
      - blocks lock_transistor_corners

@@ -89,7 +89,7 @@ each corner, both with the trim codes that the logic would set.
    through the shared trim table (`dentil/trim.py`, the same table as `rtl/trim_table.sv`).
 2. The settling run replaces the oscillator and the prescaler by stand-ins fitted to those measurements.
    Every other block is on transistors. vctrl is preset by inverting the fitted curve, the first counted
-   sample is 50 ps from a detector zero crossing, and the run lasts 60 reference cycles. It gives
+   sample is 50 ps from a detector zero crossing, and the run lasts 40 reference cycles. It gives
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
 3. The run on transistors alone starts after a 60 ns pre-roll. Two 8 ns start runs measure how far the
@@ -128,8 +128,11 @@ unsettled, so the bench stops in its first run on transistors alone (design fail
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
-`step_error_pct`. At tt (signoff sim) the model lies within 13.4% of the step of the settling run, but
-61% off the run on transistors alone, whose phase falls about half as fast (design failure notes, 10.3). The 100-cycle run on
+`step_error_pct`. With the 60 ns pre-roll and the gates charged at start, the model lies within 11.8% and
+9.5% of the step of the settling run and within 7.2% and 4.0% of the run on transistors alone at tt and
+ff_cold (signoff sim at a1ac521, with 60 settling cycles). With the earlier 120 ns pre-roll the oscillator
+still drifted at the release and the gap on the run on transistors alone was 61% (design failure notes,
+10.3). The 100-cycle run on
 transistors alone is `make lock-long`. Run once at tt at 1dbf973 (before the 60 ns pre-roll), it gave 100
 good cycles of 100, no count or sign error, the phase error falling from 24.6 ps through zero at about
 cycle 25 and ending at -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
