@@ -189,15 +189,21 @@ def gate_preset(gates):
         f"{charge / width:.5e} {end:.3e} 0)" for gate, charge in gates.items())
 
 
+# gmin of the last whole-loop deck that found its operating point, tried first on the next
+converged_gmin = [spice.LOOP_GMIN]
+
+
 def simulate(folder, name, text, replica, oscillator=True):
     started = cpu()
     held = f".options gmin={spice.LOOP_GMIN:g}"
-    for gmin in spice.LOOP_GMINS:
+    order = converged_gmin + [gmin for gmin in spice.LOOP_GMINS if gmin not in converged_gmin]
+    for gmin in order:
         try:
             spice.run(text.replace(held, f".options gmin={gmin:g}"), folder / name, name)
+            converged_gmin[:] = [gmin]
             break
         except spice.OperatingPointError:
-            if held not in text or gmin == spice.LOOP_GMINS[-1]:
+            if held not in text or gmin == order[-1]:
                 raise
     labels = probes(replica, oscillator)
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
