@@ -685,7 +685,7 @@ def main(argv=None):
     parser.add_argument("--bench", choices=("lock", "model"), default="lock")
     parser.add_argument("--record", help="model bench: evaluate this fit record instead of measuring")
     parser.add_argument("--full-bands", action="store_true", help="model bench: measure every band at 0.3, 0.9, 1.5 V")
-    parser.add_argument("--settle-cycles", type=int, default=40)
+    parser.add_argument("--settle-cycles", type=int, default=60)
     parser.add_argument("--transistor-cycles", type=int, default=10)
     parser.add_argument("--fitted", default="vco,prescaler",
                         help="stand-ins of the settling run, by cell name, or 'all'")

@@ -89,7 +89,7 @@ each corner, both with the trim codes that the logic would set.
    through the shared trim table (`dentil/trim.py`, the same table as `rtl/trim_table.sv`).
 2. The settling run replaces the oscillator and the prescaler by stand-ins fitted to those measurements.
    Every other block is on transistors. vctrl is preset by inverting the fitted curve, the first counted
-   sample is 50 ps from a detector zero crossing, and the run lasts 40 reference cycles. It gives
+   sample is 50 ps from a detector zero crossing, and the run lasts 60 reference cycles. It gives
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
 3. The run on transistors alone starts after a 60 ns pre-roll. Two 8 ns start runs measure how far the
