@@ -980,11 +980,13 @@ simulations at tt unless the note says otherwise.
         moved the frequency within about 5 ns.
 :Fix: The gates are charged at start and the pre-roll is 60 ns (note 11.2). With the offset measured
       before the release, the model then lies within 7.2% and 4.0% of the step of the run on
-      transistors alone at tt and ff_cold, and within 11.8% and 9.5% of the settling run.
+      transistors alone at tt and ff_cold, and within 11.8% and 9.5% of the settling run. The
+      settling run keeps its 60 cycles, because at 40 its last phase, which the comparison takes as
+      the lock point, had not settled as far, and the gap at tt rose to 19.2%.
 :Run: lock bench at tt (signoff sim at ea36b46) and ``make lock-long`` at 1dbf973 (100 cycles on
       transistors alone, 120 ns pre-roll); dentil.agreement on their cycle files; a 20 mV vctrl step
       in band 5 on the oscillator's measurement deck at tt (scratch run); lock bench at tt and ff_cold
-      at a1ac521 (signoff sim).
+      at a1ac521 and at tt with 40 settling cycles at 307a2b3 (signoff sim).
 
 11. Whole-loop operating point and pre-roll
 ===========================================
