@@ -189,21 +189,21 @@ def gate_preset(gates):
         f"{charge / width:.5e} {end:.3e} 0)" for gate, charge in gates.items())
 
 
-# gmin of the last whole-loop deck that found its operating point, tried first on the next
-converged_gmin = [spice.LOOP_GMIN]
+# Operating-point options of the last whole-loop deck that converged, tried first on the next
+converged_options = [spice.LOOP_OPTIONS[0]]
 
 
 def simulate(folder, name, text, replica, oscillator=True):
     started = cpu()
-    held = f".options gmin={spice.LOOP_GMIN:g}"
-    order = converged_gmin + [gmin for gmin in spice.LOOP_GMINS if gmin not in converged_gmin]
-    for gmin in order:
+    held = f".options {spice.LOOP_OPTIONS[0]}"
+    order = converged_options + [options for options in spice.LOOP_OPTIONS if options not in converged_options]
+    for options in order:
         try:
-            spice.run(text.replace(held, f".options gmin={gmin:g}"), folder / name, name)
-            converged_gmin[:] = [gmin]
+            spice.run(text.replace(held, f".options {options}"), folder / name, name)
+            converged_options[:] = [options]
             break
         except spice.OperatingPointError:
-            if held not in text or gmin == order[-1]:
+            if held not in text or options == order[-1]:
                 raise
     labels = probes(replica, oscillator)
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
