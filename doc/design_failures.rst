@@ -1001,8 +1001,13 @@ simulations at tt unless the note says otherwise.
         inside the stepping was not traced further.
 :Fix: The decks of the whole loop set gmin to 1 nS at every corner (``LOOP_GMIN``) beside the squarer's
       .ic. Source stepping then converges at ss_hot and true gmin stepping at tt and ff_cold, with the
-      .ic in force. The lock deck no longer carries the transient operating point as a fallback, so a
-      deck that does not converge stops the bench. Block decks keep 100 pS. At tt, 1 nS moved the five
+      .ic in force. The lock deck no longer carries the transient operating point as a fallback. After
+      the Kvco walk changed the trim codes, source stepping at ss_hot failed again on some decks at
+      1 nS and converged on the same decks at 2 or 1.5 nS with gmin stepping skipped (7 to 12 s each),
+      while other settings failed, so a whole-loop deck that finds no operating point is run again
+      with the next settings of a short list, the last one that converged first. A deck that finds
+      none stops the bench. An earlier list that kept gmin stepping spent up to two minutes on each
+      failed attempt and took the ss_hot bench past its 30-minute cap. Block decks keep 100 pS. At tt, 1 nS moved the five
       plateaus and the two ladder ends of the curve run by 2.7 to 4.6 kHz and left the span from 0.36 to
       1.48 V at 107.0 MHz. It moved the first open run by -85 kHz over 110 to 120 ns at the same mean
       vctrl (882.3 mV), against the 0.5 MHz that the preset tolerates. An .ic on the varactor gates, or
