@@ -189,22 +189,9 @@ def gate_preset(gates):
         f"{charge / width:.5e} {end:.3e} 0)" for gate, charge in gates.items())
 
 
-# Operating-point options of the last whole-loop deck that converged, tried first on the next
-converged_options = [spice.LOOP_OPTIONS[0]]
-
-
 def simulate(folder, name, text, replica, oscillator=True):
     started = cpu()
-    held = f".options {spice.LOOP_OPTIONS[0]}"
-    order = converged_options + [options for options in spice.LOOP_OPTIONS if options not in converged_options]
-    for options in order:
-        try:
-            spice.run(text.replace(held, f".options {options}"), folder / name, name)
-            converged_options[:] = [options]
-            break
-        except spice.OperatingPointError:
-            if held not in text or options == order[-1]:
-                raise
+    spice.run(text, folder / name, name)
     labels = probes(replica, oscillator)
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
     waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(labels)}

@@ -20,11 +20,6 @@ GMIN = 1e-10
 # The whole loop at ss_hot finds no operating point at 100 pS, and 1 nS converges by source stepping.
 # At tt it moves the band plateaus by less than 5 kHz and leaves the tuning span unchanged.
 LOOP_GMIN = 1e-9
-# Source stepping at ss_hot fails on some decks at 1 nS and converges at 2 or 1.5 nS, and the reverse, so a
-# whole-loop deck that finds no operating point is run again with the next of these options. Gmin stepping
-# never converges there, and skipping it makes a retry take seconds rather than minutes.
-LOOP_OPTIONS = (f"gmin={LOOP_GMIN:g}", "gmin=2e-09 gminsteps=0", "gmin=1.5e-09 gminsteps=0",
-                "gmin=5e-10 gminsteps=0", "gmin=3e-09 gminsteps=0")
 NO_OPERATING_POINT = re.compile(r"^Error: (Transient op failed|The operating point could not be simulated)", re.M)
 
 COSH = re.compile(r"^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?", re.M)

@@ -1001,20 +1001,24 @@ simulations at tt unless the note says otherwise.
         inside the stepping was not traced further.
 :Fix: The decks of the whole loop set gmin to 1 nS at every corner (``LOOP_GMIN``) beside the squarer's
       .ic. Source stepping then converges at ss_hot and true gmin stepping at tt and ff_cold, with the
-      .ic in force. The lock deck no longer carries the transient operating point as a fallback. After
-      the Kvco walk changed the trim codes, source stepping at ss_hot failed again on some decks at
-      1 nS and converged on the same decks at 2 or 1.5 nS with gmin stepping skipped (7 to 12 s each),
-      while other settings failed, so a whole-loop deck that finds no operating point is run again
-      with the next settings of a short list, the last one that converged first. A deck that finds
-      none stops the bench. An earlier list that kept gmin stepping spent up to two minutes on each
-      failed attempt and took the ss_hot bench past its 30-minute cap. Block decks keep 100 pS. At tt, 1 nS moved the five
+      .ic in force. The lock deck no longer carries the transient operating point as a fallback, so a
+      deck that does not converge stops the bench. This holds only for the decks tried. After the
+      Kvco walk changed the trim codes at ss_hot (gm_trim 1 and cp_trim 5 where the runs above had 3
+      and 6), source stepping failed again at 1 nS. On the same decks it converged at 2 and 1.5 nS
+      with gmin stepping skipped and failed at 0.5, 1 and 3 nS. A list of such settings, tried in
+      turn, gave every deck an operating point, but the run on transistors alone then ran away from
+      28 to 98 ps with the vctrl step of the wrong sign in all ten cycles, while the settling run held
+      29 cycles. That operating point is taken to be a different state of the loop, so the list was
+      withdrawn. The operating point of the whole loop at ss_hot remains open. Block decks keep 100 pS. At tt, 1 nS moved the five
       plateaus and the two ladder ends of the curve run by 2.7 to 4.6 kHz and left the span from 0.36 to
       1.48 V at 107.0 MHz. It moved the first open run by -85 kHz over 110 to 120 ns at the same mean
       vctrl (882.3 mV), against the 0.5 MHz that the preset tolerates. An .ic on the varactor gates, or
       a DC current into them, again stopped source stepping at ss_hot (note 11.2).
 :Run: the first open run of the lock bench at ss_hot (.ci/run at 7840eaf) cut to 0.2 ns with gmin at
       0.1 and 1 nS; the curve run and the first open run at tt from the same CI run, rerun with gmin at
-      1 nS (scratch runs); lock bench at ss_hot, tt and ff_cold (signoff sim, schematic).
+      1 nS (scratch runs); lock bench at ss_hot, tt and ff_cold (signoff sim, schematic); lock bench at
+      ss_hot at 307a2b3 (past its cap in failed attempts) and at 4864894 (with the list); the ss_hot
+      run on transistors alone cut to its operating point with eleven settings (scratch runs).
 
 11.2 Pre-roll spent on the varactor gates
 -----------------------------------------

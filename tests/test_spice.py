@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import (FALLBACK, FATAL, LOOP_GMIN, LOOP_OPTIONS, OperatingPointError, SimulationError, check_log,
+from dentil.spice import (FALLBACK, FATAL, LOOP_GMIN, OperatingPointError, SimulationError, check_log,
                           columns, figures, held_start_lost, settled, squarer_hold, waveforms)
 
 CASES = Path(__file__).parent / "cases"
@@ -93,7 +93,3 @@ def test_lost_operating_point_is_its_own_error(tmp_path):
     assert not isinstance(plain.value, OperatingPointError)
     check_log("loop\n.end\n", "Note: Source stepping completed\n", path)
 
-
-def test_loop_retries_start_with_the_options_of_the_squarer_hold():
-    assert f".options {LOOP_OPTIONS[0]}" in squarer_hold("xdiv", LOOP_GMIN)
-    assert len(set(LOOP_OPTIONS)) == len(LOOP_OPTIONS)
