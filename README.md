@@ -106,33 +106,30 @@ each corner, both with the trim codes that the logic would set.
 Every run prints its ref_ck duty and the largest trk period error over its pre-roll, and the bench fails
 when a start is unsettled. Every deck with the transistor prescaler holds the squarer's outputs at 1.0 and
 0.8 V by .ic, with gmin at 100 pS in block decks and 1 nS in the whole loop, so that the operating point
-converges at ff_cold and ss_hot without a transient fallback (design failure notes, 9.1 and 11.1). The table gives the figures of the two runs at each corner (lock bench, schematic). The tt and
-ss_hot columns come from `.ci/run` at 7840eaf. In that run the bench at ff_cold passed its 30-minute cap
-with six simulations sharing the machine, so the ff_cold column is the standalone run of the same bench
-before the shared table and the ten-cycle run were adopted (signoff sim at 99d97d9). At ss_hot gmin and
-source stepping fail on the whole loop, and the fallback operating point leaves the reference buffer
-unsettled, so the bench stops in its first run on transistors alone (design failure notes, 9.5).
+converges at ff_cold without a transient fallback (design failure notes, 9.1 and 11.1). The table gives
+the figures of the two runs at each corner (lock bench, schematic, `.ci/run` at db5e5bd). At ss_hot the
+whole loop found no operating point for the first run on transistors alone with the present trim codes,
+so the bench stopped there; a signoff sim of the same bench at 4864894, where the settling run does not
+need that operating point, held 29 cycles (design failure notes, 11.1).
 
-| Run | tt (CI) | ss_hot (CI) | ff_cold (standalone, twelve cycles) |
+| Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| codes: band, gm_trim, cp_trim (span, lock index) | 5, 0, 0 (35, 3) | stopped | from the fitted slope, before the shared table |
-| settling run: held cycles of 60 (at least 10) | 51 | 60 cycles run, sampled phase settled at 121.4 ps, no figure | 51 |
-| settling run: start error / lock point after trk | -10.8 / 104.9 ps | | 10.4 / 79.8 ps |
-| run on transistors alone: good cycles (at least 10) | 10 of 10 | stopped: no reference edge | 12 of 12 |
+| codes: band, gm_trim, cp_trim (count step over taps, lock index) | 5, 0, 0 (15 over 2, 4) | 7, 1, 5 (6 over 1, signoff sim) | 3, 0, 0 (18 over 2, 4) |
+| settling run: held cycles of 60 (at least 10) | 51 | stopped (29 in signoff sim) | 51 |
+| settling run: start error / lock point after trk | -10.5 / 104.6 ps | | 10.4 / 79.8 ps |
+| run on transistors alone: good cycles (at least 10) | 10 of 10 | stopped: no operating point | 10 of 10 |
 | run on transistors alone: count or sign errors | 0 / 0 | | 0 / 0 |
-| run on transistors alone: phase error, start / end | 24.6 / 15.5 ps | | 35.9 / 16.9 ps |
-| run on transistors alone: oscillator before the release | +0.29 MHz (1.7 mV) | | +0.03 MHz (0.2 mV) |
-| start: ref_ck duty / largest trk period error | 49.97 % / 0.05 ps | | 50.00 % / 0.05 ps |
-| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | | 27.78 mW |
-| bench CPU time | 28.1 min | | 22.3 min |
+| run on transistors alone: phase error, start / end | 36.0 / 16.1 ps | | 33.2 / 17.7 ps |
+| run on transistors alone: oscillator before the release | -0.03 MHz (-0.15 mV) | | -0.12 MHz (-0.69 mV) |
+| start: ref_ck duty / largest trk period error | 49.98 % / 0.015 ps | | 50.00 % / 0.033 ps |
+| power, run on transistors alone (at most 36 mW at tt) | 25.05 mW | | 27.78 mW |
+| model against the runs: settling / transistors alone (at most 20 %) | 11.8 / 7.2 % | | 9.5 / 4.0 % |
+| bench CPU time | 21.2 min | | 24.5 min |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
-`step_error_pct`. With the 60 ns pre-roll and the gates charged at start, the model lies within 11.8% and
-9.5% of the step of the settling run and within 7.2% and 4.0% of the run on transistors alone at tt and
-ff_cold (signoff sim at a1ac521, with 60 settling cycles). With the earlier 120 ns pre-roll the oscillator
-still drifted at the release and the gap on the run on transistors alone was 61% (design failure notes,
-10.3). The 100-cycle run on
+`step_error_pct` (table above). With the earlier 120 ns pre-roll the oscillator still drifted at the
+release and the gap on the run on transistors alone was 61% (design failure notes, 10.3). The 100-cycle run on
 transistors alone is `make lock-long`. Run once at tt at 1dbf973 (before the 60 ns pre-roll), it gave 100
 good cycles of 100, no count or sign error, the phase error falling from 24.6 ps through zero at about
 cycle 25 and ending at -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
@@ -147,8 +144,7 @@ true slope at the lock voltage. It then runs the loop model (a Verilog-A excess-
 with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
 cold starts at N = 24 and 25, 20 mV of 1 MHz ripple on vdd_osc, forced one-period slips and out-of-range
 requests, and finally the noise budget at the N = 25 lock. The table gives its figures (model bench,
-signoff sim at ea36b46 with the Kvco walk, one corner at a time, loop model fitted to the schematic
-blocks; jitter and phase noise are estimates).
+`.ci/run` at db5e5bd, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
 
 | Figure (row limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -164,7 +160,7 @@ blocks; jitter and phase noise are estimates).
 | jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.309 ps | 0.270 ps | 0.550 ps |
 | largest terms: oscillator / reference buffer / filter resistor | 230 / 164 / 117 fs | 167 / 173 / 114 fs | 517 / 145 / 110 fs |
 | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.7 dBc/Hz | -108.5 dBc/Hz |
-| CPU: block measurements / model runs | 5.0 / 4.2 min | 6.3 / 4.2 min | 6.7 / 4.3 min |
+| CPU: block measurements / model runs | 5.0 / 3.7 min | 6.3 / 3.9 min | 6.4 / 3.9 min |
 
 The logic counts the oscillator's slope at the two ladder taps that bracket the lock voltage (logic
 description, rule 2.1), which brought the phase margin within its limit at every corner. The bandwidth
