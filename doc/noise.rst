@@ -186,7 +186,8 @@ the total.
 
 .. figure:: plots/phase_noise_tt.png
 
-   Phase noise at the output by source (noise budget, tt, schematic, nominal loop, estimate).
+   Phase noise at the output by source (noise budget of the model bench at the N = 25 lock, tt,
+   schematic, ``.ci/run`` at db5e5bd, estimate).
 
 The architecture's estimate (section 3) was about 0.15 ps, and three terms exceed their shares. At
 ff_cold the oscillator's L(1 MHz) is -108.9 dBc/Hz against its -115 dBc/Hz budget, because its flicker

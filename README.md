@@ -212,7 +212,9 @@ for 100 reference cycles, about an hour of CPU), `make model` (the loop model on
 minutes), `make noise` (the noise budget at one corner with the nominal loop), `make logic-lint` (Verilator
 lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once), `make logic-bench`,
 `make trim-table` (regenerates `rtl/trim_table.sv` and `rtl/tap_thresholds.sv`), `make crossings` (every
-block bench at the four corner crossings, results in doc/crossings.rst) and `make plots`.
+block bench at the four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
+plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model bench folders of the
+`.ci/run` at db5e5bd (tt, schematic).
 
 ## Layout
 
