@@ -183,8 +183,8 @@ described in doc/logic.rst.
 Three planted faults are run by signoff: the band bits swapped in the oscillator (caught by the osc
 bench's band overlap), lol that does not stay set (caught by the logic bench), and the filter's zero
 resistor drawn at half its length, which is judged twice. Against the phase margin (entry
-filter_resistor_half_margin) it dropped the model bench's margin to 44.0 deg at tt and 27.8 deg at
-ff_cold in the CI run at 7840eaf. Against the bandwidth (entry filter_resistor_half) signoff cannot judge
+filter_resistor_half_margin) it dropped the model bench's margin to 46.7 deg at tt and 34.4 deg at
+ff_cold (51.2 deg at ss_hot), so signoff caught it in the CI run at db5e5bd. Against the bandwidth (entry filter_resistor_half) signoff cannot judge
 it while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry runs only with
 `--release` and stands in `signoff/pending` meanwhile.
 
@@ -201,9 +201,11 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
-yet. The last CI run (`.ci/run` at 7840eaf, 69 wall minutes) ended `SIGNOFF FAIL` for one item only: the
-filter-resistor fault, which signoff cannot judge while the bandwidth row misses. That item has since been
-added to `signoff/pending`; no CI run has been made with it.
+yet. The last CI run (`.ci/run` at db5e5bd on a clean clone, exit 0) ended `SIGNOFF OPEN`: pytest 215
+passed, the lock check passed, 14 of 22 specification items passed with every failure under a pending row,
+and the three faults of the run were caught. It took 73.6 wall minutes and 197 CPU minutes (signoff 72.4
+and 195.8), over the 60-minute aim: 32.7 minutes of benches and 39.7 minutes of faults, whose model-bench
+runs at ff_cold started last.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make benches` (every
 block bench at one corner, `CORNER=ss_hot` for another), `make swaps` (the loop rerun with the blocks swapped
