@@ -193,9 +193,10 @@ lock and model figures quoted here are from signoff sim on the schematic with es
    * - F6
      - CI took about 100 minutes.
      - margin
-     - Made. No bench cap is above 30 minutes, and CI prints the wall and CPU minutes of each
-       configuration.
-     - .ci/run.
+     - Made for the caps and the print: no bench cap is above 30 minutes, and CI prints the wall and
+       CPU minutes of each configuration. Not made for the time: the run at db5e5bd took 73.6 wall
+       minutes and 197 CPU minutes, of which the faults took 39.7.
+     - .ci/run at db5e5bd.
    * - F7
      - The cycle count is ill-conditioned in lock.
      - risks lock_typical
