@@ -201,7 +201,7 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
-yet. The last CI run (`.ci/run` at db5e5bd on a clean clone, exit 0) ended `SIGNOFF OPEN`: pytest 215
+yet. The last CI run (`.ci/run` at db5e5bd on a clean clone, exit 0) ended `SIGNOFF OPEN`: pytest 214
 passed, the lock check passed, 14 of 22 specification items passed with every failure under a pending row,
 and the three faults of the run were caught. It took 73.6 wall minutes and 197 CPU minutes (signoff 72.4
 and 195.8), over the 60-minute aim: 32.7 minutes of benches and 39.7 minutes of faults, whose model-bench
