@@ -17,6 +17,7 @@ import numpy as np
 
 from benches import osc as oscillator
 from dentil import agreement, design, fit as block_fit, loop, measure, model, model_bench, noise, spice, trim
+from dentil import start as loop_start
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,6 +36,8 @@ SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator per
 # measured in two short start runs, so 60 ns leave less drift than 120 ns did without it.
 # The fitted oscillator starts settled.
 PRE_ROLL = {"transistor": 60e-9, "settle": 20e-9}
+LOOP_START = (40e-9, 50e-9)   # first counted edge of the closed run, after three reference cycles
+FILTER_NODES = ("vctrl", "preset_r")
 START_RUN = 8e-9
 START_CHARGE = 0.5e-12        # trial charge on each gate, about 170 mV at tt
 PULSE = (20e-12, 520e-12, 540e-12)   # gate current up, down from, off
@@ -56,6 +59,8 @@ WALK_TAPS = tuple(range(8))   # vcal taps that the logic's walk from tap 3 can c
 CENTRE_WINDOW = (6e-9, 16.5e-9)
 
 PORTS = {"vctrl", "pump_act", "near"}
+OPERATING_POINTS = {}
+TANK_SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "div_e", "div_c", "div_l", "vctrl", "xvco.vgp", "xvco.vgn"]
 SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "gm_en", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near",
          "vctrl", "xsmp.vh_p", "xsmp.vh_n"]
 
@@ -98,43 +103,39 @@ def top_level(fits):
 # Loop deck
 # ----------------------------------------------------------------------------
 
-def probes(replica, oscillator=True):
-    names = SAVED + (["xpfd.ref_rep"] if replica else []) + ([f"xvco.{gate}" for gate in GATES] if oscillator else [])
+def probes(names):
+    """(label, expression) of each saved node, with the supplies."""
     found = [(name.split(".")[-1] if "." in name else name, f"v({name})" if name in PORTS else f"v(xtop.{name})")
              for name in names]
     return found + [("vdd", "v(vdd)"), ("i_vdd", "i(VDD)"), ("i_vdd_osc", "i(VDDOSC)")]
 
 
-def deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica, gates=None):
-    """The loop with vctrl held at its preset by a bench switch until release (never if None). gates
-    gives the charge put on each varactor gate of the transistor oscillator as it starts."""
+def loop_probes(replica, oscillator=True):
+    return probes(SAVED + (["xpfd.ref_rep"] if replica else []) + ([f"xvco.{gate}" for gate in GATES] if oscillator
+                                                                   else []))
+
+
+def netlist(corner, fits, codes, ref_delay, vctrl, release, top, since=0.0):
+    """The loop around the given top level, with vctrl held at its preset by a bench switch until
+    release (never if None). A run that continues another from its time since keeps the reference in
+    phase with it."""
     levels = design.control_levels(codes)
     sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\nR{name.upper():<9} {name}_drive {name} 1k"
                         for name, level in levels.items())
     hold = "1" if release is None else f"PWL(0 1 {release:.6e} 1 {release + 20e-12:.6e} 0)"
-    starts = []
-    if "vco" in fits:
-        starts.append("v(xtop.xvco.phase)=0")
-    else:
-        common = design.TANK_COMMON_MODE
-        starts += [f"v(xtop.osc_p)={common + 0.01:.3f}", f"v(xtop.osc_n)={common - 0.01:.3f}"]
-    saved = " ".join(expression for _, expression in probes(replica, "vco" not in fits))
     models = "\n".join(behavioural(cell) for cell in fits)
     return f"""Dentil loop at N = {design.N}
 {spice.header(corner)}
 .options method=trap
 {chr(10).join(transistor_cells())}
 {models}
-{top_level(fits)}
-
-* The first Newton pass can overflow a cosh in the varactor model, so the operating point goes
-* straight to gmin stepping.
-.options noopiter
+{top}
 
 * Supplies and reference
 VDD     vdd     0  {{vdd}}
 VDDOSC  vdd_osc 0  {{vdd}}
-VREF    ref_src 0  SIN(0 {design.REF_AMPLITUDE} {design.F_REF:g} {ref_delay:.6e} 0 180)
+* The sine starts at its mean and falls, so the AC-coupled input holds no charge at t = 0
+VREF    ref_src 0  SIN(0 {design.REF_AMPLITUDE} {design.F_REF:g} {reference(ref_delay, since)})
 RREF    ref_src ref_in 50
 
 * Register levels
@@ -158,28 +159,111 @@ XTOP ref_in out_p out_n vctrl en dz_en cal_en band0 band1 band2 amp0 amp1 amp2 a
 RLOAD  out_p out_n 100
 CLP    out_p 0 200f
 CLN    out_n 0 200f
+"""
 
-.ic {" ".join(starts)}
+
+def reference(delay, since):
+    """Delay, damping and phase of the reference sine for a run that starts at time since of a run whose
+    sine starts at delay."""
+    if since <= delay:
+        return f"{delay - since:.6e} 0 180"
+    return f"0 0 {(180 + 360 * design.F_REF * (since - delay)) % 360:.6f}"
+
+
+def gmin(fits):
+    """gmin of every deck with the transistor prescaler (spice.squarer_hold)."""
+    return "" if "prescaler" in fits else f".options gmin={spice.GMIN:g}"
+
+
+def half_deck(corner, fits, codes, vctrl, keep, cuts=None):
+    """One half of the loop, cut as start.half cuts it, solved for its operating point alone."""
+    top, tied = loop_start.half(top_level(fits), keep, cuts)
+    text = netlist(corner, fits, codes, 0.0, vctrl, None, top)
+    holds = ""
+    if "XVCO" in keep:
+        # The tank starts 20 mV off balance, so the oscillator starts at t = 0
+        if "vco" in fits:
+            holds = ".ic v(xtop.xvco.phase)=0"
+        else:
+            common = design.TANK_COMMON_MODE
+            holds = f".ic v(xtop.osc_p)={common + 0.01:.3f} v(xtop.osc_n)={common - 0.01:.3f}"
+    if "XDIV" in keep and "prescaler" not in fits:
+        holds += "\n" + spice.squarer_hold("xtop.xdiv")
+    return f"""{text}
+* The first Newton pass can overflow a cosh in the varactor model, so the operating point goes
+* straight to gmin stepping.
+.options noopiter
+{gmin(fits) if "XDIV" not in keep else ""}
+{holds}
+.control
+* A plain op would ignore the .ic holds, so the operating point is that of a transient of two steps
+tran 1p 2p
+set filetype=ascii
+write op.raw
+.endc
+.end
+""", tied
+
+
+def half_point(folder, corner, fits, codes, vctrl, keep, cuts=None):
+    """Operating point of one half of the loop (dentil.start). Runs of the same circuit and preset share it."""
+    key = (corner.name, keep, json.dumps(fits, sort_keys=True), json.dumps(codes, sort_keys=True), round(vctrl, 7),
+           json.dumps(cuts, sort_keys=True))
+    if key not in OPERATING_POINTS:
+        name = f"op{len(OPERATING_POINTS)}"
+        text, tied = half_deck(corner, fits, codes, vctrl, keep, cuts)
+        spice.run(text, folder / name, name)
+        OPERATING_POINTS[key] = loop_start.operating_point(folder / name / "op.raw", tied)
+    return OPERATING_POINTS[key]
+
+
+def operating_point(folder, corner, fits, codes, vctrl):
+    """The operating points of the oscillator half and of the detector half, the second with the cut nets
+    held at the values that the first found."""
+    tank = half_point(folder, corner, fits, codes, vctrl, loop_start.OSCILLATOR)
+    cuts = {net: tank[f"xtop.{net}"] for net in loop_start.CUT}
+    detector = half_point(folder, corner, fits, codes, vctrl, loop_start.DETECTOR, cuts)
+    loop_start.check_cut(tank, detector)
+    return tank, detector
+
+
+def deck(corner, fits, codes, ref_delay, vctrl, stop, release, start, saved, gates=None, top=None, kept=0.0,
+         since=0.0):
+    """The circuit (the loop, or top for a part of it) from t = 0 with `uic`, every node set from start.
+    gates gives the charge put on each varactor gate as the oscillator starts. With kept, the state of every
+    node over the last kept seconds goes to snapshot.raw, for a later run to start from; since is the time
+    of the earlier run at which this one starts."""
+    return f"""{netlist(corner, fits, codes, ref_delay, vctrl, release, top or top_level(fits), since)}
+* Start
+* The whole loop is never solved in DC: at ss_hot gmin and source stepping failed on it. Every node
+* starts from the state of the oscillator and detector halves.
+{loop_start.conditions(start)}
 {gate_preset(gates or {})}
-{"" if "prescaler" in fits else spice.squarer_hold("xtop.xdiv", spice.LOOP_GMIN)}
-.save {saved}
-.tran 2p {stop:.6e} 0 {design.MAX_STEP:g}
+{gmin(fits)}
+{save_lines(saved, start if kept else {})}
+.tran 2p {stop:.6e} {stop - kept if kept else 0:.6e} {design.MAX_STEP:g} uic
 .control
 set wr_singlescale
 set wr_vecnames
+{loop_start.currents(start)}
 run
 wrdata waves.txt {saved}
+{"write snapshot.raw" if kept else ""}
 .endc
 .end
 """
 
 
-def gate_preset(gates):
-    """Current pulses that put a charge on each varactor gate in the first half nanosecond.
+def save_lines(saved, state, width=8):
+    """.save lines for the probes and, for a run that a later run starts from, every node and inductor
+    current of its start state."""
+    vectors = saved.split() + [name if name.startswith("i(") else f"v({name})" for name in sorted(state)]
+    return "\n".join(".save " + " ".join(vectors[index:index + width]) for index in range(0, len(vectors), width))
 
-    The pulses are zero at the operating point, which is therefore the same as without them. An .ic on
-    the gates stopped gmin and source stepping at ss_hot, where the whole loop needs source stepping.
-    """
+
+def gate_preset(gates):
+    """Current pulses that put a charge on each varactor gate in the first half nanosecond. They are zero
+    at t = 0, so the start taken from the halves' operating points holds."""
     if not gates:
         return ""
     rise, fall, end = PULSE
@@ -189,13 +273,26 @@ def gate_preset(gates):
         f"{charge / width:.5e} {end:.3e} 0)" for gate, charge in gates.items())
 
 
-def simulate(folder, name, text, replica, oscillator=True):
+def run_loop(folder, name, corner, fits, codes, ref_delay, vctrl, stop, release, replica):
+    """One run of the loop from the operating points of its halves; waveforms and CPU seconds."""
     started = cpu()
+    start = loop_start.merge(*operating_point(folder, corner, fits, codes, vctrl))
+    labels = loop_probes(replica, "vco" not in fits)
+    text = deck(corner, fits, codes, ref_delay, vctrl, stop, release, start, saved(labels))
+    return simulate(folder, name, text, labels), cpu() - started
+
+
+def saved(labels):
+    return " ".join(expression for _, expression in labels)
+
+
+def simulate(folder, name, text, labels):
+    """Run a deck and read its saved vectors. ngspice writes a breakpoint's time point twice, and the
+    second copy is dropped."""
     spice.run(text, folder / name, name)
-    labels = probes(replica, oscillator)
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
-    waves = {"time": columns[0]} | {label: columns[index + 1] for index, (label, _) in enumerate(labels)}
-    return waves, cpu() - started
+    kept = np.concatenate([[True], np.diff(columns[0]) > 0])
+    return {"time": columns[0][kept]} | {label: columns[index + 1][kept] for index, (label, _) in enumerate(labels)}
 
 
 def cpu():
@@ -208,11 +305,27 @@ def cpu():
 # ----------------------------------------------------------------------------
 
 def choose_band(folder, corner, target):
-    """The band whose centre frequency lies nearest the target, so its lock voltage is nearest mid-range."""
-    runs = [(f"b{band}", band, design.V_MID, 0.0) for band in range(8)]
-    spice.run(measurement_deck(corner, runs, start=CENTRE_WINDOW[0], stop=CENTRE_WINDOW[1]), folder / "bands", "bands")
-    centres = {band: oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])["f"] for tag, band, _, _ in runs}
-    band = min(centres, key=lambda code: abs(centres[code] - target))
+    """The band whose centre frequency lies nearest the target, so its lock voltage is nearest mid-range.
+    The centres rise with the code, so a binary search runs three or four bands."""
+    centres = {}
+
+    def centre(band):
+        if band not in centres:
+            tag = f"b{band}"
+            spice.run(measurement_deck(corner, [(tag, band, design.V_MID, 0.0)], start=CENTRE_WINDOW[0],
+                                       stop=CENTRE_WINDOW[1]), folder / "bands", tag)
+            centres[band] = oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])["f"]
+        return centres[band]
+
+    # Lowest band whose centre reaches the target
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high) // 2
+        if centre(middle) < target:
+            low = middle + 1
+        else:
+            high = middle
+    band = min((code for code in (low - 1, low) if code >= 0), key=lambda code: (abs(centre(code) - target), code))
     return band, centres
 
 
@@ -334,31 +447,33 @@ def edges(waves, vdd, replica):
     return found
 
 
-def alignment(found, window, phase, scale=1.0):
+def reference_lag(trk, since):
+    """Lag of the trk fall behind the start of each reference period, for a sine that starts at t = 0."""
+    trk = trk[trk > since]
+    if trk.size < 2:
+        raise measure.MeasurementError("the run gave too few trk edges to time the reference path")
+    return float(np.median(trk - np.floor(trk / PERIOD) * PERIOD))
+
+
+def alignment(crossings, rises, replica, lag, window, phase):
     """Reference delay that puts the first counted sampling instant phase ahead of a detector zero
     crossing, the divider's centre tap meeting the PFD's delayed reference.
 
-    The open run started the sine at t = 0. Its sine starts at its mean and falls at once, so that the
-    AC-coupled input carries no charge at t = 0 and the first reference fall comes before the divider's
-    late tap. The first counted instant is sought inside window. scale stretches the oscillator's time axis
-    for a preset moved after the open run.
+    crossings and rises are the detector's rising zero crossings and the div_c rises of the run to be
+    aligned, replica the lag of the PFD's delayed reference behind trk, and lag the trk fall's lag behind
+    the reference sine (reference_lag). The first counted instant is sought inside window.
     """
-    trk = found["trk"][found["trk"] > window[0] - WINDOW]
-    if trk.size < 2:
-        raise measure.MeasurementError("the open run gave too few trk edges to align the reference")
-    trk_delay = float(np.median(trk - np.floor(trk / PERIOD) * PERIOD))
-    crossings, rises = found["detector"] * scale, found["div"] * scale
     candidates = crossings[(crossings > window[0]) & (crossings < window[1])]
     if candidates.size == 0 or rises.size == 0:
-        raise measure.MeasurementError("the open run gave no detector crossing or divider edge to align to")
+        raise measure.MeasurementError("the run gave no detector crossing or divider edge to align to")
     best = None
     for crossing in candidates:
         sample = crossing - phase
-        offset = dz_offset(rises, found["replica"], sample)
+        offset = dz_offset(rises, replica, sample)
         if best is None or abs(offset) < abs(best[1]):
             best = (sample, offset)
     sample, offset = best
-    return (sample - trk_delay) % PERIOD, offset, sample
+    return (sample - lag) % PERIOD, offset, sample
 
 
 def start_state(found, release, stop):
@@ -378,7 +493,7 @@ def start_state(found, release, stop):
 def unsettled(figures):
     """Names of the runs whose start figures show an unsettled reference path."""
     found = []
-    for run in ("settle", "transistor_open", "transistor"):
+    for run in ("settle", "transistor"):
         duty, drift = figures.get(f"{run}_ref_duty_pct"), figures.get(f"{run}_trk_period_drift_ps")
         if duty is None and drift is None:
             continue
@@ -386,6 +501,14 @@ def unsettled(figures):
                 or not drift <= START_DRIFT * 1e12:
             found.append(run)
     return found
+
+
+def start_sign(offset, held):
+    """1 when the first held voltage has the sign that the phase error calls for (a late oscillator, a
+    positive offset, holds a negative voltage), else 0."""
+    if not np.isfinite(offset) or not np.isfinite(held) or offset == 0 or held == 0:
+        raise measure.MeasurementError("the first cycle gives no phase error or held voltage to compare")
+    return int(np.sign(held) == -np.sign(offset))
 
 
 def cycles(found, first_edge, ratio, delay=0.0):
@@ -417,15 +540,15 @@ def write_cycles(path, rows, names):
 def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
     """Oscillator and prescaler fitted, every other block on transistors; judged by held cycles."""
     settle = PRE_ROLL["settle"]
-    open_waves, open_s = simulate(folder, "settle_open",
-                                  deck(corner, fits, codes, 0.0, vctrl, settle + WINDOW, None, replica), replica,
-                                  False)
-    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle, settle + WINDOW),
-                                              SETTLE_PHASE)
+    open_waves, open_s = run_loop(folder, "settle_open", corner, fits, codes, 0.0, vctrl, settle + WINDOW, None,
+                                  replica)
+    opened = edges(open_waves, corner.vdd, replica)
+    lag = reference_lag(opened["trk"], settle - WINDOW)
+    ref_delay, offset, first_edge = alignment(opened["detector"], opened["div"], opened["replica"], lag,
+                                              (settle, settle + WINDOW), SETTLE_PHASE)
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
-    waves, seconds = simulate(folder, "settle", deck(corner, fits, codes, ref_delay, vctrl, stop, release, replica),
-                              replica, False)
+    waves, seconds = run_loop(folder, "settle", corner, fits, codes, ref_delay, vctrl, stop, release, replica)
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N)
     held = measure.held_cycles(counts, offsets, design.N, TOLERANCE)
@@ -450,17 +573,30 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
         "settle_ref_duty_pct": duty * 100,
         "settle_trk_period_drift_ps": drift * 1e12,
+        "settle_trk_lag_ps": lag * 1e12,
+        "settle_replica_lag_ps": opened["replica"] * 1e12,
         "settle_run_s": seconds + open_s,
     }
 
 
-def varactor_bias(folder, corner, codes, vctrl, replica):
-    """Gate charges for the runs on transistors alone, from start runs without and with START_CHARGE."""
+def tank_run(folder, name, corner, codes, vctrl, stop, gates=None, kept=0.0):
+    """The oscillator half from its operating point with vctrl held at its preset. Waveforms, the nets
+    that the half ties off, and CPU seconds."""
+    started = cpu()
+    tank = half_point(folder, corner, {}, codes, vctrl, loop_start.OSCILLATOR)
+    top, tied = loop_start.half(top_level({}), loop_start.OSCILLATOR)
+    labels = probes(TANK_SAVED)
+    text = deck(corner, {}, codes, 0.0, vctrl, stop, None, tank, saved(labels), gates, top, kept)
+    return simulate(folder, name, text, labels), tied, cpu() - started
+
+
+def varactor_bias(folder, corner, codes, vctrl):
+    """Gate charges for the runs on transistors alone, from start runs of the oscillator half without and
+    with START_CHARGE."""
     means, seconds = [], 0.0
     for index, charge in enumerate((0.0, START_CHARGE)):
         trial = {gate: charge for gate in GATES} if charge else None
-        waves, run_s = simulate(folder, f"transistor_start{index}",
-                                deck(corner, {}, codes, 0.0, vctrl, START_RUN, None, replica, trial), replica)
+        waves, _, run_s = tank_run(folder, f"transistor_start{index}", corner, codes, vctrl, START_RUN, trial)
         seconds += run_s
         means.append(grown_means(waves["time"], waves["osc_p"] - waves["osc_n"],
                                  {gate: waves[gate] for gate in GATES}))
@@ -502,84 +638,146 @@ def gate_charges(plain, charged, trial):
     return charges, pulls
 
 
-def open_runs(folder, corner, codes, guess, slope, replica, phase, gates):
-    """Open runs of the whole transistor loop, vctrl held, until the oscillator sits within
-    FREQUENCY_STEP of the target over the last WINDOW of the pre-roll, where the release will fall. The
-    slope is taken again from the runs themselves.
+def open_runs(folder, corner, codes, guess, slope, gates):
+    """Runs of the oscillator half, vctrl held, until the oscillator sits within FREQUENCY_STEP of the target
+    over the last WINDOW of the pre-roll. Each run keeps that window whole for the closed run to start
+    from. The slope is taken again from the runs themselves, and each move starts from the mean of vctrl
+    that the run had.
 
-    Every run after the first is aligned as the closed run will be, from the run before it. The first
-    run's reference phase is arbitrary, so its PFD pumps, and through the preset resistance that moved
-    the mean of vctrl by about 5 mV at ff_cold. The reading that sets the preset must therefore come from
-    a run that sits in the dead zone, and each move starts from the mean of vctrl that the run had.
+    The half has the loop filter but no pump, so unlike a run of the whole loop with the reference at an
+    arbitrary phase, its vctrl is not pulled by the PFD through the preset resistance.
     """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
-    window = (settle - WINDOW + 2e-9, settle)
-    runs, seconds = [], 0.0
-    preset, ref_delay = guess, 0.0
+    runs, seconds, preset = [], 0.0, guess
     for index in range(3):
-        waves, run_s = simulate(folder, f"transistor_open{index}",
-                                deck(corner, {}, codes, ref_delay, preset, settle + 1e-9, None, replica, gates),
-                                replica)
+        name = f"transistor_open{index}"
+        waves, tied, run_s = tank_run(folder, name, corner, codes, preset, settle, gates, WINDOW)
         seconds += run_s
         found = measure.frequency(waves["time"], waves["osc_p"] - waves["osc_n"], start=settle - WINDOW,
                                   stop=settle)
         level = measure.window_mean(waves["time"], waves["vctrl"], settle - WINDOW, settle)
-        runs.append((preset, found, waves, ref_delay, level))
-        if index > 0 and abs(found - target) <= FREQUENCY_STEP:
+        runs.append(dict(preset=preset, frequency=found, waves=waves, level=level,
+                         snapshot=folder / name / "snapshot.raw", tied=tied))
+        if abs(found - target) <= FREQUENCY_STEP:
             break
-        if len(runs) > 1 and abs(runs[-1][4] - runs[-2][4]) > 1e-4:
-            slope = (runs[-1][1] - runs[-2][1]) / (runs[-1][4] - runs[-2][4])
+        if len(runs) > 1 and abs(runs[-1]["level"] - runs[-2]["level"]) > 1e-4:
+            slope = (runs[-1]["frequency"] - runs[-2]["frequency"]) / (runs[-1]["level"] - runs[-2]["level"])
         preset = level - (found - target) / slope
-        shift = alignment(edges(waves, corner.vdd, replica), window, phase, found / target)[0]
-        ref_delay = (shift + ref_delay) % PERIOD
-    last, found, waves, ref_delay, _ = runs[-1]
-    if abs(found - target) > FREQUENCY_STEP:
-        # Phase of the moved preset, stretched from the last run
-        return preset, found, target, waves, ref_delay, len(runs), seconds, slope
-    return last, found, found, waves, ref_delay, len(runs), seconds, slope
+    return runs, seconds, slope
 
 
-def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, delay):
+def quiet_points(raw, vdd, quiet=0.5e-9):
+    """Indices of the stored points of an oscillator-half run, latest first, at which every divider tap is
+    low and has been for quiet, so that the PFD of the closed run starts between divided edges."""
+    t = raw.time
+    low = t <= t[-1] - 10e-12
+    for tap in ("div_e", "div_c", "div_l"):
+        level = raw.vector(f"xtop.{tap}")
+        for edge in measure.crossings(t, level, vdd / 4, rising=True):
+            low &= np.abs(t - edge) > quiet
+        for edge in measure.crossings(t, level, vdd / 4, rising=False):
+            low &= np.abs(t - edge) > quiet
+        low &= level < vdd / 4
+    found = np.flatnonzero(low)[::-1]
+    if found.size == 0:
+        raise measure.MeasurementError("the oscillator half's last window holds no quiet point between divided "
+                                       "edges")
+    return found
+
+
+def extrapolate(edges, period, start, stop):
+    """The edges inside [start, stop) of a train at a fixed period, in phase with the given edge nearest
+    start."""
+    if edges.size == 0:
+        raise measure.MeasurementError("no edge to continue from")
+    nearest = edges[np.argmin(np.abs(edges - start))]
+    return np.arange(nearest + period * np.ceil((start - nearest) / period), stop, period)
+
+
+def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, delay, lag, replica_lag):
     """Every block on transistors, started in lock; each cycle judged by the sampler's own action.
 
-    delay is the settling run's final phase, where the sampler's average output is zero. The phase error
-    of this run is taken from there, because the sampler's effective instant lags the trk fall.
+    The oscillator half runs first until its frequency is right, and the loop then starts from that
+    half's state at a quiet point of its last window and from the detector half's operating point, with the
+    reference placed so that the first counted sample falls TRANSISTOR_PHASE from the lock point. The
+    loop's own pre-roll then sets the preset once more, and the run goes on from its state.
+    delay is the settling run's final phase, where the sampler's average output is zero, and the phase
+    error of this run is taken from there, because the sampler's effective instant lags the trk fall.
+    lag and replica_lag time the transistor reference path and the PFD's replica, from the settling run.
     """
     settle = PRE_ROLL["transistor"]
     target = design.N * design.F_REF
-    gates, pulls, start_s = varactor_bias(folder, corner, codes, guess, replica)
-    preset, opened, expected_f, open_waves, open_delay, open_count, open_s, slope = open_runs(
-        folder, corner, codes, guess, slope, replica, delay + TRANSISTOR_PHASE, gates)
+    gates, pulls, start_s = varactor_bias(folder, corner, codes, guess)
+    runs, open_s, slope = open_runs(folder, corner, codes, guess, slope, gates)
+    last = runs[-1]
+    preset, opened, open_waves = last["preset"], last["frequency"], last["waves"]
     t = open_waves["time"]
-    trend = [measure.frequency(t, open_waves["osc_p"] - open_waves["osc_n"], start=settle - lag - PERIOD,
-                               stop=settle - lag) for lag in (PERIOD, 0.0)]
-    amplitude = measure.peak_amplitude(t, open_waves["vs_p"] - open_waves["vs_n"], start=settle - WINDOW)
-    ref_delay, offset, first_edge = alignment(edges(open_waves, corner.vdd, replica), (settle - WINDOW + 2e-9, settle),
-                                              delay + TRANSISTOR_PHASE, opened / expected_f)
-    ref_delay = (ref_delay + open_delay) % PERIOD
+    differential = open_waves["osc_p"] - open_waves["osc_n"]
+    trend = [measure.frequency(t, differential, start=settle - lag_time - PERIOD, stop=settle - lag_time)
+             for lag_time in (PERIOD, 0.0)]
+
+    # Start: the oscillator half at a quiet point, the detector half at its operating point
+    raw = loop_start.Raw(last["snapshot"])
+    _, detector = operating_point(folder, corner, {}, codes, preset)
+    period = 1 / opened
+    crossings = measure.crossings(t, open_waves["vs_p"] - open_waves["vs_n"])
+    rises = measure.crossings(t, open_waves["div_c"], corner.vdd / 2)
+    for index in quiet_points(raw, corner.vdd):
+        moment = float(raw.time[index])
+        ahead = extrapolate(crossings, period, moment, moment + LOOP_START[1] + PERIOD) - moment
+        divided = extrapolate(rises, design.N * period, moment, moment + LOOP_START[1] + 2 * PERIOD) - moment
+        ref_delay, offset, first_edge = alignment(ahead, divided, replica_lag, lag, LOOP_START,
+                                                  delay + TRANSISTOR_PHASE)
+        # The first divided edge must meet a reference edge. One that comes a period before the sine's
+        # first cycle leaves the PFD pumping from a false pairing.
+        if divided[0] > ref_delay + lag + replica_lag - PERIOD / 2:
+            break
+    else:
+        raise measure.MeasurementError("no quiet point of the oscillator half lets the reference lead the divider")
+    start = loop_start.merge(raw.point(index, last["tied"]), detector)
 
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
-    waves, seconds = simulate(folder, "transistor",
-                              deck(corner, {}, codes, ref_delay, preset, stop, release, replica, gates), replica)
+    labels = loop_probes(replica)
+    started_cpu = cpu()
+
+    # Pre-roll of the whole loop, then the preset moved by the frequency error that it shows
+    # With the detector attached the loop ran 0.3 to 0.6 MHz faster than the oscillator half at the same
+    # preset (tt), so the preset that the half found is corrected before the release.
+    pause = release - PERIOD - 1e-9
+    text = deck(corner, {}, codes, ref_delay, preset, pause, None, start, saved(labels), kept=pause)
+    before = simulate(folder, "transistor_preroll", text, labels)
+    before_f = measure.frequency(before["time"], before["osc_p"] - before["osc_n"], start=pause - PERIOD,
+                                 stop=pause)
+    shift = -(before_f - target) / slope
+    state = loop_start.Raw(folder / "transistor_preroll" / "snapshot.raw").point(-1)
+    state = {node: volts + shift if node in FILTER_NODES or node.startswith("xtop.xlf.") else volts
+             for node, volts in state.items()}
+    preset += shift
+    text = deck(corner, {}, codes, ref_delay, preset, stop - pause, release - pause, state, saved(labels),
+                since=pause)
+    after = simulate(folder, "transistor", text, labels)
+    waves = {name: np.concatenate([before[name][before["time"] < pause], after[name] + (pause if name == "time" else 0)])
+             for name in before}
+    seconds = cpu() - started_cpu
     t = waves["time"]
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N, delay)
-    started = measure.frequency(t, waves["osc_p"] - waves["osc_n"], start=release - WINDOW, stop=release)
+    started = measure.frequency(t, waves["osc_p"] - waves["osc_n"], start=release - PERIOD, stop=release)
+    amplitude = measure.peak_amplitude(t, waves["vs_p"] - waves["vs_n"], start=release - PERIOD, stop=release)
 
     # Sampler action across each gm_en window
-    rises = np.array([found["gm_rise"][found["gm_rise"] > edge][0] for edge in sampling[:-1]])
-    falls = np.array([found["gm_fall"][found["gm_fall"] > rise][0] for rise in rises])
-    steps = measure.window_steps(t, waves["vctrl"], rises, falls, SPAN)
-    held = np.interp((rises + falls) / 2, t, waves["vh_p"] - waves["vh_n"])
+    gm_rises = np.array([found["gm_rise"][found["gm_rise"] > edge][0] for edge in sampling[:-1]])
+    gm_falls = np.array([found["gm_fall"][found["gm_fall"] > rise][0] for rise in gm_rises])
+    steps = measure.window_steps(t, waves["vctrl"], gm_rises, gm_falls, SPAN)
+    held = np.interp((gm_rises + gm_falls) / 2, t, waves["vh_p"] - waves["vh_n"])
     k_ss = amplitude * design.gm_of_code(codes["gm_trim"]) * design.DUTY
     gain = k_ss * 2 * np.pi * target * PERIOD / design.C2
     good = measure.judge_cycles(counts, offsets, held, steps, design.N, gain, FLOOR, LIMIT)
     expected = gain * offsets
 
     duty, drift = start_state(found, release, first_edge + 3.5 * PERIOD)
-    open_duty, open_drift = start_state(edges(open_waves, corner.vdd, replica), settle, settle)
     tail = t >= sampling[-1] - 5 * PERIOD
     power = measure.average_power(t[tail], [(waves["vdd"][tail], -waves["i_vdd"][tail]),
                                             (waves["vdd"][tail], -waves["i_vdd_osc"][tail])])
@@ -599,12 +797,17 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_sign_errors": int(np.count_nonzero((np.sign(steps) == np.sign(held)) & (np.abs(offsets) >= FLOOR))),
         "transistor_sampler_delay_ps": delay * 1e12,
         "transistor_start_phase_ps": offsets[0] * 1e12,
+        "transistor_start_held_mv": held[0] * 1e3,
+        "transistor_start_sign_ok": start_sign(offsets[0], held[0]),
         "transistor_final_phase_ps": offsets[-1] * 1e12,
         "transistor_start_vctrl_v": preset,
         "transistor_final_vctrl_v": float(np.interp(sampling[-1], t, waves["vctrl"])),
-        "transistor_open_runs": open_count,
+        "transistor_open_runs": len(runs),
         "transistor_open_offset_mhz": (opened - target) / 1e6,
         "transistor_open_drift_mhz": (trend[1] - trend[0]) / 1e6,
+        "transistor_preroll_offset_mhz": (before_f - target) / 1e6,
+        "transistor_preset_step_mv": shift * 1e3,
+        "transistor_snapshot_ns": moment * 1e9,
         "transistor_gate_pull_mv": (pulls["vgp"] + pulls["vgn"]) / 2 * 1e3,
         "transistor_start_offset_mhz": (started - target) / 1e6,
         "transistor_vctrl_error_mv": (started - target) / slope * 1e3,
@@ -616,11 +819,10 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_pump_pulses": int(np.count_nonzero(pumps > release)),
         "transistor_dz_offset_start_ps": offset * 1e12,
         "transistor_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
-        "transistor_open_ref_duty_pct": open_duty * 100,
-        "transistor_open_trk_period_drift_ps": open_drift * 1e12,
         "transistor_ref_duty_pct": duty * 100,
         "transistor_trk_period_drift_ps": drift * 1e12,
         "power_mw": power * 1e3,
+        "transistor_loop_s": seconds,
         "transistor_run_s": seconds + open_s + start_s,
     } | held_ratio(offsets, held, amplitude, target)
 
@@ -724,7 +926,8 @@ def main(argv=None):
     # Transistor run
     if not args.skip_transistor:
         figures |= transistor_run(folder, corner, codes, shape["lock"], shape["slope"], args.transistor_cycles,
-                                  replica, figures["settle_final_phase_ps"] * 1e-12)
+                                  replica, figures["settle_final_phase_ps"] * 1e-12,
+                                  figures["settle_trk_lag_ps"] * 1e-12, figures["settle_replica_lag_ps"] * 1e-12)
     # Loop model from the same starts
     merged = {}
     for volts, found in points + tap_points:
@@ -745,6 +948,11 @@ def main(argv=None):
         print(f"error: the reference path had not settled at the start of {', '.join(runs)} (ref_ck duty "
               f"outside {START_DUTY[0]:g} to {START_DUTY[1]:g}% or a trk period off by more than "
               f"{START_DRIFT * 1e12:g} ps)", file=sys.stderr)
+        return 1
+    if figures.get("transistor_start_sign_ok") == 0:
+        print(f"error: the run on transistors alone started {figures['transistor_start_phase_ps']:.1f} ps from "
+              f"the lock point but held {figures['transistor_start_held_mv']:.1f} mV, of the wrong sign",
+              file=sys.stderr)
         return 1
     return 0
 

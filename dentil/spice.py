@@ -17,9 +17,6 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
 # Squarer outputs held either side of their 0.88 V trip point through the operating point
 SQUARER_HOLD = {"sa": 1.0, "sb": 0.8}
 GMIN = 1e-10
-# The whole loop at ss_hot finds no operating point at 100 pS, and 1 nS converges by source stepping.
-# At tt it moves the band plateaus by less than 5 kHz and leaves the tuning span unchanged.
-LOOP_GMIN = 1e-9
 NO_OPERATING_POINT = re.compile(r"^Error: (Transient op failed|The operating point could not be simulated)", re.M)
 
 COSH = re.compile(r"^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?", re.M)
@@ -79,18 +76,18 @@ def environment(folder):
     return env
 
 
-def squarer_hold(instance, gmin=GMIN):
+def squarer_hold(instance):
     """Lines that give a deck with the prescaler instance its operating point at every corner.
 
     At ff_cold the squarer's self-biased inverter and the DC-coupled stages behind it have a gain of
     thousands, so no method converges from the trip point. With its two outputs held by .ic the clocks sit
     at the rails, which leaves the divider's dynamic nodes with nothing but junction leakage, so gmin is
-    raised from 1 pS to define them (GMIN in block decks, LOOP_GMIN in the whole loop). A shunt resistor on
-    every node would do the same for the divider but flattens the varactor's tuning. The .ic holds only
-    through the operating point and releases the nodes at t = 0.
+    raised from 1 pS to define them. A shunt resistor on every node would do the same for the divider but
+    flattens the varactor's tuning. The .ic holds only through the operating point and releases the nodes
+    at t = 0.
     """
     nodes = " ".join(f"v({instance}.{node})={volts:g}" for node, volts in SQUARER_HOLD.items())
-    return f".ic {nodes}\n.options gmin={gmin:g}"
+    return f".ic {nodes}\n.options gmin={GMIN:g}"
 
 
 def held_start_lost(deck, log):

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.lock import PERIOD, START_DRIFT, held_ratio, start_state, unsettled
+from benches.lock import PERIOD, START_DRIFT, held_ratio, start_sign, start_state, unsettled
 from dentil.measure import MeasurementError
 
 
@@ -43,12 +43,13 @@ def test_too_few_cycles_fail():
 
 
 def test_unsettled_names_each_failing_run():
-    figures = {"settle_ref_duty_pct": 50.0, "settle_trk_period_drift_ps": 0.1,
-               "transistor_open_ref_duty_pct": 56.0, "transistor_open_trk_period_drift_ps": 0.1,
+    figures = {"settle_ref_duty_pct": 56.0, "settle_trk_period_drift_ps": 0.1,
                "transistor_ref_duty_pct": 50.0, "transistor_trk_period_drift_ps": 2 * START_DRIFT * 1e12}
-    assert unsettled(figures) == ["transistor_open", "transistor"]
-    figures["transistor_open_ref_duty_pct"] = 44.0
-    assert unsettled(figures) == ["transistor_open", "transistor"]
+    assert unsettled(figures) == ["settle", "transistor"]
+    figures["settle_ref_duty_pct"] = 44.0
+    assert unsettled(figures) == ["settle", "transistor"]
+    figures["settle_ref_duty_pct"] = 50.0
+    assert unsettled(figures) == ["transistor"]
     assert unsettled({"settle_ref_duty_pct": 50.0, "settle_trk_period_drift_ps": 0.1}) == []
 
 
@@ -64,3 +65,17 @@ def test_held_ratio_of_a_known_slope():
     assert held_ratio(offsets, held, amplitude, frequency)["transistor_held_ratio"] == pytest.approx(0.5)
     assert held_ratio(offsets, -held, amplitude, frequency)["transistor_held_ratio"] == pytest.approx(-0.5)
     assert held_ratio(np.array([10e-12, 11e-12]), held[:2], amplitude, frequency) == {}
+
+
+def test_start_sign_of_a_late_and_an_early_oscillator():
+    assert start_sign(35e-12, -0.3) == 1
+    assert start_sign(35e-12, 0.3) == 0
+    assert start_sign(-20e-12, 0.2) == 1
+    assert start_sign(-20e-12, -0.2) == 0
+
+
+def test_start_sign_without_a_reading_fails():
+    with pytest.raises(MeasurementError):
+        start_sign(float("nan"), -0.3)
+    with pytest.raises(MeasurementError):
+        start_sign(35e-12, 0.0)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import (FALLBACK, FATAL, LOOP_GMIN, OperatingPointError, SimulationError, check_log,
+from dentil.spice import (FALLBACK, FATAL, OperatingPointError, SimulationError, check_log,
                           columns, figures, held_start_lost, settled, squarer_hold, waveforms)
 
 CASES = Path(__file__).parent / "cases"
@@ -62,10 +62,6 @@ def test_squarer_hold_names_both_outputs():
     lines = squarer_hold("xtop.xdiv").split("\n")
     assert lines[0] == ".ic v(xtop.xdiv.sa)=1 v(xtop.xdiv.sb)=0.8"
     assert lines[1] == ".options gmin=1e-10"
-
-
-def test_squarer_hold_takes_the_loop_gmin():
-    assert squarer_hold("xtop.xdiv", LOOP_GMIN).split("\n")[1] == ".options gmin=1e-09"
 
 
 def test_transient_operating_point_voids_a_held_start():
