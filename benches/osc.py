@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 
 import csv
+import math
 import os
 import sys
 import time
@@ -29,6 +30,15 @@ STOP = 20.5e-9
 MAX_STEP = 6.5e-12
 KICK = 8e-3
 STARTED = 0.1                 # V differential peak of a running oscillator
+
+# Continuous run: every plateau settles with the aid on, then is read with it off
+ORDER = (0, 1, 3, 2, 6, 7, 5, 4)   # one bank bit changes at each band step
+FIRST = 12e-9
+SETTLE = 4e-9
+READ = 3e-9
+RAMP = 0.1e-9
+DRIVE = 100                   # ohm into vctrl, so a step settles in 0.3 ns
+PERIODS = 5                   # fewest oscillator periods in a read window
 
 
 # ----------------------------------------------------------------------------
@@ -85,14 +95,6 @@ def loads():
                   "XOUTP  0 osc_p 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58",
                   "XOUTN  0 osc_n 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58"]
     return "\n".join(lines)
-
-
-def plan():
-    """Every run as (tag, band, vctrl, supply step): the bands, the slope points and the pushing pair."""
-    runs = [(f"b{band}_{volts:.2f}", band, volts, 0.0) for band in BANDS for volts in TUNE]
-    runs += [(f"b{SLOPE_BAND}_{volts:.2f}", SLOPE_BAND, volts, 0.0) for volts in SLOPE]
-    runs += [(f"push_{sign}", NOMINAL[0], NOMINAL[1], step) for sign, step in (("low", -PUSH), ("high", PUSH))]
-    return runs
 
 
 def deck(corner, runs, start=START, stop=STOP):
@@ -152,20 +154,138 @@ set wr_vecnames
 
 
 # ----------------------------------------------------------------------------
+# Continuous run
+# ----------------------------------------------------------------------------
+
+def sweep():
+    """The plateaus (tag, band, vctrl, supply step) of the continuous run, in order.
+
+    vctrl runs up and down the bands alternately, so each band step falls at the same vctrl.
+    """
+    steps = []
+    for index, band in enumerate(ORDER):
+        levels = sorted(set(TUNE) | (set(SLOPE) if band == SLOPE_BAND else set()))
+        steps += [(f"b{band}_{volts:.2f}", band, volts, 0.0) for volts in (levels if index % 2 == 0 else levels[::-1])]
+    return steps
+
+
+def pushing():
+    """The nominal point on each stepped supply, as fresh runs.
+
+    A supply step in a running oscillator moves the tail's constant-gm core, which then settles for
+    tens of nanoseconds, so each supply gets its own operating point.
+    """
+    return [(f"push_{name}", *NOMINAL, step) for name, step in (("low", -PUSH), ("high", PUSH))]
+
+
+def windows(count):
+    """Read window (start, stop) of each plateau."""
+    found, clock = [], FIRST
+    for _ in range(count):
+        found.append((clock, clock + READ))
+        clock += READ + SETTLE
+    return found
+
+
+def pwl(values, starts):
+    points = [f"0 {values[0]}"]
+    for before, after, start in zip(values[:-1], values[1:], starts[1:]):
+        if after != before:
+            points += [f"{start:.4e} {before}", f"{start + RAMP:.4e} {after}"]
+    return f"PWL({' '.join(points)})"
+
+
+def restorer(name, sense, target, nodes, gain, corner):
+    """Bench-only current that pulls the low-passed mean of sense toward target while v(aid) is high.
+
+    Two poles at corner keep the oscillator's own swing out of the current. nodes maps each node to
+    the sign of its share.
+    """
+    lines = [f"B{name}   {name}0 0 V={sense}",
+             f"R{name}1  {name}0 {name}1 1k",
+             f"C{name}1  {name}1 0 {1 / (2 * math.pi * corner * 1e3):.4g}",
+             f"R{name}2  {name}1 {name}2 10k",
+             f"C{name}2  {name}2 0 {1 / (2 * math.pi * corner * 1e4):.4g}"]
+    lines += [f"B{name}{index}  {node} 0 I={'' if sign > 0 else '-'}v(aid)*{gain:g}*(v({name}2)-{target})"
+              for index, (node, sign) in enumerate(nodes.items())]
+    return lines
+
+
+def settling_aid(starts, settles):
+    """Restorers on the tank's slow bias nodes, on while each plateau settles and off while it is read.
+
+    The swing pulls the mean of the high-impedance bias nodes away whenever the oscillator starts or
+    moves (the varactor gates by 110 to 190 mV), and they return through their bias paths over 100 to
+    200 ns. Each restorer aims at the level where its node's bias path carries no mean current, which
+    is where the node settles by itself: the varactor gates at vbv, the bank switch nodes at the rail
+    opposite their switch's gate, the buffer gates at gate_cm, and vbv and pbias at their operating
+    points, held on 1 ms RCs. No restorer carries current at the operating point.
+    """
+    switching = []
+    for start, settle in zip(starts, settles):
+        switching += [f"{start:.4e} 0", f"{start + RAMP:.4e} 1"] if start else ["0 1"]
+        switching += [f"{start + settle:.4e} 1", f"{start + settle + RAMP:.4e} 0"]
+    lines = ["* Settling aid, bench only",
+             f"VAID   aid 0 PWL({' '.join(switching)})",
+             "RHOLD  xvco.pbias pbias_held 1e9",
+             "CHOLD  pbias_held vdd_osc 1p",
+             "RHOLDV xvco.vbv vbv_held 1e9",
+             "CHOLDV vbv_held 0 1p"]
+    lines += restorer("GCM", "(v(xvco.vgp)+v(xvco.vgn))/2", "v(xvco.vbv)", {"xvco.vgp": 1, "xvco.vgn": 1}, 5e-3, 1e9)
+    lines += restorer("GDM", "(v(xvco.vgp)-v(xvco.vgn))/2", "0", {"xvco.vgp": 1, "xvco.vgn": -1}, 1e-3, 150e6)
+    lines += restorer("PB", "v(xvco.pbias)", "v(pbias_held)", {"xvco.pbias": 1}, 5e-3, 1e9)
+    lines += restorer("VBV", "v(xvco.vbv)", "v(vbv_held)", {"xvco.vbv": 1}, 1e-3, 1e9)
+    for bit, gain in enumerate((0.25e-3, 0.5e-3, 1e-3)):
+        nodes = {f"xvco.bk{bit}p": 1, f"xvco.bk{bit}n": 1}
+        lines += restorer(f"K{bit}", f"(v(xvco.bk{bit}p)+v(xvco.bk{bit}n))/2", f"v(vdd)*(1-v(xvco.sw{bit})/v(vdd_osc))",
+                          nodes, gain, 1e9)
+    if present("iso_buffer"):
+        lines += restorer("ISO", "(v(xiso.gate_p)+v(xiso.gate_n))/2", "v(xiso.gate_cm)",
+                          {"xiso.gate_p": 1, "xiso.gate_n": 1}, 0.1e-3, 1e9)
+    return "\n".join(lines)
+
+
+def aided(text, starts, settles):
+    """deck() text with a stiff vctrl drive and the settling aid."""
+    line = "RCTRL  vctrl_drive vctrl 1k"
+    if line not in text:
+        raise spice.SimulationError(f"the oscillator deck no longer holds the line {line!r}")
+    text = text.replace(line, f"RCTRL  vctrl_drive vctrl {DRIVE}")
+    return text.replace("\n.control", f"\n{settling_aid(starts, settles)}\n\n.control", 1)
+
+
+def sweep_deck(corner, steps):
+    """deck() turned into one continuous run through the plateaus, and the read windows."""
+    spans = windows(len(steps))
+    starts = [0.0] + [stop for _, stop in spans[:-1]]
+    settles = [start - begin for (start, _), begin in zip(spans, starts)]
+    first = steps[0]
+    text = deck(corner, [("sweep", first[1], first[2], first[3])], start=spans[0][0], stop=spans[-1][1])
+    sources = {f"VB{bit}  b{bit}_drive 0 {{b{bit}*vdd}}": [f"{{{(band >> bit) & 1}*vdd}}" for _, band, _, _ in steps]
+               for bit in range(3)}
+    sources["VOSC   vdd_osc  0  {vdd+dvdd}"] = [f"{{vdd{step:+g}}}" for *_, step in steps]
+    sources["VCTRL  vctrl_drive 0 {vctrl}"] = [f"{volts:g}" for _, _, volts, _ in steps]
+    for line, values in sources.items():
+        if line not in text:
+            raise spice.SimulationError(f"the oscillator deck no longer holds the line {line!r}")
+        text = text.replace(line, " ".join(line.split()[:3]) + " " + pwl(values, starts))
+    return aided(text, starts, settles), spans
+
+
+def push_deck(corner, runs):
+    """deck() for fresh runs read in the first window of the continuous run."""
+    return aided(deck(corner, runs, start=FIRST, stop=FIRST + READ), [0.0], [FIRST])
+
+
+# ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
 
-def read(folder, tag, start=START):
-    names = ["time", "v(osc_p)", "v(osc_n)", "i(vosc)", "v(vdd_osc)", "v(amp_hi)"]
-    waves = spice.waveforms(folder / f"{tag}.txt", names)
-    t = waves["time"]
+def summary(t, waves, edges):
+    """Frequency, amplitude, supply current and voltage, steps a cycle and amp_hi between the first
+    and last of the given rising crossings."""
     differential = waves["v(osc_p)"] - waves["v(osc_n)"]
-    edges = measure.crossings(t, differential)
-    edges = edges[edges >= start]
-    if edges.size < 21:
-        raise measure.MeasurementError(f"{tag}: only {edges.size} rising crossings after {start * 1e9:g} ns, "
-                                       "fewer than 21, so the oscillator is slow or has not started")
-    frequency = measure.frequency(t, differential, start=start)
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
     peaks = [np.max(np.abs(differential[(t >= first) & (t < last)])) for first, last in zip(edges[:-1], edges[1:])]
     window = (t >= edges[0]) & (t <= edges[-1])
     current = -np.trapezoid(waves["i(vosc)"][window], t[window]) / (t[window][-1] - t[window][0])
@@ -174,6 +294,35 @@ def read(folder, tag, start=START):
     high = float(np.mean(waves["v(amp_hi)"][window])) > supply / 2
     return dict(f=frequency, amplitude=float(np.mean(peaks)), current=current, supply=supply, steps=steps,
                 high=high)
+
+
+WAVES = ["time", "v(osc_p)", "v(osc_n)", "i(vosc)", "v(vdd_osc)", "v(amp_hi)"]
+
+
+def read(folder, tag, start=START):
+    waves = spice.waveforms(folder / f"{tag}.txt", WAVES)
+    t = waves["time"]
+    edges = measure.crossings(t, waves["v(osc_p)"] - waves["v(osc_n)"])
+    edges = edges[edges >= start]
+    if edges.size < 21:
+        raise measure.MeasurementError(f"{tag}: only {edges.size} rising crossings after {start * 1e9:g} ns, "
+                                       "fewer than 21, so the oscillator is slow or has not started")
+    return summary(t, waves, edges)
+
+
+def read_plateaus(path, steps, spans):
+    """Each plateau of a run, read between the rising crossings of its window."""
+    waves = spice.waveforms(path, WAVES)
+    t = waves["time"]
+    rising = measure.crossings(t, waves["v(osc_p)"] - waves["v(osc_n)"])
+    found = {}
+    for (tag, band, volts, step), (start, stop) in zip(steps, spans):
+        edges = rising[(rising >= start) & (rising <= stop)]
+        if edges.size < PERIODS + 1:
+            raise measure.MeasurementError(f"{tag}: only {edges.size} rising crossings in {start * 1e9:g} to "
+                                           f"{stop * 1e9:g} ns, so the oscillator has stopped or is slow")
+        found[(band, volts, step)] = summary(t, waves, edges)
+    return found
 
 
 def trip(results):
@@ -191,9 +340,14 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    runs = plan()
-    spice.run(deck(corner, runs), folder, "osc")
-    results = {(band, volts, step): read(folder, tag) for tag, band, volts, step in runs}
+    steps = sweep()
+    text, spans = sweep_deck(corner, steps)
+    spice.run(text, folder, "osc")
+    results = read_plateaus(folder / "sweep.txt", steps, spans)
+    runs = pushing()
+    spice.run(push_deck(corner, runs), folder, "push")
+    for run in runs:
+        results |= read_plateaus(folder / f"{run[0]}.txt", [run], [(FIRST, FIRST + READ)])
 
     def f(band, volts, step=0.0):
         return results[(band, volts, step)]["f"]
