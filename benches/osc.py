@@ -33,11 +33,12 @@ STARTED = 0.1                 # V differential peak of a running oscillator
 
 # Continuous run: every plateau settles with the aid on, then is read with it off
 ORDER = (0, 1, 3, 2, 6, 7, 5, 4)   # one bank bit changes at each band step
-FIRST = 12e-9
-SETTLE = 4e-9
+FIRST = 10e-9
+SETTLE = 3.5e-9
+SETTLE_BAND = 5e-9            # the envelope and the bank switch nodes take longer after a band step
 READ = 3e-9
 RAMP = 0.1e-9
-DRIVE = 100                   # ohm into vctrl, so a step settles in 0.3 ns
+DRIVE = 100                   # ohm into vctrl, so a step settles within 1 ns
 PERIODS = 5                   # fewest oscillator periods in a read window
 
 
@@ -178,12 +179,13 @@ def pushing():
     return [(f"push_{name}", *NOMINAL, step) for name, step in (("low", -PUSH), ("high", PUSH))]
 
 
-def windows(count):
+def windows(steps):
     """Read window (start, stop) of each plateau."""
-    found, clock = [], FIRST
-    for _ in range(count):
+    found, clock, band = [], 0.0, None
+    for index, (_, this, _, _) in enumerate(steps):
+        clock += FIRST if index == 0 else SETTLE_BAND if this != band else SETTLE
         found.append((clock, clock + READ))
-        clock += READ + SETTLE
+        clock, band = clock + READ, this
     return found
 
 
@@ -256,7 +258,7 @@ def aided(text, starts, settles):
 
 def sweep_deck(corner, steps):
     """deck() turned into one continuous run through the plateaus, and the read windows."""
-    spans = windows(len(steps))
+    spans = windows(steps)
     starts = [0.0] + [stop for _, stop in spans[:-1]]
     settles = [start - begin for (start, _), begin in zip(spans, starts)]
     first = steps[0]

@@ -52,10 +52,12 @@ def test_continuous_run_keeps_its_supply():
 
 
 def test_read_windows_follow_their_settling():
-    spans = osc.windows(3)
+    steps = [("a", 0, 0.3, 0.0), ("b", 0, 0.9, 0.0), ("c", 1, 0.9, 0.0)]
+    spans = osc.windows(steps)
     assert spans[0] == pytest.approx((osc.FIRST, osc.FIRST + osc.READ))
-    assert spans[2][0] - spans[1][1] == pytest.approx(osc.SETTLE)
-    assert spans[1][0] - spans[0][0] == pytest.approx(osc.READ + osc.SETTLE)
+    assert spans[1][0] - spans[0][1] == pytest.approx(osc.SETTLE)
+    assert spans[2][0] - spans[1][1] == pytest.approx(osc.SETTLE_BAND)
+    assert all(stop - start == pytest.approx(osc.READ) for start, stop in spans)
 
 
 def test_source_steps_only_where_the_level_changes():
@@ -139,7 +141,7 @@ PLATEAUS = [("b0_0.30", 0, 0.3, 0.0, 2.25e9, 0.9, False), ("b0_0.90", 0, 0.9, 0.
 
 
 def write_sweep(folder, plateaus=PLATEAUS, columns=osc.WAVES):
-    spans = osc.windows(len(plateaus))
+    spans = osc.windows([row[:4] for row in plateaus])
     stop = spans[-1][1]
     t = np.arange(0.0, stop + 1e-12, 4e-12)
     starts = [0.0] + [end for _, end in spans[:-1]]
