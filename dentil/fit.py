@@ -47,6 +47,8 @@ NOMINAL_GM_CODE = 14
 # Dead-zone vernier: a coarser step than the block bench, edges good to half a step
 DZ_STEP = 20e-12
 DZ_CYCLES = 37
+LAG_STOP = 5e-9               # lag run: past the first tap edges, about 2 ns in at tt
+LAG_FULL = 22e-9              # the bench's own length, for edges that come later
 
 
 class FitError(ValueError):
@@ -535,23 +537,68 @@ def pump_runs(folder, head, cells, vdd):
 # Dead zone
 # ----------------------------------------------------------------------------
 
-def dead_zone_deck(head, cells):
-    text = (ROOT / "benches/pfd_dz.sp").read_text()
-    lines = text.split("\n")
-    kept = [line for line in lines[1:] if not line.startswith(".include ../circuits/")]
-    text = "\n".join([lines[0], head, cells] + kept)
-    stop = 3e-9 + DZ_CYCLES * 2.5e-9 + 0.5e-9
-    for old, new in ((".param step    = 10p", f".param step    = {DZ_STEP:g}"),
-                     ("let cycles = 73", f"let cycles = {DZ_CYCLES}"),
-                     ("tran 5p 186n 0 100p", f"tran 5p {stop:.4e} 0 100p")):
-        if old not in text:
-            raise spice.SimulationError(f"the PFD bench no longer holds '{old}'")
-        text = text.replace(old, new)
-    return text
+def line_index(lines, prefix):
+    """Index of the one line that starts with prefix, or of the ruled line above it when it is a title."""
+    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    if len(found) != 1:
+        raise spice.SimulationError(f"the PFD bench holds {len(found)} lines starting '{prefix}', not one")
+    index = found[0]
+    return index - 1 if index > 0 and lines[index - 1].startswith("* ---") else index
+
+
+def dead_zone_decks(head, cells, lag_stop=LAG_STOP):
+    """The PFD bench split in two decks: divider lag and tap gaps with the prescaler, then the vernier
+    sweep without it, which takes the lag and gaps as numbers.
+
+    The prescaler sits idle through the sweep but took about two thirds of its time, so the sweep leaves
+    it out. The lag is read on the first tap edges, so its run can stop soon after them.
+    """
+    lines = (ROOT / "benches/pfd_dz.sp").read_text().split("\n")
+    title, body = lines[0], [line for line in lines[1:] if not line.startswith(".include ../circuits/")]
+    control = line_index(body, ".control")
+    circuit, steps = body[:control], body[control:]
+
+    # Lag deck: settings, supplies and the prescaler
+    divider, vernier = line_index(circuit, "* Divider lag, prescaler"), line_index(circuit, "* Vernier clocks")
+    first, last = line_index(steps, "* Divider lag and tap gaps"), line_index(steps, 'set gap_l = "$&gap_l"') + 1
+    lag_steps = [line.replace("tran 5p 22n", f"tran 5p {lag_stop:.4e}") for line in steps[first:last]]
+    if lag_steps == steps[first:last]:
+        raise spice.SimulationError("the PFD bench no longer holds 'tran 5p 22n'")
+    echoes = [f'echo "{name}_s = $&{name}"' for name in ("divider_lag", "gap_e", "gap_l")]
+    lag = "\n".join([title, head, cells] + circuit[:vernier] + steps[:first] + lag_steps + echoes
+                    + [".endc", ".end", ""])
+
+    # Sweep deck: the rest, with the lag and gaps filled in
+    def sweep(values):
+        filled = [f"let {name} = {values[name + '_s']!r}" for name in ("divider_lag", "gap_e", "gap_l")]
+        filled += [f'set {name} = "$&{name}"' for name in ("divider_lag", "gap_e", "gap_l")]
+        text = "\n".join([title, head, cells] + circuit[:divider] + circuit[vernier:] + steps[:first] + filled
+                         + steps[last:])
+        stop = 3e-9 + DZ_CYCLES * 2.5e-9 + 0.5e-9
+        for old, new in ((".param step    = 10p", f".param step    = {DZ_STEP:g}"),
+                         ("let cycles = 73", f"let cycles = {DZ_CYCLES}"),
+                         ("tran 5p 186n 0 100p", f"tran 5p {stop:.4e} 0 100p")):
+            if old not in text:
+                raise spice.SimulationError(f"the PFD bench no longer holds '{old}'")
+            text = text.replace(old, new)
+        if "xdiv." in text:
+            raise spice.SimulationError("the PFD bench's sweep still refers to the prescaler")
+        return text
+
+    return lag, sweep
 
 
 def dead_zone_runs(folder, head, cells):
-    log = spice.run(dead_zone_deck(head, cells), folder / "dead_zone", "dead_zone")
+    work = folder / "dead_zone"
+    lag, sweep = dead_zone_decks(head, cells)
+    names = ["divider_lag_s", "gap_e_s", "gap_l_s"]
+    try:
+        values = spice.figures(spice.run(lag, work, "lag"), names)
+    except spice.SimulationError:
+        # No tap edge before the short stop: the bench's own length
+        lag, sweep = dead_zone_decks(head, cells, LAG_FULL)
+        values = spice.figures(spice.run(lag, work, "lag_full"), names)
+    log = spice.run(sweep(values), work, "dead_zone")
     values = spice.figures(log, ["dz_half_early_ps", "dz_half_late_ps", "dz_centre_offset_ps", "near_window_ps"])
     return {"dead_zone_s": {"early": values["dz_half_early_ps"] * 1e-12, "late": values["dz_half_late_ps"] * 1e-12},
             "dz_offset_s": values["dz_centre_offset_ps"] * 1e-12, "near_s": values["near_window_ps"] * 1e-12}

@@ -126,3 +126,38 @@ def test_scaling_error_of_lc_bands_and_of_a_bent_band():
     found = fit.scaling_error(bands)
     assert found["max_error_hz"] == pytest.approx(3e6, rel=1e-3)
     assert found["max_slope_error_pct"] > 1
+
+
+# ----------------------------------------------------------------------------
+# Dead-zone decks
+# ----------------------------------------------------------------------------
+
+LAG = {"divider_lag_s": 6.5152e-10, "gap_e_s": 2.80883e-10, "gap_l_s": 2.87449e-10}
+
+
+def test_lag_deck_holds_the_prescaler_alone():
+    lag, _ = fit.dead_zone_decks("* head", "* cells")
+    assert "XDIV" in lag and "XDZ" not in lag and "XPLAIN" not in lag
+    assert f"tran 5p {fit.LAG_STOP:.4e}" in lag and "tran 5p 22n" not in lag
+    assert 'echo "divider_lag_s = $&divider_lag"' in lag and lag.rstrip().endswith(".end")
+
+
+def test_sweep_deck_takes_the_lag_as_numbers():
+    _, sweep = fit.dead_zone_decks("* head", "* cells")
+    text = sweep(LAG)
+    assert "XDIV" not in text and "xdiv." not in text and ".ic" not in text
+    assert "XDZ" in text and "XPLAIN" in text
+    assert f"let divider_lag = {LAG['divider_lag_s']!r}" in text
+    assert f"let cycles = {fit.DZ_CYCLES}" in text and f".param step    = {fit.DZ_STEP:g}" in text
+    assert text.index("let gap_l =") < text.index("alterparam gap_cl = $&gap_l")
+
+
+@pytest.mark.parametrize("line", ["* Vernier clocks", "tran 5p 22n", 'set gap_l = "$&gap_l"'])
+def test_garbled_pfd_bench_fails(tmp_path, monkeypatch, line):
+    (tmp_path / "benches").mkdir()
+    text = (fit.ROOT / "benches/pfd_dz.sp").read_text()
+    (tmp_path / "benches/pfd_dz.sp").write_text(text.replace(line, "* dropped"))
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    with pytest.raises(fit.spice.SimulationError):
+        lag, sweep = fit.dead_zone_decks("* head", "* cells")
+        sweep(LAG)
