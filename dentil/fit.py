@@ -16,9 +16,16 @@ from dentil import measure as readings
 
 ROOT = Path(__file__).resolve().parent.parent
 
-KEYS = ("corner", "vdd", "temp", "bands", "amp_code", "amplitude_v", "amp_hi_trip_v", "pushing_hz_per_v", "iso_gain",
-        "held_ratio", "gm_a_per_v", "duty", "sampler_offset_s", "icp_a", "dead_zone_s", "dz_offset_s", "near_s",
-        "filter", "vcal_v")
+BLOCK_KEYS = {
+    "oscillator": ("bands", "amp_code", "amplitude_v", "amp_hi_trip_v", "pushing_hz_per_v"),
+    "sampler":    ("iso_gain", "held_ratio", "gm_a_per_v", "duty", "sampler_offset_s"),
+    "pump":       ("icp_a",),
+    "dead_zone":  ("dead_zone_s", "dz_offset_s", "near_s"),
+    "passives":   ("filter", "vcal_v"),
+}
+BLOCKS = tuple(BLOCK_KEYS)
+LOOP_GAIN = ("oscillator", "sampler", "pump", "passives")
+KEYS = ("corner", "vdd", "temp") + sum(BLOCK_KEYS.values(), ())
 CODES = 32
 
 # Oscillator plateaus
@@ -53,6 +60,14 @@ LAG_FULL = 22e-9              # the bench's own length, for edges that come late
 
 class FitError(ValueError):
     """A fit record that is missing, incomplete or not readable."""
+
+
+def keys(blocks):
+    """Keys that a record of the named blocks must hold."""
+    unknown = set(blocks) - set(BLOCK_KEYS)
+    if unknown:
+        raise FitError(f"no block {', '.join(sorted(unknown))} in a fit record")
+    return ("corner", "vdd", "temp") + sum((BLOCK_KEYS[block] for block in blocks), ())
 
 
 def cpu():
@@ -659,31 +674,36 @@ def passives_runs(folder, head, cells):
 # Record
 # ----------------------------------------------------------------------------
 
-def measure(corner, folder, header=None, netlist=None, full_bands=False):
-    """Every block measurement at one corner, one run after another, as a checked fit record."""
+def measure(corner, folder, header=None, netlist=None, full_bands=False, blocks=BLOCKS):
+    """The named block measurements at one corner, one run after another, as a checked fit record."""
+    unknown = set(blocks) - set(BLOCKS)
+    if unknown:
+        raise FitError(f"no measurement of {', '.join(sorted(unknown))}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     head, cells = sources(corner, header, netlist)
+    steps = {"oscillator": lambda: oscillator_runs(folder, corner, head, cells, full_bands)[0],
+             "sampler": lambda: sampler_runs(folder, head, cells),
+             "pump": lambda: pump_runs(folder, head, cells, corner.vdd),
+             "dead_zone": lambda: dead_zone_runs(folder, head, cells),
+             "passives": lambda: passives_runs(folder, head, cells)}
     record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
     seconds = {}
-    for name, step in (("oscillator", lambda: oscillator_runs(folder, corner, head, cells, full_bands)[0]),
-                       ("sampler", lambda: sampler_runs(folder, head, cells)),
-                       ("pump", lambda: pump_runs(folder, head, cells, corner.vdd)),
-                       ("dead_zone", lambda: dead_zone_runs(folder, head, cells)),
-                       ("passives", lambda: passives_runs(folder, head, cells))):
+    for name in blocks:
         started = cpu()
-        record |= step()
+        record |= steps[name]()
         seconds[name] = cpu() - started
     record["cpu_s"] = seconds
-    return check(record)
+    return check(record, blocks)
 
 
-
-def check(record):
-    """The record itself, once every key is present with the right shape; otherwise FitError."""
+def check(record, blocks=BLOCKS):
+    """The record itself, once every key of the named blocks is present with the right shape; otherwise
+    FitError."""
     if not isinstance(record, dict):
         raise FitError("a fit record must be a JSON object")
-    missing = [key for key in KEYS if key not in record]
+    wanted = keys(blocks)
+    missing = [key for key in wanted if key not in record]
     if missing:
         raise FitError(f"the fit record lacks {', '.join(missing)}")
 
@@ -699,53 +719,67 @@ def check(record):
 
     for key in ("vdd", "temp", "amp_hi_trip_v", "pushing_hz_per_v", "iso_gain", "held_ratio", "duty",
                 "sampler_offset_s", "dz_offset_s", "near_s"):
-        number(record[key], key)
-    if not isinstance(record["corner"], str) or not isinstance(record["amp_code"], int):
-        raise FitError("corner must be a name and amp_code an integer")
-    bands = record["bands"]
-    if not isinstance(bands, list) or len(bands) != 8:
-        raise FitError("bands must list the 8 bands")
-    for index, band in enumerate(bands):
-        if not isinstance(band, dict) or band.get("band") != index:
-            raise FitError(f"bands[{index}] is not band {index}")
-        volts = numbers(band.get("vctrl"), f"band {index} vctrl")
-        frequencies = numbers(band.get("freq_hz"), f"band {index} freq_hz", len(volts))
-        if any(np.diff(volts) <= 0):
-            raise FitError(f"band {index}: vctrl must rise")
-        for level in design.V_TUNE:
-            if not any(abs(volt - level) < 0.05 for volt in volts):
-                raise FitError(f"band {index} has no point near {level} V")
-        if min(frequencies) <= 0:
-            raise FitError(f"band {index} has a frequency that is not positive")
-    amplitude = record["amplitude_v"]
-    if not isinstance(amplitude, dict):
-        raise FitError("amplitude_v must hold codes, band and peak_v")
-    codes = amplitude.get("codes")
-    if not isinstance(codes, list) or not all(isinstance(code, int) for code in codes):
-        raise FitError("amplitude_v codes must be integers")
-    numbers(amplitude.get("peak_v"), "amplitude_v peak_v", len(codes))
-    if not isinstance(amplitude.get("band"), int):
-        raise FitError("amplitude_v band must be an integer")
-    if min(numbers(record["gm_a_per_v"], "gm_a_per_v", CODES)) <= 0:
+        if key in wanted:
+            number(record[key], key)
+    if not isinstance(record["corner"], str):
+        raise FitError("corner must be a name")
+
+    # Oscillator
+    if "oscillator" in blocks:
+        if not isinstance(record["amp_code"], int):
+            raise FitError("amp_code must be an integer")
+        bands = record["bands"]
+        if not isinstance(bands, list) or len(bands) != 8:
+            raise FitError("bands must list the 8 bands")
+        for index, band in enumerate(bands):
+            if not isinstance(band, dict) or band.get("band") != index:
+                raise FitError(f"bands[{index}] is not band {index}")
+            volts = numbers(band.get("vctrl"), f"band {index} vctrl")
+            frequencies = numbers(band.get("freq_hz"), f"band {index} freq_hz", len(volts))
+            if any(np.diff(volts) <= 0):
+                raise FitError(f"band {index}: vctrl must rise")
+            for level in design.V_TUNE:
+                if not any(abs(volt - level) < 0.05 for volt in volts):
+                    raise FitError(f"band {index} has no point near {level} V")
+            if min(frequencies) <= 0:
+                raise FitError(f"band {index} has a frequency that is not positive")
+        amplitude = record["amplitude_v"]
+        if not isinstance(amplitude, dict):
+            raise FitError("amplitude_v must hold codes, band and peak_v")
+        codes = amplitude.get("codes")
+        if not isinstance(codes, list) or not all(isinstance(code, int) for code in codes):
+            raise FitError("amplitude_v codes must be integers")
+        numbers(amplitude.get("peak_v"), "amplitude_v peak_v", len(codes))
+        if not isinstance(amplitude.get("band"), int):
+            raise FitError("amplitude_v band must be an integer")
+
+    # Sampler and pump
+    if "sampler" in blocks and min(numbers(record["gm_a_per_v"], "gm_a_per_v", CODES)) <= 0:
         raise FitError("gm_a_per_v holds a value that is not positive")
-    if min(numbers(record["icp_a"], "icp_a", CODES)) <= 0:
+    if "pump" in blocks and min(numbers(record["icp_a"], "icp_a", CODES)) <= 0:
         raise FitError("icp_a holds a value that is not positive")
-    zone = record["dead_zone_s"]
-    if not isinstance(zone, dict):
-        raise FitError("dead_zone_s must hold early and late")
-    for side in ("early", "late"):
-        number(zone.get(side), f"dead_zone_s {side}")
-    loop_filter = record["filter"]
-    if not isinstance(loop_filter, dict):
-        raise FitError("filter must hold r_ohm, c1_f and c2_f")
-    for key in ("r_ohm", "c1_f", "c2_f"):
-        if number(loop_filter.get(key), f"filter {key}") <= 0:
-            raise FitError(f"filter {key} is not positive")
-    numbers(record["vcal_v"], "vcal_v", 8)
+
+    # Dead zone
+    if "dead_zone" in blocks:
+        zone = record["dead_zone_s"]
+        if not isinstance(zone, dict):
+            raise FitError("dead_zone_s must hold early and late")
+        for side in ("early", "late"):
+            number(zone.get(side), f"dead_zone_s {side}")
+
+    # Filter and ladder
+    if "passives" in blocks:
+        loop_filter = record["filter"]
+        if not isinstance(loop_filter, dict):
+            raise FitError("filter must hold r_ohm, c1_f and c2_f")
+        for key in ("r_ohm", "c1_f", "c2_f"):
+            if number(loop_filter.get(key), f"filter {key}") <= 0:
+                raise FitError(f"filter {key} is not positive")
+        numbers(record["vcal_v"], "vcal_v", 8)
     return record
 
 
-def load(path):
+def load(path, blocks=BLOCKS):
     """A checked fit record from a JSON file."""
     path = Path(path)
     if not path.is_file():
@@ -754,8 +788,8 @@ def load(path):
         record = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise FitError(f"{path} is not JSON: {error}") from None
-    return check(record)
+    return check(record, blocks)
 
 
-def write(record, path):
-    Path(path).write_text(json.dumps(check(record), indent=2) + "\n")
+def write(record, path, blocks=BLOCKS):
+    Path(path).write_text(json.dumps(check(record, blocks), indent=2) + "\n")

@@ -9,7 +9,8 @@ from dentil import design, fit, loop, model, noise
 SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "locked_any": "_any_band"}
 
 
-def figures(record, worst, cases):
+def fit_figures(record):
+    """Block figures of a fit record, for the blocks that it holds."""
     found = {}
     if "cpu_s" in record:
         found["measure_cpu_min"] = sum(record["cpu_s"].values()) / 60
@@ -18,11 +19,12 @@ def figures(record, worst, cases):
               "fit_amp_hi_trip_v": record["amp_hi_trip_v"], "fit_pushing_mhz_v": record["pushing_hz_per_v"] / 1e6,
               "fit_gm_code14_ua_v": record["gm_a_per_v"][14] * 1e6,
               "fit_icp_code16_ua": record["icp_a"][16] * 1e6,
-              "fit_sampler_offset_ps": record["sampler_offset_s"] * 1e12,
-              "fit_dz_early_ps": record["dead_zone_s"]["early"] * 1e12,
-              "fit_dz_late_ps": record["dead_zone_s"]["late"] * 1e12,
-              "fit_dz_offset_ps": record["dz_offset_s"] * 1e12, "fit_near_ps": record["near_s"] * 1e12,
-              "fit_r_kohm": record["filter"]["r_ohm"] / 1e3, "fit_c1_pf": record["filter"]["c1_f"] * 1e12,
+              "fit_sampler_offset_ps": record["sampler_offset_s"] * 1e12}
+    if "dead_zone_s" in record:
+        found |= {"fit_dz_early_ps": record["dead_zone_s"]["early"] * 1e12,
+                  "fit_dz_late_ps": record["dead_zone_s"]["late"] * 1e12,
+                  "fit_dz_offset_ps": record["dz_offset_s"] * 1e12, "fit_near_ps": record["near_s"] * 1e12}
+    found |= {"fit_r_kohm": record["filter"]["r_ohm"] / 1e3, "fit_c1_pf": record["filter"]["c1_f"] * 1e12,
               "fit_c2_pf": record["filter"]["c2_f"] * 1e12}
 
     # Quality of the fit, where the record holds it
@@ -37,10 +39,15 @@ def figures(record, worst, cases):
         found["scale_slope_error_max_pct"] = record["scaling_error"]["max_slope_error_pct"]
     for band, curve in loop.curves(record).items():
         found[f"fit_b{band}_f09_ghz"] = float(curve(0.9)) / 1e9
+    return found
+
+
+def gain_figures(worst, cases):
+    """Bandwidth and phase margin of the kept bands, worst case of each mode with its band, N and lock voltage."""
     kept = [case for case in cases["locked"] if case.get("chosen")]
     low, high = min(kept, key=lambda case: case["bw_hz"]), max(kept, key=lambda case: case["bw_hz"])
-    found |= {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_band": low["band"], "bw_min_vctrl_v": low["lock_v"],
-              "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_band": high["band"], "bw_max_vctrl_v": high["lock_v"]}
+    found = {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_band": low["band"], "bw_min_vctrl_v": low["lock_v"],
+             "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_band": high["band"], "bw_max_vctrl_v": high["lock_v"]}
     for mode, suffix in SUFFIX.items():
         low, margin = worst[mode]["bw"], worst[mode]["pm"]
         found |= {f"bw{suffix}_mhz": low["bw_hz"] / 1e6, f"pm{suffix}_deg": margin["pm_deg"],
@@ -48,6 +55,25 @@ def figures(record, worst, cases):
                   f"bw{suffix}_worst_vctrl_v": low["lock_v"], f"pm{suffix}_worst_band": margin["band"],
                   f"pm{suffix}_worst_n": margin["ratio"], f"pm{suffix}_worst_vctrl_v": margin["lock_v"]}
     return found
+
+
+def figures(record, worst, cases):
+    return fit_figures(record) | gain_figures(worst, cases)
+
+
+def write_cases(path, cases):
+    with open(path, "w") as stream:
+        stream.write("mode,band,n,kept,lock_v,kvco_mhz_v,gm_code,cp_code,k_ss_ua_rad,bw_mhz,pm_deg\n")
+        for mode, found in cases.items():
+            for case in found:
+                stream.write(f"{mode},{case['band']},{case['ratio']},{int(bool(case.get('chosen')))},"
+                             f"{case['lock_v']:.4f},{case['kvco'] / 1e6:.2f},{case['gm_code']},{case['cp_code']},"
+                             f"{case['k_ss'] * 1e6:.4f},{case['bw_hz'] / 1e6:.4f},{case['pm_deg']:.2f}\n")
+
+
+def print_figures(found):
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def noise_loop(record, cold, cases):
@@ -81,18 +107,11 @@ def run(corner, folder, header, netlist, record_path=None, full_bands=False):
 
     # Loop gain after calibration
     cases, worst = loop.evaluate(record)
-    with open(folder / "cases.csv", "w") as stream:
-        stream.write("mode,band,n,kept,lock_v,kvco_mhz_v,gm_code,cp_code,k_ss_ua_rad,bw_mhz,pm_deg\n")
-        for mode, found in cases.items():
-            for case in found:
-                stream.write(f"{mode},{case['band']},{case['ratio']},{int(bool(case.get('chosen')))},"
-                             f"{case['lock_v']:.4f},{case['kvco'] / 1e6:.2f},{case['gm_code']},{case['cp_code']},"
-                             f"{case['k_ss'] * 1e6:.4f},{case['bw_hz'] / 1e6:.4f},{case['pm_deg']:.2f}\n")
+    write_cases(folder / "cases.csv", cases)
     print(f"trim codes from {loop.TRIM_SOURCE}")
     print(f"bands: {record['bands_method']}")
     print(f"calibration_cases = {len(cases['locked'])}")
-    for name, value in figures(record, worst, cases).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures(record, worst, cases))
 
     # Loop model: cold starts, ripple, slips, range error
     model_cpu, cold = model.all_runs(model.load_fit(folder / "fit.json"), folder / "model")

@@ -129,6 +129,38 @@ def test_scaling_error_of_lc_bands_and_of_a_bent_band():
 
 
 # ----------------------------------------------------------------------------
+# Records of some blocks
+# ----------------------------------------------------------------------------
+
+def gain_record():
+    found = record()
+    for key in fit.BLOCK_KEYS["dead_zone"]:
+        del found[key]
+    return found
+
+
+def test_loop_gain_record_needs_no_dead_zone():
+    assert fit.check(gain_record(), fit.LOOP_GAIN)["icp_a"]
+    with pytest.raises(fit.FitError, match="dead_zone_s"):
+        fit.check(gain_record())
+
+
+@pytest.mark.parametrize("key", ["bands", "icp_a", "gm_a_per_v", "filter", "amp_hi_trip_v"])
+def test_loop_gain_record_without_a_key_fails(key):
+    broken = gain_record()
+    del broken[key]
+    with pytest.raises(fit.FitError):
+        fit.check(broken, fit.LOOP_GAIN)
+
+
+def test_unknown_block_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="no block"):
+        fit.check(record(), ("oscillator", "mixer"))
+    with pytest.raises(fit.FitError, match="no measurement"):
+        fit.measure(None, tmp_path, blocks=("mixer",))
+
+
+# ----------------------------------------------------------------------------
 # Dead-zone decks
 # ----------------------------------------------------------------------------
 
