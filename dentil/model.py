@@ -6,6 +6,7 @@ import argparse
 import hashlib
 import json
 import math
+import re
 import resource
 import shutil
 import subprocess
@@ -38,6 +39,11 @@ OBSERVED = FLAGS + [name for name in DOUT if name not in FLAGS] + ["div_c", "pum
 CODE_FIELDS = (("band", 3), ("amp", 4), ("gt", 5), ("ct", 5), ("vc", 3), ("p", 4), ("rdata", 8))
 
 SAVED = ["xm.phase", "xm.excess", "vctrl", "xm.x", "xm.previous", "xm.tank", "xm.hold", "xm.ratio", "vdd_osc"]
+
+# Vectors that the bench's own runs read; the rest stay out of their waveform files, which reach 0.5 GB
+BENCH_KEPT = ["xm.excess", "vctrl", "f_lock", "f_lol", "f_range_err"] + \
+             [f"f_{name}{bit}" for name, width in CODE_FIELDS if name in ("band", "amp", "gt", "ct", "rdata")
+              for bit in range(width)]
 
 
 class FitError(ValueError):
@@ -206,10 +212,12 @@ class Run:
     theta: float = 0.0                 # start excess phase in rad, 0 at the sampler's lock point
     previous: float = None             # PFD error of the cycle before the start, in reference periods
     extra: list = field(default_factory=lambda: [(0.0, 0.0)])   # (time, Hz) added to the oscillator
-    ripple: tuple = None               # (peak V, Hz, start s) on vdd_osc
+    ripple: tuple = None               # (peak V, Hz, start s, end s or None) on vdd_osc
     max_step: float = 0.25e-9
     reads: list = field(default_factory=list)     # (reference cycle, address) held on the port in that cycle
     oscillator_starts: bool = True     # False: div_c and amp_hi stay low, as from an oscillator that never starts
+    halt: tuple = None                 # (flag, s): the run ends this long after the flag first rises
+    marks: list = field(default_factory=list)     # times at which the analysis CPU so far is logged
 
 
 def code_levels(codes):
@@ -237,14 +245,12 @@ def deck(fit, run, logic_library=None, includes=(), kept=None):
     if previous is None:
         previous = fit["dz_offset_s"] / T_REF + run.theta / (2 * math.pi * ratio)
     extra = " ".join(f"{time:.6e} {hz / 1e9:.9g}" for time, hz in run.extra)
-    supply = f"DC {fit['vdd']}"
+    supplies = [f"VDDOSC  vdd_osc 0  DC {fit['vdd']}"]
     if run.ripple:
-        peak, hz, start = run.ripple
-        supply = f"SIN({fit['vdd']} {peak} {hz:g} {start:.6e} 0 0)"
+        supplies = ripple_sources(fit["vdd"], *run.ripple)
 
     lines = [f"Dentil loop model, {fit['corner']}", *includes, "", model_text(fit), "",
-             "* Supplies and stimulus",
-             f"VDDOSC  vdd_osc 0  {supply}",
+             "* Supplies and stimulus", *supplies,
              f"VEXTRA  fextra  0  PWL({extra})", ""]
 
     if run.codes is not None:
@@ -285,9 +291,54 @@ def deck(fit, run, logic_library=None, includes=(), kept=None):
         saved = [name for name in saved if name in kept]
     vectors = " ".join(f"v({name})" for name in saved)
     lines += [".control", "set num_threads=1", "pre_osdi osc.osdi", "set wr_singlescale", "set wr_vecnames",
-              "option method=trap", f"tran 1n {run.stop:.6e} 0 {run.max_step:.6e} uic",
-              f"wrdata waves.txt {vectors}", ".endc", ".end"]
+              "option method=trap", *transient(run), f"wrdata waves.txt {vectors}", ".endc", ".end"]
     return "\n".join(lines) + "\n", ["time"] + saved
+
+
+def ripple_sources(vdd, peak, hz, start, end=None):
+    """vdd_osc with a sine from start, and a second sine in series from end that cancels it.
+
+    The cancelling sine starts from zero only where the ripple has run a whole number of half periods.
+    """
+    sine = f"SIN({vdd} {peak} {hz:g} {start:.6e} 0 0)"
+    if end is None:
+        return [f"VDDOSC  vdd_osc 0  {sine}"]
+    halves = 2 * (end - start) * hz
+    if end <= start or abs(halves - round(halves)) > 1e-6:
+        raise ValueError(f"the ripple must run a whole number of half periods, not {halves / 2:g} periods")
+    sign = 1 if round(halves) % 2 else -1
+    return [f"VDDOSC  vdd_osc ripple_end  {sine}", f"VRIPEND ripple_end 0  SIN(0 {sign * peak} {hz:g} {end:.6e} 0 0)"]
+
+
+def transient(run):
+    """The transient, with its breakpoints.
+
+    A halted run stops at the flag's first rise and resumes to the given time after it. A run with marks
+    pauses at each mark to log ngspice's analysis time, so that the CPU can be split between the parts.
+    """
+    analysis = f"tran 1n {run.stop:.6e} 0 {run.max_step:.6e} uic"
+    if run.halt and run.marks:
+        raise ValueError("a run is either halted by a flag or split by marks")
+    if run.halt:
+        flag, after = run.halt
+        if flag not in OBSERVED:
+            raise ValueError(f"no flag {flag} to halt on")
+        lines = [f"stop when v(f_{flag}) > 0.5", analysis]
+        if after > 0:
+            lines += [f"let halt_at = time[length(time) - 1] + {after:.6e}",
+                      f"if time[length(time) - 1] < {run.stop * (1 - 1e-9):.9e}",
+                      "  delete all", "  stop when time > $&halt_at", "  resume", "end"]
+        return lines
+    marks = sorted(run.marks)
+    if any(not 0 < mark < run.stop for mark in marks):
+        raise ValueError("every mark must lie inside the run")
+    lines = [f"stop when time > {marks[0]:.6e}"] if marks else []
+    lines.append(analysis)
+    for mark in marks[1:] + [None]:
+        lines += ["rusage time", "delete all"]
+        lines += [f"stop when time > {mark:.6e}"] if mark is not None else []
+        lines.append("resume")
+    return lines + (["rusage time"] if marks else [])
 
 
 def register_sources(run):
@@ -430,9 +481,9 @@ def sample_times(stop, start=0.0):
     return np.array([(cycle + 0.5) * T_REF + EDGE for cycle in range(max(first, 0), last + 1)])
 
 
-def sampled_phase(waves, start=0.0):
+def sampled_phase(waves, start=0.0, stop=None):
     """Excess phase at each sampling instant in rad, 0 at the sampler's lock point, with the times."""
-    times = sample_times(waves["time"][-1], start)
+    times = sample_times(waves["time"][-1] if stop is None else min(stop, waves["time"][-1]), start)
     return times, np.interp(times, waves["time"], waves["excess"])
 
 
@@ -478,6 +529,10 @@ RIPPLE_PEAK = 20e-3
 RIPPLE_HZ = 1e6
 RIPPLE_PERIODS = 10.5
 COLD_STOP = 21e-6
+SETTLE = 0.5e-6               # in lock before each kick
+SLIP_SPACING = 5e-6
+CLEAR_LEAD = 0.3e-6           # lol cleared this long before each kick
+HALT_AFTER = 3 * T_REF        # past lock, for the codes and span that calibration() reads
 KICK = 1e-9                   # a 1 GHz step of the oscillator for 1 ns moves its phase by one period
 ADDRESS_FLAGS = 0x8
 CLEAR_LOL = 0b10
@@ -505,15 +560,14 @@ def calibration(waves, run, time):
             "lock_voltage": float(np.interp(time, waves["time"], waves["vctrl"]))}
 
 
-def cold_start(fit, ratio, folder, library, extra=None, ripple=None, stop=COLD_STOP):
-    """Reset, start at N = ratio and run to stop. Returns the waveforms, the run and the CPU seconds."""
+def cold_start(fit, ratio, folder, library, extra=None, stop=COLD_STOP, halt=None):
+    """Reset, start at N = ratio and run to stop. Returns the waveforms, the CPU seconds and the run."""
     # The divider's phase at release is arbitrary. The runs start it half a reference period away.
-    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), ripple=ripple, theta=math.pi * ratio)
-    return (*simulate(fit, run, folder, library), run)
+    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), theta=math.pi * ratio, halt=halt)
+    return (*simulate(fit, run, folder, library, kept=BENCH_KEPT), run)
 
 
-def cold_start_figures(fit, ratio, folder, library):
-    waves, seconds, run = cold_start(fit, ratio, folder, library)
+def cold_figures(waves, run, seconds):
     locked = first_rise(waves, "lock")
     figures = {"locked": int(locked is not None), "cpu_s": seconds,
                "range_error": digital(waves, "range_err")}
@@ -523,55 +577,96 @@ def cold_start_figures(fit, ratio, folder, library):
     return figures
 
 
-def ripple_figures(fit, folder, library, lock_time):
-    """20 mV, 1 MHz ripple on vdd_osc from half a microsecond after lock for 10.5 periods."""
-    start = math.ceil((lock_time + 0.5e-6) / T_REF) * T_REF
-    stop = start + RIPPLE_PERIODS / RIPPLE_HZ
-    waves, seconds, run = cold_start(fit, 25, folder, library, ripple=(RIPPLE_PEAK, RIPPLE_HZ, start), stop=stop)
-    _, phases = sampled_phase(waves, start)
+def cold_start_figures(fit, ratio, folder, library):
+    """Cold start at N = ratio, ended a few cycles after lock."""
+    waves, seconds, run = cold_start(fit, ratio, folder, library, halt=("lock", HALT_AFTER))
+    return cold_figures(waves, run, seconds)
+
+
+def disturbances():
+    """Ripple window, kick times and stop of the N = 25 run, all after the cold start's own span."""
+    start = math.ceil(COLD_STOP / T_REF) * T_REF
+    end = start + RIPPLE_PERIODS / RIPPLE_HZ
+    first = math.ceil((end + SETTLE) / T_REF) * T_REF + 0.2 * T_REF
+    second = first + SLIP_SPACING
+    return {"ripple": (start, end), "kicks": (first, second), "stop": second + SLIP_SPACING}
+
+
+def kicks(first, second):
+    """fextra steps of one period forward at first and back at second."""
+    return [(0.0, 0.0), (first, 0.0), (first + 10e-12, 1e9), (first + KICK + 10e-12, 1e9),
+            (first + KICK + 20e-12, 0.0), (second, 0.0), (second + 10e-12, -1e9),
+            (second + KICK + 10e-12, -1e9), (second + KICK + 20e-12, 0.0)]
+
+
+def analysis_marks(folder):
+    """ngspice's analysis CPU at each mark and at the end, from the run's log."""
+    log = (Path(folder) / "model.log").read_text()
+    return [float(value) for value in re.findall(rf"^Total analysis time \(seconds\) = ({spice.NUMBER})", log, re.M)]
+
+
+def ripple_figures(waves, start, end):
+    """20 mV, 1 MHz ripple on vdd_osc for 10.5 periods, judged over its own window."""
+    _, phases = sampled_phase(waves, start, end)
     slips, _, _ = count_slips(phases)
-    lol = waves["f_lol"][waves["time"] >= start]
+    inside = (waves["time"] >= start) & (waves["time"] <= end)
     excursion = (phases.max() - phases.min()) / (2 * math.pi * 25 * F_REF)
     locked = first_rise(waves, "lock")
-    return {"ripple_slips": slips, "ripple_lol_flags": int(np.any(lol > 0.5)),
-            "ripple_phase_pp_ps": excursion * 1e12, "ripple_locked_before": int(locked is not None and locked < start),
-            "ripple_cpu_s": seconds}
+    return {"ripple_slips": slips, "ripple_lol_flags": int(np.any(waves["f_lol"][inside] > 0.5)),
+            "ripple_phase_pp_ps": excursion * 1e12, "ripple_locked_before": int(locked is not None and locked < start)}
 
 
-def slip_figures(fit, folder, library, lock_time):
-    """One-period kicks of the excess phase after lock, forward then backward, with lol cleared between."""
-    first = math.ceil((lock_time + 0.5e-6) / T_REF) * T_REF + 0.2 * T_REF
-    second = first + 5e-6
-    stop = second + 5e-6
-    extra = [(0.0, 0.0), (first, 0.0), (first + 10e-12, 1e9), (first + KICK + 10e-12, 1e9),
-             (first + KICK + 20e-12, 0.0), (second, 0.0), (second + 10e-12, -1e9),
-             (second + KICK + 10e-12, -1e9), (second + KICK + 20e-12, 0.0)]
-    clear = int((second - 0.3e-6) / T_REF)
-    run = Run(stop=stop, writes=start_writes(25) + [(clear, ADDRESS_FLAGS, CLEAR_LOL)], extra=extra,
-              theta=math.pi * 25)
-    waves, seconds = simulate(fit, run, folder, library)
+def slip_figures(waves, first, second, stop):
+    """One-period kicks of the excess phase in lock, forward then backward, with lol cleared before each.
+
+    A case passes when lol was low before its kick, rises after it, and the loop relocks on the same edge.
+    """
     failures, cases = 0, {}
-    for name, kick, end in (("forward", first, second - 0.3e-6), ("backward", second, stop)):
-        times, phases = sampled_phase(waves, kick - T_REF)
+    for name, kick, end in (("forward", first, second - CLEAR_LEAD), ("backward", second, stop)):
+        _, phases = sampled_phase(waves, kick - T_REF, end)
         before = np.round(phases[0] / (2 * math.pi))
+        clear = digital(waves, "lol", kick - T_REF / 2) == 0
         inside = (waves["time"] > kick) & (waves["time"] < end)
         lol = bool(np.any(waves["f_lol"][inside] > 0.5))
         lock_values = waves["f_lock"][inside]
         dropped = np.flatnonzero(lock_values < 0.5)
         relocked = dropped.size > 0 and bool(np.any(lock_values[dropped[0]:] > 0.5))
-        final = phases[np.searchsorted(times, end) - 1]
-        same_edge = int(np.round(final / (2 * math.pi)) == before)
-        good = lol and relocked and same_edge
+        same_edge = int(np.round(phases[-1] / (2 * math.pi)) == before)
+        good = clear and lol and relocked and same_edge
         failures += 0 if good else 1
         cases[name] = {"lol": int(lol), "relocked": int(relocked), "same_edge": same_edge}
-    return {"slip_case_failures": failures, "slip": cases, "slip_cpu_s": seconds}
+    return {"slip_case_failures": failures, "slip": cases}
+
+
+def locked_run(fit, folder, library):
+    """Cold start at N = 25, then the ripple, then the slips, in one run.
+
+    Returns the cold-start, ripple and slip figures, each with the CPU of its own part of the run.
+    """
+    times = disturbances()
+    start, end = times["ripple"]
+    first, second = times["kicks"]
+    clears = [(int((kick - CLEAR_LEAD) / T_REF), ADDRESS_FLAGS, CLEAR_LOL) for kick in (first, second)]
+    run = Run(stop=times["stop"], writes=start_writes(25) + clears, extra=kicks(first, second),
+              ripple=(RIPPLE_PEAK, RIPPLE_HZ, start, end), theta=math.pi * 25, marks=[start, end])
+    waves, seconds = simulate(fit, run, folder, library, kept=BENCH_KEPT)
+    marks = analysis_marks(folder)
+    if len(marks) != 3:
+        raise spice.SimulationError(f"{Path(folder) / 'model.log'}: {len(marks)} analysis times logged, not 3")
+    ripple_s, slip_s = marks[1] - marks[0], marks[2] - marks[1]
+    return (cold_figures(waves, run, seconds - ripple_s - slip_s),
+            ripple_figures(waves, start, end) | {"ripple_cpu_s": ripple_s},
+            slip_figures(waves, first, second, times["stop"]) | {"slip_cpu_s": slip_s})
 
 
 def range_figures(fit, folder, library):
-    """Requests of N = 20 and N = 30, which no band reaches; 1 when both raise range_err."""
+    """Requests of N = 20 and N = 30, which no band reaches; 1 when both raise range_err.
+
+    Each run ends as its flag rises.
+    """
     raised, seconds = [], 0.0
     for ratio in (20, 30):
-        waves, cpu_s, _ = cold_start(fit, ratio, Path(folder) / f"n{ratio}", library, stop=COLD_STOP)
+        waves, cpu_s, _ = cold_start(fit, ratio, Path(folder) / f"n{ratio}", library, halt=("range_err", 0.0))
         raised.append(digital(waves, "range_err"))
         seconds += cpu_s
     return {"range_error_flag": int(all(raised)), "range_error_n20": raised[0], "range_error_n30": raised[1],
@@ -610,26 +705,23 @@ def all_runs(fit, folder):
     """Every model run of one corner, printing its figures. Returns the CPU seconds and the cold starts."""
     folder = Path(folder)
     library = build_logic(folder / "logic")
-    total = 0.0
     cold = {}
+    cold[25], ripple, slips = locked_run(fit, folder / "cold_n25", library)
+    cold[24] = cold_start_figures(fit, 24, folder / "cold_n24", library)
     for ratio in (25, 24):
-        cold[ratio] = cold_start_figures(fit, ratio, folder / f"cold_n{ratio}", library)
         print_figures(f"cold_n{ratio}_", cold[ratio])
-        total += cold[ratio]["cpu_s"]
     times = [cold[ratio].get("lock_time_us") for ratio in cold]
     print(f"lock_time_us = {max(time if time is not None else COLD_STOP * 1e6 for time in times):.4g}")
     if cold[25]["locked"]:
-        lock_time = cold[25]["lock_time_us"] * 1e-6 + 4 * T_REF + 1e-9
-        for name, function in (("ripple", ripple_figures), ("slip", slip_figures)):
-            figures = function(fit, folder / name, library, lock_time)
-            total += figures[f"{name}_cpu_s"]
-            print_figures("", figures)
+        print_figures("", ripple)
+        print_figures("", slips)
     else:
-        print("The loop did not lock at N = 25, so the ripple and slip runs were not made.")
+        print("The loop did not lock at N = 25, so the ripple and slip figures are not judged.")
         print("ripple_slips = 999\nslip_case_failures = 2")
     figures = range_figures(fit, folder / "range", library)
-    total += figures["range_cpu_s"]
     print_figures("", figures)
+    total = sum(cold[ratio]["cpu_s"] for ratio in cold) + ripple["ripple_cpu_s"] + slips["slip_cpu_s"]
+    total += figures["range_cpu_s"]
     print(f"model_cpu_s = {total:.4g}")
     return total, cold
 

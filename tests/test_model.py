@@ -178,3 +178,94 @@ def test_run_with_a_missing_logic_library_fails(fit, tmp_path):
     run = model.Run(stop=0.1e-6, writes=model.start_writes(25))
     with pytest.raises(spice.SimulationError, match="shared library|simulation binary"):
         model.simulate(fit, run, tmp_path, tmp_path / "none" / "logic_cosim.so")
+
+
+# ----------------------------------------------------------------------------
+# Bench runs: ripple window, halts and marks
+# ----------------------------------------------------------------------------
+
+def test_ripple_stops_after_its_half_periods(tmp_path):
+    start, end = 1e-6, 1e-6 + 10.5e-6
+    lines = model.ripple_sources(1.8, 0.02, 1e6, start, end)
+    text = "\n".join(["Ripple window", *lines, "RLOAD vdd_osc 0 1k", ".control", "tran 10n 14u",
+                      "meas tran inside find v(vdd_osc) at=1.25u", "meas tran after max v(vdd_osc) from=11.6u to=14u",
+                      "meas tran below min v(vdd_osc) from=11.6u to=14u",
+                      'echo "inside = $&inside"', 'echo "after = $&after"', 'echo "below = $&below"', ".endc", ".end"])
+    values = spice.figures(spice.run(text, tmp_path, "ripple"), ["inside", "after", "below"])
+    assert values["inside"] == pytest.approx(1.82, abs=1e-4)
+    assert values["after"] == pytest.approx(1.8, abs=1e-4) and values["below"] == pytest.approx(1.8, abs=1e-4)
+    with pytest.raises(ValueError):
+        model.ripple_sources(1.8, 0.02, 1e6, start, start + 10.3e-6)
+
+
+def test_halted_run_ends_after_its_flag(fit, tmp_path):
+    vctrl = model.lock_voltage(fit, 4, 2.5e9) - 0.2
+    run = model.Run(stop=0.3e-6, codes=open_loop(dz_en=0, pump_en=1), vctrl=vctrl, halt=("pump_act", 20e-9))
+    waves, _ = model.simulate(fit, run, tmp_path)
+    rise = model.first_rise(waves, "pump_act")
+    assert rise is not None and rise < 0.1e-6
+    assert waves["time"][-1] == pytest.approx(rise + 20e-9, abs=run.max_step)
+
+
+def test_marks_split_a_run_without_moving_it(fit, tmp_path):
+    vctrl = model.lock_voltage(fit, 4, 2.5e9) - 0.2
+    plain = model.Run(stop=0.3e-6, codes=open_loop(dz_en=0, pump_en=1), vctrl=vctrl)
+    marked = model.Run(stop=0.3e-6, codes=open_loop(dz_en=0, pump_en=1), vctrl=vctrl, marks=[0.2e-6, 0.1e-6])
+    waves, _ = model.simulate(fit, plain, tmp_path / "plain")
+    split, _ = model.simulate(fit, marked, tmp_path / "marked")
+    marks = model.analysis_marks(tmp_path / "marked")
+    assert len(marks) == 3 and marks[0] <= marks[1] <= marks[2]
+    assert split["time"][-1] == pytest.approx(0.3e-6, rel=1e-6)
+    assert split["vctrl"][-1] == pytest.approx(waves["vctrl"][-1], abs=1e-4)
+    with pytest.raises(ValueError):
+        model.transient(model.Run(stop=0.3e-6, marks=[0.4e-6]))
+    with pytest.raises(ValueError):
+        model.transient(model.Run(stop=0.3e-6, halt=("lock", 0.0), marks=[0.1e-6]))
+
+
+def locked_waves(phase, lol, lock, stop=12e-6, step=1e-9):
+    """Waveforms of a locked loop from functions of time: excess phase (rad), lol and lock levels."""
+    time = np.arange(0.0, stop, step)
+    return {"time": time, "excess": phase(time), "f_lol": lol(time).astype(float),
+            "f_lock": lock(time).astype(float)}
+
+
+def test_ripple_figures_take_only_their_window():
+    swing = 0.1
+    waves = locked_waves(lambda t: swing * np.sin(2 * math.pi * 1e6 * t) + 3.0 * (t > 9e-6),
+                         lambda t: t > 9.5e-6, lambda t: t > 0.5e-6)
+    found = model.ripple_figures(waves, 1e-6, 8e-6)
+    assert found["ripple_phase_pp_ps"] == pytest.approx(2 * swing / (2 * math.pi * 2.5e9) * 1e12, rel=0.02)
+    assert (found["ripple_slips"], found["ripple_lol_flags"], found["ripple_locked_before"]) == (0, 0, 1)
+    assert model.ripple_figures(waves, 1e-6, 10e-6)["ripple_lol_flags"] == 1
+
+
+def slip_waves(settle_forward=0.0, lol_before=False):
+    first, second = 2e-6, 7e-6
+
+    def phase(t):
+        settled = 2 * math.pi * settle_forward * (t > first)
+        return settled + sum(2.0 * np.exp(-(t - kick) / 0.3e-6) * (t > kick) for kick in (first, second))
+
+    def lol(t):
+        return ((t > first + 0.05e-6) & (t < second - 0.3e-6)) | (t > second + 0.05e-6) | (lol_before & (t < first))
+
+    def lock(t):
+        return ~(((t > first) & (t < first + 1e-6)) | ((t > second) & (t < second + 1e-6)))
+
+    return locked_waves(phase, lol, lock), first, second
+
+
+def test_slip_cases_pass_on_the_same_edge():
+    waves, first, second = slip_waves()
+    found = model.slip_figures(waves, first, second, 12e-6)
+    assert found["slip_case_failures"] == 0
+    assert found["slip"]["forward"] == {"lol": 1, "relocked": 1, "same_edge": 1}
+
+
+def test_slip_case_fails_on_the_next_edge_or_a_stale_lol():
+    waves, first, second = slip_waves(settle_forward=1.0)
+    found = model.slip_figures(waves, first, second, 12e-6)
+    assert found["slip_case_failures"] == 1 and found["slip"]["forward"]["same_edge"] == 0
+    waves, first, second = slip_waves(lol_before=True)
+    assert model.slip_figures(waves, first, second, 12e-6)["slip_case_failures"] == 1
