@@ -354,8 +354,10 @@ XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  samp
 def pump_deck(corner, heading, loop):
     _, cp_code = trim_codes(loop)
     steps = spectrum_steps("v(vctrl)", "VHOLD", "dec 10 1k 1g", "pump_off")
-    steps += ["alter VUP dc = {:g}".format(corner.vdd), "alter VDN dc = {:g}".format(corner.vdd)]
-    steps += spectrum_steps("v(vctrl)", "VHOLD", "dec 10 1k 1g", "pump_on")
+    # Locked mode leaves the pump off, so its noise with both sources on is not needed there
+    if loop["mode"] != "locked":
+        steps += ["alter VUP dc = {:g}".format(corner.vdd), "alter VDN dc = {:g}".format(corner.vdd)]
+        steps += spectrum_steps("v(vctrl)", "VHOLD", "dec 10 1k 1g", "pump_on")
     return f"""Charge pump output noise, both sources off and both on
 {heading}
 .options sparse
@@ -583,9 +585,10 @@ def run_sampler(folder, heading, loop):
 
 
 def run_pump(corner, folder, heading, loop):
+    """Pump noise with both sources off, and with both on outside locked mode (None there)."""
     spice.run(pump_deck(corner, heading, loop), folder, "pump")
     off = current_noise(folder, "pump_off")
-    on = current_noise(folder, "pump_on")
+    on = current_noise(folder, "pump_on") if loop["mode"] != "locked" else None
     return off, on
 
 
@@ -654,11 +657,11 @@ def budget(corner, folder, header, netlist, loop):
     sampled = 2 * BOLTZMANN * kelvin / loop["hold_c"] / held ** 2
     sampler_f, sampler_psd = run_sampler(folder, heading, loop)
     sampler = gated(resampled(sampler_f, sampler_psd, f), loop["duty"]) + loop["k_ss"] ** 2 * 2 * sampled * period
-    (off_f, off_psd), (on_f, on_psd) = run_pump(corner, folder, heading, loop)
+    (off_f, off_psd), on = run_pump(corner, folder, heading, loop)
     if loop["mode"] == "locked":
         pump = resampled(off_f, off_psd, f)
     else:
-        pump = gated(resampled(on_f, on_psd, f), loop["pump_pulse"] / period)
+        pump = gated(resampled(*on, f), loop["pump_pulse"] / period)
     if loop["mode"] == "pfd":
         sampler = np.zeros_like(f)
     bias_f, bias_psd, bias_current = run_bias(folder, heading)
