@@ -40,10 +40,11 @@ CODE_FIELDS = (("band", 3), ("amp", 4), ("gt", 5), ("ct", 5), ("vc", 3), ("p", 4
 
 SAVED = ["xm.phase", "xm.excess", "vctrl", "xm.x", "xm.previous", "xm.tank", "xm.hold", "xm.ratio", "vdd_osc"]
 
-# Vectors that the bench's own runs read; the rest stay out of their waveform files, which reach 0.5 GB
-BENCH_KEPT = ["xm.excess", "vctrl", "f_lock", "f_lol", "f_range_err"] + \
-             [f"f_{name}{bit}" for name, width in CODE_FIELDS if name in ("band", "amp", "gt", "ct", "rdata")
-              for bit in range(width)]
+# Flags and vectors that the bench's own runs read. The rest get no converter, whose edges (div_c at
+# 160 MHz) only shorten the time steps, and stay out of the waveform files, which reach 0.5 GB.
+BENCH_FLAGS = ["lock", "lol", "range_err"] + [f"{name}{bit}" for name, width in CODE_FIELDS
+                                              if name in ("band", "amp", "gt", "ct", "rdata") for bit in range(width)]
+BENCH_KEPT = ["xm.excess", "vctrl"] + [f"f_{name}" for name in BENCH_FLAGS]
 
 
 class FitError(ValueError):
@@ -234,10 +235,14 @@ def code_levels(codes):
     return levels
 
 
-def deck(fit, run, logic_library=None, includes=(), kept=None):
-    """The deck and its saved vectors. includes go below the title line; kept, when given, limits the saved vectors."""
+def deck(fit, run, logic_library=None, includes=(), kept=None, flags=None):
+    """The deck and its saved vectors. includes go below the title line; kept, when given, limits the saved vectors,
+    and flags the outputs of OBSERVED that are converted for the waveform file."""
     if run.codes is None and logic_library is None:
         raise ValueError("a run needs either fixed codes or the compiled logic")
+    converted = OBSERVED if flags is None else [name for name in OBSERVED if name in flags]
+    if run.halt and run.halt[0] not in converted:
+        raise ValueError(f"the run halts on {run.halt[0]}, which is not converted")
     ratio = 16 + int(run.codes.get("p", 9)) if run.codes else 16 + 9
     # The phase node holds the excess over N fref. It is shifted so that theta = 0 at the sampler's lock point.
     phase0 = run.theta - math.pi * ratio - 2 * math.pi * ratio * F_REF * fit["sampler_offset_s"]
@@ -281,12 +286,12 @@ def deck(fit, run, logic_library=None, includes=(), kept=None):
              f"cal_en dz_en p0 p1 p2 p3 samp_en pump_en ref_ck {oscillator_outputs} pump_act near vdd_osc fextra vctrl")
     lines += ["", f"XM {ports} dentil_model", "",
               "* Flags, codes and detector outputs for the waveform file",
-              f"AFLAGS [{' '.join(OBSERVED)}]",
-              f"+      [{' '.join('f_' + name for name in OBSERVED)}]  flag_dac",
+              f"AFLAGS [{' '.join(converted)}]",
+              f"+      [{' '.join('f_' + name for name in converted)}]  flag_dac",
               ".model flag_dac dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=10p t_fall=10p)", "",
               f".ic v(xm.phase)={phase0:.12g} v(vctrl)={run.vctrl:.12g} v(xm.vz)={run.vctrl:.12g} "
               f"v(xm.previous)={previous:.9g} v(xm.now)={previous:.9g}"]
-    saved = SAVED + [f"f_{name}" for name in OBSERVED]
+    saved = SAVED + [f"f_{name}" for name in converted]
     if kept is not None:
         saved = [name for name in saved if name in kept]
     vectors = " ".join(f"v({name})" for name in saved)
@@ -460,12 +465,13 @@ def cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(fit, run, folder, logic_library=None, includes=(), kept=None):
+def simulate(fit, run, folder, logic_library=None, includes=(), kept=None, flags=None):
     """Run one deck in its own folder; returns the waveforms and the CPU seconds it took."""
     folder = Path(folder)
     started = cpu()
     build_oscillator(folder)
-    text, names = deck(fit, run, None if logic_library is None else Path(logic_library).resolve(), includes, kept)
+    text, names = deck(fit, run, None if logic_library is None else Path(logic_library).resolve(), includes, kept,
+                       flags)
     log = spice.run(text, folder, "model")
     for message in ("failed to load simulation binary", "Cannot open shared library", "non-increasing PWL"):
         if message in log:
@@ -564,7 +570,7 @@ def cold_start(fit, ratio, folder, library, extra=None, stop=COLD_STOP, halt=Non
     """Reset, start at N = ratio and run to stop. Returns the waveforms, the CPU seconds and the run."""
     # The divider's phase at release is arbitrary. The runs start it half a reference period away.
     run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), theta=math.pi * ratio, halt=halt)
-    return (*simulate(fit, run, folder, library, kept=BENCH_KEPT), run)
+    return (*simulate(fit, run, folder, library, kept=BENCH_KEPT, flags=BENCH_FLAGS), run)
 
 
 def cold_figures(waves, run, seconds):
@@ -649,7 +655,7 @@ def locked_run(fit, folder, library):
     clears = [(int((kick - CLEAR_LEAD) / T_REF), ADDRESS_FLAGS, CLEAR_LOL) for kick in (first, second)]
     run = Run(stop=times["stop"], writes=start_writes(25) + clears, extra=kicks(first, second),
               ripple=(RIPPLE_PEAK, RIPPLE_HZ, start, end), theta=math.pi * 25, marks=[start, end])
-    waves, seconds = simulate(fit, run, folder, library, kept=BENCH_KEPT)
+    waves, seconds = simulate(fit, run, folder, library, kept=BENCH_KEPT, flags=BENCH_FLAGS)
     marks = analysis_marks(folder)
     if len(marks) != 3:
         raise spice.SimulationError(f"{Path(folder) / 'model.log'}: {len(marks)} analysis times logged, not 3")

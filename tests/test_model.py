@@ -269,3 +269,13 @@ def test_slip_case_fails_on_the_next_edge_or_a_stale_lol():
     assert found["slip_case_failures"] == 1 and found["slip"]["forward"]["same_edge"] == 0
     waves, first, second = slip_waves(lol_before=True)
     assert model.slip_figures(waves, first, second, 12e-6)["slip_case_failures"] == 1
+
+
+def test_bench_runs_convert_only_the_flags_they_read(fit):
+    run = model.Run(stop=1e-6, writes=model.start_writes(25), halt=("lock", 0.0))
+    text, names = model.deck(fit, run, "logic.so", kept=model.BENCH_KEPT, flags=model.BENCH_FLAGS)
+    converters = next(line for line in text.split("\n") if line.startswith("AFLAGS")).split("[")[1].split("]")[0]
+    assert converters.split() == model.BENCH_FLAGS
+    assert "f_div_c" not in names and "excess" not in names and "xm.excess" in names
+    with pytest.raises(ValueError, match="not converted"):
+        model.deck(fit, model.Run(stop=1e-6, halt=("near", 0.0)), "logic.so", flags=model.BENCH_FLAGS)
