@@ -56,6 +56,7 @@ DZ_STEP = 20e-12
 DZ_CYCLES = 37
 LAG_STOP = 5e-9               # lag run: past the first tap edges, about 2 ns in at tt
 LAG_FULL = 22e-9              # the bench's own length, for edges that come later
+EDGE_MISSING = re.compile(r"measure\s+t[cel]\s+when\S*\s*:\s*out of interval")
 
 
 class FitError(ValueError):
@@ -562,32 +563,37 @@ def line_index(lines, prefix):
 
 
 def dead_zone_decks(head, cells, lag_stop=LAG_STOP):
-    """The PFD bench split in two decks: divider lag and tap gaps with the prescaler, then the vernier
-    sweep without it, which takes the lag and gaps as numbers.
+    """The PFD bench split in two decks: the divider lag and tap gaps, then the vernier sweep without the
+    prescaler, which takes the lag and gaps as numbers.
 
     The prescaler sits idle through the sweep but took about two thirds of its time, so the sweep leaves
-    it out. The lag is read on the first tap edges, so its run can stop soon after them.
+    it out. The lag deck keeps the whole circuit, because the prescaler's operating point at ss_hot
+    converged only with its neighbours in place, and it stops soon after the first tap edges, which
+    are all that it reads.
     """
     lines = (ROOT / "benches/pfd_dz.sp").read_text().split("\n")
     title, body = lines[0], [line for line in lines[1:] if not line.startswith(".include ../circuits/")]
     control = line_index(body, ".control")
     circuit, steps = body[:control], body[control:]
-
-    # Lag deck: settings, supplies and the prescaler
-    divider, vernier = line_index(circuit, "* Divider lag, prescaler"), line_index(circuit, "* Vernier clocks")
     first, last = line_index(steps, "* Divider lag and tap gaps"), line_index(steps, 'set gap_l = "$&gap_l"') + 1
+
+    # Lag deck: the bench up to its sweep
     lag_steps = [line.replace("tran 5p 22n", f"tran 5p {lag_stop:.4e}") for line in steps[first:last]]
     if lag_steps == steps[first:last]:
         raise spice.SimulationError("the PFD bench no longer holds 'tran 5p 22n'")
     echoes = [f'echo "{name}_s = $&{name}"' for name in ("divider_lag", "gap_e", "gap_l")]
-    lag = "\n".join([title, head, cells] + circuit[:vernier] + steps[:first] + lag_steps + echoes
-                    + [".endc", ".end", ""])
+    lag = "\n".join([title, head, cells] + circuit + steps[:first] + lag_steps + echoes + [".endc", ".end", ""])
 
-    # Sweep deck: the rest, with the lag and gaps filled in
+    # Sweep deck: the prescaler's elements and initial conditions left out, its options kept
+    divider, vernier = line_index(circuit, "* Divider lag, prescaler"), line_index(circuit, "* Vernier clocks")
+    kept = [line for line in circuit[divider:vernier] if not line.strip() or line.startswith(("*", ".options"))]
+    if not any(line.startswith(".options") for line in kept):
+        raise spice.SimulationError("the PFD bench's prescaler section no longer sets its options")
+
     def sweep(values):
         filled = [f"let {name} = {values[name + '_s']!r}" for name in ("divider_lag", "gap_e", "gap_l")]
         filled += [f'set {name} = "$&{name}"' for name in ("divider_lag", "gap_e", "gap_l")]
-        text = "\n".join([title, head, cells] + circuit[:divider] + circuit[vernier:] + steps[:first] + filled
+        text = "\n".join([title, head, cells] + circuit[:divider] + kept + circuit[vernier:] + steps[:first] + filled
                          + steps[last:])
         stop = 3e-9 + DZ_CYCLES * 2.5e-9 + 0.5e-9
         for old, new in ((".param step    = 10p", f".param step    = {DZ_STEP:g}"),
@@ -596,7 +602,7 @@ def dead_zone_decks(head, cells, lag_stop=LAG_STOP):
             if old not in text:
                 raise spice.SimulationError(f"the PFD bench no longer holds '{old}'")
             text = text.replace(old, new)
-        if "xdiv." in text:
+        if "xdiv" in text.lower():
             raise spice.SimulationError("the PFD bench's sweep still refers to the prescaler")
         return text
 
@@ -608,11 +614,14 @@ def dead_zone_runs(folder, head, cells):
     lag, sweep = dead_zone_decks(head, cells)
     names = ["divider_lag_s", "gap_e_s", "gap_l_s"]
     try:
-        values = spice.figures(spice.run(lag, work, "lag"), names)
+        log = spice.run(lag, work, "lag")
     except spice.SimulationError:
+        if not EDGE_MISSING.search((work / "lag.log").read_text()):
+            raise
         # No tap edge before the short stop: the bench's own length
         lag, sweep = dead_zone_decks(head, cells, LAG_FULL)
-        values = spice.figures(spice.run(lag, work, "lag_full"), names)
+        log = spice.run(lag, work, "lag_full")
+    values = spice.figures(log, names)
     log = spice.run(sweep(values), work, "dead_zone")
     values = spice.figures(log, ["dz_half_early_ps", "dz_half_late_ps", "dz_centre_offset_ps", "near_window_ps"])
     return {"dead_zone_s": {"early": values["dz_half_early_ps"] * 1e-12, "late": values["dz_half_late_ps"] * 1e-12},

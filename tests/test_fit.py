@@ -167,24 +167,32 @@ def test_unknown_block_fails(tmp_path):
 LAG = {"divider_lag_s": 6.5152e-10, "gap_e_s": 2.80883e-10, "gap_l_s": 2.87449e-10}
 
 
-def test_lag_deck_holds_the_prescaler_alone():
+def test_lag_deck_stops_before_the_sweep():
     lag, _ = fit.dead_zone_decks("* head", "* cells")
-    assert "XDIV" in lag and "XDZ" not in lag and "XPLAIN" not in lag
+    assert "XDIV" in lag and "XDZ" in lag and ".ic v(xdiv.sa)" in lag
     assert f"tran 5p {fit.LAG_STOP:.4e}" in lag and "tran 5p 22n" not in lag
+    assert "alterparam" not in lag and "let cycles" not in lag
     assert 'echo "divider_lag_s = $&divider_lag"' in lag and lag.rstrip().endswith(".end")
 
 
 def test_sweep_deck_takes_the_lag_as_numbers():
     _, sweep = fit.dead_zone_decks("* head", "* cells")
     text = sweep(LAG)
-    assert "XDIV" not in text and "xdiv." not in text and ".ic" not in text
-    assert "XDZ" in text and "XPLAIN" in text
+    assert "XDIV" not in text and "xdiv." not in text
+    assert not any(line.startswith(".ic") for line in text.split("\n"))
+    assert "XDZ" in text and "XPLAIN" in text and ".options gmin=1e-10" in text
     assert f"let divider_lag = {LAG['divider_lag_s']!r}" in text
     assert f"let cycles = {fit.DZ_CYCLES}" in text and f".param step    = {fit.DZ_STEP:g}" in text
     assert text.index("let gap_l =") < text.index("alterparam gap_cl = $&gap_l")
 
 
-@pytest.mark.parametrize("line", ["* Vernier clocks", "tran 5p 22n", 'set gap_l = "$&gap_l"'])
+def test_missing_tap_edge_is_told_from_other_errors():
+    assert fit.EDGE_MISSING.search("Error: measure  tl  when(WHEN) : out of interval")
+    assert not fit.EDGE_MISSING.search("Error: measure  tx  when(WHEN) : out of interval")
+    assert not fit.EDGE_MISSING.search("Warning: source stepping failed")
+
+
+@pytest.mark.parametrize("line", ["* Vernier clocks", "tran 5p 22n", 'set gap_l = "$&gap_l"', ".options gmin"])
 def test_garbled_pfd_bench_fails(tmp_path, monkeypatch, line):
     (tmp_path / "benches").mkdir()
     text = (fit.ROOT / "benches/pfd_dz.sp").read_text()
