@@ -660,9 +660,14 @@ def locked_run(fit, folder, library):
     if len(marks) != 3:
         raise spice.SimulationError(f"{Path(folder) / 'model.log'}: {len(marks)} analysis times logged, not 3")
     ripple_s, slip_s = marks[1] - marks[0], marks[2] - marks[1]
-    return (cold_figures(waves, run, seconds - ripple_s - slip_s),
-            ripple_figures(waves, start, end) | {"ripple_cpu_s": ripple_s},
-            slip_figures(waves, first, second, times["stop"]) | {"slip_cpu_s": slip_s})
+    cold = cold_figures(waves, run, seconds - ripple_s - slip_s)
+    ripple, slips = {"ripple_cpu_s": ripple_s}, {"slip_cpu_s": slip_s}
+
+    # An unlocked loop's phase can run faster than the slip counter follows
+    if cold["locked"]:
+        ripple = ripple_figures(waves, start, end) | ripple
+        slips = slip_figures(waves, first, second, times["stop"]) | slips
+    return cold, ripple, slips
 
 
 def range_figures(fit, folder, library):
