@@ -126,3 +126,78 @@ def test_scaling_error_of_lc_bands_and_of_a_bent_band():
     found = fit.scaling_error(bands)
     assert found["max_error_hz"] == pytest.approx(3e6, rel=1e-3)
     assert found["max_slope_error_pct"] > 1
+
+
+# ----------------------------------------------------------------------------
+# Records of some blocks
+# ----------------------------------------------------------------------------
+
+def gain_record():
+    found = record()
+    for key in fit.BLOCK_KEYS["dead_zone"]:
+        del found[key]
+    return found
+
+
+def test_loop_gain_record_needs_no_dead_zone():
+    assert fit.check(gain_record(), fit.LOOP_GAIN)["icp_a"]
+    with pytest.raises(fit.FitError, match="dead_zone_s"):
+        fit.check(gain_record())
+
+
+@pytest.mark.parametrize("key", ["bands", "icp_a", "gm_a_per_v", "filter", "amp_hi_trip_v"])
+def test_loop_gain_record_without_a_key_fails(key):
+    broken = gain_record()
+    del broken[key]
+    with pytest.raises(fit.FitError):
+        fit.check(broken, fit.LOOP_GAIN)
+
+
+def test_unknown_block_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="no block"):
+        fit.check(record(), ("oscillator", "mixer"))
+    with pytest.raises(fit.FitError, match="no measurement"):
+        fit.measure(None, tmp_path, blocks=("mixer",))
+
+
+# ----------------------------------------------------------------------------
+# Dead-zone decks
+# ----------------------------------------------------------------------------
+
+LAG = {"divider_lag_s": 6.5152e-10, "gap_e_s": 2.80883e-10, "gap_l_s": 2.87449e-10}
+
+
+def test_lag_deck_stops_before_the_sweep():
+    lag, _ = fit.dead_zone_decks("* head", "* cells")
+    assert "XDIV" in lag and "XDZ" in lag and ".ic v(xdiv.sa)" in lag
+    assert f"tran 5p {fit.LAG_STOP:.4e}" in lag and "tran 5p 22n" not in lag
+    assert "alterparam" not in lag and "let cycles" not in lag
+    assert 'echo "divider_lag_s = $&divider_lag"' in lag and lag.rstrip().endswith(".end")
+
+
+def test_sweep_deck_takes_the_lag_as_numbers():
+    _, sweep = fit.dead_zone_decks("* head", "* cells")
+    text = sweep(LAG)
+    assert "XDIV" not in text and "xdiv." not in text
+    assert not any(line.startswith(".ic") for line in text.split("\n"))
+    assert "XDZ" in text and "XPLAIN" in text and ".options gmin=1e-10" in text
+    assert f"let divider_lag = {LAG['divider_lag_s']!r}" in text
+    assert f"let cycles = {fit.DZ_CYCLES}" in text and f".param step    = {fit.DZ_STEP:g}" in text
+    assert text.index("let gap_l =") < text.index("alterparam gap_cl = $&gap_l")
+
+
+def test_missing_tap_edge_is_told_from_other_errors():
+    assert fit.EDGE_MISSING.search("Error: measure  tl  when(WHEN) : out of interval")
+    assert not fit.EDGE_MISSING.search("Error: measure  tx  when(WHEN) : out of interval")
+    assert not fit.EDGE_MISSING.search("Warning: source stepping failed")
+
+
+@pytest.mark.parametrize("line", ["* Vernier clocks", "tran 5p 22n", 'set gap_l = "$&gap_l"', ".options gmin"])
+def test_garbled_pfd_bench_fails(tmp_path, monkeypatch, line):
+    (tmp_path / "benches").mkdir()
+    text = (fit.ROOT / "benches/pfd_dz.sp").read_text()
+    (tmp_path / "benches/pfd_dz.sp").write_text(text.replace(line, "* dropped"))
+    monkeypatch.setattr(fit, "ROOT", tmp_path)
+    with pytest.raises(fit.spice.SimulationError):
+        lag, sweep = fit.dead_zone_decks("* head", "* cells")
+        sweep(LAG)
