@@ -10,8 +10,8 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc noise model benches check test signoff plots crossings swaps logic-lint logic-model \
-        logic-bench trim-table clean
+.PHONY: deps tables lock lock-long osc gain noise model benches check test signoff plots crossings swaps logic-lint \
+        logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
 deps:
@@ -21,7 +21,8 @@ deps:
 tables: deps
 	$(PYTHON) scripts/tables.py --corner $(CORNER) --out build/tables
 
-# Main job: the lock bench at N = 25, typical corner (settling run, then ten cycles on transistors)
+# Main job: the lock bench at N = 25, typical corner (settling run, then ten cycles on transistors, about
+# 30 CPU minutes)
 lock: deps
 	$(PYTHON) benches/lock.py --folder build/lock/tt
 
@@ -31,6 +32,10 @@ lock-long: deps
 
 osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
+
+# Bandwidth and phase margin after calibration from the block measurements alone (about 7 CPU minutes)
+gain: deps
+	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER)
 
 # Phase noise budget at one corner with the nominal loop, an estimate (about 1.5 CPU minutes)
 noise: deps
