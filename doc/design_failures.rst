@@ -152,7 +152,7 @@ simulations at tt unless the note says otherwise.
 :Run: osc bench at ff_cold (signoff sim).
 
 1.12 Cosh overflow voided a recovered operating point
-----------------------------------------------------
+-----------------------------------------------------
 
 :Symptom: The lock bench stopped at ff_cold on its first open run on transistors, although ngspice had
           finished the run.
@@ -177,7 +177,7 @@ simulations at tt unless the note says otherwise.
 :Run: lock bench at tt and ss_hot (signoff sim).
 
 1.14 No reference edge on transistors alone at ff_cold
------------------------------------------------------
+------------------------------------------------------
 
 :Symptom: At ff_cold the lock bench's settling run held 55 cycles, but in its open runs on transistors
           alone ref_ck and trk stayed low for the whole 61 ns, so the bench stopped.
@@ -711,7 +711,7 @@ simulations at tt unless the note says otherwise.
       Gm cases, both at tt, eight circuit versions.
 
 7.4 Re-centred pump slowed the loop runs
----------------------------------------
+----------------------------------------
 
 :Symptom: With the pump of note 7.1 (84.7 to 334.7 uA), the model bench's dead-zone run at ff_cold,
           which carries two pumps at code 16 as the PFD's load, had not finished after 7 CPU minutes and
@@ -886,7 +886,7 @@ simulations at tt unless the note says otherwise.
       ff_cold with aligned open runs (signoff sim).
 
 9.5 No reference edge at ss_hot after the fallback operating point
------------------------------------------------------------------
+------------------------------------------------------------------
 
 :Symptom: The lock bench at ss_hot stopped in its first open run on transistors alone: trk never fell.
           The settling run before it had held its 60 cycles, its sampled phase settling at 121.4 ps.
@@ -1009,7 +1009,7 @@ simulations at tt unless the note says otherwise.
       turn, gave every deck an operating point, but the run on transistors alone then ran away from
       28 to 98 ps with the vctrl step of the wrong sign in all ten cycles, while the settling run held
       29 cycles. That operating point is taken to be a different state of the loop, so the list was
-      withdrawn. The operating point of the whole loop at ss_hot remains open. Block decks keep 100 pS. At tt, 1 nS moved the five
+      withdrawn. The whole-loop operating point was then given up (note 11.3). Block decks keep 100 pS. At tt, 1 nS moved the five
       plateaus and the two ladder ends of the curve run by 2.7 to 4.6 kHz and left the span from 0.36 to
       1.48 V at 107.0 MHz. It moved the first open run by -85 kHz over 110 to 120 ns at the same mean
       vctrl (882.3 mV), against the 0.5 MHz that the preset tolerates. An .ic on the varactor gates, or
@@ -1046,3 +1046,147 @@ simulations at tt unless the note says otherwise.
       switch and by charge (scratch runs, 60 to 120 ns); lock bench at tt, ss_hot and ff_cold at
       ee7592c, and at tt and ff_cold at 902af13 for the figures before (signoff sim, schematic, runs
       side by side on a shared machine).
+
+11.3 Whole loop started from its two halves
+-------------------------------------------
+
+:Symptom: Note 11.1. No gmin setting gave every whole-loop deck at ss_hot an operating point, and the
+          one found by a list of settings ran away.
+:Cause: The whole loop was solved in DC as one circuit. Its blocks converge in their own decks at every
+        corner, but together they did not, and the failure moved with the trim codes.
+:Fix: No deck of the whole loop is solved in DC. The top level is cut into an oscillator half (vco,
+      iso_buffer, prescaler, cml_buffer, bias and loop_filter) and a detector half (ref_buffer,
+      pulse_gen, sampler, pfd_dz, charge_pump, loop_filter and bias), with vctrl held by its preset in
+      both. The oscillator half is solved first, and the detector half takes vs_p, vs_n and the divider
+      taps from sources at the values that the oscillator half found. Every node of the loop is then set
+      by .ic from the half that drives it, and the run starts with ``uic``. The settling run and the
+      run on transistors alone start this way at every corner. At ss_hot, where the bench had stopped
+      before, it gives 29 held cycles, 10 good cycles of 10 on transistors alone, 22.79 mW and 7.2%
+      between model and runs.
+:Run: lock bench at tt, ss_hot and ff_cold (signoff sim at 4b27a2b); the halves' operating points
+      against the whole-loop operating point at tt (scratch runs).
+
+11.4 Varactor charge dumped by a uic start
+------------------------------------------
+
+:Symptom: In the first whole-loop run started with ``uic``, the well-side node of each varactor
+          (xvco.xvp.p2) jumped from 0.88 to 1.50 V within 20 fs, and the tank's common mode fell by
+          10 mV.
+:Cause: The kit's varactor keeps its charge as the current of a 1 H inductor that a B source drives with
+        q(v). ``uic`` starts every inductor at zero current, so the charge came back as an impulse in
+        the first step.
+:Fix: Every inductor gets the current of its half's operating point by ``alter @L[ic]`` before the run
+      starts. The well nodes then stay at vctrl, and the tank leaves its start within 0.1 mV in the
+      first 20 fs.
+:Run: 8 ns start of the whole loop at tt with the first points written as a raw file (scratch runs).
+
+11.5 Operating point of a half without its holds
+------------------------------------------------
+
+:Symptom: The oscillator half's first operating point held the squarer outputs at 0.877 V, their trip
+          point, and the tank balanced, although its deck set them to 1.0 and 0.8 V and the tank 20 mV
+          apart by .ic.
+:Cause: ngspice's ``op`` command ignores .ic. Only the operating point of a transient applies it.
+:Fix: Each half is solved as the operating point of a two-step transient, whose first point is written
+      as a raw file, and a file whose first point is not at t = 0 is refused.
+:Run: oscillator half at tt (scratch run).
+
+11.6 Run on transistors alone faster than its oscillator half
+-------------------------------------------------------------
+
+:Symptom: With the open runs made on the oscillator half (note 12.1), the preset that put the half
+          within 0.27 MHz of 2.5 GHz at tt left the whole loop 0.58 MHz fast before its release. The
+          phase error then fell from 37.6 to 5.5 ps in ten cycles, mostly from the offset, and the
+          model came within 22% of the run instead of 7.2%.
+:Cause: With the detector attached, vctrl stands about 0.6 mV above the preset between gm_en windows,
+        which is about 2 uA of DC current into vctrl through the 300 ohm preset, and the frequency
+        moves by up to 0.8 MHz between 4 ns windows with each reference cycle's switching. Neither
+        exists in the half, which reads 2500.25 to 2500.29 MHz in the same windows.
+:Fix: The whole loop's pre-roll ends one reference period and 1 ns before the release and measures its
+      frequency over that last period. The preset is moved by the error (-4.1, -5.0 and -2.2 mV at tt,
+      ss_hot and ff_cold), the filter's nodes with it, and the run goes on from the pre-roll's state.
+      The oscillator then starts -0.02, -0.06 and -0.14 MHz from 2.5 GHz, and the model lies within
+      2.9%, 2.1% and 11.5% of the runs on transistors alone.
+:Run: lock bench at tt (direct run before 33a417d, without the correction); the run on transistors alone at tt for
+      three cycles with and without the correction (scratch runs); lock bench at tt, ss_hot and ff_cold
+      (signoff sim at 4b27a2b).
+
+12. Bench and CI time
+=====================
+
+12.1 Lock bench past its cap on a slower machine
+------------------------------------------------
+
+:Symptom: On a machine about 2.3 times slower a core (the pfd_dz bench at tt took 282 s against 124 s),
+          signoff sim stopped the lock bench at tt at its 30-minute cap, in its run on transistors alone.
+          The oscillator measurement had taken 9.1 minutes (eight band runs and the curve), the
+          settling run 13.7, and each open run of the whole loop 4.4.
+:Cause: Most of the time goes into runs whose length the plan fixes: 600 ns of settling run, and ten
+        reference cycles on transistors alone after a pre-roll. The whole loop costs about 4 CPU
+        seconds a nanosecond here, the oscillator half 1.5 and the settling run's loop 1.3.
+:Fix: Three attempts were made. (1) The varactor gates are charged at start and the pre-roll is 60 ns
+      (note 11.2), which brought the bench from 26.8 to 18.4 CPU minutes at tt on the faster machine.
+      (2) The band is chosen by a binary search over three or four bands, the start and open runs are
+      made on the oscillator half, and the whole loop runs only from its start 40 to 50 ns before the
+      first counted edge to the end of the ten cycles (notes 11.3 and 11.6). Here this gives 40 to 44
+      CPU minutes a corner in signoff sim with the three corners and two other benches on the machine:
+      oscillator measurement 7 to 8, settling run 16, run on transistors alone 15 to 17 (11.5 to 13 of
+      it in the whole loop) and model comparison 1.3. (3) ngspice's device bypass (``bypass=1``) ran
+      the settling run's deck 24% faster, but its sampled phase ran away from 64 to 171 ps in ten
+      cycles where the same deck without it stays at 94 to 99 ps, so it is not used. The bench stays
+      above its 30 minutes on this machine. Its time-out is 90 minutes through signoff's patience of
+      3, and the row stands in the pending list.
+:Run: lock bench at tt (signoff sim at 2304df9, stopped at 30 minutes); lock bench at tt, ss_hot and
+      ff_cold (signoff sim at 4b27a2b, run side by side); the settling run's deck for 20 and 120 ns with
+      and without bypass and with the KLU solver, which gave no gain (scratch runs).
+
+12.2 Oscillator bench read an unsettled oscillator
+--------------------------------------------------
+
+:Symptom: The osc bench took 558, 819 and 850 CPU seconds at tt, ss_hot and ff_cold on the slower
+          machine against its 3-minute budget. It started each of its 28 points afresh and read them
+          at 10 to 20.5 ns, where a 150 ns run at band 4 and 0.9 V read 9.3 MHz lower at tt and its
+          pushing at ss_hot came out at 5.8 MHz/V against 10.9 MHz/V from 200 ns runs.
+:Cause: Every fresh start pays its own operating point (about 15 s at ss_hot), and the slow bias nodes
+        of the tank (varactor gates, vbv, pbias, the bank switch nodes and the buffer's gates) take 100 to
+        200 ns to return after the oscillator starts or moves. A continuous run does not avoid this:
+        a step of vctrl from 1.5 to 0.9 V read 6.4 MHz high at 1 to 6 ns and still 2.3 MHz high at
+        30 ns. A supply step moves the tail's constant-gm core for tens of nanoseconds.
+:Fix: One continuous run steps through the 26 plateaus (bands in Gray order, vctrl up and down
+      alternate bands, driven through 100 ohm). A bench-only settling aid pulls each slow node toward
+      the level where its bias path carries no mean current while a plateau settles (10 ns at the start,
+      5 ns after a band step, 3.5 ns after a vctrl step), and is off while the plateau is read for 3 ns.
+      It carries no current at the operating point. The pushing pair keeps two fresh starts. The bench
+      takes 288, 366 and 321 s, and agrees with long unaided runs within 0.03 MHz at ss_hot (band 7 at
+      0.3 and 1.5 V) and 10.76 against 10.9 MHz/V for pushing. A restorer aimed at the band bit turned
+      a swapped bank's switch off under the band-bit fault, so each bank restorer aims at the rail
+      opposite its own switch's gate, and the fault still reads 16.5% overlap at tt. A fit deck with
+      the divider cells cut to their clock load by redefining them was not taken.
+:Run: osc bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and f6c1566); 150
+      and 200 ns unaided runs and the failed variants (scratch runs); band-bit fault at tt (signoff sim
+      on a patched copy).
+
+12.3 Model-row fault reran the whole model bench
+------------------------------------------------
+
+:Symptom: CI at db5e5bd spent 39.7 of its 73.6 minutes in faults, most of it on the filter-resistor
+          fault, which reran the whole model bench (block measurements, model runs and noise budget) at
+          three corners.
+:Cause: The fault was judged on the phase margin, a row of the model bench, although the margin needs
+        only the oscillator, sampler, pump and filter.
+:Fix: The gain bench measures only those blocks and evaluates the loop gain after calibration as the
+      model bench does. A project row holds its phase margin to the specification's 50 degrees, and the
+      fault is judged there (59.45, 53.79 and 55.21 deg without it, 46.67 deg at tt and 34.43 deg at
+      ff_cold with it). It takes 7 to 11 CPU minutes a corner here. The model bench itself dropped from
+      19.5 to 14 to 17 minutes at tt: the dead-zone lag run ends at its first tap edges and the vernier
+      sweep runs without the idle prescaler (151 to 50 s), the N = 25 cold start runs on into the
+      ripple and the two slips instead of repeating the cold start for each, N = 24 ends three cycles
+      after lock, the range runs end at the flag, and the model runs convert only the flags that the
+      figures read. A lag deck with the prescaler alone found no operating point at ss_hot, so it keeps
+      the whole bench circuit, and at ss_hot, where the first tap edge comes at 20 ns, the short lag run
+      is repeated at full length. ngspice's ``resume`` after a finished transient starts a new one, so
+      the model guards it with the last time point.
+:Run: gain bench at tt, ss_hot and ff_cold and the fault at tt and ff_cold (signoff sim on a patched
+      copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
+      2e4521b).
+

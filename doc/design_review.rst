@@ -97,8 +97,8 @@ that answer them are written into the description of the logic and built into th
      - Covered by
    * - S1
      - The trim uses the mean Kvco over 0.3 to 1.5 V, but the loop gain depends on the slope at the lock
-       voltage. It held for this oscillator: at tt band 3 has 88 MHz/V over the full range and 128 MHz/V
-       at 0.9 V (osc bench).
+       voltage. It held for this oscillator: at tt band 3 has 88 MHz/V over the full range and 145 MHz/V
+       at 0.9 V (osc bench, settled plateaus).
      - blocks bandwidth
      - Made. The Kvco counts walk from tap 3 to a bracket about the lock voltage and the trim takes the
        count step a tap between the bracketing taps (logic rule 2.1).
@@ -120,7 +120,7 @@ that answer them are written into the description of the logic and built into th
        drifts hot is not made (pending).
    * - S4
      - The amplitude is set before the band is chosen and is wrong in the band where the loop locks. It
-       held: at amplitude code 8 the osc bench shows 0.89 to 1.23 V over the bands and tuning range at tt.
+       held: at amplitude code 8 the osc bench shows 0.89 to 1.22 V over the bands and tuning range at tt.
      - blocks bandwidth
      - Repeat the amplitude search in the chosen band (logic rule 2.3).
      - osc bench (amplitude_min_v, amplitude_max_v). The logic repeats the search in the chosen band
@@ -165,8 +165,7 @@ lock and model figures quoted here are from signoff sim on the schematic with es
      - blocks range rows and every row at ff_cold
      - Made. The squarer's outputs are held at 1.0 and 0.8 V by .ic, with gmin raised to 100 pS so that
        the divider's dynamic nodes are defined; a run whose operating point ignored the .ic fails
-       (design failures, note 9.1). At ss_hot the whole loop still falls back to a 5 ns transient
-       operating point (pending).
+       (design failures, note 9.1). The whole loop is never solved in DC (H4 below).
      - prescaler and osc benches at ff_cold; lock bench at ff_cold; band-bit fault at every corner.
    * - F3
      - The sampler's held swing is 0.64 of vs at tt and spreads 2.5x over the corners.
@@ -194,9 +193,8 @@ lock and model figures quoted here are from signoff sim on the schematic with es
      - CI took about 100 minutes.
      - margin
      - Made for the caps and the print: no bench cap is above 30 minutes, and CI prints the wall and
-       CPU minutes of each configuration. Not made for the time: the run at db5e5bd took 73.6 wall
-       minutes and 197 CPU minutes, of which the faults took 39.7.
-     - .ci/run at db5e5bd.
+       CPU minutes of each configuration. The time is treated under H7 below.
+     - .ci/run's printed minutes.
    * - F7
      - The cycle count is ill-conditioned in lock.
      - risks lock_typical
@@ -218,10 +216,11 @@ lock and model figures quoted here are from signoff sim on the schematic with es
    * - G1
      - A supply-ramp start sees no reference edge in a short pre-roll.
      - blocks lock_transistor_typical
-     - Made. The runs keep their operating point, the runs on transistors alone have a 60 ns
-       pre-roll with the varactor gates charged at start (design failures, note 11.2) and a 300 ohm
-       preset switch, and every run prints ref_ck duty and the largest trk
-       period error over its pre-roll; the bench fails outside 45 to 55 % or 1 ps.
+     - Made. Every run starts from the operating points of the loop's two halves (H4 below), the
+       oscillator half's runs have a 60 ns pre-roll with the varactor gates charged at start (design
+       failures, note 11.2), vctrl is held through a 300 ohm preset switch, and every run prints ref_ck
+       duty and the largest trk period error over its pre-roll; the bench fails outside 45 to 55 % or
+       1 ps.
      - lock bench start figures (settle_ref_duty_pct, transistor_trk_period_drift_ps and the others).
    * - G2
      - Sixty cycles from a 10 mV preset do not settle, and the settling run cannot test the fit.
@@ -251,3 +250,104 @@ lock and model figures quoted here are from signoff sim on the schematic with es
        corners, so the bandwidth still misses at ss_hot and ff_cold (note 10.2).
      - model bench bandwidth and phase margin at every corner (phase margin met; bandwidth pending at
        ss_hot and ff_cold).
+
+6. Findings of the calibrated-loop review
+=========================================
+
+The loop with its logic, model and three corners was reviewed once it had landed, and the fixes were
+reviewed once more (findings J1 to J5). The table gives the state of each fix in this design and the run
+that covers it. Lock figures are from signoff sim of the lock bench at 4b27a2b on the schematic with
+estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Gm R, the held swing and a one-count slope spread the loop gain wider than the bandwidth window
+       (3.30 MHz at ss_hot, 1.45 MHz at ff_cold).
+     - blocks bandwidth
+     - Not made yet: the sampler's delivered charge is to follow its DC Gm, and the varactor is to be
+       split into sections with staggered gate biases.
+     - model and gain benches, bandwidth and phase margin at every corner (bandwidth pending).
+   * - H2
+     - The varactor wells add 0.3 to 1.6 pF to C2, which the model leaves out.
+     - blocks phase_margin at ss_hot
+     - Not made yet.
+     - model bench phase margin (met with the filter's C2 alone).
+   * - H3
+     - The calibration switch settles in microseconds while the model's switch is ideal.
+     - blocks lock_time
+     - Not made yet.
+     - loop_filter bench (pending loop_filter_calibration).
+   * - H4
+     - The whole loop finds no operating point at ss_hot, and the gmin that converged depended on the
+       trim codes.
+     - blocks lock_corners, lock_transistor_corners, model_agreement
+     - Made. No deck of the whole loop is solved in DC. The oscillator half and the detector half are
+       solved alone, and every run starts with ``uic`` from their union (design failures, notes 11.3
+       to 11.5). The run at ss_cold outside CI is not made, because the prescaler does not divide there
+       (pending prescaler_ss_cold).
+     - lock bench at every corner: 51, 29 and 54 held cycles, 10 of 10 good cycles on transistors alone,
+       and 14.4, 7.2 and 11.6% between model and runs at tt, ss_hot and ff_cold.
+   * - H5
+     - The prescaler at ss_cold, near at ff_hot and the pushing at ss_rc_low fail at crossings.
+     - blocks lock at ss_cold
+     - Not made yet.
+     - pending prescaler_ss_cold, pfd_near_ff_hot and vco_pushing_crossing.
+   * - H6
+     - PFD-only mode and the parked state exist only in the model.
+     - blocks the datasheet's mode comparison
+     - Not made yet.
+     - pending logic_enables.
+   * - H7
+     - CI could not take the drawn detector and the flow within its limit, and a machine three times
+       slower a core left benches no margin.
+     - margin, then blocks landing
+     - Made in part. The filter-resistor fault is judged on the gain bench's phase margin (7 to 11 CPU
+       minutes a corner on the slower machine) instead of the whole model bench, the osc bench reads one
+       continuous run (5 to 6 minutes), the model bench is cut to 14 to 22 minutes, and every time-out
+       is three times a bench's minutes through signoff's patience. The lock bench still takes 40 to 44
+       CPU minutes a corner on that machine against its 30 (design failures, notes 12.1 to 12.3).
+     - .ci/run's printed minutes; pending lock_bench_time.
+   * - H8
+     - The sampler bench does not show the sampler as the loop uses it (held slope 0.71 of vs against
+       0.976).
+     - risks bandwidth, lock_corners
+     - Not made yet. The runs on transistors alone read a held ratio of 0.73, 0.84 and 0.52 at tt,
+       ss_hot and ff_cold (transistor_held_ratio).
+     - lock bench transistor_held_ratio.
+   * - J1
+     - The gain stack leaves out the isolation buffer and the held swing.
+     - blocks bandwidth
+     - Not made yet: the peak comparator is to sense the swing at vs.
+     - model bench bandwidth at every corner.
+   * - J2
+     - A 0.1 mW calibration buffer cannot settle 34.5 pF in 20 cycles.
+     - blocks lock_time
+     - Not made yet.
+     - loop_filter bench.
+   * - J3
+     - A 0.6 V count pair cannot start from tap 3 of the present ladder.
+     - blocks lock_time
+     - Not made yet: the ladder is to step 0.2 V from 0.3 V.
+     - bias bench vcal taps; logic bench.
+   * - J4
+     - A crossing row at the sign-off corner cannot show a resistor and capacitor crossing.
+     - a passing row would hide a miss
+     - Made. Only temperature and supply crossings can become rows, and the resistor and capacitor
+       crossings are rerun by ``make crossings`` with their misses in the pending list.
+     - doc/crossings.rst and the pending list.
+   * - J5
+     - Node sets and an .ic on the gates are the start that failed at ss_hot, and the start checks passed
+       a start that then ran the wrong way.
+     - blocks lock_corners, lock_transistor_corners, model_agreement
+     - Made. Every node is set from the halves (H4), and the bench fails when the first held voltage of
+       the run on transistors alone does not have the sign that its phase error calls for.
+     - lock bench transistor_start_sign_ok (1 at every corner; first held voltage -670, -521 and
+       -769 mV at +36.1, +34.1 and +44.1 ps).

@@ -84,20 +84,20 @@ period and saws with a fixed sign while the frequencies differ.
 The dead zone spans the early half-width below zero and the late half-width above. The table gives the
 pulses for each setting of dz_en.
 
-======  ================================  ================================
-dz_en   up pulse width                    dn pulse width
-======  ================================  ================================
-0       -x T_ref for x < 0                x T_ref for x > 0
-1       -x T_ref - H_early beyond H_early x T_ref - H_late beyond H_late
-======  ================================  ================================
+======  ===================================  ================================
+dz_en   up pulse width                       dn pulse width
+======  ===================================  ================================
+0       -x T_ref for x < 0                   x T_ref for x > 0
+1       -x T_ref - H_early beyond H_early    x T_ref - H_late beyond H_late
+======  ===================================  ================================
 
 pump_act is asserted for the cycle when the error lies beyond either edge of the dead zone, whatever
-dz_en. near is asserted when |x T_ref| is below near_s. Both are taken from the held error, so they are
-steady across the rising edge where the logic samples them. The pump drives Icp(code) for the pulse
-width, starting at the falling edge. A pulse shorter than 1 ns is delivered as a 1 ns window of the same
-charge, because the time step cannot follow a short pulse's end and would quantize its charge. Each side
-of the pump drops out within 0.15 V of its rail.
-pump_en and samp_en gate the pump and the sampler.
+dz_en. near is asserted when the magnitude of x T_ref is below near_s. Both are taken from the held
+error, so they are steady across the rising edge where the logic samples them. The pump drives Icp(code)
+for the pulse width, starting at the falling edge. A pulse shorter than 1 ns is delivered as a 1 ns
+window of the same charge, because the time step cannot follow a short pulse's end and would quantize its
+charge. Each side of the pump drops out within 0.15 V of its rail. pump_en and samp_en gate the pump and
+the sampler.
 
 5. Filter, calibration and codes
 ================================
@@ -161,14 +161,14 @@ table lists the runs.
 =============  ===================================================================  ================================
 Run            Case                                                                 Figures
 =============  ===================================================================  ================================
-cold start     reset, N written, start; 21 us at N = 25 and at N = 24               lock_time_us (the worse N),
-                                                                                    band, amp, gm_trim, cp_trim,
-                                                                                    kvco_count, lock_voltage
-ripple         cold start at N = 25, then 20 mV peak at 1 MHz on vdd_osc from       ripple_slips, ripple_lol_flags
-               0.5 us after lock for 10.5 periods
-slip           cold start at N = 25, kicks of +1 and -1 oscillator period 5 us      slip_case_failures
-               apart, lol cleared between
-range error    cold starts at N = 20 and N = 30                                     range_error_flag
+cold start     reset, N written, start; at N = 25 for 21 us, then on into the       lock_time_us (the worse N),
+               ripple and the slips; at N = 24 until three reference cycles         band, amp, gm_trim, cp_trim,
+               after lock                                                           kvco_count, lock_voltage
+ripple         the N = 25 run from 21 us: 20 mV peak at 1 MHz on vdd_osc for        ripple_slips, ripple_lol_flags
+               10.5 periods, then cancelled
+slip           the same run after the ripple: kicks of +1 and -1 oscillator         slip_case_failures
+               period 5 us apart, lol cleared 0.3 us before each
+range error    cold starts at N = 20 and N = 30, each ended at its flag             range_error_flag
 lock step      fixed codes in locked mode from a given vctrl, phase error and       sampled phase per cycle
                frequency offset
 =============  ===================================================================  ================================
@@ -176,7 +176,10 @@ lock step      fixed codes in locked mode from a given vctrl, phase error and   
 Slips are counted from the sampled phase, not from pump_act. Each sample is assigned the nearest
 multiple of 2 pi as its lock point, and every change of that lock point counts one slip. A slip case
 fails unless lol is asserted, lock drops and returns, and the final sampled phase sits at the lock point
-that it had before the kick. model_cpu_s is the CPU time of all runs of one corner together.
+that it had before the kick, and also when lol was already set before its kick. The ripple and the slips
+are judged only once the N = 25 run has locked. The N = 25 run logs ngspice's analysis time at the start
+of the ripple and of the slips, so its CPU is printed for each part. model_cpu_s is the CPU time of all
+runs of one corner together.
 
 The figures below were printed by one run of all cases (``make model``) at tt on the hand-written fit record of that
 corner, which takes band 3's tuning curve from the osc bench and the other figures from the block

@@ -62,7 +62,7 @@ lists the runs.
      - gated by the duty D (slow noise times D^2, white floor times D (1 - D)), plus 2kT/C_hold sampled
        once a cycle and referred through the held swing
    * - charge_pump
-     - .noise with both sources off and with both on, vctrl held at 0.9 V
+     - .noise with both sources off, and with both on outside locked mode, vctrl held at 0.9 V
      - off-state noise in locked mode; on-state noise gated by a 100 ps reset pulse in the PFD modes
    * - filter_resistor
      - 4kTR at the corner's temperature

@@ -25,19 +25,20 @@ ripple, range error and the jitter estimate.
 ## Results
 
 Each figure below was printed by the named bench at the typical corner (tt, 1.8 V, 27 C) on the schematic
-with estimated wire loads (`make benches`), unless the row says otherwise. Figures that miss their budget
-stand in `signoff/pending` with the reason.
+with estimated wire loads (`make benches`), unless the row says otherwise. The osc bench reads every point
+of one continuous run after a settling aid has pulled the tank's slow bias nodes back (design failure
+notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the reason.
 
 | Block | Figure | Value | Budget | Run |
 |---|---|---|---|---|
-| vco | range, lowest to highest band | 2.245 to 2.674 GHz | 2.39 to 2.51 covered | osc bench, tt, schematic |
-| vco | smallest band overlap | 58.3 % | >= 30 % | osc bench, tt, schematic |
-| vco | Kvco, band 0 to band 7 (0.3 to 1.5 V) | 77.8 to 105.6 MHz/V | 60 to 150 | osc bench, tt, schematic |
-| vco | Kvco of band 3 at 0.9 V | 127.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
-| vco | pushing | 10.2 MHz/V | <= 30 | osc bench, tt, schematic |
+| vco | range, lowest to highest band | 2.245 to 2.675 GHz | 2.39 to 2.51 covered | osc bench, tt, schematic |
+| vco | smallest band overlap | 59.2 % | >= 30 % | osc bench, tt, schematic |
+| vco | Kvco, band 0 to band 7 (0.3 to 1.5 V) | 78.8 to 106.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
+| vco | Kvco of band 3 at 0.9 V | 144.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
+| vco | pushing | 9.0 MHz/V | <= 30 | osc bench, tt, schematic |
 | vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -115 dBc/Hz | noise budget in the model bench, tt, schematic |
-| vco | amplitude at code 8, band 3 / all bands | 1.02 V / 0.89 to 1.23 V | 1.0 V +/- 5 % after search | osc bench, tt, schematic |
-| vco | power | 5.84 mW | 6.3 mW | osc bench, tt, schematic |
+| vco | amplitude at code 8, band 3 / all bands | 0.99 V / 0.89 to 1.22 V | 1.0 V +/- 5 % after search | osc bench, tt, schematic |
+| vco | power | 5.76 mW | 6.3 mW | osc bench, tt, schematic |
 | ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
 | ref_buffer | added jitter (estimate, first stage) | 1.23 ps / 651 fs | < 100 fs | ref_buffer bench / noise budget, tt, schematic |
@@ -80,59 +81,70 @@ stand in `signoff/pending` with the reason.
 
 The whole loop is the lock bench (`benches/lock.py`, N = 25, locked mode, every block in its cell list). A
 run of 100 reference cycles on transistors alone costs about an hour of CPU, so the bench makes two runs at
-each corner, both with the trim codes that the logic would set.
+each corner, both with the trim codes that the logic would set. No run of the whole loop is solved in DC.
+The top level is cut into an oscillator half (vco, iso_buffer, prescaler, cml_buffer, bias, loop_filter)
+and a detector half (ref_buffer, pulse_gen, sampler, pfd_dz, charge_pump, loop_filter, bias), each is
+solved alone with vctrl held by its preset, and every run starts with `uic` from the union of their states
+(design failure notes, 11.3 to 11.5).
 
-1. It measures the transistor oscillator in the band whose centre lies nearest 2.5 GHz (frequency on five
-   plateaus of vctrl about the lock voltage and at the eight taps of the vcal ladder, amplitude, common
-   mode) and the prescaler's tap timing, with the real neighbour blocks and the top level's wire loads on
-   the tank. The counts that the logic would make on its walk from tap 3 give the sampler and pump codes
-   through the shared trim table (`dentil/trim.py`, the same table as `rtl/trim_table.sv`).
+1. It measures the transistor oscillator in the band whose centre lies nearest 2.5 GHz, found by a binary
+   search over the bands at 0.9 V (frequency on five plateaus of vctrl about the lock voltage and at the
+   eight taps of the vcal ladder, amplitude, common mode), and the prescaler's tap timing, with the real
+   neighbour blocks and the top level's wire loads on the tank. The counts that the logic would make on
+   its walk from tap 3 give the sampler and pump codes through the shared trim table (`dentil/trim.py`,
+   the same table as `rtl/trim_table.sv`).
 2. The settling run replaces the oscillator and the prescaler by stand-ins fitted to those measurements.
    Every other block is on transistors. vctrl is preset by inverting the fitted curve, the first counted
    sample is 50 ps from a detector zero crossing, and the run lasts 60 reference cycles. It gives
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
-3. The run on transistors alone starts after a 60 ns pre-roll. Two 8 ns start runs measure how far the
-   tank swing pulls each varactor gate as the oscillator starts, and every later run puts the charge that
-   cancels it on the gates with a current pulse in its first 0.54 ns (design failure notes, 11.2). vctrl
-   is preset through 300 ohm from aligned open runs of the whole loop, and lasts ten reference cycles from 35 ps off the sampler's lock
-   point. A cycle is good when it counts 25 oscillator periods, its phase error stays under 150 ps, and the
-   step of vctrl across the gm_en window has the sign that the held voltage calls for and lies within a
-   factor of two of K_ss phi Tref / C2 (below 10 ps of phase error the step need only stay under twice the
-   step at 10 ps). vctrl is averaged over four oscillator periods at each end of the window, because it
-   carries about 27 mV of ripple at the oscillator frequency. `transistor_good_cycles` counts the final
-   good cycles, and `power_mw` is taken over the last five cycles of this run.
+3. The run on transistors alone begins with the oscillator half. Two 8 ns start runs measure how far the
+   tank swing pulls each varactor gate as the oscillator starts, and every later run of the half puts the
+   charge that cancels it on the gates in its first 0.54 ns (design failure notes, 11.2). Runs of 60 ns
+   then move the preset until the half lies within 0.5 MHz of 2.5 GHz. The whole loop starts from the
+   half's state at a point between divided edges and from the detector half's operating point, with the
+   reference placed so that the first counted sample falls 35 ps from the settling run's lock point 40 to
+   50 ns later. vctrl is held through 300 ohm. One reference period before the release the loop's own
+   frequency error moves the preset, and the run goes on from its state for ten reference cycles (design
+   failure notes, 11.6). A cycle is good when it counts 25 oscillator periods, its phase error stays
+   under 150 ps, and the step of vctrl across the gm_en window has the sign that the held voltage calls
+   for and lies within a factor of two of K_ss phi Tref / C2 (below 10 ps of phase error the step need
+   only stay under twice the step at 10 ps). vctrl is averaged over four oscillator periods at each end
+   of the window, because it carries about 27 mV of ripple at the oscillator frequency.
+   `transistor_good_cycles` counts the final good cycles, and `power_mw` is taken over the last five
+   cycles of this run.
 
-Every run prints its ref_ck duty and the largest trk period error over its pre-roll, and the bench fails
-when a start is unsettled. Every deck with the transistor prescaler holds the squarer's outputs at 1.0 and
-0.8 V by .ic, with gmin at 100 pS in block decks and 1 nS in the whole loop, so that the operating point
-converges at ff_cold without a transient fallback (design failure notes, 9.1 and 11.1). The table gives
-the figures of the two runs at each corner (lock bench, schematic, `.ci/run` at db5e5bd). At ss_hot the
-whole loop found no operating point for the first run on transistors alone with the present trim codes,
-so the bench stopped there; a signoff sim of the same bench at 4864894, where the settling run does not
-need that operating point, held 29 cycles (design failure notes, 11.1).
+Every run prints its ref_ck duty and the largest trk period error over its pre-roll, the bench fails when
+a start is unsettled, and it fails when the first held voltage of the run on transistors alone does not
+have the sign that its phase error calls for. Every deck with the transistor prescaler holds the
+squarer's outputs at 1.0 and 0.8 V by .ic with gmin at 100 pS, so that the operating point converges at
+ff_cold without a transient fallback (design failure notes, 9.1). The table gives the figures of the two
+runs at each corner (lock bench, schematic, signoff sim at 4b27a2b with the three corners side by side).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| codes: band, gm_trim, cp_trim (count step over taps, lock index) | 5, 0, 0 (15 over 2, 4) | 7, 1, 5 (6 over 1, signoff sim) | 3, 0, 0 (18 over 2, 4) |
-| settling run: held cycles of 60 (at least 10) | 51 | stopped (29 in signoff sim) | 51 |
-| settling run: start error / lock point after trk | -10.5 / 104.6 ps | | 10.4 / 79.8 ps |
-| run on transistors alone: good cycles (at least 10) | 10 of 10 | stopped: no operating point | 10 of 10 |
-| run on transistors alone: count or sign errors | 0 / 0 | | 0 / 0 |
-| run on transistors alone: phase error, start / end | 36.0 / 16.1 ps | | 33.2 / 17.7 ps |
-| run on transistors alone: oscillator before the release | -0.03 MHz (-0.15 mV) | | -0.12 MHz (-0.69 mV) |
-| start: ref_ck duty / largest trk period error | 49.98 % / 0.015 ps | | 50.00 % / 0.033 ps |
-| power, run on transistors alone (at most 36 mW at tt) | 25.05 mW | | 27.78 mW |
-| model against the runs: settling / transistors alone (at most 20 %) | 11.8 / 7.2 % | | 9.5 / 4.0 % |
-| bench CPU time | 21.2 min | | 24.5 min |
+| codes: band, gm_trim, cp_trim (count step over taps, lock index) | 5, 0, 0 (15 over 2, 4) | 7, 1, 5 (6 over 1, 3) | 3, 0, 0 (18 over 2, 4) |
+| settling run: held cycles of 60 (at least 10) | 51 | 29 | 54 |
+| settling run: start error / lock point after trk | -10.8 / 104.9 ps | -42.9 / 122.5 ps | 7.2 / 79.7 ps |
+| run on transistors alone: good cycles (at least 10) | 10 of 10 | 10 of 10 | 10 of 10 |
+| run on transistors alone: count or sign errors | 0 / 0 | 0 / 0 | 0 / 0 |
+| run on transistors alone: phase error, start / end | 36.1 / 14.5 ps | 34.1 / 18.5 ps | 44.1 / 19.3 ps |
+| run on transistors alone: first held voltage | -670 mV | -521 mV | -769 mV |
+| oscillator half against 2.5 GHz / whole loop before the preset step | 0.27 / 0.70 MHz | -0.02 / 0.62 MHz | 0.15 / 0.38 MHz |
+| preset step / oscillator at the release | -4.1 mV / -0.02 MHz | -5.0 mV / -0.06 MHz | -2.2 mV / -0.14 MHz |
+| start: ref_ck duty / largest trk period error | 49.97 % / 0.10 ps | 50.01 % / 0.08 ps | 49.91 % / 0.15 ps |
+| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | 22.79 mW | 27.78 mW |
+| model against the runs: settling / transistors alone (at most 20 %) | 14.4 / 2.9 % | 7.2 / 2.1 % | 11.6 / 11.5 % |
+| bench CPU time | 39.9 min | 41.7 min | 43.8 min |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
-`step_error_pct` (table above). With the earlier 120 ns pre-roll the oscillator still drifted at the
-release and the gap on the run on transistors alone was 61% (design failure notes, 10.3). The 100-cycle run on
-transistors alone is `make lock-long`. Run once at tt at 1dbf973 (before the 60 ns pre-roll), it gave 100
-good cycles of 100, no count or sign error, the phase error falling from 24.6 ps through zero at about
-cycle 25 and ending at -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
+`step_error_pct` (table above). The bench CPU times are from a machine about 2.3 times slower a core than
+the one of the earlier figures, under the load of the three corners and two other benches, and they pass
+the bench's 30 minutes (pending list). The 100-cycle run on transistors alone is `make lock-long`. Run once
+at tt at 1dbf973 (before the halves' start and the 60 ns pre-roll), it gave 100 good cycles of 100, no
+count or sign error, the phase error falling from 24.6 ps through zero at about cycle 25 and ending at
+-0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
 
 ### Loop model and logic
 
@@ -142,9 +154,12 @@ ratio, pump current by code, dead zone, filter and vcal taps), writes the fit re
 gain after calibration for every band that the search keeps, with the trims of the shared table and the
 true slope at the lock voltage. It then runs the loop model (a Verilog-A excess-phase oscillator compiled
 with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
-cold starts at N = 24 and 25, 20 mV of 1 MHz ripple on vdd_osc, forced one-period slips and out-of-range
-requests, and finally the noise budget at the N = 25 lock. The table gives its figures (model bench,
-`.ci/run` at db5e5bd, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+a cold start at N = 25 that goes on into 20 mV of 1 MHz ripple on vdd_osc and then into forced
+one-period slips, a cold start at N = 24, out-of-range requests, and finally the noise budget at the
+N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
+sampler, the pump and the filter, and evaluates the same loop gain, so that a fault in the loop gain is
+judged without the model runs. The table gives the model bench's figures (model bench, `.ci/run` at
+db5e5bd, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
 
 | Figure (row limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -182,20 +197,23 @@ described in doc/logic.rst.
 
 Three planted faults are run by signoff: the band bits swapped in the oscillator (caught by the osc
 bench's band overlap), lol that does not stay set (caught by the logic bench), and the filter's zero
-resistor drawn at half its length, which is judged twice. Against the phase margin (entry
-filter_resistor_half_margin) it dropped the model bench's margin to 46.7 deg at tt and 34.4 deg at
-ff_cold (51.2 deg at ss_hot), so signoff caught it in the CI run at db5e5bd. Against the bandwidth (entry filter_resistor_half) signoff cannot judge
-it while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry runs only with
+resistor drawn at half its length, which is judged twice. Against the phase margin of the gain bench
+(entry filter_resistor_half_margin, on the project row phase_margin_gain, which holds the gain bench's
+margin to the specification's 50 degrees) it dropped the margin to 46.67 deg at tt and 34.43 deg at
+ff_cold (gain bench, signoff sim on a patched copy), where the bench gives 59.45, 53.79 and 55.21 deg at tt,
+ss_hot and ff_cold without it. Against the bandwidth (entry filter_resistor_half) signoff cannot judge it
+while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry runs only with
 `--release` and stands in `signoff/pending` meanwhile.
 
 ## Set-up
 
 The project needs ngspice 45, the SKY130A kit under `PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5,
-OpenVAF, Yosys with read_slang and `signoff`, the sign-off command installed on the machine. The make targets install the Python packages they import. Two commands do
-all the set-up and work on a fresh machine:
+OpenVAF, Yosys with read_slang and `signoff`, the sign-off command installed on the machine. The make
+targets install the Python packages they import. Two commands do all the set-up and work on a fresh
+machine:
 
 ```
-make lock     # main job: the lock bench at N = 25, typical corner, prints its figures (about 20 CPU minutes)
+make lock     # main job: the lock bench at N = 25, typical corner, prints its figures (30 to 40 CPU minutes)
 make check    # tests: pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -207,7 +225,8 @@ and the three faults of the run were caught. It took 73.6 wall minutes and 197 C
 and 195.8), over the 60-minute aim: 32.7 minutes of benches and 39.7 minutes of faults, whose model-bench
 runs at ff_cold started last.
 
-Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make benches` (every
+Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
+and phase margin after calibration from the block measurements at one corner), `make benches` (every
 block bench at one corner, `CORNER=ss_hot` for another), `make swaps` (the loop rerun with the blocks swapped
 one at a time from behavioural stand-ins to transistors), `make lock-long` (the run on transistors alone
 for 100 reference cycles, about an hour of CPU), `make model` (the loop model on a fit record, about 4 CPU
