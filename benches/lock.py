@@ -27,17 +27,17 @@ SETTLE_PHASE = 50e-12         # settling run start error
 TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
 FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
-FREQUENCY_STEP = 0.5e6        # transistor preset moved when the open run is further off than this
+FREQUENCY_STEP = 0.5e6        # oscillator half's preset moved when its run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
 
-# Pre-roll before the first counted edge. When the transistor oscillator starts, the tank swing pulls the
-# mean of the varactor gates down by 130 to 190 mV, and they recover through vbv's diodes with about 30 ns,
-# which moves the frequency by 15 to 25 MHz. Each gate therefore gets the charge that cancels its pull,
-# measured in two short start runs, so 60 ns leave less drift than 120 ns did without it.
-# The fitted oscillator starts settled.
+# Pre-roll of the settling run and of the oscillator half's runs. When the transistor oscillator starts,
+# the tank swing pulls the mean of the varactor gates down by 130 to 190 mV, and they recover through
+# vbv's diodes with about 30 ns, which moves the frequency by 15 to 25 MHz. Each gate therefore gets the
+# charge that cancels its pull, measured in two short start runs, so 60 ns leave less drift than 120 ns
+# did without it. The fitted oscillator starts settled.
 PRE_ROLL = {"transistor": 60e-9, "settle": 20e-9}
-LOOP_START = (40e-9, 50e-9)   # first counted edge of the closed run, after three reference cycles
-FILTER_NODES = ("vctrl", "preset_r")
+LOOP_START = (40e-9, 50e-9)   # first counted edge of the whole loop, after three reference cycles
+FILTER_NODES = ("vctrl", "preset_r")   # moved with the preset, beside the loop filter's own nodes
 START_RUN = 8e-9
 START_CHARGE = 0.5e-12        # trial charge on each gate, about 170 mV at tt
 PULSE = (20e-12, 520e-12, 540e-12)   # gate current up, down from, off
@@ -758,7 +758,8 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     text = deck(corner, {}, codes, ref_delay, preset, stop - pause, release - pause, state, saved(labels),
                 since=pause)
     after = simulate(folder, "transistor", text, labels)
-    waves = {name: np.concatenate([before[name][before["time"] < pause], after[name] + (pause if name == "time" else 0)])
+    kept = before["time"] < pause
+    waves = {name: np.concatenate([before[name][kept], after[name] + (pause if name == "time" else 0.0)])
              for name in before}
     seconds = cpu() - started_cpu
     t = waves["time"]

@@ -189,14 +189,6 @@ def windows(steps):
     return found
 
 
-def pwl(values, starts):
-    points = [f"0 {values[0]}"]
-    for before, after, start in zip(values[:-1], values[1:], starts[1:]):
-        if after != before:
-            points += [f"{start:.4e} {before}", f"{start + RAMP:.4e} {after}"]
-    return f"PWL({' '.join(points)})"
-
-
 def restorer(name, sense, target, nodes, gain, corner):
     """Bench-only current that pulls the low-passed mean of sense toward target while v(aid) is high.
 
@@ -270,7 +262,7 @@ def sweep_deck(corner, steps):
     for line, values in sources.items():
         if line not in text:
             raise spice.SimulationError(f"the oscillator deck no longer holds the line {line!r}")
-        text = text.replace(line, " ".join(line.split()[:3]) + " " + pwl(values, starts))
+        text = text.replace(line, " ".join(line.split()[:3]) + " " + spice.pwl(values, starts, RAMP))
     return aided(text, starts, settles), spans
 
 

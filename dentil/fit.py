@@ -143,14 +143,6 @@ def windows(steps):
     return found
 
 
-def pwl(values, starts):
-    points = [f"0 {values[0]:.6g}"]
-    for before, after, start in zip(values[:-1], values[1:], starts[1:]):
-        if after != before:
-            points += [f"{start:.6e} {before:.6g}", f"{start + RAMP:.6e} {after:.6g}"]
-    return f"PWL({' '.join(points)})"
-
-
 def replace(text, pattern, line):
     text, found = re.subn(pattern, line, text, count=1, flags=re.M)
     if found != 1:
@@ -166,11 +158,12 @@ def oscillator_deck(corner, tag, steps, head, cells):
     vdd = corner.vdd
     for bit in range(3):
         levels = [vdd * ((band >> bit) & 1) for _, band, _, _ in steps]
-        text = replace(text, rf"^VB{bit}\s+b{bit}_drive 0 .*$", f"VB{bit}  b{bit}_drive 0 {pwl(levels, starts)}")
+        text = replace(text, rf"^VB{bit}\s+b{bit}_drive 0 .*$",
+                       f"VB{bit}  b{bit}_drive 0 {spice.pwl(levels, starts, RAMP)}")
     text = replace(text, r"^VOSC\s+vdd_osc\s+0 .*$",
-                   f"VOSC   vdd_osc  0  {pwl([vdd + step for *_, step in steps], starts)}")
+                   f"VOSC   vdd_osc  0  {spice.pwl([vdd + step for *_, step in steps], starts, RAMP)}")
     text = replace(text, r"^VCTRL\s+vctrl_drive 0 .*$",
-                   f"VCTRL  vctrl_drive 0 {pwl([level for _, _, level, _ in steps], starts)}")
+                   f"VCTRL  vctrl_drive 0 {spice.pwl([level for _, _, level, _ in steps], starts, RAMP)}")
 
     # vctrl is read back in every window, so a stiff source only shortens the settling
     return replace(text, r"^RCTRL\s+vctrl_drive vctrl 1k$", "RCTRL  vctrl_drive vctrl 100")

@@ -76,6 +76,19 @@ def environment(folder):
     return env
 
 
+def pwl(values, starts, ramp):
+    """PWL text of a level that steps to each value at its start time over ramp, written only where it
+    changes. A value given as text (a parameter expression) is written as it is."""
+    def level(value):
+        return value if isinstance(value, str) else f"{value:.6g}"
+
+    points = [f"0 {level(values[0])}"]
+    for before, after, start in zip(values[:-1], values[1:], starts[1:]):
+        if after != before:
+            points += [f"{start:.6e} {level(before)}", f"{start + ramp:.6e} {level(after)}"]
+    return f"PWL({' '.join(points)})"
+
+
 def squarer_hold(instance):
     """Lines that give a deck with the prescaler instance its operating point at every corner.
 

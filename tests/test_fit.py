@@ -111,11 +111,6 @@ def test_gm_slope_sign_and_size():
     assert fit.slope(held, currents) == pytest.approx(4e-6, rel=1e-9)
 
 
-def test_plateau_source_steps():
-    text = fit.pwl([0.3, 0.3, 1.5], [0.0, 10e-9, 20e-9])
-    assert text == f"PWL(0 0.3 {20e-9:.6e} 0.3 {20e-9 + fit.RAMP:.6e} 1.5)"
-
-
 def test_scaling_error_of_lc_bands_and_of_a_bent_band():
     inductance, varactor, volts = 2e-9, [0.30e-12, 0.25e-12, 0.20e-12], [0.3, 0.9, 1.5]
     bands = [dict(band=band, vctrl=volts,

@@ -60,13 +60,6 @@ def test_read_windows_follow_their_settling():
     assert all(stop - start == pytest.approx(osc.READ) for start, stop in spans)
 
 
-def test_source_steps_only_where_the_level_changes():
-    text = osc.pwl(["0.3", "0.3", "1.5"], [0.0, 10e-9, 20e-9])
-    assert at(text, 19.9e-9) == pytest.approx(0.3)
-    assert at(text, 20e-9 + osc.RAMP) == pytest.approx(1.5)
-    assert len(levels(text)[0]) == 3
-
-
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from dentil.spice import (FALLBACK, FATAL, OperatingPointError, SimulationError, check_log,
+from dentil.spice import (FALLBACK, FATAL, OperatingPointError, SimulationError, check_log, pwl,
                           columns, figures, held_start_lost, settled, squarer_hold, waveforms)
 
 CASES = Path(__file__).parent / "cases"
@@ -89,3 +89,8 @@ def test_lost_operating_point_is_its_own_error(tmp_path):
     assert not isinstance(plain.value, OperatingPointError)
     check_log("loop\n.end\n", "Note: Source stepping completed\n", path)
 
+
+def test_pwl_steps_only_where_the_level_changes():
+    assert pwl([0.3, 0.3, 1.5], [0.0, 10e-9, 20e-9], 0.1e-9) == f"PWL(0 0.3 {20e-9:.6e} 0.3 {20.1e-9:.6e} 1.5)"
+    text = pwl(["{1*vdd}", "{0*vdd}"], [0.0, 5e-9], 0.1e-9)
+    assert text == f"PWL(0 {{1*vdd}} {5e-9:.6e} {{1*vdd}} {5.1e-9:.6e} {{0*vdd}})"
