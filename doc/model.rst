@@ -181,9 +181,9 @@ are judged only once the N = 25 run has locked. The N = 25 run logs ngspice's an
 of the ripple and of the slips, so its CPU is printed for each part. model_cpu_s is the CPU time of all
 runs of one corner together.
 
-The figures below were printed by one run of all cases (``make model``) at tt on the hand-written fit record of that
-corner, which takes band 3's tuning curve from the osc bench and the other figures from the block
-benches (loop model, tt, fit of schematic benches). The table gives them.
+The figures below were printed by one run of all cases (``make model`` at 22f1ed8) at tt on the
+hand-written fit record of that corner, which takes band 3's tuning curve from the osc bench and the other
+figures from the block benches (loop model, tt, fit of schematic benches). The table gives them.
 
 =================================================  =====================================
 Figure                                             Value
@@ -194,10 +194,10 @@ Kvco count step, lock voltage at N = 25            10 counts, 0.994 V
 band, amp, gm_trim, cp_trim at N = 24              2, 8, 10, 10
 Kvco count step, lock voltage at N = 24            5 counts, 0.911 V
 ripple_slips / ripple_lol_flags                    0 / 0
-sampled phase under ripple, peak to peak           22.2 ps
+sampled phase under ripple, peak to peak           22.0 ps
 slip_case_failures (forward and backward kicks)    0
 range_error_flag (N = 20 and N = 30)               1
-model_cpu_s, all runs of the corner                257 s
+model_cpu_s, all runs of the corner                233 s
 =================================================  =====================================
 
 An earlier run put both trims at code 31, because the logic then placed the lock index as if the
