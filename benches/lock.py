@@ -695,6 +695,54 @@ def extrapolate(edges, period, start, stop):
     return np.arange(nearest + period * np.ceil((start - nearest) / period), stop, period)
 
 
+def aligned_start(run, detector, vdd, lag, replica_lag, phase):
+    """State of the whole loop at t = 0, from an oscillator-half run (open_runs) at one of its quiet points
+    and the detector half's operating point, and the reference delay that puts the first counted sample
+    phase ahead of a detector zero crossing inside LOOP_START. Returns the state, the reference delay, the
+    dead-zone offset, the first counted edge and the time of the half's run that the loop starts from."""
+    raw, waves = loop_start.Raw(run["snapshot"]), run["waves"]
+    period = 1 / run["frequency"]
+    crossings = measure.crossings(waves["time"], waves["vs_p"] - waves["vs_n"])
+    rises = measure.crossings(waves["time"], waves["div_c"], vdd / 2)
+    for index in quiet_points(raw, vdd):
+        moment = float(raw.time[index])
+        ahead = extrapolate(crossings, period, moment, moment + LOOP_START[1] + PERIOD) - moment
+        divided = extrapolate(rises, design.N * period, moment, moment + LOOP_START[1] + 2 * PERIOD) - moment
+        ref_delay, offset, first_edge = alignment(ahead, divided, replica_lag, lag, LOOP_START, phase)
+        # The first divided edge must meet a reference edge. One that comes a period before the sine's
+        # first cycle leaves the PFD pumping from a false pairing.
+        if divided[0] > ref_delay + lag + replica_lag - PERIOD / 2:
+            return loop_start.merge(raw.point(index, run["tied"]), detector), ref_delay, offset, first_edge, moment
+    raise measure.MeasurementError("no quiet point of the oscillator half lets the reference lead the divider")
+
+
+def corrected_run(folder, corner, codes, ref_delay, preset, start, release, stop, slope, labels):
+    """The whole loop from start, paused one reference period and 1 ns before the release, where the
+    preset and the filter's nodes are moved by the frequency error of the last period, then run on to
+    stop. Returns the joined waveforms, the frequency before the move and the move in volts.
+
+    With the detector attached the loop ran 0.3 to 0.6 MHz faster than the oscillator half at the same
+    preset (tt), so the preset that the half found is corrected before the release.
+    """
+    target = design.N * design.F_REF
+    pause = release - PERIOD - 1e-9
+    text = deck(corner, {}, codes, ref_delay, preset, pause, None, start, saved(labels), kept=pause)
+    before = simulate(folder, "transistor_preroll", text, labels)
+    frequency = measure.frequency(before["time"], before["osc_p"] - before["osc_n"], start=pause - PERIOD,
+                                  stop=pause)
+    shift = -(frequency - target) / slope
+    state = loop_start.Raw(folder / "transistor_preroll" / "snapshot.raw").point(-1)
+    state = {node: volts + shift if node in FILTER_NODES or node.startswith("xtop.xlf.") else volts
+             for node, volts in state.items()}
+    text = deck(corner, {}, codes, ref_delay, preset + shift, stop - pause, release - pause, state, saved(labels),
+                since=pause)
+    after = simulate(folder, "transistor", text, labels)
+    kept = before["time"] < pause
+    waves = {name: np.concatenate([before[name][kept], after[name] + (pause if name == "time" else 0.0)])
+             for name in before}
+    return waves, frequency, shift
+
+
 def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, delay, lag, replica_lag):
     """Every block on transistors, started in lock; each cycle judged by the sampler's own action.
 
@@ -717,51 +765,19 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     trend = [measure.frequency(t, differential, start=settle - lag_time - PERIOD, stop=settle - lag_time)
              for lag_time in (PERIOD, 0.0)]
 
-    # Start: the oscillator half at a quiet point, the detector half at its operating point
-    raw = loop_start.Raw(last["snapshot"])
+    # Whole loop from the oscillator half's state and the detector half's operating point
     _, detector = operating_point(folder, corner, {}, codes, preset)
-    period = 1 / opened
-    crossings = measure.crossings(t, open_waves["vs_p"] - open_waves["vs_n"])
-    rises = measure.crossings(t, open_waves["div_c"], corner.vdd / 2)
-    for index in quiet_points(raw, corner.vdd):
-        moment = float(raw.time[index])
-        ahead = extrapolate(crossings, period, moment, moment + LOOP_START[1] + PERIOD) - moment
-        divided = extrapolate(rises, design.N * period, moment, moment + LOOP_START[1] + 2 * PERIOD) - moment
-        ref_delay, offset, first_edge = alignment(ahead, divided, replica_lag, lag, LOOP_START,
-                                                  delay + TRANSISTOR_PHASE)
-        # The first divided edge must meet a reference edge. One that comes a period before the sine's
-        # first cycle leaves the PFD pumping from a false pairing.
-        if divided[0] > ref_delay + lag + replica_lag - PERIOD / 2:
-            break
-    else:
-        raise measure.MeasurementError("no quiet point of the oscillator half lets the reference lead the divider")
-    start = loop_start.merge(raw.point(index, last["tied"]), detector)
-
+    start, ref_delay, offset, first_edge, moment = aligned_start(last, detector, corner.vdd, lag, replica_lag,
+                                                                 delay + TRANSISTOR_PHASE)
     release = first_edge - design.RELEASE_LEAD
     stop = first_edge + cycle_count * PERIOD + 0.6e-9
-    labels = loop_probes(replica)
     started_cpu = cpu()
-
-    # Pre-roll of the whole loop, then the preset moved by the frequency error that it shows
-    # With the detector attached the loop ran 0.3 to 0.6 MHz faster than the oscillator half at the same
-    # preset (tt), so the preset that the half found is corrected before the release.
-    pause = release - PERIOD - 1e-9
-    text = deck(corner, {}, codes, ref_delay, preset, pause, None, start, saved(labels), kept=pause)
-    before = simulate(folder, "transistor_preroll", text, labels)
-    before_f = measure.frequency(before["time"], before["osc_p"] - before["osc_n"], start=pause - PERIOD,
-                                 stop=pause)
-    shift = -(before_f - target) / slope
-    state = loop_start.Raw(folder / "transistor_preroll" / "snapshot.raw").point(-1)
-    state = {node: volts + shift if node in FILTER_NODES or node.startswith("xtop.xlf.") else volts
-             for node, volts in state.items()}
+    waves, before_f, shift = corrected_run(folder, corner, codes, ref_delay, preset, start, release, stop, slope,
+                                           loop_probes(replica))
     preset += shift
-    text = deck(corner, {}, codes, ref_delay, preset, stop - pause, release - pause, state, saved(labels),
-                since=pause)
-    after = simulate(folder, "transistor", text, labels)
-    kept = before["time"] < pause
-    waves = {name: np.concatenate([before[name][kept], after[name] + (pause if name == "time" else 0.0)])
-             for name in before}
     seconds = cpu() - started_cpu
+
+    # Cycles
     t = waves["time"]
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N, delay)
