@@ -1133,11 +1133,13 @@ simulations at tt unless the note says otherwise.
       oscillator measurement 7 to 8, settling run 16, run on transistors alone 15 to 17 (11.5 to 13 of
       it in the whole loop) and model comparison 1.3. (3) ngspice's device bypass (``bypass=1``) ran
       the settling run's deck 24% faster, but its sampled phase ran away from 64 to 171 ps in ten
-      cycles where the same deck without it stays at 94 to 99 ps, so it is not used. The bench stays
-      above its 30 minutes on this machine. Its time-out is 90 minutes through signoff's patience of
+      cycles where the same deck without it stays at 94 to 99 ps, so it is not used. In the CI run at
+      ff8f82c the bench took 31.6, 33.0 and 33.8 CPU minutes at tt, ss_hot and ff_cold (oscillator
+      measurement 5.8 to 7.5, settling run 14.6 to 14.9, run on transistors alone 9.6 to 10.7). The
+      bench stays above its 30 minutes on this machine. Its time-out is 90 minutes through signoff's patience of
       3, and the row stands in the pending list.
 :Run: lock bench at tt (signoff sim at 2304df9, stopped at 30 minutes); lock bench at tt, ss_hot and
-      ff_cold (signoff sim at 4b27a2b, run side by side); the settling run's deck for 20 and 120 ns with
+      ff_cold (signoff sim at 4b27a2b, run side by side; .ci/run at ff8f82c); the settling run's deck for 20 and 120 ns with
       and without bypass and with the KLU solver, which gave no gain (scratch runs).
 
 12.2 Oscillator bench read an unsettled oscillator

@@ -309,11 +309,12 @@ estimated wire loads.
      - CI could not take the drawn detector and the flow within its limit, and a machine three times
        slower a core left benches no margin.
      - margin, then blocks landing
-     - Made in part. The filter-resistor fault is judged on the gain bench's phase margin (7 to 11 CPU
-       minutes a corner on the slower machine) instead of the whole model bench, the osc bench reads one
-       continuous run (5 to 6 minutes), the model bench is cut to 14 to 22 minutes, and every time-out
-       is three times a bench's minutes through signoff's patience. The lock bench still takes 40 to 44
-       CPU minutes a corner on that machine against its 30 (design failures, notes 12.1 to 12.3).
+     - Made in part. The filter-resistor fault is judged on the gain bench's phase margin instead of
+       the whole model bench, the osc bench reads one continuous run, the model bench is cut, and every
+       time-out is three times a bench's minutes through signoff's patience. In the CI run at ff8f82c,
+       on a machine about 2.3 times slower a core, .ci/run took 61.7 wall and 246.7 CPU minutes
+       (benches 38.7 wall minutes, faults 21.0); the model bench took 11.9 to 16.5 CPU minutes a corner,
+       and the lock bench still 31.6 to 33.8 against its 30 (design failures, notes 12.1 to 12.3).
      - .ci/run's printed minutes; pending lock_bench_time.
    * - H8
      - The sampler bench does not show the sampler as the loop uses it (held slope 0.71 of vs against

@@ -119,7 +119,7 @@ a start is unsettled, and it fails when the first held voltage of the run on tra
 have the sign that its phase error calls for. Every deck with the transistor prescaler holds the
 squarer's outputs at 1.0 and 0.8 V by .ic with gmin at 100 pS, so that the operating point converges at
 ff_cold without a transient fallback (design failure notes, 9.1). The table gives the figures of the two
-runs at each corner (lock bench, schematic, signoff sim at 4b27a2b with the three corners side by side).
+runs at each corner (lock bench, schematic, `.ci/run` at ff8f82c).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -135,13 +135,13 @@ runs at each corner (lock bench, schematic, signoff sim at 4b27a2b with the thre
 | start: ref_ck duty / largest trk period error | 49.97 % / 0.10 ps | 50.01 % / 0.08 ps | 49.91 % / 0.15 ps |
 | power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | 22.79 mW | 27.78 mW |
 | model against the runs: settling / transistors alone (at most 20 %) | 14.4 / 2.9 % | 7.2 / 2.1 % | 11.6 / 11.5 % |
-| bench CPU time | 39.9 min | 41.7 min | 43.8 min |
+| bench CPU time | 31.6 min | 33.0 min | 33.8 min |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
-`step_error_pct` (table above). The bench CPU times are from a machine about 2.3 times slower a core than
-the one of the earlier figures, under the load of the three corners and two other benches, and they pass
-the bench's 30 minutes (pending list). The 100-cycle run on transistors alone is `make lock-long`. Run once
+`step_error_pct` (table above). The CI run was made on a machine about 2.3 times slower a core than the
+one of the earlier runs (the pfd_dz bench at tt took 282 s against 124 s), where the bench passes its 30
+minutes (pending list). The 100-cycle run on transistors alone is `make lock-long`. Run once
 at tt at 1dbf973 (before the halves' start and the 60 ns pre-roll), it gave 100 good cycles of 100, no
 count or sign error, the phase error falling from 24.6 ps through zero at about cycle 25 and ending at
 -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
@@ -159,7 +159,7 @@ one-period slips, a cold start at N = 24, out-of-range requests, and finally the
 N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
 sampler, the pump and the filter, and evaluates the same loop gain, so that a fault in the loop gain is
 judged without the model runs. The table gives the model bench's figures (model bench, `.ci/run` at
-db5e5bd, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+ff8f82c, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
 
 | Figure (row limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -169,13 +169,13 @@ db5e5bd, loop model fitted to the schematic blocks; jitter and phase noise are e
 | PFD-only mode, bandwidth / margin | 1.98 MHz / 59.8 deg | 1.78 MHz / 57.9 deg | 1.86 MHz / 58.1 deg |
 | cold start to lock, N = 25 / 24 (at most 20 us) | 17.28 / 17.47 us | 17.39 / 17.09 us | 17.33 / 18.10 us |
 | calibration at N = 25: band, gm_trim, cp_trim | 5, 1, 5 | 7, 1, 5 | 3, 0, 1 |
-| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (42 ps peak to peak) | 0 / 0 (29 ps) | 0 / 0 (116 ps) |
+| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (42 ps peak to peak) | 0 / 0 (30 ps) | 0 / 0 (115 ps) |
 | one-period slips each way: failed cases | 0 | 0 | 0 |
 | range error at N = 20 and 30 (flag raised) | raised | raised | raised |
 | jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.309 ps | 0.270 ps | 0.550 ps |
 | largest terms: oscillator / reference buffer / filter resistor | 230 / 164 / 117 fs | 167 / 173 / 114 fs | 517 / 145 / 110 fs |
 | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.7 dBc/Hz | -108.5 dBc/Hz |
-| CPU: block measurements / model runs | 5.0 / 3.7 min | 6.3 / 3.9 min | 6.4 / 3.9 min |
+| CPU: block measurements / model runs (slower machine) | 8.2 / 3.7 min | 12.8 / 3.7 min | 10.7 / 3.9 min |
 
 The logic counts the oscillator's slope at the two ladder taps that bracket the lock voltage (logic
 description, rule 2.1), which brought the phase margin within its limit at every corner. The bandwidth
@@ -199,9 +199,9 @@ Three planted faults are run by signoff: the band bits swapped in the oscillator
 bench's band overlap), lol that does not stay set (caught by the logic bench), and the filter's zero
 resistor drawn at half its length, which is judged twice. Against the phase margin of the gain bench
 (entry filter_resistor_half_margin, on the project row phase_margin_gain, which holds the gain bench's
-margin to the specification's 50 degrees) it dropped the margin to 46.67 deg at tt and 34.43 deg at
-ff_cold (gain bench, signoff sim on a patched copy), where the bench gives 59.45, 53.79 and 55.21 deg at tt,
-ss_hot and ff_cold without it. Against the bandwidth (entry filter_resistor_half) signoff cannot judge it
+margin to the specification's 50 degrees) it dropped the margin to 46.67 deg at tt, 51.16 deg at ss_hot
+and 34.43 deg at ff_cold, where the bench gives 59.45, 53.79 and 55.21 deg without it, so signoff caught it
+in the CI run at ff8f82c. Against the bandwidth (entry filter_resistor_half) signoff cannot judge it
 while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry runs only with
 `--release` and stands in `signoff/pending` meanwhile.
 
@@ -219,11 +219,12 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
-yet. The last CI run (`.ci/run` at db5e5bd on a clean clone, exit 0) ended `SIGNOFF OPEN`: pytest 214
-passed, the lock check passed, 14 of 22 specification items passed with every failure under a pending row,
-and the three faults of the run were caught. It took 73.6 wall minutes and 197 CPU minutes (signoff 72.4
-and 195.8), over the 60-minute aim: 32.7 minutes of benches and 39.7 minutes of faults, whose model-bench
-runs at ff_cold started last.
+yet. The last CI run (`.ci/run` at ff8f82c on a clean clone with an empty HOME, exit 0) ended
+`SIGNOFF OPEN`: pytest 273 passed, the lock check passed, 18 of 23 items passed (the specification's 22
+and the project's phase_margin_gain) with every failure under a pending row, and the three faults of the run
+were caught. It took 61.7 wall minutes and 246.7 CPU minutes (signoff 59.7 and 244.6) on a machine about
+2.3 times slower a core than the one of the earlier runs: 38.7 minutes of benches and 21.0 minutes of
+faults.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
@@ -235,7 +236,7 @@ lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once
 `make trim-table` (regenerates `rtl/trim_table.sv` and `rtl/tap_thresholds.sv`), `make crossings` (every
 block bench at the four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
 plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model bench folders of the
-`.ci/run` at db5e5bd (tt, schematic).
+`.ci/run` at ff8f82c (tt, schematic).
 
 ## Layout
 
@@ -243,9 +244,9 @@ plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model 
 |---|---|
 | circuits/ | one subcircuit a file; dentil.spice is the top level |
 | rtl/ | start-up and calibration logic, one module a file; trim_table.sv and tap_thresholds.sv are generated |
-| benches/ | block benches (ngspice decks), the oscillator, lock, model and logic command benches |
+| benches/ | block benches (ngspice decks), the oscillator, lock, model, gain and logic command benches |
 | model/ | Verilog-A oscillator, loop model deck, d_cosim wrapper; behavioural/ holds the lock bench's stand-ins |
-| dentil/ | measurement, fit, loop-gain, model, noise and run code, with its tests in tests/ |
+| dentil/ | measurement, fit, loop-gain, model, noise, whole-loop start and run code, with its tests in tests/ |
 | scripts/ | tables, swaps, plots and the check script |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design review, design failures, logic, logic bench, model, noise budget, corner crossings, swap notes, plots |
