@@ -8,14 +8,15 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from dentil import design, trim
+from dentil import design, trim, vctrl_load
 
 COUNT_RATIO   = trim.COUNT_RATIO          # calibration divides by 16
 COUNT_WINDOW  = 2 ** trim.KVCO_EXP        # reference cycles a Kvco count
-BANK_WINDOW   = 64           # reference cycles a bank-search count
-BANK_TAP      = 3            # vcal tap of the bank search
+BANK_WINDOW   = 2 ** trim.BANK_EXP        # reference cycles a bank-search count and the retry's check
+BANK_TAP      = trim.START_TAP             # vcal tap of the bank search
 RATIOS        = range(16, 32)
 BANDWIDTH     = (1.5e6, 3.0e6)
+CENTRE_HZ     = 2.1e6        # closed-loop bandwidth that the trim table is centred on
 TRIM_SOURCE   = "the shared trim table (dentil.trim)"
 SEARCH_MARGIN = 0.2          # V beyond the taps searched for a lock voltage
 MODES         = ("locked", "combined", "pfd")
@@ -69,6 +70,19 @@ def margins(gain, kvco, loop_filter):
     return bandwidth, 180.0 + phase, crossover
 
 
+def centre_product(loop_filter, bandwidth=CENTRE_HZ):
+    """K_ss Kvco (A/rad times Hz/V) that gives the closed-loop bandwidth with this filter.
+
+    The open loop holds K_ss and Kvco only as their product, so one product serves every slope.
+    """
+    kvco = 100e6
+
+    def error(log_product):
+        return margins(math.exp(log_product) / kvco, kvco, loop_filter)[0] - bandwidth
+
+    return math.exp(brentq(error, math.log(1.0), math.log(1e4), xtol=1e-9))
+
+
 def mode_gain(mode, k_ss, icp, ratio):
     """Detector gain in A/rad of oscillator phase.
 
@@ -113,9 +127,9 @@ def lowest_margin(cases):
 # ----------------------------------------------------------------------------
 
 def trims(count_at, ratio):
-    """Gm and pump codes, the lock index and the walk, from the logic's counts at the ladder taps."""
+    """Gm and pump codes, the lock index and the count pair, from the logic's counts at the ladder taps."""
     found = trim.walk(count_at, ratio, trim.KVCO_EXP)
-    return (*trim.trim_codes(found["step"], found["distance"], ratio, trim.KVCO_EXP), found["index"], found)
+    return (*trim.trim_codes(found["step"], ratio), found["index"], found)
 
 
 def count(frequency, window=COUNT_WINDOW):
@@ -159,24 +173,41 @@ def lock_voltage(curve, target, low, high):
 
 
 def calibrations(record):
-    """Every band and ratio that the walk brackets, with its counts, codes and true lock voltage."""
+    """Every band and ratio that the count pair brackets, or that the one-band retry after a miss reaches,
+    with its counts, codes and true lock voltage."""
     taps = record["vcal_v"]
+    bands = curves(record)
     found = []
-    for band, curve in sorted(curves(record).items()):
+    for band, curve in sorted(bands.items()):
         def count_at(tap, curve=curve):
             return count(float(curve(taps[tap])))
 
         for ratio in RATIOS:
+            final, retried = band, False
             try:
                 gm_code, cp_code, index, walked = trims(count_at, ratio)
-            except trim.Miss:
+                low, high = taps[walked["low_tap"]], taps[walked["low_tap"] + walked["distance"]]
+            except trim.Miss as miss:
+                final = band + (1 if miss.upward else -1)
+                if final not in bands:
+                    continue
+                check = count(float(bands[final](taps[BANK_TAP])), BANK_WINDOW)
+                try:
+                    walked = trim.retry(miss, check, ratio)
+                except trim.Miss:
+                    continue
+                gm_code, cp_code = trim.trim_codes(walked["step"], ratio)
+                index, retried = walked["index"], True
+                low, high = taps[trim.LOW_TAP], taps[trim.HIGH_TAP]
+                walked = dict(walked, counts=miss.counted + [(BANK_TAP, check)])
+            try:
+                lock = lock_voltage(bands[final], ratio * design.F_REF, low, high)
+            except LoopError:
                 continue
-            low, high = taps[walked["low_tap"]], taps[walked["low_tap"] + walked["distance"]]
-            lock = lock_voltage(curve, ratio * design.F_REF, low, high)
             bank_count = count(float(curve(taps[BANK_TAP])), BANK_WINDOW)
-            found.append(dict(band=band, ratio=ratio, step=walked["step"], distance=walked["distance"],
-                              taps=walked["counts"], lock_v=lock,
-                              estimate_v=taps[index], bank_count=bank_count, kvco=curve.slope(lock),
+            found.append(dict(band=final, searched_band=band, retried=retried, ratio=ratio, step=walked["step"],
+                              distance=walked["distance"], taps=walked["counts"], lock_v=lock, span=(low, high),
+                              estimate_v=taps[index], bank_count=bank_count, kvco=bands[final].slope(lock),
                               gm_code=gm_code, cp_code=cp_code))
     if not found:
         raise LoopError("no band brackets any ratio from 16 to 31")
@@ -186,9 +217,14 @@ def calibrations(record):
     for ratio in {case["ratio"] for case in found}:
         wanted = ratio * BANK_WINDOW // COUNT_RATIO
         chosen = min((case for case in found if case["ratio"] == ratio),
-                     key=lambda case: (abs(case["bank_count"] - wanted), case["band"]))
+                     key=lambda case: (abs(case["bank_count"] - wanted), case["searched_band"]))
         chosen["chosen"] = True
     return found
+
+
+def with_c2(record, vctrl):
+    """The record's filter with C2 taken as the capacitance on vctrl at that control voltage."""
+    return dict(record["filter"], c2_f=vctrl_load.c2_at(record, vctrl))
 
 
 def evaluate(record):
@@ -198,11 +234,16 @@ def evaluate(record):
     for case in calibrations(record):
         k_ss = amplitude * record["gm_a_per_v"][case["gm_code"]] * record["duty"]
         icp = record["icp_a"][case["cp_code"]]
+        loop_filter = with_c2(record, case["lock_v"])
         for mode in MODES:
             gain = mode_gain(mode, k_ss, icp, case["ratio"])
-            bandwidth, margin, crossover = margins(gain, case["kvco"], record["filter"])
+            bandwidth, margin, crossover = margins(gain, case["kvco"], loop_filter)
+            # Margin with C2 at every ladder voltage of the accepted span, where the wells' share is largest
+            # at the low end
+            span = [volts for volts in record["vcal_v"] if case["span"][0] - 1e-6 <= volts <= case["span"][1] + 1e-6]
+            span_margin = min(margins(gain, case["kvco"], with_c2(record, volts))[1] for volts in span + [case["lock_v"]])
             cases[mode].append(dict(case, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
-                                    crossover_hz=crossover))
+                                    pm_span_deg=span_margin, c2_f=loop_filter["c2_f"], crossover_hz=crossover))
     # The rows take the bands that the search keeps; every band that brackets a ratio is printed beside them
     worst = {}
     for mode, found in cases.items():
@@ -210,3 +251,49 @@ def evaluate(record):
         worst[mode] = {"bw": worst_bandwidth(kept), "pm": lowest_margin(kept)}
         worst[f"{mode}_any"] = {"bw": worst_bandwidth(found), "pm": lowest_margin(found)}
     return cases, worst
+
+
+# ----------------------------------------------------------------------------
+# Trim table design
+# ----------------------------------------------------------------------------
+
+HELD_SWING = 0.95 * 0.75     # V at the sampler: the held share at the centre of 0.9 to 1.0 of 0.75 V at vs
+GATED_DUTY = 0.44
+SLOPES     = (60e6, 150e6)   # Hz/V, the oscillator's slope range at a lock
+
+
+def table_design(records, bandwidth=CENTRE_HZ, centre_v=0.9):
+    """Design data of the shared trim table from fit records (one a corner).
+
+    The product K_ss Kvco of each record is solved for the bandwidth with its filter and the capacitance
+    on vctrl at centre_v, and the table takes the geometric mean over the records. The sampler's Gm and
+    the pump's Icp against code are the geometric means of the records' own.
+    """
+    if not records:
+        raise LoopError("the trim table needs at least one fit record")
+    products, gm, icp, names = [], [], [], []
+    for record in records:
+        for key in ("gm_a_per_v", "icp_a", "filter"):
+            if key not in record:
+                raise LoopError(f"fit record {record.get('corner', '?')} has no {key}")
+        if len(record["gm_a_per_v"]) != trim.CODES or len(record["icp_a"]) != trim.CODES:
+            raise LoopError(f"fit record {record.get('corner', '?')} does not hold {trim.CODES} codes")
+        products.append(centre_product(with_c2(record, centre_v), bandwidth))
+        gm.append(np.log(record["gm_a_per_v"]))
+        icp.append(np.log(record["icp_a"]))
+        names.append(record.get("corner", "?"))
+    return {"kss_kvco": float(np.exp(np.mean(np.log(products)))), "held_swing_v": HELD_SWING, "duty": GATED_DUTY,
+            "gm_a_per_v": [float(value) for value in np.exp(np.mean(gm, axis=0))],
+            "icp_a": [float(value) for value in np.exp(np.mean(icp, axis=0))],
+            "centre": {"bandwidth_hz": bandwidth, "vctrl_v": centre_v, "records": names,
+                       "products": [float(value) for value in products]}}
+
+
+def table_needs(design, slopes=SLOPES, ratios=(24, 25)):
+    """Gm and Icp that the table's product asks for over a slope range, beside what the codes reach."""
+    k_ss = [design["kss_kvco"] / slope for slope in slopes[::-1]]
+    gm = [value / (design["held_swing_v"] * design["duty"]) for value in k_ss]
+    icp = [2 * math.pi * ratio * value for ratio in (min(ratios), max(ratios)) for value in k_ss]
+    return {"k_ss_a_per_rad": k_ss, "gm_a_per_v": gm, "icp_a": [min(icp), max(icp)],
+            "gm_codes_a_per_v": [design["gm_a_per_v"][0], design["gm_a_per_v"][-1]],
+            "icp_codes_a": [design["icp_a"][0], design["icp_a"][-1]]}

@@ -2,16 +2,21 @@
 # trim.py   Shared trim table for the sampler and pump codes
 # ----------------------------------------------------------------------------
 
-"""Gm and Icp trim codes from the Kvco count step about the lock voltage, as the logic computes them.
+"""Gm and Icp trim codes from the Kvco count pair about the lock voltage, as the logic computes them.
 
-The logic counts divided cycles at N = 16 with vctrl at tap 3 of the vcal ladder, then at a second tap
-far enough toward the target to bracket it at the lowest slope expected, and one tap at a time beyond
-that if it does not. walk() follows that rule with the same integer arithmetic as the SystemVerilog,
-and trim_codes() looks up the codes that hold K_ss Kvco at its design value for the count step a tap
-between the two taps. rtl/trim_table.sv is generated from this module by scripts/trim_table.py.
+The logic counts divided cycles at N = 16 with vctrl at tap 3 of the vcal ladder (0.9 V), then at tap 6
+(1.5 V) when the first count lies at or below the target and at tap 0 (0.3 V) otherwise. walk() follows
+that rule with the same integer arithmetic as the SystemVerilog, retry() the one-band retry after a miss,
+and trim_codes() looks up the codes that centre the closed-loop bandwidth for the count step. The design
+data come from dentil/trim_design.json, which scripts/trim_table.py writes from fit records together with
+rtl/trim_table.sv.
 """
 
+import json
 import math
+from pathlib import Path
+
+DESIGN = Path(__file__).with_name("trim_design.json")
 
 # ----------------------------------------------------------------------------
 # Counts
@@ -20,40 +25,59 @@ import math
 REFERENCE_HZ  = 100e6
 COUNT_RATIO   = 16             # divider setting during calibration
 KVCO_EXP      = 9              # default Kvco window, 2^9 = 512 cycles
+BANK_EXP      = 6              # default bank window, also the retry's check count
 TABLE_EXP     = 11             # table rows are steps a tap at 2^11 = 2048-cycle windows
 COUNT_HZ      = COUNT_RATIO * REFERENCE_HZ / 2 ** TABLE_EXP    # 781 kHz a count
 V_LOW, V_HIGH = 0.3, 1.5
-TAPS          = 8              # vcal ladder, also the lock-voltage index
-START_TAP     = 3              # the bank-search tap
-TAP_VOLTS     = (V_HIGH - V_LOW) / (TAPS - 1)
-STEPS         = 64             # table rows, 4.56 MHz/V apart
-STEP_MIN      = 8              # 36 MHz/V; smaller steps read as this one
-JUMP_LIMITS   = (3, 6, 9)      # 512-cycle counts between target and tap 3 that take the jump a tap further
+TAPS          = 8              # vcal ladder, tap k at 0.3 + 0.2 k V
+TAP_VOLTS     = 0.2
+START_TAP     = 3              # 0.9 V, the bank-search tap and the first Kvco count
+LOW_TAP       = 0              # 0.3 V
+HIGH_TAP      = 6              # 1.5 V
+PAIR_TAPS     = 3
+CHECK_SLACK   = 8              # one 64-cycle count at the 512-cycle scale
+STEPS         = 64             # table rows, 3.91 MHz/V apart
+STEP_MIN      = 8              # 31 MHz/V; smaller steps read as this one
 CODES         = 32
 
 # ----------------------------------------------------------------------------
-# Loop gain
+# Loop gain, from the design record
 # ----------------------------------------------------------------------------
 
-KSS_KVCO   = 1.25e-6 * 80e6    # A/rad times Hz/V
-HELD_SWING = 0.95 * 0.75       # V at the sampler
-DUTY       = 0.44
 
-# Sampler Gm (A/V) and pump Icp (A) against code, sampler and charge_pump benches, tt, schematic
-GM_POINTS  = ((0, 2.87e-6), (14, 3.80e-6), (31, 6.01e-6))
-ICP_POINTS = ((0, 117.53e-6), (16, 198.74e-6), (31, 274.56e-6))
+def load_design(path=DESIGN):
+    """The table's design data, checked for every key that the rule reads."""
+    data = json.loads(Path(path).read_text())
+    for key in ("kss_kvco", "held_swing_v", "duty", "gm_a_per_v", "icp_a"):
+        if key not in data:
+            raise ValueError(f"{path} has no {key}")
+    for key in ("gm_a_per_v", "icp_a"):
+        values = data[key]
+        if len(values) != CODES or min(values) <= 0 or any(b <= a for a, b in zip(values, values[1:])):
+            raise ValueError(f"{path}: {key} must hold {CODES} rising positive values")
+    return data
+
+
+_DESIGN    = load_design()
+KSS_KVCO   = _DESIGN["kss_kvco"]       # A/rad times Hz/V that gives the centre bandwidth
+HELD_SWING = _DESIGN["held_swing_v"]   # V at the sampler
+DUTY       = _DESIGN["duty"]
+GM_TABLE   = tuple(_DESIGN["gm_a_per_v"])
+ICP_TABLE  = tuple(_DESIGN["icp_a"])
 
 
 # ----------------------------------------------------------------------------
-# Ladder walk
+# Count pair
 # ----------------------------------------------------------------------------
 
 class Miss(ValueError):
-    """The walk reached the end of the ladder without bracketing the target."""
+    """The pair, or the retry's check, does not bracket the target."""
 
-    def __init__(self, upward, counted):
+    def __init__(self, upward, counted, mid=None, step=None):
         self.upward = upward
         self.counted = counted
+        self.mid = mid
+        self.step = step
         direction = "above" if upward else "below"
         super().__init__(f"the target lies {direction} every tap counted ({counted})")
 
@@ -67,83 +91,91 @@ def count_target(ratio, window_exp=KVCO_EXP):
     return ratio << (window_exp - 4)
 
 
-def _at_512(count, window_exp):
+def at_512(count, window_exp):
+    """A count at the 512-cycle scale, as the logic shifts it."""
     return count << (9 - window_exp) if window_exp < 9 else count >> (window_exp - 9)
 
 
-def jump(difference, window_exp=KVCO_EXP):
-    """Taps from tap 3 to the second count, for a count difference between the target and tap 3.
-
-    A tap holds about three counts at 512 cycles at 55 MHz/V, near the lowest slope seen at a lock.
-    """
-    return 1 + sum(_at_512(difference, window_exp) > limit for limit in JUMP_LIMITS)
+def _index(offset, step, start, downward_tie):
+    """Taps passed from start on the straight line, for offset = 6 times the count distance."""
+    passed = 0
+    for k in range(PAIR_TAPS):
+        if (offset >= (2 * k + 1) * step) if downward_tie else (offset > (2 * k + 1) * step):
+            passed += 1
+    return passed
 
 
 def walk(count_at, ratio, window_exp=KVCO_EXP):
-    """Counts at tap 3, at the jump toward the target, then one tap at a time until the target is bracketed.
+    """Counts at tap 3 and at tap 6 or tap 0 on the side of the target, as the logic makes them.
 
-    count_at(tap) gives the count of one window at that tap. The result holds the raw count step and
-    the number of taps between the two bracketing taps, the lower tap, the lock index (the tap nearest
-    the target on the straight line between them, the lower one on a tie) and every (tap, count) in the
-    order counted. A walk that reaches tap 0 or tap 7 without a bracket raises Miss, where the logic
-    steps one band or raises range_err.
+    count_at(tap) gives the count of one window at that tap. The result holds the count step between
+    the two taps at the 512-cycle scale, the lower tap, the lock index (the tap nearest the target on the
+    straight line between them, the lower one on a tie) and every (tap, count) in the order counted. A
+    pair that does not bracket the target raises Miss, where the logic steps one band or parks.
     """
-    target = count_target(ratio, window_exp)
-    previous_tap, previous = START_TAP, count_at(START_TAP)
-    counted = [(previous_tap, previous)]
-    upward = target >= previous
-    distance = jump(abs(target - previous), window_exp)
-    tap = min(TAPS - 1, START_TAP + distance) if upward else max(0, START_TAP - distance)
-    while True:
-        count = count_at(tap)
-        counted.append((tap, count))
-        if (count >= target) if upward else (count <= target):
-            break
-        if tap == (TAPS - 1 if upward else 0):
-            raise Miss(upward, counted)
-        previous_tap, previous = tap, count
-        tap += 1 if upward else -1
-    low_tap, high_tap = sorted((previous_tap, tap))
-    low, high = (previous, count) if upward else (count, previous)
-    step = high - low
-    distance = high_tap - low_tap
-    index = low_tap + sum(2 * (target - low) * distance > (2 * k + 1) * step for k in range(distance))
-    return dict(step=step, distance=distance, low_tap=low_tap, index=index, counts=counted)
+    target = count_target(ratio, 9)
+    mid = at_512(count_at(START_TAP), window_exp)
+    counted = [(START_TAP, count_at(START_TAP))]
+    upward = mid <= target
+    tap = HIGH_TAP if upward else LOW_TAP
+    raw = count_at(tap)
+    counted.append((tap, raw))
+    far = at_512(raw, window_exp)
+    low, step = (mid, far - mid) if upward else (far, mid - far)
+    if not ((far >= target) if upward else (far <= target)):
+        raise Miss(upward, counted, mid, step)
+    low_tap = START_TAP if upward else LOW_TAP
+    index = low_tap + _index(6 * (target - low), step, low_tap, False)
+    return dict(step=step, distance=PAIR_TAPS, low_tap=low_tap, index=index, counts=counted, mid=mid)
 
 
-def step_bin(step, distance=1, window_exp=KVCO_EXP):
-    """Row of the table: the step a tap scaled to the 2048-cycle window and clamped to 0 to 63.
+RECIPROCALS = {ratio: round(2 ** 15 / ratio) for ratio in range(16, 32)}
 
-    A division by three is taken as a multiplication by 171/512, which is exact over the table.
+
+def scaled_step(step, mid, check, ratio):
+    """The neighbouring band's step: the first band's times 1 + 3 (check - mid) / target, as the logic takes
+    (f_new / f_old)^3 to first order with the target in place of f_old."""
+    return step + ((step * (check - mid) * 3 * RECIPROCALS[ratio]) >> 20)
+
+
+def retry(miss, check_count, ratio, bank_exp=BANK_EXP):
+    """After a miss: the step and lock index in the neighbouring band from its one check count at tap 3.
+
+    Raises Miss when the target lies beyond the scaled step from the check count, where the logic parks.
     """
-    if window_exp not in (8, 9, 10):
-        raise ValueError(f"Kvco window 2^{window_exp} is not 256, 512 or 1024 cycles")
-    if step < 0 or distance not in (1, 2, 3, 4):
-        raise ValueError(f"count step {step} over {distance} taps")
-    scaled = step << (TABLE_EXP - window_exp)
-    per_tap = {1: scaled, 2: scaled >> 1, 3: (scaled * 171) >> 9, 4: scaled >> 2}[distance]
-    return min(STEPS - 1, per_tap)
+    if not 4 <= bank_exp <= 8:
+        raise ValueError(f"bank window 2^{bank_exp} is not 16 to 256 cycles")
+    target = count_target(ratio, 9)
+    check = check_count << (9 - bank_exp)
+    step = scaled_step(miss.step, miss.mid, check, ratio)
+    deviation = target - check
+    if abs(deviation) > step + CHECK_SLACK:
+        raise Miss(miss.upward, miss.counted + [(START_TAP, check_count)], check, step)
+    if deviation >= 0:
+        index = START_TAP + _index(6 * deviation, step, START_TAP, False)
+    else:
+        index = START_TAP - _index(-6 * deviation, step, START_TAP, True)
+    return dict(step=step, distance=PAIR_TAPS, index=index, check=check)
+
+
+def step_bin(step):
+    """Row of the table: the step over three taps at 512 cycles as a step a tap at the 2048-cycle window,
+    clamped to 0 to 63. A third is taken as 171/512, which is exact over the table."""
+    if step < 0:
+        raise ValueError(f"count step {step} is negative")
+    return min(STEPS - 1, (step * 684) >> 9)
 
 
 # ----------------------------------------------------------------------------
 # Design curves
 # ----------------------------------------------------------------------------
 
-def _log_quadratic(points, code):
-    """Quadratic through three points in log domain."""
-    (x0, y0), (x1, y1), (x2, y2) = [(x, math.log(y)) for x, y in points]
-    value = (y0 * (code - x1) * (code - x2) / ((x0 - x1) * (x0 - x2))
-             + y1 * (code - x0) * (code - x2) / ((x1 - x0) * (x1 - x2))
-             + y2 * (code - x0) * (code - x1) / ((x2 - x0) * (x2 - x1)))
-    return math.exp(value)
-
-
 def gm_of_code(code):
-    return _log_quadratic(GM_POINTS, code)
+    return GM_TABLE[code]
 
 
 def icp_of_code(code):
-    return _log_quadratic(ICP_POINTS, code)
+    return ICP_TABLE[code]
 
 
 def tap_voltage(index):
@@ -181,6 +213,6 @@ def trim_entry(row, ratio):
     return gm_code, cp_code, gm_clipped or row < STEP_MIN, cp_clipped or row < STEP_MIN
 
 
-def trim_codes(step, distance, ratio, window_exp=KVCO_EXP):
-    """(gm_code, cp_code) for a raw count step over a number of taps at the given window and N."""
-    return trim_entry(step_bin(step, distance, window_exp), ratio)[:2]
+def trim_codes(step, ratio):
+    """(gm_code, cp_code) for a count step over the pair at the 512-cycle scale and N."""
+    return trim_entry(step_bin(step), ratio)[:2]

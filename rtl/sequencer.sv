@@ -68,9 +68,10 @@ module sequencer (
   localparam int         AMP_CYCLES    = 16;
   localparam int         SETTLE_CYCLES = 20;
   localparam logic [2:0] TAP_LOW       = 3'd0;     // 0.3 V
-  localparam logic [2:0] TAP_MID       = 3'd3;     // 0.81 V
-  localparam logic [2:0] TAP_HIGH      = 3'd7;     // 1.5 V
+  localparam logic [2:0] TAP_MID       = 3'd3;     // 0.9 V
+  localparam logic [2:0] TAP_HIGH      = 3'd6;     // 1.5 V
   localparam logic [5:0] STEP_LAST     = 6'd63;
+  localparam int         CHECK_SLACK   = 8;        // one 64-cycle count at the 512-cycle scale
   localparam logic [2:0] BAND_PRESET   = 3'd3;
   localparam logic [3:0] AMP_PRESET    = 4'd8;
   localparam logic [4:0] GM_PRESET     = 5'd14;
@@ -86,7 +87,6 @@ module sequencer (
   localparam logic [3:0] PHASE_KVCO_MID = 4'd6;
   localparam logic [3:0] PHASE_WALK     = 4'd7;
   localparam logic [3:0] PHASE_RETRY    = 4'd8;
-  localparam logic [3:0] PHASE_TRIM     = 4'd9;
   localparam logic [3:0] PHASE_PRESET   = 4'd10;
   localparam logic [3:0] PHASE_ACQUIRE  = 4'd11;
   localparam logic [3:0] PHASE_ARMED    = 4'd12;
@@ -104,11 +104,10 @@ module sequencer (
     SEQ_CHOICE_DECIDE,
     SEQ_AMP_BAND,
     SEQ_KVCO_MID,
-    SEQ_WALK_FIRST,
-    SEQ_WALK_STEP,
+    SEQ_PAIR,
+    SEQ_PAIR_DECIDE,
     SEQ_RETRY,
-    SEQ_INDEX,
-    SEQ_TRIM,
+    SEQ_CHECK_DECIDE,
     SEQ_PRESET,
     SEQ_RUN,
     SEQ_PARK,
@@ -135,81 +134,101 @@ module sequencer (
   logic        above_valid;
   logic [2:0]  above_band;
   logic [11:0] above_count;
-  logic [11:0] previous_count;
-  logic [2:0]  previous_tap;
+  logic [12:0] mid_512;      // tap-3 count of the chosen band at the 512-cycle scale
   logic        upward;
-  logic [11:0] count_low;
-  logic [11:0] count_high;
-  logic [2:0]  low_tap;
-  logic [2:0]  distance;
 
   // ==========================================================================
   // Arithmetic
   // ==========================================================================
 
   logic [11:0] target_bank;
-  logic [11:0] target_kvco;
-  logic [11:0] difference;
-  logic [12:0] difference_512;
-  logic [2:0]  jump;
-  logic [2:0]  jump_tap;
-  logic        walk_bracketed;
-  logic        walk_at_end;
-  logic [15:0] step_scaled;
+  logic [12:0] target_512;
+  logic [12:0] result_512;
+  logic [12:0] check_512;
+  logic        pair_bracketed;
+  logic [12:0] pair_low;
+  logic [12:0] pair_step;
+  logic [2:0]  pair_index;
+  logic [12:0] scaled_step;
+  logic        check_bracketed;
+  logic [2:0]  check_index;
+  logic [12:0] step_next;
   logic [15:0] step_per_tap;
-  logic [16:0] offset_scaled;
-  logic [2:0]  taps_below;
 
-  assign ratio_p      = 4'(ratio_active - 5'd16);
-  assign target_bank  = 12'(ratio_active) << (bank_exp - 4'd4);
-  assign target_kvco  = 12'(ratio_active) << (kvco_exp - 4'd4);
+  assign ratio_p     = 4'(ratio_active - 5'd16);
+  assign target_bank = 12'(ratio_active) << (bank_exp - 4'd4);
+  assign target_512  = 13'(ratio_active) << 5;
 
-  // Jump from TAP_MID: about three counts a tap at 512 cycles, 55 MHz/V
-  assign difference = (result <= target_kvco) ? target_kvco - result : result - target_kvco;
-
+  // Kvco counts at the 512-cycle scale, and the bank window's check count
   always_comb begin
     case (kvco_exp)
-      4'd8:    difference_512 = 13'(difference) << 1;
-      4'd10:   difference_512 = 13'(difference) >> 1;
-      default: difference_512 = 13'(difference);
+      4'd8:    result_512 = 13'(result) << 1;
+      4'd10:   result_512 = 13'(result) >> 1;
+      default: result_512 = 13'(result);
     endcase
-    jump = 3'd1 + 3'(difference_512 > 13'd3) + 3'(difference_512 > 13'd6) + 3'(difference_512 > 13'd9);
-    if (result <= target_kvco)
-      jump_tap = (jump == 3'd4) ? TAP_HIGH : TAP_MID + jump;
-    else
-      jump_tap = (jump >= 3'd3) ? TAP_LOW : TAP_MID - jump;
+    check_512 = 13'(result) << (4'd9 - bank_exp);
   end
 
-  // Then one tap at a time until the target is bracketed
-  assign walk_bracketed = upward ? (result >= target_kvco) : (result <= target_kvco);
-  assign walk_at_end    = upward ? (vcal == TAP_HIGH) : (vcal == TAP_LOW);
+  // Pair of tap 3 and the far tap, tap 6 above or tap 0 below
+  assign pair_bracketed = upward ? (result_512 >= target_512) : (result_512 <= target_512);
+  assign pair_low       = upward ? mid_512 : result_512;
+  assign pair_step      = upward ? result_512 - mid_512 : mid_512 - result_512;
 
-  // Step a tap at the 2048-cycle window, clamped to the table's 0 to 63. A third is taken as 171/512,
-  // which is exact wherever the result lies inside the table.
-  always_comb begin
-    case (kvco_exp)
-      4'd8:    step_scaled = 16'(step) << 3;
-      4'd9:    step_scaled = 16'(step) << 2;
-      default: step_scaled = 16'(step) << 1;
-    endcase
-    case (distance)
-      3'd2:    step_per_tap = step_scaled >> 1;
-      3'd3:    step_per_tap = 16'((24'(step_scaled) * 24'd171) >> 9);
-      3'd4:    step_per_tap = step_scaled >> 2;
-      default: step_per_tap = step_scaled;
-    endcase
-    step_index = (step_per_tap > 16'(STEP_LAST)) ? STEP_LAST : step_per_tap[5:0];
-  end
-
-  // Lock index: taps of the bracket passed on the straight line, the lower one on a tie
-  assign offset_scaled = 17'(target_kvco - count_low) * 17'(distance) << 1;
+  // Lock index: taps passed on the straight line from the lower tap, the lower one on a tie
+  logic [16:0] pair_offset;
+  assign pair_offset = 17'(target_512 - pair_low) * 17'd6;
 
   always_comb begin
-    taps_below = '0;
-    for (int k = 0; k < 4; k++)
-      if (3'(k) < distance && offset_scaled > 17'(2 * k + 1) * 17'(count_high - count_low))
-        taps_below = taps_below + 3'd1;
+    pair_index = upward ? TAP_MID : TAP_LOW;
+    for (int k = 0; k < 3; k++)
+      if (pair_offset > 17'(2 * k + 1) * 17'(pair_step))
+        pair_index = pair_index + 3'd1;
   end
+
+  // After a miss the neighbouring band's step is the first band's times (f_new / f_old)^3, taken to
+  // first order as 1 + 3 (f_new - f_old) / f_old. f_old is replaced by the target in the division,
+  // which it lies within a few percent of, so the divider is a table of 2^15 / N.
+  logic [11:0] reciprocal;
+  always_comb begin
+    case (ratio_active)
+      5'd16: reciprocal = 12'd2048;  5'd17: reciprocal = 12'd1928;
+      5'd18: reciprocal = 12'd1820;  5'd19: reciprocal = 12'd1725;
+      5'd20: reciprocal = 12'd1638;  5'd21: reciprocal = 12'd1560;
+      5'd22: reciprocal = 12'd1489;  5'd23: reciprocal = 12'd1425;
+      5'd24: reciprocal = 12'd1365;  5'd25: reciprocal = 12'd1311;
+      5'd26: reciprocal = 12'd1260;  5'd27: reciprocal = 12'd1214;
+      5'd28: reciprocal = 12'd1170;  5'd29: reciprocal = 12'd1130;
+      5'd30: reciprocal = 12'd1092;  5'd31: reciprocal = 12'd1057;
+      default: reciprocal = 12'd1024;
+    endcase
+  end
+
+  logic signed [14:0] shift;
+  logic signed [47:0] product;
+  logic signed [14:0] deviation;
+  logic        [16:0] distance;
+
+  always_comb begin
+    shift       = 15'(signed'({2'b00, check_512})) - 15'(signed'({2'b00, mid_512}));
+    product     = 48'(signed'({1'b0, step})) * 48'(shift) * 48'sd3 * 48'(signed'({1'b0, reciprocal}));
+    scaled_step = 13'(48'(signed'({1'b0, step})) + (product >>> 20));
+    deviation   = 15'(signed'({2'b00, target_512})) - 15'(signed'({2'b00, check_512}));
+    distance    = (deviation < 0) ? 17'(-deviation) : 17'(deviation);
+    check_bracketed = distance <= 17'(scaled_step) + 17'(CHECK_SLACK);
+    check_index     = TAP_MID;
+    for (int k = 0; k < 3; k++) begin
+      if (deviation >= 0 && distance * 17'd6 > 17'(2 * k + 1) * 17'(scaled_step))
+        check_index = check_index + 3'd1;
+      if (deviation < 0 && distance * 17'd6 >= 17'(2 * k + 1) * 17'(scaled_step))
+        check_index = check_index - 3'd1;
+    end
+  end
+
+  // Table row: the step over three taps at 512 cycles, as a step a tap at the 2048-cycle window.
+  // A third is taken as 171/512, which is exact wherever the result lies inside the table.
+  assign step_next    = (state == SEQ_CHECK_DECIDE) ? scaled_step : pair_step;
+  assign step_per_tap = 16'((24'(step_next) * 24'd684) >> 9);
+  assign step_index   = (step_per_tap > 16'(STEP_LAST)) ? STEP_LAST : step_per_tap[5:0];
 
   // ==========================================================================
   // Sequence
@@ -231,13 +250,8 @@ module sequencer (
       above_valid        <= 1'b0;
       above_band         <= '0;
       above_count        <= '0;
-      previous_count     <= '0;
-      previous_tap       <= TAP_MID;
+      mid_512            <= '0;
       upward             <= 1'b0;
-      distance           <= 3'd1;
-      count_low          <= '0;
-      count_high         <= '0;
-      low_tap            <= TAP_MID;
       step               <= '0;
       lock_index         <= TAP_MID;
       count_start        <= 1'b0;
@@ -401,78 +415,81 @@ module sequencer (
           end
 
           // ------------------------------------------------------------------
-          // Kvco counts at TAP_MID, then one tap at a time toward the target
+          // Kvco counts at TAP_MID, then at the far tap on the target's side
           // ------------------------------------------------------------------
           SEQ_KVCO_MID: begin
             phase     <= PHASE_KVCO_MID;
             vcal      <= TAP_MID;
             count_exp <= kvco_exp;
             state     <= SEQ_SETTLE;
-            resume    <= SEQ_WALK_FIRST;
+            resume    <= SEQ_PAIR;
           end
 
-          SEQ_WALK_FIRST: begin
-            phase          <= PHASE_WALK;
-            previous_count <= result;
-            previous_tap   <= TAP_MID;
-            upward         <= (result <= target_kvco);
-            vcal           <= jump_tap;
-            state          <= SEQ_SETTLE;
-            resume         <= SEQ_WALK_STEP;
+          SEQ_PAIR: begin
+            phase   <= PHASE_WALK;
+            mid_512 <= result_512;
+            upward  <= (result_512 <= target_512);
+            vcal    <= (result_512 <= target_512) ? TAP_HIGH : TAP_LOW;
+            state   <= SEQ_SETTLE;
+            resume  <= SEQ_PAIR_DECIDE;
           end
 
-          SEQ_WALK_STEP: begin
-            if (walk_bracketed) begin
-              low_tap    <= upward ? previous_tap : vcal;
-              distance   <= upward ? vcal - previous_tap : previous_tap - vcal;
-              count_low  <= upward ? previous_count : result;
-              count_high <= upward ? result : previous_count;
-              state      <= SEQ_INDEX;
-            end else if (walk_at_end)
+          // Trims and preset in the cycle after the count, so the preset step takes 21 cycles
+          SEQ_PAIR_DECIDE: begin
+            if (pair_bracketed) begin
+              step       <= 12'(pair_step);
+              lock_index <= pair_index;
+              vcal       <= pair_index;
+              gm_trim    <= table_gm;
+              cp_trim    <= table_cp;
+              gm_clipped <= table_gm_clipped;
+              cp_clipped <= table_cp_clipped;
+              p          <= 4'(ratio_active - 5'd16);
+              timer      <= '0;
+              phase      <= PHASE_PRESET;
+              state      <= SEQ_PRESET;
+            end else begin
+              step  <= 12'(pair_step);
               state <= SEQ_RETRY;
-            else begin
-              previous_count <= result;
-              previous_tap   <= vcal;
-              vcal           <= upward ? vcal + 3'd1 : vcal - 3'd1;
-              state          <= SEQ_SETTLE;
-              resume         <= SEQ_WALK_STEP;
             end
           end
 
-          // On a miss, step one band toward the target and walk again. The new band keeps the
-          // amplitude code of its neighbour, which saves 68 cycles of the start-up budget.
+          // On a miss, step one band toward the target and make one bank-window count at TAP_MID. The
+          // new band keeps the amplitude code of its neighbour, which saves 68 cycles of the start-up
+          // budget.
           SEQ_RETRY: begin
             if (!retried && !band_override && (upward ? band != 3'd7 : band != 3'd0)) begin
-              phase   <= PHASE_RETRY;
-              retried <= 1'b1;
-              band    <= upward ? band + 1'b1 : band - 1'b1;
-              state   <= SEQ_KVCO_MID;
+              phase     <= PHASE_RETRY;
+              retried   <= 1'b1;
+              band      <= upward ? band + 1'b1 : band - 1'b1;
+              vcal      <= TAP_MID;
+              count_exp <= bank_exp;
+              state     <= SEQ_SETTLE;
+              resume    <= SEQ_CHECK_DECIDE;
+            end else
+              state <= SEQ_PARK;
+          end
+
+          SEQ_CHECK_DECIDE: begin
+            if (check_bracketed) begin
+              step       <= 12'(scaled_step);
+              lock_index <= check_index;
+              vcal       <= check_index;
+              gm_trim    <= table_gm;
+              cp_trim    <= table_cp;
+              gm_clipped <= table_gm_clipped;
+              cp_clipped <= table_cp_clipped;
+              p          <= 4'(ratio_active - 5'd16);
+              timer      <= '0;
+              phase      <= PHASE_PRESET;
+              state      <= SEQ_PRESET;
             end else
               state <= SEQ_PARK;
           end
 
           // ------------------------------------------------------------------
-          // Lock voltage, trims and preset
+          // Preset and release
           // ------------------------------------------------------------------
-          SEQ_INDEX: begin
-            phase      <= PHASE_TRIM;
-            step       <= count_high - count_low;
-            lock_index <= low_tap + taps_below;
-            state      <= SEQ_TRIM;
-          end
-
-          SEQ_TRIM: begin
-            gm_trim    <= table_gm;
-            cp_trim    <= table_cp;
-            gm_clipped <= table_gm_clipped;
-            cp_clipped <= table_cp_clipped;
-            vcal       <= lock_index;
-            p          <= 4'(ratio_active - 5'd16);
-            timer      <= '0;
-            phase      <= PHASE_PRESET;
-            state      <= SEQ_PRESET;
-          end
-
           SEQ_PRESET: begin
             timer <= timer + 1'b1;
             if (timer == 6'(SETTLE_CYCLES - 1)) begin

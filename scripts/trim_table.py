@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import importlib
+import json
 import sys
 from pathlib import Path
 
@@ -61,10 +63,34 @@ endmodule
 """
 
 
+def recentre(paths, design_path=trim.DESIGN):
+    """Design data from fit records, written where dentil.trim reads them. Returns the data."""
+    from dentil import loop
+
+    records = [json.loads(Path(path).read_text()) for path in paths]
+    data = loop.table_design(records)
+    data["centre"]["sources"] = [str(Path(path)) for path in paths]
+    Path(design_path).write_text(json.dumps(data, indent=2) + "\n")
+    return data
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Write the trim table as SystemVerilog")
+    parser = argparse.ArgumentParser(description="Write the trim table as SystemVerilog, re-centred on fit records")
+    parser.add_argument("--fit", nargs="*", default=[], help="fit records (gain or model bench) to centre the table on")
     parser.add_argument("--out", default=str(ROOT / "rtl/trim_table.sv"))
     args = parser.parse_args(argv)
+    if args.fit:
+        data = recentre(args.fit)
+        importlib.reload(trim)
+        from dentil import loop
+
+        needs = loop.table_needs(data)
+        print(f"kss_kvco = {data['kss_kvco']:.6g}")
+        print(f"records = {', '.join(data['centre']['records'])}")
+        print(f"gm_needed_ua_v = {needs['gm_a_per_v'][0] * 1e6:.3f} to {needs['gm_a_per_v'][1] * 1e6:.3f}")
+        print(f"icp_needed_ua = {needs['icp_a'][0] * 1e6:.1f} to {needs['icp_a'][1] * 1e6:.1f}")
+        print(f"gm_codes_ua_v = {needs['gm_codes_a_per_v'][0] * 1e6:.3f} to {needs['gm_codes_a_per_v'][1] * 1e6:.3f}")
+        print(f"icp_codes_ua = {needs['icp_codes_a'][0] * 1e6:.1f} to {needs['icp_codes_a'][1] * 1e6:.1f}")
     Path(args.out).write_text(text())
     return 0
 

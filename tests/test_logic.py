@@ -25,25 +25,28 @@ def test_sequencer_trims_from_the_shared_table(tmp_path):
     indices = re.findall(r"N = (\d+) lock_index = (\d+) gm_trim = (\d+)", text)
     pumps = re.findall(r"N = (\d+) cp_trim = (\d+)", text)
     steps = re.findall(r"N = (\d+) step = (\d+)", text)
-    assert len(indices) == len(pumps) == len(steps) == 3
-    # N = 25 in band 5 counts 798 at tap 3 and 805 at tap 4 about its target of 800, and N = 24 in band 3
-    # 766 and 773 about 768; both are one-tap brackets
-    assert [(index, step) for (_, index, _), (_, step) in zip(indices, steps)][:2] == [("3", "7"), ("3", "7")]
-    for (ratio, _, gm), (_, cp), (_, step) in list(zip(indices, pumps, steps))[:2]:
-        assert (int(gm), int(cp)) == trim.trim_codes(int(step), 1, int(ratio))
-    # After the retry band 6 counts 814 at tap 3 and jumps three taps down to 779 at tap 0
-    assert (indices[2][1], steps[2][1]) == ("2", "35")
-    assert (int(indices[2][2]), int(pumps[2][1])) == trim.trim_codes(35, 3, 25)
+    taps = re.findall(r"N = (\d+) taps_seen = ([01]{8})", text)
+    assert len(indices) == len(pumps) == len(steps) == len(taps) == 4
+    # N = 25 in band 5 counts 798 at tap 3 and 817 or 818 at tap 6 about its target of 800, and N = 24 in
+    # band 3 766 and 785 about 768; both lock above 0.9 V at 0.4 and 0.3 of a tap, so the index is tap 3
+    assert [index for _, index, _ in indices[:2]] == ["3", "3"]
+    assert all(18 <= int(step) <= 20 for _, step in steps[:3])
+    assert [seen for _, seen in taps[:2]] == ["01001000", "01001000"]
+    # With band 5 moved up the lock lies below 0.9 V: the pair is tap 3 and tap 0
+    assert taps[2][1] == "00001001" and indices[2][1] == "3"
+    for (ratio, _, gm), (_, cp), (_, step) in list(zip(indices, pumps, steps)):
+        assert (int(gm), int(cp)) == trim.trim_codes(int(step), int(ratio))
+    # After the miss at tap 6 band 6 is checked at tap 3 and preset to tap 0, the end of band 5's small step
+    assert taps[3][1] == "01001001" and indices[3][1] == "0" and steps[3][1] == "6"
 
 
 def test_calibration_within_budget(tmp_path):
-    # Two plain calibrations of two Kvco counts each, and one with five counts in the band that misses
-    # and two after the one-band retry
+    # Three plain calibrations of two Kvco counts each, and one with the one-band retry
     text = icarus.run(HERE / "logic/sequencer_tb.sv", tmp_path)
     cycles = [int(value) for value in re.findall(r"calibration_cycles = (\d+)", text)]
-    assert len(cycles) == 3
-    assert all(1500 < value < 1600 for value in cycles[:2])
-    assert 4150 < cycles[2] < 4300
+    assert len(cycles) == 4
+    assert all(1520 < value < 1545 for value in cycles[:3])
+    assert 1600 < cycles[3] < 1640
 
 
 def test_reset_leaves_no_unknown_output(tmp_path):

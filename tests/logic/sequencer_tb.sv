@@ -11,10 +11,10 @@ module sequencer_tb;
   // ==========================================================================
 
   // Bands 50 MHz apart at tap 3, so N = 25 and N = 24 each have one band within half a
-  // bank-search count of the target. The tap offsets follow band 3 of the osc bench at tt.
+  // bank-search count of the target, and a slope of 100 MHz/V over the ladder.
   localparam real BAND_STEP_MHZ = 50.0;
   localparam real BAND_BASE_MHZ = 2245.0;
-  real tap_offset_mhz [8] = '{-58.0, -38.8, -19.6, 0.0, 22.3, 31.5, 39.8, 48.0};
+  real tap_offset_mhz [8] = '{-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0, 70.0};
 
   logic       ref_ck = 1'b0;
   logic       rst_n = 1'b1;
@@ -46,9 +46,11 @@ module sequencer_tb;
 
   dentil_logic dut (.*);
 
-  // Move the taps below and above the bank-search tap, so the band chosen at mid-range misses its bracket
-  real shift_below_mhz = 0.0;
-  real shift_above_mhz = 0.0;
+  // Flatten the curve above the bank-search tap and move single bands, so the band chosen at mid-range
+  // misses its pair
+  real scale_above = 1.0;
+  real band_shift_mhz [8] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
+  logic [7:0] taps_seen;
 
   real frequency_mhz;
   real half_period_ns;
@@ -59,8 +61,8 @@ module sequencer_tb;
   // Divided clock from the band and the vcal tap, and a comparator that trips above amp 5 + band / 2
   always begin
     if (en === 1'b1 && (^{band, vcal, p}) !== 1'bx) begin
-      frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + tap_offset_mhz[vcal]
-                       + ((vcal < 3'd3) ? shift_below_mhz : (vcal > 3'd3) ? shift_above_mhz : 0.0);
+      frequency_mhz  = BAND_BASE_MHZ + BAND_STEP_MHZ * band + band_shift_mhz[band]
+                       + tap_offset_mhz[vcal] * ((vcal > 3'd3) ? scale_above : 1.0);
       half_period_ns = 0.5e3 * (16 + p) / frequency_mhz;
       #(half_period_ns) div_c = ~div_c;
     end else
@@ -68,6 +70,11 @@ module sequencer_tb;
   end
 
   assign amp_hi = en && (amp > 4'd5 + 4'(band >> 1));
+
+  // Taps visited during calibration
+  always @(posedge ref_ck)
+    if (cal_en === 1'b1)
+      taps_seen[vcal] <= 1'b1;
 
   // ==========================================================================
   // Register port
@@ -107,6 +114,7 @@ module sequencer_tb;
     int cycles;
 
     write_register(4'h1, 8'(ratio));
+    taps_seen = '0;
     write_register(4'h0, 8'b0000_0011);
     repeat (2) @(posedge ref_ck);
     cycles = 2;
@@ -127,6 +135,7 @@ module sequencer_tb;
     read_register(4'hD, step_low);
     read_register(4'hE, step_high);
     $display("N = %0d step = %0d", ratio, {step_high[3:0], step_low});
+    $display("N = %0d taps_seen = %b", ratio, taps_seen);
 
     // Combined mode, then armed, then locked
     check($sformatf("N = %0d pump_en", ratio), int'(pump_en), 1);
@@ -145,7 +154,7 @@ module sequencer_tb;
     rst_n = 1'b1;
     repeat (3) @(posedge ref_ck);
 
-    // N = 25 and N = 24
+    // N = 25 and N = 24, each locking above 0.9 V
     calibrate(25, 5, 7);
 
     // A slip after lock sets lol and the loop recaptures
@@ -164,22 +173,31 @@ module sequencer_tb;
     calibrate(24, 3, 6);
     near = 1'b0;
 
-    // Band 5 misses N = 25 by 7 MHz at its top, band 6 brackets it and keeps band 5's amplitude code
-    shift_below_mhz = -50.0;
-    shift_above_mhz = -50.0;
+    // Band 5 moved 10 MHz up, so N = 25 locks below 0.9 V and the pair is tap 3 and tap 0
+    band_shift_mhz[5] = 10.0;
+    calibrate(25, 5, 7);
+    near = 1'b0;
+    band_shift_mhz[5] = 0.0;
+
+    // Band 5 moved 20 MHz down with a flat top misses N = 25 at tap 6; band 6, moved 20 MHz down as well,
+    // takes it after its check count and keeps band 5's amplitude code
+    band_shift_mhz[5] = -20.0;
+    band_shift_mhz[6] = -20.0;
+    scale_above = 0.3;
     calibrate(25, 6, 7);
     near = 1'b0;
 
-    // Band 6 misses at its bottom after the retry
-    shift_below_mhz = 50.0;
+    // With band 6 moved 100 MHz up instead, the check count lies beyond the scaled step
+    band_shift_mhz[6] = 100.0;
     write_register(4'h1, 8'd25);
     write_register(4'h0, 8'b0000_0011);
-    repeat (8000) @(posedge ref_ck);
+    repeat (3000) @(posedge ref_ck);
     check("retry miss range_err", int'(range_err), 1);
     check("retry miss band", int'(band), 6);
     check("retry miss pump_en", int'(pump_en), 0);
-    shift_below_mhz = 0.0;
-    shift_above_mhz = 0.0;
+    band_shift_mhz[5] = 0.0;
+    band_shift_mhz[6] = 0.0;
+    scale_above = 1.0;
 
     // No band reaches N = 30
     write_register(4'h1, 8'd30);
