@@ -14,7 +14,7 @@ import json
 
 import numpy as np
 
-from dentil import design, fit as block_fit, model, trim
+from dentil import design, fit as block_fit, model, trim, vctrl_load
 
 MIN_STEP = 5e-12              # a smaller start error cannot be told from the sampler's ripple
 DEAD_ZONE = 275e-12           # design half-width, never reached by the steps compared
@@ -46,8 +46,9 @@ def band_grid(points):
     return [float(value) for value in values]
 
 
-def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset):
-    """A fit record in the model's format for runs with fixed codes in one band."""
+def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset, vctrl):
+    """A fit record in the model's format for runs with fixed codes in one band. vctrl holds c2_at_vctrl and
+    cal_path as dentil.vctrl_load measures them."""
     frequencies = band_grid(points)
     bands = [dict(band=index, vctrl=list(model.GRID), freq_hz=frequencies) for index in range(8)]
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "amp_code": amp_code,
@@ -57,7 +58,8 @@ def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offs
             "sampler_offset_s": sampler["sampler_offset_s"], "gm_a_per_v": sampler["gm_a_per_v"],
             "icp_a": [trim.icp_of_code(code) for code in range(32)],
             "dead_zone_s": {"early": DEAD_ZONE, "late": DEAD_ZONE}, "dz_offset_s": dz_offset,
-            "near_s": 0.0, "filter": passives["filter"], "vcal_v": passives["vcal_v"]}
+            "near_s": 0.0, "filter": passives["filter"], "vcal_v": passives["vcal_v"],
+            "c2_at_vctrl": vctrl["c2_at_vctrl"], "cal_path": vctrl["cal_path"]}
 
 
 def measured_record(folder, corner, header, netlist, band, amp_code, points, amplitude, dz_offset):
@@ -65,8 +67,9 @@ def measured_record(folder, corner, header, netlist, band, amp_code, points, amp
     head, cells = block_fit.sources(corner, header, netlist)
     sampler = block_fit.sampler_runs(folder, head, cells)
     passives = block_fit.passives_runs(folder, head, cells)
+    vctrl = vctrl_load.measure(folder, head, cells, corner.vdd)
     path = folder / "step_fit.json"
-    path.write_text(json.dumps(record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset),
+    path.write_text(json.dumps(record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset, vctrl),
                                indent=2) + "\n")
     return model.load_fit(path)
 

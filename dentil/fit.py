@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import decks, design, spice
+from dentil import decks, design, spice, vctrl_load
 from dentil import measure as readings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,9 +22,11 @@ BLOCK_KEYS = {
     "pump":       ("icp_a",),
     "dead_zone":  ("dead_zone_s", "dz_offset_s", "near_s"),
     "passives":   ("filter", "vcal_v"),
+    "vctrl_load": ("c2_at_vctrl",),
+    "cal_path":   ("cal_path",),
 }
 BLOCKS = tuple(BLOCK_KEYS)
-LOOP_GAIN = ("oscillator", "sampler", "pump", "passives")
+LOOP_GAIN = ("oscillator", "sampler", "pump", "passives", "vctrl_load")
 KEYS = ("corner", "vdd", "temp") + sum(BLOCK_KEYS.values(), ())
 CODES = 32
 
@@ -673,6 +675,29 @@ def passives_runs(folder, head, cells):
 
 
 # ----------------------------------------------------------------------------
+# Capacitance on vctrl and calibration path
+# ----------------------------------------------------------------------------
+
+def load_runs(folder, head, cells, vdd):
+    try:
+        found = vctrl_load.measure_load(folder, head, cells, vdd)
+    except vctrl_load.LoadError as error:
+        raise FitError(str(error)) from None
+    return {"c2_at_vctrl": {"vctrl_v": found["vctrl_v"], "c_f": found["c_f"]}, "vctrl_filter_c_f": found["filter_c_f"]}
+
+
+def cal_runs(folder, head, cells, vdd, record):
+    """The calibration path with the blocks' share of C2 at 0.9 V, from this record or a run of its own."""
+    if "c2_at_vctrl" not in record:
+        record = record | load_runs(folder, head, cells, vdd)
+    load = dict(record["c2_at_vctrl"], filter_c_f=record["vctrl_filter_c_f"])
+    try:
+        return {"cal_path": vctrl_load.measure_cal(folder, head, cells, vdd, vctrl_load.c2_share(load))}
+    except vctrl_load.LoadError as error:
+        raise FitError(str(error)) from None
+
+
+# ----------------------------------------------------------------------------
 # Record
 # ----------------------------------------------------------------------------
 
@@ -688,7 +713,9 @@ def measure(corner, folder, header=None, netlist=None, full_bands=False, blocks=
              "sampler": lambda: sampler_runs(folder, head, cells),
              "pump": lambda: pump_runs(folder, head, cells, corner.vdd),
              "dead_zone": lambda: dead_zone_runs(folder, head, cells),
-             "passives": lambda: passives_runs(folder, head, cells)}
+             "passives": lambda: passives_runs(folder, head, cells),
+             "vctrl_load": lambda: load_runs(folder, head, cells, corner.vdd),
+             "cal_path": lambda: cal_runs(folder, head, cells, corner.vdd, record)}
     record = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
     seconds = {}
     for name in blocks:
@@ -778,6 +805,25 @@ def check(record, blocks=BLOCKS):
             if number(loop_filter.get(key), f"filter {key}") <= 0:
                 raise FitError(f"filter {key} is not positive")
         numbers(record["vcal_v"], "vcal_v", 8)
+
+    # Capacitance on vctrl and calibration path
+    if "vctrl_load" in blocks:
+        load = record["c2_at_vctrl"]
+        if not isinstance(load, dict):
+            raise FitError("c2_at_vctrl must hold vctrl_v and c_f")
+        volts = numbers(load.get("vctrl_v"), "c2_at_vctrl vctrl_v")
+        farads = numbers(load.get("c_f"), "c2_at_vctrl c_f", len(volts))
+        if len(volts) < 2 or any(np.diff(volts) <= 0) or min(farads) <= 0:
+            raise FitError("c2_at_vctrl needs rising voltages and positive capacitances")
+    if "cal_path" in blocks:
+        path = record["cal_path"]
+        if not isinstance(path, dict):
+            raise FitError("cal_path must hold tau_s, slew_v_per_s, settle_s, vctrl_v and error_v")
+        for key in ("tau_s", "slew_v_per_s", "settle_s"):
+            if number(path.get(key), f"cal_path {key}") < 0:
+                raise FitError(f"cal_path {key} is negative")
+        numbers(path.get("vctrl_v"), "cal_path vctrl_v", 8)
+        numbers(path.get("error_v"), "cal_path error_v", 8)
     return record
 
 

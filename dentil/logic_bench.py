@@ -17,10 +17,11 @@ T_REF = model.T_REF
 BANK_EXP = 6
 KVCO_EXP = 9
 COUNT_RATIO = 16
-TAP_LOW, TAP_MID, TAP_HIGH = 0, 3, 7
+TAP_LOW, TAP_MID, TAP_HIGH = trim.LOW_TAP, trim.START_TAP, trim.HIGH_TAP
 LOCK_LIMIT = 20e-6             # cold start to lock, specification
-RELEASE_STOP = 16.3e-6         # calibration ends 1545 cycles after start without a band-0 count
-PARK_STOP = 16.6e-6            # range_err at most 1610 cycles after start
+RELEASE_STOP = 16.3e-6         # calibration ends about 1540 cycles after start without a band-0 count
+PARK_STOP = 16.6e-6            # range_err at most about 1550 cycles after start, or 1630 after a retry
+MIDDLE_OFFSET = 2              # counts at 512 cycles between the target and the count at tap 3
 SLIP_STOP = 2e-6               # after the kick
 EDGE_MARGIN = 2                # counts at 512 cycles between the target and a band edge (6.25 MHz)
 KVCO_COUNT_HZ = COUNT_RATIO * model.F_REF / 2 ** KVCO_EXP
@@ -44,6 +45,11 @@ class CaseError(RuntimeError):
 # Fit variants
 # ----------------------------------------------------------------------------
 
+def taps(fit):
+    """vctrl that the calibration path reaches at each tap of the ladder."""
+    return fit["cal_path"]["vctrl_v"]
+
+
 def shifted(fit, hertz):
     """Every band moved by the same frequency."""
     moved = copy.deepcopy(fit)
@@ -53,7 +59,7 @@ def shifted(fit, hertz):
 
 def scaled(fit, factor):
     """Every band's tuning range scaled about its frequency at tap 3."""
-    tap = fit["vcal_v"][TAP_MID]
+    tap = taps(fit)[TAP_MID]
     moved = copy.deepcopy(fit)
     for band, (volts, freqs) in fit["bands"].items():
         centre = model.frequency(fit, band, tap)
@@ -63,7 +69,7 @@ def scaled(fit, factor):
 
 def centred(fit, ratio, band):
     """The fit shifted so that the band reaches N fref exactly at tap 3."""
-    return shifted(fit, ratio * model.F_REF - model.frequency(fit, band, fit["vcal_v"][TAP_MID]))
+    return shifted(fit, ratio * model.F_REF - model.frequency(fit, band, taps(fit)[TAP_MID]))
 
 
 # ----------------------------------------------------------------------------
@@ -81,7 +87,7 @@ def counts(hertz, window_exp):
 def band_choices(fit, ratio):
     """Bands that the bank search of rule 2.2 can choose, over every rounding of its counts."""
     target = ratio << (BANK_EXP - 4)
-    tap = fit["vcal_v"][TAP_MID]
+    tap = taps(fit)[TAP_MID]
     choices = set()
 
     def read(band):
@@ -114,17 +120,19 @@ def band_choices(fit, ratio):
 
 
 def kvco_choices(fit, band, ratio):
-    """(step, taps, lock index) of the walk of rule 2.1 over every rounding of its counts.
+    """(step, taps, lock index) of the count pair of rule 2.1 over every rounding of its counts.
 
-    A rounding that lets the walk reach the end of the ladder sends the logic into its one-band retry,
-    which the bench does not predict, so such a case cannot be judged.
+    A rounding that misses the pair sends the logic into its one-band retry, which the bench does not
+    predict, so such a case cannot be judged.
     """
-    taps = fit["vcal_v"]
-    readings = [counts(model.frequency(fit, band, taps[tap]), KVCO_EXP) for tap in range(trim.TAPS)]
+    volts = taps(fit)
+    used = (TAP_LOW, TAP_MID, TAP_HIGH)
+    readings = [counts(model.frequency(fit, band, volts[tap]), KVCO_EXP) for tap in used]
     pairs = set()
     for reading in itertools.product(*readings):
+        values = dict(zip(used, reading))
         try:
-            found = trim.walk(lambda tap, reading=reading: reading[tap], ratio, KVCO_EXP)
+            found = trim.walk(lambda tap, values=values: values[tap], ratio, KVCO_EXP)
         except trim.Miss as miss:
             raise CaseError(f"band {band} may miss N = {ratio} ({miss.counted}), which takes the retry") from None
         pairs.add((found["step"], found["distance"], found["index"]))
@@ -149,7 +157,7 @@ def amplitude_choices(fit, band):
         code = 0
         for bit in (3, 2, 1, 0):
             code |= 1 << bit
-            if peak(fit, band, code, fit["vcal_v"][TAP_MID]) > trip:
+            if peak(fit, band, code, taps(fit)[TAP_MID]) > trip:
                 code &= ~(1 << bit)
         choices.add(code)
     return choices
@@ -197,6 +205,14 @@ def ever_high(waves, name, start=0.0, stop=math.inf):
     return bool(np.any(values[inside] > 0.5))
 
 
+def taps_visited(waves, start=0.0, stop=math.inf):
+    """vcal taps held at any saved point between start and stop while cal_en is high."""
+    times = signal(waves, "cal_en")[0]
+    inside = (times >= start) & (times <= stop) & (waves["f_cal_en"] > 0.5)
+    tap = sum((waves[f"f_vc{bit}"][inside] > 0.5).astype(int) << bit for bit in range(3))
+    return set(int(value) for value in np.unique(tap))
+
+
 def register(waves, cycle):
     """The read data that the port shows in a reference cycle of a run that reads there."""
     return code(waves, "rdata", (cycle + 0.25) * T_REF)
@@ -227,7 +243,7 @@ def calibration_problems(fit, ratio, found):
     walks = matching_walks(pairs, found)
     if not walks:
         problems.append(f"step {found['kvco_count']} and index {found['lock_index']}, rule 2.1 gives {sorted(pairs)}")
-    wanted = {trim.trim_codes(step, distance, ratio, KVCO_EXP) for step, distance, _ in walks}
+    wanted = {trim.trim_codes(step, ratio) for step, _, _ in walks}
     if walks and (found["gm_trim"], found["cp_trim"]) not in wanted:
         problems.append(f"gm_trim {found['gm_trim']} and cp_trim {found['cp_trim']}, the table gives {sorted(wanted)}")
     if found["p"] != ratio - 16:
@@ -313,6 +329,28 @@ def cold_start_case(fit, ratio, stop=None):
     return fit, run, judge
 
 
+def middle_case(fit, above):
+    """Lock voltage just above or just below 0.9 V: band 3 moved so that its count at tap 3 lies two counts
+    below or above the N = 25 target. The second Kvco count must be made at tap 6 or at tap 0, and the loop
+    must lock."""
+    hertz = -MIDDLE_OFFSET * KVCO_COUNT_HZ if above else MIDDLE_OFFSET * KVCO_COUNT_HZ
+    variant = shifted(centred(fit, 25, 3), hertz)
+    _, run, start = cold_start_case(variant, 25)
+    wanted, unwanted = (TAP_HIGH, TAP_LOW) if above else (TAP_LOW, TAP_HIGH)
+
+    def judge(waves):
+        problems, detail, times = start(waves)
+        released = rise(waves, "cal_done")
+        visited = taps_visited(waves, model.reset_time(run), released if released is not None else math.inf)
+        if wanted not in visited or unwanted in visited:
+            problems.append(f"taps {sorted(visited)} visited, the pair needs tap {wanted} and not tap {unwanted}")
+        lock = model.lock_voltage(variant, 3, 25 * model.F_REF)
+        detail += f", taps {sorted(visited)}, band 3 reaches N fref at {lock:.3f} V" if lock else ""
+        return problems, detail, times
+
+    return variant, run, judge
+
+
 def calibration_case(fit, ratio, stop):
     """Calibration alone, judged at the release."""
     run = start_run(ratio, stop)
@@ -340,8 +378,7 @@ def trim_end_case(fit, factor, smallest):
         released = rise(waves, "cal_done")
         if released is not None:
             found = settled_codes(waves, run, released + 2 * T_REF)
-            rows = {trim.step_bin(step, distance, KVCO_EXP)
-                    for step, distance, _ in matching_walks(kvco_choices(variant, found["band"], 25), found)}
+            rows = {trim.step_bin(step) for step, _, _ in matching_walks(kvco_choices(variant, found["band"], 25), found)}
             if not rows or not all(row <= end if smallest else row >= end for row in rows):
                 problems.append(f"step {found['kvco_count']} inside the table (rows {sorted(rows)})")
             wanted = trim.trim_entry(end, 25)[:2]
@@ -559,7 +596,7 @@ def run_case(name, prepared, folder, library):
 
 def cases(fit):
     """Every case but the two slips, which start from the lock of the first, in bench order."""
-    tap = fit["vcal_v"]
+    tap = taps(fit)
     low_edge = 25 * model.F_REF - model.frequency(fit, 0, tap[TAP_LOW]) - EDGE_MARGIN * KVCO_COUNT_HZ
     high_edge = 25 * model.F_REF - model.frequency(fit, 7, tap[TAP_HIGH]) + EDGE_MARGIN * KVCO_COUNT_HZ
     return [
@@ -568,6 +605,8 @@ def cases(fit):
         ("band_edge_low", lambda: cold_start_case(shifted(fit, low_edge), 25)),
         ("band_edge_high", lambda: cold_start_case(shifted(fit, high_edge), 25)),
         ("band_overlap", lambda: calibration_case(centred(fit, 25, 3), 25, RELEASE_STOP)),
+        ("lock_above_middle", lambda: middle_case(fit, True)),
+        ("lock_below_middle", lambda: middle_case(fit, False)),
         ("amp_hi_silent", lambda: amp_hi_silent_case(fit)),
         ("oscillator_dead", lambda: range_case(fit, 25, oscillator_starts=False)),
         ("range_n20", lambda: range_case(fit, 20)),

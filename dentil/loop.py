@@ -172,10 +172,16 @@ def lock_voltage(curve, target, low, high):
     return min(roots, key=lambda root: max(low - root, root - high, 0.0))
 
 
+def tap_volts(record):
+    """vctrl at each ladder tap: where the calibration path settles, or the ladder itself in a record without
+    the path."""
+    return record["cal_path"]["vctrl_v"] if "cal_path" in record else record["vcal_v"]
+
+
 def calibrations(record):
     """Every band and ratio that the count pair brackets, or that the one-band retry after a miss reaches,
     with its counts, codes and true lock voltage."""
-    taps = record["vcal_v"]
+    taps = tap_volts(record)
     bands = curves(record)
     found = []
     for band, curve in sorted(bands.items()):
@@ -240,7 +246,7 @@ def evaluate(record):
             bandwidth, margin, crossover = margins(gain, case["kvco"], loop_filter)
             # Margin with C2 at every ladder voltage of the accepted span, where the wells' share is largest
             # at the low end
-            span = [volts for volts in record["vcal_v"] if case["span"][0] - 1e-6 <= volts <= case["span"][1] + 1e-6]
+            span = [volts for volts in tap_volts(record) if case["span"][0] - 1e-6 <= volts <= case["span"][1] + 1e-6]
             span_margin = min(margins(gain, case["kvco"], with_c2(record, volts))[1] for volts in span + [case["lock_v"]])
             cases[mode].append(dict(case, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
                                     pm_span_deg=span_margin, c2_f=loop_filter["c2_f"], crossover_hz=crossover))

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dentil import spice
+from dentil import spice, vctrl_load
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -128,11 +128,25 @@ def load_fit(path):
     fit["gm_a_per_v"] = _list(record, "gm_a_per_v", 32, where)
     fit["icp_a"] = _list(record, "icp_a", 32, where)
     fit["vcal_v"] = _list(record, "vcal_v", 8, where)
-    for key, names in (("dead_zone_s", ("early", "late")), ("filter", ("r_ohm", "c1_f", "c2_f"))):
+    for key, names in (("dead_zone_s", ("early", "late")), ("filter", ("r_ohm", "c1_f", "c2_f")),
+                       ("cal_path", ("tau_s", "slew_v_per_s", "settle_s"))):
         group = record.get(key)
         if not isinstance(group, dict):
             raise FitError(f"{where} has no {key} object")
         fit[key] = {name: _number(group, name, f"{where} {key}") for name in names}
+    for name in ("vctrl_v", "error_v"):
+        fit["cal_path"][name] = _list(record["cal_path"], name, 8, f"{where} cal_path")
+    if fit["cal_path"]["tau_s"] <= 0 or fit["cal_path"]["slew_v_per_s"] <= 0:
+        raise FitError(f"{where}: the calibration path needs a positive time constant and slew")
+    load = record.get("c2_at_vctrl")
+    if not isinstance(load, dict):
+        raise FitError(f"{where} has no c2_at_vctrl object")
+    volts = _list(load, "vctrl_v", where=f"{where} c2_at_vctrl")
+    fit["c2_at_vctrl"] = {"vctrl_v": volts, "c_f": _list(load, "c_f", len(volts), f"{where} c2_at_vctrl")}
+    try:
+        vctrl_load.c2_at(fit, 0.9)
+    except vctrl_load.LoadError as error:
+        raise FitError(f"{where}: {error}") from None
     return fit
 
 
@@ -187,17 +201,19 @@ def _table(values):
     return ", ".join(f"{code}, {value:.6g}" for code, value in enumerate(values))
 
 
-def model_text(fit):
-    """loop.spice with the fit's parameters and code tables filled in."""
+def model_text(fit, c2_vctrl=0.9):
+    """loop.spice with the fit's parameters and code tables filled in, C2 being the capacitance on vctrl at
+    c2_vctrl."""
     text = (MODEL / "loop.spice").read_text()
     text = text.replace("gm_table", _table(fit["gm_a_per_v"])).replace("icp_table", _table(fit["icp_a"]))
-    text = text.replace("vcal_table", _table(fit["vcal_v"]))
+    text = text.replace("vcal_table", _table(fit["cal_path"]["vctrl_v"]))
     parameters = {"tref": T_REF, "fref": F_REF, "supply": fit["vdd"], "duty": fit["duty"], "iso_gain": fit["iso_gain"],
                   "held_ratio": fit["held_ratio"], "smp_offset": fit["sampler_offset_s"],
                   "dz_offset": fit["dz_offset_s"], "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
                   "dead_zone_early": fit["dead_zone_s"]["early"], "dead_zone_late": fit["dead_zone_s"]["late"],
                   "filter_r": fit["filter"]["r_ohm"], "filter_c1": fit["filter"]["c1_f"],
-                  "filter_c2": fit["filter"]["c2_f"]}
+                  "filter_c2": vctrl_load.c2_at(fit, c2_vctrl), "cal_tau": fit["cal_path"]["tau_s"],
+                  "cal_slew": fit["cal_path"]["slew_v_per_s"]}
     lines = [f".param {name:<17} = {value:.9g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n\n" + oscillator_model(fit) + "\n\n" + text
 
@@ -219,6 +235,7 @@ class Run:
     oscillator_starts: bool = True     # False: div_c and amp_hi stay low, as from an oscillator that never starts
     halt: tuple = None                 # (flag, s): the run ends this long after the flag first rises
     marks: list = field(default_factory=list)     # times at which the analysis CPU so far is logged
+    c2_vctrl: float = None             # vctrl at which C2 is taken, the start vctrl if not given
 
 
 def code_levels(codes):
@@ -254,7 +271,8 @@ def deck(fit, run, logic_library=None, includes=(), kept=None, flags=None):
     if run.ripple:
         supplies = ripple_sources(fit["vdd"], *run.ripple)
 
-    lines = [f"Dentil loop model, {fit['corner']}", *includes, "", model_text(fit), "",
+    c2_vctrl = run.vctrl if run.c2_vctrl is None else run.c2_vctrl
+    lines = [f"Dentil loop model, {fit['corner']}", *includes, "", model_text(fit, c2_vctrl), "",
              "* Supplies and stimulus", *supplies,
              f"VEXTRA  fextra  0  PWL({extra})", ""]
 
@@ -569,8 +587,18 @@ def calibration(waves, run, time):
 def cold_start(fit, ratio, folder, library, extra=None, stop=COLD_STOP, halt=None):
     """Reset, start at N = ratio and run to stop. Returns the waveforms, the CPU seconds and the run."""
     # The divider's phase at release is arbitrary. The runs start it half a reference period away.
-    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), theta=math.pi * ratio, halt=halt)
+    run = Run(stop=stop, writes=start_writes(ratio) + list(extra or []), theta=math.pi * ratio, halt=halt,
+              c2_vctrl=expected_lock(fit, ratio))
     return (*simulate(fit, run, folder, library, kept=BENCH_KEPT, flags=BENCH_FLAGS), run)
+
+
+def expected_lock(fit, ratio):
+    """Lock voltage in the band whose frequency at 0.9 V lies nearest the target, for C2 of a cold start;
+    0.9 V where that band does not reach it."""
+    target = ratio * F_REF
+    band = min(range(8), key=lambda band: (abs(frequency(fit, band, 0.9) - target), band))
+    found = lock_voltage(fit, band, target)
+    return 0.9 if found is None else found
 
 
 def cold_figures(waves, run, seconds):
@@ -654,7 +682,8 @@ def locked_run(fit, folder, library):
     first, second = times["kicks"]
     clears = [(int((kick - CLEAR_LEAD) / T_REF), ADDRESS_FLAGS, CLEAR_LOL) for kick in (first, second)]
     run = Run(stop=times["stop"], writes=start_writes(25) + clears, extra=kicks(first, second),
-              ripple=(RIPPLE_PEAK, RIPPLE_HZ, start, end), theta=math.pi * 25, marks=[start, end])
+              ripple=(RIPPLE_PEAK, RIPPLE_HZ, start, end), theta=math.pi * 25, marks=[start, end],
+              c2_vctrl=expected_lock(fit, 25))
     waves, seconds = simulate(fit, run, folder, library, kept=BENCH_KEPT, flags=BENCH_FLAGS)
     marks = analysis_marks(folder)
     if len(marks) != 3:

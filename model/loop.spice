@@ -93,13 +93,19 @@ BPUMP  vctrl    0  I = -v(a_pump)*pwl(v(cpcode), icp_table)*(
 +                    - v(dn)*0.5*(1 + tanh((v(vctrl) - 0.15)/0.05)))
 
 * ----------------------------------------------------------------------------
-* Loop filter and calibration switch
+* Loop filter and calibration path
 * ----------------------------------------------------------------------------
 RZERO  vctrl    vz      {filter_r}
 CZERO  vz       0       {filter_c1}
 CPOLE  vctrl    0       {filter_c2}
+
+* The buffer drives C1 and C2 together, R being bypassed while calibrating, at
+* the time constant and slew fitted from the loop_filter bench, toward the
+* static vctrl that the bench reads at each tap.
 BVCAL  vcal     0  V = pwl(v(vcalcode), vcal_table)
-SCAL   vcal     vctrl   a_cal 0  calibration
+BCAL   0        vctrl  I = v(a_cal)*(filter_c1 + filter_c2)*
++                      max(min((v(vcal) - v(vctrl))/cal_tau, cal_slew), -cal_slew)
+SBYP   vctrl    vz      a_cal 0  bypass
 
 * ----------------------------------------------------------------------------
 * Models
@@ -109,6 +115,6 @@ SCAL   vcal     vctrl   a_cal 0  calibration
 .model level_adc   adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model divider     d_osc(cntl_array=[0 1] freq_array=[0 1e9] duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
 .model track       sw(vt=0.5 vh=0.01 ron=1 roff=1e15)
-.model calibration sw(vt=0.5 vh=0.01 ron=100 roff=1e15)
+.model bypass      sw(vt=0.5 vh=0.01 ron=10 roff=1e15)
 
 .ends dentil_model

@@ -10,6 +10,11 @@ import pytest
 from dentil import agreement, model
 
 
+VCTRL = {"c2_at_vctrl": {"vctrl_v": [0.3, 0.9, 1.5], "c_f": [4.2e-12, 3.5e-12, 3.05e-12]},
+         "cal_path": {"tau_s": 25e-9, "slew_v_per_s": 15e6, "settle_s": 163e-9,
+                      "vctrl_v": [0.3 + 0.2 * k for k in range(8)], "error_v": [0.0] * 8}}
+
+
 def line(volts):
     return 2.4e9 + 100e6 * (volts - 0.9)
 
@@ -64,7 +69,7 @@ def test_record_loads_as_a_model_fit(tmp_path):
                 "vcal_v": [0.3 + 1.2 * tap / 7 for tap in range(8)]}
     points = [(volts, line(volts)) for volts in (0.3, 0.7, 0.9, 1.1, 1.5)]
     path = tmp_path / "step_fit.json"
-    path.write_text(json.dumps(agreement.record(corner, 5, 8, points, 0.99, sampler, passives, -20e-12)))
+    path.write_text(json.dumps(agreement.record(corner, 5, 8, points, 0.99, sampler, passives, -20e-12, VCTRL)))
     fit = model.load_fit(path)
     assert model.frequency(fit, 5, 0.9) == pytest.approx(2.4e9)
     assert fit["sampler_offset_s"] == pytest.approx(80e-12) and fit["dz_offset_s"] == pytest.approx(-20e-12)

@@ -46,9 +46,9 @@ def test_counts_round_either_way():
 
 
 def test_band_choice_of_the_typical_fit(fit):
-    # N = 24: band 2 counts 95.5 and band 3 96.8 against 96, so either can win on rounding
-    assert logic_bench.band_choices(fit, 24) == {2, 3}
-    # N = 25: band 4 counts 99.2 and band 5 101.0 against 100, so band 4 wins either way
+    # N = 24: band 2 counts 95.97 and band 3 97.24 against 96, so band 2 wins either way
+    assert logic_bench.band_choices(fit, 24) == {2}
+    # N = 25: band 4 counts 99.7 and band 5 101.5 against 100, so band 4 wins either way
     assert logic_bench.band_choices(fit, 25) == {4}
 
 
@@ -60,10 +60,10 @@ def test_band_choice_follows_the_target(fit):
 
 
 def test_kvco_choice_at_the_band_centre(fit):
-    # The target sits at tap 3, so the walk takes one tap up, where band 3 rises about 18 MHz (5 or 6 counts)
+    # The target sits at tap 3, so the pair is taps 3 and 6, where band 3 rises about 36 MHz (11 or 12 counts)
     walks = logic_bench.kvco_choices(logic_bench.centred(fit, 25, 3), 3, 25)
-    assert {(distance, index) for _, distance, index in walks} == {(1, 3)}
-    assert {step for step, _, _ in walks} <= {5, 6}
+    assert {(distance, index) for _, distance, index in walks} == {(3, 3)}
+    assert {step for step, _, _ in walks} <= {11, 12}
 
 
 def test_kvco_choice_of_a_missing_band_cannot_be_judged(fit):

@@ -84,23 +84,23 @@ def test_no_cases_fail():
 def linear_record(centres, slope=100e6):
     bands = [dict(band=band, vctrl=[0.3, 0.9, 1.5], freq_hz=[centre + slope * (volts - 0.9) for volts in (0.3, 0.9, 1.5)])
              for band, centre in enumerate(centres)]
-    return dict(bands=bands, vcal_v=[0.3 + 1.2 * tap / 7 for tap in range(8)])
+    return dict(bands=bands, vcal_v=[0.3 + 0.2 * tap for tap in range(8)])
 
 
 def test_calibration_takes_the_counts_and_the_true_lock_voltage():
     found = loop.calibrations(linear_record([2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]))
-    case = next(case for case in found if case["band"] == 5 and case["ratio"] == 25)
+    case = next(case for case in found if case["band"] == 5 and case["ratio"] == 25 and not case["retried"])
     assert case["lock_v"] == pytest.approx(0.9, abs=1e-4)
     assert case["kvco"] == pytest.approx(100e6, rel=1e-6)
-    # tap 3 (0.814 V) counts 797, 3 under the target, so one tap up to 0.986 V, which counts 802
-    taps = [0.3 + 1.2 * tap / 7 for tap in (3, 4)]
+    # tap 3 (0.9 V) counts 800, at the target, so the pair goes up to tap 6 (1.5 V), which counts 819
+    taps = [0.3 + 0.2 * tap for tap in (3, 6)]
     counts = [math.floor((2.50e9 + 100e6 * (volts - 0.9)) * 3.2e-7) for volts in taps]
-    assert case["taps"] == [(3, counts[0]), (4, counts[1])] and counts == [797, 802]
-    assert (case["step"], case["distance"]) == (5, 1)
-    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(5, 1, 25)
-    assert case["estimate_v"] == pytest.approx(taps[1])
+    assert case["taps"] == [(3, counts[0]), (6, counts[1])] and counts == [800, 819]
+    assert (case["step"], case["distance"]) == (20, 3)
+    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(20, 25)
+    assert case["estimate_v"] == pytest.approx(taps[0])
     # every accepted ratio lies between the two counts of its bracket
-    for case in found:
+    for case in (case for case in found if not case["retried"]):
         (_, low), (_, high) = sorted(case["taps"][-2:])
         assert min(low, high) <= case["ratio"] * 32 <= max(low, high)
 
@@ -121,6 +121,6 @@ def test_lock_voltage_beyond_a_tap_is_found_on_the_straight_extension():
 def test_search_keeps_the_band_counted_nearest_the_target():
     found = loop.calibrations(linear_record([2.20e9, 2.26e9, 2.32e9, 2.38e9, 2.44e9, 2.50e9, 2.56e9, 2.62e9]))
     chosen = {case["ratio"]: case["band"] for case in found if case.get("chosen")}
-    # 64-cycle counts at tap 3 (0.814 V): band 5 reads 99 against 100 at N = 25, and band 4 reads 97
-    # against 96 at N = 24, nearer than band 3's 94
-    assert chosen[25] == 5 and chosen[24] == 4
+    # 64-cycle counts at tap 3 (0.9 V): band 5 reads 100 against 100 at N = 25, and at N = 24 band 3's 95
+    # and band 4's 97 lie one count either side of 96, so the lower band is kept
+    assert chosen[25] == 5 and chosen[24] == 3
