@@ -96,8 +96,8 @@ def test_calibration_takes_the_counts_and_the_true_lock_voltage():
     taps = [0.3 + 0.2 * tap for tap in (3, 6)]
     counts = [math.floor((2.50e9 + 100e6 * (volts - 0.9)) * 3.2e-7) for volts in taps]
     assert case["taps"] == [(3, counts[0]), (6, counts[1])] and counts == [800, 819]
-    assert (case["step"], case["distance"]) == (20, 3)
-    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(20, 25)
+    assert (case["step"], case["distance"]) == (19, 3)
+    assert (case["gm_code"], case["cp_code"]) == trim.trim_codes(19, 25)
     assert case["estimate_v"] == pytest.approx(taps[0])
     # every accepted ratio lies between the two counts of its bracket
     for case in (case for case in found if not case["retried"]):
