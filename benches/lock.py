@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import osc as oscillator
-from dentil import agreement, design, fit as block_fit, loop, measure, model, model_bench, noise, spice, trim
+from dentil import agreement, design, fit as block_fit, loop, measure, model, noise, spice, trim
 from dentil import start as loop_start
 from dentil.decks import measurement_deck, transistor_cells
 
@@ -293,6 +293,11 @@ def simulate(folder, name, text, labels):
     columns = spice.columns(folder / name / "waves.txt", 1 + len(labels))
     kept = np.concatenate([[True], np.diff(columns[0]) > 0])
     return {"time": columns[0][kept]} | {label: columns[index + 1][kept] for index, (label, _) in enumerate(labels)}
+
+
+def stage(name, run):
+    """One line a stage as the bench goes, with the CPU minutes so far."""
+    print(f"stage {name:<22} {run:<40} cpu {cpu() / 60:6.2f} min", flush=True)
 
 
 def cpu():
@@ -886,11 +891,29 @@ def held_ratio(offsets, held, amplitude, frequency):
 # Bench
 # ----------------------------------------------------------------------------
 
+TABLE = (("lock_typical", "settling run", "held_cycles", "cycles"),
+         ("lock_transistor_typical", "transistor run", "transistor_good_cycles", "cycles"),
+         ("power", "transistor run", "power_mw", "mW"),
+         ("model_agreement", "model from both starts", "step_error_pct", "%"),
+         ("lock voltage", "oscillator curve", "fit_lock_vctrl_v", "V"),
+         ("Kvco at lock", "oscillator curve", "fit_kvco_lock_mhz_v", "MHz/V"),
+         ("Kvco count step", "logic's count pair", "kvco_step", "counts"),
+         ("CPU", "whole bench", "bench_cpu_min", "min"))
+
+
+def print_table(figures):
+    """The bench's main figures in one table, after the name = number lines."""
+    print("", flush=True)
+    print(f"{'row':<24} {'run':<24} {'figure':<22} {'value':>10}  unit")
+    for row, run, name, unit in TABLE:
+        value = figures.get(name)
+        text = "missing" if value is None else f"{value:.4g}" if isinstance(value, float) else str(value)
+        print(f"{row:<24} {run:<24} {name:<22} {text:>10}  {unit}")
+    sys.stdout.flush()
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Lock bench (settling and transistor runs at N = 25) or model bench")
-    parser.add_argument("--bench", choices=("lock", "model"), default="lock")
-    parser.add_argument("--record", help="model bench: evaluate this fit record instead of measuring")
-    parser.add_argument("--full-bands", action="store_true", help="model bench: measure every band at 0.3, 0.9, 1.5 V")
+    parser = argparse.ArgumentParser(description="Lock bench: settling and transistor runs at N = 25")
     parser.add_argument("--settle-cycles", type=int, default=60)
     parser.add_argument("--transistor-cycles", type=int, default=10)
     parser.add_argument("--fitted", default="vco,prescaler",
@@ -898,11 +921,6 @@ def main(argv=None):
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
-    if args.bench == "model":
-        corner = spice.Corner.from_environment()
-        folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/model" / corner.name)
-        return model_bench.run(corner, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"),
-                               args.record, args.full_bands)
     standins = {cell for cell in design.CELLS if (ROOT / "model/behavioural" / f"{cell}.spice").is_file()}
     fitted = standins if args.fitted == "all" else {name for name in args.fitted.split(",") if name}
     if fitted - standins or not {"vco", "prescaler"} <= fitted:
@@ -915,9 +933,12 @@ def main(argv=None):
     started = time.time()
 
     # Oscillator and prescaler at this corner
+    stage("start", f"{corner}")
     band, centres = choose_band(folder, corner, target)
+    stage("band search", f"band {band} of {len(centres)} counted")
     guess = design.V_MID + (target - centres[band]) / GUESS_SLOPE
     points, tap_points, tank, divider = curve(folder, corner, band, guess)
+    stage("oscillator curve", f"band {band}, {len(points) + len(tap_points)} plateaus")
     shape = fit(points, target)
     codes = dict(design.PRESET, band=band)
     measured_s = cpu()
@@ -938,18 +959,22 @@ def main(argv=None):
                "kvco_step": logic["step"], "kvco_step_taps": logic["distance"], "kvco_low_tap": logic["low_tap"],
                "lock_index": logic["index"]}
     figures |= {f"kvco_count_tap{tap}": count for tap, count in sorted(logic["counts"].items())}
+    stage("trims", f"gm_trim {codes['gm_trim']}, cp_trim {codes['cp_trim']}")
     figures |= settling_run(folder, corner, fits, codes, shape["lock"], args.settle_cycles, replica)
+    stage("settling run", f"{args.settle_cycles} cycles, held {figures.get('held_cycles', '?')}")
 
     # Transistor run
     if not args.skip_transistor:
         figures |= transistor_run(folder, corner, codes, shape["lock"], shape["slope"], args.transistor_cycles,
                                   replica, figures["settle_final_phase_ps"] * 1e-12,
                                   figures["settle_trk_lag_ps"] * 1e-12, figures["settle_replica_lag_ps"] * 1e-12)
+        stage("transistor run", f"{args.transistor_cycles} cycles, good {figures.get('transistor_good_cycles', '?')}")
     # Loop model from the same starts
     merged = {}
     for volts, found in points + tap_points:
         merged.setdefault(round(volts, 3), found)
     figures |= model_agreement(folder, corner, codes, list(merged.items()), tank, figures, not args.skip_transistor)
+    stage("model comparison", f"step_error_pct {figures.get('step_error_pct', float('nan')):.3g}")
     figures["bench_cpu_min"] = cpu() / 60
     figures["bench_s"] = time.time() - started
 
@@ -961,6 +986,7 @@ def main(argv=None):
     (folder / "fit.json").write_text(json.dumps({"fits": fits, "codes": codes, "shape": shape}, indent=2))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_table(figures)
     if runs := unsettled(figures):
         print(f"error: the reference path had not settled at the start of {', '.join(runs)} (ref_ck duty "
               f"outside {START_DUTY[0]:g} to {START_DUTY[1]:g}% or a trk period off by more than "

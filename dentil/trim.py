@@ -135,7 +135,8 @@ RECIPROCALS = {ratio: round(2 ** 15 / ratio) for ratio in range(16, 32)}
 def scaled_step(step, mid, check, ratio):
     """The neighbouring band's step: the first band's times 1 + 3 (check - mid) / target, as the logic takes
     (f_new / f_old)^3 to first order with the target in place of f_old."""
-    return step + ((step * (check - mid) * 3 * RECIPROCALS[ratio]) >> 20)
+    share = ((check - mid) * 3 * RECIPROCALS[ratio]) >> 8
+    return step + ((step * share) >> 12)
 
 
 def retry(miss, check_count, ratio, bank_exp=BANK_EXP):

@@ -102,9 +102,25 @@ the sampler.
 5. Filter, calibration and codes
 ================================
 
-The filter is R in series with C1, in parallel with C2, at the corner's values. While cal_en is asserted
-a switch of 100 ohm forces vctrl to the vcal tap chosen by the logic. The Gm, Icp and vcal tables are
-indexed by the logic's codes.
+The filter is R in series with C1, in parallel with C2, at the corner's values. C2 is the whole
+capacitance on vctrl, not the drawn capacitor. The varactor wells, the pump and the sampler add 0.6 to
+1.8 pF to the 2.5 pF drawn, most at the low end of the control range (small-signal run of the filter
+with the oscillator, pump and sampler on vctrl, dentil.vctrl_load, schematic). The model takes C2 from
+the fit's c2_at_vctrl at the run's lock voltage: the start vctrl of a lock step, and for a cold start
+the lock voltage of the band whose frequency at 0.9 V lies nearest N f_ref.
+
+While cal_en is asserted, R is bypassed and a buffer drives C1 and C2 together toward the static vctrl
+that the fit reads at the logic's tap. Its current is the total capacitance times the error over the
+fitted time constant, limited to the fitted slew.
+
+.. math::
+
+   i_{cal} = (C_1 + C_2) \, \mathrm{clip}\!\left(\frac{v_{tap} - v_{ctrl}}{\tau_{cal}},\; \pm S_{cal}\right)
+
+The time constant, slew and static tap voltages come from a run of the bias ladder and the loop filter
+with the calibration path closed and the blocks' share of C2 at 0.9 V as a capacitor, with vcal
+stepped through the logic's moves and then every tap (dentil.vctrl_load). The model has no ideal
+switch. The Gm and Icp tables are indexed by the logic's codes.
 
 The logic's ports are mapped onto one input and one output vector of the wrapper. The table gives the
 bit map.
@@ -148,9 +164,15 @@ duty                   gm_en share of the reference period
 sampler_offset_s       sampler's lock point after the trk fall
 dead_zone_s            early and late half-widths
 dz_offset_s, near_s    centre offset, near window
-filter                 r_ohm, c1_f, c2_f
-vcal_v                 8 tap voltages
+filter                 r_ohm, c1_f, c2_f (c2_f is the drawn filter's own)
+vcal_v                 8 tap voltages of the ladder
+c2_at_vctrl            vctrl_v (V) and c_f (F): whole capacitance on vctrl against vctrl
+cal_path               tau_s (s), slew_v_per_s (V/s), settle_s (s, slowest settling to 1 mV
+                       of vctrl's own final value), vctrl_v (8 static vctrl values, V) and
+                       error_v (8 values, vctrl less the ladder tap, V)
 =====================  ====================================================================
+
+A record without c2_at_vctrl or cal_path is refused.
 
 7. Runs and figures
 ===================

@@ -204,14 +204,22 @@ module sequencer (
   end
 
   logic signed [14:0] shift;
-  logic signed [47:0] product;
+  // Over counts below 2^12 the share fits 18 bits, so the high bits only copy the sign
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [29:0] share_full;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [17:0] share;
+  logic signed [30:0] product;
   logic signed [14:0] deviation;
   logic        [16:0] distance;
 
+  // Relative change 3 (f_new - f_old) / target in units of 2^-12, then times the step
   always_comb begin
     shift       = 15'(signed'({2'b00, check_512})) - 15'(signed'({2'b00, mid_512}));
-    product     = 48'(signed'({1'b0, step})) * 48'(shift) * 48'sd3 * 48'(signed'({1'b0, reciprocal}));
-    scaled_step = 13'(48'(signed'({1'b0, step})) + (product >>> 20));
+    share_full  = (30'(shift) * 30'sd3 * 30'(signed'({1'b0, reciprocal}))) >>> 8;
+    share       = 18'(share_full);
+    product     = 31'(signed'({1'b0, step})) * 31'(share);
+    scaled_step = 13'(31'(signed'({1'b0, step})) + (product >>> 12));
     deviation   = 15'(signed'({2'b00, target_512})) - 15'(signed'({2'b00, check_512}));
     distance    = (deviation < 0) ? 17'(-deviation) : 17'(deviation);
     check_bracketed = distance <= 17'(scaled_step) + 17'(CHECK_SLACK);

@@ -136,7 +136,7 @@ def test_retry_scales_the_step():
         trim.walk(ladder([0, 0, 0, 780, 0, 0, 795, 0]), 25)
     found = trim.retry(miss.value, 101, 25)
     assert found["check"] == 808
-    assert found["step"] == 15 + (15 * 28 * 3 * 1311 >> 20)
+    assert found["step"] == 15 + (15 * (28 * 3 * 1311 >> 8) >> 12)
     assert found["step"] == pytest.approx(15 * (808 / 780) ** 3, abs=1)
     # 8 below the check over a step of 16: 48 >= 16 and 48 >= 48, so two taps down
     assert found["index"] == 1
