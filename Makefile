@@ -10,8 +10,8 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc gain noise model benches check test signoff plots crossings swaps logic-lint \
-        logic-model logic-bench trim-table clean
+.PHONY: deps tables lock lock-long osc gain noise model model-bench benches check test signoff plots crossings swaps \
+        logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
 deps:
@@ -22,7 +22,7 @@ tables: deps
 	$(PYTHON) scripts/tables.py --corner $(CORNER) --out build/tables
 
 # Main job: the lock bench at N = 25, typical corner (settling run, then ten cycles on transistors, about
-# 30 CPU minutes)
+# 30 CPU minutes). It prints a line a stage with the CPU minutes so far, then its figures and a table.
 lock: deps
 	$(PYTHON) benches/lock.py --folder build/lock/tt
 
@@ -45,6 +45,10 @@ noise: deps
 FIT ?= tests/cases/fit_tt.json
 model: deps
 	$(PYTHON) -m dentil.model --fit $(FIT) --folder build/model/$(CORNER)
+
+# The model bench at one corner through signoff: blocks, fit, loop gain, model runs and noise
+model-bench: deps
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
 
 # Every block bench at one corner, results in build/benches/CORNER.txt
 benches: deps
@@ -81,8 +85,10 @@ swaps: deps
 
 RTL             := $(wildcard rtl/*.sv)
 
+# Trim table re-centred on 2.1 MHz from fit records (gain or model bench records, one a corner)
+TRIM_FITS ?= tests/cases/fit_model_tt.json tests/cases/fit_model_ss_hot.json tests/cases/fit_model_ff_cold.json
 trim-table:
-	$(PYTHON) scripts/trim_table.py
+	$(PYTHON) scripts/trim_table.py --fit $(TRIM_FITS)
 
 # Verilator lint with every warning, then Yosys synthesis through its built-in slang front end
 logic-lint:

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from dentil import fit, loop, measure, model_bench, spice
+from dentil import fit, loop, measure, model_bench, spice, vctrl_load
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -25,8 +25,8 @@ def run(corner, folder, header, netlist, record_path=None):
         record = fit.measure(corner, folder, header, netlist, blocks=fit.LOOP_GAIN)
     fit.write(record, folder / "gain_fit.json", fit.LOOP_GAIN)
 
-    # Loop gain of every kept band
-    cases, worst = loop.evaluate(record)
+    # Loop gain of every kept band, locked mode
+    cases, worst = loop.evaluate(record, ("locked",))
     model_bench.write_cases(folder / "cases.csv", cases)
     print(f"trim codes from {loop.TRIM_SOURCE}")
     print(f"bands: {record['bands_method']}")
@@ -48,6 +48,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, measure.MeasurementError, fit.FitError, loop.LoopError) as error:
+    except (spice.SimulationError, measure.MeasurementError, fit.FitError, loop.LoopError,
+            vctrl_load.LoadError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -26,7 +26,7 @@ BLOCK_KEYS = {
     "cal_path":   ("cal_path",),
 }
 BLOCKS = tuple(BLOCK_KEYS)
-LOOP_GAIN = ("oscillator", "sampler", "pump", "passives", "vctrl_load")
+LOOP_GAIN = ("oscillator", "sampler", "passives", "vctrl_load")   # the locked-mode margin needs no pump
 KEYS = ("corner", "vdd", "temp") + sum(BLOCK_KEYS.values(), ())
 CODES = 32
 

@@ -90,9 +90,9 @@ def mode_gain(mode, k_ss, icp, ratio):
     the centre offset of the sampler's lock point. Both detectors then act on the same small phase error
     and their gains add.
     """
-    pump = icp / (2 * np.pi * ratio)
     if mode == "locked":
         return k_ss
+    pump = icp / (2 * np.pi * ratio)
     if mode == "combined":
         return k_ss + pump
     if mode == "pfd":
@@ -233,15 +233,16 @@ def with_c2(record, vctrl):
     return dict(record["filter"], c2_f=vctrl_load.c2_at(record, vctrl))
 
 
-def evaluate(record):
-    """Every accepted calibration case with bandwidth and margin in each mode, and the worst of each."""
+def evaluate(record, modes=MODES):
+    """Every accepted calibration case with bandwidth and margin in each mode, and the worst of each. Locked
+    mode alone needs no pump measurement."""
     amplitude = record["amp_hi_trip_v"] * record["iso_gain"] * record["held_ratio"]
-    cases = {mode: [] for mode in MODES}
+    cases = {mode: [] for mode in modes}
     for case in calibrations(record):
         k_ss = amplitude * record["gm_a_per_v"][case["gm_code"]] * record["duty"]
-        icp = record["icp_a"][case["cp_code"]]
+        icp = record["icp_a"][case["cp_code"]] if "icp_a" in record else None
         loop_filter = with_c2(record, case["lock_v"])
-        for mode in MODES:
+        for mode in modes:
             gain = mode_gain(mode, k_ss, icp, case["ratio"])
             bandwidth, margin, crossover = margins(gain, case["kvco"], loop_filter)
             # Margin with C2 at every ladder voltage of the accepted span, where the wells' share is largest

@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from dentil import design, fit, loop, model, noise
+from dentil import design, fit, loop, model, noise, vctrl_load
 
 SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "locked_any": "_any_band"}
 
@@ -18,14 +18,23 @@ def fit_figures(record):
     found |= {"fit_held_ratio": record["held_ratio"], "fit_iso_gain": record["iso_gain"], "fit_duty": record["duty"],
               "fit_amp_hi_trip_v": record["amp_hi_trip_v"], "fit_pushing_mhz_v": record["pushing_hz_per_v"] / 1e6,
               "fit_gm_code14_ua_v": record["gm_a_per_v"][14] * 1e6,
-              "fit_icp_code16_ua": record["icp_a"][16] * 1e6,
               "fit_sampler_offset_ps": record["sampler_offset_s"] * 1e12}
+    if "icp_a" in record:
+        found["fit_icp_code16_ua"] = record["icp_a"][16] * 1e6
     if "dead_zone_s" in record:
         found |= {"fit_dz_early_ps": record["dead_zone_s"]["early"] * 1e12,
                   "fit_dz_late_ps": record["dead_zone_s"]["late"] * 1e12,
                   "fit_dz_offset_ps": record["dz_offset_s"] * 1e12, "fit_near_ps": record["near_s"] * 1e12}
     found |= {"fit_r_kohm": record["filter"]["r_ohm"] / 1e3, "fit_c1_pf": record["filter"]["c1_f"] * 1e12,
               "fit_c2_pf": record["filter"]["c2_f"] * 1e12}
+    if "c2_at_vctrl" in record:
+        found |= {f"fit_c2_at_{round(volts * 10):02d}_pf": vctrl_load.c2_at(record, volts) * 1e12
+                  for volts in (0.3, 0.9, 1.5)}
+    if "cal_path" in record:
+        path = record["cal_path"]
+        found |= {"fit_cal_tau_ns": path["tau_s"] * 1e9, "fit_cal_slew_v_us": path["slew_v_per_s"] / 1e6,
+                  "fit_cal_settle_ns": path["settle_s"] * 1e9,
+                  "fit_cal_error_max_mv": max(abs(value) for value in path["error_v"]) * 1e3}
 
     # Quality of the fit, where the record holds it
     if "repeat_error_hz" in record:
@@ -48,7 +57,11 @@ def gain_figures(worst, cases):
     low, high = min(kept, key=lambda case: case["bw_hz"]), max(kept, key=lambda case: case["bw_hz"])
     found = {"bw_min_mhz": low["bw_hz"] / 1e6, "bw_min_band": low["band"], "bw_min_vctrl_v": low["lock_v"],
              "bw_max_mhz": high["bw_hz"] / 1e6, "bw_max_band": high["band"], "bw_max_vctrl_v": high["lock_v"]}
+    span = min(kept, key=lambda case: case["pm_span_deg"])
+    found |= {"pm_span_deg": span["pm_span_deg"], "pm_span_band": span["band"], "pm_span_n": span["ratio"]}
     for mode, suffix in SUFFIX.items():
+        if mode not in worst:
+            continue
         low, margin = worst[mode]["bw"], worst[mode]["pm"]
         found |= {f"bw{suffix}_mhz": low["bw_hz"] / 1e6, f"pm{suffix}_deg": margin["pm_deg"],
                   f"bw{suffix}_worst_band": low["band"], f"bw{suffix}_worst_n": low["ratio"],
@@ -88,7 +101,7 @@ def noise_loop(record, cold, cases):
     amplitude = record["amp_hi_trip_v"]
     k_ss = amplitude * record["iso_gain"] * record["held_ratio"] * record["gm_a_per_v"][gm_code] * record["duty"]
     return {"k_ss": k_ss, "kvco": curve.slope(lock), "r": record["filter"]["r_ohm"], "c1": record["filter"]["c1_f"],
-            "c2": record["filter"]["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",
+            "c2": loop.with_c2(record, lock)["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",
             "f_osc": 25 * design.F_REF, "amplitude": amplitude, "duty": record["duty"], "iso_gain": record["iso_gain"],
             "held_ratio": record["held_ratio"], "band": band, "vctrl": lock, "gm_code": gm_code, "cp_code": cp_code}
 

@@ -1192,3 +1192,71 @@ simulations at tt unless the note says otherwise.
       copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
       2e4521b).
 
+17. Logic, model and bench structure
+====================================
+
+17.1 Kvco count pair on a ladder without a tap at 0.9 V
+-------------------------------------------------------
+
+:Symptom: The Kvco walk started at tap 3 of the 0.17 V ladder (0.81 V) and jumped one to four taps
+          toward the target, then went on a tap a count. A lock at 0.78 V (ss_hot, N = 24) needed a
+          third count, and the retry case of the sequencer self-check ended calibration after 4234
+          cycles (42.3 us) against the 20 us of a cold start.
+:Cause: 0.6 V was four taps of 0.17 V, so no pair about 0.9 V could start from tap 3, and a jump
+        sized for the lowest slope fell short at steep ones. The retry repeated the whole walk.
+:Fix: The ladder steps 0.2 V from 0.3 V, so tap 3 is 0.9 V. The second count is at tap 6 when the
+      first lies at or below the target and at tap 0 otherwise. A missed pair takes the neighbouring
+      band with one 64-cycle check at tap 3 and the first band's step scaled by (f_new / f_old)^3 to
+      first order. The trims and the preset are set in the cycle after the last count. Calibration
+      ends after 1536 to 1538 cycles with the pair and 1629 with the retry. The logic bench's cases
+      with the lock 2 counts above and below 0.9 V count taps 3 and 6 and taps 3 and 0 and lock after
+      17.12 and 17.22 us (loop model, tt, budget calibration path).
+:Run: sequencer self-check and trim table check (pytest, Icarus); logic bench (signoff sim, see the
+      logic description for the commit).
+
+17.2 Trim table centred by a proportional product
+-------------------------------------------------
+
+:Symptom: The table held K_ss Kvco at 1.25 uA/rad x 80 MHz/V, a product scaled from the crossover of
+          the loop budget. With the model bench's tt filter and C2 taken on vctrl at 0.9 V (3.52 pF)
+          the loop-gain function gives 2.03 MHz for it, not 2.1 MHz, and the product that gives 2.1 MHz
+          is 103.9 at tt, 87.7 at ss_hot and 122.3 at ff_cold (uA/rad x MHz/V).
+:Cause: The closed-loop bandwidth is not proportional to the loop gain, and the wells' share of C2
+        moves the pole.
+:Fix: The product is solved with the loop-gain function for each fit record and the table takes the
+      geometric mean (103.7), by one command from the records (scripts/trim_table.py --fit). Over 60 to
+      150 MHz/V the table asks for Gm of 2.21 to 5.51 uA/V and Icp of 104 to 272 uA at N = 24 and 25.
+      The codes reach 2.96 to 6.21 uA/V and 117.7 to 275.1 uA, so Gm clips above 112 MHz/V and Icp
+      above 133 MHz/V at N = 24. The sampler's Gm range must move down by about 25% before the next
+      re-centring (signoff/pending, trim_table_range).
+:Run: scripts/trim_table.py on the model bench fits of the CI run at ff8f82c with c2_at_vctrl added
+      (dentil.vctrl_load at each corner, schematic).
+
+17.3 Phase margin with C2 taken on vctrl
+----------------------------------------
+
+:Symptom: With C2 taken as the capacitance on vctrl at each accepted lock voltage, the worst phase
+          margin of the kept bands falls from 57.79 to 51.49 degrees at tt, from 55.29 to 50.86 at
+          ss_hot and from 55.21 to 48.84 at ff_cold (band 3, N = 25, 0.896 V), against 50. The gain
+          bench at tt reads 50.69 degrees (band 3, N = 24, 0.795 V).
+:Cause: The varactor wells, the pump and the sampler add 1.02 pF at 0.9 V and 1.69 pF at 0.3 V at tt
+        beside the 2.5 pF drawn (4.19, 3.52 and 3.05 pF in all at 0.3, 0.9 and 1.5 V at tt, 4.32 to
+        3.07 pF at ff_cold), so the pole falls from 4.8 to about 3.5 MHz.
+:Fix: None in the logic or the model. The drawn C2 is to be reduced by the oscillator's share at
+      mid-range (loop filter). Until then the margin at ff_cold stays below 50 degrees with the
+      present oscillator curves.
+:Run: dentil.loop on the model bench fits at ff8f82c with the 0.2 V ladder, drawn C2 against
+      c2_at_vctrl (scratch evaluation); gain bench at tt (signoff sim, schematic).
+
+17.4 Calibration path of the present filter cannot be fitted
+------------------------------------------------------------
+
+:Symptom: The fit's calibration run (bias ladder and filter with cal_en high, 1.02 pF of block load,
+          vcal stepped every 400 ns) ends with vctrl 160 mV short of tap 6 and 345 mV short of tap 7
+          at tt, so the reading refuses the run and the model has no path to take.
+:Cause: The switch is one NMOS device without a buffer (design review H3). The model's ideal 100 ohm
+        switch hid it.
+:Fix: The model takes the time constant, slew and static tap voltages from the fit and has no ideal
+      switch, so a fit of the present filter fails. The logic bench's hand-written record holds the
+      budget of the buffered path (25 ns, 15 V/us, no static error) and says so.
+:Run: dentil.vctrl_load calibration run at tt on the present circuits (scratch run).

@@ -41,7 +41,8 @@ def test_gain_bench_prints_the_model_benchs_margins(tmp_path, capsys):
     assert found["pm_deg"] == pytest.approx(expected["pm_deg"], rel=1e-5)
     assert found["bw_mhz"] == pytest.approx(expected["bw_mhz"], rel=1e-5)
     assert (found["pm_worst_band"], found["pm_worst_n"]) == (expected["pm_worst_band"], expected["pm_worst_n"])
-    assert found["pm_pfd_deg"] == pytest.approx(expected["pm_pfd_deg"], rel=1e-5)
+    # Locked mode alone: no pump measurement, no combined or PFD-only figures
+    assert "pm_pfd_deg" not in found and "pm_combined_deg" not in found
     assert "fit_dz_early_ps" not in found
     assert (tmp_path / "run/cases.csv").is_file()
 
@@ -55,7 +56,7 @@ def test_half_resistor_lowers_the_margin(tmp_path, capsys):
 
 
 def test_worst_margin_in_both_orders():
-    cases = {mode: [dict(band=band, ratio=25, lock_v=0.9, bw_hz=bw, pm_deg=pm, chosen=True)
+    cases = {mode: [dict(band=band, ratio=25, lock_v=0.9, bw_hz=bw, pm_deg=pm, pm_span_deg=pm - 1, chosen=True)
                     for band, bw, pm in ((3, 2.0e6, 61.0), (5, 2.4e6, 52.0))] for mode in loop.MODES}
     for order in (1, -1):
         ordered = {mode: found[::order] for mode, found in cases.items()}
@@ -65,15 +66,33 @@ def test_worst_margin_in_both_orders():
         found = model_bench.gain_figures(worst, ordered)
         assert (found["pm_deg"], found["pm_worst_band"]) == (52.0, 5)
         assert (found["bw_min_mhz"], found["bw_max_band"]) == (2.0, 5)
+        assert (found["pm_span_deg"], found["pm_span_band"]) == (51.0, 5)
 
 
 def test_gain_bench_refuses_a_missing_or_garbled_record(tmp_path):
     with pytest.raises(fit.FitError):
         gain.run(spice.Corner(), tmp_path / "run", None, None, tmp_path / "none.json")
-    broken = gain_record(tmp_path, lambda record: record.pop("icp_a"))
-    with pytest.raises(fit.FitError, match="icp_a"):
+    broken = gain_record(tmp_path, lambda record: record.pop("gm_a_per_v"))
+    with pytest.raises(fit.FitError, match="gm_a_per_v"):
         gain.run(spice.Corner(), tmp_path / "run", None, None, broken)
     garbled = tmp_path / "garbled.json"
     garbled.write_text(RECORD.read_text()[:-60])
     with pytest.raises(fit.FitError):
         gain.run(spice.Corner(), tmp_path / "run", None, None, garbled)
+
+
+def test_c2_on_vctrl_lowers_the_margin(tmp_path, capsys):
+    # The wells' share of C2 at the lock voltage moves the pole down and takes margin (H2)
+    gain.run(spice.Corner(), tmp_path / "measured", None, None, gain_record(tmp_path))
+    measured = printed(capsys)["pm_deg"]
+
+    def bare(record):
+        record["c2_at_vctrl"] = {"vctrl_v": [0.3, 1.5], "c_f": [record["filter"]["c2_f"]] * 2}
+
+    gain.run(spice.Corner(), tmp_path / "bare", None, None, gain_record(tmp_path, bare))
+    assert printed(capsys)["pm_deg"] > measured + 1
+
+
+def test_gain_bench_refuses_a_record_without_c2_on_vctrl(tmp_path):
+    with pytest.raises(fit.FitError, match="c2_at_vctrl"):
+        gain.run(spice.Corner(), tmp_path / "run", None, None, gain_record(tmp_path, lambda record: record.pop("c2_at_vctrl")))
