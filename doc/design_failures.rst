@@ -1241,7 +1241,7 @@ simulations at tt unless the note says otherwise.
           bench at tt reads 50.69 degrees (band 3, N = 24, 0.795 V).
 :Cause: The varactor wells, the pump and the sampler add 1.02 pF at 0.9 V and 1.69 pF at 0.3 V at tt
         beside the 2.5 pF drawn (4.19, 3.52 and 3.05 pF in all at 0.3, 0.9 and 1.5 V at tt, 4.32 to
-        3.07 pF at ff_cold), so the pole falls from 4.8 to about 3.5 MHz.
+        3.07 pF at ff_cold), so the pole falls from 4.9 to about 3.6 MHz.
 :Fix: None in the logic or the model. The drawn C2 is to be reduced by the oscillator's share at
       mid-range (loop filter). Until then the margin at ff_cold stays below 50 degrees with the
       present oscillator curves.
