@@ -615,7 +615,7 @@ def cases(fit):
         ("overrides", lambda: override_case(fit)),
         ("bad_requests", lambda: bad_request_case(fit)),
         ("trim_step_smallest", lambda: trim_end_case(fit, 0.25, True)),
-        ("trim_step_largest", lambda: trim_end_case(fit, 3.0, False)),
+        ("trim_step_largest", lambda: trim_end_case(fit, 6.0, False)),
     ]
 
 
