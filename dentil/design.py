@@ -27,7 +27,7 @@ GM_LOW, GM_HIGH   = 2e-6, 8e-6
 ICP_NOMINAL       = 196e-6
 TRIM_STEPS        = 31
 
-PRESET = {"band": 3, "amp": 8, "gm_trim": 14, "cp_trim": 14, "vcal": 4, "dz_en": 1, "cal_en": 0, "en": 1}
+PRESET = {"band": 3, "amp": 8, "gm_trim": 14, "cp_trim": 14, "vcal": 3, "dz_en": 1, "cal_en": 0, "en": 1}
 
 
 def gm_of_code(code):

@@ -66,7 +66,7 @@ def test_record_loads_as_a_model_fit(tmp_path):
     sampler = {"iso_gain": 0.78, "held_ratio": 0.95, "duty": 0.44, "sampler_offset_s": 80e-12,
                "gm_a_per_v": [3e-6 + 1e-7 * code for code in range(32)]}
     passives = {"filter": {"r_ohm": 14e3, "c1_f": 32e-12, "c2_f": 2.5e-12},
-                "vcal_v": [0.3 + 1.2 * tap / 7 for tap in range(8)]}
+                "vcal_v": [0.3 + 0.2 * tap for tap in range(8)]}
     points = [(volts, line(volts)) for volts in (0.3, 0.7, 0.9, 1.1, 1.5)]
     path = tmp_path / "step_fit.json"
     path.write_text(json.dumps(agreement.record(corner, 5, 8, points, 0.99, sampler, passives, -20e-12, VCTRL)))
