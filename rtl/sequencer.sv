@@ -234,6 +234,11 @@ module sequencer (
 
   // Table row: the step over three taps at 512 cycles, as a step a tap at the 2048-cycle window.
   // A third is taken as 171/512, which is exact wherever the result lies inside the table.
+  logic       bracketed;
+  logic [2:0] index_next;
+
+  assign bracketed    = (state == SEQ_CHECK_DECIDE) ? check_bracketed : pair_bracketed;
+  assign index_next   = (state == SEQ_CHECK_DECIDE) ? check_index : pair_index;
   assign step_next    = (state == SEQ_CHECK_DECIDE) ? scaled_step : pair_step;
   assign step_per_tap = 16'((24'(step_next) * 24'd684) >> 9);
   assign step_index   = (step_per_tap > 16'(STEP_LAST)) ? STEP_LAST : step_per_tap[5:0];
@@ -442,12 +447,12 @@ module sequencer (
             resume  <= SEQ_PAIR_DECIDE;
           end
 
-          // Trims and preset in the cycle after the count, so the preset step takes 21 cycles
-          SEQ_PAIR_DECIDE: begin
-            if (pair_bracketed) begin
-              step       <= 12'(pair_step);
-              lock_index <= pair_index;
-              vcal       <= pair_index;
+          // Trims and preset in the cycle after the last count, so the preset step takes 21 cycles
+          SEQ_PAIR_DECIDE, SEQ_CHECK_DECIDE: begin
+            if (bracketed) begin
+              step       <= 12'(step_next);
+              lock_index <= index_next;
+              vcal       <= index_next;
               gm_trim    <= table_gm;
               cp_trim    <= table_cp;
               gm_clipped <= table_gm_clipped;
@@ -456,10 +461,11 @@ module sequencer (
               timer      <= '0;
               phase      <= PHASE_PRESET;
               state      <= SEQ_PRESET;
-            end else begin
+            end else if (state == SEQ_PAIR_DECIDE) begin
               step  <= 12'(pair_step);
               state <= SEQ_RETRY;
-            end
+            end else
+              state <= SEQ_PARK;
           end
 
           // On a miss, step one band toward the target and make one bank-window count at TAP_MID. The
@@ -474,23 +480,6 @@ module sequencer (
               count_exp <= bank_exp;
               state     <= SEQ_SETTLE;
               resume    <= SEQ_CHECK_DECIDE;
-            end else
-              state <= SEQ_PARK;
-          end
-
-          SEQ_CHECK_DECIDE: begin
-            if (check_bracketed) begin
-              step       <= 12'(scaled_step);
-              lock_index <= check_index;
-              vcal       <= check_index;
-              gm_trim    <= table_gm;
-              cp_trim    <= table_cp;
-              gm_clipped <= table_gm_clipped;
-              cp_clipped <= table_cp_clipped;
-              p          <= 4'(ratio_active - 5'd16);
-              timer      <= '0;
-              phase      <= PHASE_PRESET;
-              state      <= SEQ_PRESET;
             end else
               state <= SEQ_PARK;
           end
