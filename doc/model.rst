@@ -203,29 +203,33 @@ are judged only once the N = 25 run has locked. The N = 25 run logs ngspice's an
 of the ripple and of the slips, so its CPU is printed for each part. model_cpu_s is the CPU time of all
 runs of one corner together.
 
-The figures below were printed by one run of all cases (``make model`` at 22f1ed8) at tt on the
-hand-written fit record of that corner, which takes band 3's tuning curve from the osc bench and the other
-figures from the block benches (loop model, tt, fit of schematic benches). The table gives them.
+The figures below were printed by one run of all cases on a tt record of the present circuits: the
+gain bench's fit at tt (signoff sim at f0644b3, schematic) with the pump and the dead zone from the fit
+at tt and the calibration path at its budget (25 ns, 15 V/us, no static error), because the present
+filter's path cannot be fitted (design failure note 17.4). The runs took 3.56 CPU minutes
+(benches/model.py with that record, logic at 483ee39). The table gives them.
 
 =================================================  =====================================
 Figure                                             Value
 =================================================  =====================================
-lock_time_us, N = 25 / N = 24                      17.08 / 17.10 us
-band, amp, gm_trim, cp_trim at N = 25              4, 7, 10, 11
-Kvco count step, lock voltage at N = 25            10 counts, 0.994 V
-band, amp, gm_trim, cp_trim at N = 24              2, 8, 10, 10
-Kvco count step, lock voltage at N = 24            5 counts, 0.911 V
+lock_time_us, N = 25 / N = 24                      17.47 / 17.49 us
+band, amp, gm_trim, cp_trim at N = 25              5, 5, 13, 16
+Kvco count step, lock voltage at N = 25            16 counts, 0.866 V
+band, amp, gm_trim, cp_trim at N = 24              3, 6, 13, 14
+Kvco count step, lock voltage at N = 24            16 counts, 0.795 V
+bandwidth, worst kept band                         2.98 MHz (band 3, N = 24, 0.795 V)
+phase margin, worst kept band                      50.69 deg (band 3, N = 24, 0.795 V)
+C2 on vctrl at 0.3, 0.9, 1.5 V                     4.19, 3.52, 3.05 pF
 ripple_slips / ripple_lol_flags                    0 / 0
-sampled phase under ripple, peak to peak           22.0 ps
+sampled phase under ripple, peak to peak           35.2 ps
 slip_case_failures (forward and backward kicks)    0
 range_error_flag (N = 20 and N = 30)               1
-model_cpu_s, all runs of the corner                233 s
+jitter_ps (noise budget, estimate)                 0.298 ps
 =================================================  =====================================
 
-An earlier run put both trims at code 31, because the logic then placed the lock index as if the
-tuning curve were straight (design failure notes, 5.4). The logic now counts the slope at the taps that
-bracket the lock voltage (logic description, rule 2.1). The model bench runs the same cases on the fit
-record that it measures at each corner, and the README gives its figures.
+The ladder of that record is the present one (0.17 V steps), so the count pair spans taps 3 and 6 at
+0.81 and 1.33 V. The model bench runs the same cases on the fit record that it measures at each
+corner, and the README gives its figures.
 
 8. Limits of the model
 ======================
