@@ -140,7 +140,7 @@ def test_loop_gain_record_needs_no_dead_zone():
         fit.check(gain_record())
 
 
-@pytest.mark.parametrize("key", ["bands", "icp_a", "gm_a_per_v", "filter", "amp_hi_trip_v"])
+@pytest.mark.parametrize("key", ["bands", "c2_at_vctrl", "gm_a_per_v", "filter", "amp_hi_trip_v"])
 def test_loop_gain_record_without_a_key_fails(key):
     broken = gain_record()
     del broken[key]
@@ -196,3 +196,19 @@ def test_garbled_pfd_bench_fails(tmp_path, monkeypatch, line):
     with pytest.raises(fit.spice.SimulationError):
         lag, sweep = fit.dead_zone_decks("* head", "* cells")
         sweep(LAG)
+
+
+def test_capacitance_on_vctrl_and_calibration_path_are_checked():
+    assert fit.check(record())["cal_path"]["tau_s"] > 0
+    falling = record()
+    falling["c2_at_vctrl"]["vctrl_v"] = falling["c2_at_vctrl"]["vctrl_v"][::-1]
+    with pytest.raises(fit.FitError, match="c2_at_vctrl"):
+        fit.check(falling)
+    short = record()
+    short["cal_path"]["error_v"] = short["cal_path"]["error_v"][:7]
+    with pytest.raises(fit.FitError, match="error_v"):
+        fit.check(short)
+    missing = record()
+    del missing["cal_path"]
+    with pytest.raises(fit.FitError, match="cal_path"):
+        fit.check(missing)
