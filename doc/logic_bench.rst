@@ -62,10 +62,11 @@ then exits with an error after printing every figure.
 The expected calibration comes from the rules of the logic description. The bank search of rule 2.2 is
 replayed in Python on the frequencies of the fit at tap 3, with every count rounded either way, because
 a count can read one more or one less depending on the phase of div_c at the gate. A band is expected
-when some rounding leads the documented search to it. The Kvco counts at every tap are rounded the
-same way, and the walk of rule 2.1 is replayed on each rounding to give the allowed count steps and
-lock indices. The trims must equal the shared trim table at the step that the logic reports, over
-the taps of a walk that gives that step and lock index. The amplitude code must be the end of the
+when some rounding leads the documented search to it. The Kvco counts at taps 0, 3 and 6 are rounded
+the same way, at the vctrl that the record's calibration path reaches, and the count pair of rule 2.1
+is replayed on each rounding to give the allowed count steps and lock indices. The trims must equal
+the shared trim table at the step that the logic reports, over a pair that gives that step and lock
+index. The amplitude code must be the end of the
 successive search on amp_hi with the tank peak of the model at tap 3. The cases are listed below.
 
 ==================  ==========================================  ==============================================
@@ -82,6 +83,11 @@ band_edge_high      bands shifted so that N fref lies 6.25 MHz  as start_n25 (ba
 band_overlap        bands shifted so that band 3 reaches N fref calibration as start_n25, judged at the
                     at tap 3, inside bands 2 and 4 as well      release (band 3 is the only choice, bands 2
                                                                 and 4 also bracket the target)
+lock_above_middle   band_overlap's bands moved 6.25 MHz down,   as start_n25, and the taps held while
+                    so band 3 counts 2 below the target at      calibrating include tap 6 and not tap 0
+                    tap 3 and locks just above 0.9 V
+lock_below_middle   band_overlap's bands moved 6.25 MHz up,     as start_n25, and the taps held while
+                    so band 3 locks just below 0.9 V            calibrating include tap 0 and not tap 6
 amp_hi_silent       amp_hi trip raised to 1 kV                  amplitude code 15 at the release, cal_done, no
                                                                 range_err, calibration as above
 oscillator_dead     div_c and amp_hi held low at N = 25         range_err, never lock or cal_done, pump and
@@ -97,9 +103,9 @@ bad_requests        N = 40 and N = 15 before start, band and    req_err after ea
                     gm_trim overrides during calibration        by its W1C write, ratio reads 25, the override
                                                                 registers read 0, the outputs keep their
                                                                 values, the bank search (phase 3) follows
-trim_step_smallest  tuning ranges scaled by 0.25, band 3 at     table row at or below 8 (36 MHz/V), codes of
+trim_step_smallest  tuning ranges scaled by 0.25, band 3 at     table row at or below 8 (31 MHz/V), codes of
                     N fref at tap 3                             that row
-trim_step_largest   tuning ranges scaled by 3.0, band 3 at      table row 63 (287 MHz/V or more), codes of
+trim_step_largest   tuning ranges scaled by 6.0, band 3 at      table row 63 (246 MHz/V or more), codes of
                     N fref at tap 3                             that row
 slip_after_lock     start_n25, then one oscillator period       lol within 6 cycles and held to the end, dead
                     (1 GHz for 1 ns) 0.5 us after its lock      zone off within 6 cycles, lock drops and
@@ -115,34 +121,38 @@ that it needs, and it cannot be judged otherwise.
 3. Results
 ==========
 
-The table gives the result of every case in one run of the bench (signoff sim, logic bench, tt fit
-record, loop model), with the Kvco walk of rule 2.1. All 16 cases passed, and the reset test left no
-output unknown over 205 cycles. The bench took 8.3 CPU minutes.
+The table gives the result of every case in one run of the bench (signoff sim at e71408c, logic bench,
+tt fit record, loop model), with the count pair of rule 2.1 on the 0.2 V ladder and the calibration
+path at its budget in the record. All 18 cases passed, and the reset test left no output unknown over
+205 cycles. The bench took 16.3 CPU minutes.
 
 ==================  ======  =================================================================================
 Case                Result  Figures
 ==================  ======  =================================================================================
-start_n25           pass    lock at 17.08 us, band 4, amp 7, step 10, index 4, gm_trim 10, cp_trim 11
-start_n24           pass    lock at 17.10 us, band 2, amp 8, step 5, index 4, gm_trim 10, cp_trim 10
-band_edge_low       pass    lock at 18.53 us, band 0, amp 9, step 17, index 0, gm_trim 6, cp_trim 8
-band_edge_high      pass    lock at 17.24 us, band 7, amp 5, step 18, index 7, gm_trim 15, cp_trim 15
-band_overlap        pass    band 3, amp 7, step 6, index 3, gm_trim 1, cp_trim 5
-amp_hi_silent       pass    amp 15 at the release, band 4, step 10, index 4
+start_n25           pass    lock at 16.84 us, band 4, amp 6, step 13, index 4, gm_trim 22, cp_trim 25
+start_n24           pass    lock at 17.02 us, band 2, amp 7, step 11, index 3, gm_trim 30, cp_trim 31
+band_edge_low       pass    lock at 18.44 us, band 0, amp 9, step 19, index 0, gm_trim 6, cp_trim 10
+band_edge_high      pass    lock at 16.77 us, band 7, amp 5, step 14, index 6, gm_trim 19, cp_trim 22
+band_overlap        pass    band 3, amp 7, step 12, index 3, gm_trim 24, cp_trim 28
+lock_above_middle   pass    lock at 17.12 us, taps 3 and 6, step 12, index 3, lock at 0.978 V
+lock_below_middle   pass    lock at 17.22 us, taps 0 and 3, step 22, index 3, lock at 0.851 V
+amp_hi_silent       pass    amp 15 at the release, band 4, step 13, index 4
 oscillator_dead     pass    range_err at 15.15 us, parked in band 7
-range_n20           pass    range_err at 16.17 us, parked in band 0
-range_n30           pass    range_err at 15.26 us, parked in band 7
-pfd_only            pass    lock at 17.23 us
+range_n20           pass    range_err at 16.19 us, parked in band 0
+range_n30           pass    range_err at 15.27 us, parked in band 7
+pfd_only            pass    lock at 16.93 us
 overrides           pass    band 4, amp 10, gm_trim 20, cp_trim 25 held to 12.5 us, cal_done
 bad_requests        pass    req_err after each refused write, registers unchanged, bank search follows
-trim_step_smallest  pass    step 1, index 3, gm_trim 31, cp_trim 31
-trim_step_largest   pass    step 18, index 3, gm_trim 0, cp_trim 0
-slip_after_lock     pass    lol held, relock 1.20 us after the kick on the same edge
-slip_while_armed    pass    combined mode 59 ns after the kick, no lol, lock 1.21 us after it
+trim_step_smallest  pass    step 3, index 3, gm_trim 31, cp_trim 31
+trim_step_largest   pass    step 69, index 3, gm_trim 0, cp_trim 0
+slip_after_lock     pass    lol held, relock 1.04 us after the kick on the same edge
+slip_while_armed    pass    combined mode 59 ns after the kick, no lol, lock 1.04 us after it
 ==================  ======  =================================================================================
 
-The lock times are those of the model and include the whole calibration. Note that band_overlap
-ends at gm_trim 1 and cp_trim 5, because its one-tap step of 6 counts reads 109 MHz/V, near the end of
-the Gm range (the clipping of the trim table in the logic description, section 3).
+The lock times are those of the model and include the whole calibration. The record's band 3 rises
+only 36 MHz/V above 0.9 V and 74 MHz/V below it, so the pair reads 12 counts above and 22 below, and
+the trims differ by the same ratio (gm_trim 24 against 0). With the staggered varactor the two sides
+must read within 10% of each other.
 
 The planted fault tests/faults/lol_not_sticky.patch clears lol when lock returns. On a patched copy
 the bench reported failures = 1, with slip_after_lock failing on "lol fell again" and every other case
