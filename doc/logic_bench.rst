@@ -150,9 +150,9 @@ slip_while_armed    pass    combined mode 59 ns after the kick, no lol, lock 1.0
 ==================  ======  =================================================================================
 
 The lock times are those of the model and include the whole calibration. The record's band 3 rises
-only 36 MHz/V above 0.9 V and 74 MHz/V below it, so the pair reads 12 counts above and 22 below, and
-the trims differ by the same ratio (gm_trim 24 against 0). With the staggered varactor the two sides
-must read within 10% of each other.
+36 MHz over the 0.6 V above 0.9 V (60 MHz/V) and 69 MHz over the 0.6 V below it (115 MHz/V), so the
+pair reads 12 counts above and 22 below, and the trims differ accordingly (gm_trim 24 against 0, the
+end of the Gm range). With the staggered varactor the two sides must read within 10% of each other.
 
 The planted fault tests/faults/lol_not_sticky.patch clears lol when lock returns. On a patched copy
 the bench reported failures = 1, with slip_after_lock failing on "lol fell again" and every other case
