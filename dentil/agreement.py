@@ -47,8 +47,8 @@ def band_grid(points):
 
 
 def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset, vctrl):
-    """A fit record in the model's format for runs with fixed codes in one band. vctrl holds c2_at_vctrl and
-    cal_path as dentil.vctrl_load measures them."""
+    """A fit record in the model's format for runs with fixed codes in one band. vctrl holds c2_at_vctrl as
+    dentil.vctrl_load measures it. The runs never assert cal_en, so the record has no calibration path."""
     frequencies = band_grid(points)
     bands = [dict(band=index, vctrl=list(model.GRID), freq_hz=frequencies) for index in range(8)]
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "amp_code": amp_code,
@@ -59,7 +59,7 @@ def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offs
             "icp_a": [trim.icp_of_code(code) for code in range(32)],
             "dead_zone_s": {"early": DEAD_ZONE, "late": DEAD_ZONE}, "dz_offset_s": dz_offset,
             "near_s": 0.0, "filter": passives["filter"], "vcal_v": passives["vcal_v"],
-            "c2_at_vctrl": vctrl["c2_at_vctrl"], "cal_path": vctrl["cal_path"]}
+            "c2_at_vctrl": vctrl["c2_at_vctrl"]}
 
 
 def measured_record(folder, corner, header, netlist, band, amp_code, points, amplitude, dz_offset):
@@ -67,11 +67,12 @@ def measured_record(folder, corner, header, netlist, band, amp_code, points, amp
     head, cells = block_fit.sources(corner, header, netlist)
     sampler = block_fit.sampler_runs(folder, head, cells)
     passives = block_fit.passives_runs(folder, head, cells)
-    vctrl = vctrl_load.measure(folder, head, cells, corner.vdd)
+    load = vctrl_load.measure_load(folder, head, cells, corner.vdd)
+    vctrl = {"c2_at_vctrl": {"vctrl_v": load["vctrl_v"], "c_f": load["c_f"]}}
     path = folder / "step_fit.json"
     path.write_text(json.dumps(record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset, vctrl),
                                indent=2) + "\n")
-    return model.load_fit(path)
+    return model.load_fit(path, calibration=False)
 
 
 # ----------------------------------------------------------------------------

@@ -80,8 +80,9 @@ def _list(record, key, length=None, where="fit record"):
     return numbers
 
 
-def load_fit(path):
-    """The fit record of one corner, checked for every key that the model reads."""
+def load_fit(path, calibration=True):
+    """The fit record of one corner, checked for every key that the model reads. calibration=False accepts a
+    record without the calibration path, for runs with fixed codes that never assert cal_en."""
     path = Path(path)
     if not path.is_file():
         raise FitError(f"no fit record at {path}")
@@ -128,16 +129,19 @@ def load_fit(path):
     fit["gm_a_per_v"] = _list(record, "gm_a_per_v", 32, where)
     fit["icp_a"] = _list(record, "icp_a", 32, where)
     fit["vcal_v"] = _list(record, "vcal_v", 8, where)
-    for key, names in (("dead_zone_s", ("early", "late")), ("filter", ("r_ohm", "c1_f", "c2_f")),
-                       ("cal_path", ("tau_s", "slew_v_per_s", "settle_s"))):
+    groups = [("dead_zone_s", ("early", "late")), ("filter", ("r_ohm", "c1_f", "c2_f"))]
+    if calibration or "cal_path" in record:
+        groups.append(("cal_path", ("tau_s", "slew_v_per_s", "settle_s")))
+    for key, names in groups:
         group = record.get(key)
         if not isinstance(group, dict):
             raise FitError(f"{where} has no {key} object")
         fit[key] = {name: _number(group, name, f"{where} {key}") for name in names}
-    for name in ("vctrl_v", "error_v"):
-        fit["cal_path"][name] = _list(record["cal_path"], name, 8, f"{where} cal_path")
-    if fit["cal_path"]["tau_s"] <= 0 or fit["cal_path"]["slew_v_per_s"] <= 0:
-        raise FitError(f"{where}: the calibration path needs a positive time constant and slew")
+    if "cal_path" in fit:
+        for name in ("vctrl_v", "error_v"):
+            fit["cal_path"][name] = _list(record["cal_path"], name, 8, f"{where} cal_path")
+        if fit["cal_path"]["tau_s"] <= 0 or fit["cal_path"]["slew_v_per_s"] <= 0:
+            raise FitError(f"{where}: the calibration path needs a positive time constant and slew")
     load = record.get("c2_at_vctrl")
     if not isinstance(load, dict):
         raise FitError(f"{where} has no c2_at_vctrl object")
@@ -206,14 +210,16 @@ def model_text(fit, c2_vctrl=0.9):
     c2_vctrl."""
     text = (MODEL / "loop.spice").read_text()
     text = text.replace("gm_table", _table(fit["gm_a_per_v"])).replace("icp_table", _table(fit["icp_a"]))
-    text = text.replace("vcal_table", _table(fit["cal_path"]["vctrl_v"]))
+    # Without a fitted path the buffer carries no current, for runs that never assert cal_en
+    path = fit.get("cal_path", {"vctrl_v": fit["vcal_v"], "tau_s": 1.0, "slew_v_per_s": 0.0})
+    text = text.replace("vcal_table", _table(path["vctrl_v"]))
     parameters = {"tref": T_REF, "fref": F_REF, "supply": fit["vdd"], "duty": fit["duty"], "iso_gain": fit["iso_gain"],
                   "held_ratio": fit["held_ratio"], "smp_offset": fit["sampler_offset_s"],
                   "dz_offset": fit["dz_offset_s"], "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
                   "dead_zone_early": fit["dead_zone_s"]["early"], "dead_zone_late": fit["dead_zone_s"]["late"],
                   "filter_r": fit["filter"]["r_ohm"], "filter_c1": fit["filter"]["c1_f"],
-                  "filter_c2": vctrl_load.c2_at(fit, c2_vctrl), "cal_tau": fit["cal_path"]["tau_s"],
-                  "cal_slew": fit["cal_path"]["slew_v_per_s"]}
+                  "filter_c2": vctrl_load.c2_at(fit, c2_vctrl), "cal_tau": path["tau_s"],
+                  "cal_slew": path["slew_v_per_s"]}
     lines = [f".param {name:<17} = {value:.9g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n\n" + oscillator_model(fit) + "\n\n" + text
 
@@ -257,6 +263,8 @@ def deck(fit, run, logic_library=None, includes=(), kept=None, flags=None):
     and flags the outputs of OBSERVED that are converted for the waveform file."""
     if run.codes is None and logic_library is None:
         raise ValueError("a run needs either fixed codes or the compiled logic")
+    if "cal_path" not in fit and (run.codes is None or run.codes.get("cal_en")):
+        raise FitError("a run that can assert cal_en needs the fit's calibration path")
     converted = OBSERVED if flags is None else [name for name in OBSERVED if name in flags]
     if run.halt and run.halt[0] not in converted:
         raise ValueError(f"the run halts on {run.halt[0]}, which is not converted")

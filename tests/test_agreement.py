@@ -10,9 +10,7 @@ import pytest
 from dentil import agreement, model
 
 
-VCTRL = {"c2_at_vctrl": {"vctrl_v": [0.3, 0.9, 1.5], "c_f": [4.2e-12, 3.5e-12, 3.05e-12]},
-         "cal_path": {"tau_s": 25e-9, "slew_v_per_s": 15e6, "settle_s": 163e-9,
-                      "vctrl_v": [0.3 + 0.2 * k for k in range(8)], "error_v": [0.0] * 8}}
+VCTRL = {"c2_at_vctrl": {"vctrl_v": [0.3, 0.9, 1.5], "c_f": [4.2e-12, 3.5e-12, 3.05e-12]}}
 
 
 def line(volts):
@@ -70,8 +68,17 @@ def test_record_loads_as_a_model_fit(tmp_path):
     points = [(volts, line(volts)) for volts in (0.3, 0.7, 0.9, 1.1, 1.5)]
     path = tmp_path / "step_fit.json"
     path.write_text(json.dumps(agreement.record(corner, 5, 8, points, 0.99, sampler, passives, -20e-12, VCTRL)))
-    fit = model.load_fit(path)
+    with pytest.raises(model.FitError, match="cal_path"):
+        model.load_fit(path)
+    fit = model.load_fit(path, calibration=False)
     assert model.frequency(fit, 5, 0.9) == pytest.approx(2.4e9)
     assert fit["sampler_offset_s"] == pytest.approx(80e-12) and fit["dz_offset_s"] == pytest.approx(-20e-12)
     assert fit["gm_a_per_v"][0] == pytest.approx(3e-6)
 
+    # Fixed codes with cal_en low need no calibration path, and the buffer then carries no current
+    codes = {"en": 1, "cal_en": 0, "dz_en": 1, "samp_en": 1, "pump_en": 1, "p": 9, "band": 5, "amp": 8}
+    text, _ = model.deck(fit, model.Run(stop=1e-7, codes=codes, vctrl=0.9))
+    assert ".param cal_slew          = 0" in text
+    # A run of the logic could assert cal_en, so it is refused
+    with pytest.raises(model.FitError, match="calibration path"):
+        model.deck(fit, model.Run(stop=1e-7), logic_library="logic.so")
