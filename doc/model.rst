@@ -172,7 +172,9 @@ cal_path               tau_s (s), slew_v_per_s (V/s), settle_s (s, slowest settl
                        error_v (8 values, vctrl less the ladder tap, V)
 =====================  ====================================================================
 
-A record without c2_at_vctrl or cal_path is refused.
+A record without c2_at_vctrl or cal_path is refused. The one exception is the record of the lock
+bench's comparison, whose runs hold fixed codes with cal_en low. It carries no cal_path, the buffer then
+carries no current, and a run of the logic on it is refused.
 
 7. Runs and figures
 ===================
