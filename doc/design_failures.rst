@@ -1238,7 +1238,8 @@ simulations at tt unless the note says otherwise.
 :Symptom: With C2 taken as the capacitance on vctrl at each accepted lock voltage, the worst phase
           margin of the kept bands falls from 57.79 to 51.49 degrees at tt, from 55.29 to 50.86 at
           ss_hot and from 55.21 to 48.84 at ff_cold (band 3, N = 25, 0.896 V), against 50. The gain
-          bench at tt reads 50.69 degrees (band 3, N = 24, 0.795 V).
+          bench reads 50.69 degrees at tt (band 3, N = 24, 0.795 V) and 49.85 degrees at ff_cold
+          (band 3, N = 25, 0.896 V, where its bandwidth is 1.50 MHz).
 :Cause: The varactor wells, the pump and the sampler add 1.02 pF at 0.9 V and 1.69 pF at 0.3 V at tt
         beside the 2.5 pF drawn (4.19, 3.52 and 3.05 pF in all at 0.3, 0.9 and 1.5 V at tt, 4.32 to
         3.07 pF at ff_cold), so the pole falls from 4.9 to about 3.6 MHz.
@@ -1246,7 +1247,8 @@ simulations at tt unless the note says otherwise.
       mid-range (loop filter). Until then the margin at ff_cold stays below 50 degrees with the
       present oscillator curves.
 :Run: dentil.loop on the model bench fits at ff8f82c with the 0.2 V ladder, drawn C2 against
-      c2_at_vctrl (scratch evaluation); gain bench at tt (signoff sim, schematic).
+      c2_at_vctrl (scratch evaluation); gain bench at tt and ff_cold (signoff sim at a5b1f48,
+      schematic).
 
 17.4 Calibration path of the present filter cannot be fitted
 ------------------------------------------------------------
