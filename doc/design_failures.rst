@@ -1261,4 +1261,5 @@ simulations at tt unless the note says otherwise.
 :Fix: The model takes the time constant, slew and static tap voltages from the fit and has no ideal
       switch, so a fit of the present filter fails. The logic bench's hand-written record holds the
       budget of the buffered path (25 ns, 15 V/us, no static error) and says so.
-:Run: dentil.vctrl_load calibration run at tt on the present circuits (scratch run).
+:Run: dentil.vctrl_load calibration run at tt on the present circuits (scratch run); the model bench at
+      tt stops at the same reading after its other block measurements (signoff sim at 5e020c1).
