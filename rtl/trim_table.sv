@@ -382,7 +382,7 @@ module trim_table (
       10'd288 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd289 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
       10'd290 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd291 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd291 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd292 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd293 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
       10'd294 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
@@ -406,7 +406,7 @@ module trim_table (
       10'd312 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
       10'd313 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
       10'd314 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
-      10'd315 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd315 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
       10'd316 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
       10'd317 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
       10'd318 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
@@ -437,7 +437,7 @@ module trim_table (
       10'd343 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd344 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
       10'd345 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
-      10'd346 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd346 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
       10'd347 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
       10'd348 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
       10'd349 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
@@ -488,7 +488,7 @@ module trim_table (
       10'd394 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd395 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
       10'd396 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
-      10'd397 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd397 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
       10'd398 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
       10'd399 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
       10'd400 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -550,7 +550,7 @@ module trim_table (
       10'd456 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd457 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd458 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd459 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd459 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd460 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
       10'd461 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
       10'd462 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
@@ -599,7 +599,7 @@ module trim_table (
       10'd505 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd506 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd507 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd508 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd508 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
       10'd509 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
       10'd510 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd511 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
@@ -612,7 +612,7 @@ module trim_table (
       10'd518 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd519 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd520 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd521 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd521 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd522 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd523 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd524 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
@@ -776,7 +776,7 @@ module trim_table (
       10'd682 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd683 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd684 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd685 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd685 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd686 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd687 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd688 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
