@@ -1220,32 +1220,34 @@ simulations at tt unless the note says otherwise.
 :Symptom: The table held K_ss Kvco at 1.25 uA/rad x 80 MHz/V, a product scaled from the crossover of
           the loop budget. With the model bench's tt filter and C2 taken on vctrl at 0.9 V (3.52 pF)
           the loop-gain function gives 2.03 MHz for it, not 2.1 MHz, and the product that gives 2.1 MHz
-          is 103.9 at tt, 87.7 at ss_hot and 122.3 at ff_cold (uA/rad x MHz/V).
+          is 103.9 at tt, 88.5 at ss_hot and 121.6 at ff_cold (uA/rad x MHz/V).
 :Cause: The closed-loop bandwidth is not proportional to the loop gain, and the wells' share of C2
         moves the pole.
 :Fix: The product is solved with the loop-gain function for each fit record and the table takes the
-      geometric mean (103.7), by one command from the records (scripts/trim_table.py --fit). Over 60 to
-      150 MHz/V the table asks for Gm of 2.21 to 5.51 uA/V and Icp of 104 to 272 uA at N = 24 and 25.
+      geometric mean (103.8), by one command from the records (scripts/trim_table.py --fit). Over 60 to
+      150 MHz/V the table asks for Gm of 2.21 to 5.52 uA/V and Icp of 104 to 272 uA at N = 24 and 25.
       The codes reach 2.96 to 6.21 uA/V and 117.7 to 275.1 uA, so Gm clips above 112 MHz/V and Icp
       above 133 MHz/V at N = 24. The sampler's Gm range must move down by about 25% before the next
       re-centring (signoff/pending, trim_table_range).
 :Run: scripts/trim_table.py on the model bench fits of the CI run at ff8f82c with c2_at_vctrl added
-      (dentil.vctrl_load at each corner, schematic).
+      (dentil.vctrl_load at each corner's process, supply and temperature, the filter's own C2 taken
+      from each record, schematic).
 
 17.3 Phase margin with C2 taken on vctrl
 ----------------------------------------
 
 :Symptom: With C2 taken as the capacitance on vctrl at each accepted lock voltage, the worst phase
-          margin of the kept bands falls from 57.79 to 51.49 degrees at tt, from 55.29 to 50.86 at
-          ss_hot and from 55.21 to 48.84 at ff_cold (band 3, N = 25, 0.896 V), against 50. The gain
+          margin of the kept bands falls from 57.79 to 51.48 degrees at tt, from 55.29 to 49.36 at
+          ss_hot (band 3, N = 23, 0.718 V) and from 55.21 to 49.73 at ff_cold (band 3, N = 25,
+          0.896 V), against 50. The gain
           bench reads 50.69 degrees at tt (band 3, N = 24, 0.795 V) and 49.85 degrees at ff_cold
           (band 3, N = 25, 0.896 V, where its bandwidth is 1.50 MHz).
 :Cause: The varactor wells, the pump and the sampler add 1.02 pF at 0.9 V and 1.69 pF at 0.3 V at tt
         beside the 2.5 pF drawn (4.19, 3.52 and 3.05 pF in all at 0.3, 0.9 and 1.5 V at tt, 4.32 to
         3.07 pF at ff_cold), so the pole falls from 4.9 to about 3.6 MHz.
 :Fix: None in the logic or the model. The drawn C2 is to be reduced by the oscillator's share at
-      mid-range (loop filter). Until then the margin at ff_cold stays below 50 degrees with the
-      present oscillator curves.
+      mid-range (loop filter). Until then the margin at ss_hot and ff_cold stays below 50 degrees
+      with the present oscillator curves.
 :Run: dentil.loop on the model bench fits at ff8f82c with the 0.2 V ladder, drawn C2 against
       c2_at_vctrl (scratch evaluation); gain bench at tt and ff_cold (signoff sim at a5b1f48,
       schematic).
