@@ -121,10 +121,10 @@ that it needs, and it cannot be judged otherwise.
 3. Results
 ==========
 
-The table gives the result of every case in one run of the bench (signoff sim at e71408c, logic bench,
+The table gives the result of every case in one run of the bench (signoff sim at 04815be, logic bench,
 tt fit record, loop model), with the count pair of rule 2.1 on the 0.2 V ladder and the calibration
 path at its budget in the record. All 18 cases passed, and the reset test left no output unknown over
-205 cycles. The bench took 16.3 CPU minutes.
+205 cycles. The bench took 17.1 CPU minutes (16.3 in a run at e71408c with the same results).
 
 ==================  ======  =================================================================================
 Case                Result  Figures
