@@ -1,4 +1,4 @@
-Charge pump current, mismatch, leakage and trim range
+Charge pump current, mismatch, leakage, enable and trim range
 
 .include ../circuits/charge_pump.spice
 
@@ -32,6 +32,10 @@ VDNP    dn_step  dn_src   pwl(0 0 60n 0 60.05n -1.8 62n -1.8 62.05n 0 70n 0 70.0
 RDNS    dn_step  dn_in    50
 XDNI    dn_in    0 0 vdd vdd dn  sky130_fd_sc_hd__inv_2
 
+* Enable, low only for the off-state current
+VPEN    pump_en_src 0     1.8
+RPEN    pump_en_src pump_en 1k
+
 * Nominal trim code 16
 VT0     trim0_src 0       0
 VT1     trim1_src 0       0
@@ -47,7 +51,7 @@ RT4     trim4_src trim4   1k
 * ----------------------------------------------------------------------------
 * Pump and held control voltage
 * ----------------------------------------------------------------------------
-XDUT    up dn trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd_cp 0  charge_pump
+XDUT    up dn pump_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd_cp 0  charge_pump
 VCTRL   vctrl    0        0.9
 
 .control
@@ -61,6 +65,7 @@ set power_mw = "$&power"
 * Up, down and idle currents at three control voltages
 set mismatch_max = 0
 set leak_max = 0
+set off_max = 0
 foreach vc 0.3 0.9 1.5
   alter VCTRL dc = $vc
   alter VUPS dc = 0
@@ -87,6 +92,36 @@ foreach vc 0.3 0.9 1.5
   end
   if leak > $leak_max
     set leak_max = "$&leak"
+  end
+
+  * pump_en low with up (1), dn (2) and both (3) commanded
+  alter VPEN dc = 0
+  set off_now = 0
+  foreach command 1 2 3
+    if $command = 1
+      alter VUPS dc = 0
+      alter VDNS dc = 1.8
+    end
+    if $command = 2
+      alter VUPS dc = 1.8
+      alter VDNS dc = 0
+    end
+    if $command = 3
+      alter VUPS dc = 0
+      alter VDNS dc = 0
+    end
+    op
+    let off = abs(i(VCTRL)) * 1e9
+    if off > $off_now
+      set off_now = "$&off"
+    end
+  end
+  alter VPEN dc = 1.8
+  alter VUPS dc = 1.8
+  alter VDNS dc = 1.8
+  echo "vctrl $vc V  pump_en low  $off_now nA"
+  if $off_now > $off_max
+    set off_max = "$off_now"
   end
 end
 
@@ -145,6 +180,7 @@ echo "icp_up_ua = $iup_mid"
 echo "icp_dn_ua = $idn_mid"
 echo "mismatch_max_pct = $mismatch_max"
 echo "leak_na = $leak_max"
+echo "off_current_na = $off_max"
 echo "icp_code0_ua = $icp_code0"
 echo "icp_code31_ua = $icp_code31"
 echo "step_max_pct = $step_max"

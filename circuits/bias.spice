@@ -39,30 +39,86 @@ XMOC  ibias_cml  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8      w=16    l=1     n
 * ----------------------------------------------------------------------------
 XMT   tail   pgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 10 uA tail
 XMA   mirror sense  tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ LVT for the 0.64 V input
-XMB   cpgate tap2   tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMB   cpgate sense2 tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XML1  mirror mirror vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XML2  cpgate mirror vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMR   sense  cpgate vdd    vdd    sky130_fd_pr__pfet_01v8      w=16    l=1     nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-XRR   sense  vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=137.0                                              $ 32 kohm, same width as the filter R
+XRR   sense  vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=149.3                                              $ 34.8 kohm, 20 uA at tap 2 (0.7 V), same width as the filter R
 XCC   cpgate vdd                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22                                                 $ dominant pole, about 1 pF
 XMPC  ibias_cp   cpgate  vdd  vdd sky130_fd_pr__pfet_01v8      w=16    l=1     nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16  $ 1:1 with XMR
 XMGD  cpgate en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
+* Bandgap current
+* ----------------------------------------------------------------------------
+* Current-mode bandgap: each branch carries VEB/R2 plus VT ln 8 / R1, and R3 turns it into vref = 0.7 V.
+* Every resistor is res_high_po of one width, so vref depends on ratios only.
+XQ1   vss    vss    bga                 sky130_fd_pr__pnp_05v5_W0p68L0p68                                               $ unit emitter
+XQ2A  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68                                               $ eight emitters, VT ln 8
+XQ2B  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2C  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2D  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2E  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2F  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2G  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XQ2H  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
+XR1   bgb    bgq    vss           sky130_fd_pr__res_high_po    w=1.41  l=85.21                                              $ 20 kohm, VT ln 8 / R1 = 2.7 uA
+XR2A  bga    vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=620.4                                              $ 144 kohm, R2/R1 set for the flattest taps
+XR2B  bgb    vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=620.4
+XR3   vref   vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=360.8                                              $ 83.9 kohm, 0.7 V at the branch current
+XMB1  bga    bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ L 2 so that the drains at 0.5 to 0.8 V match
+XMB2  bgb    bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMB3  vref   bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMBD  bgate  bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+
+* Bandgap amplifier
+* The first stage drives an NMOS whose drain is the mirror's diode, so that the stage output sits where
+* its own load puts it at every corner and the amplifier has no systematic offset. A zero-current state
+* does not hold, because balanced inputs already turn XMBG on.
+XMGT  gtail  pgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA tail
+XMGA  gmir   bga    gtail  vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ LVT for the 0.5 V input at 125 C
+XMGB  gout   bgb    gtail  vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMGL1 gmir   gmir   vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMGL2 gout   gmir   vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMBG  bgate  gout   vss    vss    sky130_fd_pr__nfet_01v8      w=8     l=2     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ about XMGL2's density at the branch current
+XCG   gout   vss                  sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                                 $ dominant pole, about 1.8 pF
+XMGD  gout   en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMBX  bgate  en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
 * Calibration ladder
 * ----------------------------------------------------------------------------
-* The end segments are 1.75 steps long, so the taps sit at 0.3 V plus steps of 1.2/7 V at 1.8 V. The
-* ladder is ratiometric to vdd, and tap2 is the pump reference voltage.
-XRL8  vdd    tap7   vss           sky130_fd_pr__res_high_po    w=1.41  l=24.85                                              $ 6.0 kohm
-XRL7  tap7   tap6   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7                                               $ 3.43 kohm, 50 uA string
-XRL6  tap6   tap5   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7
-XRL5  tap5   tap4   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7
-XRL4  tap4   tap3   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7
-XRL3  tap3   tap2   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7
-XRL2  tap2   tap1   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7
-XRL1  tap1   tap0   vss           sky130_fd_pr__res_high_po    w=1.41  l=13.7
-XRL0  tap0   foot   vss           sky130_fd_pr__res_high_po    w=1.41  l=24.4                                               $ shortened by the switch's 100 ohm
-XMLS  foot   en     vss    vss    sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
+* A quiet sense divider holds its tap at vref, and the tapped ladder hangs from the same top, so the taps are
+* 0.3 V plus 0.2 V steps whatever vdd is. Tap 7 sits half a step above tap 6 because the supply at 1.71 V
+* leaves no room for 1.7 V.
+XRK1  tap7   sense2 vss           sky130_fd_pr__res_high_po    w=1.41  l=387.3                                              $ 90 kohm, the ratio of tap 2 at 10 uA
+XRK0  sense2 vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=301.0                                              $ 70 kohm
+XRL7  tap7   tap6   vss           sky130_fd_pr__res_high_po    w=1.41  l=9.68                                               $ 2.5 kohm, half a step
+XRL6  tap6   tap5   vss           sky130_fd_pr__res_high_po    w=1.41  l=20.47                                              $ 5 kohm, 40 uA string
+XRL5  tap5   tap4   vss           sky130_fd_pr__res_high_po    w=1.41  l=20.47
+XRL4  tap4   tap3   vss           sky130_fd_pr__res_high_po    w=1.41  l=20.47
+XRL3  tap3   tap2   vss           sky130_fd_pr__res_high_po    w=1.41  l=20.47
+XRL2  tap2   tap1   vss           sky130_fd_pr__res_high_po    w=1.41  l=20.47
+XRL1  tap1   tap0   vss           sky130_fd_pr__res_high_po    w=1.41  l=20.47
+XRL0  tap0   vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=31.26                                              $ 7.5 kohm, 0.3 V
+
+* Ladder top
+* A flipped voltage follower holds tap7 within tens of ohms, so the charge that vcal takes from a tap at a
+* code change leaves the top and the sense divider alone. The amplifier below sets its gate slowly.
+XMF1  ffx    fgate  tap7   tap7   sky130_fd_pr__pfet_01v8      w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own well, so its gate rests near the amplifier's natural output
+XMF2  tap7   ffx    vdd    vdd    sky130_fd_pr__pfet_01v8      w=40    l=0.5   nf=4  ad=5.8    as=5.8    pd=51.6   ps=51.6   $ 60 uA, in triode at 1.71 V
+XMFS  ffx    ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ 10 uA
+XMFX  ffx    en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* Ladder amplifier
+* NMOS input with a PMOS mirror, so that its output rests near the follower's gate at every corner
+XMLT  ltail  ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08   $ 5 uA tail
+XMLA  lmir   vref   ltail  vss    sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ LVT for the 0.7 V input at ss_hot
+XMLB  fgate  sense2 ltail  vss    sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMLL1 lmir   lmir   vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMLL2 fgate  lmir   vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCL   fgate  vss                  sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                                 $ dominant pole, about 1.8 pF
+XMLX  fgate  en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
 * Tap selector
@@ -122,13 +178,16 @@ CW8   cpgate     vss  20f
 CW9   sense      vss  10f
 CW10  tap0       vss  10f
 CW11  tap1       vss  10f
-CW12  tap2       vss  20f
+CW12  tap2       vss  10f
 CW13  tap3       vss  10f
 CW14  tap4       vss  10f
 CW15  tap5       vss  10f
 CW16  tap6       vss  10f
 CW17  tap7       vss  10f
-CW18  foot       vss  5f
+CW18  vref       vss  10f
+CW33  sense2     vss  20f
+CW34  fgate      vss  10f
+CW35  ffx        vss  10f
 CW19  pair0      vss  10f
 CW20  pair1      vss  10f
 CW21  pair2      vss  10f

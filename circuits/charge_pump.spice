@@ -2,7 +2,7 @@
 * charge_pump.spice   Current-steering charge pump with replica loop
 * ----------------------------------------------------------------------------
 
-.subckt charge_pump up dn trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
+.subckt charge_pump up dn pump_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
 
 * Reference and bias
 XMREF   ibias    ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=16    l=1     nf=16  ad=2.32 as=2.61 pd=20.64 ps=23.22 $ 20 uA in 16 unit fingers, l=1 for matching
@@ -65,12 +65,17 @@ XRSN    vrep     vdd      rtail    vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15
 XRSP    vrep     vss      rsrc     vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Switch drivers
-XDU1    upn      up       vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The first stage of each side is a NAND with pump_en, so a low pump_en steers both currents to the dump.
+XDU1    upn      up       upser    vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the inverter's, two in series
+XDU5    upser    pump_en  vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDU2    upn      up       vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDU6    upn      pump_en  vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDU3    upp      upn      vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDU4    upp      upn      vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDD1    dnn      dn       vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDD1    dnn      dn       dnser    vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD5    dnser    pump_en  vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDD2    dnn      dn       vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD6    dnn      pump_en  vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDD3    dnp      dnn      vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XDD4    dnp      dnn      vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -133,5 +138,8 @@ CW29    bntail   vss      5f
 CW30    bnmir    vss      5f
 CW31    bptail   vss      5f
 CW32    bpmir    vss      5f
+CW33    upser    vss      5f
+CW34    dnser    vss      5f
+CW35    pump_en  vss      5f
 
 .ends charge_pump

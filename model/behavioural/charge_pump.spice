@@ -2,7 +2,7 @@
 * charge_pump.spice   Behavioural charge pump
 * ----------------------------------------------------------------------------
 
-.subckt charge_pump up dn trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
+.subckt charge_pump up dn pump_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
 + icp=196u ratio=1.0457 code_nom=15 headroom=0.15 cin=5f
 
 * Trim code
