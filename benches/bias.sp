@@ -1,4 +1,4 @@
-Bias currents, vcal ladder, start-up and power
+Bias currents, vcal ladder and its errors, start-up and power
 
 .include ../circuits/bias.spice
 .include ../circuits/loop_filter.spice
@@ -34,8 +34,8 @@ XLSMP  load_smp  load_smp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.1
 XLCP   load_cp   load_cp   0  0  sky130_fd_pr__nfet_01v8  w=16 l=1  nf=16 ad=2.32  as=2.61  pd=20.64 ps=23.22
 XLCML  load_cml  load_cml  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
-* Loop filter with its calibration switch open
-XLF    vctrl  vcal  0  0  loop_filter
+* Loop filter with its calibration path off
+XLF    vctrl  vcal  0  vdd  0  loop_filter
 
 * ----------------------------------------------------------------------------
 * Start-up copy on a supply ramp
@@ -102,6 +102,29 @@ echo "vcal_code5_v = $&code5_v"
 echo "vcal_code6_v = $&code6_v"
 echo "vcal_code7_v = $&code7_v"
 echo "vcal_settle_ns = $&vcal_settle_ns"
+
+* Tap errors against 0.3 V plus 0.2 V steps, and 1.6 V at code 7
+compose nominal values 0.3 0.5 0.7 0.9 1.1 1.3 1.5 1.6
+compose measured values $&code0_v $&code1_v $&code2_v $&code3_v $&code4_v $&code5_v $&code6_v $&code7_v
+let error_mv = (measured - nominal)*1e3
+let error_max_mv = vecmax(abs(error_mv))
+let e = error_mv[0]
+echo "vcal_error0_mv = $&e"
+let e = error_mv[1]
+echo "vcal_error1_mv = $&e"
+let e = error_mv[2]
+echo "vcal_error2_mv = $&e"
+let e = error_mv[3]
+echo "vcal_error3_mv = $&e"
+let e = error_mv[4]
+echo "vcal_error4_mv = $&e"
+let e = error_mv[5]
+echo "vcal_error5_mv = $&e"
+let e = error_mv[6]
+echo "vcal_error6_mv = $&e"
+let e = error_mv[7]
+echo "vcal_error7_mv = $&e"
+echo "vcal_error_max_mv = $&error_max_mv"
 echo "ramp_iso_ua = $&ramp_iso_ua"
 echo "startup_ok = $&startup_ok"
 .endc

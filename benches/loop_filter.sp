@@ -125,7 +125,7 @@ meas tran lf_a      avg i(VDDLF)  from=400n to=5.6u
 meas tran off_a     avg i(VDDOFF) from=400n to=5.6u
 meas tran leak_low  avg i(VHLOW)  from=1000n to=1198n
 meas tran leak_high avg i(VHHIGH) from=1400n to=1598n
-let cal_power_mw  = -lf_a*v(vdd)[0]*1e3
+let cal_power_mw  = lf_a*v(vdd)[0]*1e3
 let off_supply_na = abs(off_a)/2*1e9
 let leak_low_na   = abs(leak_low)*1e9
 let leak_high_na  = abs(leak_high)*1e9

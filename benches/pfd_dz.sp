@@ -93,8 +93,8 @@ XDZ     ref_2 dive_2 divc_2 divl_2 vdd  up_2 dn_2 act_2 near_2 vdd_dz    0  pfd_
 VCTRL   vctrl    0    0.9
 IB1     vdd      ib_1     20u                    $ stands in for the bias block mirror output
 IB2     vdd      ib_2     20u
-XCP1    up_1 dn_1 0 0 0 0 vdd ib_1 vctrl vdd 0  charge_pump
-XCP2    up_2 dn_2 0 0 0 0 vdd ib_2 vctrl vdd 0  charge_pump
+XCP1    up_1 dn_1 vdd 0 0 0 0 vdd ib_1 vctrl vdd 0  charge_pump
+XCP2    up_2 dn_2 vdd 0 0 0 0 vdd ib_2 vctrl vdd 0  charge_pump
 
 .control
 set num_threads=1

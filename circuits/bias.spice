@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* bias.spice   Constant-gm bias, pump reference and vcal ladder
+* bias.spice   Constant-gm bias, pump reference and bandgap vcal ladder
 * ----------------------------------------------------------------------------
 
 .subckt bias en vcal0 vcal1 vcal2 vcal ibias_iso ibias_smp ibias_cp ibias_cml vdd vss
@@ -40,8 +40,9 @@ XMOC  ibias_cml  pgate  vdd  vdd  sky130_fd_pr__pfet_01v8      w=16    l=1     n
 XMT   tail   pgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 10 uA tail
 XMA   mirror sense  tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ LVT for the 0.64 V input
 XMB   cpgate sense2 tail   vdd    sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XML1  mirror mirror vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XML2  cpgate mirror vss    vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XML1  mirror mirror mfoot  vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XML2  cpgate mirror mfoot  vss    sky130_fd_pr__nfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMLF  mfoot  en     vss    vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ opens the mirror while en is low, when sense2 at 0 V turns the pair on
 XMR   sense  cpgate vdd    vdd    sky130_fd_pr__pfet_01v8      w=16    l=1     nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
 XRR   sense  vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=149.3                                              $ 34.8 kohm, 20 uA at tap 2 (0.7 V), same width as the filter R
 XCC   cpgate vdd                  sky130_fd_pr__cap_mim_m3_1   w=22    l=22                                                 $ dominant pole, about 1 pF
@@ -105,13 +106,12 @@ XRL0  tap0   vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=31.26  
 * Ladder top
 * A flipped voltage follower holds tap7 within tens of ohms, so the charge that vcal takes from a tap at a
 * code change leaves the top and the sense divider alone. The amplifier below sets its gate slowly.
-XMF1  ffx    fgate  tap7   tap7   sky130_fd_pr__pfet_01v8      w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ own well, so its gate rests near the amplifier's natural output
+XMF1  ffx    fgate  tap7   vdd    sky130_fd_pr__pfet_01v8      w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMF2  tap7   ffx    vdd    vdd    sky130_fd_pr__pfet_01v8      w=40    l=0.5   nf=4  ad=5.8    as=5.8    pd=51.6   ps=51.6   $ 60 uA, in triode at 1.71 V
 XMFS  ffx    ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ 10 uA
 XMFX  ffx    en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Ladder amplifier
-* NMOS input with a PMOS mirror, so that its output rests near the follower's gate at every corner
 XMLT  ltail  ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08   $ 5 uA tail
 XMLA  lmir   vref   ltail  vss    sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ LVT for the 0.7 V input at ss_hot
 XMLB  fgate  sense2 ltail  vss    sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -185,9 +185,6 @@ CW15  tap5       vss  10f
 CW16  tap6       vss  10f
 CW17  tap7       vss  10f
 CW18  vref       vss  10f
-CW33  sense2     vss  20f
-CW34  fgate      vss  10f
-CW35  ffx        vss  10f
 CW19  pair0      vss  10f
 CW20  pair1      vss  10f
 CW21  pair2      vss  10f
@@ -202,5 +199,9 @@ CW29  ibias_smp  vss  600f
 CW30  ibias_cml  vss  600f
 CW31  ibias_cp   vss  600f
 CW32  vcal       vss  400f
+CW33  sense2     vss  20f
+CW34  fgate      vss  10f
+CW35  ffx        vss  10f
+CW36  mfoot      vss  5f
 
 .ends bias

@@ -2,7 +2,7 @@
 * dentil.spice   Sub-sampling PLL top level
 * ----------------------------------------------------------------------------
 
-.subckt dentil ref_in out_p out_n vctrl en dz_en cal_en
+.subckt dentil ref_in out_p out_n vctrl en dz_en cal_en pump_en
 + band0 band1 band2 amp0 amp1 amp2 amp3
 + gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
 + p0 p1 p2 p3 vcal0 vcal1 vcal2 amp_hi pump_act near vdd vdd_osc vss
@@ -21,10 +21,10 @@ XSMP   vs_p vs_n trk gm_en gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 ibias_sm
 * 0.46 to 0.76 ns).
 XDIV   osc_p osc_n p0 p1 p2 p3 div_e div_c div_l vdd vss            prescaler
 XPFD   trk div_e div_c div_l dz_en up dn pump_act near vdd vss      pfd_dz
-XCP    up dn cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 ibias_cp vctrl vdd vss  charge_pump
+XCP    up dn pump_en cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 ibias_cp vctrl vdd vss  charge_pump
 
 * Filter and oscillator
-XLF    vctrl vcal cal_en vss                                        loop_filter
+XLF    vctrl vcal cal_en vdd vss                                    loop_filter
 XVCO   osc_p osc_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss  vco
 
 * Bias and output

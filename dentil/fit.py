@@ -521,7 +521,7 @@ VT2    trim2 0  0
 VT3    trim3 0  0
 VT4    trim4 0  0
 VCTRL  vctrl 0  0.9
-XDUT   up dn trim0 trim1 trim2 trim3 trim4 ibias_cp vctrl vdd 0  charge_pump
+XDUT   up dn vdd trim0 trim1 trim2 trim3 trim4 ibias_cp vctrl vdd 0  charge_pump
 
 .control
 set num_threads=1
@@ -639,7 +639,7 @@ VDD    vdd      0   {{vdd}}
 
 * Filter copy with its switch off
 IAC    0  zin  dc 0  ac 1
-XAC    zin vcal 0 0 loop_filter
+XAC    zin vcal 0 vdd 0 loop_filter
 
 .control
 set num_threads=1

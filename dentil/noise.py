@@ -375,7 +375,7 @@ VDN    dn     0  0
 VHOLD  force  0  dc {loop["vctrl"]:g} ac 1
 GHOLD  vctrl  force  vctrl  force  {SENSE:g}
 
-XDUT   up dn trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  charge_pump
+XDUT   up dn vdd trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  charge_pump
 {control(steps)}"""
 
 

@@ -2,7 +2,7 @@
 * loop_filter.spice   Behavioural loop filter and calibration switch
 * ----------------------------------------------------------------------------
 
-.subckt loop_filter vctrl vcal cal_en vss
+.subckt loop_filter vctrl vcal cal_en vdd vss
 + r=14k c1=32p c2=2.5p ron=1k
 
 * Filter
