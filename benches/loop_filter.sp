@@ -93,13 +93,11 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   let stop = $index*400n + 398n
   meas tran final find v(vctrl) at=$&stop
   meas tran tap   find v(vcal)  at=$&stop
-  let above = final + 1m
-  let below = final - 1m
-  let above_at = start
-  let below_at = start
-  meas tran above_at when v(vctrl)=$&above cross=last from=$&start to=$&stop
-  meas tran below_at when v(vctrl)=$&below cross=last from=$&start to=$&stop
-  let took = (max(above_at, below_at) - start)*1e9
+  * The distance from the final value is raised by 1 V before the window, so it crosses 1 mV at least once
+  let distance = abs(v(vctrl) - final) + (time lt start)
+  let before = start - 2n
+  meas tran settled_at when distance=1m cross=last from=$&before to=$&stop
+  let took = (settled_at - start)*1e9
   let code = taps[$index]
   let errors[code] = (final - tap)*1e3
   if $index = 0
