@@ -1192,3 +1192,61 @@ simulations at tt unless the note says otherwise.
       copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
       2e4521b).
 
+
+15. Calibration path, ladder and pump enable
+============================================
+
+15.1 Complementary buffer too slow for the 34.5 pF load
+--------------------------------------------------------
+
+:Symptom: A rail-to-rail buffer of two five-transistor halves with 200 uA tails (about 1 mW) settled
+          vctrl to 1 mV of its final value in 234 ns at tt and 326 ns at ss_hot for a move from 0.3 to
+          1.5 V, with vcal driven by an ideal source, and stopped 70 to 140 mV short at 1.5 and 1.6 V.
+:Cause: The pairs had about 1 mS of gm at the ends of the range, a settling time constant of 36 ns on
+        34.5 pF, and at the top the PMOS mirror and the NMOS input device left their saturation.
+:Fix: LVT input pairs and mirrors, tails set at sixteen times a constant-gm core (so that gm follows R
+      and not the corner), which gave 150, 180 and 118 ns at tt, ss_hot and ff_cold with the ideal source.
+      In the loop_filter bench, with the ladder behind vcal, the same buffer took 340 ns at tt, because
+      its large pairs loaded the tap with about 1 pF and more while slewing. The buffer was then rebuilt
+      as a symmetric OTA whose small pairs are mirrored eight times to the output (note 15.3).
+:Run: scratch decks of the buffer alone at tt, ss_hot and ff_cold; loop_filter bench at tt (signoff sim
+      of the working copy before 9ea5a57).
+
+15.2 Ladder loop rang and every code change moved the taps
+----------------------------------------------------------
+
+:Symptom: In the loop_filter bench at tt, tap 6 swung between 1.33 and 1.62 V before the first code change,
+          and a change from code 3 to code 0 lifted tap 0 to 0.76 V and tap 2 to 0.97 V.
+:Cause: The first ladder loop drove the top of a 160 kohm ladder through an 8:1 PMOS mirror, which put its
+        unity gain near 100 MHz, above the ladder's own pole. It also sensed tap 2 of the same ladder, so the
+        charge that vcal takes from a tap at a code change went into the loop's integrator and moved the
+        whole ladder for microseconds.
+:Fix: A flipped voltage follower drives the top of the ladder, a separate divider that nothing else loads
+      gives the loop its sense voltage, and the tapped ladder carries 40 uA. The taps then recover from a
+      code change within tens of nanoseconds. The follower's PMOS in its own well gave a forward-biased
+      drain while en was low (73.7 uA off current), so it keeps its bulk at vdd, and the pump reference
+      pair, which the divider at 0 V turns on while en is low, got a switch in its mirror foot.
+:Run: loop_filter bench at tt (signoff sim of the working copy before 9ea5a57); bias bench at tt before and
+      after (signoff sim); bias deck with en low (scratch).
+
+15.3 C1 charged through two gates in series
+-------------------------------------------
+
+:Symptom: With the symmetric OTA, a move from 0.3 to 0.9 V at ss_hot left a tail with a 28 ns time constant
+          and took 161 ns.
+:Cause: C1 charged through the output gate and the gate that shorts R, in series, about 0.8 kohm at
+        mid-rail at 125 C.
+:Fix: C1 takes its own wide gate from the buffer output, beside the gate to vctrl. The same move takes 63 ns.
+:Run: scratch decks of the filter at tt, ss_hot and ff_cold.
+
+15.4 Moves to tap 7 are slower than 20 cycles
+---------------------------------------------
+
+:Symptom: The move from tap 0 to tap 7 (0.3 to 1.6 V) settles in 228 ns at tt and 207 ns at ff_cold against
+          200 ns, and 181 ns at ss_hot, while every move among taps 0 to 6 settles within 158 ns. vctrl stops
+          18 to 34 mV below tap 7.
+:Cause: At 1.6 V the buffer's PMOS output devices have 0.2 V or less across them, so the last part of the
+        move runs at a fraction of the output current and gain.
+:Fix: Not done. The control range is 0.3 to 1.5 V, and tap 7 lies outside it. The pending item
+      loop_filter_calibration keeps the figure.
+:Run: loop_filter bench at tt, ss_hot and ff_cold (signoff sim).
