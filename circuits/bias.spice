@@ -74,7 +74,7 @@ XMBD  bgate  bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     n
 
 * Bandgap amplifier
 * The first stage drives an NMOS whose drain is the mirror's diode, so that the stage output sits where
-* its own load puts it at every corner and the amplifier has no systematic offset. A zero-current state
+* its own load puts it at every corner and the amplifier has little systematic offset. A zero-current state
 * does not hold, because balanced inputs already turn XMBG on.
 XMGT  gtail  pgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA tail
 XMGA  gmir   bga    gtail  vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ LVT for the 0.5 V input at 125 C
@@ -131,7 +131,7 @@ XMI2P vcal2_b vcal2 vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  n
 XMI2N vcal2_b vcal2 vss    vss    sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * vcal0
-XT0N  pair0  vcal0_b tap0  vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ wide, the filter charges through three in series
+XT0N  pair0  vcal0_b tap0  vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ wide, so that vcal follows a code within tens of nanoseconds
 XT0P  pair0  vcal0   tap0  vdd    sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=16.58
 XT1N  pair0  vcal0   tap1  vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XT1P  pair0  vcal0_b tap1  vdd    sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=16.58

@@ -59,7 +59,7 @@ XMND  pmd    pnb    vss    vss    sky130_fd_pr__nfet_01v8_lvt  w=64     l=1     
 XMPE  pmd    pmd    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=160    l=1     nf=16  ad=23.2    as=23.2    pd=206.4   ps=206.4  
 XMPF  bout   pmd    vdd    vdd    sky130_fd_pr__pfet_01v8_lvt  w=160    l=1     nf=16  ad=23.2    as=23.2    pd=206.4   ps=206.4  
 
-* Output gate and resistor short
+* Output gates to vctrl and C1
 XTGN  vctrl  cal_en bout   vss    sky130_fd_pr__nfet_01v8_lvt  w=20     l=0.15  nf=4   ad=2.9     as=2.9     pd=25.8    ps=25.8    $ vctrl alone, 5 ns into its 3.4 pF
 XTGP  vctrl  cal_b  bout   vdd    sky130_fd_pr__pfet_01v8      w=40     l=0.15  nf=4   ad=5.8     as=5.8     pd=51.6    ps=51.6
 XSBN  hold   cal_en bout   vss    sky130_fd_pr__nfet_01v8_lvt  w=80     l=0.15  nf=8   ad=11.6    as=11.6    pd=103.2   ps=103.2   $ C1 follows bout beside vctrl, not through R
@@ -71,16 +71,16 @@ CW2   hold   vss  20f
 CW3   bout   vss  20f
 CW4   npa    vss  10f
 CW5   pna    vss  10f
-CW13  npb    vss  10f
-CW14  pnb    vss  10f
-CW15  nmc    vss  10f
-CW16  pmd    vss  10f
-CW6   ntail  vss  10f
-CW7   ptail  vss  10f
-CW8   nref   vss  20f
-CW9   pref   vss  30f
-CW10  cal_b  vss  5f
-CW11  degen  vss  5f
-CW12  kick   vss  5f
+CW6   npb    vss  10f
+CW7   pnb    vss  10f
+CW8   nmc    vss  10f
+CW9   pmd    vss  10f
+CW10  ntail  vss  10f
+CW11  ptail  vss  10f
+CW12  nref   vss  20f
+CW13  pref   vss  30f
+CW14  cal_b  vss  5f
+CW15  degen  vss  5f
+CW16  kick   vss  5f
 
 .ends loop_filter
