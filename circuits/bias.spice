@@ -66,7 +66,7 @@ XQ2H  vss    vss    bgq                 sky130_fd_pr__pnp_05v5_W0p68L0p68
 XR1   bgb    bgq    vss           sky130_fd_pr__res_high_po    w=1.41  l=85.21                                              $ 20 kohm, VT ln 8 / R1 = 2.7 uA
 XR2A  bga    vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=620.4                                              $ 144 kohm, R2/R1 set for the flattest taps
 XR2B  bgb    vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=620.4
-XR3   vref   vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=359.3                                              $ 83.5 kohm, 0.7 V at the branch current
+XR3   vref   vss    vss           sky130_fd_pr__res_high_po    w=1.41  l=360.8                                              $ 83.9 kohm, 0.7 V at the branch current
 XMB1  bga    bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ L 2 so that the drains at 0.5 to 0.8 V match
 XMB2  bgb    bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMB3  vref   bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -74,7 +74,7 @@ XMBD  bgate  bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     n
 
 * Bandgap amplifier
 * The first stage drives an NMOS whose drain is the mirror's diode, so that the stage output sits where
-* its own load puts it at every corner and the amplifier has little systematic offset. A zero-current state
+* its own load puts it at every corner and the amplifier has no systematic offset. A zero-current state
 * does not hold, because balanced inputs already turn XMBG on.
 XMGT  gtail  pgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 5 uA tail
 XMGA  gmir   bga    gtail  vdd    sky130_fd_pr__pfet_01v8_lvt  w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ LVT for the 0.5 V input at 125 C
@@ -110,14 +110,15 @@ XMF1  ffx    fgate  tap7   vdd    sky130_fd_pr__pfet_01v8      w=4     l=0.5   n
 XMF2  tap7   ffx    vdd    vdd    sky130_fd_pr__pfet_01v8      w=40    l=0.5   nf=4  ad=5.8    as=5.8    pd=51.6   ps=51.6   $ 60 uA, in triode at 1.71 V
 XMFS  ffx    ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ 10 uA
 XMFX  ffx    en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XCT   tap7   vss                  sky130_fd_pr__cap_mim_m3_1   w=45    l=45                                                 $ 4 pF holds the top while vcal takes its charge
 
 * Ladder amplifier
-XMLT  ltail  ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=2     nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ about 1 uA, so that a code change hardly moves fgate
+XMLT  ltail  ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08   $ 5 uA tail
 XMLA  lmir   vref   ltail  vss    sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ LVT for the 0.7 V input at ss_hot
 XMLB  fgate  sense2 ltail  vss    sky130_fd_pr__nfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMLL1 lmir   lmir   vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMLL2 fgate  lmir   vdd    vdd    sky130_fd_pr__pfet_01v8      w=2     l=2     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XCL   fgate  vss                  sky130_fd_pr__cap_mim_m3_1   w=52    l=52                                                 $ dominant pole, about 5.4 pF
+XCL   fgate  vss                  sky130_fd_pr__cap_mim_m3_1   w=30    l=30                                                 $ dominant pole, about 1.8 pF
 XMLX  fgate  en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -131,7 +132,7 @@ XMI2P vcal2_b vcal2 vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  n
 XMI2N vcal2_b vcal2 vss    vss    sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * vcal0
-XT0N  pair0  vcal0_b tap0  vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ wide, so that vcal follows a code within tens of nanoseconds
+XT0N  pair0  vcal0_b tap0  vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16   $ wide, the filter charges through three in series
 XT0P  pair0  vcal0   tap0  vdd    sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=16.58
 XT1N  pair0  vcal0   tap1  vss    sky130_fd_pr__nfet_01v8      w=4     l=0.15  nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XT1P  pair0  vcal0_b tap1  vdd    sky130_fd_pr__pfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=16.58
