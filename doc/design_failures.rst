@@ -1239,14 +1239,29 @@ simulations at tt unless the note says otherwise.
 :Fix: C1 takes its own wide gate from the buffer output, beside the gate to vctrl. The same move takes 63 ns.
 :Run: scratch decks of the filter at tt, ss_hot and ff_cold.
 
-15.4 Moves to tap 7 are slower than 20 cycles
----------------------------------------------
+15.4 Moves to tap 7 slower than 20 cycles
+-----------------------------------------
 
-:Symptom: The move from tap 0 to tap 7 (0.3 to 1.6 V) settles in 228 ns at tt and 207 ns at ff_cold against
-          200 ns, and 181 ns at ss_hot, while every move among taps 0 to 6 settles within 158 ns. vctrl stops
-          18 to 34 mV below tap 7.
-:Cause: At 1.6 V the buffer's PMOS output devices have 0.2 V or less across them, so the last part of the
-        move runs at a fraction of the output current and gain.
-:Fix: Not done. The control range is 0.3 to 1.5 V, and tap 7 lies outside it. The pending item
-      loop_filter_calibration keeps the figure.
-:Run: loop_filter bench at tt, ss_hot and ff_cold (signoff sim).
+:Symptom: The move from tap 0 to tap 7 (0.3 to 1.6 V) settled in 228 ns at tt and 207 ns at ff_cold against
+          200 ns, and 181 ns at ss_hot, while the buffer alone, driven from an ideal source, made the same move
+          in 108 ns.
+:Cause: Tap 7 is the follower's own node. The charge that vcal takes at the code change pulled it down to
+        0.88 V for a few nanoseconds, and the ladder amplifier integrated that dip into its gate, so the whole
+        ladder came back with the amplifier's time constant of about 100 ns.
+:Fix: A 4 pF capacitor on the ladder top holds it through the code change. A ladder amplifier nine times
+      slower did as well for the move (119 ns at tt) but left tap 0 34 mV and tap 1 50 mV high at the bias
+      bench's first readings, 5.8 and 8.8 us after en, and was withdrawn. The move now takes 132, 154 and 143 ns at tt, ss_hot and ff_cold.
+:Run: loop_filter bench at tt, ss_hot and ff_cold before (signoff sim at aec45e5) and after (signoff sim at
+      a400e6d); the slower amplifier in the loop_filter and bias benches (signoff sim at 5be2a99); the bench
+      deck at ff_cold with the taps saved (scratch).
+
+15.5 Ladder start after en
+--------------------------
+
+:Symptom: After en rises, tap 3 overshoots to 1.00 V, falls to 0.73 V and settles to 1 mV of 0.9 V only
+          1.62, 1.43 and 1.41 us later at tt, ss_hot and ff_cold. The start-up table holds vctrl at tap 3
+          for the bank search from the 96th reference cycle, and its first count ends about 1.2 us after en.
+:Cause: The ladder loop waits for the bandgap and the constant-gm core, then slews its gate capacitor, and
+        its second pole (the follower and the ladder) leaves it underdamped.
+:Fix: Not done. The pending item bias_ladder_start keeps the figure.
+:Run: transient of the bias block alone from en at tt, ss_hot and ff_cold (scratch, a400e6d).
