@@ -1265,3 +1265,17 @@ simulations at tt unless the note says otherwise.
         its second pole (the follower and the ladder) leaves it underdamped.
 :Fix: Not done. The pending item bias_ladder_start keeps the figure.
 :Run: transient of the bias block alone from en at tt, ss_hot and ff_cold (scratch, a400e6d).
+
+15.6 Calibration path at the crossings
+--------------------------------------
+
+:Symptom: At ss_cold (ss, 1.71 V, -40 C) moves that end at tap 3 take 305 and 382 ns against 200 ns, and the
+          buffer draws 0.60 mW while calibrating. At ff_hot (ff, 1.71 V, 125 C) every move settles within
+          113 ns, but with the path off the leakage into vctrl is 12.8 nA at 0.3 V against 1 nA, and the
+          filter draws 1.9 uA.
+:Cause: Not confirmed. At ss_cold both input pairs run short of headroom near 0.9 V at 1.71 V, so the gm of
+        the buffer dips at mid-range. At ff_hot the wide LVT devices of the buffer and of the output gates
+        leak below threshold.
+:Fix: Not done. The pending item loop_filter_calibration keeps both figures.
+:Run: loop_filter bench at ss_cold and ff_hot (scripts/crossings.py at 6785445).
+
