@@ -1192,6 +1192,93 @@ simulations at tt unless the note says otherwise.
       copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
       2e4521b).
 
+
+15. Calibration path, ladder and pump enable
+============================================
+
+15.1 Complementary buffer too slow for the 34.5 pF load
+--------------------------------------------------------
+
+:Symptom: A rail-to-rail buffer of two five-transistor halves with 200 uA tails (about 1 mW) settled
+          vctrl to 1 mV of its final value in 234 ns at tt and 326 ns at ss_hot for a move from 0.3 to
+          1.5 V, with vcal driven by an ideal source, and stopped 70 to 140 mV short at 1.5 and 1.6 V.
+:Cause: The pairs had about 1 mS of gm at the ends of the range, a settling time constant of 36 ns on
+        34.5 pF, and at the top the PMOS mirror and the NMOS input device left their saturation.
+:Fix: LVT input pairs and mirrors, tails set at sixteen times a constant-gm core (so that gm follows R
+      and not the corner), which gave 150, 180 and 118 ns at tt, ss_hot and ff_cold with the ideal source.
+      In the loop_filter bench, with the ladder behind vcal, the same buffer took 340 ns at tt, because
+      its large pairs loaded the tap with about 1 pF and more while slewing. The buffer was then rebuilt
+      as a symmetric OTA whose small pairs are mirrored eight times to the output (note 15.3).
+:Run: scratch decks of the buffer alone at tt, ss_hot and ff_cold; loop_filter bench at tt (signoff sim
+      of the working copy before 9ea5a57).
+
+15.2 Ladder loop rang and every code change moved the taps
+----------------------------------------------------------
+
+:Symptom: In the loop_filter bench at tt, tap 6 swung between 1.33 and 1.62 V before the first code change,
+          and a change from code 3 to code 0 lifted tap 0 to 0.76 V and tap 2 to 0.97 V.
+:Cause: The first ladder loop drove the top of a 160 kohm ladder through an 8:1 PMOS mirror, which put its
+        unity gain near 100 MHz, above the ladder's own pole. It also sensed tap 2 of the same ladder, so the
+        charge that vcal takes from a tap at a code change went into the loop's integrator and moved the
+        whole ladder for microseconds.
+:Fix: A flipped voltage follower drives the top of the ladder, a separate divider that nothing else loads
+      gives the loop its sense voltage, and the tapped ladder carries 40 uA. The taps then recover from a
+      code change within tens of nanoseconds. The follower's PMOS in its own well gave a forward-biased
+      drain while en was low (73.7 uA off current), so it keeps its bulk at vdd, and the pump reference
+      pair, which the divider at 0 V turns on while en is low, got a switch in its mirror foot.
+:Run: loop_filter bench at tt (signoff sim of the working copy before 9ea5a57); bias bench at tt before and
+      after (signoff sim); bias deck with en low (scratch).
+
+15.3 C1 charged through two gates in series
+-------------------------------------------
+
+:Symptom: With the symmetric OTA, a move from 0.3 to 0.9 V at ss_hot left a tail with a 28 ns time constant
+          and took 161 ns.
+:Cause: C1 charged through the output gate and the gate that shorts R, in series, about 0.8 kohm at
+        mid-rail at 125 C.
+:Fix: C1 takes its own wide gate from the buffer output, beside the gate to vctrl. The same move takes 63 ns.
+:Run: scratch decks of the filter at tt, ss_hot and ff_cold.
+
+15.4 Moves to tap 7 slower than 20 cycles
+-----------------------------------------
+
+:Symptom: The move from tap 0 to tap 7 (0.3 to 1.6 V) settled in 228 ns at tt and 207 ns at ff_cold against
+          200 ns, and 181 ns at ss_hot, while the buffer alone, driven from an ideal source, made the same move
+          in 108 ns.
+:Cause: Tap 7 is the follower's own node. The charge that vcal takes at the code change pulled it down to
+        0.88 V for a few nanoseconds, and the ladder amplifier integrated that dip into its gate, so the whole
+        ladder came back with the amplifier's time constant of about 100 ns.
+:Fix: A 4 pF capacitor on the ladder top holds it through the code change. A ladder amplifier nine times
+      slower did as well for the move (119 ns at tt) but left tap 0 34 mV and tap 1 50 mV high at the bias
+      bench's first readings, 5.8 and 8.8 us after en, and was withdrawn. The move now takes 132, 154 and 143 ns at tt, ss_hot and ff_cold.
+:Run: loop_filter bench at tt, ss_hot and ff_cold before (signoff sim at aec45e5) and after (signoff sim at
+      a400e6d); the slower amplifier in the loop_filter and bias benches (signoff sim at 5be2a99); the bench
+      deck at ff_cold with the taps saved (scratch).
+
+15.5 Ladder start after en
+--------------------------
+
+:Symptom: After en rises, tap 3 overshoots to 1.00 V, falls to 0.73 V and settles to 1 mV of 0.9 V only
+          1.62, 1.43 and 1.41 us later at tt, ss_hot and ff_cold. The start-up table holds vctrl at tap 3
+          for the bank search from the 96th reference cycle, and its first count ends about 1.2 us after en.
+:Cause: The ladder loop waits for the bandgap and the constant-gm core, then slews its gate capacitor, and
+        its second pole (the follower and the ladder) leaves it underdamped.
+:Fix: Not done. The pending item bias_ladder_start keeps the figure.
+:Run: transient of the bias block alone from en at tt, ss_hot and ff_cold (scratch, a400e6d).
+
+15.6 Calibration path at the crossings
+--------------------------------------
+
+:Symptom: At ss_cold (ss, 1.71 V, -40 C) moves that end at tap 3 take 305 and 382 ns against 200 ns, and the
+          buffer draws 0.60 mW while calibrating. At ff_hot (ff, 1.71 V, 125 C) every move settles within
+          113 ns, but with the path off the leakage into vctrl is 12.8 nA at 0.3 V against 1 nA, and the
+          filter draws 1.9 uA.
+:Cause: Not confirmed. At ss_cold both input pairs run short of headroom near 0.9 V at 1.71 V, so the gm of
+        the buffer dips at mid-range. At ff_hot the wide LVT devices of the buffer and of the output gates
+        leak below threshold.
+:Fix: Not done. The pending item loop_filter_calibration keeps both figures.
+:Run: loop_filter bench at ss_cold and ff_hot (scripts/crossings.py at 6785445).
+
 17. Logic, model and bench structure
 ====================================
 
