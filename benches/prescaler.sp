@@ -170,6 +170,41 @@ echo "ratio_f35 = $&ratio_f35"
 let pass = abs(ratio_f35 - 25) lt 0.05
 set pass35 = "$&pass"
 
+* ----------------------------------------------------------------------------
+* Division over the input range, N = 25 at 2.4 and 2.7 GHz
+* ----------------------------------------------------------------------------
+alterparam fosc = 2.4e9
+reset
+tran 5p 44n
+meas tran vsup avg v(vdd) from=1n to=2n
+let vh = 0.5 * vsup
+let tail = vsup * (time gt 42n) * (sin(4e9 * pi * time) gt 0)
+let divc_f = v(div_c) * (time le 42n) + tail
+meas tran tc1 when divc_f=$&vh rise=1 from=14n
+meas tran tc3 when divc_f=$&vh rise=3 from=14n
+let ratio_f24 = (tc3 - tc1) / 2 * 2.4e9
+echo "ratio_f24 = $&ratio_f24"
+let pass = abs(ratio_f24 - 25) lt 0.05
+set pass24 = "$&pass"
+
+alterparam fosc = 2.7e9
+reset
+tran 5p 44n
+meas tran vsup avg v(vdd) from=1n to=2n
+let vh = 0.5 * vsup
+let tail = vsup * (time gt 42n) * (sin(4e9 * pi * time) gt 0)
+let divc_f = v(div_c) * (time le 42n) + tail
+meas tran tc1 when divc_f=$&vh rise=1 from=14n
+meas tran tc3 when divc_f=$&vh rise=3 from=14n
+let ratio_f27 = (tc3 - tc1) / 2 * 2.7e9
+echo "ratio_f27 = $&ratio_f27"
+let pass = abs(ratio_f27 - 25) lt 0.05
+set pass27 = "$&pass"
+
+* Steps of 2.4 to 3.0 GHz that fail to divide by 25
+let div_fail_count = 4 - $pass24 - $pass25 - $pass27 - $pass30
+echo "div_fail_count = $&div_fail_count"
+
 * Highest stepped frequency up to which every step divides by exactly 25
 let fmax_first_ghz = 0
 if $pass25 > 0

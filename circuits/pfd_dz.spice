@@ -87,13 +87,14 @@ XMLF8  late     div_ld   lf_v     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 a
 XMLF9  lf_v     lf_y     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Near flag
-XMN1   first    up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ sets the near window
-XMN2   first    dn_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      $ shorter, as the reset NOR is slower when dn_cb leads
+XMN1   first    up_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.25 ad=0.232 as=0.232 pd=2.18 ps=2.18      $ sets the near window
+XMN2   first    dn_cb    vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.8   l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18      $ shorter, as the reset NOR is slower when dn_cb leads
 XMN3   first    up_cb    near_m   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN4   near_m   dn_cb    vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNF1  nf_t     first    vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF2  nf_x     both     nf_t     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNF3  nf_x     first    vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNFB  nf_x     rst_b    nf_w     vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ first rises just after both, so x is held while rst_b is low
+XMNF3  nf_w     first    vss      vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      $ on the rail side, so x shares no charge with nf_w
 XMNF4  nf_y     both     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNF5  nf_y     nf_x     nf_u     vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMNF6  nf_u     both     vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -207,5 +208,6 @@ CW62   uc_t      vss  5f
 CW63   up_c      vss  5f
 CW64   up_s      vss  5f
 CW65   up_t      vss  5f
+CW66   nf_w      vss  5f
 
 .ends pfd_dz

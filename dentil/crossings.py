@@ -161,6 +161,7 @@ BUDGETS = {
         Budget("ratio_n16",          "division at p = 0",                 16, 16),
         Budget("td_ps",              "tap step t_d (ps)",                 50, 100),
         Budget("fmax_first_ghz",     "highest input, first cell (GHz)",   low=3.0),
+        Budget("div_fail_count",     "steps of 2.4 to 3.0 GHz not dividing", high=0),
         Budget("power_mw",           "power (mW)",                        high=3.0, kind="typical"),
     ],
     "bias": [
