@@ -76,10 +76,10 @@ XML1P  dl1    ql     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 nf=1
 XML1N  dl1    ql     vss    vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 nf=1  ad=0.365 as=0.365 pd=3.1 ps=3.1
 XML2P  dl2    dl1    vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 nf=1  ad=0.731 as=0.731 pd=5.62 ps=5.62
 XML2N  dl2    dl1    vss    vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 nf=1  ad=0.365 as=0.365 pd=3.1 ps=3.1
-XML3P  dl3    dl2    vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 nf=1  ad=0.731 as=0.731 pd=5.62 ps=5.62
-XML3N  dl3    dl2    vss    vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 nf=1  ad=0.365 as=0.365 pd=3.1 ps=3.1
-XML4P  dl4    dl3    vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 nf=1  ad=0.731 as=0.731 pd=5.62 ps=5.62
-XML4N  dl4    dl3    vss    vss  sky130_fd_pr__nfet_01v8      w=1.26 l=0.15 nf=1  ad=0.365 as=0.365 pd=3.1 ps=3.1
+XML3P  dl3    dl2    vdd    vdd  sky130_fd_pr__pfet_01v8      w=3.36 l=0.15 nf=1  ad=0.974 as=0.974 pd=7.3 ps=7.3        $ stronger, so the late gap matches the early one
+XML3N  dl3    dl2    vss    vss  sky130_fd_pr__nfet_01v8      w=1.68 l=0.15 nf=1  ad=0.487 as=0.487 pd=3.94 ps=3.94
+XML4P  dl4    dl3    vdd    vdd  sky130_fd_pr__pfet_01v8      w=3.36 l=0.15 nf=1  ad=0.974 as=0.974 pd=7.3 ps=7.3
+XML4N  dl4    dl3    vss    vss  sky130_fd_pr__nfet_01v8      w=1.68 l=0.15 nf=1  ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * Output buffers
 XME5P  be     qe     vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.52 l=0.15 nf=1  ad=0.731 as=0.731 pd=5.62 ps=5.62      $ same input load as the delay pairs
