@@ -1192,3 +1192,87 @@ simulations at tt unless the note says otherwise.
       copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
       2e4521b).
 
+
+16. Crossings of the prescaler and the PFD
+==========================================
+
+16.1 Squarer without gain at ss_cold
+------------------------------------
+
+:Symptom: At ss, 1.71 V, -40 C the squarer passed no clock at 2.5 GHz (note 8.1), and the prescaler bench
+          with its deck at -40 C at ss_hot was voided with no div_c edge after 20 ns.
+:Cause: A standard-threshold inverter of the squarer draws only 2.2 uA at its trip point at ss_cold
+        against 21.8 uA at tt (W = 0.84 / 1.68 um, operating point of one self-biased inverter), so the
+        class-A stages work in weak inversion and their gain falls below one near 2.5 GHz. Low-threshold
+        NMOS alone raised it to 4.0 uA, as the PMOS still set the current.
+:Fix: The self-biased stage and the two stages behind it use nfet_01v8_lvt and pfet_01v8_lvt (the
+      latter at its shortest length, 0.35 um), which draw 19.8 uA at the trip point at ss_cold. Stage 1
+      is 1.68 / 0.84 um and stages 2 and 3 are 2.52 / 1.26 um, and stage 4 grew to 3.36 / 1.68 um so that
+      ckn reaches the rails at 3 GHz. Four variants came first. Each stage AC coupled and self-biased
+      with its own capacitor and resistor lost more gain to the coupling than it won, so the chain stopped
+      at 3 GHz at ss_cold and ss_hot. Low-threshold NMOS in stages 1 to 3 divided at 2.5 GHz but at
+      3.0 GHz the third stage settled below the trip point of the fourth, a standard one. Low-threshold
+      devices in all five stages slowed the full-swing stages, whose 0.35 um PMOS carry three times the
+      gate capacitance, and ckp no longer reached the rails at 3 GHz. The low-threshold stages with the
+      original widths passed the squarer at 3.0 GHz but the chain divided by 24 at 2.6 GHz at ss_cold.
+:Run: prescaler bench at ss_hot with the deck at -40 C (signoff sim at 06f64d4 and 159bbdf);
+      scratch decks of the prescaler bench's stimulus at 2.4 to 3.5 GHz at ss_cold, ss_hot, tt and
+      ff_cold, and operating points of one self-biased inverter at five corners.
+
+16.2 Division fails above 2.6 GHz at ss
+----------------------------------------
+
+:Symptom: With the new squarer the prescaler divides by 25 at 2.4 and 2.5 GHz at ss_cold, but div_c stops
+          at 2.7 and 3.0 GHz. At ss_hot it divides by 26 at 2.7 GHz and stops at 3.0 GHz. ckp and ckn swing
+          from rail to rail at 3.0 GHz at both temperatures.
+:Cause: The first divide-by-2/3 cell misses the swallow cycle (the fourth cell then counts 24 input
+        cycles, scratch deck at ss_cold, 2.7 and 3.0 GHz), and at 3.0 GHz no div_c edge follows at
+        all. This is the first-cell limit of the prescaler_speed item, now seen at -40 C as well.
+:Fix: Not done. Low-threshold NMOS in every divider cell and retiming flop brought 2.7 GHz at ss_cold
+      to 25 but left 3.0 GHz at 24 at ss_cold and ss_hot. The swallow path of the first cell (its modout
+      rise, a PMOS) needs redesign.
+:Run: prescaler bench at tt, ss_hot and ff_cold and at ss_hot with the deck at -40 C (signoff sim at
+      159bbdf); scratch decks with standard and low-threshold divider cells at 2.5 to 3.0 GHz.
+
+16.3 Prescaler power after the squarer change
+---------------------------------------------
+
+:Symptom: The prescaler draws 3.49 mW at tt against 3.18 mW before and the 3.0 mW budget.
+:Cause: The low-threshold stages carry more class-A current at tt. Per supply branch at tt (both halves,
+        scratch deck), stage 1 went from 61 to 118 uA, stage 2 from 87 to 156 uA, stage 3 from 105 to
+        140 uA and stage 4 from 129 to 139 uA. The clock drivers (372 uA) and the divider are unchanged.
+:Fix: Not done. The original widths on low-threshold devices cost only 0.08 mW but broke division at
+      2.6 GHz at ss_cold (note 16.1), and the division at ss_cold comes first.
+:Run: prescaler bench at tt (signoff sim at 159bbdf); scratch deck with each squarer stage on its own
+      supply at tt.
+
+16.4 Near flag lost to its own hold time
+----------------------------------------
+
+:Symptom: near was never set in the 73 cycles of the pfd_dz bench at ff, 1.71 V, 125 C (note 8.2).
+          Near the centre it rose to only 0.76 V in the plain detector.
+:Cause: The near flop samples first at the rise of both, but first is the NAND of the same two inputs as
+        the reset NOR and rises right after both. Its input stage kept pulling x low while both was high,
+        so the flop had a hold race on every cycle, and at ff_hot first won it. A first fix held x by an
+        NMOS gated by rst_b under the first NMOS, but the 5 fF on the node between them then shared charge
+        with x, and near rose over several cycles (window 44.7 / 88.1 ps at tt, 34.5 / 111.9 ps at
+        ss_hot in the pfd_dz bench on that version, not committed).
+:Fix: The rst_b NMOS sits on the x side and the first NMOS on the rail side, so x is held while rst_b
+      is low and shares no charge. first's pull-ups grew from 0.42 to 0.8 um to bring the wider window
+      back to about 100 ps.
+:Run: pfd_dz bench at ff_cold with the deck at 125 C and 1.71 V (signoff sim at 06f64d4 and 159bbdf); a
+      scratch deck of one detector and the bench's vernier clocks at tt, ss_hot, ff_cold and ff_hot.
+
+16.5 Late dead-zone edge past 300 ps at tt after the squarer change
+-------------------------------------------------------------------
+
+:Symptom: After the squarer change the late dead-zone half-width read 302.4 ps at tt and 301.5 ps at
+          ss_hot against 250 to 300 ps, and t_d read 102.5 ps at ss_hot against 100 ps.
+:Cause: The late tap came 11 to 15 ps later than the early one at every corner (t_d 76.4 / 87.2 ps at
+        tt and 94.9 / 110.1 ps at ss_hot, early / late), so the late gap and the late half-width were
+        the longer ones.
+:Fix: The last two inverters of the late tap delay are 3.36 / 1.68 um instead of 2.52 / 1.26 um. t_d is
+      now 76.4 / 78.9 ps at tt, 94.9 / 99.1 ps at ss_hot and 59.4 / 63.8 ps at ff_cold, and the late
+      half-width 292.0, 292.6 and 259.7 ps.
+:Run: prescaler and pfd_dz benches at tt, ss_hot and ff_cold (signoff sim at e61fbc0 and 159bbdf); a
+      scratch deck of the prescaler bench's stimulus that prints both tap steps.
