@@ -1259,7 +1259,8 @@ simulations at tt unless the note says otherwise.
         ss_hot in the pfd_dz bench on that version, not committed).
 :Fix: The rst_b NMOS sits on the x side and the first NMOS on the rail side, so x is held while rst_b
       is low and shares no charge. first's pull-ups grew from 0.42 to 0.8 um to bring the wider window
-      back to about 100 ps.
+      back to about 100 ps. The window is now 87.8 / 98.2 ps at tt, 127.3 / 128.3 ps at ss_hot,
+      76.0 / 64.5 ps at ff_cold and 92.5 / 93.8 ps at ff_hot (early / late).
 :Run: pfd_dz bench at ff_cold with the deck at 125 C and 1.71 V (signoff sim at 06f64d4 and 159bbdf); a
       scratch deck of one detector and the bench's vernier clocks at tt, ss_hot, ff_cold and ff_hot.
 
@@ -1276,3 +1277,20 @@ simulations at tt unless the note says otherwise.
       half-width 292.0, 292.6 and 259.7 ps.
 :Run: prescaler and pfd_dz benches at tt, ss_hot and ff_cold (signoff sim at e61fbc0 and 159bbdf); a
       scratch deck of the prescaler bench's stimulus that prints both tap steps.
+
+16.6 Centre offset at ss_cold
+-----------------------------
+
+:Symptom: With the prescaler dividing at ss, 1.71 V, -40 C the pfd_dz bench runs there for the first
+          time. It reads a centre offset of 79.2 ps against 50 ps and a late half-width of 317.9 ps
+          against 300 ps (early 250.2 ps). The near window is 100.5 / 122.5 ps.
+:Cause: The reference replica is a chain of standard-threshold inverters, while the first three squarer
+        stages are now low-threshold devices. At ss_cold the replica takes 856 ps and the divider's clock
+        path 777 ps. Over the other corners the two differ by -44 to +30 ps (ff_hot to ss_hot). The
+        bench also takes its tap gaps from the first divided edges, 336 / 293 ps at ss_cold, where the
+        prescaler bench reads 265 / 279 ps after 20 ns, so the edges there may still carry the squarer's
+        start.
+:Fix: Not done. Low-threshold devices in the replica's first stages would follow the squarer at -40 C,
+      but they would also speed up the replica at ff_hot, where the offset is already -44 ps.
+:Run: pfd_dz bench at ss_hot with the deck at -40 C, and at tt, ss_hot, ff_cold and ff_hot (signoff sim
+      at 159bbdf).
