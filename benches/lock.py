@@ -15,8 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import osc as oscillator
-from dentil import agreement, design, fit as block_fit, loop, measure, model, model_bench, noise, spice, trim
+from dentil import agreement, design, fit as block_fit, loop, measure, model, model_bench, noise, oscillator, spice, trim
 from dentil import start as loop_start
 from dentil.decks import measurement_deck, transistor_cells
 
@@ -32,7 +31,7 @@ SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator per
 
 # Pre-roll of the settling run and of the oscillator half's runs. When the transistor oscillator starts,
 # the tank swing pulls the mean of the varactor gates down by 130 to 190 mV, and they recover through
-# vbv's diodes with about 30 ns, which moves the frequency by 15 to 25 MHz. Each gate therefore gets the
+# their bias ladder with about 30 ns, which moves the frequency by 15 to 25 MHz. Each gate therefore gets the
 # charge that cancels its pull, measured in two short start runs, so 60 ns leave less drift than 120 ns
 # did without it. The fitted oscillator starts settled.
 PRE_ROLL = {"transistor": 60e-9, "settle": 20e-9}
@@ -41,7 +40,7 @@ FILTER_NODES = ("vctrl", "preset_r")   # moved with the preset, beside the loop 
 START_RUN = 8e-9
 START_CHARGE = 0.5e-12        # trial charge on each gate, about 170 mV at tt
 PULSE = (20e-12, 520e-12, 540e-12)   # gate current up, down from, off
-GATES = ("vgp", "vgn")
+GATES = oscillator.GATES
 WINDOW = 12e-9
 PRESET_RESISTANCE = 300
 
@@ -60,7 +59,7 @@ CENTRE_WINDOW = (6e-9, 16.5e-9)
 
 PORTS = {"vctrl", "pump_act", "near"}
 OPERATING_POINTS = {}
-TANK_SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "div_e", "div_c", "div_l", "vctrl", "xvco.vgp", "xvco.vgn"]
+TANK_SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "div_e", "div_c", "div_l", "vctrl"] + [f"xvco.{gate}" for gate in GATES]
 SAVED = ["osc_p", "osc_n", "vs_p", "vs_n", "trk", "gm_en", "ref_ck", "div_c", "div_e", "div_l", "pump_act", "near",
          "vctrl", "xsmp.vh_p", "xsmp.vh_n"]
 
@@ -269,7 +268,7 @@ def gate_preset(gates):
     rise, fall, end = PULSE
     width = (fall + end - rise) / 2
     return "* Varactor gate charge\n" + "\n".join(
-        f"IGATE{gate[-1].upper()} 0 xtop.xvco.{gate} PWL(0 0 {rise:.3e} {charge / width:.5e} {fall:.3e} "
+        f"IGATE{gate.upper()} 0 xtop.xvco.{gate} PWL(0 0 {rise:.3e} {charge / width:.5e} {fall:.3e} "
         f"{charge / width:.5e} {end:.3e} 0)" for gate, charge in gates.items())
 
 
@@ -825,7 +824,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_preroll_offset_mhz": (before_f - target) / 1e6,
         "transistor_preset_step_mv": shift * 1e3,
         "transistor_snapshot_ns": moment * 1e9,
-        "transistor_gate_pull_mv": (pulls["vgp"] + pulls["vgn"]) / 2 * 1e3,
+        "transistor_gate_pull_mv": float(np.mean(list(pulls.values()))) * 1e3,
         "transistor_start_offset_mhz": (started - target) / 1e6,
         "transistor_vctrl_error_mv": (started - target) / slope * 1e3,
         "transistor_kvco_mhz_v": slope / 1e6,

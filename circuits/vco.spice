@@ -2,7 +2,7 @@
 * vco.spice   LC oscillator with band bank and tail DAC
 * ----------------------------------------------------------------------------
 
-.subckt vco osc_p osc_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss
+.subckt vco osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss
 
 * ----------------------------------------------------------------------------
 * Tank
@@ -18,20 +18,40 @@ XMP2  osc_n   osc_p   tail    vdd_osc sky130_fd_pr__pfet_01v8_lvt  w=120    l=0.
 XL    osc_p   osc_n   vss             coil
 
 * Varactors
-* The gates are coupled to the tank and biased from vbv, the wells sit on vctrl. Raising vctrl depletes them,
-* so the frequency rises. The coupling moves the C-V step from the tank common mode (about 0.65 V) to mid-range.
-XCVP  osc_p   vgp                     sky130_fd_pr__cap_mim_m3_1   w=32     l=32     $ about 3x the varactor at its largest
-XCVN  osc_n   vgn                     sky130_fd_pr__cap_mim_m3_1   w=32     l=32
-XVP   vgp     vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=34  $ fingers of 5 x 0.5 keep the gate resistance low
-XVN   vgn     vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=34
-XRVP  vgp     vbv     vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1      $ about 6 kohm, so the gate bias settles in about 11 ns
-XRVN  vgn     vbv     vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1
+* The gates are coupled to the tank and biased from a tap of the ladder, the wells sit on vctrl. Raising
+* vctrl depletes them, so the frequency rises. Each section's C-V step lies about 0.32 V below its gate
+* bias, and the three taps stagger the steps over the control range so that their sum tunes linearly.
+XCVP1 osc_p   vgp1                    sky130_fd_pr__cap_mim_m3_1   w=24.5   l=24.5    $ about 3x the section at its largest
+XCVN1 osc_n   vgn1                    sky130_fd_pr__cap_mim_m3_1   w=24.5   l=24.5
+XVP1  vgp1    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=20  $ fingers of 5 x 0.5 keep the gate resistance low
+XVN1  vgn1    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=20
+XRVP1 vgp1    vbv1    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.7    $ gate bias settles with the same RC in every section
+XRVN1 vgn1    vbv1    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.7
+XCVP2 osc_p   vgp2                    sky130_fd_pr__cap_mim_m3_1   w=13.4   l=13.4
+XCVN2 osc_n   vgn2                    sky130_fd_pr__cap_mim_m3_1   w=13.4   l=13.4
+XVP2  vgp2    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=6
+XVN2  vgn2    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=6
+XRVP2 vgp2    vbv2    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=5.7
+XRVN2 vgn2    vbv2    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=5.7
+XCVP3 osc_p   vgp3                    sky130_fd_pr__cap_mim_m3_1   w=23.3   l=23.3
+XCVN3 osc_n   vgn3                    sky130_fd_pr__cap_mim_m3_1   w=23.3   l=23.3
+XVP3  vgp3    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=18
+XVN3  vgn3    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=18
+XRVP3 vgp3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.9
+XRVN3 vgn3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.9
 
-* Varactor gate bias, two diodes on a mirrored current
-XMPV  vbv     pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=30     l=0.5   nf=2  ad=4.35    as=8.7     pd=15.58   ps=31.16    $ 65 uA, so vbv holds against the varactors' rectified current
-XMV1  vbv     vbv     vbm     vss     sky130_fd_pr__nfet_01v8_lvt  w=80     l=1     nf=8  ad=11.6    as=14.5    pd=82.32   ps=102.9    $ 20 x the old diode at the same density, same vbv at 1/20 the impedance
+* Varactor gate bias, a resistor ladder on one diode
+* The ladder's source has its own low-overdrive mirror, because the top tap leaves it only 0.2 V.
+XMND  pvd     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=10     l=1     nf=2  ad=1.45    as=2.9     pd=10.58   ps=21.16    $ 50 uA, a copy of XMRS
+XMPD  pvd     pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=160    l=1     nf=16 ad=23.2    as=24.65   pd=169.5   ps=180.1    $ wide for a low overdrive
+XMPV  vbv3    pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=300    l=1     nf=40 ad=60.32   as=61.8    pd=437     ps=447.6    $ 130 uA, saturated 0.2 V under the supply
+XRL3  vbv3    vbv2    vss             sky130_fd_pr__res_high_po    w=1      l=11
+XRL2  vbv2    vbv1    vss             sky130_fd_pr__res_high_po    w=1      l=12.8
+XRL1  vbv1    vbm     vss             sky130_fd_pr__res_high_po    w=1      l=7.3
 XMV2  vbm     vbm     vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=80     l=1     nf=8  ad=11.6    as=14.5    pd=82.32   ps=102.9
-XCVB  vbv     vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+XCVB1 vbv1    vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+XCVB2 vbv2    vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+XCVB3 vbv3    vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
 
 * Fixed capacitance
 XCF1  osc_p   osc_n                   sky130_fd_pr__cap_mim_m3_1   w=17.8   l=17.8   $ anti-parallel pair keeps the plates symmetric
@@ -137,12 +157,13 @@ XCT   tail    vss                     sky130_fd_pr__cap_mim_m3_1   w=20     l=20
 * Peak comparator
 * ----------------------------------------------------------------------------
 
-* The follower pair holds the larger tank peak on XCPK, and XROFF drops it by its bias current times R.
-* amp_hi rises once that level passes the resting replica, near 1.0 V differential peak at tt.
+* The follower pair holds the larger peak at vs, after the isolation buffer, on XCPK, and XROFF drops it
+* by its bias current times R. amp_hi rises once that level passes the resting replica, near 0.75 V
+* differential peak at vs, the swing that the sampler is designed for.
 
 * Common-mode sense
-XRCP  osc_p   cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=20
-XRCN  osc_n   cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=20
+XRCP  vs_p    cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=60     $ about 56 kohm, under 1 % of the buffer's gain
+XRCN  vs_n    cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=60
 XCCM  cm      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
 
 * Bias mirror
@@ -151,12 +172,13 @@ XMPN  nb      pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1.5    l=0.
 XMNB  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * Peak follower and replica
-XMD1  vdd_osc osc_p   pk      vss     sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMD2  vdd_osc osc_n   pk      vss     sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+* Standard threshold, so that the followers drop the 1.2 V common mode of vs into the comparator's input range.
+XMD1  vdd_osc vs_p    pk      vss     sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMD2  vdd_osc vs_n    pk      vss     sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XCPK  pk      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
-XROFF pk      pkd     vss             sky130_fd_pr__res_high_po    w=0.35   l=71.5   $ offset sets the 1.0 V trip
+XROFF pk      pkd     vss             sky130_fd_pr__res_high_po    w=0.35   l=40.6   $ offset sets the 0.75 V trip
 XMNK  pkd     nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMR   vdd_osc cm      rc      vss     sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58    ps=9.16     $ replica of XMD1 and XMD2 together
+XMR   vdd_osc cm      rc      vss     sky130_fd_pr__nfet_01v8      w=4      l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58    ps=9.16     $ replica of XMD1 and XMD2 together
 XMNQ  rc      nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 
 * Comparator
@@ -181,9 +203,16 @@ CWNREF   nref    vss     5f
 CWOSCP   osc_p   vss     30f
 CWOSCN   osc_n   vss     30f
 CWVCTRL  vctrl   vss     20f
-CWVGP    vgp     vss     10f
-CWVGN    vgn     vss     10f
-CWVBV    vbv     vss     10f
+CWVGP1   vgp1    vss     10f
+CWVGN1   vgn1    vss     10f
+CWVGP2   vgp2    vss     5f
+CWVGN2   vgn2    vss     5f
+CWVGP3   vgp3    vss     10f
+CWVGN3   vgn3    vss     10f
+CWVBV1   vbv1    vss     5f
+CWVBV2   vbv2    vss     5f
+CWVBV3   vbv3    vss     5f
+CWPVD    pvd     vss     10f
 CWVBM    vbm     vss     5f
 CWTAIL   tail    vss     40f
 CWPBIAS  pbias   vss     40f

@@ -5,8 +5,7 @@
 import os
 from pathlib import Path
 
-from benches import osc as oscillator
-from dentil import design
+from dentil import design, oscillator
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP_WIRES = ["CWOP   osc_p 0 30f", "CWON   osc_n 0 30f"]
@@ -25,4 +24,4 @@ def measurement_deck(corner, runs, **window):
     text = oscillator.deck(corner, runs, **window)
     wires = "* Top-level wire loads on the tank\n" + "\n".join(TOP_WIRES) + "\n\n.control"
     text = text.replace("\n.control", "\n" + wires, 1)
-    return text.replace("v(amp_hi)\n", "v(amp_hi) v(div_e) v(div_c) v(div_l) v(vs_p) v(vs_n) v(vctrl)\n")
+    return text.replace("v(vs_p) v(vs_n)\n", "v(vs_p) v(vs_n) v(div_e) v(div_c) v(div_l) v(vctrl)\n")

@@ -10,8 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import osc as oscillator
-from dentil import decks, design, spice
+from dentil import decks, design, oscillator, spice
 from dentil import measure as readings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -210,7 +209,7 @@ def amplitude_deck(corner, head, cells, codes):
 
 
 def read_amplitudes(folder, vdd, codes):
-    names = ["time", "v(osc_p)", "v(osc_n)", "v(amp_hi)"]
+    names = ["time", "v(osc_p)", "v(osc_n)", "v(amp_hi)", "v(vs_p)", "v(vs_n)"]
     found = []
     for code in codes:
         waves = spice.waveforms(folder / f"amp{code}.txt", names)
@@ -219,8 +218,9 @@ def read_amplitudes(folder, vdd, codes):
         amplitude = readings.peak_amplitude(t, tank, AMP_WINDOW[0], AMP_WINDOW[1])
         if amplitude < oscillator.STARTED:
             raise readings.MeasurementError(f"the oscillator did not start at amplitude code {code}")
+        sensed = readings.peak_amplitude(t, waves["v(vs_p)"] - waves["v(vs_n)"], AMP_WINDOW[0], AMP_WINDOW[1])
         high = float(np.mean(waves["v(amp_hi)"][t >= AMP_STOP - 1e-9])) > vdd / 2
-        found.append(dict(code=code, amplitude=amplitude, high=high))
+        found.append(dict(code=code, amplitude=amplitude, sensed=sensed, high=high))
     return found
 
 
@@ -289,6 +289,7 @@ def oscillator_fit(results, amplitudes, full_bands):
         "amplitude_v": {"codes": [r["code"] for r in amplitudes], "band": SHAPE_BAND,
                         "peak_v": [r["amplitude"] for r in amplitudes]},
         "amp_hi_trip_v": trip,
+        "amp_hi_trip_vs_v": oscillator.trip(amplitudes, "sensed"),
         "pushing_hz_per_v": ((high["f"] + again["f"]) / 2 - low["f"]) / (high["supply"] - low["supply"]),
         "repeat_error_hz": results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"],
         "drift_hz_per_s": (results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"])
@@ -696,6 +697,11 @@ def measure(corner, folder, header=None, netlist=None, full_bands=False, blocks=
         record |= steps[name]()
         seconds[name] = cpu() - started
     record["cpu_s"] = seconds
+
+    # The comparator senses vs, so in the loop it trips at the tank swing that gives its vs trip through the
+    # buffer's gain with the clocked sampler as load, not with the fixed load of the oscillator deck.
+    if "amp_hi_trip_vs_v" in record and "iso_gain" in record:
+        record["amp_hi_trip_v"] = record["amp_hi_trip_vs_v"] / record["iso_gain"]
     return check(record, blocks)
 
 

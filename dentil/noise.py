@@ -436,7 +436,7 @@ VCTRL  vctrl    0  {loop["vctrl"]:g}
 {bands}
 {amp}
 
-XVCO   osc_p osc_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc 0  vco
+XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc 0  vco
 
 * Comparator output into one logic input
 XHIP   0 amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

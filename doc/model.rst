@@ -44,7 +44,8 @@ The divided clock div_c for the calibration counter comes from an XSPICE d_osc a
 its own edges and needs no analog node at 150 MHz. The tank peak is the fit's peak at the amplitude code,
 scaled from the measured band to the others by frequency to the power 1.85. That exponent matches the
 spread of 0.89 to 1.23 V over the bands at code 8 (osc bench, tt, schematic). amp_hi is asserted while
-the peak exceeds amp_hi_trip_v.
+the peak exceeds amp_hi_trip_v. The transistor comparator senses the swing at vs, so the fit sets that
+trip to the vs trip over the isolation buffer's gain with the clocked sampler as load.
 
 3. Sampler
 ==========
@@ -140,7 +141,8 @@ corner, vdd, temp      corner name, supply (V), temperature (C)
 bands                  8 entries of band, vctrl (V) and freq_hz, with points at 0.3, 0.9, 1.5 V
 amp_code               amplitude code at which the bands were measured
 amplitude_v            codes, band, peak_v (differential peak at the tank)
-amp_hi_trip_v          tank peak at which amp_hi trips
+amp_hi_trip_v          tank peak at which amp_hi trips in the loop (amp_hi_trip_vs_v over iso_gain)
+amp_hi_trip_vs_v       differential peak at vs at which amp_hi trips
 pushing_hz_per_v       frequency change per volt of vdd_osc
 iso_gain, held_ratio   swing at vs over the tank, held swing over the swing at vs
 gm_a_per_v, icp_a      32 values each, by trim code

@@ -30,16 +30,25 @@ def rows(path):
 
 def tuning(folder, corner, out):
     table = rows(folder / "bands.csv")
-    figure, axes = plt.subplots(figsize=(5.2, 3.6), dpi=110)
+    figure, (curves, slopes) = plt.subplots(2, 1, figsize=(5.2, 6.0), dpi=110, sharex=True)
     for band in sorted({int(row["band"]) for row in table}):
         points = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in table if int(row["band"]) == band)
-        axes.plot(*zip(*points), marker="o", markersize=3, label=f"band {band}")
-    axes.axhspan(2.39, 2.51, color="0.9", zorder=0)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"Oscillator bands, osc bench, {corner}, schematic", fontsize=9)
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
+        line, = curves.plot(*zip(*points), marker="o", markersize=3, label=f"band {band}")
+
+        # Local slope of each step between measured points
+        middles = [(low[0] + high[0]) / 2 for low, high in zip(points, points[1:])]
+        local = [(high[1] - low[1]) / (high[0] - low[0]) * 1e3 for low, high in zip(points, points[1:])]
+        slopes.plot(middles, local, marker="o", markersize=3, color=line.get_color())
+    curves.axhspan(2.39, 2.51, color="0.9", zorder=0)
+    curves.set_ylabel("frequency (GHz)")
+    curves.set_title(f"Oscillator bands, osc bench, {corner}, schematic", fontsize=9)
+    curves.legend(fontsize=6, ncol=2)
+    curves.grid(alpha=0.3)
+    slopes.axvspan(0.4, 1.4, color="0.93", zorder=0)
+    slopes.axhspan(60, 150, color="0.85", zorder=0, alpha=0.4)
+    slopes.set_xlabel("vctrl (V)")
+    slopes.set_ylabel("local slope (MHz/V)")
+    slopes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / f"tuning_{corner}.png")
 

@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from benches import lock
 from benches.lock import gate_charges, gate_preset, grown_means
 from dentil.measure import MeasurementError
 
@@ -17,6 +18,11 @@ def tank(rise=2e-9, size=1.0):
 
 def step(before, after, at=1e-9):
     return np.where(TIME < at, before, after)
+
+
+@pytest.fixture(autouse=True)
+def two_gates(monkeypatch):
+    monkeypatch.setattr(lock, "GATES", ("vgp", "vgn"))
 
 
 def test_grown_mean_of_each_gate():

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_osc.py   Oscillator bench plateaus, deck and reader
+# test_osc.py   Oscillator measurement plateaus, deck, reader and figures
 # ----------------------------------------------------------------------------
 
 import re
@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import osc
+from dentil import oscillator as osc
 from dentil import spice
 from dentil.measure import MeasurementError
 
@@ -34,7 +34,8 @@ def test_every_point_is_measured_once():
     wanted = {(band, volts, 0.0) for band in osc.BANDS for volts in osc.TUNE}
     wanted |= {(osc.SLOPE_BAND, volts, 0.0) for volts in osc.SLOPE}
     wanted |= {(*osc.NOMINAL, -osc.PUSH), (*osc.NOMINAL, osc.PUSH)}
-    assert len(keys) == len(set(keys)) == 28
+    assert len(keys) == len(set(keys)) == 8 * len(osc.TUNE) + len(osc.SLOPE) + 2
+    assert len(osc.TUNE) >= 7 and set(osc.LINEAR) <= set(osc.TUNE)
     assert set(keys) == wanted
 
 
@@ -146,7 +147,8 @@ def write_sweep(folder, plateaus=PLATEAUS, columns=osc.WAVES):
     current = -3.2e-3 * (1 + 0.1 * np.sin(2 * phase))
     swing = amplitude / 2 * np.sin(phase)
     waves = {"time": t, "v(osc_p)": 0.7 + swing, "v(osc_n)": 0.7 - swing, "i(vosc)": current,
-             "v(vdd_osc)": np.full(t.size, VDD), "v(amp_hi)": high}
+             "v(vdd_osc)": np.full(t.size, VDD), "v(amp_hi)": high, "v(vs_p)": 1.2 - 0.75 * swing,
+             "v(vs_n)": 1.2 + 0.75 * swing}
     rows = np.column_stack([waves[name] for name in columns])
     header = " ".join(name.replace("i(vosc)", "i(VOSC)") for name in columns)
     np.savetxt(folder / "sweep.txt", rows, header=header, comments="")
@@ -160,6 +162,7 @@ def test_each_plateau_reads_its_own_frequency_and_amplitude(tmp_path):
         result = found[(band, volts, step)]
         assert result["f"] == pytest.approx(frequency, rel=2e-4)
         assert result["amplitude"] == pytest.approx(amplitude, rel=2e-3)
+        assert result["sensed"] == pytest.approx(0.75 * amplitude, rel=2e-3)
         assert result["current"] == pytest.approx(3.2e-3, rel=2e-3)
         assert result["high"] is high
         assert result["steps"] == pytest.approx(1 / (frequency * 4e-12), rel=0.05)
@@ -173,8 +176,95 @@ def test_stopped_oscillator_fails(tmp_path):
 
 
 def test_missing_or_garbled_waveforms_fail(tmp_path):
-    steps, spans = write_sweep(tmp_path, columns=osc.WAVES[:-1])
+    steps, spans = write_sweep(tmp_path, columns=[name for name in osc.WAVES if name != "v(amp_hi)"])
     with pytest.raises(spice.SimulationError, match="amp_hi"):
         osc.read_plateaus(tmp_path / "sweep.txt", steps, spans)
     with pytest.raises(spice.SimulationError, match="no waveform file"):
         osc.read_plateaus(tmp_path / "missing.txt", steps, spans)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def test_slope_spread_of_a_line_is_zero_and_of_a_kink_is_known():
+    volts = [0.4, 0.65, 0.9, 1.15, 1.4]
+    assert osc.slope_spread(volts, [2.4e9 + 100e6 * (v - 0.4) for v in volts]) == pytest.approx(0.0, abs=1e-9)
+    # Slopes 80, 80, 120, 120 MHz/V about a mean of 100: 20 %
+    kinked = np.cumsum([2.4e9, 20e6, 20e6, 30e6, 30e6])
+    assert osc.slope_spread(volts, kinked) == pytest.approx(20.0)
+
+
+def test_slope_spread_refuses_a_falling_or_short_curve():
+    with pytest.raises(MeasurementError, match="does not rise"):
+        osc.slope_spread([0.4, 0.9, 1.4], [2.5e9, 2.45e9, 2.4e9])
+    with pytest.raises(MeasurementError, match="three or more"):
+        osc.slope_spread([0.4, 1.4], [2.4e9, 2.5e9])
+
+
+def plateau_results(curvature=0.0, trip=0.75):
+    """Readings of a linear oscillator (band b at 2.3 + 0.05 b GHz at 0.9 V, 100 MHz/V) with a swing at vs
+    that grows with vctrl (0.79 V at 0.9 V) and amp_hi set above trip."""
+    results = {}
+    for _, band, volts, step in osc.sweep() + osc.pushing():
+        offset = volts - 0.9
+        f = 2.3e9 + 50e6 * band + 100e6 * offset + curvature * offset ** 2 + 1e6 * step / osc.PUSH
+        sensed = 0.7 + 0.1 * volts
+        results[(band, volts, step)] = dict(f=f, amplitude=sensed / 0.75, sensed=sensed, common=1.2, current=3e-3,
+                                            supply=1.8, steps=60.0, high=sensed > trip)
+    return results
+
+
+def test_figures_of_a_linear_oscillator():
+    found = osc.figures(plateau_results())
+    assert found["kvco_spread_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert found["kvco_b3_mhz_v"] == pytest.approx(100.0)
+    assert found["kvco_mid_b3_mhz_v"] == pytest.approx(100.0)
+    assert found["pushing_mhz_v"] == pytest.approx(20.0)
+    assert found["fmin_ghz"] == pytest.approx(2.24)
+    assert found["amplitude_vs_v"] == pytest.approx(0.79)
+    assert found["amplitude_v"] == pytest.approx(0.79 / 0.75)
+
+
+def test_curved_band_gives_its_spread():
+    # f = 100 MHz/V (v - 0.9) + 100 MHz/V^2 (v - 0.9)^2: segment slopes 25 to 175 MHz/V about 100
+    found = osc.figures(plateau_results(curvature=100e6))
+    assert found["kvco_spread_pct"] == pytest.approx(75.0)
+    assert all(found[f"kvco_spread_b{band}_pct"] == pytest.approx(75.0) for band in osc.BANDS)
+
+
+def test_stopped_plateau_fails_the_figures():
+    results = plateau_results()
+    results[(0, 0.3, 0.0)]["amplitude"] = 0.0
+    with pytest.raises(MeasurementError, match="did not start"):
+        osc.figures(results)
+
+
+def write_trip(folder, trip_time=None, columns=("time", "v(vs_p)", "v(vs_n)", "v(amp_hi)", "v(vdd_osc)")):
+    """A trip run: vs swept as the deck sweeps it, amp_hi rising at trip_time."""
+    low, high = osc.TRIP_SWING
+    t = np.arange(0.0, osc.TRIP_START + osc.TRIP_RAMP, 2e-12)
+    swing = low + (high - low) * np.clip((t - osc.TRIP_START) / osc.TRIP_RAMP, 0, 1)
+    sine = 0.5 * swing * np.sin(2 * np.pi * 2.4e9 * t)
+    high_level = VDD * (t > trip_time) if trip_time else np.zeros(t.size)
+    waves = {"time": t, "v(vs_p)": 1.2 + sine, "v(vs_n)": 1.2 - sine, "v(amp_hi)": high_level,
+             "v(vdd_osc)": np.full(t.size, VDD)}
+    np.savetxt(folder / "trip.txt", np.column_stack([waves[name] for name in columns]), header=" ".join(columns),
+               comments="")
+    return folder / "trip.txt"
+
+
+def test_trip_is_the_swing_at_vs_when_amp_hi_rises(tmp_path):
+    # Halfway up the ramp the swing is the mean of its ends
+    moment = osc.TRIP_START + osc.TRIP_RAMP / 2
+    expected = sum(osc.TRIP_SWING) / 2
+    assert osc.read_trip(write_trip(tmp_path, moment)) == pytest.approx(expected, abs=0.004)
+
+
+def test_comparator_that_never_rises_or_is_high_from_the_start_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="did not rise"):
+        osc.read_trip(write_trip(tmp_path))
+    with pytest.raises(MeasurementError, match="already high"):
+        osc.read_trip(write_trip(tmp_path, 1e-9))
+    with pytest.raises(spice.SimulationError, match="amp_hi"):
+        osc.read_trip(write_trip(tmp_path, columns=("time", "v(vs_p)", "v(vs_n)", "v(vdd_osc)")))
