@@ -19,36 +19,35 @@ XL    osc_p   osc_n   vss             coil
 
 * Varactors
 * The gates are coupled to the tank and biased from a tap of the ladder, the wells sit on vctrl. Raising
-* vctrl depletes them, so the frequency rises. A section's C-V step lies about 0.3 V below its gate bias,
-* and the three taps stagger the steps so that their sum tunes linearly over the control range. The top
-* section is hvt, whose step lies about 70 mV lower, so its tap keeps headroom under vdd_osc.
-XCVP1 osc_p   vgp1                    sky130_fd_pr__cap_mim_m3_1   w=25.7   l=25.7   $ about 3x the section at its largest
-XCVN1 osc_n   vgn1                    sky130_fd_pr__cap_mim_m3_1   w=25.7   l=25.7
-XVP1  vgp1    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=22  $ fingers of 5 x 0.5 keep the gate resistance low
-XVN1  vgn1    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=22
-XRVP1 vgp1    vbv1    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.62   $ gate bias settles with the same RC in every section
-XRVN1 vgn1    vbv1    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.62
-XCVP2 osc_p   vgp2                    sky130_fd_pr__cap_mim_m3_1   w=11     l=11
-XCVN2 osc_n   vgn2                    sky130_fd_pr__cap_mim_m3_1   w=11     l=11
-XVP2  vgp2    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=4
-XVN2  vgn2    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=4
-XRVP2 vgp2    vbv2    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=8.9
-XRVN2 vgn2    vbv2    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=8.9
-XCVP3 osc_p   vgp3                    sky130_fd_pr__cap_mim_m3_1   w=25.7   l=25.7
-XCVN3 osc_n   vgn3                    sky130_fd_pr__cap_mim_m3_1   w=25.7   l=25.7
-XVP3  vgp3    vctrl   vss             sky130_fd_pr__cap_var_hvt    w=5      l=0.5   vm=22
-XVN3  vgn3    vctrl   vss             sky130_fd_pr__cap_var_hvt    w=5      l=0.5   vm=22
-XRVP3 vgp3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.62
-XRVN3 vgn3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.62
+* vctrl depletes them, so the frequency rises. Each section's C-V step lies about 0.32 V below its gate
+* bias, and the three taps stagger the steps over the control range so that their sum tunes linearly.
+XCVP1 osc_p   vgp1                    sky130_fd_pr__cap_mim_m3_1   w=24.5   l=24.5    $ about 3x the section at its largest
+XCVN1 osc_n   vgn1                    sky130_fd_pr__cap_mim_m3_1   w=24.5   l=24.5
+XVP1  vgp1    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=20  $ fingers of 5 x 0.5 keep the gate resistance low
+XVN1  vgn1    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=20
+XRVP1 vgp1    vbv1    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.7    $ gate bias settles with the same RC in every section
+XRVN1 vgn1    vbv1    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.7
+XCVP2 osc_p   vgp2                    sky130_fd_pr__cap_mim_m3_1   w=13.4   l=13.4
+XCVN2 osc_n   vgn2                    sky130_fd_pr__cap_mim_m3_1   w=13.4   l=13.4
+XVP2  vgp2    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=6
+XVN2  vgn2    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=6
+XRVP2 vgp2    vbv2    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=5.7
+XRVN2 vgn2    vbv2    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=5.7
+XCVP3 osc_p   vgp3                    sky130_fd_pr__cap_mim_m3_1   w=23.3   l=23.3
+XCVN3 osc_n   vgn3                    sky130_fd_pr__cap_mim_m3_1   w=23.3   l=23.3
+XVP3  vgp3    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=18
+XVN3  vgn3    vctrl   vss             sky130_fd_pr__cap_var_lvt    w=5      l=0.5   vm=18
+XRVP3 vgp3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.9
+XRVN3 vgn3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.9
 
 * Varactor gate bias, a resistor ladder on one diode
 * The ladder's source has its own low-overdrive mirror, because the top tap leaves it only 0.2 V.
-XMND  pvd     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=27.5     l=4     nf=4  ad=5.8     as=6.96    pd=42.32   ps=50.78    $ long, so the ladder current holds against the supply
-XMPD  pvd     pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=320    l=1     nf=32 ad=46.4    as=47.85   pd=339     ps=349.6    $ wide for a low overdrive
-XMPV  vbv3    pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=600    l=1     nf=60 ad=87      as=88.45   pd=635.8   ps=646.4    $ about 130 uA
-XRL3  vbv3    vbv2    vss             sky130_fd_pr__res_high_po    w=1      l=12.4
-XRL2  vbv2    vbv1    vss             sky130_fd_pr__res_high_po    w=1      l=9.2
-XRL1  vbv1    vbm     vss             sky130_fd_pr__res_high_po    w=1      l=5.65
+XMND  pvd     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=26.2   l=4     nf=2  ad=3.8     as=7.6     pd=27.36   ps=54.72    $ long, so the ladder current holds against the supply
+XMPD  pvd     pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=160    l=1     nf=16 ad=23.2    as=24.65   pd=169.5   ps=180.1    $ wide for a low overdrive
+XMPV  vbv3    pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=300    l=1     nf=40 ad=60.32   as=61.8    pd=437     ps=447.6    $ 130 uA, saturated 0.2 V under the supply
+XRL3  vbv3    vbv2    vss             sky130_fd_pr__res_high_po    w=1      l=11
+XRL2  vbv2    vbv1    vss             sky130_fd_pr__res_high_po    w=1      l=12.8
+XRL1  vbv1    vbm     vss             sky130_fd_pr__res_high_po    w=1      l=7.3
 XMV2  vbm     vbm     vss     vss     sky130_fd_pr__nfet_01v8_lvt  w=80     l=1     nf=8  ad=11.6    as=14.5    pd=82.32   ps=102.9
 XCVB1 vbv1    vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
 XCVB2 vbv2    vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10

@@ -183,7 +183,7 @@ BUDGETS = {
         *[Budget(f"kvco_b{band}_mhz_v", f"Kvco of band {band}, 0.3 to 1.5 V (MHz/V)", 60, 150) for band in range(8)],
         Budget("kvco_mid_b3_mhz_v",  "Kvco of band 3 at 0.9 V (MHz/V)",   60, 150),
         Budget("pushing_mhz_v",      "pushing (MHz/V)",                   high=30),
-        Budget("amp_hi_trip_v",      "amp_hi trip (V)",                   0.95, 1.05),
+        Budget("amp_hi_trip_v",      "amp_hi trip at vs (V)",             0.7125, 0.7875),
         Budget("power_mw",           "power (mW)",                        high=6.3, kind="typical"),
     ],
 }

@@ -47,7 +47,7 @@ TRIP_START = 8e-9
 TRIP_RAMP = 40e-9
 
 # Varactor sections of the oscillator: gates, bias tap and fingers a side
-SECTIONS = (("vgp1", "vgn1", "vbv1", 22), ("vgp2", "vgn2", "vbv2", 4), ("vgp3", "vgn3", "vbv3", 22))
+SECTIONS = (("vgp1", "vgn1", "vbv1", 20), ("vgp2", "vgn2", "vbv2", 6), ("vgp3", "vgn3", "vbv3", 18))
 GATES = tuple(gate for positive, negative, *_ in SECTIONS for gate in (positive, negative))
 
 
