@@ -44,7 +44,7 @@ XRVN3 vgn3    vbv3    vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=1.
 * The ladder's source has its own low-overdrive mirror, because the top tap leaves it only 0.2 V.
 XMND  pvd     nref    vss     vss     sky130_fd_pr__nfet_01v8      w=26.2   l=4     nf=2  ad=3.8     as=7.6     pd=27.36   ps=54.72    $ long, so the ladder current holds against the supply
 XMPD  pvd     pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=160    l=1     nf=16 ad=23.2    as=24.65   pd=169.5   ps=180.1    $ wide for a low overdrive
-XMPV  vbv3    pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=300    l=1     nf=40 ad=60.32   as=61.8    pd=437     ps=447.6    $ 130 uA, saturated 0.2 V under the supply
+XMPV  vbv3    pvd     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=300    l=1     nf=40 ad=60.32   as=61.8    pd=437     ps=447.6    $ about 130 uA, 0.2 V under the supply at tt
 XRL3  vbv3    vbv2    vss             sky130_fd_pr__res_high_po    w=1      l=11
 XRL2  vbv2    vbv1    vss             sky130_fd_pr__res_high_po    w=1      l=12.8
 XRL1  vbv1    vbm     vss             sky130_fd_pr__res_high_po    w=1      l=7.3

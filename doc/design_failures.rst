@@ -1192,3 +1192,103 @@ simulations at tt unless the note says otherwise.
       copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
       2e4521b).
 
+
+14. Oscillator slope and swing sensing
+======================================
+
+14.1 Tuning slope of one varactor bias
+--------------------------------------
+
+:Symptom: With one gate bias the slope of band 3 at tt rises from 6 MHz/V at vctrl 0 V to 158 MHz/V at
+          0.75 V and falls to 1.3 MHz/V at 1.8 V. Over 0.4 to 1.4 V its four 0.25 V segments read 81.7,
+          151.6, 116.4 and 58.1 MHz/V, a spread of 48% about their mean.
+:Cause: The MOS varactor steps from 4.3 to 22 fF a finger over about 0.5 V of gate-to-well voltage, with
+        its midpoint near 0.25 V (0.32 V with the tank swing on the gate), so one bias puts a single
+        bump of slope near 0.82 V.
+:Fix: The varactor is split into three sections whose gates are biased from the taps of a resistor
+      ladder on one diode, so that the bumps are staggered over the control range. The taps and the
+      section sizes were chosen by summing shifted copies of the measured bump, and the total grew from
+      34 to 44 fingers a side to keep the lowest band above 60 MHz/V. The attempts are listed below
+      with the worst band's largest departure of a 0.25 V segment's slope from the band's mean over 0.4
+      to 1.4 V.
+
+      ==============================================  ========  ========  ========
+      Taps at tt (V), fingers a side                  tt        ss_hot    ff_cold
+      ==============================================  ========  ========  ========
+      1: 0.80, 1.23, 1.60; 20, 6, 18                  7.2%      not run   not run
+      2: 0.80, 1.22, 1.58; 20, 6, 18                  11.3%     17.6%     17.6%
+      3: 0.76, 1.07, 1.48; 22, 4, 22 (hvt top)        19.2%     27.7%     not run
+      4: 0.80, 1.21, 1.57; 20, 6, 18                  12.6%     20.0%     16.2%
+      ==============================================  ========  ========  ========
+
+      The steps move with the corner. At ss_hot the slope is highest below 0.65 V and falls above
+      1.15 V, and at ff_cold it is lowest below 0.65 V and peaks at 0.9 to 1.15 V, so the sections'
+      steps lie lower in vctrl when hot and higher when cold than the taps alone place them, while the
+      taps themselves rise about 13% in their resistor part at ss_hot. A flat slope up to 1.4 V needs a
+      step near 1.3 V, which is a top tap near 1.6 V, 0.2 V under vdd_osc at tt and without headroom at
+      ss_hot (14.2). Attempt 3 lowered the top tap with an hvt section and lost both the slope and the
+      range (range_high 2.5056 GHz at ss_hot). Not met: a tap set that tracks the step's temperature
+      shift is still needed.
+:Run: band 3 over 0 to 1.8 V in 0.1 V steps with the osc bench's settling aid (scratch run at 06f64d4);
+      osc bench at tt (signoff sim, first ladder, not committed); osc bench at tt, ss_hot and ff_cold
+      (signoff sim at f2a9806, 139054b and 642ba2f).
+
+14.2 Pushing from the bias ladder
+---------------------------------
+
+:Symptom: Pushing was 9.0 MHz/V at tt with one bias. With the first ladder it was 33.6 MHz/V at tt, and
+          with the second 23.6, 47.4 and 32.7 MHz/V at tt, ss_hot and ff_cold, against 30 MHz/V.
+:Cause: The top tap sits about 0.2 V under vdd_osc. Fed from the pbias mirror (about 0.4 V of overdrive)
+        the ladder's source was in triode, and the taps followed vdd_osc at 0.15, 0.38 and 0.57 V/V. A
+        separate low-overdrive mirror cut that to 0.10, 0.23 and 0.35 V/V at tt, but the ladder current
+        rises about 13% at ss_hot, which puts the top tap at 1.66 V under a 1.71 V supply (0.89 V/V).
+:Fix: Attempt 3 scaled the ladder down to a 1.48 V top tap with an hvt top section and read 16.6 and
+      17.5 MHz/V at tt and ss_hot, but lost the slope and range_high (14.1). Attempt 4 keeps the taps of
+      attempt 2 and draws the ladder current through a 4 um mirror, so the taps follow vdd_osc at 0.08,
+      0.19 and 0.28 V/V at tt (operating points). It reads 20.0, 43.7 and 27.4 MHz/V at tt, ss_hot and ff_cold. Not met at ss_hot.
+:Run: operating points at vdd_osc +/- 50 mV (scratch decks at tt and ss_hot); osc bench at tt, ss_hot and
+      ff_cold (signoff sim at f2a9806, 139054b and 642ba2f).
+
+14.3 Peak comparator trip read at vs
+------------------------------------
+
+:Symptom: With the comparator moved to vs the osc bench printed no trip. At amplitude code 8 every
+          plateau carries 0.89 to 1.22 V differential peak at vs, above the 0.75 V target, so amp_hi is
+          high at every plateau and the trip is not bracketed.
+:Cause: The bench loads vs with 50 fF a side, through which the buffer's gain is 1.05, against 0.775
+        with the clocked sampler in the loop. The swing at vs in the bench is not the sampler's.
+:Fix: The trip is read in its own run: the oscillator with stand-in loads and vs driven by an ideal sine
+      at the nominal point's frequency and common mode, whose differential peak ramps from 0.6 to 0.9 V
+      at 7.5 mV/ns. The comparator's output slews with a few microamperes, so a ramp at 13 mV/ns read
+      0.79 V on the way up and had not fallen at 0.55 V on the way down. The followers are standard
+      threshold, to bring the 1.1 to 1.25 V common mode of vs into the comparator's range, and the
+      offset resistor was cut for a 0.75 V trip at tt. The trip still follows the corner, because the
+      follower and replica drops and the comparator's offset move with it: 0.728, 0.858 and 0.647 V at
+      tt, ss_hot and ff_cold (attempt 2) and 0.728, 0.858 and 0.648 V (attempt 4), against 0.75 V +/- 5%. Not met at
+      ss_hot and ff_cold.
+:Run: trip decks at tt (scratch runs); osc bench at tt, ss_hot and ff_cold (signoff sim at f2a9806 and
+      642ba2f).
+
+14.4 Osc bench time with seven points a band
+--------------------------------------------
+
+:Symptom: With seven vctrl points a band (58 plateaus against 26) the bench took 488 CPU seconds at tt.
+:Cause: The continuous run grew from about 190 to 390 ns.
+:Fix: Steps of 0.25 V or less settle in 2 ns with the aid (3.5 ns before), band steps in 4 ns, and a
+      plateau is read over 2.5 ns (at least four periods). The trip run adds about 25 s. The bench took
+      443, 426 and 474 CPU seconds at tt, ss_hot and ff_cold (attempt 2) and 503, 430 and 525 CPU seconds (attempt 4, on a machine loaded with about ten other runs),
+      against about 7 minutes on this machine. The shorter settling was not checked against long unaided
+      runs.
+:Run: osc bench at tt, ss_hot and ff_cold (signoff sim at f2a9806 and 642ba2f).
+
+14.5 Varactor load on vctrl
+---------------------------
+
+:Symptom: A small-signal run at the operating point (band 3, amplitude code 8) reads the oscillator's
+          capacitance at vctrl as 1.82, 1.11 and 0.42 pF at 0.3, 0.9 and 1.5 V at tt, against 1.50, 0.77 and 0.30 pF
+          with one bias.
+:Cause: The varactor grew from 34 to 44 fingers a side to hold the lowest band's slope, and the
+        staggered steps keep part of it accumulated at every vctrl.
+:Fix: Not done. Fewer fingers would take band 0 toward the 60 MHz/V floor at ss_hot (68.2 MHz/V with 44
+      fingers) and the top band toward range_high (2.527 GHz at ss_hot).
+:Run: small-signal decks of the oscillator at tt (scratch runs at 06f64d4 and 642ba2f).
