@@ -29,7 +29,7 @@ IINJN  0 vs_n  dc 0 ac 0 0
 XDUT   osc_p osc_n vs_p vs_n ibias vdd 0  iso_buffer
 
 * The sampler is held in track, its heaviest load on vs
-XLOAD  vs_p vs_n vdd_load 0 0 0 0 0 0 ibias_load vctrl vdd_load 0  sampler
+XLOAD  vs_p vs_n vdd_load 0 vdd_load 0 0 0 0 0 ibias_load vctrl vdd_load 0  sampler
 VCTRL  vctrl 0  0.9
 
 .control

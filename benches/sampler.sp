@@ -1,4 +1,4 @@
-Sub-sampling sampler detector curve, held swing, Gm range, lock point and kick
+Sub-sampling sampler detector curve, held swing, Gm range and tracking, lock point, kick and off state
 
 .include ../circuits/iso_buffer.spice
 .include ../circuits/pulse_gen.spice
@@ -11,7 +11,7 @@ Sub-sampling sampler detector curve, held swing, Gm range, lock point and kick
 * first run sets to the trk falling edge. The sine starts at a rising zero
 * crossing after a delay below one period, so no step reaches the buffer's
 * coupling capacitors.
-.param code=14 vc=0.9 tau=0 edge=6.6n period=400p
+.param code=14 vc=0.9 tau=0 edge=6.6n period=400p sen=1
 .param start={edge + tau - period*floor((edge + tau)/period)}
 .param b0={code - 2*floor(code/2)}
 .param b1={floor(code/2) - 2*floor(code/4)}
@@ -58,12 +58,17 @@ VT1    trim1 0  {b1*vdd}
 VT2    trim2 0  {b2*vdd}
 VT3    trim3 0  {b3*vdd}
 VT4    trim4 0  {b4*vdd}
+VSEN   samp_en 0  {sen*vdd}
 VCTRL  vctrl 0  {vc}
-XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  sampler
+XDUT   vs_p vs_n trk gm_en samp_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  sampler
 
 * Replica of one hold capacitor for its value at the corner
 VCHK   check 0  dc 0 ac 1
 XCHK   check 0  sky130_fd_pr__cap_mim_m3_1  w=5.3  l=5.3
+
+* Replica of the loop filter resistor for Gm R
+VRES   resistor 0  dc 0.5
+XRES   resistor 0 0  sky130_fd_pr__res_high_po  w=1.41  l=59.6
 
 .control
 set num_threads=1
@@ -212,7 +217,88 @@ let kick_fc = (q_high - q_low) * 1e15
 let net_charge_fc = i_cycle * 10e-9 * 1e15
 echo "kick_fc = $&kick_fc"
 echo "net_charge_fc = $&net_charge_fc"
+meas tran t_rise when v(gm_en)=0.9 rise=1
+meas tran t_fall when v(gm_en)=0.9 fall=2
+meas tran t_trk when v(trk)=0.9 fall=1
+let t_mid = (t_rise + t_fall) / 2
+let vh = v(xdut.vh_p) - v(xdut.vh_n)
+meas tran v_mid find vh at=t_mid
+let held_at_lock_mv = v_mid * 1e3
+echo "held_at_lock_mv = $&held_at_lock_mv"
+let vd = v(vs_p) - v(vs_n)
+let t_from = t_trk - 1.2e-9
+meas tran vs_peak max vd from=t_from to=t_trk
+echo "vs_peak_v = $&vs_peak"
+set vs_peak = $&vs_peak
 destroy all
+
+* ----------------------------------------------------------------------------
+* Gm at the lock point and the held slope as the lock bench reads it
+* ----------------------------------------------------------------------------
+* Runs at 15 ps either side of the lock point give the window Gm for small held
+* voltages, as in lock. The held slope is a straight line through the held
+* voltage 15 to 36 ps from the lock point, the span of the loop's run on
+* transistors, over the slope of a sine of the peak of vs.
+let near_offsets = vector(4)
+let near_held = vector(4)
+let near_window = vector(4)
+let near_offsets[0] = -15e-12
+let near_offsets[1] = 15e-12
+let near_offsets[2] = 25.5e-12
+let near_offsets[3] = 36e-12
+foreach point 0 1 2 3
+  let tv = $tv_lock + near_offsets[$point]
+  set tv = $&tv
+  alterparam tau = $tv
+  reset
+  tran 2p 12n
+  meas tran t_rise when v(gm_en)=0.9 rise=1
+  meas tran t_fall when v(gm_en)=0.9 fall=2
+  let t_mid = (t_rise + t_fall) / 2
+  let vh = v(xdut.vh_p) - v(xdut.vh_n)
+  meas tran v_mid find vh at=t_mid
+  meas tran v_hold avg vh from=t_rise to=t_fall
+  meas tran i_window avg i(VCTRL) from=t_rise to=t_fall
+  let const.near_held[$point] = v_mid
+  let const.near_window[$point] = i_window
+  if $point = 0
+    set held_early = $&v_hold
+  end
+  if $point = 1
+    set held_late = $&v_hold
+  end
+  destroy all
+end
+let gm_lock_ua_v = -(near_window[1] - near_window[0]) / ($held_late - $held_early) * 1e6
+echo "gm_lock_ua_v = $&gm_lock_ua_v"
+set gm_lock = $&gm_lock_ua_v
+let x_mean = (near_offsets[1] + near_offsets[2] + near_offsets[3]) / 3
+let y_mean = (near_held[1] + near_held[2] + near_held[3]) / 3
+let sxy = 0
+let sxx = 0
+let k = 1
+while k < 4
+  let sxy = sxy + (near_offsets[k] - x_mean) * (near_held[k] - y_mean)
+  let sxx = sxx + (near_offsets[k] - x_mean)^2
+  let k = k + 1
+end
+let held_slope_ratio = abs(sxy / sxx) / ($vs_peak * 2 * pi * 2.5e9)
+echo "held_slope_ratio = $&held_slope_ratio"
+
+* ----------------------------------------------------------------------------
+* Off state, samp_en low at the lock point
+* ----------------------------------------------------------------------------
+* Average over one whole reference cycle, so that the edges' displacement
+* currents cancel
+alterparam tau = $tv_lock
+alterparam sen = 0
+reset
+tran 2p 12n
+meas tran i_cycle avg i(VCTRL) from=2n to=12n
+let off_current_na = abs(i_cycle) * 1e9
+echo "off_current_na = $&off_current_na"
+destroy all
+alterparam sen = 1
 
 * ----------------------------------------------------------------------------
 * Gm at the trim ends and lock point over the vctrl range
@@ -222,7 +308,7 @@ let held = vector(2)
 let window = vector(2)
 let cycle = vector(2)
 let lock_offsets = vector(3)
-foreach case 1 2 3 4 5
+foreach case 1 2 3 4 5 6 7 8
   foreach side 0 1
     let tv = $tv_lock + (2 * $side - 1) * 50e-12
     set tv = $&tv
@@ -240,6 +326,15 @@ foreach case 1 2 3 4 5
     end
     if $case = 5
       alterparam vc = 1.5
+    end
+    if $case = 6
+      alterparam code = 8
+    end
+    if $case = 7
+      alterparam code = 16
+    end
+    if $case = 8
+      alterparam code = 24
     end
     reset
     tran 2p 12n
@@ -271,6 +366,15 @@ foreach case 1 2 3 4 5
     echo "lock_offset_09_ps = $&offset_case"
     let lock_offsets[1] = offset_case
   end
+  if $case = 6
+    echo "gm_code8_ua_v = $&gm_case"
+  end
+  if $case = 7
+    echo "gm_code16_ua_v = $&gm_case"
+  end
+  if $case = 8
+    echo "gm_code24_ua_v = $&gm_case"
+  end
   if $case = 5
     echo "gm_ua_v_vctrl_high = $&gm_case"
     echo "lock_offset_15_ps = $&offset_case"
@@ -288,5 +392,20 @@ reset
 ac lin 1 100meg 100meg
 let hold_cap_ff = imag(-i(VCHK)) / (2 * pi * 100e6) * 1e15
 echo "hold_cap_ff = $&hold_cap_ff"
+destroy all
+
+* ----------------------------------------------------------------------------
+* Gm R against the filter resistor's replica
+* ----------------------------------------------------------------------------
+* Gm at the lock point times the replica's resistance. The nominal is the
+* typical corner's figure.
+op
+let resistor_ohm = -0.5 / i(VRES)
+let k_ss_r = $gm_lock * 1e-6 * resistor_ohm
+let k_ss_r_error_pct = (k_ss_r / 0.0532 - 1) * 100
+let filter_r_kohm = resistor_ohm / 1e3
+echo "filter_r_kohm = $&filter_r_kohm"
+echo "k_ss_r = $&k_ss_r"
+echo "k_ss_r_error_pct = $&k_ss_r_error_pct"
 .endc
 .end

@@ -2,7 +2,7 @@
 * dentil.spice   Sub-sampling PLL top level
 * ----------------------------------------------------------------------------
 
-.subckt dentil ref_in out_p out_n vctrl en dz_en cal_en
+.subckt dentil ref_in out_p out_n vctrl en dz_en cal_en samp_en
 + band0 band1 band2 amp0 amp1 amp2 amp3
 + gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
 + p0 p1 p2 p3 vcal0 vcal1 vcal2 amp_hi pump_act near vdd vdd_osc vss
@@ -13,7 +13,7 @@ XPULSE ref_ck trk gm_en vdd vss                                     pulse_gen
 
 * Sub-sampling detector
 XISO   osc_p osc_n vs_p vs_n ibias_iso vdd vss                      iso_buffer
-XSMP   vs_p vs_n trk gm_en gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 ibias_smp vctrl vdd vss  sampler
+XSMP   vs_p vs_n trk gm_en samp_en gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 ibias_smp vctrl vdd vss  sampler
 
 * Frequency path
 * The PFD takes trk, the edge at which the sampler holds, so that the dead zone

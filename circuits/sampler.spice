@@ -2,17 +2,23 @@
 * sampler.spice   Sub-sampling switches, hold caps and gated Gm
 * ----------------------------------------------------------------------------
 
-.subckt sampler vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
+.subckt sampler vs_p vs_n trk gm_en samp_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
 
 * ----------------------------------------------------------------------------
 * Sample and hold
 * ----------------------------------------------------------------------------
 
-* Clock complements
-XMI1  trk_inv    trk        vss        vss  sky130_fd_pr__nfet_01v8      w=3     l=0.15  nf=1  ad=0.87   as=0.87   pd=6.58   ps=6.58  $ drives the gate discharge, sets the sampling edge
-XMI2  trk_inv    trk        vdd        vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58
-XMI3  gm_en_inv  gm_en      vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Clock complements, forced to hold and dump while samp_en is low
+XMI1  trk_inv    trk        trk_stack  vss  sky130_fd_pr__nfet_01v8      w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16  $ stacked, twice the inverter it replaces
+XMI5  trk_stack  samp_en    vss        vss  sky130_fd_pr__nfet_01v8      w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+XMI2  trk_inv    trk        vdd        vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ sets the sampling edge
+XMI6  trk_inv    samp_en    vdd        vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMI3  gm_en_inv  gm_en      gm_stack   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMI7  gm_stack   samp_en    vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMI4  gm_en_inv  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMI8  gm_en_inv  samp_en    vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMI9  gm_on      gm_en_inv  vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMI10 gm_on      gm_en_inv  vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Bootstrapped switches, closed while trk is high
 * The gate rides a precharged capacitor about vdd above the input, so the
@@ -32,8 +38,10 @@ XMK5  top_p      gate_p     vdd        top_p  sky130_fd_pr__pfet_01v8    w=1    
 XMK6  top_n      gate_n     vdd        top_n  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMK7  gate_p     control_p  top_p      top_p  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ top plate to gate in track, weak against the discharge
 XMK8  gate_n     control_n  top_n      top_n  sky130_fd_pr__pfet_01v8    w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMK9  control_p  trk        bottom_p   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ outruns XMK11 at the track start
-XMK10 control_n  trk        bottom_n   vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMK9  control_p  trk        enable_p   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ outruns XMK11 at the track start, stacked
+XMK17 enable_p   samp_en    bottom_p   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ keeps the gate off while samp_en is low
+XMK10 control_n  trk        enable_n   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMK18 enable_n   samp_en    bottom_n   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMK11 control_p  gate_p     top_p      top_p  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ turns XMK7 off once the gate falls
 XMK12 control_n  gate_n     top_n      top_n  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMK13 gate_p     vdd        cascode_p  vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ keeps vdd + vs off XMK15
@@ -107,17 +115,17 @@ XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.99  l=1     nf=1  ad=0.287  as=0.287  pd=2.56   ps=2.56  $ narrowed for zero charge at zero held
 
 * Steering to vctrl or dump
-XMD1  vctrl      gm_en      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
+XMD1  vctrl      gm_on      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
 XMD2  vctrl      gm_en_inv  push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMD3  dump       gm_en_inv  push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD4  dump       gm_en      push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD5  vctrl      gm_en      pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD4  dump       gm_on      push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD5  vctrl      gm_on      pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMD6  vctrl      gm_en_inv  pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMD7  dump       gm_en_inv  pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD8  dump       gm_en      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD8  dump       gm_on      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
 * Dump follower
@@ -186,5 +194,11 @@ CW44  control_p  vss  5f
 CW45  control_n  vss  5f
 CW46  cascode_p  vss  5f
 CW47  cascode_n  vss  5f
+CW48  gm_on      vss  5f
+CW49  samp_en    vss  10f
+CW50  enable_p   vss  3f
+CW51  enable_n   vss  3f
+CW52  trk_stack  vss  3f
+CW53  gm_stack   vss  3f
 
 .ends sampler

@@ -356,7 +356,7 @@ VT2    trim2 0  {{b2*vdd}}
 VT3    trim3 0  {{b3*vdd}}
 VT4    trim4 0  {{b4*vdd}}
 VCTRL  vctrl 0  {{vc}}
-XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias_smp vctrl vdd 0  sampler
+XDUT   vs_p vs_n trk gm_en vdd trim0 trim1 trim2 trim3 trim4 ibias_smp vctrl vdd 0  sampler
 {bias_load("ibias_cp")}
 
 .control

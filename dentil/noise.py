@@ -347,7 +347,7 @@ VGM    gm_en  0  {{vdd}}
 VHOLD  force  0  dc {loop["vctrl"]:g} ac 1
 GHOLD  vctrl  force  vctrl  force  {SENSE:g}
 
-XDUT   vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  sampler
+XDUT   vs_p vs_n trk gm_en vdd trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd 0  sampler
 {control(spectrum_steps("v(vctrl)", "VHOLD", "dec 10 1k 1g", "sampler"))}"""
 
 

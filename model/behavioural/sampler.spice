@@ -2,7 +2,7 @@
 * sampler.spice   Behavioural sampler and gated transconductor
 * ----------------------------------------------------------------------------
 
-.subckt sampler vs_p vs_n trk gm_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
+.subckt sampler vs_p vs_n trk gm_en samp_en trim0 trim1 trim2 trim3 trim4 ibias vctrl vdd vss
 + gm=3.8u ratio=1.0457 code_nom=15 ilimit=3u chold=50f ron=200 cin=10f
 
 * Trim code
