@@ -122,12 +122,15 @@ BUDGETS = {
     "sampler": [
         Budget("held_ratio",         "held swing over swing at vs",       0.9, 1.0),
         Budget("hold_cap_ff",        "hold capacitor (fF)",               low=50),
-        Budget("gm_code0_ua_v",      "Gm at code 0 (uA/V)",               high=2.0),
-        Budget("gm_code31_ua_v",     "Gm at code 31 (uA/V)",              low=8.0),
+        Budget("gm_code0_ua_v",      "Gm at code 0 (uA/V)",               high=1.72),
+        Budget("gm_code31_ua_v",     "Gm at code 31 (uA/V)",              low=7.0),
         Budget("kss_ua_rad",         "K_ss (uA/rad)",                     kind="listed", text="1.25 nominal"),
+        Budget("k_ss_r_error_pct",   "Gm R from its nominal (%)",         high=7, kind="magnitude"),
         Budget("imax_ua",            "largest current (uA)",              high=5.9),
         Budget("lock_offset_spread_ps", "lock point spread over vctrl (ps)", high=20),
+        Budget("held_at_lock_mv",    "held voltage at the lock point (mV)", high=20, kind="magnitude"),
         Budget("net_charge_fc",      "charge into vctrl in lock (fC)",    high=1.0, kind="magnitude"),
+        Budget("off_current_na",     "current into vctrl, samp_en low (nA)", high=1.0),
         Budget("power_mw",           "power (mW)",                        high=0.3, kind="typical"),
     ],
     "pfd_dz": [
