@@ -1192,3 +1192,90 @@ simulations at tt unless the note says otherwise.
       copy); model bench at tt, ss_hot and ff_cold before and after (signoff sim at 2304df9 and
       2e4521b).
 
+
+13. Sampler tracking and offset
+===============================
+
+13.1 Window charge does not follow the degeneration
+---------------------------------------------------
+
+:Symptom: The sampler bench reads Gm at the lock point (code 14, runs 15 ps either side of it) times a
+          replica of the 14 kohm filter resistor as 0.0503 at tt, 0.0663 at ss_hot (+31.8%) and 0.0451
+          at ff_cold (-10.4%), against +/- 7%. At the crossings it reads 0.0656 at ss_cold (+30.5%) and
+          0.0436 at ff_hot (-13.4%). Slow devices read high and fast devices low, whatever the
+          resistors.
+:Cause: Found in part. With ideal held voltages and no track phase the window Gm equals the DC Gm
+        (1.90, 3.75 and 7.35 uA/V at codes 0, 16 and 31, tt), so the steering is not at fault. A 0.75 V
+        sine of 1.1 V common mode tracked before the hold gives 2.43, 3.59 and 6.27 uA/V at codes 0, 14
+        and 31. Two terms, both linear in the held voltage, come from the state that the track phase
+        leaves. The push and pull currents rise for about 1 ns after the hold starts, the pull path
+        behind the push path and both with the chain's common mode, which the track phase leaves 50 to
+        80 mV high, and this lag takes 15% at code 31. An excess of about 0.5 uA/V at code 0 does not
+        scale with the chain, and 0.2 uA/V of it is the charge of the chain's internal nodes, which sit
+        at the average of the sine when the hold starts. Under that ideal drive Gm R at code 14 stays
+        within +3.2% at ss_hot and -5.2% at ff_cold of tt, so most of the bench's spread comes with the
+        isolation buffer's output (its common mode and waveform at each corner), which was not separated
+        further.
+:Fix: Not done. Four circuit changes were tried in scratch copies, none taken (window Gm with the tracked
+      sine at tt, codes 0 and 31): the chain's wire loads removed as a diagnostic (2.43 to 2.23 and 6.27
+      to 6.30 uA/V); the output NMOS mirror at L = 0.5 um (2.46 and 6.39); the diode loads and output
+      PMOS mirrors at L = 0.5 um and half width (2.84 and 7.19 against 2.06 and 7.63 in DC, so the lag
+      shrank and the excess grew); the chain frozen through the track phase by switches at its ends
+      (2.69, 3.85 and 6.28 at codes 0, 14 and 31 against 2.18, 3.46 and 6.21 with ideal held voltages).
+:Run: scratch decks of the transconductor with ideal held voltages and with a tracked ideal sine at tt,
+      ss_hot and ff_cold; sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7) and at the
+      four crossings (scratch runs of the same deck).
+
+13.2 Trim range below its low end
+---------------------------------
+
+:Symptom: The bench's Gm at codes 0, 8, 16, 24 and 31 (runs 50 ps either side of the lock point) is
+          2.87, 3.30, 3.86, 4.67 and 6.06 uA/V at tt, 3.35, 3.57, 3.88, 4.38 and 5.43 at ss_hot, and 2.43,
+          3.10, 3.96, 5.16 and 6.95 at ff_cold, against 1.72 to 7.0 uA/V (1.8 to 6.7 with a code to spare
+          at each end). The steps are not geometric. Averaged over each span of about eight codes they
+          are 1.8, 2.0, 2.4 and 3.8% a code at tt and 0.8, 1.0, 1.5 and 3.1% at ss_hot, against the 4.6%
+          of a geometric law over the range.
+:Cause: The excess of note 13.1 sets a floor of about 2.4 uA/V under the bench's drive. At code 31 the
+        held voltage of 0.5 V drives the pair's differential current towards its 16 uA tails.
+:Fix: Not done. The window Gm is about 0.8 of the DC Gm plus 0.9 uA/V at tt, so code 0 would need 1.0
+      uA/V in DC, a chain twice as long, whose internal charge grows with it. The range can be set only
+      once the excess is gone.
+:Run: sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7).
+
+13.3 Offset of the transconductor and its steering
+--------------------------------------------------
+
+:Symptom: In lock at tt the held voltage at mid gm_en was -95 to -100 mV (design review H8). With ideal
+          held voltages of zero the transconductor put -0.71 fC a cycle into vctrl at every code at tt,
+          which alone holds the lock point at about -50 mV.
+:Cause: The pull path's gain against the push path. The charge at zero held voltage moved by -15 fC a
+        cycle for each micrometre of the pull mirror's output device, and by about 0.5 fC between ss_hot
+        and ff_cold.
+:Fix: The pull mirror's output device is narrowed from 1.00 to 0.99 um. The bench's held voltage at its
+      lock point is then +6.7 mV at tt, -11.8 mV at ss_hot and +45.6 mV at ff_cold, and -7.4, +3.1 and
+      -14.4 mV at ss_cold, ff_hot and ss_rc_low. ff_cold misses the 20 mV. Its charge at zero held
+      voltage with ideal drive is small (-0.02 fC a cycle at 1.00 um), so the rest comes with the
+      tracked input, as in note 13.1.
+:Run: scratch decks of the transconductor with ideal held voltages at tt, ss_hot and ff_cold, four
+      widths of the pull device; sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7) and at
+      the crossings (scratch).
+
+13.4 Lock bench's held ratio depends on its span
+------------------------------------------------
+
+:Symptom: The lock bench's held ratio on transistors alone was 0.73, 0.84 and 0.52 at tt, ss_hot and
+          ff_cold (CI at ff8f82c). The sampler bench, with the same straight line over 15 to 36 ps from
+          its own lock point over the slope of a sine of the peak of vs, reads 0.957, 0.913 and 0.998.
+:Cause: The lock bench's figure measures where the loop sits on the held curve, not the sampler. In the
+        CI run's cycles at tt the local slope of the held voltage falls from 22.2 to 4.1 mV/ps across the
+        14.5 to 36.1 ps span (quadratic fit). A sine of the 400 ps period fits the held voltages with an
+        amplitude of 1.00 V and its zero 12 ps before the bench's reference phase, so the span covers 27
+        to 48 ps of phase, where a straight line has about 0.8 of the slope at the crossing. The figure
+        then divides by the peak of vs in the loop (1.10 V, where the sampler bench's 1.0 V drive into
+        the buffer gives 0.77 V). The held swing itself (1.00 V for 1.10 V peak) is about 0.9 of vs, as
+        the sampler bench reads.
+:Fix: Not done in the lock bench. Its held ratio is read at the held curve's zero (a sine fitted to the
+      cycles), and the oscillator's swing into the buffer in the loop is measured, before the two benches
+      are compared again.
+:Run: the CI run's cycles on transistors alone at tt, ss_hot and ff_cold (ff8f82c); sampler bench at tt,
+      ss_hot and ff_cold (signoff sim at f6617e7).
