@@ -1213,15 +1213,22 @@ simulations at tt unless the note says otherwise.
         80 mV high, and this lag takes 15% at code 31. An excess of about 0.5 uA/V at code 0 does not
         scale with the chain, and 0.2 uA/V of it is the charge of the chain's internal nodes, which sit
         at the average of the sine when the hold starts. Under that ideal drive Gm R at code 14 stays
-        within +3.2% at ss_hot and -5.2% at ff_cold of tt, so most of the bench's spread comes with the
-        isolation buffer's output (its common mode and waveform at each corner), which was not separated
-        further.
+        within +3.2% at ss_hot and -5.2% at ff_cold of tt. The bench's spread comes mostly with the held
+        common mode, which the isolation buffer sets at 1.07 V at tt and 0.92 to 0.94 V at ss_hot. At
+        ss_hot the DC Gm with ideal held voltages rises from 1.70, 3.04 and 6.15 uA/V at codes 0, 14 and
+        31 with a 1.1 V common mode to 3.07, 4.43 and 7.36 uA/V at 0.94 V, about 1.3 uA/V that does not
+        depend on the code, and the ideal sine at 0.94 V gives 4.31 uA/V at code 14. Gm therefore rises
+        where the resistors are high, because the buffer's common mode falls with its load resistors.
+        The pair's sources then sit near 0.3 V, where the tail devices leave saturation.
 :Fix: Not done. Four circuit changes were tried in scratch copies, none taken (window Gm with the tracked
       sine at tt, codes 0 and 31): the chain's wire loads removed as a diagnostic (2.43 to 2.23 and 6.27
       to 6.30 uA/V); the output NMOS mirror at L = 0.5 um (2.46 and 6.39); the diode loads and output
       PMOS mirrors at L = 0.5 um and half width (2.84 and 7.19 against 2.06 and 7.63 in DC, so the lag
       shrank and the excess grew); the chain frozen through the track phase by switches at its ends
       (2.69, 3.85 and 6.28 at codes 0, 14 and 31 against 2.18, 3.46 and 6.21 with ideal held voltages).
+      An LVT input pair with tails of twice the length and width gave 2.64 uA/V at code 0 in DC at
+      ss_hot and 0.94 V (3.07 before, 1.70 at 1.1 V), and the buffer-driven Gm at code 14 still read
+      4.38 at ss_hot against 3.92 uA/V at tt.
 :Run: scratch decks of the transconductor with ideal held voltages and with a tracked ideal sine at tt,
       ss_hot and ff_cold; sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7) and at the
       four crossings (scratch runs of the same deck).
