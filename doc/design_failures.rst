@@ -1201,9 +1201,9 @@ simulations at tt unless the note says otherwise.
 
 :Symptom: The sampler bench reads Gm at the lock point (code 14, runs 15 ps either side of it) times a
           replica of the 14 kohm filter resistor as 0.0503 at tt, 0.0663 at ss_hot (+31.8%) and 0.0451
-          at ff_cold (-10.4%), against +/- 7%. At the crossings it reads 0.0656 at ss_cold (+30.5%) and
-          0.0436 at ff_hot (-13.4%). Slow devices read high and fast devices low, whatever the
-          resistors.
+          at ff_cold (-10.4%), against +/- 7%. At the crossings it reads +30.5% at ss_cold, -13.4% at
+          ff_hot and at ss_rc_low, and +32.2% at ff_rc_high. It follows the resistor and capacitor
+          corner, not the devices, so Gm is nearly the same where it should fall with R.
 :Cause: Found in part. With ideal held voltages and no track phase the window Gm equals the DC Gm
         (1.90, 3.75 and 7.35 uA/V at codes 0, 16 and 31, tt), so the steering is not at fault. A 0.75 V
         sine of 1.1 V common mode tracked before the hold gives 2.43, 3.59 and 6.27 uA/V at codes 0, 14
@@ -1259,8 +1259,9 @@ simulations at tt unless the note says otherwise.
         cycle for each micrometre of the pull mirror's output device, and by about 0.5 fC between ss_hot
         and ff_cold.
 :Fix: The pull mirror's output device is narrowed from 1.00 to 0.99 um. The bench's held voltage at its
-      lock point is then +6.7 mV at tt, -11.8 mV at ss_hot and +45.6 mV at ff_cold, and -7.4, +3.1 and
-      -14.4 mV at ss_cold, ff_hot and ss_rc_low. ff_cold misses the 20 mV. Its charge at zero held
+      lock point is then +6.7 mV at tt, -11.8 mV at ss_hot and +45.6 mV at ff_cold, and -7.4, +3.1,
+      -14.4 and +23.2 mV at ss_cold, ff_hot, ss_rc_low and ff_rc_high. ff_cold and ff_rc_high miss the
+      20 mV. Its charge at zero held
       voltage with ideal drive is small (-0.02 fC a cycle at 1.00 um), so the rest comes with the
       tracked input, as in note 13.1.
 :Run: scratch decks of the transconductor with ideal held voltages at tt, ss_hot and ff_cold, four
