@@ -1200,7 +1200,7 @@ simulations at tt unless the note says otherwise.
 ---------------------------------------------------
 
 :Symptom: The sampler bench reads Gm at the lock point (code 14, runs 15 ps either side of it) times a
-          replica of the 14 kohm filter resistor as 0.0503 at tt, 0.0663 at ss_hot (+31.8%) and 0.0451
+          replica of the 14 kohm filter resistor as 0.0503 at tt, 0.0663 at ss_hot (+31.7%) and 0.0451
           at ff_cold (-10.4%), against +/- 7%. At the crossings it reads +30.5% at ss_cold, -13.4% at
           ff_hot and at ss_rc_low, and +32.2% at ff_rc_high. It follows the resistor and capacitor
           corner, not the devices, so Gm is nearly the same where it should fall with R.
