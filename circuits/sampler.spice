@@ -58,13 +58,15 @@ XC2   vh_n       vss        sky130_fd_pr__cap_mim_m3_1  w=5.3  l=5.3
 * ----------------------------------------------------------------------------
 
 * Bias mirror
-XMB1  ibias      ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=5     l=1     nf=1  ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 20 uA from the constant-gm bias
-XMT1  source_p   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 16 uA a side
-XMT2  source_n   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMB1  ibias      ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=10    l=1     nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 20 uA from the constant-gm bias
+XMT1  source_p   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 16 uA a side, wide to stay saturated near 0.3 V
+XMT2  source_n   ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * Degenerated input pair
-XMG1  drain_p    vh_p       source_p   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ source follows the gate, chain sets Gm
-XMG2  drain_n    vh_n       source_n   vss  sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+* The tails' output conductance adds a Gm that no code sets. At ss_hot the buffer
+* holds a 0.92 V common mode, so LVT devices keep the sources high enough.
+XMG1  drain_p    vh_p       source_p   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ source follows the gate, chain sets Gm
+XMG2  drain_n    vh_n       source_n   vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
 * Degeneration chain, coarse trim
 * The chain is res_high_po like the loop filter resistor, so Gm R holds over the
@@ -133,12 +135,12 @@ XMD8  dump       gm_on      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 
 
 * The dump node follows vctrl so that push and pull see no step when gm_en rises.
 * Two five-transistor OTAs with tied outputs cover vctrl from 0.3 to 1.5 V.
-XMT3  ota_n_tail ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 16 uA, sinks the 8 uA worst dump current
+XMT3  ota_n_tail ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 16 uA, sinks the 8 uA worst dump current
 XMA1  ota_n_load vctrl      ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMA2  dump       dump       ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMA3  ota_n_load ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMA4  dump       ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMT4  bias_p     ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMT4  bias_p     ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMT5  bias_p     bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMT6  ota_p_tail bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMA5  ota_p_load vctrl      ota_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
