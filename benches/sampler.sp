@@ -402,7 +402,7 @@ destroy all
 op
 let resistor_ohm = -0.5 / i(VRES)
 let k_ss_r = $gm_lock * 1e-6 * resistor_ohm
-let k_ss_r_error_pct = (k_ss_r / 0.0503 - 1) * 100
+let k_ss_r_error_pct = (k_ss_r / 0.0493 - 1) * 100
 let filter_r_kohm = resistor_ohm / 1e3
 echo "filter_r_kohm = $&filter_r_kohm"
 echo "k_ss_r = $&k_ss_r"

@@ -1220,18 +1220,22 @@ simulations at tt unless the note says otherwise.
         depend on the code, and the ideal sine at 0.94 V gives 4.31 uA/V at code 14. Gm therefore rises
         where the resistors are high, because the buffer's common mode falls with its load resistors.
         The pair's sources then sit near 0.3 V, where the tail devices leave saturation.
-:Fix: Not done. Four circuit changes were tried in scratch copies, none taken (window Gm with the tracked
+:Fix: In part. Four circuit changes were tried in scratch copies, none taken (window Gm with the tracked
       sine at tt, codes 0 and 31): the chain's wire loads removed as a diagnostic (2.43 to 2.23 and 6.27
       to 6.30 uA/V); the output NMOS mirror at L = 0.5 um (2.46 and 6.39); the diode loads and output
       PMOS mirrors at L = 0.5 um and half width (2.84 and 7.19 against 2.06 and 7.63 in DC, so the lag
       shrank and the excess grew); the chain frozen through the track phase by switches at its ends
       (2.69, 3.85 and 6.28 at codes 0, 14 and 31 against 2.18, 3.46 and 6.21 with ideal held voltages).
       An LVT input pair with tails of twice the length and width gave 2.64 uA/V at code 0 in DC at
-      ss_hot and 0.94 V (3.07 before, 1.70 at 1.1 V), and the buffer-driven Gm at code 14 still read
-      4.38 at ss_hot against 3.92 uA/V at tt.
+      ss_hot and 0.94 V (3.07 before, 1.70 at 1.1 V). Taken: the LVT pair with tails and bias mirror
+      of twice the width at L = 1 um, which keeps the tails saturated. The DC Gm at code 14 and ss_hot
+      then moves 6% between 0.94 and 1.1 V of common mode instead of 46%, and the bench reads Gm R of
+      0.0493 at tt, +8.1% at ss_hot and -6.1% at ff_cold. ss_hot still misses by 1.1%, and the held
+      swing at ff_cold and the offset at ss_hot grew (notes 13.3 and the pending list).
 :Run: scratch decks of the transconductor with ideal held voltages and with a tracked ideal sine at tt,
       ss_hot and ff_cold; sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7) and at the
-      four crossings (scratch runs of the same deck).
+      four crossings (scratch runs of the same deck); the same bench at tt, ss_hot and ff_cold after
+      the change (signoff sim at dbebbdf), whose crossings were not rerun.
 
 13.2 Trim range below its low end
 ---------------------------------
@@ -1239,7 +1243,9 @@ simulations at tt unless the note says otherwise.
 :Symptom: The bench's Gm at codes 0, 8, 16, 24 and 31 (runs 50 ps either side of the lock point) is
           2.87, 3.30, 3.86, 4.67 and 6.06 uA/V at tt, 3.35, 3.57, 3.88, 4.38 and 5.43 at ss_hot, and 2.43,
           3.10, 3.96, 5.16 and 6.95 at ff_cold, against 1.72 to 7.0 uA/V (1.8 to 6.7 with a code to spare
-          at each end). The steps are not geometric. Averaged over each span of about eight codes they
+          at each end). With the input pair of note 13.1 the ends are 2.38 and 5.96 uA/V at tt, 2.52
+          and 5.02 at ss_hot and 2.46 and 7.04 at ff_cold (signoff sim at dbebbdf). The steps are not
+          geometric. Averaged over each span of about eight codes they
           are 1.8, 2.0, 2.4 and 3.8% a code at tt and 0.8, 1.0, 1.5 and 3.1% at ss_hot, against the 4.6%
           of a geometric law over the range.
 :Cause: The excess of note 13.1 sets a floor of about 2.4 uA/V under the bench's drive. At code 31 the
@@ -1261,7 +1267,8 @@ simulations at tt unless the note says otherwise.
 :Fix: The pull mirror's output device is narrowed from 1.00 to 0.99 um. The bench's held voltage at its
       lock point is then +6.7 mV at tt, -11.8 mV at ss_hot and +45.6 mV at ff_cold, and -7.4, +3.1,
       -14.4 and +23.2 mV at ss_cold, ff_hot, ss_rc_low and ff_rc_high. ff_cold and ff_rc_high miss the
-      20 mV. Its charge at zero held
+      20 mV. With the input pair of note 13.1 it is +4.6 mV at tt, -43.5 mV at ss_hot and +45.3 mV at
+      ff_cold (signoff sim at dbebbdf). Its charge at zero held
       voltage with ideal drive is small (-0.02 fC a cycle at 1.00 um), so the rest comes with the
       tracked input, as in note 13.1.
 :Run: scratch decks of the transconductor with ideal held voltages at tt, ss_hot and ff_cold, four
@@ -1273,7 +1280,9 @@ simulations at tt unless the note says otherwise.
 
 :Symptom: The lock bench's held ratio on transistors alone was 0.73, 0.84 and 0.52 at tt, ss_hot and
           ff_cold (CI at ff8f82c). The sampler bench, with the same straight line over 15 to 36 ps from
-          its own lock point over the slope of a sine of the peak of vs, reads 0.957, 0.913 and 0.998.
+          its own lock point over the slope of a sine of the peak of vs, reads 0.957, 0.913 and 0.998
+          (0.962, 0.907 and 1.002 with the input pair of note 13.1). A lock bench run at tt with the
+          sampler's enable pin (f6617e7) read 0.872.
 :Cause: The lock bench's figure measures where the loop sits on the held curve, not the sampler. In the
         CI run's cycles at tt the local slope of the held voltage falls from 22.2 to 4.1 mV/ps across the
         14.5 to 36.1 ps span (quadratic fit). A sine of the 400 ps period fits the held voltages with an
