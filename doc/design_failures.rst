@@ -1193,6 +1193,110 @@ simulations at tt unless the note says otherwise.
       2e4521b).
 
 
+13. Sampler tracking and offset
+===============================
+
+13.1 Window charge does not follow the degeneration
+---------------------------------------------------
+
+:Symptom: The sampler bench reads Gm at the lock point (code 14, runs 15 ps either side of it) times a
+          replica of the 14 kohm filter resistor as 0.0503 at tt, 0.0663 at ss_hot (+31.7%) and 0.0451
+          at ff_cold (-10.4%), against +/- 7%. At the crossings it reads +30.5% at ss_cold, -13.4% at
+          ff_hot and at ss_rc_low, and +32.2% at ff_rc_high. It follows the resistor and capacitor
+          corner, not the devices, so Gm is nearly the same where it should fall with R.
+:Cause: Found in part. With ideal held voltages and no track phase the window Gm equals the DC Gm
+        (1.90, 3.75 and 7.35 uA/V at codes 0, 16 and 31, tt), so the steering is not at fault. A 0.75 V
+        sine of 1.1 V common mode tracked before the hold gives 2.43, 3.59 and 6.27 uA/V at codes 0, 14
+        and 31. Two terms, both linear in the held voltage, come from the state that the track phase
+        leaves. The push and pull currents rise for about 1 ns after the hold starts, the pull path
+        behind the push path and both with the chain's common mode, which the track phase leaves 50 to
+        80 mV high, and this lag takes 15% at code 31. An excess of about 0.5 uA/V at code 0 does not
+        scale with the chain, and 0.2 uA/V of it is the charge of the chain's internal nodes, which sit
+        at the average of the sine when the hold starts. Under that ideal drive Gm R at code 14 stays
+        within +3.2% at ss_hot and -5.2% at ff_cold of tt. The bench's spread comes mostly with the held
+        common mode, which the isolation buffer sets at 1.07 V at tt and 0.92 to 0.94 V at ss_hot. At
+        ss_hot the DC Gm with ideal held voltages rises from 1.70, 3.04 and 6.15 uA/V at codes 0, 14 and
+        31 with a 1.1 V common mode to 3.07, 4.43 and 7.36 uA/V at 0.94 V, about 1.3 uA/V that does not
+        depend on the code, and the ideal sine at 0.94 V gives 4.31 uA/V at code 14. Gm therefore rises
+        where the resistors are high, because the buffer's common mode falls with its load resistors.
+        The pair's sources then sit near 0.3 V, where the tail devices leave saturation.
+:Fix: In part. Four circuit changes were tried in scratch copies, none taken (window Gm with the tracked
+      sine at tt, codes 0 and 31): the chain's wire loads removed as a diagnostic (2.43 to 2.23 and 6.27
+      to 6.30 uA/V); the output NMOS mirror at L = 0.5 um (2.46 and 6.39); the diode loads and output
+      PMOS mirrors at L = 0.5 um and half width (2.84 and 7.19 against 2.06 and 7.63 in DC, so the lag
+      shrank and the excess grew); the chain frozen through the track phase by switches at its ends
+      (2.69, 3.85 and 6.28 at codes 0, 14 and 31 against 2.18, 3.46 and 6.21 with ideal held voltages).
+      An LVT input pair with tails of twice the length and width gave 2.64 uA/V at code 0 in DC at
+      ss_hot and 0.94 V (3.07 before, 1.70 at 1.1 V). Taken: the LVT pair with tails and bias mirror
+      of twice the width at L = 1 um, which keeps the tails saturated. The DC Gm at code 14 and ss_hot
+      then moves 6% between 0.94 and 1.1 V of common mode instead of 46%, and the bench reads Gm R of
+      0.0493 at tt, +8.1% at ss_hot and -6.1% at ff_cold. ss_hot still misses by 1.1%, and the held
+      swing at ff_cold and the offset at ss_hot grew (notes 13.3 and the pending list).
+:Run: scratch decks of the transconductor with ideal held voltages and with a tracked ideal sine at tt,
+      ss_hot and ff_cold; sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7) and at the
+      four crossings (scratch runs of the same deck); the same bench at tt, ss_hot and ff_cold after
+      the change (signoff sim at dbebbdf), whose crossings were not rerun.
+
+13.2 Trim range below its low end
+---------------------------------
+
+:Symptom: The bench's Gm at codes 0, 8, 16, 24 and 31 (runs 50 ps either side of the lock point) is
+          2.87, 3.30, 3.86, 4.67 and 6.06 uA/V at tt, 3.35, 3.57, 3.88, 4.38 and 5.43 at ss_hot, and 2.43,
+          3.10, 3.96, 5.16 and 6.95 at ff_cold, against 1.72 to 7.0 uA/V (1.8 to 6.7 with a code to spare
+          at each end). With the input pair of note 13.1 the ends are 2.38 and 5.96 uA/V at tt, 2.52
+          and 5.02 at ss_hot and 2.46 and 7.04 at ff_cold (signoff sim at dbebbdf). The steps are not
+          geometric. Averaged over each span of about eight codes they
+          are 1.8, 2.0, 2.4 and 3.8% a code at tt and 0.8, 1.0, 1.5 and 3.1% at ss_hot, against the 4.6%
+          of a geometric law over the range.
+:Cause: The excess of note 13.1 sets a floor of about 2.4 uA/V under the bench's drive. At code 31 the
+        held voltage of 0.5 V drives the pair's differential current towards its 16 uA tails.
+:Fix: Not done. The window Gm is about 0.8 of the DC Gm plus 0.9 uA/V at tt, so code 0 would need 1.0
+      uA/V in DC, a chain twice as long, whose internal charge grows with it. The range can be set only
+      once the excess is gone.
+:Run: sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7).
+
+13.3 Offset of the transconductor and its steering
+--------------------------------------------------
+
+:Symptom: In lock at tt the held voltage at mid gm_en was -95 to -100 mV (design review H8). With ideal
+          held voltages of zero the transconductor put -0.71 fC a cycle into vctrl at every code at tt,
+          which alone holds the lock point at about -50 mV.
+:Cause: The pull path's gain against the push path. The charge at zero held voltage moved by -15 fC a
+        cycle for each micrometre of the pull mirror's output device, and by about 0.5 fC between ss_hot
+        and ff_cold.
+:Fix: The pull mirror's output device is narrowed from 1.00 to 0.99 um. The bench's held voltage at its
+      lock point is then +6.7 mV at tt, -11.8 mV at ss_hot and +45.6 mV at ff_cold, and -7.4, +3.1,
+      -14.4 and +23.2 mV at ss_cold, ff_hot, ss_rc_low and ff_rc_high. ff_cold and ff_rc_high miss the
+      20 mV. With the input pair of note 13.1 it is +4.6 mV at tt, -43.5 mV at ss_hot and +45.3 mV at
+      ff_cold (signoff sim at dbebbdf). Its charge at zero held
+      voltage with ideal drive is small (-0.02 fC a cycle at 1.00 um), so the rest comes with the
+      tracked input, as in note 13.1.
+:Run: scratch decks of the transconductor with ideal held voltages at tt, ss_hot and ff_cold, four
+      widths of the pull device; sampler bench at tt, ss_hot and ff_cold (signoff sim at f6617e7) and at
+      the crossings (scratch).
+
+13.4 Lock bench's held ratio depends on its span
+------------------------------------------------
+
+:Symptom: The lock bench's held ratio on transistors alone was 0.73, 0.84 and 0.52 at tt, ss_hot and
+          ff_cold (CI at ff8f82c). The sampler bench, with the same straight line over 15 to 36 ps from
+          its own lock point over the slope of a sine of the peak of vs, reads 0.957, 0.913 and 0.998
+          (0.962, 0.907 and 1.002 with the input pair of note 13.1). A lock bench run at tt with the
+          sampler's enable pin (f6617e7) read 0.872.
+:Cause: The lock bench's figure measures where the loop sits on the held curve, not the sampler. In the
+        CI run's cycles at tt the local slope of the held voltage falls from 22.2 to 4.1 mV/ps across the
+        14.5 to 36.1 ps span (quadratic fit). A sine of the 400 ps period fits the held voltages with an
+        amplitude of 1.00 V and its zero 12 ps before the bench's reference phase, so the span covers 27
+        to 48 ps of phase, where a straight line has about 0.8 of the slope at the crossing. The figure
+        then divides by the peak of vs in the loop (1.10 V, where the sampler bench's 1.0 V drive into
+        the buffer gives 0.77 V). The held swing itself (1.00 V for 1.10 V peak) is about 0.9 of vs, as
+        the sampler bench reads.
+:Fix: Not done in the lock bench. Its held ratio is read at the held curve's zero (a sine fitted to the
+      cycles), and the oscillator's swing into the buffer in the loop is measured, before the two benches
+      are compared again.
+:Run: the CI run's cycles on transistors alone at tt, ss_hot and ff_cold (ff8f82c); sampler bench at tt,
+      ss_hot and ff_cold (signoff sim at f6617e7).
+
 14. Oscillator slope and swing sensing
 ======================================
 
