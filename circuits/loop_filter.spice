@@ -12,9 +12,9 @@ XC1C  hold   vss                  sky130_fd_pr__cap_mim_m3_1   w=63.1  l=63.1
 XC1D  hold   vss                  sky130_fd_pr__cap_mim_m3_1   w=63.1  l=63.1
 
 * High-frequency pole
-* C2 is 2.5 pF at vctrl less the 1.02 pF that the oscillator, sampler and pump put there at 0.9 V (tt,
-* python3 -m dentil.vctrl_load). It must be read again whenever the varactor changes.
-XC2   vctrl  vss                  sky130_fd_pr__cap_mim_m3_1   w=26.45 l=26.45                                               $ 1.48 pF
+* C2 is 2.5 pF at vctrl less the 1.36 pF that the oscillator, sampler and pump put there at 0.9 V (tt,
+* fit's capacitance run on vctrl). It must be read again whenever the varactor changes.
+XC2   vctrl  vss                  sky130_fd_pr__cap_mim_m3_1   w=23.0  l=23.0                                                $ 1.14 pF
 
 * ----------------------------------------------------------------------------
 * Calibration buffer
