@@ -39,7 +39,7 @@ CTL     tap_l    0        4f
 
 * The squarer's self-biased nodes have no converging operating point at ff_cold. The .ic holds them, and
 * gmin at 100 pS defines the divider's dynamic nodes, which the held clock leaves floating.
-.ic v(xdiv.sa)=1.0 v(xdiv.sb)=0.8
+.ic v(xdiv.sa)=0.9 v(xdiv.sb)=0.85
 .options gmin=1e-10
 
 * ----------------------------------------------------------------------------

@@ -52,7 +52,7 @@ XLL   div_l  0  0  vload  vload  nl  sky130_fd_sc_hd__inv_1
 * ff_cold the chain behind them has no converging operating point. The clocks
 * then sit at the rails and leave the dynamic nodes of the divider with nothing
 * but junction leakage, so gmin is raised to 100 pS to define them.
-.ic v(xdut.sa)=1.0 v(xdut.sb)=0.8
+.ic v(xdut.sa)=0.9 v(xdut.sb)=0.85
 .options gmin=1e-10
 
 .control

@@ -222,7 +222,8 @@ def read_amplitudes(folder, vdd, codes):
             raise readings.MeasurementError(f"the oscillator did not start at amplitude code {code}")
         sensed = readings.peak_amplitude(t, waves["v(vs_p)"] - waves["v(vs_n)"], AMP_WINDOW[0], AMP_WINDOW[1])
         high = float(np.mean(waves["v(amp_hi)"][t >= AMP_STOP - 1e-9])) > vdd / 2
-        found.append(dict(code=code, amplitude=amplitude, sensed=sensed, high=high))
+        common = float(np.mean((waves["v(vs_p)"] + waves["v(vs_n)"])[t >= AMP_WINDOW[0]]) / 2)
+        found.append(dict(code=code, amplitude=amplitude, sensed=sensed, high=high, common=common))
     return found
 
 
@@ -252,7 +253,7 @@ def scaling_error(bands):
     return {"max_error_hz": frequency, "max_slope_error_pct": slope}
 
 
-def oscillator_fit(results, amplitudes, full_bands):
+def oscillator_fit(results, amplitudes, full_bands, direct_trip=None):
     bands = []
     if full_bands:
         for band in range(8):
@@ -277,13 +278,18 @@ def oscillator_fit(results, amplitudes, full_bands):
         check = None
 
     nominal = results[f"b{SHAPE_BAND}_0.90"]
-    trip = oscillator.trip(amplitudes)
+    trip, trip_vs, floor = oscillator.trip(amplitudes), oscillator.trip(amplitudes, "sensed"), {}
+    if trip is None and direct_trip is not None and all(r["high"] for r in amplitudes):
+        # Every code swings past the comparator, so the search ends at code 0 above its trip
+        lowest = min(amplitudes, key=lambda r: r["code"])
+        trip_vs, trip = direct_trip, direct_trip * lowest["amplitude"] / lowest["sensed"]
+        floor = {"amp_floor_v": lowest["amplitude"]}
     if trip is None:
         codes = sorted(r["code"] for r in amplitudes)
         raise readings.MeasurementError(f"amp_hi did not trip between amplitude codes {codes[0]} and "
                                        f"{codes[-1]}, so its threshold is not bracketed")
     low, high, again = results["push_low"], results["push_high"], results["push_high_again"]
-    found = {"scaling_error": check} if check else {}
+    found = ({"scaling_error": check} if check else {}) | floor
     return found | {
         "bands": bands,
         "bands_method": method,
@@ -291,7 +297,7 @@ def oscillator_fit(results, amplitudes, full_bands):
         "amplitude_v": {"codes": [r["code"] for r in amplitudes], "band": SHAPE_BAND,
                         "peak_v": [r["amplitude"] for r in amplitudes]},
         "amp_hi_trip_v": trip,
-        "amp_hi_trip_vs_v": oscillator.trip(amplitudes, "sensed"),
+        "amp_hi_trip_vs_v": trip_vs,
         "pushing_hz_per_v": ((high["f"] + again["f"]) / 2 - low["f"]) / (high["supply"] - low["supply"]),
         "repeat_error_hz": results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"],
         "drift_hz_per_s": (results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"])
@@ -314,7 +320,15 @@ def oscillator_runs(folder, corner, head, cells, full_bands):
         if len(amplitudes) == 1:
             codes = list(AMP_STEPS[amplitudes[0]["high"]])
     amplitudes.sort(key=lambda r: r["code"])
-    return oscillator_fit(results, amplitudes, full_bands), results
+
+    # Comparator trip from a swept sine at vs where no code brings the swing below it
+    direct = None
+    if all(r["high"] for r in amplitudes):
+        lowest = amplitudes[0]
+        spice.run(oscillator.trip_deck(corner, lowest["common"], results[f"b{SHAPE_BAND}_0.90"]["f"]),
+                  folder / "oscillator", "trip")
+        direct = oscillator.read_trip(folder / "oscillator" / "trip.txt")
+    return oscillator_fit(results, amplitudes, full_bands, direct), results
 
 
 # ----------------------------------------------------------------------------

@@ -236,7 +236,7 @@ def with_c2(record, vctrl):
 def evaluate(record, modes=MODES):
     """Every accepted calibration case with bandwidth and margin in each mode, and the worst of each. Locked
     mode alone needs no pump measurement."""
-    amplitude = record["amp_hi_trip_v"] * record["iso_gain"] * record["held_ratio"]
+    amplitude = max(record["amp_hi_trip_v"], record.get("amp_floor_v", 0.0)) * record["iso_gain"] * record["held_ratio"]
     cases = {mode: [] for mode in modes}
     for case in calibrations(record):
         k_ss = amplitude * record["gm_a_per_v"][case["gm_code"]] * record["duty"]

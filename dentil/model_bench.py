@@ -98,7 +98,7 @@ def noise_loop(record, cold, cases):
     band = cold.get("band", kept["band"])
     curve = loop.curves(record)[band]
     lock = cold.get("lock_voltage", kept["lock_v"])
-    amplitude = record["amp_hi_trip_v"]
+    amplitude = max(record["amp_hi_trip_v"], record.get("amp_floor_v", 0.0))
     k_ss = amplitude * record["iso_gain"] * record["held_ratio"] * record["gm_a_per_v"][gm_code] * record["duty"]
     return {"k_ss": k_ss, "kvco": curve.slope(lock), "r": record["filter"]["r_ohm"], "c1": record["filter"]["c1_f"],
             "c2": loop.with_c2(record, lock)["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",

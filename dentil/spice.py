@@ -14,8 +14,9 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
                    r"no such command|Unable to open input file|^Too (few|many) parameters for subcircuit|"
                    r"could not find a valid modelname|Undefined parameter", re.M)
-# Squarer outputs held either side of their 0.88 V trip point through the operating point
-SQUARER_HOLD = {"sa": 1.0, "sb": 0.8}
+# Squarer outputs held just either side of their trip point through the operating point. With the
+# low-threshold gain stages the earlier 1.0 and 0.8 V left ss_hot without a converging start.
+SQUARER_HOLD = {"sa": 0.9, "sb": 0.85}
 GMIN = 1e-10
 NO_OPERATING_POINT = re.compile(r"^Error: (Transient op failed|The operating point could not be simulated)", re.M)
 

@@ -272,19 +272,33 @@ estimated wire loads.
      - Gm R, the held swing and a one-count slope spread the loop gain wider than the bandwidth window
        (3.30 MHz at ss_hot, 1.45 MHz at ff_cold).
      - blocks bandwidth
-     - Not made yet: the sampler's delivered charge is to follow its DC Gm, and the varactor is to be
-       split into sections with staggered gate biases.
-     - model and gain benches, bandwidth and phase margin at every corner (bandwidth pending).
+     - Made in part. The sampler's input pair is low-threshold with wider tails, so its window charge
+       follows the chain's Gm more closely: Gm R reads +8.1% and -6.1% of its tt value at ss_hot and
+       ff_cold (sampler bench at dbebbdf) against +/- 7%, from +31.7% and -10.4% (design failures, note
+       13.1). The varactor is split into three sections on a bias ladder, which brings the worst band's
+       slope spread over 0.4 to 1.4 V from 48% to 12.6, 20.0 and 16.2% at tt, ss_hot and ff_cold (osc
+       bench at 642ba2f) against 10% (note 14.1).
+     - sampler bench k_ss_r_error_pct (row sampler_gm_r), osc bench kvco_spread_pct (row kvco_linearity),
+       model and gain benches bandwidth and phase margin at every corner.
    * - H2
      - The varactor wells add 0.3 to 1.6 pF to C2, which the model leaves out.
      - blocks phase_margin at ss_hot
-     - Not made yet.
-     - model bench phase margin (met with the filter's C2 alone).
+     - Made. The fit measures the capacitance on vctrl with the oscillator, pump and sampler attached
+       (an AC run against vctrl), the model and the gain bench take C2 from it at each lock voltage, and
+       the drawn C2 is 1.14 pF, 2.5 pF less the 1.36 pF that the blocks put on vctrl at 0.9 V at tt
+       (design failures, notes 14.5 and 17.3).
+     - model and gain benches phase margin at every corner; pytest of the fit with an added shunt
+       capacitance.
    * - H3
      - The calibration switch settles in microseconds while the model's switch is ideal.
      - blocks lock_time
-     - Not made yet.
-     - loop_filter bench (pending loop_filter_calibration).
+     - Made. vcal drives vctrl through a rail-to-rail buffer and transmission gates (about 1 mW while
+       calibrating, off in lock). Every tap move settles to 1 mV within 127, 150 and 144 ns at tt,
+       ss_hot and ff_cold (loop_filter bench at a400e6d). The model's path is a slew-limited pole
+       fitted from a run of the ladder and the filter at each corner, with each tap's static error
+       (design failures, notes 15.1 to 15.4 and 17.4). The crossings ss_cold (382 ns) and ff_hot
+       (12.8 nA leakage) miss (note 15.6).
+     - loop_filter bench cal_settle_ns; model bench lock_time with the fitted path.
    * - H4
      - The whole loop finds no operating point at ss_hot, and the gmin that converged depended on the
        trim codes.
@@ -298,13 +312,19 @@ estimated wire loads.
    * - H5
      - The prescaler at ss_cold, near at ff_hot and the pushing at ss_rc_low fail at crossings.
      - blocks lock at ss_cold
-     - Not made yet.
-     - pending prescaler_ss_cold, pfd_near_ff_hot and vco_pushing_crossing.
+     - Made in part. The squarer's gain stages are low-threshold, so it passes 3.0 GHz at ss_cold, and
+       the near flop holds its input during reset, so near is set at ff_hot (near window 92.5 ps).
+       Both are rows of the project's configuration at ss_hot and ff_cold with the deck's own
+       temperature and supply. At ss_cold the divider still fails at 2.7 and 3.0 GHz (its first cell),
+       and the pushing at ss_rc_low is not rerun (design failures, notes 16.1 to 16.6).
+     - rows prescaler_division_ss_cold (pending) and pfd_near_ff_hot; pending vco_pushing_crossing.
    * - H6
      - PFD-only mode and the parked state exist only in the model.
      - blocks the datasheet's mode comparison
-     - Not made yet.
-     - pending logic_enables.
+     - Made in the circuits. samp_en low holds the sampler's switches open and steers its output to the
+       dump (0.014 to 0.079 nA into vctrl), and pump_en low gates up and dn (0.0015 to 0.044 nA). The
+       top level takes both pins. The short run of PFD-only mode on transistors is not made yet.
+     - sampler and charge_pump benches off_current_na; pending logic_enables.
    * - H7
      - CI could not take the drawn detector and the flow within its limit, and a machine three times
        slower a core left benches no margin.
@@ -320,24 +340,36 @@ estimated wire loads.
      - The sampler bench does not show the sampler as the loop uses it (held slope 0.71 of vs against
        0.976).
      - risks bandwidth, lock_corners
-     - Not made yet. The runs on transistors alone read a held ratio of 0.73, 0.84 and 0.52 at tt,
-       ss_hot and ff_cold (transistor_held_ratio).
-     - lock bench transistor_held_ratio.
+     - Made in part. The sampler bench drives the sampler from the isolation buffer with the loop's
+       clocks and prints the held voltage at its lock point: +4.6, -43.5 and +45.3 mV at tt, ss_hot and
+       ff_cold (sampler bench at dbebbdf) against 20 mV. Its held slope over the loop's span (0.962,
+       0.907, 1.002) does not agree with the lock bench's transistor_held_ratio, whose straight-line fit
+       depends on where the loop sits on the held curve and on the loop's larger swing at vs (design
+       failures, notes 13.3 and 13.4).
+     - sampler bench held_at_lock_mv; pending sampler_held_offset and sampler_held_slope.
    * - J1
      - The gain stack leaves out the isolation buffer and the held swing.
      - blocks bandwidth
-     - Not made yet: the peak comparator is to sense the swing at vs.
-     - model bench bandwidth at every corner.
+     - Made. The peak comparator senses the swing at vs (trip 0.728, 0.858 and 0.648 V at tt, ss_hot
+       and ff_cold against 0.75 V +/- 5%, pending vco_amp_hi), and the trim table is centred on 2.1 MHz
+       as the loop-gain function computes it from the fit records of the three corners (design
+       failures, notes 14.3 and 17.2).
+     - osc bench amp_hi_trip_v; model bench bandwidth at every corner.
    * - J2
      - A 0.1 mW calibration buffer cannot settle 34.5 pF in 20 cycles.
      - blocks lock_time
-     - Not made yet.
-     - loop_filter bench.
+     - Made. The buffer takes 1.07, 1.02 and 1.19 mW while calibrating, settling is judged against
+       vctrl's own final value, and the static error of each tap (+19 to -33 mV) goes into the model's
+       fit (H3).
+     - loop_filter bench cal_settle_ns and tap_error*_mv.
    * - J3
      - A 0.6 V count pair cannot start from tap 3 of the present ladder.
      - blocks lock_time
-     - Not made yet: the ladder is to step 0.2 V from 0.3 V.
-     - bias bench vcal taps; logic bench.
+     - Made. A bandgap-held ladder steps 0.2 V from 0.3 V (tap 3 at 0.9 V, tap 6 at 1.5 V, within 7.6 mV
+       at every corner, bias bench at a400e6d), and the logic counts at tap 3 and at tap 0 or tap 6 on
+       the side that the first count shows (design failures, notes 15.2 and 17.1). The ladder takes
+       1.4 to 1.6 us to settle after en (pending bias_ladder_start).
+     - bias bench taps; logic bench cases lock_above_middle and lock_below_middle.
    * - J4
      - A crossing row at the sign-off corner cannot show a resistor and capacitor crossing.
      - a passing row would hide a miss

@@ -212,3 +212,44 @@ def test_capacitance_on_vctrl_and_calibration_path_are_checked():
     del missing["cal_path"]
     with pytest.raises(fit.FitError, match="cal_path"):
         fit.check(missing)
+
+
+# ----------------------------------------------------------------------------
+# Comparator trip
+# ----------------------------------------------------------------------------
+
+def oscillator_results():
+    results = {f"b{band}_0.90": dict(vctrl=0.9, f=2.3e9 + band * 60e6, time=100e-9) for band in range(8)}
+    for index, volts in enumerate((0.3, 0.6, 1.2, 1.5)):
+        results[f"b{fit.SHAPE_BAND}_{volts:.2f}"] = dict(vctrl=volts, f=2.54e9 + (volts - 0.9) * 100e6,
+                                                      time=(110 + 10 * index) * 1e-9)
+    results[f"b{fit.SHAPE_BAND}_again"] = dict(vctrl=0.9, f=2.54e9, time=200e-9)
+    results |= {"push_low": dict(f=2.54e9, supply=1.7), "push_high": dict(f=2.542e9, supply=1.9),
+                "push_high_again": dict(f=2.542e9, supply=1.9)}
+    return results
+
+
+def amplitudes(high):
+    return [dict(code=code, amplitude=0.6 + 0.05 * code, sensed=0.5 + 0.05 * code, high=high(code), common=1.2)
+            for code in (0, 4, 8)]
+
+
+def test_trip_between_codes():
+    found = fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: code >= 8), False)
+    assert found["amp_hi_trip_v"] == pytest.approx((0.8 + 1.0) / 2)
+    assert found["amp_hi_trip_vs_v"] == pytest.approx((0.7 + 0.9) / 2)
+    assert "amp_floor_v" not in found
+
+
+def test_trip_below_every_code_comes_from_the_swept_run():
+    found = fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: True), False, direct_trip=0.45)
+    assert found["amp_hi_trip_vs_v"] == pytest.approx(0.45)
+    assert found["amp_hi_trip_v"] == pytest.approx(0.45 * 0.6 / 0.5)
+    assert found["amp_floor_v"] == pytest.approx(0.6)
+
+
+def test_unbracketed_trip_without_a_swept_run_fails():
+    with pytest.raises(fit.readings.MeasurementError, match="not bracketed"):
+        fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: True), False)
+    with pytest.raises(fit.readings.MeasurementError, match="not bracketed"):
+        fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: False), False, direct_trip=0.45)

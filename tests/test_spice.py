@@ -60,7 +60,7 @@ def test_cosh_overflow_without_an_operating_point_stays_fatal():
 
 def test_squarer_hold_names_both_outputs():
     lines = squarer_hold("xtop.xdiv").split("\n")
-    assert lines[0] == ".ic v(xtop.xdiv.sa)=1 v(xtop.xdiv.sb)=0.8"
+    assert lines[0] == ".ic v(xtop.xdiv.sa)=0.9 v(xtop.xdiv.sb)=0.85"
     assert lines[1] == ".options gmin=1e-10"
 
 
