@@ -32,25 +32,25 @@ module trim_table (
       6'd12 : begin gm_code = 5'd31; gm_clipped = 1'b1; end
       6'd13 : begin gm_code = 5'd31; gm_clipped = 1'b1; end
       6'd14 : begin gm_code = 5'd30; gm_clipped = 1'b0; end
-      6'd15 : begin gm_code = 5'd27; gm_clipped = 1'b0; end
-      6'd16 : begin gm_code = 5'd24; gm_clipped = 1'b0; end
-      6'd17 : begin gm_code = 5'd22; gm_clipped = 1'b0; end
-      6'd18 : begin gm_code = 5'd19; gm_clipped = 1'b0; end
-      6'd19 : begin gm_code = 5'd17; gm_clipped = 1'b0; end
-      6'd20 : begin gm_code = 5'd15; gm_clipped = 1'b0; end
-      6'd21 : begin gm_code = 5'd13; gm_clipped = 1'b0; end
-      6'd22 : begin gm_code = 5'd11; gm_clipped = 1'b0; end
-      6'd23 : begin gm_code = 5'd9 ; gm_clipped = 1'b0; end
-      6'd24 : begin gm_code = 5'd7 ; gm_clipped = 1'b0; end
-      6'd25 : begin gm_code = 5'd6 ; gm_clipped = 1'b0; end
-      6'd26 : begin gm_code = 5'd4 ; gm_clipped = 1'b0; end
-      6'd27 : begin gm_code = 5'd2 ; gm_clipped = 1'b0; end
-      6'd28 : begin gm_code = 5'd1 ; gm_clipped = 1'b0; end
-      6'd29 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
-      6'd30 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
-      6'd31 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
-      6'd32 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
-      6'd33 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
+      6'd15 : begin gm_code = 5'd28; gm_clipped = 1'b0; end
+      6'd16 : begin gm_code = 5'd26; gm_clipped = 1'b0; end
+      6'd17 : begin gm_code = 5'd24; gm_clipped = 1'b0; end
+      6'd18 : begin gm_code = 5'd22; gm_clipped = 1'b0; end
+      6'd19 : begin gm_code = 5'd20; gm_clipped = 1'b0; end
+      6'd20 : begin gm_code = 5'd18; gm_clipped = 1'b0; end
+      6'd21 : begin gm_code = 5'd16; gm_clipped = 1'b0; end
+      6'd22 : begin gm_code = 5'd15; gm_clipped = 1'b0; end
+      6'd23 : begin gm_code = 5'd13; gm_clipped = 1'b0; end
+      6'd24 : begin gm_code = 5'd11; gm_clipped = 1'b0; end
+      6'd25 : begin gm_code = 5'd10; gm_clipped = 1'b0; end
+      6'd26 : begin gm_code = 5'd9 ; gm_clipped = 1'b0; end
+      6'd27 : begin gm_code = 5'd7 ; gm_clipped = 1'b0; end
+      6'd28 : begin gm_code = 5'd6 ; gm_clipped = 1'b0; end
+      6'd29 : begin gm_code = 5'd5 ; gm_clipped = 1'b0; end
+      6'd30 : begin gm_code = 5'd4 ; gm_clipped = 1'b0; end
+      6'd31 : begin gm_code = 5'd2 ; gm_clipped = 1'b0; end
+      6'd32 : begin gm_code = 5'd1 ; gm_clipped = 1'b0; end
+      6'd33 : begin gm_code = 5'd0 ; gm_clipped = 1'b0; end
       6'd34 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
       6'd35 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
       6'd36 : begin gm_code = 5'd0 ; gm_clipped = 1'b1; end
@@ -267,9 +267,9 @@ module trim_table (
       10'd173 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd174 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd175 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
-      10'd176 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
-      10'd177 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
-      10'd178 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd176 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd177 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd178 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
       10'd179 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd180 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd181 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
@@ -283,11 +283,11 @@ module trim_table (
       10'd189 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd190 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd191 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
-      10'd192 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd192 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
       10'd193 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
-      10'd194 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
-      10'd195 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
-      10'd196 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd194 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd195 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
+      10'd196 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
       10'd197 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd198 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd199 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
@@ -300,11 +300,11 @@ module trim_table (
       10'd206 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd207 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd208 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
-      10'd209 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd209 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
       10'd210 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
-      10'd211 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd211 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
       10'd212 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
-      10'd213 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
+      10'd213 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
       10'd214 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd215 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd216 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
@@ -316,13 +316,13 @@ module trim_table (
       10'd222 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd223 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd224 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
-      10'd225 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
-      10'd226 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd225 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd226 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
       10'd227 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
-      10'd228 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
-      10'd229 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd228 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd229 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
       10'd230 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
-      10'd231 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd231 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
       10'd232 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd233 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd234 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
@@ -331,228 +331,228 @@ module trim_table (
       10'd237 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd238 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd239 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
-      10'd240 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd240 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
       10'd241 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
       10'd242 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
       10'd243 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
-      10'd244 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
-      10'd245 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
-      10'd246 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
-      10'd247 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd244 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd245 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
+      10'd246 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd247 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
       10'd248 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
-      10'd249 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd249 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
       10'd250 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd251 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd252 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd253 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd254 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd255 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
-      10'd256 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd257 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
-      10'd258 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
-      10'd259 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
-      10'd260 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
-      10'd261 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
-      10'd262 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
-      10'd263 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
-      10'd264 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
-      10'd265 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
-      10'd266 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
-      10'd267 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd256 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd257 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd258 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd259 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd260 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd261 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd262 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd263 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd264 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd265 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd266 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd267 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
       10'd268 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd269 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd270 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd271 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
-      10'd272 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd273 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd274 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
-      10'd275 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd272 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd273 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd274 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd275 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd276 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
       10'd277 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
       10'd278 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
       10'd279 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
       10'd280 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
-      10'd281 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
-      10'd282 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
-      10'd283 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
-      10'd284 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
+      10'd281 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd282 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd283 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
+      10'd284 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
       10'd285 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd286 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd287 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd288 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
-      10'd289 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd290 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd291 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd289 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd290 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd291 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
       10'd292 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd293 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
-      10'd294 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
-      10'd295 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
-      10'd296 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd294 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd295 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd296 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
       10'd297 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
       10'd298 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
-      10'd299 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
-      10'd300 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
-      10'd301 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
-      10'd302 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
+      10'd299 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd300 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
+      10'd301 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd302 : begin cp_code = 5'd31; cp_clipped = 1'b0; end
       10'd303 : begin cp_code = 5'd31; cp_clipped = 1'b1; end
       10'd304 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd305 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
-      10'd306 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd307 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd306 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd307 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd308 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
       10'd309 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
-      10'd310 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
-      10'd311 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd310 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd311 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
       10'd312 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
-      10'd313 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
-      10'd314 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
-      10'd315 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd313 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd314 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd315 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
       10'd316 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
-      10'd317 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
-      10'd318 : begin cp_code = 5'd29; cp_clipped = 1'b0; end
+      10'd317 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
+      10'd318 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
       10'd319 : begin cp_code = 5'd30; cp_clipped = 1'b0; end
       10'd320 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd321 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd321 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd322 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd323 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd324 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd324 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd325 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
-      10'd326 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
-      10'd327 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd326 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd327 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
       10'd328 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
-      10'd329 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
-      10'd330 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
+      10'd329 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd330 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
       10'd331 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
-      10'd332 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
+      10'd332 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
       10'd333 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
-      10'd334 : begin cp_code = 5'd26; cp_clipped = 1'b0; end
-      10'd335 : begin cp_code = 5'd28; cp_clipped = 1'b0; end
+      10'd334 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
+      10'd335 : begin cp_code = 5'd27; cp_clipped = 1'b0; end
       10'd336 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd337 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd338 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd339 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd339 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd340 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd341 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd341 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd342 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
-      10'd343 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd343 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd344 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
-      10'd345 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
-      10'd346 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
-      10'd347 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
-      10'd348 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd345 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd346 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd347 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd348 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
       10'd349 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
-      10'd350 : begin cp_code = 5'd24; cp_clipped = 1'b0; end
+      10'd350 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
       10'd351 : begin cp_code = 5'd25; cp_clipped = 1'b0; end
-      10'd352 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd352 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd353 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
-      10'd354 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd354 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd355 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd356 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd356 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd357 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd358 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd358 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd359 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
-      10'd360 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd360 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd361 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
-      10'd362 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd362 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
       10'd363 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
-      10'd364 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd364 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
       10'd365 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
-      10'd366 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
-      10'd367 : begin cp_code = 5'd23; cp_clipped = 1'b0; end
-      10'd368 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd366 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd367 : begin cp_code = 5'd22; cp_clipped = 1'b0; end
+      10'd368 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd369 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd370 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd370 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd371 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd372 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd373 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd373 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd374 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd375 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd375 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd376 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
-      10'd377 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
-      10'd378 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd377 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd378 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd379 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
-      10'd380 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
+      10'd380 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
       10'd381 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
-      10'd382 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
-      10'd383 : begin cp_code = 5'd21; cp_clipped = 1'b0; end
+      10'd382 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
+      10'd383 : begin cp_code = 5'd20; cp_clipped = 1'b0; end
       10'd384 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd385 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd386 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd387 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd387 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd388 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
-      10'd389 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
-      10'd390 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd389 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd390 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd391 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd392 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd392 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd393 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
       10'd394 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
-      10'd395 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd395 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd396 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
-      10'd397 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
-      10'd398 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd397 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd398 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
       10'd399 : begin cp_code = 5'd19; cp_clipped = 1'b0; end
       10'd400 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd401 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd402 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd403 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd403 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd404 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd405 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
-      10'd406 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd406 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd407 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
       10'd408 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd409 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd410 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd409 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd410 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
       10'd411 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
-      10'd412 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
-      10'd413 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd412 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
+      10'd413 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
       10'd414 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
-      10'd415 : begin cp_code = 5'd18; cp_clipped = 1'b0; end
+      10'd415 : begin cp_code = 5'd17; cp_clipped = 1'b0; end
       10'd416 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd417 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd418 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd419 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd418 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd419 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd420 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd421 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd422 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd423 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd422 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd423 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd424 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
       10'd425 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd426 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd427 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd426 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd427 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
       10'd428 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd429 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
-      10'd430 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
-      10'd431 : begin cp_code = 5'd16; cp_clipped = 1'b0; end
+      10'd430 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
+      10'd431 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
       10'd432 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd433 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd434 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd435 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd436 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd437 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
-      10'd438 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
-      10'd439 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd438 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd439 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd440 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd441 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
       10'd442 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd443 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd444 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd443 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd444 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
       10'd445 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd446 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
-      10'd447 : begin cp_code = 5'd15; cp_clipped = 1'b0; end
+      10'd447 : begin cp_code = 5'd14; cp_clipped = 1'b0; end
       10'd448 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd449 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd450 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd451 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd452 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd453 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd454 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd455 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd454 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd455 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd456 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd457 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd458 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd459 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
-      10'd460 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd461 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd459 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd460 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd461 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
       10'd462 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
       10'd463 : begin cp_code = 5'd13; cp_clipped = 1'b0; end
       10'd464 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -560,23 +560,23 @@ module trim_table (
       10'd466 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd467 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd468 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd469 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd470 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd469 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd470 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd471 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd472 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd473 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd474 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd475 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd476 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
-      10'd477 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd478 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
-      10'd479 : begin cp_code = 5'd12; cp_clipped = 1'b0; end
+      10'd476 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd477 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd478 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd479 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
       10'd480 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd481 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd482 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd483 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd484 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd485 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd485 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd486 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd487 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd488 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
@@ -584,9 +584,9 @@ module trim_table (
       10'd490 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd491 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd492 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd493 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
-      10'd494 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
-      10'd495 : begin cp_code = 5'd11; cp_clipped = 1'b0; end
+      10'd493 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd494 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd495 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
       10'd496 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd497 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd498 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -599,10 +599,10 @@ module trim_table (
       10'd505 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd506 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd507 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd508 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd509 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd510 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
-      10'd511 : begin cp_code = 5'd10; cp_clipped = 1'b0; end
+      10'd508 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd509 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd510 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd511 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
       10'd512 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd513 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd514 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -612,13 +612,13 @@ module trim_table (
       10'd518 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd519 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd520 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd521 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd522 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
-      10'd523 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd524 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
-      10'd525 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd526 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
-      10'd527 : begin cp_code = 5'd9 ; cp_clipped = 1'b0; end
+      10'd521 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd522 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd523 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd524 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd525 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd526 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd527 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
       10'd528 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd529 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd530 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -626,15 +626,15 @@ module trim_table (
       10'd532 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd533 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd534 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd535 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd536 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd537 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
-      10'd538 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd539 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
-      10'd540 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd541 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
-      10'd542 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
-      10'd543 : begin cp_code = 5'd8 ; cp_clipped = 1'b0; end
+      10'd535 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd536 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd537 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd538 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd539 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd540 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd541 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd542 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd543 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
       10'd544 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd545 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd546 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -647,10 +647,10 @@ module trim_table (
       10'd553 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd554 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd555 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd556 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
-      10'd557 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd558 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
-      10'd559 : begin cp_code = 5'd7 ; cp_clipped = 1'b0; end
+      10'd556 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd557 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd558 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
+      10'd559 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
       10'd560 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd561 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd562 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -666,7 +666,7 @@ module trim_table (
       10'd572 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd573 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd574 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
-      10'd575 : begin cp_code = 5'd6 ; cp_clipped = 1'b0; end
+      10'd575 : begin cp_code = 5'd5 ; cp_clipped = 1'b0; end
       10'd576 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd577 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd578 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -676,8 +676,8 @@ module trim_table (
       10'd582 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd583 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd584 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd585 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd586 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd585 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd586 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd587 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd588 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd589 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
@@ -694,9 +694,9 @@ module trim_table (
       10'd600 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd601 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd602 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd603 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd604 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
-      10'd605 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
+      10'd603 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd604 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd605 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd606 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd607 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
       10'd608 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -713,8 +713,8 @@ module trim_table (
       10'd619 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd620 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd621 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
-      10'd622 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
-      10'd623 : begin cp_code = 5'd4 ; cp_clipped = 1'b0; end
+      10'd622 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd623 : begin cp_code = 5'd3 ; cp_clipped = 1'b0; end
       10'd624 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd625 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd626 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -726,7 +726,7 @@ module trim_table (
       10'd632 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd633 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd634 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd635 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd635 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd636 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd637 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd638 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
@@ -743,8 +743,8 @@ module trim_table (
       10'd649 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd650 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd651 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd652 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd653 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd652 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd653 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd654 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd655 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
       10'd656 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -762,7 +762,7 @@ module trim_table (
       10'd668 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd669 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd670 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
-      10'd671 : begin cp_code = 5'd2 ; cp_clipped = 1'b0; end
+      10'd671 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd672 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd673 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd674 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -776,7 +776,7 @@ module trim_table (
       10'd682 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd683 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd684 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd685 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
+      10'd685 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd686 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd687 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
       10'd688 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
@@ -793,8 +793,8 @@ module trim_table (
       10'd699 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd700 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd701 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
-      10'd702 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
-      10'd703 : begin cp_code = 5'd1 ; cp_clipped = 1'b0; end
+      10'd702 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
+      10'd703 : begin cp_code = 5'd0 ; cp_clipped = 1'b0; end
       10'd704 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd705 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end
       10'd706 : begin cp_code = 5'd0 ; cp_clipped = 1'b1; end

@@ -117,8 +117,8 @@ solved alone with vctrl held by its preset, and every run starts with `uic` from
 Every run prints its ref_ck duty and the largest trk period error over its pre-roll, the bench fails when
 a start is unsettled, and it fails when the first held voltage of the run on transistors alone does not
 have the sign that its phase error calls for. Every deck with the transistor prescaler holds the
-squarer's outputs at 1.0 and 0.8 V by .ic with gmin at 100 pS, so that the operating point converges at
-ff_cold without a transient fallback (design failure notes, 9.1). The table gives the figures of the two
+squarer's outputs at 0.9 and 0.85 V by .ic with gmin at 100 pS, so that the operating point converges at
+every corner without a transient fallback (design failure notes, 9.1). The table gives the figures of the two
 runs at each corner (lock bench, schematic, `.ci/run` at ff8f82c).
 
 | Run | tt | ss_hot | ff_cold |
@@ -148,16 +148,17 @@ count or sign error, the phase error falling from 24.6 ps through zero at about 
 
 ### Loop model and logic
 
-The model bench is the same script (`benches/lock.py --bench model`). At each corner it measures the
+The model bench (`benches/model.py`) shares the lock bench's library code. At each corner it measures the
 transistor blocks (every band's frequency against vctrl, amplitude and amp_hi, pushing, sampler Gm and held
-ratio, pump current by code, dead zone, filter and vcal taps), writes the fit record, and evaluates the loop
-gain after calibration for every band that the search keeps, with the trims of the shared table and the
-true slope at the lock voltage. It then runs the loop model (a Verilog-A excess-phase oscillator compiled
+ratio, pump current by code, dead zone, filter, the capacitance on vctrl against vctrl with the
+oscillator, pump and sampler attached, and the calibration path from the vcal ladder through the buffer),
+writes the fit record, and evaluates the loop gain after calibration for every band that the search keeps,
+with the trims of the shared table, the true slope and the capacitance on vctrl at the lock voltage. It then runs the loop model (a Verilog-A excess-phase oscillator compiled
 with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
 a cold start at N = 25 that goes on into 20 mV of 1 MHz ripple on vdd_osc and then into forced
 one-period slips, a cold start at N = 24, out-of-range requests, and finally the noise budget at the
 N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
-sampler, the pump and the filter, and evaluates the same loop gain, so that a fault in the loop gain is
+sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain in locked mode, so that a fault in the loop gain is
 judged without the model runs. The table gives the model bench's figures (model bench, `.ci/run` at
 ff8f82c, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
 
