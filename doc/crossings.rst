@@ -6,7 +6,10 @@ The three sign-off corners pair slow devices with 125 C, 1.71 V and high resisto
 fast devices with -40 C, 1.89 V and low resistors and capacitors. The specification's ranges (1.71 to
 1.89 V, -40 to 125 C) also allow crossings that these pairings never reach. Each block's shortest bench
 was run once at four such crossings, outside CI, and its figures were compared with the block budgets in
-the architecture description, section 2. No circuit was changed for these runs.
+the architecture description, section 2. No circuit was changed for these runs. The figures below are
+those of the circuits before the tracking sampler, the staggered varactor, the buffered calibration path,
+the bandgap-held ladder and the low-threshold squarer, and the crossings have not been rerun since. The
+later runs at the crossings are listed in the design failure notes, 13.1, 15.6 and 16.1 to 16.6.
 
 1. Corners
 ==========

@@ -1393,9 +1393,28 @@ simulations at tt unless the note says otherwise.
           with one bias.
 :Cause: The varactor grew from 34 to 44 fingers a side to hold the lowest band's slope, and the
         staggered steps keep part of it accumulated at every vctrl.
-:Fix: Not done. Fewer fingers would take band 0 toward the 60 MHz/V floor at ss_hot (68.2 MHz/V with 44
-      fingers) and the top band toward range_high (2.527 GHz at ss_hot).
-:Run: small-signal decks of the oscillator at tt (scratch runs at 06f64d4 and 642ba2f).
+:Fix: The fingers stay, because fewer would take band 0 toward the 60 MHz/V floor at ss_hot (68.2 MHz/V
+      with 44 fingers) and the top band toward range_high (2.527 GHz at ss_hot). The drawn C2 was cut to
+      1.14 pF, 2.5 pF less the 1.36 pF that the oscillator, sampler and pump put on vctrl at 0.9 V at tt,
+      and the capacitance on vctrl then reads 3.15, 2.50 and 1.82 pF at 0.3, 0.9 and 1.5 V at tt.
+:Run: small-signal decks of the oscillator at tt (scratch runs at 06f64d4 and 642ba2f); the fit's
+      capacitance run on vctrl at tt, ss_hot and ff_cold before and after the new C2 (scratch runs at
+      29b8b6b and b5a18ae).
+
+14.6 Comparator trip below every amplitude code at ff_cold
+----------------------------------------------------------
+
+:Symptom: The model bench at ff_cold stopped in its fit: amp_hi stayed high at amplitude codes 0, 4 and 8,
+          so the trip was not bracketed and the bench printed no row.
+:Cause: With the comparator at vs the trip at ff_cold is 0.649 V differential peak, while code 0 already
+        gives 0.672 V at the tank and 0.687 V at vs. No code brings the swing below the trip, so the
+        amplitude search ends at code 0 above it.
+:Fix: Where every code reads high, the fit measures the trip from the swept-sine run of the osc bench at
+      the same vs common mode and frequency, and records the lowest code's amplitude as the search's floor.
+      The loop gain takes the larger of the trip and the floor. The trip itself stays in the pending list
+      (vco_amp_hi).
+:Run: model bench at ff_cold (signoff sim at 29b8b6b, stopped in the fit; signoff sim at 2942c41, every
+      model row met).
 
 15. Calibration path, ladder and pump enable
 ============================================
@@ -1585,6 +1604,20 @@ simulations at tt unless the note says otherwise.
 :Run: pfd_dz bench at ss_hot with the deck at -40 C, and at tt, ss_hot, ff_cold and ff_hot (signoff sim
       at 159bbdf).
 
+16.7 No operating point for the fit's dead-zone deck at ss_hot
+-----------------------------------------------------------------
+
+:Symptom: After the squarer's gain stages moved to low-threshold devices, the model bench at ss_hot stopped
+          in its dead-zone measurement: gmin and source stepping failed (singular matrix at the squarer's
+          input node) and ngspice fell back to its transient operating point, which ignores the .ic holds.
+:Cause: The holds put the squarer's outputs at 1.0 and 0.8 V, which were a few tens of millivolts either
+        side of the trip point of the earlier stages. The low-threshold stages trip lower, so 1.0 V lay far
+        from the new trip and the chain behind it had no converging start at ss_hot.
+:Fix: The holds are 0.9 and 0.85 V in every deck with the prescaler (the library's holds, the prescaler
+      and pfd_dz benches). The dead-zone deck's start then converges at tt, ss_hot and ff_cold.
+:Run: model bench at ss_hot (signoff sim at 29b8b6b, stopped in the fit); the dead-zone deck's start with
+      both holds at the three corners (scratch runs); model bench at ss_hot (signoff sim at 2942c41).
+
 17. Logic, model and bench structure
 ====================================
 
@@ -1638,12 +1671,12 @@ simulations at tt unless the note says otherwise.
 :Cause: The varactor wells, the pump and the sampler add 1.02 pF at 0.9 V and 1.69 pF at 0.3 V at tt
         beside the 2.5 pF drawn (4.19, 3.52 and 3.05 pF in all at 0.3, 0.9 and 1.5 V at tt, 4.32 to
         3.07 pF at ff_cold), so the pole falls from 4.9 to about 3.6 MHz.
-:Fix: None in the logic or the model. The drawn C2 is to be reduced by the oscillator's share at
-      mid-range (loop filter). Until then the margin at ss_hot and ff_cold stays below 50 degrees
-      with the present oscillator curves.
+:Fix: None in the logic or the model. The drawn C2 was reduced to 1.14 pF, 2.5 pF less the blocks'
+      share at 0.9 V with the staggered varactor (note 14.5), and the table was re-centred on the new
+      fits. The worst margin is then 58.6, 60.3 and 54.0 degrees at tt, ss_hot and ff_cold.
 :Run: dentil.loop on the model bench fits at ff8f82c with the 0.2 V ladder, drawn C2 against
       c2_at_vctrl (scratch evaluation); gain bench at tt and ff_cold (signoff sim at a5b1f48,
-      schematic).
+      schematic); model bench at tt, ss_hot and ff_cold (signoff sim at b5a18ae and 2942c41).
 
 17.4 Calibration path of the present filter cannot be fitted
 ------------------------------------------------------------
@@ -1654,7 +1687,10 @@ simulations at tt unless the note says otherwise.
 :Cause: The switch is one NMOS device without a buffer (design review H3). The model's ideal 100 ohm
         switch hid it.
 :Fix: The model takes the time constant, slew and static tap voltages from the fit and has no ideal
-      switch, so a fit of the present filter fails. The logic bench's hand-written record holds the
-      budget of the buffered path (25 ns, 15 V/us, no static error) and says so.
+      switch, so a fit of the NMOS switch fails. The logic bench's hand-written record holds the
+      budget of the buffered path (25 ns, 15 V/us, no static error) and says so. With the buffered
+      path of the filter (notes 15.1 to 15.4) the fit reads a 12.3 ns time constant, 20.1 V/us and a
+      settling of 123 ns at tt, and the model bench prints every row.
 :Run: dentil.vctrl_load calibration run at tt on the present circuits (scratch run); the model bench at
-      tt stops at the same reading after its other block measurements (signoff sim at 5e020c1).
+      tt stops at the same reading after its other block measurements (signoff sim at 5e020c1); model
+      bench at tt (signoff sim at b5a18ae).

@@ -163,9 +163,9 @@ lock and model figures quoted here are from signoff sim on the schematic with es
    * - F2
      - No operating point at ff_cold.
      - blocks range rows and every row at ff_cold
-     - Made. The squarer's outputs are held at 1.0 and 0.8 V by .ic, with gmin raised to 100 pS so that
-       the divider's dynamic nodes are defined; a run whose operating point ignored the .ic fails
-       (design failures, note 9.1). The whole loop is never solved in DC (H4 below).
+     - Made. The squarer's outputs are held at 0.9 and 0.85 V by .ic (1.0 and 0.8 V before its
+       low-threshold stages), with gmin raised to 100 pS so that the divider's dynamic nodes are defined;
+       a run whose operating point ignored the .ic fails (design failures, notes 9.1 and 16.7). The whole loop is never solved in DC (H4 below).
      - prescaler and osc benches at ff_cold; lock bench at ff_cold; band-bit fault at every corner.
    * - F3
      - The sampler's held swing is 0.64 of vs at tt and spreads 2.5x over the corners.

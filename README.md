@@ -178,11 +178,15 @@ ff8f82c, loop model fitted to the schematic blocks; jitter and phase noise are e
 | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.7 dBc/Hz | -108.5 dBc/Hz |
 | CPU: block measurements / model runs (slower machine) | 8.2 / 3.7 min | 12.8 / 3.7 min | 10.7 / 3.9 min |
 
-The logic counts the oscillator's slope at the two ladder taps that bracket the lock voltage (logic
-description, rule 2.1), which brought the phase margin within its limit at every corner. The bandwidth
-still misses at ss_hot and ff_cold. A one-tap count step holds about six counts, and R, Gm and the held
-swing, which no Kvco count sees, spread the loop gain by about 2:1 over the corners (design failure
-notes, 10.1 and 10.2).
+The logic counts the oscillator's slope at tap 3 (0.9 V) and at tap 0 or tap 6, on the side of 0.9 V
+that the first count shows (logic description, rule 2.1). The terms that no count sees track by design:
+the sampler's window charge follows its degeneration (Gm R within +8.1 and -6.1% of its typical value at
+ss_hot and ff_cold, against 7%), the varactor's three staggered sections keep each band's slope within 12.6
+to 20% of its mean over 0.4 to 1.4 V (against 10%), and the peak comparator senses the swing at vs. C2 is
+the capacitance measured on vctrl with the oscillator, pump and sampler attached, and the drawn capacitor
+is 2.5 pF less their 1.36 pF at 0.9 V. The shared table is centred on 2.1 MHz of closed-loop bandwidth as
+the loop-gain function computes it from the three corners' fits (`make trim-table`), and the bandwidth and
+phase margin then hold at every corner (design failure notes, 13.1, 14.1, 14.5, 17.2 and 17.3).
 
 The logic bench (`benches/logic.py`, signoff bench `logic`) runs sixteen cases of the logic in d_cosim
 around the loop model on the fit record of the typical corner and counts the failures, and an Icarus
