@@ -1694,3 +1694,16 @@ simulations at tt unless the note says otherwise.
 :Run: dentil.vctrl_load calibration run at tt on the present circuits (scratch run); the model bench at
       tt stops at the same reading after its other block measurements (signoff sim at 5e020c1); model
       bench at tt (signoff sim at b5a18ae).
+
+17.5 Model agreement measured on a small start at ff_cold
+---------------------------------------------------------
+
+:Symptom: The lock bench at ff_cold printed step_error_pct 21.28% against 20% (19.9% for the run on
+          transistors alone, 18.3 and 18.0% at tt and ss_hot).
+:Cause: The settling run places its first sample 50 ps from the lock point that the sampler bench's
+        curve predicts, but with the present sampler the loop settles at 78.4 ps after trk, 6.2 ps from
+        its start at 84.6 ps. The figure is the largest phase gap between model and run as a share of the
+        start error, so a gap of about 1.3 ps reads 21%.
+:Fix: Not done. The settling run's start is to be placed from the lock point of the run itself, so that
+      its error is the 50 ps of the plan.
+:Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d).
