@@ -1136,7 +1136,9 @@ simulations at tt unless the note says otherwise.
       cycles where the same deck without it stays at 94 to 99 ps, so it is not used. In the CI run at
       ff8f82c the bench took 31.6, 33.0 and 33.8 CPU minutes at tt, ss_hot and ff_cold (oscillator
       measurement 5.8 to 7.5, settling run 14.6 to 14.9, run on transistors alone 9.6 to 10.7). The
-      bench stays above its 30 minutes on this machine. Its time-out is 90 minutes through signoff's patience of
+      bench stays above its 30 minutes on this machine. With the staggered varactor, the buffered filter
+      and the bandgap ladder it took 40.5 and 40.6 CPU minutes at tt and ss_hot (signoff sim at b5a18ae)
+      and 47.8 at ff_cold (.ci/run at 7c9af0d). Its time-out is 90 minutes through signoff's patience of
       3, and the row stands in the pending list.
 :Run: lock bench at tt (signoff sim at 2304df9, stopped at 30 minutes); lock bench at tt, ss_hot and
       ff_cold (signoff sim at 4b27a2b, run side by side; .ci/run at ff8f82c); the settling run's deck for 20 and 120 ns with

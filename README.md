@@ -31,14 +31,16 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 
 | Block | Figure | Value | Budget | Run |
 |---|---|---|---|---|
-| vco | range, lowest to highest band | 2.245 to 2.675 GHz | 2.39 to 2.51 covered | osc bench, tt, schematic |
-| vco | smallest band overlap | 59.2 % | >= 30 % | osc bench, tt, schematic |
-| vco | Kvco, band 0 to band 7 (0.3 to 1.5 V) | 78.8 to 106.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
-| vco | Kvco of band 3 at 0.9 V | 144.8 MHz/V | 60 to 150 | osc bench, tt, schematic |
-| vco | pushing | 9.0 MHz/V | <= 30 | osc bench, tt, schematic |
-| vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -115 dBc/Hz | noise budget in the model bench, tt, schematic |
-| vco | amplitude at code 8, band 3 / all bands | 0.99 V / 0.89 to 1.22 V | 1.0 V +/- 5 % after search | osc bench, tt, schematic |
-| vco | power | 5.76 mW | 6.3 mW | osc bench, tt, schematic |
+| vco | range, lowest to highest band | 2.216 to 2.641 GHz | 2.39 to 2.51 covered | osc bench, tt, schematic, `.ci/run` at 7c9af0d |
+| vco | smallest band overlap | 61.4 % | >= 30 % | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | Kvco, band 0 to band 7 (0.3 to 1.5 V) | 83.4 to 110.4 MHz/V | 60 to 150 | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | Kvco of band 3 at 0.9 V / local slope over 0.4 to 1.4 V | 98.0 / 84.2 to 126.0 MHz/V | 60 to 150 | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | worst band's slope spread over 0.4 to 1.4 V | 12.6 % (20.2 at ss_hot, 16.2 at ff_cold) | +/- 10 % | osc bench, `.ci/run` at 7c9af0d |
+| vco | pushing | 20.1 MHz/V (43.7 at ss_hot) | <= 30 | osc bench, tt (ss_hot: signoff sim at 642ba2f), schematic |
+| vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -115 dBc/Hz | noise budget in the model bench, tt, `.ci/run` at ff8f82c, before the staggered varactor |
+| vco | amplitude at code 8, band 3 / all bands | 0.97 V / 0.85 to 1.17 V | 1.0 V +/- 5 % after search | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | amp_hi trip, differential peak at vs | 0.728 V | 0.75 V +/- 5 % | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | power | 5.89 mW | 6.3 mW | osc bench, tt, `.ci/run` at 7c9af0d |
 | ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
 | ref_buffer | added jitter (estimate, first stage) | 1.23 ps / 651 fs | < 100 fs | ref_buffer bench / noise budget, tt, schematic |
@@ -50,32 +52,35 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
 | iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
 | iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
-| sampler | held swing over the swing at vs | 0.976 | 0.9 to 1.0 | sampler bench, tt, schematic |
+| sampler | held swing over the swing at vs, driven from the iso_buffer | 0.980 | 0.9 to 1.0 | sampler bench, tt, schematic, signoff sim at dbebbdf |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
-| sampler | Gm at code 14 / code 0 / code 31 | 3.80 / 2.87 / 6.01 uA/V | 3.8, 2 to 8 | sampler bench, tt, schematic |
-| sampler | K_ss / largest current | 1.22 uA/rad / 1.52 uA | 1.25 / < 5.9 uA | sampler bench, tt, schematic |
-| sampler | lock point after trk at vctrl 0.3 / 0.9 / 1.5 V | 34.0 / 46.3 / 80.6 ps | spread <= 20 ps | sampler bench, tt, schematic |
-| sampler | charge into vctrl in lock | 0.90 fC | < 1 fC | sampler bench, tt, schematic |
-| sampler | power | 0.202 mW | 0.3 mW | sampler bench, tt, schematic |
-| pfd_dz | dead-zone half-widths, early / late | 264.5 / 293.7 ps | 250 to 300 ps | pfd_dz bench, tt, schematic |
-| pfd_dz | replica lag / divider lag / centre offset | 624.0 / 653.3 / -29.3 ps | within 50 ps | pfd_dz bench, tt, schematic |
-| pfd_dz | near window, early / late | 44.4 / 100.0 ps | 50 to 160 ps | pfd_dz bench, tt, schematic |
-| pfd_dz | pump_act errors over 73 cycles | 2 | 0 | pfd_dz bench, tt, schematic |
-| pfd_dz | devices / bench CPU time | 115 / 124 s | 80 to 120 / < 3 min | pfd_dz bench, tt, schematic |
-| pfd_dz | power | 0.189 mW | 0.3 mW | pfd_dz bench, tt, schematic |
+| sampler | Gm at code 0 / 8 / 16 / 24 / 31 | 2.38 / 2.91 / 3.56 / 4.50 / 5.96 uA/V | about 1.8 to 6.7 | sampler bench, tt, signoff sim at dbebbdf |
+| sampler | Gm R at the lock point, from its typical 0.0493 | +8.1 % at ss_hot, -6.1 % at ff_cold | +/- 7 % | sampler bench, `.ci/run` at 7c9af0d |
+| sampler | held voltage at the lock point | +4.6 mV (-43.5 at ss_hot, +45.3 at ff_cold) | within 20 mV | sampler bench, signoff sim at dbebbdf |
+| sampler | lock point spread over vctrl 0.3 to 1.5 V | 53.5 ps | <= 20 ps | sampler bench, tt, signoff sim at dbebbdf |
+| sampler | current into vctrl with samp_en low | 0.014 nA | < 1 nA | sampler bench, tt, signoff sim at dbebbdf |
+| pfd_dz | dead-zone half-widths, early / late | 256.6 / 292.0 ps | 250 to 300 ps | pfd_dz bench, tt, schematic, signoff sim at 159bbdf |
+| pfd_dz | centre offset | 8.0 ps | within 50 ps | pfd_dz bench, tt, signoff sim at 159bbdf |
+| pfd_dz | near window, early / late | 87.8 / 98.2 ps (93.1 ps narrower side at ff, 1.71 V, 125 C) | 50 to 160 ps | pfd_dz bench, tt (crossing: `.ci/run` at 7c9af0d) |
+| pfd_dz | pump_act errors over 73 cycles | 3 | 0 | pfd_dz bench, tt, signoff sim at 159bbdf |
+| pfd_dz | power / bench CPU time | 0.190 mW / 4.3 min | 0.3 mW / < 3 min | pfd_dz bench, tt, signoff sim at 159bbdf |
 | charge_pump | Icp up / dn at code 16 | 198.7 / 198.7 uA | 196 uA | charge_pump bench, tt, schematic |
 | charge_pump | mismatch over 0.3 to 1.5 V / leakage | 0.06 % / 1.5 pA | < 5 % / < 5 nA | charge_pump bench, tt, schematic |
+| charge_pump | current into vctrl with pump_en low | 0.0015 nA | < 5 nA | charge_pump bench, tt, signoff sim at aec45e5 |
 | charge_pump | largest trim step | 4.33 % | <= 5 % | charge_pump bench, tt, schematic |
 | charge_pump | power | 0.646 mW | 1.2 mW | charge_pump bench, tt, schematic |
-| loop_filter | R / C1 / C2 | 14.0 kohm / 32.0 pF / 2.50 pF | 14 kohm / 32 pF / 2.5 pF | loop_filter bench, tt, schematic |
-| loop_filter | zero / pole | 0.355 / 4.90 MHz | 0.36 / 4.8 MHz | loop_filter bench, tt, schematic |
-| prescaler | division at p = 9 / p = 0 | 25 / 16 | N = 16 + p | prescaler bench, tt, schematic |
-| prescaler | tap step t_d | 82 ps | 50 to 150 ps | prescaler bench, tt, schematic |
-| prescaler | highest input (first step passed) | 3.0 GHz | >= 3.0 GHz at ss_hot | prescaler bench, tt, schematic |
-| prescaler | power | 3.18 mW | 3.0 mW | prescaler bench, tt, schematic |
-| bias | ibias outputs / pump reference | 20.07 / 20.04 uA | 20 uA | bias bench, tt, schematic |
-| bias | vcal taps | 0.299 to 1.500 V | 0.3 to 1.5 V | bias bench, tt, schematic |
-| bias | power | 0.363 mW | 0.5 mW | bias bench, tt, schematic |
+| loop_filter | R / C1 / drawn C2 | 14.0 kohm / 32.1 pF / 1.14 pF | 14 kohm / 32 pF / 2.5 pF less the blocks' share | model bench fit, tt, signoff sim at b5a18ae |
+| loop_filter | capacitance on vctrl with the blocks at 0.3 / 0.9 / 1.5 V | 3.15 / 2.50 / 1.82 pF | 2.5 pF at 0.9 V | model bench fit, tt, signoff sim at b5a18ae |
+| loop_filter | calibration settling, worst tap move / static tap error | 127 ns / +18.9 to -18.0 mV | 200 ns / printed | loop_filter bench, tt, signoff sim at a400e6d |
+| loop_filter | buffer supply while calibrating / with cal_en low | 1.07 mW / 2.45 nA | about 1 mW / 0 | loop_filter bench, tt, signoff sim at a400e6d |
+| prescaler | division at p = 9 / p = 0 | 25 / 16 | N = 16 + p | prescaler bench, tt, schematic, signoff sim at 159bbdf |
+| prescaler | tap step t_d, early / late | 76.4 / 78.9 ps | 50 to 100 ps | prescaler bench, tt, signoff sim at 159bbdf |
+| prescaler | highest input (first step passed) | 3.5 GHz (2.5 GHz at ss_hot) | >= 3.0 GHz at ss_hot | prescaler bench, signoff sim at 159bbdf |
+| prescaler | steps of 2.4 to 3.0 GHz that fail at ss, 1.71 V, -40 C | 2 of 4 | 0 | prescaler bench, `.ci/run` at 7c9af0d |
+| prescaler | power | 3.49 mW | 3.0 mW | prescaler bench, tt, signoff sim at 159bbdf |
+| bias | ibias outputs / pump reference | 20.07 / 20.18 uA | 20 uA | bias bench, tt, schematic, signoff sim at a400e6d |
+| bias | vcal taps 0 to 7 | 0.3005 to 1.6052 V, within 5.2 mV of 0.3 + 0.2 k V | within 10 mV | bias bench, tt, signoff sim at a400e6d |
+| bias | power | 0.459 mW | 0.5 mW | bias bench, tt, signoff sim at a400e6d |
 | cml_buffer | swing / edge | 461 mVpp / 40.9 ps | >= 400 mVpp / < 80 ps | cml_buffer bench, tt, schematic |
 | cml_buffer | power | 10.9 mW | 12 mW | cml_buffer bench, tt, schematic |
 
@@ -118,30 +123,23 @@ Every run prints its ref_ck duty and the largest trk period error over its pre-r
 a start is unsettled, and it fails when the first held voltage of the run on transistors alone does not
 have the sign that its phase error calls for. Every deck with the transistor prescaler holds the
 squarer's outputs at 0.9 and 0.85 V by .ic with gmin at 100 pS, so that the operating point converges at
-every corner without a transient fallback (design failure notes, 9.1). The table gives the figures of the two
-runs at each corner (lock bench, schematic, `.ci/run` at ff8f82c).
+every corner without a transient fallback (design failure notes, 9.1 and 16.7). The table gives the
+figures of the two runs at each corner (lock bench, schematic, `.ci/run` at 7c9af0d).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| codes: band, gm_trim, cp_trim (count step over taps, lock index) | 5, 0, 0 (15 over 2, 4) | 7, 1, 5 (6 over 1, 3) | 3, 0, 0 (18 over 2, 4) |
-| settling run: held cycles of 60 (at least 10) | 51 | 29 | 54 |
-| settling run: start error / lock point after trk | -10.8 / 104.9 ps | -42.9 / 122.5 ps | 7.2 / 79.7 ps |
+| settling run: held cycles of 60 (at least 10) | 44 | 30 | 57 |
 | run on transistors alone: good cycles (at least 10) | 10 of 10 | 10 of 10 | 10 of 10 |
-| run on transistors alone: count or sign errors | 0 / 0 | 0 / 0 | 0 / 0 |
-| run on transistors alone: phase error, start / end | 36.1 / 14.5 ps | 34.1 / 18.5 ps | 44.1 / 19.3 ps |
-| run on transistors alone: first held voltage | -670 mV | -521 mV | -769 mV |
-| oscillator half against 2.5 GHz / whole loop before the preset step | 0.27 / 0.70 MHz | -0.02 / 0.62 MHz | 0.15 / 0.38 MHz |
-| preset step / oscillator at the release | -4.1 mV / -0.02 MHz | -5.0 mV / -0.06 MHz | -2.2 mV / -0.14 MHz |
-| start: ref_ck duty / largest trk period error | 49.97 % / 0.10 ps | 50.01 % / 0.08 ps | 49.91 % / 0.15 ps |
-| power, run on transistors alone (at most 36 mW at tt) | 25.06 mW | 22.79 mW | 27.78 mW |
-| model against the runs: settling / transistors alone (at most 20 %) | 14.4 / 2.9 % | 7.2 / 2.1 % | 11.6 / 11.5 % |
-| bench CPU time | 31.6 min | 33.0 min | 33.8 min |
+| power, run on transistors alone (at most 36 mW at tt) | 25.74 mW | | |
+| model against the runs, the larger gap (at most 20 %) | 17.9 % | 19.0 % | 21.3 % |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
-`step_error_pct` (table above). The CI run was made on a machine about 2.3 times slower a core than the
-one of the earlier runs (the pfd_dz bench at tt took 282 s against 124 s), where the bench passes its 30
-minutes (pending list). The 100-cycle run on transistors alone is `make lock-long`. Run once
+`step_error_pct` (table above). At ff_cold the settling run starts only 6.2 ps from its own lock point,
+so a gap of about 1.3 ps reads 21% and the row stands in the pending list (design failure notes, 17.5).
+The CI run was made on a machine about 2.3 times slower a core than the one of the earlier runs (the
+pfd_dz bench at tt took 246 to 282 s against 124 s), where the bench passes its 30 minutes (pending
+list). The 100-cycle run on transistors alone is `make lock-long`. Run once
 at tt at 1dbf973 (before the halves' start and the 60 ns pre-roll), it gave 100 good cycles of 100, no
 count or sign error, the phase error falling from 24.6 ps through zero at about cycle 25 and ending at
 -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
