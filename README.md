@@ -37,7 +37,7 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | vco | Kvco of band 3 at 0.9 V / local slope over 0.4 to 1.4 V | 98.0 / 84.2 to 126.0 MHz/V | 60 to 150 | osc bench, tt, `.ci/run` at 7c9af0d |
 | vco | worst band's slope spread over 0.4 to 1.4 V | 12.6 % (20.2 at ss_hot, 16.2 at ff_cold) | +/- 10 % | osc bench, `.ci/run` at 7c9af0d |
 | vco | pushing | 20.1 MHz/V (43.7 at ss_hot) | <= 30 | osc bench, tt (ss_hot: signoff sim at 642ba2f), schematic |
-| vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz | -115 dBc/Hz | noise budget in the model bench, tt, `.ci/run` at ff8f82c, before the staggered varactor |
+| vco | free-running L(1 MHz), estimate | -111.3 dBc/Hz (-107.7 at ff_cold) | -115 dBc/Hz | noise budget in the model bench, tt, `.ci/run` at 0eec639 |
 | vco | amplitude at code 8, band 3 / all bands | 0.97 V / 0.85 to 1.17 V | 1.0 V +/- 5 % after search | osc bench, tt, `.ci/run` at 7c9af0d |
 | vco | amp_hi trip, differential peak at vs | 0.728 V | 0.75 V +/- 5 % | osc bench, tt, `.ci/run` at 7c9af0d |
 | vco | power | 5.89 mW | 6.3 mW | osc bench, tt, `.ci/run` at 7c9af0d |
@@ -158,23 +158,23 @@ one-period slips, a cold start at N = 24, out-of-range requests, and finally the
 N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
 sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain in locked mode, so that a fault in the loop gain is
 judged without the model runs. The table gives the model bench's figures (model bench, `.ci/run` at
-ff8f82c, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+0eec639, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
 
 | Figure (row limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth, worst band kept (1.5 to 3.0 MHz) | 2.54 MHz (band 7, N = 26, 0.88 V) | 3.30 MHz (band 5, N = 24, 0.78 V) | 1.45 MHz (band 3, N = 25, 0.90 V) |
-| phase margin, lowest (at least 50 deg) | 59.4 deg | 53.8 deg | 55.2 deg |
-| combined mode, bandwidth / margin | 4.40 MHz / 53.9 deg | 4.88 MHz / 45.8 deg | 4.45 MHz / 57.6 deg |
-| PFD-only mode, bandwidth / margin | 1.98 MHz / 59.8 deg | 1.78 MHz / 57.9 deg | 1.86 MHz / 58.1 deg |
-| cold start to lock, N = 25 / 24 (at most 20 us) | 17.28 / 17.47 us | 17.39 / 17.09 us | 17.33 / 18.10 us |
-| calibration at N = 25: band, gm_trim, cp_trim | 5, 1, 5 | 7, 1, 5 | 3, 0, 1 |
-| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (42 ps peak to peak) | 0 / 0 (30 ps) | 0 / 0 (115 ps) |
+| bandwidth, worst band kept (1.5 to 3.0 MHz) | 1.99 MHz (band 7, N = 26, 1.27 V) | 1.61 MHz (band 7, N = 25, 1.38 V) | 1.65 MHz (band 7, N = 27, 1.21 V) |
+| phase margin, lowest (at least 50 deg) | 58.5 deg | 60.1 deg | 55.1 deg |
+| combined mode, bandwidth / margin | 4.55 MHz / 52.7 deg | 4.13 MHz / 52.3 deg | 3.93 MHz / 54.8 deg |
+| PFD-only mode, bandwidth / margin | 1.98 MHz / 58.5 deg | 1.92 MHz / 59.2 deg | 2.03 MHz / 56.2 deg |
+| cold start to lock, N = 25 / 24 (at most 20 us) | 17.16 / 17.23 us | 17.29 / 17.44 us | 17.02 / 17.06 us |
+| calibration at N = 25: band, gm_trim, cp_trim | 5, 16, 15 | 7, 18, 17 | 3, 10, 9 |
+| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (33 ps peak to peak) | 0 / 0 (22 ps) | 0 / 0 (97 ps) |
 | one-period slips each way: failed cases | 0 | 0 | 0 |
 | range error at N = 20 and 30 (flag raised) | raised | raised | raised |
-| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.309 ps | 0.270 ps | 0.550 ps |
-| largest terms: oscillator / reference buffer / filter resistor | 230 / 164 / 117 fs | 167 / 173 / 114 fs | 517 / 145 / 110 fs |
-| free-running L(1 MHz), estimate | -112.4 dBc/Hz | -114.7 dBc/Hz | -108.5 dBc/Hz |
-| CPU: block measurements / model runs (slower machine) | 8.2 / 3.7 min | 12.8 / 3.7 min | 10.7 / 3.9 min |
+| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.328 ps | 0.290 ps | 0.470 ps |
+| largest terms: oscillator / reference buffer / filter resistor | 273 / 157 / 84 fs | 238 / 130 / 98 fs | 428 / 164 / 94 fs |
+| free-running L(1 MHz), estimate | -111.3 dBc/Hz | -115.3 dBc/Hz | -107.7 dBc/Hz |
+| CPU: block measurements / model runs and noise (slower machine) | 11.6 / 3.3 min | 13.2 / 3.0 min | 14.0 / 3.2 min |
 
 The logic counts the oscillator's slope at tap 3 (0.9 V) and at tap 0 or tap 6, on the side of 0.9 V
 that the first count shows (logic description, rule 2.1). The terms that no count sees track by design:
@@ -238,9 +238,8 @@ for 100 reference cycles, about an hour of CPU), `make model` (the loop model on
 minutes), `make noise` (the noise budget at one corner with the nominal loop), `make logic-lint` (Verilator
 lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once), `make logic-bench`,
 `make trim-table` (re-centres the shared table on the fit records in `TRIM_FITS`, writes the generated
-`dentil/trim_design.json` and regenerates
-`rtl/trim_table.sv`), `make crossings` (every
-block bench at the four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
+`dentil/trim_design.json` and regenerates `rtl/trim_table.sv`), `make crossings` (every block bench at the
+four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
 plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model bench folders of the
 `.ci/run` at ff8f82c (tt, schematic).
 
