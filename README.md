@@ -204,10 +204,11 @@ bench's band overlap), lol that does not stay set (caught by the logic bench), a
 resistor drawn at half its length, which is judged twice. Against the phase margin of the gain bench
 (entry filter_resistor_half_margin, on the project row phase_margin_gain, which holds the gain bench's
 margin to the specification's 50 degrees) it dropped the margin to 46.67 deg at tt, 51.16 deg at ss_hot
-and 34.43 deg at ff_cold, where the bench gives 59.45, 53.79 and 55.21 deg without it, so signoff caught it
-in the CI run at ff8f82c. Against the bandwidth (entry filter_resistor_half) signoff cannot judge it
-while the bandwidth row misses at ss_hot and ff_cold without the fault, so that entry runs only with
-`--release` and stands in `signoff/pending` meanwhile.
+and 34.43 deg at ff_cold in the CI run at ff8f82c, on the circuits before the tracking sampler and the
+staggered varactor, where the bench gave 59.45, 53.79 and 55.21 deg without it, and signoff caught all
+three faults there. The gain bench now gives 58.5, 60.4 and 54.9 deg without the fault (`.ci/run` at
+7c9af0d). Against the bandwidth (entry filter_resistor_half) the patch reruns the whole model bench at
+three corners, so that entry runs only with `--release` and stands in `signoff/pending`.
 
 ## Set-up
 
@@ -223,12 +224,14 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
-yet. The last CI run (`.ci/run` at ff8f82c on a clean clone with an empty HOME, exit 0) ended
-`SIGNOFF OPEN`: pytest 273 passed, the lock check passed, 18 of 23 items passed (the specification's 22
-and the project's phase_margin_gain) with every failure under a pending row, and the three faults of the run
-were caught. It took 61.7 wall minutes and 246.7 CPU minutes (signoff 59.7 and 244.6) on a machine about
-2.3 times slower a core than the one of the earlier runs: 38.7 minutes of benches and 21.0 minutes of
-faults.
+yet. The last complete CI run (`.ci/run` at ff8f82c on a clean clone with an empty HOME, exit 0) ended
+`SIGNOFF OPEN` with the circuits before the tracking sampler, the staggered varactor and the buffered
+calibration path. It took 61.7 wall minutes and 246.7 CPU minutes on a machine about 2.3 times slower a
+core than the one of the earlier runs. The CI run at 7c9af0d, on the present circuits, passed pytest (298
+tests) and the lock check, and its specification check passed 19 of 27 items in 57.6 wall minutes. Every
+failure stood under a pending row except model_agreement at ff_cold (21.3% against 20%), so it ended
+`SIGNOFF FAIL` and was stopped before its faults. That row now stands in the pending list (design failure
+notes, 17.5).
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
