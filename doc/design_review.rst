@@ -329,13 +329,15 @@ estimated wire loads.
      - CI could not take the drawn detector and the flow within its limit, and a machine three times
        slower a core left benches no margin.
      - margin, then blocks landing
-     - Made in part. The filter-resistor fault is judged on the gain bench's phase margin instead of
-       the whole model bench, the osc bench reads one continuous run, the model bench is cut, and every
-       time-out is three times a bench's minutes through signoff's patience. In the CI run at ff8f82c,
-       on a machine about 2.3 times slower a core, .ci/run took 61.7 wall and 246.7 CPU minutes
-       (benches 38.7 wall minutes, faults 21.0); the model bench took 11.9 to 16.5 CPU minutes a corner,
-       and the lock bench still 31.6 to 33.8 against its 30 (design failures, notes 12.1 to 12.3).
-     - .ci/run's printed minutes; pending lock_bench_time.
+     - Made in part. The filter-resistor fault is judged on the gain bench's phase margin, which no
+       longer measures the pump (7.6 to 9.7 CPU minutes a corner here), instead of the whole model
+       bench, and every time-out is three times a bench's minutes through signoff's patience. On a
+       machine about 2.3 times slower a core, .ci/run at ff8f82c took 61.7 wall and 246.7 CPU minutes,
+       and the specification check at 7c9af0d took 57.6 wall minutes. The model bench takes 14.9 to
+       17.2 CPU minutes a corner, the osc bench 8.3 and the lock bench 40.5 to 47.8 against its 30, so
+       the benches that the tracking sampler, the staggered varactor and the buffered filter lengthened
+       stay above their aims (design failures, notes 12.1 and 14.4).
+     - .ci/run's printed minutes; pending lock_bench_time and osc_bench_time.
    * - H8
      - The sampler bench does not show the sampler as the loop uses it (held slope 0.71 of vs against
        0.976).
