@@ -124,14 +124,20 @@ a start is unsettled, and it fails when the first held voltage of the run on tra
 have the sign that its phase error calls for. Every deck with the transistor prescaler holds the
 squarer's outputs at 0.9 and 0.85 V by .ic with gmin at 100 pS, so that the operating point converges at
 every corner without a transient fallback (design failure notes, 9.1 and 16.7). The table gives the
-figures of the two runs at each corner (lock bench, schematic, `.ci/run` at 7c9af0d).
+figures of the two runs at each corner (lock bench, schematic, `.ci/run` at 0eec639 for tt and ss_hot and
+at 7c9af0d for ff_cold, on the same circuits).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
+| codes at N = 25: band, gm_trim, cp_trim | 5, 11, 11 | 7, 18, 17 | 3, 6, 6 |
 | settling run: held cycles of 60 (at least 10) | 44 | 30 | 57 |
+| settling run: start error / lock point after trk | -21.8 / 111.1 ps | -62.2 / 141.6 ps | 6.2 / 78.4 ps |
 | run on transistors alone: good cycles (at least 10) | 10 of 10 | 10 of 10 | 10 of 10 |
-| power, run on transistors alone (at most 36 mW at tt) | 25.74 mW | | |
-| model against the runs, the larger gap (at most 20 %) | 17.9 % | 19.0 % | 21.3 % |
+| run on transistors alone: phase error, start / end | 36.3 / 17.1 ps | 31.0 / 15.5 ps | 25.7 / 12.7 ps |
+| run on transistors alone: first held voltage | -675 mV | -577 mV | -555 mV |
+| power, run on transistors alone (at most 36 mW at tt) | 25.74 mW | 23.29 mW | |
+| model against the runs: settling / transistors alone (at most 20 %) | 17.9 / 11.7 % | 19.0 / 5.6 % | 21.3 / 19.9 % |
+| bench CPU time | 39.8 min | 40.1 min | 47.8 min |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
@@ -244,7 +250,7 @@ lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once
 `dentil/trim_design.json` and regenerates `rtl/trim_table.sv`), `make crossings` (every block bench at the
 four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
 plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model bench folders of the
-`.ci/run` at ff8f82c (tt, schematic).
+`.ci/run` at 0eec639 (tt, schematic).
 
 ## Layout
 
