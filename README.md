@@ -238,8 +238,8 @@ tests) and the lock check, and its specification check passed 19 of 27 items in 
 failure stood under a pending row except model_agreement at ff_cold (21.3% against 20%), so it ended
 `SIGNOFF FAIL` and was stopped before its faults. That row now stands in the pending list (design failure
 notes, 17.5). In the CI run at 0eec639 the specification check passed the same 19 of 27 items with every
-failure under a pending row (52.3 wall minutes). Its faults and its total were still running when this
-table was written, so no complete run on the present circuits is recorded here.
+failure under a pending row (52.3 wall minutes). Its fault runs had not finished when this paragraph
+was written, so no complete run on the present circuits is recorded here.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
