@@ -73,7 +73,7 @@ plots: deps
 
 # Block and oscillator benches at the corner crossings, outside CI (about 70 CPU minutes)
 crossings: deps
-	$(PYTHON) scripts/crossings.py --out build/crossings --benches $(BLOCKS) osc
+	$(PYTHON) scripts/crossings.py --out build/crossings --jobs 2 --benches $(BLOCKS) osc
 
 # Loop rerun with blocks swapped in from behavioural stand-ins, one at a time
 swaps: deps

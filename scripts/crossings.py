@@ -7,9 +7,10 @@ import argparse
 import csv
 import json
 import math
-import resource
+import os
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -69,11 +70,6 @@ def configuration():
 # Runs
 # ----------------------------------------------------------------------------
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def complaint(output, bench, corner, code):
     """signoff's own line about a failed run, else its last line."""
     lines = [line.strip() for line in output.split("\n") if line.strip()] or ["no output"]
@@ -83,13 +79,17 @@ def complaint(output, bench, corner, code):
 
 def simulate(config, bench, corner, logs):
     """One signoff sim run: (run row, {figure: (low, high)}) read from the bench's own log."""
-    before = children_cpu()
-    done = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner], cwd=ROOT,
-                          capture_output=True, text=True)
-    cpu = children_cpu() - before
-    output = done.stdout + done.stderr
-    (logs / f"{bench}.{corner}.signoff.log").write_text(output)
-    row = {"bench": bench, "corner": corner, "exit_code": done.returncode, "cpu_s": f"{cpu:.1f}", "error": ""}
+    said = logs / f"{bench}.{corner}.signoff.log"
+    with open(said, "w") as stream:
+        process = subprocess.Popen(["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner],
+                                   cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+
+        # Reap the run here, so that its CPU time is its own while another run goes on beside it
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    output = said.read_text(errors="replace")
+    row = {"bench": bench, "corner": corner, "exit_code": process.returncode, "cpu_s": f"{cpu:.1f}", "error": ""}
     found = {}
 
     # signoff shortens its summary line, so the figures come from the run's log (run.log of a deck,
@@ -104,9 +104,52 @@ def simulate(config, bench, corner, logs):
         found = figures(text)
     except BenchError as error:
         row["error"] = str(error)
-    if done.returncode != 0:
-        row["error"] = complaint(output, bench, corner, done.returncode)
+    if process.returncode != 0:
+        row["error"] = complaint(output, bench, corner, process.returncode)
     return row, found
+
+
+def next_task(pending, running):
+    """The first pending (bench, corner) whose bench is not running, because signoff sim empties a bench's
+    folder at the start of every run of it."""
+    busy = {bench for bench, _ in running}
+    return next((task for task in pending if task[0] not in busy), None)
+
+
+def run_all(config, tasks, logs, jobs):
+    """Every (bench, corner) run, at most jobs at a time: {task: (run row, figures)}."""
+    pending, running, results = list(tasks), set(), {}
+    condition = threading.Condition()
+
+    def worker():
+        while True:
+            with condition:
+                task = next_task(pending, running)
+                while task is None and pending:
+                    condition.wait()
+                    task = next_task(pending, running)
+                if task is None:
+                    return
+                pending.remove(task)
+                running.add(task)
+            try:
+                run, found = simulate(config, *task, logs)
+            except (OSError, subprocess.SubprocessError) as error:
+                run, found = {"bench": task[0], "corner": task[1], "exit_code": 1, "cpu_s": "", "error": str(error)}, {}
+            with condition:
+                running.discard(task)
+                results[task] = (run, found)
+                misses = [row["figure"] for row in judged(*task, found) if row["status"] == "miss"]
+                print(f"{task[0]:<12} {task[1]:<11} {run['cpu_s']:>7} s  "
+                      + (run["error"] or ("misses: " + ", ".join(misses) if misses else "no miss")), flush=True)
+                condition.notify_all()
+
+    workers = [threading.Thread(target=worker) for _ in range(max(1, jobs))]
+    for thread in workers:
+        thread.start()
+    for thread in workers:
+        thread.join()
+    return results
 
 
 def judged(bench, corner, found):
@@ -242,6 +285,7 @@ def main():
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--benches", nargs="*", default=[name for name in BUDGETS if name != "osc"])
     parser.add_argument("--corners", nargs="*", default=[corner["name"] for corner in CROSSINGS])
+    parser.add_argument("--jobs", type=int, default=1, help="signoff sim runs at a time, one ngspice run each")
     parser.add_argument("--tables-only", action="store_true", help="judge the stored logs again and rewrite the tables")
     args = parser.parse_args()
 
@@ -264,15 +308,13 @@ def main():
 
     runs, rows, done = [], [], set()
     if not args.tables_only:
-        for bench in args.benches:
-            for corner in args.corners:
-                run, found = simulate(config, bench, corner, logs)
-                runs.append(run)
-                rows += judged(bench, corner, found)
-                done.add((bench, corner))
-                misses = [row["figure"] for row in rows[-len(BUDGETS[bench]):] if row["status"] == "miss"]
-                print(f"{bench:<12} {corner:<11} {run['cpu_s']:>7} s  "
-                      + (run["error"] or ("misses: " + ", ".join(misses) if misses else "no miss")), flush=True)
+        tasks = [(bench, corner) for bench in args.benches for corner in args.corners]
+        results = run_all(config, tasks, logs, args.jobs)
+        for task in tasks:
+            run, found = results[task]
+            runs.append(run)
+            rows += judged(*task, found)
+            done.add(task)
     runs = merge(out / "runs.csv", runs, done)
     if args.tables_only:
         rows, done = reread(runs, logs), {(run["bench"], run["corner"]) for run in runs}

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from dentil.crossings import BUDGETS, CROSSINGS, BenchError, Budget, figures
+from scripts.crossings import next_task
 
 CASES = Path(__file__).parent / "cases"
 LIMITS = Path(__file__).parent.parent / "signoff/dentil.limits.toml"
@@ -85,3 +86,11 @@ def test_every_budget_names_a_distinct_figure():
     for bench, budgets in BUDGETS.items():
         names = [budget.figure for budget in budgets]
         assert len(names) == len(set(names)), bench
+
+
+def test_no_bench_runs_twice_at_once():
+    pending = [("sampler", "ss_cold"), ("sampler", "ff_hot"), ("osc", "ss_cold")]
+    assert next_task(pending, set()) == ("sampler", "ss_cold")
+    assert next_task(pending[1:], {("sampler", "ss_cold")}) == ("osc", "ss_cold")
+    assert next_task(pending[1:2], {("sampler", "ss_cold")}) is None
+    assert next_task([], set()) is None
