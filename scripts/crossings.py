@@ -56,6 +56,10 @@ def configuration():
     lines = ["# " + "-" * 76, "# crossings.toml   Crossing corners, written by scripts/crossings.py",
              "# " + "-" * 76, ""]
     lines += [f"kind = {value(limits['kind'])}", f"kit  = {value(limits['kit'])}", ""]
+
+    # The sign-off configuration's patience, or signoff cuts the osc bench at its bare minutes
+    if "patience" in design:
+        lines += [f"patience = {value(design['patience'])}", ""]
     lines += table("[models]", {"no_liberty": "figures of block benches at corner crossings, judged by no row"})
     lines += table("[library]", design["library"])
     lines += table("[spice]", design["spice"])
