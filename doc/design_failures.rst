@@ -801,6 +801,63 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done.
 :Run: osc bench at ff_rc_high and ff_cold (scripts/crossings.py).
 
+8.7 Comparator trip above the bench's ramp at ff_hot
+----------------------------------------------------
+
+:Symptom: At ff_hot (ff, 1.71 V, 125 C, res and cap low) the osc bench stops with "amp_hi did not rise as
+          vs swept 0.6 to 0.9 V differential peak", so signoff voids the run and none of its figures is
+          read. A scratch copy of the bench with the same ramp rate taken on to 1.5 V trips at 0.904 V.
+          The other crossings trip at 0.645 V (ss_cold), 0.892 V (ss_rc_low) and 0.651 V (ff_rc_high),
+          against 0.75 V +/- 5%.
+:Cause: Not confirmed. The trip follows temperature rather than process: 0.645 to 0.651 V at -40 C,
+        0.728 V at 27 C and 0.857 to 0.904 V at 125 C over all seven corners. The offset that sets it is
+        the mirror current from pbias across XROFF, and the product probably rises with temperature.
+:Fix: Not done. The pending item vco_amp_hi keeps the figures.
+:Run: osc bench at the four crossings (scripts/crossings.py at 6f0b06c, ff_rc_high at 80ea314); osc
+      bench with the trip ramp taken to 1.5 V at ff_hot (signoff sim of a scratch configuration at
+      80ea314).
+
+8.8 Oscillator pushing at 125 C with low resistors
+--------------------------------------------------
+
+:Symptom: With the staggered varactor the pushing is 114.6 MHz/V at ss_rc_low (72.2 before, note 8.5)
+          and 56.9 MHz/V at ff_hot (28.1 before), against 30 MHz/V. ss_hot reads 43.3 MHz/V,
+          and the crossings at -40 C read 8.0 (ss_cold) and 3.6 MHz/V (ff_rc_high).
+:Cause: Not confirmed. Both crossings are at 1.71 V and 125 C, where the varactor ladder's source runs
+        out of headroom (note 14.2), and both have low resistors, which raise the ladder and bias currents.
+:Fix: Not done. The pending item vco_pushing_crossing keeps the figures.
+:Run: osc bench at ss_rc_low and ss_hot (scripts/crossings.py at 6f0b06c and 80ea314); osc bench with the
+      trip ramp taken to 1.5 V at ff_hot (signoff sim of a scratch configuration at 80ea314).
+
+8.9 Dead-zone bench reads a start-up edge at ss_cold
+----------------------------------------------------
+
+:Symptom: At ss_cold (ss, 1.71 V, -40 C, res and cap high) the pfd_dz bench reads its tap gaps as
+          -1324 ps (early) and +717 ps (late), against 265 and 279 ps from the prescaler bench at the same
+          corner. The vernier sweep then places div_e after div_c, and the bench prints half-widths of
+          216.4 / 485.3 ps and a centre offset of 101.7 ps, which do not describe the detector.
+:Cause: The bench times the gaps from the first rise of each tap, which at ss_cold still carries the
+        squarer's start (note 16.6 found first gaps of 336 / 293 ps at ss, -40 C with the deck at ss_hot). The centre tap
+        rises at 1.95 ns, the early tap has no rise in the 0.6 ns before it and rises 1.32 ns after it, and
+        the late tap rises 0.72 ns after it. At tt, ff_hot, ss_rc_low and ff_rc_high the three first edges
+        lie 260 to 300 ps apart.
+:Fix: Not done. The bench must take the gaps from edges after the squarer has started, as the prescaler
+      bench does after 20 ns.
+:Run: pfd_dz bench at the four crossings (scripts/crossings.py at 6f0b06c).
+
+8.10 Ladder taps high at 125 C with low resistors
+-------------------------------------------------
+
+:Symptom: At ff_hot and ss_rc_low (1.71 V, 125 C, res and cap low) every vcal tap sits high, in proportion
+          to its voltage: from +3.6 mV at code 0 to +20.9 mV at code 7 at ff_hot, and from +4.0 to
+          +22.7 mV at ss_rc_low, against 10 mV. The sign-off corners read at most 5.2, 2.8 and 7.6 mV at
+          tt, ss_hot and ff_cold, and the crossings at -40 C 3.8 and 2.5 mV.
+:Cause: Not found. The error is about 1.3 % of each tap, so it is a gain of the ladder or of its reference
+        rather than an offset, and it appears only where 125 C meets low resistors.
+:Fix: Not done. The pending item bias_ladder_crossing keeps the figures.
+:Run: bias bench at the four crossings and at tt, ss_hot and ff_cold (scripts/crossings.py at 6f0b06c and
+      80ea314).
+
 9. Operating point and transistor start
 =======================================
 
