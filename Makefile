@@ -71,7 +71,7 @@ signoff:
 plots: deps
 	$(PYTHON) scripts/plots.py --corner $(CORNER) --out doc/plots
 
-# Block and oscillator benches at the corner crossings, outside CI (about 70 CPU minutes)
+# Block and oscillator benches at the corner crossings, outside CI (about 120 CPU minutes)
 crossings: deps
 	$(PYTHON) scripts/crossings.py --out build/crossings --jobs 2 --benches $(BLOCKS) osc
 

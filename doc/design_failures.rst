@@ -842,8 +842,11 @@ simulations at tt unless the note says otherwise.
         the late tap rises 0.72 ns after it. At tt, ff_hot, ss_rc_low and ff_rc_high the three first edges
         lie 260 to 300 ps apart.
 :Fix: Not done. The bench must take the gaps from edges after the squarer has started, as the prescaler
-      bench does after 20 ns.
-:Run: pfd_dz bench at the four crossings (scripts/crossings.py at 6f0b06c).
+      bench does after 20 ns. A scratch copy that reads them after 10 ns gets 265.4 / 279.1 ps, and then
+      half-widths of 264.2 / 302.2 ps and a centre offset of 66.5 ps, so the late edge and the offset
+      still miss at ss_cold, as in note 16.6.
+:Run: pfd_dz bench at the four crossings (scripts/crossings.py at 6f0b06c); the scratch copy at ss_cold
+      (signoff sim of a scratch configuration at 80ea314).
 
 8.10 Ladder taps high at 125 C with low resistors
 -------------------------------------------------
