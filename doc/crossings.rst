@@ -7,7 +7,7 @@ fast devices with -40 C, 1.89 V and low resistors and capacitors. The specificat
 1.89 V, -40 to 125 C) also allow crossings that these pairings never reach. Each block's shortest bench
 was run once at four such crossings, outside CI, and its figures were compared with the block budgets in
 the architecture description, section 2. No circuit was changed for these runs. The circuits are those
-with the tracking sampler (low-threshold input pair and samp_en), the staggered varactor with its peak
+of 345fc97, with the tracking sampler (low-threshold input pair and samp_en), the staggered varactor with its peak
 comparator at vs, the buffered calibration path, the bandgap-held vcal ladder, the low-threshold squarer,
 the mended near flop and pump_en.
 
