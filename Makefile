@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long osc gain noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -29,6 +29,10 @@ lock: deps
 # The run on transistors alone for 100 reference cycles, outside CI (about an hour of CPU)
 lock-long: deps
 	$(PYTHON) benches/lock.py --transistor-cycles 100 --folder build/lock/long
+
+# Ten reference cycles on transistors alone in PFD-only mode at tt, outside CI (about 30 CPU minutes)
+lock-pfd: deps
+	$(PYTHON) benches/lock.py --mode pfd --folder build/lock/pfd
 
 osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)

@@ -720,7 +720,7 @@ def aligned_start(run, detector, vdd, lag, replica_lag, phase):
     raise measure.MeasurementError("no quiet point of the oscillator half lets the reference lead the divider")
 
 
-def corrected_run(folder, corner, codes, ref_delay, preset, start, release, stop, slope, labels):
+def corrected_run(folder, corner, codes, ref_delay, preset, start, release, stop, slope, labels, top=None):
     """The whole loop from start, paused one reference period and 1 ns before the release, where the
     preset and the filter's nodes are moved by the frequency error of the last period, then run on to
     stop. Returns the joined waveforms, the frequency before the move and the move in volts.
@@ -730,7 +730,7 @@ def corrected_run(folder, corner, codes, ref_delay, preset, start, release, stop
     """
     target = design.N * design.F_REF
     pause = release - PERIOD - 1e-9
-    text = deck(corner, {}, codes, ref_delay, preset, pause, None, start, saved(labels), kept=pause)
+    text = deck(corner, {}, codes, ref_delay, preset, pause, None, start, saved(labels), top=top, kept=pause)
     before = simulate(folder, "transistor_preroll", text, labels)
     frequency = measure.frequency(before["time"], before["osc_p"] - before["osc_n"], start=pause - PERIOD,
                                   stop=pause)
@@ -739,7 +739,7 @@ def corrected_run(folder, corner, codes, ref_delay, preset, start, release, stop
     state = {node: volts + shift if node in FILTER_NODES or node.startswith("xtop.xlf.") else volts
              for node, volts in state.items()}
     text = deck(corner, {}, codes, ref_delay, preset + shift, stop - pause, release - pause, state, saved(labels),
-                since=pause)
+                top=top, since=pause)
     after = simulate(folder, "transistor", text, labels)
     kept = before["time"] < pause
     waves = {name: np.concatenate([before[name][kept], after[name] + (pause if name == "time" else 0.0)])
@@ -887,6 +887,273 @@ def held_ratio(offsets, held, amplitude, frequency):
 
 
 # ----------------------------------------------------------------------------
+# PFD-only run
+# ----------------------------------------------------------------------------
+
+PFD_GROWTH = 5e-12            # rise of the peak PFD phase error from the first half of the run to the second
+PFD_SAVED = ["up", "dn"]
+
+
+def pfd_top():
+    """The transistor top level in PFD-only mode, with the sampler's output current brought out.
+
+    The loop deck ties the samp_en pin high, so the sampler's enable is tied to vss inside the top level
+    instead. A 0 V source between the sampler's output and vctrl reads its current.
+    """
+    lines, found = [], 0
+    for line in top_level({}).split("\n"):
+        words = line.split()
+        if words and words[0] == "XSMP":
+            if words[5] != "samp_en" or words[-4] != "vctrl":
+                raise spice.SimulationError("the sampler instance no longer takes samp_en and vctrl where the "
+                                            "PFD-only run expects them")
+            words[5], words[-4] = "vss", "vctrl_smp"
+            line = " ".join(words) + "\nVSMP   vctrl_smp vctrl 0"
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise spice.SimulationError(f"the top level holds {found} sampler instances, not one")
+    return "\n".join(lines)
+
+
+def pfd_lock_point(crossings, rises, replica_lag):
+    """Time after the trk fall, within one oscillator period, at which a detector rising crossing sits
+    when div_c meets the PFD's delayed reference. The tap's lag behind the detector crossing is read
+    from an oscillator-half run."""
+    crossings, rises = np.asarray(crossings, dtype=float), np.asarray(rises, dtype=float)
+    lags = [rise - crossings[crossings < rise][-1] for rise in rises if np.any(crossings < rise)]
+    if not lags or crossings.size < 3:
+        raise measure.MeasurementError("the oscillator half gave no divider edge after a detector crossing")
+    period = float(np.median(np.diff(crossings)))
+    return float((replica_lag - np.median(lags)) % period)
+
+
+def following(events, edges):
+    """The first event after each edge."""
+    events = np.asarray(events, dtype=float)
+    found = []
+    for edge in edges:
+        later = events[events > edge]
+        if later.size == 0:
+            raise measure.MeasurementError(f"no event follows the edge at {edge * 1e9:.3f} ns")
+        found.append(later[0])
+    return np.array(found)
+
+
+def pfd_phases(references, divided):
+    """The nearest div_c rise less each delayed reference edge, so that a late divider is positive."""
+    references, divided = np.asarray(references, dtype=float), np.asarray(divided, dtype=float)
+    if references.size == 0 or divided.size == 0:
+        raise measure.MeasurementError("the PFD phase needs reference and divider edges")
+    nearest = divided[np.argmin(np.abs(divided[None, :] - references[:, None]), axis=1)]
+    return nearest - references
+
+
+def pfd_growth(phases):
+    """Peak magnitude of the phase error over the second half of the cycles less that over the first."""
+    phases = np.abs(np.asarray(phases, dtype=float))
+    if phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise measure.MeasurementError("the growth of the phase error needs two finite cycles")
+    middle = phases.size // 2
+    return float(np.max(phases[middle:]) - np.max(phases[:middle]))
+
+
+def per_cycle(events, edges):
+    """Events inside each cycle from one edge to the next."""
+    if len(edges) < 2:
+        raise measure.MeasurementError("counting per cycle needs two edges")
+    return np.histogram(np.asarray(events, dtype=float), bins=np.asarray(edges, dtype=float))[0]
+
+
+def high_times(t, v, level, edges):
+    """Time that v spends above level in each cycle from one edge to the next, on a linear interpolation
+    of the simulator's points."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    rises, falls = measure.crossings(t, v, level), measure.crossings(t, v, level, rising=False)
+    times = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        if start < t[0] or stop > t[-1]:
+            raise measure.MeasurementError("a cycle lies outside the waveform")
+        moments = np.concatenate([[start], rises[(rises > start) & (rises < stop)],
+                                  falls[(falls > start) & (falls < stop)], [stop]])
+        moments.sort()
+        middles = (moments[:-1] + moments[1:]) / 2
+        high = np.interp(middles, t, v) > level
+        times.append(float(np.sum(np.diff(moments)[high])))
+    return np.array(times)
+
+
+def cycle_ripple(t, v, edges, span):
+    """Peak-to-peak of v in each cycle, with v averaged over the span before each point, so a ripple whose
+    period divides span drops out."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(v)) or span <= 0:
+        raise measure.MeasurementError("the ripple needs a finite waveform and a positive span")
+    if edges[0] - span < t[0] or edges[-1] > t[-1]:
+        raise measure.MeasurementError("a cycle and its span lie outside the waveform")
+    area = np.concatenate([[0.0], np.cumsum((v[1:] + v[:-1]) * np.diff(t) / 2)])
+    ripple = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        points = np.concatenate([[start], t[(t > start) & (t < stop)], [stop]])
+        mean = (np.interp(points, t, area) - np.interp(points - span, t, area)) / span
+        ripple.append(float(np.ptp(mean)))
+    return np.array(ripple)
+
+
+def off_current(t, current, volts, start, stop):
+    """Mean current over [start, stop] less the charge that the source's own capacitance takes as volts
+    moves, and that capacitance. start and stop should sit at the same phase of any ripple on volts.
+
+    The capacitance is the slope of a fit of the current against the rate of change of volts, which
+    carries the oscillator's ripple at vctrl, so it is well defined even where vctrl barely drifts.
+    """
+    t, current, volts = (np.asarray(values, dtype=float) for values in (t, current, volts))
+    if t.ndim != 1 or not t.shape == current.shape == volts.shape or not np.all(np.isfinite(current)) \
+            or not np.all(np.isfinite(volts)) or np.any(np.diff(t) <= 0):
+        raise measure.MeasurementError("the current and vctrl must be finite waveforms on one rising time axis")
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise measure.MeasurementError("the current window holds too few points")
+    slope = np.gradient(volts, t)[inside]
+    weights = np.sqrt(np.gradient(t)[inside])
+    (capacitance, _), *_ = np.linalg.lstsq(np.column_stack([slope, np.ones_like(slope)]) * weights[:, None],
+                                           current[inside] * weights, rcond=None)
+    charge = measure.window_mean(t, current, start, stop) * (stop - start)
+    moved = np.interp(stop, t, volts) - np.interp(start, t, volts)
+    return float((charge - capacitance * moved) / (stop - start)), float(capacitance)
+
+
+def pfd_run(folder, corner, fits, codes, guess, slope, cycle_count, replica):
+    """Every block on transistors in PFD-only mode (sampler off, pump on, dead zone off), started as the
+    run on transistors alone of locked mode and judged by the PFD's own phase error."""
+    if not replica:
+        raise measure.MeasurementError("the PFD-only run needs the transistor PFD with its replica path")
+    started = cpu()
+
+    # Reference path timing
+    # The trk lag and the replica lag come from the loop with the fitted oscillator and prescaler over
+    # the settling run's pre-roll, the run with which the settling run begins. The settling run itself
+    # is not needed.
+    settle = PRE_ROLL["settle"]
+    timing, _ = run_loop(folder, "pfd_timing", corner, fits, codes, 0.0, guess, settle + WINDOW, None, replica)
+    opened = edges(timing, corner.vdd, replica)
+    lag, replica_lag = reference_lag(opened["trk"], settle - WINDOW), opened["replica"]
+
+    # Oscillator half
+    codes = dict(codes, dz_en=0)
+    gates, _, _ = varactor_bias(folder, corner, codes, guess)
+    runs, _, slope = open_runs(folder, corner, codes, guess, slope, gates)
+    last = runs[-1]
+    half = last["waves"]
+
+    # Whole loop from the aligned start
+    # With the sampler off the start is placed TRANSISTOR_PHASE from the PFD's own lock point, where the
+    # locked run takes the sampler's lock point from the settling run. The detector half starts from its
+    # operating point with the sampler on, and the sampler's enable falls at t = 0 while vctrl is still held.
+    delay = pfd_lock_point(measure.crossings(half["time"], half["vs_p"] - half["vs_n"]),
+                           measure.crossings(half["time"], half["div_c"], corner.vdd / 2), replica_lag)
+    _, detector = operating_point(folder, corner, {}, codes, last["preset"])
+    start, ref_delay, offset, first_edge, moment = aligned_start(last, detector, corner.vdd, lag, replica_lag,
+                                                                 delay + TRANSISTOR_PHASE)
+    start["xtop.vctrl_smp"] = start["vctrl"]
+    release = first_edge - design.RELEASE_LEAD
+    stop = first_edge + cycle_count * PERIOD + 0.6e-9
+    labels = loop_probes(replica) + probes(PFD_SAVED)[:len(PFD_SAVED)] + [("i_sampler", "i(v.xtop.vsmp)")]
+    waves, before_f, shift = corrected_run(folder, corner, codes, ref_delay, last["preset"], start, release, stop,
+                                           slope, labels, top=pfd_top())
+
+    # Cycles
+    t, level = waves["time"], corner.vdd / 2
+    found = edges(waves, corner.vdd, replica)
+    sampling, counts, _ = cycles(found, first_edge, design.N, delay)
+    phases = pfd_phases(following(measure.crossings(t, waves["ref_rep"], level), sampling[:-1]), found["div"])
+    ripple = cycle_ripple(t, waves["vctrl"], sampling, SPAN)
+    acts = per_cycle(measure.crossings(t, waves["pump_act"], level), sampling)
+    ups, downs = (per_cycle(measure.crossings(t, waves[name], level), sampling) for name in PFD_SAVED)
+    up_widths, down_widths = (high_times(t, waves[name], level, sampling) for name in PFD_SAVED)
+    detector_edges = found["detector"]
+    window = (detector_edges[detector_edges >= sampling[0]][0], detector_edges[detector_edges <= sampling[-1]][-1])
+    current, capacitance = off_current(t, waves["i_sampler"], waves["vctrl"], *window)
+    duty, drift = start_state(found, release, first_edge + 3.5 * PERIOD)
+    vctrl_at = np.interp(sampling[:-1], t, waves["vctrl"])
+    write_cycles(folder / "cycles_pfd.csv",
+                 [[cycle, f"{edge * 1e9:.4f}", count, f"{phase * 1e12:.3f}", f"{volts:.6f}", f"{size * 1e3:.4f}",
+                   up, down, f"{up_width * 1e12:.2f}", f"{down_width * 1e12:.2f}", act]
+                  for cycle, (edge, count, phase, volts, size, up, down, up_width, down_width, act)
+                  in enumerate(zip(sampling, counts, phases, vctrl_at, ripple, ups, downs, up_widths, down_widths,
+                                   acts))],
+                 ["cycle", "time_ns", "count", "pfd_phase_ps", "vctrl_v", "ripple_mv", "up_pulses", "dn_pulses",
+                  "up_ps", "dn_ps", "pump_act_pulses"])
+    growth = pfd_growth(phases)
+    peak = float(np.max(np.abs(phases)))
+    return {
+        "pfd_cycles_run": len(counts),
+        "pfd_count_errors": int(np.count_nonzero(counts != design.N)),
+        "pfd_start_phase_ps": phases[0] * 1e12,
+        "pfd_final_phase_ps": phases[-1] * 1e12,
+        "pfd_peak_phase_ps": peak * 1e12,
+        "pfd_phase_growth_ps": growth * 1e12,
+        "pfd_holds": int(np.all(counts == design.N) and peak < LIMIT and growth <= PFD_GROWTH),
+        "pfd_vctrl_ripple_mv": float(np.max(ripple)) * 1e3,
+        "pfd_vctrl_ripple_median_mv": float(np.median(ripple)) * 1e3,
+        "pfd_pump_act_pulses": int(np.sum(acts)),
+        "pfd_pump_act_most_per_cycle": int(np.max(acts)),
+        "pfd_up_pulses_per_cycle": float(np.mean(ups)),
+        "pfd_dn_pulses_per_cycle": float(np.mean(downs)),
+        "pfd_up_width_ps": float(np.median(up_widths)) * 1e12,
+        "pfd_dn_width_ps": float(np.median(down_widths)) * 1e12,
+        "pfd_sampler_current_na": current * 1e9,
+        "pfd_sampler_output_ff": capacitance * 1e15,
+        "pfd_lock_point_ps": delay * 1e12,
+        "pfd_trk_lag_ps": lag * 1e12,
+        "pfd_replica_lag_ps": replica_lag * 1e12,
+        "pfd_start_offset_ps": -offset * 1e12,
+        "pfd_start_vctrl_v": last["preset"] + shift,
+        "pfd_final_vctrl_v": float(np.interp(sampling[-1], t, waves["vctrl"])),
+        "pfd_open_offset_mhz": (last["frequency"] - design.N * design.F_REF) / 1e6,
+        "pfd_preroll_offset_mhz": (before_f - design.N * design.F_REF) / 1e6,
+        "pfd_preset_step_mv": shift * 1e3,
+        "pfd_snapshot_ns": moment * 1e9,
+        "pfd_ref_duty_pct": duty * 100,
+        "pfd_trk_period_drift_ps": drift * 1e12,
+        "pfd_run_s": cpu() - started,
+    }
+
+
+PFD_TABLE = (("pfd_counts", "PFD-only run", "pfd_count_errors", "cycles"),
+             ("phase error, start", "PFD-only run", "pfd_start_phase_ps", "ps"),
+             ("phase error, end", "PFD-only run", "pfd_final_phase_ps", "ps"),
+             ("phase error, peak", "PFD-only run", "pfd_peak_phase_ps", "ps"),
+             ("phase error growth", "PFD-only run", "pfd_phase_growth_ps", "ps"),
+             ("vctrl ripple", "PFD-only run", "pfd_vctrl_ripple_mv", "mV"),
+             ("pump_act pulses", "PFD-only run", "pfd_pump_act_pulses", "pulses"),
+             ("sampler current", "PFD-only run", "pfd_sampler_current_na", "nA"),
+             ("lock held", "PFD-only run", "pfd_holds", ""),
+             ("CPU", "whole bench", "bench_cpu_min", "min"))
+
+
+def pfd_bench(folder, corner, fits, codes, shape, figures, cycle_count, replica):
+    """The PFD-only run after the oscillator measurement; prints its figures and table, and returns 1 when
+    the start was unsettled or the loop did not hold lock."""
+    figures |= pfd_run(folder, corner, fits, codes, shape["lock"], shape["slope"], cycle_count, replica)
+    stage("PFD-only run", f"{cycle_count} cycles, held {figures['pfd_holds']}")
+    figures["bench_cpu_min"] = cpu() / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_table(figures, PFD_TABLE)
+    duty, drift = figures["pfd_ref_duty_pct"], figures["pfd_trk_period_drift_ps"]
+    if not START_DUTY[0] <= duty <= START_DUTY[1] or not drift <= START_DRIFT * 1e12:
+        print(f"error: the reference path had not settled at the start of the PFD-only run (ref_ck duty "
+              f"{duty:.2f}%, trk period off by {drift:.2f} ps)", file=sys.stderr)
+        return 1
+    if not figures["pfd_holds"]:
+        print("error: the PFD-only run did not hold lock (a cycle miscounted, the phase error passed "
+              f"{LIMIT * 1e12:g} ps or grew by more than {PFD_GROWTH * 1e12:g} ps)", file=sys.stderr)
+        return 1
+    return 0
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -900,11 +1167,11 @@ TABLE = (("lock_typical", "settling run", "held_cycles", "cycles"),
          ("CPU", "whole bench", "bench_cpu_min", "min"))
 
 
-def print_table(figures):
+def print_table(figures, rows=TABLE):
     """The bench's main figures in one table, after the name = number lines."""
     print("", flush=True)
     print(f"{'row':<24} {'run':<24} {'figure':<22} {'value':>10}  unit")
-    for row, run, name, unit in TABLE:
+    for row, run, name, unit in rows:
         value = figures.get(name)
         text = "missing" if value is None else f"{value:.4g}" if isinstance(value, float) else str(value)
         print(f"{row:<24} {run:<24} {name:<22} {text:>10}  {unit}")
@@ -919,6 +1186,8 @@ def main(argv=None):
                         help="stand-ins of the settling run, by cell name, or 'all'")
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only")
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--mode", choices=("locked", "pfd"), default="locked",
+                        help="pfd: the oscillator measurement, then a run on transistors alone in PFD-only mode")
     args = parser.parse_args(argv)
     standins = {cell for cell in design.CELLS if (ROOT / "model/behavioural" / f"{cell}.spice").is_file()}
     fitted = standins if args.fitted == "all" else {name for name in args.fitted.split(",") if name}
@@ -959,6 +1228,8 @@ def main(argv=None):
                "lock_index": logic["index"]}
     figures |= {f"kvco_count_tap{tap}": count for tap, count in sorted(logic["counts"].items())}
     stage("trims", f"gm_trim {codes['gm_trim']}, cp_trim {codes['cp_trim']}")
+    if args.mode == "pfd":
+        return pfd_bench(folder, corner, fits, codes, shape, figures, args.transistor_cycles, replica)
     figures |= settling_run(folder, corner, fits, codes, shape["lock"], args.settle_cycles, replica)
     stage("settling run", f"{args.settle_cycles} cycles, held {figures.get('held_cycles', '?')}")
 
