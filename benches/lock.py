@@ -1001,11 +1001,12 @@ def cycle_ripple(t, v, edges, span):
 
 
 def off_current(t, current, volts, start, stop):
-    """Mean current over [start, stop] less the charge that the source's own capacitance takes as volts
-    moves, and that capacitance. start and stop should sit at the same phase of any ripple on volts.
+    """Mean current that a source drives into the node volts over [start, stop], less the part that its own
+    capacitance gives up as volts moves (-C dv/dt), and that capacitance. start and stop should sit at the
+    same phase of any ripple on volts.
 
-    The capacitance is the slope of a fit of the current against the rate of change of volts, which
-    carries the oscillator's ripple at vctrl, so it is well defined even where vctrl barely drifts.
+    The capacitance comes from a fit of the current against the rate of change of volts, which carries
+    the oscillator's ripple at vctrl, so it is well defined even where vctrl barely drifts.
     """
     t, current, volts = (np.asarray(values, dtype=float) for values in (t, current, volts))
     if t.ndim != 1 or not t.shape == current.shape == volts.shape or not np.all(np.isfinite(current)) \
@@ -1016,11 +1017,11 @@ def off_current(t, current, volts, start, stop):
         raise measure.MeasurementError("the current window holds too few points")
     slope = np.gradient(volts, t)[inside]
     weights = np.sqrt(np.gradient(t)[inside])
-    (capacitance, _), *_ = np.linalg.lstsq(np.column_stack([slope, np.ones_like(slope)]) * weights[:, None],
+    (coefficient, _), *_ = np.linalg.lstsq(np.column_stack([slope, np.ones_like(slope)]) * weights[:, None],
                                            current[inside] * weights, rcond=None)
     charge = measure.window_mean(t, current, start, stop) * (stop - start)
     moved = np.interp(stop, t, volts) - np.interp(start, t, volts)
-    return float((charge - capacitance * moved) / (stop - start)), float(capacitance)
+    return float((charge - coefficient * moved) / (stop - start)), -float(coefficient)
 
 
 def pfd_run(folder, corner, fits, codes, guess, slope, cycle_count, replica):
