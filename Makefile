@@ -30,7 +30,7 @@ lock: deps
 lock-long: deps
 	$(PYTHON) benches/lock.py --transistor-cycles 100 --folder build/lock/long
 
-# Ten reference cycles on transistors alone in PFD-only mode at tt, outside CI (about 30 CPU minutes)
+# Ten reference cycles on transistors alone in PFD-only mode at tt, outside CI (about 27 CPU minutes)
 lock-pfd: deps
 	$(PYTHON) benches/lock.py --mode pfd --folder build/lock/pfd
 

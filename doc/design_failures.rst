@@ -1709,3 +1709,23 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. The settling run's start is to be placed from the lock point of the run itself, so that
       its error is the 50 ps of the plan.
 :Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d).
+
+17.6 PFD-only run drifts toward a late lock point
+-------------------------------------------------
+
+:Symptom: The run of PFD-only mode on transistors alone (sampler off, dead zone off, ten cycles)
+          counted 25 oscillator periods in every cycle and raised no pump_act, but the PFD phase error
+          (div_c rise less the PFD's delayed reference) grew from 50.0 to 67.5 ps. Its peak over the
+          last five cycles was 11.1 ps above that over the first five, against the 5 ps that the bench
+          allows.
+:Cause: The pump gives less charge on up than on dn for pulses of the same width. Across the pump
+        pulses vctrl stepped -2.70 to -1.47 mV while up outlasted dn by 58 to 75 ps, so the net charge
+        of a cycle is zero only at about 95 ps of up excess (about 15 fC at cp_trim 11, a PFD phase
+        error near 87 ps). The charge_pump bench shows the same imbalance at code 16, with 380.1 fC up,
+        396.3 fC dn and -16.6 fC with both on for 2 ns pulses. In PFD-only mode the loop therefore
+        locks with the divider late, and a run started 50 ps late moves toward that point. A run of
+        40 cycles held it, peaking at 89.4 ps in cycle 36 and ending at 89.3 ps, with no count error
+        and no pump_act.
+:Fix: Not done. The pump's up and dn edges must be balanced so that equal pulses leave no net charge.
+:Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
+      with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).

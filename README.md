@@ -150,6 +150,19 @@ at tt at 1dbf973 (before the halves' start and the 60 ns pre-roll), it gave 100 
 count or sign error, the phase error falling from 24.6 ps through zero at about cycle 25 and ending at
 -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
 
+The run of PFD-only mode on transistors alone is `make lock-pfd`, outside CI. After the oscillator
+measurement it times the reference path in a short run with the fitted oscillator and prescaler, then
+starts the whole loop as the run on transistors alone does, with samp_en low, pump_en high and dz_en
+low, 35 ps from the point where div_c meets the PFD's delayed reference. A sampler output current into
+vctrl below 1 nA, a count of 25 in every cycle and a PFD phase error that stays under 150 ps and whose
+peak over the second half of the run is at most 5 ps above that over the first half are required. Run once at tt at 11eef96 (lock bench, schematic, 26.8 CPU minutes), the run
+counted 25 in all ten cycles with no pump_act, the sampler put -0.41 nA into vctrl and vctrl, averaged
+over four oscillator periods, moved at most 2.8 mV within a cycle. The PFD phase error (div_c late) rose from 50.0 to 67.5 ps, so the run
+fails its growth check, because the pump sinks about 15 fC a cycle when up and dn are equal and the
+PFD-only lock point lies near 89 ps (design failure notes, 17.6). A 40-cycle run of the same bench at
+79169b8 (61.8 CPU minutes) showed the loop holding that point: the error peaked at 89.4 ps in cycle 36
+and ended at 89.3 ps, with no count error, no pump_act and -0.13 nA from the sampler.
+
 ### Loop model and logic
 
 The model bench (`benches/model.py`) shares the lock bench's library code. At each corner it measures the
@@ -245,7 +258,8 @@ Other targets: `make tables` (gm/ID and delay tables under build/tables), `make 
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
 block bench at one corner, `CORNER=ss_hot` for another), `make swaps` (the loop rerun with the blocks swapped
 one at a time from behavioural stand-ins to transistors), `make lock-long` (the run on transistors alone
-for 100 reference cycles, about an hour of CPU), `make model` (the loop model on a fit record, about 4 CPU
+for 100 reference cycles, about an hour of CPU), `make lock-pfd` (ten reference cycles in PFD-only mode on
+transistors alone, about 27 CPU minutes), `make model` (the loop model on a fit record, about 4 CPU
 minutes), `make noise` (the noise budget at one corner with the nominal loop), `make logic-lint` (Verilator
 lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once), `make logic-bench`,
 `make trim-table` (re-centres the shared table on the fit records in `TRIM_FITS`, writes the generated
