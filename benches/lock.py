@@ -15,14 +15,14 @@ from pathlib import Path
 
 import numpy as np
 
-from dentil import agreement, design, fit as block_fit, loop, measure, model, noise, oscillator, spice, trim
+from dentil import agreement, design, fit as block_fit, loop, measure, model, noise, oscillator, spice, trim, vctrl_load
 from dentil import start as loop_start
 from dentil.decks import measurement_deck, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / design.F_REF
 TOLERANCE = 5e-12             # held_cycles: sampled phase within this of its final value
-SETTLE_PHASE = 50e-12         # settling run start error
+SETTLE_PHASE = 50e-12         # settling run: first counted trk fall this far ahead of a detector crossing
 TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
 FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
@@ -524,6 +524,19 @@ def cycles(found, first_edge, ratio, delay=0.0):
     return sampling, counts, offsets
 
 
+def phase_rate_offset(found, first_edge, delay, frequency):
+    """Oscillator frequency less N fref from the sampled phase's move over the reference cycle before the
+    first counted one, with vctrl still held at its preset. Counting oscillator crossings over one period
+    read up to 0.2 MHz off at ff_cold, because the sampler's kick at trk falls inside that window once."""
+    before = found["trk"][found["trk"] < first_edge - 1e-10]
+    after = found["trk"][found["trk"] >= first_edge - 1e-10]
+    if before.size == 0 or after.size < 2:
+        raise measure.MeasurementError("the run has no trk edge before the first counted one")
+    _, phases = measure.cycle_phases(np.array([before[-1], after[0], after[1]]) + delay, found["detector"],
+                                     design.N)
+    return -(phases[1] - phases[0]) / (after[0] - before[-1]) * frequency
+
+
 def dz_offset(rises, replica, sample):
     """The PFD's delayed reference less the nearest div_c rise."""
     target = sample + replica
@@ -786,6 +799,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N, delay)
     started = measure.frequency(t, waves["osc_p"] - waves["osc_n"], start=release - PERIOD, stop=release)
+    phase_rate = phase_rate_offset(found, first_edge, delay, target)
     amplitude = measure.peak_amplitude(t, waves["vs_p"] - waves["vs_n"], start=release - PERIOD, stop=release)
 
     # Sampler action across each gm_en window
@@ -831,6 +845,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "transistor_snapshot_ns": moment * 1e9,
         "transistor_gate_pull_mv": float(np.mean(list(pulls.values()))) * 1e3,
         "transistor_start_offset_mhz": (started - target) / 1e6,
+        "transistor_phase_rate_mhz": phase_rate / 1e6,
         "transistor_vctrl_error_mv": (started - target) / slope * 1e3,
         "transistor_kvco_mhz_v": slope / 1e6,
         "transistor_kss_ua_rad": k_ss * 1e6,
@@ -860,19 +875,24 @@ def read_offsets(path):
 def model_agreement(folder, corner, codes, points, tank, figures, transistor):
     """Loop model from the start of each run, against the run; the worse gap is step_error_pct."""
     started = cpu()
-    fit_model = agreement.measured_record(folder / "model_step", corner, os.environ.get("SIGNOFF_HEADER"),
-                                          os.environ.get("SIGNOFF_NETLIST"), codes["band"], codes["amp"], points,
-                                          tank["amplitude"], figures["settle_dz_offset_start_ps"] * 1e-12)
+    fit_models = agreement.measured_record(folder / "model_step", corner, os.environ.get("SIGNOFF_HEADER"),
+                                           os.environ.get("SIGNOFF_NETLIST"), codes["band"], codes["amp"], points,
+                                           tank["amplitude"], figures["settle_dz_offset_start_ps"] * 1e-12,
+                                           tank["common"])
+    fit_model = fit_models["transistor"]
     settle = read_offsets(folder / "cycles_settle.csv")
-    gaps = {"settle": agreement.compare(fit_model, folder / "model_settle", codes, figures["settle_start_vctrl_v"],
-                                        settle, settle[-1], 0.0, figures["settle_pump_pulses"])[0]}
+    gaps = {"settle": agreement.compare(fit_models["settle"], folder / "model_settle", codes,
+                                        figures["settle_start_vctrl_v"], settle, settle[-1], 0.0,
+                                        figures["settle_pump_pulses"])[0]}
     if transistor:
         gaps["transistor"] = agreement.compare(
             fit_model, folder / "model_transistor", codes, figures["transistor_start_vctrl_v"],
-            read_offsets(folder / "cycles_transistor.csv"), 0.0, figures["transistor_start_offset_mhz"] * 1e6,
+            read_offsets(folder / "cycles_transistor.csv"), 0.0, figures["transistor_phase_rate_mhz"] * 1e6,
             figures["transistor_pump_pulses"])[0]
     found = {f"{run}_step_error_pct": gap for run, gap in gaps.items()}
     return found | {"step_error_pct": max(gaps.values()),
+                    "model_settle_c2_pf": vctrl_load.c2_at(fit_models["settle"], figures["settle_start_vctrl_v"]) * 1e12,
+                    "model_transistor_c2_pf": vctrl_load.c2_at(fit_model, figures["settle_start_vctrl_v"]) * 1e12,
                     "model_gm_trim_ua_v": fit_model["gm_a_per_v"][codes["gm_trim"]] * 1e6,
                     "model_held_ratio": fit_model["held_ratio"], "model_step_cpu_s": cpu() - started}
 

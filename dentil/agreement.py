@@ -62,17 +62,23 @@ def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offs
             "c2_at_vctrl": vctrl["c2_at_vctrl"]}
 
 
-def measured_record(folder, corner, header, netlist, band, amp_code, points, amplitude, dz_offset):
-    """The record above with the sampler and filter measured at this corner, loaded as the model loads it."""
+def measured_record(folder, corner, header, netlist, band, amp_code, points, amplitude, dz_offset, tank_common):
+    """The record above with the sampler and filter measured at this corner, loaded as the model loads it,
+    as {"transistor": ..., "settle": ...}. The settling run's fitted oscillator puts no varactor on vctrl,
+    so its record takes the capacitance on vctrl without the oscillator."""
     head, cells = block_fit.sources(corner, header, netlist)
     sampler = block_fit.sampler_runs(folder, head, cells)
     passives = block_fit.passives_runs(folder, head, cells)
-    load = vctrl_load.measure_load(folder, head, cells, corner.vdd)
-    vctrl = {"c2_at_vctrl": {"vctrl_v": load["vctrl_v"], "c_f": load["c_f"]}}
-    path = folder / "step_fit.json"
-    path.write_text(json.dumps(record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset, vctrl),
-                               indent=2) + "\n")
-    return model.load_fit(path, calibration=False)
+    loads = {"transistor": vctrl_load.measure_load(folder, head, cells, corner.vdd),
+             "settle": vctrl_load.measure_load(folder, head, cells, corner.vdd, tank_common)}
+    fits = {}
+    for run, load in loads.items():
+        vctrl = {"c2_at_vctrl": {"vctrl_v": load["vctrl_v"], "c_f": load["c_f"]}}
+        path = folder / f"step_fit_{run}.json"
+        path.write_text(json.dumps(record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset,
+                                          vctrl), indent=2) + "\n")
+        fits[run] = model.load_fit(path, calibration=False)
+    return fits
 
 
 # ----------------------------------------------------------------------------

@@ -69,9 +69,11 @@ def diode_load(net):
 # Capacitance on vctrl
 # ----------------------------------------------------------------------------
 
-def load_deck(head, cells, vdd, volts=LOAD_VOLTS, band=BAND, amp=AMP_CODE):
+def load_deck(head, cells, vdd, volts=LOAD_VOLTS, band=BAND, amp=AMP_CODE, tank_common=None):
     """Filter with the oscillator, pump and sampler on vctrl, beside a copy of the filter alone, both held
-    at each control voltage by a source that carries the AC probe."""
+    at each control voltage by a source that carries the AC probe. With tank_common, the oscillator and
+    coil are left out and the tank nodes are held at that level, as under the fitted oscillator of the
+    lock bench's settling run, which puts no load on vctrl."""
     common = {"vdd": "vdd", "vss": "0"}
     bias = instance("XBIAS", "bias", cells, common | {"en": "vdd", "vcal": "vcal", "ibias_iso": "ibias_iso",
                                                        "ibias_smp": "ibias_smp", "ibias_cp": "ibias_cp",
@@ -89,6 +91,8 @@ def load_deck(head, cells, vdd, volts=LOAD_VOLTS, band=BAND, amp=AMP_CODE):
             instance("XSMP", "sampler", cells, common | {"vs_p": "vs_p", "vs_n": "vs_n", "trk": "0", "gm_en": "0",
                                                          "samp_en": "vdd", "ibias": "ibias_smp", "vctrl": "vctrl"}
                      | bits("trim", GM_CODE, 5))]
+    if tank_common is not None:
+        full = [full[0]] + full[3:] + [f"VOSCP  osc_p    0   {tank_common:g}", f"VOSCN  osc_n    0   {tank_common:g}"]
     alone = instance("XFALONE", "loop_filter", cells, common | {"vctrl": "vfilter", "vcal": "vcal", "cal_en": "0"})
     steps = []
     for index, level in enumerate(volts):
@@ -136,8 +140,9 @@ def read_load(log, volts=LOAD_VOLTS):
             "filter_c_f": float(np.mean(poles))}
 
 
-def measure_load(folder, head, cells, vdd):
-    log = spice.run(load_deck(head, cells, vdd), Path(folder) / "vctrl_load", "vctrl_load")
+def measure_load(folder, head, cells, vdd, tank_common=None):
+    name = "vctrl_load" if tank_common is None else "vctrl_load_fitted"
+    log = spice.run(load_deck(head, cells, vdd, tank_common=tank_common), Path(folder) / name, name)
     return read_load(log)
 
 

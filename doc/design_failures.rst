@@ -1702,10 +1702,19 @@ simulations at tt unless the note says otherwise.
 
 :Symptom: The lock bench at ff_cold printed step_error_pct 21.28% against 20% (19.9% for the run on
           transistors alone, 18.3 and 18.0% at tt and ss_hot).
-:Cause: The settling run places its first sample 50 ps from the lock point that the sampler bench's
-        curve predicts, but with the present sampler the loop settles at 78.4 ps after trk, 6.2 ps from
-        its start at 84.6 ps. The figure is the largest phase gap between model and run as a share of the
-        start error, so a gap of about 1.3 ps reads 21%.
-:Fix: Not done. The settling run's start is to be placed from the lock point of the run itself, so that
-      its error is the 50 ps of the plan.
+:Cause: Not the small start, because the gap was 18 to 21% of the start at every corner whether the start
+        was 6, 22 or 62 ps. Two inputs of the model differed from the runs it was compared with. The
+        settling run's fitted oscillator puts no varactor on vctrl, so its loop has 1.2 to 1.5 pF on
+        vctrl, but the model took the 2.3 to 2.5 pF that vctrl carries with the transistor oscillator.
+        With that C2 its second pole sat lower, and it overshot by 15% where the run settled without
+        overshoot. The run on
+        transistors alone gave the model a start frequency counted from oscillator crossings over the
+        period before the release. That window takes the sampler's kick at trk once, and it read 0.15 and
+        0.22 MHz low at tt and ff_cold, which the model turned into a phase that kept rising for two
+        cycles while the run's fell.
+:Fix: The model of the settling run takes the capacitance on vctrl measured without the oscillator (its
+      tank nodes held at the fitted common mode), and the model of the run on transistors alone takes the
+      start frequency from the sampled phase's move over the reference cycle before the first counted
+      one. Recomputed from the runs of the CI run at 0eec639, the settling run's gap falls to 15.2, 17.7
+      and 18.0% and the transistor run's to 7.0, 1.3 and 7.7% at tt, ss_hot and ff_cold.
 :Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d).

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from benches.lock import PERIOD, START_DRIFT, held_ratio, start_sign, start_state, unsettled
+from benches.lock import PERIOD, START_DRIFT, held_ratio, phase_rate_offset, start_sign, start_state, unsettled
 from dentil.measure import MeasurementError
 
 
@@ -79,3 +79,24 @@ def test_start_sign_without_a_reading_fails():
         start_sign(float("nan"), -0.3)
     with pytest.raises(MeasurementError):
         start_sign(35e-12, 0.0)
+
+
+def oscillator_run(offset_hz, count=6, trk_at=0.6e-9, delay=20e-12):
+    """trk falls and the detector's rising crossings of an oscillator offset_hz from N fref, whose
+    crossing sits delay after the trk fall at the third reference cycle."""
+    frequency = 25 * 100e6 + offset_hz
+    trk = trk_at + PERIOD * np.arange(count)
+    crossings = trk[2] + delay + (np.arange(-60, 100) / frequency)
+    return dict(trk=trk, detector=crossings)
+
+
+@pytest.mark.parametrize("offset_hz", [0.3e6, -0.2e6])
+def test_phase_rate_reads_the_offset_and_its_sign(offset_hz):
+    found = oscillator_run(offset_hz)
+    assert phase_rate_offset(found, found["trk"][2], 0.0, 2.5e9) == pytest.approx(offset_hz, rel=0.01)
+
+
+def test_phase_rate_needs_an_edge_before_the_first():
+    found = oscillator_run(0.1e6)
+    with pytest.raises(MeasurementError):
+        phase_rate_offset(found, found["trk"][0], 0.0, 2.5e9)

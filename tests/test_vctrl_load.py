@@ -56,6 +56,13 @@ def test_added_shunt_capacitance_is_read(tmp_path):
     assert vctrl_load.c2_share(found) == pytest.approx(1e-12, rel=1e-2)
 
 
+def test_fitted_oscillator_load_leaves_the_varactor_out(tmp_path):
+    cells = STAND_INS.replace("{WELL}", "1p")
+    found = vctrl_load.measure_load(tmp_path, "", cells, 1.8, tank_common=0.85)
+    assert found["c_f"] == pytest.approx([2.5e-12] * len(vctrl_load.LOAD_VOLTS), rel=1e-3)
+    assert "XOSC" not in vctrl_load.load_deck("", cells, 1.8, tank_common=0.85)
+
+
 def test_ports_connect_by_name():
     line = vctrl_load.instance("XF", "loop_filter", STAND_INS, {"vctrl": "a", "vcal": "b", "cal_en": "0", "vss": "0"})
     assert line.splitlines()[0] == "XF a b 0 open_xf_vdd 0 loop_filter"
