@@ -1717,4 +1717,6 @@ simulations at tt unless the note says otherwise.
       start frequency from the sampled phase's move over the reference cycle before the first counted
       one. Recomputed from the runs of the CI run at 0eec639, the settling run's gap falls to 15.2, 17.7
       and 18.0% and the transistor run's to 7.0, 1.3 and 7.7% at tt, ss_hot and ff_cold.
-:Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d).
+:Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d), the model runs repeated on its run
+      folders, and the lock bench at ff_cold after the fix (signoff sim at f4e7fd7, schematic), which
+      read 18.0% for the settling run and 7.7% for the run on transistors alone.
