@@ -151,17 +151,18 @@ count or sign error, the phase error falling from 24.6 ps through zero at about 
 -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
 
 The run of PFD-only mode on transistors alone is `make lock-pfd`, outside CI. After the oscillator
-measurement it times the reference path in a short run with the fitted oscillator and prescaler, then
-starts the whole loop as the run on transistors alone does, with samp_en low, pump_en high and dz_en
-low, 35 ps from the point where div_c meets the PFD's delayed reference. A sampler output current into
-vctrl below 1 nA, a count of 25 in every cycle and a PFD phase error that stays under 150 ps and whose
-peak over the second half of the run is at most 5 ps above that over the first half are required. Run once at tt at 11eef96 (lock bench, schematic, 26.8 CPU minutes), the run
-counted 25 in all ten cycles with no pump_act, the sampler put -0.41 nA into vctrl and vctrl, averaged
-over four oscillator periods, moved at most 2.8 mV within a cycle. The PFD phase error (div_c late) rose from 50.0 to 67.5 ps, so the run
-fails its growth check, because the pump sinks about 15 fC a cycle when up and dn are equal and the
-PFD-only lock point lies near 89 ps (design failure notes, 17.6). A 40-cycle run of the same bench at
-79169b8 (61.8 CPU minutes) showed the loop holding that point: the error peaked at 89.4 ps in cycle 36
-and ended at 89.3 ps, with no count error, no pump_act and -0.13 nA from the sampler.
+measurement it times the reference path in a short run with the fitted oscillator and prescaler, then starts
+the whole loop as the run on transistors alone does, with samp_en low, pump_en high and dz_en low, 35 ps
+from the point where div_c meets the PFD's delayed reference. A sampler output current into vctrl below 1
+nA, a count of 25 in every cycle and a PFD phase error that stays under 150 ps and whose peak over the
+second half of the run is at most 5 ps above that over the first half are required. Run once at tt at
+11eef96 (lock bench, schematic, 26.8 CPU minutes), the run counted 25 in all ten cycles with no pump_act,
+the sampler put -0.41 nA into vctrl and vctrl, averaged over four oscillator periods, moved at most 2.8 mV
+within a cycle. The PFD phase error (div_c late) rose from 50.0 to 67.5 ps, so the run fails its growth
+check, because the pump sinks about 15 fC a cycle when up and dn are equal and the PFD-only lock point lies
+near 89 ps (design failure notes, 17.6). A 40-cycle run of the same bench at 79169b8 (61.8 CPU minutes)
+showed the loop holding that point: the error peaked at 89.4 ps in cycle 36 and ended at 89.3 ps, with no
+count error, no pump_act and -0.13 nA from the sampler.
 
 ### Loop model and logic
 
