@@ -138,8 +138,8 @@ XMD8  dump       gm_on      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 
 XMT3  ota_n_tail ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 16 uA, sinks the 8 uA worst dump current
 XMA1  ota_n_load vctrl      ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMA2  dump       dump       ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMA3  ota_n_load ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMA4  dump       ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMA3  ota_n_load ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ low threshold, so the pair stays saturated with vctrl at 1.5 V
+XMA4  dump       ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMT4  bias_p     ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMT5  bias_p     bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMT6  ota_p_tail bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
