@@ -1299,6 +1299,29 @@ simulations at tt unless the note says otherwise.
 :Run: the CI run's cycles on transistors alone at tt, ss_hot and ff_cold (ff8f82c); sampler bench at tt,
       ss_hot and ff_cold (signoff sim at f6617e7).
 
+13.5 Lock point over vctrl from the output currents and the dump node
+---------------------------------------------------------------------
+
+:Symptom: The lock point moves 53.5 ps over vctrl 0.3 to 1.5 V at tt (90.0 at ss_hot, 37.4 at ff_cold)
+          against 20 ps. In lock the loop sees vctrl step at each gm_en edge.
+:Cause: Measured before any change, with the sampler's inputs held at the buffer's common mode so that the
+        held voltage is zero, and the charge into a held vctrl read over one reference cycle. It is
+        +3.3, -0.05 and -7.5 fC a cycle at vctrl 0.3, 0.9 and 1.5 V at tt (+3.4, -0.5 and -10.9 at
+        ss_hot, +3.1, +0.4 and -4.9 at ff_cold). Two terms make it. The steady current in the gm_en
+        window is +0.53, -0.06 and -0.98 uA at tt, because the push source loses 20% of its current and
+        the pull source gains 13% from vctrl 0.3 to 1.5 V (channel-length modulation, and triode for
+        the push device near the top). The edges add about +0.9 and -3.0 fC at the ends, mostly because
+        the dump follower stops following above about 1.3 V. Its NMOS-input half has regular-threshold
+        loads that take 1.19 V, so its input pair falls into triode, and dump sits at 1.28 V with vctrl
+        at 1.5 V. Push and pull then swing by 0.2 V at each edge. The steering gates' own charge is
+        small beside these terms.
+:Fix: The follower's NMOS-input half is given low-threshold loads (XMA3, XMA4). Dump then stays within
+      +31 and -14 mV of vctrl at tt (+43 and -26 mV at ss_hot), and the cycle charge falls to +2.6, 0.0
+      and -3.0 fC at tt. The sampler bench reads a lock point spread of 32.9 ps at tt, held voltage at
+      the lock point 9.4 mV and Gm R +0.05%, so the steady term still misses.
+:Run: scratch decks of the sampler with the iso_buffer and pulse_gen at zero input swing, vctrl held at
+      0.3, 0.9 and 1.5 V, at tt, ss_hot and ff_cold; sampler bench at tt (signoff sim at 6c7f9c6).
+
 14. Oscillator slope and swing sensing
 ======================================
 
