@@ -1322,6 +1322,34 @@ simulations at tt unless the note says otherwise.
 :Run: scratch decks of the sampler with the iso_buffer and pulse_gen at zero input swing, vctrl held at
       0.3, 0.9 and 1.5 V, at tt, ss_hot and ff_cold; sampler bench at tt (signoff sim at 6c7f9c6).
 
+13.6 Push and pull balanced by a replica and a servo
+----------------------------------------------------
+
+:Symptom: After note 13.5 the window current at zero held voltage still moves from +0.39 to -0.70 uA over
+          vctrl 0.3 to 1.5 V at tt, and the lock point by 32.9 ps.
+:Cause: The output devices' drain voltage is vctrl, while their references sit at fixed voltages, and a
+        cascode does not fit in the 0.21 V left to the push source at ss_hot (note 2.25).
+:Fix: A replica of the output stage at zero held voltage (two of each output device, with closed copies
+      of the steering gates) and a servo that holds the replica's output at vctrl by trimming a sink on
+      the pull node of both the replica and the sampler. Three forms failed before the one taken. A slow
+      integrator with the replica gated by the pair's own drains settled at the operating point, where
+      the held nodes are not charged and the pair is off, and could not recover within the bench's
+      12 ns runs. A trim injected at the mirror node added the mirror's pole to the loop and rang at
+      about 100 MHz. Replica devices drawn as one device with two fingers fell in other model bins and
+      left 100 to 200 nA between the corners. Taken: the replica's gates are set by a copy of one side
+      of the pair at zero held voltage (tail, pair device and diode load with its fine-trim fingers),
+      which conducts at the operating point, every replica device is a separate copy of its output
+      device, and the servo integrates on 1 pF with a 17 kohm zero and 100 fF on the replica output.
+      With DC inputs the window current at zero held voltage is within 52 nA at every corner over 0.3 to
+      1.5 V, and a 50 mV step of vctrl settles in about 25 ns without ringing. The sampler bench reads a
+      lock point spread of 1.9, 5.3 and 1.3 ps at tt, ss_hot and ff_cold, and a held voltage at the lock
+      point of -13.9, -36.7 and -2.7 mV, so ss_hot still misses the 20 mV. Gm R reads +0.35%, +8.5% and
+      -5.3%, Gm at codes 0 and 31 is unchanged within 0.02 uA/V at tt and ss_hot and 0.04 at ff_cold,
+      and the current into vctrl with samp_en low is 0.018, 0.068 and 0.028 nA. The sampler takes 0.30
+      mW at tt instead of 0.22, and the bench about 11 CPU minutes a corner on this machine instead of 7.
+:Run: scratch decks as in note 13.5, with vctrl steps; sampler bench at tt, ss_hot and ff_cold (signoff
+      sim at 92b9a21).
+
 14. Oscillator slope and swing sensing
 ======================================
 
