@@ -1344,7 +1344,7 @@ simulations at tt unless the note says otherwise.
       1.5 V, and a 50 mV step of vctrl settles in about 25 ns without ringing. The sampler bench reads a
       lock point spread of 1.9, 5.3 and 1.3 ps at tt, ss_hot and ff_cold, and a held voltage at the lock
       point of -13.9, -36.7 and -2.7 mV, so ss_hot still misses the 20 mV. Gm R reads +0.35%, +8.5% and
-      -5.3%, Gm at codes 0 and 31 is unchanged within 0.02 uA/V at tt and ss_hot and 0.04 at ff_cold,
+      -5.3%, Gm at codes 0 and 31 is unchanged within 0.02 uA/V at tt and ss_hot and 0.05 at ff_cold,
       and the current into vctrl with samp_en low is 0.018, 0.068 and 0.028 nA. The sampler takes 0.30
       mW at tt instead of 0.22, and the bench about 11 CPU minutes a corner on this machine instead of 7.
 :Run: scratch decks as in note 13.5, with vctrl steps; sampler bench at tt, ss_hot and ff_cold (signoff
