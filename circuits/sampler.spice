@@ -120,7 +120,7 @@ XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1    
 XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Pull trim, set by the servo below
-XMQ1  pull       bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ 2 uA, so the sink can move either way
+XMQ1  pull       bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=1.04  l=1     nf=1  ad=0.3016 as=0.3016 pd=2.66   ps=2.66  $ 2 uA, 4% over its replica to centre the held voltage in lock
 XMQ2  pull       servo_out  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58  $ small gate for a fast servo node
 
 * Quiescent drain voltage of the input pair
