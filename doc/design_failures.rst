@@ -1350,6 +1350,22 @@ simulations at tt unless the note says otherwise.
 :Run: scratch decks as in note 13.5, with vctrl steps; sampler bench at tt, ss_hot and ff_cold (signoff
       sim at 92b9a21).
 
+13.7 Held voltage at the lock point centred
+-------------------------------------------
+
+:Symptom: After note 13.6 the held voltage at the bench's lock point is -13.9, -36.7 and -2.7 mV at tt,
+          ss_hot and ff_cold, and ss_hot misses the 20 mV.
+:Cause: The window current at zero held voltage is within 52 nA with DC inputs, so the rest comes with
+        the gm_en edges, with the pair still settling in the bench's first window after the operating
+        point, and with the tracked input (note 13.3). It is negative at all three corners.
+:Fix: The pull node's fixed source XMQ1 is drawn 4% wider than its replica half, which moves the window
+      current at zero held voltage by +50, +60 and +43 nA at tt, ss_hot and ff_cold with DC inputs. The
+      bench then reads a held voltage at the lock point of +5.2, -11.4 and +12.5 mV and a lock point
+      spread of 2.1, 5.3 and 1.3 ps. Gm R reads +0.47%, +9.0% and -5.2%, so ss_hot moved 0.9% further
+      past its 7% than before notes 13.5 to 13.7.
+:Run: scratch operating points as in note 13.6; sampler bench at tt, ss_hot and ff_cold (signoff sim at
+      abb837e).
+
 14. Oscillator slope and swing sensing
 ======================================
 
