@@ -67,7 +67,9 @@ bench under ``signoff sim`` on the crossing configuration (scripts/crossings.py 
 The oscillator bench at ff_rc_high was rerun at 80ea314, which differs only in the configuration's
 patience, because the first run passed the bench's bare 7 minutes. The sign-off corners were run by the
 same script on the same circuits (``scripts/crossings.py --corners tt ss_hot ff_cold`` at 80ea314), so
-that each crossing can be compared with them. "(miss)" marks a figure outside its budget.
+that each crossing can be compared with them. "(miss)" marks a figure outside its budget. The sampler
+has since gained a replica of its output stage and a servo on the pull current, and its bench was not
+rerun at the crossings on that circuit, so table 3.4 holds the sampler of 345fc97.
 
 .. The tables of sections 3 and 6 are written by scripts/crossings.py to build/crossings/tables.rst
    and copied here.
@@ -328,10 +330,11 @@ and the pending list holds them:
 * The isolation buffer's gain reads 0.86 to 1.31 against 0.75 +/- 5 %, its input capacitance reaches
   36.0 fF at ss_cold and 33.5 fF at ff_rc_high, and it draws 3.3 to 4.2 mW. Failure note 8.3 gives the
   bench's unclocked sampler load as the likely cause of the gain reading.
-* The sampler's Gm spans 2.31 to 3.00 uA/V at code 0 and 5.54 to 5.99 uA/V at code 31, its lock point
-  spreads by 43.9 to 93.5 ps over vctrl, and its held voltage at the lock point reaches -41.1 mV at
-  ss_rc_low and +40.1 mV at ff_rc_high. Its Gm R departs -9.6 % at ff_hot, -11.1 % at ss_rc_low and
-  +8.4 % at ff_rc_high from the typical 0.0493, against 7 % (+8.1 % at ss_hot, -6.1 % at ff_cold).
+* The sampler of 345fc97 (section 3) has a Gm of 2.31 to 3.00 uA/V at code 0 and 5.54 to 5.99 uA/V at
+  code 31, its lock point spreads by 43.9 to 93.5 ps over vctrl, and its held voltage at the lock point
+  reaches -41.1 mV at ss_rc_low and +40.1 mV at ff_rc_high. Its Gm R departs -9.6 % at ff_hot, -11.1 %
+  at ss_rc_low and +8.4 % at ff_rc_high from the typical 0.0493, against 7 % (+8.1 % at ss_hot, -6.1 %
+  at ff_cold).
 * pump_act is one or two cycles off at ss_cold, ff_hot and ff_rc_high, as at tt and ff_cold.
 * The early dead-zone half-width at ff_hot is 219.3 ps, as with the deck at ff_cold set to 125 C and
   1.71 V (222.8 ps).

@@ -1359,6 +1359,73 @@ simulations at tt unless the note says otherwise.
 :Run: the CI run's cycles on transistors alone at tt, ss_hot and ff_cold (ff8f82c); sampler bench at tt,
       ss_hot and ff_cold (signoff sim at f6617e7).
 
+13.5 Lock point over vctrl from the output currents and the dump node
+---------------------------------------------------------------------
+
+:Symptom: The lock point moves 53.5 ps over vctrl 0.3 to 1.5 V at tt (90.0 at ss_hot, 37.4 at ff_cold)
+          against 20 ps. In lock the loop sees vctrl step at each gm_en edge.
+:Cause: Measured before any change, with the sampler's inputs held at the buffer's common mode so that the
+        held voltage is zero, and the charge into a held vctrl read over one reference cycle. It is
+        +3.3, -0.05 and -7.5 fC a cycle at vctrl 0.3, 0.9 and 1.5 V at tt (+3.4, -0.5 and -10.9 at
+        ss_hot, +3.1, +0.4 and -4.9 at ff_cold). Two terms make it. The steady current in the gm_en
+        window is +0.53, -0.06 and -0.98 uA at tt, because the push source loses 20% of its current and
+        the pull source gains 13% from vctrl 0.3 to 1.5 V (channel-length modulation, and triode for
+        the push device near the top). The edges add about +0.9 and -3.0 fC at the ends, mostly because
+        the dump follower stops following above about 1.3 V. Its NMOS-input half has regular-threshold
+        loads that take 1.19 V, so its input pair falls into triode, and dump sits at 1.28 V with vctrl
+        at 1.5 V. Push and pull then swing by 0.2 V at each edge. The steering gates' own charge is
+        small beside these terms.
+:Fix: The follower's NMOS-input half is given low-threshold loads (XMA3, XMA4). Dump then stays within
+      +31 and -14 mV of vctrl at tt (+43 and -26 mV at ss_hot), and the cycle charge falls to +2.6, 0.0
+      and -3.0 fC at tt. The sampler bench reads a lock point spread of 32.9 ps at tt, held voltage at
+      the lock point 9.4 mV and Gm R +0.05%, so the steady term still misses.
+:Run: scratch decks of the sampler with the iso_buffer and pulse_gen at zero input swing, vctrl held at
+      0.3, 0.9 and 1.5 V, at tt, ss_hot and ff_cold; sampler bench at tt (signoff sim at 6c7f9c6).
+
+13.6 Push and pull balanced by a replica and a servo
+----------------------------------------------------
+
+:Symptom: After note 13.5 the window current at zero held voltage still moves from +0.39 to -0.70 uA over
+          vctrl 0.3 to 1.5 V at tt, and the lock point by 32.9 ps.
+:Cause: The output devices' drain voltage is vctrl, while their references sit at fixed voltages, and a
+        cascode does not fit in the 0.21 V left to the push source at ss_hot (note 2.25).
+:Fix: A replica of the output stage at zero held voltage (two of each output device, with closed copies
+      of the steering gates) and a servo that holds the replica's output at vctrl by trimming a sink on
+      the pull node of both the replica and the sampler. Three forms failed before the one taken. A slow
+      integrator with the replica gated by the pair's own drains settled at the operating point, where
+      the held nodes are not charged and the pair is off, and could not recover within the bench's
+      12 ns runs. A trim injected at the mirror node added the mirror's pole to the loop and rang at
+      about 100 MHz. Replica devices drawn as one device with two fingers fell in other model bins and
+      left 100 to 200 nA between the corners. Taken: the replica's gates are set by a copy of one side
+      of the pair at zero held voltage (tail, pair device and diode load with its fine-trim fingers),
+      which conducts at the operating point, every replica device is a separate copy of its output
+      device, and the servo integrates on 1 pF with a 17 kohm zero and 100 fF on the replica output.
+      With DC inputs the window current at zero held voltage is within 52 nA at every corner over 0.3 to
+      1.5 V, and a 50 mV step of vctrl settles in about 25 ns without ringing. The sampler bench reads a
+      lock point spread of 1.9, 5.3 and 1.3 ps at tt, ss_hot and ff_cold, and a held voltage at the lock
+      point of -13.9, -36.7 and -2.7 mV, so ss_hot still misses the 20 mV. Gm R reads +0.35%, +8.5% and
+      -5.3%, Gm at codes 0 and 31 is unchanged within 0.02 uA/V at tt and ss_hot and 0.05 at ff_cold,
+      and the current into vctrl with samp_en low is 0.018, 0.068 and 0.028 nA. The sampler takes 0.30
+      mW at tt instead of 0.22, and the bench about 11 CPU minutes a corner on this machine instead of 7.
+:Run: scratch decks as in note 13.5, with vctrl steps; sampler bench at tt, ss_hot and ff_cold (signoff
+      sim at 92b9a21).
+
+13.7 Held voltage at the lock point centred
+-------------------------------------------
+
+:Symptom: After note 13.6 the held voltage at the bench's lock point is -13.9, -36.7 and -2.7 mV at tt,
+          ss_hot and ff_cold, and ss_hot misses the 20 mV.
+:Cause: The window current at zero held voltage is within 52 nA with DC inputs, so the rest comes with
+        the gm_en edges, with the pair still settling in the bench's first window after the operating
+        point, and with the tracked input (note 13.3). It is negative at all three corners.
+:Fix: The pull node's fixed source XMQ1 is drawn 4% wider than its replica half, which moves the window
+      current at zero held voltage by +50, +60 and +43 nA at tt, ss_hot and ff_cold with DC inputs. The
+      bench then reads a held voltage at the lock point of +5.2, -11.4 and +12.5 mV and a lock point
+      spread of 2.1, 5.3 and 1.3 ps. Gm R reads +0.47%, +9.0% and -5.2%, so ss_hot moved 0.9% further
+      past its 7% than before notes 13.5 to 13.7.
+:Run: scratch operating points as in note 13.6; sampler bench at tt, ss_hot and ff_cold (signoff sim at
+      abb837e).
+
 14. Oscillator slope and swing sensing
 ======================================
 
@@ -1762,10 +1829,41 @@ simulations at tt unless the note says otherwise.
 
 :Symptom: The lock bench at ff_cold printed step_error_pct 21.28% against 20% (19.9% for the run on
           transistors alone, 18.3 and 18.0% at tt and ss_hot).
-:Cause: The settling run places its first sample 50 ps from the lock point that the sampler bench's
-        curve predicts, but with the present sampler the loop settles at 78.4 ps after trk, 6.2 ps from
-        its start at 84.6 ps. The figure is the largest phase gap between model and run as a share of the
-        start error, so a gap of about 1.3 ps reads 21%.
-:Fix: Not done. The settling run's start is to be placed from the lock point of the run itself, so that
-      its error is the 50 ps of the plan.
-:Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d).
+:Cause: Not the small start, because the gap was 18 to 21% of the start at every corner whether the start
+        was 6, 22 or 62 ps. Two inputs of the model differed from the runs it was compared with. The
+        settling run's fitted oscillator puts no varactor on vctrl, so its loop has 1.2 to 1.5 pF on
+        vctrl, but the model took the 2.3 to 2.5 pF that vctrl carries with the transistor oscillator.
+        With that C2 its second pole sat lower, and it overshot by 15% where the run settled without
+        overshoot. The run on
+        transistors alone gave the model a start frequency counted from oscillator crossings over the
+        period before the release. That window takes the sampler's kick at trk once, and it read 0.15 and
+        0.22 MHz low at tt and ff_cold, which the model turned into a phase that kept rising for two
+        cycles while the run's fell.
+:Fix: The model of the settling run takes the capacitance on vctrl measured without the oscillator (its
+      tank nodes held at the fitted common mode), and the model of the run on transistors alone takes the
+      start frequency from the sampled phase's move over the reference cycle before the first counted
+      one. Recomputed from the runs of the CI run at 0eec639, the settling run's gap falls to 15.2, 17.7
+      and 18.0% and the transistor run's to 7.0, 1.3 and 7.7% at tt, ss_hot and ff_cold.
+:Run: lock bench at tt, ss_hot and ff_cold (.ci/run at 7c9af0d), the model runs repeated on its run
+      folders, and the lock bench at ff_cold after the fix (signoff sim at f4e7fd7, schematic), which
+      read 18.0% for the settling run and 7.7% for the run on transistors alone.
+
+17.6 PFD-only run drifts toward a late lock point
+-------------------------------------------------
+
+:Symptom: The run of PFD-only mode on transistors alone (sampler off, dead zone off, ten cycles)
+          counted 25 oscillator periods in every cycle and raised no pump_act, but the PFD phase error
+          (div_c rise less the PFD's delayed reference) grew from 50.0 to 67.5 ps. Its peak over the
+          last five cycles was 11.1 ps above that over the first five, against the 5 ps that the bench
+          allows.
+:Cause: The pump gives less charge on up than on dn for pulses of the same width. Across the pump
+        pulses vctrl stepped -2.70 to -1.47 mV while up outlasted dn by 58 to 75 ps, so the net charge
+        of a cycle is zero only at about 95 ps of up excess (about 15 fC at cp_trim 11, a PFD phase
+        error near 87 ps). The charge_pump bench shows the same imbalance at code 16, with 380.1 fC up,
+        396.3 fC dn and -16.6 fC with both on for 2 ns pulses. In PFD-only mode the loop therefore
+        locks with the divider late, and a run started 50 ps late moves toward that point. A run of
+        40 cycles held it, peaking at 89.4 ps in cycle 36 and ending at 89.3 ps, with no count error
+        and no pump_act.
+:Fix: Not done. The pump's up and dn edges must be balanced so that equal pulses leave no net charge.
+:Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
+      with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).
