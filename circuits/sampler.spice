@@ -117,71 +117,7 @@ XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
 XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-
-* Pull trim, set by the servo below
-XMQ1  pull       bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=1.04  l=1     nf=1  ad=0.3016 as=0.3016 pd=2.66   ps=2.66  $ 2 uA, 4% over its replica to centre the held voltage in lock
-XMQ2  pull       servo_out  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58  $ small gate for a fast servo node
-
-* Quiescent drain voltage of the input pair
-* A copy of one side at zero held voltage. It conducts at the operating point, where the
-* held nodes are not yet charged, so the servo starts where it settles.
-XMT7  rep_source ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMG3  rep_drain  rep_drain  rep_source vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ gate at its drain, near the held common mode
-XML3  rep_drain  rep_drain  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=10.5  l=1     nf=7  ad=1.74   as=1.74   pd=14.32  ps=14.32
-XMF5  rep_drain  rep_drain  fine_r0    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.525 l=1     nf=1  ad=0.1522 as=0.1522 pd=1.63   ps=1.63
-XMF6  rep_drain  rep_drain  fine_r1    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.13  l=1     nf=1  ad=0.3277 as=0.3277 pd=2.84   ps=2.84
-XMS5  fine_r0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMS6  fine_r1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-
-* Output replica
-* Two of each output device at its own geometry, so the replica carries twice the quiescent
-* currents through the same bins of the models. Its gates are closed copies of the steering.
-XMR1  rep_mirror rep_drain  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMR2  rep_mirror rep_drain  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMR3  rep_mirror rep_mirror vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMR4  rep_mirror rep_mirror vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMR5  rep_push   rep_drain  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMR6  rep_push   rep_drain  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMR7  rep_pull   rep_mirror vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMR8  rep_pull   rep_mirror vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMR9  rep_pull   bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMR10 rep_pull   bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMR11 rep_pull   servo_out  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMR12 rep_pull   servo_out  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5   l=0.5   nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMR13 rep_out    vdd        rep_push   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR14 rep_out    vss        rep_push   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR15 rep_out    vdd        rep_push   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR16 rep_out    vss        rep_push   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR17 rep_out    vdd        rep_pull   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR18 rep_out    vss        rep_pull   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR19 rep_out    vdd        rep_pull   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMR20 rep_out    vss        rep_pull   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XCR   rep_out    vss        sky130_fd_pr__cap_mim_m3_1  w=7    l=7    $ 100 fF, the loop's dominant pole
-
-* Servo, holds the replica output at vctrl
-* Two symmetrical OTAs with tied outputs, one for each end of the vctrl range, integrate on
-* XCS. XRZ adds the zero that the replica's own pole needs.
-XMV1  servo_n_tail ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 0.8 uA, slow against the loop
-XMV2  servo_n_a  rep_out    servo_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV3  servo_n_b  vctrl      servo_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.5   nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV4  servo_n_a  servo_n_a  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV5  servo_n_b  servo_n_b  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV6  servo_out  servo_n_a  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV7  servo_n_c  servo_n_b  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV8  servo_n_c  servo_n_c  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMV9  servo_out  servo_n_c  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMV10 servo_p_tail bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMV11 servo_p_a  rep_out    servo_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMV12 servo_p_b  vctrl      servo_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMV13 servo_p_a  servo_p_a  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMV14 servo_p_b  servo_p_b  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMV15 servo_out  servo_p_a  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMV16 servo_p_c  servo_p_b  vss        vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMV17 servo_p_c  servo_p_c  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMV18 servo_out  servo_p_c  vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XRZ   servo_out  servo      vss             sky130_fd_pr__res_high_po    w=0.35  l=18     $ 17 kohm
-XCS   servo      vss        sky130_fd_pr__cap_mim_m3_1  w=22.4 l=22.4  $ 1 pF, zero near 60 Mrad/s
+XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.99  l=1     nf=1  ad=0.287  as=0.287  pd=2.56   ps=2.56  $ narrowed for zero charge at zero held
 
 * Steering to vctrl or dump
 XMD1  vctrl      gm_on      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
@@ -202,8 +138,8 @@ XMD8  dump       gm_on      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 
 XMT3  ota_n_tail ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ 16 uA, sinks the 8 uA worst dump current
 XMA1  ota_n_load vctrl      ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMA2  dump       dump       ota_n_tail vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMA3  ota_n_load ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ low threshold, so the pair stays saturated with vctrl at 1.5 V
-XMA4  dump       ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMA3  ota_n_load ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMA4  dump       ota_n_load vdd        vdd  sky130_fd_pr__pfet_01v8      w=4     l=1     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMT4  bias_p     ibias      vss        vss  sky130_fd_pr__nfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMT5  bias_p     bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMT6  ota_p_tail bias_p     vdd        vdd  sky130_fd_pr__pfet_01v8      w=8     l=1     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
@@ -266,23 +202,5 @@ CW50  enable_p   vss  3f
 CW51  enable_n   vss  3f
 CW52  trk_stack  vss  3f
 CW53  gm_stack   vss  3f
-CW54  rep_source vss  5f
-CW55  rep_drain  vss  5f
-CW56  fine_r0    vss  5f
-CW57  fine_r1    vss  5f
-CW58  rep_mirror vss  5f
-CW59  rep_push   vss  5f
-CW60  rep_pull   vss  5f
-CW61  rep_out    vss  5f
-CW62  servo_n_tail vss  5f
-CW63  servo_n_a  vss  5f
-CW64  servo_n_b  vss  5f
-CW65  servo_n_c  vss  5f
-CW66  servo_p_tail vss  5f
-CW67  servo_p_a  vss  5f
-CW68  servo_p_b  vss  5f
-CW69  servo_p_c  vss  5f
-CW70  servo_out  vss  5f
-CW71  servo      vss  5f
 
 .ends sampler

@@ -67,9 +67,7 @@ bench under ``signoff sim`` on the crossing configuration (scripts/crossings.py 
 The oscillator bench at ff_rc_high was rerun at 80ea314, which differs only in the configuration's
 patience, because the first run passed the bench's bare 7 minutes. The sign-off corners were run by the
 same script on the same circuits (``scripts/crossings.py --corners tt ss_hot ff_cold`` at 80ea314), so
-that each crossing can be compared with them. "(miss)" marks a figure outside its budget. The sampler
-has since gained a replica of its output stage and a servo on the pull current, and its bench was not
-rerun at the crossings on that circuit, so table 3.4 holds the sampler of 345fc97.
+that each crossing can be compared with them. "(miss)" marks a figure outside its budget.
 
 .. The tables of sections 3 and 6 are written by scripts/crossings.py to build/crossings/tables.rst
    and copied here.

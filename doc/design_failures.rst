@@ -1426,6 +1426,27 @@ simulations at tt unless the note says otherwise.
 :Run: scratch operating points as in note 13.6; sampler bench at tt, ss_hot and ff_cold (signoff sim at
       abb837e).
 
+13.8 Output replica and servo taken out of the loop
+---------------------------------------------------
+
+:Symptom: With the sampler of notes 13.5 to 13.7 the lock bench's settling run at ss_hot settled from
+          46.4 ps without overshoot and more slowly than the loop model, which overshot by 6.3 ps, and
+          the largest gap was 22.0% of the start against 20% (18.7 and 10.5% at tt and ff_cold). The runs
+          on transistors alone agreed within 2.5, 6.2 and 9.7%, their held ratio read 0.918, 0.881 and
+          0.891, the lock rows held (48, 31 and 49 settled cycles, 10 of 10 good cycles) and the model
+          bench's rows were met (bandwidth 2.00, 1.61 and 1.66 MHz, phase margin 58.4, 60.1 and 55.2 deg).
+          At the four crossings the lock point spread was 1.5 to 9.6 ps and the held voltage at the lock
+          point within 11.3 mV, while Gm R read +6.8, -9.1, -10.7 and +9.4% at ss_cold, ff_hot, ss_rc_low
+          and ff_rc_high.
+:Cause: Not found. The model takes the sampler's Gm, held ratio and lock point from the sampler bench
+        and holds no servo, and the settling run's response is slower than the model's at ss_hot with the
+        servo as without it (19.0% before the model's C2 was mended, note 17.5).
+:Fix: The sampler of 345fc97 is kept, with whose runs the model agrees within 20% at every corner (note
+      17.5), and its lock point spread and held offset stay in the pending list. The replica and servo
+      are to come back with a model of the settling run that agrees with it.
+:Run: lock, model and sampler benches at tt, ss_hot and ff_cold (.ci/run at 347fc06, stopped after its
+      specification check), sampler bench at the crossings (scripts/crossings.py at 347fc06).
+
 14. Oscillator slope and swing sensing
 ======================================
 

@@ -322,7 +322,7 @@ estimated wire loads.
      - PFD-only mode and the parked state exist only in the model.
      - blocks the datasheet's mode comparison
      - Made in the circuits. samp_en low holds the sampler's switches open and steers its output to the
-       dump (0.018 to 0.068 nA into vctrl, sampler bench at abb837e), and pump_en low gates up and dn
+       dump (0.014 to 0.079 nA into vctrl, sampler bench at dbebbdf), and pump_en low gates up and dn
        (0.0015 to 0.044 nA). The top level takes both pins. The ten-cycle run of PFD-only mode on
        transistors alone at tt (``make lock-pfd`` at 11eef96) counted 25 in every cycle with no
        pump_act, but its phase error rose from 50.0 to 67.5 ps, because the pump sinks about 15 fC a
@@ -347,16 +347,15 @@ estimated wire loads.
        0.976).
      - risks bandwidth, lock_corners
      - Made in part. The sampler bench drives the sampler from the isolation buffer with the loop's
-       clocks. The held offset in lock came from the output stage, whose push and pull currents moved
-       with vctrl and whose dump node stopped following vctrl above 1.3 V. The dump follower now follows
-       to 1.5 V, and a replica of the output stage with a servo on the pull current balances push and
-       pull at every vctrl. The lock point then moves 2.1, 5.3 and 1.3 ps over vctrl 0.3 to 1.5 V and
-       the held voltage at the lock point is +5.2, -11.4 and +12.5 mV at tt, ss_hot and ff_cold (sampler
-       bench at abb837e, from 53.5, 90.0 and 37.4 ps and +4.6, -43.5 and +45.3 mV). The held slope over
-       the loop's span (0.962, 0.925, 0.988) still does not agree with the lock bench's
-       transistor_held_ratio, whose straight-line fit depends on where the loop sits on the held curve
-       (design failures, notes 13.3 to 13.7).
-     - sampler bench held_at_lock_mv and lock point spread; pending sampler_held_slope.
+       clocks and prints the held voltage at its lock point: +4.6, -43.5 and +45.3 mV at tt, ss_hot and
+       ff_cold (sampler bench at dbebbdf) against 20 mV. Its held slope over the loop's span (0.962,
+       0.907, 1.002) does not agree with the lock bench's transistor_held_ratio, whose straight-line fit
+       depends on where the loop sits on the held curve and on the loop's larger swing at vs (design
+       failures, notes 13.3 and 13.4). A replica of the output stage with a servo on the pull current
+       brought the lock point's spread over vctrl to 2.1, 5.3 and 1.3 ps and the held voltage at the lock
+       point to +5.2, -11.4 and +12.5 mV (sampler bench at abb837e), but with it the model's gap to the
+       settling run at ss_hot rose to 22.0% against 20%, so it was taken out again (notes 13.5 to 13.8).
+     - sampler bench held_at_lock_mv; pending sampler_held_offset and sampler_held_slope.
    * - J1
      - The gain stack leaves out the isolation buffer and the held swing.
      - blocks bandwidth

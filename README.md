@@ -52,13 +52,13 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
 | iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
 | iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
-| sampler | held swing over the swing at vs, driven from the iso_buffer | 0.980 | 0.9 to 1.0 | sampler bench, tt, schematic, signoff sim at abb837e |
+| sampler | held swing over the swing at vs, driven from the iso_buffer | 0.980 | 0.9 to 1.0 | sampler bench, tt, schematic, signoff sim at dbebbdf |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
-| sampler | Gm at code 0 / 31 | 2.39 / 5.98 uA/V | about 1.8 to 6.7 | sampler bench, tt, schematic, signoff sim at abb837e |
-| sampler | Gm R at the lock point, from its typical 0.0493 | +9.0 % at ss_hot, -5.2 % at ff_cold | +/- 7 % | sampler bench, schematic, signoff sim at abb837e |
-| sampler | held voltage at the lock point | +5.2 mV (-11.4 at ss_hot, +12.5 at ff_cold) | within 20 mV | sampler bench, schematic, signoff sim at abb837e |
-| sampler | lock point spread over vctrl 0.3 to 1.5 V | 2.1 ps (5.3 at ss_hot, 1.3 at ff_cold) | <= 20 ps | sampler bench, schematic, signoff sim at abb837e |
-| sampler | current into vctrl with samp_en low | 0.018 nA | < 1 nA | sampler bench, tt, schematic, signoff sim at abb837e |
+| sampler | Gm at code 0 / 8 / 16 / 24 / 31 | 2.38 / 2.91 / 3.56 / 4.50 / 5.96 uA/V | about 1.8 to 6.7 | sampler bench, tt, signoff sim at dbebbdf |
+| sampler | Gm R at the lock point, from its typical 0.0493 | +8.1 % at ss_hot, -6.1 % at ff_cold | +/- 7 % | sampler bench, `.ci/run` at 7c9af0d |
+| sampler | held voltage at the lock point | +4.6 mV (-43.5 at ss_hot, +45.3 at ff_cold) | within 20 mV | sampler bench, signoff sim at dbebbdf |
+| sampler | lock point spread over vctrl 0.3 to 1.5 V | 53.5 ps | <= 20 ps | sampler bench, tt, signoff sim at dbebbdf |
+| sampler | current into vctrl with samp_en low | 0.014 nA | < 1 nA | sampler bench, tt, signoff sim at dbebbdf |
 | pfd_dz | dead-zone half-widths, early / late | 256.6 / 292.0 ps | 250 to 300 ps | pfd_dz bench, tt, schematic, signoff sim at 159bbdf |
 | pfd_dz | centre offset | 8.0 ps | within 50 ps | pfd_dz bench, tt, signoff sim at 159bbdf |
 | pfd_dz | near window, early / late | 87.8 / 98.2 ps (93.1 ps narrower side at ff, 1.71 V, 125 C) | 50 to 160 ps | pfd_dz bench, tt (crossing: `.ci/run` at 7c9af0d) |
@@ -198,7 +198,7 @@ judged without the model runs. The table gives the model bench's figures (model 
 
 The logic counts the oscillator's slope at tap 3 (0.9 V) and at tap 0 or tap 6, on the side of 0.9 V
 that the first count shows (logic description, rule 2.1). The terms that no count sees track by design:
-the sampler's window charge follows its degeneration (Gm R within +9.0 and -5.2% of its typical value at
+the sampler's window charge follows its degeneration (Gm R within +8.1 and -6.1% of its typical value at
 ss_hot and ff_cold, against 7%), the varactor's three staggered sections keep each band's slope within 12.6
 to 20% of its mean over 0.4 to 1.4 V (against 10%), and the peak comparator senses the swing at vs. C2 is
 the capacitance measured on vctrl with the oscillator, pump and sampler attached, and the drawn capacitor
