@@ -307,8 +307,9 @@ estimated wire loads.
        solved alone, and every run starts with ``uic`` from their union (design failures, notes 11.3
        to 11.5). The run at ss_cold outside CI is not made, because the prescaler does not divide there
        (pending prescaler_ss_cold).
-     - lock bench at every corner: 51, 29 and 54 held cycles, 10 of 10 good cycles on transistors alone,
-       and 14.4, 7.2 and 11.6% between model and runs at tt, ss_hot and ff_cold.
+     - lock bench at every corner: 44, 30 and 57 held cycles, 10 of 10 good cycles on transistors alone
+       (.ci/run at 0eec639), and 15.2, 17.7 and 18.0% between model and runs at tt, ss_hot and ff_cold
+       (lock bench at f4e7fd7, design failures, note 17.5).
    * - H5
      - The prescaler at ss_cold, near at ff_hot and the pushing at ss_rc_low fail at crossings.
      - blocks lock at ss_cold

@@ -125,7 +125,7 @@ have the sign that its phase error calls for. Every deck with the transistor pre
 squarer's outputs at 0.9 and 0.85 V by .ic with gmin at 100 pS, so that the operating point converges at
 every corner without a transient fallback (design failure notes, 9.1 and 16.7). The table gives the
 figures of the two runs at each corner (lock bench, schematic, `.ci/run` at 0eec639 for tt and ss_hot and
-at 7c9af0d for ff_cold, on the same circuits).
+at 7c9af0d for ff_cold, on the same circuits, and the power at ff_cold from the lock bench at f4e7fd7).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -135,14 +135,19 @@ at 7c9af0d for ff_cold, on the same circuits).
 | run on transistors alone: good cycles (at least 10) | 10 of 10 | 10 of 10 | 10 of 10 |
 | run on transistors alone: phase error, start / end | 36.3 / 17.1 ps | 31.0 / 15.5 ps | 25.7 / 12.7 ps |
 | run on transistors alone: first held voltage | -675 mV | -577 mV | -555 mV |
-| power, run on transistors alone (at most 36 mW at tt) | 25.74 mW | 23.29 mW | |
-| model against the runs: settling / transistors alone (at most 20 %) | 17.9 / 11.7 % | 19.0 / 5.6 % | 21.3 / 19.9 % |
+| power, run on transistors alone (at most 36 mW at tt) | 25.74 mW | 23.29 mW | 28.54 mW |
+| model against the runs: settling / transistors alone (at most 20 %) | 15.2 / 7.0 % | 17.7 / 1.3 % | 18.0 / 7.7 % |
 | bench CPU time | 39.8 min | 40.1 min | 47.8 min |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
-`step_error_pct` (table above). At ff_cold the settling run starts only 6.2 ps from its own lock point,
-so a gap of about 1.3 ps reads 21% and the row stands in the pending list (design failure notes, 17.5).
+`step_error_pct` (table above). The settling run's model takes the capacitance on vctrl without the
+oscillator, because the fitted oscillator of that run puts no varactor on vctrl, and the model of the run
+on transistors alone starts from the frequency that the sampled phase's move over the cycle before the
+first counted one gives (design failure notes, 17.5). The model figures of the table come from the lock
+bench at f4e7fd7: at ff_cold from its own run (signoff sim), and at tt and ss_hot from its model runs
+repeated on the run folders of `.ci/run` at 0eec639, whose circuits and settling and transistor runs are
+the same.
 The CI run was made on a machine about 2.3 times slower a core than the one of the earlier runs (the
 pfd_dz bench at tt took 246 to 282 s against 124 s), where the bench passes its 30 minutes (pending
 list). The 100-cycle run on transistors alone is `make lock-long`. Run once
@@ -252,8 +257,12 @@ tests) and the lock check, and its specification check passed 19 of 27 items in 
 failure stood under a pending row except model_agreement at ff_cold (21.3% against 20%), so it ended
 `SIGNOFF FAIL` and was stopped before its faults. That row now stands in the pending list (design failure
 notes, 17.5). In the CI run at 0eec639 the specification check passed the same 19 of 27 items with every
-failure under a pending row (52.3 wall minutes). Its fault runs had not finished when this paragraph
-was written, so no complete run on the present circuits is recorded here.
+failure under a pending row (52.3 wall minutes). The CI run at 347fc06, with a replica of the sampler's
+output stage and a servo on its pull current, passed pytest and the lock check, but its
+specification check ended `SIGNOFF FAIL` on model_agreement at ss_hot (22.0% against 20%) after 66.1 wall
+minutes, and it was stopped in its faults. The sampler of 345fc97 was restored (design failure notes,
+13.8). The CI run at 70445c9 on a clean clone passed pytest and the lock check and had not finished its
+specification check when this paragraph was written.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
