@@ -125,7 +125,7 @@ have the sign that its phase error calls for. Every deck with the transistor pre
 squarer's outputs at 0.9 and 0.85 V by .ic with gmin at 100 pS, so that the operating point converges at
 every corner without a transient fallback (design failure notes, 9.1 and 16.7). The table gives the
 figures of the two runs at each corner (lock bench, schematic, `.ci/run` at 0eec639 for tt and ss_hot and
-at 7c9af0d for ff_cold, on the same circuits, and the power at ff_cold from the lock bench at f4e7fd7).
+at 7c9af0d for ff_cold, on the same circuits, and the power at ff_cold from `.ci/run` at 70445c9).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -144,10 +144,9 @@ oscillator run and the sampler and filter measured at the corner, and prints the
 `step_error_pct` (table above). The settling run's model takes the capacitance on vctrl without the
 oscillator, because the fitted oscillator of that run puts no varactor on vctrl, and the model of the run
 on transistors alone starts from the frequency that the sampled phase's move over the cycle before the
-first counted one gives (design failure notes, 17.5). The model figures of the table come from the lock
-bench at f4e7fd7: at ff_cold from its own run (signoff sim), and at tt and ss_hot from its model runs
-repeated on the run folders of `.ci/run` at 0eec639, whose circuits and settling and transistor runs are
-the same.
+first counted one gives (design failure notes, 17.5). The model figures of the table come from
+`.ci/run` at 70445c9, whose settling and transistor runs repeat those of 0eec639 to the printed digit and
+whose lock bench took 40.1, 40.3 and 42.0 CPU minutes at tt, ss_hot and ff_cold.
 The CI run was made on a machine about 2.3 times slower a core than the one of the earlier runs (the
 pfd_dz bench at tt took 246 to 282 s against 124 s), where the bench passes its 30 minutes (pending
 list). The 100-cycle run on transistors alone is `make lock-long`. Run once
@@ -261,8 +260,9 @@ failure under a pending row (52.3 wall minutes). The CI run at 347fc06, with a r
 output stage and a servo on its pull current, passed pytest and the lock check, but its
 specification check ended `SIGNOFF FAIL` on model_agreement at ss_hot (22.0% against 20%) after 66.1 wall
 minutes, and it was stopped in its faults. The sampler of 345fc97 was restored (design failure notes,
-13.8). The CI run at 70445c9 on a clean clone passed pytest and the lock check and had not finished its
-specification check when this paragraph was written.
+13.8). The CI run at 70445c9 on a clean clone passed pytest (317 tests) and the lock check, and its
+specification check passed 20 of 27 items in 50.6 wall minutes with every failure under a pending row
+(model_agreement met at every corner). Its fault runs had not finished when this paragraph was written.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
