@@ -78,21 +78,24 @@ def load_deck(head, cells, vdd, volts=LOAD_VOLTS, band=BAND, amp=AMP_CODE, tank_
     bias = instance("XBIAS", "bias", cells, common | {"en": "vdd", "vcal": "vcal", "ibias_iso": "ibias_iso",
                                                        "ibias_smp": "ibias_smp", "ibias_cp": "ibias_cp",
                                                        "ibias_cml": "ibias_cml"} | bits("vcal", 3, 3))
-    full = [instance("XFILT", "loop_filter", cells, common | {"vctrl": "vctrl", "vcal": "vcal", "cal_en": "0"}),
-            instance("XOSC", "vco", cells, common | {"osc_p": "osc_p", "osc_n": "osc_n", "vctrl": "vctrl",
-                                                     "vdd_osc": "vdd", "amp_hi": "amp_hi", "vs_p": "vs_p",
-                                                     "vs_n": "vs_n"} | bits("band", band, 3) | bits("amp", amp, 4)),
-            instance("XCOIL", "coil", cells, {"osc_p": "osc_p", "osc_n": "osc_n", "vss": "0"}),
-            instance("XISO", "iso_buffer", cells, common | {"osc_p": "osc_p", "osc_n": "osc_n", "vs_p": "vs_p",
-                                                            "vs_n": "vs_n", "ibias": "ibias_iso"}),
-            instance("XPUMP", "charge_pump", cells, common | {"up": "0", "dn": "0", "pump_en": "vdd",
-                                                              "ibias": "ibias_cp", "vctrl": "vctrl"}
-                     | bits("trim", CP_CODE, 5)),
-            instance("XSMP", "sampler", cells, common | {"vs_p": "vs_p", "vs_n": "vs_n", "trk": "0", "gm_en": "0",
-                                                         "samp_en": "vdd", "ibias": "ibias_smp", "vctrl": "vctrl"}
-                     | bits("trim", GM_CODE, 5))]
-    if tank_common is not None:
-        full = [full[0]] + full[3:] + [f"VOSCP  osc_p    0   {tank_common:g}", f"VOSCN  osc_n    0   {tank_common:g}"]
+    if tank_common is None:
+        tank = [instance("XOSC", "vco", cells, common | {"osc_p": "osc_p", "osc_n": "osc_n", "vctrl": "vctrl",
+                                                         "vdd_osc": "vdd", "amp_hi": "amp_hi", "vs_p": "vs_p",
+                                                         "vs_n": "vs_n"} | bits("band", band, 3) | bits("amp", amp, 4)),
+                instance("XCOIL", "coil", cells, {"osc_p": "osc_p", "osc_n": "osc_n", "vss": "0"})]
+    else:
+        tank = [f"VOSCP  osc_p    0   {tank_common:g}", f"VOSCN  osc_n    0   {tank_common:g}"]
+    full = ([instance("XFILT", "loop_filter", cells, common | {"vctrl": "vctrl", "vcal": "vcal", "cal_en": "0"})]
+            + tank
+            + [instance("XISO", "iso_buffer", cells, common | {"osc_p": "osc_p", "osc_n": "osc_n", "vs_p": "vs_p",
+                                                                "vs_n": "vs_n", "ibias": "ibias_iso"}),
+               instance("XPUMP", "charge_pump", cells, common | {"up": "0", "dn": "0", "pump_en": "vdd",
+                                                                 "ibias": "ibias_cp", "vctrl": "vctrl"}
+                        | bits("trim", CP_CODE, 5)),
+               instance("XSMP", "sampler", cells, common | {"vs_p": "vs_p", "vs_n": "vs_n", "trk": "0",
+                                                            "gm_en": "0", "samp_en": "vdd", "ibias": "ibias_smp",
+                                                            "vctrl": "vctrl"}
+                        | bits("trim", GM_CODE, 5))])
     alone = instance("XFALONE", "loop_filter", cells, common | {"vctrl": "vfilter", "vcal": "vcal", "cal_en": "0"})
     steps = []
     for index, level in enumerate(volts):
