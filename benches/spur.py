@@ -53,6 +53,10 @@ def main(argv=None):
                                                   "figures": figures}, indent=2))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if abs(figures["phase_drift_ps"]) > spur.SETTLED_DRIFT * 1e12:
+        print(f"error: the sampled phase moved {figures['phase_drift_ps']:.2f} ps over the read window, more than "
+              f"{spur.SETTLED_DRIFT * 1e12:g} ps, so the loop had not settled", file=sys.stderr)
+        return 1
     if figures["pump_pulses"]:
         print(f"error: the pump fired {figures['pump_pulses']} times after the release, so the loop left locked "
               "mode", file=sys.stderr)

@@ -36,6 +36,7 @@ PRE_ROLL = 20e-9
 WINDOW = 12e-9
 PROBE_PHASES = (60e-12, 140e-12)   # detector crossing after the trk fall in the two held runs
 PROBE_CYCLES = 3
+SETTLED_DRIFT = 2e-12         # largest move of the sampled phase over the read window
 PRESET_RESISTANCE = 300
 SETTLE_CYCLES = 16
 READ_CYCLES = 8
@@ -130,6 +131,15 @@ def kick_phase(t, current, phase, capacitance, amplitude, frequency, start, stop
     rate = current * np.cos(2 * np.pi * phase) / (capacitance * amplitude)
     theta = np.concatenate([[0.0], np.cumsum(np.diff(t) * (rate[1:] + rate[:-1]) / 2)])
     return fourier(t, theta, frequency, start, stop)
+
+
+def tank_load(t, current, phase, amplitude, frequency):
+    """Differential capacitance that the current into the tank stands for, averaged over each oscillator
+    period: a load C draws -C A w cos(theta)."""
+    t, current = measure._checked(t, current)
+    _, phase = measure._checked(t, phase)
+    weighted = -2 * current * np.cos(2 * np.pi * phase) / (amplitude * 2 * np.pi * frequency)
+    return carrier_free(t, weighted, 1 / frequency)
 
 
 def ripple_spur_dbc(kvco, ripple, reference=design.F_REF):
@@ -533,8 +543,10 @@ def held_charge(folder, name, corner, fits, codes, vctrl, state, opened, phase):
 
 
 def own_lock_phase(folder, corner, fits, codes, vctrl, state, opened):
-    """The sampled phase at which the filter takes no net charge, by a secant through two held runs. The
-    output mirrors' mismatch moves it by tens of picoseconds from sample to sample."""
+    """The sampled phase at which the filter takes no net charge, by a secant through two held runs, and
+    the phase to ask of the alignment for it. The output mirrors' mismatch moves the lock point by tens of
+    picoseconds from sample to sample. The alignment lands 20 to 30 ps from the phase asked, so the two
+    held runs also map the phase asked onto the phase found."""
     points = [held_charge(folder, f"probe{index}", corner, fits, codes, vctrl, state, opened, phase)
               for index, phase in enumerate(PROBE_PHASES)]
     (phase_a, charge_a), (phase_b, charge_b) = points
@@ -543,7 +555,8 @@ def own_lock_phase(folder, corner, fits, codes, vctrl, state, opened):
     found = phase_a - charge_a * (phase_b - phase_a) / (charge_b - charge_a)
     if not -0.5 / (design.N * design.F_REF) < found < 1 / (design.N * design.F_REF):
         raise SpurError(f"the held runs put the lock point at {found * 1e12:.1f} ps, outside one oscillator period")
-    return found, points
+    asked = PROBE_PHASES[0] + (found - phase_a) * (PROBE_PHASES[1] - PROBE_PHASES[0]) / (phase_b - phase_a)
+    return found, asked, points
 
 
 def settle(folder, corner, oscillator_result, settle_cycles=SETTLE_CYCLES, read_cycles=READ_CYCLES):
@@ -553,8 +566,8 @@ def settle(folder, corner, oscillator_result, settle_cycles=SETTLE_CYCLES, read_
     vctrl = oscillator_result["shape"]["lock"]
     state = start_state(folder, corner, fits, codes, vctrl)
     opened = run_loop(folder, "open", corner, fits, codes, 0.0, vctrl, PRE_ROLL + WINDOW, None, state)
-    phase, points = own_lock_phase(folder, corner, fits, codes, vctrl, state, opened)
-    ref_delay, first, offset = alignment(opened, corner.vdd, PRE_ROLL, phase)
+    phase, asked, points = own_lock_phase(folder, corner, fits, codes, vctrl, state, opened)
+    ref_delay, first, offset = alignment(opened, corner.vdd, PRE_ROLL, asked)
     stop = first + (settle_cycles + read_cycles) * PERIOD + 1e-9
     waves = run_loop(folder, "loop", corner, fits, codes, ref_delay, vctrl, stop, first - design.RELEASE_LEAD, state)
     start = {"start_phase_ps": phase * 1e12, "start_dz_offset_ps": offset * 1e12}
@@ -608,6 +621,8 @@ def spur_figures(waves, first, vdd, kvco, inductance, frequency, read_cycles=REA
     swing = measure.peak_amplitude(t, waves["osc_p"] - waves["osc_n"], start, stop)
     capacitance = tank_capacitance(inductance, frequency)
     peak_phase = kick_phase(t, tank_current, waves["phase"], capacitance, swing, design.F_REF, start, stop)
+    load_t, load = tank_load(t, tank_current, waves["phase"], swing, frequency)
+    read_load = load[(load_t >= start) & (load_t <= stop)]
     ripple_term = ripple_spur_dbc(kvco, ripple)
     kick_term = phase_spur_dbc(peak_phase)
     inside = (t >= start) & (t <= stop)
@@ -624,6 +639,8 @@ def spur_figures(waves, first, vdd, kvco, inductance, frequency, read_cycles=REA
         "tank_kick_fc": float(np.mean(tank_swings)) * 1e15,
         "tank_phase_mrad": peak_phase * 1e3,
         "tank_capacitance_pf": capacitance * 1e12,
+        "tank_load_ff": float(np.mean(read_load)) * 1e15,
+        "tank_load_step_ff": float(np.ptp(read_load)) * 1e15,
         "tank_swing_v": swing,
         "lock_vctrl_v": float(np.mean(waves["vctrl"][inside])),
         "vctrl_drift_mv": drift(t, waves["vctrl"], edges) * 1e3,

@@ -179,3 +179,30 @@ def test_carrier_free_charge_keeps_the_kick():
     assert plain[0] > 30e-15
     assert swings == pytest.approx(np.full(2, 1e-15), rel=0.05)
     assert nets == pytest.approx(np.zeros(2), abs=5e-17)
+
+
+def test_kick_phase_of_a_switched_load():
+    """A differential load that steps by 1.6 fF for half of each reference cycle moves the frequency by
+    +/- dC w / (4 C), so the phase is a triangle whose fundamental is 4 / pi^2 of its peak-to-peak."""
+    cycles, points = 8, 8000
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = 2.5e9 * t
+    amplitude, capacitance, step = 0.9, 2e-12, 1.6e-15
+    load = 16e-15 + step * ((t % PERIOD) < PERIOD / 2)
+    current = -load * amplitude * 2 * np.pi * 2.5e9 * np.cos(2 * np.pi * phase)
+    rate = step * 2 * np.pi * 2.5e9 / (4 * capacitance)
+    expected = 4 / math.pi ** 2 * rate * PERIOD / 2
+    found = spur.kick_phase(t, current, phase, capacitance, amplitude, 100e6, 0, cycles * PERIOD)
+    assert found == pytest.approx(expected, rel=0.03)
+
+
+def test_tank_load_reads_the_switched_capacitance():
+    cycles, points = 4, 8000
+    t = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    phase = 2.5e9 * t
+    load = 16e-15 + 1.6e-15 * ((t % PERIOD) < PERIOD / 2)
+    current = -load * 0.9 * 2 * np.pi * 2.5e9 * np.cos(2 * np.pi * phase)
+    times, found = spur.tank_load(t, current, phase, 0.9, 2.5e9)
+    inside = (times > PERIOD) & (times < 3 * PERIOD)
+    assert np.max(found[inside]) == pytest.approx(17.6e-15, rel=0.01)
+    assert np.min(found[inside]) == pytest.approx(16e-15, rel=0.01)
