@@ -1888,3 +1888,49 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. The pump's up and dn edges must be balanced so that equal pulses leave no net charge.
 :Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
       with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).
+
+18. Spur bench
+==============
+
+18.1 Closed run still walking its phase after 24 cycles
+-------------------------------------------------------
+
+:Symptom: The first closed run at ss_hot was aligned with its first counted trk fall 20 ps ahead of a
+          detector crossing. The crossing then lagged trk by 50.7 ps in the first cycle and by 130.0 ps
+          in the 24th, still moving 1.5 ps a cycle, with 1.84 fC of net charge a cycle and 4.9 mV of
+          drift on vctrl over the read window.
+:Cause: The sampler's offset at ss_hot puts the lock point more than 100 ps from the phase the alignment
+        asked for, and the loop's slowest pole (about 14 cycles) needs several times the run to close
+        that gap. A fixed start phase cannot suit every mismatch sample either.
+:Fix: Two runs with vctrl held at its preset read the net charge into vctrl at two sampled phases, and
+      the closed run starts at the phase where a straight line through them gives no charge.
+:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, schematic).
+
+18.2 Alignment off by 18 to 30 ps from the phase asked
+------------------------------------------------------
+
+:Symptom: With the start taken from the held runs (124.8 ps), the closed run's first cycle sampled at
+          149.1 ps and the phase was still falling 0.4 ps a cycle at the end of 24 cycles (4.6 ps over
+          the read window).
+:Cause: The alignment predicts the sampled phase from the open run at zero reference delay. Moving the
+        reference shifts the trk fall and the detector crossing by different amounts, so the two held
+        runs landed at 90.7 and 157.7 ps when 60 and 140 ps were asked.
+:Fix: The phase asked of the alignment is mapped onto the phase found through the two held runs. The
+      next run started within a few picoseconds of its lock point and moved 0.002 ps over the read window,
+      with 0.05 fC of net charge a cycle.
+:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1 and 18cc850, schematic).
+
+18.3 Kick at the tank read as the buffer's reactive current
+-----------------------------------------------------------
+
+:Symptom: The charge from the tank into the isolation buffer read 35.1 fC peak to peak within a
+          reference cycle, far above the 10 fC budget of the architecture (section 3).
+:Cause: The buffer's input capacitance (about 16 fF differential) draws a reactive current at 2.5 GHz
+        whose charge swings about C A each half period. That current is steady and belongs to the tank's
+        own capacitance, so it moves no phase from cycle to cycle.
+:Fix: The current is averaged over one oscillator period before its charge is read. The kick then reads
+      0.56 fC. The part that does move the phase is the buffer's load stepping by about 1.6 fF between
+      the sampler's track and hold, which the phase term takes in through the current weighted by the
+      tank's phase.
+:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, schematic), waveforms read again in a
+      scratch script.
