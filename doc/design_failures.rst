@@ -1904,7 +1904,7 @@ simulations at tt unless the note says otherwise.
         that gap. A fixed start phase cannot suit every mismatch sample either.
 :Fix: Two runs with vctrl held at its preset read the net charge into vctrl at two sampled phases, and
       the closed run starts at the phase where a straight line through them gives no charge.
-:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, schematic).
+:Run: spur bench at ss_hot without samples (signoff sim on the working copy before 3ed81f1, schematic).
 
 18.2 Alignment off by 18 to 30 ps from the phase asked
 ------------------------------------------------------
@@ -1918,7 +1918,8 @@ simulations at tt unless the note says otherwise.
 :Fix: The phase asked of the alignment is mapped onto the phase found through the two held runs. The
       next run started within a few picoseconds of its lock point and moved 0.002 ps over the read window,
       with 0.05 fC of net charge a cycle.
-:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1 and 18cc850, schematic).
+:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, and on the working copy
+      between 3ed81f1 and 18cc850 for the fix, schematic).
 
 18.3 Kick at the tank read as the buffer's reactive current
 -----------------------------------------------------------
@@ -1932,5 +1933,6 @@ simulations at tt unless the note says otherwise.
       0.56 fC. The part that does move the phase is the buffer's load stepping by about 1.6 fF between
       the sampler's track and hold, which the phase term takes in through the current weighted by the
       tank's phase.
-:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, schematic), waveforms read again in a
-      scratch script.
+:Run: spur bench at ss_hot without samples (signoff sim on the working copy before 3ed81f1 for the
+      symptom and between 3ed81f1 and 18cc850 for the fix, schematic), waveforms read again in a scratch
+      script.
