@@ -48,6 +48,7 @@ def main(argv=None):
                 "lock_index": found["index"], "kvco_step": found["walk"]["step"],
                 "fit_lock_vctrl_v": shape["lock"], "kvco_lock_mhz_v": shape["slope"] / 1e6,
                 "fit_amplitude_v": found["amplitude"],
+                "oscillator_fallback_runs": found["fallbacks"],
                 "measure_cpu_min": measured / 60, "bench_cpu_min": spur.cpu() / 60, "bench_s": time.time() - started}
     (folder / "spur.json").write_text(json.dumps({"fits": found["fits"], "codes": codes, "shape": shape,
                                                   "figures": figures}, indent=2))

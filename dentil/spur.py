@@ -189,14 +189,29 @@ def tap_volts(tap, corner):
     return trim.tap_voltage(tap) * corner.vdd / 1.8
 
 
-def band_frequency(folder, corner, band, volts):
+def run_oscillator(text, folder, name):
+    """Run an oscillator deck. Some mismatch samples leave the oscillator deck with no operating point
+    (source stepping stops on a singular varactor gate node), so such a run is repeated from ngspice's
+    transient operating point. That start ignores the squarer's .ic, which only ff_cold needs, and the
+    curve run's divider taps show whether the prescaler divided. Returns 1 for a repeated run."""
+    try:
+        spice.run(text, folder, name)
+        return 0
+    except spice.OperatingPointError:
+        if "\n.control\n" not in text:
+            raise
+        spice.run(text.replace("\n.control\n", f"\n.control\n{spice.FALLBACK}\n", 1), folder, name)
+        return 1
+
+
+def band_frequency(folder, corner, band, volts, fallbacks):
     tag = f"b{band}"
-    spice.run(measurement_deck(corner, [(tag, band, volts, 0.0)], start=CENTRE_WINDOW[0], stop=CENTRE_WINDOW[1]),
-              folder / "bands", tag)
+    fallbacks.append(run_oscillator(measurement_deck(corner, [(tag, band, volts, 0.0)], start=CENTRE_WINDOW[0],
+                                                     stop=CENTRE_WINDOW[1]), folder / "bands", tag))
     return oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])["f"]
 
 
-def highest_band(folder, corner, target):
+def highest_band(folder, corner, target, fallbacks):
     """The lowest band that reaches the target at the top tap of the count pair, which gives the highest
     lock voltage that the count pair brackets. The frequencies rise with the band code."""
     top = tap_volts(TOP_TAP, corner)
@@ -204,19 +219,19 @@ def highest_band(folder, corner, target):
     low, high = 0, 7
     while low < high:
         middle = (low + high) // 2
-        found[middle] = band_frequency(folder, corner, middle, top)
+        found[middle] = band_frequency(folder, corner, middle, top, fallbacks)
         if found[middle] < target:
             low = middle + 1
         else:
             high = middle
     if low not in found:
-        found[low] = band_frequency(folder, corner, low, top)
+        found[low] = band_frequency(folder, corner, low, top, fallbacks)
     if found[low] < target:
         raise SpurError(f"band 7 reaches only {found[low] / 1e9:.4f} GHz at {top:.2f} V")
     return low, found
 
 
-def curve(folder, corner, band, levels):
+def curve(folder, corner, band, levels, fallbacks):
     """Frequency, swing, common mode and divider taps on plateaus of vctrl in one run."""
     points, clock = [f"0 {levels[0]:.4f}"], FIRST_PLATEAU
     windows = [(FIRST_PLATEAU - PLATEAU_READ, FIRST_PLATEAU)]
@@ -228,7 +243,8 @@ def curve(folder, corner, band, levels):
     source = "VCTRL  vctrl_drive 0 {vctrl}"
     if source not in text:
         raise spice.SimulationError("the oscillator deck no longer drives vctrl from one source")
-    spice.run(text.replace(source, f"VCTRL  vctrl_drive 0 PWL({' '.join(points)})"), folder / "curve", "curve")
+    fallbacks.append(run_oscillator(text.replace(source, f"VCTRL  vctrl_drive 0 PWL({' '.join(points)})"),
+                                    folder / "curve", "curve"))
     names = ["v(osc_p)", "v(osc_n)", "v(div_e)", "v(div_c)", "v(div_l)", "v(vs_p)", "v(vs_n)", "v(vctrl)"]
     waves = read_waves(folder / "curve" / "curve.txt", names)
     t = waves["time"]
@@ -285,12 +301,13 @@ def quadratic(points, target):
 
 def measure_oscillator(folder, corner, target=design.N * design.F_REF):
     """Band, tuning fit about the lock voltage, trim codes from the count pair, and the stand-ins' values."""
-    band, tops = highest_band(folder, corner, target)
+    fallbacks = []
+    band, tops = highest_band(folder, corner, target, fallbacks)
     guess = tap_volts(TOP_TAP, corner) - (tops[band] - target) / GUESS_SLOPE
     near = [min(design.V_HIGH + 0.1, max(design.V_LOW, guess + offset)) for offset in FIT_OFFSETS]
     taps = (trim.START_TAP, TOP_TAP, trim.LOW_TAP)
     levels = near + [tap_volts(tap, corner) for tap in taps]
-    plateaus, waves = curve(folder, corner, band, levels)
+    plateaus, waves = curve(folder, corner, band, levels, fallbacks)
     at_tap = dict(zip(taps, plateaus[len(near):]))
 
     def count_at(tap):
@@ -309,7 +326,7 @@ def measure_oscillator(folder, corner, target=design.N * design.F_REF):
             "prescaler": {key: divider[key] for key in ("period", "tcq", "tdead", "tedge")}}
     codes = dict(design.PRESET, band=band, gm_trim=gm_code, cp_trim=cp_code)
     return dict(band=band, tops=tops, shape=shape, fits=fits, codes=codes, walk=walked, index=index,
-                amplitude=middle["amplitude"], plateaus=plateaus)
+                amplitude=middle["amplitude"], plateaus=plateaus, fallbacks=sum(fallbacks))
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,172 @@
+=============================
+Dentil reference spur bench
+=============================
+
+The spur bench (``benches/spur.py``, library ``dentil/spur.py``) closes the loop on the real loop
+filter at N = 25 and estimates the sideband at 100 MHz offset after the bank search and trim. It runs
+at ss_hot on every mismatch sample of the ref_spur row and prints ``spur.ref_spur_dbc``. Its devices
+are noiseless and its figure comes from one transient, so the spur is an estimate, not a spectrum.
+
+1. Loop under test
+==================
+
+The top level of ``circuits/dentil.spice`` is simulated as it stands, with the cells that signoff
+gives in ``$SIGNOFF_NETLIST``, so a drawn cell reaches the bench through its layout key. Two cells are
+replaced by stand-ins fitted in the same run. The table lists how each block is represented.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 74
+
+   * - Block
+     - In the bench
+   * - ref_buffer, pulse_gen
+     - transistors, fed by a 0.8 Vpp sine through 50 ohm
+   * - iso_buffer, sampler
+     - transistors, the buffer loaded by the oscillator stand-in on its input
+   * - pfd_dz, charge_pump, loop_filter
+     - transistors, dead zone armed, pump enabled
+   * - bias, cml_buffer
+     - transistors, the output into 100 ohm and 200 fF a side
+   * - vco
+     - behavioural phase integrator (``model/behavioural/vco.spice``) with the band's frequency, slope,
+       curvature, swing and common mode measured at the corner
+   * - prescaler
+     - behavioural divider (``model/behavioural/prescaler.spice``) with its tap lag, tap step and edge
+       measured at the corner
+
+Zero-volt sources carry the currents of the sampler and the pump into vctrl and of the tank into each
+input of the isolation buffer.
+
+2. Band and trim
+================
+
+The oscillator and prescaler are measured on transistors at the corner in runs of the oscillator
+deck. The band is the lowest whose frequency at vcal tap 6 reaches 2.5 GHz, found by a binary search
+of three or four short runs. That band gives the highest lock voltage that the count pair of the
+logic brackets. One further run holds vctrl on six plateaus (the estimated lock voltage and 0.15 V
+either side, then taps 3, 6 and 0, with the taps following vdd). The taps give the counts of the
+logic's walk, and the shared trim table (``dentil.trim``, through ``dentil.loop.trims``) turns them
+into the Gm and pump codes. A quadratic through the three plateaus about the lock voltage gives the
+stand-in's tuning and the slope Kvco at the lock point.
+
+3. Start at the sample's own lock point
+=======================================
+
+The mirrors of the sampler and pump move the lock point by tens of picoseconds from sample to sample,
+so each sample is started where it locks rather than at a nominal point. The loop starts with `uic`
+from the operating points of its oscillator and detector halves (``dentil.start``), with vctrl preset
+to the fitted lock voltage through 300 ohm. Two runs hold the preset and set the reference delay for
+sampled phases of 60 and 140 ps (detector crossing after the trk fall). Each reads the net charge into
+vctrl in its last cycle. A straight line through the two gives the phase of zero charge and the
+reference delay that reaches it. The closed run then releases the preset 5 ns before its first counted
+edge and runs 16 cycles to settle and 8 to read.
+
+The bench fails when the sampled phase moves more than 2 ps over the 8 read cycles or when the pump
+fires after the release, because the figure of a loop that has not settled in locked mode is not the
+spur.
+
+4. Spur estimate
+================
+
+The spur combines two terms, each taken over the 8 read cycles. Their amplitudes are added as if in
+phase, which is the worst case.
+
+The ripple term is narrowband FM from vctrl. Vm is the 100 MHz component of vctrl, from a Fourier sum
+over the read cycles after a straight line is removed, and the sideband is 20 log(Kvco Vm / 2 fref)
+(architecture, section 3) with the slope at the lock point.
+
+The tank term covers what the isolation buffer returns to the tank. The stand-in is an ideal source,
+so the current into the buffer does not move its phase in the run and is converted instead. A charge
+dq into a tank of differential capacitance C and swing A sin(theta) moves its phase by
+dq cos(theta) / (C A). C resonates the coil's series inductance (2 nH, read from the netlist) at
+2.5 GHz, and A is the differential swing of the stand-in. The current weighted by cos(theta) is
+integrated into a phase, a straight line is removed (the steady load, already in the fitted
+frequency), and the 100 MHz component gives a peak phase deviation beta and a sideband of
+20 log(beta / 2). This takes in both the charge kicked through the buffer and any change of the
+buffer's input capacitance between the sampler's track and hold, which modulates the tank's
+frequency.
+
+The estimate leaves out the tank's own response to the kick (its amplitude and the transistor
+oscillator's impulse sensitivity), mismatch in the oscillator and prescaler, whose stand-ins have none,
+and every noise source.
+
+5. Figures
+==========
+
+The bench prints the figures below, besides the band, the codes, the count step and the CPU minutes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Figure
+     - Unit
+     - Meaning
+   * - ref_spur_dbc
+     - dBc
+     - worst-case sum of the two terms, judged by ref_spur and ref_spur_stretch
+   * - ripple_spur_dbc
+     - dBc
+     - ripple term
+   * - kick_spur_dbc
+     - dBc
+     - tank term
+   * - ripple_mv
+     - mV
+     - peak 100 MHz component of vctrl
+   * - kick_fc, net_charge_fc
+     - fC
+     - peak-to-peak charge within a cycle and net charge a cycle into vctrl, sampler and pump together
+   * - sampler_kick_fc, sampler_net_fc
+     - fC
+     - the same for the sampler alone
+   * - tank_kick_fc
+     - fC
+     - peak-to-peak differential charge into the tank within a cycle, averaged over each oscillator period
+   * - tank_phase_mrad
+     - mrad
+     - beta of the tank term
+   * - tank_load_ff, tank_load_step_ff
+     - fF
+     - differential load that the buffer puts on the tank, and its peak-to-peak change within a cycle
+   * - lock_vctrl_v, kvco_lock_mhz_v
+     - V, MHz/V
+     - mean vctrl over the read cycles, and the fitted slope there
+   * - lock_phase_ps, phase_drift_ps
+     - ps
+     - sampled phase over the read cycles and its move across them
+   * - start_phase_ps, probe0/1
+     - ps, fC
+     - lock phase from the held runs and their two points
+
+6. Results
+==========
+
+The table gives the nominal run at ss_hot (schematic, signoff sim at a working copy between 3ed81f1
+and 18cc850, 5.6 CPU minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20
+
+   * - Figure
+     - Value
+   * - ref_spur_dbc
+     - -50.0 dBc
+   * - ripple_spur_dbc
+     - -77.7 dBc
+   * - kick_spur_dbc
+     - -50.4 dBc
+   * - ripple_mv
+     - 0.39 mV
+   * - kick_fc / net_charge_fc
+     - 1.33 / 0.05 fC
+   * - tank_kick_fc
+     - 0.56 fC
+   * - lock_vctrl_v
+     - 1.192 V
+   * - band, gm_trim, cp_trim
+     - 7, 26, 27
+   * - kvco_lock_mhz_v
+     - 67.2 MHz/V
