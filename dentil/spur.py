@@ -31,14 +31,16 @@ PLATEAU_READ = 8e-9
 GUESS_SLOPE = 100e6
 FIT_OFFSETS = (-0.15, 0.0, 0.15)
 
+FALLBACK = "optran 1 1 1 100p 150n 20n"
+
 # Loop run
 PRE_ROLL = 20e-9
 WINDOW = 12e-9
-PROBE_PHASES = (60e-12, 140e-12)   # detector crossing after the trk fall in the two held runs
-PROBE_CYCLES = 3
+PROBE_PHASES = (80e-12, 120e-12)   # asked of the alignment for the two held runs
+PROBE_CYCLES = 6              # the sampler's charge still moves 2 fC a cycle after three
 SETTLED_DRIFT = 2e-12         # largest move of the sampled phase over the read window
 PRESET_RESISTANCE = 300
-SETTLE_CYCLES = 16
+SETTLE_CYCLES = 20
 READ_CYCLES = 8
 STANDINS = ("vco", "prescaler")
 SENSES = (("XSMP", "vctrl", "smp"), ("XCP", "vctrl", "cp"), ("XISO", "osc_p", "isop"), ("XISO", "osc_n", "ison"))
@@ -190,17 +192,22 @@ def tap_volts(tap, corner):
 
 
 def run_oscillator(text, folder, name):
-    """Run an oscillator deck. Some mismatch samples leave the oscillator deck with no operating point
-    (source stepping stops on a singular varactor gate node), so such a run is repeated from ngspice's
-    transient operating point. That start ignores the squarer's .ic, which only ff_cold needs, and the
-    curve run's divider taps show whether the prescaler divided. Returns 1 for a repeated run."""
+    """Run an oscillator deck, and return 1 where it had to be repeated.
+
+    Some mismatch samples leave the oscillator deck with no operating point (source stepping stops on a
+    singular varactor gate node), so such a run is repeated from ngspice's transient operating point.
+    That operating point ramps the supplies over 20 ns and runs 150 ns. After 5 ns without a ramp the bias
+    had not come up and the oscillator started only 90 ns into the run, and without a ramp band 7 overflowed
+    a cosh in the varactor model. That start ignores the squarer's .ic, which only ff_cold needs, so
+    the line is dropped, and the curve run's divider taps show whether the prescaler divided."""
     try:
         spice.run(text, folder, name)
         return 0
     except spice.OperatingPointError:
         if "\n.control\n" not in text:
             raise
-        spice.run(text.replace("\n.control\n", f"\n.control\n{spice.FALLBACK}\n", 1), folder, name)
+        plain = re.sub(r"^\.ic\s.*\n", "", text, flags=re.M | re.I)
+        spice.run(plain.replace("\n.control\n", f"\n.control\n{FALLBACK}\n", 1), folder, name)
         return 1
 
 
@@ -208,7 +215,10 @@ def band_frequency(folder, corner, band, volts, fallbacks):
     tag = f"b{band}"
     fallbacks.append(run_oscillator(measurement_deck(corner, [(tag, band, volts, 0.0)], start=CENTRE_WINDOW[0],
                                                      stop=CENTRE_WINDOW[1]), folder / "bands", tag))
-    return oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])["f"]
+    found = oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])
+    if found["amplitude"] < oscillator.STARTED:
+        raise SpurError(f"band {band} swings {found['amplitude'] * 1e3:.1f} mV at {volts:.3f} V, so it has not started")
+    return found["f"]
 
 
 def highest_band(folder, corner, target, fallbacks):
@@ -257,6 +267,10 @@ def curve(folder, corner, band, levels, fallbacks):
                              amplitude=measure.peak_amplitude(t, differential, start, stop),
                              common=float(np.mean((waves["v(osc_p)"] + waves["v(osc_n)"])[inside])) / 2,
                              window=(start, stop)))
+    stopped = [plateau for plateau in plateaus if plateau["amplitude"] < oscillator.STARTED]
+    if stopped:
+        raise SpurError(f"the oscillator swings {stopped[0]['amplitude'] * 1e3:.1f} mV on the plateau at "
+                        f"{stopped[0]['vctrl']:.3f} V, so it has not started")
     return plateaus, waves
 
 
