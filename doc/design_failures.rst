@@ -1936,3 +1936,33 @@ simulations at tt unless the note says otherwise.
 :Run: spur bench at ss_hot without samples (signoff sim on the working copy before 3ed81f1 for the
       symptom and between 3ed81f1 and 18cc850 for the fix, schematic), waveforms read again in a scratch
       script.
+
+18.4 Held runs read the lock point 13 ps early
+---------------------------------------------
+
+:Symptom: In mismatch sample 2 at ss_hot the held runs put the lock point at 117.7 ps, while the closed
+          run crept from 121.8 to 129.8 ps and still moved 2.36 ps over the read window, which the bench
+          refuses.
+:Cause: The held runs read the net charge in their third cycle, when the sampler's charge had not
+        settled. At the same phase (136.7 ps) the last cycle of a held run read +3.3 fC after three
+        cycles and +1.5 fC after six. The two phases were also 68 ps apart, so the straight line missed
+        the curvature of the held voltage.
+:Fix: The held runs last six cycles, are asked for 80 and 120 ps so that they land either side of the
+      lock point, and the closed run settles for 20 cycles instead of 16.
+:Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1, schematic), and two held runs of
+      sample 2 repeated in a scratch script.
+
+18.5 Oscillator deck with no operating point in a mismatch sample
+-----------------------------------------------------------------
+
+:Symptom: In mismatch sample 1 at ss_hot every band run stopped with no operating point. Source stepping
+          ended on a singular matrix at the varactor gate node xvco.vgn2, and ngspice's transient
+          operating point of 5 ns left the tank at 0.33 V with its bias still rising, so the
+          oscillator started only 90 ns into the curve run.
+:Cause: The varactor bias ladder has no DC path strong enough for source stepping in that draw, and its
+        bias needs about 90 ns to come up from a cold start.
+:Fix: Such a deck is repeated from a transient operating point with the supplies ramped over 20 ns and
+      150 ns run (without a ramp band 7 overflowed a cosh), and a band or plateau that swings less than
+      0.1 V fails the bench instead of giving a frequency from crossings of noise.
+:Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1, schematic), and the band decks of
+      sample 1 repeated by hand.

@@ -56,15 +56,22 @@ stand-in's tuning and the slope Kvco at the lock point.
 The mirrors of the sampler and pump move the lock point by tens of picoseconds from sample to sample,
 so each sample is started where it locks rather than at a nominal point. The loop starts with `uic`
 from the operating points of its oscillator and detector halves (``dentil.start``), with vctrl preset
-to the fitted lock voltage through 300 ohm. Two runs hold the preset and set the reference delay for
-sampled phases of 60 and 140 ps (detector crossing after the trk fall). Each reads the net charge into
-vctrl in its last cycle. A straight line through the two gives the phase of zero charge and the
-reference delay that reaches it. The closed run then releases the preset 5 ns before its first counted
-edge and runs 16 cycles to settle and 8 to read.
+to the fitted lock voltage through 300 ohm. Two runs keep the preset and set the reference delay for
+sampled phases (detector crossing after the trk fall) of 80 and 120 ps. The alignment lands 20 to 30 ps
+later than asked, near the nominal lock point of about 131 ps at ss_hot. Each run reads the net
+charge into vctrl in its sixth cycle, because the sampler's charge still moves by about 2 fC a cycle
+after three. A straight line through the two gives the phase of zero charge, and a second line maps
+the phase asked onto the phase found. The closed run then releases the preset 5 ns before its first
+counted edge and runs 20 cycles to settle and 8 to read.
 
 The bench fails when the sampled phase moves more than 2 ps over the 8 read cycles or when the pump
 fires after the release, because the figure of a loop that has not settled in locked mode is not the
 spur.
+
+Some mismatch samples give the oscillator deck no operating point. That deck is then repeated from
+ngspice's transient operating point, with the supplies ramped over 20 ns and 150 ns run, and the bench
+prints how many decks took this start (``oscillator_fallback_runs``). A band or plateau whose swing
+stays below 0.1 V fails the bench.
 
 4. Spur estimate
 ================
@@ -139,6 +146,9 @@ The bench prints the figures below, besides the band, the codes, the count step 
    * - start_phase_ps, probe0/1
      - ps, fC
      - lock phase from the held runs and their two points
+   * - oscillator_fallback_runs
+     - runs
+     - oscillator decks started from the transient operating point
 
 6. Results
 ==========
