@@ -40,6 +40,7 @@ def main(argv=None):
     # Loop settled at its own lock point
     waves, first, start = spur.settle(folder, corner, found, args.settle_cycles, args.read_cycles)
     stage("loop", f"{args.settle_cycles + args.read_cycles} cycles from {first * 1e9:.2f} ns")
+    # The spur is an estimate from one transient with noiseless devices and an ideal oscillator stand-in
     inductance = spur.coil_inductance(spur.netlist_text())
     figures = spur.spur_figures(waves, first, corner.vdd, shape["slope"], inductance, design.N * design.F_REF,
                                 args.read_cycles)

@@ -23,29 +23,27 @@ PERIOD = 1 / design.F_REF
 # ----------------------------------------------------------------------------
 
 # Oscillator measurement
-TOP_TAP = trim.HIGH_TAP
-CENTRE_WINDOW = (6e-9, 16.5e-9)
-FIRST_PLATEAU = 50e-9
-PLATEAU = 15e-9
-PLATEAU_READ = 8e-9
-GUESS_SLOPE = 100e6
-FIT_OFFSETS = (-0.15, 0.0, 0.15)
-
-FALLBACK = "optran 1 1 1 100p 150n 20n"
+TOP_TAP           = trim.HIGH_TAP
+CENTRE_WINDOW     = (6e-9, 16.5e-9)
+FIRST_PLATEAU     = 50e-9
+PLATEAU           = 15e-9
+PLATEAU_READ      = 8e-9
+GUESS_SLOPE       = 100e6
+FIT_OFFSETS       = (-0.15, 0.0, 0.15)
+FALLBACKS         = ("optran 1 1 1 100n 10u 0", "optran 1 1 1 100p 150n 20n")
 
 # Loop run
-PRE_ROLL = 20e-9
-WINDOW = 12e-9
-PROBE_PHASES = (80e-12, 120e-12)   # asked of the alignment for the two held runs
-PROBE_CYCLES = 6              # the sampler's charge still moves 2 fC a cycle after three
-SETTLED_DRIFT = 2e-12         # largest move of the sampled phase over the read window
+PRE_ROLL          = 20e-9
+WINDOW            = 12e-9
+PROBE_PHASES      = (80e-12, 120e-12)   # asked of the alignment for the two held runs
+PROBE_CYCLES      = 6                   # the sampler's charge still moves 2 fC a cycle after three
+SETTLED_DRIFT     = 2e-12               # largest move of the sampled phase over the read window
 PRESET_RESISTANCE = 300
-SETTLE_CYCLES = 20
-READ_CYCLES = 8
-STANDINS = ("vco", "prescaler")
-SENSES = (("XSMP", "vctrl", "smp"), ("XCP", "vctrl", "cp"), ("XISO", "osc_p", "isop"), ("XISO", "osc_n", "ison"))
+SETTLE_CYCLES     = 20
+READ_CYCLES       = 8
+SENSES            = (("XSMP", "vctrl", "smp"), ("XCP", "vctrl", "cp"), ("XISO", "osc_p", "isop"),
+                     ("XISO", "osc_n", "ison"))
 
-PORTS = {"vctrl", "pump_act", "near"}
 OPERATING_POINTS = {}
 
 
@@ -192,23 +190,31 @@ def tap_volts(tap, corner):
 
 
 def run_oscillator(text, folder, name):
-    """Run an oscillator deck, and return 1 where it had to be repeated.
+    """Run an oscillator deck, and return how many times it had to be repeated.
 
     Some mismatch samples leave the oscillator deck with no operating point (source stepping stops on a
-    singular varactor gate node), so such a run is repeated from ngspice's transient operating point.
-    That operating point ramps the supplies over 20 ns and runs 150 ns. After 5 ns without a ramp the bias
-    had not come up and the oscillator started only 90 ns into the run, and without a ramp band 7 overflowed
-    a cosh in the varactor model. That start ignores the squarer's .ic, which only ff_cold needs, so
-    the line is dropped, and the curve run's divider taps show whether the prescaler divided."""
+    singular varactor gate node). Such a deck is repeated from ngspice's transient operating point run
+    for 10 us in 100 ns steps, or else for 150 ns with the supplies ramped over 20 ns. In sample 1 at
+    ss_hot a transient operating point of 5 ns left the bias still rising and the oscillator started only
+    90 ns into the run, and the ramped one overflowed a cosh in the varactor model in the curve run. Both
+    ignore the squarer's .ic, which only ff_cold needs, so the line is dropped. The callers refuse a run
+    whose oscillator swings less than 0.1 V, and the curve run's divider taps show whether the prescaler
+    divided."""
     try:
         spice.run(text, folder, name)
         return 0
-    except spice.OperatingPointError:
+    except spice.OperatingPointError as error:
         if "\n.control\n" not in text:
             raise
-        plain = re.sub(r"^\.ic\s.*\n", "", text, flags=re.M | re.I)
-        spice.run(plain.replace("\n.control\n", f"\n.control\n{FALLBACK}\n", 1), folder, name)
-        return 1
+        failure = error
+    plain = re.sub(r"^\.ic\s.*\n", "", text, flags=re.M | re.I)
+    for count, fallback in enumerate(FALLBACKS, 1):
+        try:
+            spice.run(plain.replace("\n.control\n", f"\n.control\n{fallback}\n", 1), folder, name)
+            return count
+        except spice.SimulationError as error:
+            failure = error
+    raise failure
 
 
 def band_frequency(folder, corner, band, volts, fallbacks):
