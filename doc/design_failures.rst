@@ -1961,8 +1961,10 @@ simulations at tt unless the note says otherwise.
           oscillator started only 90 ns into the curve run.
 :Cause: The varactor bias ladder has no DC path strong enough for source stepping in that draw, and its
         bias needs about 90 ns to come up from a cold start.
-:Fix: Such a deck is repeated from a transient operating point with the supplies ramped over 20 ns and
-      150 ns run (without a ramp band 7 overflowed a cosh), and a band or plateau that swings less than
-      0.1 V fails the bench instead of giving a frequency from crossings of noise.
-:Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1, schematic), and the band decks of
-      sample 1 repeated by hand.
+:Fix: Such a deck is repeated from a transient operating point run for 10 us in 100 ns steps, which
+      started both the band runs and the curve run of sample 1 at once. A run of 150 ns with the supplies
+      ramped over 20 ns started the band runs but overflowed a cosh in the varactor model in the curve
+      run, and is kept as a second try. A band or plateau that swings less than 0.1 V fails the bench
+      instead of giving a frequency from crossings of noise.
+:Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1 and 996ee36, schematic), and the band
+      and curve decks of sample 1 repeated by hand.

@@ -69,9 +69,9 @@ fires after the release, because the figure of a loop that has not settled in lo
 spur.
 
 Some mismatch samples give the oscillator deck no operating point. That deck is then repeated from
-ngspice's transient operating point, with the supplies ramped over 20 ns and 150 ns run, and the bench
-prints how many decks took this start (``oscillator_fallback_runs``). A band or plateau whose swing
-stays below 0.1 V fails the bench.
+ngspice's transient operating point, run for 10 us in 100 ns steps, and the bench prints how many
+repeats it took (``oscillator_fallback_runs``). A band or plateau whose swing stays below 0.1 V fails
+the bench.
 
 4. Spur estimate
 ================
@@ -148,7 +148,7 @@ The bench prints the figures below, besides the band, the codes, the count step 
      - lock phase from the held runs and their two points
    * - oscillator_fallback_runs
      - runs
-     - oscillator decks started from the transient operating point
+     - repeats of oscillator decks from the transient operating point
 
 6. Results
 ==========
