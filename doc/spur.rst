@@ -59,8 +59,8 @@ from the operating points of its oscillator and detector halves (``dentil.start`
 to the fitted lock voltage through 300 ohm. Two runs keep the preset and set the reference delay for
 sampled phases (detector crossing after the trk fall) of 80 and 120 ps. The alignment lands 20 to 30 ps
 later than asked, near the nominal lock point of about 131 ps at ss_hot. Each run reads the net
-charge into vctrl in its sixth cycle, because the sampler's charge still moves by about 2 fC a cycle
-after three. A straight line through the two gives the phase of zero charge, and a second line maps
+charge into vctrl in its sixth cycle, because in one sample that charge still fell by 1.8 fC from the
+third cycle to the sixth. A straight line through the two gives the phase of zero charge, and a second line maps
 the phase asked onto the phase found. The closed run then releases the preset 5 ns before its first
 counted edge and runs 20 cycles to settle and 8 to read.
 
