@@ -237,20 +237,20 @@ budget.
      - 0.03
      - 8.6
    * - sample 7
-     - not finished
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - -50.0
+     - -75.3
+     - -50.5
+     - 0.59
+     - 1.70 / -0.36
+     - 1.294, 58.6
+     - 0.75
+     - 8.5
    * - sample 8
-     - not finished
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - -50.1
+     - -75.9
+     - -50.6
+     - 0.49
+     - 1.36 / -0.32
+     - 1.235, 65.2
+     - 0.77
+     - 8.5
