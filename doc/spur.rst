@@ -154,7 +154,9 @@ The bench prints the figures below, besides the band, the codes, the count step 
 ==========
 
 The table gives the nominal run and the 8 mismatch samples at ss_hot (schematic, signoff sim with
--j 2 at f9b8626). Every sample took band 7, gm_trim 26 and cp_trim 27, and none raised pump_act after
+-j 2 at f9b8626). The ref_spur row is met in every sample (worst -49.7 dBc, sample 3) and the stretch
+row on the nominal run (-50.0 dBc). Sample 1 took 5 oscillator decks from the transient operating
+point, which raised its CPU time to 11.2 minutes. Every sample took band 7, gm_trim 26 and cp_trim 27, and none raised pump_act after
 the release. The tank term sets the spur in every sample, and it comes almost wholly from the
 isolation buffer's input load, which steps by 1.6 to 1.7 fF (differential) between the sampler's track
 and hold. The charge kicked through the buffer is 0.52 to 0.68 fC, against 10 fC in the architecture's
@@ -174,14 +176,14 @@ budget.
      - phase drift (ps)
      - CPU (min)
    * - nominal
-     - not finished
-     -
-     -
-     -
-     -
-     -
-     -
-     -
+     - -50.0
+     - -77.7
+     - -50.4
+     - 0.39
+     - 1.33 / 0.05
+     - 1.192, 67.2
+     - 0.05
+     - 9.0
    * - sample 1
      - -50.1
      - -76.5
