@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps layout tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps layout layout-picture tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -61,11 +61,17 @@ benches: deps
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done | tee build/benches/$(CORNER).txt
 
-# Tests: pytest, then sign-off of every configuration
 # Drawn cells of the detector, build/gds/CELL.gds
 layout: deps
 	$(PYTHON) layout/detector.py --out build/gds
 
+# Pictures of the drawn cells for the documents, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DRAWN          := pulse_gen
+layout-picture: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/picture.py $$cell --out doc/plots || exit 1; done
+
+# Tests: pytest, then sign-off of every configuration
 check: deps layout
 	bash scripts/check.sh
 
