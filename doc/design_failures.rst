@@ -1889,10 +1889,234 @@ simulations at tt unless the note says otherwise.
 :Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
       with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).
 
-18. Spur bench
+18. Pulse generator
+===================
+
+18.1 Comparator decision moved with the held ramp voltage
+---------------------------------------------------------
+
+:Symptom: In the first period-referenced window, with an NMOS pair on a PMOS mirror load, the
+          comparator output passed mid-supply 8 ps before, 102 ps after and 162 ps before the two
+          ramps met at tt, ss_hot and ff_cold. The duty read 0.444, 0.436 and 0.458.
+:Cause: The held ramp p1 ends near 1.0 V at ss_hot and 1.5 V at ff_cold. With a mirror load the two
+        pair drains sit at different voltages, and at ff_cold the tail current pulled the diode side
+        down to 0.43 V, so both pair devices were in triode and balanced away from equal gates. At
+        ss_hot the low common mode starved the tail and slowed the decision.
+:Fix: Both pair drains sit on diode loads and the output is taken through mirrors, so the pair stays
+      symmetric over the span of p1. The pair is low threshold, and the tail is 0.35 um long and is
+      armed only from the falling edge of ref_ck until gm_en rises.
+:Run: pulse_gen bench at tt, ss_hot and ff_cold on scratch copies of the schematic with 5 fF on every
+      inner net (signoff sim, before 1537f75).
+
+18.2 Window never opened after a start with p1 at vdd
+-----------------------------------------------------
+
+:Symptom: A variant of the schematic printed no gm_en edge at any corner, and p1 read vdd at the falling
+          edge of ref_ck.
+:Cause: p1 was cleared only inside the window. An operating point that left p1 at vdd kept p2 from ever
+        passing it, so the window never opened and p1 was never cleared.
+:Fix: XM37 and XM38 also clear p1 from the rising edge of a until b follows, in every cycle. The
+      debugging deck starts with p1 at vdd, and the window opens in the first full cycle.
+:Run: pulse_gen bench at tt, ss_hot and ff_cold on scratch copies of the schematic (signoff sim, before
+      1537f75).
+
+18.3 Routes of the first drawn ratio cell
+-----------------------------------------
+
+:Symptom: The first drawn cell of the ratio design read 0.4268, 0.4255 and 0.4078 at tt, ss_hot and
+          ff_cold, and 0.225 mW at tt, where the schematic with 5 fF estimates had read 0.4408, 0.4398
+          and 0.4334.
+:Cause: The cell was 93 um wide, with one column a device and the track delay's resistor and capacitor
+        60 um from the inverters that they drive. It held 213 fF of wiring. The window ramp p2 carried
+        10.3 fF of route against about 12 fF of C3, and each comparator node 6 to 13 fF.
+:Fix: A tighter column pitch, the comparator pair beside the ramp passives, the track delay beside the
+      track inverters, the ramp capacitors and resistor heads on the lowest tracks, and C2 and C3
+      re-centred on the extraction (11 x 11 um and 2.35 x 2.35 um). The cell now reads 0.4420, 0.4370
+      and 0.4357 with 0.195 mW at tt and 167 fF of wiring, and p2 carries 5.1 fF of route. Note that
+      the route is still about a third of p2: the schematic without wire loads reads 0.4600, 0.4548
+      and 0.4588, and the duty moves by about 0.002 for each femtofarad added to p2.
+:Run: signoff run on signoff/pulse_gen.toml (extracted) on scratch layouts between 1537f75 and 4f54cd9,
+      and at 4f54cd9; signoff sim --schematic at 4f54cd9.
+
+18.4 Track edge settling after the start
+----------------------------------------
+
+:Symptom: With the window of note 18.1 in the loop, the lock bench at ss_hot stopped at its start check:
+          the trk period departed 3.3 ps from the reference period in the settling run and 3.4 ps in the
+          run on transistors alone, against 1 ps. The loop itself held (35 of 60 settling cycles, 10 of 10
+          good cycles, model gap 15.3%), and tt read 0.27 ps.
+:Cause: trk lags ref_ck by 1344.5, 1341.2 and then 1341.0 ps over the first three cycles. The loop starts
+        with `uic` from the detector half's operating point, in which the ramp nodes p1 and p2 sit at
+        their DC values, and the input buffer node a, which drives the track path, also drives the ramp
+        switches and the comparator's clear devices, whose drains swing as the ramps reach their
+        periodic state.
+:Fix: Not done. The loop keeps the earlier pulse generator, whose guards are RC delays, drawn at
+      9f23712. The ramp circuits need a driver of their own, apart from the track path.
+:Run: lock bench at tt, ss_hot and ff_cold with the drawn pulse generator of 4f54cd9 and the
+      isolation buffer of 5baf718 (signoff sim at fe4b207); trk edges read from the settling run's
+      waveforms at ss_hot.
+
+19. Isolation buffer
+====================
+
+19.1 Bench window missed the track edge at ss_hot
+-------------------------------------------------
+
+:Symptom: The first clocked version of the iso_buffer bench failed at ss_hot with every measure empty.
+:Cause: The transient stopped at 6.8 ns, and at ss_hot trk falls after that, so the window that ends
+        0.2 ns before the track edge was never found.
+:Fix: The transient runs to 7.5 ns, which covers the slowest track edge of the corners and crossings.
+:Run: iso_buffer bench at the seven corners and crossings (scripts/crossings.py, scratch bench before
+      835b165).
+
+19.2 Gain spread into the clocked sampler
+-----------------------------------------
+
+:Symptom: With its sampler load clocked and fed from the constant-gm bias, the resistor-loaded pair read
+          0.769, 0.712 and 0.811 at tt, ss_hot and ff_cold and 0.682 to 0.808 at the crossings against
+          0.7125 to 0.7875. The phase at 2.5 GHz was 29 to 43 degrees.
+:Cause: The output pole (about 370 ohm and 130 fF at vs with the sampler in track) sat near 3.4 GHz and
+        moved with the resistor and capacitor corners. With the pole's roll-off divided out, gm R held
+        within about 1%. A pole at three times 2.5 GHz needs about 175 ohm at vs, and each side must
+        then carry over 2 mA of signal current. At that current density the pair's gm R no longer
+        followed the bias (0.52 to 0.59 over the corners at 7.7 mW in scratch runs), and the capacitive
+        divider moved with the gate's share of its capacitance.
+:Fix: The buffer is a pair of AC-coupled lvt source followers, their gates biased from vdd through
+      res_high_po and their tails mirrored from the constant-gm bias. The gain is the coupling
+      divider (about 0.93, set by a 340 fF MIM against the gate's own capacitance) times the follower's
+      gm / (gm + gmb + load) (about 0.87), and the output pole lies above 10 GHz, so 20 fF more at vs
+      moved the gain by 1 to 2% in scratch runs. The bench reads 0.763, 0.737 and 0.774 on the
+      schematic with its estimated wire loads and 0.756, 0.728 and 0.768 on the extracted cell at tt,
+      ss_hot and ff_cold.
+:Run: iso_buffer bench at every corner and crossing with the old buffer (scripts/crossings.py at
+      835b165); the same bench on the new schematic with wire-load estimates (signoff sim, working tree
+      just before 2f34b52) and on the extracted cell (signoff run signoff/iso_buffer.toml at 1db6211).
+
+19.3 Input capacitance of the drawn cell
+----------------------------------------
+
+:Symptom: The extracted cell reads 34.4, 35.7 and 33.5 fF of input capacitance at tt, ss_hot and
+          ff_cold against 30 fF, where its schematic with wire-load estimates read 26.2, 27.3 and
+          25.4 fF.
+:Cause: The coupling MIM's bottom plate (met3, 13.4 um square) faces the tank, and its capacitance to
+        the substrate, about 8 fF, loads osc directly. Turned over, the same capacitance would sit on
+        the gate, where the divider passes about 0.93 of it to the input and the gain falls by about 2%.
+:Fix: Not done. A smaller MIM takes the gain at ss_hot below 0.7125, so the input capacitance stays a
+      listed miss.
+:Run: signoff run signoff/iso_buffer.toml at 1db6211 (extracted cell).
+
+19.4 Sampler Gm at ss_hot with the followers' common mode
+---------------------------------------------------------
+
+:Symptom: Driven from the follower buffer (extracted cell), the sampler bench at ss_hot reads K_ss R
+          23.0% above its typical figure (Gm at the lock point 3.62 uA/V), where the buffer of 772a329
+          gives 8.1% (3.18 uA/V). Its held ratio is 0.916 against 0.924 and its held voltage at the
+          lock point -33.0 mV against -43.5 mV. At tt it reads +3.1%, 0.962 and -0.2 mV, and at ff_cold
+          -4.4%, 0.974 and +34.4 mV against -6.1%, 1.002 and +45.3 mV.
+:Cause: The followers hold vs at vdd less one lvt gate-source voltage, 0.84 V at ss_hot and 0.97 V at
+        tt, about 0.1 V below the old buffer. The sampler's transconductor needs about 0.92 V at ss_hot
+        to keep its tail sources saturated, and their output conductance adds a Gm that no trim code
+        sets.
+:Fix: Not done. Bodies tied to the sources in deep n-well raised the common mode at ss_hot to 0.906 V
+      with 56 um followers and 0.946 V with 80 um, but the reverse isolation fell to 29.7 to 30.0 dB
+      and 27.5 to 28.3 dB over the corners (scratch runs on the schematic). Either the transconductor must hold its Gm down to 0.84 V or the
+      buffer must gain about 0.1 V of common mode at ss_hot.
+:Run: sampler bench at tt, ss_hot and ff_cold on the extracted iso_buffer (signoff sim at 1db6211 and
+      4e0b2f4) and at ss_hot and ff_cold with the buffer of 772a329 (signoff sim on a scratch
+      configuration).
+
+20. Sampler
+===========
+
+20.1 No margin for the boost routes
+-----------------------------------
+
+:Symptom: With 10 fF added to each of top_p, top_n, bottom_p, bottom_n, gate_p and gate_n, the held
+          ratio fell from 0.9236 to 0.8473 at ss_hot.
+:Cause: The 128 fF boost capacitor shares its charge with the parasitics of the gate and the top plate,
+        so each added femtofarad lowers the switch's drive at the buffer's 0.92 V common mode of ss_hot,
+        and the track pole falls with it.
+:Fix: The boost capacitors grow to 10 x 10 um (200 fF) on the schematic. The held ratio is then 0.9891,
+      0.9507 and 0.9999 at tt, ss_hot and ff_cold, and 0.9364 at ss_hot with the 10 fF added. Bottom-plate
+      switches (XMK1, XMK2) of 2 um added only 0.001 and were not kept. Note 18.3 gives the sizes of the
+      drawn cell.
+:Run: scratch copies of the sampler bench's detector curve and lock point sections on the circuits of
+      772a329 with the changes (signoff sim, schematic); sampler bench at tt, ss_hot and ff_cold (signoff
+      sim at 6498690, schematic).
+
+20.2 Larger output mirrors lag the gate window
+----------------------------------------------
+
+:Symptom: The 1% narrowing of XMO4 was to give way to equal mirrors, large enough to match. With XMO3 and
+          XMO4 at W = 2 and L = 2 um the held voltage at the lock point at tt moved from +2.5 to +119 mV
+          and Gm fell from 3.54 to 3.14 uA/V. With the output PMOS mirrors, the diode loads and the fine
+          trim fingers at L = 2 um (widths doubled) it moved to +383 mV, with Gm at 2.11 uA/V and a kick of
+          2.81 fC.
+:Cause: The pull path passes one more mirror than the push path. With 1 x 1 um devices its node settles
+        in about 0.5 ns, already longer than the 0.3 ns guard between the hold and gm_en, so four times the
+        gate area makes the pull charge lag further behind push in each window. The PMOS output mirrors
+        cannot lengthen alone, because their ratio to the diode loads of L = 1 um then moves by -6, +5 and
+        -15% at tt, ss_hot and ff_cold (6.68/2 against 10.5/1 um).
+:Fix: In part. XMO4 is no longer narrowed, and both output mirrors are split into equal units of their
+      present size for a common-centroid layout. The held voltage at the lock point is then -0.1, -53.8
+      and +21.3 mV at tt, ss_hot and ff_cold on the schematic. In a DC mismatch run of the diode loads
+      and output mirrors (60 samples at tt) the output mirrors alone give a sigma of 9.6% between the
+      push and pull currents, and the held voltage at the lock point moves about 8.5 mV for each percent
+      (XMO4 at 0.99 and 1.00 um), which is about 80 mV a sample. Matching to a few percent needs a pull
+      path as fast as the push path, for example a faster mirror node or an equal delay on the push side.
+:Run: scratch variants of the sampler bench's detector curve and lock point sections at tt (signoff sim,
+      schematic, on 772a329 with the changes); DC mismatch deck of the diode loads and output mirrors
+      (signoff sim --samples 60 at tt); sampler bench at tt, ss_hot and ff_cold (signoff sim at 6498690).
+
+20.3 Routes of the drawn cell on the hold, boost and mirror nodes
+-----------------------------------------------------------------
+
+:Symptom: The first extracted cells held 0.895, 0.878 and then 0.893 of vs at ss_hot against 0.9. The
+          first put a kick of 30.5 fC into vctrl and 50 nA with samp_en low, and the third still 3.5 fC,
+          against 0.97 fC on the schematic.
+:Cause: The router's met4 columns first ran side by side over most of the cell's height, which put
+        13.7 fF between vctrl and trk_inv, 12.2 fF to samp_en, 14.4 fF to dump and 5.5 fF between each
+        hold node and trk_inv. With the columns spread by their parallel length and the two sides
+        routed as mirror images, the routes of the final cell still load each hold node with 24 fF,
+        top_p with 35 fF (14 fF of it between the MIM plates), gate_p with 17 fF, bottom_p with 26 fF,
+        push and pull with 16 and 13 fF and the mirror node with 19 fF, against 5 to 10 fF of estimated
+        load. Parallel
+        met2 risers couple gm_on and gm_en_inv to push, pull and the mirror node by 0.6 to 1.0 fF each.
+        Grounded loads alone do not explain the offset: on the schematic at tt, 15 fF more on the mirror
+        node moved the held voltage at the lock point from +7.6 to +16.2 mV, 10 fF more on push and pull
+        to -16.3 mV, and 22 fF more on each diode node to +2.2 mV. The extracted couplings among push,
+        pull, the mirror and the diode nodes moved it to -17.1 mV with a kick of 1.21 fC, and those of
+        gm_on, gm_en_inv and trk_inv to +36.1 mV with 1.43 fC (0.98 fC without them).
+:Fix: In part. The track switches widen to 10 um and the boost capacitors to 12 x 12 um (288 fF). The
+      extracted cell then holds 0.970, 0.936 and 0.977 of vs at tt, ss_hot and ff_cold, and the
+      configuration passes. On the schematic with its wire loads the same sizes hold 0.9930 at tt, 0.9850
+      at ss_hot with 10 fF more on each boost node, and 0.9919 at ff_cold. Its kick is 2.31, 2.98 and 2.68 fC and its held voltage at the lock point
+      +88, +267 and +29 mV, so the charge balance is not repaired on the drawn cell. Grounded tracks
+      between push, pull, the mirror and the diode nodes (+142 mV at tt) and risers of clock gates set
+      1.5 um clear of their neighbours (+173 mV at tt) were tried in scratch layouts and not kept.
+:Run: signoff run signoff/sampler.toml at 61a3afa (extracted cell, SIGNOFF PASS); scratch copies of the
+      sampler bench's detector curve and lock point sections on scratch layouts and on the schematic
+      with its wire loads (signoff sim).
+
+20.4 Drawn sampler in the loop
+-----------------------------
+
+:Symptom: With the drawn pulse generator, isolation buffer and sampler in the loop, the lock bench at
+          ss_hot held 18 of its 60 settling cycles, the trk period drifted 3.6 ps over the pre-roll of
+          the run on transistors alone, which the bench refuses, and 6 of 10 cycles on transistors alone
+          were good. The settling run's lock point sat at -161.6 ps from trk, and the model's gap to the
+          runs was 152%.
+:Cause: Not found in full. The drawn sampler's held voltage at the lock point (+267 mV at ss_hot, note
+        20.3) moves its lock point far from the one that its bench and the model's fit place, and the
+        loop then settles slowly from the preset. Which cell disturbs the trk period was not isolated.
+:Fix: The loop keeps the sampler's schematic of 772a329 with its wire loads. The drawn sampler waits for
+      its charge balance (pending drawn_sampler). Note 18.4 gives the trk period's part.
+:Run: lock bench at ss_hot (signoff sim at 44c361c, 23.5 CPU minutes).
+
+21. Spur bench
 ==============
 
-18.1 Closed run still walking its phase after 24 cycles
+21.1 Closed run still walking its phase after 24 cycles
 -------------------------------------------------------
 
 :Symptom: The first closed run at ss_hot was aligned with its first counted trk fall 20 ps ahead of a
@@ -1906,7 +2130,7 @@ simulations at tt unless the note says otherwise.
       the closed run starts at the phase where a straight line through them gives no charge.
 :Run: spur bench at ss_hot without samples (signoff sim on the working copy before 3ed81f1, schematic).
 
-18.2 Alignment off by 18 to 30 ps from the phase asked
+21.2 Alignment off by 18 to 30 ps from the phase asked
 ------------------------------------------------------
 
 :Symptom: With the start taken from the held runs (124.8 ps), the closed run's first cycle sampled at
@@ -1921,7 +2145,7 @@ simulations at tt unless the note says otherwise.
 :Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, and on the working copy
       between 3ed81f1 and 18cc850 for the fix, schematic).
 
-18.3 Kick at the tank read as the buffer's reactive current
+21.3 Kick at the tank read as the buffer's reactive current
 -----------------------------------------------------------
 
 :Symptom: The charge from the tank into the isolation buffer read 35.1 fC peak to peak within a
@@ -1937,7 +2161,7 @@ simulations at tt unless the note says otherwise.
       symptom and between 3ed81f1 and 18cc850 for the fix, schematic), waveforms read again in a scratch
       script.
 
-18.4 Held runs read the lock point 13 ps early
+21.4 Held runs read the lock point 13 ps early
 ---------------------------------------------
 
 :Symptom: In mismatch sample 2 at ss_hot the held runs put the lock point at 117.7 ps, while the closed
@@ -1952,7 +2176,7 @@ simulations at tt unless the note says otherwise.
 :Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1, schematic), and two held runs of
       sample 2 repeated in a scratch script.
 
-18.5 Oscillator deck with no operating point in a mismatch sample
+21.5 Oscillator deck with no operating point in a mismatch sample
 -----------------------------------------------------------------
 
 :Symptom: In mismatch sample 1 at ss_hot every band run stopped with no operating point. Source stepping

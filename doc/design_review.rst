@@ -394,3 +394,72 @@ estimated wire loads.
        the run on transistors alone does not have the sign that its phase error calls for.
      - lock bench transistor_start_sign_ok (1 at every corner; first held voltage -670, -521 and
        -769 mV at +36.1, +34.1 and +44.1 ps).
+
+7. Findings of the tracking-loop review
+=======================================
+
+The loop with its tracking sampler, staggered varactor and buffered calibration path was read once more
+before its detector was drawn (findings K1 to K5). The table gives the state of each repair in this
+design and the run that covers it. Extracted figures come from signoff's extraction of the drawn cells
+(capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The dead zone and the near window are centred on trk, not on the sampler's lock point, which lags
+       trk by 31 to 85 ps over vctrl at tt, and the pump's edge charge (-16.6 fC a cycle) puts the
+       PFD-only lock point near +89 ps. The model assumes both centred.
+     - risks lock_time and the slip rows
+     - Built at 4b1ce57 but not in the loop: a hold-path replica in the PFD's reference, pump switch
+       drivers of matched delay (-2.3, -1.1 and +1.8 fC with equal pulses), the PFD's error in lock
+       printed by the lock bench, the model taking both from the fit record, and a hand-over run
+       (``make handover``). The lock bench at ss_hot did not finish with it (pending
+       pfd_centre_on_lock_point).
+     - not in the loop yet: the lock bench's settle_pfd_error_ps and transistor_pfd_error_ps and the
+       hand-over run, at 4b1ce57.
+   * - K2
+     - A spur bench of the detector, pump and filter alone cannot see the kick at the tank, and one that
+       holds vctrl cannot hold a mismatch sample.
+     - risks ref_spur
+     - Made. The spur bench closes the loop on the real filter with fitted oscillator and prescaler
+       stand-ins, starts each sample at its own lock point at the highest lock voltage that the search
+       accepts, and adds the ripple term and the tank term (the buffer's input current weighted by the
+       tank phase). The sampler and the isolation buffer in the loop are their schematics (pending
+       drawn_sampler).
+     - spur bench, 8 samples at ss_hot (doc/spur.rst): -50.2 to -49.7 dBc (signoff sim at f9b8626).
+   * - K3
+     - The isolation buffer's bench leaves its sampler load unclocked, and with the clocked load its gain
+       spreads 0.69 to 0.81 with an output pole near 2 GHz.
+     - blocks the drawn iso_buffer's gain row
+     - Made in the bench, which clocks its sampler load through the pulse generator and feeds both from
+       the bias block: the present buffer reads 0.769, 0.712 and 0.811 (pending iso_buffer_gain). A
+       buffer of source followers behind a MIM divider, with its pole above 10 GHz, reads 0.756, 0.729
+       and 0.768 on its extraction at 5baf718 (design failures, note 19.2), but its lower common mode
+       raises the sampler's Gm R at ss_hot to +23.0% (note 19.4), so it is not in the loop yet.
+     - iso_buffer bench with the clocked load; ``signoff run`` of the drawn buffer's configuration at
+       5baf718.
+   * - K4
+     - The pulse generator's duty (0.4246 at ss_hot) and the sampler's held ratio (0.9236 at ss_hot) have
+       no margin for the routes, and the sampler's charge balance rests on a 1% narrowing of one mirror.
+     - blocks the drawn pulse_gen and sampler rows
+     - Made in part. The pulse generator is drawn and its duty holds on the extraction (0.4391, 0.4214 and
+       0.4528). A window whose start is a capacitor ratio of the period reads 0.442, 0.437 and 0.436 on its
+       extraction at 4f54cd9, but it disturbs the trk edge while its ramps settle after the start (note
+       18.4, pending pulse_gen_duty_centre). The sampler with equal mirror units drawn common-centroid,
+       288 fF boost capacitors (held ratio 0.985 at ss_hot with 10 fF more on each boost node) and a decode
+       of hand-written gates was drawn at 85617b6, where its routes put +88 to +267 mV on the held voltage
+       at the lock point (note 20.3, pending drawn_sampler).
+     - ``signoff run signoff/pulse_gen.toml`` (duty at every corner on the extraction); sampler bench on
+       the drawn sampler at 85617b6.
+   * - K5
+     - The published tables disagree with each other and with their benches.
+     - blocks the datasheet
+     - Not made yet.
+     - not built yet: tables generated from one CI run.

@@ -45,13 +45,14 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
 | ref_buffer | added jitter (estimate, first stage) | 1.23 ps / 651 fs | < 100 fs | ref_buffer bench / noise budget, tt, schematic |
 | ref_buffer | power | 0.23 to 0.59 mW | 1.0 mW | ref_buffer bench, tt, schematic |
-| pulse_gen | gm_en duty D | 0.442 | 0.44 +/- 5 % | pulse_gen bench, tt, schematic |
-| pulse_gen | guards (to trk) | 0.301 / 0.288 ns | 0.3 ns | pulse_gen bench, tt, schematic |
-| pulse_gen | power | 0.081 mW | 0.2 mW | pulse_gen bench, tt, schematic |
-| iso_buffer | gain at 2.5 GHz, sampler load unclocked / clocked | 1.046 / 0.775 | 0.75 +/- 5 % | iso_buffer bench / model bench fit, tt, schematic |
-| iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
-| iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
-| iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
+| pulse_gen | gm_en duty D | 0.439 (0.421 at ss_hot, 0.453 at ff_cold) | 0.44 +/- 5 % | pulse_gen bench, extracted, `signoff run signoff/pulse_gen.toml` at 00f1bd6 |
+| pulse_gen | guards to trk, fall / rise | 0.316 / 0.308 ns (0.426 / 0.380 at ss_hot, 0.237 / 0.231 at ff_cold) | 0.3 ns | pulse_gen bench, extracted, at 00f1bd6 |
+| pulse_gen | power | 0.077 mW | 0.2 mW | pulse_gen bench, tt, extracted, at 00f1bd6 |
+| pulse_gen | area / wiring capacitance | 714 um2 (43.7 x 16.4 um) / 79.0 fF | | `signoff run signoff/pulse_gen.toml` at 00f1bd6, extracted |
+| iso_buffer | gain at 2.5 GHz into the clocked sampler | 0.769 (0.712 at ss_hot, 0.811 at ff_cold) | 0.75 +/- 5 % | iso_buffer bench, tt, schematic, signoff sim at 1d91dd5 (corners at 835b165) |
+| iso_buffer | input capacitance, clocked load | 28.4 fF (31.1 at ss_hot) | < 30 fF | iso_buffer bench, schematic, at 1d91dd5 and 835b165 |
+| iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic, at 1d91dd5 |
+| iso_buffer | power | 3.90 mW | 1.5 mW | iso_buffer bench, tt, schematic, at 1d91dd5 |
 | sampler | held swing over the swing at vs, driven from the iso_buffer | 0.980 | 0.9 to 1.0 | sampler bench, tt, schematic, signoff sim at dbebbdf |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
 | sampler | Gm at code 0 / 8 / 16 / 24 / 31 | 2.38 / 2.91 / 3.56 / 4.50 / 5.96 uA/V | about 1.8 to 6.7 | sampler bench, tt, signoff sim at dbebbdf |
@@ -234,6 +235,28 @@ three faults there. The gain bench now gives 58.5, 60.4 and 54.9 deg without the
 7c9af0d). Against the bandwidth (entry filter_resistor_half) the patch reruns the whole model bench at
 three corners, so that entry runs only with `--release` and stands in `signoff/pending`.
 
+### Drawn detector and reference spur
+
+The pulse generator is drawn by `layout/detector.py` (`make layout`, which writes build/gds) from gdstk
+primitives of the kit's devices in `layout/devices.py`. Its configuration of kind analog
+(`signoff/pulse_gen.toml`) runs DRC in the kit's KLayout deck and in Magic, LVS by netgen against the
+schematic that the loop simulates, a capacitance-only extraction and the duty row at every corner on
+the extraction, and a planted fault that leaves one guard capacitor unrouted must fail its LVS. The cell
+enters the loop through its layout key in `signoff/dentil.toml`, so every bench of the loop simulates
+its extraction, and its schematic carries no estimated wire loads. The isolation buffer (source
+followers, at 5baf718) and the sampler (at 85617b6) were drawn and pass DRC, LVS and their rows on their
+extractions, but neither is in the loop yet (pending drawn_sampler), and the loop's reference spur is
+taken with both on their schematics. `make layout-picture` writes the cell views into doc/plots.
+
+The spur bench (`benches/spur.py`, signoff bench `spur`, doc/spur.rst) closes the loop on the real
+filter at ss_hot with the oscillator and prescaler as stand-ins fitted in the same run, starts each
+mismatch sample at its own lock point in the band of the highest accepted lock voltage, and adds the
+ripple on vctrl through Kvco and the tank term (the isolation buffer's input current weighted by the
+tank phase) as if in phase. The figure is an estimate from one transient with noiseless devices. The
+eight samples gave -50.2 to -49.7 dBc (signoff sim at f9b8626, schematic, 7.7 to 11.2 CPU minutes a
+sample), with the tank term (a 1.6 to 1.7 fF step of the buffer's input capacitance between track and
+hold, about -50.4 dBc) far above the ripple term (-75 to -81 dBc).
+
 ## Set-up
 
 The project needs ngspice 45, the SKY130A kit under `PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5,
@@ -272,6 +295,7 @@ for 100 reference cycles, about an hour of CPU), `make lock-pfd` (ten reference 
 transistors alone, about 27 CPU minutes), `make model` (the loop model on a fit record, about 4 CPU
 minutes), `make noise` (the noise budget at one corner with the nominal loop), `make logic-lint` (Verilator
 lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once), `make logic-bench`,
+`make layout` (the drawn cells into build/gds), `make layout-picture` (views of the drawn cells),
 `make trim-table` (re-centres the shared table on the fit records in `TRIM_FITS`, writes the generated
 `dentil/trim_design.json` and regenerates `rtl/trim_table.sv`), `make crossings` (every block bench at the
 four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
@@ -286,6 +310,7 @@ plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model 
 | rtl/ | start-up and calibration logic, one module a file; trim_table.sv is generated by scripts/trim_table.py |
 | benches/ | block benches (ngspice decks) and one driver for each command bench: osc, lock, model, gain and logic |
 | model/ | Verilog-A oscillator, loop model deck, d_cosim wrapper; behavioural/ holds the lock bench's stand-ins |
+| layout/ | gdstk script of the drawn cells and its device primitives |
 | dentil/ | library of the command benches (oscillator measurement, fit, capacitance on vctrl, loop gain, model, noise, whole-loop start), never importing from benches/, with its tests in tests/ |
 | scripts/ | tables, swaps, plots and the check script |
 | signoff/ | sign-off configuration, the locked limits and the open items |
