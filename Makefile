@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps layout tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -62,7 +62,11 @@ benches: deps
 	done | tee build/benches/$(CORNER).txt
 
 # Tests: pytest, then sign-off of every configuration
-check: deps
+# Drawn cells of the detector, build/gds/CELL.gds
+layout: deps
+	$(PYTHON) layout/detector.py --out build/gds
+
+check: deps layout
 	bash scripts/check.sh
 
 test: deps

@@ -44,20 +44,4 @@ XM22   o      nc     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.05  l=0.15  nf=1  
 XM23   gm_en  o      vss    vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM24   gm_en  o      vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58 ps=5.58
 
-* Estimated wire loads
-CW1    na     vss  5f
-CW2    a      vss  5f
-CW3    x1     vss  5f
-CW4    y1     vss  5f
-CW5    b      vss  5f
-CW6    x2     vss  5f
-CW7    y2     vss  5f
-CW8    c      vss  5f
-CW9    nb     vss  5f
-CW10   trk    vss  20f
-CW11   nc     vss  5f
-CW12   o      vss  5f
-CW13   mid    vss  5f
-CW14   gm_en  vss  10f
-
 .ends pulse_gen
