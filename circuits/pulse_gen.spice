@@ -19,8 +19,8 @@ XM4    a      na     vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.5   l=0.15  n
 
 XM5    x1     a      vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM6    x1     a      vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58 ps=5.58
-XR1    x1     y1     vss         sky130_fd_pr__res_high_po     w=0.35  l=4
-XC1    y1     vss                sky130_fd_pr__cap_mim_m3_1    w=5     l=5          $ large against the route on y1
+XR1    x1     y1     vss         sky130_fd_pr__res_high_po     w=0.35  l=11
+XC1    y1     vss                sky130_fd_pr__cap_mim_m3_1    w=3     l=3          $ large against the route on y1
 XM7    b      y1     vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM8    b      y1     vdd    vdd  sky130_fd_pr__pfet_01v8       w=2.5   l=0.15  nf=1  ad=0.725 as=0.725 pd=5.58 ps=5.58
 XM13   nb     b      vss    vss  sky130_fd_pr__nfet_01v8       w=0.6   l=0.15  nf=1  ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -36,8 +36,8 @@ XM16   trk    nb     vdd    vdd  sky130_fd_pr__pfet_01v8       w=5     l=0.15  n
 * The window ramp p2 charges through XM10 and XR3, a matched pair, from the falling edge. The two
 * meet after (C3 / C2) of a half period, so the window start is a capacitor ratio of the period.
 XM11   s1     na     vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58    $ matches XM10
-XR2    s1     p1     vss         sky130_fd_pr__res_high_po     w=0.35  l=13
-XC2    p1     vss                sky130_fd_pr__cap_mim_m3_1    w=10    l=10
+XR2    s1     p1     vss         sky130_fd_pr__res_high_po     w=0.35  l=11
+XC2    p1     vss                sky130_fd_pr__cap_mim_m3_1    w=11    l=11
 XM12   p1     gm_en  vss    vss  sky130_fd_pr__nfet_01v8       w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ clears p1 inside the window
 
 * p1 is also cleared for the first guard after each rising edge (a high, b still low). Without it a start
@@ -47,8 +47,8 @@ XM38   rs     nb     vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  n
 
 XM9    p2d    a      vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10   p2d    a      vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58
-XR3    p2d    p2     vss         sky130_fd_pr__res_high_po     w=0.35  l=13
-XC3    p2     vss                sky130_fd_pr__cap_mim_m3_1    w=1.5   l=1.5        $ about half of p2, the rest is the pair gate and route
+XR3    p2d    p2     vss         sky130_fd_pr__res_high_po     w=0.35  l=11
+XC3    p2     vss                sky130_fd_pr__cap_mim_m3_1    w=2     l=2          $ about half of p2, the rest is the pair gate and route
 
 * ----------------------------------------------------------------------------
 * Comparator, armed from the falling edge of ref_ck until the window opens

@@ -17,16 +17,16 @@ N, P, NLVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"
 # Each column holds an NMOS, a PMOS or an inverter pair sharing gate and drain.
 # A device is (model, w, l, gate, drain, source).
 COLUMNS = [
-    # Ramp switches and the clears of p1
+    # Ramp switches, comparator pair and the clears of p1
     [(P, 1.5, 0.15, "na", "s1", "vdd")],
     [(N, 1.0, 0.15, "a", "p2d", "vss"), (P, 1.5, 0.15, "a", "p2d", "vdd")],
+    [(NLVT, 1.5, 0.15, "p1", "da", "tail")],
+    [(NLVT, 1.5, 0.15, "p2", "db", "tail")],
     [(N, 0.42, 0.15, "gm_en", "p1", "vss")],
     [(N, 1.0, 0.15, "a", "p1", "rs")],
     [(N, 1.0, 0.15, "nb", "rs", "vss")],
 
-    # Comparator
-    [(NLVT, 1.5, 0.15, "p1", "da", "tail")],
-    [(NLVT, 1.5, 0.15, "p2", "db", "tail")],
+    # Comparator loads, mirrors and enable
     [(P, 3.0, 0.15, "da", "da", "vdd")],
     [(P, 3.0, 0.15, "db", "db", "vdd")],
     [(P, 3.0, 0.15, "da", "x", "vdd")],
@@ -56,12 +56,12 @@ COLUMNS = [
 
 
 # Resistors (w, l, lower head, upper head) and MIM capacitors (w, l, top plate), bottom plates on vss
-RESISTORS = [(0.35, 13.0, "s1", "p1"), (0.35, 13.0, "p2d", "p2")]
-CAPACITORS = [(10.0, 10.0, "p1"), (1.5, 1.5, "p2")]
+RESISTORS = [(0.35, 11.0, "s1", "p1"), (0.35, 11.0, "p2d", "p2")]
+CAPACITORS = [(11.0, 11.0, "p1"), (2.0, 2.0, "p2")]
 
 # The track delay sits at the right end, beside the columns that it drives
-TRACK_RESISTOR = (0.35, 4.0, "x1", "y1")
-TRACK_CAPACITOR = (5.0, 5.0, "y1")
+TRACK_RESISTOR = (0.35, 11.0, "x1", "y1")
+TRACK_CAPACITOR = (3.0, 3.0, "y1")
 
 LABELS = ("ref_ck", "trk", "gm_en")
 RAILS = ("vdd", "vss")
@@ -262,8 +262,12 @@ def draw(library):
             if name != net:
                 continue
             top = capacitor["top"]
-            dv.wire(cell, "met2", [(top.x, top.y), (top.x, y)], width=0.37)
-            dv.via(cell, top.x, y, "met2", "met3")
+            if abs(top.y - y) < 0.6:
+                # The island already carries met3, and a second via2 this close would merge with its own
+                dv.wire(cell, "met3", [(top.x, top.y), (top.x, y)], width=0.5)
+            else:
+                dv.wire(cell, "met2", [(top.x, top.y), (top.x, y)], width=0.37)
+                dv.via(cell, top.x, y, "met2", "met3")
             xs.append(top.x)
         dv.wire(cell, "met3", [(min(xs), y), (max(xs), y)])
 
