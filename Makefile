@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps layout tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps layout layout-picture tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -65,6 +65,11 @@ benches: deps
 # Drawn cells of the detector, build/gds/CELL.gds
 layout: deps
 	$(PYTHON) layout/detector.py --out build/gds
+
+# Picture of the drawn pulse generator for the documents, through KLayout's Python module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+layout-picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py pulse_gen --out doc/plots
 
 check: deps layout
 	bash scripts/check.sh

@@ -1888,3 +1888,51 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. The pump's up and dn edges must be balanced so that equal pulses leave no net charge.
 :Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
       with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).
+
+18. Pulse generator
+===================
+
+18.1 Comparator decision moved with the held ramp voltage
+---------------------------------------------------------
+
+:Symptom: In the first period-referenced window, with an NMOS pair on a PMOS mirror load, the
+          comparator output passed mid-supply 8 ps before, 102 ps after and 162 ps before the two
+          ramps met at tt, ss_hot and ff_cold. The duty read 0.444, 0.436 and 0.458.
+:Cause: The held ramp p1 ends near 1.0 V at ss_hot and 1.5 V at ff_cold. With a mirror load the two
+        pair drains sit at different voltages, and at ff_cold the tail current pulled the diode side
+        down to 0.43 V, so both pair devices were in triode and balanced away from equal gates. At
+        ss_hot the low common mode starved the tail and slowed the decision.
+:Fix: Both pair drains sit on diode loads and the output is taken through mirrors, so the pair stays
+      symmetric over the span of p1. The pair is low threshold, and the tail is 0.35 um long and is
+      armed only from the falling edge of ref_ck until gm_en rises.
+:Run: pulse_gen bench at tt, ss_hot and ff_cold on scratch copies of the schematic with 5 fF on every
+      inner net (signoff sim, before 1537f75).
+
+18.2 Window never opened after a start with p1 at vdd
+-----------------------------------------------------
+
+:Symptom: A variant of the schematic printed no gm_en edge at any corner, and p1 read vdd at the falling
+          edge of ref_ck.
+:Cause: p1 was cleared only inside the window. An operating point that left p1 at vdd kept p2 from ever
+        passing it, so the window never opened and p1 was never cleared.
+:Fix: XM37 and XM38 also clear p1 from the rising edge of a until b follows, in every cycle. The
+      debugging deck starts with p1 at vdd, and the window opens in the first full cycle.
+:Run: pulse_gen bench at tt, ss_hot and ff_cold on scratch copies of the schematic (signoff sim, before
+      1537f75).
+
+18.3 Routes of the first drawn ratio cell
+-----------------------------------------
+
+:Symptom: The first drawn cell of the ratio design read 0.4268, 0.4255 and 0.4078 at tt, ss_hot and
+          ff_cold, and 0.225 mW at tt, where the schematic with 5 fF estimates had read 0.4408, 0.4398
+          and 0.4334.
+:Cause: The cell was 93 um wide, with one column a device and the track delay's resistor and capacitor
+        60 um from the inverters that they drive. It held 213 fF of wiring. The window ramp p2 carried
+        10.3 fF of route against about 12 fF of C3, and each comparator node 6 to 13 fF.
+:Fix: A tighter column pitch, the comparator pair beside the ramp passives, the track delay beside the
+      track inverters, and C2 and C3 re-centred on the extraction (11 x 11 um and 2 x 2 um). The cell
+      now reads 0.4421, 0.4372 and 0.4346 with 0.195 mW at tt and 167 fF of wiring. Note that p2's route
+      is still about half of its capacitance: the schematic without wire loads reads 0.4667, 0.4624
+      and 0.4649, so the duty moves by about 0.003 for each femtofarad added to p2.
+:Run: signoff run on signoff/pulse_gen.toml (extracted) on scratch layouts between 1537f75 and 00a7e0e,
+      and at 00a7e0e; signoff sim --schematic at 00a7e0e.
