@@ -1933,6 +1933,6 @@ simulations at tt unless the note says otherwise.
       track inverters, and C2 and C3 re-centred on the extraction (11 x 11 um and 2 x 2 um). The cell
       now reads 0.4421, 0.4372 and 0.4346 with 0.195 mW at tt and 167 fF of wiring. Note that p2's route
       is still about half of its capacitance: the schematic without wire loads reads 0.4667, 0.4624
-      and 0.4649, so the duty moves by about 0.003 for each femtofarad added to p2.
+      and 0.4649, so the duty moves by about 0.002 for each femtofarad added to p2.
 :Run: signoff run on signoff/pulse_gen.toml (extracted) on scratch layouts between 1537f75 and 00a7e0e,
       and at 00a7e0e; signoff sim --schematic at 00a7e0e.

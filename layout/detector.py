@@ -16,7 +16,7 @@ CELLS = ["pulse_gen", "iso_buffer", "sampler"]
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw every cell of the detector that has a layout script")
     parser.add_argument("--out", default="build/gds", help="folder for CELL.gds")
     args = parser.parse_args()
     out = pathlib.Path(args.out)

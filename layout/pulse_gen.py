@@ -2,8 +2,6 @@
 # pulse_gen.py   Drawn pulse generator
 # ----------------------------------------------------------------------------
 
-import gdstk
-
 from layout import devices as dv
 
 NAME = "pulse_gen"
