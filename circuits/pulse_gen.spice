@@ -48,7 +48,7 @@ XM38   rs     nb     vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  n
 XM9    p2d    a      vss    vss  sky130_fd_pr__nfet_01v8       w=1     l=0.15  nf=1  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10   p2d    a      vdd    vdd  sky130_fd_pr__pfet_01v8       w=1.5   l=0.15  nf=1  ad=0.435 as=0.435 pd=3.58 ps=3.58
 XR3    p2d    p2     vss         sky130_fd_pr__res_high_po     w=0.35  l=11
-XC3    p2     vss                sky130_fd_pr__cap_mim_m3_1    w=2     l=2          $ about half of p2, the rest is the pair gate and route
+XC3    p2     vss                sky130_fd_pr__cap_mim_m3_1    w=2.35  l=2.35       $ about two thirds of p2, the rest is the pair gate and route
 
 * ----------------------------------------------------------------------------
 * Comparator, armed from the falling edge of ref_ck until the window opens

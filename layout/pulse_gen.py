@@ -2,6 +2,8 @@
 # pulse_gen.py   Drawn pulse generator
 # ----------------------------------------------------------------------------
 
+import gdstk
+
 from layout import devices as dv
 
 NAME = "pulse_gen"
@@ -54,8 +56,11 @@ COLUMNS = [
 
 
 # Resistors (w, l, lower head, upper head) and MIM capacitors (w, l, top plate), bottom plates on vss
-RESISTORS = [(0.35, 11.0, "s1", "p1"), (0.35, 11.0, "p2d", "p2")]
-CAPACITORS = [(11.0, 11.0, "p1"), (2.0, 2.0, "p2")]
+RESISTORS = [(0.35, 11.0, "p1", "s1"), (0.35, 11.0, "p2", "p2d")]
+CAPACITORS = [(2.35, 2.35, "p2"), (11.0, 11.0, "p1")]
+
+# The ramps take the lowest tracks, next to their capacitors and resistor heads
+LOW_TRACKS = ("p2", "p1")
 
 # The track delay sits at the right end, beside the columns that it drives
 TRACK_RESISTOR = (0.35, 11.0, "x1", "y1")
@@ -79,11 +84,14 @@ CAP_SPACE      = 2.0      # keeps the bottom plates 1.2 um apart (capm.2b)
 HEAD_OFFSET    = 0.6      # resistor head risers beside the poly
 
 
-def assign_tracks(spans, gap=1.0):
-    """Interval packing of net spans onto horizontal tracks, longest first."""
+def assign_tracks(spans, first=(), gap=1.0):
+    """Interval packing of net spans onto horizontal tracks, the nets in first, then longest first."""
     rows = []
     placement = {}
-    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0] - item[1][1]):
+    order = [net for net in first if net in spans]
+    order += sorted((net for net in spans if net not in order), key=lambda net: spans[net][0] - spans[net][1])
+    for net in order:
+        low, high = spans[net]
         for index, row in enumerate(rows):
             if all(high + gap < other[0] or low - gap > other[1] for other in row):
                 row.append((low, high))
@@ -158,7 +166,7 @@ def draw(library):
     widest_p = max([device[1] for _, column in placed for device in column if device[0] == P])
     y_nmos = RAIL_TO_NMOS
     channel_low = y_nmos + widest_n + PAD_REACH + 0.3
-    rows, count = assign_tracks(spans)
+    rows, count = assign_tracks(spans, first=LOW_TRACKS)
     track_y = {net: dv.snap(channel_low + 0.4 + row * TRACK_PITCH) for net, row in rows.items()}
     channel_high = channel_low + count * TRACK_PITCH
     y_pmos = dv.snap(channel_high + 0.3 + widest_p + PAD_REACH)
