@@ -1930,9 +1930,10 @@ simulations at tt unless the note says otherwise.
         60 um from the inverters that they drive. It held 213 fF of wiring. The window ramp p2 carried
         10.3 fF of route against about 12 fF of C3, and each comparator node 6 to 13 fF.
 :Fix: A tighter column pitch, the comparator pair beside the ramp passives, the track delay beside the
-      track inverters, and C2 and C3 re-centred on the extraction (11 x 11 um and 2 x 2 um). The cell
-      now reads 0.4421, 0.4372 and 0.4346 with 0.195 mW at tt and 167 fF of wiring. Note that p2's route
-      is still about half of its capacitance: the schematic without wire loads reads 0.4667, 0.4624
-      and 0.4649, so the duty moves by about 0.002 for each femtofarad added to p2.
-:Run: signoff run on signoff/pulse_gen.toml (extracted) on scratch layouts between 1537f75 and 00a7e0e,
-      and at 00a7e0e; signoff sim --schematic at 00a7e0e.
+      track inverters, the ramp capacitors and resistor heads on the lowest tracks, and C2 and C3
+      re-centred on the extraction (11 x 11 um and 2.35 x 2.35 um). The cell now reads 0.4420, 0.4370
+      and 0.4357 with 0.195 mW at tt and 167 fF of wiring, and p2 carries 5.1 fF of route. Note that
+      the route is still about a third of p2: the schematic without wire loads reads 0.4600, 0.4548
+      and 0.4588, and the duty moves by about 0.002 for each femtofarad added to p2.
+:Run: signoff run on signoff/pulse_gen.toml (extracted) on scratch layouts between 1537f75 and 4f54cd9,
+      and at 4f54cd9; signoff sim --schematic at 4f54cd9.
