@@ -16,17 +16,37 @@ fi
 echo "Open items (signoff/pending):"
 grep -v '^\s*#' signoff/pending | sed '/^\s*$/d; s/^/  /'
 
-# Sign-off, with the wall and CPU minutes of each configuration. Two cores stay free on a larger machine,
-# because with a simulation on every core the lock bench ran about a quarter slower and neared its cap.
+# One configuration's sign-off, timed
+signoff_config() {
+  local config=$1 jobs=$2 name
+  name=$(basename "$config" .toml)
+  /usr/bin/time -f "%e %U %S" -o "build/$name.time" signoff run -j "$jobs" "$config" > "build/$name.signoff.log" 2>&1
+  echo $? > "build/$name.code"
+}
+
+# The drawn cells' configurations run beside the loop's, one core each, and print when the loop's is done.
+# Two more cores stay free on a larger machine, because with a simulation on every core the lock bench ran
+# about a quarter slower.
 cores=$(nproc)
 [ "$cores" -gt 4 ] && cores=$((cores - 2))
+configs=(signoff/dentil.toml)
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml|signoff/dentil.toml) continue ;; esac
+  configs+=("$config")
+  signoff_config "$config" 1 &
+done
+/usr/bin/time -f "%e %U %S" -o build/dentil.time signoff run -j "$cores" signoff/dentil.toml | tee build/dentil.signoff.log
+echo "${PIPESTATUS[0]}" > build/dentil.code
+wait
+for config in "${configs[@]:1}"; do
+  cat "build/$(basename "$config" .toml).signoff.log"
+done
+
 failed=0
 summary=()
-for config in signoff/*.toml; do
-  case "$config" in *.limits.toml) continue ;; esac
+for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)
-  /usr/bin/time -f "%e %U %S" -o "build/$name.time" signoff run -j "$cores" "$config" | tee "build/$name.signoff.log"
-  code=${PIPESTATUS[0]}
+  code=$(cat "build/$name.code" 2>/dev/null || echo 1)
   # GNU time writes a line about a non-zero exit status ahead of the figures
   read -r wall user system < <(tail -n 1 "build/$name.time") || { echo "no timing for $config"; failed=1; }
   minutes=$(awk -v w="${wall:-0}" -v u="${user:-0}" -v s="${system:-0}" \
@@ -37,7 +57,7 @@ for config in signoff/*.toml; do
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
     *) failed=1 ;;
   esac
-  [ $code -eq 0 ] || failed=1
+  [ "$code" -eq 0 ] || failed=1
 done
 
 echo "Time by configuration:"
