@@ -1888,3 +1888,52 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. The pump's up and dn edges must be balanced so that equal pulses leave no net charge.
 :Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
       with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).
+
+18. Isolation buffer
+====================
+
+18.1 Bench window missed the track edge at ss_hot
+-------------------------------------------------
+
+:Symptom: The first clocked version of the iso_buffer bench failed at ss_hot with every measure empty.
+:Cause: The transient stopped at 6.8 ns, and at ss_hot trk falls after that, so the window that ends
+        0.2 ns before the track edge was never found.
+:Fix: The transient runs to 7.5 ns, which covers the slowest track edge of the corners and crossings.
+:Run: iso_buffer bench at the seven corners and crossings (scripts/crossings.py, scratch bench before
+      835b165).
+
+18.2 Gain spread into the clocked sampler
+-----------------------------------------
+
+:Symptom: With its sampler load clocked and fed from the constant-gm bias, the resistor-loaded pair read
+          0.769, 0.712 and 0.811 at tt, ss_hot and ff_cold and 0.682 to 0.808 at the crossings against
+          0.7125 to 0.7875. The phase at 2.5 GHz was 29 to 43 degrees.
+:Cause: The output pole (about 370 ohm and 130 fF at vs with the sampler in track) sat near 3.4 GHz and
+        moved with the resistor and capacitor corners. With the pole's roll-off divided out, gm R held
+        within about 1%. A pole at three times 2.5 GHz needs about 175 ohm at vs, and each side must
+        then carry over 2 mA of signal current. At that current density the pair's gm R no longer
+        followed the bias (0.52 to 0.59 over the corners at 7.7 mW in scratch runs), and the capacitive
+        divider moved with the gate's share of its capacitance.
+:Fix: The buffer is a pair of AC-coupled lvt source followers, their gates biased from vdd through
+      res_high_po and their tails mirrored from the constant-gm bias. The gain is the coupling
+      divider (about 0.93, set by a 340 fF MIM against the gate's own capacitance) times the follower's
+      gm / (gm + gmb + load) (about 0.87), and the output pole lies above 10 GHz, so 20 fF more at vs
+      moved the gain by 1 to 2% in scratch runs. The bench reads 0.763, 0.737 and 0.774 on the
+      schematic with its estimated wire loads and 0.756, 0.728 and 0.768 on the extracted cell at tt,
+      ss_hot and ff_cold.
+:Run: iso_buffer bench at every corner and crossing with the old buffer (scripts/crossings.py at
+      835b165); the same bench on the new schematic with wire-load estimates (signoff sim, working tree
+      just before 2f34b52) and on the extracted cell (signoff run signoff/iso_buffer.toml at 1db6211).
+
+18.3 Input capacitance of the drawn cell
+----------------------------------------
+
+:Symptom: The extracted cell reads 34.4, 35.7 and 33.5 fF of input capacitance at tt, ss_hot and
+          ff_cold against 30 fF, where its schematic with wire-load estimates read 26.2, 27.3 and
+          25.4 fF.
+:Cause: The coupling MIM's bottom plate (met3, 13.4 um square) faces the tank, and its capacitance to
+        the substrate, about 8 fF, loads osc directly. Turned over, the same capacitance would sit on
+        the gate, where the divider passes about 0.93 of it to the input and the gain falls by about 2%.
+:Fix: Not done. A smaller MIM takes the gain at ss_hot below 0.7125, so the input capacitance stays a
+      listed miss.
+:Run: signoff run signoff/iso_buffer.toml at 1db6211 (extracted cell).

@@ -25,7 +25,7 @@ COUPLING = (13.0, 13.0)
 GATE_RES = (0.35, 12.0)
 
 # ----------------------------------------------------------------------------
-# Floor plan of the left half (um); the right half is its mirror image in x
+# Floor plan of the left half (um), mirrored in x for the right
 # ----------------------------------------------------------------------------
 
 CENTRE_GAP   = 2.0       # axis to the tail's diffusion
@@ -99,7 +99,7 @@ def draw_half(cell):
         dv.via(cell, x, follower_bar.y, "met1", "met2", columns=2)
         dv.wire(cell, "met2", [(x, tail_bar.y), (x, follower_bar.y)], width=RISER_WIDTH)
 
-    # The via pads are 0.26 tall on 0.23 bars, so each bar is widened to match to avoid notches
+    # Each bar is widened to its 0.26 um via pads, which would otherwise leave met1 notches
     for bar in (tail_bar, follower_bar):
         dv.rect(cell, "met1", bar.x0, dv.snap(bar.y - 0.13), bar.x1, dv.snap(bar.y + 0.13))
     pins["vs"] = dv.Pin("met2", VS_RISERS[1] - RISER_WIDTH / 2, tail_bar.y, VS_RISERS[1] + RISER_WIDTH / 2,
