@@ -1937,3 +1937,23 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. A smaller MIM takes the gain at ss_hot below 0.7125, so the input capacitance stays a
       listed miss.
 :Run: signoff run signoff/iso_buffer.toml at 1db6211 (extracted cell).
+
+18.4 Sampler Gm at ss_hot with the followers' common mode
+---------------------------------------------------------
+
+:Symptom: Driven from the follower buffer (extracted cell), the sampler bench at ss_hot reads K_ss R
+          23.0% above its typical figure (Gm at the lock point 3.62 uA/V), where the buffer of 772a329
+          gives 8.1% (3.18 uA/V). Its held ratio is 0.916 against 0.924 and its held voltage at the
+          lock point -33.0 mV against -43.5 mV. At tt it reads +3.1%, 0.962 and -0.2 mV, and at ff_cold
+          -4.4%, 0.974 and +34.4 mV against -6.1%, 1.002 and +45.3 mV.
+:Cause: The followers hold vs at vdd less one lvt gate-source voltage, 0.84 V at ss_hot and 0.97 V at
+        tt, about 0.1 V below the old buffer. The sampler's transconductor needs about 0.92 V at ss_hot
+        to keep its tail sources saturated, and their output conductance adds a Gm that no trim code
+        sets.
+:Fix: Not done. Bodies tied to the sources in deep n-well raised the common mode at ss_hot to 0.906 V
+      with 56 um followers and 0.946 V with 80 um, but the reverse isolation fell to 29.7 and 27.6 dB
+      (scratch runs on the schematic). Either the transconductor must hold its Gm down to 0.84 V or the
+      buffer must gain about 0.1 V of common mode at ss_hot.
+:Run: sampler bench at tt, ss_hot and ff_cold on the extracted iso_buffer (signoff sim at 1db6211 and
+      4e0b2f4) and at ss_hot and ff_cold with the buffer of 772a329 (signoff sim on a scratch
+      configuration).
