@@ -1951,8 +1951,8 @@ simulations at tt unless the note says otherwise.
         to keep its tail sources saturated, and their output conductance adds a Gm that no trim code
         sets.
 :Fix: Not done. Bodies tied to the sources in deep n-well raised the common mode at ss_hot to 0.906 V
-      with 56 um followers and 0.946 V with 80 um, but the reverse isolation fell to 29.7 and 27.6 dB
-      (scratch runs on the schematic). Either the transconductor must hold its Gm down to 0.84 V or the
+      with 56 um followers and 0.946 V with 80 um, but the reverse isolation fell to 29.7 to 30.0 dB
+      and 27.5 to 28.3 dB over the corners (scratch runs on the schematic). Either the transconductor must hold its Gm down to 0.84 V or the
       buffer must gain about 0.1 V of common mode at ss_hot.
 :Run: sampler bench at tt, ss_hot and ff_cold on the extracted iso_buffer (signoff sim at 1db6211 and
       4e0b2f4) and at ss_hot and ff_cold with the buffer of 772a329 (signoff sim on a scratch
