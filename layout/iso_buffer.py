@@ -66,7 +66,7 @@ def draw_half(cell):
     model, w, l, nf = TAIL
     length = nf * (l + dv.SD_LENGTH) + dv.SD_LENGTH
     x_tail = dv.snap(-CENTRE_GAP - length)
-    tail = dv.mos(cell, "nfet_01v8", w, l, nf=nf, x=x_tail, y=RAIL_TO_NMOS)
+    tail = dv.mos(cell, model, w, l, nf=nf, x=x_tail, y=RAIL_TO_NMOS)
     source = tail["s"]
     dv.rect(cell, "met1", source.x0, 0.0, source.x1, source.y1)
 
