@@ -28,8 +28,8 @@ XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8    
 XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ wider than the switch, whose injected charge falls as vs rises
 XMW4  vh_n       trk_inv    vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
-XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=8    l=8    $ 128 fF, about four times the gate load
-XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=8    l=8
+XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=10   l=10   $ 200 fF, room for 10 fF of route on each boost node
+XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 XMK1  bottom_p   gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to the input in track
 XMK2  bottom_n   gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMK3  bottom_p   trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to ground in hold
@@ -91,12 +91,56 @@ XMC5  chain5     therm5     chain6     vss  sky130_fd_pr__nfet_01v8      w=2    
 XMC6  chain6     therm6     chain7     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Thermometer decode
-XU0   trim4 trim3 trim2  vss vss vdd vdd  therm0  sky130_fd_sc_hd__or3_1
-XU1   trim4 trim3        vss vss vdd vdd  therm1  sky130_fd_sc_hd__or2_1
-XU2   trim3 trim2 trim4  vss vss vdd vdd  therm2  sky130_fd_sc_hd__a21o_1
-XU4   trim3 trim2 trim4  vss vss vdd vdd  therm4  sky130_fd_sc_hd__o21a_1
-XU5   trim4 trim3        vss vss vdd vdd  therm5  sky130_fd_sc_hd__and2_1
-XU6   trim4 trim3 trim2  vss vss vdd vdd  therm6  sky130_fd_sc_hd__and3_1
+* therm0 = trim4 | trim3 | trim2
+XMU1  therm0_stack1  trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU2  therm0_stack2  trim3         therm0_stack1  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU3  therm0_inv     trim2         therm0_stack2  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU4  therm0_inv     trim4         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU5  therm0_inv     trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU6  therm0_inv     trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU7  therm0         therm0_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU8  therm0         therm0_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm1 = trim4 | trim3
+XMU9  therm1_stack   trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU10 therm1_inv     trim3         therm1_stack   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU11 therm1_inv     trim4         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU12 therm1_inv     trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU13 therm1         therm1_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU14 therm1         therm1_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm2 = trim4 | (trim3 & trim2)
+XMU15 therm2_stack   trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU16 therm2_inv     trim3         therm2_stack   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU17 therm2_inv     trim2         therm2_stack   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU18 therm2_inv     trim3         therm2_series  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU19 therm2_series  trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU20 therm2_inv     trim4         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU21 therm2         therm2_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU22 therm2         therm2_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm4 = trim4 & (trim3 | trim2)
+XMU23 therm4_series  trim3         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU24 therm4_inv     trim2         therm4_series  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU25 therm4_inv     trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU26 therm4_inv     trim4         therm4_stack   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU27 therm4_stack   trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU28 therm4_stack   trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU29 therm4         therm4_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU30 therm4         therm4_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm5 = trim4 & trim3
+XMU31 therm5_inv     trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU32 therm5_inv     trim3         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU33 therm5_inv     trim4         therm5_stack   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU34 therm5_stack   trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU35 therm5         therm5_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU36 therm5         therm5_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm6 = trim4 & trim3 & trim2
+XMU37 therm6_inv     trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU38 therm6_inv     trim3         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU39 therm6_inv     trim2         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU40 therm6_inv     trim4         therm6_stack1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU41 therm6_stack1  trim3         therm6_stack2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU42 therm6_stack2  trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU43 therm6         therm6_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU44 therm6         therm6_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Diode loads, fine trim
 * A finger switched in lowers the output mirror ratio, so trim1 and trim0 high
@@ -114,10 +158,16 @@ XMS3  fine_n0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Output mirrors, ratio 0.21 to 0.24
-XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.99  l=1     nf=1  ad=0.287  as=0.287  pd=2.56   ps=2.56  $ narrowed for zero charge at zero held
+* Push and pull are drawn as equal units in common centroid. Larger units slow the pull
+* mirror, whose lag within the guard before gm_en costs more offset than their matching saves.
+XMO1A mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO2A push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO2B push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO1B mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO3A mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO4A pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO4B pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO3B mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * Steering to vctrl or dump
 XMD1  vctrl      gm_on      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
@@ -202,5 +252,21 @@ CW50  enable_p   vss  3f
 CW51  enable_n   vss  3f
 CW52  trk_stack  vss  3f
 CW53  gm_stack   vss  3f
+CW54  therm0_inv     vss  5f
+CW55  therm0_stack1  vss  5f
+CW56  therm0_stack2  vss  5f
+CW57  therm1_inv     vss  5f
+CW58  therm1_stack   vss  5f
+CW59  therm2_inv     vss  5f
+CW60  therm2_stack   vss  5f
+CW61  therm2_series  vss  5f
+CW62  therm4_inv     vss  5f
+CW63  therm4_series  vss  5f
+CW64  therm4_stack   vss  5f
+CW65  therm5_inv     vss  5f
+CW66  therm5_stack   vss  5f
+CW67  therm6_inv     vss  5f
+CW68  therm6_stack1  vss  5f
+CW69  therm6_stack2  vss  5f
 
 .ends sampler
