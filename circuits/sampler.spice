@@ -198,75 +198,4 @@ XMA6  dump       dump       ota_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    
 XMA7  ota_p_load ota_p_load vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMA8  dump       ota_p_load vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Estimated wire loads
-CW1   trk_inv    vss  10f
-CW2   gm_en_inv  vss  10f
-CW3   vh_p       vss  10f
-CW4   vh_n       vss  10f
-CW5   source_p   vss  8f
-CW6   source_n   vss  8f
-CW7   drain_p    vss  5f
-CW8   drain_n    vss  5f
-CW9   chain0     vss  5f
-CW10  chain1     vss  5f
-CW11  chain2     vss  5f
-CW12  chain3     vss  5f
-CW13  chain4     vss  5f
-CW14  chain5     vss  5f
-CW15  chain6     vss  5f
-CW16  chain7     vss  5f
-CW17  therm0     vss  5f
-CW18  therm1     vss  5f
-CW19  therm2     vss  5f
-CW20  therm4     vss  5f
-CW21  therm5     vss  5f
-CW22  therm6     vss  5f
-CW23  fine_p0    vss  5f
-CW24  fine_p1    vss  5f
-CW25  fine_n0    vss  5f
-CW26  fine_n1    vss  5f
-CW27  mirror     vss  5f
-CW28  push       vss  5f
-CW29  pull       vss  5f
-CW30  dump       vss  8f
-CW31  ota_n_tail vss  5f
-CW32  ota_n_load vss  5f
-CW33  bias_p     vss  5f
-CW34  ota_p_tail vss  5f
-CW35  ota_p_load vss  5f
-CW36  ibias      vss  5f
-CW37  vctrl      vss  10f
-CW38  gate_p     vss  5f
-CW39  gate_n     vss  5f
-CW40  top_p      vss  5f
-CW41  top_n      vss  5f
-CW42  bottom_p   vss  5f
-CW43  bottom_n   vss  5f
-CW44  control_p  vss  5f
-CW45  control_n  vss  5f
-CW46  cascode_p  vss  5f
-CW47  cascode_n  vss  5f
-CW48  gm_on      vss  5f
-CW49  samp_en    vss  10f
-CW50  enable_p   vss  3f
-CW51  enable_n   vss  3f
-CW52  trk_stack  vss  3f
-CW53  gm_stack   vss  3f
-CW54  therm0_inv     vss  5f
-CW55  therm0_stack1  vss  5f
-CW56  therm0_stack2  vss  5f
-CW57  therm1_inv     vss  5f
-CW58  therm1_stack   vss  5f
-CW59  therm2_inv     vss  5f
-CW60  therm2_stack   vss  5f
-CW61  therm2_series  vss  5f
-CW62  therm4_inv     vss  5f
-CW63  therm4_series  vss  5f
-CW64  therm4_stack   vss  5f
-CW65  therm5_inv     vss  5f
-CW66  therm5_stack   vss  5f
-CW67  therm6_inv     vss  5f
-CW68  therm6_stack1  vss  5f
-CW69  therm6_stack2  vss  5f
-
 .ends sampler
