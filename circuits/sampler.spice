@@ -24,12 +24,12 @@ XMI10 gm_on      gm_en_inv  vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 * The gate rides a precharged capacitor about vdd above the input, so the
 * switch keeps its drive at the buffer's 1.1 V common mode. The PMOS devices
 * that touch the top plate sit in wells tied to it, which reaches vdd + vs.
-XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ sets the track pole with the hold cap
-XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ wider than the switch, whose injected charge falls as vs rises
+XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ sets the track pole with the hold cap
+XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
+XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ dummy, as wide as the switch
 XMW4  vh_n       trk_inv    vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
-XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=10   l=10   $ 200 fF, room for 10 fF of route on each boost node
-XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=12   l=12   $ 288 fF, sized on the extracted cell's boost routes
+XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=12   l=12
 XMK1  bottom_p   gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to the input in track
 XMK2  bottom_n   gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMK3  bottom_p   trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to ground in hold
@@ -81,7 +81,7 @@ XR3   chain3     chain4     vss             sky130_fd_pr__res_high_po    w=0.35 
 XR4   chain4     chain5     vss             sky130_fd_pr__res_high_po    w=0.35  l=18.26
 XR5   chain5     chain6     vss             sky130_fd_pr__res_high_po    w=0.35  l=14.68
 XR6   chain6     chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=11.83
-XRB2  chain7     source_n   vss             sky130_fd_pr__res_high_po    w=0.35  l=22.78
+XRB2  source_n   chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=22.78
 XMC0  chain0     therm0     chain1     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC1  chain1     therm1     chain2     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC2  chain2     therm2     chain3     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -170,14 +170,14 @@ XMO4B pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5  
 XMO3B mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * Steering to vctrl or dump
-XMD1  vctrl      gm_on      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
-XMD2  vctrl      gm_en_inv  push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD3  dump       gm_en_inv  push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD4  dump       gm_on      push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD5  vctrl      gm_on      pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD6  vctrl      gm_en_inv  pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD7  dump       gm_en_inv  pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD8  dump       gm_on      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD1  push       gm_on      vctrl      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
+XMD2  push       gm_en_inv  vctrl      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD3  push       gm_en_inv  dump       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD4  push       gm_on      dump       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD5  pull       gm_on      vctrl      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD6  pull       gm_en_inv  vctrl      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD7  pull       gm_en_inv  dump       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD8  pull       gm_on      dump       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
 * Dump follower

@@ -36,6 +36,12 @@ QUIET = ("vh_p", "vh_n", "vctrl", "dump", "push", "pull", "mirror", "top_p", "to
          "bottom_p", "bottom_n", "drain_p", "drain_n", "source_p", "source_n", "vs_p", "vs_n")
 SHIELDED = ("vctrl", "dump")
 
+# Nets of the two sides, routed as mirror images
+NET_PARTNER = {"vh_p": "vh_n", "top_p": "top_n", "gate_p": "gate_n", "bottom_p": "bottom_n",
+               "control_p": "control_n", "enable_p": "enable_n", "cascode_p": "cascode_n",
+               "source_p": "source_n", "drain_p": "drain_n", "fine_p0": "fine_n0", "fine_p1": "fine_n1",
+               "vs_p": "vs_n", "push": "pull"}
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
@@ -48,8 +54,9 @@ ROWS = [
     ("nmos", ["XMW1", "XMW3", "XMK1", "XMK3", "XMK17", "XMK9", "XMK13", "XMK15"],
      ["XMI1", "XMI5", "XMI3", "XMI7", "XMI9"]),
     ("pmos", ["XMK11", "XMK7", "XMK5"], ["XMI2", "XMI6", "XMI4", "XMI8", "XMI10"]),
-    ("nmos", ["XMG1", "XMT1", "XMD1", "XMD3"], ["XMO3A", "XMO4A", "XMO4B", "XMO3B"]),
-    ("pmos", ["XML1", "XMF1", "XMF2", "XMS1", "XMS2", "XMD2", "XMD4"], ["XMO1A", "XMO2A", "XMO2B", "XMO1B"]),
+    ("nmos", ["XMG1", "XMT1"], ["XMD3", "XMD1", "XMO3A", "XMO4A", "XMO4B", "XMO3B", "XMD5", "XMD7"]),
+    ("pmos", ["XML1", "XMF1", "XMF2", "XMS1", "XMS2"],
+     ["XMD4", "XMD2", "XMO1A", "XMO2A", "XMO2B", "XMO1B", "XMD6", "XMD8"]),
     ("nmos", [], ["XMT3", "XMA1", "XMA2", "XMT4", "XMA7", "XMA8"]),
     ("pmos", [], ["XMA3", "XMA4", "XMT5", "XMT6", "XMA5", "XMA6"]),
     ("res", ["XRB1"], ["XR0", "XR1", "XR2", "XR3", "XR4", "XR5", "XR6"]),
@@ -64,9 +71,8 @@ ROWS = [
 PARTNER = {
     "XC1": "XC2", "XCB1": "XCB2", "XMW1": "XMW2", "XMW3": "XMW4", "XMK1": "XMK2", "XMK3": "XMK4",
     "XMK5": "XMK6", "XMK7": "XMK8", "XMK9": "XMK10", "XMK11": "XMK12", "XMK13": "XMK14",
-    "XMK15": "XMK16", "XMK17": "XMK18", "XMG1": "XMG2", "XMT1": "XMT2", "XMD1": "XMD5", "XMD3": "XMD7",
-    "XML1": "XML2", "XMF1": "XMF3", "XMF2": "XMF4", "XMS1": "XMS3", "XMS2": "XMS4", "XMD2": "XMD6",
-    "XMD4": "XMD8", "XRB1": "XRB2",
+    "XMK15": "XMK16", "XMK17": "XMK18", "XMG1": "XMG2", "XMT1": "XMT2", "XML1": "XML2", "XMF1": "XMF3",
+    "XMF2": "XMF4", "XMS1": "XMS3", "XMS2": "XMS4", "XRB1": "XRB2",
 }
 
 
@@ -117,13 +123,17 @@ class Terminal:
 
 
 def mos_slot(cell, part, cursor, base):
-    """One transistor with its gate and source brought left and its drain right."""
+    """One transistor with its gate and source brought left and its drain right.
+
+    PMOS are drawn upside down, so that their gates and drains face the NMOS row below.
+    """
     drain, gate, source, _ = part["nets"]
     nf = int(part.get("nf", 1))
+    flip = part["model"].startswith("pfet")
     x_gate = cursor + 0.3
     x_source = x_gate + RISER_PITCH
     origin = x_source + RISER_PITCH
-    device = devices.mos(cell, part["model"], part["w"], part["l"], nf=nf, x=origin, y=base)
+    device = devices.mos(cell, part["model"], part["w"], part["l"], nf=nf, x=origin, y=base, flip=flip)
     x_drain = devices.snap(device["diff"].x1 + RISER_PITCH)
 
     pad = device["g"]
@@ -133,10 +143,11 @@ def mos_slot(cell, part, cursor, base):
     bar = device["d"]
     devices.rect(cell, "met1", bar.x0, bar.y0, x_drain + 0.185, bar.y1)
 
+    up, down = ("below", "above") if flip else ("above", "below")
     terminals = [
-        Terminal(gate, x_gate, device["g"].y, "met1", "above"),
-        Terminal(source, x_source, device["s"].y, "met1", "below"),
-        Terminal(drain, x_drain, device["d"].y, "met1", "above"),
+        Terminal(gate, x_gate, device["g"].y, "met1", up),
+        Terminal(source, x_source, device["s"].y, "met1", down),
+        Terminal(drain, x_drain, device["d"].y, "met1", up),
     ]
     return terminals, device, x_drain + RISER_PITCH
 
@@ -175,11 +186,14 @@ def group_tap(cell, kind, parts, names, x0, x1, base, drawn):
     body = {parts[name]["nets"][3] for name in names}
     if len(body) != 1:
         raise ValueError(f"group {names} mixes bodies {body}")
-    y_tap = base - TAP_OFFSET
-    tap = devices.tap(cell, "n" if kind == "pmos" else "p", x0 + 0.3, x1 - 0.3, y_tap)
     if kind == "pmos":
+        y_tap = base + TAP_OFFSET
+        tap = devices.tap(cell, "n", x0 + 0.3, x1 - 0.3, y_tap)
         devices.well(cell, tap, *drawn)
-    return [Terminal(body.pop(), devices.snap(x0 + 0.4), y_tap, "met1", "below")]
+        return [Terminal(body.pop(), devices.snap(x0 + 0.4), y_tap, "met1", "above")], tap
+    y_tap = base - TAP_OFFSET
+    tap = devices.tap(cell, "p", x0 + 0.3, x1 - 0.3, y_tap)
+    return [Terminal(body.pop(), devices.snap(x0 + 0.4), y_tap, "met1", "below")], tap
 
 
 # ----------------------------------------------------------------------------
@@ -189,6 +203,15 @@ def group_tap(cell, kind, parts, names, x0, x1, base, drawn):
 def order_tracks(nets):
     """Track order for a channel, with grounded tracks beside every clock and between quiet nets."""
     plain = [net for net in nets if net not in CLOCKS and net != "vss"]
+    partners = {**NET_PARTNER, **{n: p for p, n in NET_PARTNER.items()}}
+    paired = []
+    for net in plain:
+        if net in paired:
+            continue
+        paired.append(net)
+        if partners.get(net) in plain:
+            paired.append(partners[net])
+    plain = paired
     clocks = [net for net in nets if net in CLOCKS]
     order = []
     for net in plain:
@@ -231,14 +254,17 @@ def draw_risers(cell, terminals):
         devices.via(cell, terminal.x, y, "met2", "met3")
 
 
-def column_space(net, other):
-    """Columns run far in parallel, so clocks keep well clear of the quiet nets."""
+def column_space(net, other, overlap):
+    """Spacing of two columns that run side by side for overlap um.
+
+    Long parallel runs keep the clocks and the quiet nets well apart; short ones pack.
+    """
     pair = {net, other}
     if pair & set(CLOCKS) and pair & set(QUIET):
-        return 8 * VERTICAL_PITCH
+        return (8 if overlap > 10 else 3) * VERTICAL_PITCH
     if len(pair & set(QUIET)) == 2:
-        return 8 * VERTICAL_PITCH
-    return 4 * VERTICAL_PITCH
+        return (8 if overlap > 20 else 2) * VERTICAL_PITCH
+    return (4 if overlap > 20 else 1) * VERTICAL_PITCH
 
 
 def place_verticals(tracks, x_left, x_right):
@@ -251,24 +277,34 @@ def place_verticals(tracks, x_left, x_right):
     columns = {}
     slots = [devices.snap(x_left + index * VERTICAL_PITCH)
              for index in range(int((x_right - x_left) / VERTICAL_PITCH) + 1)]
+    mirrored = {n: p for p, n in NET_PARTNER.items()}
     for net in sorted(by_net, key=lambda name: -len(by_net[name])):
         items = by_net[net]
-        if len(items) < 2:
+        if len(items) < 2 or net in mirrored:
             continue
         xs = sorted(x for item in items for x in item["xs"])
         wanted = xs[len(xs) // 2] if xs else x_left
-        low = min(item["y"] for item in items)
-        high = max(item["y"] for item in items)
+        partner = NET_PARTNER.get(net)
+        group = items + (by_net.get(partner, []) if partner else [])
+        low = min(item["y"] for item in group)
+        high = max(item["y"] for item in group)
         for x in sorted(slots, key=lambda slot: abs(slot - wanted)):
-            clash = any(abs(x - other_x) < column_space(net, other) - 1e-6
-                        and low <= other_high + 1 and high >= other_low - 1
+            wanted_columns = [(net, x)] + ([(partner, devices.snap(2 * AXIS - x))] if partner else [])
+            if partner and abs(x - AXIS) < column_space(net, partner, high - low) / 2:
+                continue
+            clash = any(abs(x_try - other_x) < column_space(name, other, min(high, other_high) - max(low, other_low))
+                        - 1e-6 and low <= other_high + 1 and high >= other_low - 1
+                        for name, x_try in wanted_columns
                         for other, other_x, other_low, other_high in taken)
             if not clash:
                 break
         else:
             raise RuntimeError(f"no column left for {net}")
-        taken.append((net, x, low, high))
-        columns[net] = (x, low, high)
+        for name, x_found in wanted_columns:
+            name_low = min(item["y"] for item in by_net[name])
+            name_high = max(item["y"] for item in by_net[name])
+            taken.append((name, x_found, name_low, name_high))
+            columns[name] = (x_found, name_low, name_high)
     return columns
 
 
@@ -315,14 +351,20 @@ def draw(path=DEFAULT_PATH, schematic=SCHEMATIC):
         below_nets = []
         for name in names:
             nets = parts[name]["nets"]
-            if kind in ("nmos", "pmos"):
+            if kind == "nmos":
                 below_nets += [nets[2], nets[3]]
+            elif kind == "pmos":
+                below_nets += [nets[1], nets[0]]
             elif kind == "res":
                 below_nets.append(nets[0])
         below_nets = list(dict.fromkeys(below_nets))
         gap = MIM_MARGIN if kind == "mim" else CHANNEL_MARGIN
         channel_top = y + len(order_tracks(below_nets)) * TRACK_PITCH
-        base = devices.snap(channel_top + gap + {"mim": 0.5, "res": 0.3}.get(kind, TAP_OFFSET + 0.5))
+        if kind == "pmos":
+            reach = max(parts[name]["w"] / parts[name].get("nf", 1) for name in names) + 1.0
+        else:
+            reach = {"mim": 0.5, "res": 0.3}.get(kind, TAP_OFFSET + 0.5)
+        base = devices.snap(channel_top + gap + reach)
         slot = {"mim": mim_slot, "res": res_slot}.get(kind, mos_slot)
         row_terminals = []
         boxes = []
@@ -339,7 +381,9 @@ def draw(path=DEFAULT_PATH, schematic=SCHEMATIC):
             drawn.append(device)
             boxes.append(device.bbox)
         if centre and kind in ("nmos", "pmos"):
-            row_terminals += group_tap(cell, kind, parts, centre, centre_start - pad, cursor, base, drawn)
+            terminals, tap = group_tap(cell, kind, parts, centre, centre_start - pad, cursor, base, drawn)
+            row_terminals += terminals
+            boxes.append(tap.bbox)
 
         # p side outwards from the axis, n side mirrored
         edge = (centre_start - pad - GROUP_GAP) if centre else AXIS - GROUP_GAP / 2
@@ -361,9 +405,11 @@ def draw(path=DEFAULT_PATH, schematic=SCHEMATIC):
         if side:
             outer = cursor - (pad if kind in ("nmos", "pmos") else 0.0)
             if kind in ("nmos", "pmos"):
-                row_terminals += group_tap(cell, kind, parts, side, outer, edge, base, drawn)
+                terminals, tap = group_tap(cell, kind, parts, side, outer, edge, base, drawn)
+                row_terminals += terminals
+                boxes.append(tap.bbox)
                 partners = [PARTNER[name] for name in side]
-                tap_terminals = group_tap(side_cell, kind, parts, partners, outer, edge, base, drawn)
+                tap_terminals, _ = group_tap(side_cell, kind, parts, partners, outer, edge, base, drawn)
                 for terminal in tap_terminals:
                     terminal.x = devices.snap(2 * AXIS - terminal.x)
                 row_terminals += tap_terminals
