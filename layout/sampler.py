@@ -31,6 +31,7 @@ PAD = 0.5
 SPACE_MET3 = 0.3
 AXIS = 100.0
 
+# Net classes for the router
 CLOCKS = ("trk", "trk_inv", "gm_en", "gm_on", "gm_en_inv", "samp_en")
 QUIET = ("vh_p", "vh_n", "vctrl", "dump", "push", "pull", "mirror", "top_p", "top_n", "gate_p", "gate_n",
          "bottom_p", "bottom_n", "drain_p", "drain_n", "source_p", "source_n", "vs_p", "vs_n")
