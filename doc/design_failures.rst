@@ -1888,3 +1888,72 @@ simulations at tt unless the note says otherwise.
 :Fix: Not done. The pump's up and dn edges must be balanced so that equal pulses leave no net charge.
 :Run: make lock-pfd at tt at 11eef96 and the vctrl steps of its waveforms (scratch); the same bench
       with 40 cycles at 79169b8; charge_pump bench at tt (signoff sim at 79169b8).
+
+18. Sampler
+===========
+
+18.1 No margin for the boost routes
+-----------------------------------
+
+:Symptom: With 10 fF added to each of top_p, top_n, bottom_p, bottom_n, gate_p and gate_n, the held
+          ratio fell from 0.9236 to 0.8473 at ss_hot.
+:Cause: The 128 fF boost capacitor shares its charge with the parasitics of the gate and the top plate,
+        so each added femtofarad lowers the switch's drive at the buffer's 0.92 V common mode of ss_hot,
+        and the track pole falls with it.
+:Fix: The boost capacitors grow to 10 x 10 um (200 fF) on the schematic. The held ratio is then 0.9891,
+      0.9507 and 0.9999 at tt, ss_hot and ff_cold, and 0.9364 at ss_hot with the 10 fF added. Bottom-plate
+      switches (XMK1, XMK2) of 2 um added only 0.001 and were not kept. Note 18.3 gives the sizes of the
+      drawn cell.
+:Run: scratch copies of the sampler bench's detector curve and lock point sections on the circuits of
+      772a329 with the changes (signoff sim, schematic); sampler bench at tt, ss_hot and ff_cold (signoff
+      sim at 6498690, schematic).
+
+18.2 Larger output mirrors lag the gate window
+----------------------------------------------
+
+:Symptom: The 1% narrowing of XMO4 was to give way to equal mirrors, large enough to match. With XMO3 and
+          XMO4 at W = 2 and L = 2 um the held voltage at the lock point at tt moved from +2.5 to +119 mV
+          and Gm fell from 3.54 to 3.14 uA/V. With the output PMOS mirrors, the diode loads and the fine
+          trim fingers at L = 2 um (widths doubled) it moved to +383 mV, with Gm at 2.11 uA/V and a kick of
+          2.81 fC.
+:Cause: The pull path passes one more mirror than the push path. With 1 x 1 um devices its node settles
+        in about 0.5 ns, already longer than the 0.3 ns guard between the hold and gm_en, so four times the
+        gate area makes the pull charge lag further behind push in each window. The PMOS output mirrors
+        cannot lengthen alone, because their ratio to the diode loads of L = 1 um then moves by -6, +5 and
+        -15% at tt, ss_hot and ff_cold (6.68/2 against 10.5/1 um).
+:Fix: In part. XMO4 is no longer narrowed, and both output mirrors are split into equal units of their
+      present size for a common-centroid layout. The held voltage at the lock point is then -0.1, -53.8
+      and +21.3 mV at tt, ss_hot and ff_cold on the schematic. In a DC mismatch run of the diode loads
+      and output mirrors (60 samples at tt) the output mirrors alone give a sigma of 9.6% between the
+      push and pull currents, and the held voltage at the lock point moves about 8.5 mV for each percent
+      (XMO4 at 0.99 and 1.00 um), which is about 80 mV a sample. Matching to a few percent needs a pull
+      path as fast as the push path, for example a faster mirror node or an equal delay on the push side.
+:Run: scratch variants of the sampler bench's detector curve and lock point sections at tt (signoff sim,
+      schematic, on 772a329 with the changes); DC mismatch deck of the diode loads and output mirrors
+      (signoff sim --samples 60 at tt); sampler bench at tt, ss_hot and ff_cold (signoff sim at 6498690).
+
+18.3 Routes of the drawn cell on the hold, boost and mirror nodes
+-----------------------------------------------------------------
+
+:Symptom: The first extracted cells held 0.895, 0.878 and then 0.893 of vs at ss_hot against 0.9. The
+          first put a kick of 30.5 fC into vctrl and 50 nA with samp_en low, and the third still 3.5 fC,
+          against 0.97 fC on the schematic.
+:Cause: The router's met4 columns first ran side by side over most of the cell's height, which put
+        13.7 fF between vctrl and trk_inv, 12.2 fF to samp_en, 14.4 fF to dump and 5.5 fF between each
+        hold node and trk_inv. With the columns spread by their parallel length and the two sides
+        routed as mirror images, the routes still load each hold node with about 23 fF, top_p with 30
+        fF (10 fF of it between the MIM plates), gate_p with 16 fF, bottom_p with 21 fF, push and pull
+        with 13 to 16 fF and the mirror node with 19 fF, against 5 to 10 fF of estimated load. Parallel
+        met2 risers couple gm_on and gm_en_inv to push, pull and the mirror node by 0.6 to 1.0 fF each.
+        Grounded loads alone do not explain the offset: on the schematic at tt, 15 fF more on the mirror
+        node moved the held voltage at the lock point from +7.6 to +16.2 mV, 10 fF more on push and pull
+        to -16.3 mV, and 22 fF more on each diode node to +2.2 mV.
+:Fix: In part. The track switches widen to 10 um and the boost capacitors to 12 x 12 um (288 fF). The
+      extracted cell then holds 0.970, 0.936 and 0.977 of vs at tt, ss_hot and ff_cold, and the
+      configuration passes. Its kick is 2.31, 2.98 and 2.68 fC and its held voltage at the lock point
+      +88, +267 and +29 mV, so the charge balance is not repaired on the drawn cell. Grounded tracks
+      between push, pull, the mirror and the diode nodes (+142 mV at tt) and risers of clock gates set
+      1.5 um clear of their neighbours (+173 mV at tt) were tried in scratch layouts and not kept.
+:Run: signoff run signoff/sampler.toml at 61a3afa (extracted cell, SIGNOFF PASS); scratch copies of the
+      sampler bench's detector curve and lock point sections on scratch layouts and on the schematic
+      with its wire loads (signoff sim).
