@@ -1947,10 +1947,13 @@ simulations at tt unless the note says otherwise.
         met2 risers couple gm_on and gm_en_inv to push, pull and the mirror node by 0.6 to 1.0 fF each.
         Grounded loads alone do not explain the offset: on the schematic at tt, 15 fF more on the mirror
         node moved the held voltage at the lock point from +7.6 to +16.2 mV, 10 fF more on push and pull
-        to -16.3 mV, and 22 fF more on each diode node to +2.2 mV.
+        to -16.3 mV, and 22 fF more on each diode node to +2.2 mV. The extracted couplings among push,
+        pull, the mirror and the diode nodes moved it to -17.1 mV with a kick of 1.21 fC, and those of
+        gm_on, gm_en_inv and trk_inv to +36.1 mV with 1.43 fC (0.98 fC without them).
 :Fix: In part. The track switches widen to 10 um and the boost capacitors to 12 x 12 um (288 fF). The
       extracted cell then holds 0.970, 0.936 and 0.977 of vs at tt, ss_hot and ff_cold, and the
-      configuration passes. Its kick is 2.31, 2.98 and 2.68 fC and its held voltage at the lock point
+      configuration passes. On the schematic with its wire loads the same sizes hold 0.9930 at tt, 0.9850
+      at ss_hot with 10 fF more on each boost node, and 0.9919 at ff_cold. Its kick is 2.31, 2.98 and 2.68 fC and its held voltage at the lock point
       +88, +267 and +29 mV, so the charge balance is not repaired on the drawn cell. Grounded tracks
       between push, pull, the mirror and the diode nodes (+142 mV at tt) and risers of clock gates set
       1.5 um clear of their neighbours (+173 mV at tt) were tried in scratch layouts and not kept.
