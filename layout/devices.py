@@ -140,18 +140,21 @@ def bounds(*items):
 # ----------------------------------------------------------------------------
 
 class Frame:
-    """Draws rectangles given in local coordinates, mirrored in y if asked."""
+    """Draws rectangles given in local coordinates, mirrored in y (flip) or x (mirror) if asked."""
 
-    def __init__(self, cell, x, y, flip=False):
+    def __init__(self, cell, x, y, flip=False, mirror=False):
         self.cell = cell
         self.x = x
         self.y = y
         self.flip = flip
+        self.mirror = mirror
         self.boxes = []
 
     def box(self, x0, y0, x1, y1):
         if self.flip:
             y0, y1 = -y1, -y0
+        if self.mirror:
+            x0, x1 = -x1, -x0
         return (snap(self.x + x0), snap(self.y + y0), snap(self.x + x1), snap(self.y + y1))
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -462,15 +465,21 @@ def column(cell, x, pins, layer="met2", width=None):
 # Passive devices
 # ----------------------------------------------------------------------------
 
-def mim(cell, w, l, x=0.0, y=0.0, tab=1.0):
+def mim(cell, w, l, x=0.0, y=0.0, tab=1.0, reach=0.0, exit="right"):
     """cap_mim_m3_1 of w by l with its capm lower left at (x, y).
 
-    The bottom plate (met3) reaches tab um further left, where its via2 array lands on a
-    met2 pad. The top plate (met4) leaves on the right over a met3 island with via3 and
-    via2 down to met2. Returns pins top and bottom on met2, and top4 and bottom3 on the
-    plates themselves.
+    The bottom plate (met3) reaches tab um further out on the side away from the exit,
+    where its via2 array lands on a met2 pad. The top plate (met4) leaves on the exit
+    side ("right" or "left") over a met3 island with via3 and via2 down to met2, reach um
+    beyond the nearest legal place. Returns pins top and bottom on met2, and top4 and
+    bottom3 on the plates themselves.
     """
-    frame = Frame(cell, x, y)
+    mirror = exit == "left"
+    frame = Frame(cell, x + w if mirror else x, y, mirror=mirror)
+
+    def place(local):
+        return snap(x + w - local) if mirror else snap(x + local)
+
     frame.rect("capm", 0, 0, w, l)
     plate = frame.rect("met3", -0.2 - tab, -0.2, w + 0.2, l + 0.2)
 
@@ -491,12 +500,12 @@ def mim(cell, w, l, x=0.0, y=0.0, tab=1.0):
     # Top plate exit to met2
     # The met3 island under the exit via must clear capm by 1.34 um (capm.11) and the plate by 1.2 um.
     middle = snap(l / 2)
-    island_x = w + 1.34 + 0.25 + 0.06
+    island_x = w + 1.34 + 0.25 + 0.06 + reach
     frame.rect("met4", w - 0.2, middle - 0.25, island_x + 0.25, middle + 0.25)
-    top_pads = via(cell, snap(x + island_x), snap(y + middle), "met2", "met4")
+    top_pads = via(cell, place(island_x), snap(y + middle), "met2", "met4")
 
     # Bottom plate exit to met2
-    bottom_x = snap(x - 0.2 - tab / 2)
+    bottom_x = place(-0.2 - tab / 2)
     rows = max(1, int((l - 0.2) / 0.4))
     bottom_pads = via(cell, bottom_x, snap(y + middle), "met2", "met3", rows=min(rows, 3))
     outline = bounds(frame.outline(), bounds(*top_pads.values()), bounds(*bottom_pads.values()))
