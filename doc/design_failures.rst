@@ -1941,9 +1941,10 @@ simulations at tt unless the note says otherwise.
 :Cause: The router's met4 columns first ran side by side over most of the cell's height, which put
         13.7 fF between vctrl and trk_inv, 12.2 fF to samp_en, 14.4 fF to dump and 5.5 fF between each
         hold node and trk_inv. With the columns spread by their parallel length and the two sides
-        routed as mirror images, the routes still load each hold node with about 23 fF, top_p with 30
-        fF (10 fF of it between the MIM plates), gate_p with 16 fF, bottom_p with 21 fF, push and pull
-        with 13 to 16 fF and the mirror node with 19 fF, against 5 to 10 fF of estimated load. Parallel
+        routed as mirror images, the routes of the final cell still load each hold node with 24 fF,
+        top_p with 35 fF (14 fF of it between the MIM plates), gate_p with 17 fF, bottom_p with 26 fF,
+        push and pull with 16 and 13 fF and the mirror node with 19 fF, against 5 to 10 fF of estimated
+        load. Parallel
         met2 risers couple gm_on and gm_en_inv to push, pull and the mirror node by 0.6 to 1.0 fF each.
         Grounded loads alone do not explain the offset: on the schematic at tt, 15 fF more on the mirror
         node moved the held voltage at the lock point from +7.6 to +16.2 mV, 10 fF more on push and pull
