@@ -338,9 +338,8 @@ def draw_tracks(cell, tracks, columns):
 # Cell
 # ----------------------------------------------------------------------------
 
-def draw(path=DEFAULT_PATH, schematic=SCHEMATIC):
+def draw(library, schematic=SCHEMATIC):
     ports, parts = read_schematic(schematic)
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = library.new_cell("sampler")
 
     tracks = []
@@ -445,11 +444,12 @@ def draw(path=DEFAULT_PATH, schematic=SCHEMATIC):
         if not own:
             raise ValueError(f"port {net} is not drawn")
         devices.label(cell, net, "met3", own[0]["span"][0], own[0]["y"])
-
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    library.write_gds(path)
     return cell
 
 
 if __name__ == "__main__":
-    draw(sys.argv[1] if len(sys.argv) > 1 else DEFAULT_PATH)
+    path = sys.argv[1] if len(sys.argv) > 1 else DEFAULT_PATH
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    draw(library)
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library.write_gds(path)
