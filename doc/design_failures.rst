@@ -2079,3 +2079,83 @@ simulations at tt unless the note says otherwise.
 :Run: signoff run signoff/sampler.toml at 61a3afa (extracted cell, SIGNOFF PASS); scratch copies of the
       sampler bench's detector curve and lock point sections on scratch layouts and on the schematic
       with its wire loads (signoff sim).
+
+21. Spur bench
+==============
+
+21.1 Closed run still walking its phase after 24 cycles
+-------------------------------------------------------
+
+:Symptom: The first closed run at ss_hot was aligned with its first counted trk fall 20 ps ahead of a
+          detector crossing. The crossing then lagged trk by 50.7 ps in the first cycle and by 130.0 ps
+          in the 24th, still moving 1.5 ps a cycle, with 1.84 fC of net charge a cycle and 4.9 mV of
+          drift on vctrl over the read window.
+:Cause: The sampler's offset at ss_hot puts the lock point more than 100 ps from the phase the alignment
+        asked for, and the loop's slowest pole (about 14 cycles) needs several times the run to close
+        that gap. A fixed start phase cannot suit every mismatch sample either.
+:Fix: Two runs with vctrl held at its preset read the net charge into vctrl at two sampled phases, and
+      the closed run starts at the phase where a straight line through them gives no charge.
+:Run: spur bench at ss_hot without samples (signoff sim on the working copy before 3ed81f1, schematic).
+
+21.2 Alignment off by 18 to 30 ps from the phase asked
+------------------------------------------------------
+
+:Symptom: With the start taken from the held runs (124.8 ps), the closed run's first cycle sampled at
+          149.1 ps and the phase was still falling 0.4 ps a cycle at the end of 24 cycles (4.6 ps over
+          the read window).
+:Cause: The alignment predicts the sampled phase from the open run at zero reference delay. Moving the
+        reference shifts the trk fall and the detector crossing by different amounts, so the two held
+        runs landed at 90.7 and 157.7 ps when 60 and 140 ps were asked.
+:Fix: The phase asked of the alignment is mapped onto the phase found through the two held runs. The
+      next run started within a few picoseconds of its lock point and moved 0.002 ps over the read window,
+      with 0.05 fC of net charge a cycle.
+:Run: spur bench at ss_hot without samples (signoff sim at 3ed81f1, and on the working copy
+      between 3ed81f1 and 18cc850 for the fix, schematic).
+
+21.3 Kick at the tank read as the buffer's reactive current
+-----------------------------------------------------------
+
+:Symptom: The charge from the tank into the isolation buffer read 35.1 fC peak to peak within a
+          reference cycle, far above the 10 fC budget of the architecture (section 3).
+:Cause: The buffer's input capacitance (about 16 fF differential) draws a reactive current at 2.5 GHz
+        whose charge swings about C A each half period. That current is steady and belongs to the tank's
+        own capacitance, so it moves no phase from cycle to cycle.
+:Fix: The current is averaged over one oscillator period before its charge is read. The kick then reads
+      0.56 fC. The part that does move the phase is the buffer's load stepping by about 1.6 fF between
+      the sampler's track and hold, which the phase term takes in through the current weighted by the
+      tank's phase.
+:Run: spur bench at ss_hot without samples (signoff sim on the working copy before 3ed81f1 for the
+      symptom and between 3ed81f1 and 18cc850 for the fix, schematic), waveforms read again in a scratch
+      script.
+
+21.4 Held runs read the lock point 13 ps early
+---------------------------------------------
+
+:Symptom: In mismatch sample 2 at ss_hot the held runs put the lock point at 117.7 ps, while the closed
+          run crept from 121.8 to 129.8 ps and still moved 2.36 ps over the read window, which the bench
+          refuses.
+:Cause: The held runs read the net charge in their third cycle, when the sampler's charge had not
+        settled. At the same phase (136.7 ps) the last cycle of a held run read +3.3 fC after three
+        cycles and +1.5 fC after six. The two phases were also 68 ps apart, so the straight line missed
+        the curvature of the held voltage.
+:Fix: The held runs last six cycles, are asked for 80 and 120 ps so that they land either side of the
+      lock point, and the closed run settles for 20 cycles instead of 16.
+:Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1, schematic), and two held runs of
+      sample 2 repeated in a scratch script.
+
+21.5 Oscillator deck with no operating point in a mismatch sample
+-----------------------------------------------------------------
+
+:Symptom: In mismatch sample 1 at ss_hot every band run stopped with no operating point. Source stepping
+          ended on a singular matrix at the varactor gate node xvco.vgn2, and ngspice's transient
+          operating point of 5 ns left the tank at 0.33 V with its bias still rising, so the
+          oscillator started only 90 ns into the curve run.
+:Cause: The varactor bias ladder has no DC path strong enough for source stepping in that draw, and its
+        bias needs about 90 ns to come up from a cold start.
+:Fix: Such a deck is repeated from a transient operating point run for 10 us in 100 ns steps, which
+      started both the band runs and the curve run of sample 1 at once. A run of 150 ns with the supplies
+      ramped over 20 ns started the band runs but overflowed a cosh in the varactor model in the curve
+      run, and is kept as a second try. A band or plateau that swings less than 0.1 V fails the bench
+      instead of giving a frequency from crossings of noise.
+:Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1 and 996ee36, schematic), and the band
+      and curve decks of sample 1 repeated by hand.
