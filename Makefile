@@ -61,16 +61,17 @@ benches: deps
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; \
 	done | tee build/benches/$(CORNER).txt
 
-# Tests: pytest, then sign-off of every configuration
 # Drawn cells of the detector, build/gds/CELL.gds
 layout: deps
 	$(PYTHON) layout/detector.py --out build/gds
 
-# Picture of the drawn pulse generator for the documents, through KLayout's Python module
+# Pictures of the drawn cells for the documents, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+DRAWN          := pulse_gen iso_buffer
 layout-picture: layout
-	$(KLAYOUT_PYTHON) layout/picture.py pulse_gen --out doc/plots
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/picture.py $$cell --out doc/plots || exit 1; done
 
+# Tests: pytest, then sign-off of every configuration
 check: deps layout
 	bash scripts/check.sh
 

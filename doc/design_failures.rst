@@ -2080,6 +2080,22 @@ simulations at tt unless the note says otherwise.
       sampler bench's detector curve and lock point sections on scratch layouts and on the schematic
       with its wire loads (signoff sim).
 
+20.4 Drawn sampler in the loop
+-----------------------------
+
+:Symptom: With the drawn pulse generator, isolation buffer and sampler in the loop, the lock bench at
+          ss_hot held 18 of its 60 settling cycles, the trk period drifted 3.6 ps over the pre-roll of
+          the run on transistors alone, which the bench refuses, and 6 of 10 cycles on transistors alone
+          were good. The settling run's lock point sat at -161.6 ps from trk, and the model's gap to the
+          runs was 152%.
+:Cause: Not found in full. The drawn sampler's held voltage at the lock point (+267 mV at ss_hot, note
+        20.3) moves its lock point far from the one that its bench and the model's fit place, and the
+        loop then settles slowly from the preset. Which cell disturbs the trk period was not isolated.
+:Fix: The loop keeps the sampler's schematic of 772a329 with its wire loads, and the drawn pulse
+      generator and isolation buffer stay in the loop. The drawn sampler waits for its charge balance
+      (pending drawn_sampler).
+:Run: lock bench at ss_hot (signoff sim at 44c361c, 23.5 CPU minutes).
+
 21. Spur bench
 ==============
 

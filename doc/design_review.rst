@@ -394,3 +394,67 @@ estimated wire loads.
        the run on transistors alone does not have the sign that its phase error calls for.
      - lock bench transistor_start_sign_ok (1 at every corner; first held voltage -670, -521 and
        -769 mV at +36.1, +34.1 and +44.1 ps).
+
+7. Findings of the tracking-loop review
+=======================================
+
+The loop with its tracking sampler, staggered varactor and buffered calibration path was read once more
+before its detector was drawn (findings K1 to K5). The table gives the state of each repair in this
+design and the run that covers it. Extracted figures come from signoff's extraction of the drawn cells
+(capacitance only).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 8 28 33
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The dead zone and the near window are centred on trk, not on the sampler's lock point, which lags
+       trk by 31 to 85 ps over vctrl at tt, and the pump's edge charge (-16.6 fC a cycle) puts the
+       PFD-only lock point near +89 ps. The model assumes both centred.
+     - risks lock_time and the slip rows
+     - Not made yet. The PFD's error in lock and the pump's edge charge stand in the pending list
+       (pfd_centre_on_lock_point).
+     - not built yet: the lock bench's printed PFD error in lock and the hand-over run.
+   * - K2
+     - A spur bench of the detector, pump and filter alone cannot see the kick at the tank, and one that
+       holds vctrl cannot hold a mismatch sample.
+     - risks ref_spur
+     - Made. The spur bench closes the loop on the real filter with fitted oscillator and prescaler
+       stand-ins, starts each sample at its own lock point at the highest lock voltage that the search
+       accepts, and adds the ripple term and the tank term (the buffer's input current weighted by the
+       tank phase). The sampler in the loop is still the schematic one (pending drawn_sampler).
+     - spur bench, 8 samples at ss_hot (doc/spur.rst): worst -49.7 dBc with the earlier buffer (signoff sim at f9b8626), -51.1 dBc at the nominal sample with the drawn pulse generator and buffer (signoff sim at 713aea4).
+   * - K3
+     - The isolation buffer's bench leaves its sampler load unclocked, and with the clocked load its gain
+       spreads 0.69 to 0.81 with an output pole near 2 GHz.
+     - blocks the drawn iso_buffer's gain row
+     - Made. The bench clocks its sampler load through the pulse generator and feeds both from the bias
+       block. A gain set by gm R with its output pole at three times 2.5 GHz needed over 2 mA a side and
+       then stopped tracking the bias, so the buffer became AC-coupled low-threshold source followers
+       behind a MIM divider, with the pole above 10 GHz (design failures, note 19.2). Gain 0.756, 0.729
+       and 0.768 at tt, ss_hot and ff_cold on the extracted cell. Its lower output common mode raised the
+       sampler's Gm R at ss_hot to +23.0% (note 19.4, pending sampler_gm_r), and it takes 5.90 mW
+       (pending iso_buffer_power).
+     - ``signoff run signoff/iso_buffer.toml`` (gain row at every corner on the extraction).
+   * - K4
+     - The pulse generator's duty (0.4246 at ss_hot) and the sampler's held ratio (0.9236 at ss_hot) have
+       no margin for the routes, and the sampler's charge balance rests on a 1% narrowing of one mirror.
+     - blocks the drawn pulse_gen and sampler rows
+     - Made for the pulse generator: the window start is a capacitor ratio of the reference half period,
+       and the duty reads 0.442, 0.437 and 0.436 at tt, ss_hot and ff_cold on the extracted cell (design
+       failures, notes 18.1 to 18.3). Made on the sampler at 85617b6 but not taken into the loop: equal
+       mirror units drawn common-centroid, 288 fF boost capacitors (held ratio 0.985 at ss_hot with 10 fF
+       more on each boost node) and a decode of hand-written gates. The drawn sampler's routes then put
+       +88 to +267 mV on the held voltage at the lock point (note 20.3, pending drawn_sampler).
+     - ``signoff run signoff/pulse_gen.toml`` (duty row at every corner on the extraction); sampler
+       bench on the drawn sampler at 85617b6.
+   * - K5
+     - The published tables disagree with each other and with their benches.
+     - blocks the datasheet
+     - Not made yet.
+     - not built yet: tables generated from one CI run.

@@ -45,18 +45,21 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
 | ref_buffer | added jitter (estimate, first stage) | 1.23 ps / 651 fs | < 100 fs | ref_buffer bench / noise budget, tt, schematic |
 | ref_buffer | power | 0.23 to 0.59 mW | 1.0 mW | ref_buffer bench, tt, schematic |
-| pulse_gen | gm_en duty D | 0.442 | 0.44 +/- 5 % | pulse_gen bench, tt, schematic |
-| pulse_gen | guards (to trk) | 0.301 / 0.288 ns | 0.3 ns | pulse_gen bench, tt, schematic |
-| pulse_gen | power | 0.081 mW | 0.2 mW | pulse_gen bench, tt, schematic |
-| iso_buffer | gain at 2.5 GHz, sampler load unclocked / clocked | 1.046 / 0.775 | 0.75 +/- 5 % | iso_buffer bench / model bench fit, tt, schematic |
-| iso_buffer | input capacitance | 29.1 fF | < 30 fF | iso_buffer bench, tt, schematic |
-| iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic |
-| iso_buffer | power | 3.87 mW | 1.5 mW | iso_buffer bench, tt, schematic |
-| sampler | held swing over the swing at vs, driven from the iso_buffer | 0.980 | 0.9 to 1.0 | sampler bench, tt, schematic, signoff sim at dbebbdf |
+| pulse_gen | gm_en duty D | 0.442 (0.437 at ss_hot, 0.436 at ff_cold) | 0.44 +/- 5 % | pulse_gen bench, extracted, `signoff run signoff/pulse_gen.toml` at 4f54cd9 |
+| pulse_gen | guards to trk, fall / rise | 0.303 / 0.280 ns (0.413 / 0.207 at ff_cold) | 0.3 ns | pulse_gen bench, tt, extracted, at 4f54cd9 |
+| pulse_gen | power | 0.195 mW | 0.2 mW | pulse_gen bench, tt, extracted, at 4f54cd9 |
+| pulse_gen | area / wiring capacitance | 1680 um2 (85.7 x 19.6 um) / 167.3 fF | | `signoff run signoff/pulse_gen.toml` at 4f54cd9, extracted |
+| iso_buffer | gain at 2.5 GHz into the clocked sampler | 0.756 (0.729 at ss_hot, 0.768 at ff_cold) | 0.75 +/- 5 % | iso_buffer bench, extracted, `signoff run signoff/iso_buffer.toml` at 5eed71f |
+| iso_buffer | input capacitance | 34.4 fF | < 30 fF | iso_buffer bench, tt, extracted, at 5eed71f |
+| iso_buffer | reverse isolation | 32.0 dB | > 30 dB | iso_buffer bench, tt, extracted, at 5eed71f |
+| iso_buffer | output common mode | 0.968 V (0.836 at ss_hot, 1.101 at ff_cold) | | iso_buffer bench, extracted, at 5eed71f |
+| iso_buffer | power | 5.90 mW | 1.5 mW | iso_buffer bench, tt, extracted, at 5eed71f |
+| iso_buffer | area / wiring capacitance | 1031 um2 (56.9 x 18.1 um) / 139.5 fF | | `signoff run signoff/iso_buffer.toml` at 5eed71f, extracted |
+| sampler | held swing over the swing at vs, driven from the iso_buffer | 0.962 (0.916 at ss_hot, 0.974 at ff_cold) | 0.9 to 1.0 | sampler bench, schematic, extracted iso_buffer, signoff sim at 5eed71f |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
 | sampler | Gm at code 0 / 8 / 16 / 24 / 31 | 2.38 / 2.91 / 3.56 / 4.50 / 5.96 uA/V | about 1.8 to 6.7 | sampler bench, tt, signoff sim at dbebbdf |
-| sampler | Gm R at the lock point, from its typical 0.0493 | +8.1 % at ss_hot, -6.1 % at ff_cold | +/- 7 % | sampler bench, `.ci/run` at 7c9af0d |
-| sampler | held voltage at the lock point | +4.6 mV (-43.5 at ss_hot, +45.3 at ff_cold) | within 20 mV | sampler bench, signoff sim at dbebbdf |
+| sampler | Gm R at the lock point, from its nominal 0.0493 | +3.1 % (+23.0 at ss_hot, -4.4 at ff_cold) | +/- 7 % | sampler bench, schematic, extracted iso_buffer, signoff sim at 5eed71f |
+| sampler | held voltage at the lock point | -0.2 mV (-33.0 at ss_hot, +34.4 at ff_cold) | within 20 mV | sampler bench, schematic, extracted iso_buffer, signoff sim at 5eed71f |
 | sampler | lock point spread over vctrl 0.3 to 1.5 V | 53.5 ps | <= 20 ps | sampler bench, tt, signoff sim at dbebbdf |
 | sampler | current into vctrl with samp_en low | 0.014 nA | < 1 nA | sampler bench, tt, signoff sim at dbebbdf |
 | pfd_dz | dead-zone half-widths, early / late | 256.6 / 292.0 ps | 250 to 300 ps | pfd_dz bench, tt, schematic, signoff sim at 159bbdf |
@@ -234,6 +237,30 @@ three faults there. The gain bench now gives 58.5, 60.4 and 54.9 deg without the
 7c9af0d). Against the bandwidth (entry filter_resistor_half) the patch reruns the whole model bench at
 three corners, so that entry runs only with `--release` and stands in `signoff/pending`.
 
+### Drawn detector and reference spur
+
+The pulse generator and the isolation buffer are drawn by `layout/detector.py` (`make layout`, which
+writes build/gds) from gdstk primitives of the kit's devices in `layout/devices.py`, and each has a
+configuration of kind analog (`signoff/pulse_gen.toml`, `signoff/iso_buffer.toml`) that runs DRC in the
+kit's KLayout deck and in Magic, LVS by netgen against the schematic that the loop simulates, a
+capacitance-only extraction and its block row at every corner on the extraction. Both cells enter the
+loop through their layout keys in `signoff/dentil.toml`, so every bench of the loop simulates their
+extractions, and their schematics carry no estimated wire loads. The sampler was drawn as well (at
+85617b6), but its routes put up to 267 mV on the held voltage at the lock point, and with it the lock
+bench at ss_hot did not hold, so the loop still takes the sampler's schematic (pending drawn_sampler).
+A planted fault leaves the pulse generator's track capacitor unrouted and is caught by its LVS. Cell
+views are made by `make layout-picture` into doc/plots.
+
+The spur bench (`benches/spur.py`, signoff bench `spur`, doc/spur.rst) closes the loop on the real
+filter at ss_hot with the oscillator and prescaler as stand-ins fitted in the same run, starts each
+mismatch sample at its own lock point in the band of the highest accepted lock voltage, and adds the
+ripple on vctrl through Kvco and the tank term (the isolation buffer's input current weighted by the
+tank phase) as if in phase. The figure is an estimate from one transient with noiseless devices. With
+the sampler on its schematic, the eight samples gave -50.2 to -49.7 dBc with the earlier buffer (signoff
+sim at f9b8626, 7.7 to 11.2 CPU minutes a sample), and the nominal sample gave -51.1 dBc with the drawn
+pulse generator and buffer (signoff sim at 713aea4), where the tank term (-51.5 dBc, a 1.8 fF step of the
+buffer's input capacitance between track and hold) dominates the ripple term (-77.0 dBc, 0.43 mV).
+
 ## Set-up
 
 The project needs ngspice 45, the SKY130A kit under `PDK_ROOT`, Python 3.11, Icarus Verilog 13, Verilator 5,
@@ -272,6 +299,7 @@ for 100 reference cycles, about an hour of CPU), `make lock-pfd` (ten reference 
 transistors alone, about 27 CPU minutes), `make model` (the loop model on a fit record, about 4 CPU
 minutes), `make noise` (the noise budget at one corner with the nominal loop), `make logic-lint` (Verilator
 lint, then Yosys synthesis), `make logic-model` (the d_cosim build, clocked once), `make logic-bench`,
+`make layout` (the drawn cells into build/gds), `make layout-picture` (views of the drawn cells),
 `make trim-table` (re-centres the shared table on the fit records in `TRIM_FITS`, writes the generated
 `dentil/trim_design.json` and regenerates `rtl/trim_table.sv`), `make crossings` (every block bench at the
 four corner crossings, results in doc/crossings.rst) and `make plots`. The committed
@@ -286,6 +314,7 @@ plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model 
 | rtl/ | start-up and calibration logic, one module a file; trim_table.sv is generated by scripts/trim_table.py |
 | benches/ | block benches (ngspice decks) and one driver for each command bench: osc, lock, model, gain and logic |
 | model/ | Verilog-A oscillator, loop model deck, d_cosim wrapper; behavioural/ holds the lock bench's stand-ins |
+| layout/ | gdstk script of the drawn cells and its device primitives |
 | dentil/ | library of the command benches (oscillator measurement, fit, capacitance on vctrl, loop gain, model, noise, whole-loop start), never importing from benches/, with its tests in tests/ |
 | scripts/ | tables, swaps, plots and the check script |
 | signoff/ | sign-off configuration, the locked limits and the open items |
