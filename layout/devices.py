@@ -180,12 +180,17 @@ def rect(cell, layer, x0, y0, x1, y1):
     return Pin(layer, x0, y0, x1, y1)
 
 
-def contact_row(frame, layer, size, space, x0, x1, yc, margin=0.0):
-    """Contacts of one size centred on yc, spread over x0..x1 less margin."""
-    span = x1 - x0 - 2 * margin
+def spread(size, space, low, high, margin):
+    """Start, count and length of contacts centred in low..high less margin."""
+    span = high - low - 2 * margin
     count = max(1, int((span - size) / (size + space) + 1e-6) + 1)
     used = count * size + (count - 1) * space
-    start = snap_down(x0 + (x1 - x0 - used) / 2)
+    return snap_down(low + (high - low - used) / 2), count, used
+
+
+def contact_row(frame, layer, size, space, x0, x1, yc, margin=0.0):
+    """Contacts of one size centred on yc, spread over x0..x1 less margin."""
+    start, count, used = spread(size, space, x0, x1, margin)
     for index in range(count):
         left = start + index * (size + space)
         frame.rect(layer, left, yc - size / 2, left + size, yc + size / 2)
@@ -194,10 +199,7 @@ def contact_row(frame, layer, size, space, x0, x1, yc, margin=0.0):
 
 def contact_column(frame, layer, size, space, y0, y1, xc, margin=0.0):
     """Contacts of one size centred on xc, spread over y0..y1 less margin."""
-    span = y1 - y0 - 2 * margin
-    count = max(1, int((span - size) / (size + space) + 1e-6) + 1)
-    used = count * size + (count - 1) * space
-    start = snap_down(y0 + (y1 - y0 - used) / 2)
+    start, count, used = spread(size, space, y0, y1, margin)
     for index in range(count):
         bottom = start + index * (size + space)
         frame.rect(layer, xc - size / 2, bottom, xc + size / 2, bottom + size)
