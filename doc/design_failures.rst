@@ -1944,7 +1944,9 @@ simulations at tt unless the note says otherwise.
 :Symptom: With the window of note 18.1 in the loop, the lock bench at ss_hot stopped at its start check:
           the trk period departed 3.3 ps from the reference period in the settling run and 3.4 ps in the
           run on transistors alone, against 1 ps. The loop itself held (35 of 60 settling cycles, 10 of 10
-          good cycles, model gap 15.3%), and tt read 0.27 ps.
+          good cycles, model gap 15.3%), and tt read 0.27 ps. At ff_cold the same loop held 45 cycles
+          and 10 of 10, but the model's gap to the settling run was 28.0% against 20%, which was not
+          traced.
 :Cause: trk lags ref_ck by 1344.5, 1341.2 and then 1341.0 ps over the first three cycles. The loop starts
         with `uic` from the detector half's operating point, in which the ramp nodes p1 and p2 sit at
         their DC values, and the input buffer node a, which drives the track path, also drives the ramp
