@@ -271,21 +271,12 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
-yet. The last complete CI run (`.ci/run` at ff8f82c on a clean clone with an empty HOME, exit 0) ended
-`SIGNOFF OPEN` with the circuits before the tracking sampler, the staggered varactor and the buffered
-calibration path. It took 61.7 wall minutes and 246.7 CPU minutes on a machine about 2.3 times slower a
-core than the one of the earlier runs. The CI run at 7c9af0d, on the present circuits, passed pytest (298
-tests) and the lock check, and its specification check passed 19 of 27 items in 57.6 wall minutes. Every
-failure stood under a pending row except model_agreement at ff_cold (21.3% against 20%), so it ended
-`SIGNOFF FAIL` and was stopped before its faults. That row now stands in the pending list (design failure
-notes, 17.5). In the CI run at 0eec639 the specification check passed the same 19 of 27 items with every
-failure under a pending row (52.3 wall minutes). The CI run at 347fc06, with a replica of the sampler's
-output stage and a servo on its pull current, passed pytest and the lock check, but its
-specification check ended `SIGNOFF FAIL` on model_agreement at ss_hot (22.0% against 20%) after 66.1 wall
-minutes, and it was stopped in its faults. The sampler of 345fc97 was restored (design failure notes,
-13.8). The CI run at 70445c9 on a clean clone passed pytest (317 tests) and the lock check, and its
-specification check passed 20 of 27 items in 50.6 wall minutes with every failure under a pending row
-(model_agreement met at every corner). Its fault runs had not finished when this paragraph was written.
+yet. The last CI run (`.ci/run` at d904396 on a clean clone beside the shared folder, with an empty HOME,
+exit 0) passed pytest (344 tests) and the lock check. `signoff/dentil.toml` ended `SIGNOFF OPEN` with 21 of
+27 specification items passed (ref_spur among them, every sample at ss_hot on the schematic sampler and
+buffer, nominal -50.0 dBc) and every failure under a pending row, and caught its 3 faults; it took 55.3
+wall and 249.9 CPU minutes. `signoff/pulse_gen.toml`, run beside it on one core, ended `SIGNOFF PASS`
+(DRC, LVS, extraction, the duty row at every corner and the layout fault) in 0.5 minutes.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
