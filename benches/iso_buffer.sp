@@ -1,4 +1,7 @@
 Isolation buffer gain, phase, input capacitance and reverse isolation into the clocked sampler
+* ----------------------------------------------------------------------------
+* iso_buffer.sp   Isolation buffer into the clocked sampler
+* ----------------------------------------------------------------------------
 
 .include ../circuits/bias.spice
 .include ../circuits/iso_buffer.spice
@@ -21,8 +24,8 @@ Isolation buffer gain, phase, input capacitance and reverse isolation into the c
 VDD    vdd      0   {vdd}
 VLOAD  vdd_load 0   {vdd}
 
-* The constant-gm bias feeds the buffer and the sampler, so the buffer's gm R tracks
-* as it does in the loop. Its other outputs drive diodes like their blocks' own.
+* The constant-gm bias feeds the buffer and the sampler as it does in the loop.
+* Its other outputs drive diodes like their blocks' own.
 VEN    en_source 0  {vdd}
 REN    en_source en 1k
 XBIAS  en 0 0 0 vcal ibias ibias_load ibias_cp ibias_cml vdd_load 0  bias

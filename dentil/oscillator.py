@@ -216,7 +216,7 @@ def settling_aid(starts, settles):
     moves (the varactor gates by 110 to 190 mV), and they return through their bias paths over 100 to
     200 ns. Each restorer aims at the level where its node's bias path carries no mean current, which
     is where the node settles by itself: the varactor gates at their taps, the bank switch nodes at the rail
-    opposite their switch's gate, the buffer gates at gate_cm, and the taps and pbias at their operating
+    opposite their switch's gate, the buffer gates at vdd, and the taps and pbias at their operating
     points, held on 1 ms RCs. No restorer carries current at the operating point.
     """
     switching = []
@@ -242,7 +242,7 @@ def settling_aid(starts, settles):
         nodes = {f"xvco.bk{bit}p": 1, f"xvco.bk{bit}n": 1}
         lines += restorer(f"K{bit}", f"(v(xvco.bk{bit}p)+v(xvco.bk{bit}n))/2", f"v(vdd)*(1-v(xvco.sw{bit})/v(vdd_osc))",
                           nodes, gain, 1e9)
-    lines += restorer("ISO", "(v(xiso.gate_p)+v(xiso.gate_n))/2", "v(xiso.gate_cm)",
+    lines += restorer("ISO", "(v(xiso.gate_p)+v(xiso.gate_n))/2", "v(vdd)",
                       {"xiso.gate_p": 1, "xiso.gate_n": 1}, 0.1e-3, 1e9)
     return "\n".join(lines)
 
