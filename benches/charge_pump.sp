@@ -174,6 +174,7 @@ meas tran dump_min_v min v(xdut.vdump) from=5n to=160n
 let q_up_fc = qsum_up_coulomb / 5 * 1e15
 let q_dn_fc = -qsum_dn_coulomb / 5 * 1e15
 let q_both_fc = qsum_both_coulomb / 5 * 1e15
+let q_sum_fc = q_up_fc - q_dn_fc
 let dump_swing_mv = (dump_max_v - dump_min_v) * 1000
 
 echo "icp_up_ua = $iup_mid"
@@ -189,6 +190,7 @@ echo "power_mw = $power_mw"
 echo "q_up_fc = $&q_up_fc"
 echo "q_dn_fc = $&q_dn_fc"
 echo "q_both_fc = $&q_both_fc"
+echo "q_sum_fc = $&q_sum_fc"
 echo "dump_swing_mv = $&dump_swing_mv"
 .endc
 .end

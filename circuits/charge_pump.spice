@@ -66,18 +66,25 @@ XRSP    vrep     vss      rsrc     vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15
 
 * Switch drivers
 * The first stage of each side is a NAND with pump_en, so a low pump_en steers both currents to the dump.
-XDU1    upn      up       upser    vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the inverter's, two in series
+* A pass gate matches the inverter's delay, so the two switches of a side cross together.
+* The up NAND has a weak pull-up, so the source switch lets go later. The PMOS switch conducts only below
+* about 0.57 V and would otherwise deliver 17 fC less per pulse than the sink (charge_pump bench, tt).
+XDU1    upx      up       upser    vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the inverter's, two in series
 XDU5    upser    pump_en  vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDU2    upn      up       vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDU6    upn      pump_en  vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDU3    upp      upn      vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDU4    upp      upn      vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDD1    dnn      dn       dnser    vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDU2    upx      up       vdd      vdd   sky130_fd_pr__pfet_01v8  w=1.6   l=0.15  nf=1   ad=0.464 as=0.464 pd=3.78 ps=3.78 $ late release of the source switch
+XDU6    upx      pump_en  vdd      vdd   sky130_fd_pr__pfet_01v8  w=1.6   l=0.15  nf=1   ad=0.464 as=0.464 pd=3.78 ps=3.78
+XDU3    upp      upx      vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDU4    upp      upx      vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDU7    upn      vdd      upx      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDU8    upn      vss      upx      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD1    dnx      dn       dnser    vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XDD5    dnser    pump_en  vss      vss   sky130_fd_pr__nfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDD2    dnn      dn       vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDD6    dnn      pump_en  vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDD3    dnp      dnn      vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDD4    dnp      dnn      vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD2    dnx      dn       vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD6    dnx      pump_en  vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD3    dnp      dnx      vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDD4    dnp      dnx      vdd      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
+XDD7    dnn      vdd      dnx      vss   sky130_fd_pr__nfet_01v8  w=4     l=0.15  nf=1   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDD8    dnn      vss      dnx      vdd   sky130_fd_pr__pfet_01v8  w=8     l=0.15  nf=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Replica loop amplifier, both input pairs
 XLNT    lntail   ibias    vss      vss   sky130_fd_pr__nfet_01v8  w=4     l=1     nf=4   ad=0.58 as=0.87 pd=5.16 ps=7.74 $ 5 uA a pair
@@ -141,5 +148,7 @@ CW32    bpmir    vss      5f
 CW33    upser    vss      5f
 CW34    dnser    vss      5f
 CW35    pump_en  vss      5f
+CW36    upx      vss      5f
+CW37    dnx      vss      5f
 
 .ends charge_pump
