@@ -81,6 +81,31 @@ CE2     dive_2   0   10f
 CC2     divc_2   0   10f
 CL2     divl_2   0   10f
 
+* Hold stage of the replica beside a copy without its resistor and capacitor, which times the stage
+XHW3    ref_1    hw3     vdd 0  bench_inv wn=0.42 wp=1
+XHW4    hw3      hw4     vdd 0  bench_inv wn=0.42 wp=1
+XHW5    hw4      hw5     vdd 0  bench_inv wn=0.42 wp=1
+XRHW    hw5      hwh     0      sky130_fd_pr__res_high_po   w=0.35 l=1
+XCHW    hwh      0              sky130_fd_pr__cap_mim_m3_1  w=1    l=1
+XHW6    hwh      hw6     vdd 0  bench_inv wn=1.26 wp=2.52
+XHW7    hw6      hw7     vdd 0  bench_inv
+XHB3    ref_1    hb3     vdd 0  bench_inv wn=0.42 wp=1
+XHB4    hb3      hb4     vdd 0  bench_inv wn=0.42 wp=1
+XHB5    hb4      hb5     vdd 0  bench_inv wn=0.42 wp=1
+XHB6    hb5      hb6     vdd 0  bench_inv wn=1.26 wp=2.52
+XHB7    hb6      hb7     vdd 0  bench_inv
+CHW3    hw3      0   8f
+CHW4    hw4      0   8f
+CHW5    hw5      0   8f
+CHWH    hwh      0   5f
+CHW6    hw6      0   5f
+CHW7    hw7      0   5f
+CHB3    hb3      0   8f
+CHB4    hb4      0   8f
+CHB5    hb5      0   8f
+CHB6    hb6      0   5f
+CHB7    hb7      0   5f
+
 * ----------------------------------------------------------------------------
 * Detectors, dead zone off and on
 * ----------------------------------------------------------------------------
@@ -138,14 +163,15 @@ set gap_l = "$&gap_l"
 * ----------------------------------------------------------------------------
 * Vernier sweep at the measured tap gaps
 * ----------------------------------------------------------------------------
-let lead_new = divider_lag + 360p
+* The lead allows 80 ps for the hold stage, which the first run does not time.
+let lead_new = divider_lag + 440p
 alterparam gap_ec = $&gap_e
 alterparam gap_cl = $&gap_l
 alterparam lead = $&lead_new
 alterparam quiet = 0
 alterparam amp = 0
 reset
-save v(ref_2) v(xdz.ref_rep) v(divc_2) v(up_1) v(dn_1) v(up_2) v(dn_2) v(act_1) v(act_2) v(near_1) v(near_2) v(vdd) i(VPLAIN) i(VDZ)
+save v(ref_2) v(xdz.ref_rep) v(hw6) v(hb6) v(divc_2) v(up_1) v(dn_1) v(up_2) v(dn_2) v(act_1) v(act_2) v(near_1) v(near_2) v(vdd) i(VPLAIN) i(VDZ)
 tran 5p 186n 0 100p
 let vmid = 0.5 * v(vdd)[0]
 let cycles = 73
@@ -156,6 +182,7 @@ let act_list = vector(cycles)
 let near_list = vector(cycles)
 let peaks = vector(cycles)
 let replica = 0
+let hold = 0
 let up_min = 1
 let centre_offset = 0
 let balance_last = 0
@@ -175,6 +202,9 @@ while cycle < cycles
   let offset = t_rep - t_div
   let offsets[cycle] = offset
   let replica = replica + (t_rep - t_ck) / cycles
+  meas tran t_with when v(hw6)=$&vmid fall=1 from=$&t_ck to=$&sample
+  meas tran t_without when v(hb6)=$&vmid fall=1 from=$&t_ck to=$&sample
+  let hold = hold + (t_with - t_without) / cycles
 
   * dead-zone pulses and pump activity in both modes
   meas tran up_dz_peak max v(up_2) from=$&start to=$&sample
@@ -270,7 +300,8 @@ let divider_lag = $divider_lag
 let gap_e = $gap_e
 let gap_l = $gap_l
 let divider_delay_ps = divider_lag * 1e12
-let dz_centre_offset_ps = replica_delay_ps - divider_delay_ps
+let hold_delay_ps = hold * 1e12
+let dz_centre_offset_ps = replica_delay_ps - hold_delay_ps - divider_delay_ps
 let tap_gap_early_ps = gap_e * 1e12
 let tap_gap_late_ps = gap_l * 1e12
 let dz_edge_early_ps = edge_early * 1e12
@@ -289,6 +320,7 @@ let pump_act_ok = act_errors eq 0
 let power_mw = max(power_plain, power_dz)
 echo "replica_delay_ps = $&replica_delay_ps"
 echo "divider_delay_ps = $&divider_delay_ps"
+echo "hold_delay_ps = $&hold_delay_ps"
 echo "dz_centre_offset_ps = $&dz_centre_offset_ps"
 echo "tap_gap_early_ps = $&tap_gap_early_ps"
 echo "tap_gap_late_ps = $&tap_gap_late_ps"

@@ -15,10 +15,14 @@ XMR4P  rep4     rep3     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 a
 XMR4N  rep4     rep3     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR5P  rep5     rep4     vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR5N  rep5     rep4     vss      vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR6P  rep6     rep5     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ as the tap buffer ahead of it
-XMR6N  rep6     rep5     vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMR6P  rep6     hold     vdd      vdd  sky130_fd_pr__pfet_01v8  w=2.52  l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62      $ as the tap buffer ahead of it
+XMR6N  rep6     hold     vss      vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMR7P  ref_rep  rep6     vdd      vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ as the div_c buffer
 XMR7N  ref_rep  rep6     vss      vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Replica of the hold path
+XRH    rep5     hold     vss      sky130_fd_pr__res_high_po   w=0.35  l=1                                        $ passives, as the buffer's load pole
+XCH    hold     vss               sky130_fd_pr__cap_mim_m3_1  w=1     l=1
 
 * Reference flop, set by ref_rep
 XMUC1  uc_t     rst      vdd      vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -209,5 +213,6 @@ CW63   up_c      vss  5f
 CW64   up_s      vss  5f
 CW65   up_t      vss  5f
 CW66   nf_w      vss  5f
+CW67   hold      vss  5f
 
 .ends pfd_dz
