@@ -26,6 +26,7 @@ SETTLE_PHASE = 50e-12         # settling run: first counted trk fall this far ah
 TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
 FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
+PFD_TAIL = 10                 # final cycles over which the PFD's error in lock is read
 FREQUENCY_STEP = 0.5e6        # oscillator half's preset moved when its run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
 
@@ -543,6 +544,18 @@ def dz_offset(rises, replica, sample):
     return target - rises[np.argmin(np.abs(rises - target))]
 
 
+def pfd_error(run, t, waves, found, sampling, vdd):
+    """div_c against the PFD's delayed reference over the final cycles of a run, as figures named for
+    the run. Empty when the PFD is fitted and has no replica node."""
+    if "ref_rep" not in waves:
+        return {}
+    edges = sampling[-PFD_TAIL - 1:-1]
+    phases = pfd_phases(following(measure.crossings(t, waves["ref_rep"], vdd / 2), edges), found["div"])
+    return {f"{run}_pfd_error_ps": float(np.mean(phases)) * 1e12,
+            f"{run}_pfd_error_min_ps": float(np.min(phases)) * 1e12,
+            f"{run}_pfd_error_max_ps": float(np.max(phases)) * 1e12}
+
+
 def write_cycles(path, rows, names):
     with open(path, "w", newline="") as stream:
         table = csv.writer(stream)
@@ -593,7 +606,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_trk_lag_ps": lag * 1e12,
         "settle_replica_lag_ps": opened["replica"] * 1e12,
         "settle_run_s": seconds + open_s,
-    }
+    } | pfd_error("settle", t, waves, found, sampling, corner.vdd)
 
 
 def tank_run(folder, name, corner, codes, vctrl, stop, gates=None, kept=0.0):
@@ -860,7 +873,7 @@ def transistor_run(folder, corner, codes, guess, slope, cycle_count, replica, de
         "power_mw": power * 1e3,
         "transistor_loop_s": seconds,
         "transistor_run_s": seconds + open_s + start_s,
-    } | held_ratio(offsets, held, amplitude, target)
+    } | held_ratio(offsets, held, amplitude, target) | pfd_error("transistor", t, waves, found, sampling, corner.vdd)
 
 
 def read_offsets(path):
@@ -1181,6 +1194,8 @@ def pfd_bench(folder, corner, fits, codes, shape, figures, cycle_count, replica)
 TABLE = (("lock_typical", "settling run", "held_cycles", "cycles"),
          ("lock_transistor_typical", "transistor run", "transistor_good_cycles", "cycles"),
          ("power", "transistor run", "power_mw", "mW"),
+         ("PFD error in lock", "settling run", "settle_pfd_error_ps", "ps"),
+         ("PFD error in lock", "transistor run", "transistor_pfd_error_ps", "ps"),
          ("model_agreement", "model from both starts", "step_error_pct", "%"),
          ("lock voltage", "oscillator curve", "fit_lock_vctrl_v", "V"),
          ("Kvco at lock", "oscillator curve", "fit_kvco_lock_mhz_v", "MHz/V"),

@@ -124,3 +124,31 @@ def test_pfd_top_refuses_a_top_level_without_the_sampler(monkeypatch):
     monkeypatch.setattr(lock, "top_level", lambda fits: ".subckt dentil a b\nXCP a b charge_pump\n.ends dentil")
     with pytest.raises(spice.SimulationError):
         lock.pfd_top()
+
+
+def error_waves(lag):
+    """trk falls every reference period, ref_rep rises 700 ps later and div_c lag after ref_rep."""
+    t = np.arange(0, 20 * REFERENCE, 5e-12)
+    sampling = 1e-9 + REFERENCE * np.arange(18)
+    phase = (t - 1.7e-9) % REFERENCE
+    ref_rep = np.where(phase < REFERENCE / 2, 1.8, 0.0)
+    divided = 1.7e-9 + lag + REFERENCE * np.arange(18)
+    return t, {"time": t, "ref_rep": ref_rep}, {"div": divided}, sampling
+
+
+def test_pfd_error_is_the_divider_lag_behind_the_replica():
+    t, waves, found, sampling = error_waves(30e-12)
+    figures = lock.pfd_error("settle", t, waves, found, sampling, 1.8)
+    assert figures["settle_pfd_error_ps"] == pytest.approx(30, abs=3)
+    assert figures["settle_pfd_error_min_ps"] <= figures["settle_pfd_error_ps"] <= figures["settle_pfd_error_max_ps"]
+    # an early divider reads negative, named for its run
+    t, waves, found, sampling = error_waves(-45e-12)
+    assert lock.pfd_error("transistor", t, waves, found, sampling, 1.8)["transistor_pfd_error_ps"] == \
+        pytest.approx(-45, abs=3)
+
+
+def test_pfd_error_without_replica_is_empty_and_without_edges_fails():
+    t, waves, found, sampling = error_waves(30e-12)
+    assert lock.pfd_error("settle", t, {"time": t}, found, sampling, 1.8) == {}
+    with pytest.raises(MeasurementError):
+        lock.pfd_error("settle", t, dict(waves, ref_rep=np.zeros_like(t)), found, sampling, 1.8)
