@@ -6,8 +6,8 @@
 
 The model takes the chosen band's curve from the lock bench's own oscillator run and the sampler and
 filter from block runs at the same corner. A step of a few tens of picoseconds stays inside the dead
-zone, so the pump and the PFD do not act in either response; the dead zone and pump current in the
-record are the design values, and the comparison fails if the pump fired in the lock bench run.
+zone, so the pump and the PFD do not act in either response; the dead zone, pump current and pulse
+charges in the record are the design values, and the comparison fails if the pump fired in the lock bench run.
 """
 
 import json
@@ -19,6 +19,7 @@ from dentil import design, fit as block_fit, model, trim, vctrl_load
 MIN_STEP = 5e-12              # a smaller start error cannot be told from the sampler's ripple
 DEAD_ZONE = 275e-12           # design half-width, never reached by the steps compared
 AMP_HI_TRIP = 1.0             # not used with fixed codes
+PULSE = 2e-9                  # pump pulse of the design charges, which carry no edge charge
 
 
 class AgreementError(ValueError):
@@ -48,8 +49,10 @@ def band_grid(points):
 
 def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offset, vctrl):
     """A fit record in the model's format for runs with fixed codes in one band. vctrl holds c2_at_vctrl as
-    dentil.vctrl_load measures it. The runs never assert cal_en, so the record has no calibration path."""
+    dentil.vctrl_load measures it. The runs never assert cal_en, so the record has no calibration path.
+    dz_offset is the PFD's offset measured in the lock bench, so the record puts it at the lock point."""
     frequencies = band_grid(points)
+    icp = trim.icp_of_code(16)
     bands = [dict(band=index, vctrl=list(model.GRID), freq_hz=frequencies) for index in range(8)]
     return {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp, "amp_code": amp_code,
             "bands": bands, "amplitude_v": {"codes": [amp_code], "peak_v": [amplitude], "band": band},
@@ -57,7 +60,10 @@ def record(corner, band, amp_code, points, amplitude, sampler, passives, dz_offs
             "iso_gain": sampler["iso_gain"], "held_ratio": sampler["held_ratio"], "duty": sampler["duty"],
             "sampler_offset_s": sampler["sampler_offset_s"], "gm_a_per_v": sampler["gm_a_per_v"],
             "icp_a": [trim.icp_of_code(code) for code in range(32)],
-            "dead_zone_s": {"early": DEAD_ZONE, "late": DEAD_ZONE}, "dz_offset_s": dz_offset,
+            "pump_charge_c": {"up": icp * PULSE, "dn": icp * PULSE, "both": 0.0, "width_s": PULSE, "icp_up_a": icp,
+                              "icp_dn_a": icp},
+            "dead_zone_s": {"early": DEAD_ZONE, "late": DEAD_ZONE},
+            "dz_offset_s": dz_offset + sampler["sampler_offset_s"], "pfd_hold_s": 0.0,
             "near_s": 0.0, "filter": passives["filter"], "vcal_v": passives["vcal_v"],
             "c2_at_vctrl": vctrl["c2_at_vctrl"]}
 

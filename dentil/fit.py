@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BLOCK_KEYS = {
     "oscillator": ("bands", "amp_code", "amplitude_v", "amp_hi_trip_v", "pushing_hz_per_v"),
     "sampler":    ("iso_gain", "held_ratio", "gm_a_per_v", "duty", "sampler_offset_s"),
-    "pump":       ("icp_a",),
-    "dead_zone":  ("dead_zone_s", "dz_offset_s", "near_s"),
+    "pump":       ("icp_a", "pump_charge_c"),
+    "dead_zone":  ("dead_zone_s", "dz_offset_s", "pfd_hold_s", "near_s"),
     "passives":   ("filter", "vcal_v"),
     "vctrl_load": ("c2_at_vctrl",),
     "cal_path":   ("cal_path",),
@@ -51,6 +51,15 @@ CURVE_POINTS = 8
 GM_CODES = (0, 31)
 GM_SPAN = 50e-12
 NOMINAL_GM_CODE = 14
+
+# Pump pulses of the charge_pump bench, and the kit inverter that drives them as written out by signoff
+PULSE_WIDTH = 2e-9
+KIT_INVERTER = """.subckt kit_inv_2 A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+X2 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X3 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends kit_inv_2"""
 
 # Dead-zone vernier: a coarser step than the block bench, edges good to half a step
 DZ_STEP = 20e-12
@@ -556,7 +565,29 @@ def pump_runs(folder, head, cells, vdd):
     if np.any(up <= 0) or np.any(down <= 0):
         raise readings.MeasurementError("the pump drives vctrl the wrong way at some code")
     return {"icp_a": [float(value) for value in (up + down) / 2],
-            "icp_mismatch_pct": float(np.max(np.abs(up - down) / (up + down) * 200))}
+            "icp_mismatch_pct": float(np.max(np.abs(up - down) / (up + down) * 200)),
+            "pump_charge_c": pulse_runs(folder, head, cells)}
+
+
+def pulse_deck(head, cells):
+    """The charge_pump bench with the kit's inverter written out under its own name, since the loop's netlist
+    lacks it."""
+    lines = (ROOT / "benches/charge_pump.sp").read_text().split("\n")
+    body = [line for line in lines[1:] if not line.startswith(".include ../circuits/")]
+    if not any("sky130_fd_sc_hd__inv_2" in line for line in body):
+        raise spice.SimulationError("the charge_pump bench no longer drives the pump through kit inverters")
+    body = [line.replace("sky130_fd_sc_hd__inv_2", "kit_inv_2") for line in body]
+    return "\n".join([lines[0], head, cells, KIT_INVERTER] + body)
+
+
+def pulse_runs(folder, head, cells):
+    """Charges of equal 2 ns up and dn pulses, apart and together, at the bench's code."""
+    log = spice.run(pulse_deck(head, cells), folder / "pump", "pulses")
+    values = spice.figures(log, ["q_up_fc", "q_dn_fc", "q_both_fc", "icp_up_ua", "icp_dn_ua"])
+    if values["q_up_fc"] <= 0 or values["q_dn_fc"] <= 0:
+        raise readings.MeasurementError("a 2 ns pulse delivered no charge of its own sign")
+    return {"up": values["q_up_fc"] * 1e-15, "dn": values["q_dn_fc"] * 1e-15, "both": values["q_both_fc"] * 1e-15,
+            "width_s": PULSE_WIDTH, "icp_up_a": values["icp_up_ua"] * 1e-6, "icp_dn_a": values["icp_dn_ua"] * 1e-6}
 
 
 # ----------------------------------------------------------------------------
@@ -633,9 +664,11 @@ def dead_zone_runs(folder, head, cells):
         log = spice.run(lag, work, "lag_full")
     values = spice.figures(log, names)
     log = spice.run(sweep(values), work, "dead_zone")
-    values = spice.figures(log, ["dz_half_early_ps", "dz_half_late_ps", "dz_centre_offset_ps", "near_window_ps"])
+    values = spice.figures(log, ["dz_half_early_ps", "dz_half_late_ps", "dz_centre_offset_ps", "hold_delay_ps",
+                                 "near_window_ps"])
     return {"dead_zone_s": {"early": values["dz_half_early_ps"] * 1e-12, "late": values["dz_half_late_ps"] * 1e-12},
-            "dz_offset_s": values["dz_centre_offset_ps"] * 1e-12, "near_s": values["near_window_ps"] * 1e-12}
+            "dz_offset_s": values["dz_centre_offset_ps"] * 1e-12, "pfd_hold_s": values["hold_delay_ps"] * 1e-12,
+            "near_s": values["near_window_ps"] * 1e-12}
 
 
 # ----------------------------------------------------------------------------
@@ -767,7 +800,7 @@ def check(record, blocks=BLOCKS):
         return [number(value, name) for value in values]
 
     for key in ("vdd", "temp", "amp_hi_trip_v", "pushing_hz_per_v", "iso_gain", "held_ratio", "duty",
-                "sampler_offset_s", "dz_offset_s", "near_s"):
+                "sampler_offset_s", "dz_offset_s", "pfd_hold_s", "near_s"):
         if key in wanted:
             number(record[key], key)
     if not isinstance(record["corner"], str):
@@ -805,8 +838,16 @@ def check(record, blocks=BLOCKS):
     # Sampler and pump
     if "sampler" in blocks and min(numbers(record["gm_a_per_v"], "gm_a_per_v", CODES)) <= 0:
         raise FitError("gm_a_per_v holds a value that is not positive")
-    if "pump" in blocks and min(numbers(record["icp_a"], "icp_a", CODES)) <= 0:
-        raise FitError("icp_a holds a value that is not positive")
+    if "pump" in blocks:
+        if min(numbers(record["icp_a"], "icp_a", CODES)) <= 0:
+            raise FitError("icp_a holds a value that is not positive")
+        charges = record["pump_charge_c"]
+        if not isinstance(charges, dict):
+            raise FitError("pump_charge_c must hold up, dn, both, width_s, icp_up_a and icp_dn_a")
+        for name in ("up", "dn", "both", "width_s", "icp_up_a", "icp_dn_a"):
+            number(charges.get(name), f"pump_charge_c {name}")
+        if min(charges[name] for name in ("up", "dn", "width_s", "icp_up_a", "icp_dn_a")) <= 0:
+            raise FitError("pump_charge_c needs positive charges, currents and pulse width")
 
     # Dead zone
     if "dead_zone" in blocks:

@@ -56,7 +56,7 @@ class FitError(ValueError):
 # ----------------------------------------------------------------------------
 
 NUMBERS = ["vdd", "temp", "amp_hi_trip_v", "pushing_hz_per_v", "iso_gain", "held_ratio", "duty",
-           "sampler_offset_s", "dz_offset_s", "near_s"]
+           "sampler_offset_s", "dz_offset_s", "pfd_hold_s", "near_s"]
 
 
 def _number(record, key, where="fit record"):
@@ -129,7 +129,8 @@ def load_fit(path, calibration=True):
     fit["gm_a_per_v"] = _list(record, "gm_a_per_v", 32, where)
     fit["icp_a"] = _list(record, "icp_a", 32, where)
     fit["vcal_v"] = _list(record, "vcal_v", 8, where)
-    groups = [("dead_zone_s", ("early", "late")), ("filter", ("r_ohm", "c1_f", "c2_f"))]
+    groups = [("dead_zone_s", ("early", "late")), ("filter", ("r_ohm", "c1_f", "c2_f")),
+              ("pump_charge_c", ("up", "dn", "both", "width_s", "icp_up_a", "icp_dn_a"))]
     if calibration or "cal_path" in record:
         groups.append(("cal_path", ("tau_s", "slew_v_per_s", "settle_s")))
     for key, names in groups:
@@ -205,6 +206,20 @@ def _table(values):
     return ", ".join(f"{code}, {value:.6g}" for code, value in enumerate(values))
 
 
+def lock_offset(fit):
+    """The PFD's delayed reference less div_c with the sampler at its lock point: the divider replica's
+    mismatch, plus the hold replica, less the lock point's lag behind trk."""
+    return fit["dz_offset_s"] + fit["pfd_hold_s"] - fit["sampler_offset_s"]
+
+
+def edge_charges(fit):
+    """Charge beyond the static current times the width that a pulse delivers, for up alone, dn alone (as a
+    magnitude) and equal pulses together, from the charge_pump bench's 2 ns pulses."""
+    charges = fit["pump_charge_c"]
+    return {"up": charges["up"] - charges["icp_up_a"] * charges["width_s"],
+            "dn": charges["dn"] - charges["icp_dn_a"] * charges["width_s"], "both": charges["both"]}
+
+
 def model_text(fit, c2_vctrl=0.9):
     """loop.spice with the fit's parameters and code tables filled in, C2 being the capacitance on vctrl at
     c2_vctrl."""
@@ -215,7 +230,9 @@ def model_text(fit, c2_vctrl=0.9):
     text = text.replace("vcal_table", _table(path["vctrl_v"]))
     parameters = {"tref": T_REF, "fref": F_REF, "supply": fit["vdd"], "duty": fit["duty"], "iso_gain": fit["iso_gain"],
                   "held_ratio": fit["held_ratio"], "smp_offset": fit["sampler_offset_s"],
-                  "dz_offset": fit["dz_offset_s"], "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
+                  "dz_offset": lock_offset(fit), "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
+                  "edge_up": edge_charges(fit)["up"], "edge_dn": edge_charges(fit)["dn"],
+                  "edge_both": edge_charges(fit)["both"],
                   "dead_zone_early": fit["dead_zone_s"]["early"], "dead_zone_late": fit["dead_zone_s"]["late"],
                   "filter_r": fit["filter"]["r_ohm"], "filter_c1": fit["filter"]["c1_f"],
                   "filter_c2": vctrl_load.c2_at(fit, c2_vctrl), "cal_tau": path["tau_s"],
@@ -273,7 +290,7 @@ def deck(fit, run, logic_library=None, includes=(), kept=None, flags=None):
     phase0 = run.theta - math.pi * ratio - 2 * math.pi * ratio * F_REF * fit["sampler_offset_s"]
     previous = run.previous
     if previous is None:
-        previous = fit["dz_offset_s"] / T_REF + run.theta / (2 * math.pi * ratio)
+        previous = lock_offset(fit) / T_REF + run.theta / (2 * math.pi * ratio)
     extra = " ".join(f"{time:.6e} {hz / 1e9:.9g}" for time, hz in run.extra)
     supplies = [f"VDDOSC  vdd_osc 0  DC {fit['vdd']}"]
     if run.ripple:

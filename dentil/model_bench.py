@@ -21,10 +21,17 @@ def fit_figures(record):
               "fit_sampler_offset_ps": record["sampler_offset_s"] * 1e12}
     if "icp_a" in record:
         found["fit_icp_code16_ua"] = record["icp_a"][16] * 1e6
+    if "pump_charge_c" in record:
+        charges = record["pump_charge_c"]
+        found |= {"fit_q_up_fc": charges["up"] * 1e15, "fit_q_dn_fc": charges["dn"] * 1e15,
+                  "fit_q_both_fc": charges["both"] * 1e15}
     if "dead_zone_s" in record:
         found |= {"fit_dz_early_ps": record["dead_zone_s"]["early"] * 1e12,
                   "fit_dz_late_ps": record["dead_zone_s"]["late"] * 1e12,
                   "fit_dz_offset_ps": record["dz_offset_s"] * 1e12, "fit_near_ps": record["near_s"] * 1e12}
+    if "pfd_hold_s" in record:
+        found |= {"fit_pfd_hold_ps": record["pfd_hold_s"] * 1e12,
+                  "fit_pfd_lock_offset_ps": model.lock_offset(record) * 1e12}
     found |= {"fit_r_kohm": record["filter"]["r_ohm"] / 1e3, "fit_c1_pf": record["filter"]["c1_f"] * 1e12,
               "fit_c2_pf": record["filter"]["c2_f"] * 1e12}
     if "c2_at_vctrl" in record:

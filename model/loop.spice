@@ -57,7 +57,8 @@ BSMP   vctrl    0  I = v(a_smp)*v(gm_en)*pwl(v(gmcode), gm_table)*v(held)
 * ----------------------------------------------------------------------------
 * Dead-zone PFD
 * ----------------------------------------------------------------------------
-* x is ref_ck against div_c in reference periods, dz_offset in lock. The
+* x is ref_ck against div_c in reference periods, dz_offset at the sampler's
+* lock point. The
 * tri-state memory picks the wrap of x nearest the previous cycle's value, so
 * a frequency error keeps its sign through a full period.
 BX     x        0  V = dz_offset/tref + v(excess)/(2*pi*v(ratio))
@@ -91,6 +92,10 @@ BDN    dn       0  V = v(dn_w) < 1 ? v(dn_w)/1.01*v(window) : min(max((v(dn_w) -
 BPUMP  vctrl    0  I = -v(a_pump)*pwl(v(cpcode), icp_table)*(
 +                      v(up)*0.5*(1 + tanh((supply - v(vctrl) - 0.15)/0.05))
 +                    - v(dn)*0.5*(1 + tanh((v(vctrl) - 0.15)/0.05)))
+* Edge charge of each pulse beyond Icp times its width. With the dead zone off
+* the PFD fires both pulses every cycle, so the pair's net charge is added.
+BEDGE  vctrl    0  I = -v(a_pump)*v(window)/1.01n*((1 - v(a_dz))*edge_both
++                    + v(a_dz)*(edge_up*(v(up_w) > 0 ? 1 : 0) - edge_dn*(v(dn_w) > 0 ? 1 : 0)))
 
 * ----------------------------------------------------------------------------
 * Loop filter and calibration path

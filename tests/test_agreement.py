@@ -72,7 +72,8 @@ def test_record_loads_as_a_model_fit(tmp_path):
         model.load_fit(path)
     fit = model.load_fit(path, calibration=False)
     assert model.frequency(fit, 5, 0.9) == pytest.approx(2.4e9)
-    assert fit["sampler_offset_s"] == pytest.approx(80e-12) and fit["dz_offset_s"] == pytest.approx(-20e-12)
+    assert fit["sampler_offset_s"] == pytest.approx(80e-12) and model.lock_offset(fit) == pytest.approx(-20e-12)
+    assert model.edge_charges(fit) == pytest.approx({"up": 0.0, "dn": 0.0, "both": 0.0}, abs=1e-18)
     assert fit["gm_a_per_v"][0] == pytest.approx(3e-6)
 
     # Fixed codes with cal_en low need no calibration path, and the buffer then carries no current

@@ -253,3 +253,24 @@ def test_unbracketed_trip_without_a_swept_run_fails():
         fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: True), False)
     with pytest.raises(fit.readings.MeasurementError, match="not bracketed"):
         fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: False), False, direct_trip=0.45)
+
+
+@pytest.mark.parametrize("name", ["up", "dn", "both", "width_s", "icp_up_a", "icp_dn_a"])
+def test_pump_charges_need_every_entry(name):
+    found = record()
+    del found["pump_charge_c"][name]
+    with pytest.raises(fit.FitError, match="pump_charge_c"):
+        fit.check(found)
+
+
+def test_pump_charge_of_the_wrong_sign_fails():
+    found = record()
+    found["pump_charge_c"]["dn"] = -found["pump_charge_c"]["dn"]
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.check(found)
+
+
+def test_pulse_deck_writes_out_the_kit_inverter():
+    text = fit.pulse_deck("* head", "* cells")
+    assert "sky130_fd_sc_hd__inv_2" not in text and text.count(".subckt kit_inv_2") == 1
+    assert "q_both_fc" in text and text.startswith("Charge pump")

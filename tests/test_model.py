@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -279,3 +280,62 @@ def test_bench_runs_convert_only_the_flags_they_read(fit):
     assert "f_div_c" not in names and "excess" not in names and "xm.excess" in names
     with pytest.raises(ValueError, match="not converted"):
         model.deck(fit, model.Run(stop=1e-6, halt=("near", 0.0)), "logic.so", flags=model.BENCH_FLAGS)
+
+
+# ----------------------------------------------------------------------------
+# PFD offset at the lock point and pump edge charge
+# ----------------------------------------------------------------------------
+
+def test_lock_offset_adds_the_hold_replica_and_takes_off_the_lock_point():
+    record = {"dz_offset_s": 10e-12, "pfd_hold_s": 60e-12, "sampler_offset_s": 45e-12}
+    assert model.lock_offset(record) == pytest.approx(25e-12, abs=1e-16)
+    record |= {"pfd_hold_s": 45e-12, "sampler_offset_s": 60e-12}
+    assert model.lock_offset(record) == pytest.approx(-5e-12, abs=1e-16)
+
+
+def test_edge_charges_are_the_pulse_charges_beyond_the_static_current():
+    record = {"pump_charge_c": {"up": 380e-15, "dn": 396e-15, "both": -16e-15, "width_s": 2e-9,
+                                "icp_up_a": 199e-6, "icp_dn_a": 198e-6}}
+    found = model.edge_charges(record)
+    assert found["up"] == pytest.approx(-18e-15, abs=1e-19)
+    assert found["dn"] == pytest.approx(0.0, abs=1e-19)
+    assert found["both"] == pytest.approx(-16e-15)
+
+
+def test_fit_without_pump_charges_is_refused(tmp_path):
+    record = json.loads(FIT.read_text())
+    del record["pump_charge_c"]["both"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(model.FitError, match="both"):
+        model.load_fit(path)
+    del record["pfd_hold_s"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(model.FitError, match="pfd_hold_s"):
+        model.load_fit(path)
+
+
+def test_deck_carries_the_lock_offset_and_edge_charges(fit):
+    text = model.model_text(fit)
+    offset = float(re.search(r"\.param dz_offset\s+=\s+(\S+)", text)[1])
+    assert offset == pytest.approx(model.lock_offset(fit))
+    both = float(re.search(r"\.param edge_both\s+=\s+(\S+)", text)[1])
+    assert both == pytest.approx(fit["pump_charge_c"]["both"])
+    assert "BEDGE" in text
+
+
+def test_edge_charge_of_equal_pulses_moves_vctrl_by_its_sign(fit, tmp_path):
+    vctrl = model.lock_voltage(fit, 4, 2.5e9)
+    final = {}
+    for both in (200e-15, -200e-15):
+        record = dict(fit, pump_charge_c=dict(fit["pump_charge_c"], both=both))
+        run = model.Run(stop=3 * model.T_REF, codes=open_loop(dz_en=0, pump_en=1), vctrl=vctrl, max_step=0.1e-9)
+        waves, _ = model.simulate(record, run, tmp_path / f"{both:+.0e}")
+        final[both] = np.interp(2.9 * model.T_REF, waves["time"], waves["vctrl"])
+
+    # Three charges into C2 beside R and C1, each at the middle of its window
+    r, c1, c2 = fit["filter"]["r_ohm"], fit["filter"]["c1_f"], model.vctrl_load.c2_at(fit, vctrl)
+    tau = r * c1 * c2 / (c1 + c2)
+    ages = 2.9 * model.T_REF - (np.arange(3) + 0.5) * model.T_REF - 0.505e-9
+    expected = np.sum(400e-15 * (1 / (c1 + c2) + (1 / c2 - 1 / (c1 + c2)) * np.exp(-ages / tau)))
+    assert final[200e-15] - final[-200e-15] == pytest.approx(expected, rel=0.2)
