@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps layout layout-picture tables lock lock-long lock-pfd osc gain noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps layout layout-picture tables lock lock-long lock-pfd handover osc gain noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -33,6 +33,14 @@ lock-long: deps
 # Ten reference cycles on transistors alone in PFD-only mode at tt, outside CI (about 27 CPU minutes)
 lock-pfd: deps
 	$(PYTHON) benches/lock.py --mode pfd --folder build/lock/pfd
+
+# Combined mode from 150 ps of phase error until the dead zone is armed, on the settling run's deck at the
+# ends of the lock range, at tt and ss_hot, outside CI (two runs of 64 cycles a corner)
+HANDOVER_VOLTS ?= 0.3,1.5
+handover: deps
+	$(PYTHON) benches/lock.py --mode handover --lock-volts $(HANDOVER_VOLTS) --folder build/lock/handover/tt
+	SIGNOFF_CORNER=ss_hot SIGNOFF_PROCESS=ss SIGNOFF_VDD=1.71 SIGNOFF_TEMP=125 SIGNOFF_RES=high SIGNOFF_CAP=high \
+	  $(PYTHON) benches/lock.py --mode handover --lock-volts $(HANDOVER_VOLTS) --folder build/lock/handover/ss_hot
 
 osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)

@@ -27,6 +27,8 @@ TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
 FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
 PFD_TAIL = 10                 # final cycles over which the PFD's error in lock is read
+HANDOVER_PHASE = 150e-12      # hand-over run: first counted trk fall this far ahead of a detector crossing
+HANDOVER_NEAR = 32            # cycles of near that the logic needs before it arms the dead zone
 FREQUENCY_STEP = 0.5e6        # oscillator half's preset moved when its run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
 
@@ -120,8 +122,8 @@ def netlist(corner, fits, codes, ref_delay, vctrl, release, top, since=0.0):
     release (never if None). A run that continues another from its time since keeps the reference in
     phase with it."""
     levels = design.control_levels(codes)
-    sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\nR{name.upper():<9} {name}_drive {name} 1k"
-                        for name, level in levels.items())
+    sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {drive(name, level, codes.get('dz_arm'))}\n"
+                        f"R{name.upper():<9} {name}_drive {name} 1k" for name, level in levels.items())
     hold = "1" if release is None else f"PWL(0 1 {release:.6e} 1 {release + 20e-12:.6e} 0)"
     models = "\n".join(behavioural(cell) for cell in fits)
     return f"""Dentil loop at N = {design.N}
@@ -160,6 +162,13 @@ RLOAD  out_p out_n 100
 CLP    out_p 0 200f
 CLN    out_n 0 200f
 """
+
+
+def drive(name, level, arm):
+    """Level of a register pin, or for dz_en a rise at arm when it is given."""
+    if name != "dz_en" or arm is None:
+        return f"{{{level}*vdd}}"
+    return f"PWL(0 0 {arm:.6e} 0 {arm + 50e-12:.6e} {{vdd}})"
 
 
 def reference(delay, since):
@@ -607,6 +616,57 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_replica_lag_ps": opened["replica"] * 1e12,
         "settle_run_s": seconds + open_s,
     } | pfd_error("settle", t, waves, found, sampling, corner.vdd)
+
+
+def handover_run(folder, corner, fits, codes, shape, volts, cycle_count, arm_cycle, replica):
+    """Combined mode on the settling run's deck from HANDOVER_PHASE of phase error, with the fitted curve
+    moved so that the target falls at volts and its slope at lock kept. dz_en rises at arm_cycle as the
+    logic would raise it, and the run shows whether near had held HANDOVER_NEAR cycles by then and
+    whether pump_act stays low after it."""
+    name = f"handover_{volts * 1000:.0f}mv"
+    fits = dict(fits, vco=dict(fits["vco"], vmid=fits["vco"]["vmid"] + volts - shape["lock"]))
+    settle = PRE_ROLL["settle"]
+    open_waves, _ = run_loop(folder, f"{name}_open", corner, fits, codes, 0.0, volts, settle + WINDOW, None, replica)
+    opened = edges(open_waves, corner.vdd, replica)
+    lag = reference_lag(opened["trk"], settle - WINDOW)
+    ref_delay, offset, first_edge = alignment(opened["detector"], opened["div"], opened["replica"], lag,
+                                              (settle, settle + WINDOW), HANDOVER_PHASE)
+    release = first_edge - design.RELEASE_LEAD
+    arm = first_edge + (arm_cycle - 0.5) * PERIOD
+    stop = first_edge + cycle_count * PERIOD + 0.6e-9
+    combined = dict(codes, dz_en=0, dz_arm=arm)
+    waves, seconds = run_loop(folder, name, corner, fits, combined, ref_delay, volts, stop, release, replica)
+
+    # near and pump_act as the logic reads them, at the rising reference edge
+    found = edges(waves, corner.vdd, replica)
+    sampling, counts, offsets = cycles(found, first_edge, design.N)
+    t, level = waves["time"], corner.vdd / 2
+    reads = found["ref_rise"][(found["ref_rise"] > first_edge) & (found["ref_rise"] < stop)]
+    near = np.interp(reads, t, waves["near"]) > level
+    before = near[reads < arm]
+    held = measure.trailing(before)
+    first_near = int(np.argmax(before)) if np.any(before) else -1
+    pumps = measure.crossings(t, waves["pump_act"], level)
+    write_cycles(folder / f"cycles_{name}.csv",
+                 [[cycle, f"{edge * 1e9:.4f}", count, f"{phase * 1e12:.3f}", int(flag)]
+                  for cycle, (edge, count, phase, flag) in enumerate(zip(sampling, counts, offsets, near))],
+                 ["cycle", "time_ns", "count", "offset_ps", "near"])
+    prefix = f"{name}_"
+    return {
+        f"{prefix}lock_vctrl_v": volts,
+        f"{prefix}start_phase_ps": offsets[0] * 1e12,
+        f"{prefix}final_phase_ps": offsets[-1] * 1e12,
+        f"{prefix}count_errors": int(np.count_nonzero(counts != design.N)),
+        f"{prefix}first_near_cycle": first_near,
+        f"{prefix}near_held_cycles": held,
+        f"{prefix}armed_cycle": arm_cycle,
+        f"{prefix}pump_act_before_arm": int(np.count_nonzero((pumps > release) & (pumps < arm))),
+        f"{prefix}pump_act_after_arm": int(np.count_nonzero(pumps >= arm)),
+        f"{prefix}final_vctrl_v": float(np.interp(sampling[-1], t, waves["vctrl"])),
+        f"{prefix}handed_over": int(held >= HANDOVER_NEAR and not np.any(pumps >= arm)
+                                    and np.all(counts == design.N)),
+        f"{prefix}run_s": seconds,
+    } | pfd_error(name, t, waves, found, sampling, corner.vdd)
 
 
 def tank_run(folder, name, corner, codes, vctrl, stop, gates=None, kept=0.0):
@@ -1187,6 +1247,28 @@ def pfd_bench(folder, corner, fits, codes, shape, figures, cycle_count, replica)
     return 0
 
 
+def handover_bench(folder, corner, fits, codes, shape, figures, args, replica):
+    """The hand-over runs after the oscillator measurement; prints their figures and returns 1 when a run
+    was not handed over."""
+    missed = []
+    for volts in (float(value) for value in args.lock_volts.split(",")):
+        found = handover_run(folder, corner, fits, codes, shape, volts, args.handover_cycles, args.arm_cycle,
+                             replica)
+        figures |= found
+        name = f"handover_{volts * 1000:.0f}mv"
+        stage("hand-over run", f"{volts:.2f} V, near held {found[name + '_near_held_cycles']}")
+        if not found[f"{name}_handed_over"]:
+            missed.append(f"{volts:.2f} V")
+    figures["bench_cpu_min"] = cpu() / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    if missed:
+        print(f"error: no hand-over at {', '.join(missed)} (near held fewer than {HANDOVER_NEAR} cycles before "
+              f"the dead zone was armed, pump_act after it or a miscounted cycle)", file=sys.stderr)
+        return 1
+    return 0
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -1222,8 +1304,13 @@ def main(argv=None):
                         help="stand-ins of the settling run, by cell name, or 'all'")
     parser.add_argument("--skip-transistor", action="store_true", help="settling run only")
     parser.add_argument("--folder", default=None)
-    parser.add_argument("--mode", choices=("locked", "pfd"), default="locked",
-                        help="pfd: the oscillator measurement, then a run on transistors alone in PFD-only mode")
+    parser.add_argument("--mode", choices=("locked", "pfd", "handover"), default="locked",
+                        help="pfd: the oscillator measurement, then a run on transistors alone in PFD-only mode; "
+                             "handover: combined mode on the settling run's deck until the dead zone is armed")
+    parser.add_argument("--lock-volts", default=f"{design.V_LOW},{design.V_HIGH}",
+                        help="handover: lock voltages of the runs, with commas between them")
+    parser.add_argument("--handover-cycles", type=int, default=64)
+    parser.add_argument("--arm-cycle", type=int, default=54)
     args = parser.parse_args(argv)
     standins = {cell for cell in design.CELLS if (ROOT / "model/behavioural" / f"{cell}.spice").is_file()}
     fitted = standins if args.fitted == "all" else {name for name in args.fitted.split(",") if name}
@@ -1266,6 +1353,8 @@ def main(argv=None):
     stage("trims", f"gm_trim {codes['gm_trim']}, cp_trim {codes['cp_trim']}")
     if args.mode == "pfd":
         return pfd_bench(folder, corner, fits, codes, shape, figures, args.transistor_cycles, replica)
+    if args.mode == "handover":
+        return handover_bench(folder, corner, fits, codes, shape, figures, args, replica)
     figures |= settling_run(folder, corner, fits, codes, shape["lock"], args.settle_cycles, replica)
     stage("settling run", f"{args.settle_cycles} cycles, held {figures.get('held_cycles', '?')}")
 

@@ -152,3 +152,11 @@ def test_pfd_error_without_replica_is_empty_and_without_edges_fails():
     assert lock.pfd_error("settle", t, {"time": t}, found, sampling, 1.8) == {}
     with pytest.raises(MeasurementError):
         lock.pfd_error("settle", t, dict(waves, ref_rep=np.zeros_like(t)), found, sampling, 1.8)
+
+
+def test_dz_en_rises_at_the_arming_time_and_other_pins_hold():
+    assert lock.drive("dz_en", 0, 5e-7) == "PWL(0 0 5.000000e-07 0 5.000500e-07 {vdd})"
+    assert lock.drive("dz_en", 1, None) == "{1*vdd}"
+    assert lock.drive("band0", 1, 5e-7) == "{1*vdd}"
+    text = lock.netlist(spice.Corner(), {}, dict(lock.design.PRESET, dz_en=0, dz_arm=4e-7), 0.0, 0.9, None, "")
+    assert "VDZ_EN     dz_en_drive 0 PWL(0 0 4.000000e-07" in text
