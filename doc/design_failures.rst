@@ -2194,3 +2194,52 @@ simulations at tt unless the note says otherwise.
       instead of giving a frequency from crossings of noise.
 :Run: spur bench at ss_hot with 8 samples (signoff sim at c6450d1 and 996ee36, schematic), and the band
       and curve decks of sample 1 repeated by hand.
+
+22. PFD centring and pump edge charge
+=====================================
+
+22.1 Pump edge charge left with matched switch drivers
+------------------------------------------------------
+
+:Symptom: With each side's dump and output switches driven from one NAND through an inverter and a
+          pass gate of the same delay, equal 2 ns pulses still left -17.9 fC a cycle (379.1 fC up,
+          396.8 fC dn) at tt, against -16.6 fC before.
+:Cause: The overlap and gap of the two switches were not the cause. The source switch conducts only
+        while its gate is below about 0.57 V (its source sits at 1.07 V), so it turns on late on the
+        falling edge and off early on the rising one, and the NAND's series pull-down makes the
+        falling edge the slower one. The up pulse lost about 85 ps of its width, the dn pulse about
+        30 ps.
+:Fix: The up NAND's pull-up devices are narrowed from 8 to 1.6 um, so the source switch lets go later.
+      Equal pulses leave -2.29, -1.07 and +1.83 fC at tt, ss_hot and ff_cold. Apart, the pulses
+      differ by -2.0, -3.4 and +3.6 fC (q_sum_fc), because the delay that balances them scales with
+      the corner less than the loss does.
+:Run: charge_pump bench at tt, ss_hot and ff_cold (signoff sim at 703bbc3), and scratch copies of the
+      pump with 8, 3, 2, 1.75, 1.6 and 1.5 um pull-ups.
+
+22.2 Hold replica at the reference flop's clock moved the dead zone
+-------------------------------------------------------------------
+
+:Symptom: With the hold replica's resistor and capacitor placed between the replica's last buffer and
+          the reference flop, the pfd_dz bench read a balance point of -43, -61 and -18 ps at tt, ss_hot
+          and ff_cold, and an early half-width of 210 ps at ss_hot.
+:Cause: The slow edge at the flop's clock sets the flop later than its 50% crossing, so the replica
+        delayed the reference by 40 to 60 ps more than its own delay. The vernier sweep also started
+        from the old lead, so at ss_hot the early edge lay before the first cycle.
+:Fix: The resistor and capacitor sit inside the replica chain, ahead of the buffer as the tap buffer,
+      so the flop sees the same edge as before. The sweep's lead allows 80 ps more.
+:Run: pfd_dz bench at tt, ss_hot and ff_cold, scratch runs of the deck with the kit's corner models, at
+      c4df13f less the final placement.
+
+22.3 Hold replica timed on its own node
+---------------------------------------
+
+:Symptom: The pfd_dz bench timed the hold stage from the replica's node ahead of the resistor to the
+          capacitor's node and read 26 and 31 ps at tt and ss_hot, while the replica delay had grown
+          by about 74 and 96 ps, so the centre offset read 50.4 and 95.3 ps.
+:Cause: The slow edge at the capacitor also slows the next inverter, which the two nodes do not see.
+:Fix: The bench times the stage on a copy of its three inverters, resistor, capacitor and buffer beside
+      a copy without the resistor and capacitor, both driven from the reference driver. It reads 67.3,
+      90.5 and 57.5 ps at tt, ss_hot and ff_cold, and the centre offset of the divider replica reads
+      9.0, 35.2 and 12.7 ps.
+:Run: pfd_dz bench at tt, ss_hot and ff_cold (scratch runs of the deck with the kit's corner models at
+      c4df13f).

@@ -70,8 +70,11 @@ out of vctrl, which gives K_ss = A Gm D of the loop budget.
 4. Dead-zone PFD and pump
 =========================
 
-The PFD error x is ref_ck against div_c in reference periods. It equals the fit's centre offset
-(dz_offset_s) at the sampler's lock point.
+The PFD error x is ref_ck against div_c in reference periods. At the sampler's lock point it equals the
+offset delta of the delayed reference against div_c. The PFD's reference passes a replica of the
+divider's clock path and a replica of the hold path, and the sampler's lock point lags the trk fall, so
+delta is the divider replica's mismatch (dz_offset_s) plus the hold replica's delay (pfd_hold_s) less the
+lock point's lag (sampler_offset_s).
 
 .. math::
 
@@ -97,7 +100,13 @@ dz_en. near is asserted when the magnitude of x T_ref is below near_s. Both are 
 error, so they are steady across the rising edge where the logic samples them. The pump drives Icp(code)
 for the pulse width, starting at the falling edge. A pulse shorter than 1 ns is delivered as a 1 ns
 window of the same charge, because the time step cannot follow a short pulse's end and would quantize its
-charge. Each side of the pump drops out within 0.15 V of its rail. pump_en and samp_en gate the pump and
+charge. Each side of the pump drops out within 0.15 V of its rail.
+
+Every pulse also carries an edge charge beyond Icp times its width. It is taken from the charge_pump
+bench's 2 ns pulses (pump_charge_c) as the pulse charge less the static current times 2 ns, for up and
+dn alone. With the dead zone off the PFD fires both pulses every cycle, so the net charge of equal pulses
+together (both) is added in each cycle. With the dead zone armed only the side that fires adds its own.
+The edge charge is delivered over the same 1 ns window. pump_en and samp_en gate the pump and
 the sampler.
 
 5. Filter, calibration and codes
@@ -165,7 +174,9 @@ gm_a_per_v, icp_a      32 values each, by trim code
 duty                   gm_en share of the reference period
 sampler_offset_s       sampler's lock point after the trk fall
 dead_zone_s            early and late half-widths
-dz_offset_s, near_s    centre offset, near window
+dz_offset_s, near_s    divider replica's centre offset, near window
+pfd_hold_s             delay of the PFD's hold replica
+pump_charge_c          up, dn and both (C) of 2 ns pulses, width_s, icp_up_a and icp_dn_a
 filter                 r_ohm, c1_f, c2_f (c2_f is the drawn filter's own)
 vcal_v                 8 tap voltages of the ladder
 c2_at_vctrl            vctrl_v (V) and c_f (F): whole capacitance on vctrl against vctrl
