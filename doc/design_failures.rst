@@ -2227,8 +2227,8 @@ simulations at tt unless the note says otherwise.
         from the old lead, so at ss_hot the early edge lay before the first cycle.
 :Fix: The resistor and capacitor sit inside the replica chain, ahead of the buffer as the tap buffer,
       so the flop sees the same edge as before. The sweep's lead allows 80 ps more.
-:Run: pfd_dz bench at tt, ss_hot and ff_cold, scratch runs of the deck with the kit's corner models, at
-      c4df13f less the final placement.
+:Run: pfd_dz bench at tt, ss_hot and ff_cold in scratch runs of the deck with the kit's corner models,
+      before c4df13f.
 
 22.3 Hold replica timed on its own node
 ---------------------------------------
