@@ -35,7 +35,7 @@ lock-pfd: deps
 	$(PYTHON) benches/lock.py --mode pfd --folder build/lock/pfd
 
 # Combined mode from 150 ps of phase error until the dead zone is armed, on the settling run's deck at the
-# ends of the lock range, at tt and ss_hot, outside CI (two runs of 64 cycles a corner)
+# ends of the lock range, at tt and ss_hot, outside CI (two runs of 80 cycles a corner, about 25 CPU minutes)
 HANDOVER_VOLTS ?= 0.3,1.5
 handover: deps
 	$(PYTHON) benches/lock.py --mode handover --lock-volts $(HANDOVER_VOLTS) --folder build/lock/handover/tt

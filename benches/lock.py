@@ -27,7 +27,9 @@ TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
 FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
 PFD_TAIL = 10                 # final cycles over which the PFD's error in lock is read
-HANDOVER_PHASE = 150e-12      # hand-over run: first counted trk fall this far ahead of a detector crossing
+# Hand-over run: first counted trk fall this far ahead of a detector crossing. The lock point lies about
+# 100 ps after trk (111 ps in the settling run at tt, 1.19 V), so the start is about 150 ps from it.
+HANDOVER_PHASE = 250e-12
 HANDOVER_NEAR = 32            # cycles of near that the logic needs before it arms the dead zone
 FREQUENCY_STEP = 0.5e6        # oscillator half's preset moved when its run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
@@ -619,7 +621,7 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
 
 
 def handover_run(folder, corner, fits, codes, shape, volts, cycle_count, arm_cycle, replica):
-    """Combined mode on the settling run's deck from HANDOVER_PHASE of phase error, with the fitted curve
+    """Combined mode on the settling run's deck from HANDOVER_PHASE after trk, with the fitted curve
     moved so that the target falls at volts and its slope at lock kept. dz_en rises at arm_cycle as the
     logic would raise it, and the run shows whether near had held HANDOVER_NEAR cycles by then and
     whether pump_act stays low after it."""
@@ -656,6 +658,7 @@ def handover_run(folder, corner, fits, codes, shape, volts, cycle_count, arm_cyc
         f"{prefix}lock_vctrl_v": volts,
         f"{prefix}start_phase_ps": offsets[0] * 1e12,
         f"{prefix}final_phase_ps": offsets[-1] * 1e12,
+        f"{prefix}start_error_ps": (offsets[0] - offsets[-1]) * 1e12,
         f"{prefix}count_errors": int(np.count_nonzero(counts != design.N)),
         f"{prefix}first_near_cycle": first_near,
         f"{prefix}near_held_cycles": held,
@@ -1309,7 +1312,7 @@ def main(argv=None):
                              "handover: combined mode on the settling run's deck until the dead zone is armed")
     parser.add_argument("--lock-volts", default=f"{design.V_LOW},{design.V_HIGH}",
                         help="handover: lock voltages of the runs, with commas between them")
-    parser.add_argument("--handover-cycles", type=int, default=64)
+    parser.add_argument("--handover-cycles", type=int, default=80)
     parser.add_argument("--arm-cycle", type=int, default=54)
     args = parser.parse_args(argv)
     standins = {cell for cell in design.CELLS if (ROOT / "model/behavioural" / f"{cell}.spice").is_file()}
