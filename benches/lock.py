@@ -28,8 +28,9 @@ FLOOR = 10e-12                # below this offset the expected step is lost in t
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
 PFD_TAIL = 10                 # final cycles over which the PFD's error in lock is read
 # Hand-over run: first counted trk fall this far ahead of a detector crossing. The lock point lies about
-# 100 ps after trk (111 ps in the settling run at tt, 1.19 V), so the start is about 150 ps from it.
-HANDOVER_PHASE = 250e-12
+# 100 ps after trk (111 ps in the settling run at tt, 1.19 V), so the start is about 150 ps early of it.
+# A start 150 ps late of it lies past half the oscillator period and slipped a cycle.
+HANDOVER_PHASE = -50e-12
 HANDOVER_NEAR = 32            # cycles of near that the logic needs before it arms the dead zone
 FREQUENCY_STEP = 0.5e6        # oscillator half's preset moved when its run is further off than this
 SPAN = 4 / (design.N * design.F_REF)   # vctrl averaged over four oscillator periods, which cancels its ripple
