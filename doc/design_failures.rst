@@ -2243,3 +2243,13 @@ simulations at tt unless the note says otherwise.
       9.0, 35.2 and 12.7 ps.
 :Run: pfd_dz bench at tt, ss_hot and ff_cold (scratch runs of the deck with the kit's corner models at
       c4df13f).
+
+18.4 Hand-over run started past half the oscillator period
+----------------------------------------------------------
+
+:Symptom: The hand-over run at tt with the lock voltage at 1.5 V, started with its first trk fall 250 ps
+          ahead of a detector crossing, counted one cycle wrong and ended 231 ps from its start phase.
+:Cause: The lock point lay 118 ps after trk, so a start 150 ps late of it lies beyond half of the
+        400 ps oscillator period, and the loop locked to the neighbouring crossing.
+:Fix: The run starts 50 ps after a crossing, about 150 ps early of the lock point.
+:Run: make handover at tt with --lock-volts 1.5 (benches/lock.py at a96e94f).
