@@ -2244,7 +2244,7 @@ simulations at tt unless the note says otherwise.
 :Run: pfd_dz bench at tt, ss_hot and ff_cold (scratch runs of the deck with the kit's corner models at
       c4df13f).
 
-18.4 Hand-over run started past half the oscillator period
+22.4 Hand-over run started past half the oscillator period
 ----------------------------------------------------------
 
 :Symptom: The hand-over run at tt with the lock voltage at 1.5 V, started with its first trk fall 250 ps
