@@ -22,7 +22,10 @@ from dentil.decks import measurement_deck, transistor_cells
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / design.F_REF
 TOLERANCE = 5e-12             # held_cycles: sampled phase within this of its final value
-SETTLE_PHASE = 50e-12         # settling run: first counted trk fall this far ahead of a detector crossing
+# Settling run: first counted trk fall this far ahead of a detector crossing. The crossing lies 56 to 119 ps
+# from the lock point over the corners; a start 50 ps ahead of it landed 4 ps from the lock point at ff_cold,
+# a step too small for the model comparison.
+SETTLE_PHASE = 0.0
 TRANSISTOR_PHASE = 35e-12     # transistor run start error, inside 20 to 50 ps
 FLOOR = 10e-12                # below this offset the expected step is lost in the switching charge
 LIMIT = 150e-12               # largest sampled phase error of a good cycle
