@@ -2253,3 +2253,33 @@ simulations at tt unless the note says otherwise.
         400 ps oscillator period, and the loop locked to the neighbouring crossing.
 :Fix: The run starts 50 ps after a crossing, about 150 ps early of the lock point.
 :Run: make handover at tt with --lock-volts 1.5 (benches/lock.py at a96e94f).
+
+22.5 Settling run started at the lock point
+-------------------------------------------
+
+:Symptom: With the follower isolation buffer in the loop, the lock bench at ff_cold stopped after its
+          settling run, because the run's start error of -4.13 ps was too small for the model
+          comparison.
+:Cause: The settling run placed its first counted sample 50 ps ahead of a detector crossing, and at
+        ff_cold the followers put the lock point about as far ahead of the crossing, so the loop started
+        in lock and gave no step to compare.
+:Fix: The settling run starts at the crossing. Its start error is then -70.0, -118.9 and -56.0 ps at
+      tt, ss_hot and ff_cold, and the run holds 41, 31 and 39 cycles.
+:Run: lock bench at ff_cold on the sources of 8cc4d05 in an earlier working copy (signoff sim); lock
+      bench at tt, ss_hot and ff_cold at d1f1540 (signoff sim).
+
+22.6 Model gap and PFD error of the run on transistors alone
+------------------------------------------------------------
+
+:Symptom: With the hold-path replica, the balanced pump and the extracted pulse generator and isolation
+          buffer, the loop model's gap to the run on transistors alone is 30.9% at ff_cold against 20%
+          (17.3% at tt and 10.4% at ss_hot), while its gap to the settling runs is 9.8 to 15.0%. In the
+          same runs the PFD sees div_c 41.0 to 65.6 ps after its delayed reference, against 14.4 to
+          29.7 ps in the settling runs.
+:Cause: Not traced. The run on transistors alone holds a held ratio of 0.928 at ff_cold where the
+        model's fit takes 0.976 (0.881 against 0.963 at tt), which accounts for part of the gap. The
+        PFD difference of 27 to 36 ps comes with the oscillator and prescaler on transistors, whose
+        path from the tank to div_c the fitted stand-ins of the settling run do not carry.
+:Fix: Not made. The model_agreement row stands open at ff_cold, and pfd_centre_on_lock_point with it.
+:Run: lock bench at tt, ss_hot and ff_cold at d1f1540 (signoff sim, extracted pulse generator and
+      isolation buffer, the other blocks on their schematics).

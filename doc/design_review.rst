@@ -417,13 +417,14 @@ design and the run that covers it. Extracted figures come from signoff's extract
        trk by 31 to 85 ps over vctrl at tt, and the pump's edge charge (-16.6 fC a cycle) puts the
        PFD-only lock point near +89 ps. The model assumes both centred.
      - risks lock_time and the slip rows
-     - Built at 4b1ce57 but not in the loop: a hold-path replica in the PFD's reference, pump switch
-       drivers of matched delay (-2.3, -1.1 and +1.8 fC with equal pulses), the PFD's error in lock
-       printed by the lock bench, the model taking both from the fit record, and a hand-over run
-       (``make handover``). The lock bench at ss_hot did not finish with it (pending
-       pfd_centre_on_lock_point).
-     - not in the loop yet: the lock bench's settle_pfd_error_ps and transistor_pfd_error_ps and the
-       hand-over run, at 4b1ce57.
+     - Made in part. The PFD's reference replica carries the hold path as a res_high_po and MIM stage,
+       the pump's switch drivers are pass gates of matched delay (-2.29, -1.07 and +1.83 fC with equal
+       pulses), the lock bench prints the PFD's error in lock, and the model takes the PFD's offset at
+       the lock point and the pulse charges from the fit record. The error in lock is 14.4 to 29.7 ps
+       in the settling runs but 41.0 to 65.6 ps in the runs on transistors alone (pending
+       pfd_centre_on_lock_point, design failures, note 22.6).
+     - lock bench settle_pfd_error_ps and transistor_pfd_error_ps at d1f1540; hand-over run
+       (``make handover``) in the README.
    * - K2
      - A spur bench of the detector, pump and filter alone cannot see the kick at the tank, and one that
        holds vctrl cannot hold a mismatch sample.
@@ -431,20 +432,19 @@ design and the run that covers it. Extracted figures come from signoff's extract
      - Made. The spur bench closes the loop on the real filter with fitted oscillator and prescaler
        stand-ins, starts each sample at its own lock point at the highest lock voltage that the search
        accepts, and adds the ripple term and the tank term (the buffer's input current weighted by the
-       tank phase). The sampler and the isolation buffer in the loop are their schematics (pending
-       drawn_sampler).
+       tank phase). The isolation buffer in the loop is its extraction and the sampler its schematic
+       (pending drawn_sampler).
      - spur bench, 8 samples at ss_hot (doc/spur.rst): -50.2 to -49.7 dBc (signoff sim at f9b8626).
    * - K3
      - The isolation buffer's bench leaves its sampler load unclocked, and with the clocked load its gain
        spreads 0.69 to 0.81 with an output pole near 2 GHz.
      - blocks the drawn iso_buffer's gain row
-     - Made in the bench, which clocks its sampler load through the pulse generator and feeds both from
-       the bias block: the present buffer reads 0.769, 0.712 and 0.811 (pending iso_buffer_gain). A
-       buffer of source followers behind a MIM divider, with its pole above 10 GHz, reads 0.756, 0.729
-       and 0.768 on its extraction at 5baf718 (design failures, note 19.2), but its lower common mode
-       raises the sampler's Gm R at ss_hot to +23.0% (note 19.4), so it is not in the loop yet.
-     - iso_buffer bench with the clocked load; ``signoff run`` of the drawn buffer's configuration at
-       5baf718.
+     - Made. The bench clocks its sampler load through the pulse generator and feeds both from the bias
+       block. The buffer is a pair of source followers behind a MIM divider, with its pole above 10 GHz,
+       drawn and in the loop from its extraction, where it reads 0.756, 0.728 and 0.768 (note 19.2). Its
+       lower common mode raises the sampler's Gm R at ss_hot to +23.0% (note 19.4, pending
+       sampler_gm_r), and its input capacitance and power miss their budgets (pending).
+     - iso_buffer bench with the clocked load; ``signoff run signoff/iso_buffer.toml`` at d1f1540.
    * - K4
      - The pulse generator's duty (0.4246 at ss_hot) and the sampler's held ratio (0.9236 at ss_hot) have
        no margin for the routes, and the sampler's charge balance rests on a 1% narrowing of one mirror.

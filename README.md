@@ -37,9 +37,9 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | vco | Kvco of band 3 at 0.9 V / local slope over 0.4 to 1.4 V | 98.0 / 84.2 to 126.0 MHz/V | 60 to 150 | osc bench, tt, `.ci/run` at 7c9af0d |
 | vco | worst band's slope spread over 0.4 to 1.4 V | 12.6 % (20.2 at ss_hot, 16.2 at ff_cold) | +/- 10 % | osc bench, `.ci/run` at 7c9af0d |
 | vco | pushing | 20.1 MHz/V (43.7 at ss_hot) | <= 30 | osc bench, tt (ss_hot: signoff sim at 642ba2f), schematic |
-| vco | free-running L(1 MHz), estimate | -111.3 dBc/Hz (-107.7 at ff_cold) | -115 dBc/Hz | noise budget in the model bench, tt, `.ci/run` at 0eec639 |
+| vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz (-107.7 at ff_cold) | -115 dBc/Hz | noise budget in the model bench, tt, signoff sim at d1f1540 |
 | vco | amplitude at code 8, band 3 / all bands | 0.97 V / 0.85 to 1.17 V | 1.0 V +/- 5 % after search | osc bench, tt, `.ci/run` at 7c9af0d |
-| vco | amp_hi trip, differential peak at vs | 0.728 V | 0.75 V +/- 5 % | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | amp_hi trip, differential peak at vs | 0.721 V (0.844 at ss_hot, 0.636 at ff_cold) | 0.75 V +/- 5 % | osc bench, signoff sim at d1f1540 |
 | vco | power | 5.89 mW | 6.3 mW | osc bench, tt, `.ci/run` at 7c9af0d |
 | ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
@@ -49,24 +49,27 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | pulse_gen | guards to trk, fall / rise | 0.316 / 0.308 ns (0.426 / 0.380 at ss_hot, 0.237 / 0.231 at ff_cold) | 0.3 ns | pulse_gen bench, extracted, at 00f1bd6 |
 | pulse_gen | power | 0.077 mW | 0.2 mW | pulse_gen bench, tt, extracted, at 00f1bd6 |
 | pulse_gen | area / wiring capacitance | 714 um2 (43.7 x 16.4 um) / 79.0 fF | | `signoff run signoff/pulse_gen.toml` at 00f1bd6, extracted |
-| iso_buffer | gain at 2.5 GHz into the clocked sampler | 0.769 (0.712 at ss_hot, 0.811 at ff_cold) | 0.75 +/- 5 % | iso_buffer bench, tt, schematic, signoff sim at 1d91dd5 (corners at 835b165) |
-| iso_buffer | input capacitance, clocked load | 28.4 fF (31.1 at ss_hot) | < 30 fF | iso_buffer bench, schematic, at 1d91dd5 and 835b165 |
-| iso_buffer | reverse isolation | 48.3 dB | > 30 dB | iso_buffer bench, tt, schematic, at 1d91dd5 |
-| iso_buffer | power | 3.90 mW | 1.5 mW | iso_buffer bench, tt, schematic, at 1d91dd5 |
-| sampler | held swing over the swing at vs, driven from the iso_buffer | 0.980 | 0.9 to 1.0 | sampler bench, tt, schematic, signoff sim at dbebbdf |
+| iso_buffer | gain at 2.5 GHz into the clocked sampler | 0.756 (0.728 at ss_hot, 0.768 at ff_cold) | 0.75 +/- 5 % | iso_buffer bench, extracted, `signoff run signoff/iso_buffer.toml` at d1f1540 |
+| iso_buffer | input capacitance, clocked load | 34.4 fF (35.7 at ss_hot, 33.5 at ff_cold) | < 30 fF | iso_buffer bench, extracted, at d1f1540 |
+| iso_buffer | common mode at vs | 0.968 V (0.836 at ss_hot, 1.101 at ff_cold) | | iso_buffer bench, extracted, at d1f1540 |
+| iso_buffer | reverse isolation | 32.0 dB (31.9 at ss_hot, 32.0 at ff_cold) | > 30 dB | iso_buffer bench, extracted, at d1f1540 |
+| iso_buffer | power | 5.90 mW (6.02 at ss_hot, 5.76 at ff_cold) | 1.5 mW | iso_buffer bench, extracted, at d1f1540 |
+| iso_buffer | area / wiring capacitance | 1031 um2 (56.9 x 18.1 um) / 139.5 fF | | `signoff run signoff/iso_buffer.toml` at d1f1540, extracted |
+| sampler | held swing over the swing at vs, driven from the extracted iso_buffer | 0.962 (0.916 at ss_hot, 0.974 at ff_cold) | 0.9 to 1.0 | sampler bench, schematic sampler, signoff sim at 1db6211 and 4e0b2f4 |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
 | sampler | Gm at code 0 / 8 / 16 / 24 / 31 | 2.38 / 2.91 / 3.56 / 4.50 / 5.96 uA/V | about 1.8 to 6.7 | sampler bench, tt, signoff sim at dbebbdf |
-| sampler | Gm R at the lock point, from its typical 0.0493 | +8.1 % at ss_hot, -6.1 % at ff_cold | +/- 7 % | sampler bench, `.ci/run` at 7c9af0d |
-| sampler | held voltage at the lock point | +4.6 mV (-43.5 at ss_hot, +45.3 at ff_cold) | within 20 mV | sampler bench, signoff sim at dbebbdf |
+| sampler | Gm R at the lock point, from its typical figure, driven from the extracted iso_buffer | +3.1 % at tt, +23.0 % at ss_hot, -4.4 % at ff_cold | +/- 7 % | sampler bench, signoff sim at 1db6211 and 4e0b2f4 |
+| sampler | held voltage at the lock point, driven from the extracted iso_buffer | -0.2 mV (-33.0 at ss_hot, +34.4 at ff_cold) | within 20 mV | sampler bench, signoff sim at 1db6211 and 4e0b2f4 |
 | sampler | lock point spread over vctrl 0.3 to 1.5 V | 53.5 ps | <= 20 ps | sampler bench, tt, signoff sim at dbebbdf |
 | sampler | current into vctrl with samp_en low | 0.014 nA | < 1 nA | sampler bench, tt, signoff sim at dbebbdf |
-| pfd_dz | dead-zone half-widths, early / late | 256.6 / 292.0 ps | 250 to 300 ps | pfd_dz bench, tt, schematic, signoff sim at 159bbdf |
-| pfd_dz | centre offset | 8.0 ps | within 50 ps | pfd_dz bench, tt, signoff sim at 159bbdf |
-| pfd_dz | near window, early / late | 87.8 / 98.2 ps (93.1 ps narrower side at ff, 1.71 V, 125 C) | 50 to 160 ps | pfd_dz bench, tt (crossing: `.ci/run` at 7c9af0d) |
+| pfd_dz | dead-zone half-widths, early / late, with the hold-path replica | 263.8 / 288.4 ps (254.4 / 314.8 at ss_hot, 252.8 / 264.0 at ff_cold) | 250 to 300 ps | pfd_dz bench in the model bench's fit, signoff sim at d1f1540 |
+| pfd_dz | centre offset of the divider replica | 9.5 ps (36.2 at ss_hot, 12.7 at ff_cold) | within 50 ps | pfd_dz bench in the model bench's fit, signoff sim at d1f1540 |
+| pfd_dz | near window, early / late | 87.8 / 98.2 ps at 159bbdf; narrower side 101.1 ps at ff, 1.71 V, 125 C with the hold-path replica | 50 to 160 ps | pfd_dz bench, tt (crossing: signoff sim at d1f1540) |
 | pfd_dz | pump_act errors over 73 cycles | 3 | 0 | pfd_dz bench, tt, signoff sim at 159bbdf |
 | pfd_dz | power / bench CPU time | 0.190 mW / 4.3 min | 0.3 mW / < 3 min | pfd_dz bench, tt, signoff sim at 159bbdf |
 | charge_pump | Icp up / dn at code 16 | 198.7 / 198.7 uA | 196 uA | charge_pump bench, tt, schematic |
 | charge_pump | mismatch over 0.3 to 1.5 V / leakage | 0.06 % / 1.5 pA | < 5 % / < 5 nA | charge_pump bench, tt, schematic |
+| charge_pump | charge of equal 2 ns up and dn pulses, up / dn / both | 394.9 / 396.9 / -2.29 fC (-1.07 at ss_hot, +1.83 at ff_cold) | both within 3 fC | charge_pump bench in the model bench's fit, signoff sim at d1f1540 |
 | charge_pump | current into vctrl with pump_en low | 0.0015 nA | < 5 nA | charge_pump bench, tt, signoff sim at aec45e5 |
 | charge_pump | largest trim step | 4.33 % | <= 5 % | charge_pump bench, tt, schematic |
 | charge_pump | power | 0.646 mW | 1.2 mW | charge_pump bench, tt, schematic |
@@ -101,7 +104,7 @@ solved alone with vctrl held by its preset, and every run starts with `uic` from
    the same table as `rtl/trim_table.sv`).
 2. The settling run replaces the oscillator and the prescaler by stand-ins fitted to those measurements.
    Every other block is on transistors. vctrl is preset by inverting the fitted curve, the first counted
-   sample is 50 ps from a detector zero crossing, and the run lasts 60 reference cycles. It gives
+   sample falls on a detector zero crossing, and the run lasts 60 reference cycles. It gives
    `held_cycles` (final cycles with 25 oscillator periods and the sampled phase within 5 ps of its final
    value), and the sampler's lock point.
 3. The run on transistors alone begins with the oscillator half. Two 8 ns start runs measure how far the
@@ -125,32 +128,32 @@ a start is unsettled, and it fails when the first held voltage of the run on tra
 have the sign that its phase error calls for. Every deck with the transistor prescaler holds the
 squarer's outputs at 0.9 and 0.85 V by .ic with gmin at 100 pS, so that the operating point converges at
 every corner without a transient fallback (design failure notes, 9.1 and 16.7). The table gives the
-figures of the two runs at each corner (lock bench, schematic, `.ci/run` at 0eec639 for tt and ss_hot and
-at 7c9af0d for ff_cold, on the same circuits, and the power at ff_cold from `.ci/run` at 70445c9).
+figures of the two runs at each corner (lock bench, `signoff sim` at d1f1540, with the pulse generator and
+the isolation buffer extracted and the other blocks on their schematics).
 
 | Run | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| codes at N = 25: band, gm_trim, cp_trim | 5, 11, 11 | 7, 18, 17 | 3, 6, 6 |
-| settling run: held cycles of 60 (at least 10) | 44 | 30 | 57 |
-| settling run: start error / lock point after trk | -21.8 / 111.1 ps | -62.2 / 141.6 ps | 6.2 / 78.4 ps |
+| codes at N = 25: band, gm_trim, cp_trim | 6, 16, 15 | 7, 18, 17 | 3, 6, 6 |
+| settling run: held cycles of 60 (at least 10) | 41 | 31 | 39 |
+| settling run: start error / lock point after trk | -70.0 / 96.6 ps | -118.9 / 135.9 ps | -56.0 / 79.5 ps |
+| settling run: PFD error in lock, final ten cycles | 29.7 ps | 22.6 ps | 14.4 ps |
 | run on transistors alone: good cycles (at least 10) | 10 of 10 | 10 of 10 | 10 of 10 |
-| run on transistors alone: phase error, start / end | 36.3 / 17.1 ps | 31.0 / 15.5 ps | 25.7 / 12.7 ps |
-| run on transistors alone: first held voltage | -675 mV | -577 mV | -555 mV |
-| power, run on transistors alone (at most 36 mW at tt) | 25.74 mW | 23.29 mW | 28.54 mW |
-| model against the runs: settling / transistors alone (at most 20 %) | 15.2 / 7.0 % | 17.7 / 1.3 % | 18.0 / 7.7 % |
-| bench CPU time | 39.8 min | 40.1 min | 47.8 min |
+| run on transistors alone: phase error, start / end | 41.2 / 13.7 ps | 37.6 / 13.4 ps | 30.4 / 8.3 ps |
+| run on transistors alone: first held voltage | -529 mV | -594 mV | -519 mV |
+| run on transistors alone: PFD error in lock, final ten cycles | 65.6 ps | 54.4 ps | 41.0 ps |
+| power, run on transistors alone (at most 36 mW at tt) | 27.82 mW | 26.05 mW | 29.94 mW |
+| model against the runs: settling / transistors alone (at most 20 %) | 9.8 / 17.3 % | 12.3 / 10.4 % | 15.0 / 30.9 % |
+| bench CPU time, with other runs beside it | 20.0 min | 19.6 min | 22.0 min |
 
 The bench then runs the loop model from the start of each run, with the chosen band's curve from its own
 oscillator run and the sampler and filter measured at the corner, and prints the larger gap as
 `step_error_pct` (table above). The settling run's model takes the capacitance on vctrl without the
 oscillator, because the fitted oscillator of that run puts no varactor on vctrl, and the model of the run
 on transistors alone starts from the frequency that the sampled phase's move over the cycle before the
-first counted one gives (design failure notes, 17.5). The model figures of the table come from
-`.ci/run` at 70445c9, whose settling and transistor runs repeat those of 0eec639 to the printed digit and
-whose lock bench took 40.1, 40.3 and 42.0 CPU minutes at tt, ss_hot and ff_cold.
-The CI run was made on a machine about 2.3 times slower a core than the one of the earlier runs (the
-pfd_dz bench at tt took 246 to 282 s against 124 s), where the bench passes its 30 minutes (pending
-list). The 100-cycle run on transistors alone is `make lock-long`. Run once
+first counted one gives (design failure notes, 17.5). The model's gap to the run on transistors alone
+at ff_cold misses the row (pending model_agreement), and the PFD's error in lock of those runs lies
+outside +/- 30 ps (pending pfd_centre_on_lock_point). The machine of these runs took 91 s for the pfd_dz bench at tt,
+against 124 s on the reference machine. The 100-cycle run on transistors alone is `make lock-long`. Run once
 at tt at 1dbf973 (before the halves' start and the 60 ns pre-roll), it gave 100 good cycles of 100, no
 count or sign error, the phase error falling from 24.6 ps through zero at about cycle 25 and ending at
 -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
@@ -182,24 +185,25 @@ a cold start at N = 25 that goes on into 20 mV of 1 MHz ripple on vdd_osc and th
 one-period slips, a cold start at N = 24, out-of-range requests, and finally the noise budget at the
 N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
 sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain in locked mode, so that a fault in the loop gain is
-judged without the model runs. The table gives the model bench's figures (model bench, `.ci/run` at
-0eec639, loop model fitted to the schematic blocks; jitter and phase noise are estimates).
+judged without the model runs. The table gives the model bench's figures (model bench, `signoff sim` at
+d1f1540, loop model fitted to the blocks with the pulse generator and isolation buffer extracted; jitter
+and phase noise are estimates).
 
 | Figure (row limit) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| bandwidth, worst band kept (1.5 to 3.0 MHz) | 1.99 MHz (band 7, N = 26, 1.27 V) | 1.61 MHz (band 7, N = 25, 1.38 V) | 1.65 MHz (band 7, N = 27, 1.21 V) |
-| phase margin, lowest (at least 50 deg) | 58.5 deg | 60.1 deg | 55.1 deg |
-| combined mode, bandwidth / margin | 4.55 MHz / 52.7 deg | 4.13 MHz / 52.3 deg | 3.93 MHz / 54.8 deg |
-| PFD-only mode, bandwidth / margin | 1.98 MHz / 58.5 deg | 1.92 MHz / 59.2 deg | 2.03 MHz / 56.2 deg |
-| cold start to lock, N = 25 / 24 (at most 20 us) | 17.16 / 17.23 us | 17.29 / 17.44 us | 17.02 / 17.06 us |
-| calibration at N = 25: band, gm_trim, cp_trim | 5, 16, 15 | 7, 18, 17 | 3, 10, 9 |
-| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (33 ps peak to peak) | 0 / 0 (22 ps) | 0 / 0 (97 ps) |
+| bandwidth, worst band kept (1.5 to 3.0 MHz) | 1.53 MHz (band 7, N = 26, 1.28 V) | 2.65 MHz (band 4, N = 23, 0.58 V) | 1.73 MHz (band 7, N = 27, 1.23 V) |
+| phase margin, lowest (at least 50 deg) | 58.2 deg | 57.7 deg | 55.0 deg |
+| combined mode, bandwidth / margin | 3.81 MHz / 55.1 deg | 4.56 MHz / 49.1 deg | 3.91 MHz / 55.1 deg |
+| PFD-only mode, bandwidth / margin | 2.07 MHz / 58.7 deg | 1.68 MHz / 58.7 deg | 2.17 MHz / 56.4 deg |
+| cold start to lock, N = 25 / 24 (at most 20 us) | 17.35 / 17.22 us | 17.51 / 17.60 us | 17.02 / 17.08 us |
+| calibration at N = 25: band, gm_trim, cp_trim | 6, 10, 9 | 7, 16, 15 | 3, 11, 11 |
+| 20 mV, 1 MHz ripple: slips / lol flags (0 / 0) | 0 / 0 (46 ps peak to peak) | 0 / 0 (18 ps peak to peak) | 0 / 0 (101 ps peak to peak) |
 | one-period slips each way: failed cases | 0 | 0 | 0 |
 | range error at N = 20 and 30 (flag raised) | raised | raised | raised |
-| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.328 ps | 0.290 ps | 0.470 ps |
-| largest terms: oscillator / reference buffer / filter resistor | 273 / 157 / 84 fs | 238 / 130 / 98 fs | 428 / 164 / 94 fs |
-| free-running L(1 MHz), estimate | -111.3 dBc/Hz | -115.3 dBc/Hz | -107.7 dBc/Hz |
-| CPU: block measurements / model runs and noise (slower machine) | 11.6 / 3.3 min | 13.2 / 3.0 min | 14.0 / 3.2 min |
+| jitter 10 kHz to 50 MHz, estimate (at most 1.5 ps) | 0.371 ps | 0.258 ps | 0.476 ps |
+| largest terms: oscillator / reference buffer / filter resistor | 323 / 138 / 114 fs | 191 / 148 / 83 fs | 436 / 163 / 93 fs |
+| free-running L(1 MHz), estimate | -112.4 dBc/Hz | -115.2 dBc/Hz | -107.7 dBc/Hz |
+| CPU: block measurements / model runs and noise | 6.4 / 2.0 min | 6.7 / 1.9 min | 7.4 / 2.0 min |
 
 The logic counts the oscillator's slope at tap 3 (0.9 V) and at tap 0 or tap 6, on the side of 0.9 V
 that the first count shows (logic description, rule 2.1). The terms that no count sees track by design:
@@ -237,16 +241,21 @@ three corners, so that entry runs only with `--release` and stands in `signoff/p
 
 ### Drawn detector and reference spur
 
-The pulse generator is drawn by `layout/detector.py` (`make layout`, which writes build/gds) from gdstk
-primitives of the kit's devices in `layout/devices.py`. Its configuration of kind analog
-(`signoff/pulse_gen.toml`) runs DRC in the kit's KLayout deck and in Magic, LVS by netgen against the
-schematic that the loop simulates, a capacitance-only extraction and the duty row at every corner on
-the extraction, and a planted fault that leaves one guard capacitor unrouted must fail its LVS. The cell
-enters the loop through its layout key in `signoff/dentil.toml`, so every bench of the loop simulates
-its extraction, and its schematic carries no estimated wire loads. The isolation buffer (source
-followers, at 5baf718) and the sampler (at 85617b6) were drawn and pass DRC, LVS and their rows on their
-extractions, but neither is in the loop yet (pending drawn_sampler), and the loop's reference spur is
-taken with both on their schematics. `make layout-picture` writes the cell views into doc/plots.
+The pulse generator and the isolation buffer are drawn by `layout/detector.py` (`make layout`, which
+writes build/gds) from gdstk primitives of the kit's devices in `layout/devices.py`. Each has a
+configuration of kind analog (`signoff/pulse_gen.toml`, `signoff/iso_buffer.toml`) that runs DRC in the
+kit's KLayout deck and in Magic, LVS by netgen against the schematic that the loop simulates, a
+capacitance-only extraction and the cell's row at every corner on the extraction (duty of gm_en, gain
+into the clocked sampler). A planted fault that leaves one of the pulse generator's guard capacitors
+unrouted must fail its LVS. Both cells enter the loop through their layout keys in `signoff/dentil.toml`,
+so every bench of the loop simulates their extractions, and their schematics carry no estimated wire
+loads. The isolation buffer is a pair of AC-coupled low-threshold source followers behind a MIM divider
+(design failure notes, 19.2). It holds its gain within 0.728 to 0.768 on the extraction, but its input
+capacitance (33.5 to 35.7 fF) and power (5.8 to 6.0 mW) miss their budgets, and its lower common mode at
+vs raises the sampler's Gm R at ss_hot to +23.0% (pending). The sampler was drawn at 85617b6 and passes
+DRC, LVS and its held ratio on its extraction, but its routes upset its charge balance (note 20.3), so
+the loop keeps its schematic (pending drawn_sampler). `make layout-picture` writes the cell views into
+doc/plots.
 
 The spur bench (`benches/spur.py`, signoff bench `spur`, doc/spur.rst) closes the loop on the real
 filter at ss_hot with the oscillator and prescaler as stand-ins fitted in the same run, starts each
