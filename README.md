@@ -172,6 +172,17 @@ near 89 ps (design failure notes, 17.6). A 40-cycle run of the same bench at 791
 showed the loop holding that point: the error peaked at 89.4 ps in cycle 36 and ended at 89.3 ps, with no
 count error, no pump_act and -0.13 nA from the sampler.
 
+The hand-over run is `make handover`, outside CI. On the settling run's deck (fitted oscillator and
+prescaler, every other block on transistors) it presets the loop at the lowest and the highest lock
+voltage of the range, 0.3 and 1.5 V, starts in combined mode with the first counted sample 111 to 192 ps
+early of the lock point, and arms the dead zone when near has held for 32 cycles. It was run at tt and
+ss_hot at d1f1540 with the lock bench's cell netlists of the runs above (extracted pulse generator and
+isolation buffer), by `benches/lock.py --mode handover` with the netlist and corner that signoff gives the
+lock bench, because the make target takes the schematics. Every run counted 25 in every cycle, near
+held 48 to 54 cycles, the dead zone was armed in cycle 54 and no pump_act fired before or after. The
+PFD's error in lock over the final cycles was 16.1 and 62.9 ps at tt and -9.1 and 35.7 ps at ss_hot, at
+0.3 and 1.5 V (28.5 CPU minutes a corner).
+
 ### Loop model and logic
 
 The model bench (`benches/model.py`) shares the lock bench's library code. At each corner it measures the
