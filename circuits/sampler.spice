@@ -24,12 +24,12 @@ XMI10 gm_on      gm_en_inv  vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 * The gate rides a precharged capacitor about vdd above the input, so the
 * switch keeps its drive at the buffer's 1.1 V common mode. The PMOS devices
 * that touch the top plate sit in wells tied to it, which reaches vdd + vs.
-XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ sets the track pole with the hold cap
-XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=8     l=0.15  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ wider than the switch, whose injected charge falls as vs rises
+XMW1  vh_p       gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ sets the track pole with the hold cap
+XMW2  vh_n       gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
+XMW3  vh_p       trk_inv    vh_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16  $ dummy, as wide as the switch
 XMW4  vh_n       trk_inv    vh_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15  nf=2  ad=1.45   as=2.9    pd=10.58  ps=21.16
-XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=8    l=8    $ 128 fF, about four times the gate load
-XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=8    l=8
+XCB1  top_p      bottom_p   sky130_fd_pr__cap_mim_m3_1  w=12   l=12   $ 288 fF, sized on the extracted cell's boost routes
+XCB2  top_n      bottom_n   sky130_fd_pr__cap_mim_m3_1  w=12   l=12
 XMK1  bottom_p   gate_p     vs_p       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to the input in track
 XMK2  bottom_n   gate_n     vs_n       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMK3  bottom_p   trk_inv    vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ bottom plate to ground in hold
@@ -81,7 +81,7 @@ XR3   chain3     chain4     vss             sky130_fd_pr__res_high_po    w=0.35 
 XR4   chain4     chain5     vss             sky130_fd_pr__res_high_po    w=0.35  l=18.26
 XR5   chain5     chain6     vss             sky130_fd_pr__res_high_po    w=0.35  l=14.68
 XR6   chain6     chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=11.83
-XRB2  chain7     source_n   vss             sky130_fd_pr__res_high_po    w=0.35  l=22.78
+XRB2  source_n   chain7     vss             sky130_fd_pr__res_high_po    w=0.35  l=22.78
 XMC0  chain0     therm0     chain1     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC1  chain1     therm1     chain2     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMC2  chain2     therm2     chain3     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -91,12 +91,56 @@ XMC5  chain5     therm5     chain6     vss  sky130_fd_pr__nfet_01v8      w=2    
 XMC6  chain6     therm6     chain7     vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Thermometer decode
-XU0   trim4 trim3 trim2  vss vss vdd vdd  therm0  sky130_fd_sc_hd__or3_1
-XU1   trim4 trim3        vss vss vdd vdd  therm1  sky130_fd_sc_hd__or2_1
-XU2   trim3 trim2 trim4  vss vss vdd vdd  therm2  sky130_fd_sc_hd__a21o_1
-XU4   trim3 trim2 trim4  vss vss vdd vdd  therm4  sky130_fd_sc_hd__o21a_1
-XU5   trim4 trim3        vss vss vdd vdd  therm5  sky130_fd_sc_hd__and2_1
-XU6   trim4 trim3 trim2  vss vss vdd vdd  therm6  sky130_fd_sc_hd__and3_1
+* therm0 = trim4 | trim3 | trim2
+XMU1  therm0_stack1  trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU2  therm0_stack2  trim3         therm0_stack1  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU3  therm0_inv     trim2         therm0_stack2  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU4  therm0_inv     trim4         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU5  therm0_inv     trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU6  therm0_inv     trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU7  therm0         therm0_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU8  therm0         therm0_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm1 = trim4 | trim3
+XMU9  therm1_stack   trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU10 therm1_inv     trim3         therm1_stack   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU11 therm1_inv     trim4         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU12 therm1_inv     trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU13 therm1         therm1_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU14 therm1         therm1_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm2 = trim4 | (trim3 & trim2)
+XMU15 therm2_stack   trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU16 therm2_inv     trim3         therm2_stack   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU17 therm2_inv     trim2         therm2_stack   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU18 therm2_inv     trim3         therm2_series  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU19 therm2_series  trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU20 therm2_inv     trim4         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU21 therm2         therm2_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU22 therm2         therm2_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm4 = trim4 & (trim3 | trim2)
+XMU23 therm4_series  trim3         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU24 therm4_inv     trim2         therm4_series  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU25 therm4_inv     trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU26 therm4_inv     trim4         therm4_stack   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU27 therm4_stack   trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU28 therm4_stack   trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU29 therm4         therm4_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU30 therm4         therm4_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm5 = trim4 & trim3
+XMU31 therm5_inv     trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU32 therm5_inv     trim3         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU33 therm5_inv     trim4         therm5_stack   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU34 therm5_stack   trim3         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU35 therm5         therm5_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU36 therm5         therm5_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* therm6 = trim4 & trim3 & trim2
+XMU37 therm6_inv     trim4         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU38 therm6_inv     trim3         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU39 therm6_inv     trim2         vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU40 therm6_inv     trim4         therm6_stack1  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU41 therm6_stack1  trim3         therm6_stack2  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU42 therm6_stack2  trim2         vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU43 therm6         therm6_inv    vdd            vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMU44 therm6         therm6_inv    vss            vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * Diode loads, fine trim
 * A finger switched in lowers the output mirror ratio, so trim1 and trim0 high
@@ -114,20 +158,26 @@ XMS3  fine_n0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Output mirrors, ratio 0.21 to 0.24
-XMO1  mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMO2  push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=1     nf=1  ad=0.725  as=0.725  pd=5.58   ps=5.58
-XMO3  mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=1     nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMO4  pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.99  l=1     nf=1  ad=0.287  as=0.287  pd=2.56   ps=2.56  $ narrowed for zero charge at zero held
+* Push and pull are drawn as equal units in common centroid. Larger units slow the pull
+* mirror, whose lag within the guard before gm_en costs more offset than their matching saves.
+XMO1A mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO2A push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO2B push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO1B mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+XMO3A mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO4A pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO4B pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO3B mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * Steering to vctrl or dump
-XMD1  vctrl      gm_on      push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
-XMD2  vctrl      gm_en_inv  push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD3  dump       gm_en_inv  push       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD4  dump       gm_on      push       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD5  vctrl      gm_on      pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD6  vctrl      gm_en_inv  pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD7  dump       gm_en_inv  pull       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD8  dump       gm_on      pull       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD1  push       gm_on      vctrl      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
+XMD2  push       gm_en_inv  vctrl      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD3  push       gm_en_inv  dump       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD4  push       gm_on      dump       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD5  pull       gm_on      vctrl      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD6  pull       gm_en_inv  vctrl      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD7  pull       gm_en_inv  dump       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD8  pull       gm_on      dump       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ----------------------------------------------------------------------------
 * Dump follower
@@ -147,60 +197,5 @@ XMA5  ota_p_load vctrl      ota_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    
 XMA6  dump       dump       ota_p_tail vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMA7  ota_p_load ota_p_load vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMA8  dump       ota_p_load vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-
-* Estimated wire loads
-CW1   trk_inv    vss  10f
-CW2   gm_en_inv  vss  10f
-CW3   vh_p       vss  10f
-CW4   vh_n       vss  10f
-CW5   source_p   vss  8f
-CW6   source_n   vss  8f
-CW7   drain_p    vss  5f
-CW8   drain_n    vss  5f
-CW9   chain0     vss  5f
-CW10  chain1     vss  5f
-CW11  chain2     vss  5f
-CW12  chain3     vss  5f
-CW13  chain4     vss  5f
-CW14  chain5     vss  5f
-CW15  chain6     vss  5f
-CW16  chain7     vss  5f
-CW17  therm0     vss  5f
-CW18  therm1     vss  5f
-CW19  therm2     vss  5f
-CW20  therm4     vss  5f
-CW21  therm5     vss  5f
-CW22  therm6     vss  5f
-CW23  fine_p0    vss  5f
-CW24  fine_p1    vss  5f
-CW25  fine_n0    vss  5f
-CW26  fine_n1    vss  5f
-CW27  mirror     vss  5f
-CW28  push       vss  5f
-CW29  pull       vss  5f
-CW30  dump       vss  8f
-CW31  ota_n_tail vss  5f
-CW32  ota_n_load vss  5f
-CW33  bias_p     vss  5f
-CW34  ota_p_tail vss  5f
-CW35  ota_p_load vss  5f
-CW36  ibias      vss  5f
-CW37  vctrl      vss  10f
-CW38  gate_p     vss  5f
-CW39  gate_n     vss  5f
-CW40  top_p      vss  5f
-CW41  top_n      vss  5f
-CW42  bottom_p   vss  5f
-CW43  bottom_n   vss  5f
-CW44  control_p  vss  5f
-CW45  control_n  vss  5f
-CW46  cascode_p  vss  5f
-CW47  cascode_n  vss  5f
-CW48  gm_on      vss  5f
-CW49  samp_en    vss  10f
-CW50  enable_p   vss  3f
-CW51  enable_n   vss  3f
-CW52  trk_stack  vss  3f
-CW53  gm_stack   vss  3f
 
 .ends sampler
