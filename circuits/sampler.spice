@@ -157,17 +157,18 @@ XMS2  fine_p1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2    
 XMS3  fine_n0    trim0      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMS4  fine_n1    trim1      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Output mirrors, ratio 0.21 to 0.24
-* Push and pull are drawn as equal units in common centroid. Larger units slow the pull
-* mirror, whose lag within the guard before gm_en costs more offset than their matching saves.
-XMO1A mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
+* Output mirrors, push and pull at 0.21 to 0.24 of the diode loads
+* Push and pull are drawn as equal units in common centroid. The pull mirror node
+* runs at four times the output current, so it settles within the gm_en window
+* in spite of its routes, and XMO4 takes a quarter of it.
+XMO1A mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=1     nf=4  ad=0.725  as=1.0875 pd=6.16   ps=9.24   $ four units of XMO2A, feeds the fast mirror node
 XMO2A push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
 XMO2B push       drain_n    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
-XMO1B mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     nf=1  ad=0.3625 as=0.3625 pd=3.08   ps=3.08
-XMO3A mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO1B mirror     drain_p    vdd        vdd  sky130_fd_pr__pfet_01v8_lvt  w=5     l=1     nf=4  ad=0.725  as=1.0875 pd=6.16   ps=9.24
+XMO3A mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=4  ad=0.29   as=0.435  pd=3.16   ps=4.74   $ four units of XMO4A, for the gm of the mirror node
 XMO4A pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XMO4B pull       mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMO3B mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=0.5   l=1     nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XMO3B mirror     mirror     vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=1     nf=4  ad=0.29   as=0.435  pd=3.16   ps=4.74
 
 * Steering to vctrl or dump
 XMD1  push       gm_on      vctrl      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 4 uA, small for low feedthrough
