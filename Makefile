@@ -75,7 +75,7 @@ layout: deps
 
 # Pictures of the drawn cells for the documents, through KLayout's Python module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
-DRAWN          := pulse_gen iso_buffer
+DRAWN          := pulse_gen iso_buffer sampler
 layout-picture: layout
 	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/picture.py $$cell --out doc/plots || exit 1; done
 
