@@ -2239,8 +2239,10 @@ simulations at tt unless the note says otherwise.
         by 87 ps between vctrl 0.9 and 1.5 V. Removing the capacitors of push and pull moves it to -134
         mV, and those of the mirror node to -187 mV. The push and pull routes (16 and 13 fF) carry
         charge at each gm_en edge that grows with vctrl, as the steering devices change their share.
-:Fix: Not done. Shorter push and pull routes, or steering that holds push and pull at vctrl through the
-      edges, are the next trials. The runs at tt and ff_cold were not made.
+:Fix: Not done. Steering devices of twice the width, tried in the extracted netlist, gave -194 mV, and
+      the window current at zero held voltage still read -0.79 uA, so the pull excess lasts through the
+      window rather than sitting at its edges. Shorter push and pull routes and a pull path that settles
+      as fast as push at high vctrl are the next trials. The runs at tt and ff_cold were not made.
 :Run: lock bench at ss_hot (signoff sim on the circuits of e2c6a5d, 22.4 CPU minutes); three-cycle decks
       at vctrl 1.23 V on the extraction and the schematic.
 
