@@ -2233,7 +2233,10 @@ simulations at tt unless the note says otherwise.
           173.3% against 20% (3.3% for the run on transistors alone). The settling run started 18.4 ps
           from a detector crossing, slipped one count at cycle 38, and settled at -162.0 ps, against the
           lock point of 140.9 ps that the model's fit reads from the sampler at its own vctrl and 141.6 ps
-          in the loop with the schematic. Power was 26.1 mW.
+          in the loop with the schematic. Power was 26.1 mW. The spur bench at ss_hot (two mismatch
+          samples) read no figure, because its loop was still moving 23.5 and 282 ps over the read
+          window. Its sampler put 3.8 fC net into vctrl a cycle at the model's lock phase and -14.2 and
+          -11.3 fC at its probes 100 and 140 ps after trk.
 :Cause: The loop sits at vctrl 1.23 V at ss_hot. There the drawn cell's held voltage at zero charge in
         the third window is -267 mV, against -80 mV on the schematic, and the bench's lock point moves
         by 87 ps between vctrl 0.9 and 1.5 V. Removing the capacitors of push and pull moves it to -134
@@ -2243,8 +2246,9 @@ simulations at tt unless the note says otherwise.
       the window current at zero held voltage still read -0.79 uA, so the pull excess lasts through the
       window rather than sitting at its edges. Shorter push and pull routes and a pull path that settles
       as fast as push at high vctrl are the next trials. The runs at tt and ff_cold were not made.
-:Run: lock bench at ss_hot (signoff sim on the circuits of e2c6a5d, 22.4 CPU minutes); three-cycle decks
-      at vctrl 1.23 V on the extraction and the schematic.
+:Run: lock bench at ss_hot (signoff sim on the circuits of e2c6a5d, 22.4 CPU minutes); spur bench at
+      ss_hot with two samples (signoff sim at abdeeca); three-cycle decks at vctrl 1.23 V on the
+      extraction and the schematic.
 
 21. Spur bench
 ==============
