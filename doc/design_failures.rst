@@ -2101,7 +2101,7 @@ simulations at tt unless the note says otherwise.
       with its wire loads (signoff sim).
 
 20.4 Drawn sampler in the loop
------------------------------
+------------------------------
 
 :Symptom: With the drawn pulse generator, isolation buffer and sampler in the loop, the lock bench at
           ss_hot held 18 of its 60 settling cycles, the trk period drifted 3.6 ps over the pre-roll of
@@ -2114,6 +2114,141 @@ simulations at tt unless the note says otherwise.
 :Fix: The loop keeps the sampler's schematic of 772a329 with its wire loads. The drawn sampler waits for
       its charge balance (pending drawn_sampler). Note 18.4 gives the trk period's part.
 :Run: lock bench at ss_hot (signoff sim at 44c361c, 23.5 CPU minutes).
+
+20.5 First window after the operating point
+-------------------------------------------
+
+:Symptom: On the present tree the extracted cell of 715cbb1 holds +171, +326 and +79 mV at the bench's lock
+          point at tt, ss_hot and ff_cold, with a kick of 3.27, 4.48 and 2.84 fC, Gm R +6.0, +39.1 and
+          -3.3% and a held ratio of 0.939, 0.913 and 0.937. These are further off than the figures of
+          note 20.3, which were read with the pulse generator of that time.
+:Cause: The bench reads the first gm_en window after an operating point at which the hold nodes sit at
+        0.04 V, the pair is off, both diode nodes are at vdd and the mirror node at 0.27 V. On the
+        extracted cell the diode nodes come down about 1 ns later than on the schematic, and the mirror
+        node is still rising 3 ns into the window, so pull lags push through the whole window. Decks of
+        three reference cycles show that the third window has settled (the fifth reads the same). There
+        the held voltage at zero net charge is -13, -98 and +45 mV at tt, ss_hot and ff_cold, against
+        -0.2, +5 and +35 mV on the schematic. Removing the mirror node's extracted capacitors moves
+        ss_hot to +6 mV in the third window and to -18 mV in the first. Its couplings (2.5 fF to pull,
+        1.8 fF to drain_n, 0.9 fF to gm_on, 0.7 fF to push) carry about 80 mV of it and its 9 fF to
+        ground about 27 mV. The extracted cell also samples about 95 ps later than the schematic at
+        ss_hot, which moves its lock point by the same amount.
+:Fix: The mirror node is made faster (note 20.8). The bench is not changed.
+:Run: sampler bench on the extraction at tt, ss_hot and ff_cold (signoff sim at 715cbb1); scratch decks
+      of the bench with one and three reference cycles on the extracted netlist, whole and with groups
+      of its capacitors removed, at tt, ss_hot and ff_cold.
+
+20.6 Grounded tracks beside the mirror node
+-------------------------------------------
+
+:Symptom: With grounded tracks on both sides of the mirror node in both channels, the mirror's coupling
+          to pull fell from 2.51 to 1.73 fF and to drain_n from 1.78 to 0.74 fF, but its capacitance to
+          ground rose from 9.2 to 13.3 fF. The held voltage at zero charge at ss_hot moved from -98 to
+          -105 mV in the third window and from +326 to +363 mV in the first.
+:Cause: The coupling that remains comes from the met4 column and the risers, and the added ground
+        slows the mirror node further.
+:Fix: Not kept.
+:Run: scratch layout, extraction and three-cycle decks at ss_hot.
+
+20.7 Delay in the push gate
+---------------------------
+
+:Symptom: A resistor of 20 kohm between drain_n and the gates of XMO2, to give push the lag of the pull
+          mirror, moved the third window at ss_hot only from -98 to -90 mV and the first window from +326
+          to +356 mV. On the cell of note 20.8, 20 and 40 kohm gave -58 and -47 mV against -66 mV.
+:Cause: The lag adds to push at every corner, so it shifts the offset instead of cancelling the part
+        that grows at ss_hot, and the first window is set by the start-up rather than by the lag.
+:Fix: Not kept.
+:Run: the extracted netlists with the resistor added, three-cycle and one-cycle decks at ss_hot.
+
+20.8 Mirror node at four times the output current
+-------------------------------------------------
+
+:Symptom: Before a layout change, the mirror devices were scaled in the extracted netlist. Feeding the
+          mirror node with twice the current through a diode of twice the width gave -53 mV in the third
+          window and +55 mV in the first at ss_hot. Four times gave -44 and +22 mV, and eight times -79
+          mV, because XMO1 then loads drain_p.
+:Cause: The mirror node's time constant falls with its current, and XMO4 takes a smaller share of any
+        charge coupled into it.
+:Fix: Taken in the drawn cell at 5260293, which the loop does not take (note 20.10). XMO1A and XMO1B are drawn with four fingers of 1.25 um and XMO3A and XMO3B with four of
+      0.5 um, so the mirror node runs at four times the pull current. The drawn cell's mirror node grew
+      from 19.3 to 26.4 fF of routes, so the gain is smaller than in the netlist trial. The bench then
+      reads the figures of the table below (extracted cell). The held voltage at the lock point still
+      misses the 20 mV.
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Figure
+           - tt
+           - ss_hot
+           - ff_cold
+         * - held ratio
+           - 0.940
+           - 0.913
+           - 0.938
+         * - held voltage at the lock point
+           - +44.5 mV
+           - +97.2 mV
+           - +47.3 mV
+         * - kick
+           - 2.08 fC
+           - 2.41 fC
+           - 2.70 fC
+         * - Gm R against its typical 0.0493
+           - +2.1 %
+           - +29.8 %
+           - -3.8 %
+         * - lock point spread over vctrl 0.3 to 1.5 V
+           - 90.1 ps
+           - 116.5 ps
+           - 72.3 ps
+         * - power
+           - 0.279 mW
+           - 0.253 mW
+           - 0.307 mW
+
+      In the third window the held voltage at zero charge is +15, -66 and +67 mV. The held ratio of
+      0.913 at ss_hot is below 0.93, as it was before the change.
+:Run: the extracted netlist with devices added (three-cycle and one-cycle decks); sampler bench at tt,
+      ss_hot and ff_cold on the extraction (signoff sim at 5260293).
+
+20.9 Mirror track between static nets
+-------------------------------------
+
+:Symptom: With the mirror track placed last in each channel, between ibias or trim0 and the clocks'
+          ground track, its coupling to pull fell from 2.82 to 1.68 fF and to drain_n to below 0.5 fF,
+          but to gm_on rose from 0.97 to 1.34 fF and to ground from 13.5 to 17.2 fF. The third window at
+          ss_hot read -74 mV against -66 mV, and the first +88 mV against +92 mV.
+:Cause: The track moves away from its devices, so its risers and the ground beside it add more than the
+        couplings save.
+:Fix: Not kept.
+:Run: scratch layout on the cell of note 20.8, extraction and decks at ss_hot.
+
+20.10 Lock point of the drawn cell at the loop's vctrl
+------------------------------------------------------
+
+:Symptom: With the cell of note 20.8 in the loop, the lock bench at ss_hot held 11 of its 60 settling
+          cycles and 10 of 10 cycles on transistors alone, but the model's gap to the settling run was
+          173.3% against 20% (3.3% for the run on transistors alone). The settling run started 18.4 ps
+          from a detector crossing, slipped one count at cycle 38, and settled at -162.0 ps, against the
+          lock point of 140.9 ps that the model's fit reads from the sampler at its own vctrl and 141.6 ps
+          in the loop with the schematic. Power was 26.1 mW. The spur bench at ss_hot (two mismatch
+          samples) read no figure, because its loop was still moving 23.5 and 282 ps over the read
+          window. Its sampler put 3.8 fC net into vctrl a cycle at the model's lock phase and -14.2 and
+          -11.3 fC at its probes 100 and 140 ps after trk.
+:Cause: The loop sits at vctrl 1.23 V at ss_hot. There the drawn cell's held voltage at zero charge in
+        the third window is -267 mV, against -80 mV on the schematic, and the bench's lock point moves
+        by 87 ps between vctrl 0.9 and 1.5 V. Removing the capacitors of push and pull moves it to -134
+        mV, and those of the mirror node to -187 mV. The push and pull routes (16 and 13 fF) carry
+        charge at each gm_en edge that grows with vctrl, as the steering devices change their share.
+:Fix: Not done. Steering devices of twice the width, tried in the extracted netlist, gave -194 mV, and
+      the window current at zero held voltage still read -0.79 uA, so the pull excess lasts through the
+      window rather than sitting at its edges. Shorter push and pull routes and a pull path that settles
+      as fast as push at high vctrl are the next trials. The runs at tt and ff_cold were not made.
+:Run: lock bench at ss_hot (signoff sim on the circuits of e2c6a5d, 22.4 CPU minutes); spur bench at
+      ss_hot with two samples (signoff sim at abdeeca); three-cycle decks at vctrl 1.23 V on the
+      extraction and the schematic.
 
 21. Spur bench
 ==============
