@@ -263,9 +263,11 @@ so every bench of the loop simulates their extractions, and their schematics car
 loads. The isolation buffer is a pair of AC-coupled low-threshold source followers behind a MIM divider
 (design failure notes, 19.2). It holds its gain within 0.728 to 0.768 on the extraction, but its input
 capacitance (33.5 to 35.7 fF) and power (5.8 to 6.0 mW) miss their budgets, and its lower common mode at
-vs raises the sampler's Gm R at ss_hot to +23.0% (pending). The sampler was drawn at 85617b6 and passes
-DRC, LVS and its held ratio on its extraction, but its routes upset its charge balance (note 20.3), so
-the loop keeps its schematic (pending drawn_sampler). `make layout-picture` writes the cell views into
+vs raises the sampler's Gm R at ss_hot to +23.0% (pending). The sampler was drawn at 85617b6 and again,
+with a faster pull mirror, at 5260293. It passes DRC and LVS, but on its extraction it holds 0.913 of vs
+at ss_hot, and its routes upset its charge balance, so that in the loop at ss_hot its lock point lies
+about 100 ps from the one that the model's fit reads (notes 20.3, 20.8 and 20.10). The loop therefore
+keeps the sampler's schematic (pending drawn_sampler). `make layout-picture` writes the cell views into
 doc/plots.
 
 The spur bench (`benches/spur.py`, signoff bench `spur`, doc/spur.rst) closes the loop on the real
