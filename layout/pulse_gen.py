@@ -18,13 +18,13 @@ N, P, NLVT = "nfet_01v8", "pfet_01v8", "nfet_01v8_lvt"
 # A device is (model, w, l, gate, drain, source).
 COLUMNS = [
     # Ramp switches, comparator pair and the clears of p1
-    [(P, 1.5, 0.15, "na", "s1", "vdd")],
-    [(N, 1.0, 0.15, "a", "p2d", "vss"), (P, 1.5, 0.15, "a", "p2d", "vdd")],
+    [(P, 1.5, 0.15, "nar", "s1", "vdd")],
+    [(N, 1.0, 0.15, "ar", "p2d", "vss"), (P, 1.5, 0.15, "ar", "p2d", "vdd")],
     [(NLVT, 1.5, 0.15, "p1", "da", "tail")],
     [(NLVT, 1.5, 0.15, "p2", "db", "tail")],
     [(N, 0.42, 0.15, "gm_en", "p1", "vss")],
-    [(N, 1.0, 0.15, "a", "p1", "rs")],
-    [(N, 1.0, 0.15, "nb", "rs", "vss")],
+    [(N, 1.0, 0.15, "ar", "p1", "rs")],
+    [(N, 1.0, 0.15, "nbr", "rs", "vss")],
 
     # Comparator loads, mirrors and enable
     [(P, 3.0, 0.15, "da", "da", "vdd")],
@@ -33,9 +33,9 @@ COLUMNS = [
     [(P, 3.0, 0.15, "db", "cmp", "vdd")],
     [(N, 1.5, 0.15, "x", "x", "vss")],
     [(N, 1.5, 0.15, "x", "cmp", "vss")],
-    [(N, 1.0, 0.35, "na", "tail", "arm")],
+    [(N, 1.0, 0.35, "nar", "tail", "arm")],
     [(N, 1.0, 0.35, "o", "arm", "vss")],
-    [(N, 0.42, 0.15, "a", "cmp", "vss")],
+    [(N, 0.42, 0.15, "ar", "cmp", "vss")],
     [(P, 0.42, 0.15, "o", "cmp", "vdd")],
 
     # Window gate
@@ -45,11 +45,14 @@ COLUMNS = [
     [(P, 1.05, 0.15, "cmp", "o", "vdd")],
     [(N, 1.0, 0.15, "o", "gm_en", "vss"), (P, 2.5, 0.15, "o", "gm_en", "vdd")],
 
-    # Input buffer and track path, kept at the far end from the ramps
+    # Ramp driver, then the input buffer and track path at the far end from the ramps
+    [(N, 0.6, 0.15, "nar", "ar", "vss"), (P, 1.5, 0.15, "nar", "ar", "vdd")],
+    [(N, 0.42, 0.15, "ref_ck", "nar", "vss"), (P, 1.05, 0.15, "ref_ck", "nar", "vdd")],
     [(N, 0.42, 0.15, "ref_ck", "na", "vss"), (P, 1.05, 0.15, "ref_ck", "na", "vdd")],
     [(N, 1.0, 0.15, "na", "a", "vss"), (P, 2.5, 0.15, "na", "a", "vdd")],
     [(N, 1.0, 0.15, "a", "x1", "vss"), (P, 2.5, 0.15, "a", "x1", "vdd")],
     [(N, 1.0, 0.15, "y1", "b", "vss"), (P, 2.5, 0.15, "y1", "b", "vdd")],
+    [(N, 0.42, 0.15, "b", "nbr", "vss"), (P, 1.05, 0.15, "b", "nbr", "vdd")],
     [(N, 0.6, 0.15, "b", "nb", "vss"), (P, 1.5, 0.15, "b", "nb", "vdd")],
     [(N, 2.0, 0.15, "nb", "trk", "vss"), (P, 5.0, 0.15, "nb", "trk", "vdd")],
 ]
@@ -57,14 +60,14 @@ COLUMNS = [
 
 # Resistors (w, l, lower head, upper head) and MIM capacitors (w, l, top plate), bottom plates on vss
 RESISTORS = [(0.35, 11.0, "p1", "s1"), (0.35, 11.0, "p2", "p2d")]
-CAPACITORS = [(2.35, 2.35, "p2"), (11.0, 11.0, "p1")]
+CAPACITORS = [(2.2, 2.2, "p2"), (11.0, 11.0, "p1")]
 
 # The ramps take the lowest tracks, next to their capacitors and resistor heads
 LOW_TRACKS = ("p2", "p1")
 
 # The track delay sits at the right end, beside the columns that it drives
 TRACK_RESISTOR = (0.35, 11.0, "x1", "y1")
-TRACK_CAPACITOR = (3.0, 3.0, "y1")
+TRACK_CAPACITOR = (4.3, 4.3, "y1")
 
 LABELS = ("ref_ck", "trk", "gm_en")
 RAILS = ("vdd", "vss")
@@ -206,7 +209,7 @@ def draw(library):
             gate = drawn[0][2]
             if gate in LABELS:
                 dv.label(cell, gate, "met1", xg, dv.snap((n["g"].y + p["g"].y) / 2))
-            else:
+            if gate in track_y:
                 inputs.setdefault(gate, []).append(("met1", xg))
         else:
             device, _, gate, _, _ = drawn[0]
