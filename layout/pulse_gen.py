@@ -189,6 +189,7 @@ def draw(library):
     inputs = {}
     outputs = {}
     pmos_devices = []
+    labelled = set()
     for x0, column in placed:
         drawn = []
         for model, w, l, gate, drain, source in column:
@@ -207,8 +208,9 @@ def draw(library):
             n, p = drawn[0][0], drawn[1][0]
             dv.wire(cell, "met1", [(xg, n["g"].y), (xg, p["g"].y)])
             gate = drawn[0][2]
-            if gate in LABELS:
+            if gate in LABELS and gate not in labelled:
                 dv.label(cell, gate, "met1", xg, dv.snap((n["g"].y + p["g"].y) / 2))
+                labelled.add(gate)
             if gate in track_y:
                 inputs.setdefault(gate, []).append(("met1", xg))
         else:
