@@ -1990,12 +1990,12 @@ simulations at tt unless the note says otherwise.
 :Symptom: With the cell of note 18.5 in the loop, the lock bench's run on transistors alone at ff_cold
           counted 1 good cycle of 10, and the model's gap to it read 31.4%. The loop itself converged,
           from 31.0 ps to 8.0 ps of offset, and the settling run held 39 cycles. The earlier cell, whose
-          guards are RC delays, counted 10 of 10 in the same run (gap 30.9%).
+          guards are RC delays, counted 10 of 10 in the same bench (gap 30.9%).
 :Cause: Cycles 7 and 8 stepped 2.06 and 2.22 times the expected step, against at most twice. Over the
         ten cycles the step follows 0.068 mV/ps of offset in both runs, but holds a constant part of
         0.82 mV with the ratio window against 0.65 mV with the RC guards. The source of that part was
-        not traced. The ratio window's duty at ff_cold is lower (0.437 against 0.453), and its fall
-        guard longer (0.431 against 0.237 ns), so a longer window does not explain it.
+        not traced. At ff_cold the ratio window is shorter (duty 0.437 against 0.453) and opens later
+        after trk falls (0.431 against 0.237 ns), so a longer window does not explain it.
 :Fix: Not made. The lock_transistor rows and model_agreement stand open at ff_cold.
 :Run: lock bench at ff_cold (signoff sim at 44aedbc), and with the cell of 9707d14 built into the same
       worktree (signoff sim, folder lock_ff_cold_rc_9707d14).
