@@ -1958,6 +1958,48 @@ simulations at tt unless the note says otherwise.
       isolation buffer of 5baf718 (signoff sim at fe4b207); trk edges read from the settling run's
       waveforms at ss_hot.
 
+18.5 Ramp driver apart from the track path
+------------------------------------------
+
+:Symptom: The ratio window of note 18.4, first given a ramp driver of its own with the input buffer's
+          sizes, read a gm_en duty of 0.4368, 0.4321 and 0.4293 at tt, ss_hot and ff_cold on its
+          extraction, and guards to trk of 0.520 / 0.125 ns, 0.556 / 0.095 ns and 0.621 / 0.098 ns.
+:Cause: Without the ramp switches and clears, node a drives only the first track inverter and a short
+        route, so trk came 190 ps earlier (772 ps after ref_ck at tt against 964 ps). The new node ar
+        carried less load than a had, so the window also closed earlier.
+:Fix: A second inverter pair from ref_ck (nar, ar) drives the ramp switches, the p2d inverter, the
+      comparator tail and the clears of cmp and p1, and a small copy of nb (nbr) drives XM38. The track
+      path then loads only inverter gates whose outputs swing from rail to rail in every cycle. The ar
+      inverter is 0.6 / 1.5 um to keep the window end, XC1 grows to 4.3 x 4.3 um to restore the trk delay,
+      and XC3 shrinks to 2.2 x 2.2 um to re-centre the duty. The extraction reads a duty of 0.4429,
+      0.4366 and 0.4369, guards of 0.282 / 0.302 ns, 0.249 / 0.316 ns and 0.431 / 0.224 ns, 0.213 mW at
+      tt and 183 fF of wiring. In the lock bench the trk period departs at most 0.48 ps from the
+      reference period (0.48 / 0.48 ps at ss_hot, 0.04 / 0.16 ps at tt and 0.05 / 0.23 ps at ff_cold in the
+      settling run and the run on transistors alone), where note 18.4 found 3.3 and 3.4 ps at ss_hot.
+      The loop holds 41, 30 and 39 of 60 settling cycles at tt, ss_hot and ff_cold.
+      Note that the guards at ff_cold remain apart. The window start holds a fixed part, the ratio of
+      the period, while the trk delay scales with the gates. A larger XC1 scales with the corners more
+      than the gates do, so no size of it balances the guards at all three corners.
+:Run: signoff run on signoff/pulse_gen.toml at ae07f91, the first attempt on a scratch layout before it;
+      lock bench at ss_hot (signoff sim at ae07f91) and at tt and ff_cold (signoff sim at 44aedbc, whose
+      cell differs only by a label).
+
+18.6 Good cycles at ff_cold with the ratio window
+-------------------------------------------------
+
+:Symptom: With the cell of note 18.5 in the loop, the lock bench's run on transistors alone at ff_cold
+          counted 1 good cycle of 10, and the model's gap to it read 31.4%. The loop itself converged,
+          from 31.0 ps to 8.0 ps of offset, and the settling run held 39 cycles. The earlier cell, whose
+          guards are RC delays, counted 10 of 10 in the same bench (gap 30.9%).
+:Cause: Cycles 7 and 8 stepped 2.06 and 2.22 times the expected step, against at most twice. Over the
+        ten cycles the step follows 0.068 mV/ps of offset in both runs, but holds a constant part of
+        0.82 mV with the ratio window against 0.65 mV with the RC guards. The source of that part was
+        not traced. At ff_cold the ratio window is shorter (duty 0.437 against 0.453) and opens later
+        after trk falls (0.431 against 0.237 ns), so a longer window does not explain it.
+:Fix: Not made. The loop keeps the cell whose guards are RC delays (pending pulse_gen_duty_centre).
+:Run: lock bench at ff_cold (signoff sim at 44aedbc), and with the cell of 9707d14 built into the same
+      worktree (signoff sim, folder lock_ff_cold_rc_9707d14).
+
 19. Isolation buffer
 ====================
 
