@@ -451,11 +451,15 @@ design and the run that covers it. Extracted figures come from signoff's extract
      - blocks the drawn pulse_gen and sampler rows
      - Made in part. The pulse generator is drawn and its duty holds on the extraction (0.4391, 0.4214 and
        0.4528). A window whose start is a capacitor ratio of the period reads 0.442, 0.437 and 0.436 on its
-       extraction at 4f54cd9, but it disturbs the trk edge while its ramps settle after the start (note
-       18.4, pending pulse_gen_duty_centre). The sampler with equal mirror units drawn common-centroid,
+       extraction at 4f54cd9, but it disturbed the trk edge while its ramps settled after the start (note
+       18.4). With its ramps on a driver of their own (0.4429, 0.4366 and 0.4369 at ae07f91) the trk
+       edge holds, but the run on transistors alone at ff_cold counts 1 good cycle of 10 (notes 18.5 and
+       18.6, pending pulse_gen_duty_centre). The sampler with equal mirror units drawn common-centroid,
        288 fF boost capacitors (held ratio 0.985 at ss_hot with 10 fF more on each boost node) and a decode
        of hand-written gates was drawn at 85617b6, where its routes put +88 to +267 mV on the held voltage
-       at the lock point (note 20.3, pending drawn_sampler).
+       at the lock point (note 20.3). A faster pull mirror brings this to +44.5 to +97.2 mV at 5260293,
+       but at the loop's vctrl at ss_hot its lock point still moves about 100 ps (notes 20.8 and 20.10,
+       pending drawn_sampler).
      - ``signoff run signoff/pulse_gen.toml`` (duty at every corner on the extraction); sampler bench on
        the drawn sampler at 85617b6.
    * - K5
