@@ -13,9 +13,14 @@ XMI1  trk_inv    trk        trk_stack  vss  sky130_fd_pr__nfet_01v8      w=6    
 XMI5  trk_stack  samp_en    vss        vss  sky130_fd_pr__nfet_01v8      w=6     l=0.15  nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
 XMI2  trk_inv    trk        vdd        vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  nf=1  ad=1.74   as=1.74   pd=12.58  ps=12.58  $ sets the sampling edge
 XMI6  trk_inv    samp_en    vdd        vdd  sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMI3  gm_en_inv  gm_en      gm_stack   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Window delay, so the Gm starts after the extracted cell's late hold
+XMI11 gm_en_mid  gm_en      vss        vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long L, about 0.5 ns with XMI13 at ss_hot
+XMI12 gm_en_mid  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMI13 gm_en_late gm_en_mid  vss        vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMI14 gm_en_late gm_en_mid  vdd        vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.5   nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XMI3  gm_en_inv  gm_en_late gm_stack   vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMI7  gm_stack   samp_en    vss        vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMI4  gm_en_inv  gm_en      vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMI4  gm_en_inv  gm_en_late vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMI8  gm_en_inv  samp_en    vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMI9  gm_on      gm_en_inv  vss        vss  sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMI10 gm_on      gm_en_inv  vdd        vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -32,7 +32,7 @@ SPACE_MET3 = 0.3
 AXIS = 100.0
 
 # Net classes for the router
-CLOCKS = ("trk", "trk_inv", "gm_en", "gm_on", "gm_en_inv", "samp_en")
+CLOCKS = ("trk", "trk_inv", "gm_en", "gm_en_mid", "gm_en_late", "gm_on", "gm_en_inv", "samp_en")
 QUIET = ("vh_p", "vh_n", "vctrl", "dump", "push", "pull", "mirror", "top_p", "top_n", "gate_p", "gate_n",
          "bottom_p", "bottom_n", "drain_p", "drain_n", "source_p", "source_n", "vs_p", "vs_n")
 SHIELDED = ("vctrl", "dump")
@@ -53,8 +53,8 @@ NET_PARTNER = {"vh_p": "vh_n", "top_p": "top_n", "gate_p": "gate_n", "bottom_p":
 ROWS = [
     ("mim", ["XC1", "XCB1"], []),
     ("nmos", ["XMW1", "XMW3", "XMK1", "XMK3", "XMK17", "XMK9", "XMK13", "XMK15"],
-     ["XMI1", "XMI5", "XMI3", "XMI7", "XMI9"]),
-    ("pmos", ["XMK11", "XMK7", "XMK5"], ["XMI2", "XMI6", "XMI4", "XMI8", "XMI10"]),
+     ["XMI1", "XMI5", "XMI11", "XMI13", "XMI3", "XMI7", "XMI9"]),
+    ("pmos", ["XMK11", "XMK7", "XMK5"], ["XMI2", "XMI6", "XMI12", "XMI14", "XMI4", "XMI8", "XMI10"]),
     ("nmos", ["XMG1", "XMT1"], ["XMD3", "XMD1", "XMO3A", "XMO4A", "XMO4B", "XMO3B", "XMD5", "XMD7"]),
     ("pmos", ["XML1", "XMF1", "XMF2", "XMS1", "XMS2"],
      ["XMD4", "XMD2", "XMO1A", "XMO2A", "XMO2B", "XMO1B", "XMD6", "XMD8"]),
