@@ -2332,11 +2332,12 @@ simulations at tt unless the note says otherwise.
       kept 10 of 10 cycles, at 26.1 mW. The model's gap was 116.1% for the settling run and 21.1% for the
       run on transistors alone, against 20%. The settling run started 193.1 ps from where it settled
       (18.4 ps to -174.7 ps), which is further than the 12 ps that the decks place between vctrl 0.9 and
-      1.23 V. So the lock point in the loop is moved by more than the sampler's vctrl dependence, for
-      example by the loop's trim code (18 against the bench's 14) or the oscillator's swing at the
-      buffer, which the decks did not cover. The runs at tt and ff_cold were not made.
+      1.23 V. So the lock point in the loop is moved by more than the sampler's vctrl dependence. The
+      loop's trim code is not the cause, because a deck at code 18 (the loop's) read -120 mV and a lock
+      point 0.7 ps from code 14. The drive of the loop's oscillator through the buffer was not
+      compared with the deck's source. The runs at tt and ff_cold were not made.
 :Run: three-cycle decks at vctrl 0.9, 1.23 and 1.5 V at ss_hot on the extraction of 42ce174, on netlist
-      trials and on the extraction of 68f11b9; signoff run signoff/sampler.toml at 68f11b9 (SIGNOFF
+      trials and on the extraction of 68f11b9 (code 14, and code 18 at 1.23 V); signoff run signoff/sampler.toml at 68f11b9 (SIGNOFF
       PASS); lock bench at ss_hot (signoff sim at 68f11b9, 17.1 CPU minutes).
 
 21. Spur bench
