@@ -2292,6 +2292,96 @@ simulations at tt unless the note says otherwise.
       ss_hot with two samples (signoff sim at abdeeca); three-cycle decks at vctrl 1.23 V on the
       extraction and the schematic.
 
+20.11 Gm window delayed inside the sampler
+------------------------------------------
+
+:Symptom: At ss_hot the hold voltage of the drawn cell of note 20.8 settles only as gm_en rises, about
+          190 ps after trk falls, where the schematic's settles about 100 ps earlier. Its diode nodes then
+          still carry the tracked signal for the first nanosecond of the window. In three-cycle decks at
+          the loop's vctrl of 1.23 V, about 2 fC more left vctrl a cycle than on the schematic, 1.3 fC of
+          it in the first 2 ns of the window and 0.8 fC in a charge pair at its end. In the extracted
+          netlist the held voltage at zero charge at 1.23 V read -242 mV with a wide-swing cascode on the
+          pull mirror, -247 mV with a pull cascode whose gate is at vdd and -161 mV with an ideal 1.0 V
+          gate, against -267 mV. The last moved 0.9 V by the same amount, so it shifted the offset
+          rather than its slope.
+:Cause: The drawn cell holds about 95 ps later than the schematic (note 20.5), so almost nothing is left
+        of the guard between the hold and gm_en. At high vctrl the push and pull nodes also
+        sit about 0.1 V either side of vctrl and dump, because only the PMOS steering devices conduct. At
+        1.5 V the push node reaches 1.54 V in the window, which leaves its output device 0.17 V.
+:Fix: In part. gm_en reaches the window inverter through two inverters of L = 0.5 um (XMI11 to XMI14),
+      which delay the window by about 0.5 ns at ss_hot and keep its width. The held voltage at zero
+      charge at ss_hot moves as the table below shows (three-cycle decks, code 14). At 1.5 V no deck finds
+      a zero within 0.2 V of the hold, and the figure is a straight-line extrapolation.
+
+      .. list-table::
+         :header-rows: 1
+
+         * - vctrl
+           - schematic
+           - drawn cell before
+           - drawn cell after
+         * - 0.9 V
+           - +2 mV
+           - -73 mV
+           - +4 mV
+         * - 1.23 V
+           - -80 mV
+           - -267 mV
+           - -128 mV
+         * - 1.5 V
+           - -653 mV
+           - -1086 mV
+           - -754 mV
+         * - lock point move from 0.9 to 1.23 V
+           - 9.3 ps
+           - 16.4 ps
+           - 12.3 ps
+
+      The sampler configuration passes on the extraction with the figures below. Every corner now
+      keeps its lock point within a smaller spread. The tt corner loses, with a held voltage at the
+      lock point of +93 mV against +44.5 mV and a kick of 3.78 fC against 2.08 fC. The held ratio of
+      0.911 at ss_hot is still below 0.93. The slow edges of the long-channel inverters add about 13 uW.
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Figure
+           - tt
+           - ss_hot
+           - ff_cold
+         * - held ratio
+           - 0.939
+           - 0.911
+           - 0.937
+         * - held voltage at the lock point
+           - +93.1 mV
+           - +59.6 mV
+           - +78.6 mV
+         * - kick
+           - 3.78 fC
+           - 2.75 fC
+           - 3.47 fC
+         * - lock point spread over vctrl 0.3 to 1.5 V
+           - 80.0 ps
+           - 99.1 ps
+           - 64.6 ps
+         * - power
+           - 0.292 mW
+           - 0.265 mW
+           - 0.321 mW
+
+      In the loop at ss_hot the settling run held 21 of its 60 cycles and the run on transistors alone
+      kept 10 of 10 cycles, at 26.1 mW. The model's gap was 116.1% for the settling run and 21.1% for the
+      run on transistors alone, against 20%. The settling run started 193.1 ps from where it settled
+      (18.4 ps to -174.7 ps), which is further than the 12 ps that the decks place between vctrl 0.9 and
+      1.23 V. So the lock point in the loop is moved by more than the sampler's vctrl dependence. The
+      loop's trim code is not the cause, because a deck at code 18 (the loop's) read -120 mV and a lock
+      point 0.7 ps from code 14. The drive of the loop's oscillator through the buffer was not
+      compared with the deck's source. The runs at tt and ff_cold were not made.
+:Run: three-cycle decks at vctrl 0.9, 1.23 and 1.5 V at ss_hot on the extraction of 42ce174, on netlist
+      trials and on the extraction of 68f11b9 (code 14, and code 18 at 1.23 V); signoff run signoff/sampler.toml at 68f11b9 (SIGNOFF
+      PASS); lock bench at ss_hot (signoff sim at 68f11b9, 17.1 CPU minutes).
+
 21. Spur bench
 ==============
 
