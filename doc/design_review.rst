@@ -434,7 +434,8 @@ design and the run that covers it. Extracted figures come from signoff's extract
        accepts, and adds the ripple term and the tank term (the buffer's input current weighted by the
        tank phase). The isolation buffer in the loop is its extraction and the sampler its schematic
        (pending drawn_sampler).
-     - spur bench, 8 samples at ss_hot (doc/spur.rst): -50.2 to -49.7 dBc (signoff sim at f9b8626).
+     - spur bench, 8 samples at ss_hot (doc/spur.rst): -51.5 to -50.6 dBc with the extracted pulse
+       generator and isolation buffer (``.ci/run`` at d143f28).
    * - K3
      - The isolation buffer's bench leaves its sampler load unclocked, and with the clocked load its gain
        spreads 0.69 to 0.81 with an output pole near 2 GHz.

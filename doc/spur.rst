@@ -153,14 +153,16 @@ The bench prints the figures below, besides the band, the codes, the count step 
 6. Results
 ==========
 
-The table gives the nominal run and the 8 mismatch samples at ss_hot (schematic, signoff sim with
--j 2 at f9b8626). The ref_spur row is met in every sample (worst -49.7 dBc, sample 3) and the stretch
-row on the nominal run (-50.0 dBc). Sample 1 took 5 oscillator decks from the transient operating
-point, which raised its CPU time to 11.2 minutes. Every sample took band 7, gm_trim 26 and cp_trim 27, and none raised pump_act after
-the release. The tank term sets the spur in every sample, and it comes almost wholly from the
-isolation buffer's input load, which steps by 1.6 to 1.7 fF (differential) between the sampler's track
-and hold. The charge kicked through the buffer is 0.52 to 0.68 fC, against 10 fC in the architecture's
-budget.
+The table gives the nominal run and the 8 mismatch samples at ss_hot (signoff in ``.ci/run`` at
+d143f28, with the pulse generator and the isolation buffer extracted and the sampler, PFD, pump and
+filter on their schematics). The ref_spur row is met in every sample (worst -50.6 dBc, sample 7) and
+the stretch row on the nominal run (-51.1 dBc). Sample 3 took 5 oscillator decks from the transient
+operating point. Every sample took band 7, gm_trim 26 and cp_trim 27, and none raised pump_act after the
+release. The tank term sets the spur in every sample, and it comes almost wholly from the isolation
+buffer's input load, which steps by 1.77 to 1.87 fF (differential) between the sampler's track and
+hold. The charge kicked through the buffer is 0.55 to 0.67 fC, against 10 fC in the architecture's
+budget. With the schematic buffer of the earlier design the samples gave -50.2 to -49.7 dBc (signoff sim
+at f9b8626).
 
 .. list-table::
    :header-rows: 1
@@ -176,83 +178,83 @@ budget.
      - phase drift (ps)
      - CPU (min)
    * - nominal
-     - -50.0
-     - -77.7
-     - -50.4
-     - 0.39
-     - 1.33 / 0.05
-     - 1.192, 67.2
-     - 0.05
-     - 9.0
-   * - sample 1
-     - -50.1
-     - -76.5
-     - -50.6
-     - 0.48
-     - 1.37 / -0.36
-     - 1.241, 62.6
-     - 0.86
-     - 11.2
-   * - sample 2
-     - -50.0
-     - -77.0
-     - -50.4
-     - 0.44
-     - 1.25 / -0.37
-     - 1.207, 65.1
-     - 0.82
-     - 7.7
-   * - sample 3
-     - -49.7
-     - -76.4
-     - -50.1
-     - 0.44
-     - 1.52 / 0.03
-     - 1.197, 68.9
-     - 0.08
-     - 9.2
-   * - sample 4
-     - -49.8
-     - -76.6
-     - -50.2
-     - 0.48
-     - 1.57 / 0.05
-     - 1.242, 61.7
-     - -0.04
-     - 8.3
-   * - sample 5
-     - -50.2
-     - -81.2
-     - -50.4
-     - 0.23
-     - 0.91 / 0.01
-     - 1.076, 76.1
-     - -0.07
-     - 8.2
-   * - sample 6
-     - -50.1
+     - -51.1
      - -77.5
-     - -50.4
-     - 0.41
-     - 1.35 / 0.02
-     - 1.200, 65.1
-     - 0.03
-     - 8.6
-   * - sample 7
-     - -50.0
-     - -75.3
-     - -50.5
-     - 0.59
-     - 1.70 / -0.36
-     - 1.294, 58.6
-     - 0.75
-     - 8.5
-   * - sample 8
-     - -50.1
-     - -75.9
-     - -50.6
+     - -51.6
+     - 0.40
+     - 1.37 / 0.04
+     - 1.199, 66.0
+     - -0.05
+     - 7.6
+   * - sample 1
+     - -51.5
+     - -76.5
+     - -52.0
      - 0.49
-     - 1.36 / -0.32
-     - 1.235, 65.2
-     - 0.77
-     - 8.5
+     - 1.39 / -0.37
+     - 1.248, 61.1
+     - 0.68
+     - 7.7
+   * - sample 2
+     - -50.9
+     - -77.5
+     - -51.4
+     - 0.42
+     - 1.21 / -0.36
+     - 1.214, 63.7
+     - 0.72
+     - 8.1
+   * - sample 3
+     - -51.2
+     - -78.0
+     - -51.7
+     - 0.37
+     - 1.29 / 0.07
+     - 1.204, 67.6
+     - -0.09
+     - 14.8
+   * - sample 4
+     - -51.0
+     - -76.8
+     - -51.5
+     - 0.48
+     - 1.58 / 0.04
+     - 1.249, 60.4
+     - -0.03
+     - 7.5
+   * - sample 5
+     - -51.5
+     - -81.7
+     - -51.7
+     - 0.22
+     - 0.92 / 0.00
+     - 1.082, 74.7
+     - -0.06
+     - 7.0
+   * - sample 6
+     - -51.2
+     - -76.5
+     - -51.7
+     - 0.47
+     - 1.57 / -0.00
+     - 1.207, 63.7
+     - -0.02
+     - 7.3
+   * - sample 7
+     - -50.6
+     - -74.1
+     - -51.2
+     - 0.69
+     - 1.98 / -0.37
+     - 1.304, 57.3
+     - 0.68
+     - 7.5
+   * - sample 8
+     - -51.4
+     - -76.6
+     - -51.9
+     - 0.46
+     - 1.31 / -0.31
+     - 1.243, 64.0
+     - 0.74
+     - 7.8

@@ -153,7 +153,9 @@ on transistors alone starts from the frequency that the sampled phase's move ove
 first counted one gives (design failure notes, 17.5). The model's gap to the run on transistors alone
 at ff_cold misses the row (pending model_agreement), and the PFD's error in lock of those runs lies
 outside +/- 30 ps (pending pfd_centre_on_lock_point). The machine of these runs took 91 s for the pfd_dz bench at tt,
-against 124 s on the reference machine. The 100-cycle run on transistors alone is `make lock-long`. Run once
+against 124 s on the reference machine. In the CI run at d143f28 on it, the bench gave the same figures
+in 18.9, 17.7 and 20.5 CPU minutes at tt, ss_hot and ff_cold, about 26 to 28 minutes on the reference
+machine, within its 30. The 100-cycle run on transistors alone is `make lock-long`. Run once
 at tt at 1dbf973 (before the halves' start and the 60 ns pre-roll), it gave 100 good cycles of 100, no
 count or sign error, the phase error falling from 24.6 ps through zero at about cycle 25 and ending at
 -0.5 ps, 25.06 mW, in 57 CPU minutes (lock bench, schematic).
@@ -275,9 +277,10 @@ filter at ss_hot with the oscillator and prescaler as stand-ins fitted in the sa
 mismatch sample at its own lock point in the band of the highest accepted lock voltage, and adds the
 ripple on vctrl through Kvco and the tank term (the isolation buffer's input current weighted by the
 tank phase) as if in phase. The figure is an estimate from one transient with noiseless devices. The
-eight samples gave -50.2 to -49.7 dBc (signoff sim at f9b8626, schematic, 7.7 to 11.2 CPU minutes a
-sample), with the tank term (a 1.6 to 1.7 fF step of the buffer's input capacitance between track and
-hold, about -50.4 dBc) far above the ripple term (-75 to -81 dBc).
+eight samples gave -51.5 to -50.6 dBc (`.ci/run` at d143f28, extracted pulse generator and isolation
+buffer, schematic sampler), with the tank term (a 1.77 to 1.87 fF step of the buffer's input
+capacitance between track and hold, -51.2 to -52.0 dBc) far above the ripple term (-74 to -82 dBc,
+0.22 to 0.69 mV on vctrl) and a kick of 0.92 to 1.98 fC.
 
 ## Set-up
 
@@ -293,12 +296,15 @@ make check    # tests: pytest, then signoff run on every configuration in signof
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
-yet. The last CI run (`.ci/run` at d904396 on a clean clone beside the shared folder, with an empty HOME,
-exit 0) passed pytest (344 tests) and the lock check. `signoff/dentil.toml` ended `SIGNOFF OPEN` with 21 of
-27 specification items passed (ref_spur among them, every sample at ss_hot on the schematic sampler and
-buffer, nominal -50.0 dBc) and every failure under a pending row, and caught its 3 faults; it took 55.3
-wall and 249.9 CPU minutes. `signoff/pulse_gen.toml`, run beside it on one core, ended `SIGNOFF PASS`
-(DRC, LVS, extraction, the duty row at every corner and the layout fault) in 0.5 minutes.
+yet. The last CI run (`.ci/run` at d143f28 on a clean clone beside the shared folder, with an empty HOME,
+exit 0) passed pytest (362 tests) and the lock check. `signoff/dentil.toml` ended `SIGNOFF OPEN` with 20 of
+27 specification items passed (ref_spur among them, worst sample -50.6 dBc at ss_hot with the extracted
+pulse generator and isolation buffer and the schematic sampler) and every failure under a pending row
+(model_agreement at ff_cold, sampler_gm_r at ss_hot, kvco_linearity, prescaler_division_ss_cold and the
+three flow rows), and caught its 3 faults; it took 53.9 wall and 254.1 CPU minutes. Run beside it on one
+core each, `signoff/iso_buffer.toml` and `signoff/pulse_gen.toml` ended `SIGNOFF PASS` (DRC, LVS,
+extraction, the cell's row at every corner, and for the pulse generator its layout fault) in 1.8 and 0.7
+minutes.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make benches` (every
