@@ -2543,8 +2543,9 @@ simulations at tt unless the note says otherwise.
           (17.3% at tt and 10.4% at ss_hot), while its gap to the settling runs is 9.8 to 15.0%. In the
           same runs the PFD sees div_c 41.0 to 65.6 ps after its delayed reference, against 14.4 to
           29.7 ps in the settling runs.
-:Cause: Not traced. The run on transistors alone holds a held ratio of 0.928 at ff_cold where the
-        model's fit takes 0.976 (0.881 against 0.963 at tt), which accounts for part of the gap. The
+:Cause: Not traced. The run on transistors alone reads a held ratio of 0.928 at ff_cold where the
+        model's fit takes 0.976, but at ss_hot it reads 0.587 against 0.917 with a gap of only 10.4%, so
+        the held ratio alone does not explain it. The
         PFD difference of 27 to 36 ps comes with the oscillator and prescaler on transistors, whose
         path from the tank to div_c the fitted stand-ins of the settling run do not carry.
 :Fix: Not made. The model_agreement row stands open at ff_cold, and pfd_centre_on_lock_point with it.
