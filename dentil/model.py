@@ -228,11 +228,11 @@ def model_text(fit, c2_vctrl=0.9):
     # Without a fitted path the buffer carries no current, for runs that never assert cal_en
     path = fit.get("cal_path", {"vctrl_v": fit["vcal_v"], "tau_s": 1.0, "slew_v_per_s": 0.0})
     text = text.replace("vcal_table", _table(path["vctrl_v"]))
+    edges = edge_charges(fit)
     parameters = {"tref": T_REF, "fref": F_REF, "supply": fit["vdd"], "duty": fit["duty"], "iso_gain": fit["iso_gain"],
                   "held_ratio": fit["held_ratio"], "smp_offset": fit["sampler_offset_s"],
                   "dz_offset": lock_offset(fit), "near_window": fit["near_s"], "amp_hi_trip_v": fit["amp_hi_trip_v"],
-                  "edge_up": edge_charges(fit)["up"], "edge_dn": edge_charges(fit)["dn"],
-                  "edge_both": edge_charges(fit)["both"],
+                  "edge_up": edges["up"], "edge_dn": edges["dn"], "edge_both": edges["both"],
                   "dead_zone_early": fit["dead_zone_s"]["early"], "dead_zone_late": fit["dead_zone_s"]["late"],
                   "filter_r": fit["filter"]["r_ohm"], "filter_c1": fit["filter"]["c1_f"],
                   "filter_c2": vctrl_load.c2_at(fit, c2_vctrl), "cal_tau": path["tau_s"],
