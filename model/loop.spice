@@ -58,9 +58,8 @@ BSMP   vctrl    0  I = v(a_smp)*v(gm_en)*pwl(v(gmcode), gm_table)*v(held)
 * Dead-zone PFD
 * ----------------------------------------------------------------------------
 * x is ref_ck against div_c in reference periods, dz_offset at the sampler's
-* lock point. The
-* tri-state memory picks the wrap of x nearest the previous cycle's value, so
-* a frequency error keeps its sign through a full period.
+* lock point. The tri-state memory picks the wrap of x nearest the previous
+* cycle's value, so a frequency error keeps its sign through a full period.
 BX     x        0  V = dz_offset/tref + v(excess)/(2*pi*v(ratio))
 BWRAP  wrapped  0  V = v(x) - floor(v(x) + 0.5)
 BALT   other    0  V = v(wrapped) < 0 ? v(wrapped) + 1 : v(wrapped) - 1
