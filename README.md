@@ -58,8 +58,8 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | sampler | held swing over the swing at vs, driven from the extracted iso_buffer | 0.962 (0.916 at ss_hot, 0.974 at ff_cold) | 0.9 to 1.0 | sampler bench, schematic sampler, signoff sim at 1db6211 and 4e0b2f4 |
 | sampler | hold capacitor | 59.4 fF | >= 50 fF | sampler bench, tt, schematic |
 | sampler | Gm at code 0 / 8 / 16 / 24 / 31 | 2.38 / 2.91 / 3.56 / 4.50 / 5.96 uA/V | about 1.8 to 6.7 | sampler bench, tt, signoff sim at dbebbdf |
-| sampler | Gm R at the lock point, from its typical figure, driven from the extracted iso_buffer | +3.1 % at tt, +23.0 % at ss_hot, -4.4 % at ff_cold | +/- 7 % | sampler bench, signoff sim at 1db6211 and 4e0b2f4 |
-| sampler | held voltage at the lock point, driven from the extracted iso_buffer | -0.2 mV (-33.0 at ss_hot, +34.4 at ff_cold) | within 20 mV | sampler bench, signoff sim at 1db6211 and 4e0b2f4 |
+| sampler | Gm R at the lock point, from its typical figure, driven from the extracted iso_buffer | +3.1 % at tt, +23.0 % at ss_hot, -4.4 % at ff_cold | +/- 7 % | sampler bench, schematic sampler, signoff sim at 1db6211 and 4e0b2f4 |
+| sampler | held voltage at the lock point, driven from the extracted iso_buffer | -0.2 mV (-33.0 at ss_hot, +34.4 at ff_cold) | within 20 mV | sampler bench, schematic sampler, signoff sim at 1db6211 and 4e0b2f4 |
 | sampler | lock point spread over vctrl 0.3 to 1.5 V | 53.5 ps | <= 20 ps | sampler bench, tt, signoff sim at dbebbdf |
 | sampler | current into vctrl with samp_en low | 0.014 nA | < 1 nA | sampler bench, tt, signoff sim at dbebbdf |
 | pfd_dz | dead-zone half-widths, early / late, with the hold-path replica | 263.8 / 288.4 ps (254.4 / 314.8 at ss_hot, 252.8 / 264.0 at ff_cold) | 250 to 300 ps | pfd_dz bench in the model bench's fit, signoff sim at d1f1540 |
