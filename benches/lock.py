@@ -582,17 +582,27 @@ def write_cycles(path, rows, names):
 # Runs
 # ----------------------------------------------------------------------------
 
-def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
-    """Oscillator and prescaler fitted, every other block on transistors; judged by held cycles."""
+def settling_start(folder, name, corner, fits, codes, vctrl, phase, cycle_count, replica):
+    """Pre-roll run of the settling run's deck that times the reference path, and the start it gives: the
+    reference delay that puts the first counted trk fall phase ahead of a detector crossing, the release
+    and the stop after cycle_count cycles."""
     settle = PRE_ROLL["settle"]
-    open_waves, open_s = run_loop(folder, "settle_open", corner, fits, codes, 0.0, vctrl, settle + WINDOW, None,
-                                  replica)
-    opened = edges(open_waves, corner.vdd, replica)
+    waves, seconds = run_loop(folder, f"{name}_open", corner, fits, codes, 0.0, vctrl, settle + WINDOW, None,
+                              replica)
+    opened = edges(waves, corner.vdd, replica)
     lag = reference_lag(opened["trk"], settle - WINDOW)
     ref_delay, offset, first_edge = alignment(opened["detector"], opened["div"], opened["replica"], lag,
-                                              (settle, settle + WINDOW), SETTLE_PHASE)
-    release = first_edge - design.RELEASE_LEAD
-    stop = first_edge + cycle_count * PERIOD + 0.6e-9
+                                              (settle, settle + WINDOW), phase)
+    return {"ref_delay": ref_delay, "offset": offset, "first_edge": first_edge,
+            "release": first_edge - design.RELEASE_LEAD, "stop": first_edge + cycle_count * PERIOD + 0.6e-9,
+            "lag": lag, "replica_lag": opened["replica"], "seconds": seconds}
+
+
+def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
+    """Oscillator and prescaler fitted, every other block on transistors; judged by held cycles."""
+    start = settling_start(folder, "settle", corner, fits, codes, vctrl, SETTLE_PHASE, cycle_count, replica)
+    ref_delay, offset, first_edge = start["ref_delay"], start["offset"], start["first_edge"]
+    release, stop = start["release"], start["stop"]
     waves, seconds = run_loop(folder, "settle", corner, fits, codes, ref_delay, vctrl, stop, release, replica)
     found = edges(waves, corner.vdd, replica)
     sampling, counts, offsets = cycles(found, first_edge, design.N)
@@ -618,9 +628,9 @@ def settling_run(folder, corner, fits, codes, vctrl, cycle_count, replica):
         "settle_dz_offset_final_ps": dz_offset(found["div"], found["replica"], sampling[-2]) * 1e12,
         "settle_ref_duty_pct": duty * 100,
         "settle_trk_period_drift_ps": drift * 1e12,
-        "settle_trk_lag_ps": lag * 1e12,
-        "settle_replica_lag_ps": opened["replica"] * 1e12,
-        "settle_run_s": seconds + open_s,
+        "settle_trk_lag_ps": start["lag"] * 1e12,
+        "settle_replica_lag_ps": start["replica_lag"] * 1e12,
+        "settle_run_s": seconds + start["seconds"],
     } | pfd_error("settle", t, waves, found, sampling, corner.vdd)
 
 
@@ -631,15 +641,9 @@ def handover_run(folder, corner, fits, codes, shape, volts, cycle_count, arm_cyc
     whether pump_act stays low after it."""
     name = f"handover_{volts * 1000:.0f}mv"
     fits = dict(fits, vco=dict(fits["vco"], vmid=fits["vco"]["vmid"] + volts - shape["lock"]))
-    settle = PRE_ROLL["settle"]
-    open_waves, _ = run_loop(folder, f"{name}_open", corner, fits, codes, 0.0, volts, settle + WINDOW, None, replica)
-    opened = edges(open_waves, corner.vdd, replica)
-    lag = reference_lag(opened["trk"], settle - WINDOW)
-    ref_delay, offset, first_edge = alignment(opened["detector"], opened["div"], opened["replica"], lag,
-                                              (settle, settle + WINDOW), HANDOVER_PHASE)
-    release = first_edge - design.RELEASE_LEAD
+    start = settling_start(folder, name, corner, fits, codes, volts, HANDOVER_PHASE, cycle_count, replica)
+    ref_delay, first_edge, release, stop = start["ref_delay"], start["first_edge"], start["release"], start["stop"]
     arm = first_edge + (arm_cycle - 0.5) * PERIOD
-    stop = first_edge + cycle_count * PERIOD + 0.6e-9
     combined = dict(codes, dz_en=0, dz_arm=arm)
     waves, seconds = run_loop(folder, name, corner, fits, combined, ref_delay, volts, stop, release, replica)
 
@@ -1239,8 +1243,7 @@ def pfd_bench(folder, corner, fits, codes, shape, figures, cycle_count, replica)
     figures |= pfd_run(folder, corner, fits, codes, shape["lock"], shape["slope"], cycle_count, replica)
     stage("PFD-only run", f"{cycle_count} cycles, held {figures['pfd_holds']}")
     figures["bench_cpu_min"] = cpu() / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     print_table(figures, PFD_TABLE)
     duty, drift = figures["pfd_ref_duty_pct"], figures["pfd_trk_period_drift_ps"]
     if not START_DUTY[0] <= duty <= START_DUTY[1] or not drift <= START_DRIFT * 1e12:
@@ -1267,8 +1270,7 @@ def handover_bench(folder, corner, fits, codes, shape, figures, args, replica):
         if not found[f"{name}_handed_over"]:
             missed.append(f"{volts:.2f} V")
     figures["bench_cpu_min"] = cpu() / 60
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     if missed:
         print(f"error: no hand-over at {', '.join(missed)} (near held fewer than {HANDOVER_NEAR} cycles before "
               f"the dead zone was armed, pump_act after it or a miscounted cycle)", file=sys.stderr)
@@ -1290,6 +1292,11 @@ TABLE = (("lock_typical", "settling run", "held_cycles", "cycles"),
          ("Kvco at lock", "oscillator curve", "fit_kvco_lock_mhz_v", "MHz/V"),
          ("Kvco count step", "logic's count pair", "kvco_step", "counts"),
          ("CPU", "whole bench", "bench_cpu_min", "min"))
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
 def print_table(figures, rows=TABLE):
@@ -1386,8 +1393,7 @@ def main(argv=None):
         table.writerows([code, design.V_MID, f"{found / 1e9:.6f}"] for code, found in sorted(centres.items()))
         table.writerows([band, f"{volts:.4f}", f"{found / 1e9:.6f}"] for volts, found in points)
     (folder / "fit.json").write_text(json.dumps({"fits": fits, "codes": codes, "shape": shape}, indent=2))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
     print_table(figures)
     if runs := unsettled(figures):
         print(f"error: the reference path had not settled at the start of {', '.join(runs)} (ref_ck duty "
