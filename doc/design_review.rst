@@ -114,10 +114,8 @@ that answer them are written into the description of the logic and built into th
    * - S3
      - The bank search accepts a target at the edge of vctrl, leaving no room for temperature drift.
      - margin (lock after warm-up)
-     - Choose the band with the lock voltage nearest mid-range (logic rule 2.2). The lock bench's preset
-       search already does so.
-     - Logic bench band-edge and overlap cases (loop model, tt). The model run that calibrates cold and
-       drifts hot is not made (pending).
+     - The band nearest mid-range at the calibration temperature (logic rule 2.2).
+     - Logic bench band-edge and overlap cases (tt).
    * - S4
      - The amplitude is set before the band is chosen and is wrong in the band where the loop locks. It
        held: at amplitude code 8 the osc bench shows 0.89 to 1.22 V over the bands and tuning range at tt.

@@ -6,9 +6,10 @@ reference edge and steers it through a pulse-gated transconductor; a dead-zone P
 pump is silent in lock and recaptures the loop after a slip. Every block is a hand-written transistor
 subcircuit on the kit's devices. Start-up and calibration logic in SystemVerilog (rtl/) searches the
 amplitude and the band, counts the oscillator gain, sets the sampler and pump trims from one shared table
-and declares lock. A behavioural loop model in ngspice, with a Verilog-A oscillator and the logic in
-d_cosim, carries the rows that a transistor run cannot reach: bandwidth, phase margin, lock time, supply
-ripple, range error and the jitter estimate.
+and declares lock. The band is chosen at the temperature of the calibration, so a large temperature
+change after calibration needs a new start. A behavioural loop model in ngspice, with a Verilog-A
+oscillator and the logic in d_cosim, carries the rows that a transistor run cannot reach: bandwidth,
+phase margin, lock time, supply ripple, range error and the jitter estimate.
 
 ```
  ref_in -> [ref_buffer] -> [pulse_gen] -> trk, gm_en ---------------------+
