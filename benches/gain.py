@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from dentil import fit, loop, measure, model_bench, spice, vctrl_load
+from dentil import fit, loop, measure, model_bench, search, spice, vctrl_load
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -32,6 +32,14 @@ def run(corner, folder, header, netlist, record_path=None):
     print(f"bands: {record['bands_method']}")
     print(f"calibration_cases = {len(cases['locked'])}")
     model_bench.print_figures(model_bench.figures(record, worst, cases))
+
+    # The same loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors
+    if record_path:
+        print("searched cases: not run, because a given fit record holds no circuit to search on")
+        return 0
+    started = fit.cpu()
+    searched = search.searched_cases(record, corner, folder / "search")
+    model_bench.print_figures(search.figures(searched) | {"searched_cpu_min": (fit.cpu() - started) / 60})
     return 0
 
 

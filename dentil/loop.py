@@ -233,24 +233,33 @@ def with_c2(record, vctrl):
     return dict(record["filter"], c2_f=vctrl_load.c2_at(record, vctrl))
 
 
+def judged(record, case, swing, modes=MODES):
+    """One calibration case with its loop gain in each mode, the sampler seeing swing (V differential peak
+    at vs in lock)."""
+    k_ss = swing * record["held_ratio"] * record["gm_a_per_v"][case["gm_code"]] * record["duty"]
+    icp = record["icp_a"][case["cp_code"]] if "icp_a" in record else None
+    loop_filter = with_c2(record, case["lock_v"])
+    found = {}
+    for mode in modes:
+        gain = mode_gain(mode, k_ss, icp, case["ratio"])
+        bandwidth, margin, crossover = margins(gain, case["kvco"], loop_filter)
+        # Margin with C2 at every ladder voltage of the accepted span, where the wells' share is largest
+        # at the low end
+        span = [volts for volts in tap_volts(record) if case["span"][0] - 1e-6 <= volts <= case["span"][1] + 1e-6]
+        span_margin = min(margins(gain, case["kvco"], with_c2(record, volts))[1] for volts in span + [case["lock_v"]])
+        found[mode] = dict(case, swing_v=swing, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
+                           pm_span_deg=span_margin, c2_f=loop_filter["c2_f"], crossover_hz=crossover)
+    return found
+
+
 def evaluate(record, modes=MODES):
     """Every accepted calibration case with bandwidth and margin in each mode, and the worst of each. Locked
     mode alone needs no pump measurement."""
-    amplitude = max(record["amp_hi_trip_v"], record.get("amp_floor_v", 0.0)) * record["iso_gain"] * record["held_ratio"]
+    swing = max(record["amp_hi_trip_v"], record.get("amp_floor_v", 0.0)) * record["iso_gain"]
     cases = {mode: [] for mode in modes}
     for case in calibrations(record):
-        k_ss = amplitude * record["gm_a_per_v"][case["gm_code"]] * record["duty"]
-        icp = record["icp_a"][case["cp_code"]] if "icp_a" in record else None
-        loop_filter = with_c2(record, case["lock_v"])
-        for mode in modes:
-            gain = mode_gain(mode, k_ss, icp, case["ratio"])
-            bandwidth, margin, crossover = margins(gain, case["kvco"], loop_filter)
-            # Margin with C2 at every ladder voltage of the accepted span, where the wells' share is largest
-            # at the low end
-            span = [volts for volts in tap_volts(record) if case["span"][0] - 1e-6 <= volts <= case["span"][1] + 1e-6]
-            span_margin = min(margins(gain, case["kvco"], with_c2(record, volts))[1] for volts in span + [case["lock_v"]])
-            cases[mode].append(dict(case, k_ss=k_ss, icp=icp, gain=gain, bw_hz=bandwidth, pm_deg=margin,
-                                    pm_span_deg=span_margin, c2_f=loop_filter["c2_f"], crossover_hz=crossover))
+        for mode, found in judged(record, case, swing, modes).items():
+            cases[mode].append(found)
     # The rows take the bands that the search keeps; every band that brackets a ratio is printed beside them
     worst = {}
     for mode, found in cases.items():

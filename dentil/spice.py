@@ -20,7 +20,7 @@ SQUARER_HOLD = {"sa": 0.9, "sb": 0.85}
 GMIN = 1e-10
 NO_OPERATING_POINT = re.compile(r"^Error: (Transient op failed|The operating point could not be simulated)", re.M)
 
-COSH = re.compile(r"^Error: \S+ out of range for cosh\n(\s+in line \S+\n)?", re.M)
+COSH = re.compile(r"^Error: [-+0-9.e, ]+ out of range for (cosh|\*)\n(\s+in line \S+\n)?", re.M)
 RECOVERED = re.compile(r"^Note: (Transient op finished successfully|Dynamic gmin stepping completed|"
                        r"True gmin stepping completed|Source stepping completed)", re.M)
 TRANSIENT_OP = re.compile(r"^Note: Transient op started", re.M)
@@ -113,9 +113,10 @@ def held_start_lost(deck, log):
 
 
 def settled(log):
-    """The log less the cosh overflows of operating-point attempts that ngspice abandoned.
+    """The log less the overflows of operating-point attempts that ngspice abandoned.
 
-    The varactor model overflows a cosh when gmin or source stepping strays far from the solution. Those
+    The varactor model overflows a cosh, or a product, when gmin or source stepping strays far from the
+    solution. Those
     attempts are thrown away, so their messages count only where no later method reached an operating point.
     """
     if not RECOVERED.search(log):

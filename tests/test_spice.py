@@ -58,6 +58,16 @@ def test_cosh_overflow_without_an_operating_point_stays_fatal():
     assert "out of range for cosh" in settled(log)
 
 
+def test_product_overflow_of_an_abandoned_attempt_is_not_fatal():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Error: -1.7277e+308, -8 out of range for *\n    in line b.xtop.xvco.xvn1.bcg\n\n"
+           "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+           "Note: True gmin stepping completed\n")
+    assert FATAL.search(log)
+    assert not FATAL.search(settled(log))
+    assert FATAL.search(settled(log.replace("Note: True gmin stepping completed", "Warning: no convergence")))
+
+
 def test_squarer_hold_names_both_outputs():
     lines = squarer_hold("xtop.xdiv").split("\n")
     assert lines[0] == ".ic v(xtop.xdiv.sa)=0.9 v(xtop.xdiv.sb)=0.85"
