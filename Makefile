@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps layout layout-picture tables lock lock-long lock-pfd handover osc gain noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps layout layout-picture tables lock lock-long lock-pfd handover osc gain search noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -48,6 +48,10 @@ osc: deps
 # Bandwidth and phase margin after calibration from the block measurements alone (about 7 CPU minutes)
 gain: deps
 	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER)
+
+# The same loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors
+search: deps
+	$(SIGNOFF) sim $(CONFIG) search --corner $(CORNER)
 
 # Phase noise budget at one corner with the nominal loop, an estimate (about 1.5 CPU minutes)
 noise: deps

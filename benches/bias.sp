@@ -21,7 +21,7 @@ RB2    b2_src  vcal2  1k
 * ----------------------------------------------------------------------------
 * Block under test
 * ----------------------------------------------------------------------------
-XDUT   en vcal0 vcal1 vcal2 vcal iso smp cp cml vdd 0 bias
+XDUT   en vcal0 vcal1 vcal2 vcal iso smp cp cml amp vdd 0 bias
 
 * Each pin drives an NMOS diode to vss behind a 0 V ammeter. The pump's diode is drawn as in charge_pump,
 * the others stand in for the blocks' own diodes.
@@ -29,10 +29,12 @@ VMISO  iso  load_iso  0
 VMSMP  smp  load_smp  0
 VMCP   cp   load_cp   0
 VMCML  cml  load_cml  0
+VMAMP  amp  load_amp  0
 XLISO  load_iso  load_iso  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XLSMP  load_smp  load_smp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XLCP   load_cp   load_cp   0  0  sky130_fd_pr__nfet_01v8  w=16 l=1  nf=16 ad=2.32  as=2.61  pd=20.64 ps=23.22
 XLCML  load_cml  load_cml  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XLAMP  load_amp  load_amp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * Loop filter with its calibration path off
 XLF    vctrl  vcal  0  vdd  0  loop_filter
@@ -43,12 +45,13 @@ XLF    vctrl  vcal  0  vdd  0  loop_filter
 * The supply rises from 0 V over 10 us with en tied high, so the core must leave its zero-current state unaided.
 VRAMP  vdd_ramp  0  pwl(0 0 10u {vdd})
 RENR   vdd_ramp  en_ramp  1k
-XRAMP  en_ramp 0 0 0 vcal_ramp iso_ramp smp_ramp cp_ramp cml_ramp vdd_ramp 0 bias
+XRAMP  en_ramp 0 0 0 vcal_ramp iso_ramp smp_ramp cp_ramp cml_ramp amp_ramp vdd_ramp 0 bias
 VMRAMP iso_ramp  load_ramp  0
 XLRAMP load_ramp load_ramp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XLRSMP smp_ramp  smp_ramp   0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XLRCP  cp_ramp   cp_ramp    0  0  sky130_fd_pr__nfet_01v8  w=16 l=1  nf=16 ad=2.32  as=2.61  pd=20.64 ps=23.22
 XLRCML cml_ramp  cml_ramp   0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XLRBG  amp_ramp  amp_ramp   0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 .control
 set num_threads=1
@@ -63,11 +66,13 @@ meas tran iso_a         avg i(VMISO)  from=5u to=6.8u
 meas tran smp_a         avg i(VMSMP)  from=5u to=6.8u
 meas tran cp_a          avg i(VMCP)   from=5u to=6.8u
 meas tran cml_a         avg i(VMCML)  from=5u to=6.8u
+meas tran amp_a         avg i(VMAMP)  from=5u to=6.8u
 meas tran supply        avg i(VDD)    from=5u to=6.8u
 let ibias_iso_ua = 1e6 * iso_a
 let ibias_smp_ua = 1e6 * smp_a
 let ibias_cp_ua  = 1e6 * cp_a
 let ibias_cml_ua = 1e6 * cml_a
+let ibias_amp_ua = 1e6 * amp_a
 let power_mw = -1e3 * supply * v(vdd)[0]
 
 * Ladder taps
@@ -91,6 +96,7 @@ echo "ibias_iso_ua = $&ibias_iso_ua"
 echo "ibias_smp_ua = $&ibias_smp_ua"
 echo "ibias_cp_ua = $&ibias_cp_ua"
 echo "ibias_cml_ua = $&ibias_cml_ua"
+echo "ibias_amp_ua = $&ibias_amp_ua"
 echo "off_ua = $&off_ua"
 echo "power_mw = $&power_mw"
 echo "vcal_code0_v = $&code0_v"

@@ -13,8 +13,9 @@ from dentil import fit, loop, measure, model_bench, search, spice, vctrl_load
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def run(corner, folder, header, netlist, record_path=None):
-    """Bandwidth and phase margin after bank search and trim at one corner, printed as name = number."""
+def run(corner, folder, header, netlist, record_path=None, searched=False):
+    """Bandwidth and phase margin after bank search and trim at one corner, printed as name = number. With
+    searched, also at N = 24 and 25 with the amplitude that the search reaches on transistors."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -34,9 +35,10 @@ def run(corner, folder, header, netlist, record_path=None):
     model_bench.print_figures(model_bench.figures(record, worst, cases))
 
     # The same loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors
-    if record_path:
-        print("searched cases: not run, because a given fit record holds no circuit to search on")
+    if not searched:
         return 0
+    if record_path:
+        raise search.SearchError("the searched cases run on the circuits, which a fit record does not hold")
     started = fit.cpu()
     searched = search.searched_cases(record, corner, folder / "search")
     model_bench.print_figures(search.figures(searched) | {"searched_cpu_min": (fit.cpu() - started) / 60})
@@ -46,11 +48,14 @@ def run(corner, folder, header, netlist, record_path=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop gain bench: bandwidth and phase margin after calibration")
     parser.add_argument("--record", help="evaluate this fit record instead of measuring")
+    parser.add_argument("--searched", action="store_true",
+                        help="also run the amplitude search on transistors at N = 24 and 25")
     parser.add_argument("--folder", default=None)
     args = parser.parse_args(argv)
     corner = spice.Corner.from_environment()
     folder = Path(args.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build/gain" / corner.name)
-    return run(corner, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), args.record)
+    return run(corner, folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"), args.record,
+               args.searched)
 
 
 if __name__ == "__main__":

@@ -28,9 +28,10 @@ VLOAD  vdd_load 0   {vdd}
 * Its other outputs drive diodes like their blocks' own.
 VEN    en_source 0  {vdd}
 REN    en_source en 1k
-XBIAS  en 0 0 0 vcal ibias ibias_load ibias_cp ibias_cml vdd_load 0  bias
+XBIAS  en 0 0 0 vcal ibias ibias_load ibias_cp ibias_cml ibias_amp vdd_load 0  bias
 XLCP   ibias_cp  ibias_cp  0  0  sky130_fd_pr__nfet_01v8  w=16 l=1  nf=16 ad=2.32  as=2.61  pd=20.64 ps=23.22
 XLCML  ibias_cml ibias_cml 0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XLAMP  ibias_amp ibias_amp 0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Tank stand-in and reverse injection

@@ -23,11 +23,12 @@ RB0    b0_src  vcal0  1k
 RB1    b1_src  vcal1  1k
 RB2    b2_src  vcal2  1k
 
-XBIAS  en vcal0 vcal1 vcal2 vcal iso smp cp cml vdd 0 bias
+XBIAS  en vcal0 vcal1 vcal2 vcal iso smp cp cml amp vdd 0 bias
 XLISO  iso  iso  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XLSMP  smp  smp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 XLCP   cp   cp   0  0  sky130_fd_pr__nfet_01v8  w=16 l=1  nf=16 ad=2.32  as=2.61  pd=20.64 ps=23.22
 XLCML  cml  cml  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
+XLAMP  amp  amp  0  0  sky130_fd_pr__nfet_01v8  w=4  l=1  nf=1  ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ----------------------------------------------------------------------------
 * Filter under calibration

@@ -2,7 +2,7 @@
 * bias.spice   Constant-gm bias, pump reference and bandgap vcal ladder
 * ----------------------------------------------------------------------------
 
-.subckt bias en vcal0 vcal1 vcal2 vcal ibias_iso ibias_smp ibias_cp ibias_cml vdd vss
+.subckt bias en vcal0 vcal1 vcal2 vcal ibias_iso ibias_smp ibias_cp ibias_cml ibias_amp vdd vss
 
 * Enable
 XMEP  en_b   en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -71,6 +71,7 @@ XMB1  bga    bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     n
 XMB2  bgb    bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMB3  vref   bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XMBD  bgate  bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XMOA  ibias_amp  bgate  vdd  vdd  sky130_fd_pr__pfet_01v8      w=8     l=2     nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16  $ vref / R3 to the peak comparator's offset
 
 * Bandgap amplifier
 * The first stage drives an NMOS whose drain is the mirror's diode, so that the stage output sits where
@@ -204,5 +205,6 @@ CW33  sense2     vss  20f
 CW34  fgate      vss  10f
 CW35  ffx        vss  10f
 CW36  mfoot      vss  5f
+CW37  ibias_amp  vss  600f
 
 .ends bias

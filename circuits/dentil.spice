@@ -25,10 +25,10 @@ XCP    up dn pump_en cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4 ibias_cp vctrl
 
 * Filter and oscillator
 XLF    vctrl vcal cal_en vdd vss                                    loop_filter
-XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss  vco
+XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi ibias_amp vdd_osc vss  vco
 
 * Bias and output
-XBIAS  en vcal0 vcal1 vcal2 vcal ibias_iso ibias_smp ibias_cp ibias_cml vdd vss  bias
+XBIAS  en vcal0 vcal1 vcal2 vcal ibias_iso ibias_smp ibias_cp ibias_cml ibias_amp vdd vss  bias
 XOUT   osc_p osc_n out_p out_n ibias_cml vdd vss                    cml_buffer
 
 * Estimated wire loads between blocks

@@ -2,7 +2,7 @@
 * vco.spice   LC oscillator with band bank and tail DAC
 * ----------------------------------------------------------------------------
 
-.subckt vco osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss
+.subckt vco osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi ibias vdd_osc vss
 
 * ----------------------------------------------------------------------------
 * Tank
@@ -157,37 +157,42 @@ XCT   tail    vss                     sky130_fd_pr__cap_mim_m3_1   w=20     l=20
 * Peak comparator
 * ----------------------------------------------------------------------------
 
-* The follower pair holds the larger peak at vs, after the isolation buffer, on XCPK, and XROFF drops it
-* by its bias current times R. amp_hi rises once that level passes the resting replica, near 0.75 V
-* differential peak at vs, the swing that the sampler is designed for.
+* The swing at vs is coupled onto follower gates that rest at vb, so the comparator keeps its operating
+* point while the common mode of vs moves from 0.80 to 1.13 V over the corners. The follower pair holds the
+* larger peak on XCPK, and XROFF drops it by half the bias block's bandgap current, which gives an offset
+* of a resistor ratio times the bandgap voltage. The replica runs at three times the followers' mean current
+* density, which matches the extra drop of their pulsed conduction at every corner. amp_hi rises near 0.75 V
+* differential peak at vs.
 
-* Common-mode sense
-XRCP  vs_p    cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=60     $ about 56 kohm, under 1 % of the buffer's gain
-XRCN  vs_n    cm      vss             sky130_fd_pr__res_high_po    w=0.35   l=60
-XCCM  cm      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+* Gate bias and coupling
+XRV1  vdd_osc vb      vss             sky130_fd_pr__res_high_po    w=0.35   l=79     $ vb at 0.55 of vdd_osc, headroom for the sinks below and the pair above
+XRV2  vb      vss     vss             sky130_fd_pr__res_high_po    w=0.35   l=97
+XCVB  vb      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
+XCCP  vs_p    gp                      sky130_fd_pr__cap_mim_m3_1   w=8      l=8      $ about 30 times the gate side, so the corners barely move the coupled share
+XCCN  vs_n    gn                      sky130_fd_pr__cap_mim_m3_1   w=8      l=8
+XRBP  gp      vb      vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=8.75   $ about 50 kohm, so the gates settle within 10 ns of a code change
+XRBN  gn      vb      vss             sky130_fd_pr__res_xhigh_po   w=0.35   l=8.75
 
-* Bias mirror
-XMPC  ctail   pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1.5    l=0.5   nf=1  ad=0.435   as=0.435   pd=3.58    ps=3.58
-XMPN  nb      pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1.5    l=0.5   nf=1  ad=0.435   as=0.435   pd=3.58    ps=3.58
-XMNB  nb      nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+* Bandgap current into the offset and replica sinks
+XMNA  ibias   ibias   vss     vss     sky130_fd_pr__nfet_01v8      w=32     l=4     nf=2  ad=4.64    as=9.28    pd=32.58   ps=65.16    $ 4 um, so the sinks hold their ratio at 0.4 V
+XMNK  pkd     ibias   vss     vss     sky130_fd_pr__nfet_01v8      w=16     l=4     nf=1  ad=4.64    as=4.64    pd=32.58   ps=32.58    $ half the bandgap current
+XMNQ  rc      ibias   vss     vss     sky130_fd_pr__nfet_01v8      w=48     l=4     nf=3  ad=6.96    as=9.28    pd=49.74   ps=66.32
 
 * Peak follower and replica
-* Standard threshold, so that the followers drop the 1.2 V common mode of vs into the comparator's input range.
-XMD1  vdd_osc vs_p    pk      vss     sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMD2  vdd_osc vs_n    pk      vss     sky130_fd_pr__nfet_01v8      w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMD1  vdd_osc gp      pk      vss     sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XMD2  vdd_osc gn      pk      vss     sky130_fd_pr__nfet_01v8_lvt  w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XCPK  pk      vss                     sky130_fd_pr__cap_mim_m3_1   w=10     l=10
-XROFF pk      pkd     vss             sky130_fd_pr__res_high_po    w=0.35   l=40.6   $ offset sets the 0.75 V trip
-XMNK  pkd     nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMR   vdd_osc cm      rc      vss     sky130_fd_pr__nfet_01v8      w=4      l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58    ps=9.16     $ replica of XMD1 and XMD2 together
-XMNQ  rc      nb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
+XROFF pk      pkd     vss             sky130_fd_pr__res_high_po    w=1.41   l=284    $ the bandgap's own width, offset 0.28 V
+XMR   vdd_osc vb      rc      vss     sky130_fd_pr__nfet_01v8_lvt  w=4      l=0.15  nf=2  ad=0.58    as=1.16    pd=4.58    ps=9.16     $ three times the followers' mean current density
 
 * Comparator
-XMCA  ca      pkd     ctail   vdd_osc sky130_fd_pr__pfet_01v8      w=4      l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
-XMCB  cb      rc      ctail   vdd_osc sky130_fd_pr__pfet_01v8      w=4      l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
+XMPC  ctail   pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=6      l=0.5   nf=1  ad=1.74    as=1.74    pd=12.58   ps=12.58    $ about 13 uA, so a decision 5 mV past the trip settles within a few ns
+XMCA  ca      pkd     ctail   vdd_osc sky130_fd_pr__pfet_01v8_lvt  w=4      l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58     $ lvt, so the tail keeps its headroom at 1.71 V
+XMCB  cb      rc      ctail   vdd_osc sky130_fd_pr__pfet_01v8_lvt  w=4      l=0.5   nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMLA  ca      ca      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XMLB  cb      ca      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMOP  cbn     cb      vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
-XMON  cbn     cb      vss     vss     sky130_fd_pr__nfet_01v8      w=0.5    l=0.15  nf=1  ad=0.145   as=0.145   pd=1.58    ps=1.58
+XMOP  cbn     pbias   vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=3      l=0.5   nf=1  ad=0.87    as=0.87    pd=6.58    ps=6.58     $ half the tail current
+XMON  cbn     cb      vss     vss     sky130_fd_pr__nfet_01v8      w=2      l=0.5   nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58     $ XMLB's twin, so the second stage flips where the pair balances
 XMHP  amp_hi  cbn     vdd_osc vdd_osc sky130_fd_pr__pfet_01v8      w=2      l=0.15  nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
 XMHN  amp_hi  cbn     vss     vss     sky130_fd_pr__nfet_01v8      w=1      l=0.15  nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
 
@@ -233,9 +238,11 @@ CWGT0    gt0     vss     10f
 CWGT1    gt1     vss     10f
 CWGT2    gt2     vss     10f
 CWGT3    gt3     vss     10f
-CWCM     cm      vss     5f
+CWVB     vb      vss     5f
+CWGP     gp      vss     2f
+CWGN     gn      vss     2f
 CWCTAIL  ctail   vss     5f
-CWNB     nb      vss     5f
+CWIBIAS  ibias   vss     20f
 CWPK     pk      vss     5f
 CWPKD    pkd     vss     5f
 CWRC     rc      vss     5f

@@ -27,6 +27,10 @@ GM_LOW, GM_HIGH   = 2e-6, 8e-6
 ICP_NOMINAL       = 196e-6
 TRIM_STEPS        = 31
 
+# Tank peak against band frequency, from 0.89 to 1.23 V over 2.245 to 2.674 GHz at amplitude code 8
+AMPLITUDE_POWER = 1.85
+AMP_CODES       = 16
+
 PRESET = {"band": 3, "amp": 8, "gm_trim": 14, "cp_trim": 14, "vcal": 3, "dz_en": 1, "cal_en": 0, "en": 1}
 
 

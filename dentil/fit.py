@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dentil import decks, design, oscillator, spice, vctrl_load
+from dentil import decks, design, oscillator, search, spice, vctrl_load
 from dentil import measure as readings
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,9 +34,6 @@ AMP_CODE = 8
 SHAPE_BAND = 4
 SHAPE_ORDER = (0.9, 1.2, 1.5, 0.6, 0.3)
 CHAINS = ((4, 5), (0, 1, 3, 7), (2, 6))
-AMP_STEPS = {False: (12, 15), True: (4, 0)}
-AMP_WINDOW = (10e-9, 16e-9)
-AMP_STOP = 36e-9
 PUSH = oscillator.PUSH       # supply step of the pushing plateaus, as in the osc bench
 FIRST_SETTLE = 30e-9
 SETTLE = 4e-9
@@ -100,8 +97,9 @@ def sources(corner, header, netlist):
 BIAS = """* Bias block with its unused outputs loaded
 VEN    en_src  0  {vdd}
 REN    en_src  en 1k
-XBIAS  en 0 0 0 vcal ibias_iso ibias_smp ibias_cp ibias_cml vdd 0 bias
-XLCML  ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
+XBIAS  en 0 0 0 vcal ibias_iso ibias_smp ibias_cp ibias_cml ibias_amp vdd 0 bias
+XLCML  ibias_cml ibias_cml 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XLAMP  ibias_amp ibias_amp 0 0 sky130_fd_pr__nfet_01v8  w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"""
 
 
 def retarget(text, corner, head, cells):
@@ -197,45 +195,6 @@ def read_plateaus(folder, tag, steps):
     return results
 
 
-def amplitude_deck(corner, head, cells, codes):
-    """Fresh runs of the shape band, one per amplitude code.
-
-    Each code starts the oscillator anew, because switching the tail DAC in a running oscillator starves
-    its tail long enough to stop it, and amp_hi holds its peak for tens of nanoseconds. amp_hi is read
-    36 ns after the start, because its peak follower needs about 32 ns to trip at ss_hot.
-    """
-    runs = [(f"amp{code}", SHAPE_BAND, design.V_MID, 0.0) for code in codes]
-    text = decks.measurement_deck(corner, runs, start=AMP_WINDOW[0], stop=AMP_STOP)
-    text = retarget(text, corner, head, cells)
-    for bit in range(4):
-        text = replace(text, rf"^VA{bit}\s+a{bit}_drive 0 .*$", f"VA{bit}  a{bit}_drive 0 {{a{bit}*vdd}}")
-    text = replace(text, r"^\.param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0$",
-                   ".param b0=0 b1=0 b2=0 vctrl=0.9 dvdd=0 a0=0 a1=0 a2=0 a3=0")
-    parts = text.split("\nreset\n")
-    if len(parts) != len(codes) + 1:
-        raise spice.SimulationError("the oscillator deck no longer resets once per run")
-    for index, code in enumerate(codes):
-        parts[index] += "".join(f"\nalterparam a{bit}={(code >> bit) & 1}" for bit in range(4))
-    return "\nreset\n".join(parts)
-
-
-def read_amplitudes(folder, vdd, codes):
-    names = ["time", "v(osc_p)", "v(osc_n)", "v(amp_hi)", "v(vs_p)", "v(vs_n)"]
-    found = []
-    for code in codes:
-        waves = spice.waveforms(folder / f"amp{code}.txt", names)
-        t = waves["time"]
-        tank = waves["v(osc_p)"] - waves["v(osc_n)"]
-        amplitude = readings.peak_amplitude(t, tank, AMP_WINDOW[0], AMP_WINDOW[1])
-        if amplitude < oscillator.STARTED:
-            raise readings.MeasurementError(f"the oscillator did not start at amplitude code {code}")
-        sensed = readings.peak_amplitude(t, waves["v(vs_p)"] - waves["v(vs_n)"], AMP_WINDOW[0], AMP_WINDOW[1])
-        high = float(np.mean(waves["v(amp_hi)"][t >= AMP_STOP - 1e-9])) > vdd / 2
-        common = float(np.mean((waves["v(vs_p)"] + waves["v(vs_n)"])[t >= AMP_WINDOW[0]]) / 2)
-        found.append(dict(code=code, amplitude=amplitude, sensed=sensed, high=high, common=common))
-    return found
-
-
 def scaled_band(shape, centre):
     """A band's curve from the shape band's, shifted in 1/f^2 to the band's own centre.
 
@@ -287,25 +246,28 @@ def oscillator_fit(results, amplitudes, full_bands, direct_trip=None):
         check = None
 
     nominal = results[f"b{SHAPE_BAND}_0.90"]
-    trip, trip_vs, floor = oscillator.trip(amplitudes), oscillator.trip(amplitudes, "sensed"), {}
-    if trip is None and direct_trip is not None and all(r["high"] for r in amplitudes):
-        # Every code swings past the comparator, so the search ends at code 0 above its trip
-        lowest = min(amplitudes, key=lambda r: r["code"])
-        trip_vs, trip = direct_trip, direct_trip * lowest["amplitude"] / lowest["sensed"]
-        floor = {"amp_floor_v": lowest["amplitude"]}
-    if trip is None:
-        codes = sorted(r["code"] for r in amplitudes)
+    amplitudes = sorted(amplitudes, key=lambda r: r["code"])
+    trip_vs = oscillator.trip(amplitudes, "sensed")
+    if trip_vs is None and direct_trip is not None and len({r["high"] for r in amplitudes}) == 1:
+        # The search never crossed the comparator, so its trip comes from the swept run
+        trip_vs = direct_trip
+    if trip_vs is None:
+        codes = [r["code"] for r in amplitudes]
         raise readings.MeasurementError(f"amp_hi did not trip between amplitude codes {codes[0]} and "
                                        f"{codes[-1]}, so its threshold is not bracketed")
+    # The comparator senses vs with the sampler idle, so its trip at the tank goes through that gain
+    idle = float(np.median([r["sensed"] / r["amplitude"] for r in amplitudes]))
     low, high, again = results["push_low"], results["push_high"], results["push_high_again"]
-    found = ({"scaling_error": check} if check else {}) | floor
+    found = {"scaling_error": check} if check else {}
     return found | {
         "bands": bands,
         "bands_method": method,
         "amp_code": AMP_CODE,
         "amplitude_v": {"codes": [r["code"] for r in amplitudes], "band": SHAPE_BAND,
-                        "peak_v": [r["amplitude"] for r in amplitudes]},
-        "amp_hi_trip_v": trip,
+                        "peak_v": [r["amplitude"] for r in amplitudes],
+                        "vs_v": [r["sensed"] for r in amplitudes], "high": [bool(r["high"]) for r in amplitudes]},
+        "iso_gain_search": idle,
+        "amp_hi_trip_v": trip_vs / idle,
         "amp_hi_trip_vs_v": trip_vs,
         "pushing_hz_per_v": ((high["f"] + again["f"]) / 2 - low["f"]) / (high["supply"] - low["supply"]),
         "repeat_error_hz": results[f"b{SHAPE_BAND}_again"]["f"] - nominal["f"],
@@ -320,21 +282,14 @@ def oscillator_runs(folder, corner, head, cells, full_bands):
         tag = f"plateaus{index}"
         spice.run(oscillator_deck(corner, tag, steps, head, cells), folder / "oscillator", tag)
         results |= read_plateaus(folder / "oscillator", tag, steps)
-    # Amplitude codes from the nominal one outward until amp_hi is seen both low and high
-    amplitudes, codes = [], [AMP_CODE]
-    while codes and len({r["high"] for r in amplitudes}) < 2:
-        code = codes.pop(0)
-        spice.run(amplitude_deck(corner, head, cells, (code,)), folder / "oscillator", f"amplitude{code}")
-        amplitudes += read_amplitudes(folder / "oscillator", corner.vdd, (code,))
-        if len(amplitudes) == 1:
-            codes = list(AMP_STEPS[amplitudes[0]["high"]])
-    amplitudes.sort(key=lambda r: r["code"])
+    # The logic's amplitude search in the measured band, on the top level with the sampler idle
+    _, searched = search.search(folder / "amplitude", corner, SHAPE_BAND, head=head, cells=cells)
+    amplitudes = [dict(code=code, **reading) for code, reading in sorted(searched.items())]
 
-    # Comparator trip from a swept sine at vs where no code brings the swing below it
+    # Comparator trip from a swept sine at vs where the search never crossed it
     direct = None
-    if all(r["high"] for r in amplitudes):
-        lowest = amplitudes[0]
-        spice.run(oscillator.trip_deck(corner, lowest["common"], results[f"b{SHAPE_BAND}_0.90"]["f"]),
+    if len({r["high"] for r in amplitudes}) == 1:
+        spice.run(oscillator.trip_deck(corner, amplitudes[0]["common"], results[f"b{SHAPE_BAND}_0.90"]["f"]),
                   folder / "oscillator", "trip")
         direct = oscillator.read_trip(folder / "oscillator" / "trip.txt")
     return oscillator_fit(results, amplitudes, full_bands, direct), results
@@ -772,10 +727,6 @@ def measure(corner, folder, header=None, netlist=None, full_bands=False, blocks=
         seconds[name] = cpu() - started
     record["cpu_s"] = seconds
 
-    # The comparator senses vs, so in the loop it trips at the tank swing that gives its vs trip through the
-    # buffer's gain with the clocked sampler as load, not with the fixed load of the oscillator deck.
-    if "amp_hi_trip_vs_v" in record and "iso_gain" in record:
-        record["amp_hi_trip_v"] = record["amp_hi_trip_vs_v"] / record["iso_gain"]
     return check(record, blocks)
 
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dentil import model, spice, trim
+from dentil import design, loop, model, spice, trim
 
 T_REF = model.T_REF
 BANK_EXP = 6
@@ -142,12 +142,12 @@ def kvco_choices(fit, band, ratio):
 def peak(fit, band, code, vctrl):
     """Tank peak as the oscillator model gives it."""
     amplitude = fit["amplitude"]
-    peaks = np.interp(range(16), amplitude["codes"], amplitude["peak_v"])
+    peaks = loop.code_peaks(amplitude["codes"], amplitude["peak_v"])
     reference = model._grid(fit, amplitude["band"])
     grid = model._grid(fit, band)
     index = min(max(int(math.floor((vctrl - model.GRID[0]) / 0.2)), 0), 5)
     middle = 0.5 * (grid[index] + grid[index + 1])
-    return peaks[code] * (middle / (0.5 * (reference[2] + reference[3]))) ** model.AMPLITUDE_POWER
+    return peaks[code] * (middle / (0.5 * (reference[2] + reference[3]))) ** design.AMPLITUDE_POWER
 
 
 def amplitude_choices(fit, band):

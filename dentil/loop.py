@@ -228,6 +228,56 @@ def calibrations(record):
     return found
 
 
+# ----------------------------------------------------------------------------
+# Amplitude search
+# ----------------------------------------------------------------------------
+
+def code_peaks(codes, peaks):
+    """Tank peak at every amplitude code from the codes measured: straight between them and on along the
+    end segments beyond them, because the tail current rises by one unit a code. One code measured holds
+    its peak at every code, as in a run with fixed codes."""
+    codes, peaks = np.asarray(codes, dtype=float), np.asarray(peaks, dtype=float)
+    order = np.argsort(codes)
+    codes, peaks = codes[order], peaks[order]
+    if codes.size == 0 or codes.size != peaks.size or np.any(np.diff(codes) <= 0):
+        raise LoopError(f"the tank peak needs distinct amplitude codes with a peak each, not {codes.tolist()}")
+    if codes.size == 1:
+        return [float(peaks[0])] * design.AMP_CODES
+    wanted = np.arange(design.AMP_CODES, dtype=float)
+    found = np.interp(wanted, codes, peaks)
+    low, high = wanted < codes[0], wanted > codes[-1]
+    found[low] = peaks[0] + (wanted[low] - codes[0]) * (peaks[1] - peaks[0]) / (codes[1] - codes[0])
+    found[high] = peaks[-1] + (wanted[high] - codes[-1]) * (peaks[-1] - peaks[-2]) / (codes[-1] - codes[-2])
+    return [float(value) for value in found]
+
+
+def band_peaks(record, band):
+    """Tank peak at every code in a band: the measured band's, scaled by frequency at 0.9 V to the power
+    design.AMPLITUDE_POWER, as the loop model takes it."""
+    amplitude = record["amplitude_v"]
+    bands = curves(record)
+    scale = (float(bands[band](design.V_MID)) / float(bands[amplitude["band"]](design.V_MID))) ** design.AMPLITUDE_POWER
+    return [peak * scale for peak in code_peaks(amplitude["codes"], amplitude["peak_v"])]
+
+
+def searched_code(peaks, trip):
+    """The code that the logic's successive approximation reaches when amp_hi reads high above trip."""
+    code = 8
+    for bit in (3, 2, 1, 0):
+        if peaks[code] > trip:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return code
+
+
+def searched_swing(record, band):
+    """Amplitude code that the search reaches in a band, and the swing at vs in lock that it gives."""
+    peaks = band_peaks(record, band)
+    code = searched_code(peaks, record["amp_hi_trip_v"])
+    return code, peaks[code] * record["iso_gain"]
+
+
 def with_c2(record, vctrl):
     """The record's filter with C2 taken as the capacitance on vctrl at that control voltage."""
     return dict(record["filter"], c2_f=vctrl_load.c2_at(record, vctrl))
@@ -254,11 +304,12 @@ def judged(record, case, swing, modes=MODES):
 
 def evaluate(record, modes=MODES):
     """Every accepted calibration case with bandwidth and margin in each mode, and the worst of each. Locked
-    mode alone needs no pump measurement."""
-    swing = max(record["amp_hi_trip_v"], record.get("amp_floor_v", 0.0)) * record["iso_gain"]
+    mode alone needs no pump measurement. Each band holds the swing of the amplitude code that the search
+    reaches there against the comparator's trip."""
     cases = {mode: [] for mode in modes}
     for case in calibrations(record):
-        for mode, found in judged(record, case, swing, modes).items():
+        code, swing = searched_swing(record, case["band"])
+        for mode, found in judged(record, dict(case, amp_code=code), swing, modes).items():
             cases[mode].append(found)
     # The rows take the bands that the search keeps; every band that brackets a ratio is printed beside them
     worst = {}

@@ -16,14 +16,13 @@ from pathlib import Path
 
 import numpy as np
 
-from dentil import spice, vctrl_load
+from dentil import design, loop, spice, vctrl_load
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 F_REF = 100e6
 T_REF = 1 / F_REF
 GRID = [0.3 + 0.2 * index for index in range(7)]
-AMPLITUDE_POWER = 1.85        # tank peak against band frequency, from 0.89 to 1.23 V over 2.245 to 2.674 GHz at code 8
 EDGE = 5e-12                  # middle of the 10 ps falling edge of ref_ck
 
 DIN = ["ref_ck", "rst_n", "div_c", "amp_hi", "pump_act", "near", "reg_we"] + \
@@ -186,10 +185,10 @@ def _grid(fit, band):
 
 def oscillator_model(fit):
     amplitude = fit["amplitude"]
-    peaks = np.interp(range(16), amplitude["codes"], amplitude["peak_v"])
+    peaks = loop.code_peaks(amplitude["codes"], amplitude["peak_v"])
     measured = _grid(fit, amplitude["band"])
     words = [f"fref={F_REF:g}", f"vnom={fit['vdd']:g}", f"pushing={fit['pushing_hz_per_v']:.6g}",
-             f"famp={0.5 * (measured[2] + measured[3]):.6g}", f"amp_power={AMPLITUDE_POWER}"]
+             f"famp={0.5 * (measured[2] + measured[3]):.6g}", f"amp_power={design.AMPLITUDE_POWER}"]
     for band in range(8):
         words += [f"f{band}_{index}={value:.9g}" for index, value in enumerate(_grid(fit, band))]
     words += [f"a{code}={peak:.6g}" for code, peak in enumerate(peaks)]

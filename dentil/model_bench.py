@@ -19,6 +19,8 @@ def fit_figures(record):
               "fit_amp_hi_trip_v": record["amp_hi_trip_v"], "fit_pushing_mhz_v": record["pushing_hz_per_v"] / 1e6,
               "fit_gm_code14_ua_v": record["gm_a_per_v"][14] * 1e6,
               "fit_sampler_offset_ps": record["sampler_offset_s"] * 1e12}
+    if "iso_gain_search" in record:
+        found |= {"fit_amp_hi_trip_vs_v": record["amp_hi_trip_vs_v"], "fit_iso_gain_search": record["iso_gain_search"]}
     if "icp_a" in record:
         found["fit_icp_code16_ua"] = record["icp_a"][16] * 1e6
     if "pump_charge_c" in record:
@@ -105,7 +107,8 @@ def noise_loop(record, cold, cases):
     band = cold.get("band", kept["band"])
     curve = loop.curves(record)[band]
     lock = cold.get("lock_voltage", kept["lock_v"])
-    amplitude = max(record["amp_hi_trip_v"], record.get("amp_floor_v", 0.0))
+    amp_code = cold.get("amp", loop.searched_swing(record, band)[0])
+    amplitude = loop.band_peaks(record, band)[amp_code]
     k_ss = amplitude * record["iso_gain"] * record["held_ratio"] * record["gm_a_per_v"][gm_code] * record["duty"]
     return {"k_ss": k_ss, "kvco": curve.slope(lock), "r": record["filter"]["r_ohm"], "c1": record["filter"]["c1_f"],
             "c2": loop.with_c2(record, lock)["c2_f"], "icp": record["icp_a"][cp_code], "n": 25, "mode": "locked",

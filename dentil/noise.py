@@ -68,6 +68,7 @@ FLICKER_REFERENCE = 10e3
 WHITE_REFERENCE = 1e9
 
 IBIAS = 20e-6
+IBIAS_AMP = 8.3e-6          # the bias block's bandgap current into the peak comparator
 VS_COMMON_MODE = 1.1
 BIAS_LOAD_VOLTAGE = 0.7
 SENSE = 1e-3                  # S, noiseless load that holds an output node
@@ -410,12 +411,13 @@ VEN    en     0  {{vdd}}
 VC0    vcal0  0  0
 VC1    vcal1  0  0
 VC2    vcal2  0  0
-XDUT   en vcal0 vcal1 vcal2 vcal iso smp cp cml vdd 0  bias
+XDUT   en vcal0 vcal1 vcal2 vcal iso smp cp cml amp vdd 0  bias
 
 * Mirror inputs of the other blocks
 XLISO  iso  iso  0  0  {diode}
 XLCP   cp   cp   0  0  sky130_fd_pr__nfet_01v8  w=16 l=1  nf=16 ad=2.32  as=2.61  pd=20.64 ps=23.22
 XLCML  cml  cml  0  0  {diode}
+XLAMP  amp  amp  0  0  {diode}
 
 * Sampler input held by a noiseless load
 VSENSE smp    sense  0
@@ -436,7 +438,8 @@ VCTRL  vctrl    0  {loop["vctrl"]:g}
 {bands}
 {amp}
 
-XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc 0  vco
+XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi ibias_amp vdd_osc 0  vco
+IAMP   vdd ibias_amp {IBIAS_AMP:g}
 
 * Comparator output into one logic input
 XHIP   0 amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

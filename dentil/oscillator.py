@@ -41,14 +41,22 @@ RAMP = 0.1e-9
 DRIVE = 100                   # ohm into vctrl, so a step settles within 1 ns
 PERIODS = 4                   # fewest oscillator periods in a read window
 
-# Comparator trip: a sine at vs whose amplitude ramps slowly across the trip
+# Comparator trip: a sine at vs whose amplitude ramps across the trip and back
 TRIP_SWING = (0.6, 0.9)       # V differential peak at vs
 TRIP_START = 8e-9
-TRIP_RAMP = 40e-9
+TRIP_RAMP = 40e-9             # each way
 
 # Varactor sections of the oscillator: gates, bias tap and fingers a side
 SECTIONS = (("vgp1", "vgn1", "vbv1", 20), ("vgp2", "vgn2", "vbv2", 6), ("vgp3", "vgn3", "vbv3", 18))
 GATES = tuple(gate for positive, negative, *_ in SECTIONS for gate in (positive, negative))
+
+
+# Bias block for the peak comparator, its other outputs into diodes like their blocks' own
+DIODE = "sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+BIAS = "\n".join(["* Bias block for the comparator's bandgap current",
+                  "XBIAS  vdd 0 0 0 vcal bias_iso bias_smp bias_cp bias_cml ibias_amp vdd 0  bias"]
+                 + [f"XL{net.upper():<8} {net} {net} 0 0 {DIODE}"
+                    for net in ("bias_iso", "bias_smp", "bias_cp", "bias_cml")])
 
 
 # ----------------------------------------------------------------------------
@@ -63,7 +71,7 @@ def netlist():
     """signoff's netlist where it gives one, else the project's files."""
     if os.environ.get("SIGNOFF_NETLIST"):
         return f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
-    cells = ["coil", "vco", "iso_buffer"] + [cell for cell in ("prescaler", "div23", "retime_ff", "cml_buffer")
+    cells = ["coil", "vco", "iso_buffer", "bias"] + [cell for cell in ("prescaler", "div23", "retime_ff", "cml_buffer")
                                              if present(cell)]
     return "\n".join(f'.include "{ROOT / "circuits" / cell}.spice"' for cell in cells)
 
@@ -136,7 +144,8 @@ VCTRL  vctrl_drive 0 {{vctrl}}
 RCTRL  vctrl_drive vctrl 1k
 XC2    vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=35
 
-XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc 0  vco
+XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi ibias_amp vdd_osc 0  vco
+{BIAS}
 
 * Comparator output into one logic input
 XHIP   0 amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -281,18 +290,18 @@ def push_deck(corner, runs):
 
 def trip_deck(corner, common, frequency):
     """The oscillator with stand-in loads and vs driven by an ideal sine whose differential peak ramps from
-    the first value of TRIP_SWING to the second.
+    the first value of TRIP_SWING to the second and back.
 
-    The comparator's output slews with a few microamperes, so it lags a fast ramp. At 7.5 mV/ns its lag
-    reads the trip a few tens of millivolts high, while the search that uses it holds each code for 160 ns.
+    The peak follower and the coupled gates lag the ramp by some nanoseconds, so amp_hi rises late on the
+    way up and falls late on the way down, and the mean of the two swings cancels the lag.
     """
     low, high = TRIP_SWING
-    end = TRIP_START + TRIP_RAMP
-    swing = f"({low:g} + {high - low:g}*max(time - {TRIP_START:g}, 0)/{TRIP_RAMP:g})"
+    end = TRIP_START + 2 * TRIP_RAMP
+    swing = f"({low:g} + {high - low:g}*max(0, 1 - abs((time - {TRIP_START:g})/{TRIP_RAMP:g} - 1)))"
     sine = f"sin({2 * math.pi * frequency:.6g}*time)"
     amp = "\n".join(f"VA{bit}  amp{bit} 0 {{{(AMP_CODE >> bit) & 1}*vdd}}" for bit in range(4))
     bands = "\n".join(f"VB{bit}  band{bit} 0 {{{(NOMINAL[0] >> bit) & 1}*vdd}}" for bit in range(3))
-    cells = "\n".join(f'.include "{ROOT / "circuits" / cell}.spice"' for cell in ("coil", "vco"))
+    cells = "\n".join(f'.include "{ROOT / "circuits" / cell}.spice"' for cell in ("coil", "vco", "bias"))
     if os.environ.get("SIGNOFF_NETLIST"):
         cells = f'.include "{os.environ["SIGNOFF_NETLIST"]}"'
     return f"""Oscillator peak comparator trip
@@ -307,7 +316,8 @@ VCTRL  vctrl    0  {NOMINAL[1]:g}
 {bands}
 {amp}
 
-XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc 0  vco
+XVCO   osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi ibias_amp vdd_osc 0  vco
+{BIAS}
 XHIP   0 amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHIN   0 amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -331,7 +341,8 @@ wrdata trip.txt v(vs_p) v(vs_n) v(amp_hi) v(vdd_osc)
 
 
 def read_trip(path):
-    """Differential peak at vs, read from the vs waveform itself, over the cycle in which amp_hi rises."""
+    """Differential peak at vs midway between the swing at which amp_hi rises on the way up and the one at
+    which it falls on the way down, each read from the vs waveform over the cycle before the edge."""
     waves = spice.waveforms(path, ["time", "v(vs_p)", "v(vs_n)", "v(amp_hi)", "v(vdd_osc)"])
     t, level = waves["time"], waves["v(amp_hi)"] - waves["v(vdd_osc)"] / 2
     sensed = waves["v(vs_p)"] - waves["v(vs_n)"]
@@ -342,12 +353,19 @@ def read_trip(path):
     rising = rising[rising >= TRIP_START]
     if rising.size == 0:
         raise measure.MeasurementError(f"amp_hi did not rise as vs swept {low:g} to {high:g} V differential peak")
+    falling = measure.crossings(t, level, 0.0, rising=False)
+    falling = falling[falling > rising[0]]
+    if falling.size == 0:
+        raise measure.MeasurementError(f"amp_hi did not fall as vs swept back to {low:g} V differential peak")
     edges = measure.crossings(t, sensed)
-    before = edges[edges <= rising[0]]
-    if before.size < 2:
-        raise measure.MeasurementError("the swing at vs has no full cycle before amp_hi rises")
-    cycle = (t >= before[-2]) & (t <= before[-1])
-    return float(np.max(np.abs(sensed[cycle])))
+    swings = []
+    for moment in (rising[0], falling[0]):
+        before = edges[edges <= moment]
+        if before.size < 2:
+            raise measure.MeasurementError("the swing at vs has no full cycle before amp_hi switches")
+        cycle = (t >= before[-2]) & (t <= before[-1])
+        swings.append(float(np.max(np.abs(sensed[cycle]))))
+    return sum(swings) / 2
 
 
 # ----------------------------------------------------------------------------

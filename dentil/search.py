@@ -25,8 +25,8 @@ KEEP        = ("XVCO", "XISO", "XSMP", "XDIV", "XOUT", "XBIAS", "XLF")
 HELD        = {"trk": 0.0, "gm_en": 0.0}
 FIRST_CODE  = 8
 BITS        = (3, 2, 1, 0)
-STOP        = 50e-9
-READ        = (38e-9, 48e-9)      # window of the amplitude readings
+STOP        = 40e-9
+READ        = (30e-9, 38e-9)      # window of the amplitude readings
 DECIDE      = 1e-9                # amp_hi is averaged over the last nanosecond
 UNDECIDED   = (0.1, 0.9)          # amp_hi between these shares of vdd_osc is no decision
 HELD_STOP   = 30e-9               # swing at the lock voltage, which needs no comparator decision
@@ -82,9 +82,10 @@ def top_text():
     return top
 
 
-def deck(corner, band, code, tap=trim.START_TAP, vctrl=None, stop=STOP, read=READ):
+def deck(corner, band, code, tap=trim.START_TAP, vctrl=None, stop=STOP, read=READ, head=None, cells=None):
     """One run of the oscillator at an amplitude code, with vctrl at a vcal tap through the calibration
-    path, or held at vctrl through the filter resistance when it is given."""
+    path, or held at vctrl when it is given. head and cells are the model and cell lines, by default
+    signoff's or the project's own."""
     codes = dict(PRESETS, band=band, amp=code, vcal=tap)
     hold = ""
     if vctrl is not None:
@@ -96,9 +97,9 @@ def deck(corner, band, code, tap=trim.START_TAP, vctrl=None, stop=STOP, read=REA
     sources = "\n".join(f"V{name.upper():<9} {name}_drive 0 {{{level}*vdd}}\n"
                         f"R{name.upper():<9} {name}_drive {name} 1k" for name, level in levels.items())
     return f"""Dentil amplitude search, band {band}, code {code}
-{spice.header(corner)}
+{head or spice.header(corner)}
 .options method=trap
-{chr(10).join(transistor_cells())}
+{cells or chr(10).join(transistor_cells())}
 {top_text()}
 
 * The first Newton pass can overflow a cosh in the varactor model, so the operating point goes
@@ -161,25 +162,56 @@ def read(path, stop=STOP, window=READ, decided=True):
         raise SearchError(f"{path}: amp_hi sits at {level:.2f} of vdd_osc at the end, so the comparator has not "
                           "decided")
     inside = (t >= window[0]) & (t <= window[1])
+    common = (waves["v(xtop.vs_p)"] + waves["v(xtop.vs_n)"])[inside] / 2
     return dict(amplitude=amplitude, sensed=measure.peak_amplitude(t, sensed, *window), high=level > 0.5,
-                level=level, frequency=measure.frequency(t, tank, *window),
+                level=level, frequency=measure.frequency(t, tank, *window), common=float(np.mean(common)),
                 vctrl=float(np.mean(waves["v(vctrl)"][inside])))
 
 
-def run(folder, corner, band, code, tap=trim.START_TAP, vctrl=None):
+def run(folder, corner, band, code, tap=trim.START_TAP, vctrl=None, head=None, cells=None):
     """One code from a fresh start: a search trial at a tap, or the swing alone at a held vctrl."""
     tag = f"b{band}_c{code}" + ("" if vctrl is None else f"_v{vctrl:.3f}")
     stop, window = (STOP, READ) if vctrl is None else (HELD_STOP, HELD_READ)
-    spice.run(deck(corner, band, code, tap, vctrl, stop, window), Path(folder) / tag, tag)
+    spice.run(deck(corner, band, code, tap, vctrl, stop, window, head, cells), Path(folder) / tag, tag)
     return read(Path(folder) / tag / "run.txt", stop, window, vctrl is None)
 
 
-def search(folder, corner, band, tap=trim.START_TAP):
-    """The code that the search reaches in one band, with each reading, the final code's among them."""
-    code, readings = successive(lambda trial: run(folder, corner, band, trial, tap))
-    if code not in readings:
-        readings[code] = run(folder, corner, band, code, tap)
+def search(folder, corner, band, tap=trim.START_TAP, head=None, cells=None, known=None):
+    """The code that the search reaches in one band, with each reading, the final code's among them. Codes
+    in known are taken as read."""
+    readings = dict(known or {})
+
+    def reading(code):
+        if code not in readings:
+            readings[code] = run(folder, corner, band, code, tap, head=head, cells=cells)
+        return readings[code]
+
+    code, _ = successive(reading)
+    reading(code)
     return code, readings
+
+
+def bracketed(folder, corner, band, guess, head=None, cells=None):
+    """The code that the search reaches in one band, read as the largest code with amp_hi low.
+
+    The comparator's decision rises with the code, so the search ends on a code whose trial reads low
+    and whose next reads high (or on code 0 or 15 at the ends). A guess is tried with its neighbour
+    first, and the whole search runs where that pair does not bracket the trip.
+    """
+    def reading(code):
+        return run(folder, corner, band, code, head=head, cells=cells)
+
+    readings = {}
+    for code in (guess, guess + 1):
+        if 0 <= code < design.AMP_CODES:
+            readings[code] = reading(code)
+    low = guess in readings and not readings[guess]["high"]
+    high = guess + 1 not in readings or readings[guess + 1]["high"]
+    if guess == 0 and readings[0]["high"]:
+        return 0, readings
+    if low and high:
+        return guess, readings
+    return search(folder, corner, band, head=head, cells=cells, known=readings)
 
 
 # ----------------------------------------------------------------------------
@@ -188,7 +220,8 @@ def search(folder, corner, band, tap=trim.START_TAP):
 
 def searched_cases(record, corner, folder, ratios=RATIOS):
     """The locked-mode loop gain of the band that the bank search keeps for each ratio, with the code that
-    the search reaches there on transistors and the tank swing of that code at the lock voltage.
+    the search reaches there on transistors and the tank swing of that code at the lock voltage. The fit's
+    own estimate of the code is tried first (bracketed).
 
     The swing at vs in lock is that tank swing times the buffer's gain into the clocked sampler (the fit's
     iso_gain), where the search itself reads vs with the sampler idle.
@@ -200,10 +233,11 @@ def searched_cases(record, corner, folder, ratios=RATIOS):
         if case is None:
             raise SearchError(f"no band is kept for N = {ratio}, so there is no search to run")
         where = Path(folder) / f"n{ratio}"
-        code, readings = search(where, corner, case["band"])
+        guess = loop.searched_swing(record, case["band"])[0]
+        code, readings = bracketed(where, corner, case["band"], guess)
         locked = run(where, corner, case["band"], code, vctrl=case["lock_v"])
         judged = loop.judged(record, case, locked["amplitude"] * record["iso_gain"], ("locked",))["locked"]
-        found.append(dict(judged, amp_code=code, readings=readings, tank_v=locked["amplitude"],
+        found.append(dict(judged, amp_code=code, model_code=guess, readings=readings, tank_v=locked["amplitude"],
                           search_swing_v=readings[code]["sensed"], search_tank_v=readings[code]["amplitude"],
                           trip_vs_v=trip(readings)))
     return found
@@ -215,6 +249,7 @@ def figures(cases):
     for case in cases:
         name = f"searched_n{case['ratio']}"
         found |= {f"{name}_band": case["band"], f"{name}_amp_code": case["amp_code"],
+                  f"{name}_model_code": case["model_code"],
                   f"{name}_search_swing_v": case["search_swing_v"], f"{name}_tank_v": case["tank_v"],
                   f"{name}_swing_v": case["swing_v"], f"{name}_lock_v": case["lock_v"],
                   f"{name}_gm_code": case["gm_code"], f"{name}_bw_mhz": case["bw_hz"] / 1e6,

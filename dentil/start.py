@@ -19,7 +19,8 @@ OSCILLATOR = ("XVCO", "XISO", "XDIV", "XOUT", "XBIAS", "XLF")
 DETECTOR = ("XREF", "XPULSE", "XSMP", "XPFD", "XCP", "XLF", "XBIAS")
 
 # Nets driven from the oscillator half, inside the top level and outside it
-TANK_NETS = ("osc_p", "osc_n", "vs_p", "vs_n", "div_e", "div_c", "div_l", "ibias_iso", "ibias_cml")
+TANK_NETS = ("osc_p", "osc_n", "vs_p", "vs_n", "div_e", "div_c", "div_l", "ibias_iso", "ibias_cml",
+             "ibias_amp")
 TANK_PORTS = ("vctrl", "preset_r", "out_p", "out_n", "amp_hi")
 CUT = ("vs_p", "vs_n", "div_e", "div_c", "div_l")
 

@@ -77,14 +77,17 @@ def load_deck(head, cells, vdd, volts=LOAD_VOLTS, band=BAND, amp=AMP_CODE, tank_
     common = {"vdd": "vdd", "vss": "0"}
     bias = instance("XBIAS", "bias", cells, common | {"en": "vdd", "vcal": "vcal", "ibias_iso": "ibias_iso",
                                                        "ibias_smp": "ibias_smp", "ibias_cp": "ibias_cp",
-                                                       "ibias_cml": "ibias_cml"} | bits("vcal", 3, 3))
+                                                       "ibias_cml": "ibias_cml", "ibias_amp": "ibias_amp"}
+                     | bits("vcal", 3, 3))
     if tank_common is None:
         tank = [instance("XOSC", "vco", cells, common | {"osc_p": "osc_p", "osc_n": "osc_n", "vctrl": "vctrl",
                                                          "vdd_osc": "vdd", "amp_hi": "amp_hi", "vs_p": "vs_p",
-                                                         "vs_n": "vs_n"} | bits("band", band, 3) | bits("amp", amp, 4)),
+                                                         "vs_n": "vs_n", "ibias": "ibias_amp"}
+                                 | bits("band", band, 3) | bits("amp", amp, 4)),
                 instance("XCOIL", "coil", cells, {"osc_p": "osc_p", "osc_n": "osc_n", "vss": "0"})]
     else:
-        tank = [f"VOSCP  osc_p    0   {tank_common:g}", f"VOSCN  osc_n    0   {tank_common:g}"]
+        tank = [f"VOSCP  osc_p    0   {tank_common:g}", f"VOSCN  osc_n    0   {tank_common:g}",
+                diode_load("ibias_amp")]
     full = ([instance("XFILT", "loop_filter", cells, common | {"vctrl": "vctrl", "vcal": "vcal", "cal_en": "0"})]
             + tank
             + [instance("XISO", "iso_buffer", cells, common | {"osc_p": "osc_p", "osc_n": "osc_n", "vs_p": "vs_p",
@@ -180,9 +183,9 @@ def cal_deck(head, cells, vdd, load_f, order=CAL_ORDER, dwell=CAL_DWELL):
     common = {"vdd": "vdd", "vss": "0"}
     bias = instance("XBIAS", "bias", cells, common | {"en": "vdd", "vcal": "vcal", "ibias_iso": "ibias_iso",
                                                        "ibias_smp": "ibias_smp", "ibias_cp": "ibias_cp",
-                                                       "ibias_cml": "ibias_cml", "vcal0": "vcal0",
+                                                       "ibias_cml": "ibias_cml", "ibias_amp": "ibias_amp", "vcal0": "vcal0",
                                                        "vcal1": "vcal1", "vcal2": "vcal2"})
-    loads = "\n".join(diode_load(net) for net in ("ibias_iso", "ibias_smp", "ibias_cp", "ibias_cml"))
+    loads = "\n".join(diode_load(net) for net in ("ibias_iso", "ibias_smp", "ibias_cp", "ibias_cml", "ibias_amp"))
     stop = len(order) * dwell
     return f"""Calibration path settling and tap errors
 {head}

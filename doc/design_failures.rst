@@ -1566,6 +1566,49 @@ simulations at tt unless the note says otherwise.
 :Run: model bench at ff_cold (signoff sim at 29b8b6b, stopped in the fit; signoff sim at 2942c41, every
       model row met).
 
+14.7 Held swing under the trim's at the cold corners
+----------------------------------------------------
+
+:Symptom: With the amplitude code that the search reaches on the transistor top level, the gain bench read
+          1.40 MHz at N = 25 at ff_cold (band 4, code 0, 0.49 V differential peak at vs in lock) and
+          1.18 MHz at ss, 1.71 V, -40 C (band 7, code 2, 0.37 V), against 1.5 MHz, while the model
+          bench's loop gain had met the row at every corner.
+:Cause: The trim table takes 0.75 V at vs. The search keeps the largest code under the peak comparator's
+        trip, and that trip read 0.45 V at vs at ss, 1.71 V, -40 C, 0.56 V at ff_cold and 0.85 V at ff,
+        1.89 V, 125 C. Its offset was the oscillator's constant-gm current across a high_po resistor,
+        which rises with temperature, plus the followers' drop in their short conduction at each peak
+        against a replica at their mean current density, and the followers sat on the common mode of vs.
+        The model and gain benches took the trip itself as the swing, read with 50 fF on vs in place of
+        the idle sampler, so they never saw the code step below it.
+:Fix: The followers take vs through 8 x 8 um MIM capacitors onto gates that rest at vb. The offset is half
+      the bias block's bandgap current, vref / R3, across a high_po resistor of R3's width, so it is vref
+      times a resistor ratio at every corner. The replica runs at three times the followers' mean current
+      density, which matches their pulsed drop within 10 mV over the corners, and the sinks are 4 um
+      long. The trip at vs with the sampler idle then lies at 0.71 to 0.77 V at the three corners and the
+      two crossings. The fit runs the search itself in band 4, and the loop-gain function follows the
+      search in every band it judges.
+:Run: gain bench at ff_cold and at ss_hot with the deck at -40 C (signoff sim at 83ace53); gain bench at
+      tt, ss_hot, ff_cold, ss_hot at -40 C and ff_cold at 125 C on the new comparator, with the search's
+      runs 50 ns long (signoff sim of the working tree before the runs were cut to 40 ns): searched
+      bandwidth 1.83 to 2.09 MHz, phase margin 55.6 deg or more.
+
+14.8 Comparator tail without headroom above the coupled gates
+--------------------------------------------------------------
+
+:Symptom: With vb at two thirds of vdd_osc, the swept trip run at tt saw amp_hi rise only 26 mV past the
+          comparator's balance and stay high 27 mV below it on the way down, and the osc bench read the
+          trip at 0.837 V where the search bracketed it at 0.74 V.
+:Cause: The coupled gates put pkd and rc at 0.55 to 0.95 V, and the standard-threshold PMOS pair needed
+        about 1.1 V of source-gate voltage, so the tail source sat at 1.66 to 1.70 V under a 1.8 V supply
+        and starved the pair.
+:Fix: vb is 0.55 of vdd_osc, the pair is low-threshold and its tail carries about 13 uA. A second stage
+      matched to the mirror load replaces the first inverter, which cut the comparator's offset from 1.5
+      to 7.5 mV to 0.3 to 1.3 mV in a DC sweep over the corners at 0.45 to 0.6 V of input common mode. The tail source now sits 0.5 to 0.8 V
+      under the supply. The swept run ramps up and back down and takes the trip midway between the two
+      edges, so the remaining lag of the followers cancels (0.727 V at tt).
+:Run: swept trip runs at tt and the corners and DC sweeps of the comparator alone (scratch runs); osc
+      bench at tt (signoff sim of the working tree).
+
 15. Calibration path, ladder and pump enable
 ============================================
 

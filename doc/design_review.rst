@@ -397,9 +397,9 @@ estimated wire loads.
 =======================================
 
 The loop with its tracking sampler, staggered varactor and buffered calibration path was read once more
-before its detector was drawn (findings K1 to K5). The table gives the state of each repair in this
-design and the run that covers it. Extracted figures come from signoff's extraction of the drawn cells
-(capacitance only).
+before its detector was drawn (findings K1 to K5), and the gain bench found K6 later. The table gives the
+state of each repair in this design and the run that covers it. Extracted figures come from signoff's
+extraction of the drawn cells (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -466,3 +466,8 @@ design and the run that covers it. Extracted figures come from signoff's extract
      - blocks the datasheet
      - Not made yet.
      - not built yet: tables generated from one CI run.
+   * - K6
+     - The search holds the swing under the comparator's trip, 0.45 to 0.85 V at vs, not the trim's 0.75 V.
+     - blocks bandwidth
+     - Comparator AC-coupled, bandgap offset, pulse-matched replica (note 14.7).
+     - gain bench rows bandwidth_searched.

@@ -41,11 +41,15 @@ f_extra is a test input that adds a frequency offset or a phase kick (1 GHz for 
 one period).
 
 The divided clock div_c for the calibration counter comes from an XSPICE d_osc at f / N, which schedules
-its own edges and needs no analog node at 150 MHz. The tank peak is the fit's peak at the amplitude code,
-scaled from the measured band to the others by frequency to the power 1.85. That exponent matches the
-spread of 0.89 to 1.23 V over the bands at code 8 (osc bench, tt, schematic). amp_hi is asserted while
-the peak exceeds amp_hi_trip_v. The transistor comparator senses the swing at vs, so the fit sets that
-trip to the vs trip over the isolation buffer's gain with the clocked sampler as load.
+its own edges and needs no analog node at 150 MHz. The tank peak at each amplitude code comes from the
+fit's own run of the logic's amplitude search in band 4 on the transistor top level, straight between the
+codes that the search read and on along the end segments beyond them, and is scaled from band 4 to the
+others by frequency to the power 1.85. That exponent matches the spread of 0.89 to 1.23 V over the bands
+at code 8 (osc bench, tt, schematic). amp_hi is asserted while the peak exceeds amp_hi_trip_v. The
+transistor comparator senses the swing at vs while the sampler is idle, so the fit sets that trip to the
+vs trip over the isolation buffer's gain with the idle sampler as load, and the sampler in lock sees the
+tank peak times the gain with the clocked sampler. The loop-gain function of the model and gain benches
+(dentil.loop) follows the same search in each band that it judges.
 
 3. Sampler
 ==========
@@ -165,11 +169,14 @@ Key                    Content
 corner, vdd, temp      corner name, supply (V), temperature (C)
 bands                  8 entries of band, vctrl (V) and freq_hz, with points at 0.3, 0.9, 1.5 V
 amp_code               amplitude code at which the bands were measured
-amplitude_v            codes, band, peak_v (differential peak at the tank)
-amp_hi_trip_v          tank peak at which amp_hi trips in the loop (amp_hi_trip_vs_v over iso_gain)
+amplitude_v            codes that the amplitude search read, band, peak_v (differential peak at the
+                       tank), vs_v (at vs, sampler idle) and high (amp_hi)
+amp_hi_trip_v          tank peak at which amp_hi trips during the search (amp_hi_trip_vs_v over
+                       iso_gain_search)
 amp_hi_trip_vs_v       differential peak at vs at which amp_hi trips
+iso_gain_search        swing at vs over the tank with the sampler idle
 pushing_hz_per_v       frequency change per volt of vdd_osc
-iso_gain, held_ratio   swing at vs over the tank, held swing over the swing at vs
+iso_gain, held_ratio   swing at vs over the tank with the sampler clocked, held swing over the swing at vs
 gm_a_per_v, icp_a      32 values each, by trim code
 duty                   gm_en share of the reference period
 sampler_offset_s       sampler's lock point after the trk fall

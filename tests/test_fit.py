@@ -236,23 +236,26 @@ def amplitudes(high):
 
 def test_trip_between_codes():
     found = fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: code >= 8), False)
-    assert found["amp_hi_trip_v"] == pytest.approx((0.8 + 1.0) / 2)
+    idle = 0.7 / 0.8                      # median of the swing at vs over the tank swing, code 4
     assert found["amp_hi_trip_vs_v"] == pytest.approx((0.7 + 0.9) / 2)
-    assert "amp_floor_v" not in found
+    assert found["iso_gain_search"] == pytest.approx(idle)
+    assert found["amp_hi_trip_v"] == pytest.approx(0.8 / idle)
+    assert found["amplitude_v"]["high"] == [False, False, True]
+    assert found["amplitude_v"]["vs_v"] == pytest.approx([0.5, 0.7, 0.9])
 
 
-def test_trip_below_every_code_comes_from_the_swept_run():
-    found = fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: True), False, direct_trip=0.45)
+@pytest.mark.parametrize("high", [True, False])
+def test_trip_beyond_every_code_comes_from_the_swept_run(high):
+    found = fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: high), False, direct_trip=0.45)
     assert found["amp_hi_trip_vs_v"] == pytest.approx(0.45)
-    assert found["amp_hi_trip_v"] == pytest.approx(0.45 * 0.6 / 0.5)
-    assert found["amp_floor_v"] == pytest.approx(0.6)
+    assert found["amp_hi_trip_v"] == pytest.approx(0.45 * 0.8 / 0.7)
 
 
 def test_unbracketed_trip_without_a_swept_run_fails():
     with pytest.raises(fit.readings.MeasurementError, match="not bracketed"):
         fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: True), False)
     with pytest.raises(fit.readings.MeasurementError, match="not bracketed"):
-        fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: False), False, direct_trip=0.45)
+        fit.oscillator_fit(oscillator_results(), amplitudes(lambda code: False), False)
 
 
 @pytest.mark.parametrize("name", ["up", "dn", "both", "width_s", "icp_up_a", "icp_dn_a"])

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from benches import gain
-from dentil import fit, loop, model_bench, spice
+from dentil import fit, loop, model_bench, search, spice
 
 RECORD = Path(__file__).parent / "cases/fit_measured_tt.json"
 
@@ -96,3 +96,10 @@ def test_c2_on_vctrl_lowers_the_margin(tmp_path, capsys):
 def test_gain_bench_refuses_a_record_without_c2_on_vctrl(tmp_path):
     with pytest.raises(fit.FitError, match="c2_at_vctrl"):
         gain.run(spice.Corner(), tmp_path / "run", None, None, gain_record(tmp_path, lambda record: record.pop("c2_at_vctrl")))
+
+
+def test_searched_cases_need_the_circuits(tmp_path, capsys):
+    with pytest.raises(search.SearchError, match="circuits"):
+        gain.run(spice.Corner(), tmp_path / "run", None, None, gain_record(tmp_path), searched=True)
+    gain.run(spice.Corner(), tmp_path / "plain", None, None, gain_record(tmp_path))
+    assert not any(name.startswith("searched") for name in printed(capsys))

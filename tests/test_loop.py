@@ -3,10 +3,13 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
-from dentil import design, loop, trim
+from dentil import design, fit, loop, trim
+
+RECORD = Path(__file__).parent / "cases/fit_measured_tt.json"
 
 # Type-2 loop with C2 negligible: L = a (1 + s tau) / s^2, a = K 2 pi Kvco / C1
 R, C1, C2 = 10e3, 100e-12, 1e-18
@@ -124,3 +127,40 @@ def test_search_keeps_the_band_counted_nearest_the_target():
     # 64-cycle counts at tap 3 (0.9 V): band 5 reads 100 against 100 at N = 25, and at N = 24 band 3's 95
     # and band 4's 97 lie one count either side of 96, so the lower band is kept
     assert chosen[25] == 5 and chosen[24] == 3
+
+
+# ----------------------------------------------------------------------------
+# Amplitude search
+# ----------------------------------------------------------------------------
+
+def test_code_peaks_run_straight_through_and_beyond_the_codes():
+    peaks = loop.code_peaks([8, 4, 12], [0.9, 0.7, 1.0])
+    assert peaks[4] == pytest.approx(0.7) and peaks[6] == pytest.approx(0.8)
+    assert peaks[0] == pytest.approx(0.5) and peaks[15] == pytest.approx(1.075)
+    assert loop.code_peaks([8], [0.95]) == [0.95] * 16
+    with pytest.raises(loop.LoopError):
+        loop.code_peaks([4, 4], [0.7, 0.8])
+    with pytest.raises(loop.LoopError):
+        loop.code_peaks([], [])
+
+
+@pytest.mark.parametrize("trip", [0.41, 0.6, 0.83, 1.2])
+def test_searched_code_is_the_largest_below_the_trip(trip):
+    peaks = [0.4 + 0.05 * code for code in range(16)]
+    below = [code for code, peak in enumerate(peaks) if peak <= trip]
+    assert loop.searched_code(peaks, trip) == max(below)
+    # Every code above the trip: the search ends at code 0
+    assert loop.searched_code(peaks, 0.1) == 0
+
+
+def test_searched_swing_scales_with_the_band_and_the_clocked_gain():
+    record = fit.load(RECORD)
+    amplitude = record["amplitude_v"]
+    bands = loop.curves(record)
+    other = 7 if amplitude["band"] != 7 else 0
+    scale = (float(bands[other](0.9)) / float(bands[amplitude["band"]](0.9))) ** 1.85
+    code, swing = loop.searched_swing(record, other)
+    peaks = loop.code_peaks(amplitude["codes"], amplitude["peak_v"])
+    assert swing == pytest.approx(peaks[code] * scale * record["iso_gain"], rel=1e-9)
+    assert peaks[code] * scale <= record["amp_hi_trip_v"] or code == 0
+    assert code == 15 or peaks[code + 1] * scale > record["amp_hi_trip_v"]

@@ -240,13 +240,14 @@ def test_stopped_plateau_fails_the_figures():
         osc.figures(results)
 
 
-def write_trip(folder, trip_time=None, columns=("time", "v(vs_p)", "v(vs_n)", "v(amp_hi)", "v(vdd_osc)")):
-    """A trip run: vs swept as the deck sweeps it, amp_hi rising at trip_time."""
+def write_trip(folder, trip_time=None, fall_time=None,
+               columns=("time", "v(vs_p)", "v(vs_n)", "v(amp_hi)", "v(vdd_osc)")):
+    """A trip run: vs swept up and back as the deck sweeps it, amp_hi high from trip_time to fall_time."""
     low, high = osc.TRIP_SWING
-    t = np.arange(0.0, osc.TRIP_START + osc.TRIP_RAMP, 2e-12)
-    swing = low + (high - low) * np.clip((t - osc.TRIP_START) / osc.TRIP_RAMP, 0, 1)
+    t = np.arange(0.0, osc.TRIP_START + 2 * osc.TRIP_RAMP, 2e-12)
+    swing = low + (high - low) * np.clip(1 - np.abs((t - osc.TRIP_START) / osc.TRIP_RAMP - 1), 0, 1)
     sine = 0.5 * swing * np.sin(2 * np.pi * 2.4e9 * t)
-    high_level = VDD * (t > trip_time) if trip_time else np.zeros(t.size)
+    high_level = VDD * (t > trip_time) * (t < (fall_time or np.inf)) if trip_time else np.zeros(t.size)
     waves = {"time": t, "v(vs_p)": 1.2 + sine, "v(vs_n)": 1.2 - sine, "v(amp_hi)": high_level,
              "v(vdd_osc)": np.full(t.size, VDD)}
     np.savetxt(folder / "trip.txt", np.column_stack([waves[name] for name in columns]), header=" ".join(columns),
@@ -254,11 +255,14 @@ def write_trip(folder, trip_time=None, columns=("time", "v(vs_p)", "v(vs_n)", "v
     return folder / "trip.txt"
 
 
-def test_trip_is_the_swing_at_vs_when_amp_hi_rises(tmp_path):
-    # Halfway up the ramp the swing is the mean of its ends
-    moment = osc.TRIP_START + osc.TRIP_RAMP / 2
-    expected = sum(osc.TRIP_SWING) / 2
-    assert osc.read_trip(write_trip(tmp_path, moment)) == pytest.approx(expected, abs=0.004)
+def test_trip_is_midway_between_the_rising_and_the_falling_swing(tmp_path):
+    # Rising 0.6 of the way up (0.78 V) and falling 0.4 of the way back down (0.72 V)
+    rise = osc.TRIP_START + 0.6 * osc.TRIP_RAMP
+    fall = osc.TRIP_START + 1.6 * osc.TRIP_RAMP
+    assert osc.read_trip(write_trip(tmp_path, rise, fall)) == pytest.approx(0.75, abs=0.004)
+    # Halfway both ways the swing is the mean of the ramp's ends
+    rise, fall = osc.TRIP_START + 0.5 * osc.TRIP_RAMP, osc.TRIP_START + 1.5 * osc.TRIP_RAMP
+    assert osc.read_trip(write_trip(tmp_path, rise, fall)) == pytest.approx(sum(osc.TRIP_SWING) / 2, abs=0.004)
 
 
 def test_comparator_that_never_rises_or_is_high_from_the_start_fails(tmp_path):
@@ -266,5 +270,7 @@ def test_comparator_that_never_rises_or_is_high_from_the_start_fails(tmp_path):
         osc.read_trip(write_trip(tmp_path))
     with pytest.raises(MeasurementError, match="already high"):
         osc.read_trip(write_trip(tmp_path, 1e-9))
+    with pytest.raises(MeasurementError, match="did not fall"):
+        osc.read_trip(write_trip(tmp_path, osc.TRIP_START + 0.5 * osc.TRIP_RAMP))
     with pytest.raises(spice.SimulationError, match="amp_hi"):
         osc.read_trip(write_trip(tmp_path, columns=("time", "v(vs_p)", "v(vs_n)", "v(vdd_osc)")))

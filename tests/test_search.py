@@ -133,7 +133,7 @@ def test_held_deck_drives_vctrl_with_the_path_off():
 # ----------------------------------------------------------------------------
 
 def case(ratio, bw, pm):
-    return dict(ratio=ratio, band=3, amp_code=4, search_swing_v=0.7, tank_v=0.9, swing_v=0.68, lock_v=1.0,
+    return dict(ratio=ratio, band=3, amp_code=4, model_code=4, search_swing_v=0.7, tank_v=0.9, swing_v=0.68, lock_v=1.0,
                 gm_code=12, bw_hz=bw, pm_deg=pm, trip_vs_v=None)
 
 
@@ -150,3 +150,34 @@ def test_worst_searched_case_in_both_orders(order):
 def test_no_searched_case_fails():
     with pytest.raises(loop.LoopError):
         search.figures([])
+
+
+# ----------------------------------------------------------------------------
+# Bracket about the fit's estimate
+# ----------------------------------------------------------------------------
+
+def counted_runs(monkeypatch, limit):
+    made = []
+
+    def run(folder, corner, band, code, tap=None, vctrl=None, head=None, cells=None):
+        made.append(code)
+        return {"high": code > limit, "sensed": 0.05 * code, "amplitude": 0.06 * code}
+
+    monkeypatch.setattr(search, "run", run)
+    return made
+
+
+@pytest.mark.parametrize("limit, guess", [(5, 5), (0, 0), (15, 15), (-1, 0)])
+def test_right_guess_takes_its_pair_alone(monkeypatch, limit, guess):
+    made = counted_runs(monkeypatch, limit)
+    code, _ = search.bracketed("x", spice.Corner(), 3, guess)
+    assert code == max(limit, 0)
+    assert made == [code for code in (guess, guess + 1) if code < 16]
+
+
+@pytest.mark.parametrize("limit, guess", [(9, 5), (2, 5), (-1, 3), (15, 12)])
+def test_wrong_guess_falls_back_to_the_search(monkeypatch, limit, guess):
+    made = counted_runs(monkeypatch, limit)
+    code, readings = search.bracketed("x", spice.Corner(), 3, guess)
+    assert code == max(limit, 0)
+    assert len(made) == len(set(made)) and code in readings

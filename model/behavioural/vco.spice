@@ -2,7 +2,7 @@
 * vco.spice   Behavioural LC oscillator as a phase integrator
 * ----------------------------------------------------------------------------
 
-.subckt vco osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi vdd_osc vss
+.subckt vco osc_p osc_n vs_p vs_n vctrl band0 band1 band2 amp0 amp1 amp2 amp3 amp_hi ibias vdd_osc vss
 + fbase=2.22g fstep=68.6meg kvco=80meg kvco2=0 vmid=0.9 kpush=30meg vnom=1.8
 + vcm=0.85 amplitude=1.0 amp_code=8 amp_step=0.05 amp_ref=1.0
 
@@ -29,5 +29,6 @@ BOSCN  osc_n   vss    V = {vcm} - 0.5*v(peak)*sin(6.283185307179586*v(phase))
 
 * Peak comparator
 BHI    amp_hi  vss    V = v(vdd_osc,vss)*u(v(peak) - {amp_ref})
+RBIAS  ibias   vss    70k
 
 .ends vco
