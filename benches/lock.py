@@ -17,7 +17,7 @@ import numpy as np
 
 from dentil import agreement, design, fit as block_fit, loop, measure, model, noise, oscillator, spice, trim, vctrl_load
 from dentil import start as loop_start
-from dentil.decks import measurement_deck, transistor_cells
+from dentil.decks import measurement_deck, top_instance, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 1 / design.F_REF
@@ -159,14 +159,7 @@ VHOLD   hold   0 {hold}
 SPRESET preset_r vctrl hold 0 preset_switch
 .model preset_switch sw vt=0.5 vh=0.1 ron=1 roff=1e14
 
-XTOP ref_in out_p out_n vctrl en dz_en cal_en vdd vdd band0 band1 band2 amp0 amp1 amp2 amp3
-+ gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
-+ p0 p1 p2 p3 vcal0 vcal1 vcal2 amp_hi pump_act near vdd vdd_osc 0 dentil
-
-* Output load
-RLOAD  out_p out_n 100
-CLP    out_p 0 200f
-CLN    out_n 0 200f
+{top_instance()}
 """
 
 

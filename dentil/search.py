@@ -17,7 +17,7 @@ import numpy as np
 
 from dentil import design, loop, measure, oscillator, spice, trim
 from dentil import start as loop_start
-from dentil.decks import transistor_cells
+from dentil.decks import top_instance, transistor_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -114,14 +114,9 @@ VDDOSC  vdd_osc 0  {{vdd}}
 {sources}
 {hold}
 
-XTOP ref_in out_p out_n vctrl en dz_en cal_en samp_en pump_en band0 band1 band2 amp0 amp1 amp2 amp3
-+ gm_trim0 gm_trim1 gm_trim2 gm_trim3 gm_trim4 cp_trim0 cp_trim1 cp_trim2 cp_trim3 cp_trim4
-+ p0 p1 p2 p3 vcal0 vcal1 vcal2 amp_hi pump_act near vdd vdd_osc 0 dentil
+{top_instance("samp_en", "pump_en")}
 
-* Loads: the output line and one logic input on amp_hi
-RLOAD  out_p out_n 100
-CLP    out_p 0 200f
-CLN    out_n 0 200f
+* One logic input on amp_hi
 XHIP   0 amp_hi vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XHIN   0 amp_hi 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
