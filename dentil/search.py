@@ -29,6 +29,8 @@ STOP        = 40e-9
 READ        = (30e-9, 38e-9)      # window of the amplitude readings
 DECIDE      = 1e-9                # amp_hi is averaged over the last nanosecond
 UNDECIDED   = (0.1, 0.9)          # amp_hi between these shares of vdd_osc is no decision
+LATE_STOP   = 60e-9               # a trial whose decision is still moving at STOP is run again this long
+LATE_READ   = (50e-9, 58e-9)
 HELD_STOP   = 30e-9               # swing at the lock voltage, which needs no comparator decision
 HELD_READ   = (20e-9, 29e-9)
 PRESETS     = {"gm_trim": 14, "cp_trim": 16, "dz_en": 0, "cal_en": 1, "en": 1}
@@ -164,11 +166,20 @@ def read(path, stop=STOP, window=READ, decided=True):
 
 
 def run(folder, corner, band, code, tap=trim.START_TAP, vctrl=None, head=None, cells=None):
-    """One code from a fresh start: a search trial at a tap, or the swing alone at a held vctrl."""
+    """One code from a fresh start: a search trial at a tap, or the swing alone at a held vctrl. A trial
+    whose comparator is still switching at the end is run again for LATE_STOP, as the logic holds each
+    code for 160 ns."""
     tag = f"b{band}_c{code}" + ("" if vctrl is None else f"_v{vctrl:.3f}")
     stop, window = (STOP, READ) if vctrl is None else (HELD_STOP, HELD_READ)
     spice.run(deck(corner, band, code, tap, vctrl, stop, window, head, cells), Path(folder) / tag, tag)
-    return read(Path(folder) / tag / "run.txt", stop, window, vctrl is None)
+    try:
+        return read(Path(folder) / tag / "run.txt", stop, window, vctrl is None)
+    except SearchError as error:
+        if vctrl is not None or "not decided" not in str(error):
+            raise
+    tag += "_late"
+    spice.run(deck(corner, band, code, tap, vctrl, LATE_STOP, LATE_READ, head, cells), Path(folder) / tag, tag)
+    return read(Path(folder) / tag / "run.txt", LATE_STOP, LATE_READ)
 
 
 def search(folder, corner, band, tap=trim.START_TAP, head=None, cells=None, known=None):

@@ -2,6 +2,8 @@
 # test_search.py   Amplitude search on the top level: order, trip, reader, deck
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -181,3 +183,27 @@ def test_wrong_guess_falls_back_to_the_search(monkeypatch, limit, guess):
     code, readings = search.bracketed("x", spice.Corner(), 3, guess)
     assert code == max(limit, 0)
     assert len(made) == len(set(made)) and code in readings
+
+
+def test_trial_still_switching_is_run_again_longer(tmp_path, monkeypatch):
+    made = []
+
+    def fake_run(text, folder, tag):
+        made.append((tag, search.LATE_STOP if "_late" in tag else search.STOP))
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_run(Path(folder) / "run.txt", level=1.0 if "_late" in tag else 0.5, stop=made[-1][1])
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    found = search.run(tmp_path, spice.Corner(), 5, 10)
+    assert found["high"] is True
+    assert [tag for tag, _ in made] == ["b5_c10", "b5_c10_late"]
+
+
+def test_trial_undecided_after_the_longer_run_fails(tmp_path, monkeypatch):
+    def fake_run(text, folder, tag):
+        Path(folder).mkdir(parents=True, exist_ok=True)
+        write_run(Path(folder) / "run.txt", level=0.5, stop=search.LATE_STOP if "_late" in tag else search.STOP)
+
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(search.SearchError, match="not decided"):
+        search.run(tmp_path, spice.Corner(), 5, 10)
