@@ -10,7 +10,7 @@ BLOCKS  := ref_buffer pulse_gen iso_buffer sampler pfd_dz charge_pump loop_filte
 export PYTHONPATH := $(CURDIR)
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
-.PHONY: deps layout layout-picture tables lock lock-long lock-pfd handover osc gain search noise model model-bench benches check test signoff plots crossings swaps \
+.PHONY: deps layout layout-picture tables lock lock-long lock-pfd handover osc gain search cold-start noise model model-bench benches check test signoff plots crossings swaps \
         logic-lint logic-model logic-bench trim-table clean
 
 # Python packages the scripts import
@@ -52,6 +52,13 @@ gain: deps
 # The same loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors
 search: deps
 	$(SIGNOFF) sim $(CONFIG) search --corner $(CORNER)
+
+# The logic's cold start on the transistor top level from en low, through the first amplitude search and the
+# first ten cycles of the bank count (about 60 CPU minutes). AT=temp=-40 with CORNER=ss_hot sets ss, 1.71 V,
+# -40 C, and AT=temp=125 with CORNER=ff_cold sets ff, 1.89 V, 125 C.
+AT ?=
+cold-start: deps layout
+	$(SIGNOFF) sim $(CONFIG) cold_start --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # Phase noise budget at one corner with the nominal loop, an estimate (about 1.5 CPU minutes)
 noise: deps

@@ -87,6 +87,17 @@ XCG   gout   vss                  sky130_fd_pr__cap_mim_m3_1   w=30    l=30     
 XMGD  gout   en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMBX  bgate  en     vdd    vdd    sky130_fd_pr__pfet_01v8      w=1     l=0.15  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
+* Bandgap start
+* With the branches off, both amplifier inputs sit at 0 V and only the mirror's mismatch moves gout, which
+* took 0.65 us at tt and 2.4 us at ss, 1.71 V, -40 C. XMKI pours a core-mirrored current into gout until
+* XMKS, a half-width copy of the branch sources, outpulls XMKL, which happens once the branches carry
+* about a third of their current. The amplifier then settles the rest.
+XMKS  bgon   bgate  vdd    vdd    sky130_fd_pr__pfet_01v8      w=4     l=2     nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ half of XMB1
+XMKL  bgon   ngate  vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=1     nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ about 1.7 uA, the ratio of XMN1
+XMKD  bgon   en_b   vss    vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ holds the switch on while en is low
+XMKG  gks    bgon   vdd    vdd    sky130_fd_pr__pfet_01v8      w=8     l=1     nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58  $ L 1: at ff, 125 C a 0.15 um switch leaked 0.1 uA into gout
+XMKI  gout   pgate  gks    vdd    sky130_fd_pr__pfet_01v8      w=16    l=1     nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16  $ 20 uA, gout reaches its 0.7 V in about 150 ns
+
 * ----------------------------------------------------------------------------
 * Calibration ladder
 * ----------------------------------------------------------------------------
@@ -206,5 +217,7 @@ CW34  fgate      vss  10f
 CW35  ffx        vss  10f
 CW36  mfoot      vss  5f
 CW37  ibias_amp  vss  600f
+CW38  bgon       vss  5f
+CW39  gks        vss  5f
 
 .ends bias

@@ -1255,6 +1255,21 @@ simulations at tt unless the note says otherwise.
       2e4521b).
 
 
+12.4 CI past 105 minutes with the searched cases
+------------------------------------------------
+
+:Symptom: CI at b7ccc74 took 105.6 wall and 490 CPU minutes for signoff/dentil.toml, 28 of them in
+          faults, and stopped on a search trial at ss, 1.71 V, -40 C whose amp_hi sat at 0.85 of vdd_osc
+          over the run's last nanosecond.
+:Cause: Every fit now runs the amplitude search in band 4 on the top level (4 to 5 trials, about 4.5 CPU
+        minutes), the search bench ran at five points, and the filter-resistor fault ran the gain bench
+        at three corners one after another. The trial's comparator rose at 38.8 ns of a 40 ns run.
+:Fix: phase_margin_gain and the searched rows at the plain corners run at ff_cold, the corner of the
+      lowest margin, and the searched rows at the two crossings, while the model bench's rows judge
+      all three corners with the same search followed on its fit. A trial whose comparator is still
+      switching at the end is run again for 60 ns.
+:Run: CI at b7ccc74 (``.ci/run``, exit 2) and at acd42bc.
+
 13. Sampler tracking and offset
 ===============================
 
@@ -1608,6 +1623,35 @@ simulations at tt unless the note says otherwise.
       edges, so the remaining lag of the followers cancels (0.727 V at tt).
 :Run: swept trip runs at tt and the corners and DC sweeps of the comparator alone (scratch runs); osc
       bench at tt (signoff sim of the working tree).
+
+14.9 Comparator invalid for microseconds after en
+--------------------------------------------------
+
+:Symptom: In a cold start of the logic on the transistor top level with the bias block starting from en
+          low, the first amplitude search read amp_hi high at every trial at ss, 1.71 V, -40 C (codes
+          8, 4, 2 and 1 at 0.58 to 0.28 V differential peak at vs) and ended on code 0, with 0.25 V at
+          vs; the prescaler then gave no divided edge in the bank search's first count window against
+          236 tank cycles. At tt the trial at code 4 read high at 0.62 V and the search ended on code 3
+          (0.59 V). The search and gain benches passed, because they start each code from an operating
+          point with the bias settled.
+:Cause: The comparator's offset and replica sinks take half the bias block's bandgap current, and until
+        it flows the held peak is not dropped, so amp_hi reads high whatever the swing. With both inputs
+        of the bandgap amplifier at 0 V after en, only the mirror's mismatch moves its output, so the
+        bandgap current reached 90% of its value 0.93 us after en at tt and 4.0 us at ss, 1.71 V, -40 C,
+        where the sequence samples amp_hi first 460 ns after en.
+:Fix: A start-up branch in the bias block pours 20 uA from the constant-gm core into the bandgap
+      amplifier's output until a half-width copy of the branch sources outpulls a small core-mirrored
+      sink, which happens at about a third of the branch current; the amplifier settles the rest. The
+      comparator's sink current is within 3% of its value 184 to 375 ns after en at the three corners
+      and the two crossings, with the same settled currents as before. Its first overshoot drives vref
+      past 1.5 V and holds the ladder's top at the supply until the ladder amplifier recovers, which
+      moves tap 3's settling after en (pending bias_ladder_start). A start-up path that clamped the
+      amplifier output to a diode replica had no overshoot but held the bandgap at a third of its
+      current at some corners, and was dropped.
+:Run: cold_start bench (signoff sim) at tt and ss, 1.71 V, -40 C on acd42bc: 1 and 4 wrong decisions,
+      count error 0.19 and 14.75 edges; with the fix at tt, ss_hot, ff_cold and the two crossings:
+      no wrong decision, searches ending on codes 7 to 12 with 0.75 to 0.78 V at vs, count error at
+      most 0.5 edges. Bias block alone from en at the five corners (scratch runs).
 
 15. Calibration path, ladder and pump enable
 ============================================

@@ -397,7 +397,8 @@ estimated wire loads.
 =======================================
 
 The loop with its tracking sampler, staggered varactor and buffered calibration path was read once more
-before its detector was drawn (findings K1 to K5), and the gain bench found K6 later. The table gives the
+before its detector was drawn (findings K1 to K5), the gain bench found K6 later, and a cold start of the
+logic on transistors found K7. The table gives the
 state of each repair in this design and the run that covers it. Extracted figures come from signoff's
 extraction of the drawn cells (capacitance only).
 
@@ -471,3 +472,8 @@ extraction of the drawn cells (capacitance only).
      - blocks bandwidth
      - Comparator AC-coupled, bandgap offset, pulse-matched replica (note 14.7).
      - gain bench rows bandwidth_searched.
+   * - K7
+     - amp_hi reads high until the bandgap runs, 0.9 to 4 us after en, so the first search ends low.
+     - blocks cold start
+     - Start-up current into the bandgap amplifier (note 14.9).
+     - cold_start bench rows.
