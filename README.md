@@ -40,8 +40,10 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | vco | pushing | 20.1 MHz/V (43.7 at ss_hot) | <= 30 | osc bench, tt (ss_hot: signoff sim at 642ba2f), schematic |
 | vco | free-running L(1 MHz), estimate | -112.4 dBc/Hz (-107.7 at ff_cold) | -115 dBc/Hz | noise budget in the model bench, tt, signoff sim at d1f1540 |
 | vco | amplitude at code 8, band 3 / all bands | 0.97 V / 0.85 to 1.17 V | 1.0 V +/- 5 % after search | osc bench, tt, `.ci/run` at 7c9af0d |
-| vco | amp_hi trip, differential peak at vs | 0.721 V (0.844 at ss_hot, 0.636 at ff_cold) | 0.75 V +/- 5 % | osc bench, signoff sim at d1f1540 |
-| vco | power | 5.89 mW | 6.3 mW | osc bench, tt, `.ci/run` at 7c9af0d |
+| vco | amp_hi trip, differential peak at vs, swept sine | 0.727 V | 0.75 V +/- 5 % | osc bench, tt, signoff sim of the circuit of cb853bb |
+| vco | amp_hi trip at vs bracketed by the search, sampler idle | 0.742 V (0.745 at ss_hot, 0.752 at ff_cold, 0.712 to 0.735 at ss, 1.71 V, -40 C, 0.766 to 0.773 at ff, 1.89 V, 125 C) | 0.75 V +/- 5 % | gain bench, searched bands at N = 24 and 25, design failure notes 14.7 |
+| vco | first amplitude search from a cold start: wrong amp_hi decisions / final code / swing at vs | 0 / 7 / 0.756 V (0 / 12 / 0.783 V at ss_hot, 0 / 12 / 0.749 V at ss, 1.71 V, -40 C, 0 / 4 / 0.769 V at ff, 1.89 V, 125 C) | no wrong decision | cold_start bench, signoff sim at a85ffaf, design failure notes 14.9 |
+| vco | power | 5.99 mW | 6.3 mW | osc bench, tt, signoff sim of the circuit of cb853bb |
 | ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
 | ref_buffer | added jitter (estimate, first stage) | 1.23 ps / 651 fs | < 100 fs | ref_buffer bench / noise budget, tt, schematic |
@@ -83,9 +85,9 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | prescaler | highest input (first step passed) | 3.5 GHz (2.5 GHz at ss_hot) | >= 3.0 GHz at ss_hot | prescaler bench, signoff sim at 159bbdf |
 | prescaler | steps of 2.4 to 3.0 GHz that fail at ss, 1.71 V, -40 C | 2 of 4 | 0 | prescaler bench, `.ci/run` at 7c9af0d |
 | prescaler | power | 3.49 mW | 3.0 mW | prescaler bench, tt, signoff sim at 159bbdf |
-| bias | ibias outputs / pump reference | 20.07 / 20.18 uA | 20 uA | bias bench, tt, schematic, signoff sim at a400e6d |
+| bias | ibias outputs / pump reference / bandgap output to the peak comparator | 20.07 / 20.18 / 8.40 uA | 20 uA / 20 uA / vref over R3 | bias bench, tt, schematic, signoff sim at a85ffaf |
 | bias | vcal taps 0 to 7 | 0.3005 to 1.6052 V, within 5.2 mV of 0.3 + 0.2 k V | within 10 mV | bias bench, tt, signoff sim at a400e6d |
-| bias | power | 0.459 mW | 0.5 mW | bias bench, tt, signoff sim at a400e6d |
+| bias | power | 0.478 mW | 0.5 mW | bias bench, tt, signoff sim at a85ffaf |
 | cml_buffer | swing / edge | 461 mVpp / 40.9 ps | >= 400 mVpp / < 80 ps | cml_buffer bench, tt, schematic |
 | cml_buffer | power | 10.9 mW | 12 mW | cml_buffer bench, tt, schematic |
 
@@ -198,8 +200,21 @@ with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_co
 a cold start at N = 25 that goes on into 20 mV of 1 MHz ripple on vdd_osc and then into forced
 one-period slips, a cold start at N = 24, out-of-range requests, and finally the noise budget at the
 N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
-sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain in locked mode, so that a fault in the loop gain is
-judged without the model runs. The table gives the model bench's figures (model bench, `signoff sim` at
+sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain in locked mode, so that a
+fault in the loop gain is judged without the model runs. In every band that it judges, the loop-gain
+function takes the amplitude code that the logic's search reaches against the comparator's trip, from the
+fit's own run of the search in band 4 on the transistor top level. The search bench (`benches/gain.py
+--searched`, signoff bench `search`) checks that against the transistors: in the band that the bank search
+keeps for N = 24 and 25 it runs the search on the transistor oscillator, isolation buffer, idle sampler and
+peak comparator with vctrl at tap 3, measures the tank swing of the final code at the lock voltage, and
+judges the bandwidth and phase margin with it, at ff_cold and at ss, 1.71 V, -40 C and ff, 1.89 V, 125 C
+(rows bandwidth_searched and phase_margin_searched, design failure notes, 14.7 and 12.4). The cold-start
+bench (`benches/cold_start.py`, signoff bench `cold_start`, `make cold-start`) runs the shipped logic in
+d_cosim on the same transistor blocks with the prescaler and the bias block, from the start write with en
+low, through the first amplitude search and the first ten cycles of the bank search's first count. It
+judges each decision that the logic takes on amp_hi against the swing at vs and the 0.75 V +/- 5 % trip,
+and counts the divided edges against the tank's cycles over 16; its rows run at ss, 1.71 V, -40 C in CI
+(design failure notes, 14.9). The table gives the model bench's figures (model bench, `signoff sim` at
 d1f1540, loop model fitted to the blocks with the pulse generator and isolation buffer extracted; jitter
 and phase noise are estimates).
 
@@ -226,8 +241,12 @@ ss_hot and ff_cold, against 7%), the varactor's three staggered sections keep ea
 to 20% of its mean over 0.4 to 1.4 V (against 10%), and the peak comparator senses the swing at vs. C2 is
 the capacitance measured on vctrl with the oscillator, pump and sampler attached, and the drawn capacitor
 is 2.5 pF less their 1.36 pF at 0.9 V. The shared table is centred on 2.1 MHz of closed-loop bandwidth as
-the loop-gain function computes it from the three corners' fits (`make trim-table`), and the bandwidth and
-phase margin then hold at every corner (design failure notes, 13.1, 14.1, 14.5, 17.2 and 17.3).
+the loop-gain function computes it from the three corners' fits (`make trim-table`), with 0.75 V at vs.
+The amplitude search holds the swing a code step under the peak comparator's trip, whose offset is a
+bandgap voltage times a resistor ratio, so the swing at vs in lock stays near that value at every corner
+and crossing of temperature. The bandwidth and phase margin then hold at the three corners in the model
+bench and at N = 24 and 25 on the transistor search at ff_cold, ss, 1.71 V, -40 C and ff, 1.89 V, 125 C
+(design failure notes, 13.1, 14.1, 14.5, 14.7, 17.2 and 17.3).
 
 The logic bench (`benches/logic.py`, signoff bench `logic`) runs eighteen cases of the logic in d_cosim
 around the loop model on the fit record of the typical corner and counts the failures, and an Icarus
@@ -308,7 +327,10 @@ extraction, the cell's row at every corner, and for the pulse generator its layo
 minutes.
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
-and phase margin after calibration from the block measurements at one corner), `make benches` (every
+and phase margin after calibration from the block measurements at one corner), `make search` (the same at
+N = 24 and 25 with the amplitude that the search reaches on transistors), `make cold-start` (the logic's
+first amplitude search and bank count on transistors from en low, `AT=temp=-40` for a crossing),
+`make benches` (every
 block bench at one corner, `CORNER=ss_hot` for another), `make swaps` (the loop rerun with the blocks swapped
 one at a time from behavioural stand-ins to transistors), `make lock-long` (the run on transistors alone
 for 100 reference cycles, about an hour of CPU), `make lock-pfd` (ten reference cycles in PFD-only mode on
