@@ -58,7 +58,7 @@ search: deps
 # -40 C, and AT=temp=125 with CORNER=ff_cold sets ff, 1.89 V, 125 C.
 AT ?=
 cold-start: deps layout
-	$(SIGNOFF) sim $(CONFIG) cold_start --corner $(CORNER) $(if $(AT),--at $(AT))
+	$(SIGNOFF) sim signoff/cold_start.toml cold_start --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # Phase noise budget at one corner with the nominal loop, an estimate (about 1.5 CPU minutes)
 noise: deps

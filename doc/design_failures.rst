@@ -1270,6 +1270,18 @@ simulations at tt unless the note says otherwise.
       switching at the end is run again for 60 ns.
 :Run: CI at b7ccc74 (``.ci/run``, exit 2) and at acd42bc.
 
+12.5 Cold-start run queued behind the loop's runs
+-------------------------------------------------
+
+:Symptom: In CI at 91896ac the cold_start bench's one run, about 60 CPU minutes, had not started 52
+          minutes into the loop's configuration, so CI would have passed two hours.
+:Cause: signoff starts a configuration's runs in the order of its rows, and a configuration's own rows
+        follow those of the limits that it includes, so the run waited behind every bench of the
+        specification's rows.
+:Fix: The bench and its rows have a configuration of their own, signoff/cold_start.toml, which CI runs
+      beside the loop's on one core from the start.
+:Run: CI at 91896ac (``.ci/run``, stopped by hand after 52 minutes).
+
 13. Sampler tracking and offset
 ===============================
 
@@ -1650,8 +1662,9 @@ simulations at tt unless the note says otherwise.
       current at some corners, and was dropped.
 :Run: cold_start bench (signoff sim) at tt and ss, 1.71 V, -40 C on acd42bc: 1 and 4 wrong decisions,
       count error 0.19 and 14.75 edges; with the fix at tt, ss_hot, ff_cold and the two crossings:
-      no wrong decision, searches ending on codes 7 to 12 with 0.75 to 0.78 V at vs, count error at
-      most 0.5 edges. Bias block alone from en at the five corners (scratch runs).
+      no wrong decision, searches ending on codes 4 to 12 with 0.73 to 0.78 V at vs, count error at
+      most 0.5 edges (signoff sim of the circuit and deck of a85ffaf). Bias block alone from en at the
+      five corners (scratch runs).
 
 15. Calibration path, ladder and pump enable
 ============================================

@@ -24,7 +24,8 @@ signoff_config() {
   echo $? > "build/$name.code"
 }
 
-# The drawn cells' configurations run beside the loop's, one core each, and print when the loop's is done.
+# The drawn cells' and the cold start's configurations run beside the loop's, one core each, and print
+# when the loop's is done.
 # Two more cores stay free on a larger machine, because with a simulation on every core the lock bench ran
 # about a quarter slower.
 cores=$(nproc)

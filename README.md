@@ -42,7 +42,7 @@ notes, 12.2). Figures that miss their budget stand in `signoff/pending` with the
 | vco | amplitude at code 8, band 3 / all bands | 0.97 V / 0.85 to 1.17 V | 1.0 V +/- 5 % after search | osc bench, tt, `.ci/run` at 7c9af0d |
 | vco | amp_hi trip, differential peak at vs, swept sine | 0.727 V | 0.75 V +/- 5 % | osc bench, tt, signoff sim of the circuit of cb853bb |
 | vco | amp_hi trip at vs bracketed by the search, sampler idle | 0.742 V (0.745 at ss_hot, 0.752 at ff_cold, 0.712 to 0.735 at ss, 1.71 V, -40 C, 0.766 to 0.773 at ff, 1.89 V, 125 C) | 0.75 V +/- 5 % | gain bench, searched bands at N = 24 and 25, design failure notes 14.7 |
-| vco | first amplitude search from a cold start: wrong amp_hi decisions / final code / swing at vs | 0 / 7 / 0.756 V (0 / 12 / 0.783 V at ss_hot, 0 / 12 / 0.749 V at ss, 1.71 V, -40 C, 0 / 4 / 0.769 V at ff, 1.89 V, 125 C) | no wrong decision | cold_start bench, signoff sim at a85ffaf, design failure notes 14.9 |
+| vco | first amplitude search from a cold start: wrong amp_hi decisions / final code / swing at vs | 0 / 7 / 0.756 V (0 / 12 / 0.783 V at ss_hot, 0 / 4 / 0.730 V at ff_cold, 0 / 12 / 0.749 V at ss, 1.71 V, -40 C, 0 / 4 / 0.769 V at ff, 1.89 V, 125 C) | no wrong decision | cold_start bench, signoff sim of the circuit and deck of a85ffaf, design failure notes 14.9 |
 | vco | power | 5.99 mW | 6.3 mW | osc bench, tt, signoff sim of the circuit of cb853bb |
 | ref_buffer | duty at 0.4 / 1.2 Vpp | 49.92 / 49.93 % | 50 +/- 2 % | ref_buffer bench, tt, schematic |
 | ref_buffer | edges, rise / fall | 38.5 / 34.6 ps | < 60 ps | ref_buffer bench, tt, schematic |
@@ -209,12 +209,13 @@ keeps for N = 24 and 25 it runs the search on the transistor oscillator, isolati
 peak comparator with vctrl at tap 3, measures the tank swing of the final code at the lock voltage, and
 judges the bandwidth and phase margin with it, at ff_cold and at ss, 1.71 V, -40 C and ff, 1.89 V, 125 C
 (rows bandwidth_searched and phase_margin_searched, design failure notes, 14.7 and 12.4). The cold-start
-bench (`benches/cold_start.py`, signoff bench `cold_start`, `make cold-start`) runs the shipped logic in
+bench (`benches/cold_start.py`, configuration `signoff/cold_start.toml`, `make cold-start`) runs the shipped logic in
 d_cosim on the same transistor blocks with the prescaler and the bias block, from the start write with en
 low, through the first amplitude search and the first ten cycles of the bank search's first count. It
 judges each decision that the logic takes on amp_hi against the swing at vs and the 0.75 V +/- 5 % trip,
-and counts the divided edges against the tank's cycles over 16; its rows run at ss, 1.71 V, -40 C in CI
-(design failure notes, 14.9). The table gives the model bench's figures (model bench, `signoff sim` at
+and counts the divided edges against the tank's cycles over 16. Its rows run at ss, 1.71 V, -40 C in CI,
+beside the loop's configuration on one core, and `make cold-start` runs the other corners (design failure
+notes, 14.9). The table gives the model bench's figures (model bench, `signoff sim` at
 d1f1540, loop model fitted to the blocks with the pulse generator and isolation buffer extracted; jitter
 and phase noise are estimates).
 
