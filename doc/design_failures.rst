@@ -1280,7 +1280,9 @@ simulations at tt unless the note says otherwise.
         specification's rows.
 :Fix: The bench and its rows have a configuration of their own, signoff/cold_start.toml, which CI runs
       beside the loop's on one core from the start.
-:Run: CI at 91896ac (``.ci/run``, stopped by hand after 52 minutes).
+:Run: CI at 91896ac (``.ci/run``, stopped by hand after 52 minutes). In CI at b853d96 the run started
+      with CI but timed out at 60 minutes, because the new configuration lacked the loop's patience = 3;
+      the configuration now sets it.
 
 13. Sampler tracking and offset
 ===============================
