@@ -1284,6 +1284,28 @@ simulations at tt unless the note says otherwise.
       with CI but timed out at 60 minutes, because the new configuration lacked the loop's patience = 3;
       the configuration now sets it.
 
+12.6 CI past two hours on a slower machine
+------------------------------------------
+
+:Symptom: CI at b853d96 took 168.2 wall and 848.2 CPU minutes for signoff/dentil.toml on this machine,
+          and CI at c0787dd was stopped at 120 minutes with that configuration's specification runs
+          still going, where CI at acd42bc had passed in 88 minutes.
+:Cause: The machine. Here the pfd_dz bench takes 264 s at tt against 91 s on the machine of the CI run at
+        d143f28, and the lock bench 46 to 52 CPU minutes a corner against 18.9 there. The bias block's
+        start-up devices are not the cause: the osc bench at tt took 752 and 764 CPU seconds and the
+        lock bench 45.9 and 45.7 CPU minutes on the circuits of acd42bc and c0787dd, run side by side.
+        The nine spur runs (27 to 52 minutes each), three lock runs (49 to 52) and three model runs (40
+        to 44) alone fill six cores for over 100 minutes here, and the band-bit fault ran the osc bench
+        at three corners one after another (22.6 minutes) after them.
+:Fix: In part. The loop's configuration runs on every core but one, the cold start's run holding the
+      last, and the band-bit fault is judged on a project row at ss_hot alone, the corner of the
+      smallest overlap, where it read -0.14 % (22.2 % at tt and 36.4 % at ff_cold). A larger time step
+      does not shorten the cold start's run: 150 ns of its deck took 274 s at 20 ps and 275 s at 13 ps,
+      with all vectors kept or only the written ones. The specification's own runs need about 610 CPU
+      minutes here, so on a machine this slow CI stays near two hours whatever the project's rows cost.
+:Run: CI at b853d96 (``.ci/run`` here); osc and lock benches at tt at acd42bc and c0787dd (signoff sim,
+      side by side); cold start deck cut to 150 ns at 13 and 20 ps (scratch runs).
+
 13. Sampler tracking and offset
 ===============================
 

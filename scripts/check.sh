@@ -25,11 +25,12 @@ signoff_config() {
 }
 
 # The drawn cells' and the cold start's configurations run beside the loop's, one core each, and print
-# when the loop's is done.
-# Two more cores stay free on a larger machine, because with a simulation on every core the lock bench ran
-# about a quarter slower.
+# when the loop's is done. The loop's configuration takes every core but one: the cold start's run holds
+# that one for most of the loop's time, and the drawn cells' runs take minutes. With a simulation on every
+# core each run is slower (the lock bench's settling run took 18.3 CPU minutes with three simulations on
+# eight cores and 23 in a CI run with nine), but more of them run at once.
 cores=$(nproc)
-[ "$cores" -gt 4 ] && cores=$((cores - 2))
+[ "$cores" -gt 2 ] && cores=$((cores - 1))
 configs=(signoff/dentil.toml)
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml|signoff/dentil.toml) continue ;; esac
