@@ -1304,7 +1304,9 @@ simulations at tt unless the note says otherwise.
       with all vectors kept or only the written ones. The specification's own runs need about 610 CPU
       minutes here, so on a machine this slow CI stays near two hours whatever the project's rows cost.
 :Run: CI at b853d96 (``.ci/run`` here); osc and lock benches at tt at acd42bc and c0787dd (signoff sim,
-      side by side); cold start deck cut to 150 ns at 13 and 20 ps (scratch runs).
+      side by side); cold start deck cut to 150 ns at 13 and 20 ps (scratch runs). CI at 67ddbb4 here,
+      with the fix: 138.6 minutes of specification runs and 19.7 of faults (the filter-resistor fault
+      on the gain bench the longest), 158.3 wall and 922.8 CPU minutes, the whole run 161 minutes.
 
 13. Sampler tracking and offset
 ===============================
