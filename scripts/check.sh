@@ -26,7 +26,7 @@ signoff_config() {
 
 # The drawn cells' and the cold start's configurations run beside the loop's, one core each, and print
 # when the loop's is done. The loop's configuration takes every core but one: the cold start's run holds
-# that one for most of the loop's time, and the drawn cells' runs take minutes. With a simulation on every
+# that one for about its first hour, and the drawn cells' runs take minutes. With a simulation on every
 # core each run is slower (the lock bench's settling run took 18.3 CPU minutes with three simulations on
 # eight cores and 23 in a CI run with nine), but more of them run at once.
 cores=$(nproc)

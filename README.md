@@ -264,8 +264,8 @@ the logic is described in doc/logic.rst.
 
 Three planted faults are run by signoff: the band bits swapped in the oscillator (caught by the osc
 bench's band overlap at ss_hot, the project row band_overlap_ss_hot, which holds the specification's 30 %
-there so that the fault runs one corner), lol that does not stay set (caught by the logic bench), and the filter's zero
-resistor drawn at half its length, which is judged twice. Against the phase margin of the gain bench
+there so that the fault runs one corner), lol that does not stay set (caught by the logic bench), and the
+filter's zero resistor drawn at half its length, which is judged twice. Against the phase margin of the gain bench
 (entry filter_resistor_half_margin, on the project row phase_margin_gain, which holds the gain bench's
 margin to the specification's 50 degrees) it dropped the margin to 46.67 deg at tt, 51.16 deg at ss_hot
 and 34.43 deg at ff_cold in the CI run at ff8f82c, on the circuits before the tracking sampler and the
