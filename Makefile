@@ -46,8 +46,8 @@ osc: deps
 	$(SIGNOFF) sim $(CONFIG) osc --corner $(CORNER)
 
 # Bandwidth and phase margin after calibration from the block measurements alone (about 7 CPU minutes)
-gain: deps
-	$(SIGNOFF) sim $(CONFIG) gain --corner $(CORNER)
+gain: deps layout
+	$(SIGNOFF) sim signoff/faults.toml gain --corner $(CORNER)
 
 # The same loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors
 search: deps

@@ -35,13 +35,8 @@ def run(corner, folder, header, netlist, record_path=None, searched=False):
     model_bench.print_figures(model_bench.figures(record, worst, cases))
 
     # The same loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors
-    if not searched:
-        return 0
-    if record_path:
-        raise search.SearchError("the searched cases run on the circuits, which a fit record does not hold")
-    started = fit.cpu()
-    searched = search.searched_cases(record, corner, folder / "search")
-    model_bench.print_figures(search.figures(searched) | {"searched_cpu_min": (fit.cpu() - started) / 60})
+    if searched:
+        model_bench.print_figures(search.searched_figures(record, corner, folder / "search", record_path))
     return 0
 
 

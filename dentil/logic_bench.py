@@ -619,10 +619,18 @@ def cases(fit):
     ]
 
 
-def run_all(fit, folder, library, report=print):
-    """Run every case one after another; report() gets each result as it comes."""
+SLIPS = ("start_n25", "slip_after_lock", "slip_while_armed")
+
+
+def run_all(fit, folder, library, report=print, only=None):
+    """Run every case, or those named in only, one after another; report() gets each result as it comes.
+    The slips start from the lock of start_n25, so start_n25 runs whenever a slip does."""
+    if only is not None and "start_n25" not in only:
+        raise CaseError("the slips start from the lock of start_n25, so start_n25 must run")
     results = []
     for name, prepare in cases(fit):
+        if only is not None and name not in only:
+            continue
         try:
             prepared = prepare()
         except CaseError as error:
@@ -635,6 +643,8 @@ def run_all(fit, folder, library, report=print):
     first = results[0]
     for name, key, build in (("slip_after_lock", "lock", slip_after_lock_case),
                              ("slip_while_armed", "armed", armed_slip_case)):
+        if only is not None and name not in only:
+            continue
         if first.times.get(key) is None:
             result = Result(name, False, f"not run: start_n25 gave no {key} time", judged=False)
         else:

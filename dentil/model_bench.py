@@ -4,7 +4,7 @@
 
 from pathlib import Path
 
-from dentil import design, fit, loop, model, noise, vctrl_load
+from dentil import design, fit, loop, model, noise, search, vctrl_load
 
 SUFFIX = {"locked": "", "combined": "_combined", "pfd": "_pfd", "locked_any": "_any_band"}
 
@@ -116,8 +116,9 @@ def noise_loop(record, cold, cases):
             "held_ratio": record["held_ratio"], "band": band, "vctrl": lock, "gm_code": gm_code, "cp_code": cp_code}
 
 
-def run(corner, folder, header, netlist, record_path=None, full_bands=False):
-    """Every figure of the model bench at one corner, printed as name = number."""
+def run(corner, folder, header, netlist, record_path=None, full_bands=False, searched=False):
+    """Every figure of the model bench at one corner, printed as name = number. With searched, also the
+    loop gain at N = 24 and 25 with the amplitude that the search reaches on transistors (dentil.search)."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -146,4 +147,8 @@ def run(corner, folder, header, netlist, record_path=None, full_bands=False):
     for name, value in estimate["figures"].items():
         print(f"{name if name == 'jitter_ps' else 'noise_' + name} = {value:.6g}")
     print(f"model_runs_cpu_min = {model_cpu / 60:.4g}")
+
+    # Loop gain with the amplitude that the search reaches on transistors
+    if searched:
+        print_figures(search.searched_figures(record, corner, folder / "search", record_path))
     return 0

@@ -11,6 +11,7 @@ the oscillator, and amp_hi is read at the end of the run, where the logic sample
 cycles of the same code.
 """
 
+import resource
 from pathlib import Path
 
 import numpy as np
@@ -265,3 +266,14 @@ def figures(cases):
     found["searched_bw_mhz"] = loop.worst_bandwidth(cases)["bw_hz"] / 1e6
     found["searched_pm_deg"] = loop.lowest_margin(cases)["pm_deg"]
     return found
+
+
+def searched_figures(record, corner, folder, record_path=None):
+    """figures() of the searched cases at one corner, with the CPU minutes that they took."""
+    if record_path:
+        raise SearchError("the searched cases run on the circuits, which a fit record does not hold")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = usage.ru_utime + usage.ru_stime
+    found = figures(searched_cases(record, corner, folder))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return found | {"searched_cpu_min": (usage.ru_utime + usage.ru_stime - started) / 60}

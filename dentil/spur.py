@@ -39,7 +39,7 @@ PROBE_PHASES      = (80e-12, 120e-12)   # asked of the alignment for the two hel
 PROBE_CYCLES      = 6                   # the charge fell 1.8 fC from the third cycle to the sixth
 SETTLED_DRIFT     = 2e-12               # largest move of the sampled phase over the read window
 PRESET_RESISTANCE = 300
-SETTLE_CYCLES     = 20
+SETTLE_CYCLES     = 8                   # the spur moved under 0.03 dB from 20 cycles
 READ_CYCLES       = 8
 SENSES            = (("XSMP", "vctrl", "smp"), ("XCP", "vctrl", "cp"), ("XISO", "osc_p", "isop"),
                      ("XISO", "osc_n", "ison"))
@@ -189,8 +189,9 @@ def tap_volts(tap, corner):
     return trim.tap_voltage(tap) * corner.vdd / 1.8
 
 
-def run_oscillator(text, folder, name):
-    """Run an oscillator deck, and return how many times it had to be repeated.
+def run_oscillator(text, folder, name, first=0):
+    """Run an oscillator deck, and return the operating point it took: 0 for its own, or the number of
+    the fallback.
 
     Some mismatch samples leave the oscillator deck with no operating point (source stepping stops on a
     singular varactor gate node). Such a deck is repeated from ngspice's transient operating point run
@@ -199,16 +200,21 @@ def run_oscillator(text, folder, name):
     90 ns into the run, and the ramped one overflowed a cosh in the varactor model in the curve run. Both
     ignore the squarer's .ic, which only ff_cold needs, so the line is dropped. The callers refuse a run
     whose oscillator swings less than 0.1 V, and the curve run's divider taps show whether the prescaler
-    divided."""
-    try:
-        spice.run(text, folder, name)
-        return 0
-    except spice.OperatingPointError as error:
-        if "\n.control\n" not in text:
-            raise
-        failure = error
+    divided. A sample whose first deck needed a fallback needs it for every deck, so the later decks
+    start from it (first) instead of failing their own operating point again."""
+    failure = None
+    if not first:
+        try:
+            spice.run(text, folder, name)
+            return 0
+        except spice.OperatingPointError as error:
+            if "\n.control\n" not in text:
+                raise
+            failure = error
     plain = re.sub(r"^\.ic\s.*\n", "", text, flags=re.M | re.I)
     for count, fallback in enumerate(FALLBACKS, 1):
+        if count < first:
+            continue
         try:
             spice.run(plain.replace("\n.control\n", f"\n.control\n{fallback}\n", 1), folder, name)
             return count
@@ -220,7 +226,8 @@ def run_oscillator(text, folder, name):
 def band_frequency(folder, corner, band, volts, fallbacks):
     tag = f"b{band}"
     fallbacks.append(run_oscillator(measurement_deck(corner, [(tag, band, volts, 0.0)], start=CENTRE_WINDOW[0],
-                                                     stop=CENTRE_WINDOW[1]), folder / "bands", tag))
+                                                     stop=CENTRE_WINDOW[1]), folder / "bands", tag,
+                                    max(fallbacks, default=0)))
     found = oscillator.read(folder / "bands", tag, start=CENTRE_WINDOW[0])
     if found["amplitude"] < oscillator.STARTED:
         raise SpurError(f"band {band} swings {found['amplitude'] * 1e3:.1f} mV at {volts:.3f} V, so it has not started")
@@ -229,21 +236,24 @@ def band_frequency(folder, corner, band, volts, fallbacks):
 
 def highest_band(folder, corner, target, fallbacks):
     """The lowest band that reaches the target at the top tap of the count pair, which gives the highest
-    lock voltage that the count pair brackets. The frequencies rise with the band code."""
+    lock voltage that the count pair brackets. The frequencies rise with the band code. The top band and
+    its neighbour are tried first, because the slow corner, where the spur is judged, locks in the top
+    band, and the bands below are searched by halves."""
     top = tap_volts(TOP_TAP, corner)
-    found = {}
-    low, high = 0, 7
+    found = {band: band_frequency(folder, corner, band, top, fallbacks) for band in (7, 6)}
+    if found[7] < target:
+        raise SpurError(f"band 7 reaches only {found[7] / 1e9:.4f} GHz at {top:.2f} V")
+    if found[6] < target:
+        return 7, found
+    low, high = 0, 6
     while low < high:
         middle = (low + high) // 2
-        found[middle] = band_frequency(folder, corner, middle, top, fallbacks)
+        if middle not in found:
+            found[middle] = band_frequency(folder, corner, middle, top, fallbacks)
         if found[middle] < target:
             low = middle + 1
         else:
             high = middle
-    if low not in found:
-        found[low] = band_frequency(folder, corner, low, top, fallbacks)
-    if found[low] < target:
-        raise SpurError(f"band 7 reaches only {found[low] / 1e9:.4f} GHz at {top:.2f} V")
     return low, found
 
 
@@ -260,7 +270,7 @@ def curve(folder, corner, band, levels, fallbacks):
     if source not in text:
         raise spice.SimulationError("the oscillator deck no longer drives vctrl from one source")
     fallbacks.append(run_oscillator(text.replace(source, f"VCTRL  vctrl_drive 0 PWL({' '.join(points)})"),
-                                    folder / "curve", "curve"))
+                                    folder / "curve", "curve", max(fallbacks, default=0)))
     names = ["v(osc_p)", "v(osc_n)", "v(div_e)", "v(div_c)", "v(div_l)", "v(vs_p)", "v(vs_n)", "v(vctrl)"]
     waves = read_waves(folder / "curve" / "curve.txt", names)
     t = waves["time"]

@@ -1308,6 +1308,27 @@ simulations at tt unless the note says otherwise.
       with the fix: 138.6 minutes of specification runs and 19.7 of faults (the filter-resistor fault
       on the gain bench the longest), 158.3 wall and 922.8 CPU minutes, the whole run 161 minutes.
 
+12.7 CI at 67ddbb4 stopped at two hours
+---------------------------------------
+
+:Symptom: CI at 67ddbb4 was stopped at 120 minutes with the loop's specification runs still going, and
+          here the same ``.ci/run`` took 161 minutes (note 12.6).
+:Cause: Part of the work was repeated, and the faults waited for the specification runs. Each spur run
+        settled for 20 cycles although it starts at its own lock point, and found band 7 in four runs
+        of a search by halves. The search bench at ff_cold measured the same blocks as the model bench
+        there (about 28 CPU minutes). The faults ran for 19.7 minutes after the specification runs with
+        most cores idle, the logic bench's eighteen cases among them for a fault that one slip catches.
+:Fix: The spur bench settles for 8 cycles. Read again over cycles 9 to 16 of the nine spur runs of that
+      CI, the spur differed by at most 0.02 dB and the sampled phase moved at most 1.19 ps. It runs
+      bands 7 and 6 first, and a sample whose oscillator deck needed a fallback operating point starts
+      its later decks from that fallback. The model bench runs the searched cases at ff_cold on its own
+      block fit, and the search bench runs only at the two crossings. The three faults run in
+      signoff/faults.toml beside the loop's configuration, on the gain bench, the osc bench at ss_hot
+      and the logic bench's two slips with the lock they start from, and pytest runs beside them.
+:Run: CI at 67ddbb4 (its spur waveforms read again in a scratch script); spur bench at ss_hot without
+      samples and signoff/faults.toml (signoff sim and signoff run on the working copy before the fix's
+      commit).
+
 13. Sampler tracking and offset
 ===============================
 

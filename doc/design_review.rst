@@ -471,7 +471,7 @@ extraction of the drawn cells (capacitance only).
      - The search holds the swing under the comparator's trip, 0.45 to 0.85 V at vs, not the trim's 0.75 V.
      - blocks bandwidth
      - Comparator AC-coupled, bandgap offset, pulse-matched replica (note 14.7).
-     - gain bench rows bandwidth_searched.
+     - model bench at ff_cold and search bench at the crossings, rows bandwidth_searched.
    * - K7
      - amp_hi reads high until the bandgap runs, 0.9 to 4 us after en, so the first search ends low.
      - blocks cold start

@@ -156,4 +156,5 @@ end of the Gm range). With the staggered varactor the two sides must read within
 
 The planted fault tests/faults/lol_not_sticky.patch clears lol when lock returns. On a patched copy
 the bench reported failures = 1, with slip_after_lock failing on "lol fell again" and every other case
-passing.
+passing. In CI the fault runs beside the loop's sign-off in signoff/faults.toml, on the bench's
+``--slips`` mode, which runs start_n25 and the two slips that start from its lock.

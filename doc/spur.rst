@@ -42,8 +42,9 @@ input of the isolation buffer.
 ================
 
 The oscillator and prescaler are measured on transistors at the corner in runs of the oscillator
-deck. The band is the lowest whose frequency at vcal tap 6 reaches 2.5 GHz, found by a binary search
-of three or four short runs. That band gives the highest lock voltage that the count pair of the
+deck. The band is the lowest whose frequency at vcal tap 6 reaches 2.5 GHz. Bands 7 and 6 are run
+first, because at ss_hot the loop locks in band 7 and two short runs settle it, and the bands below are
+otherwise searched by halves. That band gives the highest lock voltage that the count pair of the
 logic brackets. One further run holds vctrl on six plateaus (the estimated lock voltage and 0.15 V
 either side, then taps 3, 6 and 0, with the taps following vdd). The taps give the counts of the
 logic's walk, and the shared trim table (``dentil.trim``, through ``dentil.loop.trims``) turns them
@@ -62,15 +63,18 @@ later than asked, near the nominal lock point of about 131 ps at ss_hot. Each ru
 charge into vctrl in its sixth cycle, because in one sample that charge still fell by 1.8 fC from the
 third cycle to the sixth. A straight line through the two gives the phase of zero charge, and a second line maps
 the phase asked onto the phase found. The closed run then releases the preset 5 ns before its first
-counted edge and runs 20 cycles to settle and 8 to read.
+counted edge and runs 8 cycles to settle and 8 to read. In the nine runs of the CI at 67ddbb4, read
+again over cycles 9 to 16 of their 28, the spur differed from the figure of cycles 21 to 28 by at most
+0.02 dB and the sampled phase moved at most 1.19 ps, because each run starts at its own lock point.
 
 The bench fails when the sampled phase moves more than 2 ps over the 8 read cycles or when the pump
 fires after the release, because the figure of a loop that has not settled in locked mode is not the
 spur.
 
 Some mismatch samples give the oscillator deck no operating point. That deck is then repeated from
-ngspice's transient operating point, run for 10 us in 100 ns steps, and the bench prints how many
-repeats it took (``oscillator_fallback_runs``). A band or plateau whose swing stays below 0.1 V fails
+ngspice's transient operating point, run for 10 us in 100 ns steps, and the later decks of that sample
+start from the same fallback. The bench prints the sum over its decks of the fallback each one took
+(``oscillator_fallback_runs``). A band or plateau whose swing stays below 0.1 V fails
 the bench.
 
 4. Spur estimate
@@ -148,13 +152,13 @@ The bench prints the figures below, besides the band, the codes, the count step 
      - lock phase from the held runs and their two points
    * - oscillator_fallback_runs
      - runs
-     - repeats of oscillator decks from the transient operating point
+     - oscillator decks run from a fallback operating point, each counted by its fallback's number
 
 6. Results
 ==========
 
 The table gives the nominal run and the 8 mismatch samples at ss_hot (signoff in ``.ci/run`` at
-d143f28, with the pulse generator and the isolation buffer extracted and the sampler, PFD, pump and
+d143f28, with 20 settling cycles, the pulse generator and the isolation buffer extracted and the sampler, PFD, pump and
 filter on their schematics). The ref_spur row is met in every sample (worst -50.6 dBc, sample 7) and
 the stretch row on the nominal run (-51.1 dBc). Sample 3 took 5 oscillator decks from the transient
 operating point. Every sample took band 7, gm_trim 26 and cp_trim 27, and none raised pump_act after the

@@ -1,17 +1,14 @@
 #!/usr/bin/env bash
 # ----------------------------------------------------------------------------
-# check.sh   pytest, then sign-off of every configuration
+# check.sh   pytest and the sign-off of every configuration
 # ----------------------------------------------------------------------------
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
 
-python3 -m pytest -q
-status=$?
-if [ $status -ne 0 ]; then
-  echo "pytest failed with exit code $status"
-  exit $status
-fi
+# pytest runs beside the sign-off and is reported at the end
+python3 -m pytest -q > build/pytest.log 2>&1 &
+pytest_job=$!
 
 echo "Open items (signoff/pending):"
 grep -v '^\s*#' signoff/pending | sed '/^\s*$/d; s/^/  /'
@@ -24,27 +21,38 @@ signoff_config() {
   echo $? > "build/$name.code"
 }
 
-# The drawn cells' and the cold start's configurations run beside the loop's, one core each, and print
-# when the loop's is done. The loop's configuration takes every core but one: the cold start's run holds
-# that one for about its first hour, and the drawn cells' runs take minutes. With a simulation on every
-# core each run is slower (the lock bench's settling run took 18.3 CPU minutes with three simulations on
-# eight cores and 23 in a CI run with nine), but more of them run at once.
+# The other configurations run beside the loop's and print when it is done: the faults' two cores, the
+# cold start's one for about an hour and the drawn cells' one for minutes. The loop's configuration takes
+# every core but one, so that more runs share the cores than there are cores while the cold start and the
+# faults run. Each run is then slower, but none waits (the lock bench's settling run took 18.3 CPU minutes
+# with three simulations on eight cores and 23 in a CI run with nine).
 cores=$(nproc)
 [ "$cores" -gt 2 ] && cores=$((cores - 1))
 configs=(signoff/dentil.toml)
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml|signoff/dentil.toml) continue ;; esac
   configs+=("$config")
-  signoff_config "$config" 1 &
+  jobs=1
+  [ "$config" = signoff/faults.toml ] && jobs=2
+  signoff_config "$config" "$jobs" &
 done
 /usr/bin/time -f "%e %U %S" -o build/dentil.time signoff run -j "$cores" signoff/dentil.toml | tee build/dentil.signoff.log
 echo "${PIPESTATUS[0]}" > build/dentil.code
+wait "$pytest_job"
+pytest_status=$?
 wait
 for config in "${configs[@]:1}"; do
   cat "build/$(basename "$config" .toml).signoff.log"
 done
 
 failed=0
+echo "pytest:"
+cat build/pytest.log
+if [ "$pytest_status" -ne 0 ]; then
+  echo "pytest failed with exit code $pytest_status"
+  failed=1
+fi
+
 summary=()
 for config in "${configs[@]}"; do
   name=$(basename "$config" .toml)

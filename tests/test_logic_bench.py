@@ -175,3 +175,40 @@ def test_missing_signoff_include_cannot_be_run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
     with pytest.raises(logic_bench.CaseError, match="SIGNOFF_HEADER"):
         logic_bench.includes()
+
+
+# ----------------------------------------------------------------------------
+# Case selection
+# ----------------------------------------------------------------------------
+
+def fake_runs(monkeypatch):
+    ran = []
+
+    def run_case(name, prepared, folder, library):
+        ran.append(name)
+        return logic_bench.Result(name, name != "slip_after_lock", "", times={"lock": 17e-6, "armed": 16e-6})
+
+    monkeypatch.setattr(logic_bench, "run_case", run_case)
+    monkeypatch.setattr(logic_bench, "slip_after_lock_case", lambda fit, locked: None)
+    monkeypatch.setattr(logic_bench, "armed_slip_case", lambda fit, armed: None)
+    monkeypatch.setattr(logic_bench, "cold_start_case", lambda fit, ratio: None)
+    return ran
+
+
+def test_slips_run_after_their_start_alone(monkeypatch, fit):
+    ran = fake_runs(monkeypatch)
+    results = logic_bench.run_all(fit, None, None, lambda result: None, logic_bench.SLIPS)
+    assert ran == ["start_n25", "slip_after_lock", "slip_while_armed"]
+    assert [result.passed for result in results] == [True, False, True]
+
+
+def test_every_case_without_a_selection(monkeypatch, fit):
+    ran = fake_runs(monkeypatch)
+    monkeypatch.setattr(logic_bench, "cases", lambda fit: [("start_n25", lambda: None), ("range_n20", lambda: None)])
+    logic_bench.run_all(fit, None, None, lambda result: None)
+    assert ran == ["start_n25", "range_n20", "slip_after_lock", "slip_while_armed"]
+
+
+def test_slip_without_its_start_is_refused(fit):
+    with pytest.raises(logic_bench.CaseError, match="start_n25"):
+        logic_bench.run_all(fit, None, None, print, ("slip_after_lock",))

@@ -207,3 +207,8 @@ def test_trial_undecided_after_the_longer_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run)
     with pytest.raises(search.SearchError, match="not decided"):
         search.run(tmp_path, spice.Corner(), 5, 10)
+
+
+def test_searched_figures_refuse_a_fit_record():
+    with pytest.raises(search.SearchError, match="fit record"):
+        search.searched_figures({}, None, "unused", record_path="fit.json")

@@ -206,3 +206,84 @@ def test_tank_load_reads_the_switched_capacitance():
     inside = (times > PERIOD) & (times < 3 * PERIOD)
     assert np.max(found[inside]) == pytest.approx(17.6e-15, rel=0.01)
     assert np.min(found[inside]) == pytest.approx(16e-15, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# Band search and oscillator fallbacks
+# ----------------------------------------------------------------------------
+
+def band_search(monkeypatch, frequencies):
+    tried = []
+
+    def measured(folder, corner, band, volts, fallbacks):
+        tried.append(band)
+        return frequencies[band]
+
+    monkeypatch.setattr(spur, "band_frequency", measured)
+    monkeypatch.setattr(spur, "tap_volts", lambda tap, corner: 1.2)
+    return tried
+
+
+def test_top_band_in_two_runs(monkeypatch):
+    tried = band_search(monkeypatch, [2.30e9 + 0.03e9 * band for band in range(8)])
+    band, found = spur.highest_band(None, None, 2.5e9, [])
+    assert band == 7 and tried == [7, 6]
+    assert found[7] == pytest.approx(2.51e9)
+
+
+def test_lower_band_found_by_halves(monkeypatch):
+    frequencies = [2.40e9 + 0.03e9 * band for band in range(8)]
+    tried = band_search(monkeypatch, frequencies)
+    band, _ = spur.highest_band(None, None, 2.5e9, [])
+    assert band == 4 and frequencies[3] < 2.5e9 <= frequencies[4]
+    assert tried[:2] == [7, 6] and len(tried) == len(set(tried))
+
+
+def test_lowest_band_when_every_band_reaches(monkeypatch):
+    band_search(monkeypatch, [2.6e9 + 0.01e9 * band for band in range(8)])
+    assert spur.highest_band(None, None, 2.5e9, [])[0] == 0
+
+
+def test_band_search_fails_when_the_top_band_is_short(monkeypatch):
+    band_search(monkeypatch, [2.30e9 + 0.01e9 * band for band in range(8)])
+    with pytest.raises(spur.SpurError, match="band 7"):
+        spur.highest_band(None, None, 2.5e9, [])
+
+
+def fallback_runs(monkeypatch, failing):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if len(decks) <= failing:
+            raise spur.spice.OperatingPointError("no operating point")
+
+    monkeypatch.setattr(spur.spice, "run", run)
+    return decks
+
+
+DECK = "* deck\n.ic v(a)=0\n.control\ntran 1p 1n\n.endc\n"
+
+
+def test_fallback_after_a_failed_operating_point(monkeypatch):
+    decks = fallback_runs(monkeypatch, 1)
+    assert spur.run_oscillator(DECK, None, "b7") == 1
+    assert len(decks) == 2 and spur.FALLBACKS[0] in decks[1] and ".ic" not in decks[1]
+
+
+def test_later_deck_starts_from_the_fallback(monkeypatch):
+    decks = fallback_runs(monkeypatch, 0)
+    assert spur.run_oscillator(DECK, None, "curve", first=1) == 1
+    assert len(decks) == 1 and spur.FALLBACKS[0] in decks[0]
+
+
+def test_second_fallback_when_the_first_fails(monkeypatch):
+    decks = fallback_runs(monkeypatch, 2)
+    assert spur.run_oscillator(DECK, None, "b6") == 2
+    assert spur.FALLBACKS[1] in decks[2]
+
+
+def test_every_fallback_failing_fails(monkeypatch):
+    fallback_runs(monkeypatch, 3)
+    with pytest.raises(spur.spice.OperatingPointError):
+        spur.run_oscillator(DECK, None, "b5")

@@ -199,16 +199,18 @@ with the trims of the shared table, the true slope and the capacitance on vctrl 
 with OpenVAF, behavioural sampler, pump and dead-zone PFD, and the logic in d_cosim with Verilator) through
 a cold start at N = 25 that goes on into 20 mV of 1 MHz ripple on vdd_osc and then into forced
 one-period slips, a cold start at N = 24, out-of-range requests, and finally the noise budget at the
-N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain`) measures only the oscillator, the
-sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain in locked mode, so that a
-fault in the loop gain is judged without the model runs. In every band that it judges, the loop-gain
+N = 25 lock. The gain bench (`benches/gain.py`, signoff bench `gain` of `signoff/faults.toml`) measures
+only the oscillator, the sampler, the filter and the capacitance on vctrl, and evaluates the same loop gain
+in locked mode, so that a fault in the loop gain is judged without the model runs. In every band that it judges, the loop-gain
 function takes the amplitude code that the logic's search reaches against the comparator's trip, from the
 fit's own run of the search in band 4 on the transistor top level. The search bench (`benches/gain.py
 --searched`, signoff bench `search`) checks that against the transistors: in the band that the bank search
 keeps for N = 24 and 25 it runs the search on the transistor oscillator, isolation buffer, idle sampler and
 peak comparator with vctrl at tap 3, measures the tank swing of the final code at the lock voltage, and
-judges the bandwidth and phase margin with it, at ff_cold and at ss, 1.71 V, -40 C and ff, 1.89 V, 125 C
-(rows bandwidth_searched and phase_margin_searched, design failure notes, 14.7 and 12.4). The cold-start
+judges the bandwidth and phase margin with it, at ss, 1.71 V, -40 C and ff, 1.89 V, 125 C. At ff_cold the
+model bench runs the same search on its own block fit (`benches/model.py --searched-at ff_cold`), and
+rows bandwidth_searched and phase_margin_searched judge it there (design failure notes, 14.7, 12.4 and
+12.7). The cold-start
 bench (`benches/cold_start.py`, configuration `signoff/cold_start.toml`, `make cold-start`) runs the shipped logic in
 d_cosim on the same transistor blocks with the prescaler and the bias block, from the start write with en
 low, through the first amplitude search and the first ten cycles of the bank search's first count. It
@@ -262,10 +264,12 @@ the logic is described in doc/logic.rst.
 | calibration, N = 25 and 24 / one-band retry | 1536 to 1538 cycles / 1629 cycles | 20 us with acquisition | sequencer self-check, Icarus, at 04815be |
 | synthesis | 6054 generic cells, 247 flip-flops | | `make logic-lint`, Yosys, at 04815be |
 
-Three planted faults are run by signoff: the band bits swapped in the oscillator (caught by the osc
-bench's band overlap at ss_hot, the project row band_overlap_ss_hot, which holds the specification's 30 %
-there so that the fault runs one corner), lol that does not stay set (caught by the logic bench), and the
-filter's zero resistor drawn at half its length, which is judged twice. Against the phase margin of the gain bench
+Three planted faults are run by signoff in a configuration of their own, `signoff/faults.toml`, which CI
+runs beside the loop's: the band bits swapped in the oscillator (caught by the osc bench's band overlap
+at ss_hot, the project row band_overlap_ss_hot, which holds the specification's 30 % there so that the
+fault runs one corner), lol that does not stay set (caught by the logic bench's two slips and the lock
+they start from, `benches/logic.py --slips`, row slip_failures), and the filter's zero resistor drawn at
+half its length, which is judged twice. Against the phase margin of the gain bench
 (entry filter_resistor_half_margin, on the project row phase_margin_gain, which holds the gain bench's
 margin to the specification's 50 degrees) it dropped the margin to 46.67 deg at tt, 51.16 deg at ss_hot
 and 34.43 deg at ff_cold in the CI run at ff8f82c, on the circuits before the tracking sampler and the
@@ -313,7 +317,7 @@ machine:
 
 ```
 make lock     # main job: the lock bench at N = 25, typical corner, a line a stage, then its table (about 40 CPU minutes)
-make check    # tests: pytest, then signoff run on every configuration in signoff/
+make check    # tests: pytest and signoff run on every configuration in signoff/, side by side
 ```
 
 `signoff` judges the design against the locked limits of the specification. Only `SIGNOFF PASS` on its last
