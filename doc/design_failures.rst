@@ -1326,8 +1326,12 @@ simulations at tt unless the note says otherwise.
       signoff/faults.toml beside the loop's configuration, on the gain bench, the osc bench at ss_hot
       and the logic bench's two slips with the lock they start from, and pytest runs beside them.
 :Run: CI at 67ddbb4 (its spur waveforms read again in a scratch script); spur bench at ss_hot without
-      samples and signoff/faults.toml (signoff sim and signoff run on the working copy before the fix's
-      commit).
+      samples, the model bench at ff_cold and signoff/faults.toml (signoff sim and signoff run on the
+      working copy before 03025f9). CI at 03025f9 here: 126.6 wall and 747.6 CPU minutes for the loop's
+      configuration, 71.8 wall minutes for the faults' beside it, the whole run 127 minutes, so on a
+      machine this slow CI is still past its two hours. The lock runs start only after the nine spur runs
+      and the model runs, about 50 minutes in, and the model run at ff_cold with the searched cases
+      ends last.
 
 13. Sampler tracking and offset
 ===============================
