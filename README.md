@@ -324,18 +324,18 @@ make check    # tests: pytest and signoff run on every configuration in signoff/
 line is signed off. `make check` prints `signoff/pending`, the list of every item that is unmet or not built
 yet. The last CI run (`.ci/run` at 03025f9 on a clean clone beside the shared folder, with an empty HOME,
 exit 0) passed pytest (432 tests) and the lock check. `signoff/dentil.toml` ended `SIGNOFF OPEN` with 25 of
-32 specification items passed (ref_spur among them, worst sample -50.6 dBc at ss_hot with the extracted pulse
-generator and isolation buffer and the schematic sampler) and every failure under a pending row
+32 specification items passed (ref_spur among them, worst sample -50.6 dBc at ss_hot with the extracted
+pulse generator and isolation buffer and the schematic sampler) and every failure under a pending row
 (model_agreement at ff_cold, sampler_gm_r at ss_hot, kvco_linearity, prescaler_division_ss_cold and the
 three flow rows). Beside it, `signoff/faults.toml` ended `SIGNOFF PASS` and caught its 3 faults (the
-band-bit fault at -0.14 % at ss_hot, the filter-resistor fault at 38.2 deg at ff_cold, the lol fault with
-1 failure), `signoff/cold_start.toml` ended `SIGNOFF PASS` (no wrong decision, count error 0.25 edges), and
+band-bit fault at -0.14 % at ss_hot, the filter-resistor fault at 38.2 deg at ff_cold, the lol fault with 1
+failure), `signoff/cold_start.toml` ended `SIGNOFF PASS` (no wrong decision, count error 0.25 edges), and
 `signoff/iso_buffer.toml` and `signoff/pulse_gen.toml` ended `SIGNOFF PASS` (DRC, LVS, extraction, the
 cell's row at every corner, and for the pulse generator its layout fault). The loop's configuration took
-126.6 wall and 747.6 CPU minutes, the faults' 71.8 and the cold start's 76.8, and the whole run 127
-minutes, on a machine where the pfd_dz bench takes 261 s at tt, about three times the 91 s of the machine
-of the CI run at d143f28. On a machine as slow as this one the run is still past the two hours that CI
-allows (design failure notes, 12.6 and 12.7).
+126.6 wall and 747.6 CPU minutes, the faults' 71.8 and the cold start's 76.8, and the whole run 127 minutes,
+on a machine where the pfd_dz bench takes 261 s at tt, about three times the 91 s of the machine of the CI
+run at d143f28. On a machine as slow as this one the run is still past the two hours that CI allows (design
+failure notes, 12.6 and 12.7).
 
 Other targets: `make tables` (gm/ID and delay tables under build/tables), `make osc`, `make gain` (bandwidth
 and phase margin after calibration from the block measurements at one corner), `make search` (the same at
