@@ -366,5 +366,5 @@ plots in doc/plots were made by `scripts/plots.py` from the osc, lock and model 
 | layout/ | gdstk script of the drawn cells and its device primitives |
 | dentil/ | library of the command benches (oscillator measurement, fit, capacitance on vctrl, loop gain, model, noise, whole-loop start), never importing from benches/, with its tests in tests/ |
 | scripts/ | tables, swaps, plots and the check script |
-| signoff/ | sign-off configuration, the locked limits and the open items |
+| signoff/ | sign-off configurations, the locked limits and the open items; parts/ holds what the side configurations share |
 | doc/ | design review, design failures, logic, logic bench, model, noise budget, corner crossings, swap notes, plots |
